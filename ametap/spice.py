@@ -1,0 +1,162 @@
+"""Run ngspice on the kit, the same way by hand and under signoff.
+
+Under signoff a command bench gets SIGNOFF_HEADER (corner .lib lines, .temp, .param vdd) and
+SIGNOFF_NETLIST (the leaf blocks listed in signoff/ametap.toml). By hand, header() writes the same
+lines for a corner of signoff/ametap.limits.toml, and netlist() includes every leaf block of
+blocks/. Parents (ametap_unit, ametap_analog) are always included from blocks/, as the toolkit says.
+
+Every run is one ngspice process with one thread, in a folder of its own, with the kit's OSDI
+models in a .spiceinit. A run that ngspice fails, or whose expected measures are missing or
+failed, raises SimError: a check that can't run never passes.
+"""
+from __future__ import annotations
+
+import os
+import re
+import subprocess
+from pathlib import Path
+
+ROOT = Path(__file__).resolve().parent.parent
+BLOCKS = ROOT / "blocks"
+PDK_ROOT = Path(os.environ.get("PDK_ROOT", "/opt/pdk"))
+KIT = PDK_ROOT / "ihp-sg13g2"
+MODELS = KIT / "libs.tech" / "ngspice" / "models"
+OSDI = KIT / "libs.tech" / "ngspice" / "osdi"
+
+# Leaf blocks (one .subckt each); parents are included after them.
+LEAVES = ["ametap_rx", "ametap_coarse", "ametap_fine", "ametap_pd", "ametap_div8",
+          "ametap_obuf", "ametap_retime"]
+PARENTS = ["ametap_unit", "ametap_analog"]
+
+# The corners of the locked limits (signoff/ametap.limits.toml). Passives follow the process.
+CORNERS = {
+    "tt": dict(process="tt", vdd=1.20, temp=27, res="typ", cap="typ", hbt="typ"),
+    "ss": dict(process="ss", vdd=1.14, temp=125, res="wcs", cap="wcs", hbt="wcs"),
+    "ff": dict(process="ff", vdd=1.26, temp=-40, res="bcs", cap="bcs", hbt="bcs"),
+}
+
+
+class SimError(RuntimeError):
+    """ngspice failed, or a measure the bench needs is missing."""
+
+
+def corner_name() -> str:
+    return os.environ.get("SIGNOFF_CORNER", "tt")
+
+
+def vdd_of(corner: str | None = None) -> float:
+    if "SIGNOFF_VDD" in os.environ:
+        return float(os.environ["SIGNOFF_VDD"])
+    return CORNERS[corner or corner_name()]["vdd"]
+
+
+def temp_of(corner: str | None = None) -> float:
+    if "SIGNOFF_TEMP" in os.environ:
+        return float(os.environ["SIGNOFF_TEMP"])
+    return CORNERS[corner or corner_name()]["temp"]
+
+
+def header(corner: str | None = None, temp: float | None = None) -> str:
+    """Model lines for a corner: signoff's own header when it runs us, else the same lines."""
+    if os.environ.get("SIGNOFF_HEADER") and corner is None and temp is None:
+        return f".include {os.environ['SIGNOFF_HEADER']}\n"
+    c = CORNERS[corner or corner_name()]
+    t = c["temp"] if temp is None else temp
+    lines = [
+        f"* corner {corner or corner_name()}",
+        f".lib {MODELS}/cornerMOSlv.lib mos_{c['process']}",
+        f".lib {MODELS}/cornerRES.lib res_{c['res']}",
+        f".lib {MODELS}/cornerCAP.lib cap_{c['cap']}",
+        f".temp {t}",
+        f".param vdd={c['vdd']}",
+    ]
+    if os.environ.get("SIGNOFF_HEADER") and temp is not None:
+        # signoff's own corner, at the other end of the temperature range (rows with 'at').
+        lines = [f".include {os.environ['SIGNOFF_HEADER']}", f".temp {t}"]
+    return "\n".join(lines) + "\n"
+
+
+def netlist(parents: bool = True) -> str:
+    """Include lines for the blocks: signoff's cells when it runs us, else blocks/*.sp."""
+    lines = []
+    if os.environ.get("SIGNOFF_NETLIST"):
+        lines.append(f".include {os.environ['SIGNOFF_NETLIST']}")
+    else:
+        for leaf in LEAVES:
+            p = BLOCKS / f"{leaf}.sp"
+            if p.exists():
+                lines.append(f".include {p}")
+    if parents:
+        for par in PARENTS:
+            p = BLOCKS / f"{par}.sp"
+            if p.exists():
+                lines.append(f".include {p}")
+    return "\n".join(lines) + "\n"
+
+
+def workdir(name: str) -> Path:
+    """A run folder of its own: under $SIGNOFF_DIR when signoff runs us, else build/runs/."""
+    base = Path(os.environ.get("SIGNOFF_DIR", ROOT / "build" / "runs" / corner_name()))
+    d = base / name
+    d.mkdir(parents=True, exist_ok=True)
+    return d
+
+
+SPICEINIT = """set num_threads=1
+set ng_nomodcheck
+set norefvalue
+set numdgt=10
+osdi {osdi}/psp103.osdi
+osdi {osdi}/psp103_nqs.osdi
+osdi {osdi}/r3_cmc.osdi
+osdi {osdi}/mosvar.osdi
+"""
+
+_VALUE = re.compile(r"^\s*([A-Za-z_][\w.]*)\s*=\s*([-+0-9.eE]+)\b")
+
+
+def run(deck: str, folder: Path, expect: list[str] | None = None, timeout: int = 3600) -> dict:
+    """Write deck.sp in folder, run ngspice there, return every 'name = number' it printed.
+
+    expect: names that must be present with a finite value (a failed .meas prints 'failed').
+    """
+    folder = Path(folder)
+    folder.mkdir(parents=True, exist_ok=True)
+    (folder / ".spiceinit").write_text(SPICEINIT.format(osdi=OSDI))
+    (folder / "deck.sp").write_text(deck)
+    env = dict(os.environ, PDK_ROOT=str(PDK_ROOT), PDK="ihp-sg13g2", OMP_NUM_THREADS="1")
+    try:
+        p = subprocess.run(["ngspice", "-b", "deck.sp"], cwd=folder, env=env,
+                           capture_output=True, text=True, timeout=timeout)
+    except subprocess.TimeoutExpired as e:
+        raise SimError(f"ngspice timed out after {timeout} s in {folder}") from e
+    log = p.stdout + "\n" + p.stderr
+    (folder / "ngspice.log").write_text(log)
+    if p.returncode != 0:
+        raise SimError(f"ngspice exited {p.returncode} in {folder}: {tail(log)}")
+    for bad in ("Error:", "ERROR", "doAnalyses: TRAN:  Timestep too small", "simulation(s) aborted"):
+        if bad in log:
+            raise SimError(f"ngspice reported '{bad}' in {folder}: {tail(log)}")
+    values = {}
+    for line in log.splitlines():
+        m = _VALUE.match(line)
+        if m:
+            try:
+                values[m.group(1).lower()] = float(m.group(2))
+            except ValueError:
+                pass
+    for name in expect or []:
+        if name.lower() not in values:
+            raise SimError(f"measure '{name}' missing or failed in {folder}: {tail(log)}")
+    return values
+
+
+def tail(text: str, n: int = 12) -> str:
+    return "\n".join(text.strip().splitlines()[-n:])
+
+
+def read_raw_ascii(path: Path) -> dict:
+    """Read an ngspice 'wrdata' file: first column time, then one column a vector, as written."""
+    import numpy as np
+    data = np.loadtxt(path)
+    return data
