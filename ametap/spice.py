@@ -153,10 +153,3 @@ def run(deck: str, folder: Path, expect: list[str] | None = None, timeout: int =
 
 def tail(text: str, n: int = 12) -> str:
     return "\n".join(text.strip().splitlines()[-n:])
-
-
-def read_raw_ascii(path: Path) -> dict:
-    """Read an ngspice 'wrdata' file: first column time, then one column a vector, as written."""
-    import numpy as np
-    data = np.loadtxt(path)
-    return data
