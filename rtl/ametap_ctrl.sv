@@ -301,6 +301,11 @@ module ametap_ctrl #(
 
     // Slave code: equal to the master for now. The +-phase trim (architecture, 'Registers')
     // enters here, applied one code per cycle to the combined code c*K + t with carry.
+    // Rule for the trim (issue 4, case 4; not built yet): K must be measured before a trim may
+    // carry into the coarse code (step one master unit's coarse code and count the single-unit
+    // fine steps, spread over the four units, that rebalance the detector); with K left at its
+    // reset value a carry can move the edge earlier instead of later. The trim bench must show a
+    // monotonic slave delay over the whole trim range, across a carry.
     logic [CW-1:0] cs_nx, ts_nx;
     assign cs_nx = c_nx;
     assign ts_nx = t_nx;
