@@ -11,11 +11,15 @@ same d_cosim top. It starts by preset two fine codes short of the lock code (a p
 until lock is raised and held for 8 divided-clock cycles.
 
 Run 2, reference: the whole analog top on transistors (receiver, four master units, detector,
-retimer, slave unit, both output buffers, divider), codes held at the two codes the settled loop
-dithers between (no logic acts within these cycles: the logic steps at most once every three
-divided-clock cycles), for sixteen reference cycles. It shows the right count (every reference edge
-leaves U4 and clk90 once, the divider divides by 8) and corrections of the right sign (up = 1 at the
-lower code, up = 0 at the upper), and gives the static error of the 90 degree edge and the power.
+retimer, slave unit, both output buffers, divider) for sixteen reference cycles, codes held static
+(no logic acts within these cycles: the logic steps at most once every three divided-clock cycles).
+The slave takes the two codes the settled loop dithers between, the lower for the first half and
+the upper for the second (each loaded through the retimer by a toggle of ld); the master takes two
+fine codes below the lower, then two above the upper: a phase error each way. It shows the right
+count (each reference edge leaves U4 once about a period later and clk90 once, the divider divides
+by 8) and a correction of the right sign each way (up = 1 while the master is short, 0 while it is
+long); it gives the static error of the 90 degree edge at the dither codes, the master line's own
+phase error at its two codes, and the power of the analog supply.
 
 Figures (each names its run):
   locked            run 1 locked and held, and run 2 showed the right count and signs (1 or 0)
@@ -125,10 +129,11 @@ def thermo(code: int, n: int) -> list[int]:
 # ---------------------------------------------------------------- run 2: reference (transistors)
 REF_CYCLES = 16          # reference cycles simulated; the first two settle the retimer's load
 REF_T0_NS = 1.0          # first rising edge of the source
-REF_SWITCH_CYCLE = 8     # the master and slave words step from the lower to the upper dither code here
+REF_SWITCH_CYCLE = 8     # the master and slave words step from their first to their second code here
 
 
-def ref_deck(lower: tuple[int, int], upper: tuple[int, int], period_ns: float, vdd: float) -> str:
+def ref_deck(m_lo, m_hi, s_lo, s_hi, period_ns: float, vdd: float) -> str:
+    """Master at m_lo then m_hi, slave at s_lo then s_hi (each a (c, t) code), switching once."""
     per = period_ns * 1000.0
     t_switch = REF_T0_NS + (REF_SWITCH_CYCLE + 0.40) * period_ns  # master: while the reference is low
     lines = ["* ametap loop, run 2 of 2: ten-plus reference cycles on transistors, started in lock",
@@ -150,13 +155,11 @@ def ref_deck(lower: tuple[int, int], upper: tuple[int, int], period_ns: float, v
         if a == b:
             return f"V{name} {name} 0 {va}"
         return f"V{name} {name} 0 pwl(0 {va} {when_ns}n {va} {when_ns + 0.05:.3f}n {vb})"
-    lc, lt = lower; uc, ut = upper
-    for i, (a, b) in enumerate(zip(thermo(lc, NC), thermo(uc, NC))):
-        lines.append(bit_source(f"c_m{i}", a, b, t_switch))
-        lines.append(bit_source(f"c_s{i}", a, b, t_switch))
-    for i, (a, b) in enumerate(zip(thermo(lt, NF), thermo(ut, NF))):
-        lines.append(bit_source(f"t_m{i}", a, b, t_switch))
-        lines.append(bit_source(f"t_s{i}", a, b, t_switch))
+    for word, lo, hi in (("m", m_lo, m_hi), ("s", s_lo, s_hi)):
+        for i, (a, b) in enumerate(zip(thermo(lo[0], NC), thermo(hi[0], NC))):
+            lines.append(bit_source(f"c_{word}{i}", a, b, t_switch))
+        for i, (a, b) in enumerate(zip(thermo(lo[1], NF), thermo(hi[1], NF))):
+            lines.append(bit_source(f"t_{word}{i}", a, b, t_switch))
     # rst_n low at the start clears the retimer; ld toggles once to load the lower word, and once
     # more, with the slave word, to load the upper.
     lines.append("Vrst rst_n 0 pwl(0 0 0.3n 0 0.35n {vdd})")
@@ -173,10 +176,9 @@ wrdata ref.txt v(pad) v(clk90) v(clk0) v(clk_div) v(up) v(xtop.m4) v(xtop.rx_pdc
     return "\n".join(lines)
 
 
-def ref_run(lower, upper, period_ns: float, vdd: float, folder: Path) -> dict:
-    t_start = time.process_time()
+def ref_run(m_lo, m_hi, s_lo, s_hi, period_ns: float, vdd: float, folder: Path) -> dict:
     wall = time.time()
-    spice.run(ref_deck(lower, upper, period_ns, vdd), folder, timeout=3 * 3600)
+    spice.run(ref_deck(m_lo, m_hi, s_lo, s_hi, period_ns, vdd), folder, timeout=3 * 3600)
     t, v = read_wrdata(folder / "ref.txt")
     t = t * 1e9  # ns
     half = vdd / 2
@@ -189,28 +191,34 @@ def ref_run(lower, upper, period_ns: float, vdd: float, folder: Path) -> dict:
     div = crossings(t, v["v(clk_div)"], half)
     t_switch = REF_T0_NS + (REF_SWITCH_CYCLE + 0.40) * per
     end = t[-1]
-    # Count: in the window after the first two cycles, one edge of U4 and of clk90 for each
-    # reference edge, and a divided clock of eight reference periods.
+    # Count: after the first two cycles, each reference edge r has exactly one U4 edge within
+    # half a period of r + T (the master line is one period long), and each clk0 edge exactly one
+    # clk90 edge within the next period; the divided clock spans eight reference periods.
     w0 = REF_T0_NS + 2 * per
-    n_ref = int(np.sum((ref > w0) & (ref < end - per)))
-    n_u4 = int(np.sum((u4 > w0 + per) & (u4 < end)))   # U4's edge is about one period after its reference
-    n_ref_u4 = int(np.sum((ref > w0 + per) & (ref < end)))
-    n_c90 = int(np.sum((c90 > w0) & (c90 < end - 0.2 * per)))
-    n_c0 = int(np.sum((c0 > w0) & (c0 < end - 0.2 * per)))
+    refs = ref[(ref > w0) & (ref < end - 1.6 * per)]
+    n_ref = len(refs)
+    u4_ok = all(np.sum((u4 > r + per / 2) & (u4 <= r + 1.5 * per)) == 1 for r in refs)
+    c0s = c0[(c0 > w0) & (c0 < end - per)]
+    c90_ok = all(np.sum((c90 > e) & (c90 <= e + per)) == 1 for e in c0s)
+    phase = np.array([u4[(u4 > r + per / 2) & (u4 <= r + 1.5 * per)][0] - r - per
+                      for r in refs if np.any((u4 > r + per / 2) & (u4 <= r + 1.5 * per))]) * 1000.0
     div_ok = 1
     if len(div) >= 2:
         ratio = float(np.median(np.diff(div))) / per
         div_ok = int(abs(ratio - 8.0) < 0.05)
         res["div_ratio"] = ratio
-    elif len(div) == 1:
-        res["div_ratio"] = float("nan")  # one edge only in the window: counted, period not measured
     else:
         div_ok = 0
-    res["count_ok"] = int(n_u4 == n_ref_u4 and n_c90 == n_c0 and n_ref > 0 and div_ok == 1)
+    res["count_ok"] = int(u4_ok and c90_ok and n_ref >= 10 and len(c0s) >= 10 and div_ok == 1)
     res["ref_edges"] = n_ref
     # Signs: the detector's output, read just before each reference edge (its decision of the
     # previous edge), must be 1 at the lower code and 0 at the upper. The first decision after each
     # step may take a disturbed edge, so it is not judged.
+    refs_lo = [r for r in refs if w0 < r < t_switch - per]
+    refs_hi = [r for r in refs if r > t_switch + 2 * per]
+    ph = {r: p for r, p in zip([r for r in refs if np.any((u4 > r + per / 2) & (u4 <= r + 1.5 * per))], phase)}
+    res["phase_m_lo_ps"] = float(np.mean([ph[r] for r in refs_lo if r in ph]))
+    res["phase_m_hi_ps"] = float(np.mean([ph[r] for r in refs_hi if r in ph]))
     lo_reads = [level_at(t, v["v(up)"], r - 0.05) for r in ref if w0 < r < t_switch]
     hi_reads = [level_at(t, v["v(up)"], r - 0.05) for r in ref if t_switch + 2.5 * per < r]
     res["sign_lower_ok"] = int(len(lo_reads) >= 3 and all(x > 0.8 * vdd for x in lo_reads))
@@ -244,6 +252,9 @@ SETTLE_RELEASE_NS = 20.0  # rst_n release, between two rising edges of the divid
 SETTLE_CYCLES = 44        # divided-clock cycles after the release
 DAC_RISE_PS = 60.0        # the bridge's edge into the transistor detector, as a unit output's
 BRIDGE_PS = 1.0 + 1.0 + DAC_RISE_PS / 2  # adc_bridge + d_cosim output delay + half the dac ramp
+SETTLE_TMAX_PS = 5        # largest analog step: bounds how far a rejected step reaches back
+COSIM_LAG_MAX_PS = 5.0    # largest accepted d_cosim input lag (a fine step is 2 to 30 ps at tt)
+COSIM_REVERSAL = r"Error: time reversal \([^)]*\) in Icarus Shim VPI!"
 
 
 def settle_deck(vvp: Path, period_ns: float, vdd: float) -> str:
@@ -270,6 +281,10 @@ def settle_deck(vvp: Path, period_ns: float, vdd: float) -> str:
              f"Cl0 clk0 0 {OBUF_LOAD_FF}f",
              "Xdivl rx_ckb nc_div vdd 0 ametap_div8  $ the transistor divider, as the receiver's load",
              "Xpd rx_pdck u4 up vdd 0 ametap_pd",
+             "* the dummy of the retimer's clock input on every receiver driver, as in the analog top",
+             ] + [f"Xdn_{n} 0 {n} 0 0 sg13_lv_nmos w=6.8u l=0.13u ng=4\n"
+                  f"Xdp_{n} vdd {n} vdd vdd sg13_lv_pmos w=4.6u l=0.13u ng=2"
+                  for n in ("rx_u1", "rx_us", "rx_pdck", "rx_clk0")] + [
              "Cl_up up 0 3f   $ the logic's synchroniser input",
              "Vrst rst_a 0 pwl(0 0 {r}n 0 {r2}n {{vdd}})".format(r=SETTLE_RELEASE_NS, r2=SETTLE_RELEASE_NS + 0.05),
              "Vpre pre_a 0 {vdd}",
@@ -280,7 +295,7 @@ def settle_deck(vvp: Path, period_ns: float, vdd: float) -> str:
              f".model dbr dac_bridge(out_low=0 out_high={vdd} out_undef={vdd / 2} input_load=1e-15"
              f" t_rise={DAC_RISE_PS}p t_fall={DAC_RISE_PS}p)",
              ".control", "set wr_singlescale", "set wr_vecnames",
-             f"tran 20p {stop}n",
+             f"tran {SETTLE_TMAX_PS}p {stop}n",
              "wrdata settle.txt " + " ".join(f"v({n})" for n in shown + ["up", "rx_pdck"]),
              ".endc", ".end", ""]
     return "\n".join(lines)
@@ -306,11 +321,21 @@ def settle_run(table: dict, preset: tuple[int, int], div_cq_ps: float, period_ns
         f"localparam int C_INIT = {preset[0]};\nlocalparam int T_INIT = {preset[1]};\n")
     vvp = build.build("settle_top", folder, folder)
     wall = time.time()
-    spice.run(settle_deck(vvp, period_ns, vdd), folder, timeout=3 * 3600)
+    spice.run(settle_deck(vvp, period_ns, vdd), folder, timeout=3 * 3600, known=[COSIM_REVERSAL])
+    # d_cosim cannot take back a Verilog step when ngspice rejects an analog step, and reports the
+    # input event as a time reversal; the event then reaches the Verilog late by the reversal.
+    # That lag is measured here and bounded: above COSIM_LAG_MAX_PS the run does not count.
+    import re
+    rev = [(float(a) - float(b)) * 1e12 for a, b in
+           re.findall(r"time reversal \(([-+0-9.e]+)->([-+0-9.e]+)\)", (folder / "ngspice.log").read_text())]
     t, v = read_wrdata(folder / "settle.txt")
     t = t * 1e9
     half = vdd / 2
-    res = {"settle_minutes": (time.time() - wall) / 60.0}
+    res = {"settle_minutes": (time.time() - wall) / 60.0,
+           "cosim_reversals": len(rev), "cosim_lag_max_ps": max(rev, default=0.0)}
+    if res["cosim_lag_max_ps"] > COSIM_LAG_MAX_PS:
+        raise spice.SimError(f"settling run: d_cosim lag {res['cosim_lag_max_ps']:.1f} ps over "
+                             f"{COSIM_LAG_MAX_PS} ps ({len(rev)} reversals)")
     div_up = crossings(t, v["v(clk_div)"], half)
     div_up = div_up[div_up > SETTLE_RELEASE_NS]
     if len(div_up) < 10:

@@ -115,10 +115,13 @@ osdi {osdi}/mosvar.osdi
 _VALUE = re.compile(r"^\s*([A-Za-z_][\w.]*)\s*=\s*([-+0-9.eE]+)\b")
 
 
-def run(deck: str, folder: Path, expect: list[str] | None = None, timeout: int = 3600) -> dict:
+def run(deck: str, folder: Path, expect: list[str] | None = None, timeout: int = 3600,
+        known: list[str] | None = None) -> dict:
     """Write deck.sp in folder, run ngspice there, return every 'name = number' it printed.
 
     expect: names that must be present with a finite value (a failed .meas prints 'failed').
+    known: regular expressions of error lines that the caller measures and bounds itself (the
+    d_cosim time-reversal report); any other error line fails the run.
     """
     folder = Path(folder)
     folder.mkdir(parents=True, exist_ok=True)
@@ -134,9 +137,12 @@ def run(deck: str, folder: Path, expect: list[str] | None = None, timeout: int =
     (folder / "ngspice.log").write_text(log)
     if p.returncode != 0:
         raise SimError(f"ngspice exited {p.returncode} in {folder}: {tail(log)}")
+    checked = log
+    for pattern in known or []:
+        checked = re.sub(pattern, "", checked)
     for bad in ("Error:", "ERROR", "doAnalyses: TRAN:  Timestep too small", "simulation(s) aborted"):
-        if bad in log:
-            raise SimError(f"ngspice reported '{bad}' in {folder}: {tail(log)}")
+        if bad in checked:
+            raise SimError(f"ngspice reported '{bad}' in {folder}: {tail(checked)}")
     values = {}
     for line in log.splitlines():
         m = _VALUE.match(line)

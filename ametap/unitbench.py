@@ -1,7 +1,8 @@
 """Delay-unit bench: per-code rising and falling delays of one unit, and the unit's figures.
 
 The unit under test (DUT) is driven by a copy of a unit at code (0, 0), so its input edge is a
-real unit-output edge, and loaded by a copy of a unit, as in the master line. Many codes run in
+real unit-output edge, and loaded as a unit output is in the analog top: the next unit's input
+inverter, the unit-to-unit wire and the dummy of the retimer's clock input. Many codes run in
 one transient: each code has a slot; the DUT's input rises 0.1 ns into the slot, stays high for
 half the period and falls; the code bits (PWL sources) switch near the slot end, when the DUT
 holds no edge. The slot is long enough for the slowest edge guessed for that code, and the run
@@ -77,6 +78,12 @@ def _deck(points, corner, temp, period_ns):
              "Va a 0 pwl(" + " ".join(pw) + ")"]
     zeros = " ".join(["vss"] * (N_C + N_T))
     lines.append(f"XD a i {zeros} vdd vss ametap_unit")          # driver: a copy of a unit
+    # The driver's output carries what every unit output carries in the analog top (the wire and
+    # the retimer clock-input dummy), so the DUT's input edge is a loop edge
+    # (docs/notes/unit-bench-driver-load.md).
+    lines.append("Cwi i vss 4f  $ unit-to-unit wire, as Cw_m1 in the analog top")
+    lines.append("XDin vss i vss vss sg13_lv_nmos w=6.8u l=0.13u ng=4  $ retimer clock-input dummy")
+    lines.append("XDip vdd i vdd vdd sg13_lv_pmos w=4.6u l=0.13u ng=2")
     # code bits: value of slot j holds from the switch time at the end of slot j-1
     names = [f"c{j}" for j in range(N_C)] + [f"t{i}" for i in range(N_T)]
     sw = sws
@@ -88,9 +95,16 @@ def _deck(points, corner, temp, period_ns):
                 pts += [f"{sw[j-1]:.5e} {vals[j-1]*vdd}", f"{sw[j-1]+50e-12:.5e} {vals[j]*vdd}"]
         lines.append(f"Vb{name} b{name} 0 pwl(" + " ".join(pts) + ")")
     lines.append("XU i o " + " ".join(f"b{n}" for n in names) + " vddu vss ametap_unit")
-    lines.append(f"XL o z {zeros} vdd vss ametap_unit")           # load: a copy of a unit
-    lines.append("XPz zz z vdd vdd sg13_lv_pmos w=2u l=0.13u ng=1")  # the load unit's own load
-    lines.append("XNz zz z vss vss sg13_lv_nmos w=1u l=0.13u ng=1")
+    # Load: what a unit output drives in the analog top (blocks/ametap_analog.sp): the next
+    # unit's input inverter (the unit-input load, nmos 1u / pmos 2u), the 4 fF unit-to-unit wire,
+    # and the dummy of the retimer's clock input that every unit output carries. The rest of a
+    # load unit does not reach the DUT's output, so it is not simulated.
+    lines.append("XPl z o vdd vdd sg13_lv_pmos w=2u l=0.13u ng=1   $ next unit's input inverter")
+    lines.append("XNl z o vss vss sg13_lv_nmos w=1u l=0.13u ng=1")
+    lines.append("Cz z vss 5f   $ its output's own load inside the next unit (estimate)")
+    lines.append("Cwo o vss 4f  $ unit-to-unit wire, as Cw_m1 in the analog top")
+    lines.append("XDn vss o vss vss sg13_lv_nmos w=6.8u l=0.13u ng=4  $ retimer clock-input dummy")
+    lines.append("XDp vdd o vdd vdd sg13_lv_pmos w=4.6u l=0.13u ng=2")
     ctl = [".control", f"tran 10p {ends[-1]:.5e} 0 {TMAX_PS}p"]
     for j in range(1, len(seq)):
         s, sw_j = starts[j], sw[j - 1] if j - 1 < len(sw) else None

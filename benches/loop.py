@@ -49,12 +49,17 @@ def main() -> int:
 
     # 0. The tables this corner's runs are fitted to.
     wall = time.time()
-    coarse_pts = [(c, t) for c in range(loopbench.NC) for t in (0, loopbench.NF)]
-    table = unitbench.delay_table(coarse_pts, base / "table_coarse")
-    c_lock = min((c for c in range(loopbench.NC)
-                  if 4 * table[(c, 0)][0] <= per_ps <= 4 * table[(c, loopbench.NF)][0]),
-                 key=lambda c: abs(4 * (table[(c, 0)][0] + table[(c, loopbench.NF)][0]) / 2 - per_ps),
-                 default=None)
+    # Coarse codes at fine codes 0 and 16, a batch of ten at a time from the shortest, until one
+    # puts a quarter period inside its fine range (the lock sits at the low coarse codes at 500 MHz).
+    table, c_lock = {}, None
+    for lo in range(0, loopbench.NC, 10):
+        batch = [(c, t) for c in range(lo, min(lo + 10, loopbench.NC)) for t in (0, loopbench.NF)]
+        table.update(unitbench.delay_table(batch, base / f"table_coarse{lo}"))
+        inside = [c for c in range(min(lo + 10, loopbench.NC))
+                  if 4 * table[(c, 0)][0] <= per_ps <= 4 * table[(c, loopbench.NF)][0]]
+        if inside:
+            c_lock = min(inside, key=lambda c: abs(2 * (table[(c, 0)][0] + table[(c, loopbench.NF)][0]) - per_ps))
+            break
     if c_lock is None:
         raise spice.SimError("no coarse code puts one period inside its fine range at 500 MHz")
     fine_pts = [(c, t) for c in (c_lock,) for t in range(loopbench.NF + 1)]
@@ -86,7 +91,11 @@ def main() -> int:
     w_lo = n_lo / max(n_lo + n_hi, 1)
 
     # 2. Reference run on transistors.
-    r = loopbench.ref_run(lower, upper, PERIOD_NS, vdd, base / "ref")
+    # The master two fine codes either side of the dither (a phase error each way, so that the
+    # sign of the correction is unambiguous), the slave at the dither codes themselves.
+    m_lo = (lower[0], max(lower[1] - 2, 0))
+    m_hi = (upper[0], min(upper[1] + 2, loopbench.NF))
+    r = loopbench.ref_run(m_lo, m_hi, lower, upper, PERIOD_NS, vdd, base / "ref")
     static = w_lo * r["err90_lower_ps"] + (1 - w_lo) * r["err90_upper_ps"]
     locked = int(s["locked"] == 1 and r["count_ok"] == 1 and r["sign_lower_ok"] == 1
                  and r["sign_upper_ok"] == 1)
@@ -95,7 +104,9 @@ def main() -> int:
           f"locked {s['locked']}, cycles {s['settle_cycles']:.1f}, dither {lower} x{n_lo} / {upper} x{n_hi}")
     print(f"# reference run (transistors alone, {loopbench.REF_CYCLES} reference cycles): count_ok {r['count_ok']}, "
           f"sign at lower {r['sign_lower_ok']}, at upper {r['sign_upper_ok']}, "
-          f"clk90-clk0-T/4 {r['err90_lower_ps']:.2f} / {r['err90_upper_ps']:.2f} ps, divider ratio {r.get('div_ratio')}")
+          f"clk90-clk0-T/4 {r['err90_lower_ps']:.2f} / {r['err90_upper_ps']:.2f} ps, divider ratio {r.get('div_ratio')}, "
+          f"master phase error {r['phase_m_lo_ps']:.1f} ps at {m_lo} / {r['phase_m_hi_ps']:.1f} ps at {m_hi}; "
+          f"d_cosim lag max {s['cosim_lag_max_ps']:.2f} ps over {s['cosim_reversals']} reversals")
     print(f"locked = {locked}")
     print(f"settle_cycles = {s['settle_cycles']:.2f}")
     print(f"settle_locked = {s['locked']}")

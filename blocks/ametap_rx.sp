@@ -13,18 +13,18 @@ XP1 a in vdd vdd sg13_lv_pmos w=11u l=0.13u ng=4 ; fan-out ~1.5: 6.6u gave 91.5 
 XN1 a in vss vss sg13_lv_nmos w=5u l=0.13u ng=4  ; 1/2.2 of the pmos: equal rise/fall on node a
 Cwa a vss 5f ; wire estimate: ~25 um of metal fanning node a out to five gates, 0.2 fF/um
 * four identical drivers: fan-out ~2 into one unit-input load (~5 fF) + Cw 15 fF
-XP21 o1 a vdd vdd sg13_lv_pmos w=4.4u l=0.13u ng=2 ; driver to U1: 2.2 x nmos, balanced edges
-XN21 o1 a vss vss sg13_lv_nmos w=2u l=0.13u ng=2   ; driver to U1: ~20 fF load at fan-out ~2
-XP22 o2 a vdd vdd sg13_lv_pmos w=4.4u l=0.13u ng=2 ; driver to US: identical to U1's (R11)
-XN22 o2 a vss vss sg13_lv_nmos w=2u l=0.13u ng=2   ; driver to US: identical to U1's (R11)
-XP23 o3 a vdd vdd sg13_lv_pmos w=4.4u l=0.13u ng=2 ; driver to PD.ck: identical to U1's (R11)
-XN23 o3 a vss vss sg13_lv_nmos w=2u l=0.13u ng=2   ; driver to PD.ck: identical to U1's (R11)
-XP24 o4 a vdd vdd sg13_lv_pmos w=4.4u l=0.13u ng=2 ; driver to clk0 OBUF: identical (R11)
-XN24 o4 a vss vss sg13_lv_nmos w=2u l=0.13u ng=2   ; driver to clk0 OBUF: identical (R11)
-Cw1 o1 vss 15f ; wire estimate: ~75 um to its load at 0.2 fF/um; all four equal by design
-Cw2 o2 vss 15f ; wire estimate: equal to Cw1 (matched routes, R11)
-Cw3 o3 vss 15f ; wire estimate: equal to Cw1 (matched routes, R11)
-Cw4 o4 vss 15f ; wire estimate: equal to Cw1 (matched routes, R11)
+XP21 o1 a vdd vdd sg13_lv_pmos w=2u l=0.13u ng=2 ; driver to U1: the unit's output inverter exactly (R11: U1 and US see a unit-output edge)
+XN21 o1 a vss vss sg13_lv_nmos w=1u l=0.13u ng=2   ; driver to U1: the unit's output inverter exactly
+XP22 o2 a vdd vdd sg13_lv_pmos w=2u l=0.13u ng=2 ; driver to US: identical to U1's (R11)
+XN22 o2 a vss vss sg13_lv_nmos w=1u l=0.13u ng=2   ; driver to US: identical to U1's (R11)
+XP23 o3 a vdd vdd sg13_lv_pmos w=2u l=0.13u ng=2 ; driver to PD.ck: identical to U1's (R11)
+XN23 o3 a vss vss sg13_lv_nmos w=1u l=0.13u ng=2   ; driver to PD.ck: identical to U1's (R11)
+XP24 o4 a vdd vdd sg13_lv_pmos w=2u l=0.13u ng=2 ; driver to clk0 OBUF: identical (R11)
+XN24 o4 a vss vss sg13_lv_nmos w=1u l=0.13u ng=2   ; driver to clk0 OBUF: identical (R11)
+Cw1 o1 vss 6f ; wire estimate: as a unit's output hop (2 fF in the unit + 4 fF in the top), the receiver placed at the line's head; all four equal by design
+Cw2 o2 vss 6f ; wire estimate: equal to Cw1 (matched routes, R11)
+Cw3 o3 vss 6f ; wire estimate: equal to Cw1 (matched routes, R11)
+Cw4 o4 vss 6f ; wire estimate: equal to Cw1 (matched routes, R11)
 * DIV8 branch: two unit-size inverters keep the divider's load off node a's timing
 XP31 ab a vdd vdd sg13_lv_pmos w=2.2u l=0.13u ng=1 ; light isolation stage, balanced 2.2:1
 XN31 ab a vss vss sg13_lv_nmos w=1u l=0.13u ng=1   ; light isolation stage
