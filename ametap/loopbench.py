@@ -59,14 +59,22 @@ def code_of(c: int, t: int, k: int = 13) -> int:
 
 
 def lock_code(table: dict, period_ps: float) -> tuple[int, int]:
-    """The (c, t) whose four-unit rising delay is nearest the period, preferring t in the fine middle."""
-    best = None
-    for (c, t), (dr, df) in table.items():
-        err = abs(4 * dr - period_ps)
-        key = (err, abs(t - 8))
-        if best is None or key < best[0]:
-            best = (key, (c, t))
-    return best[1]
+    """The first code of one coarse code at which the four-unit line is late (4 d_rise >= T).
+
+    The settled loop dithers between this code and the one below it. The settling run presets two
+    fine codes below it, so the detector reverses within three steps even if this estimate is one
+    code off; the logic's preset guard abandons a preset that has not reversed within four
+    (issue 4, case 3), and with a preset nearer two below the nearest code an estimate one code
+    low met that limit at ss (docs/notes/loop-preset-margin.md).
+    """
+    cs = {c for (c, _t) in table}
+    if len(cs) != 1:
+        raise ValueError("lock_code takes the fine codes of one coarse code")
+    late = sorted((t, c) for (c, t), (dr, _df) in table.items() if 4 * dr >= period_ps)
+    if not late:
+        raise ValueError("no fine code of this coarse code makes the line late")
+    t, c = late[0]
+    return (c, t)
 
 
 def write_unit_table(table: dict, path: Path) -> None:

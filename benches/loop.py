@@ -66,7 +66,7 @@ def main() -> int:
     table.update(unitbench.delay_table(fine_pts, base / "table_fine"))
     cq = divider_cq_ps(corner)
     table_minutes = (time.time() - wall) / 60.0
-    lock = loopbench.lock_code({k: v for k, v in table.items() if k[0] == c_lock}, per_ps)
+    lock = loopbench.lock_code({k: v for k, v in table.items() if k[0] == c_lock}, per_ps)  # first late code
     preset = (lock[0], lock[1] - 2)
     if preset[1] < 0:
         raise spice.SimError(f"lock code {lock} leaves no room for a preset two fine codes short")

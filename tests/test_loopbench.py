@@ -43,10 +43,13 @@ def test_level_at_reads_between_edges():
     assert loopbench.level_at(t, v, 2.5) == pytest.approx(0.0)
 
 
-def test_lock_code_is_nearest_the_period():
+def test_lock_code_is_the_first_late_code():
     table = {(2, k): (470.0 + 5.0 * k, 472.0 + 5.0 * k) for k in range(17)}
-    # 4 x d_rise = 2000 ps at k = 6 (500 ps)
+    # 4 x d_rise = 1980 ps at k = 5 (early), 2000 ps at k = 6 (late: >= T), 2020 ps at k = 7
     assert loopbench.lock_code(table, 2000.0) == (2, 6)
+    assert loopbench.lock_code(table, 2001.0) == (2, 7)
+    with pytest.raises(ValueError):
+        loopbench.lock_code(table, 9999.0)
 
 
 def test_thermometer_words():
