@@ -39,6 +39,7 @@ from pathlib import Path
 import numpy as np
 
 from ametap import spice
+from ametap.wave import crossings, level_at  # noqa: F401 (used by benches/loop.py through this module)
 
 ROOT = spice.ROOT
 COSIM = ROOT / "benches" / "cosim"
@@ -118,16 +119,6 @@ def read_wrdata(path: Path) -> tuple[np.ndarray, dict]:
     return data[:, 0], cols
 
 
-def crossings(t: np.ndarray, v: np.ndarray, level: float, rising: bool = True) -> np.ndarray:
-    """Times where v crosses level (linear interpolation), rising or falling."""
-    a, b = v[:-1], v[1:]
-    idx = np.nonzero((a < level) & (b >= level))[0] if rising else np.nonzero((a > level) & (b <= level))[0]
-    frac = (level - a[idx]) / (b[idx] - a[idx])
-    return t[idx] + frac * (t[idx + 1] - t[idx])
-
-
-def level_at(t: np.ndarray, v: np.ndarray, when: float) -> float:
-    return float(np.interp(when, t, v))
 
 
 def thermo(code: int, n: int) -> list[int]:

@@ -28,6 +28,7 @@ import numpy as np
 
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 from ametap import spice  # noqa: E402
+from ametap.wave import crossings  # noqa: E402
 
 TR = 60e-12
 NCYC = 48
@@ -64,13 +65,6 @@ wrdata wave.txt v(ckb) v(q)
 """
 
 
-def crossings(t, v, level, rising):
-    s = v - level
-    if rising:
-        idx = np.where((s[:-1] < 0) & (s[1:] >= 0))[0]
-    else:
-        idx = np.where((s[:-1] > 0) & (s[1:] <= 0))[0]
-    return t[idx] + (t[idx + 1] - t[idx]) * (-s[idx]) / (s[idx + 1] - s[idx])
 
 
 def measure(f: float, vdd: float) -> dict:

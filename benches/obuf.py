@@ -21,6 +21,7 @@ import numpy as np
 
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 from ametap import spice  # noqa: E402
+from ametap.wave import crossings  # noqa: E402
 
 TEDGE = 60e-12
 CPIN = 2.970e-15          # sg13g2_dfrbp_1 CLK rise_capacitance, typ 1.20 V 25 C Liberty
@@ -57,12 +58,6 @@ tran 2p {stop:.4e} 0 2p
     s += ".endc\n.end\n"
     return s
 
-
-def crossings(t, v, level, rising):
-    a, b = v[:-1], v[1:]
-    idx = np.where((a < level) & (b >= level))[0] if rising else \
-        np.where((a > level) & (b <= level))[0]
-    return t[idx] + (level - a[idx]) * (t[idx + 1] - t[idx]) / (b[idx] - a[idx])
 
 
 def main() -> int:

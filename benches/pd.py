@@ -31,6 +31,7 @@ import numpy as np
 
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 from ametap import spice  # noqa: E402
+from ametap.wave import crossings  # noqa: E402
 
 T = 2e-9          # 500 MHz
 TR = 60e-12       # ideal source edge into the first driver inverter
@@ -96,13 +97,6 @@ def simulate(skews: list[float], name: str) -> tuple[dict, np.ndarray]:
     return vals, np.column_stack([t, data[:, 1], data[:, 3], data[:, 5]])
 
 
-def crossings(t, v, level, rising):
-    s = v - level
-    if rising:
-        idx = np.where((s[:-1] < 0) & (s[1:] >= 0))[0]
-    else:
-        idx = np.where((s[:-1] > 0) & (s[1:] <= 0))[0]
-    return t[idx] + (t[idx + 1] - t[idx]) * (-s[idx]) / (s[idx + 1] - s[idx])
 
 
 def analyse(w: np.ndarray, n: int, vdd: float) -> dict:

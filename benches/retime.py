@@ -34,6 +34,7 @@ import numpy as np
 
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 from ametap import spice  # noqa: E402
+from ametap.wave import crossings  # noqa: E402
 
 FREQ = 600e6
 PER = 1 / FREQ
@@ -109,11 +110,6 @@ wrdata wave.txt {" ".join(vecs)}
     return s, vecs
 
 
-def crossings(t, v, level):
-    a, b = v[:-1], v[1:]
-    idx = np.where(((a < level) & (b >= level)) | ((a > level) & (b <= level)))[0]
-    return t[idx] + (level - a[idx]) * (t[idx + 1] - t[idx]) / (b[idx] - a[idx])
-
 
 def main() -> int:
     ap = argparse.ArgumentParser()
@@ -167,7 +163,7 @@ def main() -> int:
     events = [(T_A, WORD_A, T_B), (T_B, WORD_B, T_D), (T_D, WORD_C, STOP)]
     cycles, lat = [], []
     load_fails = []
-    all_x = {q: crossings(t, w[q], vdd / 2) for q in outs}
+    all_x = {q: crossings(t, w[q], vdd / 2, rising=None) for q in outs}
     for q, xs in all_x.items():
         for x in xs[xs > T_RST[1]]:
             e = ck_r[ck_r <= x]
@@ -197,7 +193,7 @@ def main() -> int:
     load_ok = int(not load_fails and len(cycles) == 3)
 
     # capture pulse width on node p (first pulse after the first toggle)
-    px = crossings(t, w["v(xr.p)"], vdd / 2)
+    px = crossings(t, w["v(xr.p)"], vdd / 2, rising=None)
     px = px[px > T_A]
     pulse = px[1] - px[0] if len(px) >= 2 else float("nan")
 

@@ -21,6 +21,7 @@ import numpy as np
 
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 from ametap import spice  # noqa: E402
+from ametap.wave import crossings  # noqa: E402
 
 TEDGE = 60e-12          # source edge, 0 to 100 %
 OUTS = ["in", "o1", "o2", "o3", "o4", "ob"]
@@ -56,13 +57,6 @@ Xrx in o1 o2 o3 o4 ob vddrx 0 ametap_rx
     s += ".endc\n.end\n"
     return s
 
-
-def crossings(t, v, level, rising):
-    """Times where v crosses level in one direction, linearly interpolated."""
-    a, b = v[:-1], v[1:]
-    idx = np.where((a < level) & (b >= level))[0] if rising else \
-        np.where((a > level) & (b <= level))[0]
-    return t[idx] + (level - a[idx]) * (t[idx + 1] - t[idx]) / (b[idx] - a[idx])
 
 
 def main() -> int:
