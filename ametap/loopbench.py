@@ -218,7 +218,10 @@ def ref_run(m_lo, m_hi, s_lo, s_hi, period_ns: float, vdd: float, folder: Path) 
     ph = {r: p for r, p in zip([r for r in refs if np.any((u4 > r + per / 2) & (u4 <= r + 1.5 * per))], phase)}
     res["phase_m_lo_ps"] = float(np.mean([ph[r] for r in refs_lo if r in ph]))
     res["phase_m_hi_ps"] = float(np.mean([ph[r] for r in refs_hi if r in ph]))
-    lo_reads = [level_at(t, v["v(up)"], r - 0.05) for r in ref if w0 < r < t_switch]
+    # The read before reference edge k is the decision on edge k - 1; the line's first edge leaves
+    # the DC operating point and is no steady-state edge, so reads start at the fourth reference
+    # edge (docs/notes/loop-ref-count.md).
+    lo_reads = [level_at(t, v["v(up)"], r - 0.05) for r in ref if REF_T0_NS + 3 * per < r < t_switch]
     hi_reads = [level_at(t, v["v(up)"], r - 0.05) for r in ref if t_switch + 2.5 * per < r]
     res["sign_lower_ok"] = int(len(lo_reads) >= 3 and all(x > 0.8 * vdd for x in lo_reads))
     res["sign_upper_ok"] = int(len(hi_reads) >= 3 and all(x < 0.2 * vdd for x in hi_reads))

@@ -36,9 +36,9 @@ transistors alone; docs/loop-runtime.md says why); each names its run. Runs of 2
 | specification row | limit | tt | ss | ff | run | status |
 |---|---|---|---|---|---|---|
 | lock_tt: loop reaches and holds lock | 1 | 1 | | | loop: settling run locked in 19.3 divided-clock cycles and held; reference run on transistors: every edge counted, correction of the right sign both ways | met |
-| lock_corners | 1 | 1 | SS_LOCK | 1 | loop, each corner (ff: 22.2 cycles) | SS_STATUS |
-| static_error_ss: mean 90 degree error | <= 12 ps | 4.2 | SS_ERR | 4.7 | loop, reference run on transistors at the settled dither codes | SS_ERR_STATUS |
-| power_tt: analog power, 500 MHz | <= 5 mW | 1.00 | | 1.40 | loop, reference run on transistors | met |
+| lock_corners | 1 | 1 | 1 | 1 | loop, each corner (ss and ff: 22.2 cycles) | met |
+| static_error_ss: mean 90 degree error | <= 12 ps | 4.2 | 6.1 | 4.7 | loop, reference run on transistors at the settled dither codes, weighted by the settling run's dither | met (the row binds at ss) |
+| power_tt: analog power, 500 MHz | <= 5 mW | 1.00 | 0.86 | 1.40 | loop, reference run on transistors | met |
 | delay_min_ss: unit at minimum code | <= 395 ps | | 489 (125 C), 468 (-40 C) | | unit bench | not met |
 | delay_max_ff: unit max less one step | >= 625 ps | | | 1550 (-40 C), 1669 (125 C) | unit bench | met |
 | fine_overlap: fine range beyond one step | >= 20 % | 94 | 107 | 75 | unit bench | met |

@@ -36,7 +36,7 @@ that made the README's figures.
 |---|---|---|---|---|
 | tt | 5.9 | 6.2 | 8.8 | `make loop CORNER=tt`, 2026-12-21, while 12 other single-thread simulations shared the 8 cores |
 | ff | 6.8 | 4.9 | 9.4 | `make loop CORNER=ff`, same session and load |
-| ss | SS_T | SS_S | SS_R | `make loop CORNER=ss`, same session, second run (docs/notes/loop-preset-margin.md) |
+| ss | 4.2 | 5.5 | 8.8 | `make loop CORNER=ss`, same session, second run (docs/notes/loop-preset-margin.md) |
 
 Each corner's loop bench thus takes about 20 to 25 minutes, well inside the 30 minutes a corner
 that the specification allows; the whole loop on transistors (all 3,139 transistors for the 640 ns

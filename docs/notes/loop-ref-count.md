@@ -15,3 +15,10 @@ driven by a unit while in the loop it is driven by the receiver; a few ps betwee
 than a fine step at low codes (2 to 3 ps at tt), so at the dither codes themselves the transistor
 detector's sign may legitimately go either way. Two codes either side leaves no doubt about the
 sign expected, and the master line's own phase error at both codes is printed.
+
+**Second failure, the sign window (ss, 2026-12-21).** The reference run at ss reported the lower
+sign wrong although the master line was 29.8 ps early at every steady edge. The read before the
+third reference edge is the detector's decision on the second pair of edges, whose U4 edge was the
+line's first, leaving the DC operating point 9.3 ps late; the detector rightly said late. The reads
+now start at the fourth reference edge; re-reading the same run's waveforms gave the right sign at
+both codes.
