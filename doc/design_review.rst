@@ -29,10 +29,14 @@ Fixed in the coarse line by make-before-break: each element's select comes throu
 inverter that rises fast and falls slowly, so on an upward step the forward enable rises and the
 next element settles before the turn-back is released, and on a downward step the turn-back
 enables first. ``benches/glitch.py`` steps the code up and down by one at codes 4 to 7 with the
-line's input held high and held low and counts output transitions; its result is in
-docs/notes/coarse-glitch.md. The specification's full check (every +-1 step of the slave at 600
-MHz, all corners, trim extremes, counting clk90 edges) is not built yet and stands in
-signoff/pending.
+line's input held high and held low and counts output transitions: 0 at tt, ss and ff, with the
+select falling 5.9, 7.5 and 5.0 NAND delays after the enable (at least 4 needed) and rising within
+0.84, 0.81 and 0.86 (at most 1) (schematic; docs/notes/coarse-select-skew.md). Not yet shown: that
+the glitch bench catches the fault it guards against (with the select's skew reversed it still
+counted 0 at tt, where the race is near balance), so this case is fixed in the circuit but its
+bench's power to catch a regression is unproven. The specification's full check (every +-1 step of
+the slave at 600 MHz, all corners, trim extremes, counting clk90 edges) is not built yet and
+stands in signoff/pending.
 
 3. Preset start locked at two periods
 -------------------------------------

@@ -30,8 +30,10 @@ degree edge is clk90 − clk0. Blocks: `blocks/` (one hand-written subcircuit a 
 All figures below are from the schematic, with estimated wire loads; no block is drawn yet. The
 loop figures come from the loop bench (`benches/loop.py`, the specification's two-run form:
 a settling run with behavioural units fitted at the corner, then sixteen reference cycles on
-transistors alone; docs/loop-runtime.md says why); each names its run. Runs of 2026-12-21 by hand
-(`make loop CORNER=..`, `python3 benches/unit.py --corner .. --temp ..`); CI repeats them all.
+transistors alone; docs/loop-runtime.md says why); each names its run. Figures are those of the
+CI run of 2026-12-21 on a clean clone (`bash .ci/run`: `signoff run signoff/ametap.toml`, verdict
+SIGNOFF OPEN, 7 of 18 rows met, the rest in signoff/pending); the hand runs before it
+(`make loop CORNER=..`, `python3 benches/unit.py --corner .. --temp ..`) gave the same figures.
 
 | specification row | limit | tt | ss | ff | run | status |
 |---|---|---|---|---|---|---|
@@ -41,21 +43,27 @@ transistors alone; docs/loop-runtime.md says why); each names its run. Runs of 2
 | power_tt: analog power, 500 MHz | <= 5 mW | 1.00 | 0.86 | 1.40 | loop, reference run on transistors | met |
 | delay_min_ss: unit at minimum code | <= 395 ps | | 489 (125 C), 468 (-40 C) | | unit bench | not met |
 | delay_max_ff: unit max less one step | >= 625 ps | | | 1550 (-40 C), 1669 (125 C) | unit bench | met |
-| fine_overlap: fine range beyond one step | >= 20 % | 94 | 107 | 75 | unit bench | met |
-| fine_monotonic: smallest signed fine step | >= 0 ps | +1.39 | +3.10 | +0.70 | unit bench | met |
+| (unit at minimum code, for reference) | | 343 | | 248 (-40 C) | unit bench | |
+| fine_overlap: fine range beyond one step | >= 20 % | 93.3 | 106.7 | 75.0 | unit bench | met |
+| fine_monotonic: smallest signed fine step | >= 0 ps | +1.33 | +3.10 | +0.66 | unit bench | met |
 | model_agreement, spread_mismatch, duty_corners, duty_mismatch, supply_ripple, lock_time, logic_bench, flow_* | | | | | | not built yet (signoff/pending) |
 | random_jitter (stretch) | <= 1 ps rms | | | | | not built yet |
 
-Other figures (schematic, by bench and corner): unit power 264 uW at tt (unit bench, code (12,8));
+Other figures (schematic, by bench and corner): unit power 264 uW at tt (unit bench in CI, code (12,8));
 detector offset 0.0 ps at every corner, resolve 284 / 432 / 198 ps at tt / ss / ff (pd bench);
 divider ratio 8 at 350 to 700 MHz at every corner (div8 bench); receiver delay 66 ps at tt (rx
 bench); the four master units within 0.22 ps of each other at code (2,9), tt (match bench);
 retimer reset and load correct at every corner, 3 cycles a load (retime bench).
 
+![Loop settling at tt](docs/plots/lock_tt.png)
+![Delay unit tuning at ss and ff](docs/plots/tuning.png)
+
+The plots are made by `docs/plots/plot_runs.py` from the runs named in their titles.
+
 The unit's open problems, each in signoff/pending: its minimum delay at ss (489 ps at 125 C) is
 over the 395 ps row and over a quarter period at 600 MHz (417 ps), so at ss the line cannot yet
-serve 600 MHz; its fine steps are uneven (2 to 37 ps across the code range, against an 8 ps LSB
-budget), which costs static error; its coarse step is about 100 ps at ss (80 ps budget).
+serve 600 MHz; its fine steps are uneven (largest 36.7 ps at tt and 53.1 ps at ss, against an 8
+ps LSB budget at ss), which costs static error; its coarse step is about 100 ps at ss (80 ps budget).
 
 Every figure is from the schematic (no block is drawn yet) with estimated wire loads, and names
 the bench and corner that made it. Rows not yet met, and everything of the specification not built

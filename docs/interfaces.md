@@ -38,3 +38,23 @@ implementation, so that blocks written apart fit together.
 - `ametap/spice.py` writes and runs every deck: `header()`, `netlist()`, `run()`; one ngspice
   process, one thread (`set num_threads=1`), one folder a run. A failed measure raises an error.
 - trap integration; delay benches use a maximum step of 2 ps around the measured edges.
+
+## Where the implementation departs from the architecture, and why
+
+- **Detector hold stage.** The architecture names a NAND SR latch after the regenerative latch.
+  Fed straight from the latch nodes it gave a 2.5 ps history-dependent offset at tt; the detector
+  now has isolation inverters and a set/reset hold stage with a weak keeper (0.12 ps;
+  docs/notes/pd-sr-latch-memory.md).
+- **Retimer ports and clock.** The retimer has an `rst_n` port (issue 4, case 1), and it is
+  clocked from the slave unit's own output, not after the output buffer, with an equal dummy on
+  every other unit output and receiver driver (docs/notes/analog-retime-tap.md).
+- **Receiver drivers.** Each of the four drivers is the unit's output inverter exactly, into the
+  same wire as a unit's output hop, so U1 and the slave see the edge that U2 to U4 see (R11;
+  docs/notes/rx-driver-match.md).
+- **Synchroniser.** Its first flop takes `up` on the falling edge of clk_div, so a code is seen two
+  edges after it is set and the search steps every 2 cycles as the architecture plans; the line and
+  detector then settle within half a divided-clock cycle (docs/notes/rtl-sync-latency.md).
+- **Coarse line.** N = 24; the last element always turns the edge back, and each element's select
+  comes through a skewed inverter (make-before-break, issue 4 case 2).
+- **Lock flag.** The logic cannot measure the period, so "the master within 4 LSB of one period"
+  is not part of lock; the model must check it (not built yet).

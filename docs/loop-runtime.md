@@ -34,10 +34,12 @@ that made the README's figures.
 
 | corner | unit table (min) | settling run (min) | reference run (min) | run |
 |---|---|---|---|---|
-| tt | 5.9 | 6.2 | 8.8 | `make loop CORNER=tt`, 2026-12-21, while 12 other single-thread simulations shared the 8 cores |
-| ff | 6.8 | 4.9 | 9.4 | `make loop CORNER=ff`, same session and load |
-| ss | 4.2 | 5.5 | 8.8 | `make loop CORNER=ss`, same session, second run (docs/notes/loop-preset-margin.md) |
+| tt | 8.8 | 7.4 | 10.2 | CI run of 2026-12-21 on a clean clone: signoff ran the loop at three corners and the unit bench at seven corner-temperatures at once on 8 cores |
+| ss | 5.2 | 4.9 | 7.8 | same CI run |
+| ff | 5.0 | 4.9 | 9.3 | same CI run |
 
-Each corner's loop bench thus takes about 20 to 25 minutes, well inside the 30 minutes a corner
+Each corner's loop bench thus takes about 20 to 30 minutes on a shared machine, inside the 30 minutes a corner
 that the specification allows; the whole loop on transistors (all 3,139 transistors for the 640 ns
 the settling takes) was not run in this session.
+
+The whole spec check of that CI run took 2,159 s (36 minutes), and the CI run as a whole 36 minutes.

@@ -16,3 +16,16 @@ fine stage is a stack of tri-state legs (~55 ps tt a stage at t = 0). Sizing the
 **Next.** Stage 1 of the fine smaller than stage 2 (lighter load on return NAND 0), a stronger
 output inverter, or one fine stage's weak legs removed from the minimum path. Not done in this
 round.
+
+**Update, with the loop's own edges (2026-12-21).** After the unit bench's driver got the loads
+that every unit output carries in the analog top (docs/notes/unit-bench-driver-load.md), and the
+load the retimer dummy, the unit bench gave delay_min_ps = 489.10 at ss 125 C and 468.13 at ss
+-40 C (`python3 benches/unit.py --corner ss --temp 125` and `--temp -40`, schematic): 94 ps and 73
+ps over the row. The unit's input now sees a 69 ps edge (20 to 80 %, tt) and its output drives
+about 23 fF (the next input, 6 fF of wire and the ~14 fF dummy of the retimer's clock input), both
+heavier than in the first runs. This is more than a quarter period at 600 MHz (417 ps), so at ss
+the line cannot yet serve 600 MHz, and the search's guard against two periods (4 d(0,0) < T at
+600 MHz) does not hold there. Still open, in signoff/pending; the next round must take the minimum
+path down by about 100 ps at ss: a lighter retimer clock input (a unit-input-size inverter in front
+of its pulse gate) would take the dummy off every unit output, and the fine stage's minimum and the
+output inverter's drive are the other two terms.
