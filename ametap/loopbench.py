@@ -51,8 +51,9 @@ SOURCE = """Vsrc src 0 pulse(0 {vdd} {t0}n 60p 60p {hi}p {per}p)
 Xrsrc src pad 0 rppd w=4u l=0.5u b=0
 Xpad pad 0 cap_cmim w=10u l=10u
 """
-# The load of each output buffer: 8 kit flip-flop clock pins and 50 fF of wire (benches/obuf.py).
-OBUF_LOAD_FF = 50.0 + 8 * 2.5
+# The load of each output buffer outside the block: 8 kit flip-flop clock pins (sg13g2_dfrbp_1 CLK,
+# 2.970 fF, as benches/obuf.py); the 50 fF of clock wire is inside ametap_obuf.
+OBUF_LOAD_FF = 8 * 2.970
 
 
 def code_of(c: int, t: int, k: int = 13) -> int:
@@ -143,7 +144,7 @@ def ref_deck(m_lo, m_hi, s_lo, s_hi, period_ns: float, vdd: float) -> str:
     cm = " ".join(f"c_m{i}" for i in range(NC)); tm = " ".join(f"t_m{i}" for i in range(NF))
     cs = " ".join(f"c_s{i}" for i in range(NC)); ts = " ".join(f"t_s{i}" for i in range(NF))
     lines.append(f"Xtop pad clk90 clk0 clk_div up {cm} {tm} {cs} {ts} ld rst_n vdd 0 ametap_analog")
-    lines.append(f"Cl90 clk90 0 {OBUF_LOAD_FF}f   $ 8 flip-flop clock pins and 50 fF of wire")
+    lines.append(f"Cl90 clk90 0 {OBUF_LOAD_FF}f   $ 8 flip-flop clock pins (the wire is in the buffer)")
     lines.append(f"Cl0 clk0 0 {OBUF_LOAD_FF}f    $ the same on the reference edge")
     lines.append("Cl_up up 0 3f     $ the logic's synchroniser input")
     lines.append("Cl_div clk_div 0 5f $ the logic's clock pin (the divider's own buffer has the tree's wire)")
