@@ -31,16 +31,17 @@ All figures below are from the schematic, with estimated wire loads; no block is
 loop figures come from the loop bench (`benches/loop.py`, the specification's two-run form:
 a settling run with behavioural units fitted at the corner, then sixteen reference cycles on
 transistors alone; docs/loop-runtime.md says why); each names its run. Figures are those of the
-CI run of 2026-12-21 on a clean clone (`bash .ci/run`: `signoff run signoff/ametap.toml`, verdict
-SIGNOFF OPEN, 7 of 18 rows met, the rest in signoff/pending); the hand runs before it
-(`make loop CORNER=..`, `python3 benches/unit.py --corner .. --temp ..`) gave the same figures.
+CI run of 2026-12-21 on a clean clone made after the last change to a circuit or bench (`bash
+.ci/run`: `signoff run signoff/ametap.toml`, verdict SIGNOFF OPEN, 7 of 18 rows met, the rest in
+signoff/pending); hand runs before it (`make loop CORNER=..`, `python3 benches/unit.py --corner ..
+--temp ..`) agreed to within the last fix (docs/notes/loop-obuf-load.md).
 
 | specification row | limit | tt | ss | ff | run | status |
 |---|---|---|---|---|---|---|
-| lock_tt: loop reaches and holds lock | 1 | 1 | | | loop: settling run locked in 19.3 divided-clock cycles and held; reference run on transistors: every edge counted, correction of the right sign both ways | met |
+| lock_tt: loop reaches and holds lock | 1 | 1 | | | loop: settling run locked in 19.2 divided-clock cycles and held; reference run on transistors: every edge counted, correction of the right sign both ways | met |
 | lock_corners | 1 | 1 | 1 | 1 | loop, each corner (ss and ff: 22.2 cycles) | met |
-| static_error_ss: mean 90 degree error | <= 12 ps | 4.2 | 6.1 | 4.7 | loop, reference run on transistors at the settled dither codes, weighted by the settling run's dither | met (the row binds at ss) |
-| power_tt: analog power, 500 MHz | <= 5 mW | 1.00 | 0.86 | 1.40 | loop, reference run on transistors | met |
+| static_error_ss: mean 90 degree error | <= 12 ps | 4.2 | 6.1 | 4.6 | loop, reference run on transistors at the settled dither codes, weighted by the settling run's dither | met (the row binds at ss) |
+| power_tt: analog power, 500 MHz | <= 5 mW | 0.93 | 0.80 | 1.32 | loop, reference run on transistors | met |
 | delay_min_ss: unit at minimum code | <= 395 ps | | 489 (125 C), 468 (-40 C) | | unit bench | not met |
 | delay_max_ff: unit max less one step | >= 625 ps | | | 1550 (-40 C), 1669 (125 C) | unit bench | met |
 | (unit at minimum code, for reference) | | 343 | | 248 (-40 C) | unit bench | |

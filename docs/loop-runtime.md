@@ -34,12 +34,12 @@ that made the README's figures.
 
 | corner | unit table (min) | settling run (min) | reference run (min) | run |
 |---|---|---|---|---|
-| tt | 8.8 | 7.4 | 10.2 | CI run of 2026-12-21 on a clean clone: signoff ran the loop at three corners and the unit bench at seven corner-temperatures at once on 8 cores |
-| ss | 5.2 | 4.9 | 7.8 | same CI run |
-| ff | 5.0 | 4.9 | 9.3 | same CI run |
+| tt | 7.7 | 6.0 | 7.1 | final CI run of 2026-12-21 on a clean clone: signoff ran the loop at three corners and the unit bench at seven corner-temperatures at once on 8 cores |
+| ss | 3.8 | 3.2 | 5.3 | same CI run |
+| ff | 3.6 | 3.3 | 6.2 | same CI run |
 
 Each corner's loop bench thus takes about 20 to 30 minutes on a shared machine, inside the 30 minutes a corner
 that the specification allows; the whole loop on transistors (all 3,139 transistors for the 640 ns
 the settling takes) was not run in this session.
 
-The whole spec check of that CI run took 2,159 s (36 minutes), and the CI run as a whole 36 minutes.
+The whole spec check of that CI run took 1,649 s (27.5 minutes); the CI run before it, 2,159 s.

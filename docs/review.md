@@ -10,7 +10,7 @@ is one of: built and passing, built and failing, not built yet. A status names t
 | R3 | the model could not show a harmonic lock | model builds the line waveform from rising and falling edges | model test sweeping delay 0 to 2.5 T | not built yet (the model is the next issue) |
 | R4 | the unit inverted | input inverter, coarse, fine, output inverter: non-inverting | bench `unit`: polarity_ok (rising in gives rising out) | built, passing: polarity_ok = 1 (benches/unit.py, tt, schematic) |
 | R5 | detector aperture offset | symmetric sense-amplifier arbiter, no reference | bench `pd`: balance skew with the loop's slews | built, passing: offset 0.000 ps at tt, ss, ff with the loop's slews (benches/pd.py, schematic, no mismatch); resolve 432 ps at ss misses its 300 ps budget (pending: pd_resolve_ss) |
-| R6 | buffers sat inside the 90 degree edge | clk0 through an identical driver and output buffer; the edge is clk90 - clk0 | bench `loop`, reference run: static error measured as clk90 - clk0 - T/4 | built, passing: the loop bench's reference run on transistors measures clk90 - clk0 - T/4 at the settled dither codes: 4.2 / 6.1 / 4.7 ps at tt / ss / ff, mean over the dither (bench loop, 2026-12-21, schematic) |
+| R6 | buffers sat inside the 90 degree edge | clk0 through an identical driver and output buffer; the edge is clk90 - clk0 | bench `loop`, reference run: static error measured as clk90 - clk0 - T/4 | built, passing: the loop bench's reference run on transistors measures clk90 - clk0 - T/4 at the settled dither codes: 4.2 / 6.1 / 4.6 ps at tt / ss / ff, mean over the dither (bench loop, final CI run of 2026-12-21, schematic) |
 | R7 | code changes hit edges in flight | retimer clocked by the slave's own output edge, loading after a synchronised toggle | bench `retime` (load only at a rising edge after a toggle); loop reference run loads two words; the sweep of a +-1 coarse step across a whole period at ss and ff is not built yet | partly built, passing: benches/retime.py load_ok = 1, load_cycles = 3 at tt, ss, ff; the retimer is clocked from the slave's own output (docs/notes/analog-retime-tap.md); the whole-period sweep is pending (retime_sweep) |
 | R8 | trim could jump clk90 | registers taken on two equal samples; trim one code a cycle with carry | logic bench cases (trim write mid-lock, across a handover) | not built yet (trim is the next issue) |
 | R9 | the transistor loop could not start near lock | preset from c_init, t_init straight into tracking | bench `loop`: the settling run starts by preset two fine codes short of lock; RTL test preset cases | built, passing: the settling run starts by preset two fine codes short of lock and locks (bench loop, tt); RTL bench preset cases pass (tests/test_rtl_reset.py) |
