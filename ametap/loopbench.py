@@ -1,7 +1,7 @@
 """The closed loop at 500 MHz, in the specification's two-run form.
 
 The whole loop on transistors costs about 30 us of ngspice time per transistor per time point; at
-about 3,500 transistors and 40 divided-clock cycles that is hours a corner (docs/loop-runtime.md).
+about 3,500 transistors and 40 divided-clock cycles that is hours a corner (doc/loop-runtime.md).
 The specification says that past 30 minutes a corner two runs serve in its place:
 
 Run 1, settling: the receiver, detector, divider and the buffers on transistors; the four master
@@ -46,7 +46,7 @@ COSIM = ROOT / "benches" / "cosim"
 NC, NF = 24, 16
 
 # The source: rppd 50 ohm (w=4u l=0.5u: 49.9 ohm tt, 52.3 ss, 47.5 ff, run 'rc' of
-# docs/notes/loop-source.md) and a 150 fF cap_cmim pad (10u x 10u: 164 fF at 10.4u, so ~152 fF).
+# doc/notes/loop-source.md) and a 150 fF cap_cmim pad (10u x 10u: 164 fF at 10.4u, so ~152 fF).
 SOURCE = """Vsrc src 0 pulse(0 {vdd} {t0}n 60p 60p {hi}p {per}p)
 Xrsrc src pad 0 rppd w=4u l=0.5u b=0
 Xpad pad 0 cap_cmim w=10u l=10u
@@ -67,7 +67,7 @@ def lock_code(table: dict, period_ps: float) -> tuple[int, int]:
     fine codes below it, so the detector reverses within three steps even if this estimate is one
     code off; the logic's preset guard abandons a preset that has not reversed within four
     (issue 4, case 3), and with a preset nearer two below the nearest code an estimate one code
-    low met that limit at ss (docs/notes/loop-preset-margin.md).
+    low met that limit at ss (doc/notes/loop-preset-margin.md).
     """
     cs = {c for (c, _t) in table}
     if len(cs) != 1:
@@ -221,7 +221,7 @@ def ref_run(m_lo, m_hi, s_lo, s_hi, period_ns: float, vdd: float, folder: Path) 
     res["phase_m_hi_ps"] = float(np.mean([ph[r] for r in refs_hi if r in ph]))
     # The read before reference edge k is the decision on edge k - 1; the line's first edge leaves
     # the DC operating point and is no steady-state edge, so reads start at the fourth reference
-    # edge (docs/notes/loop-ref-count.md).
+    # edge (doc/notes/loop-ref-count.md).
     lo_reads = [level_at(t, v["v(up)"], r - 0.05) for r in ref if REF_T0_NS + 3 * per < r < t_switch]
     hi_reads = [level_at(t, v["v(up)"], r - 0.05) for r in ref if t_switch + 2.5 * per < r]
     res["sign_lower_ok"] = int(len(lo_reads) >= 3 and all(x > 0.8 * vdd for x in lo_reads))

@@ -56,21 +56,28 @@ def temp_of(corner: str | None = None) -> float:
     return CORNERS[corner or corner_name()]["temp"]
 
 
-def header(corner: str | None = None, temp: float | None = None) -> str:
-    """Model lines for a corner: signoff's own header when it runs us, else the same lines."""
-    if os.environ.get("SIGNOFF_HEADER") and corner is None and temp is None:
+def header(corner: str | None = None, temp: float | None = None, mismatch: bool = False) -> str:
+    """Model lines for a corner: signoff's own header when it runs us, else the same lines.
+
+    mismatch: the kit's mismatch library with mm_ok = 1, for a bench's own seeded samples; the
+    sample's seed goes to run(seed=...).
+    """
+    if os.environ.get("SIGNOFF_HEADER") and corner is None and temp is None and not mismatch:
         return f".include {os.environ['SIGNOFF_HEADER']}\n"
     c = CORNERS[corner or corner_name()]
     t = c["temp"] if temp is None else temp
+    mos = f"mos_{c['process']}" + ("_mismatch" if mismatch else "")
     lines = [
-        f"* corner {corner or corner_name()}",
-        f".lib {MODELS}/cornerMOSlv.lib mos_{c['process']}",
+        f"* corner {corner or corner_name()}" + (" with mismatch" if mismatch else ""),
+        f".lib {MODELS}/cornerMOSlv.lib {mos}",
         f".lib {MODELS}/cornerRES.lib res_{c['res']}",
         f".lib {MODELS}/cornerCAP.lib cap_{c['cap']}",
         f".temp {t}",
         f".param vdd={c['vdd']}",
     ]
-    if os.environ.get("SIGNOFF_HEADER") and temp is not None:
+    if mismatch:
+        lines.append(".param mm_ok=1")
+    if os.environ.get("SIGNOFF_HEADER") and temp is not None and not mismatch:
         # signoff's own corner, at the other end of the temperature range (rows with 'at').
         lines = [f".include {os.environ['SIGNOFF_HEADER']}", f".temp {t}"]
     return "\n".join(lines) + "\n"
@@ -116,15 +123,20 @@ _VALUE = re.compile(r"^\s*([A-Za-z_][\w.]*)\s*=\s*([-+0-9.eE]+)\b")
 
 
 def run(deck: str, folder: Path, expect: list[str] | None = None, timeout: int = 3600,
-        known: list[str] | None = None) -> dict:
+        known: list[str] | None = None, seed: int | None = None) -> dict:
     """Write deck.sp in folder, run ngspice there, return every 'name = number' it printed.
 
     expect: names that must be present with a finite value (a failed .meas prints 'failed').
     known: regular expressions of error lines that the caller measures and bounds itself (the
     d_cosim time-reversal report); any other error line fails the run.
+    seed: the seed of a mismatch sample (header(mismatch=True)). It goes in as '.option seed',
+    because ngspice ignores rndseed from .spiceinit when it draws agauss at parse time.
     """
     folder = Path(folder)
     folder.mkdir(parents=True, exist_ok=True)
+    if seed is not None:
+        title, _, rest = deck.partition("\n")
+        deck = f"{title}\n.option seed={int(seed)}\n{rest}"
     (folder / ".spiceinit").write_text(SPICEINIT.format(osdi=OSDI))
     (folder / "deck.sp").write_text(deck)
     env = dict(os.environ, PDK_ROOT=str(PDK_ROOT), PDK="ihp-sg13g2", OMP_NUM_THREADS="1")

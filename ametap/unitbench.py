@@ -34,7 +34,7 @@ from ametap import spice
 N_C, N_T = 24, 16
 SLOW = {"tt": 1.0, "ss": 1.6, "ff": 0.9}      # slot-length guess per corner (checked by the run)
 POWER_CODE = (12, 8)
-TMAX_PS = 10     # largest time step (the print step); see docs/notes/unit-bench-speed.md
+TMAX_PS = 10     # largest time step (the print step); see doc/notes/unit-bench-speed.md
 OPTIONS = ".option chgtol=1e-15"
 
 
@@ -80,7 +80,7 @@ def _deck(points, corner, temp, period_ns):
     lines.append(f"XD a i {zeros} vdd vss ametap_unit")          # driver: a copy of a unit
     # The driver's output carries what every unit output carries in the analog top (the wire and
     # the retimer clock-input dummy), so the DUT's input edge is a loop edge
-    # (docs/notes/unit-bench-driver-load.md).
+    # (doc/notes/unit-bench-driver-load.md).
     lines.append("Cwi i vss 4f  $ unit-to-unit wire, as Cw_m1 in the analog top")
     lines.append("XDin vss i vss vss sg13_lv_nmos w=6.8u l=0.13u ng=4  $ retimer clock-input dummy")
     lines.append("XDip vdd i vdd vdd sg13_lv_pmos w=4.6u l=0.13u ng=2")

@@ -2,7 +2,7 @@
 """ngspice speed on the kit: cost of one transistor at one time point, from an inverter chain.
 
 The loop's run time scales with transistors x time points; this bench measures the factor on this
-machine, for docs/loop-runtime.md. 200 inverters (400 sg13_lv transistors) at the corner, a 500 MHz
+machine, for doc/loop-runtime.md. 200 inverters (400 sg13_lv transistors) at the corner, a 500 MHz
 edge train for 10 ns, trap, chgtol=1e-15, a 10 ps print step (the settings of the loop's reference run).
 Prints us_per_device_point, points, seconds.
 """

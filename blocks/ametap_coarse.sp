@@ -7,7 +7,7 @@
 * Make-before-break: sel_j comes from one skewed inverter per element, fast rise (strong
 * pmos), slow fall (narrow long-L nmos), so on an upward step en_j rises and element j+1
 * settles before sel_j falls, and on a downward step sel_j rises within one NAND delay.
-* NAND sizing (schematic coarse-line runs, docs/notes/coarse-step.md): forward and return NANDs
+* NAND sizing (schematic coarse-line runs, doc/notes/coarse-step.md): forward and return NANDs
 * nmos 1.6u (stacked), pmos 1.2u, ng=2 (shared drains); the step is self-loaded, so wider gives
 * little. The path input drives the nmos next to the output. Turn-back NANDs 0.8u/0.6u: on the
 * path once per code, light load on f(j). Return NAND 0 2.4u/1.8u drives the fine stage input.

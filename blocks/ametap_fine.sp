@@ -5,7 +5,7 @@
 * output, so each stage draws them as one nmos/pmos pair of their summed width. Strong legs
 * are graded (leg 0 widest) from a 1/drive-linear target (drive ratio 3 from t=0 to t=16),
 * scaled for range and clamped at the 0.15u minimum width, so the high legs are equal and
-* the last steps are the largest: a first cut, not yet even (docs/notes/fine-grading.md).
+* the last steps are the largest: a first cut, not yet even (doc/notes/fine-grading.md).
 * Rail to rail, no bias. Input and enable devices: input device at the rail, enable device
 * at the output, so a disabled leg hangs only one drain on the output. Local inverters make
 * tb_i = not t_i, one set shared by both stages.

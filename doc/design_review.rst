@@ -3,7 +3,7 @@ Second review of the plan: cases and what became of them
 
 Cases from a second reading of the plan and the specification (issue 4). Each entry says, in the
 project's terms, what the case is, what was run to show it, and where it stands. The project's own
-review table of the first round (findings R1 to R12) is docs/review.md.
+review table of the first round (findings R1 to R12) is doc/review.md.
 
 1. Slave unit blocked at power-up
 ---------------------------------
@@ -31,7 +31,7 @@ next element settles before the turn-back is released, and on a downward step th
 enables first. ``benches/glitch.py`` steps the code up and down by one at codes 4 to 7 with the
 line's input held high and held low and counts output transitions: 0 at tt, ss and ff, with the
 select falling 5.9, 7.5 and 5.0 NAND delays after the enable (at least 4 needed) and rising within
-0.84, 0.81 and 0.86 (at most 1) (schematic; docs/notes/coarse-select-skew.md). Not yet shown: that
+0.84, 0.81 and 0.86 (at most 1) (schematic; doc/notes/coarse-select-skew.md). Not yet shown: that
 the glitch bench catches the fault it guards against (with the select's skew reversed it still
 counted 0 at tt, where the race is near balance), so this case is fixed in the circuit but its
 bench's power to catch a regression is unproven. The specification's full check (every +-1 step of
@@ -49,7 +49,7 @@ Still open, and listed. The suggested guard is built: after a preset start, if t
 detector does not reverse within four fine steps, the logic abandons the preset and runs the full
 coarse search from minimum delay (``rtl/ametap_ctrl.sv``; RTL bench case "preset near 2T", six
 codes below 2T, passes). But a run from a preset within about four codes of 2T reverses within
-four steps and locks at two periods (docs/notes/rtl-preset-2t-guard.md): the guard narrows the
+four steps and locks at two periods (doc/notes/rtl-preset-2t-guard.md): the guard narrows the
 case and does not close it. A check of the period itself (a harmonic check on a tap of the master
 line) is not built.
 

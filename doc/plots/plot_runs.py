@@ -1,6 +1,6 @@
 #!/usr/bin/env python3
 """Plots for the README from bench runs left in build/runs/ (generated files: this script writes
-docs/plots/*.png; run the benches first, then `python3 docs/plots/plot_runs.py`).
+doc/plots/*.png; run the benches first, then `python3 doc/plots/plot_runs.py`).
 
 - tuning.png: the unit's rising delay against the combined code c*K + t (K = 16 here, for the
   plot's axis only), from benches/unit.py at ss 125 C, ss -40 C, ff -40 C and ff 125 C (schematic).

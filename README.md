@@ -30,11 +30,11 @@ degree edge is clk90 − clk0. Blocks: `blocks/` (one hand-written subcircuit a 
 All figures below are from the schematic, with estimated wire loads; no block is drawn yet. The
 loop figures come from the loop bench (`benches/loop.py`, the specification's two-run form:
 a settling run with behavioural units fitted at the corner, then sixteen reference cycles on
-transistors alone; docs/loop-runtime.md says why); each names its run. Figures are those of the
+transistors alone; doc/loop-runtime.md says why); each names its run. Figures are those of the
 CI run of 2026-12-21 on a clean clone made after the last change to a circuit or bench (`bash
 .ci/run`: `signoff run signoff/ametap.toml`, verdict SIGNOFF OPEN, 7 of 18 rows met, the rest in
 signoff/pending); hand runs before it (`make loop CORNER=..`, `python3 benches/unit.py --corner ..
---temp ..`) agreed to within the last fix (docs/notes/loop-obuf-load.md).
+--temp ..`) agreed to within the last fix (doc/notes/loop-obuf-load.md).
 
 | specification row | limit | tt | ss | ff | run | status |
 |---|---|---|---|---|---|---|
@@ -56,10 +56,10 @@ divider ratio 8 at 350 to 700 MHz at every corner (div8 bench); receiver delay 6
 bench); the four master units within 0.22 ps of each other at code (2,9), tt (match bench);
 retimer reset and load correct at every corner, 3 cycles a load (retime bench).
 
-![Loop settling at tt](docs/plots/lock_tt.png)
-![Delay unit tuning at ss and ff](docs/plots/tuning.png)
+![Loop settling at tt](doc/plots/lock_tt.png)
+![Delay unit tuning at ss and ff](doc/plots/tuning.png)
 
-The plots are made by `docs/plots/plot_runs.py` from the runs named in their titles.
+The plots are made by `doc/plots/plot_runs.py` from the runs named in their titles.
 
 The unit's open problems, each in signoff/pending: its minimum delay at ss (489 ps at 125 C) is
 over the 395 ps row and over a quarter period at 600 MHz (417 ps), so at ss the line cannot yet

@@ -18,7 +18,7 @@ output inverter, or one fine stage's weak legs removed from the minimum path. No
 round.
 
 **Update, with the loop's own edges (2026-12-21).** After the unit bench's driver got the loads
-that every unit output carries in the analog top (docs/notes/unit-bench-driver-load.md), and the
+that every unit output carries in the analog top (doc/notes/unit-bench-driver-load.md), and the
 load the retimer dummy, the unit bench gave delay_min_ps = 489.10 at ss 125 C and 468.13 at ss
 -40 C (`python3 benches/unit.py --corner ss --temp 125` and `--temp -40`, schematic): 94 ps and 73
 ps over the row. The unit's input now sees a 69 ps edge (20 to 80 %, tt) and its output drives

@@ -14,4 +14,4 @@ sharper input edge makes the unit faster.
 
 **Fix.** The driver's output carries the same 4 fF wire and dummy as every unit output in the top
 (ametap/unitbench.py). U1's 10 ps difference had a second cause, in the receiver
-(docs/notes/rx-driver-match.md).
+(doc/notes/rx-driver-match.md).
