@@ -1,38 +1,64 @@
-# ametap: the targets the specification names. Every simulation is one ngspice process with one
-# thread; CORNER is one of tt, ss, ff (signoff/ametap.limits.toml).
-CORNER ?= tt
-PYTHON ?= python3
+# =============================================================================
+# Makefile  ametap targets: loop, fit, model, logic, test
+# =============================================================================
+CORNER  ?= tt
+STEP    ?= phase
+PYTHON  ?= python3
 SIGNOFF ?= signoff
-CONFIGS := $(wildcard signoff/*.toml)
-CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
+CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
+DEPS    := build/.python-deps
 
-.PHONY: help loop fit model logic layout datasheet test pytest signoff clean
+.PHONY: help loop loop-two-run fit model logic retime-sweep layout datasheet test pytest signoff clean
 
 help:
-	@echo "make loop CORNER=tt   the closed loop at 500 MHz (settling run + ten transistor reference cycles)"
-	@echo "make fit CORNER=ff    the delay-unit, detector and divider benches"
-	@echo "make test             pytest, then signoff run on each configuration in signoff/ (what CI runs)"
+	@echo "make loop CORNER=tt        whole analog top on transistors, logic through d_cosim, 500 MHz"
+	@echo "make loop-two-run CORNER=tt  the sign-off form: settling run and transistor reference run"
+	@echo "make fit CORNER=ff         unit, detector and divider benches; the model's parameters"
+	@echo "make model STEP=phase      the edge model against the transistors on a phase step"
+	@echo "make logic                 cocotb bench around the model, and the Icarus reset test"
+	@echo "make retime-sweep          slave code steps across a whole period, ss and ff"
+	@echo "make test                  pytest, then signoff run on each configuration (what CI runs)"
 
-# The closed loop at the corner, as the loop bench of signoff runs it (benches/loop.py).
-loop:
+# ---- python packages --------------------------------------------------------
+$(DEPS): requirements.txt
+	@mkdir -p build
+	$(PYTHON) -m pip install -q --disable-pip-version-check -r requirements.txt
+	@touch $@
+
+# ---- loop -------------------------------------------------------------------
+loop: $(DEPS)
+	$(PYTHON) benches/loop_full.py --corner $(CORNER)
+
+loop-two-run: $(DEPS)
 	SIGNOFF_CORNER=$(CORNER) $(PYTHON) benches/loop.py --corner $(CORNER)
 
-# The benches that give the model its parameters: delay unit, detector, divider.
-fit:
-	$(PYTHON) benches/unit.py --corner $(CORNER)
-	$(PYTHON) benches/pd.py --corner $(CORNER)
-	$(PYTHON) benches/div8.py --corner $(CORNER)
+# ---- model ------------------------------------------------------------------
+fit: $(DEPS)
+	$(PYTHON) ametap/fit.py --corner $(CORNER)
 
-model logic layout datasheet:
+model: $(DEPS)
+	@test "$(STEP)" = phase || { echo "make model: STEP=$(STEP) is not built; STEP=phase is" >&2; exit 2; }
+	SIGNOFF_CORNER=$(CORNER) $(PYTHON) benches/loop.py --corner $(CORNER)
+
+# ---- logic ------------------------------------------------------------------
+logic: $(DEPS)
+	$(PYTHON) benches/logic.py
+
+# ---- slave code steps -------------------------------------------------------
+retime-sweep: $(DEPS)
+	$(PYTHON) benches/retime_sweep.py --full
+
+# ---- not built yet ----------------------------------------------------------
+layout datasheet:
 	@echo "make $@: not built yet; it stands in signoff/pending" >&2; exit 2
 
-pytest:
+# ---- test -------------------------------------------------------------------
+pytest: $(DEPS)
 	$(PYTHON) -m pytest -q tests
 
-signoff:
+signoff: $(DEPS)
 	@set -e; for c in $(CONFIGS); do echo "== signoff run $$c"; $(SIGNOFF) run $$c; done
 
-# The README's test command: the Python and RTL tests, then the whole sign-off of every configuration.
 test: pytest signoff
 
 clean:
