@@ -1,121 +1,161 @@
-// ametap control logic: sequencer, coarse search, majority filter, fine tracking, handover,
-// lock / loss-of-lock / calibration-fail flags, run|hold, preset and readback.
-// Runs on clk = clk_div (50 to 75 MHz). Architecture, section 'Loop operation'.
-//
-// Codes (interfaces, 'Codes'): thermometer from bit 0, code c sets bits 0..c-1; delay rises
-// with c and with t. Coarse c = 0..NC-1, fine t = 0..NF. The combined code is c*K + t.
-//
-// Timing of a reading. The code registers change on a rising clk edge m. The first
-// synchroniser flop samples `up` on the falling edge half a cycle later (the line and the
-// detector settle about 2T + 0.6 ns after a code change, under 4 ns at 600 MHz, against half a
-// cycle, 4T = 6.7 ns), the second on the next rising edge, so the reading the logic acts on at
-// edge m+2 is the first one of the code set at m. Every reading carries the code and mode that
-// produced it (a tag delayed as the synchroniser is), so a reading of another mode or of the
-// reset state is never counted. See the note 'rtl-sync-latency' for the run that fixed this order.
-//
-// Fine tracking takes the majority of 3 readings and steps t by one every 3 readings; the
-// oldest of the three belongs to the code before the last step (architecture: a disturbed
-// master edge costs one reading, which the filter absorbs).
+// ============================================================================
+// ametap_ctrl.sv  DLL control logic on the divided clock
+// ============================================================================
 `timescale 1ns / 1ps
 
 module ametap_ctrl #(
-    parameter int NC = 24,          // coarse elements (interfaces: N = 24)
-    parameter int NF = 16           // fine legs; fine code 0..NF
+    parameter int NC = 16,                  // coarse codes 0..NC-1
+    parameter int NF = 16                   // fine legs, fine codes 0..NF
 ) (
-    input  logic          clk,      // clk_div
-    input  logic          rst_n,    // asynchronous, active low
-    input  logic          up,       // detector, asynchronous: 1 = line early, add delay
-    input  logic          run,      // register: 1 track, 0 hold
-    input  logic          preset,   // register: load c_init, t_init at rst_n release
+    input  logic          clk,              // clk_div
+    input  logic          rst_n,            // asynchronous assert, synchronised release
+    input  logic          up,               // detector, asynchronous: 1 = line early
+    input  logic          run,              // 1 track, 0 hold
+    input  logic          preset,
     input  logic [4:0]    c_init,
     input  logic [4:0]    t_init,
-    output logic [NC-1:0] c_m,      // master coarse word
-    output logic [NF-1:0] t_m,      // master fine word
-    output logic [NC-1:0] c_s,      // slave coarse word (to RETIME)
-    output logic [NF-1:0] t_s,      // slave fine word (to RETIME)
-    output logic          ld,       // toggles once each time the slave word changes
+    input  logic [4:0]    trim,             // signed fine codes, -16..+15
+    output logic [NC-1:0] c_m1,
+    output logic [NF-1:0] t_m1,
+    output logic [NC-1:0] c_m2,
+    output logic [NF-1:0] t_m2,
+    output logic [NC-1:0] c_m3,
+    output logic [NF-1:0] t_m3,
+    output logic [NC-1:0] c_m4,
+    output logic [NF-1:0] t_m4,
+    output logic [NC-1:0] c_s,
+    output logic [NF-1:0] t_s,
+    output logic          ld,
     output logic          lock,
     output logic          lol,
     output logic          cal_fail,
-    output logic [4:0]    c_m_bin,  // readback
-    output logic [4:0]    t_m_bin
+    output logic          trim_sat,
+    output logic [4:0]    c_m_bin,          // common master code
+    output logic [4:0]    t_m_bin,
+    output logic [4:0]    c_s_bin,
+    output logic [4:0]    t_s_bin,
+    output logic [4:0]    k_bin
 );
 
-    localparam int CW = 5;                      // holds 0..NC-1 and 0..NF
-    localparam logic [CW-1:0] C_MAX = CW'(NC - 1);
-    localparam logic [CW-1:0] T_MAX = CW'(NF);
-    localparam logic [CW-1:0] K_RESET = CW'((NF * 10) / 12);  // 16/1.2 rounded down = 13
-    localparam int WAIT_CYCLES = 8;             // start-up wait
-    localparam int GUARD_STEPS = 4;             // preset guard: a reversal within 4 steps
-    localparam int HIST = 8;                    // lock window: last 8 steps
-    localparam int LOCK_REV = 4;                // reversals in the window for lock
-    localparam int LOL_RUN = 8;                 // steps the same way for loss of lock
+    // ------------------------------------------------------------------------
+    // constants
+    // ------------------------------------------------------------------------
+    localparam int CW = 5;
+    localparam logic [CW-1:0] C_MAX   = CW'(NC - 1);
+    localparam logic [CW-1:0] T_MAX   = CW'(NF);
+    localparam logic [CW-1:0] K_RESET = CW'((NF * 10) / 12);   // 16 / 1.2 rounded down: 13
+    localparam logic [CW-1:0] K_MIN   = CW'(4);                // the slave carry is unrolled 4 times
+    localparam logic [CW-1:0] ROOM    = CW'(4);                // fine codes a unit gives to a K walk
+    localparam int WAIT_CYCLES = 8;
+    localparam int HIST        = 8;                            // lock window, steps
+    localparam int LOCK_REV    = 4;
+    localparam int LOL_RUN     = 8;
+    localparam int END_PUSH    = 3;                            // decisions past an end for cal_fail
+    localparam int WALK_MAX    = 24;                           // single-unit steps in one K walk
 
     typedef enum logic [2:0] {
-        S_START  = 3'd0,   // first edge after rst_n release: preset or wait
-        S_WAIT   = 3'd1,   // start-up wait at (0, 0)
-        S_SEARCH = 3'd2,   // coarse search at t = 0, then the t sweep at c = NC-1
-        S_TRACK  = 3'd3,   // fine tracking
-        S_FAIL   = 3'd4    // cal_fail: codes held
+        S_WAIT   = 3'd0,
+        S_CHECK  = 3'd1,                    // period check of a preset
+        S_SEARCH = 3'd2,
+        S_TRACK  = 3'd3,
+        S_KMEAS  = 3'd4,
+        S_FAIL   = 3'd5
     } state_t;
 
-    // ---------------- synchronisers (R12) ----------------
-    // up: first flop on the falling edge, second on the rising edge (two flops, half a cycle
-    // of resolution time for the first, a whole cycle for the second).
-    logic up_s1, up_s2;
-    always_ff @(negedge clk or negedge rst_n)
-        if (!rst_n) up_s1 <= 1'b0;
-        else        up_s1 <= up;
+    // ------------------------------------------------------------------------
+    // reset release
+    // ------------------------------------------------------------------------
+    // rst_n clears everything at once; the logic leaves reset two clk edges after rst_n rises.
+    logic rst_q1, rst_q2;
     always_ff @(posedge clk or negedge rst_n)
-        if (!rst_n) up_s2 <= 1'b0;
-        else        up_s2 <= up_s1;
+        if (!rst_n) {rst_q2, rst_q1} <= 2'b00;
+        else        {rst_q2, rst_q1} <= {rst_q1, 1'b1};
+    wire arst_n = rst_q2;
 
-    // run: two flops, then taken only when two successive synchronised samples agree.
-    // Resets to track; a held pin takes over by the third edge, before any step is due.
-    logic run_s1, run_s2, run_s3, run_f;
-    always_ff @(posedge clk or negedge rst_n)
-        if (!rst_n) {run_s1, run_s2, run_s3, run_f} <= 4'b1111;
-        else begin
-            run_s1 <= run;
-            run_s2 <= run_s1;
-            run_s3 <= run_s2;
-            if (run_s2 == run_s3) run_f <= run_s2;
+    // ------------------------------------------------------------------------
+    // register synchronisers
+    // ------------------------------------------------------------------------
+    // Two flops, then a word is taken only when two successive synchronised samples agree, so a
+    // word caught while its bits change is never used. preset, c_init and t_init are one word.
+    localparam int RW = 17;
+    wire  [RW-1:0] reg_in = {run, preset, c_init, t_init, trim};
+    logic [RW-1:0] reg_q1, reg_q2, reg_q3;
+    logic          run_f, preset_f;
+    logic [4:0]    c_init_f, t_init_f;
+    logic signed [4:0] trim_f;
+
+    always_ff @(posedge clk or negedge arst_n)
+        if (!arst_n) begin
+            reg_q1   <= '0;
+            reg_q2   <= '0;
+            reg_q3   <= '0;
+            run_f    <= 1'b0;
+            preset_f <= 1'b0;
+            c_init_f <= '0;
+            t_init_f <= '0;
+            trim_f   <= '0;
+        end else begin
+            reg_q1 <= reg_in;
+            reg_q2 <= reg_q1;
+            reg_q3 <= reg_q2;
+            if (reg_q2[16] == reg_q3[16])
+                run_f <= reg_q2[16];
+            if (reg_q2[15:5] == reg_q3[15:5])
+                {preset_f, c_init_f, t_init_f} <= reg_q2[15:5];
+            if (reg_q2[4:0] == reg_q3[4:0])
+                trim_f <= reg_q2[4:0];
         end
-    wire run_fall = run_f & (run_s2 == run_s3) & ~run_s2;
 
-    // ---------------- state ----------------
-    state_t        st;
-    logic [CW-1:0] c, t;          // master code (binary)
-    logic [CW-1:0] k;             // fine codes per coarse step at handover
-    logic [3:0]    wcnt;          // start-up wait counter
-    logic          seen_early;    // search: a reading said early
-    logic [1:0]    nrd;           // tracking: readings in the current window
-    logic [1:0]    nup;           // tracking: of them, readings 'up'
-    logic [HIST-1:0] hist;        // step directions, bit 0 newest (1 = up)
-    logic [3:0]    nhist;         // valid steps in hist (0..8)
-    logic [3:0]    same_run;      // steps in the same direction after lock (saturates)
-    logic          pg_on;         // preset guard armed
-    logic          pg_dir;        // direction of the first step after a preset
-    logic [2:0]    pg_n;          // steps after a preset, all the same way
+    wire run_fall = run_f & (reg_q2[16] == reg_q3[16]) & ~reg_q2[16];
 
-    // Tag of the code in the analog line: code and mode, delayed one edge, so that it lines up
-    // with the reading up_s2 (which reflects the code set two edges before it is used).
-    logic [CW-1:0] tg_c, tg_t;
-    logic          tg_srch, tg_trk, tg_ok;
+    // ------------------------------------------------------------------------
+    // detector synchroniser
+    // ------------------------------------------------------------------------
+    // First flop on the falling edge, second on the rising edge. Words change on a rising edge
+    // k; the line and detector settle within 2T + 0.6 ns (under 4 ns at 600 MHz), inside the half
+    // cycle before the falling edge, so the reading used at edge k+2 is of the words set at k.
+    logic up_q1, up_q2;
+    always_ff @(negedge clk or negedge arst_n)
+        if (!arst_n) up_q1 <= 1'b0;
+        else         up_q1 <= up;
+    always_ff @(posedge clk or negedge arst_n)
+        if (!arst_n) up_q2 <= 1'b0;
+        else         up_q2 <= up_q1;
 
-    // ---------------- next-state logic ----------------
-    state_t        st_nx;
-    logic [CW-1:0] c_nx, t_nx, k_nx;
-    logic [3:0]    wcnt_nx;
-    logic          seen_early_nx;
-    logic [1:0]    nrd_nx, nup_nx;
-    logic [HIST-1:0] hist_nx;
-    logic [3:0]    nhist_nx, same_run_nx;
-    logic          pg_on_nx, pg_dir_nx;
-    logic [2:0]    pg_n_nx;
-    logic          lock_nx, lol_nx, cal_fail_nx;
+    // ------------------------------------------------------------------------
+    // state
+    // ------------------------------------------------------------------------
+    state_t             st;
+    logic [CW-1:0]      c, t;                   // common master code
+    logic [3:0][CW-1:0] unit_c, unit_t;         // per-unit words, U1 at index 0
+    logic [CW-1:0]      k;
+    logic               k_valid, k_tried;
+    logic [3:0]         wait_count;
+    logic               seen_early;
+    logic [1:0]         reads, reads_up;        // majority window
+    logic [HIST-1:0]    hist;                   // step directions, bit 0 newest, 1 = up
+    logic [3:0]         hist_len, same_run;
+    logic [1:0]         end_pushes;             // decisions past an end in a row
+    logic signed [4:0]  trim_applied;
 
-    // Reversals among the valid steps of a history word.
+    // K walk
+    logic               k_phase;                // 0 first balance, 1 after the coarse move
+    logic               k_raise, walk_up, walk_first;
+    logic               walk_turned;            // a reversal seen at this end
+    logic signed [6:0]  walk_pos;               // single-unit steps, net
+    logic signed [6:0]  turn_pos;               // position of the first reversal
+    logic signed [7:0]  first_balance;          // twice its position
+    logic [1:0]         next_unit;
+    logic [4:0]         walk_steps;
+
+    // Tags of the reading up_q2 (the mode, and whether the words changed), delayed as the
+    // synchroniser delays the reading.
+    logic [3:0]         read_tag;
+    logic               words_changed;
+
+    // ------------------------------------------------------------------------
+    // helpers
+    // ------------------------------------------------------------------------
     function automatic int reversals(input logic [HIST-1:0] h, input logic [3:0] n);
         int r;
         r = 0;
@@ -127,254 +167,481 @@ module ametap_ctrl #(
     function automatic logic [NC-1:0] therm_c(input logic [CW-1:0] v);
         for (int i = 0; i < NC; i++) therm_c[i] = (i < v);
     endfunction
+
     function automatic logic [NF-1:0] therm_t(input logic [CW-1:0] v);
         for (int i = 0; i < NF; i++) therm_t[i] = (i < v);
     endfunction
 
-    // A reading of the code now applied, taken in the mode now running.
-    wire fresh_srch = tg_ok & tg_srch & (tg_c == c) & (tg_t == t);
-    wire rd_trk     = tg_ok & tg_trk;
+    // Slave code: master (cm, tm) plus tr fine codes, carried into the coarse code by kk once K
+    // is measured and clamped at the fine ends before. Returns {saturated, c, t}.
+    function automatic logic [10:0] slave_code(input logic [CW-1:0] cm, input logic [CW-1:0] tm,
+                                               input logic signed [4:0] tr,
+                                               input logic [CW-1:0] kk, input logic kv);
+        logic signed [7:0] x, kx;
+        logic signed [6:0] cx;
+        logic sat;
+        x   = $signed({3'b000, tm}) + tr;
+        kx  = $signed({3'b000, kk});
+        cx  = $signed({2'b00, cm});
+        sat = 1'b0;
+        for (int i = 0; i < 4; i++)
+            if (kv && x > $signed(8'(NF)) && cx < $signed(7'(NC - 1))) begin
+                x  = x - kx;
+                cx = cx + 7'sd1;
+            end
+        for (int i = 0; i < 4; i++)
+            if (kv && x < 8'sd0 && cx > 7'sd0) begin
+                x  = x + kx;
+                cx = cx - 7'sd1;
+            end
+        if (x > $signed(8'(NF))) begin x = 8'(NF); sat = 1'b1; end
+        if (x < 8'sd0)           begin x = 8'sd0;  sat = 1'b1; end
+        return {sat, cx[CW-1:0], x[CW-1:0]};
+    endfunction
 
-    logic          step, dir;          // a fine step this edge, and its direction (1 = up)
-    int            rev;
+    // ------------------------------------------------------------------------
+    // readings
+    // ------------------------------------------------------------------------
+    // Search and period check: a reading counts only if the words it saw are still applied
+    // (a step every 2 cycles). Tracking and the K walk: every reading taken in the same mode
+    // counts, so of the 3 behind a decision the oldest is of the code before the last step.
+    wire [3:0] mode_tag = {st, k_phase};
+    wire       fresh    = run_f & ~words_changed;
+    wire       rd_use   = run_f & (read_tag == mode_tag) & ((st == S_TRACK) | (st == S_KMEAS));
 
+    logic decide, dir;
     always_comb begin
-        st_nx         = st;
-        c_nx          = c;
-        t_nx          = t;
-        k_nx          = k;
-        wcnt_nx       = wcnt;
-        seen_early_nx = seen_early;
-        nrd_nx        = nrd;
-        nup_nx        = nup;
-        hist_nx       = hist;
-        nhist_nx      = nhist;
-        same_run_nx   = same_run;
-        pg_on_nx      = pg_on;
-        pg_dir_nx     = pg_dir;
-        pg_n_nx       = pg_n;
-        lock_nx       = lock;
-        lol_nx        = lol & ~run_fall;       // sticky until run falls (or reset)
-        cal_fail_nx   = cal_fail;
-        step          = 1'b0;
-        dir           = 1'b0;
-        rev           = 0;
-
-        case (st)
-            S_START: begin
-                if (preset) begin
-                    // R9: fast relock from stored codes, straight into tracking.
-                    c_nx     = (c_init > C_MAX) ? C_MAX : c_init;
-                    t_nx     = (t_init > T_MAX) ? T_MAX : t_init;
-                    st_nx    = S_TRACK;
-                    pg_on_nx = 1'b1;
-                    pg_n_nx  = '0;
-                end else begin
-                    st_nx   = S_WAIT;
-                    wcnt_nx = 4'd1;
-                end
-            end
-
-            S_WAIT: begin
-                if (run_f) begin
-                    if (wcnt == 4'(WAIT_CYCLES - 1)) st_nx = S_SEARCH;
-                    wcnt_nx = wcnt + 4'd1;
-                end
-            end
-
-            S_SEARCH: begin
-                // One reading of each code, taken as soon as it is fresh: a step every 2 edges.
-                if (run_f && fresh_srch) begin
-                    if (up_s2) begin
-                        seen_early_nx = 1'b1;
-                    end
-                    if (!up_s2 && seen_early) begin
-                        // First early-to-late flip: the lock point lies just below this code.
-                        st_nx = S_TRACK;
-                        pg_on_nx = 1'b0;
-                        if (t == '0) begin
-                            c_nx = (c == '0) ? '0 : c - 1'b1;
-                            t_nx = '0;
-                        end else begin
-                            t_nx = t - 1'b1;     // flip in the t sweep at c = NC-1
-                        end
-                    end else if (c < C_MAX) begin
-                        c_nx = c + 1'b1;
-                    end else if (t < T_MAX) begin
-                        t_nx = t + 1'b1;         // no flip by c = NC-1: sweep t up to NF
-                    end else begin
-                        st_nx       = S_FAIL;    // no flip anywhere: calibration fails
-                        cal_fail_nx = 1'b1;
-                    end
-                end
-            end
-
-            S_TRACK: begin
-                if (!run_f) begin
-                    nrd_nx = '0;                 // hold: codes frozen, window restarts
-                    nup_nx = '0;
-                end else if (rd_trk) begin
-                    if (nrd == 2'd2) begin
-                        // Third reading: majority of 3 decides one step of t.
-                        step   = 1'b1;
-                        dir    = (nup + {1'b0, up_s2}) >= 2'd2;
-                        nrd_nx = '0;
-                        nup_nx = '0;
-                    end else begin
-                        nrd_nx = nrd + 2'd1;
-                        nup_nx = nup + {1'b0, up_s2};
-                    end
-                end
-
-                if (step) begin
-                    if (pg_on && pg_n != '0 && dir != pg_dir) begin
-                        pg_on_nx = 1'b0;         // the preset reversed: it stands
-                    end
-                    if (pg_on && pg_n == 3'(GUARD_STEPS - 1) && dir == pg_dir) begin
-                        // Issue 4 case 3: four steps one way after a preset; the preset may
-                        // sit near 2T. Abandon it: full coarse search from minimum delay.
-                        st_nx         = S_SEARCH;
-                        c_nx          = '0;
-                        t_nx          = '0;
-                        seen_early_nx = 1'b0;
-                        pg_on_nx      = 1'b0;
-                        hist_nx       = '0;
-                        nhist_nx      = '0;
-                        same_run_nx   = '0;
-                        lock_nx       = 1'b0;
-                    end else if (dir && c == C_MAX && t == T_MAX) begin
-                        st_nx       = S_FAIL;    // combined code at its top, still pushing
-                        cal_fail_nx = 1'b1;
-                        lock_nx     = 1'b0;
-                    end else if (!dir && c == '0 && t == '0) begin
-                        st_nx       = S_FAIL;    // combined code at its bottom, still pushing
-                        cal_fail_nx = 1'b1;
-                        lock_nx     = 1'b0;
-                    end else begin
-                        if (pg_on) begin
-                            if (pg_n == '0) pg_dir_nx = dir;
-                            pg_n_nx = pg_n + 3'd1;
-                        end
-                        // the step, with handover at the ends of the fine range
-                        if (dir) begin
-                            if (t == T_MAX) begin c_nx = c + 1'b1; t_nx = T_MAX - k; end
-                            else            t_nx = t + 1'b1;
-                        end else begin
-                            if (t == '0)    begin c_nx = c - 1'b1; t_nx = k; end
-                            else            t_nx = t - 1'b1;
-                        end
-                        // K is learnt from the first handover in a later version; it stays at
-                        // its reset value here (k_nx = k).
-
-                        // lock: 4 reversals in the last 8 steps
-                        hist_nx  = {hist[HIST-2:0], dir};
-                        nhist_nx = (nhist == 4'(HIST)) ? nhist : nhist + 4'd1;
-                        rev      = reversals(hist_nx, nhist_nx);
-                        if (nhist != '0 && dir == hist[0])
-                            same_run_nx = (same_run == 4'(LOL_RUN)) ? same_run : same_run + 4'd1;
-                        else
-                            same_run_nx = 4'd1;
-                        if (lock && same_run_nx == 4'(LOL_RUN)) begin
-                            lol_nx  = 1'b1;      // loss of lock: 8 steps the same way
-                            lock_nx = 1'b0;
-                        end else if (rev >= LOCK_REV) begin
-                            lock_nx = 1'b1;
-                        end
-                    end
-                end
-            end
-
-            S_FAIL: ;                            // codes held until reset
-
-            default: st_nx = S_FAIL;
-        endcase
-
-        if (st_nx == S_SEARCH && st != S_SEARCH) seen_early_nx = 1'b0;
-        if (st_nx == S_TRACK && st != S_TRACK) begin
-            nrd_nx      = '0;
-            nup_nx      = '0;
-            hist_nx     = '0;
-            nhist_nx    = '0;
-            same_run_nx = '0;
+        decide = 1'b0;
+        dir    = 1'b0;
+        if (rd_use && reads == 2'd2) begin
+            decide = 1'b1;
+            dir    = ({1'b0, reads_up} + {2'b00, up_q2}) >= 3'd2;
         end
     end
 
-    // Slave code: equal to the master for now. The +-phase trim (architecture, 'Registers')
-    // enters here, applied one code per cycle to the combined code c*K + t with carry.
-    // Rule for the trim (issue 4, case 4; not built yet): K must be measured before a trim may
-    // carry into the coarse code (step one master unit's coarse code and count the single-unit
-    // fine steps, spread over the four units, that rebalance the detector); with K left at its
-    // reset value a carry can move the edge earlier instead of later. The trim bench must show a
-    // monotonic slave delay over the whole trim range, across a carry.
-    logic [CW-1:0] cs_nx, ts_nx;
-    assign cs_nx = c_nx;
-    assign ts_nx = t_nx;
+    // ------------------------------------------------------------------------
+    // next state
+    // ------------------------------------------------------------------------
+    state_t             st_nx;
+    logic [CW-1:0]      c_nx, t_nx, k_nx;
+    logic [3:0][CW-1:0] unit_c_nx, unit_t_nx;
+    logic               k_valid_nx, k_tried_nx;
+    logic [3:0]         wait_count_nx;
+    logic               seen_early_nx;
+    logic [1:0]         reads_nx, reads_up_nx;
+    logic [HIST-1:0]    hist_nx;
+    logic [3:0]         hist_len_nx, same_run_nx;
+    logic [1:0]         end_pushes_nx;
+    logic               k_phase_nx, k_raise_nx, walk_up_nx, walk_first_nx, walk_turned_nx;
+    logic signed [6:0]  walk_pos_nx, turn_pos_nx;
+    logic signed [7:0]  first_balance_nx, balance, k_twice;
+    logic [1:0]         next_unit_nx, walk_unit, walk_from;
+    logic [4:0]         walk_steps_nx;
+    logic               lock_nx, lol_nx, cal_fail_nx;
+    logic               step_up, walk_step, found, k_end, k_start, flip;
+    logic               raise_ok, lower_ok;
+    int                 turns;
 
-    // ---------------- registers ----------------
-    always_ff @(posedge clk or negedge rst_n) begin
-        if (!rst_n) begin
-            st         <= S_START;
-            c          <= '0;
-            t          <= '0;
-            k          <= K_RESET;
-            wcnt       <= '0;
-            seen_early <= 1'b0;
-            nrd        <= '0;
-            nup        <= '0;
-            hist       <= '0;
-            nhist      <= '0;
-            same_run   <= '0;
-            pg_on      <= 1'b0;
-            pg_dir     <= 1'b0;
-            pg_n       <= '0;
-            lock       <= 1'b0;
-            lol        <= 1'b0;
-            cal_fail   <= 1'b0;
-            c_m        <= '0;
-            t_m        <= '0;
-            c_s        <= '0;
-            t_s        <= '0;
-            ld         <= 1'b0;
-            c_m_bin    <= '0;
-            t_m_bin    <= '0;
-            tg_c       <= '0;
-            tg_t       <= '0;
-            tg_srch    <= 1'b0;
-            tg_trk     <= 1'b0;
-            tg_ok      <= 1'b0;
+    always_comb begin
+        st_nx            = st;
+        c_nx             = c;
+        t_nx             = t;
+        k_nx             = k;
+        k_valid_nx       = k_valid;
+        k_tried_nx       = k_tried;
+        wait_count_nx    = wait_count;
+        seen_early_nx    = seen_early;
+        reads_nx         = reads;
+        reads_up_nx      = reads_up;
+        hist_nx          = hist;
+        hist_len_nx      = hist_len;
+        same_run_nx      = same_run;
+        end_pushes_nx    = end_pushes;
+        k_phase_nx       = k_phase;
+        k_raise_nx       = k_raise;
+        walk_up_nx       = walk_up;
+        walk_first_nx    = walk_first;
+        walk_turned_nx   = walk_turned;
+        walk_pos_nx      = walk_pos;
+        turn_pos_nx      = turn_pos;
+        first_balance_nx = first_balance;
+        next_unit_nx     = next_unit;
+        walk_steps_nx    = walk_steps;
+        unit_c_nx        = unit_c;
+        unit_t_nx        = unit_t;
+        lock_nx          = lock;
+        lol_nx           = lol & ~run_fall;
+        cal_fail_nx      = cal_fail;
+        step_up          = 1'b0;
+        walk_step        = 1'b0;
+        walk_from        = next_unit;
+        found            = 1'b0;
+        walk_unit        = next_unit;
+        k_end            = 1'b0;
+        k_start          = 1'b0;
+        balance          = '0;
+        k_twice          = '0;
+        turns            = 0;
+        flip             = 1'b0;
+        raise_ok         = 1'b0;
+        lower_ok         = 1'b0;
+
+        // majority window
+        if (!rd_use) begin
+            if (!run_f) begin
+                reads_nx    = '0;
+                reads_up_nx = '0;
+            end
+        end else if (reads == 2'd2) begin
+            reads_nx    = '0;
+            reads_up_nx = '0;
         end else begin
-            st         <= st_nx;
-            c          <= c_nx;
-            t          <= t_nx;
-            k          <= k_nx;
-            wcnt       <= wcnt_nx;
-            seen_early <= seen_early_nx;
-            nrd        <= nrd_nx;
-            nup        <= nup_nx;
-            hist       <= hist_nx;
-            nhist      <= nhist_nx;
-            same_run   <= same_run_nx;
-            pg_on      <= pg_on_nx;
-            pg_dir     <= pg_dir_nx;
-            pg_n       <= pg_n_nx;
-            lock       <= lock_nx;
-            lol        <= lol_nx;
-            cal_fail   <= cal_fail_nx;
-            // Words leave the logic straight from flops (no decode glitch at the units).
-            c_m        <= therm_c(c_nx);
-            t_m        <= therm_t(t_nx);
-            c_s        <= therm_c(cs_nx);
-            t_s        <= therm_t(ts_nx);
-            if (therm_c(cs_nx) != c_s || therm_t(ts_nx) != t_s) ld <= ~ld;
-            c_m_bin    <= c_nx;
-            t_m_bin    <= t_nx;
-            // The tag holds the code and mode in force at the previous edge: at edge m+2 it
-            // names the code set at edge m, which the reading up_s2 reflects.
-            tg_c       <= c;
-            tg_t       <= t;
-            tg_srch    <= (st == S_WAIT) || (st == S_SEARCH);
-            tg_trk     <= (st == S_TRACK);
-            tg_ok      <= (st != S_START);
+            reads_nx    = reads + 2'd1;
+            reads_up_nx = reads_up + {1'b0, up_q2};
+        end
+
+        // Hold (run_f = 0) freezes every state but the start-up wait.
+        if (run_f || st == S_WAIT) case (st)
+            // start-up wait at (0, 0), 8 cycles from the release, then run must read 1
+            S_WAIT: begin
+                if (wait_count != 4'(WAIT_CYCLES - 1))
+                    wait_count_nx = wait_count + 4'd1;
+                else if (run_f) begin
+                    if (preset_f && c_init_f <= C_MAX && t_init_f <= T_MAX)
+                        st_nx = S_CHECK;
+                    else
+                        st_nx = S_SEARCH;
+                end
+            end
+
+            // Period check: the same search, which must first flip at c_init + 1 or c_init + 2
+            // (the preset then lies between T/2 and 1.5 T); else the full search from (0, 0).
+            S_CHECK: begin
+                if (fresh) begin
+                    flip = !up_q2 && seen_early;
+                    if (up_q2) seen_early_nx = 1'b1;
+                    if (flip && (c == c_init_f + 5'd1 || c == c_init_f + 5'd2)) begin
+                        st_nx = S_TRACK;
+                        c_nx  = c_init_f;
+                        t_nx  = t_init_f;
+                    end else if (flip || c == C_MAX || c == c_init_f + 5'd2) begin
+                        st_nx = S_SEARCH;
+                        c_nx  = '0;
+                        t_nx  = '0;
+                    end else begin
+                        c_nx = c + 5'd1;
+                    end
+                end
+            end
+
+            // Coarse search at t = 0, one code every 2 cycles; the first early-to-late flip
+            // ends it. A start that reads late counts on until it has read early.
+            S_SEARCH: begin
+                if (fresh) begin
+                    flip = !up_q2 && seen_early;
+                    if (up_q2) seen_early_nx = 1'b1;
+                    if (flip) begin
+                        st_nx = S_TRACK;
+                        if (t == '0) c_nx = (c == '0) ? '0 : c - 5'd1;
+                        else         t_nx = t - 5'd1;       // flip in the fine sweep
+                    end else if (c < C_MAX) begin
+                        c_nx = c + 5'd1;
+                    end else if (t < T_MAX) begin
+                        t_nx = t + 5'd1;
+                    end else begin
+                        st_nx       = S_FAIL;
+                        cal_fail_nx = 1'b1;
+                    end
+                end
+            end
+
+            // Fine tracking: one step of all four units per majority decision, handover at the
+            // fine ends with K. lock needs 4 reversals in the last 8 steps; while K is not
+            // measured and one unit's coarse step fits, that balance starts the K walk instead.
+            // lol: 8 steps one way after lock, kept until run falls. Three decisions in a row
+            // past an end of the combined code raise cal_fail and hold the codes.
+            S_TRACK: begin
+                if (decide) begin
+                    if ((dir && c == C_MAX && t == T_MAX) || (!dir && c == '0 && t == '0)) begin
+                        if (end_pushes == 2'(END_PUSH - 1)) begin
+                            st_nx       = S_FAIL;
+                            cal_fail_nx = 1'b1;
+                            lock_nx     = 1'b0;
+                        end else begin
+                            end_pushes_nx = end_pushes + 2'd1;
+                        end
+                    end else begin
+                        end_pushes_nx = '0;
+                        // A handover is one step, not a zero step: up to (c + 1, 17 - K), down
+                        // to (c - 1, K - 1), so an error of K under one code never steps back.
+                        if (dir) begin
+                            if (t == T_MAX) begin c_nx = c + 5'd1; t_nx = T_MAX + 5'd1 - k; end
+                            else            t_nx = t + 5'd1;
+                        end else begin
+                            if (t == '0)    begin c_nx = c - 5'd1; t_nx = k - 5'd1; end
+                            else            t_nx = t - 5'd1;
+                        end
+
+                        hist_nx     = {hist[HIST-2:0], dir};
+                        hist_len_nx = (hist_len == 4'(HIST)) ? hist_len : hist_len + 4'd1;
+                        turns       = reversals(hist_nx, hist_len_nx);
+                        if (hist_len != '0 && dir == hist[0])
+                            same_run_nx = (same_run == 4'(LOL_RUN)) ? same_run : same_run + 4'd1;
+                        else
+                            same_run_nx = 4'd1;
+
+                        // One unit's coarse step must fit the fine codes the walk needs.
+                        raise_ok = (t_nx >= ROOM) && (c_nx < C_MAX);
+                        lower_ok = (c_nx > '0) && (t_nx <= T_MAX - ROOM);
+
+                        if (lock && same_run_nx == 4'(LOL_RUN)) begin
+                            lol_nx  = 1'b1;
+                            lock_nx = 1'b0;
+                        end else if (turns >= LOCK_REV) begin
+                            // The first balance raises lock and, while K is unmeasured, starts the
+                            // K walk; the walk moves master units alone and leaves the slave.
+                            lock_nx = 1'b1;
+                            if (!lock && !k_valid && !k_tried && (raise_ok || lower_ok)) begin
+                                k_start    = 1'b1;
+                                k_raise_nx = raise_ok;
+                            end
+                        end
+                    end
+                end
+            end
+
+            // K: find the balance with single-unit steps, move U1's coarse code by one, find
+            // the balance again; K is the single-unit steps between the two balances. Each
+            // balance is the middle of its dither, halfway between the positions of its first
+            // two reversals; a reversal steps back the unit that moved last.
+            S_KMEAS: begin
+                if (decide) begin
+                    if (walk_first || dir == walk_up) begin
+                        walk_step = 1'b1;
+                        step_up   = dir;
+                        walk_from = next_unit;
+                    end else if (!walk_turned) begin
+                        walk_step      = 1'b1;
+                        step_up        = dir;
+                        walk_from      = next_unit - 2'd1;
+                        walk_turned_nx = 1'b1;
+                        turn_pos_nx    = walk_pos;
+                    end else begin
+                        balance        = 8'(turn_pos) + 8'(walk_pos);
+                        walk_turned_nx = 1'b0;
+                        if (!k_phase) begin
+                            first_balance_nx = balance;
+                            k_phase_nx       = 1'b1;
+                            walk_first_nx    = 1'b1;
+                            walk_steps_nx    = '0;
+                            unit_c_nx[0]     = k_raise ? unit_c[0] + 5'd1 : unit_c[0] - 5'd1;
+                        end else begin
+                            // Twice the count; K is the count rounded to the nearest code, so a
+                            // handover moves the line by half to one and a half fine codes.
+                            k_twice = k_raise ? first_balance - balance : balance - first_balance;
+                            if (k_twice > $signed({2'b00, K_MIN, 1'b0}) &&
+                                k_twice <= $signed({2'b00, T_MAX, 1'b0}) + 8'sd1) begin
+                                k_nx       = 5'((k_twice + 8'sd1) >>> 1);
+                                k_valid_nx = 1'b1;
+                            end
+                            k_end = 1'b1;
+                        end
+                    end
+                end
+
+                if (walk_step) begin
+                    for (int i = 0; i < 4; i++)
+                        if (!found && (step_up ? unit_t[2'(walk_from + i)] < T_MAX
+                                                : unit_t[2'(walk_from + i)] != '0)) begin
+                            found     = 1'b1;
+                            walk_unit = 2'(walk_from + i);
+                        end
+                    if (!found || walk_steps == 5'(WALK_MAX - 1)) begin
+                        k_end = 1'b1;               // out of range: K stays
+                    end else begin
+                        unit_t_nx[walk_unit] = step_up ? unit_t[walk_unit] + 5'd1
+                                                       : unit_t[walk_unit] - 5'd1;
+                        walk_pos_nx          = step_up ? walk_pos + 7'sd1 : walk_pos - 7'sd1;
+                        next_unit_nx         = walk_unit + 2'd1;
+                        walk_steps_nx        = walk_steps + 5'd1;
+                        walk_up_nx           = step_up;
+                        walk_first_nx        = 1'b0;
+                    end
+                end
+                if (k_end) st_nx = S_TRACK;
+            end
+
+            S_FAIL: ;
+
+            default: begin
+                st_nx       = S_FAIL;
+                cal_fail_nx = 1'b1;
+            end
+        endcase
+
+        if (k_start) begin
+            st_nx          = S_KMEAS;
+            k_tried_nx     = 1'b1;
+            k_phase_nx     = 1'b0;
+            walk_first_nx  = 1'b1;
+            walk_turned_nx = 1'b0;
+            walk_pos_nx    = '0;
+            walk_steps_nx  = '0;
+            next_unit_nx   = '0;
+        end
+
+        // mode entries
+        if (st_nx != st) begin
+            reads_nx    = '0;
+            reads_up_nx = '0;
+        end
+        if (st_nx == S_KMEAS && k_phase_nx != k_phase) begin
+            reads_nx    = '0;
+            reads_up_nx = '0;
+        end
+        if ((st_nx == S_SEARCH || st_nx == S_CHECK) && st_nx != st) begin
+            seen_early_nx = 1'b0;
+            c_nx          = '0;
+            t_nx          = '0;
+        end
+        if (st_nx == S_TRACK && (st == S_SEARCH || st == S_CHECK)) begin
+            hist_nx       = '0;
+            hist_len_nx   = '0;
+            same_run_nx   = '0;
+            end_pushes_nx = '0;
+        end
+        if (st_nx == S_TRACK && st == S_KMEAS) end_pushes_nx = '0;
+        if (st_nx == S_SEARCH || st_nx == S_CHECK) lock_nx = 1'b0;
+
+        // The four units share the common code outside the K walk.
+        if (st_nx != S_KMEAS) begin
+            for (int i = 0; i < 4; i++) begin
+                unit_c_nx[i] = c_nx;
+                unit_t_nx[i] = t_nx;
+            end
+        end
+    end
+
+    // ------------------------------------------------------------------------
+    // trim and slave word
+    // ------------------------------------------------------------------------
+    // The applied trim moves one code per cycle towards the register, but not on an edge that
+    // moves the master's common code, so the slave's combined code moves at most one code a
+    // cycle while tracking. The slave follows in hold and after cal_fail too.
+    logic signed [4:0] trim_applied_nx;
+    logic [10:0]       slave_nx;
+    always_comb begin
+        trim_applied_nx = trim_applied;
+        if (c_nx == c && t_nx == t && trim_applied != trim_f)
+            trim_applied_nx = (trim_applied < trim_f) ? trim_applied + 5'sd1 : trim_applied - 5'sd1;
+        slave_nx = slave_code(c_nx, t_nx, trim_applied_nx, k_nx, k_valid_nx);
+    end
+
+    // ------------------------------------------------------------------------
+    // registers
+    // ------------------------------------------------------------------------
+    always_ff @(posedge clk or negedge arst_n) begin
+        if (!arst_n) begin
+            st            <= S_WAIT;
+            c             <= '0;
+            t             <= '0;
+            unit_c        <= '0;
+            unit_t        <= '0;
+            k             <= K_RESET;
+            k_valid       <= 1'b0;
+            k_tried       <= 1'b0;
+            wait_count    <= '0;
+            seen_early    <= 1'b0;
+            reads         <= '0;
+            reads_up      <= '0;
+            hist          <= '0;
+            hist_len      <= '0;
+            same_run      <= '0;
+            end_pushes    <= '0;
+            k_phase       <= 1'b0;
+            k_raise       <= 1'b0;
+            walk_up       <= 1'b0;
+            walk_first    <= 1'b0;
+            walk_turned   <= 1'b0;
+            walk_pos      <= '0;
+            turn_pos      <= '0;
+            first_balance <= '0;
+            next_unit     <= '0;
+            walk_steps    <= '0;
+            read_tag      <= '0;
+            words_changed <= 1'b0;
+            trim_applied  <= '0;
+            lock          <= 1'b0;
+            lol           <= 1'b0;
+            cal_fail      <= 1'b0;
+            trim_sat      <= 1'b0;
+            c_m1          <= '0;
+            t_m1          <= '0;
+            c_m2          <= '0;
+            t_m2          <= '0;
+            c_m3          <= '0;
+            t_m3          <= '0;
+            c_m4          <= '0;
+            t_m4          <= '0;
+            c_s           <= '0;
+            t_s           <= '0;
+            ld            <= 1'b0;
+            c_m_bin       <= '0;
+            t_m_bin       <= '0;
+            c_s_bin       <= '0;
+            t_s_bin       <= '0;
+            k_bin         <= K_RESET;
+        end else begin
+            st            <= st_nx;
+            c             <= c_nx;
+            t             <= t_nx;
+            unit_c        <= unit_c_nx;
+            unit_t        <= unit_t_nx;
+            k             <= k_nx;
+            k_valid       <= k_valid_nx;
+            k_tried       <= k_tried_nx;
+            wait_count    <= wait_count_nx;
+            seen_early    <= seen_early_nx;
+            reads         <= reads_nx;
+            reads_up      <= reads_up_nx;
+            hist          <= hist_nx;
+            hist_len      <= hist_len_nx;
+            same_run      <= same_run_nx;
+            end_pushes    <= end_pushes_nx;
+            k_phase       <= k_phase_nx;
+            k_raise       <= k_raise_nx;
+            walk_up       <= walk_up_nx;
+            walk_first    <= walk_first_nx;
+            walk_turned   <= walk_turned_nx;
+            walk_pos      <= walk_pos_nx;
+            turn_pos      <= turn_pos_nx;
+            first_balance <= first_balance_nx;
+            next_unit     <= next_unit_nx;
+            walk_steps    <= walk_steps_nx;
+            read_tag      <= mode_tag;
+            words_changed <= (unit_c_nx != unit_c) || (unit_t_nx != unit_t);
+            trim_applied  <= trim_applied_nx;
+            lock          <= lock_nx;
+            lol           <= lol_nx;
+            cal_fail      <= cal_fail_nx;
+            trim_sat      <= slave_nx[10];
+            // words leave from flops: no decode glitch at the units
+            c_m1 <= therm_c(unit_c_nx[0]);
+            t_m1 <= therm_t(unit_t_nx[0]);
+            c_m2 <= therm_c(unit_c_nx[1]);
+            t_m2 <= therm_t(unit_t_nx[1]);
+            c_m3 <= therm_c(unit_c_nx[2]);
+            t_m3 <= therm_t(unit_t_nx[2]);
+            c_m4 <= therm_c(unit_c_nx[3]);
+            t_m4 <= therm_t(unit_t_nx[3]);
+            c_s  <= therm_c(slave_nx[9:5]);
+            t_s  <= therm_t(slave_nx[4:0]);
+            if (slave_nx[9:0] != {c_s_bin, t_s_bin}) ld <= ~ld;
+            c_m_bin <= c_nx;
+            t_m_bin <= t_nx;
+            c_s_bin <= slave_nx[9:5];
+            t_s_bin <= slave_nx[4:0];
+            k_bin   <= k_nx;
         end
     end
 

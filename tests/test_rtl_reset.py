@@ -1,12 +1,12 @@
-"""The Icarus reset test of the control logic, and its behavioural closed-loop cases.
-
-Compiles rtl/ametap_ctrl.sv with the bench tests/cases/rtl_ctrl_tb.sv (iverilog -g2012) and runs
-it with vvp. The bench holds rst_n low and fails on any unknown output bit, from 1 ps after rst_n
-falls and at every clk_div edge after; it then closes the logic around a behavioural line and
-edge-first detector and checks each case (see the bench's header). This test passes only if the
-bench ran every case, made its output checks, and printed no failure; a missing tool, a compile
-error, a crash or a timeout fails.
-"""
+# ============================================================================
+# test_rtl_reset.py  Icarus reset test and loop cases of the control logic
+# ============================================================================
+"""rtl/ametap_ctrl.sv with the bench tests/cases/rtl_ctrl_tb.sv under iverilog -g2012 and vvp.
+Every input is unknown while rst_n is low, the release comes at a different phase of clk_div in
+each case, and any unknown output bit from 1 ps after rst_n falls, or at any clk_div edge after,
+is a failure; the bench then closes the logic around its behavioural line in each case. The test
+passes only if every case ran, the output checks were made, and no failure was printed; a
+missing tool, a compile error, a crash or a timeout fails."""
 from __future__ import annotations
 
 import re
@@ -18,7 +18,8 @@ ROOT = Path(__file__).resolve().parent.parent
 RTL = ROOT / "rtl" / "ametap_ctrl.sv"
 BENCH = ROOT / "tests" / "cases" / "rtl_ctrl_tb.sv"
 CASES = ["search_600MHz", "late_start_400MHz", "search_500MHz", "no_flip",
-         "preset_below", "preset_above", "preset_2T", "hold"]
+         "preset_below", "preset_above", "preset_400MHz_at_600MHz", "preset_2T", "hold",
+         "trim", "trim_ends", "end_push", "handover_ramp"]
 
 
 def run_bench(tmp: Path) -> str:
@@ -37,15 +38,15 @@ def run_bench(tmp: Path) -> str:
 
 def test_rtl_reset_and_loop(tmp_path):
     out = run_bench(tmp_path)
-    fails = [l for l in out.splitlines() if l.startswith("FAIL ")]
+    fails = [line for line in out.splitlines() if line.startswith("FAIL ")]
     m_f = re.search(r"^FAILURES (\d+)$", out, re.M)
     m_c = re.search(r"^CASES_RUN (\d+)$", out, re.M)
     m_k = re.search(r"^KNOWN_CHECKS (\d+)$", out, re.M)
     assert m_f and m_c and m_k, f"bench did not finish:\n{out[-3000:]}"
     ran = re.findall(r"^CASE (\w+)", out, re.M)
-    print("\n".join(l for l in out.splitlines() if l.startswith(("CASE ", "FAIL "))))
-    assert ran == CASES, f"cases run {ran}, expected {CASES}"
+    print("\n".join(line for line in out.splitlines() if line.startswith(("CASE ", "FAIL "))))
+    assert list(dict.fromkeys(ran)) == CASES, f"cases run {ran}, expected {CASES}"
     assert int(m_c.group(1)) == len(CASES)
-    # the reset check ran in every case (twice in reset) and at every edge out of reset
-    assert int(m_k.group(1)) > 2 * len(CASES)
+    # two checks in each reset, one at every clk_div edge after: far more than the cases
+    assert int(m_k.group(1)) > 100 * len(CASES)
     assert not fails and int(m_f.group(1)) == 0, "\n".join(fails)

@@ -1,13 +1,14 @@
-"""Build a d_cosim top for ngspice's Icarus bridge, and write its instance lines.
+# ============================================================================
+# build.py  compile a d_cosim top and write its instance lines
+# ============================================================================
+"""build(top, folder, include_dir) compiles benches/cosim/<top>.sv with rtl/ametap_ctrl.sv
+(iverilog -g2012, include_dir on the include path for the run's loop_params.vh, and for
+settle_top unit_table.vh and div_table.vh) into folder/<top>.vvp and returns that path; any
+compiler error raises BuildError.
 
-build(top, folder, include_dir) compiles benches/cosim/<top>.sv with the control logic
-(rtl/ametap_ctrl.sv) by iverilog -g2012, with include_dir on the include path (it holds the
-run's loop_params.vh, and for settle_top unit_table.vh and div_table.vh), into
-folder/<top>.vvp, and returns that path. Any compiler error raises BuildError.
-
-dcosim_lines(top, vvp, ...) returns the XSPICE instance and model lines for the top: ONE input
-vector and ONE output vector, in the port order of the top (each port most significant bit
-first, as ngspice's Icarus bridge maps them), with node names from PORTS.
+dcosim_lines(top, vvp) returns the XSPICE instance and model lines: one input vector and one
+output vector, in the top's port order, each port most significant bit first (as ngspice's
+Icarus bridge maps them), with node names from PORTS.
 """
 from __future__ import annotations
 
@@ -20,8 +21,7 @@ ROOT = HERE.parent.parent
 RTL = [ROOT / "rtl" / "ametap_ctrl.sv"]
 TOPS = ("ref_top", "settle_top")
 
-# Node names of each top's vector, in the bridge's order. A name list stands for a port
-# [msb:0] as name<msb> ... name0.
+# Node names of each top's vector, in the bridge's order; a port [msb:0] is name<msb> .. name0.
 def _bits(name: str, width: int) -> list[str]:
     return [f"{name}{i}" for i in range(width - 1, -1, -1)]
 
@@ -29,13 +29,16 @@ def _bits(name: str, width: int) -> list[str]:
 PORTS = {
     "ref_top": {
         "in": ["clk_div", "up", "rst_n", "preset"],
-        "out": _bits("cm", 24) + _bits("tm", 16) + _bits("cs", 24) + _bits("ts", 16)
-        + ["ld", "lock", "lol", "cal_fail"],
+        "out": [n for u in range(1, 5) for n in _bits(f"c_m{u}_", 16) + _bits(f"t_m{u}_", 16)]
+        + _bits("c_s", 16) + _bits("t_s", 16)
+        + ["ld", "lock", "lol", "cal_fail", "trim_sat"] + _bits("kb", 5),
     },
     "settle_top": {
         "in": ["clk_rx", "clk_rxb", "up", "rst_n", "preset"],
-        "out": ["u4", "clk_div", "lock", "lol", "cal_fail"] + _bits("cmb", 5) + _bits("tmb", 5)
-        + _bits("cs", 24) + _bits("ts", 16),
+        "out": ["u4", "clk_div", "lock", "lol", "cal_fail", "trim_sat", "ld"]
+        + _bits("cmb", 5) + _bits("tmb", 5) + _bits("kb", 5)
+        + [n for u in range(1, 5) for n in _bits(f"cm{u}b", 5) + _bits(f"tm{u}b", 5)]
+        + _bits("csb", 5) + _bits("tsb", 5) + _bits("c_s", 16) + _bits("t_s", 16),
     },
 }
 

@@ -1,24 +1,20 @@
-// settle_top: the settling run's digital side under ngspice d_cosim (Icarus): the control logic,
-// the master line as four behavioural delay units in series, and a behavioural divide-by-8
-// (the specification's two-run form: behavioural line and divider, fitted to their benches at
-// the corner of the run).
-//
-//   in : din[4:0] = {clk_rx, clk_rxb, up, rst_n, preset}
-//        clk_rx: the receiver's edge into U1; clk_rxb: the inverted edge into the divider
-//   out: o[14:0]  = {u4, clk_div, lock, lol, cal_fail, c_m_bin[4:0], t_m_bin[4:0]},
-//        c_s[23:0], t_s[15:0]                (one SPICE vector, each port MSB first)
-// Ports stay at 32 bits or fewer (note 'rtl-cosim-port-width').
-//
-// Include files from the run folder, written by the loop bench at run time:
-//   unit_table.vh  real d_rise(integer c, integer t), real d_fall(integer c, integer t) in ps:
-//                  one unit's delay for a rising and a falling input edge at code (c, t)
-//   div_table.vh   localparam real DIV_CQ_PS: clk_rxb rising edge to clk_div edge
-//   loop_params.vh localparam C_INIT, T_INIT (preset codes)
+// ============================================================================
+// settle_top.sv  settling run's digital side: logic, master line, divider
+// ============================================================================
+// Behavioural master units and divider, fitted to their benches at the run's corner, as the
+// specification's two-run form allows. Include files, written into the run folder:
+//   unit_table.vh   real d_rise(integer c, integer t), d_fall(c, t): one unit, ps
+//   div_table.vh    localparam real DIV_CQ_PS: clk_rxb rising edge to clk_div edge
+//   loop_params.vh  localparam C_INIT, T_INIT: preset codes
+// Every port stays at 32 bits or fewer (note 'rtl-cosim-port-width'); the bridge takes them as
+// one vector in declaration order, each most significant bit first (build.py, PORTS).
 `timescale 1ps / 1fs
 
-// One behavioural delay unit, non-inverting. Each input edge takes the code in force when it
-// enters (codes change only between edges, as in the circuit) and is sent on by its own delayed
-// non-blocking assignment: transport delay, so a later edge never cancels one in flight.
+// ----------------------------------------------------------------------------
+// behavioural delay unit
+// ----------------------------------------------------------------------------
+// Non-inverting. Each edge takes the code in force when it enters and leaves by its own delayed
+// non-blocking assignment (transport delay), so a later edge never cancels one in flight.
 module ametap_unit_beh (
     input  logic       a,
     input  logic [4:0] c,
@@ -31,58 +27,79 @@ module ametap_unit_beh (
     always @(negedge a) y <= #(d_fall(c, t)) 1'b0;
 endmodule
 
-// Behavioural TSPC divide-by-8: three toggle stages on clk_rxb, no reset; the output moves
-// DIV_CQ_PS after the clk_rxb edge that toggles the last stage.
+// ----------------------------------------------------------------------------
+// behavioural divide-by-8
+// ----------------------------------------------------------------------------
+// Three toggle stages on clk_rxb and no reset, as the TSPC divider.
 module ametap_div8_beh (
     input  logic ckb,
     output logic q
 );
     `include "div_table.vh"
-    logic [2:0] cnt;
+    logic [2:0] count;
     initial begin
-        cnt = 3'd0;
-        q = 1'b0;
+        count = 3'd0;
+        q     = 1'b0;
     end
     always @(posedge ckb) begin
-        cnt = cnt + 3'd1;
-        q <= #(DIV_CQ_PS) cnt[2];
+        count = count + 3'd1;
+        q <= #(DIV_CQ_PS) count[2];
     end
 endmodule
 
+// ----------------------------------------------------------------------------
+// top
+// ----------------------------------------------------------------------------
 module settle_top (
-    input  logic [4:0]  din,
-    output logic [14:0] o,
-    output logic [23:0] c_s,
+    input  logic [4:0]  din,                // clk_rx, clk_rxb, up, rst_n, preset
+    output logic [21:0] o,                  // u4, clk_div, flags, common code, K
+    output logic [19:0] m12,                // U1 and U2 codes
+    output logic [19:0] m34,                // U3 and U4 codes
+    output logic [9:0]  sb,                 // slave code
+    output logic [15:0] c_s,
     output logic [15:0] t_s
 );
     `include "loop_params.vh"
 
-    wire clk_rx = din[4];
+    wire clk_rx  = din[4];
     wire clk_rxb = din[3];
-    wire up = din[2];
-    wire rst_n = din[1];
-    wire preset = din[0];
+    wire up      = din[2];
+    wire rst_n   = din[1];
+    wire preset  = din[0];
 
-    logic clk_div, ld, lock, lol, cal_fail;
-    logic [23:0] c_m;
-    logic [15:0] t_m;
-    logic [4:0] c_m_bin, t_m_bin;
-    logic u1, u2, u3, u4;
+    logic        clk_div, ld, lock, lol, cal_fail, trim_sat;
+    logic [15:0] c_m1, c_m2, c_m3, c_m4;
+    logic [15:0] t_m1, t_m2, t_m3, t_m4;
+    logic [4:0]  c_m_bin, t_m_bin, c_s_bin, t_s_bin, k_bin;
+    logic [4:0]  c1, t1, c2, t2, c3, t3, c4, t4;
+    logic        u1, u2, u3, u4;
+
+    function automatic logic [4:0] count(input logic [15:0] w);
+        count = '0;
+        for (int i = 0; i < 16; i++) count = count + {4'b0000, w[i]};
+    endfunction
 
     ametap_div8_beh u_div (.ckb(clk_rxb), .q(clk_div));
 
-    ametap_ctrl #(.NC(24), .NF(16)) u_ctrl (
-        .clk(clk_div), .up(up), .rst_n(rst_n), .preset(preset), .run(1'b1),
-        .c_init(5'(C_INIT)), .t_init(5'(T_INIT)),
-        .c_m(c_m), .t_m(t_m), .c_s(c_s), .t_s(t_s),
-        .ld(ld), .lock(lock), .lol(lol), .cal_fail(cal_fail),
-        .c_m_bin(c_m_bin), .t_m_bin(t_m_bin));
+    ametap_ctrl #(.NC(16), .NF(16)) u_ctrl (
+        .clk(clk_div), .rst_n(rst_n), .up(up), .run(1'b1), .preset(preset),
+        .c_init(5'(C_INIT)), .t_init(5'(T_INIT)), .trim(5'd0),
+        .c_m1(c_m1), .t_m1(t_m1), .c_m2(c_m2), .t_m2(t_m2),
+        .c_m3(c_m3), .t_m3(t_m3), .c_m4(c_m4), .t_m4(t_m4),
+        .c_s(c_s), .t_s(t_s), .ld(ld), .lock(lock), .lol(lol), .cal_fail(cal_fail),
+        .trim_sat(trim_sat), .c_m_bin(c_m_bin), .t_m_bin(t_m_bin),
+        .c_s_bin(c_s_bin), .t_s_bin(t_s_bin), .k_bin(k_bin));
 
-    // The master line: U1..U4 in series on the master code.
-    ametap_unit_beh U1 (.a(clk_rx), .c(c_m_bin), .t(t_m_bin), .y(u1));
-    ametap_unit_beh U2 (.a(u1),     .c(c_m_bin), .t(t_m_bin), .y(u2));
-    ametap_unit_beh U3 (.a(u2),     .c(c_m_bin), .t(t_m_bin), .y(u3));
-    ametap_unit_beh U4 (.a(u3),     .c(c_m_bin), .t(t_m_bin), .y(u4));
+    // master line, each unit on its own word
+    assign {c1, t1, c2, t2} = {count(c_m1), count(t_m1), count(c_m2), count(t_m2)};
+    assign {c3, t3, c4, t4} = {count(c_m3), count(t_m3), count(c_m4), count(t_m4)};
+    ametap_unit_beh U1 (.a(clk_rx), .c(c1), .t(t1), .y(u1));
+    ametap_unit_beh U2 (.a(u1),     .c(c2), .t(t2), .y(u2));
+    ametap_unit_beh U3 (.a(u2),     .c(c3), .t(t3), .y(u3));
+    ametap_unit_beh U4 (.a(u3),     .c(c4), .t(t4), .y(u4));
 
-    assign o = {u4, clk_div, lock, lol, cal_fail, c_m_bin, t_m_bin};
+    assign o   = {u4, clk_div, lock, lol, cal_fail, trim_sat, ld, c_m_bin, t_m_bin, k_bin};
+    assign m12 = {c1, t1, c2, t2};
+    assign m34 = {c3, t3, c4, t4};
+    assign sb  = {c_s_bin, t_s_bin};
 endmodule

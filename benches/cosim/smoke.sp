@@ -1,29 +1,41 @@
-* ametap settle_top smoke deck: a test of the d_cosim path (Icarus), not a signed figure.
-* Ideal pulse clocks stand in for the receiver; a D flip-flop that samples u4 at the reference's
-* rising edge stands in for the detector (1 = u4 already high = its edge came first = early).
+* ============================================================================
+* smoke.sp  settle_top under d_cosim: a test of the path, not a figure
+* ============================================================================
+* Ideal pulse clocks stand in for the receiver, and a D flip-flop that samples u4 at the
+* reference's rising edge for the detector (1 = u4 already high = its edge came first = early).
+* The flip-flop answers 100 ps after the edge, as a detector resolves: an input event that
+* reaches the bridge within a picosecond before a scheduled output event of the Verilog is
+* lost (note 'rtl-cosim-input-loss').
 * Run in a folder holding settle_top.vvp, built by benches/cosim/build.py with the example
-* tables (tests/cases/rtl_unit_table.vh, rtl_div_table.vh, rtl_loop_params.vh).
+* tables tests/cases/rtl_unit_table.vh, rtl_div_table.vh and rtl_loop_params.vh.
 .param tper=2n
-Vrx rx 0 pulse(0 1.2 0.1n 20p 20p {tper/2-20p} {tper})
+
+* ----------------------------------------------------------------------------
+* sources and bridges
+* ----------------------------------------------------------------------------
+Vrx  rx  0 pulse(0 1.2 0.1n 20p 20p {tper/2-20p} {tper})
 Vrxb rxb 0 pulse(1.2 0 0.1n 20p 20p {tper/2-20p} {tper})
 Vrst rst 0 pwl(0 0 40n 0 40.02n 1.2)
 Vpre pre 0 1.2
-* bridges: thresholds at mid-rail, 1 ps delays (XSPICE defaults to 1 ns)
+* XSPICE bridges default to 1 ns: thresholds at mid-rail, 1 ps delays
 abr [rx rxb rst pre] [d_clk_rx d_clk_rxb d_rst_n d_preset] adcb
 .model adcb adc_bridge in_low=0.6 in_high=0.6 rise_delay=1e-12 fall_delay=1e-12
 apd d_u4 d_clk_rx null null d_up null pdff
-.model pdff d_dff clk_delay=1e-12 set_delay=1e-12 reset_delay=1e-12 ic=0 rise_delay=1e-12 fall_delay=1e-12
-* the digital side: ONE input vector, ONE output vector (order: benches/cosim/build.py PORTS)
-adig [ d_clk_rx d_clk_rxb d_up d_rst_n d_preset ] [ d_u4 d_clk_div d_lock d_lol d_cal_fail d_cmb4 d_cmb3 d_cmb2 d_cmb1 d_cmb0 d_tmb4 d_tmb3 d_tmb2 d_tmb1 d_tmb0 d_cs23 d_cs22 d_cs21 d_cs20 d_cs19 d_cs18 d_cs17 d_cs16 d_cs15 d_cs14 d_cs13 d_cs12 d_cs11 d_cs10 d_cs9 d_cs8 d_cs7 d_cs6 d_cs5 d_cs4 d_cs3 d_cs2 d_cs1 d_cs0 d_ts15 d_ts14 d_ts13 d_ts12 d_ts11 d_ts10 d_ts9 d_ts8 d_ts7 d_ts6 d_ts5 d_ts4 d_ts3 d_ts2 d_ts1 d_ts0 ] ametap_dig
+.model pdff d_dff clk_delay=100e-12 set_delay=1e-12 reset_delay=1e-12 ic=0 rise_delay=1e-12 fall_delay=1e-12
+
+* ----------------------------------------------------------------------------
+* digital side, one input and one output vector (order: build.py, PORTS)
+* ----------------------------------------------------------------------------
+adig [ d_clk_rx d_clk_rxb d_up d_rst_n d_preset ] [ d_u4 d_clk_div d_lock d_lol d_cal_fail d_trim_sat d_ld d_cmb4 d_cmb3 d_cmb2 d_cmb1 d_cmb0 d_tmb4 d_tmb3 d_tmb2 d_tmb1 d_tmb0 d_kb4 d_kb3 d_kb2 d_kb1 d_kb0 d_cm1b4 d_cm1b3 d_cm1b2 d_cm1b1 d_cm1b0 d_tm1b4 d_tm1b3 d_tm1b2 d_tm1b1 d_tm1b0 d_cm2b4 d_cm2b3 d_cm2b2 d_cm2b1 d_cm2b0 d_tm2b4 d_tm2b3 d_tm2b2 d_tm2b1 d_tm2b0 d_cm3b4 d_cm3b3 d_cm3b2 d_cm3b1 d_cm3b0 d_tm3b4 d_tm3b3 d_tm3b2 d_tm3b1 d_tm3b0 d_cm4b4 d_cm4b3 d_cm4b2 d_cm4b1 d_cm4b0 d_tm4b4 d_tm4b3 d_tm4b2 d_tm4b1 d_tm4b0 d_csb4 d_csb3 d_csb2 d_csb1 d_csb0 d_tsb4 d_tsb3 d_tsb2 d_tsb1 d_tsb0 d_c_s15 d_c_s14 d_c_s13 d_c_s12 d_c_s11 d_c_s10 d_c_s9 d_c_s8 d_c_s7 d_c_s6 d_c_s5 d_c_s4 d_c_s3 d_c_s2 d_c_s1 d_c_s0 d_t_s15 d_t_s14 d_t_s13 d_t_s12 d_t_s11 d_t_s10 d_t_s9 d_t_s8 d_t_s7 d_t_s6 d_t_s5 d_t_s4 d_t_s3 d_t_s2 d_t_s1 d_t_s0 ] ametap_dig
 .model ametap_dig d_cosim simulation="ivlng" sim_args=["settle_top.vvp"] delay=1e-12
-* u4 back to analog, to measure where its edge lands against the reference
 abk [d_u4] [u4a] dacb
 .model dacb dac_bridge out_low=0 out_high=1.2 t_rise=1e-12 t_fall=1e-12
+
 .control
 set num_threads=1
-tran 5p 1u 0 5p
-meas tran t_rx when v(rx)=0.6 rise=1 td=950n
-meas tran t_u4 when v(u4a)=0.6 rise=1 td=949n
-eprint d_lock d_lol d_cal_fail d_cmb4 d_cmb3 d_cmb2 d_cmb1 d_cmb0 d_tmb4 d_tmb3 d_tmb2 d_tmb1 d_tmb0
+tran 5p 2.6u 0 5p
+meas tran t_rx when v(rx)=0.6 rise=1 td=2550n
+meas tran t_u4 when v(u4a)=0.6 rise=1 td=2549n
+eprint d_lock d_lol d_cal_fail d_ld d_cmb4 d_cmb3 d_cmb2 d_cmb1 d_cmb0 d_tmb4 d_tmb3 d_tmb2 d_tmb1 d_tmb0 d_kb4 d_kb3 d_kb2 d_kb1 d_kb0 d_cm1b4 d_cm1b3 d_cm1b2 d_cm1b1 d_cm1b0 d_tm1b4 d_tm1b3 d_tm1b2 d_tm1b1 d_tm1b0 d_cm2b4 d_cm2b3 d_cm2b2 d_cm2b1 d_cm2b0 d_tm2b4 d_tm2b3 d_tm2b2 d_tm2b1 d_tm2b0 d_cm3b4 d_cm3b3 d_cm3b2 d_cm3b1 d_cm3b0 d_tm3b4 d_tm3b3 d_tm3b2 d_tm3b1 d_tm3b0 d_cm4b4 d_cm4b3 d_cm4b2 d_cm4b1 d_cm4b0 d_tm4b4 d_tm4b3 d_tm4b2 d_tm4b1 d_tm4b0
 .endc
 .end

@@ -102,5 +102,12 @@ synchronised samples agree.
   history-dependent offset at tt, so the detector holds its decision in isolation inverters and a
   set/reset stage with a weak keeper (doc/notes/pd-sr-latch-memory.md).
 - **Synchroniser.** Its first flop takes `up` on the falling edge of clk_div, so a code is read
-  two edges after it is set and the search steps every 2 cycles as planned
-  (doc/notes/rtl-sync-latency.md).
+  two edges after it is set and the search steps every 2 cycles as planned. Each reading carries
+  the mode and whether the words changed since it was taken (doc/notes/rtl-sync-latency.md).
+- **Handover.** A handover goes up to (c + 1, 17 − K) and down to (c − 1, K − 1), one code past
+  the architecture's 16 − K and K. The planned handover is a zero step, so any error in K moves the
+  line the wrong way; one code further, an error of K under one code still moves it the commanded
+  way. K is the measured count rounded to the nearest code, and the slave's trim carries by the
+  same rule.
+- **Lock before the K walk.** lock rises at the first balance, and the K walk follows with lock
+  held: the walk moves master units alone, and the slave keeps the common code.

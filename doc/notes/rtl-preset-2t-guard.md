@@ -12,7 +12,8 @@ below the 2T balance (copy in /tmp): lock at cycle 29 with the line at 3333.0 ps
 T = 1666.7 ps. The bench's own case preset_2T, six codes below, abandons the preset and locks
 at one period (line 1663.0 ps).
 
-**Status.** The control logic implements the guard as the architecture states it; it has no
-measure of T, so it cannot tell T from 2T near a balance. Stored codes for a preset must come
-from a lock at one period (the lock rule's 'master within 4 LSB of one period' is checked by the
-model, not by the logic). Recorded for the lead.
+**Status (closed).** The guard was replaced by the period check: a preset is kept only when a
+short search from (0, 0) first flips at c_init + 1 or c_init + 2, which places it between T/2 and
+1.5 T. A preset near 2T, or codes stored at 400 MHz and applied at 600 MHz, flip at or below
+c_init and start the full search. tests/cases/rtl_ctrl_tb.sv keeps both as cases (preset_2T,
+two fine codes below the 2T balance, and preset_400MHz_at_600MHz); both lock at one period.

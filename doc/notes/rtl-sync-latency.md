@@ -21,10 +21,12 @@ code change the next reference edge enters U1 within T, crosses the line in abou
 resolved with the next reference edge, about 2T + 0.6 ns, at most 4 ns at 600 MHz. The search
 then takes the first fresh reading of each code every 2 cycles, as the architecture states, and
 of the 3 readings behind a fine step only the oldest belongs to the previous code, which the
-majority absorbs. Every reading carries a tag (the code and mode in force when it was made),
-so readings of the reset state, of the search after it ends, or of tracking after an abandoned
-preset are never counted. With the fix the same bench passes all 8 cases; lock from a preset
-two codes off takes 23 clk_div cycles.
+majority absorbs. Every reading carries a tag, delayed as the reading is: the mode that set the
+words it saw, and whether the words changed since. The search and the period check take a
+reading only if the words it saw are still applied; tracking and the K walk take only readings
+of their own mode, so a reading of the search, or of the K walk's other end, is never counted.
+With the fix the same bench passed all 8 cases of that revision; lock from a preset two codes
+off took 23 clk_div cycles (before the period check and the K walk were added).
 
 The model must carry this latency: a reading used at edge k reflects the code set at edge k-2,
 sampled at the falling edge between k-2 and k-1.
