@@ -1,109 +1,123 @@
-"""The closed loop at 500 MHz, in the specification's two-run form.
+# =============================================================================
+# loopbench.py  the closed loop at 500 MHz, in two runs
+# =============================================================================
+"""The closed loop at one corner, in the specification's two-run form.
 
-The whole loop on transistors costs about 30 us of ngspice time per transistor per time point; at
-about 3,500 transistors and 40 divided-clock cycles that is hours a corner (doc/loop-runtime.md).
-The specification says that past 30 minutes a corner two runs serve in its place:
+Settling run. Receiver, detector and the loads of the receiver's drivers on transistors; the four
+master units and the divider behavioural (Verilog transport delays in the d_cosim top), each unit
+on its own code word, its rising and falling delays from the unit bench at this corner; the control
+logic itself in the same top. The detector's d input comes through a real unit output stage (the
+fine interpolator and the output inverter of blocks/ametap_unit.sp), so its edge is a unit's:
 
-Run 1, settling: the receiver, detector, divider and the buffers on transistors; the four master
-units behavioural (Verilog transport delays in the d_cosim top), their rising and falling delays
-taken from the unit bench at the same corner, in the same bench run; the control logic (RTL) in the
-same d_cosim top. It starts by preset two fine codes short of the lock code (a phase error) and runs
-until lock is raised and held for 8 divided-clock cycles.
+    t(PD.d) = t(rx) + sum_k d_e(c_k, t_k) - shift + d_stage + lag
 
-Run 2, reference: the whole analog top on transistors (receiver, four master units, detector,
-retimer, slave unit, both output buffers, divider) for sixteen reference cycles, codes held static
-(no logic acts within these cycles: the logic steps at most once every three divided-clock cycles).
-The slave takes the two codes the settled loop dithers between, the lower for the first half and
-the upper for the second (each loaded through the retimer by a toggle of ld); the master takes two
-fine codes below the lower, then two above the upper: a phase error each way. It shows the right
-count (each reference edge leaves U4 once about a period later and clk90 once, the divider divides
-by 8) and a correction of the right sign each way (up = 1 while the master is short, 0 while it is
-long); it gives the static error of the 90 degree edge at the dither codes, the master line's own
-phase error at its two codes, and the power of the analog supply.
+shift = bridges + d_stage is taken out of the table (a quarter from each unit), d_stage from a
+short run of that stage alone at this corner; the residual lag (d_cosim events that reach the
+Verilog late after a rejected time step) is measured edge by edge and printed.
 
-Figures (each names its run):
-  locked            run 1 locked and held, and run 2 showed the right count and signs (1 or 0)
-  settle_cycles     run 1: divided-clock cycles from reset release to lock
-  static_error_ps   run 2: mean over the dither of clk90 - clk0 - T/4, weighted by run 1's dither
-  power_mw          run 2: mean power of the analog supply over the measured cycles
+Reference run. The whole analog top on transistors, codes held from sources: the master and the
+slave at the start code, then at the dither's lower code, then at its upper code, each long enough
+to judge; the slave's word enters through the retimer after a toggle of ld. It shows the count of
+every edge, the detector's sign at each code against the measured master phase
+    phi = t(U4) - t(ref) - T,
+the 90 degree edge clk90 - clk0 - T/4 at each code, and the power over whole divided cycles at the
+dither codes.
 """
 from __future__ import annotations
 
-import math
-import os
-import shutil
-import subprocess
+import importlib.util
+import re
 import time
 from pathlib import Path
 
 import numpy as np
 
-from ametap import spice
-from ametap.wave import crossings, level_at  # noqa: F401 (used by benches/loop.py through this module)
+from ametap import loopcheck, spice
+from ametap.wave import crossings, level_at
 
 ROOT = spice.ROOT
 COSIM = ROOT / "benches" / "cosim"
-NC, NF = 24, 16
+NC, NF = 16, 16
+UNITS = 4
 
-# The source: rppd 50 ohm (w=4u l=0.5u: 49.9 ohm tt, 52.3 ss, 47.5 ff, run 'rc' of
-# doc/notes/loop-source.md) and a 150 fF cap_cmim pad (10u x 10u: 164 fF at 10.4u, so ~152 fF).
+# ---- source and loads ------------------------------------------------------------------------
+# rppd 50 ohm (w=4u l=0.5u: 49.9 ohm tt, 52.3 ss, 47.5 ff, doc/notes/loop-source.md) and a
+# 150 fF cap_cmim pad (10u x 10u).
 SOURCE = """Vsrc src 0 pulse(0 {vdd} {t0}n 60p 60p {hi}p {per}p)
 Xrsrc src pad 0 rppd w=4u l=0.5u b=0
 Xpad pad 0 cap_cmim w=10u l=10u
 """
-# The load of each output buffer outside the block: 8 kit flip-flop clock pins (sg13g2_dfrbp_1 CLK,
-# 2.970 fF, as benches/obuf.py); the 50 fF of clock wire is inside ametap_obuf.
+# Each output buffer drives 8 kit flip-flop clock pins (sg13g2_dfrbp_1 CLK, 2.970 fF); its 50 fF
+# of clock wire is inside ametap_obuf.
 OBUF_LOAD_FF = 8 * 2.970
 
+# ---- reference run ---------------------------------------------------------------------------
+REF_T0_NS = 1.0                 # first rising edge of the source
+REF_SEGMENTS = (3, 7, 8, 8)     # reference cycles: start-up, start code, lower code, upper code
+SIGN_BAND_PS = 4.0              # detector readings within this of balance are not judged
+PHASE_AGREE_PS = 4.0            # settling and reference runs' master phase at the dither codes
 
-def code_of(c: int, t: int, k: int = 13) -> int:
-    return c * k + t
-
-
-def lock_code(table: dict, period_ps: float) -> tuple[int, int]:
-    """The first code of one coarse code at which the four-unit line is late (4 d_rise >= T).
-
-    The settled loop dithers between this code and the one below it. The settling run presets two
-    fine codes below it, so the detector reverses within three steps even if this estimate is one
-    code off; the logic's preset guard abandons a preset that has not reversed within four
-    (issue 4, case 3), and with a preset nearer two below the nearest code an estimate one code
-    low met that limit at ss (doc/notes/loop-preset-margin.md).
-    """
-    cs = {c for (c, _t) in table}
-    if len(cs) != 1:
-        raise ValueError("lock_code takes the fine codes of one coarse code")
-    late = sorted((t, c) for (c, t), (dr, _df) in table.items() if 4 * dr >= period_ps)
-    if not late:
-        raise ValueError("no fine code of this coarse code makes the line late")
-    t, c = late[0]
-    return (c, t)
+# ---- settling run ----------------------------------------------------------------------------
+SETTLE_T0_NS = 1.0
+SETTLE_RELEASE_NS = 20.0
+SETTLE_TMAX_PS = 5              # largest analog step: bounds how far a rejected step reaches back
+SETTLE_HELD = 8                 # divided cycles lock must be held
+BRIDGE_PS = 1.0 + 1.0           # adc_bridge and d_cosim output delays
+DAC_RISE_PS = 60.0
+COSIM_LAG_MAX_PS = 5.0
+COSIM_LAG_MEAN_PS = 1.0
+COSIM_REVERSAL = r"Error: time reversal \([^)]*\) in Icarus Shim VPI!"
 
 
-def write_unit_table(table: dict, path: Path) -> None:
-    """Verilog functions d_rise(c, t), d_fall(c, t) in ps, from the unit bench at this corner.
+def thermo(code: int, n: int) -> list[int]:
+    return [1 if i < code else 0 for i in range(n)]
 
-    Measured points are used as they are; any other (c, t) is linear in t between the measured
-    fine codes of the same coarse code (the model's grid: every coarse code at t = 0 and 16).
-    """
+
+def _cosim_build():
+    spec = importlib.util.spec_from_file_location("cosim_build", COSIM / "build.py")
+    build = importlib.util.module_from_spec(spec)
+    spec.loader.exec_module(build)
+    return build
+
+
+def subckt_ports(name: str) -> list[str]:
+    """The port list of a block's .subckt line, continuation lines included."""
+    text = (spice.BLOCKS / f"{name}.sp").read_text()
+    m = re.search(rf"^\.subckt\s+{name}\s+(.*?)(?=^[^+])", text, re.M | re.S | re.I)
+    if not m:
+        raise spice.SimError(f"no .subckt {name} in blocks/{name}.sp")
+    return m.group(1).replace("\n+", " ").split()
+
+
+def unit_output_stage(prefix: str, node_in: str, node_out: str) -> str:
+    """The unit's output inverter and its wire (every device of ametap_unit on node out), renamed."""
+    lines = []
+    text = (spice.BLOCKS / "ametap_unit.sp").read_text()
+    for line in text.splitlines():
+        f = line.split("$")[0].split()
+        if len(f) >= 3 and f[0][0] in "XC" and f[1] == "out" and not f[0].upper().startswith("XF"):
+            nodes = [{"out": node_out, "y": node_in, "vss": "0"}.get(n, n) for n in f[1:5 if f[0][0] == "X" else 3]]
+            rest = f[5:] if f[0][0] == "X" else f[3:]
+            lines.append(" ".join([f[0] + prefix] + nodes + rest))
+    if not any(x.upper().startswith("XP") for x in lines) or not any(x.upper().startswith("XN") for x in lines):
+        raise spice.SimError("no output inverter found on node out in blocks/ametap_unit.sp")
+    return "\n".join(lines)
+
+
+def write_unit_table(delay, path: Path, shift_rise_ps: float = 0.0, shift_fall_ps: float = 0.0) -> None:
+    """Verilog functions d_rise(c, t), d_fall(c, t) in ps for every code, from delay(c, t) ->
+    (d_rise_ps, d_fall_ps) (the model's table of this corner), less the shifts."""
     lines = ["// generated by ametap/loopbench.py from the unit bench of this run; do not edit",
              "function automatic real d_rise(input integer c, input integer t);",
              "  case (c * 32 + t)"]
     fall = ["function automatic real d_fall(input integer c, input integer t);", "  case (c * 32 + t)"]
     for c in range(NC):
-        ts = sorted(t for (cc, t) in table if cc == c)
-        if not ts:
-            continue
         for t in range(NF + 1):
-            if (c, t) in table:
-                dr, df = table[(c, t)]
-            else:
-                lo = max([x for x in ts if x <= t], default=ts[0])
-                hi = min([x for x in ts if x >= t], default=ts[-1])
-                w = 0.0 if hi == lo else (t - lo) / (hi - lo)
-                dr = (1 - w) * table[(c, lo)][0] + w * table[(c, hi)][0]
-                df = (1 - w) * table[(c, lo)][1] + w * table[(c, hi)][1]
-            lines.append(f"    {c * 32 + t}: d_rise = {dr:.3f};")
-            fall.append(f"    {c * 32 + t}: d_fall = {df:.3f};")
+            dr, df = delay(c, t)
+            if not (dr > shift_rise_ps and df > shift_fall_ps):
+                raise spice.SimError(f"unit table: code ({c}, {t}) is shorter than the bridges' shift")
+            lines.append(f"    {c * 32 + t}: d_rise = {dr - shift_rise_ps:.3f};")
+            fall.append(f"    {c * 32 + t}: d_fall = {df - shift_fall_ps:.3f};")
     lines += ["    default: d_rise = 1.0e6;", "  endcase", "endfunction"]
     fall += ["    default: d_fall = 1.0e6;", "  endcase", "endfunction"]
     path.write_text("\n".join(lines + fall) + "\n")
@@ -111,185 +125,192 @@ def write_unit_table(table: dict, path: Path) -> None:
 
 def read_wrdata(path: Path) -> tuple[np.ndarray, dict]:
     """ngspice wrdata with wr_singlescale and wr_vecnames: time, then one column a vector."""
+    if not Path(path).exists():
+        raise spice.SimError(f"{path}: no waveform written")
     with open(path) as f:
         names = f.readline().split()
     data = np.loadtxt(path, skiprows=1)
-    if data.ndim != 2 or data.shape[0] < 10:
-        raise spice.SimError(f"{path}: too few rows to measure")
-    cols = {n.lower(): data[:, i] for i, n in enumerate(names)}
-    return data[:, 0], cols
+    if data.ndim != 2 or data.shape[0] < 10 or data.shape[1] != len(names):
+        raise spice.SimError(f"{path}: too few rows or garbled columns")
+    return data[:, 0], {n.lower(): data[:, i] for i, n in enumerate(names)}
 
 
+def _word_sources(word: str, codes: list[tuple[int, int]], times_ns: list[float]) -> list[str]:
+    """PWL sources for one code word (c bits then t bits), stepping to codes[i] at times_ns[i]."""
+    out = []
+    for bits, index, n in (("c", 0, NC), ("t", 1, NF)):
+        for i in range(n):
+            levels = [thermo(code[index], n)[i] for code in codes]
+            name = f"{bits}_{word}{i}"
+            if all(x == levels[0] for x in levels):
+                out.append(f"V{name} {name} 0 {'{vdd}' if levels[0] else '0'}")
+                continue
+            pts = [f"0 {'{vdd}' if levels[0] else 0}"]
+            for j in range(1, len(codes)):
+                if levels[j] != levels[j - 1]:
+                    a, b = ("{vdd}" if levels[j - 1] else "0"), ("{vdd}" if levels[j] else "0")
+                    pts += [f"{times_ns[j]:.4f}n {a}", f"{times_ns[j] + 0.05:.4f}n {b}"]
+            out.append(f"V{name} {name} 0 pwl({' '.join(pts)})")
+    return out
 
 
-def thermo(code: int, n: int) -> list[int]:
-    return [1 if i < code else 0 for i in range(n)]
+# =============================================================================
+# reference run
+# =============================================================================
+def ref_times(period_ns: float) -> dict:
+    """Boundaries of the reference run's segments, ns: codes step while the reference is low."""
+    edges = np.cumsum((0,) + REF_SEGMENTS)
+    at = [REF_T0_NS + (e + 0.55) * period_ns for e in edges]
+    return {"start": at[1], "lower": at[2], "upper": at[3], "stop": REF_T0_NS + edges[-1] * period_ns + 0.6 * period_ns}
 
 
-# ---------------------------------------------------------------- run 2: reference (transistors)
-REF_CYCLES = 16          # reference cycles simulated; the first two settle the retimer's load
-REF_T0_NS = 1.0          # first rising edge of the source
-REF_SWITCH_CYCLE = 8     # the master and slave words step from their first to their second code here
-
-
-def ref_deck(m_lo, m_hi, s_lo, s_hi, period_ns: float, vdd: float) -> str:
-    """Master at m_lo then m_hi, slave at s_lo then s_hi (each a (c, t) code), switching once."""
+def ref_deck(start, lower, upper, period_ns: float) -> str:
     per = period_ns * 1000.0
-    t_switch = REF_T0_NS + (REF_SWITCH_CYCLE + 0.40) * period_ns  # master: while the reference is low
-    lines = ["* ametap loop, run 2 of 2: ten-plus reference cycles on transistors, started in lock",
+    tm = ref_times(period_ns)
+    codes = [start, start, lower, upper]
+    times = [0.0, tm["start"], tm["lower"], tm["upper"]]
+    ports = subckt_ports("ametap_analog")
+    lines = ["* ametap loop, reference run: the analog top on transistors, codes held",
              spice.header(), spice.netlist(),
              ".option method=trap chgtol=1e-15",
              "Vdd vdd 0 {vdd}",
-             SOURCE.format(vdd="{vdd}", t0=REF_T0_NS, hi=per / 2 - 60, per=per)]
-    cm = " ".join(f"c_m{i}" for i in range(NC)); tm = " ".join(f"t_m{i}" for i in range(NF))
-    cs = " ".join(f"c_s{i}" for i in range(NC)); ts = " ".join(f"t_s{i}" for i in range(NF))
-    lines.append(f"Xtop pad clk90 clk0 clk_div up {cm} {tm} {cs} {ts} ld rst_n vdd 0 ametap_analog")
-    lines.append(f"Cl90 clk90 0 {OBUF_LOAD_FF}f   $ 8 flip-flop clock pins (the wire is in the buffer)")
-    lines.append(f"Cl0 clk0 0 {OBUF_LOAD_FF}f    $ the same on the reference edge")
-    lines.append("Cl_up up 0 3f     $ the logic's synchroniser input")
-    lines.append("Cl_div clk_div 0 5f $ the logic's clock pin (the divider's own buffer has the tree's wire)")
-    # Code bits from the logic: static levels, each a word of the logic's outputs (tie levels).
-    def bit_source(name, a, b, when_ns):
-        va = "{vdd}" if a else "0"
-        vb = "{vdd}" if b else "0"
-        if a == b:
-            return f"V{name} {name} 0 {va}"
-        return f"V{name} {name} 0 pwl(0 {va} {when_ns}n {va} {when_ns + 0.05:.3f}n {vb})"
-    for word, lo, hi in (("m", m_lo, m_hi), ("s", s_lo, s_hi)):
-        for i, (a, b) in enumerate(zip(thermo(lo[0], NC), thermo(hi[0], NC))):
-            lines.append(bit_source(f"c_{word}{i}", a, b, t_switch))
-        for i, (a, b) in enumerate(zip(thermo(lo[1], NF), thermo(hi[1], NF))):
-            lines.append(bit_source(f"t_{word}{i}", a, b, t_switch))
-    # rst_n low at the start clears the retimer; ld toggles once to load the lower word, and once
-    # more, with the slave word, to load the upper.
+             SOURCE.format(vdd="{vdd}", t0=REF_T0_NS, hi=per / 2 - 60, per=per),
+             "Xtop " + " ".join("pad" if p == "clk_in" else "0" if p == "vss" else p for p in ports)
+             + " ametap_analog",
+             f"Cl90 clk90 0 {OBUF_LOAD_FF:.2f}f  $ 8 flip-flop clock pins",
+             f"Cl0  clk0  0 {OBUF_LOAD_FF:.2f}f  $ the same on the reference edge",
+             "Cl_up up 0 3f       $ the logic's synchroniser input",
+             "Cl_div clk_div 0 5f $ the logic's clock pin"]
+    for u in range(1, UNITS + 1):
+        lines += _word_sources(f"m{u}_", codes, times)
+    lines += _word_sources("s", codes, times)
+    # rst_n clears the retimer; each ld toggle loads the slave word that stands at that moment.
+    toggles = [0.6] + [times[j] + 0.1 for j in (1, 2, 3)]
+    pts, level = ["0 0"], 0
+    for x in toggles:
+        a, b = ("{vdd}" if level else "0"), ("0" if level else "{vdd}")
+        pts += [f"{x:.4f}n {a}", f"{x + 0.05:.4f}n {b}"]
+        level ^= 1
+    lines.append(f"Vld ld 0 pwl({' '.join(pts)})")
     lines.append("Vrst rst_n 0 pwl(0 0 0.3n 0 0.35n {vdd})")
-    lines.append(f"Vld ld 0 pwl(0 0 0.6n 0 0.65n {{vdd}} {t_switch}n {{vdd}} {t_switch + 0.05:.3f}n 0)")
-    stop = REF_T0_NS + (REF_CYCLES + 0.5) * period_ns
-    lines.append(f""".control
-set wr_singlescale
-set wr_vecnames
-tran 10p {stop}n
-wrdata ref.txt v(pad) v(clk90) v(clk0) v(clk_div) v(up) v(xtop.m4) v(xtop.rx_pdck) i(vdd)
-.endc
-.end
-""")
+    lines += [".control", "set wr_singlescale", "set wr_vecnames",
+              f"tran 10p {tm['stop']:.4f}n",
+              "wrdata ref.txt v(pad) v(clk90) v(clk0) v(clk_div) v(up) v(xtop.m4) v(xtop.rx_pdck) i(vdd)",
+              ".endc", ".end", ""]
     return "\n".join(lines)
 
 
-def ref_run(m_lo, m_hi, s_lo, s_hi, period_ns: float, vdd: float, folder: Path) -> dict:
+def ref_run(start, lower, upper, period_ns: float, vdd: float, folder: Path) -> dict:
+    """The reference run at three held codes; its figures (see the module's equations)."""
     wall = time.time()
-    spice.run(ref_deck(m_lo, m_hi, s_lo, s_hi, period_ns, vdd), folder, timeout=3 * 3600)
+    spice.run(ref_deck(start, lower, upper, period_ns), folder, timeout=3 * 3600)
     t, v = read_wrdata(folder / "ref.txt")
-    t = t * 1e9  # ns
-    half = vdd / 2
-    per = period_ns
-    res = {"ref_minutes": (time.time() - wall) / 60.0}
+    t = t * 1e9
+    per, half = period_ns, vdd / 2
+    tm = ref_times(period_ns)
+    for name in ("v(xtop.rx_pdck)", "v(xtop.m4)", "v(clk0)", "v(clk90)", "v(clk_div)", "v(up)", "i(vdd)"):
+        if name not in v:
+            raise spice.SimError(f"reference run: {name} not written")
     ref = crossings(t, v["v(xtop.rx_pdck)"], half)
     u4 = crossings(t, v["v(xtop.m4)"], half)
-    c90 = crossings(t, v["v(clk90)"], half)
     c0 = crossings(t, v["v(clk0)"], half)
+    c90 = crossings(t, v["v(clk90)"], half)
     div = crossings(t, v["v(clk_div)"], half)
-    t_switch = REF_T0_NS + (REF_SWITCH_CYCLE + 0.40) * per
-    end = t[-1]
-    # Count: after the first two cycles, each reference edge r has exactly one U4 edge within
-    # half a period of r + T (the master line is one period long), and each clk0 edge exactly one
-    # clk90 edge within the next period; the divided clock spans eight reference periods.
-    w0 = REF_T0_NS + 2 * per
-    refs = ref[(ref > w0) & (ref < end - 1.6 * per)]
-    n_ref = len(refs)
-    u4_ok = all(np.sum((u4 > r + per / 2) & (u4 <= r + 1.5 * per)) == 1 for r in refs)
-    c0s = c0[(c0 > w0) & (c0 < end - per)]
-    c90_ok = all(np.sum((c90 > e) & (c90 <= e + per)) == 1 for e in c0s)
-    phase = np.array([u4[(u4 > r + per / 2) & (u4 <= r + 1.5 * per)][0] - r - per
-                      for r in refs if np.any((u4 > r + per / 2) & (u4 <= r + 1.5 * per))]) * 1000.0
-    div_ok = 1
-    if len(div) >= 2:
-        ratio = float(np.median(np.diff(div))) / per
-        div_ok = int(abs(ratio - 8.0) < 0.05)
-        res["div_ratio"] = ratio
-    else:
-        div_ok = 0
-    res["count_ok"] = int(u4_ok and c90_ok and n_ref >= 10 and len(c0s) >= 10 and div_ok == 1)
-    res["ref_edges"] = n_ref
-    # Signs: the detector's output, read just before each reference edge (its decision of the
-    # previous edge), must be 1 at the lower code and 0 at the upper. The first decision after each
-    # step may take a disturbed edge, so it is not judged.
-    refs_lo = [r for r in refs if w0 < r < t_switch - per]
-    refs_hi = [r for r in refs if r > t_switch + 2 * per]
-    ph = {r: p for r, p in zip([r for r in refs if np.any((u4 > r + per / 2) & (u4 <= r + 1.5 * per))], phase)}
-    res["phase_m_lo_ps"] = float(np.mean([ph[r] for r in refs_lo if r in ph]))
-    res["phase_m_hi_ps"] = float(np.mean([ph[r] for r in refs_hi if r in ph]))
-    # The read before reference edge k is the decision on edge k - 1; the line's first edge leaves
-    # the DC operating point and is no steady-state edge, so reads start at the fourth reference
-    # edge (doc/notes/loop-ref-count.md).
-    lo_reads = [level_at(t, v["v(up)"], r - 0.05) for r in ref if REF_T0_NS + 3 * per < r < t_switch]
-    hi_reads = [level_at(t, v["v(up)"], r - 0.05) for r in ref if t_switch + 2.5 * per < r]
-    res["sign_lower_ok"] = int(len(lo_reads) >= 3 and all(x > 0.8 * vdd for x in lo_reads))
-    res["sign_upper_ok"] = int(len(hi_reads) >= 3 and all(x < 0.2 * vdd for x in hi_reads))
-    # The 90 degree edge at each code: clk90 - clk0 - T/4 for edges where the slave word is settled.
-    def edge90(a, b):
-        out = []
-        for e0 in c0:
-            if a < e0 < b:
-                nxt = c90[c90 > e0]
-                if len(nxt):
-                    out.append((nxt[0] - e0) * 1000.0 - per * 250.0)
-        return np.array(out)
-    e_lo = edge90(REF_T0_NS + 3 * per, t_switch)
-    e_hi = edge90(t_switch + 4 * per, end)
-    if len(e_lo) < 2 or len(e_hi) < 2:
-        raise spice.SimError(f"reference run: too few settled 90 degree edges ({len(e_lo)}, {len(e_hi)})")
-    res["err90_lower_ps"] = float(np.mean(e_lo))
-    res["err90_upper_ps"] = float(np.mean(e_hi))
-    res["err90_spread_ps"] = float(max(np.ptp(e_lo), np.ptp(e_hi)))
-    # Power of the analog supply, over whole cycles after the retimer's first load.
-    m = (t > w0) & (t < w0 + 10 * per)
-    i = -v["i(vdd)"][m]
-    res["power_mw"] = float(np.trapezoid(i, t[m]) / (t[m][-1] - t[m][0]) * vdd * 1e3)
+    res = {"ref_minutes": (time.time() - wall) / 60.0}
+    res["count"] = loopcheck.count_check(ref, u4, c0, c90, div, per, REF_T0_NS + REF_SEGMENTS[0] * per, t[-1])
+
+    # phase and sign at each held code: the read before reference edge k is the decision on edge
+    # k - 1; the first two decisions after a step may see a disturbed edge and are not judged.
+    windows = {"start": (tm["start"] + 1.5 * per, tm["lower"] - per),
+               "lower": (tm["lower"] + 1.5 * per, tm["upper"] - per),
+               "upper": (tm["upper"] + 1.5 * per, t[-1] - 1.6 * per)}
+    for name, (a, b) in windows.items():
+        phase = loopcheck.master_phase(ref, u4, per, a, b)
+        reads = [level_at(t, v["v(up)"], r - 0.05) for r in ref if a + per < r < b + per]
+        res[f"phase_{name}_ps"] = float(np.mean(phase))
+        if name != "start":
+            res[f"sign_{name}"] = loopcheck.sign_check(reads, phase, vdd, name == "lower", SIGN_BAND_PS)
+        else:
+            res["sign_start"] = loopcheck.sign_check(reads, phase, vdd, True, SIGN_BAND_PS)
+    # the 90 degree edge once the slave's word has loaded (three slave edges after its toggle)
+    for name, (a, b) in windows.items():
+        e = [(c90[(c90 > z)][0] - z) * 1000.0 - per * 250.0 for z in c0
+             if a + 1.5 * per < z < b and np.any(c90 > z)]
+        if len(e) < 2:
+            raise spice.SimError(f"reference run: too few settled 90 degree edges at the {name} code")
+        res[f"err90_{name}_ps"] = float(np.mean(e))
+        res[f"err90_{name}_spread_ps"] = float(np.ptp(e))
+    # power of the analog supply over whole divided cycles at each dither code
+    for name in ("lower", "upper"):
+        a = windows[name][0] - 0.5 * per
+        m = (t >= a) & (t <= a + 8 * per)
+        if t[m][-1] - t[m][0] < 7.9 * per:
+            raise spice.SimError("reference run: no whole divided cycle at a dither code")
+        res[f"power_{name}_mw"] = float(np.trapezoid(-v["i(vdd)"][m], t[m]) / (t[m][-1] - t[m][0]) * vdd * 1e3)
     return res
 
 
-# ---------------------------------------------------------------- run 1: settling
-SETTLE_T0_NS = 1.0        # first rising edge of the source
-SETTLE_RELEASE_NS = 20.0  # rst_n release, between two rising edges of the divided clock
-SETTLE_CYCLES = 44        # divided-clock cycles after the release
-DAC_RISE_PS = 60.0        # the bridge's edge into the transistor detector, as a unit output's
-BRIDGE_PS = 1.0 + 1.0 + DAC_RISE_PS / 2  # adc_bridge + d_cosim output delay + half the dac ramp
-SETTLE_TMAX_PS = 5        # largest analog step: bounds how far a rejected step reaches back
-COSIM_LAG_MAX_PS = 5.0    # largest accepted d_cosim input lag (a fine step is 2 to 30 ps at tt)
-COSIM_REVERSAL = r"Error: time reversal \([^)]*\) in Icarus Shim VPI!"
+# =============================================================================
+# settling run
+# =============================================================================
+def stage_delay(corner, vdd: float, folder: Path) -> dict:
+    """The unit output stage that carries the behavioural line's edge to PD.d.
+
+    First the fine interpolator at code 8, fed by a 60 ps ramp, gives the edge that a unit's output
+    inverter sees (its 20-80 % time, rising and falling); the bridge's ramp takes that edge's
+    0-100 % length. Then a bridge-like ramp of that length into the unit's output inverter, loaded
+    by the detector, gives the stage's delay from the ramp's mid-point to PD.d at vdd/2, ps."""
+    head = [spice.header(), spice.netlist(parents=False), ".option method=trap chgtol=1e-15",
+            "Vdd vdd 0 {vdd}", "Vck ck 0 0"]
+    lo, hi = 0.2 * vdd, 0.8 * vdd
+    deck = "\n".join(["* fine interpolator edge into the unit's output inverter"] + head + [
+        "Va a 0 pwl(0 0 1n 0 1.06n {vdd} 3n {vdd} 3.06n 0)",
+        "Xf a y " + " ".join(["vdd"] * 8 + ["0"] * 8) + " vdd 0 ametap_fine",
+        unit_output_stage("s", "y", "d"), "Xpd ck d up vdd 0 ametap_pd",
+        ".control", "tran 2p 5n 0 2p",
+        f"meas tran f1 when v(y)={hi} fall=1", f"meas tran f2 when v(y)={lo} fall=1",
+        f"meas tran r1 when v(y)={lo} rise=1", f"meas tran r2 when v(y)={hi} rise=1",
+        ".endc", ".end", ""])
+    v = spice.run(deck, folder / "edge", expect=["f1", "f2", "r1", "r2"])
+    # the output inverter rises on the fine stage's falling edge
+    ramp_rise_ps = (v["f2"] - v["f1"]) * 1e12 / 0.6
+    ramp_fall_ps = (v["r2"] - v["r1"]) * 1e12 / 0.6
+    deck = "\n".join(["* bridge ramp into the unit's output inverter"] + head + [
+        f"Va a 0 pwl(0 {{vdd}} 1n {{vdd}} {1 + ramp_rise_ps / 1000:.4f}n 0 3n 0 {3 + ramp_fall_ps / 1000:.4f}n {{vdd}})",
+        unit_output_stage("s", "a", "d"), "Xpd ck d up vdd 0 ametap_pd",
+        ".control", "tran 2p 5n 0 2p",
+        f"meas tran tr when v(d)={vdd / 2} rise=1", f"meas tran tf when v(d)={vdd / 2} fall=1",
+        ".endc", ".end", ""])
+    v = spice.run(deck, folder / "stage", expect=["tr", "tf"])
+    return {"ramp_rise_ps": ramp_rise_ps, "ramp_fall_ps": ramp_fall_ps,
+            "rise_ps": v["tr"] * 1e12 - 1000 - ramp_rise_ps / 2,
+            "fall_ps": v["tf"] * 1e12 - 3000 - ramp_fall_ps / 2}
 
 
-def settle_deck(vvp: Path, period_ns: float, vdd: float) -> str:
-    import importlib.util
-    spec = importlib.util.spec_from_file_location("cosim_build", COSIM / "build.py")
-    build = importlib.util.module_from_spec(spec)
-    spec.loader.exec_module(build)
+def settle_deck(vvp: Path, period_ns: float, vdd: float, cycles: int, stage: dict) -> str:
+    build = _cosim_build()
     per = period_ns * 1000.0
-    stop = SETTLE_RELEASE_NS + SETTLE_CYCLES * 8 * period_ns
+    stop = SETTLE_RELEASE_NS + cycles * 8 * period_ns
     outs = build.PORTS["settle_top"]["out"]
-    shown = ["u4", "clk_div", "lock", "lol", "cal_fail"] + [f"cmb{i}" for i in range(5)] + \
-            [f"tmb{i}" for i in range(5)]
-    lines = ["* ametap loop, run 1 of 2: settling run (behavioural master units and divider,",
-             "* fitted to the unit and divider benches at this corner; receiver, detector on transistors)",
+    shown = [n for n in outs if not n.startswith(("c_s", "t_s"))]
+    lines = ["* ametap loop, settling run: behavioural master units and divider, fitted at this corner",
              spice.header(), spice.netlist(parents=False),
-             ".option method=trap chgtol=1e-15",
+             f".option method=trap chgtol=1e-15",
              "Vdd vdd 0 {vdd}",
              SOURCE.format(vdd="{vdd}", t0=SETTLE_T0_NS, hi=per / 2 - 60, per=per),
              "Xrx pad rx_u1 rx_us rx_pdck rx_clk0 rx_ckb vdd 0 ametap_rx",
-             "* each receiver output sees its loop load: an output buffer's input is one unit-input load",
-             "Xld_u1 rx_u1 nc_u1 vdd 0 ametap_obuf   $ stands in as U1's input (U1 is behavioural here)",
-             "Xld_us rx_us nc_us vdd 0 ametap_obuf   $ stands in as the slave unit's input",
-             "Xob0 rx_clk0 clk0 vdd 0 ametap_obuf",
-             f"Cl0 clk0 0 {OBUF_LOAD_FF}f",
-             "Xdivl rx_ckb nc_div vdd 0 ametap_div8  $ the transistor divider, as the receiver's load",
-             "Xpd rx_pdck u4 up vdd 0 ametap_pd",
-             "* the dummy of the retimer's clock input on every receiver driver, as in the analog top",
-             ] + [f"Xdn_{n} 0 {n} 0 0 sg13_lv_nmos w=6.8u l=0.13u ng=4\n"
-                  f"Xdp_{n} vdd {n} vdd vdd sg13_lv_pmos w=4.6u l=0.13u ng=2"
-                  for n in ("rx_u1", "rx_us", "rx_pdck", "rx_clk0")] + [
-             "Cl_up up 0 3f   $ the logic's synchroniser input",
-             "Vrst rst_a 0 pwl(0 0 {r}n 0 {r2}n {{vdd}})".format(r=SETTLE_RELEASE_NS, r2=SETTLE_RELEASE_NS + 0.05),
+             "* each receiver driver sees its loop load: a unit input, a detector input, a buffer",
+             "Xld_u1 rx_u1 nc_u1 tap_u1 vdd 0 ametap_obuf  $ input stage as U1's (one unit-input load)",
+             "Xld_us rx_us nc_us tap_us vdd 0 ametap_obuf  $ as the slave unit's input",
+             "Xob0 rx_clk0 clk0 tap0 vdd 0 ametap_obuf",
+             f"Cl0 clk0 0 {OBUF_LOAD_FF:.2f}f",
+             "Xdivl rx_ckb nc_div vdd 0 ametap_div8  $ the divider as the receiver's load",
+             "Xpd rx_pdck pd_d up vdd 0 ametap_pd",
+             "* U4's edge reaches PD.d through the unit's output inverter, from a bridge edge as",
+             "* long as the fine interpolator's (u4n is U4's edge inverted, as the fine stage's)",
+             unit_output_stage("s", "u4n", "pd_d"),
+             "Cl_up up 0 3f",
+             f"Vrst rst_a 0 pwl(0 0 {SETTLE_RELEASE_NS}n 0 {SETTLE_RELEASE_NS + 0.05}n {{vdd}})",
              "Vpre pre_a 0 {vdd}",
              "aadc [rx_u1 rx_ckb up rst_a pre_a] [d_clk_rx d_clk_rxb d_up d_rst_n d_preset] abr",
              f".model abr adc_bridge(in_low={vdd / 2} in_high={vdd / 2} rise_delay=1e-12 fall_delay=1e-12)",
@@ -297,74 +318,87 @@ def settle_deck(vvp: Path, period_ns: float, vdd: float) -> str:
              "adac [{}] [{}] dbr".format(" ".join("d_" + n for n in shown), " ".join(shown)),
              f".model dbr dac_bridge(out_low=0 out_high={vdd} out_undef={vdd / 2} input_load=1e-15"
              f" t_rise={DAC_RISE_PS}p t_fall={DAC_RISE_PS}p)",
+             "ainv d_u4 d_u4n dinv",
+             ".model dinv d_inverter(rise_delay=1e-12 fall_delay=1e-12)",
+             "astage [d_u4n] [u4n] sbr",
+             f".model sbr dac_bridge(out_low=0 out_high={vdd} out_undef={vdd / 2} input_load=1e-15"
+             f" t_rise={stage['ramp_fall_ps']:.1f}p t_fall={stage['ramp_rise_ps']:.1f}p)",
              ".control", "set wr_singlescale", "set wr_vecnames",
              f"tran {SETTLE_TMAX_PS}p {stop}n",
-             "wrdata settle.txt " + " ".join(f"v({n})" for n in shown + ["up", "rx_pdck"]),
+             "wrdata settle.txt " + " ".join(f"v({n})" for n in shown + ["up", "rx_pdck", "rx_u1", "pd_d"]),
              ".endc", ".end", ""]
     return "\n".join(lines)
 
 
-def settle_run(table: dict, preset: tuple[int, int], div_cq_ps: float, period_ns: float,
-               vdd: float, folder: Path) -> dict:
-    import importlib.util
-    spec = importlib.util.spec_from_file_location("cosim_build", COSIM / "build.py")
-    build = importlib.util.module_from_spec(spec)
-    spec.loader.exec_module(build)
+def settle_run(delay, preset: tuple[int, int], div_cq_ps: float, period_ns: float,
+               vdd: float, corner, folder: Path, cycles: int) -> dict:
+    """The settling run from a preset; lock, the code history and the measured lags."""
+    build = _cosim_build()
     folder.mkdir(parents=True, exist_ok=True)
-    # The bridges add BRIDGE_PS between the receiver's edge and the detector's d input; each
-    # behavioural unit gives back a quarter of it, so the line's edge reaches the detector at the
-    # time the unit bench's delays put it.
-    shifted = {k: (dr - BRIDGE_PS / 4, df - BRIDGE_PS / 4) for k, (dr, df) in table.items()}
-    write_unit_table(shifted, folder / "unit_table.vh")
+    stage = stage_delay(corner, vdd, folder / "stage")
+    # a rising U4 event: d_inverter, then the bridge's falling ramp (its mid-point), then the stage
+    shift = {"rise": BRIDGE_PS + 1.0 + stage["ramp_rise_ps"] / 2 + stage["rise_ps"],
+             "fall": BRIDGE_PS + 1.0 + stage["ramp_fall_ps"] / 2 + stage["fall_ps"]}
+    # a quarter of the shift from each unit: the sum over the line is what reaches PD.d
+    write_unit_table(delay, folder / "unit_table.vh", shift["rise"] / UNITS, shift["fall"] / UNITS)
     (folder / "div_table.vh").write_text(
         "// generated by ametap/loopbench.py from the divider bench of this run; do not edit\n"
         f"localparam real DIV_CQ_PS = {div_cq_ps:.3f};\n")
     (folder / "loop_params.vh").write_text(
-        "// generated by ametap/loopbench.py: preset two fine codes short of the lock code\n"
+        "// generated by ametap/loopbench.py: the settling run's preset\n"
         f"localparam int C_INIT = {preset[0]};\nlocalparam int T_INIT = {preset[1]};\n")
     vvp = build.build("settle_top", folder, folder)
     wall = time.time()
-    spice.run(settle_deck(vvp, period_ns, vdd), folder, timeout=3 * 3600, known=[COSIM_REVERSAL])
-    # d_cosim cannot take back a Verilog step when ngspice rejects an analog step, and reports the
-    # input event as a time reversal; the event then reaches the Verilog late by the reversal.
-    # That lag is measured here and bounded: above COSIM_LAG_MAX_PS the run does not count.
-    import re
-    rev = [(float(a) - float(b)) * 1e12 for a, b in
-           re.findall(r"time reversal \(([-+0-9.e]+)->([-+0-9.e]+)\)", (folder / "ngspice.log").read_text())]
+    spice.run(settle_deck(vvp, period_ns, vdd, cycles, stage), folder, timeout=3 * 3600, known=[COSIM_REVERSAL])
     t, v = read_wrdata(folder / "settle.txt")
     t = t * 1e9
-    half = vdd / 2
-    res = {"settle_minutes": (time.time() - wall) / 60.0,
-           "cosim_reversals": len(rev), "cosim_lag_max_ps": max(rev, default=0.0)}
-    if res["cosim_lag_max_ps"] > COSIM_LAG_MAX_PS:
-        raise spice.SimError(f"settling run: d_cosim lag {res['cosim_lag_max_ps']:.1f} ps over "
-                             f"{COSIM_LAG_MAX_PS} ps ({len(rev)} reversals)")
+    half, per = vdd / 2, period_ns
+    res = {"settle_minutes": (time.time() - wall) / 60.0, "stage_rise_ps": stage["rise_ps"],
+           "stage_fall_ps": stage["fall_ps"]}
+    rev = [(float(a) - float(b)) * 1e12 for a, b in
+           re.findall(r"time reversal \(([-+0-9.e]+)->([-+0-9.e]+)\)", (folder / "ngspice.log").read_text())]
+    res["cosim_reversals"] = len(rev)
+
+    def word(prefix, when):
+        return int(sum((level_at(t, v[f"v({prefix}{i})"], when) > half) << i for i in range(5)))
+
     div_up = crossings(t, v["v(clk_div)"], half)
     div_up = div_up[div_up > SETTLE_RELEASE_NS]
     if len(div_up) < 10:
         raise spice.SimError("settling run: the divided clock did not run")
     tdiv = float(np.median(np.diff(div_up)))
+    # the codes in force at each divided-clock edge (read just before it)
+    history, units = [], []
+    for e in div_up:
+        units.append(tuple((word(f"cm{u}b", e - 0.5), word(f"tm{u}b", e - 0.5)) for u in range(1, UNITS + 1)))
+        history.append((word("cmb", e - 0.5), word("tmb", e - 0.5)))
+    res["history"], res["units"] = history, units
+    res["k"] = word("kb", t[-1] - 0.5)
     lock_up = crossings(t, v["v(lock)"], half)
     lock_dn = crossings(t, v["v(lock)"], half, rising=False)
-    cal = float(np.max(v["v(cal_fail)"][t > SETTLE_RELEASE_NS]))
-    res["cal_fail"] = int(cal > half)
-    res["locked"] = 0
-    res["settle_cycles"] = float("nan")
+    res["cal_fail"] = int(np.max(v["v(cal_fail)"][t > SETTLE_RELEASE_NS]) > half)
+    res["locked"], res["lock_cycles"] = 0, float("nan")
     if len(lock_up):
         t_lock = float(lock_up[0])
+        res["lock_cycles"] = (t_lock - SETTLE_RELEASE_NS) / tdiv
         held = (t[-1] - t_lock) / tdiv
-        dropped = bool(np.any(lock_dn > t_lock))
-        res["settle_cycles"] = (t_lock - SETTLE_RELEASE_NS) / tdiv
-        res["held_cycles"] = held
-        res["locked"] = int((not dropped) and held >= 8 and not res["cal_fail"])
-    # The codes at each divided-clock edge after lock (or over the last 8 cycles): the dither.
-    def code_at(when):
-        c = sum((level_at(t, v[f"v(cmb{i})"], when) > half) << i for i in range(5))
-        k = sum((level_at(t, v[f"v(tmb{i})"], when) > half) << i for i in range(5))
-        return int(c), int(k)
-    start = float(lock_up[0]) if len(lock_up) else t[-1] - 8 * tdiv
-    codes = [code_at(e - 0.5) for e in div_up if e > start]
-    if not codes:
-        raise spice.SimError("settling run: no code read after lock")
-    res["codes"] = codes
+        res["locked"] = int(not np.any(lock_dn > t_lock) and held >= SETTLE_HELD and not res["cal_fail"])
+        res["lock_index"] = int(np.searchsorted(div_up, t_lock))
+
+    # the line's lag: PD.d against the receiver's edge into U1, less the table's sum, on edges whose
+    # four codes held still through the edge's flight
+    rx = crossings(t, v["v(rx_u1)"], half)
+    pdd = crossings(t, v["v(pd_d)"], half)
+    lags = []
+    for r in rx[rx > SETTLE_RELEASE_NS + 2 * per]:
+        i = int(np.searchsorted(div_up, r))
+        if i == 0 or i >= len(div_up) or r - div_up[i - 1] < 0.2 * per or div_up[i] - r < 1.3 * per:
+            continue
+        want = r + sum(delay(*code)[0] for code in units[i]) / 1000.0
+        hit = pdd[(pdd > want - per / 4) & (pdd < want + per / 4)]
+        if len(hit) == 1:
+            lags.append((hit[0] - want) * 1000.0)
+    res["lag_edges"] = len(lags)
+    res["lag_mean_ps"] = float(np.mean(lags)) if lags else float("nan")
+    res["lag_max_ps"] = float(np.max(np.abs(lags))) if lags else float("nan")
     return res

@@ -1,40 +1,61 @@
 #!/usr/bin/env python3
-"""Bench `loop`: the closed loop at 500 MHz at one corner, in the specification's two-run form.
+# =============================================================================
+# loop.py  bench loop: the closed loop at 500 MHz, two runs
+# =============================================================================
+"""Bench `loop` at one corner: fit, model from reset, settling run, reference run, comparison.
 
-Run by signoff (SIGNOFF_* set: its corner, header and cells) or by hand (`make loop CORNER=tt`).
-Steps, all at this corner, none read from an earlier run:
-  0. the unit bench's delay table (ametap/unitbench.py) on transistors: every coarse code at fine
-     codes 0 and 16, and every fine code at the coarse code of lock; the divider's clock-to-output
-     delay (benches/div8.py);
-  1. the settling run (ametap/loopbench.py, run 1), preset two fine codes short of lock;
-  2. the reference run (run 2) on transistors alone at the two codes the settled loop dithers between.
-Prints each figure as `name = number`, and which run made it; exits non-zero if a run fails.
+    start           two fine codes short of the lower dither code the model reaches from reset
+    locked          settling run locked and held; reference run counts every edge; the detector's
+                    sign agrees with the measured phase at the start and both dither codes; the
+                    master is within 4 LSB of one period there; the two runs' phases agree
+    static_error    |sum_i w_i (clk90 - clk0 - T/4)_i| over the dither codes, weights from the
+                    settling run's dither                                   (reference run)
+    power           sum_i w_i P_i, each over a whole divided cycle             (reference run)
+    model_error     worst of |x_model - x_loop| / |x_loop| over the correction's phase removed
+                    (reference run) and its divided cycles to the dither (settling run), percent
 """
 from __future__ import annotations
 
 import argparse
 import os
-import re
-import subprocess
+import resource
 import sys
 import time
-from collections import Counter
 from pathlib import Path
 
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
-from ametap import loopbench, spice, unitbench  # noqa: E402
+from ametap import fit, loopbench, loopcheck, model, spice  # noqa: E402
 
-PERIOD_NS = 2.0  # 500 MHz
+PERIOD_NS = 2.0                 # 500 MHz
+SETTLE_MARGIN = 16              # divided cycles past the model's lock and the held cycles
 
 
-def divider_cq_ps(corner: str) -> float:
-    """The divider bench at this corner, for the behavioural divider of the settling run."""
-    p = subprocess.run([sys.executable, str(spice.ROOT / "benches" / "div8.py"), "--corner", corner],
-                       capture_output=True, text=True, cwd=spice.ROOT, timeout=3600)
-    m = re.search(r"^cq_ps\s*=\s*([-+0-9.eE]+)", p.stdout, re.M)
-    if p.returncode != 0 or not m:
-        raise spice.SimError(f"divider bench failed ({p.returncode}): {p.stdout[-800:]}{p.stderr[-800:]}")
-    return float(m.group(1))
+def cpu_minutes() -> float:
+    own = resource.getrusage(resource.RUSAGE_SELF)
+    kids = resource.getrusage(resource.RUSAGE_CHILDREN)
+    return (own.ru_utime + own.ru_stime + kids.ru_utime + kids.ru_stime) / 60.0
+
+
+def preset_of(table: model.Table, lower: tuple[int, int]) -> tuple[int, int]:
+    """Two fine codes short of the lower dither code: (c, t - 2), or the code of the coarse code
+    below whose delay is nearest two fine steps short of it."""
+    c, t = lower
+    if t >= 2:
+        return (c, t - 2)
+    if c == 0:
+        raise spice.SimError(f"no code two fine steps short of {lower}")
+    lsb = (table.rise(c, 16) - table.rise(c, 0)) / 16.0
+    want = table.rise(c, t) - 2 * lsb
+    return min(((c - 1, k) for k in range(17)), key=lambda x: abs(table.rise(*x) - want))
+
+
+def dither_window(history, units, k):
+    """Codes of the tracking after the dither begins, leaving out the K walk (units apart)."""
+    start = loopcheck.dither_start(history, k)
+    apart = [i for i, u in enumerate(units) if len(set(u)) > 1]
+    keep = [history[i] for i in range(start, len(history))
+            if not apart or i < apart[0] or i > apart[-1] + 1]
+    return start, keep
 
 
 def main() -> int:
@@ -44,86 +65,98 @@ def main() -> int:
     corner = args.corner
     os.environ.setdefault("SIGNOFF_CORNER", corner)
     vdd = spice.vdd_of(corner)
-    per_ps = PERIOD_NS * 1000.0
     base = spice.workdir("loop")
+    per_ps = PERIOD_NS * 1000.0
 
-    # 0. The tables this corner's runs are fitted to.
+    # ---- fit and the model from reset -----------------------------------------------------
     wall = time.time()
-    # Coarse codes at fine codes 0 and 16, a batch of ten at a time from the shortest, until one
-    # puts a quarter period inside its fine range (the lock sits at the low coarse codes at 500 MHz).
-    table, c_lock = {}, None
-    for lo in range(0, loopbench.NC, 10):
-        batch = [(c, t) for c in range(lo, min(lo + 10, loopbench.NC)) for t in (0, loopbench.NF)]
-        table.update(unitbench.delay_table(batch, base / f"table_coarse{lo}"))
-        inside = [c for c in range(min(lo + 10, loopbench.NC))
-                  if 4 * table[(c, 0)][0] <= per_ps <= 4 * table[(c, loopbench.NF)][0]]
-        if inside:
-            c_lock = min(inside, key=lambda c: abs(2 * (table[(c, 0)][0] + table[(c, loopbench.NF)][0]) - per_ps))
-            break
-    if c_lock is None:
-        raise spice.SimError("no coarse code puts one period inside its fine range at 500 MHz")
-    fine_pts = [(c, t) for c in (c_lock,) for t in range(loopbench.NF + 1)]
-    table.update(unitbench.delay_table(fine_pts, base / "table_fine"))
-    cq = divider_cq_ps(corner)
-    table_minutes = (time.time() - wall) / 60.0
-    lock = loopbench.lock_code({k: v for k, v in table.items() if k[0] == c_lock}, per_ps)  # first late code
-    preset = (lock[0], lock[1] - 2)
-    if preset[1] < 0:
-        raise spice.SimError(f"lock code {lock} leaves no room for a preset two fine codes short")
-    print(f"# corner {corner}: lock code estimate {lock}, preset {preset}, divider cq {cq:.1f} ps")
+    table, params, _ = fit.fit(corner, base / "fit")
+    fit_minutes = (time.time() - wall) / 60.0
+    reset = model.lock_from_reset(table, params, PERIOD_NS)
+    if not reset.get("dither"):
+        raise spice.SimError(f"the model from reset found no dither at {corner}: {reset}")
+    m_lower, m_upper = (tuple(x) for x in reset["dither"])
+    start = preset_of(table, m_lower)
+    step = model.phase_step(table, params, PERIOD_NS, start)
+    cycles = int(step["lock_cycles"] or reset["lock_cycles"]) + loopbench.SETTLE_HELD + SETTLE_MARGIN
+    print(f"# corner {corner}: model from reset locks in {reset['lock_cycles']} divided cycles, "
+          f"dither {m_lower}/{m_upper}; start {start}; settling run of {cycles} divided cycles")
 
-    # 1. Settling run.
-    s = loopbench.settle_run(table, preset, cq, PERIOD_NS, vdd, base / "settle")
-    counts = Counter(s["codes"])
-    print(f"# settling run: codes after lock {dict(counts)}")
-    # The dither: the two most frequent adjacent codes after lock, ordered by delay.
-    (a, na), = counts.most_common(1)
-    key = lambda ct: ct[0] * 64 + ct[1]
-    near = [(ct, n) for ct, n in counts.items() if ct != a and abs(key(ct) - key(a)) == 1]
-    if near:
-        b, nb = max(near, key=lambda x: x[1])
-    else:
-        b, nb = a, 0
-    lower, upper = sorted([a, b], key=key)
-    if lower == upper:
-        upper = (lower[0], lower[1] + 1)
-    n_lo = counts.get(lower, 0); n_hi = counts.get(upper, 0)
-    w_lo = n_lo / max(n_lo + n_hi, 1)
+    # ---- settling run ---------------------------------------------------------------------
+    s = loopbench.settle_run(lambda c, t: (table.rise(c, t), table.fall(c, t)), start, params.cq_ps,
+                             PERIOD_NS, vdd, corner, base / "settle", cycles)
+    d_start, window = dither_window(s["history"], s["units"], s["k"])
+    dither = loopcheck.dither_pair(window, s["k"], lambda x: table.rise(*x))
+    lower, upper = dither["lower"], dither["upper"]
+    w_lower = dither["n_lower"] / (dither["n_lower"] + dither["n_upper"])
+    print(f"# settling run: locked {s['locked']} at {s['lock_cycles']:.1f} cycles, K {s['k']}, "
+          f"dither {dither['histogram']}, lag {s['lag_mean_ps']:+.2f} ps mean, "
+          f"{s['lag_max_ps']:.2f} ps worst over {s['lag_edges']} edges, {s['cosim_reversals']} reversals; "
+          f"output stage {s['stage_rise_ps']:.1f}/{s['stage_fall_ps']:.1f} ps")
 
-    # 2. Reference run on transistors.
-    # The master two fine codes either side of the dither (a phase error each way, so that the
-    # sign of the correction is unambiguous), the slave at the dither codes themselves.
-    m_lo = (lower[0], max(lower[1] - 2, 0))
-    m_hi = (upper[0], min(upper[1] + 2, loopbench.NF))
-    r = loopbench.ref_run(m_lo, m_hi, lower, upper, PERIOD_NS, vdd, base / "ref")
-    static = w_lo * r["err90_lower_ps"] + (1 - w_lo) * r["err90_upper_ps"]
-    locked = int(s["locked"] == 1 and r["count_ok"] == 1 and r["sign_lower_ok"] == 1
-                 and r["sign_upper_ok"] == 1)
+    # ---- reference run on transistors -----------------------------------------------------
+    r = loopbench.ref_run(start, lower, upper, PERIOD_NS, vdd, base / "ref")
+    lsb = (table.rise(lower[0], 16) - table.rise(lower[0], 0)) / 16.0
+    near = (-4 * lsb - loopbench.SIGN_BAND_PS <= r["phase_lower_ps"] <= loopbench.SIGN_BAND_PS
+            and -loopbench.SIGN_BAND_PS <= r["phase_upper_ps"] <= 4 * lsb + loopbench.SIGN_BAND_PS)
+    settle_phase = w_lower * table.line([lower] * 4) + (1 - w_lower) * table.line([upper] * 4) - per_ps
+    ref_phase = w_lower * r["phase_lower_ps"] + (1 - w_lower) * r["phase_upper_ps"]
+    agree = abs(settle_phase - ref_phase) <= loopbench.PHASE_AGREE_PS
+    lag_ok = (abs(s["lag_mean_ps"]) <= loopbench.COSIM_LAG_MEAN_PS
+              and s["lag_max_ps"] <= loopbench.COSIM_LAG_MAX_PS and s["lag_edges"] >= 20)
+    signs = all(r[f"sign_{n}"]["ok"] for n in ("start", "lower", "upper"))
+    locked = int(s["locked"] == 1 and r["count"]["ok"] == 1 and signs and near and agree and lag_ok)
+    static = w_lower * r["err90_lower_ps"] + (1 - w_lower) * r["err90_upper_ps"]
+    power = w_lower * r["power_lower_mw"] + (1 - w_lower) * r["power_upper_mw"]
 
-    print(f"# settling run (behavioural units and divider fitted at {corner}; receiver, detector, RTL): "
-          f"locked {s['locked']}, cycles {s['settle_cycles']:.1f}, dither {lower} x{n_lo} / {upper} x{n_hi}")
-    print(f"# reference run (transistors alone, {loopbench.REF_CYCLES} reference cycles): count_ok {r['count_ok']}, "
-          f"sign at lower {r['sign_lower_ok']}, at upper {r['sign_upper_ok']}, "
-          f"clk90-clk0-T/4 {r['err90_lower_ps']:.2f} / {r['err90_upper_ps']:.2f} ps, divider ratio {r.get('div_ratio')}, "
-          f"master phase error {r['phase_m_lo_ps']:.1f} ps at {m_lo} / {r['phase_m_hi_ps']:.1f} ps at {m_hi}; "
-          f"d_cosim lag max {s['cosim_lag_max_ps']:.2f} ps over {s['cosim_reversals']} reversals")
-    print(f"locked = {locked}")
-    print(f"settle_cycles = {s['settle_cycles']:.2f}")
-    print(f"settle_locked = {s['locked']}")
-    print(f"ref_count_ok = {r['count_ok']}")
-    print(f"ref_sign_ok = {int(r['sign_lower_ok'] and r['sign_upper_ok'])}")
-    print(f"static_error_ps = {abs(static):.3f}")
-    print(f"static_error_signed_ps = {static:.3f}")
-    print(f"power_mw = {r['power_mw']:.4f}")
-    print(f"table_minutes = {table_minutes:.2f}")
-    print(f"settle_minutes = {s['settle_minutes']:.2f}")
-    print(f"ref_minutes = {r['ref_minutes']:.2f}")
+    # ---- model against the transistors on the phase step -----------------------------------
+    removed = ref_phase - r["phase_start_ps"]
+    loop_cycles = d_start + 1
+    err_phase = abs(step["removed_ps"] - removed) / abs(removed) * 100.0
+    err_cycles = abs(step["cycles"] - loop_cycles) / loop_cycles * 100.0
+
+    print(f"# reference run (transistors): count {r['count']['ok']} {r['count']['reasons']}; "
+          f"master phase {r['phase_start_ps']:+.1f} ps at {start}, {r['phase_lower_ps']:+.1f} at {lower}, "
+          f"{r['phase_upper_ps']:+.1f} at {upper}; signs "
+          + ", ".join(f"{n} {r['sign_' + n]['ok']} {r['sign_' + n]['reasons']}" for n in ("start", "lower", "upper"))
+          + f"; clk90-clk0-T/4 {r['err90_lower_ps']:+.2f} / {r['err90_upper_ps']:+.2f} ps")
+    print(f"# settling run's line at the dither {settle_phase:+.2f} ps, reference run's {ref_phase:+.2f} ps")
+    print(f"# model: phase removed {step['removed_ps']:.1f} ps in {step['cycles']} cycles; "
+          f"transistors: {removed:.1f} ps (reference run) in {loop_cycles} cycles (settling run)")
+    figures = {
+        "locked": locked,
+        "settle_locked": s["locked"],
+        "settle_lock_cycles": s["lock_cycles"],
+        "k": s["k"],
+        "ref_count_ok": r["count"]["ok"],
+        "ref_sign_ok": int(signs),
+        "master_within_4lsb": int(near),
+        "runs_agree": int(agree),
+        "settle_phase_ps": settle_phase,
+        "ref_phase_ps": ref_phase,
+        "cosim_lag_mean_ps": s["lag_mean_ps"],
+        "cosim_lag_max_ps": s["lag_max_ps"],
+        "static_error_ps": abs(static),
+        "static_error_signed_ps": static,
+        "power_mw": power,
+        "model_error_pct": max(err_phase, err_cycles),
+        "model_phase_removed_ps": step["removed_ps"],
+        "loop_phase_removed_ps": removed,
+        "model_dither_cycles": step["cycles"],
+        "loop_dither_cycles": loop_cycles,
+        "fit_minutes": fit_minutes,
+        "settle_minutes": s["settle_minutes"],
+        "ref_minutes": r["ref_minutes"],
+        "cpu_minutes": cpu_minutes(),
+    }
+    for name, value in figures.items():
+        print(f"{name} = {value:.4f}" if isinstance(value, float) else f"{name} = {value}")
     return 0
 
 
 if __name__ == "__main__":
     try:
         sys.exit(main())
-    except (spice.SimError, RuntimeError) as e:
+    except (spice.SimError, loopcheck.CheckError, RuntimeError, ValueError, KeyError) as e:
         print(f"loop bench failed: {e}", file=sys.stderr)
         sys.exit(1)

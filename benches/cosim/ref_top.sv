@@ -36,4 +36,8 @@ module ref_top (
         .c_s_bin(c_s_bin), .t_s_bin(t_s_bin), .k_bin(k_bin));
 
     assign flags = {ld, lock, lol, cal_fail, trim_sat, k_bin};
+
+    // progress of a long run, one line a divided cycle, read by benches/loop_full.py
+    always @(posedge din[3])
+        $display("progress %0t ps code %0d %0d lock %0b K %0d", $realtime, c_m_bin, t_m_bin, lock, k_bin);
 endmodule
