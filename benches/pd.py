@@ -1,30 +1,15 @@
 #!/usr/bin/env python3
-"""Phase-detector bench (schematic): balance skew, resolve time, power and sign of ametap_pd.
-
-Run by signoff (SIGNOFF_* set) or by hand: python3 benches/pd.py --corner tt
-
-Drive: ck and d each come from an ideal 60 ps PWL edge through two inverters, the second one
-unit-like (n 1u / p 2u, as a unit's output inverter) into a 10 fF wire estimate, so the PD pins
-see real edges (the bench prints their 10-90 % rise time). Rate 500 MHz.
-Load: up drives the D pin of a kit flip-flop (sg13g2_dfrbp_1), the synchroniser's first flop.
-
-Each transient carries one skew s = t(d) - t(ck) per 2 ns cycle, measured at the PD pins at
-vdd/2. Every test cycle is preceded by a preset cycle of the opposite decision (skew -+20 ps),
-so each skew is decided after both histories (up previously 1 and previously 0). The decision
-is read at 0.9 T. A grid bounds the 50/50 point; two finer grids inside the bracket narrow it
-(bisection by grids). offset_ps is the balance skew (up = 1 below it: d early), signed.
-resolve_ps: time from the later edge (pin, vdd/2) to up reaching 90 % (rising) or 10 %
-(falling) of vdd, worst of offset +-2 ps. power_uw: mean PD supply current x vdd over the
-final transient's whole cycles. sign_ok: up = 1 at s = -10 ps and up = 0 at s = +10 ps.
-hold_ok: after each decision up stays within 10 % of its rail until the next cycle's first edge,
-and when a decision repeats the last one, up stays within that band through the whole cycle.
-Exit status is non-zero when a simulation fails, a figure can't be formed, or a check fails.
-"""
+# ============================================================================
+# pd.py  phase detector bench: offset, mismatch spread, resolve, power
+# ============================================================================
 from __future__ import annotations
 
 import argparse
 import os
+import re
+import resource
 import sys
+from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
 import numpy as np
@@ -33,199 +18,319 @@ sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 from ametap import spice  # noqa: E402
 from ametap.wave import crossings  # noqa: E402
 
-T = 2e-9          # 500 MHz
-TR = 60e-12       # ideal source edge into the first driver inverter
-T0 = 1e-9         # first ck rise of the source
-PRESET = 20e-12   # preset skew magnitude
-STDCELL = spice.KIT / "libs.ref" / "sg13g2_stdcell" / "spice" / "sg13g2_stdcell.spice"
+# ----------------------------------------------------------------------------
+# Stimulus and search
+# ----------------------------------------------------------------------------
+PERIOD    = 2e-9       # 500 MHz, the loop bench's rate; --mhz sets another
+EDGE      = 60e-12     # source edge into the pre-driver, 0 to 100 %
+START     = 0.5e-9     # first ck edge of the source
+PRESET    = 25e-12     # history cycle skew, outside any sample's offset
+SPAN      = 20e-12     # bisection range, +-
+STEPS     = 7          # 40 ps / 2^7 = 0.31 ps
+READ      = 0.9        # decision read, fraction of a period after the ck source edge
+RESOLVE   = 2e-12      # resolve test, skew from the balance point
+SIGN      = 10e-12     # sign test skew
+WIRE_FF   = 6.0        # driver to pin wire, as a unit's output hop
+SAMPLES   = 24         # mismatch seeds 1..24, every corner
+TEMP      = None       # the corner's own; --temp sets another
+BUDGET    = dict(offset_ps=8.0, resolve_ps=300.0, power_uw=150.0)
+STDCELL   = spice.KIT / "libs.ref" / "sg13g2_stdcell" / "spice" / "sg13g2_stdcell.spice"
+
+# Check run: (skew, expected decision) a cycle; "lo" and "hi" are the balance point -+ RESOLVE,
+# each after a history of the other decision. The sign cycles see both histories.
+CHECK = [(PRESET, 0), ("lo", 1), (-PRESET, 1), ("hi", 0),
+         (-SIGN, 1), (-SIGN, 1), (SIGN, 0), (SIGN, 0), (-SIGN, 1)]
+LO, HI = 1, 3
 
 
-def pwl(edges_rise: list[float], high: str = "{vdd}") -> str:
-    """PWL text for pulses of width T/2 rising at each time in edges_rise."""
-    pts = ["0 0"]
-    for t in edges_rise:
-        pts += [f"{t:.6e} 0", f"{t + TR:.6e} {high}", f"{t + T / 2:.6e} {high}",
-                f"{t + T / 2 + TR:.6e} 0"]
-    return " ".join(pts)
+# ----------------------------------------------------------------------------
+# Deck
+# ----------------------------------------------------------------------------
+def pulse_points(starts: list, vdd: float) -> list:
+    """PWL points of 50 % pulses; a start is a number or the name of a control variable."""
+    pts = [("0", "0")]
+    for k, s in enumerate(starts):
+        if isinstance(s, str):
+            names = [f"{s}{k}{j}" for j in "abcd"]
+            pts += [(f"$&{names[0]}", "0"), (f"$&{names[1]}", f"{vdd}"),
+                    (f"$&{names[2]}", f"{vdd}"), (f"$&{names[3]}", "0")]
+        else:
+            pts += [(f"{s:.6e}", "0"), (f"{s + EDGE:.6e}", f"{vdd}"),
+                    (f"{s + PERIOD / 2:.6e}", f"{vdd}"), (f"{s + PERIOD / 2 + EDGE:.6e}", "0")]
+    return pts
 
 
-def deck(skews: list[float], name: str) -> str:
-    n = len(skews)
-    ck = [T0 + k * T for k in range(n)]
-    dd = [T0 + k * T + s for k, s in enumerate(skews)]
-    tstop = T0 + n * T
-    return f"""* pd bench {name}
-{spice.header()}{spice.netlist(parents=False)}.include {STDCELL}
-Vdd vdd 0 {{vdd}}
-Vpd vpd 0 {{vdd}}
-Vck cks 0 PWL({pwl(ck)})
-Vd  ds  0 PWL({pwl(dd)})
-* two-inverter drivers, the second unit-like (a unit's output inverter, n 1u / p 2u)
-XN1c ck1 cks 0 0 sg13_lv_nmos w=1u l=0.13u ng=1
-XP1c ck1 cks vdd vdd sg13_lv_pmos w=2u l=0.13u ng=1
-XN2c ck ck1 0 0 sg13_lv_nmos w=1u l=0.13u ng=1
-XP2c ck ck1 vdd vdd sg13_lv_pmos w=2u l=0.13u ng=1
-XN1d d1 ds 0 0 sg13_lv_nmos w=1u l=0.13u ng=1
-XP1d d1 ds vdd vdd sg13_lv_pmos w=2u l=0.13u ng=1
-XN2d d d1 0 0 sg13_lv_nmos w=1u l=0.13u ng=1
-XP2d d d1 vdd vdd sg13_lv_pmos w=2u l=0.13u ng=1
-Cwck ck 0 10f
-Cwd  d  0 10f
-XPD ck d up vpd 0 ametap_pd
-* load: the synchroniser's first flop (kit cell), clock held low
-XFF q qn 0 up vdd vdd 0 sg13g2_dfrbp_1
-.option chgtol=1e-15 method=trap
-.tran 10p {tstop:.6e}
-.meas tran ipd avg i(Vpd) from={T0:.6e} to={tstop:.6e}
-.control
-run
-wrdata wave.txt v(ck) v(d) v(up)
-.endc
-.end
-"""
+def set_pulse(var: str, k: int, expr: str) -> str:
+    """Control lines giving the four corners of pulse k whose start is expr."""
+    return "\n".join([f"let {var}{k}a = {expr}", f"let {var}{k}b = {var}{k}a + {EDGE:.6e}",
+                      f"let {var}{k}c = {var}{k}a + {PERIOD / 2:.6e}",
+                      f"let {var}{k}d = {var}{k}c + {EDGE:.6e}"])
 
 
-def simulate(skews: list[float], name: str) -> tuple[dict, np.ndarray]:
-    folder = spice.workdir(f"pd_{name}")
-    vals = spice.run(deck(skews, name), folder, expect=["ipd"])
-    f = folder / "wave.txt"
-    if not f.exists():
-        raise spice.SimError(f"no waveform written in {folder}")
-    data = np.loadtxt(f)
-    # wrdata writes time,value pairs for each vector
-    t = data[:, 0]
-    return vals, np.column_stack([t, data[:, 1], data[:, 3], data[:, 5]])
+def alter(source: str, pts: list) -> str:
+    return f"alter @{source}[pwl] = [ " + " ".join(f"{t} {v}" for t, v in pts) + " ]"
 
 
+def deck(vdd: float, mismatch: bool, check: bool, name: str) -> str:
+    ck4 = [START + k * PERIOD for k in range(4)]
+    search_d = [START - PRESET, "s", START + 2 * PERIOD + PRESET, "s"]
+    ck9 = [START + k * PERIOD for k in range(len(CHECK))]
+    lines = [f"* pd bench {name}",
+             spice.header(temp=TEMP, mismatch=mismatch),
+             spice.netlist(parents=False),
+             f".include {STDCELL}",
+             "Vdd vdd 0 {vdd}",
+             "Vpd vpd 0 {vdd}",
+             f"Vck cks 0 PWL(0 0 {START:.6e} 0)",
+             f"Vd  ds  0 PWL(0 0 {START:.6e} 0)",
+             "* pre-drivers and the receiver's drivers (the unit's output inverter) into the wire"]
+    for side in ("ck", "d"):
+        src = "cks" if side == "ck" else "ds"
+        lines += [
+            f"XPp{side} p{side} {src} vdd vdd sg13_lv_pmos w=2u l=0.13u ng=2",
+            f"XNp{side} p{side} {src} 0 0 sg13_lv_nmos w=1u l=0.13u ng=2",
+            f"XPo{side} {side} p{side} vdd vdd sg13_lv_pmos w=2u l=0.13u ng=2",
+            f"XNo{side} {side} p{side} 0 0 sg13_lv_nmos w=1u l=0.13u ng=2",
+            f"Cw{side} {side} 0 {WIRE_FF}f"]
+    lines += ["XPD ck d up vpd 0 ametap_pd",
+              "* load: the synchroniser's first flop, D pin",
+              "XFF q qn 0 up vdd vdd 0 sg13g2_dfrbp_1",
+              ".option chgtol=1e-15 method=trap",
+              ".control"]
+    # search: each step holds four cycles, a history of up = 1, a test, a history of up = 0, a
+    # test; each history keeps its own bracket
+    stop4 = START + 4 * PERIOD
+    vh = vdd / 2
+    body = [f"let lo1 = {-SPAN:.6e}", f"let hi1 = {SPAN:.6e}",
+            f"let lo0 = {-SPAN:.6e}", f"let hi0 = {SPAN:.6e}", "let k = 0",
+            f"{alter('vck', pulse_points(ck4, vdd))}",
+            f"while k < {STEPS}",
+            "let s1 = (lo1 + hi1) / 2",
+            "let s3 = (lo0 + hi0) / 2",
+            set_pulse("s", 1, f"{START + PERIOD:.6e} + s1"),
+            set_pulse("s", 3, f"{START + 3 * PERIOD:.6e} + s3"),
+            alter("vd", pulse_points(search_d, vdd)),
+            f"tran 10p {stop4:.6e} 0 10p"]
+    for c in range(4):
+        body.append(f"meas tran u{c} find v(up) at={START + (c + READ) * PERIOD:.6e}")
+    for c in (1, 3):
+        body.append(f"meas tran tc{c} when v(ck)={vh:.4f} rise={c + 1}")
+        body.append(f"meas tran td{c} when v(d)={vh:.4f} rise={c + 1}")
+    body += ['echo "pdstep $&k $&s1 $&s3 $&tc1 $&td1 $&tc3 $&td3 $&u0 $&u1 $&u2 $&u3"',
+             f"if u1 > {vh:.4f}", "let lo1 = s1", "else", "let hi1 = s1", "end",
+             f"if u3 > {vh:.4f}", "let lo0 = s3", "else", "let hi0 = s3", "end",
+             "let k = k + 1",
+             "end",
+             "let so = (lo1 + hi1 + lo0 + hi0) / 4",
+             'echo "pdsource $&so"']
+    if check:
+        starts = []
+        for k, (skew, _) in enumerate(CHECK):
+            if skew == "lo":
+                body.append(set_pulse("q", k, f"{START + k * PERIOD:.6e} + so - {RESOLVE:.6e}"))
+                starts.append("q")
+            elif skew == "hi":
+                body.append(set_pulse("q", k, f"{START + k * PERIOD:.6e} + so + {RESOLVE:.6e}"))
+                starts.append("q")
+            else:
+                starts.append(START + k * PERIOD + skew)
+        stop = START + len(CHECK) * PERIOD
+        body += [alter("vck", pulse_points(ck9, vdd)),
+                 alter("vd", pulse_points(starts, vdd)),
+                 f"tran 10p {stop:.6e} 0 10p",
+                 f"meas tran ipd avg i(vpd) from={START:.6e} to={stop:.6e}",   # mixed decisions
+                 "wrdata check.txt v(ck) v(d) v(up)"]
+    lines += body + [".endc", ".end"]
+    return "\n".join(lines) + "\n"
 
 
-def analyse(w: np.ndarray, n: int, vdd: float) -> dict:
-    t, vck, vd, vup = w.T
+# ----------------------------------------------------------------------------
+# Measurement
+# ----------------------------------------------------------------------------
+_STEP = re.compile(r"^pdstep\s+(.*)$")
+
+
+def read_steps(log: str) -> list[dict]:
+    """The search steps the deck echoed: pin skews of the two test cycles and four decisions."""
+    steps = []
+    for line in log.splitlines():
+        m = _STEP.match(line.strip())
+        if not m:
+            continue
+        f = m.group(1).split()
+        if len(f) != 11:
+            raise spice.SimError(f"garbled search step: {line!r}")
+        k, _, _, tc1, td1, tc3, td3, u0, u1, u2, u3 = (float(x) for x in f)
+        steps.append(dict(k=int(k), skew1=td1 - tc1, skew3=td3 - tc3, up=(u0, u1, u2, u3)))
+    if len(steps) != STEPS:
+        raise spice.SimError(f"{len(steps)} search steps in the log, {STEPS} expected")
+    return steps
+
+
+def balance(steps: list[dict], vdd: float) -> tuple[float, float]:
+    """Balance skews at the pins after a history of up = 1 and of up = 0: up = 1 below, 0 above.
+
+    Each is the middle of the highest skew read early and the lowest read late.
+    """
+    early = {1: [], 0: []}
+    late = {1: [], 0: []}
+    for st in steps:
+        u0, u1, u2, u3 = (u > vdd / 2 for u in st["up"])
+        if not u0 or u2:
+            raise spice.SimError(f"history cycles of step {st['k']} did not set up = 1 then 0")
+        (early if u1 else late)[1].append(st["skew1"])
+        (early if u3 else late)[0].append(st["skew3"])
+    out = []
+    for hist in (1, 0):
+        if not early[hist] or not late[hist]:
+            side = "late" if not early[hist] else "early"
+            raise spice.SimError(f"every step after up = {hist} read {side}: "
+                                 f"balance outside +-{SPAN * 1e12:.0f} ps")
+        lo, hi = max(early[hist]), min(late[hist])
+        if lo >= hi:
+            raise spice.SimError(f"decisions not monotonic in skew after up = {hist}: "
+                                 f"early at {lo}, late at {hi}")
+        out.append(0.5 * (lo + hi))
+    return out[0], out[1]
+
+
+def worst(values: list[float]) -> float:
+    """The value of largest magnitude, with its sign."""
+    if not values:
+        raise ValueError("no values")
+    return float(max(values, key=abs))
+
+
+def check_run(t, vck, vd, vup, vdd: float, expect: list[int]) -> dict:
+    """Decisions, settling and hold of a run of len(expect) cycles.
+
+    settle: from the later pin edge (vdd/2) to up's last entry into its 10 % band of the
+    decided rail. hold: once in that band up stays there until the next cycle's first edge, and
+    through the whole cycle when the decision repeats the last one.
+    """
+    n = len(expect)
     rck = crossings(t, vck, vdd / 2, True)
     rd = crossings(t, vd, vdd / 2, True)
     if len(rck) != n or len(rd) != n:
         raise spice.SimError(f"expected {n} rising edges on ck and d, found {len(rck)} and {len(rd)}")
-    skew = rd - rck
-    dec, hold, settle = [], [], []
+    dec, settle, hold = [], [], []
     for k in range(n):
         later = max(rck[k], rd[k])
-        first_next = min(rck[k + 1], rd[k + 1]) if k + 1 < n else t[-1]
-        v = np.interp(rck[k] + 0.9 * T - (rck[k] - (T0 + k * T)), t, vup)
-        u = 1 if v > vdd / 2 else 0
-        dec.append(u)
-        # settle: last time up crossed the 90 % / 10 % level for its decision before 0.9 T
-        win = (t >= later) & (t <= first_next)
+        nxt = min(rck[k + 1], rd[k + 1]) if k + 1 < n else t[-1]
+        win = (t >= later) & (t <= nxt)
         tt, vv = t[win], vup[win]
-        lvl = 0.9 * vdd if u else 0.1 * vdd
-        good = vv >= lvl if u else vv <= lvl
+        if len(tt) < 2:
+            raise spice.SimError(f"cycle {k}: no samples after the edges")
+        u = 1 if vv[-1] > vdd / 2 else 0
+        good = vv >= 0.9 * vdd if u else vv <= 0.1 * vdd
         if not good[-1]:
             raise spice.SimError(f"cycle {k}: up not settled to its rail before the next edge")
-        bad = np.where(~good)[0]
+        bad = np.nonzero(~good)[0]
         if len(bad) == 0:
             ts = later
-        else:   # interpolate the last crossing of the settle level
+        else:
             i = bad[-1]
+            lvl = 0.9 * vdd if u else 0.1 * vdd
             ts = tt[i] + (tt[i + 1] - tt[i]) * (lvl - vv[i]) / (vv[i + 1] - vv[i])
+        ok = bool(np.all(good[np.argmax(good):]))
+        if k > 0 and dec[-1] == u:
+            ok = ok and bool(np.all(good))
+        dec.append(u)
         settle.append(ts - later)
-        hold.append(bool(np.all(good[tt >= ts])))
-        # no runt: when the decision repeats, up never leaves the rail it held (10 % band)
-        if k > 0 and dec[k - 1] == u:
-            hold[-1] = hold[-1] and bool(np.all(good))
-    # 10-90 % rise time of ck at the pin, first edge
-    r10 = crossings(t, vck, 0.1 * vdd, True)[0]
-    r90 = crossings(t, vck, 0.9 * vdd, True)[0]
-    return dict(skew=skew, dec=np.array(dec), settle=np.array(settle), hold=hold,
-                edge=r90 - r10)
+        hold.append(ok)
+    r10 = crossings(t, vck, 0.1 * vdd, True)
+    r90 = crossings(t, vck, 0.9 * vdd, True)
+    return dict(skew=rd - rck, dec=dec, settle=np.array(settle), hold=hold,
+                match=[d == e for d, e in zip(dec, expect)], edge=float(r90[0] - r10[0]))
 
 
-def sequence(tests: list[float]) -> tuple[list[float], list[int]]:
-    """Each test preceded by a preset of the opposite history: both histories for every skew."""
-    seq, idx = [-PRESET, PRESET], []
-    for s in tests:
-        for pre in (-PRESET, PRESET):      # -20 ps: up was 1; +20 ps: up was 0
-            seq.append(pre)
-            seq.append(s)
-            idx.append(len(seq) - 1)
-    return seq, idx
+# ----------------------------------------------------------------------------
+# Runs
+# ----------------------------------------------------------------------------
+def nominal(vdd: float) -> dict:
+    folder = spice.workdir("pd_nominal")
+    vals = spice.run(deck(vdd, False, True, "nominal"), folder, expect=["ipd"])
+    log = (folder / "ngspice.log").read_text()
+    after1, after0 = balance(read_steps(log), vdd)
+    f = folder / "check.txt"
+    if not f.exists():
+        raise spice.SimError(f"no waveform written in {folder}")
+    data = np.loadtxt(f)
+    if data.ndim != 2 or data.shape[1] < 6:
+        raise spice.SimError(f"garbled waveform in {f}")
+    r = check_run(data[:, 0], data[:, 1], data[:, 3], data[:, 5], vdd, [e for _, e in CHECK])
+    r["offset"] = 0.5 * (after1 + after0)
+    r["hysteresis"] = after1 - after0      # above zero: the detector tends to repeat itself
+    r["power"] = -vals["ipd"] * vdd
+    return r
 
 
-def bracket(skews, dec):
-    """The pair of neighbouring skews where the decision flips from 1 (early) to 0 (late)."""
-    order = np.argsort(skews)
-    s, u = np.asarray(skews)[order], np.asarray(dec)[order]
-    flips = np.where(np.diff(u) != 0)[0]
-    if len(flips) != 1 or u[0] != 1 or u[-1] != 0:
-        raise spice.SimError(f"decision not a single 1->0 step over skew: {list(zip(s, u))}")
-    i = flips[0]
-    return s[i], s[i + 1]
+def sample(vdd: float, seed: int) -> float:
+    folder = spice.workdir(f"pd_seed{seed}")
+    spice.run(deck(vdd, True, False, f"seed {seed}"), folder, seed=seed)
+    after1, after0 = balance(read_steps((folder / "ngspice.log").read_text()), vdd)
+    return 0.5 * (after1 + after0)
 
 
 def main() -> int:
     ap = argparse.ArgumentParser()
     ap.add_argument("--corner", default=None)
+    ap.add_argument("--samples", type=int, default=SAMPLES, help="mismatch samples, seeds 1..N")
+    ap.add_argument("--temp", type=float, default=None, help="temperature, C (default: the corner's)")
+    ap.add_argument("--mhz", type=float, default=500.0, help="clock rate (the loop bench's: 500)")
     a = ap.parse_args()
     if a.corner and not os.environ.get("SIGNOFF_HEADER"):
         os.environ["SIGNOFF_CORNER"] = a.corner
+    corner = spice.corner_name()
     vdd = spice.vdd_of()
-    ok = True
-    hold_all = True
-    # grid 1: sign and coarse bracket
-    grid = [-10e-12, -6e-12, -3e-12, -1.5e-12, 0.0, 1.5e-12, 3e-12, 6e-12, 10e-12]
-    brackets = {}
-    seen = {"was1": ([], []), "was0": ([], [])}   # every (skew, decision) so far, per history
-    for stage in range(3):
-        if stage > 0:
-            lo = min(b[0] for b in brackets.values())
-            hi = max(b[1] for b in brackets.values())
-            grid = list(np.linspace(lo, hi, 8)[1:-1])
-        seq, idx = sequence(grid)
-        final = stage == 2
-        if final:
-            mid = 0.5 * (lo + hi)
-            extra = [PRESET, mid - 2e-12, -PRESET, mid + 2e-12]  # resolve: up rises, then falls
-            base = len(seq)
-            seq += extra
-        vals, w = simulate(seq, f"g{stage}")
-        r = analyse(w, len(seq), vdd)
-        hold_all &= all(r["hold"])
-        for hist, off in (("was1", 0), ("was0", 1)):
-            ii = idx[off::2]
-            seen[hist][0].extend(r["skew"][ii])
-            seen[hist][1].extend(r["dec"][ii])
-            brackets[hist] = bracket(*seen[hist])
-        if stage == 0:
-            s_early = r["dec"][idx[0]] == 1 and r["dec"][idx[1]] == 1   # -10 ps, both histories
-            s_late = r["dec"][idx[-2]] == 0 and r["dec"][idx[-1]] == 0  # +10 ps, both histories
-            sign_ok = 1 if (s_early and s_late) else 0
-            edge = r["edge"]
-    offs = {h: 0.5 * (b[0] + b[1]) for h, b in brackets.items()}
-    offset = 0.5 * (offs["was1"] + offs["was0"])
-    hyst = offs["was1"] - offs["was0"]
-    d_r, d_f = r["dec"][base + 1], r["dec"][base + 3]
-    if not (d_r == 1 and d_f == 0 and r["dec"][base] == 0 and r["dec"][base + 2] == 1):
-        raise spice.SimError("resolve cycles did not toggle up as expected")
-    resolve = max(r["settle"][base + 1], r["settle"][base + 3])
-    power = -vals["ipd"] * vdd
-    print(f"# pd bench, corner {spice.corner_name()}, schematic")
-    for h, b in brackets.items():
-        print(f"# bracket after {h}: {b[0]*1e12:.3f} .. {b[1]*1e12:.3f} ps")
-    print(f"edge_ps = {edge * 1e12:.1f}")
-    print(f"offset_ps = {offset * 1e12:.3f}")
-    print(f"hysteresis_ps = {hyst * 1e12:.3f}")
+    global PERIOD, TEMP
+    PERIOD = 1e-6 / a.mhz
+    TEMP = a.temp
+    seeds = list(range(1, a.samples + 1))
+    with ThreadPoolExecutor(2) as ex:
+        jn = ex.submit(nominal, vdd)
+        offsets = list(ex.map(lambda s: sample(vdd, s), seeds))
+        r = jn.result()
+    cpu = resource.getrusage(resource.RUSAGE_CHILDREN)
+    if not (r["match"][LO] and r["match"][HI]):
+        raise spice.SimError("the resolve cycles at the balance point +-2 ps did not toggle up")
+    resolve = max(r["settle"][LO], r["settle"][HI])
+    sign_ok = int(all(r["match"][k] for k, (s, _) in enumerate(CHECK) if s in (SIGN, -SIGN)))
+    hold_ok = int(all(r["hold"]))
+    sigma = float(np.std(offsets, ddof=1)) if len(offsets) > 1 else float("nan")
+    wst = worst(offsets)
+    temp = spice.temp_of() if TEMP is None else TEMP
+    print(f"# pd bench, corner {corner}, {temp:g} C, {vdd:g} V, schematic, {a.mhz:g} MHz")
+    print(f"# load: up into a kit flip-flop D pin (sg13g2_dfrbp_1) and 10 fF wire in the block; "
+          f"ck and d from unit output inverters into {WIRE_FF:g} fF")
+    print(f"# mismatch: {len(seeds)} samples, seeds {seeds[0]}..{seeds[-1]}")
+    print(f"# sample offsets ps: " + " ".join(f"{o * 1e12:.2f}" for o in offsets))
+    print(f"edge_ps = {r['edge'] * 1e12:.1f}")
+    print(f"offset_ps = {r['offset'] * 1e12:.3f}")
+    print(f"hysteresis_ps = {r['hysteresis'] * 1e12:.3f}")
+    print(f"offset_mean_ps = {np.mean(offsets) * 1e12:.3f}")
+    print(f"offset_sigma_ps = {sigma * 1e12:.3f}")
+    print(f"offset_worst_ps = {wst * 1e12:.3f}")
+    print(f"# resolve ps: up rising {r['settle'][LO] * 1e12:.1f}, "
+          f"falling {r['settle'][HI] * 1e12:.1f}")
+    print(f"resolve_skew_ps = {RESOLVE * 1e12:g}")
     print(f"resolve_ps = {resolve * 1e12:.1f}")
-    print(f"power_uw = {power * 1e6:.1f}")
+    print(f"power_uw = {r['power'] * 1e6:.1f}")
     print(f"sign_ok = {sign_ok}")
-    print(f"hold_ok = {1 if hold_all else 0}")
-    # The architecture's budgets (offset <= 8 ps, resolve <= 300 ps) are printed as a figure; the
-    # bench fails only when a simulation or a measure fails, so every corner's figures are seen.
-    budget_ok = int(sign_ok == 1 and hold_all and abs(offset) <= 8e-12 and resolve <= 300e-12)
-    print(f"budget_ok = {budget_ok}")
-    return 0
+    print(f"hold_ok = {hold_ok}")
+    print(f"cpu_minutes = {(cpu.ru_utime + cpu.ru_stime) / 60:.2f}")
+    ok = (sign_ok and hold_ok
+          and abs(r["offset"]) * 1e12 <= BUDGET["offset_ps"]
+          and abs(wst) * 1e12 <= BUDGET["offset_ps"]
+          and resolve * 1e12 <= BUDGET["resolve_ps"]
+          and r["power"] * 1e6 <= BUDGET["power_uw"])
+    print(f"budget_ok = {int(ok)}")
+    return 0 if ok else 1
 
 
 if __name__ == "__main__":
     try:
         sys.exit(main())
-    except spice.SimError as e:
+    except (spice.SimError, OSError, ValueError) as e:
         print(f"pd bench failed: {e}", file=sys.stderr)
         sys.exit(2)

@@ -1,18 +1,12 @@
 #!/usr/bin/env python3
-"""Receiver bench (ametap_rx), schematic.
-
-The source reaches the pad node through rppd 50 ohm, with a 150 fF cap_cmim pad to ground and
-60 ps edges (interfaces, "Edges and loads"). o1..o4 each drive one unit-input load (nmos 1u,
-pmos 2u, l 0.13u); ob drives one unit-input-size inverter standing in for the DIV8 clock input.
-Run A: 600 MHz -> delay_ps (pad node to o1..o4, worse of rise and fall), duty_shift_pct (worst
-|duty(o_i) - duty(pad)|), skew_ps (largest spread of o1..o4 edges), ob_duty_shift_pct.
-Run B: 500 MHz -> power_uw (the receiver's own supply, loads on another supply).
-Prints `name = number`; exits non-zero when a run or a crossing fails.
-"""
+# ============================================================================
+# rx.py  receiver bench: delay, duty shift, skew, power
+# ============================================================================
 from __future__ import annotations
 
 import argparse
 import os
+import resource
 import sys
 from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
@@ -23,122 +17,168 @@ sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 from ametap import spice  # noqa: E402
 from ametap.wave import crossings  # noqa: E402
 
-TEDGE = 60e-12          # source edge, 0 to 100 %
-OUTS = ["in", "o1", "o2", "o3", "o4", "ob"]
+# ----------------------------------------------------------------------------
+# Source, loads, runs
+# ----------------------------------------------------------------------------
+EDGE      = 60e-12                  # source edge, 0 to 100 %
+START     = 0.2e-9                  # first source edge
+CYCLES    = 6                       # per run; the first two are dropped
+SKIP      = 2
+DRIVERS   = ["o1", "o2", "o3", "o4"]
+NODES     = ["in"] + DRIVERS + ["ob"]
+F_TIMING  = 600e6                   # delay, duty, skew
+F_POWER   = 500e6                   # power, the loop's rate
+BUDGET    = dict(delay_ps=90.0, duty_shift_pct=0.5, power_uw=300.0)
 
-
-def deck(freq: float, cycles: int, power: bool) -> str:
-    per = 1.0 / freq
-    pw = per / 2 - TEDGE   # 50 % duty at the 50 % level
-    t0 = 0.2e-9
-    stop = t0 + cycles * per
-    s = spice.header() + spice.netlist(parents=False) + f"""
-* receiver bench at {freq/1e6:.0f} MHz
-Vrx vddrx 0 {{vdd}}
-Vld vddl 0 {{vdd}}
-Vsrc src 0 pulse(0 {{vdd}} {t0} {TEDGE} {TEDGE} {pw} {per})
-XRs src in 0 rppd w=4u l=0.5u       ; source impedance, 49.9 ohm at tt (DC run)
-XCpad in 0 cap_cmim w=9.95u l=9.95u  ; pad, 150 fF (1.5 fF/um2 + fringe)
-Xrx in o1 o2 o3 o4 ob vddrx 0 ametap_rx
+# rppd 50 ohm (w=4u l=0.5u) and a 150 fF cap_cmim pad (10u x 10u), the loop's source
+SOURCE = """Vsrc src 0 pulse(0 {{vdd}} {start:.4e} {edge:.4e} {edge:.4e} {high:.4e} {period:.4e})
+Xrsrc src {pad} 0 rppd w=4u l=0.5u b=0
+Xpad {pad} 0 cap_cmim w=10u l=10u
 """
-    for i, o in enumerate(["o1", "o2", "o3", "o4", "ob"]):
-        s += (f"XLP{i} l{i} {o} vddl vddl sg13_lv_pmos w=2u l=0.13u ng=1 ; unit-input load\n"
-              f"XLN{i} l{i} {o} 0 0 sg13_lv_nmos w=1u l=0.13u ng=1\n"
-              f"CL{i} l{i} 0 5f ; the load inverter's own next gate, estimate\n")
-    s += ".option chgtol=1e-15 method=trap\n.control\n"
-    s += f"tran 2p {stop:.4e} 0 2p\n"
+
+# One unit-input load: coarse element 0, an active NAND2 (other input at vdd) and a blocked NAND2
+# (other input at vss) of the forward NAND's size, the input on the nmos next to the output.
+UNIT_INPUT = """.subckt unit_input in vdd vss
+XPa fa  in  vdd vdd sg13_lv_pmos w=1.2u l=0.13u ng=2
+XPb fa  vdd vdd vdd sg13_lv_pmos w=1.2u l=0.13u ng=2
+XNa fa  in  na  vss sg13_lv_nmos w=1.6u l=0.13u ng=2
+XNb na  vdd vss vss sg13_lv_nmos w=1.6u l=0.13u ng=2
+XPc fb  in  vdd vdd sg13_lv_pmos w=1.2u l=0.13u ng=2
+XPd fb  vss vdd vdd sg13_lv_pmos w=1.2u l=0.13u ng=2
+XNc fb  in  nb  vss sg13_lv_nmos w=1.6u l=0.13u ng=2
+XNd nb  vss vss vss sg13_lv_nmos w=1.6u l=0.13u ng=2
+Cfa fa  vss 6f   $ the next element's two NAND inputs and wire, estimate
+Cfb fb  vss 6f   $ the return NAND's input and wire, estimate
+.ends unit_input
+"""
+LOAD_TEXT = ("o1..o4 each one unit-input load (active and blocked NAND2, nmos 1.6u ng=2 stacked, "
+             "pmos 1.2u ng=2) after the block's 6 fF wire; ob into ametap_div8")
+
+
+def deck(freq: float, power: bool) -> str:
+    period = 1.0 / freq
+    stop = START + CYCLES * period
+    lines = [f"* rx bench {freq / 1e6:.0f} MHz", spice.header(), spice.netlist(parents=False),
+             UNIT_INPUT,
+             "Vrx vddrx 0 {vdd}",
+             "Vld vddl 0 {vdd}",
+             SOURCE.format(start=START, edge=EDGE, high=period / 2 - EDGE, period=period, pad="in"),
+             "Xrx in o1 o2 o3 o4 ob vddrx 0 ametap_rx"]
+    lines += [f"Xl{o} {o} vddl 0 unit_input" for o in DRIVERS]
+    lines += ["Xdiv ob q vddl 0 ametap_div8",
+              ".option chgtol=1e-15 method=trap",
+              f".tran 5p {stop:.4e} 0 5p"]
     if power:
-        m0, m1 = t0 + 2 * per, t0 + (cycles - 1) * per
-        s += f"meas tran irx avg i(vrx) from={m0:.4e} to={m1:.4e}\n"
-        s += "let p_uw = -irx * 1e6 * " + f"{spice.vdd_of()}\n"
-        s += "print p_uw\n"
+        lines.append(f".meas tran irx avg i(vrx) from={START + SKIP * period:.4e} "
+                     f"to={START + (CYCLES - 1) * period:.4e}")
     else:
-        s += "wrdata wave.txt " + " ".join(f"v({o})" for o in OUTS) + "\n"
-    s += ".endc\n.end\n"
-    return s
+        lines += [".control", "run", "wrdata wave.txt " + " ".join(f"v({n})" for n in NODES),
+                  ".endc"]
+    return "\n".join(lines) + "\n.end\n"
 
 
+# ----------------------------------------------------------------------------
+# Measurement
+# ----------------------------------------------------------------------------
+def next_after(edges: np.ndarray, when: float) -> float:
+    k = np.searchsorted(edges, when)
+    if k >= len(edges):
+        raise ValueError("an output edge is missing")
+    return float(edges[k])
 
+
+def duty(rise: np.ndarray, fall: np.ndarray, count: int) -> float:
+    """High time over period, percent, from each rising edge to the next falling and rising edge."""
+    vals = []
+    for x in rise[:-1]:
+        nf, nr = fall[fall > x], rise[rise > x]
+        if len(nf) and len(nr):
+            vals.append((nf[0] - x) / (nr[0] - x))
+    if len(vals) < count:
+        raise ValueError(f"{len(vals)} whole cycles, {count} needed")
+    return 100.0 * float(np.mean(vals[:count]))
+
+
+def measure(t: np.ndarray, waves: dict, vdd: float, period: float, count: int = 3) -> dict:
+    """Delays from the pad node to each driver (same polarity) and to ob (inverted), duty shift
+    and skew, over count whole cycles after the first SKIP."""
+    begin = t[0] + START + SKIP * period - 0.3e-9
+    edges = {}
+    for n in NODES:
+        if n not in waves:
+            raise ValueError(f"no waveform of {n}")
+        r = crossings(t, waves[n], vdd / 2, True)
+        f = crossings(t, waves[n], vdd / 2, False)
+        edges[n] = (r[r > begin], f[f > begin])
+    ri, fi = edges["in"]
+    if len(ri) < count + 1 or len(fi) < count + 1:
+        raise ValueError("too few edges at the pad node")
+    rise = {o: np.array([next_after(edges[o][0], x) - x for x in ri[:count]]) for o in DRIVERS}
+    fall = {o: np.array([next_after(edges[o][1], x) - x for x in fi[:count]]) for o in DRIVERS}
+    ob_fall = np.array([next_after(edges["ob"][1], x) - x for x in ri[:count]])
+    ob_rise = np.array([next_after(edges["ob"][0], x) - x for x in fi[:count]])
+    duty_in = duty(ri, fi, count)
+    shift = {o: duty(*edges[o], count) - duty_in for o in DRIVERS}
+    ob_shift = (100.0 - duty(*edges["ob"], count)) - duty_in
+    mean_r = np.array([rise[o].mean() for o in DRIVERS])
+    mean_f = np.array([fall[o].mean() for o in DRIVERS])
+    return dict(delay=float(max(mean_r.max(), mean_f.max())),
+                delay_rise=float(mean_r.mean()), delay_fall=float(mean_f.mean()),
+                duty_shift=float(max(shift.values(), key=abs)),
+                skew=float(max(np.ptp(mean_r), np.ptp(mean_f))),
+                ob_delay=float(max(ob_fall.mean(), ob_rise.mean())),
+                ob_duty_shift=float(ob_shift))
+
+
+def read_waves(path: Path) -> tuple[np.ndarray, dict]:
+    if not path.exists():
+        raise ValueError(f"no waveform written: {path}")
+    raw = np.loadtxt(path)
+    if raw.ndim != 2 or raw.shape[1] != 2 * len(NODES):
+        raise ValueError(f"garbled waveform file {path}")
+    return raw[:, 0], {n: raw[:, 2 * k + 1] for k, n in enumerate(NODES)}
+
+
+# ----------------------------------------------------------------------------
+# Main
+# ----------------------------------------------------------------------------
 def main() -> int:
     ap = argparse.ArgumentParser()
     ap.add_argument("--corner", default=None)
-    args = ap.parse_args()
-    if args.corner and not os.environ.get("SIGNOFF_HEADER"):
-        os.environ["SIGNOFF_CORNER"] = args.corner
+    a = ap.parse_args()
+    if a.corner and not os.environ.get("SIGNOFF_HEADER"):
+        os.environ["SIGNOFF_CORNER"] = a.corner
+    corner = spice.corner_name()
     vdd = spice.vdd_of()
-    fa, fb = 600e6, 500e6
-    da, db = spice.workdir("rx_600"), spice.workdir("rx_500")
-    try:
-        with ThreadPoolExecutor(2) as ex:
-            ja = ex.submit(spice.run, deck(fa, 6, False), da)
-            jb = ex.submit(spice.run, deck(fb, 6, True), db, ["p_uw"])
-            ja.result()
-            power = jb.result()["p_uw"]
-        raw = np.loadtxt(da / "wave.txt")
-    except (spice.SimError, OSError, ValueError) as e:
-        print(f"rx bench failed: {e}", file=sys.stderr)
-        return 1
-    t = raw[:, 0]
-    w = {o: raw[:, 2 * k + 1] for k, o in enumerate(OUTS)}
-    per = 1 / fa
-    tmin = 0.2e-9 + 2 * per     # skip the first two cycles
-    edges = {}
-    for o in OUTS:
-        r = crossings(t, w[o], vdd / 2, True)
-        f = crossings(t, w[o], vdd / 2, False)
-        edges[o] = (r[r > tmin - 0.3e-9], f[f > tmin - 0.3e-9])
-    duty = {}
-    try:
-        ri, fi = edges["in"]
-        n = 3
-        if len(ri) < n + 1 or len(fi) < n + 1:
-            raise ValueError("too few input edges")
-
-        def after(x, t0):
-            k = np.searchsorted(x, t0)
-            if k >= len(x):
-                raise ValueError("missing output edge")
-            return x[k]
-        rise_d, fall_d = {}, {}
-        for o in ["o1", "o2", "o3", "o4"]:
-            ro, fo = edges[o]
-            rise_d[o] = np.array([after(ro, x) - x for x in ri[:n]])
-            fall_d[o] = np.array([after(fo, x) - x for x in fi[:n]])
-        # ob is inverted: its falling edge follows the input's rising edge
-        rob, fob = edges["ob"]
-        ob_rf = np.array([after(fob, x) - x for x in ri[:n]])
-        ob_fr = np.array([after(rob, x) - x for x in fi[:n]])
-
-        def duty_of(r, f):
-            # high time over period, from each rising edge to the next falling and rising edge
-            vals = []
-            for x in r[:-1]:
-                nf = f[f > x]
-                nr = r[r > x]
-                if len(nf) and len(nr):
-                    vals.append((nf[0] - x) / (nr[0] - x))
-            if not vals:
-                raise ValueError("no duty cycle")
-            return 100 * float(np.mean(vals[:n]))
-        duty_in = duty_of(ri, fi)
-        for o in ["o1", "o2", "o3", "o4"]:
-            duty[o] = duty_of(*edges[o])
-        duty_ob = 100 - duty_of(rob, fob)
-    except ValueError as e:
-        print(f"rx bench failed: {e}", file=sys.stderr)
-        return 1
-    delay = max(max(rise_d[o].mean(), fall_d[o].mean()) for o in rise_d)
-    skew = max(np.ptp([rise_d[o].mean() for o in rise_d]), np.ptp([fall_d[o].mean() for o in fall_d]))
-    print(f"delay_ps = {delay * 1e12:.2f}")
-    print(f"delay_rise_ps = {np.mean([rise_d[o].mean() for o in rise_d]) * 1e12:.2f}")
-    print(f"delay_fall_ps = {np.mean([fall_d[o].mean() for o in fall_d]) * 1e12:.2f}")
-    print(f"duty_shift_pct = {max(abs(duty[o] - duty_in) for o in duty):.3f}")
-    print(f"skew_ps = {skew * 1e12:.3f}")
-    print(f"ob_delay_ps = {max(ob_rf.mean(), ob_fr.mean()) * 1e12:.2f}")
-    print(f"ob_duty_shift_pct = {abs(duty_ob - duty_in):.3f}")
-    print(f"power_uw = {power:.1f}")
-    return 0
+    timing, power = spice.workdir("rx_600"), spice.workdir("rx_500")
+    with ThreadPoolExecutor(2) as ex:
+        jt = ex.submit(spice.run, deck(F_TIMING, False), timing)
+        jp = ex.submit(spice.run, deck(F_POWER, True), power, ["irx"])
+        jt.result()
+        p_uw = -jp.result()["irx"] * vdd * 1e6
+    m = measure(*read_waves(timing / "wave.txt"), vdd, 1.0 / F_TIMING)
+    cpu = resource.getrusage(resource.RUSAGE_CHILDREN)
+    print(f"# rx bench, corner {corner}, {spice.temp_of():g} C, {vdd:g} V, schematic")
+    print(f"# load: {LOAD_TEXT}")
+    print("# source: rppd 50 ohm, 150 fF cap_cmim pad, 60 ps edges; 600 MHz timing, 500 MHz power")
+    print(f"delay_ps = {m['delay'] * 1e12:.2f}")
+    print(f"delay_rise_ps = {m['delay_rise'] * 1e12:.2f}")
+    print(f"delay_fall_ps = {m['delay_fall'] * 1e12:.2f}")
+    print(f"duty_shift_pct = {abs(m['duty_shift']):.3f}")
+    print(f"skew_ps = {m['skew'] * 1e12:.3f}")
+    print(f"ob_delay_ps = {m['ob_delay'] * 1e12:.2f}")
+    print(f"ob_duty_shift_pct = {abs(m['ob_duty_shift']):.3f}")
+    print(f"power_uw = {p_uw:.1f}")
+    print(f"cpu_minutes = {(cpu.ru_utime + cpu.ru_stime) / 60:.2f}")
+    ok = (abs(m["duty_shift"]) <= BUDGET["duty_shift_pct"] and p_uw <= BUDGET["power_uw"]
+          and (corner != "tt" or m["delay"] * 1e12 <= BUDGET["delay_ps"]))
+    print(f"budget_ok = {int(ok)}")
+    return 0 if ok else 1
 
 
 if __name__ == "__main__":
-    sys.exit(main())
+    try:
+        sys.exit(main())
+    except (spice.SimError, OSError, ValueError) as e:
+        print(f"rx bench failed: {e}", file=sys.stderr)
+        sys.exit(2)

@@ -25,3 +25,8 @@ the held state; a set/reset stage (r, s) with a weak cross-coupled keeper holds 
 up = not r with a dummy inverter on s. Same pd bench, tt: hysteresis 0.03 ps with an isolation
 inverter and NOR latch, 0.12 ps in the final form (the pmos set devices on a and b keep a small
 residue); ss 0.72 ps, ff 0.25 ps. The bench keeps the two-history test so any return shows.
+
+The hold stage was later made faster: up is now the set node itself (the former s), and r carries
+a copy of the flop's D pin and the same route in place of the dummy inverter, so a and b still see
+the same gates (doc/notes/pd-resolve-ss.md). Measured with the pd bench at tt, ss and ff:
+hysteresis -0.34, -0.32 and -0.31 ps, within the bench's 0.31 ps search step.
