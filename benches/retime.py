@@ -1,216 +1,436 @@
 #!/usr/bin/env python3
-"""Code retimer bench (ametap_retime), schematic, one transient at 600 MHz.
+# ============================================================================
+# retime.py  code retimer in the slave path, at its real clock and loads
+# ============================================================================
+"""Command bench of the code retimer (ametap_retime), schematic, at 600 MHz.
 
-ck: a 60 ps source through a unit-input-size inverter and a unit-like output inverter (nmos 2u,
-pmos 4.4u), as the slave unit's output edge, which also carries one unit-input load (its OBUF).
-ld, rst_n and the 40 code bits stand for standard-cell outputs: PWL sources with 80 ps edges
-through 1 kohm. Each cq/tq drives one nmos 0.5u / pmos 1u inverter standing for a code pin
-(the block holds the pin wire's Cw).
+The slave path is wired as in the analog top: the pad source, the receiver (its other drivers
+into unit-input loads, ob into the divider), the slave unit, the clk90 buffer into eight clock
+pins, its tap into the retimer, and the retimer's outputs on the slave unit's code pins. The
+logic's outputs (ld, rst_n and the slave word) are PWL sources through 1 kohm.
 
-(a) Every capture latch node and every toggle flop starts at 1 by .ic, with ld = 1 and rst_n = 1;
-    the run checks all 40 outputs read 1 at 0.9 ns (else the test could not show anything).
-    rst_n falls at 1.0 ns (ld falls with it, the logic's reset), rises at 3.0 ns. reset_ok = 1
-    when, 0.2 ns after rst_n falls and before any ck edge, every output and s1..s3 read 0, and the
-    outputs stay 0 until the first load.
-(b) Word A (bit i = i mod 2) with a toggle of ld at 5.1 ns; word B (its complement) with a toggle
-    at 11.5 ns; word C (all ones) at 17.5 ns with no toggle; then a toggle at 21.2 ns. load_ok = 1
-    when every output transition of the run falls within a quarter period after a rising ck
-    edge, each word lands whole at one edge, within 3 rising ck edges of its toggle, with the
-    right value, and no output moves between word C and its toggle. load_cycles = the worst
-    count of rising ck edges from a toggle to its capture edge; ck_to_q_ps = the latest output
-    transition after its capture edge; pulse_ps = the capture pulse width (node p);
-    power_idle_uw = the block's supply over 16.6 to 21.6 ns (3 ck cycles, clock running, no
-    word loaded: the steady cost of the gated design at 600 MHz).
-Prints `name = number`; exits non-zero when a run, a crossing or a check fails.
+A calibration run first takes the slave unit's rising delay d(c, t) at t = 0 and 16 for the
+coarse codes that reach past a quarter period, with its code pins held by sources. The lock code
+at 600 MHz is the logic's: c_L is one below the first coarse code at which 4 d(c, 0) >= T, and
+
+    t_L = round(16 (T/4 - d(c_L, 0)) / (d(c_L, 16) - d(c_L, 0))),   K = round(step / lsb)
+
+with step = d(c_L + 1, 0) - d(c_L, 0) and lsb = (d(c_L, 16) - d(c_L, 0)) / 16. A code plus n fine
+codes carries into the coarse code by K, as the logic's trim does.
+
+The main run starts with every pin and flop at 1 and the clock stopped; rst_n falls, then the
+clock starts and the logic loads the lock code, lock + 15, lock - 15 and the lock code again,
+each with a toggle of ld four periods apart, then changes the word without a toggle, then
+toggles. For each load:
+
+    settle = t(last code pin crosses vdd/2) - t(slave output rises through vdd/2, capture edge)
+
+Figures: settle_ps (worst load), load_ok, reset_ok, load_cycles (worst count of slave rising
+edges from the toggle to the capture edge, capture included), power_idle_uw (the retimer's own
+supply, clock running, no load) and power_uw (the same with one load every eight periods, the
+fastest the logic loads). Exits non-zero when a run, a measure or a check fails.
 """
 from __future__ import annotations
 
 import argparse
+import math
 import os
+import re
 import sys
+import time
 from pathlib import Path
 
 import numpy as np
 
-sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
+ROOT = Path(__file__).resolve().parent.parent
+sys.path.insert(0, str(ROOT))
 from ametap import spice  # noqa: E402
+from ametap.loopbench import SOURCE, read_wrdata  # noqa: E402
 from ametap.wave import crossings  # noqa: E402
 
+# ----------------------------------------------------------------------------- constants
 FREQ = 600e6
-PER = 1 / FREQ
-TEDGE = 60e-12
-TD = 80e-12                         # edge of the logic's PWL sources
-T_RST = (1.0e-9, 3.0e-9)            # rst_n low
-T_A, T_B, T_C, T_D = 5.1e-9, 11.5e-9, 17.5e-9, 21.2e-9
-STOP = 27.5e-9
-P0, P1 = 16.6e-9, 21.6e-9         # idle window: clock running, no word loaded (3 cycles)
-BITS = [f"c{k}" for k in range(24)] + [f"t{k}" for k in range(16)]
-OUTS = [f"cq{k}" for k in range(24)] + [f"tq{k}" for k in range(16)]
-WORD_A = [i % 2 for i in range(40)]
-WORD_B = [1 - b for b in WORD_A]
-WORD_C = [1] * 40
+PER_NS = 1e9 / FREQ
+NC, NF = 16, 16
+TRIM = 15
+CPIN_FF = 2.970                  # sg13g2_dfrbp_1 CLK rise_capacitance, typ 1.20 V 25 C Liberty
+NPINS = 8
+LOGIC_R = "1k"                   # standard-cell output stand-in for the logic's outputs
+LOGIC_EDGE_NS = 0.08
+TMAX_PS = 10                     # largest time step
+
+# calibration: coarse codes swept and the slot length per corner (checked by the run)
+CAL_CMAX = {"ss": 4, "tt": 6, "ff": 10}
+CAL_SLOT_NS = {"ss": 3.2, "tt": 2.4, "ff": 2.6}
+CAL_LEAD_NS = {"ss": 0.7, "tt": 0.5, "ff": 0.4}    # code step ahead of its edge: the select settles
+CAL_TMAX_PS = 10
+
+C_PINS = [f"cq{i}" for i in range(NC)]
+T_PINS = [f"tq{i}" for i in range(NF)]
+PINS = C_PINS + T_PINS
+C_IN = [f"c_s{i}" for i in range(NC)]
+T_IN = [f"t_s{i}" for i in range(NF)]
 
 
-def pwl(points, vdd):
-    """PWL text from (time, level 0/1) steps with TD edges; level at t = 0 is points[0]."""
-    s = f"0 {points[0][1] * vdd}"
+# ----------------------------------------------------------------------------- codes
+def word(code: tuple[int, int]) -> list[int]:
+    """Thermometer bits of (c, t): c0..c15, then t0..t15."""
+    c, t = code
+    if not (0 <= c < NC and 0 <= t <= NF):
+        raise ValueError(f"code {code} out of range")
+    return [1 if i < c else 0 for i in range(NC)] + [1 if i < t else 0 for i in range(NF)]
+
+
+def lock_code(table: dict, period_ps: float) -> tuple[tuple[int, int], int, float]:
+    """The logic's lock code (c_L, t_L), K and the fine LSB at c_L, from d_rise at t = 0 and 16.
+
+    table: (c, t) -> d_rise_ps for t in {0, 16}. c_L is one below the first coarse code whose four
+    units read late (4 d(c, 0) >= T); the fine code is where d(c_L, t), linear in t, is T/4.
+    """
+    cs = sorted(c for (c, t) in table if t == 0)
+    for c in cs:
+        for t in (0, NF):
+            d = table.get((c, t))
+            if d is None or not (math.isfinite(d) and d > 0):
+                raise ValueError(f"calibration: no delay at ({c}, {t})")
+    first_late = next((c for c in cs if 4 * table[(c, 0)] >= period_ps), None)
+    if first_late is None or first_late == 0 or first_late + 1 > cs[-1]:
+        raise ValueError("calibration: the lock code is outside the coarse codes swept")
+    c = first_late - 1
+    rng = table[(c, NF)] - table[(c, 0)]
+    step = table[(c + 1, 0)] - table[(c, 0)]
+    if rng <= 0 or step <= 0:
+        raise ValueError(f"calibration: fine range {rng:.1f} ps or coarse step {step:.1f} ps not positive")
+    lsb = rng / NF
+    k = int(round(step / lsb))
+    t = int(round(NF * (period_ps / 4 - table[(c, 0)]) / rng))
+    while t > NF:
+        c, t = c + 1, t - k
+    return (c, max(t, 0)), k, lsb
+
+
+def add_fine(code: tuple[int, int], n: int, k: int) -> tuple[int, int]:
+    """code + n fine codes with the logic's carry by K into the coarse code; saturates at (0, 0)."""
+    c, t = code[0], code[1] + n
+    while t > NF:
+        c, t = c + 1, t - k
+    while t < 0 and c > 0:
+        c, t = c - 1, t + k
+    if t < 0:
+        return (0, 0)
+    if c >= NC - 1:
+        raise ValueError(f"{code} + {n} fine codes runs off the coarse line")
+    return (c, t)
+
+
+# ----------------------------------------------------------------------------- netlists
+def _subckt_lines(block: str, names: list[str], rename: dict, prefix: str) -> list[str]:
+    """Device lines of a block by instance name, with nodes renamed and names prefixed."""
+    text = (spice.BLOCKS / f"{block}.sp").read_text()
+    out = []
+    for name in names:
+        m = re.search(rf"^{name}\s+(.*)$", text, re.M)
+        if not m:
+            raise spice.SimError(f"{block}: no device {name}")
+        f = m.group(1).split("$")[0].split()
+        nodes = [rename.get(n, n) for n in f[:4]]
+        out.append(" ".join([prefix + name] + nodes + f[4:]))
+    return out
+
+
+def clock_input_copy(node: str) -> str:
+    """The analog top's copy of the retimer's clock input (its XPD*, XND* devices on tap0), on node."""
+    text = (spice.BLOCKS / "ametap_analog.sp").read_text()
+    out = []
+    for line in text.splitlines():
+        f = line.split("$")[0].split()
+        if len(f) >= 5 and f[0][:3] in ("XPD", "XND"):
+            nodes = [{"tap0": node, "vss": "0"}.get(n, n) for n in f[1:5]]
+            out.append(" ".join(["XB" + f[0][1:]] + nodes + f[5:]))
+    if not any(x.startswith("XBPD") for x in out) or not any(x.startswith("XBND") for x in out):
+        raise spice.SimError("ametap_analog: no copy of the retimer's clock input on tap0")
+    return "\n".join(out)
+
+
+def path_lines(vdd_ret: str = "vdd") -> list[str]:
+    """Receiver with its loads, slave unit, clk90 buffer and its load (top-level nodes)."""
+    lines = ["Xrx pad rx_u1 rx_us rx_pdck rx_clk0 rx_ckb vdd 0 ametap_rx",
+             "* the receiver's other drivers each into one unit-input load (active and blocked NAND2)"]
+    for o in ("rx_u1", "rx_pdck", "rx_clk0"):
+        for tag, other in (("a", "vdd"), ("b", "0")):
+            lines += [f"XL{o}{tag}p1 y{o}{tag} {o} vdd vdd sg13_lv_pmos w=1.2u l=0.13u ng=2",
+                      f"XL{o}{tag}p2 y{o}{tag} {other} vdd vdd sg13_lv_pmos w=1.2u l=0.13u ng=2",
+                      f"XL{o}{tag}n1 y{o}{tag} {o} z{o}{tag} 0 sg13_lv_nmos w=1.6u l=0.13u ng=2",
+                      f"XL{o}{tag}n2 z{o}{tag} {other} 0 0 sg13_lv_nmos w=1.6u l=0.13u ng=2"]
+    lines += ["Xdiv rx_ckb clk_div vdd 0 ametap_div8",
+              "Cl_div clk_div 0 3f          $ the logic's clock pin",
+              "Xus rx_us s90 " + " ".join(PINS) + " vdd 0 ametap_unit",
+              "Cws90 s90 0 4f               $ US to its buffer (ametap_analog)",
+              "Xob90 s90 clk90 tap90 vdd 0 ametap_obuf",
+              f"Cl90 clk90 0 {NPINS * CPIN_FF:.2f}f        $ 8 flip-flop clock pins (the wire is in the buffer)",
+              "Cwtap90 tap90 0 2f           $ tap to the retimer's clock input (ametap_analog)"]
+    return lines
+
+
+def pwl(points: list[tuple[float, int]], vdd: float) -> str:
+    """PWL text from (time ns, level 0/1) steps with the logic's edges; points[0] is the start."""
+    s = f"0 {points[0][1] * vdd:g}"
     lvl = points[0][1]
     for t, v in points[1:]:
-        s += f" {t:.4e} {lvl * vdd} {t + TD:.4e} {v * vdd}"
-        lvl = v
+        if v != lvl:
+            s += f" {t:.4f}n {lvl * vdd:g} {t + LOGIC_EDGE_NS:.4f}n {v * vdd:g}"
+            lvl = v
     return f"pwl({s})"
 
 
-def deck(vdd: float) -> str:
-    s = spice.header() + spice.netlist(parents=False)
-    s += f"""
-* retimer bench, 600 MHz
-Vrt vddr 0 {{vdd}}
-Vdr vddd 0 {{vdd}}
-Vsrc src 0 pulse(0 {{vdd}} 0.3n {TEDGE} {TEDGE} {PER / 2 - TEDGE:.4e} {PER:.4e})
-XD1P d1 src vddd vddd sg13_lv_pmos w=2u l=0.13u ng=1   ; unit-input-size inverter
-XD1N d1 src 0 0 sg13_lv_nmos w=1u l=0.13u ng=1
-XD2P ck d1 vddd vddd sg13_lv_pmos w=4.4u l=0.13u ng=2  ; unit-like output inverter
-XD2N ck d1 0 0 sg13_lv_nmos w=2u l=0.13u ng=2
-XOP ckl ck vddd vddd sg13_lv_pmos w=2u l=0.13u ng=1    ; the slave's OBUF input (unit-input load)
-XON ckl ck 0 0 sg13_lv_nmos w=1u l=0.13u ng=1
-Vrst rst_s 0 {pwl([(0, 1), (T_RST[0], 0), (T_RST[1], 1)], vdd)}
-Rrst rst_s rst_n 1k
-Vld ld_s 0 {pwl([(0, 1), (T_RST[0], 0), (T_A, 1), (T_B, 0), (T_D, 1)], vdd)}
-Rld ld_s ld 1k
-"""
-    for i, b in enumerate(BITS):
-        pts = [(0, 0), (T_A, WORD_A[i]), (T_B, WORD_B[i]), (T_C, WORD_C[i])]
-        s += f"V{b} {b}_s 0 {pwl(pts, vdd)}\nR{b} {b}_s {b} 1k\n"
-    s += "Xr ck ld rst_n " + " ".join(BITS) + " " + " ".join(OUTS) + " vddr 0 ametap_retime\n"
-    for q in OUTS:
-        s += (f"XL{q}p l{q} {q} vddd vddd sg13_lv_pmos w=1u l=0.13u ng=1 ; code-pin stand-in\n"
-              f"XL{q}n l{q} {q} 0 0 sg13_lv_nmos w=0.5u l=0.13u ng=1\n")
-    # every capture latch and toggle flop starts at 1 (test a)
-    ic = []
-    for b in BITS:
-        ic.append(f"v(xr.x{b})=0")            # x holds not cq
-    for q in OUTS:
-        ic.append(f"v({q})={vdd}")
-    for k in (1, 2, 3):
-        ic += [f"v(xr.m{k}x)={vdd}", f"v(xr.m{k}y)=0", f"v(xr.s{k}x)=0", f"v(xr.q{k})={vdd}"]
-    for j in range(0, len(ic), 6):
-        s += ".ic " + " ".join(ic[j:j + 6]) + "\n"
-    vecs = ["v(ck)", "v(xr.p)", "v(xr.q1)", "v(xr.q2)", "v(xr.q3)"] + [f"v({q})" for q in OUTS]
-    s += f""".option chgtol=1e-15 method=trap
-.control
-tran 10p {STOP:.4e} 0 10p
-meas tran iavg avg i(vrt) from={P0:.4e} to={P1:.4e}
-let p_uw = -iavg * 1e6 * {vdd}
-print p_uw
-wrdata wave.txt {" ".join(vecs)}
-.endc
-.end
-"""
-    return s, vecs
+# ----------------------------------------------------------------------------- calibration
+def calibration(corner: str | None, folder: Path) -> dict:
+    """d_rise, d_fall of the slave unit (rx_us to s90) at (c, 0) and (c, 16), c = 0..CAL_CMAX."""
+    name = corner or spice.corner_name()
+    vdd = spice.vdd_of(corner)
+    slot, lead = CAL_SLOT_NS[name], CAL_LEAD_NS[name]
+    codes = [(c, t) for c in range(CAL_CMAX[name] + 1) for t in (0, NF)]
+    seq = [codes[0]] + codes                         # slot 0: a preamble edge
+    hi = slot * 0.45
+    src, bits = ["0 0"], {p: [] for p in PINS}
+    for j, code in enumerate(seq):
+        s = 0.5 + j * slot
+        src += [f"{s:.4f}n 0", f"{s + 0.06:.4f}n {vdd:g}", f"{s + hi:.4f}n {vdd:g}", f"{s + hi + 0.06:.4f}n 0"]
+        for p, b in zip(PINS, word(code)):
+            bits[p].append((s - lead if j else 0.0, b))
+    stop = 0.5 + len(seq) * slot
+    lines = ["* retimer bench: calibration of the slave unit's delay", spice.header(corner),
+             spice.netlist(), ".option method=trap chgtol=1e-15", "Vdd vdd 0 {vdd}",
+             f"Vsrc src 0 pwl({' '.join(src)})", "Xrsrc src pad 0 rppd w=4u l=0.5u b=0",
+             "Xpad pad 0 cap_cmim w=10u l=10u"]
+    lines += path_lines()
+    lines.append(clock_input_copy("tap90"))
+    for p in PINS:
+        lines.append(f"V{p} {p} 0 {pwl(bits[p], vdd)}")
+    lines += [".control", "set wr_singlescale", "set wr_vecnames", f"tran {CAL_TMAX_PS}p {stop:.4f}n 0 {CAL_TMAX_PS}p",
+              "wrdata cal.txt v(rx_us) v(s90)", ".endc", ".end", ""]
+    spice.run("\n".join(lines), folder)
+    t, v = read_wrdata(folder / "cal.txt")
+    t = t * 1e9
+    h = vdd / 2
+    ir, if_ = crossings(t, v["v(rx_us)"], h, True), crossings(t, v["v(rx_us)"], h, False)
+    orr, of = crossings(t, v["v(s90)"], h, True), crossings(t, v["v(s90)"], h, False)
+    table = {}
+    for j, code in enumerate(seq[1:], start=1):
+        s = 0.5 + j * slot
+        end = s + slot - lead                         # the next code steps here
+        a = ir[(ir > s) & (ir < s + hi)]
+        b = if_[(if_ > s + hi) & (if_ < end)]
+        if len(a) != 1 or len(b) != 1:
+            raise spice.SimError(f"calibration slot {code}: input edges not found")
+        x = orr[(orr > a[0]) & (orr < end)]
+        y = of[(of > b[0]) & (of < end)]
+        if len(x) != 1 or len(y) != 1:
+            raise spice.SimError(f"calibration slot {code}: the output edge is missing or comes after "
+                                 f"the code steps (slot {slot} ns too short)")
+        table[code] = ((x[0] - a[0]) * 1e3, (y[0] - b[0]) * 1e3)
+    return table
 
+
+# ----------------------------------------------------------------------------- measurements
+def settle_of(t: np.ndarray, s90: np.ndarray, pins: dict, vdd: float, t_from: float, t_to: float,
+              period: float) -> dict:
+    """One load: capture edge, first and last pin crossing at vdd/2 within (t_from, t_to).
+
+    The capture edge is the last rising crossing of s90 before the first pin crossing. Every pin
+    crossing must fall within one period after it (the word lands at one edge).
+    """
+    h = vdd / 2
+    xs = []
+    for name, v in pins.items():
+        x = crossings(t, v, h, None)
+        xs += [(float(z), name) for z in x[(x > t_from) & (x < t_to)]]
+    if not xs:
+        raise ValueError("no code pin moved")
+    xs.sort()
+    edges = crossings(t, s90, h, True)
+    before = edges[edges < xs[0][0]]
+    if not len(before):
+        raise ValueError("no slave output edge before the load")
+    edge = float(before[-1])
+    last, last_pin = xs[-1]
+    return {"edge": edge, "first": xs[0][0], "last": last, "last_pin": last_pin,
+            "settle": last - edge, "one_edge": bool(last - edge < period), "moved": sorted({n for _, n in xs})}
+
+
+def level_word(t: np.ndarray, pins: dict, vdd: float, when: float) -> list[int | None]:
+    """Each pin's level at when: 1 above 90 %, 0 below 10 %, None between."""
+    out = []
+    for name in PINS:
+        x = float(np.interp(when, t, pins[name]))
+        out.append(1 if x > 0.9 * vdd else 0 if x < 0.1 * vdd else None)
+    return out
+
+
+# ----------------------------------------------------------------------------- main run
+T_RST = (0.5, 2.0)          # rst_n low, clock stopped (ns)
+T_CLK = 3.0                 # first rising edge of the source (ns)
+SPACING = 4                 # periods between word changes
+
+
+def main_deck(corner, vdd, loads, quiet):
+    """Reset from all ones, then the words of loads (with toggles) and quiet (without one)."""
+    per = PER_NS
+    events = []                                   # (time, code, toggle)
+    t0 = T_CLK + 2.6 * per
+    for code in loads:
+        events.append((t0, code, True))
+        t0 += SPACING * per
+    events.append((t0, quiet, False))
+    t0 += SPACING * per
+    events.append((t0, quiet, True))
+    stop = t0 + SPACING * per
+    ld, lvl = [(0.0, 1), (T_RST[0], 0)], 0
+    words = [(0.0, [1] * (NC + NF)), (T_RST[0], [0] * (NC + NF))]
+    for when, code, toggle in events:
+        words.append((when, word(code)))
+        if toggle:
+            lvl ^= 1
+            ld.append((when, lvl))
+    lines = ["* retimer bench: reset, loads and a word change without a toggle", spice.header(corner),
+             spice.netlist(), ".option method=trap chgtol=1e-15", "Vdd vdd 0 {vdd}", "Vrt vddr 0 {vdd}",
+             SOURCE.format(vdd="{vdd}", t0=T_CLK, hi=f"{per * 500 - 60:.1f}", per=f"{per * 1000:.1f}")]
+    lines += path_lines()
+    lines.append("Xrt tap90 ld rst_n " + " ".join(C_IN + T_IN + PINS) + " vddr 0 ametap_retime")
+    lines.append(f"Vrst rst_s 0 {pwl([(0.0, 1), (T_RST[0], 0), (T_RST[1], 1)], vdd)}")
+    lines.append(f"Rrst rst_s rst_n {LOGIC_R}")
+    lines.append(f"Vld ld_s 0 {pwl(ld, vdd)}")
+    lines.append(f"Rld ld_s ld {LOGIC_R}")
+    for i, name in enumerate(C_IN + T_IN):
+        lines.append(f"V{name} {name}_s 0 {pwl([(w, b[i]) for w, b in words], vdd)}")
+        lines.append(f"R{name} {name}_s {name} {LOGIC_R}")
+    ic = [f"v({p})={vdd:g}" for p in PINS]
+    ic += [f"v(xrt.kq{d})=0" for d in [f"c{i}" for i in range(NC)] + [f"t{i}" for i in range(NF)]]
+    for k in (1, 2, 3):
+        ic += [f"v(xrt.mx{k})={vdd:g}", f"v(xrt.my{k})=0", f"v(xrt.sx{k})=0", f"v(xrt.q{k})={vdd:g}"]
+    for j in range(0, len(ic), 8):
+        lines.append(".ic " + " ".join(ic[j:j + 8]))
+    vecs = ["v(s90)", "v(tap90)", "v(xrt.q1)", "v(xrt.q2)", "v(xrt.q3)", "v(xrt.en_l)", "v(xrt.ckn)", "i(vrt)"] + [f"v({p})" for p in PINS]
+    lines += [".control", "set wr_singlescale", "set wr_vecnames",
+              f"tran {TMAX_PS}p {stop:.4f}n 0 {TMAX_PS}p", "wrdata main.txt " + " ".join(vecs),
+              ".endc", ".end", ""]
+    return "\n".join(lines), events, stop
+
+
+def judge(t, v, vdd, events, stop) -> tuple[dict, list[str]]:
+    """The bench's figures and its failures from the main run's waveforms (t in ns)."""
+    per = PER_NS
+    pins = {p: v[f"v({p})"] for p in PINS}
+    fails = []
+    lo = 0.1 * vdd
+
+    # reset: every pin and flop at 1 before, 0 within 0.8 ns of rst_n falling, 0 until the first load
+    pre = [p for p in PINS if float(np.interp(T_RST[0] - 0.1, t, pins[p])) < 0.9 * vdd]
+    if pre:
+        fails.append(f"reset: {len(pre)} pins were not at 1 before rst_n fell (.ic not taken)")
+    when = T_RST[0] + 0.8
+    bad = [p for p in PINS if float(np.interp(when, t, pins[p])) > lo]
+    bad += [q for q in ("q1", "q2", "q3") if float(np.interp(when, t, v[f"v(xrt.{q})"])) > lo]
+    if bad:
+        fails.append(f"reset: {bad[:4]} not at 0 0.8 ns after rst_n fell")
+    m = (t > when) & (t < events[0][0] + 1.5 * per)
+    if max(float(pins[p][m].max()) for p in PINS) > lo:
+        fails.append("reset: a pin left 0 before the first load")
+    reset_ok = int(not fails)
+
+    # loads
+    s90 = v["v(s90)"]
+    rises = crossings(t, s90, vdd / 2, True)
+    settles, cycles, setups = [], [], []
+    for j, (when, code, toggle) in enumerate(events):
+        end = events[j + 1][0] if j + 1 < len(events) else stop
+        if not toggle:
+            moved = [p for p in PINS if np.any((crossings(t, pins[p], vdd / 2, None) > when)
+                                               & (crossings(t, pins[p], vdd / 2, None) < end))]
+            if moved:
+                fails.append(f"word change without a toggle moved {moved[:4]}")
+            continue
+        try:
+            s = settle_of(t, s90, pins, vdd, when, end, per)
+        except ValueError as e:
+            fails.append(f"load of {code} at {when:.2f} ns: {e}")
+            continue
+        if not s["one_edge"]:
+            fails.append(f"load of {code}: pins moved over more than one period after the capture edge")
+        n = int(np.sum((rises > when) & (rises <= s["edge"] + 1e-6)))
+        en_up = crossings(t, v["v(xrt.en_l)"], vdd / 2, True)
+        ckn_up = crossings(t, v["v(xrt.ckn)"], vdd / 2, True)
+        e_up, k_up = en_up[en_up < s["first"]], ckn_up[(ckn_up > s["edge"]) & (ckn_up < s["first"])]
+        if len(e_up) and len(k_up):
+            setups.append((k_up[0] - e_up[-1]) * 1e3)
+        else:
+            fails.append(f"load of {code}: en or ckn not found before the pins moved")
+        cycles.append(n)
+        settles.append((s["settle"] * 1e3, code, s["last_pin"]))
+        got = level_word(t, pins, vdd, end - 0.05)
+        if got != word(code):
+            fails.append(f"load of {code}: word at the pins is {got}")
+    if cycles and max(cycles) > 3:
+        fails.append(f"a load took {max(cycles)} slave edges (limit 3)")
+    load_ok = int(reset_ok and not fails and len(settles) == sum(1 for e in events if e[2]))
+
+    # power: idle over the word change without a toggle, and one load per eight periods
+    i = v["i(vrt)"]
+
+    def energy(a, b):
+        mm = (t >= a) & (t <= b)
+        return -float(np.trapezoid(i[mm], t[mm])) * vdd      # V x A x ns = nJ... scaled below
+    q_when = next(e[0] for e in events if not e[2])
+    e_idle = energy(q_when + 0.5 * per, q_when + 3.5 * per) / 3          # per period
+    l_when = events[1][0]
+    e_load = energy(l_when, l_when + SPACING * per) - SPACING * e_idle
+    p_idle = e_idle / per * 1e6                                          # uW
+    p_load = p_idle + e_load / (8 * per) * 1e6
+    fig = {"settle_ps": max(s[0] for s in settles) if settles else float("nan"),
+           "load_ok": load_ok, "reset_ok": reset_ok,
+           "load_cycles": max(cycles) if cycles else -1,
+           "en_setup_ps": min(setups) if setups else float("nan"),
+           "power_idle_uw": p_idle, "power_uw": p_load, "_settles": settles}
+    return fig, fails
 
 
 def main() -> int:
-    ap = argparse.ArgumentParser()
-    ap.add_argument("--corner", default=None)
-    args = ap.parse_args()
-    if args.corner and not os.environ.get("SIGNOFF_HEADER"):
-        os.environ["SIGNOFF_CORNER"] = args.corner
-    vdd = spice.vdd_of()
-    d = spice.workdir("retime")
-    text, vecs = deck(vdd)
+    ap = argparse.ArgumentParser(description="code retimer bench")
+    ap.add_argument("--corner", default=None, help="tt, ss or ff (default: signoff's corner)")
+    a = ap.parse_args()
+    if a.corner:
+        os.environ["SIGNOFF_CORNER"] = a.corner
+    corner = None if os.environ.get("SIGNOFF_HEADER") and not a.corner else (a.corner or spice.corner_name())
+    name = corner or spice.corner_name()
+    vdd = spice.vdd_of(corner)
+    folder = spice.workdir(f"retime_{name}")
+    wall, child = time.time(), os.times()
     try:
-        vals = spice.run(text, d, expect=["p_uw"])
-        raw = np.loadtxt(d / "wave.txt")
-    except (spice.SimError, OSError, ValueError) as e:
+        table = calibration(corner, folder / "cal")
+        lock, k, lsb = lock_code({key: d[0] for key, d in table.items()}, PER_NS * 1e3)
+        hi, lo = add_fine(lock, TRIM, k), add_fine(lock, -TRIM, k)
+        loads = [lock, hi, lo, lock]
+        quiet = add_fine(lock, 7, k)
+        deck, events, stop = main_deck(corner, vdd, loads, quiet)
+        spice.run(deck, folder / "main", timeout=3 * 3600)
+        t, v = read_wrdata(folder / "main" / "main.txt")
+        fig, fails = judge(t * 1e9, v, vdd, events, stop)
+    except (spice.SimError, ValueError, KeyError, OSError) as e:
         print(f"retime bench failed: {e}", file=sys.stderr)
         return 1
-    t = raw[:, 0]
-    w = {v: raw[:, 2 * k + 1] for k, v in enumerate(vecs)}
-    hi, lo = 0.9 * vdd, 0.1 * vdd
-    fails = []
-
-    def at(v, tx):
-        return float(np.interp(tx, t, w[v]))
-
-    # ck rising edges at vdd/2
-    ck = w["v(ck)"]
-    a_, b_ = ck[:-1], ck[1:]
-    i = np.where((a_ < vdd / 2) & (b_ >= vdd / 2))[0]
-    ck_r = t[i] + (vdd / 2 - a_[i]) * (t[i + 1] - t[i]) / (b_[i] - a_[i])
-    if len(ck_r) < 15:
-        print("retime bench failed: too few ck edges", file=sys.stderr)
-        return 1
-    outs = [f"v({q})" for q in OUTS]
-
-    # (a) reset
-    pre = [q for q in outs if at(q, 0.9e-9) < hi]
-    if pre:
-        fails.append(f"precondition: {len(pre)} outputs not at 1 at 0.9 ns (.ic not taken)")
-    t_chk = T_RST[0] + 0.9e-9
-    if np.any((ck_r > T_RST[0]) & (ck_r < t_chk)):
-        fails.append("a ck edge falls inside the asynchronous reset check window")
-    bad = [q for q in outs + ["v(xr.q1)", "v(xr.q2)", "v(xr.q3)"] if at(q, t_chk) > lo]
-    if bad:
-        fails.append(f"reset: {bad[:4]} not 0 at {t_chk * 1e9:.2f} ns")
-    m = (t > t_chk) & (t < T_A + PER)
-    if max(w[q][m].max() for q in outs) > lo:
-        fails.append("reset: an output left 0 before the first load")
-    reset_ok = int(not fails)
-
-    # (b) loading
-    events = [(T_A, WORD_A, T_B), (T_B, WORD_B, T_D), (T_D, WORD_C, STOP)]
-    cycles, lat = [], []
-    load_fails = []
-    all_x = {q: crossings(t, w[q], vdd / 2, rising=None) for q in outs}
-    for q, xs in all_x.items():
-        for x in xs[xs > T_RST[1]]:
-            e = ck_r[ck_r <= x]
-            if not len(e) or x - e[-1] > PER / 4:
-                load_fails.append(f"{q} moved at {x * 1e9:.3f} ns, not within T/4 of a rising ck edge")
-    for t0, word, t1 in events:
-        edges_after = ck_r[ck_r > t0]
-        xs = np.concatenate([x[(x > t0) & (x < t1)] for x in all_x.values()])
-        if not len(xs):
-            load_fails.append(f"no output moved after the toggle at {t0 * 1e9:.1f} ns")
-            continue
-        idx = {int(np.searchsorted(edges_after, x, side="right")) for x in xs}  # 1 = first edge
-        if len(idx) != 1:
-            load_fails.append(f"word of {t0 * 1e9:.1f} ns landed over edges {sorted(idx)}")
-        n = max(idx)
-        cycles.append(n)
-        lat.append(float(max(x - edges_after[n - 1] for x in xs)))
-        ts = t1 - 0.05e-9
-        wrong = [q for q, b in zip(outs, word) if (at(q, ts) < hi if b else at(q, ts) > lo)]
-        if wrong:
-            load_fails.append(f"word of {t0 * 1e9:.1f} ns wrong at {ts * 1e9:.2f} ns: {wrong[:4]}")
-    moved = [q for q, x in all_x.items() if np.any((x > T_C) & (x < T_D))]
-    if moved:
-        load_fails.append(f"outputs moved without a toggle: {moved[:4]}")
-    if cycles and max(cycles) > 3:
-        load_fails.append(f"load took {max(cycles)} ck edges (limit 3)")
-    load_ok = int(not load_fails and len(cycles) == 3)
-
-    # capture pulse width on node p (first pulse after the first toggle)
-    px = crossings(t, w["v(xr.p)"], vdd / 2, rising=None)
-    px = px[px > T_A]
-    pulse = px[1] - px[0] if len(px) >= 2 else float("nan")
-
-    for f in (fails + load_fails)[:12]:
+    done = os.times()
+    cpu = (done.children_user - child.children_user + done.children_system - child.children_system) / 60
+    for f in fails[:12]:
         print(f"retime check failed: {f}", file=sys.stderr)
-    if len(fails + load_fails) > 12:
-        print(f"retime check failed: {len(fails + load_fails) - 12} more", file=sys.stderr)
-    print(f"reset_ok = {reset_ok}")
-    print(f"load_ok = {load_ok}")
-    if cycles:
-        print(f"load_cycles = {max(cycles)}")
-        print(f"ck_to_q_ps = {max(lat) * 1e12:.1f}")
-    print(f"pulse_ps = {pulse * 1e12:.1f}")
-    print(f"power_idle_uw = {vals['p_uw']:.1f}")
-    if not (reset_ok and load_ok) or not np.isfinite(pulse):
-        return 1
-    return 0
+    print(f"# retime bench, schematic, corner {name}, {spice.temp_of(corner):g} C, 600 MHz, run folder {folder}")
+    print(f"# lock code {lock}, K = {k}, fine LSB {lsb:.2f} ps; loads {loads}; word {quiet} without a toggle")
+    for s, code, pin in fig["_settles"]:
+        print(f"# load of {code}: settled {s:.1f} ps after the slave's edge (last pin {pin})")
+    for key in ("settle_ps", "load_ok", "reset_ok", "load_cycles", "en_setup_ps", "power_idle_uw", "power_uw"):
+        val = fig[key]
+        print(f"{key} = {val:.1f}" if isinstance(val, float) else f"{key} = {val}")
+    print(f"# {cpu:.1f} CPU minutes, {(time.time() - wall) / 60:.1f} minutes wall")
+    return 0 if (fig["load_ok"] and fig["reset_ok"] and not fails) else 1
 
 
 if __name__ == "__main__":

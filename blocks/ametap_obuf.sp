@@ -1,16 +1,33 @@
-* ametap_obuf: output buffer (architecture, "Blocks and ports": output buffer), two copies
-* (clk90 after US, clk0 after RX o4). Tapered inverter chain, non-inverting: two stages.
-* Load: 8 kit flip-flop clock pins (sg13g2_dfrbp_1 CLK, rise_capacitance 2.970 fF in the
-* sg13g2_stdcell typ 1.20 V 25 C Liberty, the larger of rise 2.970 and fall 2.536 fF; 23.8 fF
-* for eight, placed by the bench) + the 50 fF clock wire, which sits here as Cwout.
-* Stage 1 is the unit-input load by convention (interfaces, "Edges and loads"); stage 2 has
-* fan-out ~4 to ~95 fF (its drain + pins + wire). No sizing table exists yet under sizing/;
-* sizes come from the first-cut schematic runs of the buffer bench (benches/obuf.py, tt).
-.subckt ametap_obuf in out vdd vss
-XP1 m in vdd vdd sg13_lv_pmos w=2u l=0.13u ng=1 ; unit-input load: pmos 2u (fixed convention)
-XN1 m in vss vss sg13_lv_nmos w=1u l=0.13u ng=1 ; unit-input load: nmos 1u (fixed convention)
-XP2 out m vdd vdd sg13_lv_pmos w=8u l=0.13u ng=4 ; output stage: ~95 fF at fan-out ~4 per stage
-XN2 out m vss vss sg13_lv_nmos w=4u l=0.13u ng=2 ; output stage: p/n set for equal edges (duty)
-Cwm m vss 2f ; wire estimate: ~10 um between the two stages, 0.2 fF/um
-Cwout out vss 50f ; clock wire to the eight flip-flops (architecture's load figure)
+* ============================================================================
+* ametap_obuf.sp  output buffer: unit-input stage, tap, tapered chain
+* ============================================================================
+* The input stage is the unit-input load: an active NAND2 (other input at vdd), whose output is
+* the tap, and a blocked NAND2 (other input at vss). Three inverters follow, so in to out is
+* non-inverting. The tap falls when the input rises; it clocks the retimer in the clk90 copy
+* and an identical copy of the retimer's clock input in the clk0 copy.
+.subckt ametap_obuf in out tap vdd vss
+
+* ---- input stage, one unit-input load
+XPA1     tap   in    vdd   vdd  sg13_lv_pmos w=1.2u  l=0.13u ng=2  $ active NAND2, as coarse element 0's forward NAND
+XPA2     tap   vdd   vdd   vdd  sg13_lv_pmos w=1.2u  l=0.13u ng=2  $ other input at vdd: off
+XNA1     tap   in    nta   vss  sg13_lv_nmos w=1.6u  l=0.13u ng=2  $ input on the nmos next to the output
+XNA2     nta   vdd   vss   vss  sg13_lv_nmos w=1.6u  l=0.13u ng=2
+XPB1     blk   in    vdd   vdd  sg13_lv_pmos w=1.2u  l=0.13u ng=2  $ blocked NAND2, as the turn-back NAND 0
+XPB2     blk   vss   vdd   vdd  sg13_lv_pmos w=1.2u  l=0.13u ng=2  $ other input at vss: holds blk at vdd
+XNB1     blk   in    ntb   vss  sg13_lv_nmos w=1.6u  l=0.13u ng=2
+XNB2     ntb   vss   vss   vss  sg13_lv_nmos w=1.6u  l=0.13u ng=2
+
+* ---- tapered chain, fan-out about 3
+XP2      o2    tap   vdd   vdd  sg13_lv_pmos w=0.8u  l=0.13u ng=1  $ light on the tap, which also clocks the retimer
+XN2      o2    tap   vss   vss  sg13_lv_nmos w=0.5u  l=0.13u ng=1  $ strong fall: the tap's rise is the NAND's slow edge
+XP3      o3    o2    vdd   vdd  sg13_lv_pmos w=3u    l=0.13u ng=2  $ strong rise, same reason
+XN3      o3    o2    vss   vss  sg13_lv_nmos w=1.3u  l=0.13u ng=1  $ duty balance: 1.2u or 1.4u leave ~0.4 % at one corner
+XP4      out   o3    vdd   vdd  sg13_lv_pmos w=7u    l=0.13u ng=4  $ 8 clock pins and 50 fF of wire
+XN4      out   o3    vss   vss  sg13_lv_nmos w=4u    l=0.13u ng=2  $ strong fall, same reason
+
+* ---- wires
+Cwtap    tap   vss   1f   $ tap to stage 2 (~5 um, estimate)
+Cwo2     o2    vss   1f   $ stage to stage (~5 um, estimate)
+Cwo3     o3    vss   1f
+Cwout    out   vss   50f  $ clock wire to the eight flip-flops
 .ends ametap_obuf

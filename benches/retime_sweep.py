@@ -1,0 +1,345 @@
+#!/usr/bin/env python3
+# ============================================================================
+# retime_sweep.py  slave coarse steps at every phase: clk90 edges and runts
+# ============================================================================
+"""Slave code-step sweep (design review R7), schematic, at 600 MHz.
+
+The slave path of benches/retime.py (receiver, slave unit, clk90 buffer, its tap into the
+retimer). From a base code the logic steps the slave word by one coarse code and K fine codes
+the other way, (c, t) -> (c + 1, t - K) or (c - 1, t + K), toggling ld with the word, and four
+periods later steps it back. The word change falls at phase phi of the source period, and phi
+is swept over the period. The bases are the lock code at 600 MHz and the trim ends (lock code
++-15 fine codes, carried by K); from a base whose fine code allows neither step, the nearer pair
+of its coarse code is stepped instead ((c, K) <-> (c + 1, 0) or (c, 16 - K) <-> (c - 1, 16)).
+Lock code, K and the fine LSB come from the calibration run of benches/retime.py.
+
+clk90 is read with hysteresis: a rising edge goes from under 10 % to over 90 % of vdd, timed at
+its last crossing of 50 %; a falling edge the reverse. An excursion across 50 % that turns back
+before reaching 10 % or 90 % is a runt. Source period k owns the window
+
+    [r_k + D - T/4, r_k + D + 3T/4),   D = median delay of clk90's rising edges from r_k,
+
+which must hold exactly one rising and one falling edge; extra and missing edges are counted.
+Each edge's delay d from its source edge must be the delay at the old word or at the new word:
+
+    displacement = min(|d - D_old|, |d - D_new|) <= one fine LSB (R7)
+
+with D_old and D_new the medians of the edges settled at each word (before the toggle, and from
+one period after the capture edge), rising and falling edges apart. The pins must hold the new
+word after each capture.
+
+Full (the make target): corners ss and ff, the three bases, six phases. Short (CI, --short): one
+corner, the lock code, three phases. Prints retime_sweep.extra_edges, .missing_edges, .runts,
+.displacement_ps (the worse edge), .displacement_lsb, .displacement_rise_ps and
+.displacement_fall_ps (clk90's rising and falling edges apart) and .load_fails; exits non-zero
+when a run fails or a figure is out of bounds.
+"""
+from __future__ import annotations
+
+import argparse
+import os
+import sys
+import time
+from concurrent.futures import ThreadPoolExecutor
+from pathlib import Path
+
+import numpy as np
+
+ROOT = Path(__file__).resolve().parent.parent
+sys.path.insert(0, str(ROOT))
+sys.path.insert(0, str(ROOT / "benches"))
+from ametap import spice  # noqa: E402
+from ametap.loopbench import SOURCE, read_wrdata  # noqa: E402
+from ametap.wave import crossings  # noqa: E402
+import retime as rb  # noqa: E402
+
+HOLD = 4                       # periods from a word change to the next
+T_CLK = 1.5                    # first rising edge of the source, ns
+T_RST = (0.2, 1.0)             # rst_n low, ns
+TMAX_PS = 10
+
+
+# ----------------------------------------------------------------------------- edge reading
+def clock_events(t, v, vdd: float) -> dict:
+    """Rising and falling edges (50 % times) and runts of a clock, by 10 %/90 % hysteresis.
+
+    t, v: equal-length 1-D arrays, t increasing. A runt is a crossing of 50 % after which the
+    wave turns back across 50 % before reaching the far threshold; its time is that crossing.
+    """
+    t = np.asarray(t, dtype=float)
+    v = np.asarray(v, dtype=float)
+    if t.ndim != 1 or t.shape != v.shape or len(t) < 3:
+        raise ValueError("clock_events: t and v must be 1-D arrays of equal length (>= 3)")
+    if not (np.all(np.isfinite(t)) and np.all(np.isfinite(v))):
+        raise ValueError("clock_events: non-finite sample")
+    if np.any(np.diff(t) <= 0):
+        raise ValueError("clock_events: time does not increase")
+    lo, mid, hi = 0.1 * vdd, 0.5 * vdd, 0.9 * vdd
+    rises, falls, runts = [], [], []
+    state = "low" if v[0] < lo else "high" if v[0] > hi else None
+    cross = None                      # time of the last 50 % crossing away from the settled level
+    for i in range(1, len(v)):
+        a, b = v[i - 1], v[i]
+        up = a < mid <= b
+        down = a > mid >= b
+        tx = t[i - 1] + (mid - a) * (t[i] - t[i - 1]) / (b - a) if (up or down) else None
+        if state is None:
+            if b < lo:
+                state = "low"
+            elif b > hi:
+                state = "high"
+            continue
+        if state == "low":
+            if up:
+                cross = tx
+            elif down and cross is not None:
+                runts.append(cross)
+                cross = None
+            if b >= hi:
+                if cross is None:
+                    cross = tx if tx is not None else t[i]
+                rises.append(cross)
+                cross, state = None, "high"
+        else:
+            if down:
+                cross = tx
+            elif up and cross is not None:
+                runts.append(cross)
+                cross = None
+            if b <= lo:
+                if cross is None:
+                    cross = tx if tx is not None else t[i]
+                falls.append(cross)
+                cross, state = None, "low"
+    return {"rises": np.array(rises), "falls": np.array(falls), "runts": np.array(runts)}
+
+
+def window_counts(rises, falls, starts, period: float) -> dict:
+    """Edges in each window [s, s + period) for s in starts: extra and missing edges.
+
+    Each window must hold exactly one rising and one falling edge.
+    """
+    rises, falls, starts = (np.asarray(x, dtype=float) for x in (rises, falls, starts))
+    if not len(starts):
+        raise ValueError("window_counts: no windows")
+    if not period > 0:
+        raise ValueError("window_counts: period must be positive")
+    extra = missing = 0
+    bad = []
+    for s in starts:
+        nr = int(np.sum((rises >= s) & (rises < s + period)))
+        nf = int(np.sum((falls >= s) & (falls < s + period)))
+        extra += max(nr - 1, 0) + max(nf - 1, 0)
+        missing += max(1 - nr, 0) + max(1 - nf, 0)
+        if nr != 1 or nf != 1:
+            bad.append((float(s), nr, nf))
+    return {"extra": extra, "missing": missing, "bad": bad}
+
+
+def edge_delays(edges, refs, period: float, d_nominal: float) -> np.ndarray:
+    """Delay of each reference edge's clock edge: the edge in [r + D - T/4, r + D + 3T/4).
+
+    NaN where that window holds no edge or more than one."""
+    edges = np.asarray(edges, dtype=float)
+    out = []
+    for r in np.asarray(refs, dtype=float):
+        a = r + d_nominal - period / 4
+        x = edges[(edges >= a) & (edges < a + period)]
+        out.append(x[0] - r if len(x) == 1 else np.nan)
+    return np.array(out)
+
+
+def displacement(delays, times, t_old_end: float, t_new_start: float, t_span: tuple[float, float]):
+    """Largest min(|d - D_old|, |d - D_new|) over the edges whose times fall in t_span, with D_old
+    the median of those before t_old_end and D_new the median of those from t_new_start.
+
+    delays and times are aligned (an edge's delay and its time); NaN marks a missing edge, which
+    the window count reports, and is left out here.
+    """
+    delays, times = np.asarray(delays, dtype=float), np.asarray(times, dtype=float)
+    if delays.shape != times.shape:
+        raise ValueError("displacement: delays and times differ in length")
+    ok = ~np.isnan(delays) & ~np.isnan(times)
+    span = ok & (times >= t_span[0]) & (times < t_span[1])
+    old = delays[span & (times < t_old_end)]
+    new = delays[span & (times >= t_new_start)]
+    if not len(old) or not len(new):
+        raise ValueError("displacement: no settled edge at the old or the new word")
+    d_old, d_new = float(np.median(old)), float(np.median(new))
+    d = delays[span]
+    return float(np.max(np.minimum(np.abs(d - d_old), np.abs(d - d_new)))), d_old, d_new
+
+
+# ----------------------------------------------------------------------------- cases
+def step_pair(base: tuple[int, int], k: int) -> tuple[tuple[int, int], tuple[int, int]]:
+    """The coarse step taken from base, (base, partner); where the base's fine code allows
+    neither step, the nearer pair of its coarse code, (c, K) -> (c + 1, 0) or (c, 16 - K) -> (c - 1, 16)."""
+    c, t = base
+    if t >= k and c + 1 < rb.NC - 1:
+        return base, (c + 1, t - k)
+    if c >= 1 and t + k <= rb.NF:
+        return base, (c - 1, t + k)
+    up = ((c, k), (c + 1, 0))
+    if c == 0 or abs(t - k) <= abs(t - (rb.NF - k)):
+        return up
+    return (c, rb.NF - k), (c - 1, rb.NF)
+
+
+def sweep_deck(corner, vdd, pair, phases):
+    """Reset, load pair[0], then for each phase: step to pair[1] and back, HOLD periods apart."""
+    per = rb.PER_NS
+    base, other = pair
+    events = [(T_CLK + 1.6 * per, base)]
+    n = 1 + 1 + HOLD                                   # source edge index of the first step
+    for phi in phases:
+        for code in (other, base):
+            events.append((T_CLK + (n + phi) * per, code))
+            n += HOLD
+    stop = events[-1][0] + (HOLD + 3) * per
+    ld, lvl = [(0.0, 0)], 0
+    words = [(0.0, [0] * (rb.NC + rb.NF))]
+    for when, code in events:
+        lvl ^= 1
+        ld.append((when, lvl))
+        words.append((when, rb.word(code)))
+    lines = ["* retimer sweep: coarse steps of the slave word at phases of the period",
+             spice.header(corner), spice.netlist(), ".option method=trap chgtol=1e-15",
+             "Vdd vdd 0 {vdd}",
+             SOURCE.format(vdd="{vdd}", t0=T_CLK, hi=f"{per * 500 - 60:.1f}", per=f"{per * 1000:.1f}")]
+    lines += rb.path_lines()
+    lines.append("Xrt tap90 ld rst_n " + " ".join(rb.C_IN + rb.T_IN + rb.PINS) + " vdd 0 ametap_retime")
+    lines.append(f"Vrst rst_s 0 {rb.pwl([(0.0, 0), (T_RST[1], 1)], vdd)}")
+    lines.append(f"Rrst rst_s rst_n {rb.LOGIC_R}")
+    lines.append(f"Vld ld_s 0 {rb.pwl(ld, vdd)}")
+    lines.append(f"Rld ld_s ld {rb.LOGIC_R}")
+    for i, name in enumerate(rb.C_IN + rb.T_IN):
+        lines.append(f"V{name} {name}_s 0 {rb.pwl([(w, b[i]) for w, b in words], vdd)}")
+        lines.append(f"R{name} {name}_s {name} {rb.LOGIC_R}")
+    vecs = ["v(s90)", "v(clk90)"] + [f"v({p})" for p in rb.PINS]
+    lines += [".control", "set wr_singlescale", "set wr_vecnames",
+              f"tran {TMAX_PS}p {stop:.4f}n 0 {TMAX_PS}p", "wrdata sweep.txt " + " ".join(vecs),
+              ".endc", ".end", ""]
+    return "\n".join(lines), events, stop
+
+
+def judge_case(t, v, vdd, events, stop, lsb) -> dict:
+    """Figures of one transient: t, events and stop in ns, lsb and the figures in ps."""
+    per = rb.PER_NS
+    refs = T_CLK + per * np.arange(int((stop - T_CLK) / per) + 1)
+    ev = clock_events(t, v["v(clk90)"], vdd)
+    pins = {p: v[f"v({p})"] for p in rb.PINS}
+    # windows from one period after the base's capture to the end
+    first = events[0][0] + 3 * per
+    rd = ev["rises"][ev["rises"] > first]
+    r0 = refs[refs < rd[0]][-1] if len(rd) else None
+    if r0 is None:
+        raise ValueError("sweep: no clk90 edge after the base code loaded")
+    d_nom = float(rd[0] - r0)
+    use = refs[(refs >= r0) & (refs + d_nom + per < stop)]
+    counts = window_counts(ev["rises"], ev["falls"], use + d_nom - per / 4, per)
+    d_fall_nom = float(np.nanmedian(edge_delays(ev["falls"], use, per, d_nom + per / 2)))
+    dr = edge_delays(ev["rises"], use, per, d_nom)
+    df = edge_delays(ev["falls"], use, per, d_fall_nom)
+    worst = {"rise": 0.0, "fall": 0.0}
+    loads, caps = [], []
+    for j, (when, code) in enumerate(events):
+        nxt = events[j + 1][0] if j + 1 < len(events) else stop
+        try:
+            s = rb.settle_of(t, v["v(s90)"], pins, vdd, when, min(nxt + per, stop), per)
+        except ValueError as e:
+            raise ValueError(f"sweep: the word {code} of {when:.2f} ns did not load: {e}") from None
+        if rb.level_word(t, pins, vdd, nxt - 0.05) != rb.word(code):
+            loads.append(f"step to {code} at {when:.2f} ns: wrong word at the pins")
+        caps.append(s["edge"])
+    caps.append(stop)
+    for j in range(1, len(events)):
+        span = (caps[j - 1] + per, caps[j + 1])
+        for edge, delays in (("rise", dr), ("fall", df)):
+            x, _, _ = displacement(delays, use + delays, caps[j], caps[j] + per, span)
+            worst[edge] = max(worst[edge], x * 1e3)
+    runts = ev["runts"][ev["runts"] > first - per]
+    return {"extra": counts["extra"], "missing": counts["missing"], "runts": len(runts),
+            "displacement_ps": max(worst.values()), "displacement_lsb": max(worst.values()) / lsb,
+            "displacement_rise_ps": worst["rise"], "displacement_fall_ps": worst["fall"], "load_fails": loads,
+            "bad_windows": counts["bad"], "runt_times": list(runts)}
+
+
+def run_case(corner, vdd, pair, phases, folder, lsb) -> dict:
+    deck, events, stop = sweep_deck(corner, vdd, pair, phases)
+    spice.run(deck, folder, timeout=4 * 3600)
+    t, v = read_wrdata(folder / "sweep.txt")
+    return judge_case(t * 1e9, v, vdd, events, stop, lsb)
+
+
+def run_corner(corner: str, short: bool) -> tuple[dict, list[str]]:
+    os.environ["SIGNOFF_CORNER"] = corner
+    vdd = spice.vdd_of(corner)
+    folder = spice.workdir(f"retime_sweep_{corner}" + ("_short" if short else ""))
+    table = rb.calibration(corner, folder / "cal")
+    lock, k, lsb = rb.lock_code({key: d[0] for key, d in table.items()}, rb.PER_NS * 1e3)
+    bases = [lock] if short else [rb.add_fine(lock, -rb.TRIM, k), lock, rb.add_fine(lock, rb.TRIM, k)]
+    phases = [0.1, 0.45, 0.8] if short else [i / 6 + 0.05 for i in range(6)]
+    pairs = [step_pair(b, k) for b in bases]
+    notes = [f"# corner {corner}: lock code {lock}, K = {k}, fine LSB {lsb:.2f} ps; "
+             f"steps {pairs} at phases {[round(p, 2) for p in phases]} of the period"]
+    with ThreadPoolExecutor(2) as ex:
+        jobs = [ex.submit(run_case, corner, vdd, pair, phases, folder / f"case{j}", lsb)
+                for j, pair in enumerate(pairs)]
+        results = [j.result() for j in jobs]
+    total = {"extra": sum(r["extra"] for r in results), "missing": sum(r["missing"] for r in results),
+             "runts": sum(r["runts"] for r in results),
+             "displacement_ps": max(r["displacement_ps"] for r in results),
+             "displacement_lsb": max(r["displacement_lsb"] for r in results),
+             "displacement_rise_ps": max(r["displacement_rise_ps"] for r in results),
+             "displacement_fall_ps": max(r["displacement_fall_ps"] for r in results),
+             "load_fails": sum(len(r["load_fails"]) for r in results)}
+    for pair, r in zip(pairs, results):
+        notes.append(f"# {corner} {pair[0]} <-> {pair[1]}: extra {r['extra']}, missing {r['missing']}, "
+                     f"runts {r['runts']}, displacement {r['displacement_ps']:.2f} ps "
+                     f"({r['displacement_lsb']:.2f} LSB; rising edges {r['displacement_rise_ps']:.2f} ps, "
+                     f"falling {r['displacement_fall_ps']:.2f} ps)")
+        notes += [f"# {corner} {pair}: {x}" for x in r["load_fails"][:4]]
+        if r["bad_windows"]:
+            notes.append(f"# {corner} {pair}: windows (start ns, rises, falls) {r['bad_windows'][:6]}")
+    return total, notes
+
+
+def main() -> int:
+    ap = argparse.ArgumentParser(description="slave code-step sweep")
+    ap.add_argument("--corner", action="append", help="ss, tt or ff (repeatable; default ss and ff, "
+                    "or signoff's corner with --short)")
+    ap.add_argument("--short", action="store_true", help="the CI form: lock code, three phases")
+    a = ap.parse_args()
+    corners = a.corner or ([spice.corner_name()] if a.short else ["ss", "ff"])
+    wall, child = time.time(), os.times()
+    figs, notes = [], []
+    try:
+        for corner in corners:
+            f, n = run_corner(corner, a.short)
+            figs.append(f)
+            notes += n
+    except (spice.SimError, ValueError, KeyError, OSError) as e:
+        print(f"retime sweep failed: {e}", file=sys.stderr)
+        return 1
+    done = os.times()
+    cpu = (done.children_user - child.children_user + done.children_system - child.children_system) / 60
+    print(f"# retime sweep, schematic, 600 MHz, corners {corners}" + (" (short)" if a.short else ""))
+    for line in notes:
+        print(line)
+    out = {"extra_edges": sum(f["extra"] for f in figs), "missing_edges": sum(f["missing"] for f in figs),
+           "runts": sum(f["runts"] for f in figs),
+           "displacement_ps": max(f["displacement_ps"] for f in figs),
+           "displacement_lsb": max(f["displacement_lsb"] for f in figs),
+           "displacement_rise_ps": max(f["displacement_rise_ps"] for f in figs),
+           "displacement_fall_ps": max(f["displacement_fall_ps"] for f in figs),
+           "load_fails": sum(f["load_fails"] for f in figs)}
+    for key, val in out.items():
+        print(f"retime_sweep.{key} = {val:.2f}" if isinstance(val, float) else f"retime_sweep.{key} = {val}")
+    print(f"# {cpu:.1f} CPU minutes, {(time.time() - wall) / 60:.1f} minutes wall")
+    ok = (out["extra_edges"] == 0 and out["missing_edges"] == 0 and out["runts"] == 0
+          and out["displacement_lsb"] <= 1.0 and out["load_fails"] == 0)
+    return 0 if ok else 1
+
+
+if __name__ == "__main__":
+    sys.exit(main())

@@ -1,20 +1,20 @@
 # Analog top: where the retimer takes its clock
 
-**Failure (read, then checked against the retimer bench's figures).** The first analog top clocked
-the code retimer from clk90, after the output buffer. The retimer's capture lands 409.5 ps after
-its own clock pin at ss (benches/retime.py, ss, `ck_to_q_ps`), and the buffer adds 169.9 ps at ss
-(benches/obuf.py, ss, `delay_ps`): a new word would land about 580 ps after the slave's output
-edge, past the 417 ps quarter period at 600 MHz in which the slave holds no edge (R7). Found by the
-retimer bench's author reading the top; not yet shown in a loop run.
+**First failure (read, then checked against the retimer bench's figures).** The first analog top
+clocked the code retimer from clk90, after the output buffer: the retimer's 409.5 ps at ss plus
+the buffer's 169.9 ps put a new word about 580 ps after the slave's output edge, past the 417 ps
+quarter period at 600 MHz.
 
-**Cause.** The buffer's delay sits between the slave's edge and the retimer's clock.
+**Second failure.** The retimer was then clocked from the slave unit's own output. Its clock input
+(an inverter and two NAND3 inputs, about 14 fF) was three unit-input loads, so every other unit
+output and every receiver driver carried a dummy of the same gate area. The dummies made each
+unit's output inverter drive about 23 fF, and the unit's minimum delay reached 489 ps at ss 125 C
+against the specification's 395 (doc/notes/unit-delay-min.md, design review B1).
 
-**Fix.** The retimer is clocked from the slave unit's own output (node s90). Its clock input is
-about 14 fF (an inverter and two NAND3 inputs, which it takes directly to save two stages of
-latency), about three unit-input loads, so every other unit output (U1 to U4) and every receiver
-driver (into U1, US, PD.ck and the clk0 buffer) carries a dummy of the same gate area. All five
-units and all four drivers then see one unit-input load plus the same dummy, and the unit bench
-loads its device under test the same way. The margin left at ss and 600 MHz (about 43 ps between
-the capture and the next edge's arrival at the first coarse element) is thin; the R7 sweep bench
-(a +-1 coarse step swept across a whole period at ss and ff) is not built yet and stands in
-signoff/pending.
+**Fix.** The retimer is clocked from the clk90 buffer's tap, the output of its input NAND, which
+falls when the slave's output rises. The slave's output then carries one unit-input load and its
+wire, as every unit output does, and no unit output or receiver driver carries a dummy. The
+retimer's clock input is one inverter (pmos 1.8u, nmos 0.5u), and the clk0 buffer's tap drives a
+copy of it together with the gates that inverter drives, held as between loads, so both taps carry
+the same load. The buffer stage costs 58 to 70 ps at ss (benches/obuf.py tap_delay_ps 59.4 at ss,
+42.6 at tt, 31.5 at ff), which the retimer's latency includes (doc/notes/retime-latency.md).

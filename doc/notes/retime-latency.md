@@ -1,41 +1,41 @@
-# retime: ck-to-code latency over the quarter period
+# retime: the word lands about 300 ps after the slave's edge at ss, not 220
 
-The retimer must put a new word on cq/tq within the quarter period after the slave unit's rising
-output edge, when the slave holds no edge (design review R7); at 600 MHz that is 417 ps.
-benches/retime.py checks every output transition against it (ck_to_q_ps, load_ok).
+**Target.** The architecture gives the retimer 220 ps at ss, from the slave unit's rising output
+edge (50 %) to the last of its 32 code pins (50 %), the buffer's tap stage included, at 600 MHz
+with the slave at the lock code and at the trim ends.
 
-Runs (benches/retime.py, schematic, 600 MHz), in order:
+**Result (kept design).** `python3 benches/retime.py --corner ss` (schematic, 125 C, real slave
+unit, real clk90 buffer, pins on the slave's own code pins): settle_ps = 303.7, load_ok 1,
+reset_ok 1, load_cycles 3. The same bench gives 219.2 ps at tt and 160.9 ps at ff. The worst
+load is the 30-code jump from lock + 15 to lock - 15, whose capture edge is the slowest (the slave
+at t = 10 gives a slower output edge, and the tap falls later after it). The other loads settle
+in 278 to 287 ps at ss. The target is not met at ss.
 
-1. TG latch (TG, NAND with rst_n, clocked keeper, output inverter), pulse from the buffered
-   clock (ck -> ckn -> cki -> NAND3 -> p -> pb), keeper enabled by p and pb: tt ck_to_q 521 ps,
-   pulse 343 ps; reset took ~0.4 ns (rstn_i driver nmos 1u into ~60 fF). Cause of the latency: pb
-   is INV(p), one stage late, and the keeper's nmos half (gate pb) held x low against the TG's
-   nmos half until pb fell (76 ps); the 0.3u TG and 0.4u NAND added ~60 ps each; the delay chain
-   at l = 0.4u made the pulse long.
-2. Same latch, pb made by its own NOR3 + inverter, larger drivers, delay chain at l = 0.25u:
-   tt 385 ps (load_ok 1), ff 285 ps (load_ok 1), ss 535 ps: over the quarter period (load_ok 0).
-   Seven gate stages from ck to cq, ~55 ps each at tt.
-3. C2MOS write stage (x = not d) and cq = NOR(x, rst), pb = INV(p): tt 477 ps; the write of d = 0
-   waits for pb, which lagged p by 125 ps on its 60 fF net.
-4. Same, pb straight from a NAND3 on ck, p = INV(pb): tt 417 ps; p waited 117 ps on the
-   loaded pb net.
-5. pb from a NAND3 on ck (one stage), p from a second, small NAND3 on ck and an inverter (two
-   stages), C2MOS write, cq = NOR(x, rst): tt 333 ps (load_ok 1), ss 466 ps (load_ok 0). The
-   NOR's stacked pmos took 97 ps to raise cq, and the 0.5u write pmos stack 141 ps to raise x.
-6. Kept: cq = INV(x) with a 0.8u reset pmos on x (11 transistors a bit), write pmos 1u, pb
-   NAND3 nmos 4u, p-path NAND3 nmos 2u, p driver 3.5u/7u. benches/retime.py, schematic, 600 MHz:
-   tt ck_to_q_ps 290.4, ss 409.5, ff 215.2 (quarter period 416.7 ps); load_ok 1 and
-   load_cycles 3 at all three. The ss margin is 7 ps: the first thing to recheck when the wire
-   estimates or the code-pin load change.
+**Attempts** (all at ss, schematic; the first five in a scratch bench with a stand-in for the
+pins, 10 fF each, the rest with the real unit and buffer):
 
-Cost of the fix: the retimer's ck pin now carries ~14 fF (an inverter and two NAND3 inputs, 11.4 um of gate),
-about three unit-input loads. On the slave unit's output this adds delay that the master units
-do not see, which lands in the 90 degree edge; the parent must tap ck where an identical load
-sits on the reference path (for example the same dummy on the clk0 side) or buffer it, and the
-buffer's delay then comes out of the 417 ps.
+| structure | settle, ss |
+|---|---|
+| landed design (pulsed latches, ck straight from the slave output), for reference | 409.5 ps clock to code, without the buffer stage |
+| tap, one inverter, gated NAND for pb, inverter for p, transmission gate per pin from a static copy of the bit | 329 rising, 392 falling |
+| the same with ungated inverters for pb and p (a pulse every cycle) | 350 to 390; the slow pulse end let a word change through between loads |
+| a switched node per bit and an inverter on the pin | 356 to 394 (stand-in), 407 to 428 (real unit) |
+| nmos gates straight on the clock input's output (p one stage after the tap) | ckn 123 to 153 ps, falling pins 258 to 290, rising later; the input inverter carries 32 gates |
+| clock input gated by a pmos header (p one stage after the tap, one inverter seen from the tap) | ckn 217 to 230 ps, settle 340 to 437 |
+| gated NAND design, real unit, coordinate search over eleven sizes | 375 down to 328 |
+| p from its own light NAND, bit drivers sized by pin class (kept) | 297 to 324 in the scratch bench; 303.7 in benches/retime.py |
 
-Open against the parent as drawn now (analog top, read, not run): it clocks the retimer from
-clk90, after the output buffer, and mirrors 3 fF on clk0. The buffer adds its delay to the
-figures above (obuf bench: 120.9 ps tt, 169.9 ps ss), so from the slave unit's own edge the word
-lands ~580 ps later at ss, past the 417 ps quarter period at 600 MHz; and the mirror should be
-the retimer's ~14 fF, not 3 fF. Neither was simulated in a loop here.
+**Cause.** From the slave's output to a pin there are at least four stages: the buffer's input
+NAND (fixed, as the unit-input load, 58 to 70 ps at ss), the retimer's clock-input inverter, a
+pulse driver, and the pin's own gate. The pulse nets carry 32 gates and the ~60 um spine past the
+bit cells, and the pins are heavy (a coarse pin, the forward NAND's input and the long select
+nmos, is about 10 fF with its wire), so each stage works at a fan-out of 4 to 8. At ss every such
+stage costs 55 to 80 ps (an inverter at fan-out 4 takes 103 to 110 ps, sizing/delay_lv.csv inv
+wn=1 ss fo4), and the nmos half of each gate needs one stage more than the pmos half. A larger
+clock input shortens the pulse drivers but loads the tap, which the clk0 buffer must copy.
+
+**What the shortfall means.** The code-step sweep (doc/notes/retime-sweep.md) runs the loop's
+steps at the lock code and the trim ends: at ss no clk90 edge is lost or added and the rising edge
+stays within 0.1 LSB, but the falling edge after each capture moves by 26 ps at the lock code and
+95 ps at the trim end + 15, because the coarse line's select is still settling when that edge
+arrives. At ff (word in 161 ps) nothing moves. The target stays open at ss.
