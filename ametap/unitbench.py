@@ -1,27 +1,30 @@
-"""Delay-unit bench: per-code rising and falling delays of one unit, and the unit's figures.
-
-The unit under test (DUT) is driven by a copy of a unit at code (0, 0), so its input edge is a
-real unit-output edge, and loaded as a unit output is in the analog top: the next unit's input
-inverter, the unit-to-unit wire and the dummy of the retimer's clock input. Many codes run in
-one transient: each code has a slot; the DUT's input rises 0.1 ns into the slot, stays high for
-half the period and falls; the code bits (PWL sources) switch near the slot end, when the DUT
-holds no edge. The slot is long enough for the slowest edge guessed for that code, and the run
-checks it: an output edge after the code switch, a missing edge or a failed measure raises
-spice.SimError. Delays are DUT input to DUT output at 50 % vdd.
+# ============================================================================
+# unitbench.py  delay unit between real units: delay table and figures
+# ============================================================================
+"""Rising and falling delay of one delay unit at each code, and the unit's figures.
 
     d_rise(c, t) = t(out rises) - t(in rises),  d_fall(c, t) = t(out falls) - t(in falls)
 
-Figures (measure()), over the model's grid: every coarse code at t = 0 and t = 16, every fine
-code at coarse codes 0, 12, 23:
-    delay_min      = max(d_rise, d_fall) at (0, 0)
-    delay_max      = min(d_rise, d_fall) at (23, 16)
-    step(c)        = d(c+1, t) - d(c, t), t in {0, 16}, rising and falling
-    delay_max_less_step = delay_max - max over edges of step(22) at t = 16
-    fine range(c)  = d(c, 16) - d(c, 0), min over edges; overlap = 100 (range(c)/step(c) - 1),
-                     step(c) = step at t = 0 from c (from 22 at c = 23), same edge, worst case
-    fine step      = d(c, t+1) - d(c, t) at c in {0, 12, 23}, signed, rising and falling
-    power          = vdd * charge drawn by the DUT over the slot of code (12, 8) * 500 MHz
-All figures are schematic figures of the corner's run.
+at 50 % vdd, in at the DUT's input pin, out at its output pin. Over the model's grid (every
+coarse code at t = 0 and 16, every fine code at c = 0, 8 and 15), for each edge e:
+
+    delay_min           = max_e d(0, 0)
+    delay_max           = min_e d(15, 16)
+    step0(c), step16(c) = d(c+1, 0) - d(c, 0),  d(c+1, 16) - d(c, 16)
+    delay_max_less_step = delay_max - max_e step16(14)
+    range(c)            = d(c, 16) - d(c, 0)
+    range_steps         = min over c, e of range(c) / step0(c) and range(c+1) / step16(c)
+    fine_overlap        = 100 (range_steps - 1)
+    fine step(c, t)     = d(c, t+1) - d(c, t), signed, at c = 0, 8, 15
+    fine_step_ratio     = max over c, e of (largest fine step) / (mean fine step)
+    element0, fine_min  = max_e of in to fine input, fine input to fine output, at (0, 0)
+    code_memory         = max_e |d(8, 8) second edge - d(8, 8) first edge after a fine step|
+    jump_memory         = the same after each fine jump or coarse step into a fine sweep
+    power               = vdd * Q / T, Q the DUT's supply charge over the repeat of (8, 8)
+
+range(c) / step0(c) is the overlap at the upward handover (c, 16) -> (c+1, 16-K), and
+range(c+1) / step16(c) the overlap at the downward one. The DUT is driven by a unit at (0, 0)
+and drives a unit at (0, 0) whose output carries one unit-input load, as in the master line.
 """
 from __future__ import annotations
 
@@ -31,136 +34,256 @@ from pathlib import Path
 
 from ametap import spice
 
-N_C, N_T = 24, 16
-SLOW = {"tt": 1.0, "ss": 1.6, "ff": 0.9}      # slot-length guess per corner (checked by the run)
-POWER_CODE = (12, 8)
-TMAX_PS = 10     # largest time step (the print step); see doc/notes/unit-bench-speed.md
-OPTIONS = ".option chgtol=1e-15"
+N_C, N_T = 16, 16
+FINE_CODES = (0, 8, 15)
+POWER_CODE = (8, 8)
+PARTS = 3                 # ngspice processes of one table, each on a contiguous run of codes
+MAX_STEP_PS = 10          # delay benches: 10 ps or less (ametap interfaces, Simulation)
+EDGE_PS = 40              # source edges, into the source inverter
+
+# Slot-length guess (ps) of a code's delay, checked by the run: a short guess fails it.
+GUESS = {"tt": (200, 65, 7), "ss": (290, 100, 10), "ff": (150, 48, 5)}
+# Time from a code switch to the next input edge, ns: a coarse switch waits for the slow select
+# fall (make-before-break), slowest when hot, which the run checks; a fine switch only for the
+# code inverters.
+SETTLE_FINE = 0.1
 
 
+def settle_coarse(corner: str, temp: float) -> float:
+    return (0.55 + 0.0015 * (temp + 40)) * (1.1 if corner == "ss" else 1.0)
+
+
+# ---------------------------------------------------------------- codes
 def grid() -> list[tuple[int, int]]:
     pts = {(c, t) for c in range(N_C) for t in (0, N_T)}
-    pts |= {(c, t) for c in (0, 12, 23) for t in range(N_T + 1)}
+    pts |= {(c, t) for c in FINE_CODES for t in range(N_T + 1)}
     return sorted(pts)
 
 
-def _bits(c: int, t: int) -> tuple[list[int], list[int]]:
-    return [1 if j < c else 0 for j in range(N_C)], [1 if i < t else 0 for i in range(N_T)]
+def bits(c: int, t: int) -> list[int]:
+    """Thermometer words c0..c15 then t0..t15: code c sets bits 0..c-1."""
+    if not (0 <= c < N_C and 0 <= t <= N_T):
+        raise ValueError(f"code ({c}, {t}) out of range")
+    return [1 if j < c else 0 for j in range(N_C)] + [1 if i < t else 0 for i in range(N_T)]
 
 
-def _deck(points, corner, temp, period_ns):
+def order(points, repeat=None) -> list[tuple[tuple[int, int], str]]:
+    """The slots of one table: (code, role), role 'm' measured, 'b' bridge, 'r' repeat.
+
+    A snake over the codes: up the coarse codes at t = 0 (each fine sweep taken on the way, so
+    the lane changes there), then down at t = 16. Successive slots differ by one coarse step at
+    most (bridge slots walk a longer way); after a fine jump of more than one code a bridge slot
+    gives the unit one edge at the new code before it is measured, because many legs switched
+    at once leave a first-edge error of a few ps; so does the entry into a fine sweep after a
+    coarse step, whose newly active gates leave one of about 1 ps, so that every fine step is
+    taken between steady edges. repeat: a code measured twice in a row.
+    """
+    pts = sorted(set(points))
+    if not pts:
+        raise spice.SimError("no codes to simulate")
+    for p in pts:
+        bits(*p)
+    by_c: dict[int, set[int]] = {}
+    for c, t in pts:
+        by_c.setdefault(c, set()).add(t)
+    done, meas, lane = set(), [], 0
+    for c in sorted(by_c):
+        ts = by_c[c]
+        if any(0 < t < N_T for t in ts):
+            run = sorted(ts, reverse=lane != 0)
+            meas += [(c, t) for t in run]
+            done |= {(c, t) for t in run}
+            lane = run[-1]
+        elif lane in ts:
+            meas.append((c, lane))
+            done.add((c, lane))
+    for c in sorted(by_c, reverse=True):
+        for t in sorted((t for t in by_c[c] if (c, t) not in done), key=lambda t: abs(t - lane)):
+            meas.append((c, t))
+            done.add((c, t))
+            lane = t
+    sweep = {c for c, ts in by_c.items() if any(0 < t < N_T for t in ts)}
+    seq, prev = [], meas[0]
+    for p in meas:
+        c, t = prev
+        while abs(p[0] - c) > 1:
+            c += 1 if p[0] > c else -1
+            seq.append(((c, t), "b"))
+        if abs(p[1] - t) > 1 or (p[0] != c and p[0] in sweep):
+            seq.append((p, "b"))
+        seq.append((p, "m"))
+        if p == repeat:
+            seq.append((p, "r"))
+        prev = p
+    return seq
+
+
+def _parts(seq, n):
+    """Contiguous runs of about equal length, never cut before a repeat."""
+    n = max(1, min(n, sum(1 for _, role in seq if role == "m")))
+    cuts = [0]
+    for k in range(1, n):
+        i = round(k * len(seq) / n)
+        while i < len(seq) and seq[i][1] == "r":
+            i += 1
+        if cuts[-1] < i < len(seq):
+            cuts.append(i)
+    cuts.append(len(seq))
+    return [seq[a:b] for a, b in zip(cuts, cuts[1:])]
+
+
+# ---------------------------------------------------------------- deck
+def _deck(slots, corner, temp, period_ns):
+    """slots[0] is the preamble; every slot is one rising and one falling input edge."""
     vdd = spice.vdd_of(corner)
-    vh = vdd / 2
-    k = SLOW.get(corner or spice.corner_name(), 1.6)
-    if temp is not None and temp < 0:
-        k = max(k, 1.0)
+    name = corner or spice.corner_name()
+    tj = spice.temp_of(corner) if temp is None else temp
+    cold = tj < 0
+    g0, gc, gt = GUESS.get(name, GUESS["ss"])
+    k = 0.85 if (cold and name == "ss") else 1.0
     half = period_ns * 1e-9 / 2
-    drv = k * 300e-12                         # the driver unit's own delay at (0, 0)
-    settle = k * 0.4e-9                       # the slow select fall settles before the next edge
-    seq = [points[0]] + list(points)          # slot 0: a preamble edge at the first code
-    # Slot j: source edge at s+0.1 ns; the DUT's input rises about drv later and falls half a
-    # period after; the code switch sw sits after the DUT's slowest guessed output fall, and the
-    # next DUT input edge comes a settling time after sw. The run checks every slot.
-    starts, sws, t0 = [], [], 0.0
-    for (c, t) in seq:
-        guess = k * (300 + 80 * c + 9 * t) * 1e-12
-        sw = t0 + 0.1e-9 + drv + half + 1.15 * guess + 0.05e-9
-        starts.append(t0); sws.append(sw)
-        t0 = max(t0 + 2 * half, sw + settle - 0.1e-9 - drv)
+    drv_lo = 0.75 * k * g0 * 1e-12         # source inverter and the driver unit at (0, 0),
+    drv_hi = 1.3 * k * (g0 + 40) * 1e-12   # bounds of its delay
+    seq = [code for code, _ in slots]
+    # Slot j: the source falls at s + 0.1 ns, the DUT's input rises about drv later and falls half
+    # a period after. The code switch sw sits after the DUT's slowest guessed output fall, and the
+    # next input edge comes a settling time after sw.
+    starts, sws, s = [], [], 0.0
+    for j, (c, t) in enumerate(seq):
+        guess = k * (g0 + gc * c + gt * t) * 1e-12
+        sw = s + 0.1e-9 + drv_hi + half + 1.2 * guess + 0.05e-9
+        starts.append(s)
+        sws.append(sw)
+        nxt = seq[j + 1] if j + 1 < len(seq) else (c, t)
+        settle = (settle_coarse(name, tj) if nxt[0] != c else SETTLE_FINE) * 1e-9
+        s = max(s + 2 * half, sw + settle - 0.1e-9 - drv_lo)
     ends = starts[1:] + [sws[-1] + 0.1e-9]
-    edge = 40e-12
-    pw = ["0 0"]
+    edge = EDGE_PS * 1e-12
+    src = [f"0 {vdd}"]
     for s in starts:
-        pw += [f"{s+0.1e-9:.5e} 0", f"{s+0.1e-9+edge:.5e} {vdd}",
-               f"{s+0.1e-9+half:.5e} {vdd}", f"{s+0.1e-9+half+edge:.5e} 0"]
-    lines = [f"* unit delay table, {len(points)} codes", spice.header(corner, temp), spice.netlist(),
-             "Vdd vdd 0 {vdd}", "Vdut vddu 0 {vdd}", "Vss vss 0 0", OPTIONS,
-             "Va a 0 pwl(" + " ".join(pw) + ")"]
-    zeros = " ".join(["vss"] * (N_C + N_T))
-    lines.append(f"XD a i {zeros} vdd vss ametap_unit")          # driver: a copy of a unit
-    # The driver's output carries what every unit output carries in the analog top (the wire and
-    # the retimer clock-input dummy), so the DUT's input edge is a loop edge
-    # (doc/notes/unit-bench-driver-load.md).
-    lines.append("Cwi i vss 4f  $ unit-to-unit wire, as Cw_m1 in the analog top")
-    lines.append("XDin vss i vss vss sg13_lv_nmos w=6.8u l=0.13u ng=4  $ retimer clock-input dummy")
-    lines.append("XDip vdd i vdd vdd sg13_lv_pmos w=4.6u l=0.13u ng=2")
-    # code bits: value of slot j holds from the switch time at the end of slot j-1
+        src += [f"{s + 0.1e-9:.5e} {vdd}", f"{s + 0.1e-9 + edge:.5e} 0",
+                f"{s + 0.1e-9 + half:.5e} 0", f"{s + 0.1e-9 + half + edge:.5e} {vdd}"]
+    low = " ".join(["vss"] * (N_C + N_T))
     names = [f"c{j}" for j in range(N_C)] + [f"t{i}" for i in range(N_T)]
-    sw = sws
-    for n_idx, name in enumerate(names):
-        vals = [(_bits(*p)[0] + _bits(*p)[1])[n_idx] for p in seq]
-        pts = [f"0 {vals[0]*vdd}"]
+    lines = [f"* unit delay table, {len(slots) - 1} slots", spice.header(corner, temp).rstrip(),
+             spice.netlist(parents=False).rstrip(), f".include {spice.BLOCKS / 'ametap_unit.sp'}",
+             ".option chgtol=1e-15 method=trap",
+             "Vdd      vdd   0     {vdd}", "Vdut     vddu  0     {vdd}", "Vss      vss   0     0",
+             "Va       a     0     pwl(" + " ".join(src) + ")",
+             "* source inverter: a receiver driver, the unit's output inverter",
+             "XPS      s     a     vdd   vdd  sg13_lv_pmos w=2u l=0.13u ng=2",
+             "XNS      s     a     vss   vss  sg13_lv_nmos w=1u l=0.13u ng=2",
+             "Cws      s     vss   4f",
+             "* driver: a unit at (0, 0), its output carrying the DUT and the hop's wire",
+             f"XD       s     i     {low} vdd vss ametap_unit",
+             "Cwi      i     vss   4f  $ unit-to-unit hop, as in the analog top"]
+    # Code bits: slot j's value holds from the switch at the end of slot j-1.
+    for n_idx, bit in enumerate(names):
+        vals = [bits(*p)[n_idx] for p in seq]
+        pts = [f"0 {vals[0] * vdd}"]
         for j in range(1, len(seq)):
             if vals[j] != vals[j - 1]:
-                pts += [f"{sw[j-1]:.5e} {vals[j-1]*vdd}", f"{sw[j-1]+50e-12:.5e} {vals[j]*vdd}"]
-        lines.append(f"Vb{name} b{name} 0 pwl(" + " ".join(pts) + ")")
-    lines.append("XU i o " + " ".join(f"b{n}" for n in names) + " vddu vss ametap_unit")
-    # Load: what a unit output drives in the analog top (blocks/ametap_analog.sp): the next
-    # unit's input inverter (the unit-input load, nmos 1u / pmos 2u), the 4 fF unit-to-unit wire,
-    # and the dummy of the retimer's clock input that every unit output carries. The rest of a
-    # load unit does not reach the DUT's output, so it is not simulated.
-    lines.append("XPl z o vdd vdd sg13_lv_pmos w=2u l=0.13u ng=1   $ next unit's input inverter")
-    lines.append("XNl z o vss vss sg13_lv_nmos w=1u l=0.13u ng=1")
-    lines.append("Cz z vss 5f   $ its output's own load inside the next unit (estimate)")
-    lines.append("Cwo o vss 4f  $ unit-to-unit wire, as Cw_m1 in the analog top")
-    lines.append("XDn vss o vss vss sg13_lv_nmos w=6.8u l=0.13u ng=4  $ retimer clock-input dummy")
-    lines.append("XDp vdd o vdd vdd sg13_lv_pmos w=4.6u l=0.13u ng=2")
-    ctl = [".control", f"tran 10p {ends[-1]:.5e} 0 {TMAX_PS}p"]
+                pts += [f"{sws[j - 1]:.5e} {vals[j - 1] * vdd}",
+                        f"{sws[j - 1] + 50e-12:.5e} {vals[j] * vdd}"]
+        lines.append(f"Vb{bit:<6} b{bit:<4} 0     pwl(" + " ".join(pts) + ")")
+    lines += ["* unit under test on its own supply",
+              "XU       i     o     " + " ".join(f"b{n}" for n in names) + " vddu vss ametap_unit",
+              "Cwo      o     vss   4f  $ unit-to-unit hop",
+              "* next unit at (0, 0), its output into one unit-input load and the hop's wire",
+              f"XN       o     z     {low} vdd vss ametap_unit",
+              "Cwz      z     vss   4f",
+              "XPLa     zf    z     vdd   vdd  sg13_lv_pmos w=1.2u l=0.13u ng=2",
+              "XPLb     zf    vdd   vdd   vdd  sg13_lv_pmos w=1.2u l=0.13u ng=2",
+              "XNLa     zf    z     zn    vss  sg13_lv_nmos w=1.6u l=0.13u ng=2",
+              "XNLb     zn    vdd   vss   vss  sg13_lv_nmos w=1.6u l=0.13u ng=2",
+              "XPMa     zb    z     vdd   vdd  sg13_lv_pmos w=1.2u l=0.13u ng=2",
+              "XPMb     zb    vss   vdd   vdd  sg13_lv_pmos w=1.2u l=0.13u ng=2",
+              "XNMa     zb    z     zm    vss  sg13_lv_nmos w=1.6u l=0.13u ng=2",
+              "XNMb     zm    vss   vss   vss  sg13_lv_nmos w=1.6u l=0.13u ng=2"]
+    vh = vdd / 2
+    keep = ["i", "o", "xu.r", "xu.y", "vdut#branch"] + [f"xu.xc.s{e}" for e in range(N_C - 1)]
+    ctl = [".control", "save " + " ".join(keep), f"tran 10p {ends[-1]:.5e} 0 {MAX_STEP_PS}p"]
     for j in range(1, len(seq)):
-        s, sw_j = starts[j], sw[j - 1] if j - 1 < len(sw) else None
+        s = sws[j - 1]                     # the previous slot's edges are out by its switch
         ctl += [f"meas tran ir{j} when v(i)={vh} rise=1 td={s:.5e}",
                 f"meas tran if{j} when v(i)={vh} fall=1 td={s:.5e}",
                 f"meas tran or{j} when v(o)={vh} rise=1 td={s:.5e}",
                 f"meas tran of{j} when v(o)={vh} fall=1 td={s:.5e}"]
-        if seq[j] == POWER_CODE:
-            ctl += [f"meas tran q{j} integ i(Vdut) from={s:.5e} to={ends[j]:.5e}"]
+        if seq[j][0] != seq[j - 1][0]:
+            # the changed element's select at the earliest time the next edge can reach it
+            e = min(seq[j][0], seq[j - 1][0])
+            ctl.append(f"meas tran sel{j} find v(xu.xc.s{e}) at={starts[j] + 0.1e-9 + drv_lo:.5e}")
+        if slots[j][1] == "r":
+            ctl.append(f"meas tran q{j} integ i(Vdut) from={s:.5e} to={sws[j]:.5e}")
+        if slots[j] == ((0, 0), "m"):
+            # the minimum path's parts: element 0 (in to the fine input), the fine stage
+            ctl += [f"meas tran er{j} when v(xu.r)={vh} rise=1 td={s:.5e}",
+                    f"meas tran ef{j} when v(xu.r)={vh} fall=1 td={s:.5e}",
+                    f"meas tran yf{j} when v(xu.y)={vh} fall=1 td={s:.5e}",
+                    f"meas tran yr{j} when v(xu.y)={vh} rise=1 td={s:.5e}"]
     ctl += [".endc", ".end"]
-    return "\n".join(lines + ctl) + "\n", seq, starts, ends, sw
+    return "\n".join(lines + ctl) + "\n", seq, sws
 
 
-def _run_part(points, folder, corner, temp, period_ns):
-    deck, seq, starts, ends, sw = _deck(points, corner, temp, period_ns)
-    expect = []
-    for j in range(1, len(seq)):
-        expect += [f"ir{j}", f"if{j}", f"or{j}", f"of{j}"]
+def _run_part(slots, folder, corner, temp, period_ns):
+    deck, seq, sws = _deck(slots, corner, temp, period_ns)
+    n = len(seq)
+    expect = [f"{x}{j}" for j in range(1, n) for x in ("ir", "if", "or", "of")]
+    expect += [f"sel{j}" for j in range(1, n) if seq[j][0] != seq[j - 1][0]]
+    expect += [f"q{j}" for j in range(1, n) if slots[j][1] == "r"]
+    expect += [f"{x}{j}" for j in range(1, n) if slots[j] == ((0, 0), "m")
+               for x in ("er", "ef", "yf", "yr")]
     v = spice.run(deck, folder, expect=expect)
-    out, extra = {}, {}
-    for j in range(1, len(seq)):
+    vdd = spice.vdd_of(corner)
+    out, extra = {}, {"polarity_ok": 1, "repeat": {}, "first": []}
+    for j in range(1, n):
+        if f"sel{j}" in v:
+            want = 0.0 if seq[j][0] > seq[j - 1][0] else vdd
+            if abs(v[f"sel{j}"] - want) > 0.1 * vdd:
+                raise spice.SimError(f"code {seq[j]}: coarse select not settled before the edge "
+                                     f"({v[f'sel{j}']:.3f} V) in {folder}")
         ir, if_, or_, of = (v[f"{x}{j}"] for x in ("ir", "if", "or", "of"))
-        sw_j = sw[j] if j < len(sw) else ends[j]
-        if not (starts[j] < ir < or_ and ir < if_ < of < sw_j):
-            raise spice.SimError(f"code {seq[j]}: edges out of their slot in {folder} "
-                                 f"(in {ir:.3e}/{if_:.3e}, out {or_:.3e}/{of:.3e}, switch {sw_j:.3e})")
-        out[seq[j]] = ((or_ - ir) * 1e12, (of - if_) * 1e12)
-        if f"q{j}" in v:
-            extra["charge"] = -v[f"q{j}"]
-        # polarity: the DUT output's first crossing after the input rises must be a rise
-        extra.setdefault("polarity_ok", 1)
+        # polarity: the first output crossing after the input rises must be a rise
         if not or_ < of:
             extra["polarity_ok"] = 0
+        if not (sws[j - 1] < ir < if_ < sws[j] and ir < or_ < sws[j] and if_ < of < sws[j]):
+            raise spice.SimError(f"code {seq[j]}: edges out of their slot in {folder} (in "
+                                 f"{ir:.4e}/{if_:.4e}, out {or_:.4e}/{of:.4e}, switch {sws[j]:.4e})")
+        d = ((or_ - ir) * 1e12, (of - if_) * 1e12)
+        role = slots[j][1]
+        if role == "m":
+            out[seq[j]] = d
+            if slots[j - 1] == (seq[j], "b"):
+                extra["first"].append((seq[j], first, d))
+        elif role == "r":
+            extra["repeat"][seq[j]] = d
+            extra["charge"] = -v[f"q{j}"]
+        first = d
+        if f"er{j}" in v:
+            extra["element0_ps"] = max((v[f"er{j}"] - ir) * 1e12, (v[f"ef{j}"] - if_) * 1e12)
+            extra["fine_min_ps"] = max((v[f"yf{j}"] - v[f"er{j}"]) * 1e12,
+                                       (v[f"yr{j}"] - v[f"ef{j}"]) * 1e12)
     return out, extra
 
 
-def _table(points, folder, corner, temp, period_ns):
-    # Sorted and split into two contiguous runs, so that successive codes differ by one coarse
-    # step at most: a coarse step is glitch-free only by one (make-before-break).
-    points = sorted(dict.fromkeys(points))
-    if not points:
-        raise spice.SimError("no codes to simulate")
+def _table(points, folder, corner, temp, period_ns, repeat=None):
+    seq = order(points, repeat)
+    parts = _parts(seq, PARTS)
     folder = Path(folder)
-    h = (len(points) + 1) // 2
-    parts = [points[:h], points[h:]]
-    with cf.ThreadPoolExecutor(max_workers=2) as ex:
-        futs = [ex.submit(_run_part, p, folder / f"part{n}", corner, temp, period_ns)
-                for n, p in enumerate(parts) if p]
+    with cf.ThreadPoolExecutor(max_workers=len(parts)) as ex:
+        futs = [ex.submit(_run_part, [(p[0][0], "p")] + p, folder / f"part{k}", corner, temp,
+                          period_ns) for k, p in enumerate(parts)]
         res = [f.result() for f in futs]
-    table, extra = {}, {"polarity_ok": 1}
+    table, extra = {}, {"polarity_ok": 1, "repeat": {}, "first": []}
     for t, e in res:
         table.update(t)
-        if "charge" in e:
-            extra["charge"] = e["charge"]
-        extra["polarity_ok"] = min(extra["polarity_ok"], e.get("polarity_ok", 1))
-    for p in points:
+        for key in ("charge", "element0_ps", "fine_min_ps"):
+            if key in e:
+                extra[key] = e[key]
+        extra["repeat"].update(e["repeat"])
+        extra["first"] += e["first"]
+        extra["polarity_ok"] = min(extra["polarity_ok"], e["polarity_ok"])
+    for p in set(points):
         d = table.get(p)
         if d is None or not all(math.isfinite(x) and x > 0 for x in d):
             raise spice.SimError(f"no valid delay for code {p} in {folder}")
@@ -168,58 +291,95 @@ def _table(points, folder, corner, temp, period_ns):
 
 
 def delay_table(points, folder, corner=None, temp=None, period_ns=2.0) -> dict:
-    """(c, t) -> (d_rise_ps, d_fall_ps) for the DUT between copies of a unit (schematic)."""
+    """(c, t) -> (d_rise_ps, d_fall_ps) of the DUT between real units (schematic)."""
     return _table(points, folder, corner, temp, period_ns)[0]
 
 
+# ---------------------------------------------------------------- figures
 def fine_steps(table: dict) -> list[tuple[int, int, float, float]]:
-    """Signed fine steps (c, t, rise, fall) = d(c, t+1) - d(c, t) at c in 0, 12, 23."""
+    """Signed fine steps (c, t, rise, fall) = d(c, t+1) - d(c, t) at c = 0, 8, 15."""
     rows = []
-    for c in (0, 12, 23):
+    for c in FINE_CODES:
         for t in range(N_T):
-            a, b = table[(c, t)], table[(c, t + 1)]
+            a, b = _get(table, c, t), _get(table, c, t + 1)
             rows.append((c, t, b[0] - a[0], b[1] - a[1]))
     return rows
 
 
-def measure(corner=None, temp=None, folder=None) -> dict:
-    """The unit's figures at a corner from one delay table over the model's grid (schematic)."""
+def _get(table, c, t):
+    try:
+        d = table[(c, t)]
+    except KeyError:
+        raise KeyError(f"code ({c}, {t}) missing from the delay table") from None
+    if len(d) != 2 or not all(isinstance(x, (int, float)) and math.isfinite(x) and x > 0 for x in d):
+        raise ValueError(f"code ({c}, {t}): not a pair of positive delays: {d!r}")
+    return d
+
+
+def figures(table: dict) -> dict:
+    """The unit's delay figures from a table over the grid (the module's equations)."""
+    d = {(c, t): _get(table, c, t) for (c, t) in grid()}
+    step0 = {(c, e): d[(c + 1, 0)][e] - d[(c, 0)][e] for c in range(N_C - 1) for e in (0, 1)}
+    step16 = {(c, e): d[(c + 1, N_T)][e] - d[(c, N_T)][e] for c in range(N_C - 1) for e in (0, 1)}
+    steps = list(step0.values()) + list(step16.values())
+    rng = {(c, e): d[(c, N_T)][e] - d[(c, 0)][e] for c in range(N_C) for e in (0, 1)}
+    ratios = []
+    for c in range(N_C - 1):
+        for e in (0, 1):
+            for r, s in ((rng[(c, e)], step0[(c, e)]), (rng[(c + 1, e)], step16[(c, e)])):
+                ratios.append(r / s if s > 0 else -math.inf)
+    fs = fine_steps(d)
+    step_vals = [x for row in fs for x in row[2:]]
+    spread = []
+    for c in FINE_CODES:
+        for e in (0, 1):
+            vals = [row[2 + e] for row in fs if row[0] == c]
+            mean = sum(vals) / len(vals)
+            spread.append(max(vals) / mean if mean > 0 else math.inf)
+    dmax = min(d[(N_C - 1, N_T)])
+    range_steps = min(ratios)
+    return {
+        "delay_min_ps": max(d[(0, 0)]),
+        "delay_max_ps": dmax,
+        "delay_max_less_step_ps": dmax - max(step16[(N_C - 2, e)] for e in (0, 1)),
+        "coarse_step_min_ps": min(steps),
+        "coarse_step_max_ps": max(steps),
+        "fine_range_min_ps": min(rng.values()),
+        "fine_range_steps_min": range_steps,
+        "fine_overlap_pct": 100 * (range_steps - 1),
+        "fine_step_min_ps": min(step_vals),
+        "lsb_max_ps": max(step_vals),
+        "fine_step_ratio_max": max(spread),
+    }
+
+
+def power_uw(charge: float, vdd: float, period_ns: float) -> float:
+    """vdd * Q / T in uW, Q the supply charge of one period (C)."""
+    if not (charge > 0 and vdd > 0 and period_ns > 0):
+        raise ValueError(f"power from charge {charge}, vdd {vdd}, period {period_ns} ns")
+    return charge * vdd / (period_ns * 1e-9) * 1e6
+
+
+def measure(corner=None, temp=None, folder=None, period_ns=2.0) -> dict:
+    """The unit's figures at a corner from one table over the grid (schematic)."""
     tag = f"unit_{corner or spice.corner_name()}" + ("" if temp is None else f"_{temp:g}C")
     folder = Path(folder) if folder else spice.workdir(tag)
-    table, extra = _table(grid(), folder, corner, temp, 2.0)
-    d = table
-    step = {}
-    for c in range(N_C - 1):
-        for t in (0, N_T):
-            for e in (0, 1):
-                step[(c, t, e)] = d[(c + 1, t)][e] - d[(c, t)][e]
-    steps = list(step.values())
-    top = max(step[(22, N_T, e)] for e in (0, 1))
-    dmax = min(d[(23, N_T)])
-    ranges, overlaps = [], []
-    for c in (0, 12, 23):
-        cs = c if c < N_C - 1 else N_C - 2
-        for e in (0, 1):
-            r = d[(c, N_T)][e] - d[(c, 0)][e]
-            ranges.append(r)
-            overlaps.append(100 * (r / step[(cs, 0, e)] - 1))
-    fs = fine_steps(d)
-    fvals = [x for row in fs for x in row[2:]]
-    if "charge" not in extra:
+    table, extra = _table(grid(), folder, corner, temp, period_ns, repeat=POWER_CODE)
+    if "charge" not in extra or POWER_CODE not in extra["repeat"]:
         raise spice.SimError("power measure missing")
-    vdd = spice.vdd_of(corner)
-    return {
-        "unit.polarity_ok": extra["polarity_ok"],
-        "unit.delay_min_ps": max(d[(0, 0)]),
-        "unit.delay_max_ps": dmax,
-        "unit.delay_max_less_step_ps": dmax - top,
-        "unit.coarse_step_min_ps": min(steps),
-        "unit.coarse_step_max_ps": max(steps),
-        "unit.fine_range_min_ps": min(ranges),
-        "unit.fine_overlap_pct": min(overlaps),
-        "unit.fine_step_min_ps": min(fvals),
-        "unit.lsb_max_ps": max(fvals),
-        "unit.power_uw": extra["charge"] * vdd * 500e6 * 1e6,
-        "_table": d,
-        "_fine_steps": fs,
-    }
+    fig = {f"unit.{k}": v for k, v in figures(table).items()}
+    if "element0_ps" not in extra:
+        raise spice.SimError("minimum-path measures missing")
+    fig["unit.element0_ps"] = extra["element0_ps"]
+    fig["unit.fine_min_ps"] = extra["fine_min_ps"]
+    # first edge after a code change against a steady one: after one fine step (the repeat),
+    # after a fine jump or a coarse step (a bridge slot before a measured one)
+    again = extra["repeat"][POWER_CODE]
+    fig["unit.code_memory_ps"] = max(abs(a - b) for a, b in zip(again, table[POWER_CODE]))
+    fig["unit.jump_memory_ps"] = max((abs(a - b) for _, f, d in extra["first"]
+                                      for a, b in zip(f, d)), default=0.0)
+    fig["unit.power_uw"] = power_uw(extra["charge"], spice.vdd_of(corner), period_ns)
+    fig["unit.polarity_ok"] = extra["polarity_ok"]
+    fig["_table"] = table
+    fig["_fine_steps"] = fine_steps(table)
+    return fig

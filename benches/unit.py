@@ -1,10 +1,13 @@
 #!/usr/bin/env python3
-"""Command bench: the delay unit between copies of a unit, over the model's code grid.
+# ============================================================================
+# unit.py  delay unit between real units, over the model's code grid
+# ============================================================================
+"""Command bench of the delay unit (ametap/unitbench.py has its equations).
 
 Run by signoff (SIGNOFF_* environment) or by hand: benches/unit.py --corner tt [--temp T].
-Prints each figure as 'name = number' (schematic figures of this run) and writes the signed
-fine steps d(c, t+1) - d(c, t), rising and falling, as fine_steps.csv and the whole delay table
-as delay_table.csv in its run folder. Exits non-zero when any simulation or measure fails.
+Prints each figure as 'name = number', schematic figures of this run, and writes
+delay_table.csv and fine_steps.csv in its run folder. Exits non-zero when a run or a measure
+fails.
 """
 from __future__ import annotations
 
@@ -12,6 +15,7 @@ import argparse
 import csv
 import os
 import sys
+import time
 from pathlib import Path
 
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
@@ -19,20 +23,27 @@ from ametap import spice, unitbench  # noqa: E402
 
 
 def main() -> int:
-    ap = argparse.ArgumentParser(description=__doc__.splitlines()[0])
+    ap = argparse.ArgumentParser(description="delay unit bench")
     ap.add_argument("--corner", default=None, help="tt, ss or ff (default: signoff's corner)")
     ap.add_argument("--temp", type=float, default=None, help="junction temperature, C")
     a = ap.parse_args()
     if a.corner:
         os.environ["SIGNOFF_CORNER"] = a.corner
     corner = None if os.environ.get("SIGNOFF_HEADER") and not a.corner else (a.corner or spice.corner_name())
+    temp = a.temp if a.temp is not None else spice.temp_of(corner)
     tag = f"unit_{spice.corner_name()}" + ("" if a.temp is None else f"_{a.temp:g}C")
     folder = spice.workdir(tag)
+    cpu = time.process_time()
+    child = os.times()
     try:
         fig = unitbench.measure(corner=corner, temp=a.temp, folder=folder)
-    except spice.SimError as e:
+    except (spice.SimError, KeyError, ValueError) as e:
         print(f"unit bench failed: {e}", file=sys.stderr)
         return 1
+    done = os.times()
+    cpu_min = (time.process_time() - cpu + done.children_user - child.children_user
+               + done.children_system - child.children_system) / 60
+
     with open(folder / "fine_steps.csv", "w", newline="") as f:
         w = csv.writer(f)
         w.writerow(["c", "t", "step_rise_ps", "step_fall_ps"])
@@ -43,11 +54,14 @@ def main() -> int:
         w.writerow(["c", "t", "d_rise_ps", "d_fall_ps"])
         for (c, t), (r, fa) in sorted(fig["_table"].items()):
             w.writerow([c, t, f"{r:.2f}", f"{fa:.2f}"])
-    print(f"# unit bench, schematic, corner {spice.corner_name()}"
-          + ("" if a.temp is None else f", {a.temp:g} C") + f", run folder {folder}")
+
+    print(f"# unit bench, schematic, corner {spice.corner_name()}, {temp:g} C, run folder {folder}")
+    print("# load: DUT driven by a unit at (0, 0), into a unit at (0, 0) whose output drives one "
+          "unit-input load; 4 fF of wire on each hop")
     for k, v in fig.items():
         if k.startswith("unit."):
-            print(f"{k[5:]} = {v:.2f}")
+            print(f"{k[5:]} = {v:.3f}" if k.endswith(("steps_min", "ratio_max")) else f"{k[5:]} = {v:.2f}")
+    print(f"# {cpu_min:.1f} CPU minutes (ngspice runs included)")
     return 0
 
 

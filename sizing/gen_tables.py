@@ -1,9 +1,10 @@
 #!/usr/bin/env python3
-"""Make the sizing tables of ametap by ngspice: sizing/gmid_lv.csv and sizing/delay_lv.csv.
+"""Make the sizing tables of ametap by ngspice: sizing/gmid_lv.csv, delay_lv.csv and leg_lv.csv.
 
-    python3 sizing/gen_tables.py            # both tables
+    python3 sizing/gen_tables.py            # every table
     python3 sizing/gen_tables.py gmid       # one of them
     python3 sizing/gen_tables.py delay
+    python3 sizing/gen_tables.py leg
     python3 sizing/gen_tables.py stepcheck  # the delay table's time step against half of it
 
 Every deck is written and run through ametap/spice.py (one ngspice process, one thread, a run
@@ -15,6 +16,11 @@ gmid_lv.csv: one DC sweep of VGS for the eight devices side by side (nmos and pm
 0.26, 0.5, 1.0 um, W = 1 um, ng = 1), tt, 27 C, |VDS| = 0.6 V, source on bulk. The PSP device sits
 inside the kit's wrapper as n.<instance>.nsg13_lv_nmos (or nsg13_lv_pmos); its operating-point
 values are saved by that path. For the pmos, vgs and the currents are magnitudes.
+
+leg_lv.csv: one operating point a corner. A leg is a stack of two devices of one width, the
+enable device at the rail and the input device at the output, both gates fully on and the stack's
+top at vdd/2; the enable device's length is swept for two narrow widths. A single device of
+1 um at minimum length, at the same bias, is the reference (rows with stack = 1).
 
 delay_lv.csv: one transient a corner, every chain side by side. A chain is
     source -> shaper -> DUT -> F loads
@@ -136,6 +142,77 @@ def write_gmid(rows: list[dict]) -> None:
                         f"{r['gm_id']:.4g}", f"{r['ft_GHz']:.4g}", f"{r['gds_id']:.4g}"])
 
 
+# ---------------------------------------------------------------- leg table
+LEG_W = [0.15, 0.18, 0.2, 0.25, 0.3, 0.4, 0.5, 0.7, 1.0, 1.5, 2.0]   # um, enable at minimum length
+# Enable lengths, um: a 0.15 um leg down to the weakest increments, and a 0.3 um leg across the
+# currents between a 0.15 um and a 0.3 um leg at minimum length (narrow 0.15 um devices carry
+# more current than 0.2 um ones in these models, so widths between them are not used).
+LEG_L = {0.15: [0.2, 0.3, 0.4, 0.5, 0.6, 0.8, 1.0, 1.3, 1.6, 2.0, 2.5, 3.0],
+         0.3: [0.16, 0.2, 0.25, 0.3, 0.35, 0.4]}
+
+
+def legs() -> list[dict]:
+    """Every stack of the table: device, stack (1 or 2), w, enable length (um)."""
+    rows = []
+    for kind in ("nmos", "pmos"):
+        rows.append(dict(kind=kind, stack=1, w=1.0, le=0.13))
+        rows += [dict(kind=kind, stack=2, w=w, le=0.13) for w in LEG_W]
+        rows += [dict(kind=kind, stack=2, w=w, le=l) for w, ls in LEG_L.items() for l in ls]
+    return rows
+
+
+def leg_deck(corner: str) -> tuple[str, list[tuple[dict, str]]]:
+    lines = [spice.header(corner).rstrip(), "* fine-leg stacks side by side at vdd/2",
+             "vsup vdd 0 {vdd}", "vmid mid 0 {vdd/2}"]
+    probes = []
+    for k, g in enumerate(legs()):
+        dev, rail, on = (("sg13_lv_nmos", "0", "vdd") if g["kind"] == "nmos"
+                         else ("sg13_lv_pmos", "vdd", "0"))
+        v = f"vm{k}"
+        lines.append(f"{v} mid o{k} 0")
+        if g["stack"] == 1:
+            lines.append(f"x{k}i o{k} {on} {rail} {rail} {dev} w={g['w']}u l=0.13u ng=1")
+        else:
+            lines.append(f"x{k}i o{k} {on} m{k} {rail} {dev} w={g['w']}u l=0.13u ng=1")
+            lines.append(f"x{k}e m{k} {on} {rail} {rail} {dev} w={g['w']}u l={g['le']}u ng=1")
+        probes.append((g, v))
+    lines += [".control", "op"]
+    lines += [f"let id_{v} = i({v})" for _, v in probes] + [f"print id_{v}" for _, v in probes]
+    lines += [".endc", ".end"]
+    return "\n".join(lines) + "\n", probes
+
+
+def run_legs(corner: str) -> list[dict]:
+    deck, probes = leg_deck(corner)
+    v = spice.run(deck, spice.workdir(f"sizing_leg_{corner}"),
+                  expect=[f"id_{name}" for _, name in probes])
+    rows = []
+    for g, name in probes:
+        i_uA = abs(v[f"id_{name}"]) * 1e6
+        if not (math.isfinite(i_uA) and i_uA > 0):
+            raise spice.SimError(f"{corner} leg {g}: current {i_uA}")
+        rows.append(dict(device=f"sg13_lv_{g['kind']}", stack=g["stack"], w_um=g["w"],
+                         l_enable_um=g["le"], corner=corner, vdd=spice.CORNERS[corner]["vdd"],
+                         temp_C=spice.CORNERS[corner]["temp"], id_uA=i_uA))
+    return rows
+
+
+def write_legs(rows: list[dict]) -> None:
+    path = HERE / "leg_lv.csv"
+    order = {c: i for i, c in enumerate(CORNERS)}
+    rows = sorted(rows, key=lambda r: (r["device"], r["stack"], r["w_um"], r["l_enable_um"],
+                                       order[r["corner"]]))
+    with path.open("w", newline="") as f:
+        f.write(STAMP + "; ngspice operating point, gates fully on, |VDS| = vdd/2 across the "
+                "stack; stack 2: enable device (l_enable_um) at the rail, input device "
+                "(l = 0.13 um) at the output; stack 1: one device, l = 0.13 um\n")
+        w = csv.writer(f)
+        w.writerow(["device", "stack", "w_um", "l_enable_um", "corner", "vdd", "temp_C", "id_uA"])
+        for r in rows:
+            w.writerow([r["device"], r["stack"], r["w_um"], r["l_enable_um"], r["corner"], r["vdd"],
+                        r["temp_C"], f"{r['id_uA']:.4g}"])
+
+
 # ---------------------------------------------------------------- delay table
 CORNERS = ["tt", "ss", "ff"]
 FANOUTS = [1, 4]
@@ -148,42 +225,47 @@ SETTLE = 0.05       # an output within 5 % of its rail before the next edge coun
 
 
 def gates() -> list[dict]:
-    """Every gate of the table: kind, input pin, wn, wp, l (um)."""
+    """Every gate of the table: kind, input pin, wn, wp, l (um), fingers."""
     g = []
     for wn in (0.5, 1.0, 2.0):
-        g.append(dict(kind="inv", pin="a", wn=wn, wp=2 * wn, l=0.13))
+        g.append(dict(kind="inv", pin="a", wn=wn, wp=2 * wn, l=0.13, ng=1))
     for wn in (1.0, 2.0):
         for pin in ("a", "b"):  # a: top of the nmos stack (next to y); b: bottom (next to vss)
-            g.append(dict(kind="nand2", pin=pin, wn=wn, wp=wn, l=0.13))
+            g.append(dict(kind="nand2", pin=pin, wn=wn, wp=wn, l=0.13, ng=1))
+    # the coarse line's NAND: the same widths in 2 and in 8 fingers (narrow fingers carry more
+    # current per width in these models)
+    for ng in (2, 8):
+        for pin in ("a", "b"):
+            g.append(dict(kind="nand2", pin=pin, wn=1.6, wp=1.2, l=0.13, ng=ng))
     for w in (0.15, 0.3):
         for l in (0.13, 0.26, 0.5, 1.0):
-            g.append(dict(kind="weakinv", pin="a", wn=w, wp=w, l=l))
+            g.append(dict(kind="weakinv", pin="a", wn=w, wp=w, l=l, ng=1))
     return g
 
 
 SUBCKTS = """
 * the gates of the table
-.subckt tinv a y vdd vss wn=1u wp=2u l=0.13u
-xmn y a vss vss sg13_lv_nmos w={wn} l={l} ng=1
-xmp y a vdd vdd sg13_lv_pmos w={wp} l={l} ng=1
+.subckt tinv a y vdd vss wn=1u wp=2u l=0.13u ng=1
+xmn y a vss vss sg13_lv_nmos w={wn} l={l} ng={ng}
+xmp y a vdd vdd sg13_lv_pmos w={wp} l={l} ng={ng}
 .ends tinv
 * a: top of the nmos stack (next to y); b: bottom (next to vss)
-.subckt tnand2 a b y vdd vss wn=1u wp=1u l=0.13u
-xma y a x vss sg13_lv_nmos w={wn} l={l} ng=1
-xmb x b vss vss sg13_lv_nmos w={wn} l={l} ng=1
-xpa y a vdd vdd sg13_lv_pmos w={wp} l={l} ng=1
-xpb y b vdd vdd sg13_lv_pmos w={wp} l={l} ng=1
+.subckt tnand2 a b y vdd vss wn=1u wp=1u l=0.13u ng=1
+xma y a x vss sg13_lv_nmos w={wn} l={l} ng={ng}
+xmb x b vss vss sg13_lv_nmos w={wn} l={l} ng={ng}
+xpa y a vdd vdd sg13_lv_pmos w={wp} l={l} ng={ng}
+xpb y b vdd vdd sg13_lv_pmos w={wp} l={l} ng={ng}
 .ends tnand2
 """
 
 
 def _tag(g: dict, fo: int) -> str:
-    s = f"{g['kind']}_{g['pin']}_wn{g['wn']}_l{g['l']}_fo{fo}"
+    s = f"{g['kind']}_{g['pin']}_wn{g['wn']}_l{g['l']}_ng{g['ng']}_fo{fo}"
     return s.replace(".", "p")
 
 
 def _inst(name: str, g: dict, inp: str, out: str) -> str:
-    sz = f"wn={g['wn']}u wp={g['wp']}u l={g['l']}u"
+    sz = f"wn={g['wn']}u wp={g['wp']}u l={g['l']}u ng={g['ng']}"
     if g["kind"] == "nand2":
         a, b = (inp, "vdd") if g["pin"] == "a" else ("vdd", inp)
         return f"x{name} {a} {b} {out} vdd 0 tnand2 {sz}"
@@ -245,7 +327,7 @@ def run_delay(corner: str, max_step: float = MAX_STEP) -> list[dict]:
         if not all(math.isfinite(x) and x > 0 for x in vals):
             raise spice.SimError(f"{corner} {t}: a delay or slew is not a positive number: {vals}")
         rows.append(dict(gate=g["kind"], pin=g["pin"], wn_um=g["wn"], wp_um=g["wp"], l_um=g["l"],
-                         corner=corner, vdd=vdd, temp_C=spice.CORNERS[corner]["temp"], fo=fo,
+                         ng=g["ng"], corner=corner, vdd=vdd, temp_C=spice.CORNERS[corner]["temp"], fo=fo,
                          tp_rise_ps=vals[0] * 1e12, tp_fall_ps=vals[1] * 1e12,
                          slew_rise_ps=vals[2] * 1e12, slew_fall_ps=vals[3] * 1e12))
     return rows
@@ -254,13 +336,13 @@ def run_delay(corner: str, max_step: float = MAX_STEP) -> list[dict]:
 def write_delay(rows: list[dict]) -> None:
     path = HERE / "delay_lv.csv"
     order = {c: i for i, c in enumerate(CORNERS)}
-    rows = sorted(rows, key=lambda r: (r["gate"], r["pin"], r["wn_um"], r["l_um"],
+    rows = sorted(rows, key=lambda r: (r["gate"], r["pin"], r["wn_um"], r["l_um"], r["ng"],
                                        order[r["corner"]], r["fo"]))
     with path.open("w", newline="") as f:
         f.write(STAMP + "; ngspice transient, DUT driven by its own kind at its own fanout, "
                 "rise/fall = DUT output edge, tp 50-50 %, slew 20-80 %\n")
         w = csv.writer(f)
-        cols = ["gate", "pin", "wn_um", "wp_um", "l_um", "corner", "vdd", "temp_C", "fo",
+        cols = ["gate", "pin", "wn_um", "wp_um", "l_um", "ng", "corner", "vdd", "temp_C", "fo",
                 "tp_rise_ps", "tp_fall_ps", "slew_rise_ps", "slew_fall_ps"]
         w.writerow(cols)
         for r in rows:
@@ -286,7 +368,8 @@ def step_check() -> int:
         for c in ("tp_rise_ps", "tp_fall_ps", "slew_rise_ps", "slew_fall_ps"):
             diff = abs(ra[c] - rb[c])
             d = diff / rb[c]
-            name = f"{ra['gate']} pin={ra['pin']} wn={ra['wn_um']} l={ra['l_um']} fo{ra['fo']} {c}"
+            name = (f"{ra['gate']} pin={ra['pin']} wn={ra['wn_um']} l={ra['l_um']} ng={ra['ng']} "
+                    f"fo{ra['fo']} {c}")
             if diff > max(STEP_CHECK_TOL * rb[c], STEP_CHECK_ABS):
                 fails += 1
                 print(f"FAIL {name}: {ra[c]:.3f} ps against {rb[c]:.3f} ps")
@@ -305,16 +388,18 @@ def main(argv: list[str]) -> int:
         except spice.SimError as e:
             print(f"FAILED: {e}", file=sys.stderr)
             return 1
-    want = set(argv) or {"gmid", "delay"}
-    bad = want - {"gmid", "delay"}
+    want = set(argv) or {"gmid", "delay", "leg"}
+    bad = want - {"gmid", "delay", "leg"}
     if bad:
-        print(f"unknown table(s): {sorted(bad)}; use gmid, delay or stepcheck", file=sys.stderr)
+        print(f"unknown table(s): {sorted(bad)}; use gmid, delay, leg or stepcheck", file=sys.stderr)
         return 2
     jobs = []
     if "gmid" in want:
         jobs.append(("gmid", make_gmid))
     if "delay" in want:
         jobs += [(c, (lambda c=c: run_delay(c))) for c in CORNERS]
+    if "leg" in want:
+        jobs += [(f"leg_{c}", (lambda c=c: run_legs(c))) for c in CORNERS]
     results = {}
     try:
         with ThreadPoolExecutor(max_workers=MAX_PROCS) as ex:
@@ -331,6 +416,9 @@ def main(argv: list[str]) -> int:
     if "delay" in want:
         write_delay([r for c in CORNERS for r in results[c]])
         print(f"wrote {HERE / 'delay_lv.csv'}")
+    if "leg" in want:
+        write_legs([r for c in CORNERS for r in results[f"leg_{c}"]])
+        print(f"wrote {HERE / 'leg_lv.csv'}")
     return 0
 
 

@@ -1,30 +1,40 @@
-# coarse: the step is self-loaded and sits above the 80 ps ss budget
+# coarse: the first step was half as large again as the others
 
-**Symptom.** The architecture's budget for the coarse step is at most 80 ps at ss and at least
-25 ps at ff. The first NAND sizing (all NAND2 nmos 0.5u, pmos 0.5u, l = 0.13u) gave a step of
-156 ps at ss and 79 ps at ff.
+**Symptom.** With the unit's input inverter gone, turn-back NAND 0 sized like the forward NAND
+(nmos 1.6u, pmos 1.2u, two fingers) and the other turn-back NANDs left small (0.8u/0.6u),
+the first coarse step at tt was 110 ps and every other step 75 ps (ss: 156 against 102). The
+fine range must overlap the largest step, so one uneven step sets the whole fine range.
 
-**Runs.** A scratch coarse-line bench (input inverter of unit-input size, the line at codes 0,
-1, 12 and 23 side by side, 15 to 20 fF at the output, one transient a corner; schematic; kept in
-/tmp, not in the repository). Step = (d(23) - d(0)) / 23, rising edge:
+**Runs.** Scratch variants of the coarse line inside the unit between real units (the unit
+bench's deck, codes (0,0) to (4,0), tt, schematic; kept in build/, not in the repository).
+Edge times at tt, code 1 against code 0: turn-back 1 took 50 ps against 38 for turn-back 0
+(12 ps), the turn-back input of return NAND 1 is its lower one (11 ps slower than the upper),
+and return NAND 0 is reached through its lower input r1 instead of b0 (9 ps).
 
-| forward/return NAND (nmos, pmos) | turn-back NAND | ss 125 C | tt | ff -40 C |
-|---|---|---|---|---|
-| 0.5u, 0.5u, ng=1 | 0.5u, 0.5u | 156 | 110 | 79 |
-| 1.0u, 0.8u, ng=2 | 0.3u, 0.3u | 106 | - | 55 |
-| 1.6u, 1.2u, ng=2 | 0.3u, 0.3u | 97 | - | 52 |
-| 1.6u, 1.2u, ng=2, return NAND 0 2.4u/1.8u | 0.8u, 0.6u | 103 | 74 | - |
+| turn-back NANDs 1..15 | its input on return NAND | NAND fingers | steps at tt (first, others) |
+|---|---|---|---|
+| 0.8u/0.6u | lower | 2 | 112, 74 to 76 |
+| 1.6u/1.2u | lower | 2 | 95, 76 to 85 (alternating by element) |
+| 0.8u/0.6u | upper | 2 | 103, 79 to 87 |
+| 1.6u/1.2u | upper | 2 | 86, 88 |
+| 1.6u/1.2u | upper | 4 | 84, 84 |
+| 1.6u/1.2u | upper | 8 | 63.7, 61.5 (kept) |
+| 1.2u/1.2u | upper | 8 | 54, 52 |
 
-**Cause.** A step is two NAND2 delays (forward f(j) -> f(j+1) and return r(j+1) -> r(j)). Each
-NAND drives the next element's NAND of the same size (plus a turn-back input and ~0.5 fF wire),
-so its delay is set by self-loading and no longer falls with width: the same kit gives a fan-out-1
-inverter 28.6 ps and a fan-out-4 inverter 48 ps at tt (scratch inverter-chain run). Two NAND2
-delays under 80 ps at ss need a NAND under 40 ps at ss, under the kit's fan-out-1 inverter there.
+**Cause.** Element 0 turned back through a large NAND into the fast input of return NAND 0; the
+other elements through a small NAND into the slow input. Every code above 0 paid the difference
+once, so it all fell on the first step.
 
-**Fix so far.** Forward and return NANDs 1.6u/1.2u with ng = 2 (shared drains), the path input on
-the transistor next to the output, turn-back NANDs 0.8u/0.6u (shorter constant delay, light
-load on f(j)), return NAND 0 2.4u/1.8u to drive the fine stage. The step is ~100 ps at ss and
-~74 ps at tt: the 80 ps ss budget is NOT met. The specification's rows do not limit the step;
-it costs LSB (fine range >= 1.2 steps over 16 codes) and so static error. Options not yet
-tried: a coarse element of one NAND and one inverter pair with lower logical effort on the
-return path, or a coarser N with a 2-NAND return path shared by two elements.
+**Fix.** Every element is drawn as element 0: turn-back NAND of the forward NAND's size on the
+return NAND's upper input, so every step is one forward and one lower-input return NAND delay.
+The forward, turn-back and return NANDs of elements 1 to 15 are drawn in eight fingers (0.2u
+nmos, 0.15u pmos), which these models make faster: narrow fingers carry more current per width
+(sizing/leg_lv.csv: a 0.15u stack 43.35 uA, a 0.2u one 41.78 uA, nmos tt). Element 0's two
+input NANDs keep two fingers, as the unit-input load of the ametap interfaces.
+The 1.2u/1.2u variant steps 52 ps at tt; scaled by the kept variant's ff/tt ratio (0.72, not
+run at ff) it would leave max less one step near 730 ps at ff -40 C, short of the architecture's
+810 ps. The kept 1.6u/1.2u steps 44 ps at ff -40 C and gives 830 ps there.
+
+**Second symptom.** The step from 14 to 15 was 82 ps at ss against 94 elsewhere: element 15
+had no forward NAND, so f15 was lighter than every f(j). Element 15 now keeps its forward NAND,
+blocked (its enable input at vss), and c15 still has no load.

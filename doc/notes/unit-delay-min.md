@@ -1,31 +1,26 @@
 # unit: minimum delay above the specification at ss
 
-**Runs.** unitbench, schematic, unit between copies of a unit:
-- benches/unit.py --corner tt: delay_min_ps = 288.7 (d(0,0) rise 283, fall 289).
-- unitbench.delay_table at ss 125 C, codes (0,0), (0,16), (1,0), (1,16): d(0,0) = 400 / 410 ps
-  (rise / fall); at ss -40 C d(0,0) = 387 / 392 ps. The specification's limit is 395 ps (both
-  temperatures); the architecture's budget 320 ps. The row fails at ss 125 C.
+**Failure.** The unit of the first loop measured delay_min_ps = 489.10 at ss 125 C and 468.13 at
+ss -40 C (benches/unit.py, schematic) against the specification's 395 ps: an input inverter
+(65 ps), element 0's turn-back and return NANDs (169 ps), two fine stages (153 ps) and an output
+inverter into the retimer-clock dummy on every unit output (102 ps). At ss the line could not
+reach a quarter period at 600 MHz, and the search's guard against two periods (4 d(0, 0) < T at
+600 MHz) did not hold.
 
-**Cause.** The unit's minimum path is six gates: input inverter (unit input load, fixed),
-turn-back and return NANDs of element 0, two fine stages, output inverter. The kit's gates are
-slower than the budget assumed (fan-out-1 inverter 28.6 ps tt, scratch inverter chain), and each
-fine stage is a stack of tri-state legs (~55 ps tt a stage at t = 0). Sizing the turn-back NANDs up
-(0.3u to 0.8u) and return NAND 0 to 2.4u/1.8u took the coarse-line minimum at ss from 240 to 182 ps
-(scratch coarse-line bench); the remaining excess is ~15 ps at ss 125 C.
+**Fix.** The unit's input is element 0's forward and turn-back NANDs (no input inverter);
+turn-back NAND 0 has the forward NAND's size and drives the fast input of return NAND 0, whose
+eight fingers drive the fine stage; one fine stage instead of two; the retimer takes its clock
+from the output buffer, so every unit output carries one unit-input load and its wire.
 
-**Next.** Stage 1 of the fine smaller than stage 2 (lighter load on return NAND 0), a stronger
-output inverter, or one fine stage's weak legs removed from the minimum path. Not done in this
-round.
+**Result.** benches/unit.py, schematic, between real units:
 
-**Update, with the loop's own edges (2026-12-21).** After the unit bench's driver got the loads
-that every unit output carries in the analog top (doc/notes/unit-bench-driver-load.md), and the
-load the retimer dummy, the unit bench gave delay_min_ps = 489.10 at ss 125 C and 468.13 at ss
--40 C (`python3 benches/unit.py --corner ss --temp 125` and `--temp -40`, schematic): 94 ps and 73
-ps over the row. The unit's input now sees a 69 ps edge (20 to 80 %, tt) and its output drives
-about 23 fF (the next input, 6 fF of wire and the ~14 fF dummy of the retimer's clock input), both
-heavier than in the first runs. This is more than a quarter period at 600 MHz (417 ps), so at ss
-the line cannot yet serve 600 MHz, and the search's guard against two periods (4 d(0,0) < T at
-600 MHz) does not hold there. Still open, in signoff/pending; the next round must take the minimum
-path down by about 100 ps at ss: a lighter retimer clock input (a unit-input-size inverter in front
-of its pulse gate) would take the dummy off every unit output, and the fine stage's minimum and the
-output inverter's drive are the other two terms.
+| corner | delay_min_ps | element 0 (in to fine input) | fine stage at t = 0 |
+|---|---|---|---|
+| ss 125 C | 269.1 | 141.8 | 65.8 |
+| ss -40 C | 262.6 | 136.6 | 67.4 |
+| tt 27 C | 188.7 | 100.7 | 44.5 |
+
+The architecture's 355 ps is met with 86 ps to spare at ss 125 C. The architecture's budget
+for element 0 (120 ps at ss) is not: return NAND 0 drives the fine stage's 14 um of input gate,
+and that share of the minimum path moved from the fine stage (66 ps against its 100 ps budget)
+into element 0. The total is what the row and the search guard see.
