@@ -204,6 +204,13 @@ def ref_run(start, lower, upper, period_ns: float, vdd: float, folder: Path) -> 
     """The reference run at three held codes; its figures (see the module's equations)."""
     wall = time.time()
     spice.run(ref_deck(start, lower, upper, period_ns), folder, timeout=3 * 3600)
+    res = ref_figures(folder, period_ns, vdd)
+    res["ref_minutes"] = (time.time() - wall) / 60.0
+    return res
+
+
+def ref_figures(folder: Path, period_ns: float, vdd: float) -> dict:
+    """The reference run's figures, read from its folder."""
     t, v = read_wrdata(folder / "ref.txt")
     t = t * 1e9
     per, half = period_ns, vdd / 2
@@ -216,7 +223,7 @@ def ref_run(start, lower, upper, period_ns: float, vdd: float, folder: Path) -> 
     c0 = crossings(t, v["v(clk0)"], half)
     c90 = crossings(t, v["v(clk90)"], half)
     div = crossings(t, v["v(clk_div)"], half)
-    res = {"ref_minutes": (time.time() - wall) / 60.0}
+    res = {}
     res["count"] = loopcheck.count_check(ref, u4, c0, c90, div, per, REF_T0_NS + REF_SEGMENTS[0] * per, t[-1])
 
     # phase and sign at each held code: the read before reference edge k is the decision on edge
@@ -242,9 +249,9 @@ def ref_run(start, lower, upper, period_ns: float, vdd: float, folder: Path) -> 
         res[f"err90_{name}_spread_ps"] = float(np.ptp(e))
     # power of the analog supply over whole divided cycles at each dither code
     for name in ("lower", "upper"):
-        a = windows[name][0] - 0.5 * per
+        a = tm[name] - 0.55 * per
         m = (t >= a) & (t <= a + 8 * per)
-        if t[m][-1] - t[m][0] < 7.9 * per:
+        if t[m][-1] - t[m][0] < 7.99 * per:
             raise spice.SimError("reference run: no whole divided cycle at a dither code")
         res[f"power_{name}_mw"] = float(np.trapezoid(-v["i(vdd)"][m], t[m]) / (t[m][-1] - t[m][0]) * vdd * 1e3)
     return res
@@ -350,11 +357,18 @@ def settle_run(delay, preset: tuple[int, int], div_cq_ps: float, period_ns: floa
     vvp = build.build("settle_top", folder, folder)
     wall = time.time()
     spice.run(settle_deck(vvp, period_ns, vdd, cycles, stage), folder, timeout=3 * 3600, known=[COSIM_REVERSAL])
+    res = settle_figures(folder, delay, vdd, period_ns)
+    res.update({"settle_minutes": (time.time() - wall) / 60.0, "stage_rise_ps": stage["rise_ps"],
+                "stage_fall_ps": stage["fall_ps"]})
+    return res
+
+
+def settle_figures(folder: Path, delay, vdd: float, period_ns: float) -> dict:
+    """The settling run's lock, code history and lags, read from its folder."""
     t, v = read_wrdata(folder / "settle.txt")
     t = t * 1e9
     half, per = vdd / 2, period_ns
-    res = {"settle_minutes": (time.time() - wall) / 60.0, "stage_rise_ps": stage["rise_ps"],
-           "stage_fall_ps": stage["fall_ps"]}
+    res = {}
     rev = [(float(a) - float(b)) * 1e12 for a, b in
            re.findall(r"time reversal \(([-+0-9.e]+)->([-+0-9.e]+)\)", (folder / "ngspice.log").read_text())]
     res["cosim_reversals"] = len(rev)

@@ -65,6 +65,25 @@ def dither_pair(codes: list[tuple[int, int]], k: int, delay) -> dict:
             "others": rest, "histogram": dict(counts)}
 
 
+def dwell_weight(codes: list[tuple[int, int]], lower, upper) -> float:
+    """Share of the dither spent at the lower code: the mean dwell of a whole visit to it over the
+    sum of both codes' mean dwells. The window's last visit, cut by its end, is left out."""
+    runs = []
+    for code in codes:
+        if runs and runs[-1][0] == code:
+            runs[-1][1] += 1
+        else:
+            runs.append([code, 1])
+    whole = runs[:-1]
+    dwell = {}
+    for code in (lower, upper):
+        visits = [n for c, n in whole if c == code]
+        if not visits:
+            raise CheckError(f"no whole visit to the dither code {code} in {codes}")
+        dwell[code] = sum(visits) / len(visits)
+    return dwell[lower] / (dwell[lower] + dwell[upper])
+
+
 def dither_start(history: list[tuple[int, int]], k: int) -> int:
     """Index of the first reversal of the code's motion: the divided-clock edge at which the dither
     begins. history is the common master code at successive divided-clock edges."""

@@ -49,13 +49,17 @@ def preset_of(table: model.Table, lower: tuple[int, int]) -> tuple[int, int]:
     return min(((c - 1, k) for k in range(17)), key=lambda x: abs(table.rise(*x) - want))
 
 
-def dither_window(history, units, k):
-    """Codes of the tracking after the dither begins, leaving out the K walk (units apart)."""
-    start = loopcheck.dither_start(history, k)
-    apart = [i for i, u in enumerate(units) if len(set(u)) > 1]
-    keep = [history[i] for i in range(start, len(history))
-            if not apart or i < apart[0] or i > apart[-1] + 1]
-    return start, keep
+def dither_window(history, units, k, start):
+    """The tracking codes from the first reversal after the return to the start code (the period
+    check's search comes first), leaving out the K walk (a unit off the common code). The reversal's
+    index is in divided cycles from the reset release, as the model counts them."""
+    track = [i for i in range(1, len(history)) if history[i] == start and history[i - 1] != start]
+    if not track:
+        raise loopcheck.CheckError(f"the settling run never took its start code {start}")
+    first = track[0] + loopcheck.dither_start(history[track[0]:], k)
+    walk = [i for i, u in enumerate(units) if any(x != history[i] for x in u)]
+    end = next((i for i in walk if i > first), len(history))
+    return first, history[first:end]
 
 
 def main() -> int:
@@ -85,10 +89,10 @@ def main() -> int:
     # ---- settling run ---------------------------------------------------------------------
     s = loopbench.settle_run(lambda c, t: (table.rise(c, t), table.fall(c, t)), start, params.cq_ps,
                              PERIOD_NS, vdd, corner, base / "settle", cycles)
-    d_start, window = dither_window(s["history"], s["units"], s["k"])
+    d_start, window = dither_window(s["history"], s["units"], s["k"], start)
     dither = loopcheck.dither_pair(window, s["k"], lambda x: table.rise(*x))
     lower, upper = dither["lower"], dither["upper"]
-    w_lower = dither["n_lower"] / (dither["n_lower"] + dither["n_upper"])
+    w_lower = loopcheck.dwell_weight(window, lower, upper)
     print(f"# settling run: locked {s['locked']} at {s['lock_cycles']:.1f} cycles, K {s['k']}, "
           f"dither {dither['histogram']}, lag {s['lag_mean_ps']:+.2f} ps mean, "
           f"{s['lag_max_ps']:.2f} ps worst over {s['lag_edges']} edges, {s['cosim_reversals']} reversals; "
@@ -111,7 +115,7 @@ def main() -> int:
 
     # ---- model against the transistors on the phase step -----------------------------------
     removed = ref_phase - r["phase_start_ps"]
-    loop_cycles = d_start + 1
+    loop_cycles = d_start
     err_phase = abs(step["removed_ps"] - removed) / abs(removed) * 100.0
     err_cycles = abs(step["cycles"] - loop_cycles) / loop_cycles * 100.0
 

@@ -152,3 +152,14 @@ def test_dither_start_is_the_first_reversal():
     assert loopcheck.dither_start(hist, 12) == 2
     with pytest.raises(CheckError):
         loopcheck.dither_start([(1, 3), (1, 4), (1, 5)], 12)
+
+
+def test_dwell_weight_from_whole_visits():
+    lo, hi = (4, 10), (4, 11)
+    codes = [lo] * 3 + [hi] * 3 + [lo] * 3 + [hi] * 1
+    assert loopcheck.dwell_weight(codes, lo, hi) == pytest.approx(0.5)
+    codes = [lo] * 6 + [hi] * 3 + [lo] * 6 + [hi] * 3 + [lo]
+    assert loopcheck.dwell_weight(codes, lo, hi) == pytest.approx(6 / 9)
+    assert loopcheck.dwell_weight(codes, hi, lo) == pytest.approx(3 / 9)
+    with pytest.raises(CheckError):
+        loopcheck.dwell_weight([lo] * 3 + [hi] * 2, lo, hi)

@@ -7,7 +7,10 @@ written apart fit together.
 
 - One leaf block a file, `blocks/ametap_NAME.sp`, with one `.subckt`, no `.include` and no models.
   Parents (`ametap_unit`, `ametap_analog`) instantiate leaves by name and include nothing.
-- Supplies are the ports `vdd` and `vss`, always last. Benches feed vdd from `{vdd}`.
+- Supplies are the ports `vdd` and `vss`, last in every leaf block and the unit, first in the
+  analog top: ngspice takes a port past the hundredth that is named like a parameter (`vdd`) for
+  that parameter, which left the 169-port top unpowered with no error
+  (doc/notes/analog-port-order.md). Benches feed vdd from `{vdd}`.
 - Devices are `sg13_lv_nmos` and `sg13_lv_pmos` with `w`, `l` and `ng`, resistors `rppd` and
   capacitors `cap_cmim`. Each device carries its reason beside it, citing a row of sizing/ where
   one serves.
@@ -38,7 +41,7 @@ in one coarse step, measured by the logic.
 | divider | `ametap_div8 ckb q vdd vss` |
 | output buffer | `ametap_obuf in out tap vdd vss` |
 | code retimer | `ametap_retime ck ld rst_n c0..c15 t0..t15 cq0..cq15 tq0..tq15 vdd vss` |
-| analog top | `ametap_analog clk_in clk90 clk0 clk_div up c_m1_0..15 t_m1_0..15 c_m2_… t_m2_… c_m3_… t_m3_… c_m4_… t_m4_… c_s0..15 t_s0..15 ld rst_n vdd vss` |
+| analog top | `ametap_analog vdd vss clk_in clk90 clk0 clk_div up c_m1_0..15 t_m1_0..15 c_m2_… t_m2_… c_m3_… t_m3_… c_m4_… t_m4_… c_s0..15 t_s0..15 ld rst_n` |
 
 Each master unit takes its own code word (`c_mK_*`, `t_mK_*` for unit K), so that the logic can
 step one unit alone when it measures K.
