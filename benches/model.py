@@ -1,0 +1,103 @@
+#!/usr/bin/env python3
+# ============================================================================
+# model.py  lock-time bench: fitted edge model with the RTL from reset
+# ============================================================================
+"""    lock_cycles_f = rising clk_div edges from the reset release to lock, at f MHz
+    lock_cycles   = max over f in 400, 500, 600 MHz of lock_cycles_f
+    lock_c_500, lock_t_500 = the master code at lock, 500 MHz
+The unit table (model grid), detector and divider are measured in this run (ametap/fit.py); a
+rate that does not lock, raises cal_fail, or locks away from one period prints no figure and
+fails the bench.
+"""
+from __future__ import annotations
+
+import argparse
+import os
+import sys
+import time
+from pathlib import Path
+
+sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
+from ametap import fit, model, spice  # noqa: E402
+
+RATES_MHZ = (400, 500, 600)
+
+
+def worst(counts: dict) -> tuple[int, int]:
+    """(rate, cycles) of the largest lock count; a rate with no count is an error."""
+    missing = [r for r, n in counts.items() if n is None]
+    if missing or not counts:
+        raise ValueError(f"no lock count at {missing or 'any rate'} MHz")
+    rate = max(counts, key=lambda r: counts[r])
+    return rate, counts[rate]
+
+
+def problems(table: model.Table, res: dict, period_ps: float) -> list[str]:
+    """What is wrong with one rate's run from reset."""
+    out = []
+    if res["cal_fail"]:
+        out.append("cal_fail raised")
+    if not res["locked"]:
+        return out + ["no lock"]
+    code = res["lock_code"]
+    if isinstance(code[0], list):
+        out.append(f"lock inside the K walk at {code}")
+        return out
+    tol = table.lock_window(code)
+    if abs(res["lock_error_ps"]) > tol:
+        out.append(f"lock {res['lock_error_ps']:+.0f} ps from one period (window {tol:.0f} ps)")
+    if res["worst_error_ps"] > period_ps / 4:
+        out.append(f"line {res['worst_error_ps']:.0f} ps from one period after lock")
+    return out
+
+
+def main() -> int:
+    ap = argparse.ArgumentParser(description="lock time from reset, fitted edge model and RTL")
+    ap.add_argument("--corner", default=os.environ.get("SIGNOFF_CORNER", "tt"))
+    a = ap.parse_args()
+    os.environ["SIGNOFF_CORNER"] = a.corner
+    wall = time.time()
+    folder = spice.workdir("model")
+    try:
+        table, params, minutes = fit.fit(a.corner, folder / "fit")
+    except (spice.SimError, ValueError) as e:
+        print(f"model bench: block benches failed: {e}", file=sys.stderr)
+        return 2
+    print(f"# model bench, corner {a.corner}, blocks schematic; RTL rtl/ametap_ctrl.sv on Icarus "
+          f"inside the fitted edge model; run folder {folder}")
+    print(f"# detector offset {params.offset_ps:+.2f} ps ({params.offset_source}), band "
+          f"{params.band_ps:.1f} ps, resolve {params.resolve_ps:.0f} ps; divider cq "
+          f"{params.cq_ps:.0f} ps; logic clock to output {params.logic_cq_ps:.0f} ps")
+    counts, bad = {}, []
+    for mhz in RATES_MHZ:
+        period = 1e6 / mhz
+        try:
+            res = model.lock_search(table, params, period, seed=mhz, folder=folder / f"lock_{mhz}")
+        except RuntimeError as e:
+            print(f"model bench: {mhz} MHz run failed: {e}", file=sys.stderr)
+            return 2
+        issues = problems(table, res, period)
+        counts[mhz] = res["lock_cycles"] if not issues else None
+        bad += [f"{mhz} MHz: {x}" for x in issues]
+        if res["locked"]:
+            print(f"# {mhz} MHz: lock after {res['lock_cycles']} cycles at {res['lock_code']}, "
+                  f"search code {res['search_code']}, dither {res['dither']}, "
+                  f"K {res['trace'][-1][7]}")
+        if not issues:
+            print(f"lock_cycles_{mhz} = {res['lock_cycles']}")
+        if mhz == 500 and res["locked"] and not issues:
+            print(f"lock_c_500 = {res['lock_code'][0]}")
+            print(f"lock_t_500 = {res['lock_code'][1]}")
+    for line in bad:
+        print(f"# fail {line}")
+    if not bad:
+        rate, n = worst(counts)
+        print(f"lock_cycles = {n}")
+        print(f"# worst rate {rate} MHz")
+    print(f"cpu_minutes = {fit.cpu_minutes():.2f}")
+    print(f"wall_minutes = {(time.time() - wall) / 60:.2f}")
+    return 1 if bad else 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

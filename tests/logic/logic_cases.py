@@ -1,0 +1,376 @@
+# ============================================================================
+# logic_cases.py  logic bench cases: the RTL closed around the edge model
+# ============================================================================
+"""Self-checking cases of the control logic inside the edge model (cocotb, Icarus).
+
+Each case runs on the corner tables tests/cases/model_table_<corner>.csv and
+model_params_<corner>.json. A case fails on its first broken check; benches/logic.py lists it
+as a miss by name.
+"""
+from __future__ import annotations
+
+import math
+import os
+from pathlib import Path
+
+import cocotb
+
+from ametap import model
+from ametap.model import NF, UNITS, open_bench
+
+CASES = Path(os.environ.get("AMETAP_LOGIC_CASES", Path(__file__).resolve().parent.parent / "cases"))
+CORNERS = [c for c in os.environ.get("AMETAP_LOGIC_CORNERS", "tt,ss,ff").split(",") if c]
+LOCK_LIMIT = 256          # divided cycles, reset release to lock (the specification)
+
+
+# ----------------------------------------------------------------------------
+# corner data and figures
+# ----------------------------------------------------------------------------
+def corner_data(corner: str):
+    table = model.Table.from_csv(CASES / f"model_table_{corner}.csv")
+    params = model.Params.from_file(CASES / f"model_params_{corner}.json")
+    return table, params
+
+
+def common(row) -> tuple[int, int] | None:
+    """The master code when all four units share it, else None (inside the K walk)."""
+    m = row["masters"]
+    return m[0] if all(x == m[0] for x in m) else None
+
+
+def line_of(table, code) -> float:
+    return table.line([code] * UNITS)
+
+
+def slew(table) -> float:
+    """Slowest tracking rate, ps of line delay a divided cycle: one common step every 3 cycles."""
+    return min((line_of(table, (c, NF)) - line_of(table, (c, 0))) / NF for c in range(table.n_coarse)) / 3
+
+
+def ramp(t0: float, p0: float, p1: float, rate: float):
+    """Period moving from p0 towards p1 at rate ps of period a ps of time, then holding."""
+    def period(t):
+        p = p0 + math.copysign(rate, p1 - p0) * max(0.0, t - t0)
+        return min(p, p1) if p1 >= p0 else max(p, p1)
+    return period
+
+
+def combined_step(a, b) -> int:
+    """Direction of a common code change: +1 more delay commanded, -1 less."""
+    return 1 if (b[0], b[1]) > (a[0], a[1]) else -1
+
+
+async def locked(dut, corner: str, period_ps: float, seed: int = 1, **registers):
+    """A bench from reset to lock at one period, then through the K walk; fails the case if
+    lock takes over the limit or lands away from one period."""
+    table, params = corner_data(corner)
+    b = await open_bench(dut, table, params, period_ps, seed=seed, **registers)
+    await b.reset()
+    ok = await b.until(lambda r: r["lock"] == 1, LOCK_LIMIT)
+    assert ok, f"no lock within {LOCK_LIMIT} divided cycles at {period_ps:.0f} ps"
+    row = b.rows[-1]
+    code = common(row)
+    assert code is not None, f"lock raised inside the K walk: {row['masters']}"
+    tol = table.lock_window(code)
+    assert abs(row["error"]) <= tol, \
+        f"lock at line {row['line']:.0f} ps for a {period_ps:.0f} ps period (window {tol:.0f} ps)"
+    b.lock_row = row
+    b.walked = await b.settle()
+    return b, table, params
+
+
+def check_held(rows, what: str) -> None:
+    first = rows[0]
+    for r in rows[1:]:
+        assert r["masters"] == first["masters"] and r["slave"] == first["slave"], \
+            f"{what}: codes moved from {first['masters']} to {r['masters']} at cycle {r['cycle']}"
+
+
+# ----------------------------------------------------------------------------
+# cold start, lock at one period
+# ----------------------------------------------------------------------------
+@cocotb.test()
+@cocotb.parametrize(corner=CORNERS, mhz=[400, 500, 600])
+async def cold_start(dut, corner, mhz):
+    """Lock from reset within 256 divided cycles, at one period, and never at two."""
+    period = 1e6 / mhz
+    b, table, _ = await locked(dut, corner, period, seed=mhz)
+    n = b.cycles_since_release(b.lock_row)
+    dut._log.info(f"{corner} {mhz} MHz: lock after {n} cycles at {b.lock_row['masters'][0]}, "
+                  f"K walk {'ended' if b.walked else 'not seen'}, K = {b.rows[-1]['k_bin']}")
+    assert b.walked, "no K walk after the first lock"
+    await b.cycles(64)
+    for r in b.rows[-64:]:
+        assert abs(r["error"]) < period / 4, f"line at {r['line']:.0f} ps, period {period:.0f} ps"
+        assert r["lock"] == 1 and r["lol"] == 0, f"lock {r['lock']} lol {r['lol']} at cycle {r['cycle']}"
+    assert all(r["line"] < 1.5 * period for r in b.rows), "the search passed 1.5 periods"
+
+
+# ----------------------------------------------------------------------------
+# measured K
+# ----------------------------------------------------------------------------
+@cocotb.test()
+@cocotb.parametrize(corner=CORNERS, mhz=[400, 500, 600])
+async def k_measured(dut, corner, mhz):
+    """The logic's K equals the table's coarse step over its fine step at the lock code."""
+    b, table, _ = await locked(dut, corner, 1e6 / mhz, seed=11 + mhz)
+    assert b.walked, "no K walk after the first lock"
+    row = b.lock_row
+    c, t = row["c_m_bin"], row["t_m_bin"]
+    row = b.rows[-1]
+    k_true = table.true_k(c, t)
+    k = row["k_bin"]
+    dut._log.info(f"{corner} {mhz} MHz: K = {k}, table K = {k_true:.2f} at ({c}, {t})")
+    assert abs(k - k_true) <= 1.5, f"K = {k} against {k_true:.2f} at ({c}, {t})"
+
+
+# ----------------------------------------------------------------------------
+# calibration that cannot succeed
+# ----------------------------------------------------------------------------
+@cocotb.test()
+@cocotb.parametrize(corner=CORNERS)
+async def cal_no_flip(dut, corner):
+    """A period beyond the whole line: the search never flips; cal_fail, codes held."""
+    table, params = corner_data(corner)
+    top = line_of(table, (table.n_coarse - 1, NF))
+    b = await open_bench(dut, table, params, 1.25 * top, seed=5)
+    await b.reset()
+    ok = await b.until(lambda r: r["cal_fail"] == 1, 8 + 4 * (table.n_coarse + NF) + 16)
+    assert ok, "cal_fail not raised after the search and the fine sweep"
+    await b.cycles(32)
+    tail = b.rows[-33:]
+    check_held(tail, "after cal_fail")
+    assert all(r["lock"] == 0 and r["cal_fail"] == 1 for r in tail), "lock raised or cal_fail dropped"
+    assert common(tail[0]) == (table.n_coarse - 1, NF), f"held at {tail[0]['masters']}, not the top"
+
+
+# ----------------------------------------------------------------------------
+# combined code at either end
+# ----------------------------------------------------------------------------
+@cocotb.test()
+@cocotb.parametrize(corner=CORNERS, end=["top", "bottom"])
+async def saturate(dut, corner, end):
+    """The period leaves the line's range while tracking: cal_fail at the end code, codes held."""
+    b, table, _ = await locked(dut, corner, 2500.0 if end == "top" else 1667.0, seed=7)
+    top = line_of(table, (table.n_coarse - 1, NF))
+    bottom = line_of(table, (0, 0))
+    target = 1.1 * top if end == "top" else bottom / 1.1
+    rate = 0.3 * slew(table) / (8 * b.loop.period_at(b.now))
+    b.loop.set_period(ramp(b.now, b.rows[-1]["period"], target, rate))
+    span = abs(target - b.rows[-1]["period"])
+    ok = await b.until(lambda r: r["cal_fail"] == 1, int(3 * span / (0.3 * slew(table))) + 200)
+    assert ok, f"cal_fail not raised with the period at {b.rows[-1]['period']:.0f} ps"
+    await b.cycles(32)
+    tail = b.rows[-33:]
+    check_held(tail, "after cal_fail")
+    want = (table.n_coarse - 1, NF) if end == "top" else (0, 0)
+    assert common(tail[0]) == want, f"cal_fail at {tail[0]['masters']}, not at {want}"
+    assert all(r["lock"] == 0 for r in tail), "lock stayed up with cal_fail"
+
+
+# ----------------------------------------------------------------------------
+# handovers on a slow period ramp
+# ----------------------------------------------------------------------------
+def steps_of(rows):
+    """(direction, old, new, delay change) of every common code change, K walk excluded."""
+    out = []
+    for a, b in zip(rows, rows[1:]):
+        ca, cb = common(a), common(b)
+        if ca is not None and cb is not None and ca != cb:
+            out.append((combined_step(ca, cb), ca, cb, b["line"] - a["line"]))
+    return out
+
+
+@cocotb.test()
+@cocotb.parametrize(corner=CORNERS)
+async def handovers(dut, corner):
+    """16 handovers each way on a slow triangular period ramp; the delay moves the commanded
+    way at every step."""
+    b, table, _ = await locked(dut, corner, 2000.0, seed=13)
+    c0 = b.rows[-1]["c_m_bin"]
+    lo_c = max(1, min(c0 - 2, table.n_coarse - 6))
+    lo, hi = line_of(table, (lo_c, 8)), line_of(table, (lo_c + 4, 8))
+    rate = 0.3 * slew(table) / (8 * 2000.0)
+    start = len(b.rows)
+    ups = downs = 0
+    for leg in range(16):
+        if ups >= 16 and downs >= 16:
+            break
+        target = hi if leg % 2 == 0 else lo
+        b.loop.set_period(ramp(b.now, b.loop.period_at(b.now), target, rate))
+        span = abs(target - b.loop.period_at(b.now))
+        await b.cycles(int(span / (0.3 * slew(table))) + 60)
+        moves = steps_of(b.rows[start:])
+        ups = sum(1 for d, a, c, _ in moves if d > 0 and c[0] != a[0])
+        downs = sum(1 for d, a, c, _ in moves if d < 0 and c[0] != a[0])
+    moves = steps_of(b.rows[start:])
+    wrong = [(a, c, round(dd, 2)) for d, a, c, dd in moves if d * dd <= 0]
+    dut._log.info(f"{corner}: {ups} handovers up, {downs} down, {len(moves)} steps")
+    assert not wrong, f"delay moved against the command at {wrong[:4]}"
+    assert ups >= 16 and downs >= 16, f"only {ups} handovers up and {downs} down"
+    assert all(r["lol"] == 0 for r in b.rows[start:]), "lol raised on a slow ramp"
+
+
+# ----------------------------------------------------------------------------
+# presets
+# ----------------------------------------------------------------------------
+@cocotb.test()
+@cocotb.parametrize(corner=CORNERS)
+async def preset_400_at_600(dut, corner):
+    """Codes stored at 400 MHz and preset at 600 MHz are rejected; lock at one period."""
+    b, table, params = await locked(dut, corner, 2500.0, seed=17)
+    c, t = b.rows[-1]["c_m_bin"], b.rows[-1]["t_m_bin"]
+    b2, _, _ = await locked(dut, corner, 1e6 / 600, seed=19, preset=1, c_init=c, t_init=t)
+    outcome = model.preset_outcome(b2, (c, t))
+    assert outcome == "rejected", f"preset ({c}, {t}) at 600 MHz: {outcome}"
+    assert b2.cycles_since_release(b2.lock_row) <= LOCK_LIMIT
+
+
+@cocotb.test()
+@cocotb.parametrize(corner=CORNERS)
+async def preset_kept(dut, corner):
+    """Codes two fine codes short of lock at the same period are kept after the check."""
+    b, table, params = await locked(dut, corner, 2000.0, seed=23)
+    c, t = b.rows[-1]["c_m_bin"], b.rows[-1]["t_m_bin"]
+    start = (c, t - 2) if t >= 2 or c == 0 else (c - 1, NF - 2 + t)
+    start = (start[0], max(start[1], 0))
+    b2, _, _ = await locked(dut, corner, 2000.0, seed=29, preset=1, c_init=start[0], t_init=start[1])
+    outcome = model.preset_outcome(b2, start)
+    assert outcome == "kept", f"preset {start} at the same period: {outcome}"
+
+
+# ----------------------------------------------------------------------------
+# reset and loss of lock
+# ----------------------------------------------------------------------------
+@cocotb.test()
+@cocotb.parametrize(corner=CORNERS)
+async def reset_mid_lock(dut, corner):
+    """rst_n asserted mid-cycle while locked: every output cleared at once; lock again."""
+    b, table, params = await locked(dut, corner, 2000.0, seed=31)
+    await b.cycles(10)
+    mark = len(b.after_actions)
+    await b.reset(low_cycles=2, phase=0.61)
+    _, out = b.after_actions[mark]
+    assert all(m == (0, 0) for m in out["masters"]) and out["slave"] == (0, 0), \
+        f"codes not cleared by rst_n: {out['masters']} {out['slave']}"
+    assert all(out[f] == 0 for f in model.FLAGS), f"flags not cleared: {[out[f] for f in model.FLAGS]}"
+    ok = await b.until(lambda r: r["lock"] == 1, LOCK_LIMIT)
+    assert ok, "no lock after the reset"
+    assert abs(b.rows[-1]["error"]) <= table.lock_window(common(b.rows[-1]) or (0, 0))
+
+
+@cocotb.test()
+@cocotb.parametrize(corner=CORNERS)
+async def period_step_lol(dut, corner):
+    """A period step while locked raises lol, which stays until run falls."""
+    b, table, params = await locked(dut, corner, 2000.0, seed=37)
+    await b.cycles(16)
+    b.loop.set_period(2000.0 * 1.15)
+    ok = await b.until(lambda r: r["lol"] == 1, 120)
+    assert ok, "lol not raised after a 15 % period step"
+    assert b.rows[-1]["lock"] == 0, "lock stayed up with lol"
+    ok = await b.until(lambda r: r["lock"] == 1, LOCK_LIMIT)
+    assert ok, "no lock at the new period"
+    assert abs(b.rows[-1]["error"]) <= table.lock_window(common(b.rows[-1]) or (0, 0))
+    assert b.rows[-1]["lol"] == 1, "lol dropped without run falling"
+    b.write(run=0)
+    await b.cycles(8)
+    b.write(run=1)
+    await b.cycles(8)
+    assert b.rows[-1]["lol"] == 0, "lol not cleared by run"
+
+
+# ----------------------------------------------------------------------------
+# trim
+# ----------------------------------------------------------------------------
+def slave_by_master(rows, master):
+    return [r["slave"] for r in rows if common(r) == master]
+
+
+@cocotb.test()
+@cocotb.parametrize(corner=CORNERS)
+async def trim_sweep(dut, corner):
+    """Trim written mid-lock from -16 to +15: at one master code the slave's delay rises with
+    every trim code, carrying across the fine ends."""
+    b, table, params = await locked(dut, corner, 2000.0, seed=41)
+    dut._log.info(f"{corner}: lock at {b.lock_row['masters'][0]}, K = {b.rows[-1]['k_bin']}, "
+                  f"table K = {table.true_k(*b.lock_row['masters'][0]):.2f}")
+    assert b.walked, "no K walk after the first lock: the trim cannot carry"
+    b.write(trim=(-16) & 31)
+    await b.cycles(40)
+    seen = {}
+    for tv in range(-16, 16):
+        b.write(trim=tv & 31)
+        await b.cycles(12)
+        seen[tv] = b.rows[-6:]
+    counts: dict = {}
+    for rows in seen.values():
+        for r in rows:
+            if common(r) is not None:
+                counts[common(r)] = counts.get(common(r), 0) + 1
+    master = max(counts, key=counts.get)
+    delays = []
+    for tv, rows in seen.items():
+        codes = set(slave_by_master(rows, master))
+        assert len(codes) <= 1, f"trim {tv}: slave codes {codes} at one master code"
+        if codes:
+            delays.append((tv, table.rise(*codes.pop())))
+    assert len(delays) >= 24, f"master at {master} in only {len(delays)} of 32 trim codes"
+    falls = [(a, b2) for a, b2 in zip(delays, delays[1:]) if b2[1] < a[1]]
+    assert not falls, f"slave delay falls with trim: {falls[:3]}"
+    assert delays[-1][1] > delays[0][1], "trim does not move the slave"
+    # K is measured by now, so the trim carries and saturates only at the combined code's ends
+    for rows in seen.values():
+        for r in rows:
+            if r["trim_sat"]:
+                assert r["slave"] in ((0, 0), (table.n_coarse - 1, NF)), \
+                    f"trim_sat away from the combined code's ends at {r['slave']}"
+
+
+@cocotb.test()
+@cocotb.parametrize(corner=CORNERS)
+async def trim_across_handover(dut, corner):
+    """With trim +8 the master hands over on a slow ramp; the slave moves its way every time."""
+    b, table, params = await locked(dut, corner, 2000.0, seed=43)
+    b.write(trim=8)
+    await b.cycles(24)
+    c0 = b.rows[-1]["c_m_bin"]
+    target = line_of(table, (min(c0 + 2, table.n_coarse - 1), 8))
+    rate = 0.3 * slew(table) / (8 * 2000.0)
+    start = len(b.rows)
+    b.loop.set_period(ramp(b.now, b.loop.period_at(b.now), target, rate))
+    await b.cycles(int(abs(target - 2000.0) / (0.3 * slew(table))) + 60)
+    rows = b.rows[start:]
+    dut._log.info(f"ramp to {target:.0f} ps: codes {common(rows[0])} -> {common(rows[-1])}, "
+                  f"period {rows[-1]['period']:.0f} ps")
+    hand = 0
+    for a, r in zip(rows, rows[1:]):
+        ca, cb = common(a), common(r)
+        if ca is None or cb is None or ca == cb:
+            continue
+        hand += ca[0] != cb[0]
+        d = table.rise(*r["slave"]) - table.rise(*a["slave"])
+        assert d * combined_step(ca, cb) >= 0, \
+            f"slave {a['slave']} -> {r['slave']} against the master's step {ca} -> {cb}"
+    assert hand >= 2, f"only {hand} master handovers on the ramp"
+    offsets = {table.rise(*r["slave"]) > table.rise(*common(r)) for r in rows[-24:] if common(r)}
+    assert offsets == {True}, "the slave is not later than the master with trim +8"
+
+
+@cocotb.test()
+@cocotb.parametrize(corner=CORNERS, end=["bottom", "top"])
+async def trim_ends(dut, corner, end):
+    """Lock near an end of the combined code; trim past it raises trim_sat at that end, and
+    trim 0 drops it."""
+    table, _ = corner_data(corner)
+    code = (0, 6) if end == "bottom" else (table.n_coarse - 1, 10)
+    b, table, params = await locked(dut, corner, line_of(table, code), seed=47)
+    b.write(trim=(-16 & 31) if end == "bottom" else 15)
+    await b.cycles(48)
+    want = (0, 0) if end == "bottom" else (table.n_coarse - 1, NF)
+    tail = b.rows[-8:]
+    assert all(r["trim_sat"] == 1 for r in tail), "trim_sat not raised at the end"
+    assert all(r["slave"] == want for r in tail), f"slave at {tail[-1]['slave']}, not {want}"
+    b.write(trim=0)
+    await b.cycles(48)
+    assert b.rows[-1]["trim_sat"] == 0, "trim_sat stayed up at trim 0"
