@@ -1,33 +1,53 @@
 * ============================================================================
-* ametap_rx.sp  clock receiver, four matched drivers and a divider tap
+* ametap_rx.sp  clock receiver, pre-driver, four matched drivers, divider tap
 * ============================================================================
 * in is the pad node. o1..o4 follow in (U1, US, PD.ck, clk0 buffer), ob is inverted (DIV8).
-* Sizes from the rx bench (benches/rx.py), each output into its real load.
+* Each driver is the unit's output inverter, and all four hang on one pre-driver that gives
+* them the fine interpolator's output edge at t = 8: a slice of the fine stage (its weak pair and
+* its enabled legs 8..15, one finger for four of theirs) with drain dummies in place of the
+* disabled legs 0..7. A driver's output edge and load then equal a unit output's near the middle
+* of the fine range. One pre-driver for all four keeps its mismatch out of every difference
+* between the drivers; one each doubled the spread of clk90 - clk0 (doc/notes/rx-predriver-edge.md).
+* Sizes from the rx and match benches (benches/rx.py, benches/match.py).
 .subckt ametap_rx in o1 o2 o3 o4 ob vdd vss
 
-* ---- input inverter: the pad's slow edge into 15 um of gates ----
-XP1    a   in  vdd vdd sg13_lv_pmos w=13u   l=0.13u ng=4 $ 11u: 0.35 % duty shift at ss, 13u 0.04 %
-XN1    a   in  vss vss sg13_lv_nmos w=5u    l=0.13u ng=4 $ 3u/6.6u: 91.5 ps at tt, budget 90
-Cwa    a   vss 5f                                        $ fan-out of node a to five gates, ~25 um
+* ---- input inverters
+XPA    a    in   vdd  vdd  sg13_lv_pmos w=4u    l=0.13u ng=2  $ with XNB, the pad's fall path: rise and fall within 2.5 ps
+XNA    a    in   vss  vss  sg13_lv_nmos w=1.7u  l=0.13u ng=2  $ 1.5u/1.8u gave +13/-6 ps rise - fall at tt
+XPB    b    a    vdd  vdd  sg13_lv_pmos w=1.7u  l=0.13u ng=2  $ the pre-driver's 6 um of gates
+XNB    b    a    vss  vss  sg13_lv_nmos w=1.8u  l=0.13u ng=2  $ o's edge moves < 1 ps for b's edge 57 to 35 ps
+Cwa    a    vss  3f                                          $ to b and the divider tap, ~15 um
+Cwb    b    vss  5f                                          $ to the pre-driver, ~25 um
 
-* ---- four drivers: the unit's output inverter, into a unit's output wire ----
-XP21   o1  a   vdd vdd sg13_lv_pmos w=2u    l=0.13u ng=2 $ U1 and US see a unit output's edge
-XN21   o1  a   vss vss sg13_lv_nmos w=1u    l=0.13u ng=2
-XP22   o2  a   vdd vdd sg13_lv_pmos w=2u    l=0.13u ng=2
-XN22   o2  a   vss vss sg13_lv_nmos w=1u    l=0.13u ng=2
-XP23   o3  a   vdd vdd sg13_lv_pmos w=2u    l=0.13u ng=2
-XN23   o3  a   vss vss sg13_lv_nmos w=1u    l=0.13u ng=2
-XP24   o4  a   vdd vdd sg13_lv_pmos w=2u    l=0.13u ng=2
-XN24   o4  a   vss vss sg13_lv_nmos w=1u    l=0.13u ng=2
-Cw1    o1  vss 6f                                        $ a unit's output hop, 2 fF + 4 fF in the top
-Cw2    o2  vss 6f                                        $ matched routes
-Cw3    o3  vss 6f
-Cw4    o4  vss 6f
+* ---- pre-driver: the fine stage at t = 8, scaled for four drivers
+XPW    p    b    vdd  vdd  sg13_lv_pmos w=1u    l=0.13u ng=1  $ weak pair: the fine's XPW
+XNW    p    b    vss  vss  sg13_lv_nmos w=0.8u  l=0.13u ng=1  $ the fine's XNW 0.59u; 0.6u here made o's rise 3.6 ps slow at tt
+XPE    pe   vss  vdd  vdd  sg13_lv_pmos w=1.8u  l=0.2u  ng=12 $ enabled legs: 0.15u fingers, the legs' enable lengths 0.13u..0.38u
+XPI    p    b    pe   vdd  sg13_lv_pmos w=1.8u  l=0.13u ng=12
+XNI    p    b    ne   vss  sg13_lv_nmos w=1.8u  l=0.13u ng=12
+XNE    ne   vdd  vss  vss  sg13_lv_nmos w=1.8u  l=0.91u ng=12 $ the legs' enable lengths 0.5u..1.83u, 1/L averaged
+XPD    p    vdd  vdd  vdd  sg13_lv_pmos w=11u   l=0.13u ng=1  $ off: drains of the disabled legs, one finger as theirs
+XND    p    vss  vss  vss  sg13_lv_nmos w=5.5u  l=0.13u ng=1  $ off: 12u/6u made o's edges 0.7 ps slow at ss
+Cwp    p    vss  4f                                          $ to the four drivers, ~40 um
 
-* ---- divider tap: two stages keep the divider off node a's timing ----
-XP31   ab  a   vdd vdd sg13_lv_pmos w=2.2u  l=0.13u ng=1 $ light isolation stage
-XN31   ab  a   vss vss sg13_lv_nmos w=1u    l=0.13u ng=1
-XP32   ob  ab  vdd vdd sg13_lv_pmos w=2.2u  l=0.13u ng=1 $ the divider's 3 um of clock gates and wire
-XN32   ob  ab  vss vss sg13_lv_nmos w=1u    l=0.13u ng=1
-Cwob   ob  vss 10f                                       $ ~50 um to the divider
+* ---- drivers: the unit's output inverter, into a unit's output wire
+XPO1   o1   p    vdd  vdd  sg13_lv_pmos w=2u    l=0.13u ng=2  $ U1: as the unit's XPO
+XNO1   o1   p    vss  vss  sg13_lv_nmos w=1u    l=0.13u ng=2  $ as the unit's XNO
+XPO2   o2   p    vdd  vdd  sg13_lv_pmos w=2u    l=0.13u ng=2  $ US
+XNO2   o2   p    vss  vss  sg13_lv_nmos w=1u    l=0.13u ng=2
+XPO3   o3   p    vdd  vdd  sg13_lv_pmos w=2u    l=0.13u ng=2  $ PD.ck
+XNO3   o3   p    vss  vss  sg13_lv_nmos w=1u    l=0.13u ng=2
+XPO4   o4   p    vdd  vdd  sg13_lv_pmos w=2u    l=0.13u ng=2  $ clk0 buffer
+XNO4   o4   p    vss  vss  sg13_lv_nmos w=1u    l=0.13u ng=2
+Cw1    o1   vss  6f                                          $ a unit's output hop, 2 fF + 4 fF in the top
+Cw2    o2   vss  6f                                          $ matched routes
+Cw3    o3   vss  6f
+Cw4    o4   vss  6f
+
+* ---- divider tap: two stages keep the divider off node a's timing
+XPT1   ab   a    vdd  vdd  sg13_lv_pmos w=2.2u  l=0.13u ng=1  $ light isolation stage
+XNT1   ab   a    vss  vss  sg13_lv_nmos w=1u    l=0.13u ng=1
+XPT2   ob   ab   vdd  vdd  sg13_lv_pmos w=2.2u  l=0.13u ng=1  $ the divider's 3 um of clock gates and wire
+XNT2   ob   ab   vss  vss  sg13_lv_nmos w=1u    l=0.13u ng=1
+Cwob   ob   vss  10f                                         $ ~50 um to the divider
 .ends ametap_rx

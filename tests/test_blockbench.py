@@ -1,5 +1,5 @@
 # ============================================================================
-# test_blockbench.py  measurement code of the rx, pd and div8 benches
+# test_blockbench.py  measurement code of the rx, match, pd and div8 benches
 # ============================================================================
 import sys
 from pathlib import Path
@@ -9,6 +9,7 @@ import pytest
 
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent / "benches"))
 import div8  # noqa: E402
+import match  # noqa: E402
 import pd  # noqa: E402
 import rx  # noqa: E402
 from ametap import spice  # noqa: E402
@@ -20,23 +21,28 @@ STEP = 0.5e-12
 # ----------------------------------------------------------------------------
 # Waveforms with known edges
 # ----------------------------------------------------------------------------
-def clock(t, rises, falls, edge=40e-12, low=0.0, high=VDD):
-    """Linear edges of 0-100 % width edge, starting at each time in rises and falls."""
+def clock(t, rises, falls, edge=40e-12, low=0.0, high=VDD, fall_edge=None):
+    """Linear edges of 0-100 % width edge (fall_edge for the falling ones, if given), starting at
+    each time in rises and falls."""
     v = np.full_like(t, low)
     events = sorted([(x, high) for x in rises] + [(x, low) for x in falls])
     level = low
     for when, to in events:
-        ramp = (t >= when) & (t < when + edge)
-        v[ramp] = level + (to - level) * (t[ramp] - when) / edge
-        v[t >= when + edge] = to
+        width = fall_edge if (fall_edge and to == low) else edge
+        ramp = (t >= when) & (t < when + width)
+        v[ramp] = level + (to - level) * (t[ramp] - when) / width
+        v[t >= when + width] = to
         level = to
     return v
 
 
-def square(t, first, period, count, duty=0.5, delay=0.0, fall_extra=0.0, invert=False):
+def square(t, first, period, count, duty=0.5, delay=0.0, fall_extra=0.0, invert=False,
+           edge=40e-12, fall_edge=None):
     rises = [first + k * period + delay for k in range(count)]
     falls = [first + k * period + duty * period + delay + fall_extra for k in range(count)]
-    return clock(t, falls, rises) if invert else clock(t, rises, falls)
+    if invert:
+        return clock(t, falls, rises, edge=edge, fall_edge=fall_edge)
+    return clock(t, rises, falls, edge=edge, fall_edge=fall_edge)
 
 
 # ----------------------------------------------------------------------------
@@ -172,15 +178,20 @@ def test_check_run_fails_on_a_missing_edge():
 # ----------------------------------------------------------------------------
 # Receiver
 # ----------------------------------------------------------------------------
-def receiver_run(rise_delay, fall_delay, extra=None, ob_delay=80e-12):
+def receiver_run(rise_delay, fall_delay, extra=None, ob_delay=80e-12, edges=(40e-12, 40e-12),
+                 unit_edges=(40e-12, 40e-12)):
+    """Drivers with 0-100 % edges 'edges' (rise, fall), the unit's output 360 ps after o1 with
+    'unit_edges'."""
     period = 1.0 / rx.F_TIMING
     t = np.arange(0.0, rx.START + rx.CYCLES * period, STEP)
     waves = {"in": square(t, rx.START, period, rx.CYCLES)}
     for o in rx.DRIVERS:
         late = (extra or {}).get(o, 0.0)
         waves[o] = square(t, rx.START, period, rx.CYCLES, delay=rise_delay + late,
-                          fall_extra=fall_delay - rise_delay)
+                          fall_extra=fall_delay - rise_delay, edge=edges[0], fall_edge=edges[1])
     waves["ob"] = square(t, rx.START, period, rx.CYCLES, delay=ob_delay, invert=True)
+    waves[rx.UNIT_OUT] = square(t, rx.START, period, rx.CYCLES, delay=rise_delay + 360e-12,
+                                edge=unit_edges[0], fall_edge=unit_edges[1])
     return t, waves, period
 
 
@@ -214,9 +225,32 @@ def test_receiver_inverted_driver_shows_as_half_a_period():
     assert rx.measure(t, w, VDD, per)["delay"] > per / 2 - 0.1e-9
 
 
+def test_receiver_edges_beside_the_unit():
+    # 0-100 % ramps: 20-80 % is 0.6 of them
+    t, w, per = receiver_run(70e-12, 70e-12, edges=(60e-12, 90e-12), unit_edges=(85e-12, 95e-12))
+    m = rx.measure(t, w, VDD, per)
+    assert m["edge_rise"] == pytest.approx(36e-12, abs=0.1e-12)
+    assert m["edge_fall"] == pytest.approx(54e-12, abs=0.1e-12)
+    assert m["unit_edge_rise"] == pytest.approx(51e-12, abs=0.1e-12)
+    assert m["unit_edge_fall"] == pytest.approx(57e-12, abs=0.1e-12)
+    assert m["edge_difference"] == pytest.approx(15e-12, abs=0.1e-12)
+
+
+def test_receiver_edge_difference_worst_in_either_order():
+    for rise1, fall4, worst in ((75e-12, 100e-12, 6e-12), (80e-12, 105e-12, 6e-12)):
+        t, w, per = receiver_run(70e-12, 70e-12, edges=(85e-12, 95e-12), unit_edges=(85e-12, 95e-12))
+        w["o1"] = square(t, rx.START, per, rx.CYCLES, delay=70e-12, edge=rise1, fall_edge=95e-12)
+        w["o4"] = square(t, rx.START, per, rx.CYCLES, delay=70e-12, edge=85e-12, fall_edge=fall4)
+        assert rx.measure(t, w, VDD, per)["edge_difference"] == pytest.approx(worst, abs=0.1e-12)
+
+
 def test_receiver_missing_input_fails(tmp_path):
     t, w, per = receiver_run(70e-12, 70e-12)
     del w["o4"]
+    with pytest.raises(ValueError):
+        rx.measure(t, w, VDD, per)
+    t, w, per = receiver_run(70e-12, 70e-12)
+    w[rx.UNIT_OUT] = np.zeros_like(t)
     with pytest.raises(ValueError):
         rx.measure(t, w, VDD, per)
     bad = tmp_path / "wave.txt"
@@ -225,6 +259,63 @@ def test_receiver_missing_input_fails(tmp_path):
         rx.read_waves(bad)
     with pytest.raises(ValueError):
         rx.read_waves(tmp_path / "none.txt")
+
+
+# ----------------------------------------------------------------------------
+# Master line match
+# ----------------------------------------------------------------------------
+def line_run(rise=None, fall=None):
+    """Measures of a match run in seconds: every unit 362/364 ps, buffers 224 ps, edges 50/55 ps,
+    with the given delays (ps) in place."""
+    d = {p: (362.0, 364.0) for p in ("u1", "u2", "u3", "u4", "us")}
+    d.update(ob90=(224.0, 224.0), ob0=(224.0, 224.0))
+    values = {}
+    for p, (r, f) in d.items():
+        values[f"d_{p}_r"] = (rise or {}).get(p, r) * 1e-12
+        values[f"d_{p}_f"] = (fall or {}).get(p, f) * 1e-12
+    for n in match.EDGES:
+        values[f"e_{n}_r"], values[f"e_{n}_f"] = 50e-12, 55e-12
+    return values
+
+
+def test_match_known_answer():
+    fig = match.summarize(line_run(rise=dict(u1=357.0, us=357.5, ob90=224.5),
+                                   fall=dict(u1=370.0, ob0=225.0)))
+    assert fig["u1_offset_rise_ps"] == pytest.approx(-5.0)
+    assert fig["u1_offset_fall_ps"] == pytest.approx(6.0)
+    assert fig["mismatch_max_ps"] == pytest.approx(6.0)
+    # US against the master line's mean, then the buffer pair
+    assert fig["slave_rise_ps"] == pytest.approx(357.5 - (357.0 + 3 * 362.0) / 4)
+    assert fig["pair_rise_ps"] == pytest.approx(0.5)
+    assert fig["quarter_rise_ps"] == pytest.approx(-3.25 + 0.5)
+    assert fig["slave_fall_ps"] == pytest.approx(364.0 - (370.0 + 3 * 364.0) / 4)
+    assert fig["pair_fall_ps"] == pytest.approx(-1.0)
+    assert fig["edge_u1_in_rise_ps"] == pytest.approx(50.0)
+    assert fig["edge_clk0_in_fall_ps"] == pytest.approx(55.0)
+
+
+def test_match_worst_in_either_order():
+    # worst of rise and fall, either way round
+    for rise_u1, fall_u1 in ((360.0, 369.0), (357.0, 366.0)):
+        fig = match.summarize(line_run(rise=dict(u1=rise_u1), fall=dict(u1=fall_u1)))
+        assert fig["mismatch_max_ps"] == pytest.approx(5.0)
+    # a unit of U2..U4 away from the others: its own offset from their mean
+    for odd in ("u2", "u4"):
+        fig = match.summarize(line_run(rise={odd: 368.0}))
+        assert fig["mismatch_rise_ps"] == pytest.approx(4.0)
+        assert fig["u1_offset_rise_ps"] == pytest.approx(-2.0)
+
+
+def test_match_missing_or_garbled_measure_fails():
+    values = line_run()
+    del values["d_u3_f"]
+    with pytest.raises(ValueError):
+        match.summarize(values)
+    for bad in (float("nan"), -1e-12, 0.0):
+        values = line_run()
+        values["e_clk90_in_r"] = bad
+        with pytest.raises(ValueError):
+            match.summarize(values)
 
 
 # ----------------------------------------------------------------------------

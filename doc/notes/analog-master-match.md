@@ -22,7 +22,13 @@ the slave at the same code sits about 3/4 x 5.6 = 4.2 ps early at tt (6.4 ps at 
 edge into the clk90 buffer then adds about 4 ps (tt, code (2, 8)) that the clk0 buffer does not
 see. The budgets are 1 ps for drive and load match and 1 ps for the buffer pair.
 
-**Fix.** Not in the analog top's files: the receiver's drivers need an input edge like the fine
-stage's (a weaker pre-driver, or a copy of the fine stage at its lock-code drive, in front of each
-of the four drivers); that fixes both terms. Left open for the receiver; benches/match.py shows the
-first figure.
+**Fix.** In the receiver (doc/notes/rx-predriver-edge.md): its four drivers now hang on one
+pre-driver, a slice of the fine stage at t = 8, so their output edge is a unit output's near the
+middle of the fine range. benches/match.py now also carries the slave unit and the clk90 buffer,
+and runs the mid code and both ends of the fine range at tt and ss. At (2, 8) U1 is within
+0.43 ps of U2 to U4's mean at tt and 0.66 ps at ss, and the edges at U1's input, U2's input and
+the two buffers' inputs agree within 1 ps (51.2, 51.6, 51.4 and 51.0 ps rising at tt). What
+drive and load match then add to clk90 - clk0 is -0.01 ps rising at tt and -0.07 ps at ss. At
+the ends of the fine range U1 is off by up to 6.0 ps (tt) and 8.6 ps (ss), because a unit's own
+output edge moves with its fine code, but clk90 - clk0 gains at most 0.9 ps rising (tt) and
+1.5 ps (ss), 1.6 and 2.3 ps falling.

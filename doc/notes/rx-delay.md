@@ -12,3 +12,6 @@ Fix: input inverter nmos 5u / pmos 11u (fan-out ~1.5). The pad node is driven by
 the larger gate costs the receiver's supply only its own drain and crowbar current. The same
 bench then gave delay_ps = 75.5, duty_shift_pct = 0.22, power_uw = 152 (limits 90, 0.5, 300).
 Drivers at nmos 2.5u / pmos 5.5u were tried too: 76.3 ps and 164 uW, no gain, not kept.
+
+The pre-driver that matches the drivers' edge to a unit output's (doc/notes/rx-predriver-edge.md)
+later took the delay to 214 ps at tt, over this budget; the input inverter is now 4u/1.7u.

@@ -14,3 +14,6 @@ the same wire as a unit's output hop (6 fF: 2 fF inside the unit and 4 fF in the
 same dummy of the retimer's clock input that every unit output carries. The same run then gave U1
 506.3 ps and U2 to U4 506.4 to 506.5 ps, edges 68.2 and 68.6 ps: within 0.2 ps (R11). The receiver's
 delay became 66.3 ps at tt (benches/rx.py, tt), inside its 90 ps budget.
+
+A later run found the drivers' edge still sharper than a unit output's, because of what drives
+them; doc/notes/rx-predriver-edge.md has that failure and its fix.
