@@ -45,13 +45,17 @@ module ametap_ctrl #(
     localparam logic [CW-1:0] T_MAX   = CW'(NF);
     localparam logic [CW-1:0] K_RESET = CW'((NF * 10) / 12);   // 16 / 1.2 rounded down: 13
     localparam logic [CW-1:0] K_MIN   = CW'(4);                // the slave carry is unrolled 4 times
-    localparam logic [CW-1:0] ROOM    = CW'(4);                // fine codes a unit gives to a K walk
+    localparam logic [CW-1:0] K_WIDE  = CW'((NF * 10) / 13);   // fine range >= 1.3 steps: K <= 12
+    localparam logic [CW-1:0] ROOM    = CW'((K_WIDE + 3) / 4 + 2);   // K / 4 + 2 a unit: 5
+    localparam logic [CW-1:0] T_HAND  = CW'(NF / 2);           // handover target before its trial
     localparam int WAIT_CYCLES = 8;
     localparam int HIST        = 8;                            // lock window, steps
     localparam int LOCK_REV    = 4;
     localparam int LOL_RUN     = 8;
     localparam int END_PUSH    = 3;                            // decisions past an end for cal_fail
-    localparam int WALK_MAX    = 24;                           // single-unit steps in one K walk
+    localparam int WALK_MAX    = 31;                           // single-unit steps in one part
+    localparam int REVERSALS   = 8;                            // reversals behind one balance
+    localparam logic [CW-1:0] JUMP = CW'(2);                   // fine codes a unit, 8 steps < K
 
     typedef enum logic [2:0] {
         S_WAIT   = 3'd0,
@@ -61,6 +65,18 @@ module ametap_ctrl #(
         S_KMEAS  = 3'd4,
         S_FAIL   = 3'd5
     } state_t;
+
+    // Parts of the walk after the first lock: two balances for K, then one trial of each
+    // handover on U1 with U2..U4 holding the line at its balance.
+    typedef enum logic [2:0] {
+        P_BAL1      = 3'd0,                 // balance at the lock code
+        P_BAL2      = 3'd1,                 // balance with U1 one coarse code away
+        P_UP_ANCHOR = 3'd2,                 // U1 at (c, 16), U2..U4 find the early side
+        P_UP_WALK   = 3'd3,                 // U1 at c + 1 finds the code that crosses
+        P_DN_ANCHOR = 3'd4,                 // U1 at (c, 0), U2..U4 find the late side
+        P_DN_WALK   = 3'd5,                 // U1 at c - 1 finds the code that crosses
+        P_SETUP     = 3'd6                  // one cycle for K to reach its register
+    } part_t;
 
     // ------------------------------------------------------------------------
     // reset release
@@ -130,6 +146,7 @@ module ametap_ctrl #(
     logic [3:0][CW-1:0] unit_c, unit_t;         // per-unit words, U1 at index 0
     logic [CW-1:0]      k;
     logic               k_valid, k_tried;
+    logic [CW-1:0]      t_up, t_dn;             // handover targets: (c + 1, t_up), (c - 1, t_dn)
     logic [3:0]         wait_count;
     logic               seen_early;
     logic [1:0]         reads, reads_up;        // majority window
@@ -138,19 +155,19 @@ module ametap_ctrl #(
     logic [1:0]         end_pushes;             // decisions past an end in a row
     logic signed [4:0]  trim_applied;
 
-    // K walk
-    logic               k_phase;                // 0 first balance, 1 after the coarse move
+    // walk after the first lock
+    part_t              part;
     logic               k_raise, walk_up, walk_first;
-    logic               walk_turned;            // a reversal seen at this end
     logic signed [6:0]  walk_pos;               // single-unit steps, net
-    logic signed [6:0]  turn_pos;               // position of the first reversal
-    logic signed [7:0]  first_balance;          // twice its position
+    logic [2:0]         rev_count;              // reversals so far at this balance
+    logic signed [9:0]  rev_sum;                // sum of their positions
+    logic signed [9:0]  first_sum;              // eight times the first balance
     logic [1:0]         next_unit;
     logic [4:0]         walk_steps;
 
     // Tags of the reading up_q2 (the mode, and whether the words changed), delayed as the
     // synchroniser delays the reading.
-    logic [3:0]         read_tag;
+    logic [5:0]         read_tag;
     logic               words_changed;
 
     // ------------------------------------------------------------------------
@@ -172,26 +189,51 @@ module ametap_ctrl #(
         for (int i = 0; i < NF; i++) therm_t[i] = (i < v);
     endfunction
 
-    // Slave code: master (cm, tm) plus tr fine codes, carried into the coarse code by kk once K
-    // is measured and clamped at the fine ends before. Returns {saturated, c, t}.
+    // (cm, tm) moved by dx fine codes, into the neighbouring coarse code by kk where the fine
+    // code leaves 0..NF. Returns {fits, c, t}. The trials use it to place U2 and U3, and the
+    // walk that follows corrects any error of kk.
+    function automatic logic [10:0] shift_code(input logic [CW-1:0] cm, input logic [CW-1:0] tm,
+                                               input logic signed [5:0] dx,
+                                               input logic [CW-1:0] kk);
+        logic signed [6:0] x;
+        logic [CW-1:0] cx;
+        logic fits;
+        x    = $signed({2'b00, tm}) + dx;
+        cx   = cm;
+        fits = 1'b1;
+        if (x < 7'sd0) begin
+            x    = x + $signed({2'b00, kk});
+            fits = (cm != '0) && (x >= 7'sd0);
+            cx   = cm - 5'd1;
+        end else if (x > $signed(7'(NF))) begin
+            x    = x - $signed({2'b00, kk});
+            fits = (cm != C_MAX) && (x <= $signed(7'(NF)));
+            cx   = cm + 5'd1;
+        end
+        return {fits, cx, x[CW-1:0]};
+    endfunction
+
+    // Slave code: master (cm, tm) plus tr fine codes, carried into the coarse code by the
+    // handovers' own rule (17 -> (c + 1, tu), -1 -> (c - 1, td)) once the walk has measured
+    // them, and clamped at the fine ends before. Returns {saturated, c, t}.
     function automatic logic [10:0] slave_code(input logic [CW-1:0] cm, input logic [CW-1:0] tm,
                                                input logic signed [4:0] tr,
-                                               input logic [CW-1:0] kk, input logic kv);
-        logic signed [7:0] x, kx;
+                                               input logic [CW-1:0] tu, input logic [CW-1:0] td,
+                                               input logic kv);
+        logic signed [7:0] x;
         logic signed [6:0] cx;
         logic sat;
         x   = $signed({3'b000, tm}) + tr;
-        kx  = $signed({3'b000, kk});
         cx  = $signed({2'b00, cm});
         sat = 1'b0;
         for (int i = 0; i < 4; i++)
             if (kv && x > $signed(8'(NF)) && cx < $signed(7'(NC - 1))) begin
-                x  = x - kx;
+                x  = x - $signed(8'(NF + 1)) + $signed({3'b000, tu});
                 cx = cx + 7'sd1;
             end
         for (int i = 0; i < 4; i++)
             if (kv && x < 8'sd0 && cx > 7'sd0) begin
-                x  = x + kx;
+                x  = x + 8'sd1 + $signed({3'b000, td});
                 cx = cx - 7'sd1;
             end
         if (x > $signed(8'(NF))) begin x = 8'(NF); sat = 1'b1; end
@@ -203,9 +245,9 @@ module ametap_ctrl #(
     // readings
     // ------------------------------------------------------------------------
     // Search and period check: a reading counts only if the words it saw are still applied
-    // (a step every 2 cycles). Tracking and the K walk: every reading taken in the same mode
-    // counts, so of the 3 behind a decision the oldest is of the code before the last step.
-    wire [3:0] mode_tag = {st, k_phase};
+    // (a step every 2 cycles). Tracking and the walk: every reading taken in the same mode and
+    // part counts, so of the 3 behind a decision the oldest is of the code before the last step.
+    wire [5:0] mode_tag = {st, part};
     wire       fresh    = run_f & ~words_changed;
     wire       rd_use   = run_f & (read_tag == mode_tag) & ((st == S_TRACK) | (st == S_KMEAS));
 
@@ -220,10 +262,35 @@ module ametap_ctrl #(
     end
 
     // ------------------------------------------------------------------------
+    // handover trials
+    // ------------------------------------------------------------------------
+    // U1 goes to one end of its fine range at the common code; U2 and U3 take up the change
+    // between them, half each, so that the line stays near its balance.
+    wire [CW-1:0]       up_gap  = T_MAX - t;
+    wire [CW-1:0]       dn_gap  = t;
+    wire signed [5:0]   up_u2   = -$signed({1'b0, up_gap >> 1});
+    wire signed [5:0]   up_u3   = -$signed({1'b0, up_gap - (up_gap >> 1)});
+    wire signed [5:0]   dn_u2   = $signed({1'b0, dn_gap >> 1});
+    wire signed [5:0]   dn_u3   = $signed({1'b0, dn_gap - (dn_gap >> 1)});
+    wire [10:0]         up_c2   = shift_code(c, t, up_u2, k);
+    wire [10:0]         up_c3   = shift_code(c, t, up_u3, k);
+    wire [10:0]         dn_c2   = shift_code(c, t, dn_u2, k);
+    wire [10:0]         dn_c3   = shift_code(c, t, dn_u3, k);
+    wire                up_fits = (c != C_MAX) && up_c2[10] && up_c3[10];
+    wire                dn_fits = (c != '0) && dn_c2[10] && dn_c3[10];
+
+    // the jump between the balances, where all four units have the codes for it
+    localparam logic [CW-1:0] T_JUMP = T_MAX - JUMP;
+    wire jump_fits = k_raise ? (unit_t[0] >= JUMP && unit_t[1] >= JUMP &&
+                                unit_t[2] >= JUMP && unit_t[3] >= JUMP)
+                             : (unit_t[0] <= T_JUMP && unit_t[1] <= T_JUMP &&
+                                unit_t[2] <= T_JUMP && unit_t[3] <= T_JUMP);
+
+    // ------------------------------------------------------------------------
     // next state
     // ------------------------------------------------------------------------
     state_t             st_nx;
-    logic [CW-1:0]      c_nx, t_nx, k_nx;
+    logic [CW-1:0]      c_nx, t_nx, k_nx, t_up_nx, t_dn_nx;
     logic [3:0][CW-1:0] unit_c_nx, unit_t_nx;
     logic               k_valid_nx, k_tried_nx;
     logic [3:0]         wait_count_nx;
@@ -232,14 +299,19 @@ module ametap_ctrl #(
     logic [HIST-1:0]    hist_nx;
     logic [3:0]         hist_len_nx, same_run_nx;
     logic [1:0]         end_pushes_nx;
-    logic               k_phase_nx, k_raise_nx, walk_up_nx, walk_first_nx, walk_turned_nx;
-    logic signed [6:0]  walk_pos_nx, turn_pos_nx;
-    logic signed [7:0]  first_balance_nx, balance, k_twice;
+    part_t              part_nx;
+    logic               k_raise_nx, walk_up_nx, walk_first_nx;
+    logic signed [6:0]  walk_pos_nx;
+    logic [2:0]         rev_count_nx;
+    logic signed [9:0]  rev_sum_nx, first_sum_nx, balance, k_eight;
     logic [1:0]         next_unit_nx, walk_unit, walk_from;
+    logic [3:0]         walk_mask;
     logic [4:0]         walk_steps_nx;
     logic               lock_nx, lol_nx, cal_fail_nx;
-    logic               step_up, walk_step, found, k_end, k_start, flip;
+    logic               step_up, walk_step, walk_stuck, found, turn, k_end, k_start, flip;
     logic               raise_ok, lower_ok;
+    logic               balanced, anchored, crossed, try_up, try_dn;
+    logic [CW-1:0]      u_late;
     int                 turns;
 
     always_comb begin
@@ -247,6 +319,8 @@ module ametap_ctrl #(
         c_nx             = c;
         t_nx             = t;
         k_nx             = k;
+        t_up_nx          = t_up;
+        t_dn_nx          = t_dn;
         k_valid_nx       = k_valid;
         k_tried_nx       = k_tried;
         wait_count_nx    = wait_count;
@@ -257,14 +331,14 @@ module ametap_ctrl #(
         hist_len_nx      = hist_len;
         same_run_nx      = same_run;
         end_pushes_nx    = end_pushes;
-        k_phase_nx       = k_phase;
+        part_nx          = part;
         k_raise_nx       = k_raise;
         walk_up_nx       = walk_up;
         walk_first_nx    = walk_first;
-        walk_turned_nx   = walk_turned;
         walk_pos_nx      = walk_pos;
-        turn_pos_nx      = turn_pos;
-        first_balance_nx = first_balance;
+        rev_count_nx     = rev_count;
+        rev_sum_nx       = rev_sum;
+        first_sum_nx     = first_sum;
         next_unit_nx     = next_unit;
         walk_steps_nx    = walk_steps;
         unit_c_nx        = unit_c;
@@ -274,13 +348,22 @@ module ametap_ctrl #(
         cal_fail_nx      = cal_fail;
         step_up          = 1'b0;
         walk_step        = 1'b0;
+        walk_stuck       = 1'b0;
         walk_from        = next_unit;
-        found            = 1'b0;
+        walk_mask        = 4'b1111;
         walk_unit        = next_unit;
+        found            = 1'b0;
+        turn             = 1'b0;
         k_end            = 1'b0;
         k_start          = 1'b0;
         balance          = '0;
-        k_twice          = '0;
+        k_eight          = '0;
+        balanced         = 1'b0;
+        anchored         = 1'b0;
+        crossed          = 1'b0;
+        try_up           = 1'b0;
+        try_dn           = 1'b0;
+        u_late           = '0;
         turns            = 0;
         flip             = 1'b0;
         raise_ok         = 1'b0;
@@ -356,10 +439,10 @@ module ametap_ctrl #(
             end
 
             // Fine tracking: one step of all four units per majority decision, handover at the
-            // fine ends with K. lock needs 4 reversals in the last 8 steps; while K is not
-            // measured and one unit's coarse step fits, that balance starts the K walk instead.
-            // lol: 8 steps one way after lock, kept until run falls. Three decisions in a row
-            // past an end of the combined code raise cal_fail and hold the codes.
+            // fine ends to the targets the trials found. lock needs 4 reversals in the last 8
+            // steps; while K is not measured and one unit's coarse step fits, that balance
+            // starts the walk. lol: 8 steps one way after lock, kept until run falls. Three
+            // decisions in a row past an end of the combined code raise cal_fail and hold.
             S_TRACK: begin
                 if (decide) begin
                     if ((dir && c == C_MAX && t == T_MAX) || (!dir && c == '0 && t == '0)) begin
@@ -372,13 +455,11 @@ module ametap_ctrl #(
                         end
                     end else begin
                         end_pushes_nx = '0;
-                        // A handover is one step, not a zero step: up to (c + 1, 17 - K), down
-                        // to (c - 1, K - 1), so an error of K under one code never steps back.
                         if (dir) begin
-                            if (t == T_MAX) begin c_nx = c + 5'd1; t_nx = T_MAX + 5'd1 - k; end
+                            if (t == T_MAX) begin c_nx = c + 5'd1; t_nx = t_up; end
                             else            t_nx = t + 5'd1;
                         end else begin
-                            if (t == '0)    begin c_nx = c - 5'd1; t_nx = k - 5'd1; end
+                            if (t == '0)    begin c_nx = c - 5'd1; t_nx = t_dn; end
                             else            t_nx = t - 5'd1;
                         end
 
@@ -390,7 +471,8 @@ module ametap_ctrl #(
                         else
                             same_run_nx = 4'd1;
 
-                        // One unit's coarse step must fit the fine codes the walk needs.
+                        // The four units must hold K single-unit steps (K at most 12 before it
+                        // is measured) with two codes a unit to spare; raise where both fit.
                         raise_ok = (t_nx >= ROOM) && (c_nx < C_MAX);
                         lower_ok = (c_nx > '0) && (t_nx <= T_MAX - ROOM);
 
@@ -399,7 +481,7 @@ module ametap_ctrl #(
                             lock_nx = 1'b0;
                         end else if (turns >= LOCK_REV) begin
                             // The first balance raises lock and, while K is unmeasured, starts the
-                            // K walk; the walk moves master units alone and leaves the slave.
+                            // walk; the walk moves master units alone and leaves the slave.
                             lock_nx = 1'b1;
                             if (!lock && !k_valid && !k_tried && (raise_ok || lower_ok)) begin
                                 k_start    = 1'b1;
@@ -410,54 +492,72 @@ module ametap_ctrl #(
                 end
             end
 
-            // K: find the balance with single-unit steps, move U1's coarse code by one, find
-            // the balance again; K is the single-unit steps between the two balances. Each
-            // balance is the middle of its dither, halfway between the positions of its first
-            // two reversals; a reversal steps back the unit that moved last.
+            // The walk. Balances: single-unit steps from the four units in turn; each balance is
+            // the mean of the positions of its first eight reversals, a reversal stepping back the
+            // unit that moved last. K is the count between the balance at the lock code and the
+            // balance with U1 one coarse code away. Trials: U1 at one fine end, U2..U4 walk to the
+            // first reversal and hold its early (up) or late (down) side; then U1 alone walks from
+            // the next coarse code to the first reversal, which names the handover's target.
             S_KMEAS: begin
                 if (decide) begin
-                    if (walk_first || dir == walk_up) begin
-                        walk_step = 1'b1;
-                        step_up   = dir;
-                        walk_from = next_unit;
-                    end else if (!walk_turned) begin
-                        walk_step      = 1'b1;
-                        step_up        = dir;
-                        walk_from      = next_unit - 2'd1;
-                        walk_turned_nx = 1'b1;
-                        turn_pos_nx    = walk_pos;
-                    end else begin
-                        balance        = 8'(turn_pos) + 8'(walk_pos);
-                        walk_turned_nx = 1'b0;
-                        if (!k_phase) begin
-                            first_balance_nx = balance;
-                            k_phase_nx       = 1'b1;
-                            walk_first_nx    = 1'b1;
-                            walk_steps_nx    = '0;
-                            unit_c_nx[0]     = k_raise ? unit_c[0] + 5'd1 : unit_c[0] - 5'd1;
-                        end else begin
-                            // Twice the count; K is the count rounded to the nearest code, so a
-                            // handover moves the line by half to one and a half fine codes.
-                            k_twice = k_raise ? first_balance - balance : balance - first_balance;
-                            if (k_twice > $signed({2'b00, K_MIN, 1'b0}) &&
-                                k_twice <= $signed({2'b00, T_MAX, 1'b0}) + 8'sd1) begin
-                                k_nx       = 5'((k_twice + 8'sd1) >>> 1);
-                                k_valid_nx = 1'b1;
+                    turn = !walk_first && (dir != walk_up);
+                    case (part)
+                        P_BAL1, P_BAL2: begin
+                            if (!turn) begin
+                                walk_step = 1'b1;
+                                step_up   = dir;
+                            end else if (rev_count != 3'(REVERSALS - 1)) begin
+                                rev_count_nx = rev_count + 3'd1;
+                                rev_sum_nx   = rev_sum + $signed({{3{walk_pos[6]}}, walk_pos});
+                                walk_step    = 1'b1;
+                                step_up      = dir;
+                                walk_from    = next_unit - 2'd1;
+                            end else begin
+                                balance  = rev_sum + $signed({{3{walk_pos[6]}}, walk_pos});
+                                balanced = 1'b1;
                             end
-                            k_end = 1'b1;
                         end
-                    end
+                        P_UP_ANCHOR, P_DN_ANCHOR: begin
+                            walk_mask = 4'b1110;
+                            if (!turn) begin
+                                walk_step = 1'b1;
+                                step_up   = dir;
+                            end else begin
+                                // the early side for the up trial, the late side for the down
+                                anchored = 1'b1;
+                                if (dir != (part == P_UP_ANCHOR)) begin
+                                    walk_step = 1'b1;
+                                    step_up   = dir;
+                                    walk_from = next_unit - 2'd1;
+                                end
+                            end
+                        end
+                        P_UP_WALK, P_DN_WALK: begin
+                            walk_mask = 4'b0001;
+                            walk_from = 2'd0;
+                            if (!turn) begin
+                                walk_step = 1'b1;
+                                step_up   = dir;
+                            end else begin
+                                crossed = 1'b1;
+                                u_late  = walk_up ? unit_t[0] : unit_t[0] + 5'd1;
+                            end
+                        end
+                        default: ;                      // P_SETUP lasts one cycle
+                    endcase
                 end
 
+                // one single-unit step
                 if (walk_step) begin
                     for (int i = 0; i < 4; i++)
-                        if (!found && (step_up ? unit_t[2'(walk_from + i)] < T_MAX
-                                                : unit_t[2'(walk_from + i)] != '0)) begin
+                        if (!found && walk_mask[2'(walk_from + i)] &&
+                            (step_up ? unit_t[2'(walk_from + i)] < T_MAX
+                                     : unit_t[2'(walk_from + i)] != '0)) begin
                             found     = 1'b1;
                             walk_unit = 2'(walk_from + i);
                         end
                     if (!found || walk_steps == 5'(WALK_MAX - 1)) begin
-                        k_end = 1'b1;               // out of range: K stays
+                        walk_stuck = 1'b1;          // out of range: this part ends unmeasured
                     end else begin
                         unit_t_nx[walk_unit] = step_up ? unit_t[walk_unit] + 5'd1
                                                        : unit_t[walk_unit] - 5'd1;
@@ -467,6 +567,103 @@ module ametap_ctrl #(
                         walk_up_nx           = step_up;
                         walk_first_nx        = 1'b0;
                     end
+                end
+
+                // the end of a part
+                case (part)
+                    P_BAL1: begin
+                        if (walk_stuck) k_end = 1'b1;               // K stays unmeasured
+                        else if (balanced) begin
+                            // U1 one coarse code away, and the four units JUMP fine codes back
+                            // towards the new balance, short of it for any K over 8
+                            first_sum_nx = balance;
+                            part_nx      = P_BAL2;
+                            unit_c_nx[0] = k_raise ? unit_c[0] + 5'd1 : unit_c[0] - 5'd1;
+                            if (jump_fits) begin
+                                for (int i = 0; i < 4; i++)
+                                    unit_t_nx[i] = k_raise ? unit_t[i] - JUMP : unit_t[i] + JUMP;
+                                walk_pos_nx = k_raise ? walk_pos - 7'(4 * JUMP)
+                                                      : walk_pos + 7'(4 * JUMP);
+                            end
+                        end
+                    end
+                    P_BAL2: begin
+                        if (walk_stuck) k_end = 1'b1;
+                        else if (balanced) begin
+                            // Eight times the count; K is the count rounded to the nearest
+                            // code, a half to the even code.
+                            k_eight = k_raise ? first_sum - balance : balance - first_sum;
+                            if (k_eight > $signed({2'b00, K_MIN, 3'b000}) &&
+                                k_eight <= $signed({2'b00, T_MAX, 3'b000}) + 10'sd3) begin
+                                k_nx       = k_eight[7:3] + 5'(k_eight[2] &
+                                             (k_eight[1] | k_eight[0] | k_eight[3]));
+                                k_valid_nx = 1'b1;
+                                part_nx    = P_SETUP;
+                            end else begin
+                                k_end = 1'b1;
+                            end
+                        end
+                    end
+                    P_UP_ANCHOR, P_DN_ANCHOR: begin
+                        if (walk_stuck) begin
+                            try_dn = (part == P_UP_ANCHOR);
+                            k_end  = (part == P_DN_ANCHOR);
+                        end else if (anchored) begin
+                            // U1 to its next coarse code, at the fine code a zero step would take
+                            if (part == P_UP_ANCHOR) begin
+                                part_nx      = P_UP_WALK;
+                                unit_c_nx[0] = c + 5'd1;
+                                unit_t_nx[0] = T_MAX + 5'd1 - k;
+                            end else begin
+                                part_nx      = P_DN_WALK;
+                                unit_c_nx[0] = c - 5'd1;
+                                unit_t_nx[0] = k - 5'd1;
+                            end
+                        end
+                    end
+                    P_SETUP: try_up = 1'b1;     // K in its register for the trials
+                    default: begin                  // P_UP_WALK, P_DN_WALK
+                        // One code past the crossing: each decision beside it holds a reading
+                        // of its own code, so both codes lie within the detector's band of the
+                        // balance, and one code more clears a pair read the wrong way round.
+                        if (crossed && part == P_UP_WALK && u_late < T_MAX - K_MIN + 5'd1)
+                            t_up_nx = u_late + 5'd1;
+                        if (crossed && part == P_DN_WALK && u_late > K_MIN)
+                            t_dn_nx = u_late - 5'd2;
+                        if (walk_stuck || crossed) begin
+                            try_dn = (part == P_UP_WALK);
+                            k_end  = (part == P_DN_WALK);
+                        end
+                    end
+                endcase
+
+                // the next trial, from the common code; a trial that does not fit is skipped
+                if (try_up && !up_fits) try_dn = 1'b1;
+                if (try_dn && !dn_fits) k_end  = 1'b1;
+                if (try_up && up_fits) begin
+                    part_nx      = P_UP_ANCHOR;
+                    unit_c_nx[0] = c;
+                    unit_t_nx[0] = T_MAX;
+                    {unit_c_nx[1], unit_t_nx[1]} = up_c2[9:0];
+                    {unit_c_nx[2], unit_t_nx[2]} = up_c3[9:0];
+                    unit_c_nx[3] = c;
+                    unit_t_nx[3] = t;
+                end else if (try_dn && dn_fits) begin
+                    part_nx      = P_DN_ANCHOR;
+                    unit_c_nx[0] = c;
+                    unit_t_nx[0] = '0;
+                    {unit_c_nx[1], unit_t_nx[1]} = dn_c2[9:0];
+                    {unit_c_nx[2], unit_t_nx[2]} = dn_c3[9:0];
+                    unit_c_nx[3] = c;
+                    unit_t_nx[3] = t;
+                end
+                if (part_nx != part) begin
+                    walk_first_nx = 1'b1;
+                    walk_steps_nx = '0;
+                    rev_count_nx  = '0;
+                    rev_sum_nx    = '0;
+                    next_unit_nx  = (part_nx == P_UP_ANCHOR || part_nx == P_DN_ANCHOR) ? 2'd1
+                                                                                       : 2'd0;
                 end
                 if (k_end) st_nx = S_TRACK;
             end
@@ -479,15 +676,21 @@ module ametap_ctrl #(
             end
         endcase
 
+        // The walk starts from the common code the lock decision set.
         if (k_start) begin
-            st_nx          = S_KMEAS;
-            k_tried_nx     = 1'b1;
-            k_phase_nx     = 1'b0;
-            walk_first_nx  = 1'b1;
-            walk_turned_nx = 1'b0;
-            walk_pos_nx    = '0;
-            walk_steps_nx  = '0;
-            next_unit_nx   = '0;
+            st_nx         = S_KMEAS;
+            k_tried_nx    = 1'b1;
+            part_nx       = P_BAL1;
+            walk_first_nx = 1'b1;
+            walk_pos_nx   = '0;
+            walk_steps_nx = '0;
+            rev_count_nx  = '0;
+            rev_sum_nx    = '0;
+            next_unit_nx  = '0;
+            for (int i = 0; i < 4; i++) begin
+                unit_c_nx[i] = c_nx;
+                unit_t_nx[i] = t_nx;
+            end
         end
 
         // mode entries
@@ -495,7 +698,7 @@ module ametap_ctrl #(
             reads_nx    = '0;
             reads_up_nx = '0;
         end
-        if (st_nx == S_KMEAS && k_phase_nx != k_phase) begin
+        if (st_nx == S_KMEAS && part_nx != part) begin
             reads_nx    = '0;
             reads_up_nx = '0;
         end
@@ -510,10 +713,13 @@ module ametap_ctrl #(
             same_run_nx   = '0;
             end_pushes_nx = '0;
         end
-        if (st_nx == S_TRACK && st == S_KMEAS) end_pushes_nx = '0;
+        if (st_nx == S_TRACK && st == S_KMEAS) begin
+            end_pushes_nx = '0;
+            part_nx       = P_BAL1;
+        end
         if (st_nx == S_SEARCH || st_nx == S_CHECK) lock_nx = 1'b0;
 
-        // The four units share the common code outside the K walk.
+        // The four units share the common code outside the walk.
         if (st_nx != S_KMEAS) begin
             for (int i = 0; i < 4; i++) begin
                 unit_c_nx[i] = c_nx;
@@ -526,15 +732,17 @@ module ametap_ctrl #(
     // trim and slave word
     // ------------------------------------------------------------------------
     // The applied trim moves one code per cycle towards the register, but not on an edge that
-    // moves the master's common code, so the slave's combined code moves at most one code a
-    // cycle while tracking. The slave follows in hold and after cal_fail too.
+    // moves the master's common code, so the slave moves at most one step (a fine code, or a
+    // carry by the handovers' rule) a cycle while tracking. The slave follows in hold and after
+    // cal_fail too.
     logic signed [4:0] trim_applied_nx;
     logic [10:0]       slave_nx;
     always_comb begin
         trim_applied_nx = trim_applied;
         if (c_nx == c && t_nx == t && trim_applied != trim_f)
             trim_applied_nx = (trim_applied < trim_f) ? trim_applied + 5'sd1 : trim_applied - 5'sd1;
-        slave_nx = slave_code(c_nx, t_nx, trim_applied_nx, k_nx, k_valid_nx);
+        slave_nx = slave_code(c_nx, t_nx, trim_applied_nx, t_up_nx, t_dn_nx,
+                              k_valid_nx && st_nx != S_KMEAS);
     end
 
     // ------------------------------------------------------------------------
@@ -550,6 +758,8 @@ module ametap_ctrl #(
             k             <= K_RESET;
             k_valid       <= 1'b0;
             k_tried       <= 1'b0;
+            t_up          <= T_HAND;
+            t_dn          <= T_HAND;
             wait_count    <= '0;
             seen_early    <= 1'b0;
             reads         <= '0;
@@ -558,14 +768,14 @@ module ametap_ctrl #(
             hist_len      <= '0;
             same_run      <= '0;
             end_pushes    <= '0;
-            k_phase       <= 1'b0;
+            part          <= P_BAL1;
             k_raise       <= 1'b0;
             walk_up       <= 1'b0;
             walk_first    <= 1'b0;
-            walk_turned   <= 1'b0;
             walk_pos      <= '0;
-            turn_pos      <= '0;
-            first_balance <= '0;
+            rev_count     <= '0;
+            rev_sum       <= '0;
+            first_sum     <= '0;
             next_unit     <= '0;
             walk_steps    <= '0;
             read_tag      <= '0;
@@ -600,6 +810,8 @@ module ametap_ctrl #(
             k             <= k_nx;
             k_valid       <= k_valid_nx;
             k_tried       <= k_tried_nx;
+            t_up          <= t_up_nx;
+            t_dn          <= t_dn_nx;
             wait_count    <= wait_count_nx;
             seen_early    <= seen_early_nx;
             reads         <= reads_nx;
@@ -608,14 +820,14 @@ module ametap_ctrl #(
             hist_len      <= hist_len_nx;
             same_run      <= same_run_nx;
             end_pushes    <= end_pushes_nx;
-            k_phase       <= k_phase_nx;
+            part          <= part_nx;
             k_raise       <= k_raise_nx;
             walk_up       <= walk_up_nx;
             walk_first    <= walk_first_nx;
-            walk_turned   <= walk_turned_nx;
             walk_pos      <= walk_pos_nx;
-            turn_pos      <= turn_pos_nx;
-            first_balance <= first_balance_nx;
+            rev_count     <= rev_count_nx;
+            rev_sum       <= rev_sum_nx;
+            first_sum     <= first_sum_nx;
             next_unit     <= next_unit_nx;
             walk_steps    <= walk_steps_nx;
             read_tag      <= mode_tag;

@@ -72,6 +72,11 @@ module rtl_ctrl_tb;
         return D0 + c * STEP + t * LSB;
     endfunction
 
+    function automatic bit units_common();
+        return c_m1 == c_m2 && c_m1 == c_m3 && c_m1 == c_m4 &&
+               t_m1 == t_m2 && t_m1 == t_m3 && t_m1 == t_m4;
+    endfunction
+
     function automatic real phase_err(input real d);     // d - nearest multiple of T
         real phi;
         phi = d - tper * $floor(d / tper);
@@ -150,12 +155,13 @@ module rtl_ctrl_tb;
     // bookkeeping at each clk_div edge
     // ------------------------------------------------------------------------
     // Steps are counted on the line delay in fine LSB of one unit, so a handover counts as the
-    // step it makes in delay. Common steps are tracked on the common code's delay.
+    // step it makes in delay, and only while the four units share one code (the walk after the
+    // first lock moves them apart). Common steps are tracked on the common code's delay.
     int  cyc, lock_cyc, cal_cyc, nsteps, nrev, lastdir, kmeas_cyc;
     real u_min, u_max, u_prev, s_prev, m_prev;
     real worst_back;
     int  worst_slave_jump, trim_dir;
-    bit  went_zero, ld_bad, slave_bad, trim_back;
+    bit  went_zero, ld_bad, slave_bad, trim_back, was_common;
     logic [4:0] prev_cs, prev_ts, prev_cm, prev_tm, prev_k;
     logic prev_ld;
     always @(posedge clk) if (rst_n && started) begin : watch
@@ -170,7 +176,7 @@ module rtl_ctrl_tb;
         if (k_bin != prev_k && kmeas_cyc < 0) kmeas_cyc = cyc;
         if (c_m_bin == 0 && t_m_bin == 0) went_zero = 1;
         if (u != u_prev) begin
-            if (lock_cyc >= 0) begin
+            if (lock_cyc >= 0 && was_common && units_common()) begin
                 if (u < u_min) u_min = u;
                 if (u > u_max) u_max = u;
                 nsteps++;
@@ -179,6 +185,7 @@ module rtl_ctrl_tb;
             lastdir = (u > u_prev) ? 1 : -1;
         end
         u_prev = u;
+        was_common = units_common();
         // a common step moves the common delay its way (a handover by K_TRUE - K LSB)
         if ({c_m_bin, t_m_bin} != {prev_cm, prev_tm} && lock_cyc >= 0) begin
             real dm;
@@ -191,11 +198,19 @@ module rtl_ctrl_tb;
         // ld toggles exactly when the slave word changes; at most one code a cycle from trim
         if (((c_s_bin != prev_cs) || (t_s_bin != prev_ts)) != (ld != prev_ld)) ld_bad = 1;
         if (c_s_bin != therm_value(c_s) || t_s_bin != therm_value(t_s)) slave_bad = 1;
-        // with the master still, the slave moves one combined code a cycle, the trim's way
+        // With the master still, the slave moves one step a cycle, the trim's way: one fine code,
+        // or a carry between a fine end and the neighbouring coarse code, (c, 16) and (c + 1, t)
+        // or (c, 0) and (c - 1, t), either way. j counts the steps of a move.
         if ({c_m_bin, t_m_bin} == {prev_cm, prev_tm} && d_slave != s_prev) begin
             int j;
-            j = (c_s_bin * k_bin + t_s_bin) - (prev_cs * k_bin + prev_ts);
-            if (j < 0) j = -j;
+            if (c_s_bin == prev_cs)
+                j = (t_s_bin > prev_ts) ? t_s_bin - prev_ts : prev_ts - t_s_bin;
+            else if (c_s_bin == prev_cs + 1 && (prev_ts == NF || t_s_bin == 0))
+                j = 1;
+            else if (c_s_bin + 1 == prev_cs && (prev_ts == 0 || t_s_bin == NF))
+                j = 1;
+            else
+                j = 99;
             if (j > worst_slave_jump) worst_slave_jump = j;
             if (trim_dir * (d_slave - s_prev) <= 0.0) trim_back = 1;
         end
@@ -227,7 +242,7 @@ module rtl_ctrl_tb;
         @(posedge clk);
         #(tper * 8.0 * phase);
         cyc = 0; lock_cyc = -1; cal_cyc = -1; kmeas_cyc = -1; nsteps = 0; nrev = 0; lastdir = 0;
-        u_min = 1.0e9; u_max = -1.0e9; u_prev = -1.0e9; went_zero = 0; ld_bad = 0;
+        u_min = 1.0e9; u_max = -1.0e9; u_prev = -1.0e9; went_zero = 0; ld_bad = 0; was_common = 0;
         slave_bad = 0; worst_back = 0.0; worst_slave_jump = 0; trim_dir = 0; trim_back = 0;
         prev_cs = c_s_bin; prev_ts = t_s_bin; prev_ld = ld; prev_cm = 0; prev_tm = 0;
         prev_k = k_bin; s_prev = d_slave; m_prev = D0;
@@ -240,8 +255,9 @@ module rtl_ctrl_tb;
         failures++;
     endtask
 
-    // Locked at one period: the line within 4 LSB (of the line) of T; K within two codes under
-    // the line's and half a code over.
+    // Locked at one period: the line within 4 LSB (of the line) of T; K within 1.5 codes of the
+    // line's (the logic bench's bound: the count is unbiased, each balance known to the
+    // detector's band).
     task automatic check_locked(input string name, input int max_lock_cyc, input bit k_needed);
         real e, kerr;
         e = d_line - tper;
@@ -257,7 +273,7 @@ module rtl_ctrl_tb;
         if (nsteps < 8) fail(name, $sformatf("only %0d steps after lock: not tracking", nsteps));
         if (nrev * 2 < nsteps) fail(name, $sformatf("%0d reversals in %0d steps: not dithering", nrev, nsteps));
         if (u_max - u_min > 3.5 * 4.0) fail(name, $sformatf("dither spans %.2f unit LSB", u_max - u_min));
-        if (k_needed && (kerr <= -2.0 || kerr > 0.5))
+        if (k_needed && (kerr < -1.5 || kerr > 1.5))
             fail(name, $sformatf("K %0d against the line's %.2f", k_bin, K_TRUE));
         if (ld_bad) fail(name, "ld did not toggle exactly with the slave word");
         if (slave_bad) fail(name, "slave readback differs from the slave word");
@@ -322,14 +338,14 @@ module rtl_ctrl_tb;
         // preset two fine codes below lock (476 MHz): kept by the period check
         lock_code(2100.0, lc, lt);
         start_case(2100.0, 1, lc, lt - 2, 0, 0.90);
-        repeat (180) @(posedge clk);
+        repeat (220) @(posedge clk);
         #2;
         if (went_zero && c_m_bin == 0) fail("preset_below", "the preset was rejected");
         check_locked("preset_below", 160, 1);
 
         // preset three fine codes above lock
         start_case(2100.0, 1, lc, lt + 3, 0, 0.99);
-        repeat (180) @(posedge clk);
+        repeat (220) @(posedge clk);
         #2 check_locked("preset_above", 160, 1);
 
         // codes stored at 400 MHz, preset at 600 MHz: rejected, full search, lock at T
@@ -385,12 +401,12 @@ module rtl_ctrl_tb;
             if (off_dn <= -18.0 || off_dn > -15.5)
                 fail("trim", $sformatf("trim -16 moved the slave %.2f LSB", off_dn));
             if (worst_slave_jump > 1)
-                fail("trim", $sformatf("the slave moved %0d combined codes in one cycle", worst_slave_jump));
+                fail("trim", $sformatf("the slave moved %0d steps in one cycle", worst_slave_jump));
             if (trim_back) fail("trim", "a trim step moved the slave against the trim");
             if (ld_bad) fail("trim", "ld did not toggle exactly with the slave word");
             if (trim_sat) fail("trim", "trim_sat raised away from the ends");
             if (!lock || lol || cal_fail) fail("trim", "the master lost lock");
-            $display("CASE trim: K %0d, slave %.2f LSB from the master at +15, %.2f at -16, largest slave move %0d code a cycle",
+            $display("CASE trim: K %0d, slave %.2f LSB from the master at +15, %.2f at -16, largest slave move %0d step a cycle",
                      k_bin, off_up, off_dn, worst_slave_jump);
         end
         trim_v = 0;

@@ -15,3 +15,6 @@ the second, and the balance is halfway between the two reversal positions. An ov
 both reversals and leaves the middle. A reversal steps back the unit that moved last, so the
 dither is between the same two states. The same case then measured K = 10 and the slave moved
 15.67 LSB for +15. Cost: one or two decisions (3 to 6 clk_div cycles) at each end.
+
+**Since.** A balance is now the mean of its first eight reversals, and K the count rounded to
+the nearest code (note 'rtl-k-count-high').

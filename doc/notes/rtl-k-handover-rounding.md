@@ -16,3 +16,7 @@ K: a handover steps back by half a fine code at most, and on average moves one c
 was commanded, as an ordinary step does. The same bench then passed its handover case at every
 corner table. Cost: a trim that carries is long by up to two fine codes a carry (the Icarus
 bench's trim case: +15 gives 15.67 LSB with K = 10 against 10.67).
+
+**Superseded.** K no longer sets a handover: each handover's target comes from a trial on U1
+(note 'rtl-handover-trial'), and K is the count rounded to the nearest code (note
+'rtl-k-count-high').
