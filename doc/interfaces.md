@@ -56,7 +56,9 @@ step one unit alone when it measures K.
 - Every unit output, PD.ck, PD.d and each OBUF input presents exactly the unit-input load: an
   active NAND2 (other input at vdd) and a blocked NAND2 (other input at vss) of the forward NAND's
   size. No unit output carries anything else but its wire.
-- The receiver's four drivers are copies of the unit's output inverter into the same wire.
+- The receiver's four drivers are copies of the unit's output inverter into the same wire, fed by
+  one shared pre-driver that copies the fine stage at t = 8, so that their edge is a unit's output
+  edge at mid code.
 - `tap` is the OBUF's first-stage output. It falls when the buffer's input rises. In the clk90
   copy it clocks the retimer; in the clk0 copy it drives an identical copy of the retimer's clock
   input, so both buffers see the same load.
@@ -107,10 +109,12 @@ synchronised samples agree.
 - **Synchroniser.** Its first flop takes `up` on the falling edge of clk_div, so a code is read
   two edges after it is set and the search steps every 2 cycles as planned. Each reading carries
   the mode and whether the words changed since it was taken (doc/notes/rtl-sync-latency.md).
-- **Handover.** A handover goes up to (c + 1, 17 − K) and down to (c − 1, K − 1), one code past
-  the architecture's 16 − K and K. The planned handover is a zero step, so any error in K moves the
-  line the wrong way; one code further, an error of K under one code still moves it the commanded
-  way. K is the measured count rounded to the nearest code, and the slave's trim carries by the
-  same rule.
+- **Handover.** The planned handover to (c + 1, 16 − K) and (c − 1, K) is a zero step, so an
+  error in K, or fine steps at the end of the range larger than at the lock code, move the line the
+  wrong way. After K is measured, each handover is tried on U1 and lands one code past the first
+  code that reads the other way: up to (c + 1, t_up), down to (c − 1, t_dn), a step of one to two
+  fine codes. Before the trials both targets are 8. K is the mean of eight reversal positions at
+  each balance, rounded half to even, and the K walk lowers U1 where t < 5 (the architecture says
+  4). The slave's trim carries to the same targets (doc/notes/rtl-handover-trial.md).
 - **Lock before the K walk.** lock rises at the first balance, and the K walk follows with lock
   held: the walk moves master units alone, and the slave keeps the common code.
