@@ -148,6 +148,9 @@ def _deck(slots, corner, temp, period_ns):
     # Slot j: the source falls at s + 0.1 ns, the DUT's input rises about drv later and falls half
     # a period after. The code switch sw sits after the DUT's slowest guessed output fall, and the
     # next input edge comes a settling time after sw.
+    # The rising delay depends on how long the input was low, by up to 3 ps per ns at (15, 16)
+    # (doc/notes/unit-bench-low-time.md), so these slot lengths are part of the table: changing
+    # GUESS, the settling times or the period floor moves it.
     starts, sws, s = [], [], 0.0
     for j, (c, t) in enumerate(seq):
         guess = k * (g0 + gc * c + gt * t) * 1e-12
@@ -163,6 +166,8 @@ def _deck(slots, corner, temp, period_ns):
     for s in starts:
         src += [f"{s + 0.1e-9:.5e} {vdd}", f"{s + 0.1e-9 + edge:.5e} 0",
                 f"{s + 0.1e-9 + half:.5e} 0", f"{s + 0.1e-9 + half + edge:.5e} {vdd}"]
+    # The driver's fine code moves the DUT's delay by up to 17 ps, so the DUT has a unit at (0, 0)
+    # on either side and no other DUT in the deck (doc/notes/unit-bench-neighbours.md).
     low = " ".join(["vss"] * (N_C + N_T))
     names = [f"c{j}" for j in range(N_C)] + [f"t{i}" for i in range(N_T)]
     lines = [f"* unit delay table, {len(slots) - 1} slots", spice.header(corner, temp).rstrip(),
