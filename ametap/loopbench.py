@@ -53,7 +53,7 @@ OBUF_LOAD_FF = 8 * 2.970
 
 # ---- reference run ---------------------------------------------------------------------------
 REF_T0_NS = 1.0                 # first rising edge of the source
-REF_SEGMENTS = (3, 7, 8, 8)     # reference cycles: start-up, start code, lower code, upper code
+REF_SEGMENTS = (3, 5, 8, 8)     # reference cycles: start-up, start code, lower code, upper code
 SIGN_BAND_PS = 4.0              # detector readings within this of balance are not judged
 PHASE_AGREE_PS = 4.0            # settling and reference runs' master phase at the dither codes
 
@@ -240,7 +240,8 @@ def ref_figures(folder: Path, period_ns: float, vdd: float) -> dict:
         else:
             res["sign_start"] = loopcheck.sign_check(reads, phase, vdd, True, SIGN_BAND_PS)
     # the 90 degree edge once the slave's word has loaded (three slave edges after its toggle)
-    for name, (a, b) in windows.items():
+    for name in ("lower", "upper"):
+        a, b = windows[name]
         e = [(c90[(c90 > z)][0] - z) * 1000.0 - per * 250.0 for z in c0
              if a + 1.5 * per < z < b and np.any(c90 > z)]
         if len(e) < 2:

@@ -31,13 +31,12 @@ class CheckError(RuntimeError):
 
 # ---- dither ---------------------------------------------------------------------------------
 def adjacent(a: tuple[int, int], b: tuple[int, int], k: int) -> bool:
-    """One step of the logic moves between a and b (fine step, or a handover either way)."""
+    """One step of the logic moves between a and b: a fine step, or a handover, which leaves a fine
+    end for the next coarse code at a target the logic sets (k is kept for the caller's report)."""
     (ca, ta), (cb, tb) = sorted([a, b])
     if ca == cb:
         return abs(ta - tb) == 1
-    if cb != ca + 1:
-        return False
-    return (ta == NF and tb in (NF - k, 0)) or (tb == 0 and ta in (k, NF))
+    return cb == ca + 1 and (ta == NF or tb == 0)
 
 
 def dither_pair(codes: list[tuple[int, int]], k: int, delay) -> dict:

@@ -142,8 +142,8 @@ def _deck(slots, corner, temp, period_ns):
     g0, gc, gt = GUESS.get(name, GUESS["ss"])
     k = 0.85 if (cold and name == "ss") else 1.0
     half = period_ns * 1e-9 / 2
-    drv_lo = 0.75 * k * g0 * 1e-12         # source inverter and the driver unit at (0, 0),
-    drv_hi = 1.3 * k * (g0 + 40) * 1e-12   # bounds of its delay
+    drv_lo = 0.75 * k * g0 * 1e-12         # source inverter and the driver unit at (0, t),
+    drv_hi = 1.3 * k * (g0 + 40) * 1e-12   # bounds of its delay at t = 0
     seq = [code for code, _ in slots]
     # Slot j: the source falls at s + 0.1 ns, the DUT's input rises about drv later and falls half
     # a period after. The code switch sw sits after the DUT's slowest guessed output fall, and the
@@ -154,7 +154,7 @@ def _deck(slots, corner, temp, period_ns):
     starts, sws, s = [], [], 0.0
     for j, (c, t) in enumerate(seq):
         guess = k * (g0 + gc * c + gt * t) * 1e-12
-        sw = s + 0.1e-9 + drv_hi + half + 1.2 * guess + 0.05e-9
+        sw = s + 0.1e-9 + drv_hi + 1.3 * k * gt * t * 1e-12 + half + 1.2 * guess + 0.05e-9
         starts.append(s)
         sws.append(sw)
         nxt = seq[j + 1] if j + 1 < len(seq) else (c, t)
@@ -166,9 +166,11 @@ def _deck(slots, corner, temp, period_ns):
     for s in starts:
         src += [f"{s + 0.1e-9:.5e} {vdd}", f"{s + 0.1e-9 + edge:.5e} 0",
                 f"{s + 0.1e-9 + half:.5e} 0", f"{s + 0.1e-9 + half + edge:.5e} {vdd}"]
-    # The driver's fine code moves the DUT's delay by up to 17 ps, so the DUT has a unit at (0, 0)
-    # on either side and no other DUT in the deck (doc/notes/unit-bench-neighbours.md).
+    # The driver's fine code moves the DUT's delay by up to 17 ps (doc/notes/unit-bench-neighbours.md):
+    # the driver takes the DUT's fine code, as the unit ahead does in the master line, where every
+    # unit holds one code; its coarse code stays 0. No other DUT is in the deck.
     low = " ".join(["vss"] * (N_C + N_T))
+    driver = " ".join(["vss"] * N_C + [f"bt{i}" for i in range(N_T)])
     names = [f"c{j}" for j in range(N_C)] + [f"t{i}" for i in range(N_T)]
     lines = [f"* unit delay table, {len(slots) - 1} slots", spice.header(corner, temp).rstrip(),
              spice.netlist(parents=False).rstrip(), f".include {spice.BLOCKS / 'ametap_unit.sp'}",
@@ -179,8 +181,8 @@ def _deck(slots, corner, temp, period_ns):
              "XPS      s     a     vdd   vdd  sg13_lv_pmos w=2u l=0.13u ng=2",
              "XNS      s     a     vss   vss  sg13_lv_nmos w=1u l=0.13u ng=2",
              "Cws      s     vss   4f",
-             "* driver: a unit at (0, 0), its output carrying the DUT and the hop's wire",
-             f"XD       s     i     {low} vdd vss ametap_unit",
+             "* driver: a unit at (0, t), its output carrying the DUT and the hop's wire",
+             f"XD       s     i     {driver} vdd vss ametap_unit",
              "Cwi      i     vss   4f  $ unit-to-unit hop, as in the analog top"]
     # Code bits: slot j's value holds from the switch at the end of slot j-1.
     for n_idx, bit in enumerate(names):
@@ -388,3 +390,21 @@ def measure(corner=None, temp=None, folder=None, period_ns=2.0) -> dict:
     fig["_table"] = table
     fig["_fine_steps"] = fine_steps(table)
     return fig
+
+
+def measure_ends(corner=None, temp=None, folder=None, period_ns=2.0) -> dict:
+    """The delay rows' figures alone: d(0, 0) and the top two coarse codes at t = 16, as two
+    short tables (no walk between the ends)."""
+    folder = Path(folder) if folder else spice.workdir(f"unit_ends_{corner or spice.corner_name()}")
+    top = [(N_C - 2, N_T), (N_C - 1, N_T)]
+    with cf.ThreadPoolExecutor(max_workers=2) as ex:
+        low = ex.submit(_table, [(0, 0)], folder / "min", corner, temp, period_ns)
+        high = ex.submit(_table, top, folder / "max", corner, temp, period_ns)
+        (t_low, e_low), (t_high, e_high) = low.result(), high.result()
+    d = {**t_low, **t_high}
+    dmax = min(_get(d, N_C - 1, N_T))
+    step = max(_get(d, N_C - 1, N_T)[e] - _get(d, N_C - 2, N_T)[e] for e in (0, 1))
+    return {"unit.delay_min_ps": max(_get(d, 0, 0)), "unit.delay_max_ps": dmax,
+            "unit.delay_max_less_step_ps": dmax - step,
+            "unit.polarity_ok": min(e_low["polarity_ok"], e_high["polarity_ok"])}
+

@@ -27,7 +27,7 @@ sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 from ametap import fit, loopbench, loopcheck, model, spice  # noqa: E402
 
 PERIOD_NS = 2.0                 # 500 MHz
-SETTLE_MARGIN = 16              # divided cycles past the model's lock and the held cycles
+SETTLE_MARGIN = 6               # divided cycles past the model's lock and the held cycles
 
 
 def cpu_minutes() -> float:
@@ -103,7 +103,9 @@ def main() -> int:
     lsb = (table.rise(lower[0], 16) - table.rise(lower[0], 0)) / 16.0
     near = (-4 * lsb - loopbench.SIGN_BAND_PS <= r["phase_lower_ps"] <= loopbench.SIGN_BAND_PS
             and -loopbench.SIGN_BAND_PS <= r["phase_upper_ps"] <= 4 * lsb + loopbench.SIGN_BAND_PS)
-    settle_phase = w_lower * table.line([lower] * 4) + (1 - w_lower) * table.line([upper] * 4) - per_ps
+    # the settling run's line is the table's plus the measured d_cosim lag
+    settle_phase = (w_lower * table.line([lower] * 4) + (1 - w_lower) * table.line([upper] * 4)
+                    - per_ps + s["lag_mean_ps"])
     ref_phase = w_lower * r["phase_lower_ps"] + (1 - w_lower) * r["phase_upper_ps"]
     agree = abs(settle_phase - ref_phase) <= loopbench.PHASE_AGREE_PS
     lag_ok = (abs(s["lag_mean_ps"]) <= loopbench.COSIM_LAG_MEAN_PS

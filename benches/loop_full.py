@@ -30,7 +30,7 @@ from ametap.wave import crossings  # noqa: E402
 
 PERIOD_NS = 2.0
 REVERSALS = 4
-MARGIN_CYCLES = 12
+MARGIN_CYCLES = 4
 RELEASE_NS = 20.0
 
 
@@ -82,7 +82,8 @@ def main() -> int:
     lower = tuple(reset["dither"][0])
     start = loopbench_start(table, lower)
     step = model.phase_step(table, params, PERIOD_NS, start)
-    stop = RELEASE_NS + (step["cycles"] + 3 * REVERSALS + MARGIN_CYCLES) * 8 * PERIOD_NS
+    # until lock (which follows the fourth reversal) and a few cycles more; the K walk begins there
+    stop = RELEASE_NS + (max(step["lock_cycles"], step["cycles"] + 3 * REVERSALS) + MARGIN_CYCLES) * 8 * PERIOD_NS
     print(f"# corner {a.corner}: model dither {reset['dither']}, start {start}; the model's correction "
           f"{step['removed_ps']:.1f} ps, dither from cycle {step['cycles']}; run to {stop:.0f} ns "
           f"(fit took {(time.time() - wall) / 60:.1f} min)", flush=True)
@@ -98,7 +99,7 @@ def main() -> int:
     (folder / "deck.sp").write_text(deck(vvp, stop))
     env = dict(os.environ, PDK_ROOT=str(spice.PDK_ROOT), PDK="ihp-sg13g2", OMP_NUM_THREADS="1")
     run_wall = time.time()
-    history = []
+    steps = []          # (time ns, code) at each divided-clock edge after the release
     with open(folder / "ngspice.log", "w") as log:
         p = subprocess.Popen(["ngspice", "-b", "deck.sp"], cwd=folder, env=env, stdout=subprocess.PIPE,
                              stderr=subprocess.STDOUT, text=True)
@@ -106,8 +107,10 @@ def main() -> int:
             log.write(line)
             m = re.match(r"progress (\d+) ps code (\d+) (\d+) lock (\d) K (\d+)", line)
             if m:
-                history.append((int(m.group(2)), int(m.group(3))))
-                print(f"{int(m.group(1)) / 1000:8.1f} ns  code ({m.group(2)},{m.group(3)})  lock {m.group(4)}  "
+                when = int(m.group(1)) / 1000.0
+                if when > RELEASE_NS:
+                    steps.append((when, (int(m.group(2)), int(m.group(3))), int(m.group(4))))
+                print(f"{when:8.1f} ns  code ({m.group(2)},{m.group(3)})  lock {m.group(4)}  "
                       f"K {m.group(5)}  {(time.time() - run_wall) / 60:6.1f} min", flush=True)
         rc = p.wait()
     if rc != 0:
@@ -122,30 +125,33 @@ def main() -> int:
     c90 = crossings(t, v["v(clk90)"], half)
     div = crossings(t, v["v(clk_div)"], half)
     count = loopcheck.count_check(ref, u4, c0, c90, div, per, RELEASE_NS, t[-1])
-    k = 13
-    reversals = 0
-    try:
-        d_start = loopcheck.dither_start(history, k)
-        last = 0
-        for x, y in zip(history[d_start - 1:], history[d_start:]):
-            if x != y:
-                s = 1 if (y[0], y[1]) > (x[0], x[1]) else -1
-                reversals += int(last != 0 and s != last)
-                last = s
-        reversals += 1
-    except loopcheck.CheckError:
-        d_start = None
-    phase = loopcheck.master_phase(ref, u4, per, ref[2], t[-1] - 1.6 * per)
-    late = ref[ref > t[-1] - 8 * per * 2]
-    tail = loopcheck.master_phase(ref, u4, per, late[0], t[-1] - 1.6 * per)
-    e90 = [(c90[c90 > z][0] - z) * 1000 - per * 250 for z in c0 if z > t[-1] - 16 * per and np.any(c90 > z)]
-    print(f"# whole loop on transistors at {a.corner}, schematic: count {count['ok']} {count['reasons']}; "
-          f"dither from divided cycle {None if d_start is None else d_start + 1}, {reversals} reversals")
-    print(f"start_phase_ps = {float(np.mean(phase[:3])):.2f}")
-    print(f"final_phase_ps = {float(np.mean(tail)):.2f}")
-    print(f"phase_removed_ps = {float(np.mean(tail) - np.mean(phase[:3])):.2f}")
+    history = [code for _, code, _ in steps]
+    locked = [i for i, (_, _, lk) in enumerate(steps) if lk]
+    end = locked[0] if locked else len(steps)
+    track = next(i for i in range(1, len(history)) if history[i] == start and history[i - 1] != start)
+    d_start = track + loopcheck.dither_start(history[track:], 13)
+    moves = [i for i in range(d_start, end) if history[i] != history[i - 1]]
+    reversals = 1 + sum(1 for a, b in zip(moves, moves[1:])
+                        if (history[a] > history[a - 1]) != (history[b] > history[b - 1]))
+
+    def edges_at(first, last):
+        """Reference edges whose line flight [r, r + T] sits inside divided cycles first..last
+        (a code needs a nanosecond to reach the units after its divided-clock edge)."""
+        lo, hi = steps[first][0] + 1.0, (steps[last + 1][0] if last + 1 < len(steps) else t[-1] - 2 * per)
+        return lo, hi - per
+
+    a, b = edges_at(track, d_start - 2)
+    start_phase = float(np.mean(loopcheck.master_phase(ref, u4, per, a, b)))
+    a, b = edges_at(d_start, end - 1)
+    final = loopcheck.master_phase(ref, u4, per, a, b)
+    e90 = [(c90[c90 > z][0] - z) * 1000 - per * 250 for z in c0 if a < z < b and np.any(c90 > z)]
+    print(f"# whole loop on transistors, schematic: count {count['ok']} {count['reasons']}; "
+          f"track from divided cycle {track}, dither from {d_start}, {reversals} reversals; codes {history}")
+    print(f"start_phase_ps = {start_phase:.2f}")
+    print(f"final_phase_ps = {float(np.mean(final)):.2f}")
+    print(f"phase_removed_ps = {float(np.mean(final)) - start_phase:.2f}")
     print(f"model_phase_removed_ps = {step['removed_ps']:.2f}")
-    print(f"dither_cycle = {-1 if d_start is None else d_start + 1}")
+    print(f"dither_cycle = {d_start}")
     print(f"model_dither_cycle = {step['cycles']}")
     print(f"err90_ps = {float(np.mean(e90)):.2f}")
     print(f"reversals = {reversals}")

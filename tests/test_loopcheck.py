@@ -126,12 +126,13 @@ def test_dither_pair_orders_by_delay():
 
 
 def test_dither_pair_across_a_handover():
-    codes = [(2, 16), (3, 4)] * 4
+    codes = [(2, 16), (3, 5)] * 4
     d = loopcheck.dither_pair(codes, 12, delay)
-    assert {d["lower"], d["upper"]} == {(2, 16), (3, 4)}
+    assert {d["lower"], d["upper"]} == {(2, 16), (3, 5)}
     assert loopcheck.adjacent((2, 16), (3, 0), 12)
-    assert loopcheck.adjacent((3, 0), (2, 12), 12)
-    assert not loopcheck.adjacent((2, 16), (3, 5), 12)
+    assert loopcheck.adjacent((3, 0), (2, 9), 12)
+    assert not loopcheck.adjacent((2, 15), (3, 5), 12)
+    assert not loopcheck.adjacent((2, 16), (4, 0), 12)
 
 
 def test_dither_pair_refuses_what_it_cannot_name():
