@@ -61,6 +61,7 @@ ROOT = Path(__file__).resolve().parent.parent
 RTL = ROOT / "rtl" / "ametap_ctrl.sv"
 UNITS = 4
 NF = 16
+LOCK_RUN_LIMIT = 400     # divided cycles a run from reset may take to lock
 RISE, FALL = 1, 0
 
 
@@ -840,7 +841,7 @@ if _cocotb is not None:
         regs = dict(preset=1, c_init=int(preset[0]), t_init=int(preset[1])) if preset else {}
         bench = await open_bench(dut, table, params, job["period_ps"], seed=job["seed"], **regs)
         await bench.reset()
-        await bench.until(lambda r: r["lock"] or r["cal_fail"], 400)
+        await bench.until(lambda r: r["lock"] or r["cal_fail"], LOCK_RUN_LIMIT)
         await bench.settle()
         await bench.cycles(job.get("settle_cycles", 48))
         res = summarise(bench, preset)

@@ -99,23 +99,34 @@ def main() -> int:
     (folder / "deck.sp").write_text(deck(vvp, stop))
     env = dict(os.environ, PDK_ROOT=str(spice.PDK_ROOT), PDK="ihp-sg13g2", OMP_NUM_THREADS="1")
     run_wall = time.time()
-    steps = []          # (time ns, code) at each divided-clock edge after the release
     with open(folder / "ngspice.log", "w") as log:
         p = subprocess.Popen(["ngspice", "-b", "deck.sp"], cwd=folder, env=env, stdout=subprocess.PIPE,
                              stderr=subprocess.STDOUT, text=True)
         for line in p.stdout:
             log.write(line)
-            m = re.match(r"progress (\d+) ps code (\d+) (\d+) lock (\d) K (\d+)", line)
+            log.flush()
+            m = PROGRESS.match(line)
             if m:
-                when = int(m.group(1)) / 1000.0
-                if when > RELEASE_NS:
-                    steps.append((when, (int(m.group(2)), int(m.group(3))), int(m.group(4))))
+                when = int(m.group(1)) / 1e6
                 print(f"{when:8.1f} ns  code ({m.group(2)},{m.group(3)})  lock {m.group(4)}  "
                       f"K {m.group(5)}  {(time.time() - run_wall) / 60:6.1f} min", flush=True)
         rc = p.wait()
     if rc != 0:
         print(f"loop_full: ngspice exited {rc}", file=sys.stderr)
         return 1
+    return analyse(folder, start, step, vdd, run_wall)
+
+
+PROGRESS = re.compile(r"progress (\d+) [pf]s code (\d+) (\d+) lock (\d) K (\d+)")
+
+
+def analyse(folder: Path, start, step: dict, vdd: float, run_wall: float | None = None) -> int:
+    """The whole loop's figures from its run folder (ngspice.log and full.txt)."""
+    steps = []          # (time ns, code, lock) at each divided-clock edge after the release
+    for line in (folder / "ngspice.log").read_text().splitlines():
+        m = PROGRESS.match(line)
+        if m and int(m.group(1)) / 1e6 > RELEASE_NS:      # %0t prints femtoseconds
+            steps.append((int(m.group(1)) / 1e6, (int(m.group(2)), int(m.group(3))), int(m.group(4))))
     t, v = loopbench.read_wrdata(folder / "full.txt")
     t = t * 1e9
     half, per = vdd / 2, PERIOD_NS
@@ -134,19 +145,21 @@ def main() -> int:
     reversals = 1 + sum(1 for a, b in zip(moves, moves[1:])
                         if (history[a] > history[a - 1]) != (history[b] > history[b - 1]))
 
-    def edges_at(first, last):
-        """Reference edges whose line flight [r, r + T] sits inside divided cycles first..last
+    def window(first, last):
+        """Reference edges whose line flight [r, r + T] lies inside divided cycles first..last
         (a code needs a nanosecond to reach the units after its divided-clock edge)."""
-        lo, hi = steps[first][0] + 1.0, (steps[last + 1][0] if last + 1 < len(steps) else t[-1] - 2 * per)
+        lo = steps[first][0] + 1.0
+        hi = steps[last + 1][0] if last + 1 < len(steps) else t[-1] - 2 * per
         return lo, hi - per
 
-    a, b = edges_at(track, d_start - 2)
+    a, b = window(track, d_start - 2)
     start_phase = float(np.mean(loopcheck.master_phase(ref, u4, per, a, b)))
-    a, b = edges_at(d_start, end - 1)
+    a, b = window(d_start, end - 1)
     final = loopcheck.master_phase(ref, u4, per, a, b)
     e90 = [(c90[c90 > z][0] - z) * 1000 - per * 250 for z in c0 if a < z < b and np.any(c90 > z)]
     print(f"# whole loop on transistors, schematic: count {count['ok']} {count['reasons']}; "
-          f"track from divided cycle {track}, dither from {d_start}, {reversals} reversals; codes {history}")
+          f"track from divided cycle {track}, dither from {d_start}, lock at {end}, {reversals} reversals; "
+          f"codes {history}")
     print(f"start_phase_ps = {start_phase:.2f}")
     print(f"final_phase_ps = {float(np.mean(final)):.2f}")
     print(f"phase_removed_ps = {float(np.mean(final)) - start_phase:.2f}")
@@ -156,7 +169,8 @@ def main() -> int:
     print(f"err90_ps = {float(np.mean(e90)):.2f}")
     print(f"reversals = {reversals}")
     print(f"count_ok = {count['ok']}")
-    print(f"run_minutes = {(time.time() - run_wall) / 60:.1f}")
+    if run_wall is not None:
+        print(f"run_minutes = {(time.time() - run_wall) / 60:.1f}")
     return 0 if count["ok"] and reversals >= REVERSALS else 1
 
 

@@ -78,6 +78,13 @@ def main() -> int:
             return 2
         issues = problems(table, res, period)
         counts[mhz] = res["lock_cycles"] if not issues else None
+        if not res["locked"] and all(x in ("no lock", "cal_fail raised") for x in issues):
+            # Never locked (cal_fail holds the codes for good): the run's length is a lower bound
+            # on the lock time, and the figure fails the row as the design does.
+            counts[mhz] = model.LOCK_RUN_LIMIT
+            print(f"# {mhz} MHz: no lock within the model's {model.LOCK_RUN_LIMIT} cycles ({', '.join(issues)})")
+            print(f"lock_cycles_{mhz} = {model.LOCK_RUN_LIMIT}")
+            continue
         bad += [f"{mhz} MHz: {x}" for x in issues]
         if res["locked"]:
             print(f"# {mhz} MHz: lock after {res['lock_cycles']} cycles at {res['lock_code']}, "

@@ -40,7 +40,7 @@ module ref_top (
     // progress of a long run, one line a divided cycle, read by benches/loop_full.py
     always @(posedge din[3])
         begin
-            $display("progress %0t ps code %0d %0d lock %0b K %0d", $realtime, c_m_bin, t_m_bin, lock, k_bin);
+            $display("progress %0t fs code %0d %0d lock %0b K %0d", $realtime, c_m_bin, t_m_bin, lock, k_bin);
             $fflush;
         end
 endmodule

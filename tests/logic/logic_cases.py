@@ -228,6 +228,21 @@ async def preset_400_at_600(dut, corner):
 
 @cocotb.test()
 @cocotb.parametrize(corner=CORNERS)
+async def preset_flip_at_c_init(dut, corner):
+    """A preset whose short search first flips at c_init itself is rejected: the preset then lies
+    at or beyond 1.5 T at the present period (design review C4), whatever its fine code."""
+    table, params = corner_data(corner)
+    period = 1e6 / 600
+    c_flip = next(c for c in range(table.n_coarse) if table.line([(c, 0)] * 4) >= period + params.offset_ps)
+    preset = (c_flip, 12)
+    b2, _, _ = await locked(dut, corner, period, seed=37, preset=1, c_init=preset[0], t_init=preset[1])
+    outcome = model.preset_outcome(b2, preset)
+    assert outcome == "rejected", f"preset {preset} at 600 MHz, first flip at c = {c_flip}: {outcome}"
+    assert b2.cycles_since_release(b2.lock_row) <= LOCK_LIMIT
+
+
+@cocotb.test()
+@cocotb.parametrize(corner=CORNERS)
 async def preset_kept(dut, corner):
     """Codes two fine codes short of lock at the same period are kept after the check."""
     b, table, params = await locked(dut, corner, 2000.0, seed=23)
