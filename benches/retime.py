@@ -61,7 +61,7 @@ TMAX_PS = 10                     # largest time step
 
 # calibration: coarse codes swept and the slot length per corner (checked by the run)
 CAL_CMAX = {"ss": 4, "tt": 6, "ff": 10}
-CAL_SLOT_NS = {"ss": 3.2, "tt": 2.4, "ff": 2.6}
+CAL_SLOT_NS = {"ss": 3.6, "tt": 2.7, "ff": 2.8}  # the receiver with its pre-driver: 306 ps at ss
 CAL_LEAD_NS = {"ss": 0.7, "tt": 0.5, "ff": 0.4}    # code step ahead of its edge: the select settles
 CAL_TMAX_PS = 10
 
