@@ -55,7 +55,6 @@ OBUF_LOAD_FF = 8 * 2.970
 REF_T0_NS = 1.0                 # first rising edge of the source
 REF_SEGMENTS = (3, 5, 8, 8)     # reference cycles: start-up, start code, lower code, upper code
 SIGN_BAND_PS = 4.0              # detector readings within this of balance are not judged
-PHASE_AGREE_PS = 4.0            # settling and reference runs' master phase at the dither codes
 
 # ---- settling run ----------------------------------------------------------------------------
 SETTLE_T0_NS = 1.0
@@ -65,7 +64,6 @@ SETTLE_HELD = 8                 # divided cycles lock must be held
 BRIDGE_PS = 1.0 + 1.0           # adc_bridge and d_cosim output delays
 DAC_RISE_PS = 60.0
 COSIM_LAG_MAX_PS = 5.0
-COSIM_LAG_MEAN_PS = 1.0
 COSIM_REVERSAL = r"Error: time reversal \([^)]*\) in Icarus Shim VPI!"
 
 

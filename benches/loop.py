@@ -107,18 +107,28 @@ def main() -> int:
     settle_phase = (w_lower * table.line([lower] * 4) + (1 - w_lower) * table.line([upper] * 4)
                     - per_ps + s["lag_mean_ps"])
     ref_phase = w_lower * r["phase_lower_ps"] + (1 - w_lower) * r["phase_upper_ps"]
-    agree = abs(settle_phase - ref_phase) <= loopbench.PHASE_AGREE_PS
-    lag_ok = (abs(s["lag_mean_ps"]) <= loopbench.COSIM_LAG_MEAN_PS
-              and s["lag_max_ps"] <= loopbench.COSIM_LAG_MAX_PS and s["lag_edges"] >= 20)
+    # within a quarter of the master's step, so that the settling run's dither codes are the
+    # transistors' own
+    agree = abs(settle_phase - ref_phase) <= lsb
+    # The lag is bounded edge by edge (a rejected time step reaches back at most one step), and its
+    # mean is compensated above, in the settling run's phase.
+    lag_ok = s["lag_max_ps"] <= loopbench.COSIM_LAG_MAX_PS and s["lag_edges"] >= 20
     signs = all(r[f"sign_{n}"]["ok"] for n in ("start", "lower", "upper"))
     locked = int(s["locked"] == 1 and r["count"]["ok"] == 1 and signs and near and agree and lag_ok)
     static = w_lower * r["err90_lower_ps"] + (1 - w_lower) * r["err90_upper_ps"]
     power = w_lower * r["power_lower_mw"] + (1 - w_lower) * r["power_upper_mw"]
 
     # ---- model against the transistors on the phase step -----------------------------------
-    removed = ref_phase - r["phase_start_ps"]
+    # The correction runs from the start code to the code at which the line first turns back: its
+    # phase error removed and the divided cycles until the dither begins. The turning code is a
+    # dither code, which the reference run holds.
+    turn = s["history"][d_start - 1]
+    if turn not in (lower, upper) or tuple(step["turn_code"]) != turn:
+        raise spice.SimError(f"the correction turns at {turn} in the settling run and at "
+                             f"{step['turn_code']} in the model; the reference run holds {lower} and {upper}")
+    removed = r["phase_upper_ps" if turn == upper else "phase_lower_ps"] - r["phase_start_ps"]
     loop_cycles = d_start
-    err_phase = abs(step["removed_ps"] - removed) / abs(removed) * 100.0
+    err_phase = abs(step["turn_removed_ps"] - removed) / abs(removed) * 100.0
     err_cycles = abs(step["cycles"] - loop_cycles) / loop_cycles * 100.0
 
     print(f"# reference run (transistors): count {r['count']['ok']} {r['count']['reasons']}; "
@@ -127,7 +137,7 @@ def main() -> int:
           + ", ".join(f"{n} {r['sign_' + n]['ok']} {r['sign_' + n]['reasons']}" for n in ("start", "lower", "upper"))
           + f"; clk90-clk0-T/4 {r['err90_lower_ps']:+.2f} / {r['err90_upper_ps']:+.2f} ps")
     print(f"# settling run's line at the dither {settle_phase:+.2f} ps, reference run's {ref_phase:+.2f} ps")
-    print(f"# model: phase removed {step['removed_ps']:.1f} ps in {step['cycles']} cycles; "
+    print(f"# model: phase removed {step['turn_removed_ps']:.1f} ps to {turn} in {step['cycles']} cycles; "
           f"transistors: {removed:.1f} ps (reference run) in {loop_cycles} cycles (settling run)")
     figures = {
         "locked": locked,
@@ -146,7 +156,7 @@ def main() -> int:
         "static_error_signed_ps": static,
         "power_mw": power,
         "model_error_pct": max(err_phase, err_cycles),
-        "model_phase_removed_ps": step["removed_ps"],
+        "model_phase_removed_ps": step["turn_removed_ps"],
         "loop_phase_removed_ps": removed,
         "model_dither_cycles": step["cycles"],
         "loop_dither_cycles": loop_cycles,
