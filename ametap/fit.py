@@ -15,7 +15,7 @@
                                                                     and loads in the schematic
 
 The offset is the nominal one, as in the transistor loop the model is compared with; the pd
-bench's seeded mismatch samples (two here) give a sigma, printed beside it and not drawn from.
+bench's seeded mismatch samples are not run here (benches/pd.py gives their sigma, 24 seeds).
 """
 from __future__ import annotations
 
@@ -35,7 +35,7 @@ from ametap import model, spice, unitbench  # noqa: E402
 ROOT = spice.ROOT
 RESOLVE_SKEW_PS = 2.0     # the pd bench's resolve test skew, used when it does not print it
 NGSPICE_AT_ONCE = 2
-PD_SAMPLES = 2
+PD_SAMPLES = 0            # the model takes the nominal offset
 
 
 # ----------------------------------------------------------------------------
@@ -85,8 +85,6 @@ def unit_table(folder: Path, n_coarse: int) -> model.Table:
 
 
 def detector(folder: Path, corner: str) -> dict:
-    # The model takes the nominal offset, so two mismatch samples (the fewest that give a
-    # sigma, printed beside it) are enough here.
     fig, out, rc = run_bench("pd.py", folder, ["offset_ps", "resolve_ps"], corner,
                              args=("--samples", str(PD_SAMPLES)))
     skew = fig.get("resolve_skew_ps", RESOLVE_SKEW_PS)
@@ -96,9 +94,9 @@ def detector(folder: Path, corner: str) -> dict:
 
 
 def divider(folder: Path, corner: str) -> dict:
-    # the corner's own temperature only: the model runs there
+    # the corner's own temperature and 500 MHz only: the model runs there, and takes clock to q
     fig, out, rc = run_bench("div8.py", folder, ["cq_ps"], corner,
-                             args=("--temp", f"{spice.temp_of(corner):g}"))
+                             args=("--temp", f"{spice.temp_of(corner):g}", "--rate", "500"))
     return dict(cq_ps=fig["cq_ps"], exit=rc)
 
 
@@ -120,7 +118,7 @@ def fit(corner: str, folder: Path) -> tuple[model.Table, model.Params, dict]:
         corner=corner, offset_source="nominal",
         origin=dict(table="unit bench delay_table on the model's grid",
                     detector=f"pd bench (exit {pd['exit']}, budget_ok {pd['budget_ok']}), "
-                             f"offset sigma {pd['offset_sigma_ps']} ps",
+                             f"nominal, no mismatch samples",
                     divider=f"div8 bench (exit {dv['exit']})",
                     logic_cq="kit Liberty, sg13g2_dfrbp_1 CLK to Q",
                     obuf_pair="identical buffers, drivers and loads in the schematic"))

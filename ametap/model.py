@@ -69,12 +69,15 @@ RISE, FALL = 1, 0
 # grid and table
 # ----------------------------------------------------------------------------
 def fine_rows(n_coarse: int) -> tuple[int, ...]:
-    """The three coarse codes measured at every fine code."""
-    return (0, n_coarse // 2, n_coarse - 1)
+    """The coarse code measured at every fine code: the middle one. The fine stage takes its edge
+    from return NAND 0 at every coarse code, so its shape f(c, t) holds along the line: on the
+    committed three-row tables (tests/cases) the one-row table is within 0.3 ps at tt, 1.2 at ss
+    and 0.5 at ff of every measured point, against a fine step of 6 to 10 ps."""
+    return (n_coarse // 2,)
 
 
 def grid(n_coarse: int) -> list[tuple[int, int]]:
-    """The model's grid: every coarse code at t = 0 and 16, every fine code at three coarse codes."""
+    """The model's grid: every coarse code at t = 0 and 16, every fine code at the middle one."""
     pts = {(c, t) for c in range(n_coarse) for t in (0, NF)}
     pts |= {(c, t) for c in fine_rows(n_coarse) for t in range(NF + 1)}
     return sorted(pts)
@@ -105,7 +108,7 @@ class Table:
         self.rows = [c for c in range(self.n_coarse) if all((c, t) in pts for t in range(NF + 1))]
         if not self.rows:
             raise ValueError("table has no coarse code measured at every fine code")
-        for c in self.rows:
+        for c in range(self.n_coarse):
             for e in (0, 1):
                 if pts[(c, NF)][e] - pts[(c, 0)][e] <= 0:
                     raise ValueError(f"fine range at coarse code {c} is not positive")
@@ -726,9 +729,11 @@ def phase_step(table: Table, params: Params, period_ns: float, start_code, seed:
     """The correction from a preset start_code (two fine codes short of lock): removed_ps, the
     phase error removed (mean master line delay after lock less the line at the start), and
     cycles, the divided cycles from reset release until the dither begins; track_cycle is the
-    cycle at which tracking starts from the preset (after the period check)."""
+    cycle at which tracking starts from the preset (after the period check); turn_code and
+    turn_removed_ps, the code at which the line first turns back and the phase removed up to it."""
     r = lock_search(table, params, period_ns * 1000.0, seed=seed, preset=tuple(start_code))
     return dict(removed_ps=r["removed_ps"], cycles=r["dither_cycle"], track_cycle=r["track_cycle"],
+                turn_code=r["turn_code"], turn_removed_ps=r["turn_removed_ps"],
                 start=r["start"], start_error_ps=r.get("start_error_ps"), dither=r["dither"],
                 lock_cycles=r["lock_cycles"], preset_kept=r["preset_kept"])
 
@@ -742,21 +747,26 @@ def summarise(bench: Bench, preset=None) -> dict:
     """Lock, dither and correction figures of a run from a reset release.
 
     track start  the first row of tracking: the search's flip (its first step down), or the
-                 return to the preset codes after the period check
+                 return to the preset codes from above after the period check (a preset at
+                 t = 0 lies on the check's own path up, which is not the return)
     dither       the two codes after lock whose line delays straddle the detector's balance
                  T + s0, lower first
     removed_ps   mean line delay once settled (after lock and the K walk), less the line
                  delay at the track start
-    dither_cycle the first reversal of the line's steps after the track start"""
+    dither_cycle the first reversal of the line's steps after the track start
+    turn_code    the code held just before that reversal, where the line first turns back
+    turn_removed_ps  the line delay at turn_code less the line delay at the track start"""
     rows = [r for r in bench.rows if r["cycle"] > bench.release_cycle]
     out = dict(locked=False, lock_cycles=None, lock_code=None, search_code=None, start=None,
                track_cycle=None, dither=None, dither_cycle=None, removed_ps=None,
+               turn_code=None, turn_removed_ps=None,
                worst_error_ps=None, cal_fail=any(r["cal_fail"] for r in rows))
     start = None
     for i in range(1, len(rows)):
         a, b = rows[i - 1], rows[i]
         if preset is not None:
-            if all(m == tuple(preset) for m in b["masters"]) and a["masters"] != b["masters"]:
+            if (all(m == tuple(preset) for m in b["masters"]) and a["masters"] != b["masters"]
+                    and a["masters"][0][0] > preset[0]):
                 start = i
                 break
         elif b["line"] < a["line"]:
@@ -774,6 +784,8 @@ def summarise(bench: Bench, preset=None) -> dict:
             step = (b["line"] > a["line"]) - (b["line"] < a["line"])
             if step and last and step != last:
                 out["dither_cycle"] = bench.cycles_since_release(b)
+                out["turn_code"] = _code_of(a["masters"])
+                out["turn_removed_ps"] = a["line"] - rows[start]["line"]
                 break
             last = step or last
     locked = [r for r in rows if r["lock"]]

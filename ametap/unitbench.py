@@ -30,6 +30,7 @@ from __future__ import annotations
 
 import concurrent.futures as cf
 import math
+import os
 from pathlib import Path
 
 from ametap import spice
@@ -132,6 +133,67 @@ def _parts(seq, n):
     return [seq[a:b] for a, b in zip(cuts, cuts[1:])]
 
 
+# ---------------------------------------------------------------- neighbours at code 0
+# The driver and the next unit hold coarse code 0, where coarse elements 2 to 15 never move:
+# f2 and r2 rest high and nothing behind them switches. They are simulated as the unit itself
+# cut behind element 1 (its forward and turn-back NANDs stay, as the load on f1), with r2 tied
+# high; this keeps every node that moves and about halves the deck's transistors
+# (doc/notes/unit-bench-neighbours-cut.md).
+C0_NODES = {"in", "out", "c0", "c1", "vdd", "vss", "f1", "f2", "s0", "s1", "b0", "b1",
+            "nf0", "nb0", "nr0", "nf1", "nb1", "nr1", "r1", "r2"}
+C0_DEVICES = 32           # elements 0 and 1, 14 transistors each, and their 4 wire capacitors
+
+
+def _statements(text: str, subckt: str) -> tuple[list[str], list[str]]:
+    """The header's ports and the statements of one subcircuit, continuation lines joined."""
+    lines = []
+    for raw in text.splitlines():
+        line = raw.split("$")[0].rstrip()
+        if line.startswith("+") and lines:
+            lines[-1] += " " + line[1:]
+        elif line.strip() and not line.lstrip().startswith("*"):
+            lines.append(line.strip())
+    body, ports, inside = [], None, False
+    for line in lines:
+        tok = line.split()
+        if tok[0].lower() == ".subckt" and tok[1].lower() == subckt:
+            ports, inside = tok[2:], True
+        elif inside and tok[0].lower() == ".ends":
+            return ports, body
+        elif inside:
+            body.append(line)
+    raise spice.SimError(f"subcircuit {subckt} not found")
+
+
+def neighbour_text() -> str:
+    """ametap_unit_c0 (in out c0 c1 t0..t15 vdd vss): the unit cut behind coarse element 1."""
+    src = os.environ.get("SIGNOFF_NETLIST") or str(spice.BLOCKS / "ametap_coarse.sp")
+    _, body = _statements(Path(src).read_text(), "ametap_coarse")
+    kept = []
+    for st in body:
+        tok = st.split()
+        n = 4 if tok[0][0] in "Xx" else 2
+        nodes = [x.lower() for x in tok[1:1 + n]]
+        mapped = ["vdd" if x == "r2" else x for x in nodes]
+        if all(x in C0_NODES for x in nodes) and not set(mapped) <= {"vdd", "vss"}:
+            kept.append(" ".join([tok[0]] + mapped + tok[1 + n:]))
+    if len(kept) != C0_DEVICES:
+        raise spice.SimError(f"cutting ametap_coarse behind element 1 kept {len(kept)} devices, "
+                             f"{C0_DEVICES} expected: its element nets are not those this bench knows")
+    ports, unit = _statements((spice.BLOCKS / "ametap_unit.sp").read_text(), "ametap_unit")
+    out = [".subckt ametap_coarse_c0 in out c0 c1 vdd vss"] + kept + [".ends ametap_coarse_c0",
+           ".subckt ametap_unit_c0 in out c0 c1 " + " ".join(f"t{i}" for i in range(N_T)) + " vdd vss"]
+    for st in unit:
+        tok = st.split()
+        if tok[-1] == "ametap_coarse":
+            st = " ".join(tok[:3] + ["c0", "c1", "vdd", "vss", "ametap_coarse_c0"])
+        out.append(st)
+    out.append(".ends ametap_unit_c0")
+    if ports[:2] != ["in", "out"]:
+        raise spice.SimError(f"ametap_unit ports {ports[:2]} are not in, out")
+    return "\n".join(out) + "\n"
+
+
 # ---------------------------------------------------------------- deck
 def _deck(slots, corner, temp, period_ns):
     """slots[0] is the preamble; every slot is one rising and one falling input edge."""
@@ -169,11 +231,12 @@ def _deck(slots, corner, temp, period_ns):
     # The driver's fine code moves the DUT's delay by up to 17 ps (doc/notes/unit-bench-neighbours.md):
     # the driver takes the DUT's fine code, as the unit ahead does in the master line, where every
     # unit holds one code; its coarse code stays 0. No other DUT is in the deck.
-    low = " ".join(["vss"] * (N_C + N_T))
-    driver = " ".join(["vss"] * N_C + [f"bt{i}" for i in range(N_T)])
+    low = " ".join(["vss"] * (2 + N_T))
+    driver = " ".join(["vss"] * 2 + [f"bt{i}" for i in range(N_T)])
     names = [f"c{j}" for j in range(N_C)] + [f"t{i}" for i in range(N_T)]
     lines = [f"* unit delay table, {len(slots) - 1} slots", spice.header(corner, temp).rstrip(),
              spice.netlist(parents=False).rstrip(), f".include {spice.BLOCKS / 'ametap_unit.sp'}",
+             neighbour_text().rstrip(),
              ".option chgtol=1e-15 method=trap",
              "Vdd      vdd   0     {vdd}", "Vdut     vddu  0     {vdd}", "Vss      vss   0     0",
              "Va       a     0     pwl(" + " ".join(src) + ")",
@@ -182,7 +245,7 @@ def _deck(slots, corner, temp, period_ns):
              "XNS      s     a     vss   vss  sg13_lv_nmos w=1u l=0.13u ng=2",
              "Cws      s     vss   4f",
              "* driver: a unit at (0, t), its output carrying the DUT and the hop's wire",
-             f"XD       s     i     {driver} vdd vss ametap_unit",
+             f"XD       s     i     {driver} vdd vss ametap_unit_c0",
              "Cwi      i     vss   4f  $ unit-to-unit hop, as in the analog top"]
     # Code bits: slot j's value holds from the switch at the end of slot j-1.
     for n_idx, bit in enumerate(names):
@@ -197,7 +260,7 @@ def _deck(slots, corner, temp, period_ns):
               "XU       i     o     " + " ".join(f"b{n}" for n in names) + " vddu vss ametap_unit",
               "Cwo      o     vss   4f  $ unit-to-unit hop",
               "* next unit at (0, 0), its output into one unit-input load and the hop's wire",
-              f"XN       o     z     {low} vdd vss ametap_unit",
+              f"XN       o     z     {low} vdd vss ametap_unit_c0",
               "Cwz      z     vss   4f",
               "XPLa     zf    z     vdd   vdd  sg13_lv_pmos w=1.2u l=0.13u ng=2",
               "XPLb     zf    vdd   vdd   vdd  sg13_lv_pmos w=1.2u l=0.13u ng=2",

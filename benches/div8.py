@@ -119,6 +119,8 @@ def main() -> int:
     ap.add_argument("--corner", default=None)
     ap.add_argument("--temp", type=float, default=None, help="one temperature, C (default: both "
                     "ends at ss and ff, the corner's own first)")
+    ap.add_argument("--rate", type=float, default=None, help="one input rate, MHz (default: 350, "
+                    "500 and 700); fmax_ok needs all three and is not printed with it")
     a = ap.parse_args()
     if a.corner and not os.environ.get("SIGNOFF_HEADER"):
         os.environ["SIGNOFF_CORNER"] = a.corner
@@ -126,7 +128,10 @@ def main() -> int:
     vdd = spice.vdd_of()
     own = spice.temp_of()
     temps = [a.temp] if a.temp is not None else ENDS.get(corner, [own])
-    jobs = [(f, tc) for tc in temps for f in RATES]
+    rates = RATES if a.rate is None else (a.rate * 1e6,)
+    if F_POWER not in rates:
+        raise ValueError(f"clock to q and power are taken at {F_POWER / 1e6:.0f} MHz, which --rate leaves out")
+    jobs = [(f, tc) for tc in temps for f in rates]
     with ThreadPoolExecutor(2) as ex:
         res = list(ex.map(lambda j: run_rate(j[0], None if j[1] == own else j[1], vdd), jobs))
     cpu = resource.getrusage(resource.RUSAGE_CHILDREN)
@@ -151,7 +156,10 @@ def main() -> int:
         print(f"ratio{suffix} = {np.median(ratios) if len(ratios) else 0:.4f}")
         print(f"ratio_min{suffix} = {ratios.min() if len(ratios) else 0:.4f}")
         print(f"ratio_max{suffix} = {ratios.max() if len(ratios) else 0:.4f}")
-        print(f"fmax_ok{suffix} = {int(fmax_ok)}")
+        if a.rate is None:
+            print(f"fmax_ok{suffix} = {int(fmax_ok)}")
+        else:
+            print(f"# fmax_ok not judged: only {a.rate:g} MHz was run")
         print(f"cq_rise_ps{suffix} = {cq_r * 1e12:.1f}")
         print(f"cq_fall_ps{suffix} = {cq_f * 1e12:.1f}")
         print(f"cq_ps{suffix} = {0.5 * (cq_r + cq_f) * 1e12:.1f}")

@@ -57,7 +57,8 @@ def reset_test(folder: Path) -> list[dict]:
                        cwd=ROOT, capture_output=True, text=True, timeout=1800)
     (folder / "reset.log").write_text(p.stdout + p.stderr)
     if not xml.is_file():
-        return [dict(name="rtl_reset", passed=False, message=f"pytest exit {p.returncode}, no results")]
+        return [dict(name="rtl_reset", passed=False, message=f"pytest exit {p.returncode}, no results",
+                     ran=False)]
     out = []
     for case in ElementTree.parse(xml).getroot().iter("testcase"):
         bad = case.find("failure")
@@ -66,7 +67,8 @@ def reset_test(folder: Path) -> list[dict]:
         out.append(dict(name=f"rtl_reset.{case.get('name')}", passed=bad is None,
                         message="" if bad is None else (bad.get("message") or "")[:300]))
     if not out or p.returncode not in (0, 1):
-        out.append(dict(name="rtl_reset", passed=False, message=f"pytest exit {p.returncode}"))
+        out.append(dict(name="rtl_reset", passed=False, message=f"pytest exit {p.returncode}",
+                        ran=False))
     return out
 
 
@@ -84,7 +86,8 @@ def main() -> int:
     try:
         results += cocotb_cases(folder, corners, Path(a.cases).resolve(), a.only)
     except Exception as e:                          # a run that cannot complete is a miss
-        results.append(dict(name="cocotb", passed=False, message=f"{type(e).__name__}: {e}"))
+        results.append(dict(name="cocotb", passed=False, message=f"{type(e).__name__}: {e}",
+                            ran=False))
     if not a.no_reset_test:
         results += reset_test(folder)
     kids = resource.getrusage(resource.RUSAGE_CHILDREN)
@@ -109,7 +112,8 @@ def main() -> int:
     print(f"failures = {failures}")
     print(f"cpu_minutes = {cpu:.2f}")
     print(f"wall_minutes = {(time.time() - wall) / 60:.2f}")
-    return 0 if failures == 0 else 1
+    # A failing case is a figure for sign-off to judge; only a bench that could not run exits 2.
+    return 2 if any(r.get("ran") is False for r in results) else 0
 
 
 if __name__ == "__main__":

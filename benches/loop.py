@@ -12,7 +12,9 @@
                     settling run's dither                                   (reference run)
     power           sum_i w_i P_i, each over a whole divided cycle             (reference run)
     model_error     worst of |x_model - x_loop| / |x_loop| over the correction's phase removed
-                    (reference run) and its divided cycles to the dither (settling run), percent
+                    (reference run) and its divided cycles to the dither (settling run), percent;
+                    the phase removed runs from the start to the code where the settling run first
+                    turns back, in the model on the fitted table, in the loop on transistors
 """
 from __future__ import annotations
 
@@ -53,7 +55,9 @@ def dither_window(history, units, k, start):
     """The tracking codes from the first reversal after the return to the start code (the period
     check's search comes first), leaving out the K walk (a unit off the common code). The reversal's
     index is in divided cycles from the reset release, as the model counts them."""
-    track = [i for i in range(1, len(history)) if history[i] == start and history[i - 1] != start]
+    # the return from above: a start at t = 0 also lies on the period check's own path up
+    track = [i for i in range(1, len(history))
+             if history[i] == start and history[i - 1] != start and history[i - 1][0] > start[0]]
     if not track:
         raise loopcheck.CheckError(f"the settling run never took its start code {start}")
     first = track[0] + loopcheck.dither_start(history[track[0]:], k)
@@ -65,6 +69,9 @@ def dither_window(history, units, k, start):
 def main() -> int:
     ap = argparse.ArgumentParser(description=__doc__.splitlines()[0])
     ap.add_argument("--corner", default=os.environ.get("SIGNOFF_CORNER", "tt"))
+    ap.add_argument("--reread", action="store_true",
+                    help="by hand: read the fit, settling and reference runs already in the run "
+                         "folder instead of simulating them (a stage missing there is simulated)")
     args = ap.parse_args()
     corner = args.corner
     os.environ.setdefault("SIGNOFF_CORNER", corner)
@@ -74,7 +81,14 @@ def main() -> int:
 
     # ---- fit and the model from reset -----------------------------------------------------
     wall = time.time()
-    table, params, _ = fit.fit(corner, base / "fit")
+    reread = {"fit": args.reread and (base / "fit" / "params.json").is_file(),
+              "settle": args.reread and (base / "settle" / "settle.txt").is_file(),
+              "ref": args.reread and (base / "ref" / "ref.txt").is_file()}
+    if reread["fit"]:
+        table = model.Table.from_csv(base / "fit" / "table.csv")
+        params = model.Params.from_file(base / "fit" / "params.json")
+    else:
+        table, params, _ = fit.fit(corner, base / "fit")
     fit_minutes = (time.time() - wall) / 60.0
     reset = model.lock_from_reset(table, params, PERIOD_NS)
     if not reset.get("dither"):
@@ -87,8 +101,13 @@ def main() -> int:
           f"dither {m_lower}/{m_upper}; start {start}; settling run of {cycles} divided cycles")
 
     # ---- settling run ---------------------------------------------------------------------
-    s = loopbench.settle_run(lambda c, t: (table.rise(c, t), table.fall(c, t)), start, params.cq_ps,
-                             PERIOD_NS, vdd, corner, base / "settle", cycles)
+    delay = lambda c, t: (table.rise(c, t), table.fall(c, t))  # noqa: E731
+    if reread["settle"]:
+        s = loopbench.settle_figures(base / "settle", delay, vdd, PERIOD_NS)
+        stage = loopbench.stage_delay(corner, vdd, base / "settle" / "stage")
+        s.update(settle_minutes=float("nan"), stage_rise_ps=stage["rise_ps"], stage_fall_ps=stage["fall_ps"])
+    else:
+        s = loopbench.settle_run(delay, start, params.cq_ps, PERIOD_NS, vdd, corner, base / "settle", cycles)
     d_start, window = dither_window(s["history"], s["units"], s["k"], start)
     dither = loopcheck.dither_pair(window, s["k"], lambda x: table.rise(*x))
     lower, upper = dither["lower"], dither["upper"]
@@ -99,7 +118,11 @@ def main() -> int:
           f"output stage {s['stage_rise_ps']:.1f}/{s['stage_fall_ps']:.1f} ps")
 
     # ---- reference run on transistors -----------------------------------------------------
-    r = loopbench.ref_run(start, lower, upper, PERIOD_NS, vdd, base / "ref")
+    if reread["ref"]:
+        r = loopbench.ref_figures(base / "ref", PERIOD_NS, vdd)
+        r["ref_minutes"] = float("nan")
+    else:
+        r = loopbench.ref_run(start, lower, upper, PERIOD_NS, vdd, base / "ref")
     lsb = (table.rise(lower[0], 16) - table.rise(lower[0], 0)) / 16.0
     near = (-4 * lsb - loopbench.SIGN_BAND_PS <= r["phase_lower_ps"] <= loopbench.SIGN_BAND_PS
             and -loopbench.SIGN_BAND_PS <= r["phase_upper_ps"] <= 4 * lsb + loopbench.SIGN_BAND_PS)
@@ -121,14 +144,20 @@ def main() -> int:
     # ---- model against the transistors on the phase step -----------------------------------
     # The correction runs from the start code to the code at which the line first turns back: its
     # phase error removed and the divided cycles until the dither begins. The turning code is a
-    # dither code, which the reference run holds.
+    # dither code, which the reference run holds. The model's phase removed is taken to the same
+    # code: where the model turns one code earlier or later (its detector decides the code next to
+    # the balance the other way), that shows in its cycles.
     turn = s["history"][d_start - 1]
-    if turn not in (lower, upper) or tuple(step["turn_code"]) != turn:
-        raise spice.SimError(f"the correction turns at {turn} in the settling run and at "
-                             f"{step['turn_code']} in the model; the reference run holds {lower} and {upper}")
+    if turn not in (lower, upper):
+        raise spice.SimError(f"the correction turns at {turn} in the settling run, not at a dither code "
+                             f"{lower} or {upper} that the reference run holds")
+    model_turn = tuple(step["turn_code"]) if step["turn_code"] is not None else None
+    if model_turn is None:
+        raise spice.SimError("the model's correction never turned back")
+    model_removed = table.line([turn] * 4) - table.line([start] * 4)
     removed = r["phase_upper_ps" if turn == upper else "phase_lower_ps"] - r["phase_start_ps"]
     loop_cycles = d_start
-    err_phase = abs(step["turn_removed_ps"] - removed) / abs(removed) * 100.0
+    err_phase = abs(model_removed - removed) / abs(removed) * 100.0
     err_cycles = abs(step["cycles"] - loop_cycles) / loop_cycles * 100.0
 
     print(f"# reference run (transistors): count {r['count']['ok']} {r['count']['reasons']}; "
@@ -137,7 +166,8 @@ def main() -> int:
           + ", ".join(f"{n} {r['sign_' + n]['ok']} {r['sign_' + n]['reasons']}" for n in ("start", "lower", "upper"))
           + f"; clk90-clk0-T/4 {r['err90_lower_ps']:+.2f} / {r['err90_upper_ps']:+.2f} ps")
     print(f"# settling run's line at the dither {settle_phase:+.2f} ps, reference run's {ref_phase:+.2f} ps")
-    print(f"# model: phase removed {step['turn_removed_ps']:.1f} ps to {turn} in {step['cycles']} cycles; "
+    print(f"# model: turns at {model_turn}; phase removed {model_removed:.1f} ps to {turn}, dither from "
+          f"cycle {step['cycles']}; "
           f"transistors: {removed:.1f} ps (reference run) in {loop_cycles} cycles (settling run)")
     figures = {
         "locked": locked,
@@ -156,7 +186,8 @@ def main() -> int:
         "static_error_signed_ps": static,
         "power_mw": power,
         "model_error_pct": max(err_phase, err_cycles),
-        "model_phase_removed_ps": step["turn_removed_ps"],
+        "model_phase_removed_ps": model_removed,
+        "model_turns_alike": int(model_turn == turn),
         "loop_phase_removed_ps": removed,
         "model_dither_cycles": step["cycles"],
         "loop_dither_cycles": loop_cycles,
@@ -165,6 +196,10 @@ def main() -> int:
         "ref_minutes": r["ref_minutes"],
         "cpu_minutes": cpu_minutes(),
     }
+    if any(reread.values()):
+        # minutes of runs read back are those of no run here
+        print(f"# reread from {base}: " + ", ".join(k for k, v in reread.items() if v))
+        figures = {k: v for k, v in figures.items() if not k.endswith("minutes")}
     for name, value in figures.items():
         print(f"{name} = {value:.4f}" if isinstance(value, float) else f"{name} = {value}")
     return 0

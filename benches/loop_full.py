@@ -139,7 +139,9 @@ def analyse(folder: Path, start, step: dict, vdd: float, run_wall: float | None 
     history = [code for _, code, _ in steps]
     locked = [i for i, (_, _, lk) in enumerate(steps) if lk]
     end = locked[0] if locked else len(steps)
-    track = next(i for i in range(1, len(history)) if history[i] == start and history[i - 1] != start)
+    # the return to the start from above, after the period check (doc/notes/loop-start-on-search-path.md)
+    track = next(i for i in range(1, len(history))
+                 if history[i] == start and history[i - 1] != start and history[i - 1][0] > start[0])
     d_start = track + loopcheck.dither_start(history[track:], 13)
     moves = [i for i in range(d_start, end) if history[i] != history[i - 1]]
     reversals = 1 + sum(1 for a, b in zip(moves, moves[1:])

@@ -298,19 +298,23 @@ def main() -> int:
     sign_ok = int(all(r["match"][k] for k, (s, _) in enumerate(CHECK) if s in (SIGN, -SIGN)))
     hold_ok = int(all(r["hold"]))
     sigma = float(np.std(offsets, ddof=1)) if len(offsets) > 1 else float("nan")
-    wst = worst(offsets)
+    wst = worst(offsets) if offsets else 0.0
     temp = spice.temp_of() if TEMP is None else TEMP
     print(f"# pd bench, corner {corner}, {temp:g} C, {vdd:g} V, schematic, {a.mhz:g} MHz")
     print(f"# load: up into a kit flip-flop D pin (sg13g2_dfrbp_1) and 10 fF wire in the block; "
           f"ck and d from unit output inverters into {WIRE_FF:g} fF")
-    print(f"# mismatch: {len(seeds)} samples, seeds {seeds[0]}..{seeds[-1]}")
-    print(f"# sample offsets ps: " + " ".join(f"{o * 1e12:.2f}" for o in offsets))
+    if seeds:
+        print(f"# mismatch: {len(seeds)} samples, seeds {seeds[0]}..{seeds[-1]}")
+        print(f"# sample offsets ps: " + " ".join(f"{o * 1e12:.2f}" for o in offsets))
+    else:
+        print("# mismatch: no samples run (--samples 0); the spread figures are not printed")
     print(f"edge_ps = {r['edge'] * 1e12:.1f}")
     print(f"offset_ps = {r['offset'] * 1e12:.3f}")
     print(f"hysteresis_ps = {r['hysteresis'] * 1e12:.3f}")
-    print(f"offset_mean_ps = {np.mean(offsets) * 1e12:.3f}")
-    print(f"offset_sigma_ps = {sigma * 1e12:.3f}")
-    print(f"offset_worst_ps = {wst * 1e12:.3f}")
+    if offsets:
+        print(f"offset_mean_ps = {np.mean(offsets) * 1e12:.3f}")
+        print(f"offset_sigma_ps = {sigma * 1e12:.3f}")
+        print(f"offset_worst_ps = {wst * 1e12:.3f}")
     print(f"# resolve ps: up rising {r['settle'][LO] * 1e12:.1f}, "
           f"falling {r['settle'][HI] * 1e12:.1f}")
     print(f"resolve_skew_ps = {RESOLVE * 1e12:g}")

@@ -283,14 +283,27 @@ def test_preset_outcome_kept_and_rejected():
 def test_summary_dither_straddles_the_balance_and_correction():
     tb = linear(d0=250.0, step=50.0, lsb=4.0)    # line 1800 + 16 t at c = 4: T at t = 12.5
     codes = [(4, 9), (4, 10), (4, 11), (4, 12), (4, 13), (4, 14), (4, 13), (4, 12), (4, 13)]
-    b = fake_bench([(4, 8)] + codes, lock_from=6, table=tb)
+    check = [(3, 0), (4, 0), (5, 0)]                 # the period check's path, then the return
+    b = fake_bench(check + codes, lock_from=8, table=tb)
     s = model.summarise(b, preset=(4, 9))
     assert s["start"] == (4, 9)
     assert s["dither"] == [(4, 12), (4, 13)]         # 1992 ps and 2008 ps about 2000
-    assert s["lock_cycles"] == 7
-    assert s["dither_cycle"] == 8                    # (4, 14) -> (4, 13): the first step down
+    assert s["lock_cycles"] == 9
+    assert s["dither_cycle"] == 10                   # (4, 14) -> (4, 13): the first step down
+    assert s["turn_code"] == (4, 14)
+    assert s["turn_removed_ps"] == pytest.approx(tb.line([(4, 14)] * 4) - tb.line([(4, 9)] * 4))
     after = [tb.line([c] * 4) for c in codes[5:]]
     assert s["removed_ps"] == pytest.approx(sum(after) / len(after) - tb.line([(4, 9)] * 4))
+
+
+def test_summary_start_at_fine_code_0_is_the_return_from_above():
+    tb = linear(d0=250.0, step=50.0, lsb=4.0)
+    check = [(3, 0), (4, 0), (5, 0), (5, 0)]         # (4, 0) on the way up is not the return
+    codes = [(4, 0), (4, 1), (4, 2), (4, 1)]
+    s = model.summarise(fake_bench(check + codes, lock_from=None, table=tb), preset=(4, 0))
+    assert s["track_cycle"] == len(check) + 1
+    assert s["turn_code"] == (4, 2)
+    assert s["dither_cycle"] == len(check) + 4
 
 
 # ----------------------------------------------------------------------------
@@ -461,3 +474,12 @@ def test_logic_bench_counts_a_reset_test_that_cannot_run(tmp_path, monkeypatch):
     monkeypatch.setattr(bench, "RESET_TEST", tmp_path / "no_such_test.py")
     res = bench.reset_test(tmp_path)
     assert res and not all(r["passed"] for r in res)
+
+
+def test_loop_dither_window_opens_after_the_return_from_above():
+    loop = load_bench("loop")
+    history = [(0, 0), (7, 0), (8, 0), (9, 0), (9, 0), (8, 0), (8, 1), (8, 2), (8, 3), (8, 2), (8, 3)]
+    units = [[h] * 4 for h in history]
+    first, window = loop.dither_window(history, units, 13, (8, 0))
+    assert first == 9                                # (8, 3) -> (8, 2), after the return at 5
+    assert window == [(8, 2), (8, 3)]
