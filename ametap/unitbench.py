@@ -237,7 +237,10 @@ def _deck(slots, corner, temp, period_ns):
     lines = [f"* unit delay table, {len(slots) - 1} slots", spice.header(corner, temp).rstrip(),
              spice.netlist(parents=False).rstrip(), f".include {spice.BLOCKS / 'ametap_unit.sp'}",
              neighbour_text().rstrip(),
-             ".option chgtol=1e-15 method=trap",
+             # With the neighbours cut, the operating point at (15, 16), ss -40 C failed ("timestep
+             # too small" at the source inverter); a 1e15 ohm shunt on every node, 1 fA a volt,
+             # lets it converge and moves no delay by 0.01 ps at tt.
+             ".option chgtol=1e-15 method=trap rshunt=1e15",
              "Vdd      vdd   0     {vdd}", "Vdut     vddu  0     {vdd}", "Vss      vss   0     0",
              "Va       a     0     pwl(" + " ".join(src) + ")",
              "* source inverter: a receiver driver, the unit's output inverter",

@@ -29,7 +29,7 @@ fails, low where only a bench's power to see a fault is at stake.
      - high
      - leg strong when t_i = 0, delay rises with every code
      - bench unit: signed fine steps (row fine_monotonic)
-     - met: smallest step +5.83 ps tt (benches/unit.py, tt, 2026-12-22)
+     - met: smallest step +3.8 ps (ff -40 C) to +8.1 ps (ss 125 C) at seven corner-temperatures (doc/unit.md)
    * - R2
      - search at t = 8 locked to two periods at ss 600 MHz
      - high
@@ -159,7 +159,7 @@ fails, low where only a bench's power to see a fault is at stake.
      - high
      - legs graded to 1/(a + b t), smallest weakened by length
      - bench unit: fine_step_ratio_max, lsb_max_ps
-     - largest step 1.11 to 1.25 x the mean; LSB 9.65 ps ss 125 C
+     - largest step 1.11 to 1.29 x the mean; largest step 10.8 ps ss 125 C, 11.2 ps ss -40 C against 10 ps (listed, fine_lsb_ss)
    * - B3
      - retimer may miss its window at 600 MHz ss
      - high
@@ -183,7 +183,7 @@ fails, low where only a bench's power to see a fault is at stake.
      - high
      - hold start and both dither codes, judge the sign against the measured phase
      - bench loop; doc/notes/loop-detector-offset.md
-     - a planted offset fails the sign at two codes
+     - a planted offset fails the sign at two codes; U4's fine word tied low fails lock_tt and model_agreement (doc/notes/fault-u4-fine-word.md)
    * - B7
      - the edge count could not see a wrong line length
      - high
@@ -195,7 +195,7 @@ fails, low where only a bench's power to see a fault is at stake.
      - medium
      - detector's d through the unit's output inverter; lag measured per edge, compensated, bounded
      - bench loop: cosim_lag_mean_ps, runs_agree
-     - lag +2.0 ps mean, 4.9 ps worst at tt
+     - lag +2.25 ps mean, 4.91 ps worst at tt; the runs agree within one fine LSB at every corner
    * - B9
      - handover went backwards
      - high
@@ -225,7 +225,7 @@ fails, low where only a bench's power to see a fault is at stake.
      - medium
      - CPU minutes of each bench and of CI printed
      - .ci/run
-     - see the CI run's record (doc/loop-runtime.md)
+     - 132.6 CPU minutes, 36.0 wall, on 8 cores (CI run of commit 2dab7b5; doc/loop-runtime.md)
 
 2.4 Review of the revision
 --------------------------
@@ -251,7 +251,7 @@ fails, low where only a bench's power to see a fault is at stake.
      - high
      - drive ratio 4.3 (nmos) and 5.1 (pmos)
      - bench unit: fine_range_steps_min
-     - 1.43 to 1.63 steps at five corner-temperatures
+     - 1.52 to 1.72 steps at seven corner-temperatures (doc/unit.md)
    * - C3
      - the retimer's window shrinks with positive trim
      - high
@@ -269,7 +269,7 @@ fails, low where only a bench's power to see a fault is at stake.
      - medium
      - settling run sized from the model's lock; lock before the K walk
      - .ci/run CPU line
-     - see the CI run's record
+     - settling runs of 50 to 65 divided cycles, 7.6 to 10.6 minutes (doc/loop-runtime.md)
 
 2.5 Found while building this revision
 --------------------------------------
@@ -308,3 +308,21 @@ fails, low where only a bench's power to see a fault is at stake.
      - none yet: the word lands about 300 ps after the edge and the select ripples after it
      - tests/test_retime_sweep.py (listed miss)
      - open (retime_sweep)
+   * - D5
+     - a start at fine code 0 lies on the period check's own path, so the dither window opened early at ff
+     - high
+     - the start is the return to it from a higher coarse code, in the bench and in the model (doc/notes/loop-start-on-search-path.md)
+     - tests/test_model.py, the return from above; bench loop at ff
+     - passing; ff locks with its dither at (8, 2) and (8, 3)
+   * - D6
+     - the loop bench read a turning code that the model did not give, so every loop row had no value in CI
+     - high
+     - the model names its turning code and the phase removed to it (doc/notes/loop-turn-code.md)
+     - tests/test_model.py, the summary's turning code; bench loop at every corner
+     - fixed
+   * - D7
+     - CI took 284 CPU minutes, over the 200 allowed
+     - high
+     - the unit bench's neighbours cut behind element 1 (equal to 0.01 ps), one fine row in the model's grid, the fit's divider at one rate (doc/notes/unit-bench-neighbours-cut.md)
+     - .ci/run CPU line
+     - 284 to 132.6 CPU minutes (doc/loop-runtime.md)

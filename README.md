@@ -3,90 +3,109 @@
 ametap is a quarter-cycle digital DLL for the forwarded-clock receiver of a die-to-die link. It
 takes a 400 to 600 MHz forwarded clock and delivers a sampling clock 90 degrees behind it (417 to
 625 ps), in IHP SG13G2 (sg13_lv devices, rppd, cap_cmim) at 1.2 V +- 5 %, -40 to 125 C. Its fine
-line is a coupled strong/weak inverter interpolator summed in digital form: every fine stage sums 16
-thermometer-coded legs (an always-on weak inverter and a strong tri-state increment), switches rail
-to rail and needs no bias mirror, so no mirror's low-frequency noise moves every stage at once.
+line is a coupled strong/weak inverter interpolator in digital form: one inverting stage sums 16
+thermometer-coded legs, each an always-on weak inverter and a strong tri-state increment graded
+so that every step is equal. It switches rail to rail and needs no bias mirror, so no mirror's
+low-frequency noise moves every stage at once.
 
-## Block diagram
+## 1. Design
+
+A master line of four identical delay units is locked to one period of the forwarded clock, and a
+fifth unit, the slave, copies the master's code to place clk90 a quarter period behind clk0.
 
 ```
  clk_in ─► RX ─┬─ drv ─► U1 ─► U2 ─► U3 ─► U4 ─────────────────────► PD.d ─┐
  (pad: rppd    ├─ drv ─────────────────────────────────────────────► PD.ck │ up
-  50 ohm,      ├─ drv ─► US ─► OBUF ─► clk90        US codes ◄─ RETIME ◄─┐ │
-  150 fF)      ├─ drv ─────► OBUF ─► clk0 (reference edge, same buffer)  │ │
-               └─ drvb ─► DIV8 (TSPC) ─► clk_div (50–75 MHz) ─┐          │ ▼
-                          CTRL (rtl/ametap_ctrl.sv, on clk_div): synchroniser on up, preset,
-                          coarse search, majority filter, fine tracking, handover, lock flags
-                          ─► master codes to U1–U4, slave codes + load toggle to RETIME
+  50 ohm,      ├─ drv ─► US ─► OBUF ─► clk90     US codes ◄─ RETIME ◄──┐   │
+  150 fF)      ├─ drv ─────► OBUF ─► clk0 (reference edge, same buffer)│   │
+               └─ drvb ─► DIV8 (TSPC) ─► clk_div (50–75 MHz) ─┐        │   ▼
+                          CTRL (rtl/ametap_ctrl.sv, on clk_div): synchroniser, preset with a
+                          period check, coarse search, majority filter, fine tracking, handover,
+                          K measurement, trim, lock/lol/cal_fail ─► a code word per master unit,
+                          the slave word and its load toggle
 ```
 
-Each unit (master U1–U4 and slave US, identical) is an input inverter, a 24-element NAND coarse
-line, the two-stage fine interpolator and an output inverter; delay rises with every code. The 90
-degree edge is clk90 − clk0. Blocks: `blocks/` (one hand-written subcircuit a file); benches:
-`benches/`; logic: `rtl/`; the runner and the loop bench: `ametap/`; sizing tables: `sizing/`.
+Each unit is a 16-element NAND coarse line, whose element 0 is the unit's input, the fine stage and
+an output inverter (322 transistors, non-inverting); the delay rises with every code. The 90
+degree edge is clk90 - clk0. The logic measures K, the fine codes in one coarse step, after lock
+and hands over between the fine ends and the coarse code by it. Blocks are in `blocks/` (one
+hand-written subcircuit a file), benches in `benches/`, the logic in `rtl/`, the edge model, its
+fit and the bench helpers in `ametap/`, sizing tables in `sizing/`, and documents in `doc/`
+(interfaces, design review, loop run time, notes on each design failure).
 
-## Results
+## 2. Results
 
-All figures below are from the schematic, with estimated wire loads; no block is drawn yet. The
-loop figures come from the loop bench (`benches/loop.py`, the specification's two-run form:
-a settling run with behavioural units fitted at the corner, then sixteen reference cycles on
-transistors alone; doc/loop-runtime.md says why); each names its run. Figures are those of the
-CI run of 2026-12-21 on a clean clone made after the last change to a circuit or bench (`bash
-.ci/run`: `signoff run signoff/ametap.toml`, verdict SIGNOFF OPEN, 7 of 18 rows met, the rest in
-signoff/pending); hand runs before it (`make loop CORNER=..`, `python3 benches/unit.py --corner ..
---temp ..`) agreed to within the last fix (doc/notes/loop-obuf-load.md).
+All figures are from the schematic with estimated wire loads; no block is drawn yet. The table
+below gives each specification row at each corner. The loop, model and logic figures, and the
+unit's at each corner's own temperature, are those of the CI run on a clean clone of commit
+2dab7b5 (`bash .ci/run`, 2026-12-22): `benches/unit.py`, the loop bench `benches/loop.py` (the
+specification's two-run form, doc/loop-runtime.md), the model bench `benches/model.py` and the
+logic bench `benches/logic.py`. The unit's figures at the other temperature end are from hand runs
+of the same commit (doc/unit.md).
 
-| specification row | limit | tt | ss | ff | run | status |
-|---|---|---|---|---|---|---|
-| lock_tt: loop reaches and holds lock | 1 | 1 | | | loop: settling run locked in 19.2 divided-clock cycles and held; reference run on transistors: every edge counted, correction of the right sign both ways | met |
-| lock_corners | 1 | 1 | 1 | 1 | loop, each corner (ss and ff: 22.2 cycles) | met |
-| static_error_ss: mean 90 degree error | <= 12 ps | 4.2 | 6.1 | 4.6 | loop, reference run on transistors at the settled dither codes, weighted by the settling run's dither | met (the row binds at ss) |
-| power_tt: analog power, 500 MHz | <= 5 mW | 0.93 | 0.80 | 1.32 | loop, reference run on transistors | met |
-| delay_min_ss: unit at minimum code | <= 395 ps | | 489 (125 C), 468 (-40 C) | | unit bench | not met |
-| delay_max_ff: unit max less one step | >= 625 ps | | | 1550 (-40 C), 1669 (125 C) | unit bench | met |
-| (unit at minimum code, for reference) | | 343 | | 248 (-40 C) | unit bench | |
-| fine_overlap: fine range beyond one step | >= 20 % | 93.3 | 106.7 | 75.0 | unit bench | met |
-| fine_monotonic: smallest signed fine step | >= 0 ps | +1.33 | +3.10 | +0.66 | unit bench | met |
-| model_agreement, spread_mismatch, duty_corners, duty_mismatch, supply_ripple, lock_time, logic_bench, flow_* | | | | | | not built yet (signoff/pending) |
-| random_jitter (stretch) | <= 1 ps rms | | | | | not built yet |
+| row | limit | tt | ss | ff | status |
+|---|---|---|---|---|---|
+| delay_min_ss: unit at (0, 0) | <= 395 ps | 188.7 | 269.1 (125 C), 262.6 (-40 C) | 133.5 (-40 C), 146.5 (125 C) | met |
+| delay_max_ff: unit at (15, 16) less one step | >= 625 ps | 1153 | 1744 (125 C), 1594 (-40 C) | 834.4 (-40 C), 951.8 (125 C) | met |
+| fine_overlap: fine range beyond one step | >= 20 % | 63.3 | 51.9, 54.6 | 72.4, 70.2 | met |
+| fine_monotonic: smallest fine step | >= 0 ps | +5.83 | +8.11, +7.02 | +3.82, +4.84 | met |
+| lock_tt, lock_corners: loop locks and holds | 1 | 1 | 1 | 1 | met |
+| static_error_ss: mean clk90 - clk0 - T/4 | <= 12 ps | 1.74 | 4.37 | 1.53 | met |
+| power_tt: analog power at 500 MHz | <= 5 mW | 1.10 | 0.83 | 1.61 | met |
+| model_agreement: model against transistors | <= 20 % | 1.9 | 10.0 | 1.9 | met |
+| lock_time: worst of 400, 500, 600 MHz from reset | <= 256 cycles | 53 | 56 | 51 | met |
+| logic_bench: failures | 0 | 0 of 58 cases | | | met |
 
-Other figures (schematic, by bench and corner): unit power 264 uW at tt (unit bench in CI, code (12,8));
-detector offset 0.0 ps at every corner, resolve 284 / 432 / 198 ps at tt / ss / ff (pd bench);
-divider ratio 8 at 350 to 700 MHz at every corner (div8 bench); receiver delay 66 ps at tt (rx
-bench); the four master units within 0.22 ps of each other at code (2,9), tt (match bench);
-retimer reset and load correct at every corner, 3 cycles a load (retime bench).
+The unit's other targets hold at every corner and at both temperature ends: the fine range is at
+least 1.52 coarse steps (ss 125 C, against 1.3), and the largest fine step is at most 1.29 times
+the mean (ff -40 C, against 1.6). The loop settles from a preset two fine codes short of lock in
+44, 38 and 51 divided cycles at tt, ss and ff, and dithers between (4, 10) and (4, 11) at tt.
 
-![Loop settling at tt](doc/plots/lock_tt.png)
-![Delay unit tuning at ss and ff](doc/plots/tuning.png)
+The block figures below are each from their own bench (schematic, runs named in the notes).
 
-The plots are made by `doc/plots/plot_runs.py` from the runs named in their titles.
+| block | figure | tt | ss | ff |
+|---|---|---|---|---|
+| unit | power at (8, 8), 500 MHz | 190 uW | 166 uW | 218 uW |
+| unit | coarse step | 60 to 63 ps | 93 to 98 ps | 44 to 46 ps |
+| unit | largest fine step | 7.9 ps | 10.8 ps | 6.3 ps |
+| detector | resolve time | 191 ps | 283 ps | 134 ps |
+| detector | offset sigma, 24 seeds | 2.02 ps | 2.79 ps | 1.44 ps |
+| retimer | word settled after the slave's edge | 219 ps | 304 ps | 161 ps |
 
-The unit's open problems, each in signoff/pending: its minimum delay at ss (489 ps at 125 C) is
-over the 395 ps row and over a quarter period at 600 MHz (417 ps), so at ss the line cannot yet
-serve 600 MHz; its fine steps are uneven (largest 36.7 ps at tt and 53.1 ps at ss, against an 8
-ps LSB budget at ss), which costs static error; its coarse step is about 100 ps at ss (80 ps budget).
+![Delay unit tuning at every corner](doc/plots/tuning.png)
+![Loop from preset at tt](doc/plots/lock_tt.png)
 
-Every figure is from the schematic (no block is drawn yet) with estimated wire loads, and names
-the bench and corner that made it. Rows not yet met, and everything of the specification not built
-yet, stand in `signoff/pending` with their reasons; CI prints that list.
+`doc/plots/plot_runs.py` draws both plots from the run folders named in their titles.
 
-## Set-up and use
+## 3. Open items
 
-The machine needs ngspice 45 with the kit's OSDI models, Icarus Verilog 13, the IHP SG13G2 kit
-under `$PDK_ROOT`, and `signoff` (the project's sign-off tool, see below). Python packages:
-`python3 -m pip install -r requirements.txt`.
+Everything not yet met or not yet built stands in `signoff/pending` with its reason, and CI
+prints that list. The larger ones are these. The spread, duty-cycle, supply-ripple and jitter
+benches, the logic's OpenROAD flow and the drawn fine interpolator (`make layout`) are not built,
+nor is `make datasheet`. At ss the slave's word settles 304 ps after its edge (budget 220 ps), so
+a code step can move the falling edge of clk90 by up to 104 ps there (retime_sweep), while the
+rising, sampling edge stays within 0.9 ps. The receiver takes 214 ps (budget 90 ps), and the
+largest fine step at ss is 10.8 ps (budget 10 ps). The circuit fault (U4's fine word tied low)
+runs only at a release for its cost.
+
+## 4. Set-up, use and sign-off
+
+The machine needs ngspice 45 with the kit's OSDI models, Icarus Verilog 13, Yosys, the IHP SG13G2
+kit under `$PDK_ROOT`, and `signoff`, the project's sign-off tool. Both commands below install the
+Python packages they use (requirements.txt, cocotb among them) on their first run.
 
 ```
-make loop CORNER=tt      # the main job: the closed loop at 500 MHz, typical corner
-make test                # the tests: pytest, then signoff run on each configuration in signoff/
+make loop CORNER=tt      # the whole analog top on transistors, logic through d_cosim, from a preset two fine codes short of lock
+make test                # pytest, then signoff run signoff/ametap.toml, as CI runs it
 ```
 
-`bash .ci/run` installs what the project uses and runs `make test`, as CI does.
+The whole loop takes about three hours at tt (doc/loop-runtime.md). The Makefile's other targets
+(the loop bench's two-run form, the fit, the model against the transistors on a phase step, the
+logic bench and the slave code-step sweep) are listed by its help target.
 
-## Sign-off
-
-`signoff` is the project's sign-off tool, and the project needs it: `make test` runs
-`signoff run signoff/ametap.toml`, whole. It runs the project's benches at the typical, slow and
-fast corners and holds each figure to the specification's locked limits
-(`signoff/ametap.limits.toml`). Its last line is the verdict: only **SIGNOFF PASS** is signed
-off. SIGNOFF OPEN means that everything failing stands in `signoff/pending`; it is not a sign-off.
+`signoff` is the project's sign-off, and `make test` runs `signoff run signoff/ametap.toml` whole.
+It runs the benches at the typical, slow and fast corners and holds every figure to the
+specification's locked limits (`signoff/ametap.limits.toml`). Its last line is the verdict, and
+only **SIGNOFF PASS** is signed off. SIGNOFF OPEN means that everything failing stands in
+`signoff/pending`, which is not a sign-off. CI runs `.ci/run`, which installs what the project
+uses, runs `make test` and prints its CPU and wall minutes.

@@ -1,45 +1,53 @@
-# The transistor loop's run time, and why the loop bench uses the two-run form
+# 4. Loop run time
 
-## The cost of one transistor
+The loop is judged in the specification's two-run form at every corner, and the whole loop on
+transistors is run once, at tt, outside CI. This section gives the cost of each and the figures
+of the whole-loop run.
 
-`python3 benches/speed.py --corner tt` (200 inverters, 400 sg13_lv transistors, 10 ns at 500 MHz,
-trap, chgtol=1e-15, 10 ps print step) measured **40 us per transistor per time point** on this
-8-core machine while five other single-thread simulations ran (schematic, tt, run of 2026-12-21).
-The cost is the kit's PSP 103 model evaluated through OSDI for every transistor at every Newton
-step; solver options (KLU, reltol, gear) did not change it by more than the run-to-run spread in a
-first comparison on the same chain.
+## 4.1 Cost of a transistor
 
-## What the whole loop would cost
+`python3 benches/speed.py --corner tt` (200 inverters, 400 sg13_lv transistors, 10 ns at 500
+MHz, trap, chgtol=1e-15, 10 ps print step) measured about 40 us per transistor per time point on
+this 8-core machine while five other single-thread simulations ran (schematic, run of
+2026-12-21). The cost is the kit's PSP 103 model evaluated through OSDI at every Newton step.
 
-The analog top holds 3,139 transistors: five units of 498, the retimer's 546, receiver 14,
-detector 34, divider 31, two buffers of 4 and 16 dummy devices. From a
-preset two fine codes off, lock needs about 30 divided-clock cycles and 8 more held: 40 cycles of
-16 ns, 640 ns, at about 100 time points a nanosecond (every unit holds an edge at every moment).
-That is 64,000 points x 3,139 transistors x 40 us = about 2.2 hours a corner, far past the
-specification's 30 minutes.
+## 4.2 Two runs a corner
 
-## So: two runs a corner (specification, 'The check on every landing')
+The loop bench (`benches/loop.py`, `make loop-two-run CORNER=x`) runs these steps at each corner.
 
-1. **Settling run** (`ametap/loopbench.py`, run 1): receiver, detector, divider and buffers on
-   transistors; the four master units behavioural, their rising and falling delay at every code
-   taken from the unit bench at the same corner in the same bench run; the RTL through d_cosim.
-   Started by preset two fine codes short of lock, run until lock is raised and held 8 cycles.
-2. **Reference run** (run 2): the whole analog top on transistors for sixteen reference cycles,
-   started at the two codes the settled loop dithers between: the right count of edges, a
-   correction of the right sign at each code, the static error of the 90 degree edge, and power.
+1. Fit: the unit bench on the model's grid (every coarse code at t = 0 and 16, every fine code at
+   c = 8), the detector at its nominal point and the divider at 500 MHz, all at the corner.
+2. The edge model with the RTL from reset at 500 MHz names the dither the logic's own search
+   reaches; the start is two fine codes short of its lower code.
+3. Settling run: receiver, detector and the unit's output stage into PD.d on transistors, the
+   four master units and the divider behavioural from the fit, the RTL through d_cosim, from a
+   preset at the start until lock is raised and held 8 divided cycles.
+4. Reference run: the whole analog top (2,198 transistors) on transistors alone for 24 reference
+   periods, holding the start code and then each dither code of the settling run for one
+   divided cycle.
 
-Each figure of the loop bench names its run. The CPU minutes of each run at each corner are printed
-by the bench (`settle_minutes`, `ref_minutes`, `table_minutes`) and recorded below from the runs
-that made the README's figures.
+The table below gives each step's time at each corner in the CI run of commit 2dab7b5 on a clean
+clone (`bash .ci/run` on this machine, 2026-12-22; fit and runs in wall minutes, total in CPU
+minutes, as the bench prints them).
 
-| corner | unit table (min) | settling run (min) | reference run (min) | run |
-|---|---|---|---|---|
-| tt | 7.7 | 6.0 | 7.1 | final CI run of 2026-12-21 on a clean clone: signoff ran the loop at three corners and the unit bench at seven corner-temperatures at once on 8 cores |
-| ss | 3.8 | 3.2 | 5.3 | same CI run |
-| ff | 3.6 | 3.3 | 6.2 | same CI run |
+| corner | fit (wall min) | settling run (min) | reference run (min) | bench CPU (min) | settling cycles |
+|---|---|---|---|---|---|
+| tt | 7.7 | 9.1 | 8.5 | 22.7 | 59 |
+| ss | 7.9 | 7.6 | 7.3 | 20.8 | 50 |
+| ff | 6.8 | 10.6 | 10.8 | 26.6 | 65 |
 
-Each corner's loop bench thus takes about 20 to 30 minutes on a shared machine, inside the 30 minutes a corner
-that the specification allows; the whole loop on transistors (all 3,139 transistors for the 640 ns
-the settling takes) was not run in this session.
+That CI run took 132.6 CPU minutes and 36.0 wall minutes in all: pytest, the unit bench at five
+corner-temperatures (about 7 CPU minutes each at the corners' own temperatures), the model bench
+(about 5 each), the loop bench (above), the logic bench and its fault. The CI run before it took
+284 CPU minutes; the cut neighbours of the unit bench (doc/notes/unit-bench-neighbours-cut.md),
+the one fine row of the model's grid and the divider at one rate in the fit brought it down.
 
-The whole spec check of that CI run took 1,649 s (27.5 minutes); the CI run before it, 2,159 s.
+## 4.3 The whole loop on transistors
+
+`make loop CORNER=tt` runs the analog top on transistors with the RTL itself (benches/cosim/
+ref_top.sv) through d_cosim. It fits at the corner, takes the same start as the loop bench,
+(4, 8) at tt, and runs until the dither has reversed four times and lock is raised, printing the
+code, lock and minutes once a divided cycle.
+
+The run of 2026-12-22 at tt is recorded below; the model's figures are from the same start with
+the same corner's fitted tables.

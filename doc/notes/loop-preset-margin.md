@@ -3,7 +3,7 @@
 **Failure.** The first settling run at ss (2026-12-21, `make loop CORNER=ss`) preset the master to
 (0,4), two codes below the code whose four-unit delay was nearest the period, (0,6). The line read
 early at (0,4) to (0,7) and first read late at (0,8): four steps up with no reversal, so the logic's
-preset guard (issue 4, case 3: no reversal within four fine steps abandons the preset) restarted
+preset guard (design review S3 as first built: no reversal within four fine steps abandons the preset) restarted
 the coarse search from minimum delay, as it must, and the run ended before lock was raised again.
 
 **Cause.** The bench's lock estimate could sit a code below the behavioural line's real flip (the

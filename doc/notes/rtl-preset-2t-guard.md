@@ -1,6 +1,6 @@
 # rtl: the preset guard does not see a preset within four steps of 2T
 
-**Failure (open, for the architecture).** The guard after a preset start (issue 4 case 3:
+**Failure.** The guard after a preset start (design review S3 as first built:
 abandon the preset when the filtered detector does not reverse within four fine steps) catches a
 preset near 2T only when it lies more than about four fine codes from the 2T balance. The
 detector takes which edge came first, so 2T is a balance point like T with the same sign on

@@ -12,5 +12,5 @@ fine stage and the output inverter. The bench refuses a coarse netlist whose cut
 exactly the 32 devices of elements 0 and 1 with their wires.
 
 **Check.** The same ten codes, (0, 0) to (15, 16), one ngspice process each way, tt (schematic,
-runs of 2026-12-22 in build/lead/nbcmp_*): every rising and falling delay equal to 0.01 ps with
+runs of 2026-12-22 by /tmp scripts outside the repository): every rising and falling delay equal to 0.01 ps with
 whole and with cut neighbours; wall time 169 s against 312 s.
