@@ -23,8 +23,9 @@ coarse code at t = 0 and 16, every fine code at c = 0, 8 and 15), for each edge 
     power               = vdd * Q / T, Q the DUT's supply charge over the repeat of (8, 8)
 
 range(c) / step0(c) is the overlap at the upward handover (c, 16) -> (c+1, 16-K), and
-range(c+1) / step16(c) the overlap at the downward one. The DUT is driven by a unit at (0, 0)
-and drives a unit at (0, 0) whose output carries one unit-input load, as in the master line.
+range(c+1) / step16(c) the overlap at the downward one. The DUT is driven by a unit at (0, t)
+and drives a unit at (0, 0) whose output carries one unit-input load, as in the master line; both
+neighbours are the unit cut behind coarse element 1 (see neighbour_text).
 """
 from __future__ import annotations
 

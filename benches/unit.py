@@ -73,7 +73,8 @@ def main() -> int:
             w.writerow([c, t, f"{r:.2f}", f"{fa:.2f}"])
 
     print(f"# unit bench, schematic, corner {spice.corner_name()}, {temp:g} C, run folder {folder}")
-    print("# load: DUT driven by a unit at (0, t), into a unit at (0, 0) whose output drives one "
+    print("# load: DUT driven by a unit at (0, t), into a unit at (0, 0) (both cut behind coarse "
+          "element 1: elements 2 to 15 hold still at code 0) whose output drives one "
           "unit-input load; 4 fF of wire on each hop")
     for k, v in fig.items():
         if k.startswith("unit."):

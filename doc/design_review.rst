@@ -225,7 +225,7 @@ fails, low where only a bench's power to see a fault is at stake.
      - medium
      - CPU minutes of each bench and of CI printed
      - .ci/run
-     - 132.6 CPU minutes, 36.0 wall, on 8 cores (CI run of commit 2dab7b5; doc/loop-runtime.md)
+     - 113.7 CPU minutes, 31.7 wall, on 8 cores (CI run of commit d68f92a; doc/loop-runtime.md)
 
 2.4 Review of the revision
 --------------------------
@@ -269,7 +269,7 @@ fails, low where only a bench's power to see a fault is at stake.
      - medium
      - settling run sized from the model's lock; lock before the K walk
      - .ci/run CPU line
-     - settling runs of 50 to 65 divided cycles, 7.6 to 10.6 minutes (doc/loop-runtime.md)
+     - settling runs of 50 to 65 divided cycles, 6.4 to 8.8 minutes (CI run of commit d68f92a; doc/loop-runtime.md)
 
 2.5 Found while building this revision
 --------------------------------------
@@ -325,4 +325,4 @@ fails, low where only a bench's power to see a fault is at stake.
      - high
      - the unit bench's neighbours cut behind element 1 (equal to 0.01 ps), one fine row in the model's grid, the fit's divider at one rate (doc/notes/unit-bench-neighbours-cut.md)
      - .ci/run CPU line
-     - 284 to 132.6 CPU minutes (doc/loop-runtime.md)
+     - 284 to 113.7 CPU minutes (doc/loop-runtime.md)

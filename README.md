@@ -38,10 +38,10 @@ fit and the bench helpers in `ametap/`, sizing tables in `sizing/`, and document
 All figures are from the schematic with estimated wire loads; no block is drawn yet. The table
 below gives each specification row at each corner. The loop, model and logic figures, and the
 unit's at each corner's own temperature, are those of the CI run on a clean clone of commit
-2dab7b5 (`bash .ci/run`, 2026-12-22): `benches/unit.py`, the loop bench `benches/loop.py` (the
+d68f92a (`bash .ci/run`, 2026-12-22, SIGNOFF OPEN): `benches/unit.py`, the loop bench `benches/loop.py` (the
 specification's two-run form, doc/loop-runtime.md), the model bench `benches/model.py` and the
 logic bench `benches/logic.py`. The unit's figures at the other temperature end are from hand runs
-of the same commit (doc/unit.md).
+of commit 2dab7b5, whose unit decks differ only by a node shunt that moves no delay (doc/unit.md).
 
 | row | limit | tt | ss | ff | status |
 |---|---|---|---|---|---|

@@ -26,21 +26,22 @@ The loop bench (`benches/loop.py`, `make loop-two-run CORNER=x`) runs these step
    periods, holding the start code and then each dither code of the settling run for one
    divided cycle.
 
-The table below gives each step's time at each corner in the CI run of commit 2dab7b5 on a clean
+The table below gives each step's time at each corner in the CI run of commit d68f92a on a clean
 clone (`bash .ci/run` on this machine, 2026-12-22; fit and runs in wall minutes, total in CPU
 minutes, as the bench prints them).
 
 | corner | fit (wall min) | settling run (min) | reference run (min) | bench CPU (min) | settling cycles |
 |---|---|---|---|---|---|
-| tt | 7.7 | 9.1 | 8.5 | 22.7 | 59 |
-| ss | 7.9 | 7.6 | 7.3 | 20.8 | 50 |
-| ff | 6.8 | 10.6 | 10.8 | 26.6 | 65 |
+| tt | 6.8 | 7.7 | 7.1 | 19.3 | 59 |
+| ss | 6.4 | 6.4 | 6.1 | 17.4 | 50 |
+| ff | 5.6 | 8.8 | 9.2 | 22.3 | 65 |
 
-That CI run took 132.6 CPU minutes and 36.0 wall minutes in all: pytest, the unit bench at five
-corner-temperatures (about 7 CPU minutes each at the corners' own temperatures), the model bench
-(about 5 each), the loop bench (above), the logic bench and its fault. The CI run before it took
-284 CPU minutes; the cut neighbours of the unit bench (doc/notes/unit-bench-neighbours-cut.md),
-the one fine row of the model's grid and the divider at one rate in the fit brought it down.
+That CI run took 113.7 CPU minutes and 31.7 wall minutes in all and ended SIGNOFF OPEN: pytest,
+the unit bench at five corner-temperatures (6.0 to 6.7 CPU minutes at the corners' own
+temperatures, 0.5 and 1.2 at the other ends), the model bench (3.8 to 4.3 each), the loop bench
+(above), the logic bench and its fault. The CI run of commit 698b7d9 took 284 CPU
+minutes; the cut neighbours of the unit bench (doc/notes/unit-bench-neighbours-cut.md), the one
+fine row of the model's grid and the divider at one rate in the fit brought it down.
 
 ## 4.3 The whole loop on transistors
 
