@@ -99,7 +99,7 @@ make loop CORNER=tt      # the whole analog top on transistors, logic through d_
 make test                # pytest, then signoff run signoff/ametap.toml, as CI runs it
 ```
 
-The whole loop takes about three hours at tt (doc/loop-runtime.md). The Makefile's other targets
+The whole loop takes about three hours at tt; its run of 2026-12-22 locked but missed the model on the phase removed and its own edge count (doc/loop-runtime.md, 4.3; whole_loop_tt in signoff/pending). The Makefile's other targets
 (the loop bench's two-run form, the fit, the model against the transistors on a phase step, the
 logic bench and the slave code-step sweep) are listed by its help target.
 

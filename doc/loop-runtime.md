@@ -52,3 +52,22 @@ code, lock and minutes once a divided cycle.
 
 The run of 2026-12-22 at tt is recorded below; the model's figures are from the same start with
 the same corner's fitted tables.
+
+Run of 2026-12-22 at tt (schematic, `make loop CORNER=tt`, 852 ns, 180.8 wall minutes for the
+ngspice run while CI ran beside it for 32 minutes; fit 2.2 minutes):
+
+| figure | whole loop on transistors | model, same start (4, 8) |
+|---|---|---|
+| codes of the dither | (4, 10) and (4, 11) | (5, 0) and (5, 1) |
+| phase error removed (ps) | 23.99 (from -23.63 to +0.36) | 65.03 |
+| divided cycle the dither begins | 36 | 36 |
+| lock raised at divided cycle | 45 | - |
+| dither reversals before lock | 3 (the bench asks 4) | - |
+| clk90 - clk0 - T/4 in the dither (ps) | -0.48 | - |
+| edge count | failed | - |
+
+The bench exits 1. Three misses stand in signoff/pending as whole_loop_tt: the transistors'
+dither lies two fine codes past the start, where the model's lies a handover further, so the
+phase removed differs by 63 %; lock came after three counted reversals; and the edge count's
+first-edge test fails at 185 ns, during the search from minimum delay, where the line is shorter
+than a period. Their causes were not analysed in this run.
