@@ -182,7 +182,8 @@ def analyse(folder: Path) -> int:
     print(f"# whole loop on transistors, schematic: count {count['ok']} {count['reasons']}; "
           f"start held over divided cycles {track} to {left - 1}, dither from {d_start}, lock at {end}, "
           f"{reversals} reversals; codes {history}")
-    print(f"# model on the same start: codes {[tuple(row[1][0]) for row in step['trace'] if row[0] > 0]}")
+    model_codes = [tuple(row[1][0]) for row in step["trace"] if 0 <= row[0] < len(history)]
+    print(f"# model on the same start, unit 1's code: {model_codes}")
     print(f"start_phase_ps = {start_phase:.2f}")
     print(f"model_start_phase_ps = {m_start - PERIOD_NS * 1000.0:.2f}")
     print(f"final_phase_ps = {final:.2f}")

@@ -326,3 +326,9 @@ fails, low where only a bench's power to see a fault is at stake.
      - the unit bench's neighbours cut behind element 1 (equal to 0.01 ps), one fine row in the model's grid, the fit's divider at one rate (doc/notes/unit-bench-neighbours-cut.md)
      - .ci/run CPU line
      - 284 to 113.7 CPU minutes (doc/loop-runtime.md)
+   * - D8
+     - the whole loop at tt missed the model by 63 %, counted three reversals and failed its edge count
+     - medium
+     - the bench's windows: start code alone, the model over the same cycles, lock's own edge, the count from the preset with paired edges (doc/notes/whole-loop-tt.md)
+     - make loop CORNER=tt; tests/test_loop_full.py
+     - passing; 6.0 % from the model, second run of 2026-12-22

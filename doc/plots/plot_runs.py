@@ -6,13 +6,14 @@
 script) from the run folders named on the command line; each plot's title names its runs.
 
     tuning.png   unit rising delay at every measured code, from benches/unit.py delay_table.csv
-    lock_tt.png  master code and lock against divided cycles, from the loop bench's settling run
-                 (settle.txt) and, when given, the whole loop on transistors (make loop, ngspice.log)
+    lock_tt.png  the whole loop on transistors (make loop): master code against the model's on the
+                 same start, and the master phase at every reference edge from reset
 """
 from __future__ import annotations
 
 import argparse
 import csv
+import json
 import re
 import sys
 from pathlib import Path
@@ -24,7 +25,7 @@ import matplotlib.pyplot as plt  # noqa: E402
 ROOT = Path(__file__).resolve().parent.parent.parent
 sys.path.insert(0, str(ROOT))
 from ametap import loopbench  # noqa: E402
-from ametap.wave import crossings, level_at  # noqa: E402
+from ametap.wave import crossings  # noqa: E402
 
 OUT = Path(__file__).resolve().parent
 NF = 16
@@ -53,22 +54,6 @@ def tuning(units: list[tuple[str, Path]], run: str) -> None:
 
 
 # ---- lock -------------------------------------------------------------------
-def settle_codes(folder: Path, vdd: float) -> tuple[list, list, list]:
-    t, v = loopbench.read_wrdata(folder / "settle.txt")
-    t = t * 1e9
-    half = vdd / 2
-    div = crossings(t, v["v(clk_div)"], half)
-    div = div[div > loopbench.SETTLE_RELEASE_NS]
-    cyc, code, lock = [], [], []
-    for k, e in enumerate(div):
-        c = sum((level_at(t, v[f"v(cmb{i})"], e - 0.5) > half) << i for i in range(5))
-        f = sum((level_at(t, v[f"v(tmb{i})"], e - 0.5) > half) << i for i in range(5))
-        cyc.append(k)
-        code.append(c * NF + f)
-        lock.append(level_at(t, v["v(lock)"], e - 0.5) > half)
-    return cyc, code, lock
-
-
 def full_codes(folder: Path, release_ns: float) -> tuple[list, list, list]:
     cyc, code, lock = [], [], []
     for line in (folder / "ngspice.log").read_text().splitlines():
@@ -80,21 +65,39 @@ def full_codes(folder: Path, release_ns: float) -> tuple[list, list, list]:
     return cyc, code, lock
 
 
-def lock_tt(settle: Path, full: Path | None, run: str) -> None:
-    fig, ax = plt.subplots(figsize=(6.4, 3.4), dpi=100)
-    cyc, code, lock = settle_codes(settle, 1.2)
-    ax.step(cyc, code, where="post", lw=1.2, label="settling run (behavioural units)")
-    lo, hi = min(code) - 1, max(code) + 1
-    if full is not None:
-        fc, fcode, flock = full_codes(full, 20.0)
-        ax.step(fc, fcode, where="post", lw=0.9, ls="--", label="whole loop on transistors")
-        lo, hi = min(lo, min(fcode) - 1), max(hi, max(fcode) + 1)
-    ax.fill_between(cyc, lo, hi, where=lock, step="post", alpha=0.15, label="lock (settling run)")
-    ax.set_xlabel("divided-clock cycles after reset release")
-    ax.set_ylabel("master code c*16 + t")
-    ax.set_title(f"Loop from preset, tt, 500 MHz, schematic: {run}", fontsize=8)
-    ax.legend(fontsize=7)
-    ax.grid(alpha=0.3)
+def lock_tt(full: Path, run: str) -> None:
+    """Codes of the whole loop and of the model on the same start; the master phase at every
+    reference edge from reset, each reference edge paired with its own line edge."""
+    sys.path.insert(0, str(ROOT / "benches"))
+    import loop_full
+    saved = json.loads((full / "model_step.json").read_text())
+    vdd, trace = saved["vdd"], saved["step"]["trace"]
+    cyc, code, lock = full_codes(full, loop_full.RELEASE_NS)
+    t, v = loopbench.read_wrdata(full / "full.txt")
+    t = t * 1e9
+    ref = crossings(t, v["v(xtop.rx_pdck)"], vdd / 2)
+    line = loop_full.line_of_each_edge(ref, crossings(t, v["v(xtop.m4)"], vdd / 2), loop_full.PERIOD_NS)
+    ref = ref[:len(line)]
+    fig, (a1, a2) = plt.subplots(2, 1, figsize=(6.4, 5.0), dpi=100, sharex=True)
+    cyc_ns = lambda k: loop_full.RELEASE_NS + 8 * loop_full.PERIOD_NS * k  # noqa: E731
+    a1.step([cyc_ns(k) for k in cyc], code, where="post", lw=1.2, label="whole loop on transistors")
+    mc = [(r[0], r[1][0][0] * NF + r[1][0][1]) for r in trace if 0 <= r[0] <= cyc[-1]]
+    a1.step([cyc_ns(k) for k, _ in mc], [c for _, c in mc], where="post", lw=0.9, ls="--",
+            label="model, same start")
+    a1.set_ylabel("master code c*16 + t")
+    a1.legend(fontsize=7)
+    phase = (line - ref - loop_full.PERIOD_NS) * 1000.0
+    a2.plot(ref, phase, ".", ms=2)
+    a2.axhline(0, color="k", lw=0.6)
+    a2.set_ylim(-120, 60)
+    a2.set_ylabel("master phase t(U4) - t(ref) - T (ps)")
+    a2.set_xlabel("time (ns)")
+    for ax in (a1, a2):
+        on = [cyc_ns(k) for k, lk in zip(cyc, lock) if lk]
+        if on:
+            ax.axvspan(on[0], t[-1], alpha=0.12, color="g", label="lock")
+        ax.grid(alpha=0.3)
+    a1.set_title(f"Lock transient, tt, 500 MHz, schematic, make loop: {run}", fontsize=8)
     fig.tight_layout()
     fig.savefig(OUT / "lock_tt.png")
 
@@ -103,14 +106,13 @@ def main() -> int:
     ap = argparse.ArgumentParser(description=__doc__.splitlines()[0])
     ap.add_argument("--unit", nargs=2, action="append", metavar=("LABEL", "FOLDER"), default=[],
                     help="a unit bench run folder holding delay_table.csv, and its legend label")
-    ap.add_argument("--settle", type=Path, help="the loop bench's settling run folder at tt")
     ap.add_argument("--full", type=Path, default=None, help="the whole loop's run folder (make loop)")
     ap.add_argument("--run", default="", help="the runs' date and place, for the titles")
     a = ap.parse_args()
     if a.unit:
         tuning([(lab, Path(f)) for lab, f in a.unit], a.run)
-    if a.settle:
-        lock_tt(a.settle, a.full, a.run)
+    if a.full:
+        lock_tt(a.full, a.run)
     return 0
 
 

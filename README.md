@@ -73,7 +73,7 @@ The block figures below are each from their own bench (schematic, runs named in 
 | retimer | word settled after the slave's edge | 219 ps | 304 ps | 161 ps |
 
 ![Delay unit tuning at every corner](doc/plots/tuning.png)
-![Loop from preset at tt](doc/plots/lock_tt.png)
+![Lock transient of the whole loop at tt](doc/plots/lock_tt.png)
 
 `doc/plots/plot_runs.py` draws both plots from the run folders named in their titles.
 
@@ -99,7 +99,10 @@ make loop CORNER=tt      # the whole analog top on transistors, logic through d_
 make test                # pytest, then signoff run signoff/ametap.toml, as CI runs it
 ```
 
-The whole loop takes about three hours at tt; its run of 2026-12-22 locked but missed the model on the phase removed and its own edge count (doc/loop-runtime.md, 4.3; whole_loop_tt in signoff/pending). The Makefile's other targets
+The whole loop takes about three hours at tt. Its second run of 2026-12-22 (schematic) locked at
+divided cycle 45 with its dither at (4, 10) and (4, 11), code for code with the model on the same
+start, removed 56.5 ps of phase against the model's 60.1 (6.0 %) and held clk90 - clk0 - T/4 at
+-0.48 ps (doc/loop-runtime.md, 4.3). The Makefile's other targets
 (the loop bench's two-run form, the fit, the model against the transistors on a phase step, the
 logic bench and the slave code-step sweep) are listed by its help target.
 
