@@ -126,15 +126,21 @@ def main() -> int:
 PROGRESS = re.compile(r"progress (\d+) [pf]s code (\d+) (\d+) lock (\d) K (\d+)")
 
 
-def analyse(folder: Path) -> int:
-    """The whole loop's figures from its run folder (ngspice.log, full.txt, model_step.json)."""
-    saved = json.loads((folder / "model_step.json").read_text())
-    start, vdd, step = tuple(saved["start"]), saved["vdd"], saved["step"]
-    steps = []          # (time ns, code, lock) at each divided-clock edge after the release
+def divided_cycles(folder: Path) -> list[tuple[float, tuple[int, int], int]]:
+    """(time ns, master code, lock) at each divided-clock edge after the release, from ngspice.log."""
+    steps = []
     for line in (folder / "ngspice.log").read_text().splitlines():
         m = PROGRESS.match(line)
         if m and int(m.group(1)) / 1e6 > RELEASE_NS:      # %0t prints femtoseconds
             steps.append((int(m.group(1)) / 1e6, (int(m.group(2)), int(m.group(3))), int(m.group(4))))
+    return steps
+
+
+def analyse(folder: Path) -> int:
+    """The whole loop's figures from its run folder (ngspice.log, full.txt, model_step.json)."""
+    saved = json.loads((folder / "model_step.json").read_text())
+    start, vdd, step = tuple(saved["start"]), saved["vdd"], saved["step"]
+    steps = divided_cycles(folder)
     t, v = loopbench.read_wrdata(folder / "full.txt")
     t = t * 1e9
     half, per = vdd / 2, PERIOD_NS

@@ -14,7 +14,6 @@ from __future__ import annotations
 import argparse
 import csv
 import json
-import re
 import sys
 from pathlib import Path
 
@@ -29,7 +28,6 @@ from ametap.wave import crossings  # noqa: E402
 
 OUT = Path(__file__).resolve().parent
 NF = 16
-PROGRESS = re.compile(r"progress (\d+) [pf]s code (\d+) (\d+) lock (\d) K (\d+)")
 
 
 # ---- tuning -----------------------------------------------------------------
@@ -54,17 +52,6 @@ def tuning(units: list[tuple[str, Path]], run: str) -> None:
 
 
 # ---- lock -------------------------------------------------------------------
-def full_codes(folder: Path, release_ns: float) -> tuple[list, list, list]:
-    cyc, code, lock = [], [], []
-    for line in (folder / "ngspice.log").read_text().splitlines():
-        m = PROGRESS.match(line)
-        if m and int(m.group(1)) / 1e6 > release_ns:
-            cyc.append(len(cyc))
-            code.append(int(m.group(2)) * NF + int(m.group(3)))
-            lock.append(m.group(4) == "1")
-    return cyc, code, lock
-
-
 def lock_tt(full: Path, run: str) -> None:
     """Codes of the whole loop and of the model on the same start; the master phase at every
     reference edge from reset, each reference edge paired with its own line edge."""
@@ -72,17 +59,18 @@ def lock_tt(full: Path, run: str) -> None:
     import loop_full
     saved = json.loads((full / "model_step.json").read_text())
     vdd, trace = saved["vdd"], saved["step"]["trace"]
-    cyc, code, lock = full_codes(full, loop_full.RELEASE_NS)
+    steps = loop_full.divided_cycles(full)
+    when = [w for w, _, _ in steps]
     t, v = loopbench.read_wrdata(full / "full.txt")
     t = t * 1e9
     ref = crossings(t, v["v(xtop.rx_pdck)"], vdd / 2)
     line = loop_full.line_of_each_edge(ref, crossings(t, v["v(xtop.m4)"], vdd / 2), loop_full.PERIOD_NS)
     ref = ref[:len(line)]
     fig, (a1, a2) = plt.subplots(2, 1, figsize=(6.4, 5.0), dpi=100, sharex=True)
-    cyc_ns = lambda k: loop_full.RELEASE_NS + 8 * loop_full.PERIOD_NS * k  # noqa: E731
-    a1.step([cyc_ns(k) for k in cyc], code, where="post", lw=1.2, label="whole loop on transistors")
-    mc = [(r[0], r[1][0][0] * NF + r[1][0][1]) for r in trace if 0 <= r[0] <= cyc[-1]]
-    a1.step([cyc_ns(k) for k, _ in mc], [c for _, c in mc], where="post", lw=0.9, ls="--",
+    a1.step(when, [c * NF + f for _, (c, f), _ in steps], where="post", lw=1.2,
+            label="whole loop on transistors")
+    mc = [(when[r[0]], r[1][0][0] * NF + r[1][0][1]) for r in trace if 0 <= r[0] < len(when)]
+    a1.step([w for w, _ in mc], [c for _, c in mc], where="post", lw=0.9, ls="--",
             label="model, same start")
     a1.set_ylabel("master code c*16 + t")
     a1.legend(fontsize=7)
@@ -93,7 +81,7 @@ def lock_tt(full: Path, run: str) -> None:
     a2.set_ylabel("master phase t(U4) - t(ref) - T (ps)")
     a2.set_xlabel("time (ns)")
     for ax in (a1, a2):
-        on = [cyc_ns(k) for k, lk in zip(cyc, lock) if lk]
+        on = [w for w, _, lk in steps if lk]
         if on:
             ax.axvspan(on[0], t[-1], alpha=0.12, color="g", label="lock")
         ax.grid(alpha=0.3)
