@@ -42,8 +42,9 @@ d68f92a (`bash .ci/run`, 2026-12-22, SIGNOFF OPEN): `benches/unit.py`, the loop 
 specification's two-run form, doc/loop-runtime.md), the model bench `benches/model.py` and the
 logic bench `benches/logic.py`. The unit's figures at the other temperature end are from hand runs
 of commit 2dab7b5, whose unit decks differ only by a node shunt that moves no delay (doc/unit.md). The
-CI run on a clean clone of commit 0748ef5 (2026-12-22, SIGNOFF OPEN, 111.6 CPU core-minutes, 31.1
-wall) gave the same worst figure for every row met; its per-corner figures were not compared.
+CI runs on clean clones of commits 0748ef5 and c18a012 (2026-12-22, SIGNOFF OPEN, 111.6 and 124.3
+CPU core-minutes, 31.1 and 33.2 wall) gave the same worst figure for every row met; their
+per-corner figures were not compared.
 
 | row | limit | tt | ss | ff | status |
 |---|---|---|---|---|---|
