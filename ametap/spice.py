@@ -35,6 +35,15 @@ CORNERS = {
     "ff": dict(process="ff", vdd=1.26, temp=-40, res="bcs", cap="bcs", hbt="bcs"),
 }
 
+# Crossings of the same ranges, run by hand once (doc/crossings.md), never by signoff.
+CROSSINGS = {
+    "ss_cold":    dict(process="ss", vdd=1.14, temp=-40, res="wcs", cap="wcs", hbt="wcs"),
+    "ff_hot_low": dict(process="ff", vdd=1.14, temp=125, res="bcs", cap="bcs", hbt="bcs"),
+    "ss_bcs":     dict(process="ss", vdd=1.14, temp=125, res="bcs", cap="bcs", hbt="bcs"),
+    "ff_wcs":     dict(process="ff", vdd=1.26, temp=-40, res="wcs", cap="wcs", hbt="wcs"),
+}
+CORNERS.update(CROSSINGS)
+
 
 class SimError(RuntimeError):
     """ngspice failed, or a measure the bench needs is missing."""
