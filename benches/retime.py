@@ -47,14 +47,14 @@ sys.path.insert(0, str(ROOT))
 from ametap import spice  # noqa: E402
 from ametap.loopbench import SOURCE, read_wrdata  # noqa: E402
 from ametap.wave import crossings  # noqa: E402
+from ametap.slavepath import (CPIN_FF, NPINS, C_PINS, T_PINS, PINS, word,  # noqa: E402,F401
+                              clock_input_copy, path_lines)
 
 # ----------------------------------------------------------------------------- constants
 FREQ = 600e6
 PER_NS = 1e9 / FREQ
 NC, NF = 16, 16
 TRIM = 15
-CPIN_FF = 2.970                  # sg13g2_dfrbp_1 CLK rise_capacitance, typ 1.20 V 25 C Liberty
-NPINS = 8
 LOGIC_R = "1k"                   # standard-cell output stand-in for the logic's outputs
 LOGIC_EDGE_NS = 0.08
 TMAX_PS = 10                     # largest time step
@@ -65,22 +65,11 @@ CAL_SLOT_NS = {"ss": 3.6, "tt": 2.7, "ff": 2.8}  # the receiver with its pre-dri
 CAL_LEAD_NS = {"ss": 0.7, "tt": 0.5, "ff": 0.4}    # code step ahead of its edge: the select settles
 CAL_TMAX_PS = 10
 
-C_PINS = [f"cq{i}" for i in range(NC)]
-T_PINS = [f"tq{i}" for i in range(NF)]
-PINS = C_PINS + T_PINS
 C_IN = [f"c_s{i}" for i in range(NC)]
 T_IN = [f"t_s{i}" for i in range(NF)]
 
 
 # ----------------------------------------------------------------------------- codes
-def word(code: tuple[int, int]) -> list[int]:
-    """Thermometer bits of (c, t): c0..c15, then t0..t15."""
-    c, t = code
-    if not (0 <= c < NC and 0 <= t <= NF):
-        raise ValueError(f"code {code} out of range")
-    return [1 if i < c else 0 for i in range(NC)] + [1 if i < t else 0 for i in range(NF)]
-
-
 def lock_code(table: dict, period_ps: float) -> tuple[tuple[int, int], int, float]:
     """The logic's lock code (c_L, t_L), K and the fine LSB at c_L, from d_rise at t = 0 and 16.
 
@@ -136,40 +125,6 @@ def _subckt_lines(block: str, names: list[str], rename: dict, prefix: str) -> li
         nodes = [rename.get(n, n) for n in f[:4]]
         out.append(" ".join([prefix + name] + nodes + f[4:]))
     return out
-
-
-def clock_input_copy(node: str) -> str:
-    """The analog top's copy of the retimer's clock input (its XPD*, XND* devices on tap0), on node."""
-    text = (spice.BLOCKS / "ametap_analog.sp").read_text()
-    out = []
-    for line in text.splitlines():
-        f = line.split("$")[0].split()
-        if len(f) >= 5 and f[0][:3] in ("XPD", "XND"):
-            nodes = [{"tap0": node, "vss": "0"}.get(n, n) for n in f[1:5]]
-            out.append(" ".join(["XB" + f[0][1:]] + nodes + f[5:]))
-    if not any(x.startswith("XBPD") for x in out) or not any(x.startswith("XBND") for x in out):
-        raise spice.SimError("ametap_analog: no copy of the retimer's clock input on tap0")
-    return "\n".join(out)
-
-
-def path_lines(vdd_ret: str = "vdd") -> list[str]:
-    """Receiver with its loads, slave unit, clk90 buffer and its load (top-level nodes)."""
-    lines = ["Xrx pad rx_u1 rx_us rx_pdck rx_clk0 rx_ckb vdd 0 ametap_rx",
-             "* the receiver's other drivers each into one unit-input load (active and blocked NAND2)"]
-    for o in ("rx_u1", "rx_pdck", "rx_clk0"):
-        for tag, other in (("a", "vdd"), ("b", "0")):
-            lines += [f"XL{o}{tag}p1 y{o}{tag} {o} vdd vdd sg13_lv_pmos w=1.2u l=0.13u ng=2",
-                      f"XL{o}{tag}p2 y{o}{tag} {other} vdd vdd sg13_lv_pmos w=1.2u l=0.13u ng=2",
-                      f"XL{o}{tag}n1 y{o}{tag} {o} z{o}{tag} 0 sg13_lv_nmos w=1.6u l=0.13u ng=2",
-                      f"XL{o}{tag}n2 z{o}{tag} {other} 0 0 sg13_lv_nmos w=1.6u l=0.13u ng=2"]
-    lines += ["Xdiv rx_ckb clk_div vdd 0 ametap_div8",
-              "Cl_div clk_div 0 3f          $ the logic's clock pin",
-              "Xus rx_us s90 " + " ".join(PINS) + " vdd 0 ametap_unit",
-              "Cws90 s90 0 4f               $ US to its buffer (ametap_analog)",
-              "Xob90 s90 clk90 tap90 vdd 0 ametap_obuf",
-              f"Cl90 clk90 0 {NPINS * CPIN_FF:.2f}f        $ 8 flip-flop clock pins (the wire is in the buffer)",
-              "Cwtap90 tap90 0 2f           $ tap to the retimer's clock input (ametap_analog)"]
-    return lines
 
 
 def pwl(points: list[tuple[float, int]], vdd: float) -> str:

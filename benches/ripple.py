@@ -1,0 +1,135 @@
+#!/usr/bin/env python3
+# =============================================================================
+# ripple.py  slave-path edge movement under supply ripple
+# =============================================================================
+"""Command bench of the slave path under supply ripple, schematic, at 500 MHz.
+
+The slave path of ametap/slavepath.py with both buffers, the slave unit held at the corner's
+500 MHz lock code from the model's search, the code lines on the path's own supply. The analog
+supply carries 20 mV pk-pk at 10 MHz in one run and none in the other; the source is clean.
+
+    m_k             = t(clk90 rises, edge k) - t(the same edge, ripple-free run)
+    delay_pkpk_ps   = max m_k - min m_k over one whole ripple period (50 clock cycles)
+    fall_pkpk_ps    = the same of clk90's falling edges
+    clk0_pkpk_ps    = the same of clk0's rising edges
+    edge90_pkpk_ps  = the same of clk90 - clk0
+    rx_pkpk_ps, slave_unit_pkpk_ps, clk90_buffer_pkpk_ps
+                    = the same across the receiver's US driver, the slave unit and the buffer
+    still_pkpk_ps   = the ripple-free run's own rising edges against a periodic edge train
+"""
+from __future__ import annotations
+
+import argparse
+import os
+import resource
+import sys
+from concurrent.futures import ThreadPoolExecutor
+from pathlib import Path
+
+import numpy as np
+
+ROOT = Path(__file__).resolve().parent.parent
+sys.path.insert(0, str(ROOT))
+from ametap import slavepath, spice  # noqa: E402
+from ametap.loopbench import SOURCE, read_wrdata  # noqa: E402
+from ametap.wave import crossings  # noqa: E402
+
+# ---- run -------------------------------------------------------------------------------------
+FREQ_MHZ    = 500.0
+RIPPLE_MHZ  = 10.0
+RIPPLE_V    = 0.020     # pk-pk
+T0_NS       = 1.0       # first source edge
+SKIP        = 3         # cycles before the measured ones
+STILL       = 6         # measured cycles of the ripple-free run
+TMAX_PS     = 10        # largest time step
+PERIODIC_PS = 0.5       # the ripple-free run's edges against a periodic train
+
+
+def measured_cycles() -> int:
+    return int(round(FREQ_MHZ / RIPPLE_MHZ))
+
+
+def deck(code: tuple[int, int], ripple: bool) -> str:
+    per = 1e6 / FREQ_MHZ
+    cycles = SKIP + (measured_cycles() if ripple else STILL) + 2
+    stop = T0_NS + cycles * per / 1e3
+    supply = (f"Vdd vdd 0 sin({{vdd}} {RIPPLE_V / 2:g} {RIPPLE_MHZ:g}meg)" if ripple
+              else "Vdd vdd 0 {vdd}")
+    lines = [f"* ripple bench, {'20 mV pk-pk at 10 MHz' if ripple else 'no ripple'}",
+             spice.header(), spice.netlist(), ".option method=trap chgtol=1e-15", supply,
+             SOURCE.format(vdd="{vdd}", t0=T0_NS, hi=f"{per / 2 - 60:.1f}", per=f"{per:.1f}")]
+    lines += slavepath.path_lines(clk0_buffer=True)
+    lines.append(slavepath.clock_input_copy("tap90"))
+    lines += slavepath.code_sources(code)
+    lines += [".control", "set wr_singlescale", "set wr_vecnames",
+              f"tran {TMAX_PS}p {stop:.4f}n 0 {TMAX_PS}p",
+              "wrdata wave.txt v(vdd) v(rx_us) v(s90) v(clk90) v(clk0)", ".endc", ".end", ""]
+    return "\n".join(lines)
+
+
+def edges(folder: Path, vdd: float) -> dict:
+    t, v = read_wrdata(folder / "wave.txt")
+    t = t * 1e12
+    return {"rise": crossings(t, v["v(clk90)"], vdd / 2, True),
+            "fall": crossings(t, v["v(clk90)"], vdd / 2, False),
+            "clk0": crossings(t, v["v(clk0)"], vdd / 2, True),
+            "rx": crossings(t, v["v(rx_us)"], vdd / 2, True),
+            "unit": crossings(t, v["v(s90)"], vdd / 2, True),
+            "supply_pkpk": float(np.ptp(v["v(vdd)"][t > T0_NS * 1e3]))}
+
+
+def figures(rippled: dict, still: dict) -> dict:
+    per = 1e6 / FREQ_MHZ
+    start = T0_NS * 1e3 + SKIP * per
+    n = measured_cycles()
+    m = {name: slavepath.movement(rippled[name], still[name], per, start, n, PERIODIC_PS)
+         for name in ("rise", "fall", "clk0", "rx", "unit")}
+    k = np.nonzero(still["rise"] > start)[0]
+    residual = still["rise"][k] - k * per
+    return {"delay_pkpk_ps": float(np.ptp(m["rise"])), "fall_pkpk_ps": float(np.ptp(m["fall"])),
+            "clk0_pkpk_ps": float(np.ptp(m["clk0"])),
+            "edge90_pkpk_ps": float(np.ptp(m["rise"] - m["clk0"])),
+            "rx_pkpk_ps": float(np.ptp(m["rx"])),
+            "slave_unit_pkpk_ps": float(np.ptp(m["unit"] - m["rx"])),
+            "clk90_buffer_pkpk_ps": float(np.ptp(m["rise"] - m["unit"])),
+            "still_pkpk_ps": float(np.ptp(residual)),
+            "ripple_pkpk_mv": rippled["supply_pkpk"] * 1e3}
+
+
+def main() -> int:
+    ap = argparse.ArgumentParser(description="slave-path edge movement under supply ripple")
+    ap.add_argument("--corner", default=None, help="tt, ss or ff (default: signoff's corner)")
+    a = ap.parse_args()
+    if a.corner and not os.environ.get("SIGNOFF_HEADER"):
+        os.environ["SIGNOFF_CORNER"] = a.corner
+    corner = spice.corner_name()
+    vdd = spice.vdd_of()
+    code, origin = slavepath.lock_code(corner, FREQ_MHZ, spice.workdir("ripple_lock"))
+    folders = {r: spice.workdir(f"ripple_{'on' if r else 'off'}") for r in (True, False)}
+
+    with ThreadPoolExecutor(2) as ex:
+        jobs = {r: ex.submit(spice.run, deck(code, r), folders[r]) for r in (True, False)}
+        for job in jobs.values():
+            job.result()
+    fig = figures(edges(folders[True], vdd), edges(folders[False], vdd))
+
+    cpu = resource.getrusage(resource.RUSAGE_CHILDREN)
+    print(f"# ripple bench, corner {corner}, {spice.temp_of():g} C, {vdd:g} V, schematic, "
+          f"{FREQ_MHZ:g} MHz, {RIPPLE_V * 1e3:g} mV pk-pk at {RIPPLE_MHZ:g} MHz on the analog supply, "
+          f"{measured_cycles()} cycles measured")
+    print(f"# slave code ({code[0]}, {code[1]}): the model's lock from reset at {FREQ_MHZ:g} MHz "
+          f"on {origin}")
+    print(f"lock_c = {code[0]}")
+    print(f"lock_t = {code[1]}")
+    for name, value in fig.items():
+        print(f"{name} = {value:.3f}")
+    print(f"cpu_minutes = {(cpu.ru_utime + cpu.ru_stime) / 60:.2f}")
+    return 0
+
+
+if __name__ == "__main__":
+    try:
+        sys.exit(main())
+    except (spice.SimError, OSError, ValueError, RuntimeError) as e:
+        print(f"ripple bench failed: {e}", file=sys.stderr)
+        sys.exit(2)
