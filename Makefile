@@ -1,5 +1,5 @@
 # =============================================================================
-# Makefile  ametap targets: loop, fit, model, logic, test
+# Makefile  ametap targets: loop, fit, model, logic, layout, test
 # =============================================================================
 CORNER  ?= tt
 STEP    ?= phase
@@ -7,6 +7,7 @@ PYTHON  ?= python3
 SIGNOFF ?= signoff
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 DEPS    := build/.python-deps
+GDS     := build/gds/ametap_fine.gds
 
 .PHONY: help loop loop-two-run fit model logic retime-sweep layout datasheet test pytest signoff clean
 
@@ -17,6 +18,7 @@ help:
 	@echo "make model STEP=phase      the edge model against the transistors on a phase step"
 	@echo "make logic                 cocotb bench around the model, and the Icarus reset test"
 	@echo "make retime-sweep          slave code steps across a whole period, ss and ff"
+	@echo "make layout                draw ametap_fine; DRC, LVS, extraction, its row; extracted netlist"
 	@echo "make test                  pytest, then signoff run on each configuration (what CI runs)"
 
 # ---- python packages --------------------------------------------------------
@@ -48,15 +50,24 @@ logic: $(DEPS)
 retime-sweep: $(DEPS)
 	$(PYTHON) benches/retime_sweep.py --full
 
+# ---- layout -----------------------------------------------------------------
+$(GDS): layout/ametap_fine.py blocks/ametap_fine.sp $(DEPS)
+	$(PYTHON) layout/ametap_fine.py --gds $@
+
+layout: $(DEPS)
+	$(PYTHON) layout/ametap_fine.py --gds $(GDS) --png doc/plots/layout_fine.png
+	$(SIGNOFF) run signoff/ametap_fine.toml
+	$(SIGNOFF) extract signoff/ametap_fine.toml ametap_fine
+
 # ---- not built yet ----------------------------------------------------------
-layout datasheet:
+datasheet:
 	@echo "make $@: not built yet; it stands in signoff/pending" >&2; exit 2
 
 # ---- test -------------------------------------------------------------------
 pytest: $(DEPS)
 	$(PYTHON) -m pytest -q tests
 
-signoff: $(DEPS)
+signoff: $(DEPS) $(GDS)
 	@set -e; for c in $(CONFIGS); do echo "== signoff run $$c"; $(SIGNOFF) run $$c; done
 
 test: pytest signoff

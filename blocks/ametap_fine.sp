@@ -11,6 +11,7 @@
 * static code line. Each leg's current is read from sizing/leg_lv.csv at tt, then scaled leg by
 * leg until the fine steps at ss and 40 C were equal within 3 % (doc/notes/fine-grading.md).
 * Widths between 0.15u and 0.3u are avoided: 0.15u stacks carry more current than 0.2u ones.
+* The block is drawn (layout/ametap_fine.py), so its extraction replaces the wire estimate.
 .subckt ametap_fine in out t0 t1 t2 t3 t4 t5 t6 t7 t8 t9 t10 t11 t12 t13 t14 t15 vdd vss
 
 * ---- code inverters
@@ -147,5 +148,4 @@ XPI15    out   in    pe15  vdd  sg13_lv_pmos w=0.15u  l=0.13u  ng=1
 XNI15    out   in    ne15  vss  sg13_lv_nmos w=0.15u  l=0.13u  ng=1
 XNE15    ne15  tb15  vss   vss  sg13_lv_nmos w=0.15u  l=1.83u  ng=1  $ 8.8 uA, sizing/leg_lv.csv nmos w=0.15 l_enable=1.6..2
 
-Cwo      out   vss   1f  $ wire across the 16 legs (estimate)
 .ends ametap_fine
