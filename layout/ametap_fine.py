@@ -70,8 +70,6 @@ TB_ROW   = 0.66    # nmos enable contacts under the input bus: Metal2 gap and pa
 PAD_ROW  = 0.51    # enable gate contact row beyond the tallest device: endcap, gap, half pad
 RAIL_ROW = 0.56    # rail centre beyond the enable gate contact row
 INV_GAP  = 1.00    # code inverter: nmos to pmos (NWell edge, pSD to nmos gate, gate contact)
-INV_N_W  = 0.15    # code inverter sizes come from the schematic; these place its rows
-INV_P_W  = 0.30
 END      = 1.20    # rails beyond the last leg, for the vdd straps
 
 DEVICE = re.compile(r"^(X\w+)\s+(\w+)\s+(\w+)\s+(\w+)\s+(\w+)\s+(sg13_lv_[np]mos)\s+"
@@ -153,9 +151,9 @@ class Layout:
         self.hline(ACTIV, x0, x1, y, TAP)
         if not ntap:
             self.hline(PSD, x0 - 0.03, x1 + 0.03, y, TAP + 0.06)   # pSD.c1
-        n = int((x1 - x0 - 2 * CNT_ACT + 0.18) / 0.36)
-        start = (x0 + x1) / 2 - (n - 1) * 0.36 / 2
-        for k in range(n):
+        count = int((x1 - x0 - 2 * CNT_ACT + 0.18) / 0.36)
+        start = (x0 + x1) / 2 - (count - 1) * 0.36 / 2
+        for k in range(count):
             self.box(CONT, start + k * 0.36, y, CNT, CNT)
 
     # ---- transistors
@@ -165,36 +163,36 @@ class Layout:
         y_edge is the channel edge towards the buses; the device grows away from it by w
         (outward = +1 up for pmos, -1 down for nmos), and a device under 0.3u gets 0.3u contact
         pads on the same side, as the kit's PCells draw them. Returns the x of each gate's
-        left edge and of both contact centres, and the y span of the contacts.
+        left edge, both contact centres, the y span of the contacts' Metal1 and the right end.
         """
-        lo, hi = (y_edge, y_edge + w) if outward > 0 else (y_edge - w, y_edge)
+        low, high = (y_edge, y_edge + w) if outward > 0 else (y_edge - w, y_edge)
         pad = max(w, PAD_ACT)
-        plo, phi = (y_edge, y_edge + pad) if outward > 0 else (y_edge - pad, y_edge)
+        pad_low, pad_high = (y_edge, y_edge + pad) if outward > 0 else (y_edge - pad, y_edge)
         x = x0
         left_contact = x + CNT_ACT + CNT / 2
-        self.rect(ACTIV, x, plo, x + 2 * CNT_ACT + CNT, phi)
+        self.rect(ACTIV, x, pad_low, x + 2 * CNT_ACT + CNT, pad_high)
         x += CNT_ACT + CNT + CNT_GATE
         gate_x = []
         for k, length in enumerate(gates):
             if k:
                 x += GATE_GAP
             gate_x.append(x)
-            self.rect(GATPOLY, x, lo - ENDCAP, x + length, hi + ENDCAP)
+            self.rect(GATPOLY, x, low - ENDCAP, x + length, high + ENDCAP)
             x += length
         x += CNT_GATE
         right_contact = x + CNT / 2
-        self.rect(ACTIV, x - CNT_ACT, plo, x + CNT + CNT_ACT, phi)
-        self.rect(ACTIV, x0, lo, x + CNT + CNT_ACT, hi)
+        self.rect(ACTIV, x - CNT_ACT, pad_low, x + CNT + CNT_ACT, pad_high)
+        self.rect(ACTIV, x0, low, x + CNT + CNT_ACT, high)
         # contacts along the width
-        n = max(1, int((pad - 2 * CNT_ACT + 0.18) / 0.34 + 1e-9))
-        ymid = (plo + phi) / 2
-        ys = [ymid + (k - (n - 1) / 2) * 0.34 for k in range(n)]
-        for cx in (left_contact, right_contact):
-            for cy in ys:
-                self.box(CONT, cx, cy, CNT, CNT)
+        count = max(1, int((pad - 2 * CNT_ACT + 0.18) / 0.34 + 1e-9))
+        middle = (pad_low + pad_high) / 2
+        contact_ys = [middle + (k - (count - 1) / 2) * 0.34 for k in range(count)]
+        for x_contact in (left_contact, right_contact):
+            for y_contact in contact_ys:
+                self.box(CONT, x_contact, y_contact, CNT, CNT)
         return dict(gate_x=gate_x, left=left_contact, right=right_contact,
-                    c_lo=ys[0] - CNT / 2 - 0.05, c_hi=ys[-1] + CNT / 2 + 0.05,
-                    top=max(hi, phi), bottom=min(lo, plo), x1=x + CNT + CNT_ACT)
+                    contact_low=contact_ys[0] - CNT / 2 - 0.05,
+                    contact_high=contact_ys[-1] + CNT / 2 + 0.05, x_end=x + CNT + CNT_ACT)
 
 
 # ----------------------------------------------------------------------------
@@ -202,142 +200,158 @@ class Layout:
 # ----------------------------------------------------------------------------
 def legs(devices: dict) -> list[dict]:
     """Leg columns, left to right: the summed weak pair, then legs 0..15."""
-    out = [dict(name="weak", p=[devices["XPW"]], n=[devices["XNW"]])]
+    columns = [dict(name="weak", pmos=[devices["XPW"]], nmos=[devices["XNW"]])]
     for i in range(16):
-        out.append(dict(name=f"leg{i}", i=i,
-                        p=[devices[f"XPE{i}"], devices[f"XPI{i}"]],
-                        n=[devices[f"XNE{i}"], devices[f"XNI{i}"]],
-                        inv_p=devices[f"XPT{i}"], inv_n=devices[f"XNT{i}"]))
-    return out
+        columns.append(dict(name=f"leg{i}", leg=i,
+                            pmos=[devices[f"XPE{i}"], devices[f"XPI{i}"]],
+                            nmos=[devices[f"XNE{i}"], devices[f"XNI{i}"]],
+                            inverter_p=devices[f"XPT{i}"], inverter_n=devices[f"XNT{i}"]))
+    for column in columns:
+        for device in (column["pmos"][-1], column["nmos"][-1]):
+            assert device["g"] == "in" and device["l"] == 0.13, column["name"]
+    return columns
 
 
 def draw(devices: dict) -> gdstk.Cell:
-    lay = Layout()
+    layout = Layout()
     columns = legs(devices)
+    inverter_p_w = max(c["inverter_p"]["w"] for c in columns if "leg" in c)
 
-    # ---- rows (y), from the nmos legs' channel edge y_n = 0 upwards and downwards
-    y_n = 0.0
-    y_out = y_n + CHANNEL / 2
-    y_p = y_n + CHANNEL
-    p_top = y_p + max(max(d["w"], PAD_ACT) for c in columns for d in c["p"])
-    n_bottom = y_n - max(max(d["w"], PAD_ACT) for c in columns for d in c["n"])
-    y_tp = p_top + PAD_ROW                      # pmos enable contacts
-    y_vdd = y_tp + RAIL_ROW
-    y_in = n_bottom - IN_ROW                    # input contacts and bus
-    y_tn = y_in - TB_ROW                        # nmos enable contacts
-    y_vss = y_tn - RAIL_ROW
-    y_cn = snap(y_vss - TAP / 2 - 0.03 - PSD_GATE - 0.02)   # code inverter nmos channel top
-    y_cg = y_cn - PAD_ACT - INV_GAP / 2                      # code inverter gate contacts
-    y_cp = y_cn - PAD_ACT - INV_GAP                          # code inverter pmos channel top
-    y_vdd2 = y_cp - INV_P_W - PSD_GATE - 0.40                # lower vdd rail
+    # ---- rows (y), from the nmos legs' channel edge y_nmos = 0 upwards and downwards
+    y_nmos = 0.0
+    y_out = y_nmos + CHANNEL / 2
+    y_pmos = y_nmos + CHANNEL
+    pmos_top = y_pmos + max(max(d["w"], PAD_ACT) for c in columns for d in c["pmos"])
+    nmos_bottom = y_nmos - max(max(d["w"], PAD_ACT) for c in columns for d in c["nmos"])
+    y_t = pmos_top + PAD_ROW                       # pmos enable contacts
+    y_vdd = y_t + RAIL_ROW
+    y_in = nmos_bottom - IN_ROW                    # input contacts and bus
+    y_tb = y_in - TB_ROW                           # nmos enable contacts
+    y_vss = y_tb - RAIL_ROW
+    y_inverter_n = snap(y_vss - TAP / 2 - 0.03 - PSD_GATE - 0.02)   # code inverter nmos top
+    y_code = y_inverter_n - PAD_ACT - INV_GAP / 2                    # its gate contacts
+    y_inverter_p = y_inverter_n - PAD_ACT - INV_GAP                  # its pmos top
+    y_vdd_low = y_inverter_p - inverter_p_w - PSD_GATE - 0.40        # lower vdd rail
 
     # ---- leg columns
     x = END
-    p_boxes, inv_boxes = [], []
-    out_x, in_x = [], []
-    t_lines = []
-    for col in columns:
-        lp = col["p"][0]["l"]
-        ln = col["n"][0]["l"]
-        lmax = max(lp, ln)
-        xp = x + lmax - lp
-        xn = x + lmax - ln
-        p = lay.stack(xp, y_p, col["p"][0]["w"], [d["l"] for d in col["p"]], +1)
-        n = lay.stack(xn, y_n, col["n"][0]["w"], [d["l"] for d in col["n"]], -1)
-        gate_in = p["gate_x"][-1]
-        assert abs(gate_in - n["gate_x"][-1]) < 1e-6 and abs(p["right"] - n["right"]) < 1e-6
-        p_boxes.append((xp, p["x1"]))
+    pmos_spans, inverter_spans = [], []
+    out_straps, in_contacts = [], []
+    code_lines = []
+    for column in columns:
+        length_p = column["pmos"][0]["l"]
+        length_n = column["nmos"][0]["l"]
+        length = max(length_p, length_n)
+        x_pmos = x + length - length_p
+        x_nmos = x + length - length_n
+        pmos = layout.stack(x_pmos, y_pmos, column["pmos"][0]["w"],
+                            [d["l"] for d in column["pmos"]], +1)
+        nmos = layout.stack(x_nmos, y_nmos, column["nmos"][0]["w"],
+                            [d["l"] for d in column["nmos"]], -1)
+        gate_in = pmos["gate_x"][-1]
+        assert abs(gate_in - nmos["gate_x"][-1]) < 1e-6
+        assert abs(pmos["right"] - nmos["right"]) < 1e-6
+        pmos_spans.append((x_pmos, pmos["x_end"]))
         # rails: source straps
-        lay.rect(METAL1, p["left"] - M1_LINE / 2, p["c_lo"], p["left"] + M1_LINE / 2, y_vdd)
-        lay.rect(METAL1, n["left"] - M1_LINE / 2, y_vss, n["left"] + M1_LINE / 2, n["c_hi"])
+        layout.rect(METAL1, pmos["left"] - M1_LINE / 2, pmos["contact_low"],
+                    pmos["left"] + M1_LINE / 2, y_vdd)
+        layout.rect(METAL1, nmos["left"] - M1_LINE / 2, y_vss,
+                    nmos["left"] + M1_LINE / 2, nmos["contact_high"])
         # output strap from the pmos drain to the nmos drain, Via1 to the output bus
-        xo = p["right"]
-        lay.rect(METAL1, xo - 0.105, n["c_lo"], xo + 0.105, p["c_hi"])
-        lay.via1(xo, y_out, m2_height=M2_LINE)
-        out_x.append(xo)
+        x_out = pmos["right"]
+        layout.rect(METAL1, x_out - 0.105, nmos["contact_low"], x_out + 0.105,
+                    pmos["contact_high"])
+        layout.via1(x_out, y_out, m2_height=M2_LINE)
+        out_straps.append(x_out)
         # input: one poly from the pmos to the nmos input gate, on down under the nmos legs
         # to a contact right of it, away from the enable gate and from the output
-        lay.rect(GATPOLY, gate_in, y_n, gate_in + 0.13, y_p)
-        lay.rect(GATPOLY, gate_in, y_in, gate_in + 0.13, y_n)
-        xi = max(gate_in + 0.15, n["left"] + M1_LINE / 2 + M1_GAP + PAD / 2)
-        lay.poly_contact(xi, y_in)
-        lay.via1(xi, y_in, m2_height=0.30)
-        in_x.append(xi)
-        if col["name"] == "weak":
-            x = p["x1"] + LEG_GAP
+        layout.rect(GATPOLY, gate_in, y_nmos, gate_in + 0.13, y_pmos)
+        layout.rect(GATPOLY, gate_in, y_in, gate_in + 0.13, y_nmos)
+        x_in = max(gate_in + 0.15, nmos["left"] + M1_LINE / 2 + M1_GAP + PAD / 2)
+        layout.poly_contact(x_in, y_in)
+        layout.via1(x_in, y_in, m2_height=0.30)
+        in_contacts.append(x_in)
+        if column["name"] == "weak":
+            x = pmos["x_end"] + LEG_GAP
             continue
 
         # ---- enable gates: poly up (pmos) and down (nmos) to contacts beside the source strap
-        i = col["i"]
-        gp = p["gate_x"][0]
-        xtp = max(gp + lp / 2, p["left"] + M1_LINE / 2 + M1_GAP + PAD / 2)
-        lay.rect(GATPOLY, gp, y_p, gp + lp, y_tp)
-        lay.poly_contact(xtp, y_tp)
-        lay.via1(xtp, y_tp)
-        lay.via2(xtp, y_tp)
-        gn = n["gate_x"][0]
-        xtn = max(gn + ln / 2, n["left"] + M1_LINE / 2 + M1_GAP + PAD / 2)
-        lay.rect(GATPOLY, gn, y_tn, gn + ln, y_n)
-        lay.poly_contact(xtn, y_tn)
-        lay.via1(xtn, y_tn)
+        gate_pe = pmos["gate_x"][0]
+        x_t = max(gate_pe + length_p / 2, pmos["left"] + M1_LINE / 2 + M1_GAP + PAD / 2)
+        layout.rect(GATPOLY, gate_pe, y_pmos, gate_pe + length_p, y_t)
+        layout.poly_contact(x_t, y_t)
+        layout.via1(x_t, y_t)
+        layout.via2(x_t, y_t)
+        gate_ne = nmos["gate_x"][0]
+        x_tb = max(gate_ne + length_n / 2, nmos["left"] + M1_LINE / 2 + M1_GAP + PAD / 2)
+        layout.rect(GATPOLY, gate_ne, y_tb, gate_ne + length_n, y_nmos)
+        layout.poly_contact(x_tb, y_tb)
+        layout.via1(x_tb, y_tb)
 
         # ---- code inverter under the leg: drain under the nmos enable contact
-        x_inv = xtn - (CNT_ACT + CNT + 2 * CNT_GATE + col["inv_n"]["l"] + CNT / 2)
-        inv = lay.stack(x_inv, y_cn, col["inv_n"]["w"], [col["inv_n"]["l"]], -1)
-        invp = lay.stack(x_inv, y_cp, col["inv_p"]["w"], [col["inv_p"]["l"]], -1)
-        assert abs(inv["right"] - xtn) < 1e-6
-        inv_boxes.append((inv["left"] - 0.15, inv["right"] + 0.15))
-        g = inv["gate_x"][0]
-        lay.rect(GATPOLY, g, y_cp, g + col["inv_n"]["l"], y_cn - PAD_ACT)
-        xcg = xtn - 0.46
-        lay.poly_contact(xcg, y_cg)
-        lay.rect(GATPOLY, xcg, y_cg - 0.15, g + 0.13, y_cg + 0.15)
-        lay.via1(xcg, y_cg)
-        lay.via2(xcg, y_cg)
+        inv_n, inv_p = column["inverter_n"], column["inverter_p"]
+        x_inverter = x_tb - (CNT_ACT + CNT + 2 * CNT_GATE + inv_n["l"] + CNT / 2)
+        inverter_n = layout.stack(x_inverter, y_inverter_n, inv_n["w"], [inv_n["l"]], -1)
+        inverter_p = layout.stack(x_inverter, y_inverter_p, inv_p["w"], [inv_p["l"]], -1)
+        assert abs(inverter_n["right"] - x_tb) < 1e-6
+        inverter_spans.append((inverter_n["left"] - 0.15, inverter_n["right"] + 0.15))
+        gate_code = inverter_n["gate_x"][0]
+        layout.rect(GATPOLY, gate_code, y_inverter_p, gate_code + inv_n["l"],
+                    y_inverter_n - PAD_ACT)
+        x_code = x_tb - 0.46
+        layout.poly_contact(x_code, y_code)
+        layout.rect(GATPOLY, x_code, y_code - 0.15, gate_code + inv_n["l"], y_code + 0.15)
+        layout.via1(x_code, y_code)
+        layout.via2(x_code, y_code)
         # nmos source up to vss, pmos source down to the lower vdd rail, drains joined
-        lay.rect(METAL1, inv["left"] - M1_LINE / 2, inv["c_lo"], inv["left"] + M1_LINE / 2, y_vss)
-        lay.rect(METAL1, invp["left"] - M1_LINE / 2, y_vdd2, invp["left"] + M1_LINE / 2,
-                 invp["c_hi"])
-        lay.rect(METAL1, xtn - M1_LINE / 2, invp["c_lo"], xtn + M1_LINE / 2, inv["c_hi"])
-        y_drain = (inv["c_lo"] + inv["c_hi"]) / 2
-        lay.via1(xtn, y_drain, m2_height=0.32)
+        layout.rect(METAL1, inverter_n["left"] - M1_LINE / 2, inverter_n["contact_low"],
+                    inverter_n["left"] + M1_LINE / 2, y_vss)
+        layout.rect(METAL1, inverter_p["left"] - M1_LINE / 2, y_vdd_low,
+                    inverter_p["left"] + M1_LINE / 2, inverter_p["contact_high"])
+        layout.rect(METAL1, x_tb - M1_LINE / 2, inverter_p["contact_low"],
+                    x_tb + M1_LINE / 2, inverter_n["contact_high"])
+        y_drain = (inverter_n["contact_low"] + inverter_n["contact_high"]) / 2
+        layout.via1(x_tb, y_drain, m2_height=0.32)
         # tb_i: Metal2 from the inverter's drain across the vss rail to the nmos enable
-        lay.vline(METAL2, xtn, y_drain, y_tn, M2_LINE)
+        layout.vline(METAL2, x_tb, y_drain, y_tb, M2_LINE)
         # t_i: Metal3 from the inverter's gate to the pmos enable
-        lay.vline(METAL3, xtp, y_cg, y_tp, M2_LINE)
-        lay.hline(METAL3, min(xtp, xcg) - M2_LINE / 2, max(xtp, xcg) + M2_LINE / 2, y_cg, M2_LINE)
-        t_lines.append((i, xcg, y_cg))
-        x = max(p["x1"], n["x1"], inv_boxes[-1][1]) + LEG_GAP
+        layout.vline(METAL3, x_t, y_code, y_t, M2_LINE)
+        layout.hline(METAL3, min(x_t, x_code) - M2_LINE / 2, max(x_t, x_code) + M2_LINE / 2,
+                     y_code, M2_LINE)
+        code_lines.append((column["leg"], x_code))
+        x = max(pmos["x_end"], nmos["x_end"], inverter_spans[-1][1]) + LEG_GAP
 
     x_end = x - LEG_GAP + END
 
     # ---- buses: input and output on Metal2
-    lay.hline(METAL2, in_x[0] - PAD / 2, in_x[-1] + PAD / 2, y_in, 0.30)
-    lay.hline(METAL2, out_x[0] - 0.15, out_x[-1] + 0.15, y_out, M2_LINE)
+    layout.hline(METAL2, in_contacts[0] - PAD / 2, in_contacts[-1] + PAD / 2, y_in, 0.30)
+    layout.hline(METAL2, out_straps[0] - 0.15, out_straps[-1] + 0.15, y_out, M2_LINE)
 
     # ---- rails and wells
-    lay.tap_rail(0.0, x_end, y_vdd, ntap=True)
-    lay.tap_rail(0.0, x_end, y_vss, ntap=False)
-    lay.tap_rail(0.0, x_end, y_vdd2, ntap=True)
-    for xs in (0.45, x_end - 0.45):                  # the two vdd rails joined on Metal2
-        for y in (y_vdd, y_vdd2):
-            lay.box(VIA1, xs, y, VIA, VIA)
-        lay.rect(METAL2, xs - PAD / 2, y_vdd2 - 0.25, xs + PAD / 2, y_vdd + 0.25)
-    p_x0, p_x1 = p_boxes[0][0], p_boxes[-1][1]
-    lay.rect(NWELL, -NW_TAP, y_p - NW_ACT, x_end + NW_TAP, y_vdd + TAP / 2 + NW_TAP)
-    lay.rect(PSD, p_x0 - PSD_GATE, y_p - PSD_GATE, p_x1 + PSD_GATE, p_top + PSD_GATE)
-    i_x0, i_x1 = inv_boxes[0][0], inv_boxes[-1][1]
-    lay.rect(NWELL, -NW_TAP, y_vdd2 - TAP / 2 - NW_TAP, x_end + NW_TAP, y_cp + NW_ACT)
-    lay.rect(PSD, i_x0 - PSD_GATE, y_cp - INV_P_W - PSD_GATE, i_x1 + PSD_GATE, y_cp + PSD_GATE)
+    layout.tap_rail(0.0, x_end, y_vdd, ntap=True)
+    layout.tap_rail(0.0, x_end, y_vss, ntap=False)
+    layout.tap_rail(0.0, x_end, y_vdd_low, ntap=True)
+    for x_strap in (0.45, x_end - 0.45):              # the two vdd rails joined on Metal2
+        for y in (y_vdd, y_vdd_low):
+            layout.box(VIA1, x_strap, y, VIA, VIA)
+        layout.rect(METAL2, x_strap - PAD / 2, y_vdd_low - 0.25, x_strap + PAD / 2, y_vdd + 0.25)
+    layout.rect(NWELL, -NW_TAP, y_pmos - NW_ACT, x_end + NW_TAP, y_vdd + TAP / 2 + NW_TAP)
+    layout.rect(PSD, pmos_spans[0][0] - PSD_GATE, y_pmos - PSD_GATE,
+                pmos_spans[-1][1] + PSD_GATE, pmos_top + PSD_GATE)
+    layout.rect(NWELL, -NW_TAP, y_vdd_low - TAP / 2 - NW_TAP, x_end + NW_TAP,
+                y_inverter_p + NW_ACT)
+    layout.rect(PSD, inverter_spans[0][0] - PSD_GATE, y_inverter_p - inverter_p_w - PSD_GATE,
+                inverter_spans[-1][1] + PSD_GATE, y_inverter_p + PSD_GATE)
 
     # ---- ports
-    lay.label(METAL1, "vdd", 0.1, y_vdd - 0.2, 1.0, y_vdd + 0.2)
-    lay.label(METAL1, "vss", 0.1, y_vss - 0.2, 1.0, y_vss + 0.2)
-    lay.label(METAL2, "in", in_x[0] - 0.1, y_in - 0.1, in_x[0] + 0.1, y_in + 0.1)
-    lay.label(METAL2, "out", out_x[-1] - 0.1, y_out - 0.1, out_x[-1] + 0.1, y_out + 0.1)
-    for i, xcg, ycg in t_lines:
-        lay.label(METAL3, f"t{i}", xcg - 0.1, ycg - 0.1, xcg + 0.1, ycg + 0.1)
-    return lay.cell
+    layout.label(METAL1, "vdd", 0.1, y_vdd - 0.2, 1.0, y_vdd + 0.2)
+    layout.label(METAL1, "vss", 0.1, y_vss - 0.2, 1.0, y_vss + 0.2)
+    layout.label(METAL2, "in", in_contacts[0] - 0.1, y_in - 0.1, in_contacts[0] + 0.1, y_in + 0.1)
+    layout.label(METAL2, "out", out_straps[-1] - 0.1, y_out - 0.1, out_straps[-1] + 0.1,
+                 y_out + 0.1)
+    for leg, x_code in code_lines:
+        layout.label(METAL3, f"t{leg}", x_code - 0.1, y_code - 0.1, x_code + 0.1, y_code + 0.1)
+    return layout.cell
 
 
 # ----------------------------------------------------------------------------
@@ -371,10 +385,10 @@ def plot(cell: gdstk.Cell, path: Path) -> None:
 
 
 def main() -> None:
-    ap = argparse.ArgumentParser(description=__doc__.splitlines()[0])
-    ap.add_argument("--gds", type=Path, default=ROOT / "build" / "gds" / f"{CELL}.gds")
-    ap.add_argument("--png", type=Path, help="also plot the layout to this PNG")
-    args = ap.parse_args()
+    parser = argparse.ArgumentParser(description=__doc__.splitlines()[0])
+    parser.add_argument("--gds", type=Path, default=ROOT / "build" / "gds" / f"{CELL}.gds")
+    parser.add_argument("--png", type=Path, help="also plot the layout to this PNG")
+    args = parser.parse_args()
     cell = draw(read_devices(ROOT / "blocks" / f"{CELL}.sp"))
     lib = gdstk.Library(unit=1e-6, precision=1e-9)
     lib.add(cell)

@@ -8,13 +8,13 @@ import pytest
 
 ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT / "layout"))
-import ametap_fine as lf  # noqa: E402
+import ametap_fine as fine_layout  # noqa: E402
 
 SCHEMATIC = ROOT / "blocks" / "ametap_fine.sp"
 
 
 def test_reads_every_device_of_the_schematic():
-    devices = lf.read_devices(SCHEMATIC)
+    devices = fine_layout.read_devices(SCHEMATIC)
     lines = [ln for ln in SCHEMATIC.read_text().splitlines() if re.match(r"^X\w+\s", ln)]
     assert len(devices) == len(lines)
     for ln in lines:
@@ -28,36 +28,36 @@ def test_refuses_a_narrow_finger_off_the_10nm_grid(tmp_path):
     sp = tmp_path / "one.sp"
     sp.write_text("XN1 d g s vss sg13_lv_nmos w=0.155u l=0.13u ng=1\n")
     with pytest.raises(SystemExit, match="multiple of 10 nm"):
-        lf.read_devices(sp)
+        fine_layout.read_devices(sp)
 
 
 def test_keeps_a_narrow_finger_on_the_10nm_grid(tmp_path):
     sp = tmp_path / "one.sp"
     sp.write_text("XN1 d g s vss sg13_lv_nmos w=0.16u l=0.13u ng=1\n")
-    assert lf.read_devices(sp)["XN1"]["w"] == pytest.approx(0.16)
+    assert fine_layout.read_devices(sp)["XN1"]["w"] == pytest.approx(0.16)
 
 
 def test_refuses_a_schematic_with_no_devices(tmp_path):
     sp = tmp_path / "garbled.sp"
     sp.write_text(".subckt ametap_fine in out\nXN1 d g s vss nfet w=1 l=1\n.ends\n")
     with pytest.raises(SystemExit, match="no sg13_lv devices"):
-        lf.read_devices(sp)
+        fine_layout.read_devices(sp)
 
 
 def test_refuses_several_fingers(tmp_path):
     sp = tmp_path / "fingers.sp"
     sp.write_text("XN1 d g s vss sg13_lv_nmos w=1u l=0.13u ng=2\n")
     with pytest.raises(SystemExit, match="ng=2"):
-        lf.read_devices(sp)
+        fine_layout.read_devices(sp)
 
 
 def test_every_port_is_labelled_on_a_metal_pin():
-    cell = lf.draw(lf.read_devices(SCHEMATIC))
+    cell = fine_layout.draw(fine_layout.read_devices(SCHEMATIC))
     ports = re.search(r"^\.subckt\s+ametap_fine\s+(.*)$", SCHEMATIC.read_text(), re.M).group(1).split()
     labels = {lb.text: lb for lb in cell.labels}
     assert sorted(labels) == sorted(ports)
-    pins = {pin: cell.get_polygons(layer=pin[0], datatype=pin[1]) for pin in lf.PIN.values()}
+    pins = {pin: cell.get_polygons(layer=pin[0], datatype=pin[1]) for pin in fine_layout.PIN.values()}
     for text, lb in labels.items():
-        metal = next(m for m, t in lf.TEXT.items() if (lb.layer, lb.texttype) == t)
+        metal = next(m for m, t in fine_layout.TEXT.items() if (lb.layer, lb.texttype) == t)
         x, y = lb.origin
-        assert any(p.contain((x, y)) for p in pins[lf.PIN[metal]]), text
+        assert any(p.contain((x, y)) for p in pins[fine_layout.PIN[metal]]), text
