@@ -105,9 +105,14 @@ def read_devices(path: Path) -> dict[str, dict]:
 class Layout:
     def __init__(self) -> None:
         self.cell = gdstk.Cell(CELL)
+        self.axis = None          # set: every shape is mirrored about x = axis
+
+    def x(self, x: float) -> float:
+        """Where a drawn x lands."""
+        return x if self.axis is None else 2 * self.axis - x
 
     def rect(self, layer, x0, y0, x1, y1) -> None:
-        x0, x1 = sorted((snap(x0), snap(x1)))
+        x0, x1 = sorted((snap(self.x(x0)), snap(self.x(x1))))
         y0, y1 = sorted((snap(y0), snap(y1)))
         self.cell.add(gdstk.rectangle((x0, y0), (x1, y1), layer=layer[0], datatype=layer[1]))
 
@@ -118,7 +123,7 @@ class Layout:
         """A port: pin shape and text on the metal's pin and text layers."""
         self.rect(PIN[layer], x0, y0, x1, y1)
         pin = TEXT[layer]
-        self.cell.add(gdstk.Label(text, (snap((x0 + x1) / 2), snap((y0 + y1) / 2)),
+        self.cell.add(gdstk.Label(text, (snap(self.x((x0 + x1) / 2)), snap((y0 + y1) / 2)),
                                   layer=pin[0], texttype=pin[1]))
 
     # ---- contacts and vias
@@ -157,13 +162,15 @@ class Layout:
             self.box(CONT, start + k * 0.36, y, CNT, CNT)
 
     # ---- transistors
-    def stack(self, x0, y_edge, w, gates, outward: int) -> dict:
+    def stack(self, x0, y_edge, w, gates, outward: int, right_contacts: bool = True) -> dict:
         """A horizontal stack: contact, gate, [middle node, gate], contact, from x0 to the right.
 
         y_edge is the channel edge towards the buses; the device grows away from it by w
         (outward = +1 up for pmos, -1 down for nmos), and a device under 0.3u gets 0.3u contact
-        pads on the same side, as the kit's PCells draw them. Returns the x of each gate's
-        left edge, both contact centres, the y span of the contacts' Metal1 and the right end.
+        pads on the same side, as the kit's PCells draw them. right_contacts=False leaves the
+        right contacts to a wider device that shares that diffusion. Returns the x of each
+        gate's left edge, both contact centres, the y span of the contacts' Metal1 and the
+        right end.
         """
         low, high = (y_edge, y_edge + w) if outward > 0 else (y_edge - w, y_edge)
         pad = max(w, PAD_ACT)
@@ -187,7 +194,7 @@ class Layout:
         count = max(1, int((pad - 2 * CNT_ACT + 0.18) / 0.34 + 1e-9))
         middle = (pad_low + pad_high) / 2
         contact_ys = [middle + (k - (count - 1) / 2) * 0.34 for k in range(count)]
-        for x_contact in (left_contact, right_contact):
+        for x_contact in (left_contact, right_contact)[:2 if right_contacts else 1]:
             for y_contact in contact_ys:
                 self.box(CONT, x_contact, y_contact, CNT, CNT)
         return dict(gate_x=gate_x, left=left_contact, right=right_contact,
@@ -212,145 +219,189 @@ def legs(devices: dict) -> list[dict]:
     return columns
 
 
+def rows(columns: list[dict]) -> dict:
+    """The y of every row, from the nmos legs' channel edge (0) upwards and downwards."""
+    y = dict(nmos=0.0, out=CHANNEL / 2, pmos=CHANNEL)
+    y["pmos_top"] = y["pmos"] + max(max(d["w"], PAD_ACT) for c in columns for d in c["pmos"])
+    nmos_bottom = y["nmos"] - max(max(d["w"], PAD_ACT) for c in columns for d in c["nmos"])
+    y["t"] = y["pmos_top"] + PAD_ROW                     # pmos enable contacts
+    y["vdd"] = y["t"] + RAIL_ROW
+    y["in"] = nmos_bottom - IN_ROW                       # input contacts and bus
+    y["tb"] = y["in"] - TB_ROW                           # nmos enable contacts
+    y["vss"] = y["tb"] - RAIL_ROW
+    y["inverter_n"] = snap(y["vss"] - TAP / 2 - 0.03 - PSD_GATE - 0.02)   # code inverter nmos
+    y["code"] = y["inverter_n"] - PAD_ACT - INV_GAP / 2                    # its gate contacts
+    y["inverter_p"] = y["inverter_n"] - PAD_ACT - INV_GAP                  # its pmos
+    y["inverter_p_w"] = max(c["inverter_p"]["w"] for c in columns if "leg" in c)
+    y["vdd_low"] = y["inverter_p"] - y["inverter_p_w"] - PSD_GATE - 0.40   # lower vdd rail
+    return y
+
+
+def draw_column(layout: Layout, column: dict, x: float, y: dict, pmos_drain: bool = True,
+                nmos_drain: bool = True, in_contact: bool = True) -> dict:
+    """One leg from x to the right, output contact at its right end. Returns its x features."""
+    length_p = column["pmos"][0]["l"]
+    length_n = column["nmos"][0]["l"]
+    length = max(length_p, length_n)
+    x_pmos = x + length - length_p
+    x_nmos = x + length - length_n
+    pmos = layout.stack(x_pmos, y["pmos"], column["pmos"][0]["w"],
+                        [d["l"] for d in column["pmos"]], +1, right_contacts=pmos_drain)
+    nmos = layout.stack(x_nmos, y["nmos"], column["nmos"][0]["w"],
+                        [d["l"] for d in column["nmos"]], -1, right_contacts=nmos_drain)
+    gate_in = pmos["gate_x"][-1]
+    assert abs(gate_in - nmos["gate_x"][-1]) < 1e-6
+    assert abs(pmos["right"] - nmos["right"]) < 1e-6
+    found = dict(x_out=pmos["right"], gate_in=gate_in, x_in=None, code=None,
+                 pmos_span=(x_pmos, pmos["x_end"]), inverter_span=None,
+                 x_end=max(pmos["x_end"], nmos["x_end"]))
+    # rails: source straps
+    layout.rect(METAL1, pmos["left"] - M1_LINE / 2, pmos["contact_low"],
+                pmos["left"] + M1_LINE / 2, y["vdd"])
+    layout.rect(METAL1, nmos["left"] - M1_LINE / 2, y["vss"],
+                nmos["left"] + M1_LINE / 2, nmos["contact_high"])
+    # output strap from the pmos drain to the nmos drain, Via1 to the output bus
+    x_out = pmos["right"]
+    layout.rect(METAL1, x_out - 0.105, nmos["contact_low"], x_out + 0.105, pmos["contact_high"])
+    layout.via1(x_out, y["out"], m2_height=M2_LINE)
+    # input: one poly from the pmos to the nmos input gate, on down under the nmos legs
+    # to a contact right of it, away from the enable gate and from the output
+    layout.rect(GATPOLY, gate_in, y["nmos"], gate_in + 0.13, y["pmos"])
+    layout.rect(GATPOLY, gate_in, y["in"] - 0.15, gate_in + 0.13, y["nmos"])
+    if in_contact:
+        x_in = max(gate_in + 0.15, nmos["left"] + M1_LINE / 2 + M1_GAP + PAD / 2)
+        layout.poly_contact(x_in, y["in"])
+        layout.via1(x_in, y["in"], m2_height=0.30)
+        found["x_in"] = x_in
+    if "leg" not in column:
+        return found
+
+    # ---- enable gates: poly up (pmos) and down (nmos) to contacts beside the source strap
+    gate_pe = pmos["gate_x"][0]
+    x_t = max(gate_pe + length_p / 2, pmos["left"] + M1_LINE / 2 + M1_GAP + PAD / 2)
+    layout.rect(GATPOLY, gate_pe, y["pmos"], gate_pe + length_p, y["t"])
+    layout.poly_contact(x_t, y["t"])
+    layout.via1(x_t, y["t"])
+    layout.via2(x_t, y["t"])
+    gate_ne = nmos["gate_x"][0]
+    x_tb = max(gate_ne + length_n / 2, nmos["left"] + M1_LINE / 2 + M1_GAP + PAD / 2)
+    layout.rect(GATPOLY, gate_ne, y["tb"], gate_ne + length_n, y["nmos"])
+    layout.poly_contact(x_tb, y["tb"])
+    layout.via1(x_tb, y["tb"])
+
+    # ---- code inverter under the leg, within its column
+    inv_n, inv_p = column["inverter_n"], column["inverter_p"]
+    inverter_n = layout.stack(x, y["inverter_n"], inv_n["w"], [inv_n["l"]], -1)
+    inverter_p = layout.stack(x, y["inverter_p"], inv_p["w"], [inv_p["l"]], -1)
+    x_drain = inverter_n["right"]
+    found["inverter_span"] = (x, inverter_n["x_end"])
+    assert inverter_n["x_end"] <= found["x_end"] + 1e-6
+    gate_code = inverter_n["gate_x"][0]
+    layout.rect(GATPOLY, gate_code, y["inverter_p"], gate_code + inv_n["l"],
+                y["inverter_n"] - PAD_ACT)
+    x_code = x_drain - 0.46
+    layout.poly_contact(x_code, y["code"])
+    layout.rect(GATPOLY, x_code, y["code"] - 0.15, gate_code + inv_n["l"], y["code"] + 0.15)
+    layout.via1(x_code, y["code"])
+    layout.via2(x_code, y["code"])
+    # nmos source up to vss, pmos source down to the lower vdd rail, drains joined
+    layout.rect(METAL1, inverter_n["left"] - M1_LINE / 2, inverter_n["contact_low"],
+                inverter_n["left"] + M1_LINE / 2, y["vss"])
+    layout.rect(METAL1, inverter_p["left"] - M1_LINE / 2, y["vdd_low"],
+                inverter_p["left"] + M1_LINE / 2, inverter_p["contact_high"])
+    layout.rect(METAL1, x_drain - M1_LINE / 2, inverter_p["contact_low"],
+                x_drain + M1_LINE / 2, inverter_n["contact_high"])
+    y_drain = (inverter_n["contact_low"] + inverter_n["contact_high"]) / 2
+    layout.via1(x_drain, y_drain, m2_height=0.32)
+    # tb_i: Metal2 from the inverter's drain across the vss rail to the nmos enable
+    layout.hline(METAL2, min(x_tb, x_drain) - PAD / 2, max(x_tb, x_drain) + PAD / 2,
+                 y_drain, 0.32)                  # as tall as the via pad: no notch
+    layout.vline(METAL2, x_tb, y_drain, y["tb"], M2_LINE)
+    # t_i: Metal3 from the inverter's gate to the pmos enable, labelled at the inverter
+    layout.vline(METAL3, x_t, y["code"], y["t"], M2_LINE)
+    layout.hline(METAL3, min(x_t, x_code) - PAD / 2, max(x_t, x_code) + PAD / 2,
+                 y["code"], 0.50)                # as tall as the via pad: no notch
+    layout.label(METAL3, f"t{column['leg']}", x_code - 0.1, y["code"] - 0.1, x_code + 0.1,
+                 y["code"] + 0.1)
+    return found
+
+
 def draw(devices: dict) -> gdstk.Cell:
+    """Columns in mirrored pairs that share their output contact: weak and 0, 1 and 2, ..."""
     layout = Layout()
     columns = legs(devices)
-    inverter_p_w = max(c["inverter_p"]["w"] for c in columns if "leg" in c)
-
-    # ---- rows (y), from the nmos legs' channel edge y_nmos = 0 upwards and downwards
-    y_nmos = 0.0
-    y_out = y_nmos + CHANNEL / 2
-    y_pmos = y_nmos + CHANNEL
-    pmos_top = y_pmos + max(max(d["w"], PAD_ACT) for c in columns for d in c["pmos"])
-    nmos_bottom = y_nmos - max(max(d["w"], PAD_ACT) for c in columns for d in c["nmos"])
-    y_t = pmos_top + PAD_ROW                       # pmos enable contacts
-    y_vdd = y_t + RAIL_ROW
-    y_in = nmos_bottom - IN_ROW                    # input contacts and bus
-    y_tb = y_in - TB_ROW                           # nmos enable contacts
-    y_vss = y_tb - RAIL_ROW
-    y_inverter_n = snap(y_vss - TAP / 2 - 0.03 - PSD_GATE - 0.02)   # code inverter nmos top
-    y_code = y_inverter_n - PAD_ACT - INV_GAP / 2                    # its gate contacts
-    y_inverter_p = y_inverter_n - PAD_ACT - INV_GAP                  # its pmos top
-    y_vdd_low = y_inverter_p - inverter_p_w - PSD_GATE - 0.40        # lower vdd rail
-
-    # ---- leg columns
+    y = rows(columns)
     x = END
-    pmos_spans, inverter_spans = [], []
-    out_straps, in_contacts = [], []
-    code_lines = []
-    for column in columns:
-        length_p = column["pmos"][0]["l"]
-        length_n = column["nmos"][0]["l"]
-        length = max(length_p, length_n)
-        x_pmos = x + length - length_p
-        x_nmos = x + length - length_n
-        pmos = layout.stack(x_pmos, y_pmos, column["pmos"][0]["w"],
-                            [d["l"] for d in column["pmos"]], +1)
-        nmos = layout.stack(x_nmos, y_nmos, column["nmos"][0]["w"],
-                            [d["l"] for d in column["nmos"]], -1)
-        gate_in = pmos["gate_x"][-1]
-        assert abs(gate_in - nmos["gate_x"][-1]) < 1e-6
-        assert abs(pmos["right"] - nmos["right"]) < 1e-6
-        pmos_spans.append((x_pmos, pmos["x_end"]))
-        # rails: source straps
-        layout.rect(METAL1, pmos["left"] - M1_LINE / 2, pmos["contact_low"],
-                    pmos["left"] + M1_LINE / 2, y_vdd)
-        layout.rect(METAL1, nmos["left"] - M1_LINE / 2, y_vss,
-                    nmos["left"] + M1_LINE / 2, nmos["contact_high"])
-        # output strap from the pmos drain to the nmos drain, Via1 to the output bus
-        x_out = pmos["right"]
-        layout.rect(METAL1, x_out - 0.105, nmos["contact_low"], x_out + 0.105,
-                    pmos["contact_high"])
-        layout.via1(x_out, y_out, m2_height=M2_LINE)
-        out_straps.append(x_out)
-        # input: one poly from the pmos to the nmos input gate, on down under the nmos legs
-        # to a contact right of it, away from the enable gate and from the output
-        layout.rect(GATPOLY, gate_in, y_nmos, gate_in + 0.13, y_pmos)
-        layout.rect(GATPOLY, gate_in, y_in, gate_in + 0.13, y_nmos)
-        x_in = max(gate_in + 0.15, nmos["left"] + M1_LINE / 2 + M1_GAP + PAD / 2)
-        layout.poly_contact(x_in, y_in)
-        layout.via1(x_in, y_in, m2_height=0.30)
-        in_contacts.append(x_in)
-        if column["name"] == "weak":
-            x = pmos["x_end"] + LEG_GAP
+    pmos_spans, inverter_spans, out_straps, in_contacts = [], [], [], []
+    for k in range(0, len(columns), 2):
+        pair = columns[k:k + 2]
+        if len(pair) == 1:
+            found = draw_column(layout, pair[0], x, y)
+            pmos_spans.append(found["pmos_span"])
+            inverter_spans.append(found["inverter_span"])
+            out_straps.append(found["x_out"])
+            in_contacts.append(found["x_in"])
+            x = found["x_end"] + LEG_GAP
             continue
-
-        # ---- enable gates: poly up (pmos) and down (nmos) to contacts beside the source strap
-        gate_pe = pmos["gate_x"][0]
-        x_t = max(gate_pe + length_p / 2, pmos["left"] + M1_LINE / 2 + M1_GAP + PAD / 2)
-        layout.rect(GATPOLY, gate_pe, y_pmos, gate_pe + length_p, y_t)
-        layout.poly_contact(x_t, y_t)
-        layout.via1(x_t, y_t)
-        layout.via2(x_t, y_t)
-        gate_ne = nmos["gate_x"][0]
-        x_tb = max(gate_ne + length_n / 2, nmos["left"] + M1_LINE / 2 + M1_GAP + PAD / 2)
-        layout.rect(GATPOLY, gate_ne, y_tb, gate_ne + length_n, y_nmos)
-        layout.poly_contact(x_tb, y_tb)
-        layout.via1(x_tb, y_tb)
-
-        # ---- code inverter under the leg: drain under the nmos enable contact
-        inv_n, inv_p = column["inverter_n"], column["inverter_p"]
-        x_inverter = x_tb - (CNT_ACT + CNT + 2 * CNT_GATE + inv_n["l"] + CNT / 2)
-        inverter_n = layout.stack(x_inverter, y_inverter_n, inv_n["w"], [inv_n["l"]], -1)
-        inverter_p = layout.stack(x_inverter, y_inverter_p, inv_p["w"], [inv_p["l"]], -1)
-        assert abs(inverter_n["right"] - x_tb) < 1e-6
-        inverter_spans.append((inverter_n["left"] - 0.15, inverter_n["right"] + 0.15))
-        gate_code = inverter_n["gate_x"][0]
-        layout.rect(GATPOLY, gate_code, y_inverter_p, gate_code + inv_n["l"],
-                    y_inverter_n - PAD_ACT)
-        x_code = x_tb - 0.46
-        layout.poly_contact(x_code, y_code)
-        layout.rect(GATPOLY, x_code, y_code - 0.15, gate_code + inv_n["l"], y_code + 0.15)
-        layout.via1(x_code, y_code)
-        layout.via2(x_code, y_code)
-        # nmos source up to vss, pmos source down to the lower vdd rail, drains joined
-        layout.rect(METAL1, inverter_n["left"] - M1_LINE / 2, inverter_n["contact_low"],
-                    inverter_n["left"] + M1_LINE / 2, y_vss)
-        layout.rect(METAL1, inverter_p["left"] - M1_LINE / 2, y_vdd_low,
-                    inverter_p["left"] + M1_LINE / 2, inverter_p["contact_high"])
-        layout.rect(METAL1, x_tb - M1_LINE / 2, inverter_p["contact_low"],
-                    x_tb + M1_LINE / 2, inverter_n["contact_high"])
-        y_drain = (inverter_n["contact_low"] + inverter_n["contact_high"]) / 2
-        layout.via1(x_tb, y_drain, m2_height=0.32)
-        # tb_i: Metal2 from the inverter's drain across the vss rail to the nmos enable
-        layout.vline(METAL2, x_tb, y_drain, y_tb, M2_LINE)
-        # t_i: Metal3 from the inverter's gate to the pmos enable
-        layout.vline(METAL3, x_t, y_code, y_t, M2_LINE)
-        layout.hline(METAL3, min(x_t, x_code) - M2_LINE / 2, max(x_t, x_code) + M2_LINE / 2,
-                     y_code, M2_LINE)
-        code_lines.append((column["leg"], x_code))
-        x = max(pmos["x_end"], nmos["x_end"], inverter_spans[-1][1]) + LEG_GAP
+        # the wider device of each kind keeps the shared drain's contacts
+        first, second = pair
+        widths = [(c["pmos"][-1]["w"], c["nmos"][-1]["w"]) for c in pair]
+        left = draw_column(layout, first, x, y, in_contact=False,
+                           pmos_drain=widths[0][0] >= widths[1][0],
+                           nmos_drain=widths[0][1] >= widths[1][1])
+        probe = draw_column(Layout(), second, 0.0, y, in_contact=False)
+        layout.axis = (left["x_out"] + probe["x_out"]) / 2
+        right = draw_column(layout, second, 0.0, y, in_contact=False,
+                            pmos_drain=widths[1][0] > widths[0][0],
+                            nmos_drain=widths[1][1] > widths[0][1])
+        gate_right = layout.x(right["gate_in"])
+        x_end = layout.x(0.0)
+        spans = [(layout.x(b), layout.x(a)) for a, b in (right["pmos_span"],
+                                                         right["inverter_span"])]
+        layout.axis = None
+        # one input contact under the shared output, on a poly bar joining both input gates
+        x_out = left["x_out"]
+        layout.rect(GATPOLY, left["gate_in"], y["in"] - 0.15, gate_right, y["in"] + 0.15)
+        layout.box(CONT, x_out, y["in"], CNT, CNT)
+        layout.box(METAL1, x_out, y["in"], PAD, 0.32)
+        layout.via1(x_out, y["in"], m2_height=0.30)
+        pmos_spans += [left["pmos_span"], spans[0]]
+        inverter_spans += [s for s in (left["inverter_span"], spans[1]) if s]
+        out_straps.append(x_out)
+        in_contacts.append(x_out)
+        x = x_end + LEG_GAP
 
     x_end = x - LEG_GAP + END
 
     # ---- buses: input and output on Metal2
-    layout.hline(METAL2, in_contacts[0] - PAD / 2, in_contacts[-1] + PAD / 2, y_in, 0.30)
-    layout.hline(METAL2, out_straps[0] - 0.15, out_straps[-1] + 0.15, y_out, M2_LINE)
+    layout.hline(METAL2, in_contacts[0] - PAD / 2, in_contacts[-1] + PAD / 2, y["in"], 0.30)
+    layout.hline(METAL2, out_straps[0] - 0.15, out_straps[-1] + 0.15, y["out"], M2_LINE)
 
     # ---- rails and wells
-    layout.tap_rail(0.0, x_end, y_vdd, ntap=True)
-    layout.tap_rail(0.0, x_end, y_vss, ntap=False)
-    layout.tap_rail(0.0, x_end, y_vdd_low, ntap=True)
+    layout.tap_rail(0.0, x_end, y["vdd"], ntap=True)
+    layout.tap_rail(0.0, x_end, y["vss"], ntap=False)
+    layout.tap_rail(0.0, x_end, y["vdd_low"], ntap=True)
     for x_strap in (0.45, x_end - 0.45):              # the two vdd rails joined on Metal2
-        for y in (y_vdd, y_vdd_low):
-            layout.box(VIA1, x_strap, y, VIA, VIA)
-        layout.rect(METAL2, x_strap - PAD / 2, y_vdd_low - 0.25, x_strap + PAD / 2, y_vdd + 0.25)
-    layout.rect(NWELL, -NW_TAP, y_pmos - NW_ACT, x_end + NW_TAP, y_vdd + TAP / 2 + NW_TAP)
-    layout.rect(PSD, pmos_spans[0][0] - PSD_GATE, y_pmos - PSD_GATE,
-                pmos_spans[-1][1] + PSD_GATE, pmos_top + PSD_GATE)
-    layout.rect(NWELL, -NW_TAP, y_vdd_low - TAP / 2 - NW_TAP, x_end + NW_TAP,
-                y_inverter_p + NW_ACT)
-    layout.rect(PSD, inverter_spans[0][0] - PSD_GATE, y_inverter_p - inverter_p_w - PSD_GATE,
-                inverter_spans[-1][1] + PSD_GATE, y_inverter_p + PSD_GATE)
+        for y_rail in (y["vdd"], y["vdd_low"]):
+            layout.box(VIA1, x_strap, y_rail, VIA, VIA)
+        layout.rect(METAL2, x_strap - PAD / 2, y["vdd_low"] - 0.25, x_strap + PAD / 2,
+                    y["vdd"] + 0.25)
+    layout.rect(NWELL, -NW_TAP, y["pmos"] - NW_ACT, x_end + NW_TAP, y["vdd"] + TAP / 2 + NW_TAP)
+    layout.rect(PSD, min(s[0] for s in pmos_spans) - PSD_GATE, y["pmos"] - PSD_GATE,
+                max(s[1] for s in pmos_spans) + PSD_GATE, y["pmos_top"] + PSD_GATE)
+    layout.rect(NWELL, -NW_TAP, y["vdd_low"] - TAP / 2 - NW_TAP, x_end + NW_TAP,
+                y["inverter_p"] + NW_ACT)
+    layout.rect(PSD, min(s[0] for s in inverter_spans) - PSD_GATE,
+                y["inverter_p"] - y["inverter_p_w"] - PSD_GATE,
+                max(s[1] for s in inverter_spans) + PSD_GATE, y["inverter_p"] + PSD_GATE)
 
     # ---- ports
-    layout.label(METAL1, "vdd", 0.1, y_vdd - 0.2, 1.0, y_vdd + 0.2)
-    layout.label(METAL1, "vss", 0.1, y_vss - 0.2, 1.0, y_vss + 0.2)
-    layout.label(METAL2, "in", in_contacts[0] - 0.1, y_in - 0.1, in_contacts[0] + 0.1, y_in + 0.1)
-    layout.label(METAL2, "out", out_straps[-1] - 0.1, y_out - 0.1, out_straps[-1] + 0.1,
-                 y_out + 0.1)
-    for leg, x_code in code_lines:
-        layout.label(METAL3, f"t{leg}", x_code - 0.1, y_code - 0.1, x_code + 0.1, y_code + 0.1)
+    layout.label(METAL1, "vdd", 0.1, y["vdd"] - 0.2, 1.0, y["vdd"] + 0.2)
+    layout.label(METAL1, "vss", 0.1, y["vss"] - 0.2, 1.0, y["vss"] + 0.2)
+    layout.label(METAL2, "in", in_contacts[0] - 0.1, y["in"] - 0.1, in_contacts[0] + 0.1,
+                 y["in"] + 0.1)
+    layout.label(METAL2, "out", out_straps[-1] - 0.1, y["out"] - 0.1, out_straps[-1] + 0.1,
+                 y["out"] + 0.1)
     return layout.cell
 
 
