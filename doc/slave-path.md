@@ -1,0 +1,51 @@
+# ametap slave path: duty cycle and supply ripple
+
+## 1. The path
+
+The slave path carries the forwarded clock from the pad through the receiver's US driver, the
+slave unit and the clk90 buffer; clk0 leaves the receiver's fourth driver through an identical
+buffer. Both benches wire it as the analog top does (ametap/slavepath.py): the pad source (rppd
+50 ohm, 150 fF cap_cmim, 60 ps edges), the receiver with its U1 and PD.ck drivers each into one
+unit-input load and its divider tap into the divider, the slave unit's word held by sources on
+the path's own supply, each buffer into eight flip-flop clock pins with its tap on a copy of the
+retimer's clock input. The slave code is the model's lock code from reset at the bench's rate, on
+the fitted table of the corner committed in tests/cases/. Figures are schematic.
+
+## 2. Duty cycle at 600 MHz
+
+The duty cycle is taken at vdd/2 over three whole cycles after three cycles of start-up, with a
+50 % source (`benches/duty.py`, 10 ps largest step; 5 ps moved it by 0.02 %). The table below
+gives the nominal figure at each corner and the 24 mismatch samples of seeds 1 to 24 by hand
+(`benches/duty.py --corner C --samples 24`, commit 85ff73a, 2026-12-22). The row is 50 +- 3 %
+at every corner and for every sample. Under signoff the samples are signoff's own seeds.
+
+| corner | slave code | clk90 nominal | clk90 mean, sigma | clk90 worst | clk0 nominal | clk0 mean, sigma | clk0 worst |
+|---|---|---|---|---|---|---|---|
+| tt, 1.20 V, 27 C  | (3, 7) | 49.93 % | 49.81, 0.43 % | 48.91 % | 49.90 % | 50.03, 0.24 % | 50.53 % |
+| ss, 1.14 V, 125 C | (1, 6) | 49.87 % | 49.80, 0.64 % | 48.31 % | 50.12 % | 50.34, 0.35 % | 51.03 % |
+| ff, 1.26 V, -40 C | (6, 4) | 49.95 % | 49.91, 0.33 % | 49.24 % | 49.78 % | 49.86, 0.17 % | 49.56 % |
+
+Most of the spread is the slave unit's: clk0's path (receiver and buffer) spreads by half as much.
+The source's duty cycle at the pad is 49.996 %.
+
+## 3. Supply ripple at 500 MHz
+
+The analog supply carries 20 mV pk-pk at 10 MHz while the source stays clean. Each clk90 edge is
+compared with the same edge of a ripple-free run, over one whole ripple period (50 cycles), and
+the pk-pk movement is the figure (`benches/ripple.py`). The ripple-free run's own edges lie on a
+periodic train within 0.04 ps; the same bench with fewer probed nodes gave 41.2 ps at ss, a
+difference of time steps. The table below splits the movement by block (rising edges; the
+receiver's US driver, the slave unit, the buffer), from the runs of commit 85ff73a, 2026-12-22.
+The row is 30 ps at every corner.
+
+| corner | slave code | clk90 rising | falling | receiver | slave unit | buffer | clk0 | clk90 - clk0 |
+|---|---|---|---|---|---|---|---|---|
+| tt | (5, 1) | 30.6 ps | 30.9 ps | 5.9 | 16.9 | 7.8 | 13.6 | 17.1 |
+| ss | (2, 5) | 41.0 ps | 41.9 ps | 9.5 | 19.8 | 11.8 | 21.2 | 19.8 |
+| ff | (8, 3) | 22.0 ps | 22.1 ps | 3.6 | 13.5 | 4.9 | 8.5 | 13.5 |
+
+The row is missed at ss and tt. Every block moves by 3 to 4 % of its own delay at ss, and the
+path is 1139 ps long there, so no single block can be trimmed to meet it. Three attempts on the
+receiver and buffers reached 31.6 ps at ss (doc/notes/supply-ripple.md). The edge that the lane
+samples against, clk90 - clk0, moves by 20 ps at most, because the receiver and buffer are common
+to both clocks.
