@@ -5,12 +5,13 @@
 """Draws ametap_fine from the sizes in blocks/ametap_fine.sp and writes build/gds/ametap_fine.gds;
 --png also writes the small layout plot of doc/layout.md.
 
-Rows, top to bottom: vdd rail, code-line row (enable gate contacts), pmos legs, input and output
-buses, nmos legs, code-line row, vss rail, code inverters, vdd rail. Each leg is a column: its
-pmos and nmos stacks run left to right from the rail contact through the enable gate and the
-input gate to the output contact, so the input gates share one poly and the output contacts
-one strap. Code lines reach the enable gates from the rail side only; t_i runs on Metal3 from
-the code inverter to its pmos enable, tb_i on Metal2 across the vss rail to its nmos enable.
+Rows, top to bottom: vdd rail, pmos enable contacts, pmos legs, output bus, nmos legs, input
+bus, nmos enable contacts, vss rail, code inverters, vdd rail. Each leg is a column: its pmos
+and nmos stacks run from the rail contact through the enable gate and the input gate to the
+output contact, so the input gates share one poly and the output contacts one strap. Columns
+go in mirrored pairs that share the output contact, and the input contact under it. Code lines
+reach the enable gates from the rail side only; t_i runs on Metal3 from the code inverter to
+its pmos enable, tb_i on Metal2 across the vss rail to its nmos enable.
 """
 from __future__ import annotations
 

@@ -16,25 +16,28 @@ table below lists the rows from top to bottom.
 | vdd rail | Metal1 over an n-tap strip; ties the pmos legs' NWell |
 | enable contacts | pmos enable gates (t_i), each on a Via1-Via2 stack to its Metal3 code line |
 | pmos legs | a stack each: vdd contact, enable gate, middle node, input gate, output contact; the weak pmos first |
-| channel, 0.64 um | the input poly of each leg, one Metal1 strap joining its two drains, the Metal2 output bus |
+| channel, 0.64 um | the input poly of each leg, one Metal1 strap joining the drains of a pair, the Metal2 output bus |
 | nmos legs | as the pmos legs, mirrored about the channel |
-| input contacts | the input poly continued under the nmos legs, its contact and the Metal2 input bus |
+| input contacts | the input polys continued under the nmos legs, one contact a pair, the Metal2 input bus |
 | enable contacts | nmos enable gates (tb_i), each on Metal2 from its code inverter |
 | vss rail | Metal1 over a p-tap strip; ties the substrate |
-| code inverters | one under each leg: nmos, gate contact on the t_i line, pmos |
+| code inverters | one under each leg, within its column: nmos, gate contact on the t_i line, pmos |
 | vdd rail | Metal1 over an n-tap strip; joined to the upper rail on Metal2 at both ends |
 
-The code lines reach only the enable gates, on the rail side of each stack; t_i runs on Metal3
-from its code inverter up to the pmos enable and crosses the channel once, at right angles to
-the output bus. The output node is one straight Metal2 bus over the 17 drain straps, with the
-input bus under the nmos legs, 1.3 um from it edge to edge (doc/notes/layout-fine-input-bus.md).
-Devices under 0.3 um wide carry 0.3 um contact pads, as the kit's PCells draw them.
+The 17 columns (the weak pair, then legs 0 to 15) go in mirrored pairs, weak and 0, 1 and 2, up
+to 13 and 14, with leg 15 alone: the two columns of a pair share one output contact, whose
+diffusion takes the wider device's width and contacts, and one input contact under it. The
+output node is thus 9 drain straps on one straight Metal2 bus, and the input bus lies under the
+nmos legs, 1.3 um from the output bus edge to edge (doc/notes/layout-fine-input-bus.md). The
+code lines reach only the enable gates, on the rail side of each stack; t_i runs on Metal3 from
+its code inverter up to the pmos enable and crosses the channel once, at right angles to the
+output bus. Devices under 0.3 um wide carry 0.3 um contact pads, as the kit's PCells draw them.
 
 The table below gives the block's size and ports.
 
 | figure | value |
 |---|---|
-| size | 34.18 x 9.66 um (330.2 um2, signoff figure ametap_fine.area_um2) |
+| size | 30.10 x 9.66 um (290.8 um2, signoff figure ametap_fine.area_um2) |
 | width set by | the nmos enables of legs 9 to 15, l = 0.63 to 1.83 um in series with the input device |
 | ports on Metal1 | vdd (upper rail), vss |
 | ports on Metal2 | in (input bus), out (output bus) |
@@ -48,17 +51,18 @@ The table below gives the block's size and ports.
 
 The table below gives the wiring capacitance of the two timing nodes in
 `build/extracted/ametap_fine.spice` (Magic, C only, `signoff extract signoff/ametap_fine.toml
-ametap_fine`, commit 18ac88b, 2026-12-22), in fF, by the node at the other end. The schematic's
+ametap_fine`, commit 581535b, 2026-12-22), in fF, by the node at the other end. The schematic's
 estimate was 1 fF on out (Cwo), now removed.
 
 | node | vdd | vss | in or out | t lines | tb lines | middle nodes | total |
 |---|---|---|---|---|---|---|---|
-| out | 2.22 | 1.77 | 1.43 | 0.80 | 0.28 | 0.08 | 6.57 |
-| in | 1.00 | 4.26 | 1.43 | 1.22 | 3.05 | 0.00 | 10.96 |
+| out | 1.39 | 1.00 | 1.29 | 0.72 | 0.25 | 0.08 | 4.73 |
+| in | 0.82 | 3.16 | 1.29 | 1.14 | 2.84 | 0.00 | 9.25 |
 
-The extracted devices also carry their drawn diffusion (as, ad, ps, pd): a 0.15 um device's
-0.3 um output pad gives ad = 0.1005 um2, against 0.051 um2 that the model assumes for the
-schematic's devices.
+The extracted devices also carry their drawn diffusion (as, ad, ps, pd). On out it adds up to
+3.83 um2 and 34.7 um of edge (5.92 um2 and 58.2 um with a drain of its own for every column):
+a shared 0.15 um drain's 0.3 um pad gives each of its two devices ad = 0.056 um2, near the
+0.051 um2 that the model assumes for a schematic device, where leg 15's drain alone has 0.1005.
 
 ## 5.3 Fine bench
 
@@ -70,23 +74,23 @@ the extracted netlist from the sign-off run of 5.4, in ps.
 
 | figure | tt | ss | ff |
 |---|---|---|---|
-| rising delay, t = 0 / t = 16 | 50.5 / 146.1 | 76.3 / 215.9 | 33.8 / 103.1 |
-| rising step, least / mean / largest | 5.57 / 5.97 / 6.88 | 8.04 / 8.73 / 10.01 | 3.71 / 4.33 / 5.61 |
-| falling delay, t = 0 / t = 16 | 45.0 / 129.2 | 66.7 / 183.8 | 30.6 / 91.7 |
-| falling step, least / mean / largest | 4.88 / 5.26 / 5.63 | 6.66 / 7.32 / 8.32 | 3.43 / 3.82 / 4.26 |
-| step_min_ps | 4.88 | 6.66 | 3.43 |
+| rising delay, t = 0 / t = 16 | 45.0 / 130.2 | 67.5 / 190.7 | 30.2 / 92.4 |
+| rising step, least / mean / largest | 4.91 / 5.33 / 6.27 | 7.03 / 7.70 / 8.88 | 3.30 / 3.88 / 5.13 |
+| falling delay, t = 0 / t = 16 | 40.1 / 113.1 | 59.0 / 159.7 | 27.3 / 81.0 |
+| falling step, least / mean / largest | 4.20 / 4.57 / 4.93 | 5.72 / 6.29 / 7.33 | 3.02 / 3.36 / 3.74 |
+| step_min_ps | 4.20 | 5.72 | 3.02 |
 
-On the schematic at tt (`signoff sim signoff/ametap_fine.toml fine --corner tt --schematic`,
-same commit, no wire load) the same bench gives 43.5 / 121.5 ps rising and 37.9 / 89.8 ps
-falling at t = 0 / t = 16, and step_min_ps = 2.93. The drawn block is 16 % (rising) and 19 %
-(falling) slower at t = 0, and its fine range is 23 % wider rising and 62 % wider falling, from
-the wiring and drawn diffusion of 5.2; at ss the largest rising step of the stage alone is 10.0 ps.
+On the schematic at tt (`signoff sim signoff/ametap_fine.toml fine --corner tt --schematic`, no
+wire load) the same bench gives 43.5 / 121.5 ps rising and 37.9 / 89.8 ps falling at t = 0 /
+t = 16, and step_min_ps = 2.93. The drawn block is 3 % (rising) and 6 % (falling) slower at
+t = 0, and its fine range is 9 % wider rising and 41 % wider falling, from the wiring and drawn
+diffusion of 5.2.
 
 ## 5.4 Sign-off
 
-`make layout` ran `signoff run signoff/ametap_fine.toml` on commit 18ac88b (2026-12-22, kit
-ihp-sg13g2, corners tt 1.20 V 27 C, ss 1.14 V 125 C, ff 1.26 V -40 C) with the verdict
-**SIGNOFF PASS**. The table below gives each check.
+`signoff run -j 2 signoff/ametap_fine.toml`, the run that `make layout` makes, on commit
+581535b (2026-12-22, kit ihp-sg13g2, corners tt 1.20 V 27 C, ss 1.14 V 125 C, ff 1.26 V -40 C)
+gave the verdict **SIGNOFF PASS**. The table below gives each check.
 
 | check | result |
 |---|---|
@@ -94,8 +98,8 @@ ihp-sg13g2, corners tt 1.20 V 27 C, ss 1.14 V 125 C, ff 1.26 V -40 C) with the v
 | drc | zero errors in the kit's KLayout decks, ihp-sg13g2.drc and sg13g2_maximal.drc (density and antenna rules not run) |
 | lvs | match, Magic extraction and netgen: ports, wiring, device kinds and sizes |
 | pex | extracted netlist, C only |
-| spec | fine_monotonic_drawn, step_min_ps >= 0: 4.88 tt, 6.66 ss, 3.43 ff, met |
+| spec | fine_monotonic_drawn, step_min_ps >= 0: 4.20 tt, 5.72 ss, 3.02 ff, met |
 | faults | code_lines_reversed (tests/faults/code_lines_reversed.patch) fails lvs |
 | lef, rebuilt, goals | not applicable: no LEF handed over, no rebuilt view, no goal |
 
-The whole run takes about 45 s wall and 2.2 CPU minutes, the fine bench 41 s of it.
+The run takes 1.5 minutes wall and 2.6 CPU minutes on two cores, the fine bench 89 s of it.

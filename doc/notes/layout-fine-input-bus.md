@@ -16,4 +16,5 @@ output bus and its straps and shrinks from 1.51 to 0.64 um.
 
 **Result.** Extraction of commit 18ac88b: 1.43 fF between in and out, 6.57 fF in all on out;
 10.96 fF on in, which now runs beside the nmos enable polys and their Metal2 pads (3.05 fF to
-the tb lines, static). DRC, LVS and the fine row pass (doc/layout.md, 5.4).
+the tb lines, static). DRC, LVS and the fine row pass. Drawing the columns in pairs later took
+out to 4.73 fF and in to 9.25 fF (doc/notes/layout-fine-pairs.md, doc/layout.md).
