@@ -53,10 +53,12 @@ def test_refuses_several_fingers(tmp_path):
 
 def test_every_port_is_labelled_on_a_metal_pin():
     cell = fine_layout.draw(fine_layout.read_devices(SCHEMATIC))
-    ports = re.search(r"^\.subckt\s+ametap_fine\s+(.*)$", SCHEMATIC.read_text(), re.M).group(1).split()
+    subckt = re.search(r"^\.subckt\s+ametap_fine\s+(.*)$", SCHEMATIC.read_text(), re.M)
+    ports = subckt.group(1).split()
     labels = {lb.text: lb for lb in cell.labels}
     assert sorted(labels) == sorted(ports)
-    pins = {pin: cell.get_polygons(layer=pin[0], datatype=pin[1]) for pin in fine_layout.PIN.values()}
+    pins = {pin: cell.get_polygons(layer=pin[0], datatype=pin[1])
+            for pin in fine_layout.PIN.values()}
     for text, lb in labels.items():
         metal = next(m for m, t in fine_layout.TEXT.items() if (lb.layer, lb.texttype) == t)
         x, y = lb.origin
