@@ -1,0 +1,122 @@
+# 6. Crossings
+
+A crossing is a corner that pairs the ends of the specification's ranges otherwise than the three
+sign-off corners do (slow transistors cold, fast transistors hot at the low supply, passives
+against transistors); each block's shortest bench is run once at each, outside CI, to show
+whether a block depends on the sign-off corners' own pairing. Every figure below is schematic,
+from commit 414d39c.
+
+## 6.1 Crossing corners
+
+The four crossings are those of `spice.CROSSINGS` in ametap/spice.py, listed in the table below.
+
+| crossing | transistors | vdd | temperature | passives (rppd, cap_cmim) |
+|---|---|---|---|---|
+| ss_cold | ss | 1.14 V | -40 C | wcs |
+| ff_hot_low | ff | 1.14 V | 125 C | bcs |
+| ss_bcs | ss | 1.14 V | 125 C | bcs |
+| ff_wcs | ff | 1.26 V | -40 C | wcs |
+
+ss_cold is the ss corner at the other end of its temperature range, which sign-off already runs
+for the unit's delay row; the other three pair the ranges in ways no sign-off run does.
+
+No block holds a resistor or capacitor device. The passive corners reach the benches only through
+the pad source (rppd 50 ohm and a 150 fF cap_cmim, doc/interfaces.md 1.4) of the receiver,
+divider, buffer and retimer benches, and the blocks' estimated wire loads are ideal capacitors
+that follow no corner. So ss_bcs and ff_wcs differ from ss 125 C and ff -40 C only at the pad, and
+the detector and unit benches, which have no pad, repeat those corners' devices exactly: the
+detector resolves in 283.0 ps at ss_bcs as at ss, and the unit's d(0, 0) is 269.1 ps at ss_bcs
+and 133.5 ps at ff_wcs as at ss 125 C and ff -40 C (doc/unit.md). A crossing of wires against
+transistors needs the extracted layout.
+
+## 6.2 Results
+
+The table below gives, for each block and crossing, the figures that its bench judges or that
+feed a row, the limit or budget, and whether it is met. Rows of the specification are named;
+budgets are the bench's own or those named in the block's note. The unit is the shortest bench
+of the coarse line and the fine interpolator.
+
+| block (bench) | crossing | figures | limit or budget | result |
+|---|---|---|---|---|
+| receiver (rx.py) | ss_cold | duty shift 0.075 %, power 115.9 uW, delay 285.3 ps | duty shift <= 0.5 %, power <= 300 uW; delay <= 90 ps (architecture) | met; delay missed (listed, rx_delay) |
+| receiver (rx.py) | ff_hot_low | duty shift 0.292 %, power 122.6 uW, delay 200.6 ps | the same | met; delay missed (listed) |
+| receiver (rx.py) | ss_bcs | duty shift 0.129 %, power 115.6 uW, delay 305.6 ps | the same | met; delay missed (listed) |
+| receiver (rx.py) | ff_wcs | duty shift 0.127 %, power 147.8 uW, delay 155.9 ps | the same | met; delay missed (listed) |
+| detector (pd.py) | ss_cold | resolve 297.1 ps, offset 0.00 ps, power 75.7 uW, sign and hold 1 | resolve <= 300 ps, offset <= 8 ps, power <= 150 uW | met (resolve by 2.9 ps) |
+| detector (pd.py) | ff_hot_low | resolve 172.4 ps, offset 0.00 ps, power 84.5 uW, sign and hold 1 | the same | met |
+| detector (pd.py) | ss_bcs | resolve 283.0 ps, offset 0.00 ps, power 76.6 uW, sign and hold 1 | the same | met |
+| detector (pd.py) | ff_wcs | resolve 134.5 ps, offset 0.00 ps, power 101.2 uW, sign and hold 1 | the same | met |
+| divider (div8.py) | ss_cold | ratio 7.9999 to 8.0002 at 350, 500, 700 MHz; clock to q 570.0 ps; power 9.1 uW | divides by 8 at all three rates, power <= 150 uW | met |
+| divider (div8.py) | ff_hot_low | ratio 7.9999 to 8.0002; clock to q 382.6 ps; power 9.6 uW | the same | met |
+| divider (div8.py) | ss_bcs | ratio 7.9999 to 8.0002; clock to q 592.8 ps; power 9.2 uW | the same | met |
+| divider (div8.py) | ff_wcs | ratio 7.9999 to 8.0002; clock to q 301.3 ps; power 11.6 uW | the same | met |
+| output buffer (obuf.py) | ss_cold | duty shift 0.218 %, delay 306.4 ps, tap 63.4 ps, power 86.2 uW | duty shift <= 0.4 % (doc/notes/obuf-duty.md) | met |
+| output buffer (obuf.py) | ff_hot_low | duty shift 0.069 %, delay 206.8 ps, tap 43.9 ps, power 88.9 uW | the same | met |
+| output buffer (obuf.py) | ss_bcs | duty shift 0.255 %, delay 317.7 ps, tap 65.0 ps, power 85.8 uW | the same | met |
+| output buffer (obuf.py) | ff_wcs | duty shift 0.092 %, delay 162.9 ps, tap 34.0 ps, power 108.1 uW | the same | met |
+| retimer (retime.py) | all four | no run: the bench stops on its corner tables | settle <= 220 ps at ss, load_ok, reset_ok, at most 3 slave edges | failed: the bench cannot run (doc/notes/crossing-retime-corner-tables.md) |
+| retimer, tables by process | ss_cold | no operating point; with a nodeset on the pad: settle 299.8 ps, load_ok, reset_ok 1, 3 edges, 45.0 uW | the same | missed: settle (listed, retime_settle_ss); no operating point without the nodeset (doc/notes/crossing-retime-op-ss-cold.md) |
+| retimer, tables by process | ff_hot_low | settle 203.8 ps, load_ok, reset_ok 1, 3 edges, 61.9 uW | the same | met |
+| retimer, tables by process | ss_bcs | settle 303.0 ps, load_ok, reset_ok 1, 3 edges, 45.0 uW | the same | missed: settle (listed, retime_settle_ss) |
+| retimer, tables by process | ff_wcs | settle 160.4 ps, load_ok, reset_ok 1, 3 edges, 61.8 uW | the same | met |
+| unit (unit.py) | ss_cold | d(0, 0) 262.6 ps; overlap 54.6 %; smallest step +6.90 ps; largest step 11.14 ps; element 0 136.6 ps | delay_min_ss <= 395 ps, fine_overlap >= 20 %, fine_monotonic >= 0; LSB <= 10 ps and element 0 <= 120 ps at ss | rows met; both budgets missed (listed, fine_lsb_ss, element0_ss) |
+| unit (unit.py) | ff_hot_low | d(15, 16) less one step 1107.5 ps; overlap 69.8 %; smallest step +5.92 ps; d(0, 0) 171.8 ps | delay_max_ff >= 625 ps, fine_overlap, fine_monotonic | met |
+| unit (unit.py) | ss_bcs | d(0, 0) 269.1 ps; overlap 52.0 %; smallest step +8.11 ps; largest step 10.80 ps; element 0 141.8 ps | as at ss_cold | rows met; both budgets missed (listed) |
+| unit (unit.py) | ff_wcs | d(15, 16) less one step 834.4 ps; overlap 69.3 %; smallest step +3.46 ps; d(0, 0) 133.5 ps | as at ff_hot_low | met |
+
+The unit's other figures hold at every crossing: its fine range is at least 1.52 coarse steps
+(ss_bcs, target 1.3), its largest fine step at most 1.25 times the mean (ff_wcs, target 1.6), its
+polarity is right, and d(15, 16) less one step is 1594.5 ps at ss_cold and 1743.8 ps at ss_bcs.
+No specification row is missed at any crossing, and no budget is missed that is not already
+listed in signoff/pending at the sign-off corners.
+
+## 6.3 What the crossings show
+
+The slowest crossing is ss_cold. The detector resolves 2 ps in 297.1 ps there, its slowest
+anywhere and 2.9 ps inside its 300 ps budget, against 283.0 ps at ss 125 C; the same figure is in
+doc/notes/pd-resolve-ss.md. The retimer's word lands in 299.8 ps, as at ss 125 C
+(303.0 ps at ss_bcs), so the listed settle miss is no worse cold. ff_hot_low, the fast
+transistors at the low supply and 125 C, lies between tt and ff in the detector, retimer and unit
+figures of README.md; its retimer settles in 203.8 ps, under the 220 ps budget that is set at
+ss.
+
+The retimer bench could not run at any crossing as committed: its calibration tables are keyed by
+the names tt, ss and ff (doc/notes/crossing-retime-corner-tables.md). Its figures above are from
+a wrapper that gives each crossing the tables of its process corner and then runs the bench's own
+main() unchanged. At ss_cold that run found no operating point for the main deck; a nodeset of
+the pad at 0 V, which left the ss_bcs figures exactly as they were, let it run
+(doc/notes/crossing-retime-op-ss-cold.md).
+
+The unit bench took its slot lengths from the ss guesses at every crossing, since its guesses are
+keyed by tt, ss and ff and fall back to ss; the run checks each slot, and all passed. At ff_wcs,
+whose transistors are those of ff -40 C, its longer low times move the rising delay of the long
+codes, so the smallest fine step reads +3.46 ps at (15, 3) against +3.82 ps in the ff -40 C run of
+doc/unit.md, and the overlap 69.3 % against 72.3 %
+(doc/notes/unit-bench-low-time.md); the delay rows agree to 0.1 ps.
+
+## 6.4 Runs
+
+Every run was made on 2026-12-22 between 21:37 and 22:21 UTC in a clean export of commit 414d39c
+(`git archive 414d39c`), schematic with estimated wire loads, one bench at a time, with at most
+two ngspice processes at once (a gate on PATH held the unit bench's third part until one of the
+first two ended). Each crossing C ran
+
+```
+python3 benches/rx.py --corner C
+python3 benches/pd.py --corner C --samples 0
+python3 benches/div8.py --corner C
+python3 benches/obuf.py --corner C
+python3 benches/retime.py --corner C
+python3 benches/unit.py --corner C
+```
+
+for C = ss_cold, ff_hot_low, ss_bcs and ff_wcs, each in its folders under the export's
+build/runs/C/ (rx_600, rx_500, pd_nominal, div8_350, div8_500, div8_700, obuf_C_600, obuf_C_500,
+retime_C, unit_C). rx, pd, div8, obuf and unit exited 0 at all four crossings; retime exited 1
+at all four before any ngspice run. The detector ran without mismatch samples, so its spread
+figures were not taken; the spread belongs to the spread bench. The retimer's figures come from
+build/crossings/retime_by_process.py (tables by process, folders retime_C) and, at ss_cold and
+ss_bcs, build/crossings/retime_nodeset.py (the same with `.nodeset v(pad)=0 v(xrsrc.dt)=0` on
+every deck with the pad source, folders retime_C_nodeset); the short diagnosis decks of the
+ss_cold failure are in build/crossings/diag/. Since 414d39c, commit 18ac88b has dropped the fine
+stage's 1 fF wire estimate (its extraction replaces it); the unit figures here carry it.
