@@ -92,14 +92,45 @@ def header(corner: str | None = None, temp: float | None = None, mismatch: bool 
     return "\n".join(lines) + "\n"
 
 
+# Drawn leaves: by hand, `make layout` leaves their capacitance extraction here.
+EXTRACTED = ROOT / "build" / "extracted"
+DRAWN = ["ametap_fine"]
+
+
+def leaf_file(leaf: str) -> Path:
+    """The netlist of a leaf by hand: its extraction where it is drawn and extracted, else its
+    schematic."""
+    drawn = EXTRACTED / f"{leaf}.spice"
+    return drawn if leaf in DRAWN and drawn.exists() else BLOCKS / f"{leaf}.sp"
+
+
+def is_extracted(text: str, leaf: str) -> bool:
+    """Whether a netlist's subcircuit `leaf` is an extraction: its devices carry drain areas."""
+    m = re.search(rf"^\.subckt\s+{leaf}\b(.*?)^\.ends", text, re.M | re.S | re.I)
+    return bool(m) and re.search(r"\sad=", m.group(1)) is not None
+
+
+def view() -> str:
+    """What the benches simulate: the schematic, with each drawn leaf's extraction where used."""
+    if os.environ.get("SIGNOFF_NETLIST"):
+        text = Path(os.environ["SIGNOFF_NETLIST"]).read_text()
+        drawn = [leaf for leaf in DRAWN if is_extracted(text, leaf)]
+    else:
+        drawn = [leaf for leaf in DRAWN if leaf_file(leaf).parent == EXTRACTED]
+    if not drawn:
+        return "schematic"
+    return "schematic with " + ", ".join(drawn) + " extracted"
+
+
 def netlist(parents: bool = True) -> str:
-    """Include lines for the blocks: signoff's cells when it runs us, else blocks/*.sp."""
+    """Include lines for the blocks: signoff's cells when it runs us, else blocks/*.sp with the
+    extraction of each drawn leaf."""
     lines = []
     if os.environ.get("SIGNOFF_NETLIST"):
         lines.append(f".include {os.environ['SIGNOFF_NETLIST']}")
     else:
         for leaf in LEAVES:
-            p = BLOCKS / f"{leaf}.sp"
+            p = leaf_file(leaf)
             if p.exists():
                 lines.append(f".include {p}")
     if parents:

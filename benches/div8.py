@@ -136,7 +136,7 @@ def main() -> int:
         res = list(ex.map(lambda j: run_rate(j[0], None if j[1] == own else j[1], vdd), jobs))
     cpu = resource.getrusage(resource.RUSAGE_CHILDREN)
     ok_all = True
-    print(f"# div8 bench, corner {corner}, {vdd:g} V, schematic")
+    print(f"# div8 bench, corner {corner}, {vdd:g} V, {spice.view()}")
     print(f"# load: {LOAD_TEXT}")
     for tc in temps:
         suffix = "" if tc == own else ("_125c" if tc > 0 else "_m40c")

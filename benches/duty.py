@@ -92,7 +92,7 @@ def main() -> int:
     where = (f"mismatch sample of signoff (seed {signoff_seed})" if signoff_seed else
              f"mismatch seeds {seeds[0]}..{seeds[-1]}" if a.samples else
              f"mismatch seed {a.seed}" if a.seed else "nominal")
-    print(f"# duty bench, corner {corner}, {spice.temp_of():g} C, {spice.vdd_of():g} V, schematic, "
+    print(f"# duty bench, corner {corner}, {spice.temp_of():g} C, {spice.vdd_of():g} V, {spice.view()}, "
           f"{FREQ_MHZ:g} MHz, 50 % source through the pad; {where}")
     print(f"# slave code ({code[0]}, {code[1]}): the model's lock from reset at {FREQ_MHZ:g} MHz "
           f"on {origin}")

@@ -129,7 +129,7 @@ def main() -> int:
             return 1
         sel_fall.append((v[f"s_f{e}"] - v[f"en_r{e}"]) / nand_f)
         sel_rise.append((v[f"s_r{e}"] - v[f"en_f{e}"]) / nand_r)
-    print(f"# glitch bench, schematic, corner {spice.corner_name()}, {temp:g} C, run folder {folder}")
+    print(f"# glitch bench, {spice.view()}, corner {spice.corner_name()}, {temp:g} C, run folder {folder}")
     print("# load: one unit at t = 0 driven by a receiver driver, into one unit-input load")
     print(f"glitch_count = {count}")
     print(f"sel_fall_nand_delays = {min(sel_fall):.2f}")

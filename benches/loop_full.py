@@ -185,7 +185,7 @@ def analyse(folder: Path) -> int:
     m_start = lines[track]
     m_final = float(np.mean([lines[i] for i in range(d_start, end)]))
     removed, m_removed = final - start_phase, m_final - m_start
-    print(f"# whole loop on transistors, schematic: count {count['ok']} {count['reasons']}; "
+    print(f"# whole loop on transistors, {spice.view()}: count {count['ok']} {count['reasons']}; "
           f"start held over divided cycles {track} to {left - 1}, dither from {d_start}, lock at {end}, "
           f"{reversals} reversals; codes {history}")
     model_codes = [tuple(row[1][0]) for row in step["trace"] if 0 <= row[0] < len(history)]

@@ -168,7 +168,7 @@ def main() -> int:
 
     worst = 0.0
     for (corner, fine), (_, temp), fig in zip(jobs, done, figures):
-        print(f"# match bench, schematic, corner {corner}, {temp:g} C, every unit at ({COARSE}, {fine}), "
+        print(f"# match bench, {spice.view()}, corner {corner}, {temp:g} C, every unit at ({COARSE}, {fine}), "
               f"{1e6 / PER_PS:.0f} MHz")
         for k, v in fig.items():
             print(f"{corner}.t{fine}.{k} = {v:.2f}")

@@ -63,7 +63,7 @@ def main() -> int:
     except (spice.SimError, ValueError) as e:
         print(f"model bench: block benches failed: {e}", file=sys.stderr)
         return 2
-    print(f"# model bench, corner {a.corner}, blocks schematic; RTL rtl/ametap_ctrl.sv on Icarus "
+    print(f"# model bench, corner {a.corner}, blocks {spice.view()}; RTL rtl/ametap_ctrl.sv on Icarus "
           f"inside the fitted edge model; run folder {folder}")
     print(f"# detector offset {params.offset_ps:+.2f} ps ({params.offset_source}), band "
           f"{params.band_ps:.1f} ps, resolve {params.resolve_ps:.0f} ps; divider cq "

@@ -117,7 +117,7 @@ def main() -> int:
         return 1
     done = os.times()
     cpu = (done.children_user - child.children_user + done.children_system - child.children_system) / 60
-    print(f"# obuf bench, schematic, corner {name}, {spice.temp_of(corner):g} C; driven by the receiver's "
+    print(f"# obuf bench, {spice.view()}, corner {name}, {spice.temp_of(corner):g} C; driven by the receiver's "
           "driver; load 8 clock pins, tap on the retimer's clock-input copy")
     for key in ("delay_ps", "delay_rise_ps", "delay_fall_ps", "duty_shift_pct", "tap_delay_ps"):
         print(f"{key} = {fig[key]:.3f}" if key == "duty_shift_pct" else f"{key} = {fig[key]:.2f}")

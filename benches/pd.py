@@ -300,7 +300,7 @@ def main() -> int:
     sigma = float(np.std(offsets, ddof=1)) if len(offsets) > 1 else float("nan")
     wst = worst(offsets) if offsets else 0.0
     temp = spice.temp_of() if TEMP is None else TEMP
-    print(f"# pd bench, corner {corner}, {temp:g} C, {vdd:g} V, schematic, {a.mhz:g} MHz")
+    print(f"# pd bench, corner {corner}, {temp:g} C, {vdd:g} V, {spice.view()}, {a.mhz:g} MHz")
     print(f"# load: up into a kit flip-flop D pin (sg13g2_dfrbp_1) and 10 fF wire in the block; "
           f"ck and d from unit output inverters into {WIRE_FF:g} fF")
     if seeds:

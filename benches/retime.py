@@ -377,7 +377,7 @@ def main() -> int:
     cpu = (done.children_user - child.children_user + done.children_system - child.children_system) / 60
     for f in fails[:12]:
         print(f"retime check failed: {f}", file=sys.stderr)
-    print(f"# retime bench, schematic, corner {name}, {spice.temp_of(corner):g} C, 600 MHz, run folder {folder}")
+    print(f"# retime bench, {spice.view()}, corner {name}, {spice.temp_of(corner):g} C, 600 MHz, run folder {folder}")
     print(f"# lock code {lock}, K = {k}, fine LSB {lsb:.2f} ps; loads {loads}; word {quiet} without a toggle")
     for s, code, pin in fig["_settles"]:
         print(f"# load of {code}: settled {s:.1f} ps after the slave's edge (last pin {pin})")

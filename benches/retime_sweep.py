@@ -323,7 +323,7 @@ def main() -> int:
         return 1
     done = os.times()
     cpu = (done.children_user - child.children_user + done.children_system - child.children_system) / 60
-    print(f"# retime sweep, schematic, 600 MHz, corners {corners}" + (" (short)" if a.short else ""))
+    print(f"# retime sweep, {spice.view()}, 600 MHz, corners {corners}" + (" (short)" if a.short else ""))
     for line in notes:
         print(line)
     out = {"extra_edges": sum(f["extra"] for f in figs), "missing_edges": sum(f["missing"] for f in figs),

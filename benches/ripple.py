@@ -114,7 +114,7 @@ def main() -> int:
     fig = figures(edges(folders[True], vdd), edges(folders[False], vdd))
 
     cpu = resource.getrusage(resource.RUSAGE_CHILDREN)
-    print(f"# ripple bench, corner {corner}, {spice.temp_of():g} C, {vdd:g} V, schematic, "
+    print(f"# ripple bench, corner {corner}, {spice.temp_of():g} C, {vdd:g} V, {spice.view()}, "
           f"{FREQ_MHZ:g} MHz, {RIPPLE_V * 1e3:g} mV pk-pk at {RIPPLE_MHZ:g} MHz on the analog supply, "
           f"{measured_cycles()} cycles measured")
     print(f"# slave code ({code[0]}, {code[1]}): the model's lock from reset at {FREQ_MHZ:g} MHz "

@@ -193,7 +193,7 @@ def main() -> int:
         p_uw = -jp.result()["irx"] * vdd * 1e6
     m = measure(*read_waves(timing / "wave.txt"), vdd, 1.0 / F_TIMING)
     cpu = resource.getrusage(resource.RUSAGE_CHILDREN)
-    print(f"# rx bench, corner {corner}, {temp:g} C, {vdd:g} V, schematic")
+    print(f"# rx bench, corner {corner}, {temp:g} C, {vdd:g} V, {spice.view()}")
     print(f"# load: {LOAD_TEXT}")
     print("# source: rppd 50 ohm, 150 fF cap_cmim pad, 60 ps edges; 600 MHz timing, 500 MHz power")
     print(f"delay_ps = {m['delay'] * 1e12:.2f}")

@@ -47,7 +47,7 @@ def main() -> int:
             done = os.times()
             cpu_min = (time.process_time() - cpu + done.children_user - child.children_user
                        + done.children_system - child.children_system) / 60
-            print(f"# unit bench, delay rows only, schematic, corner {spice.corner_name()}, {temp:g} C, "
+            print(f"# unit bench, delay rows only, {spice.view()}, corner {spice.corner_name()}, {temp:g} C, "
                   f"run folder {folder}")
             for k, v in fig.items():
                 print(f"{k[5:]} = {v:.2f}")
@@ -72,7 +72,7 @@ def main() -> int:
         for (c, t), (r, fa) in sorted(fig["_table"].items()):
             w.writerow([c, t, f"{r:.2f}", f"{fa:.2f}"])
 
-    print(f"# unit bench, schematic, corner {spice.corner_name()}, {temp:g} C, run folder {folder}")
+    print(f"# unit bench, {spice.view()}, corner {spice.corner_name()}, {temp:g} C, run folder {folder}")
     print("# load: DUT driven by a unit at (0, t), into a unit at (0, 0) (both cut behind coarse "
           "element 1: elements 2 to 15 hold still at code 0) whose output drives one "
           "unit-input load; 4 fF of wire on each hop")
