@@ -3,7 +3,7 @@
 # spread.py  90 degree spread under mismatch at the lock point
 # ============================================================================
 """One mismatch sample of the master line, detector and slave path, wired as in the analog top,
-at 500 MHz, schematic. Every block of the sample is one instance of one deck, so each has its
+at 500 MHz (the view spice.netlist gives). Every block of the sample is one instance of one deck, so each has its
 own draws, and every figure of the sample comes from those draws (one deck, the same instance
 list in every attempt, only the sources differ). With every unit at code k = (c, t):
 
@@ -182,7 +182,7 @@ def deck(seq, last: int, table: model.Table, state: dict, vdd: float, mismatch: 
              else spice.header(),
              spice.netlist(parents=False),
              f".include {spice.BLOCKS / 'ametap_unit.sp'}",
-             cut_unit_text(last),
+             cut_unit_text(last) if last < NC - 1 else "",
              ".subckt clock_input tap vdd", rb.clock_input_copy("tap"), ".ends clock_input",
              ".option method=trap chgtol=1e-15",
              f"Vdd vdd 0 pwl(0 0 {RAMP_NS}n {{vdd}})",
@@ -219,7 +219,8 @@ def deck(seq, last: int, table: model.Table, state: dict, vdd: float, mismatch: 
             lines.append(f"Vw{u}{bit} w{u}{bit} 0 pwl({' '.join(src)})")
             pins.append(f"w{u}{bit}")
         inst = f"Xu{u}" if u <= UNITS else "Xus"
-        lines.append(f"{inst} {a} {b} {' '.join(pins)} vdd 0 ametap_unit_cut")
+        cell = "ametap_unit_cut" if last < NC - 1 else "ametap_unit"
+        lines.append(f"{inst} {a} {b} {' '.join(pins)} vdd 0 {cell}")
         lines.append(f"Cw{b} {b} 0 4f   $ hop to the next input (ametap_analog)")
     lines += ["Xpd rx_pdck m4 up vdd 0 ametap_pd",
               "Cl_up up 0 3f       $ the logic's synchroniser input",
@@ -464,7 +465,10 @@ def next_codes(rows: dict, target: float, table: model.Table) -> list[tuple[int,
         if f is None:
             raise spice.SimError(f"lock point {side} the fine range of coarse codes {c} and {cc}")
     lo = max(0, min(NF - 1, int(math.floor(f))))
-    return [(cc, lo), (cc, lo + 1)]
+    if cc == c:
+        return [(cc, lo), (cc, lo + 1)]
+    # across the handover the table places the line less well: one code more below
+    return [(cc, t) for t in range(max(0, lo - 1), lo + 2)]
 
 
 def analyse(folder: Path, plan: dict, vdd: float) -> dict:
@@ -573,6 +577,15 @@ def provisional(tests, guess: float) -> float:
     return guess
 
 
+def walk(codes, n: int) -> list[tuple[int, int]]:
+    """Back and forth over a row of adjacent codes, n codes long (at least each code once)."""
+    codes = order_codes(codes)
+    if len(codes) == 1:
+        return codes * max(1, n)
+    cycle = codes + codes[-2:0:-1]
+    return [cycle[i % len(cycle)] for i in range(max(n, len(codes)))]
+
+
 def first_codes(dither) -> list[tuple[int, int]]:
     """The first run's walk: the dither's codes and the fine code above them, the upper dither
     code measured twice (the model's lock lies near the upper end at tt)."""
@@ -604,10 +617,12 @@ def predict(seq, rows: dict, first_ps: float, table: model.Table) -> tuple[float
 
 
 def sample(seed: int | None, table: model.Table, dither, guess: float, vdd: float,
-           folder: Path) -> dict:
+           folder: Path, whole: bool = False) -> dict:
     """Runs of one sample until its codes bracket the lock point and the detector's balance is
-    known to WIDTH_PS; seed None is the nominal (no mismatch)."""
-    last = max(c for c, _ in dither) + 2          # codes up to one coarse code above the dither
+    known to WIDTH_PS; seed None is the nominal (no mismatch). whole: every unit whole (the
+    check of the cut), else cut behind the element two above the dither's coarse code, so
+    that codes up to one coarse code above it can run."""
+    last = NC - 1 if whole else max(c for c, _ in dither) + 2
     codes = first_codes(dither)
     edges, tests, firsts = [], [], []
     first_ps = FIRST_PS
@@ -637,7 +652,7 @@ def sample(seed: int | None, table: model.Table, dither, guess: float, vdd: floa
             lock = lock_point(rows, target)
         except Outside:
             codes = next_codes(rows, target, table)
-            codes = codes if narrow else codes * 2     # more detector tests while it is wide
+            codes = walk(codes, len(codes) if narrow else 4)   # more tests while it is wide
             continue
         if narrow:
             lock, s0, width = lock_from(rows, tests)
@@ -645,7 +660,7 @@ def sample(seed: int | None, table: model.Table, dither, guess: float, vdd: floa
                         firsts=firsts, edges=edges, first_ps=first_ps)
         c, x = lock["c"], lock["x"]
         t0 = min(int(math.floor(x)), NF - 1)
-        codes = [(c, t0), (c, t0 + 1)]            # three more tests, each placed from measured codes
+        codes = walk([(c, t0), (c, t0 + 1)], 2)   # three more tests, placed from measured codes
     raise spice.SimError(f"no lock point after {ATTEMPTS} runs: codes {sorted({e['code'] for e in edges})}, "
                          f"detector bracket {offset_bracket(tests)} ps")
 
@@ -672,7 +687,7 @@ def report(r: dict, seed, cpu: float) -> list[str]:
     a = rows[lo]
     units = [a[f"u{k}"] for k in range(1, UNITS + 1)]
     out = [f"# spread sample, {'nominal (no mismatch)' if seed is None else f'seed {seed}'}, corner "
-           f"{spice.corner_name()}, {spice.temp_of():g} C, {spice.vdd_of():g} V, schematic, 500 MHz",
+           f"{spice.corner_name()}, {spice.temp_of():g} C, {spice.vdd_of():g} V, {spice.view()}, 500 MHz",
            f"# runs {r['runs']}, codes measured: " + ", ".join(
                f"({c},{t}) D {v['D']:.2f} edge {v['edge']:.2f} x{v['n']}" for (c, t), v in sorted(rows.items())),
            "# detector tests (skew ps, up): " + " ".join(f"{s:+.2f}:{int(u)}" for s, u in r["tests"]),
@@ -693,14 +708,14 @@ def report(r: dict, seed, cpu: float) -> list[str]:
     return out
 
 
-def one(seed: int | None) -> int:
+def one(seed: int | None, whole: bool = False) -> int:
     corner = spice.corner_name()
     vdd = spice.vdd_of()
-    tag = "spread_nominal" if seed is None else f"spread_seed{seed}"
+    tag = ("spread_nominal" if seed is None else f"spread_seed{seed}") + ("_whole" if whole else "")
     folder = Path(os.environ["SIGNOFF_DIR"]) if os.environ.get("SIGNOFF_DIR") else spice.workdir(tag)
     table, dither, _ = lock_code(corner, folder / "model")
     guess = START_PS
-    r = sample(seed, table, dither, guess, vdd, folder)
+    r = sample(seed, table, dither, guess, vdd, folder, whole)
     cpu = resource.getrusage(resource.RUSAGE_CHILDREN)
     print(f"# model dither from reset at 500 MHz: {dither}; run folder {folder}")
     print("\n".join(report(r, seed, (cpu.ru_utime + cpu.ru_stime) / 60)))
@@ -765,18 +780,19 @@ def main() -> int:
     ap.add_argument("--nominal", action="store_true", help="no mismatch")
     ap.add_argument("--samples", type=int, default=None, help="seeds 1..N, each in its own process")
     ap.add_argument("--corner", default=None)
+    ap.add_argument("--whole", action="store_true", help="whole units, to check the cut ones")
     a = ap.parse_args()
     if a.corner and not os.environ.get("SIGNOFF_HEADER"):
         os.environ["SIGNOFF_CORNER"] = a.corner
     if a.samples:
         return many(a.samples)
     if a.nominal:
-        return one(None)
+        return one(None, a.whole)
     seed = a.seed if a.seed is not None else os.environ.get("SIGNOFF_SEED")
     if seed is None:
         print("spread bench: no seed (SIGNOFF_SEED, --seed, --nominal or --samples)", file=sys.stderr)
         return 2
-    return one(int(seed))
+    return one(int(seed), a.whole)
 
 
 if __name__ == "__main__":

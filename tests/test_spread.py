@@ -96,7 +96,7 @@ def test_target_below_the_codes_extends_across_the_handover():
     with pytest.raises(sp.Outside) as e:
         sp.lock_point(rows, target)
     assert e.value.side == "below"
-    assert sp.next_codes(rows, target, table) == [(4, 7), (4, 8)]
+    assert sp.next_codes(rows, target, table) == [(4, 6), (4, 7), (4, 8)]
 
 
 def test_target_above_the_codes_extends_on_the_same_coarse_code():
@@ -187,6 +187,13 @@ def test_schedule_takes_single_fine_steps_only():
         sp.schedule([(5, 0), (5, 2)])
     with pytest.raises(ValueError):
         sp.schedule([(5, 0), (4, 10)])
+
+
+def test_walks_go_back_and_forth_by_single_fine_steps():
+    assert sp.walk([(4, 8), (4, 9)], 4) == [(4, 8), (4, 9), (4, 8), (4, 9)]
+    assert sp.walk([(4, 7), (4, 8), (4, 9)], 4) == [(4, 7), (4, 8), (4, 9), (4, 8)]
+    assert sp.walk([(4, 9), (4, 7), (4, 8)], 2) == [(4, 7), (4, 8), (4, 9)]
+    sp.schedule(sp.walk([(4, 7), (4, 8), (4, 9)], 9))
 
 
 def test_first_walk_covers_the_dither_and_the_code_above():
