@@ -43,9 +43,12 @@ UNITS = 4
 # ---- source and loads ------------------------------------------------------------------------
 # rppd 50 ohm (w=4u l=0.5u: 49.9 ohm tt, 52.3 ss, 47.5 ff, doc/notes/loop-source.md) and a
 # 150 fF cap_cmim pad (10u x 10u).
+# The nodeset starts the operating point where the source is: at ss -40 C the kit's rppd found
+# none without it (doc/notes/crossing-retime-op-ss-cold.md).
 SOURCE = """Vsrc src 0 pulse(0 {vdd} {t0}n 60p 60p {hi}p {per}p)
 Xrsrc src pad 0 rppd w=4u l=0.5u b=0
 Xpad pad 0 cap_cmim w=10u l=10u
+.nodeset v(pad)=0 v(xrsrc.dt)=0
 """
 # Each output buffer drives 8 kit flip-flop clock pins (sg13g2_dfrbp_1 CLK, 2.970 fF); its 50 fF
 # of clock wire is inside ametap_obuf.

@@ -101,6 +101,9 @@ def path_lines(clk0_buffer: bool = False) -> list[str]:
     """Receiver with its loads, slave unit, clk90 buffer and its load (top-level nodes); with
     clk0_buffer, the clk0 buffer and its loads on the receiver's fourth driver."""
     lines = ["Xrx pad rx_u1 rx_us rx_pdck rx_clk0 rx_ckb vdd 0 ametap_rx",
+             "* the receiver's first nodes start where a low pad puts them: at ss -40 C the",
+             "* operating point failed on them without this (doc/notes/crossing-retime-op-ss-cold.md)",
+             ".nodeset v(xrx.a)={vdd} v(xrx.ab)=0 v(xrx.b)=0",
              "* the receiver's U1 and PD.ck drivers each into one unit-input load"]
     for o in ("rx_u1", "rx_pdck") + (() if clk0_buffer else ("rx_clk0",)):
         lines += unit_input(o)
