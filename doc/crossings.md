@@ -120,3 +120,21 @@ ss_bcs, build/crossings/retime_nodeset.py (the same with `.nodeset v(pad)=0 v(xr
 every deck with the pad source, folders retime_C_nodeset); the short diagnosis decks of the
 ss_cold failure are in build/crossings/diag/. Since 414d39c, commit 18ac88b has dropped the fine
 stage's 1 fF wire estimate (its extraction replaces it); the unit figures here carry it.
+
+## 6.5 Retimer after the mend
+
+Commit 2f13014 mends both of the retimer bench's faults: it takes its calibration slots by the
+crossing's process, and the pad source and the receiver's first nodes get a nodeset where a low
+pad puts them. With the fine interpolator's extraction in place of its schematic, the pad nodeset
+alone no longer reached an operating point at ss_cold (the failing node was the receiver's
+divider tap); the receiver's nodes brought it back. The committed bench then ran at every
+crossing (`python3 benches/retime.py --corner C`, commit 2f13014, 2026-12-22, schematic with
+ametap_fine extracted), with the figures in the table below. Every load was taken whole
+(load_ok), reset cleared every code, and three slave edges passed from each toggle to its capture.
+
+| crossing | settle | power | result |
+|---|---|---|---|
+| ss_cold | 298.0 ps | 46.5 uW | missed: settle (listed, retime_settle_ss) |
+| ff_hot_low | 202.4 ps | 63.3 uW | met |
+| ss_bcs | 302.2 ps | 46.4 uW | missed: settle (listed, retime_settle_ss) |
+| ff_wcs | 160.0 ps | 64.0 uW | met |
