@@ -3,9 +3,9 @@
 # spread.py  90 degree spread under mismatch at the lock point
 # ============================================================================
 """One mismatch sample of the master line, detector and slave path, wired as in the analog top,
-at 500 MHz (the view spice.netlist gives). Every block of the sample is one instance of one deck, so each has its
-own draws, and every figure of the sample comes from those draws (one deck, the same instance
-list in every attempt, only the sources differ). With every unit at code k = (c, t):
+at 500 MHz, in the view spice.netlist gives. Every block of the sample is one instance of one
+deck, so each has its own draws, and every figure of the sample comes from those draws (one
+deck, the same instance list in every run, only the sources differ). With every unit at code k = (c, t):
 
     D(k)     = t(PD.d) - t(PD.ck), U4's rising edge less the receiver's PD.ck driver edge of
                the same source edge (the master sum, U1's driver included)
@@ -169,8 +169,15 @@ def deck(seq, last: int, table: model.Table, state: dict, vdd: float, mismatch: 
         raise ValueError(f"{len(state['steps'])} predicted steps for {len(seq)} edges")
     first = provisional([(state["early"], True)] * (state["early"] is not None)
                         + [(state["late"], False)] * (state["late"] is not None), state["guess"])
-    e_nom = [FIRST_NS * 1e-9 + k * per for k in range(n_edges)]
-    e_nom[1:] = [x + (state["d0"] - PERIOD_PS - first) * 1e-12 for x in e_nom[1:]]
+    # each edge a predicted master sum less the first target after the one before, so that the
+    # code switches, set now, follow the source where the tests will move it
+    line = [state["d0"]]
+    for step in state["steps"]:
+        line.append(line[-1] + step)
+    line.append(line[-1])                          # the last test's edge holds the last code
+    e_nom = [FIRST_NS * 1e-9]
+    for k in range(1, n_edges):
+        e_nom.append(e_nom[-1] + (line[k - 1] - first) * 1e-12)
     stops = [e + READ_NS * 1e-9 for e in e_nom[1:]]
     # the receiver's delay, for the code switches' windows (benches/rx.py: 214 ps tt, 306 ps ss;
     # ff taken as 150 ps); check_switches verifies every window in the run
@@ -191,8 +198,9 @@ def deck(seq, last: int, table: model.Table, state: dict, vdd: float, mismatch: 
     lines += SOURCE.strip().splitlines()[1:]
     lines += ["Xrx pad rx_u1 rx_us rx_pdck rx_clk0 rx_ckb vdd 0 ametap_rx"]
     # ---- code words: each unit switches in its own quiet window between two edges
-    d_rise = [table.rise(*k) * 1e-12 for k in seq]
-    d_fall = [table.fall(*k) * 1e-12 for k in seq]
+    # one unit: a quarter of the predicted sum, its fall as the table's against its rise
+    d_rise = [line[j] / UNITS * 1e-12 for j in range(len(seq))]
+    d_fall = [(line[j] / UNITS + table.fall(*k) - table.rise(*k)) * 1e-12 for j, k in enumerate(seq)]
     words = {}
     for u in range(1, UNITS + 2):                 # 1..4 master, 5 slave
         k = 1 if u == UNITS + 1 else u
@@ -313,7 +321,7 @@ def deck(seq, last: int, table: model.Table, state: dict, vdd: float, mismatch: 
                 f"let dn = {base} + {step}",
                 f"let e{n + 1} = e{n} + dn - tgt"]
         for k in range(n + 2, n_edges):
-            ctl.append(f"let e{k} = e{k - 1} + {per:.6e}")
+            ctl.append(f"let e{k} = e{k - 1} + {(e_nom[k] - e_nom[k - 1]):.6e}")
         for k in range(n + 1, n_edges):
             ctl += corners(k)
         ctl += [alter(), "resume"]
@@ -587,13 +595,8 @@ def walk(codes, n: int) -> list[tuple[int, int]]:
 
 
 def first_codes(dither) -> list[tuple[int, int]]:
-    """The first run's walk: the dither's codes and the fine code above them, the upper dither
-    code measured twice (the model's lock lies near the upper end at tt)."""
-    walk = order_codes(dither)
-    c, top = walk[-1]
-    if top < NF:
-        return walk + [(c, top + 1), (c, top)]
-    return walk + walk[-2::-1][:1] + walk[-1:]
+    """The first run's walk: the dither's codes, once each."""
+    return order_codes(dither)
 
 
 def predict(seq, rows: dict, first_ps: float, table: model.Table) -> tuple[float, list[float], list[bool]]:

@@ -196,11 +196,22 @@ def test_walks_go_back_and_forth_by_single_fine_steps():
     sp.schedule(sp.walk([(4, 7), (4, 8), (4, 9)], 9))
 
 
-def test_first_walk_covers_the_dither_and_the_code_above():
-    assert sp.first_codes([(5, 1), (5, 0)]) == [(5, 0), (5, 1), (5, 2), (5, 1)]
-    walk = sp.first_codes([(5, 15), (5, 16)])
-    assert set(walk) == {(5, 15), (5, 16)}
-    sp.schedule(walk)
+def test_first_walk_is_the_dither():
+    assert sp.first_codes([(5, 1), (5, 0)]) == [(5, 0), (5, 1)]
+    assert sp.schedule(sp.first_codes([(5, 1), (5, 0)])) == [(5, 0), (5, 0), (5, 1)]
+
+
+def test_deck_places_each_edge_a_predicted_sum_after_the_last():
+    table = linear_table()
+    seq = sp.schedule([(5, 0), (5, 1)])
+    state = dict(early=None, late=None, guess=3.0, d0=2040.0, steps=[3.0, 24.0],
+                 measured=[False, False])
+    _, plan = sp.deck(seq, 7, table, state, 1.2, False, "test")
+    gaps = np.diff(plan["e_nom"]) * 1e12
+    assert gaps == pytest.approx([2037.0, 2040.0, 2064.0])
+    assert plan["tests"] == 3 and len(plan["stops"]) == 3
+    for u, pts in plan["words"].items():                  # one switch a unit, between edges 1 and 2
+        assert len(pts) == 2 and plan["e_nom"][1] < pts[1][0] < plan["e_nom"][2] + 2e-9
 
 
 def test_cut_unit_keeps_every_element_up_to_the_cut():
