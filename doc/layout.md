@@ -4,7 +4,9 @@ The fine interpolator `ametap_fine` is the one block drawn. `layout/ametap_fine.
 it from the device sizes of `blocks/ametap_fine.sp` on the kit's layers, and `make layout` draws
 it, runs its sign-off (`signoff/ametap_fine.toml`) and writes the extracted netlist
 `build/extracted/ametap_fine.spice`, whose ports are the schematic's. The drawn block is judged
-alone; the units of the loop still use the schematic until the extracted netlist is wired in.
+alone by that configuration, and every delay unit of every bench in `signoff/ametap.toml` simulates
+its extraction in place of the schematic (the cell's layout key there); by hand, the benches include
+`build/extracted/ametap_fine.spice` once `make layout` has written it, and print which view they ran.
 
 ## 5.1 What is drawn
 
