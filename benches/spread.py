@@ -595,8 +595,8 @@ def walk(codes, n: int) -> list[tuple[int, int]]:
 
 
 def first_codes(dither) -> list[tuple[int, int]]:
-    """The first run's walk: the dither's codes, once each."""
-    return order_codes(dither)
+    """The first run's walk: the dither's codes, back and forth, four edges (five tests)."""
+    return walk(dither, 4)
 
 
 def predict(seq, rows: dict, first_ps: float, table: model.Table) -> tuple[float, list[float], list[bool]]:
@@ -720,7 +720,7 @@ def one(seed: int | None, whole: bool = False) -> int:
     guess = START_PS
     r = sample(seed, table, dither, guess, vdd, folder, whole)
     cpu = resource.getrusage(resource.RUSAGE_CHILDREN)
-    print(f"# model dither from reset at 500 MHz: {dither}; run folder {folder}")
+    print(f"# model dither from reset at 500 MHz: {dither}, table: {table.source}; run folder {folder}")
     print("\n".join(report(r, seed, (cpu.ru_utime + cpu.ru_stime) / 60)))
     return 0
 

@@ -196,9 +196,9 @@ def test_walks_go_back_and_forth_by_single_fine_steps():
     sp.schedule(sp.walk([(4, 7), (4, 8), (4, 9)], 9))
 
 
-def test_first_walk_is_the_dither():
-    assert sp.first_codes([(5, 1), (5, 0)]) == [(5, 0), (5, 1)]
-    assert sp.schedule(sp.first_codes([(5, 1), (5, 0)])) == [(5, 0), (5, 0), (5, 1)]
+def test_first_walk_is_the_dither_back_and_forth():
+    assert sp.first_codes([(5, 1), (5, 0)]) == [(5, 0), (5, 1), (5, 0), (5, 1)]
+    assert sp.schedule(sp.first_codes([(5, 1), (5, 0)]))[:3] == [(5, 0), (5, 0), (5, 1)]
 
 
 def test_deck_places_each_edge_a_predicted_sum_after_the_last():
