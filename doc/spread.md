@@ -32,8 +32,9 @@ table (ametap.model.lock_search on tests/cases/model_table_tt.csv and model_para
 back and forth over four edges. When the balance falls outside its codes, the next run takes
 the fine codes around the point the model places it at, across the handover to the next coarse
 code where the fine range ends; never a clamp. A run whose codes bracket the balance but whose
-detector bracket is still wider than 3 ps is followed by a short run at the bracket's codes. The bench fails a sample on a missing, extra or garbled edge, an undecided detector, a
-code switch within 100 ps of an edge, or a balance not bracketed.
+detector bracket is still wider than 3 ps is followed by a short run at the bracket's codes.
+The bench fails a sample on a missing, extra or garbled edge, an undecided detector, a code
+switch within 100 ps of an edge, or a balance not bracketed.
 
 ## 6.2 Figures
 
