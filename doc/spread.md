@@ -24,7 +24,7 @@ benches/pd.py), the sample locks where D(x) = T + s0, x interpolated between adj
 of one coarse code. Each edge is also a detector test: the run pauses after each decision and
 places the next source edge so that the next test's skew lands where a bisection wants it, and
 s0 is the middle of the highest skew read early and the lowest read late (a bracket of 3 ps at
-most; a third of it reaches the 90 degree edge). The 90 degree error is clk90 - clk0 - T/4 at
+most; about a quarter of it reaches the 90 degree edge). The 90 degree error is clk90 - clk0 - T/4 at
 the same source edge, interpolated at x.
 
 The first run walks the dither of the edge model's lock from reset at 500 MHz on the fitted
