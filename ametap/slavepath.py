@@ -20,6 +20,7 @@ from pathlib import Path
 import numpy as np
 
 from ametap import model, spice
+from ametap.loopbench import SOURCE
 from ametap.wave import crossings
 
 NC, NF = 16, 16
@@ -120,6 +121,22 @@ def path_lines(clk0_buffer: bool = False) -> list[str]:
                   "Cwtap0 tap0 0 2f             $ tap to the copy of the retimer's clock input",
                   clock_input_copy("tap0", "_0")]
     return lines
+
+
+def deck(title: str, supply: str, period_ps: float, t0_ns: float, stop_ns: float,
+         code: tuple[int, int], tmax_ps: float, probes: str, mismatch: bool = False) -> str:
+    """A transient of the slave path with both buffers, the slave word held at code, from the
+    pad source's first edge at t0_ns; supply is the analog supply's source line."""
+    lines = [f"* {title}", spice.header(mismatch=mismatch), spice.netlist(),
+             ".option method=trap chgtol=1e-15", supply,
+             SOURCE.format(vdd="{vdd}", t0=t0_ns, hi=f"{period_ps / 2 - 60:.1f}", per=f"{period_ps:.1f}")]
+    lines += path_lines(clk0_buffer=True)
+    lines.append(clock_input_copy("tap90"))
+    lines += code_sources(code)
+    lines += [".control", "set wr_singlescale", "set wr_vecnames",
+              f"tran {tmax_ps}p {stop_ns:.4f}n 0 {tmax_ps}p",
+              f"wrdata wave.txt {probes}", ".endc", ".end", ""]
+    return "\n".join(lines)
 
 
 # ---- figures -------------------------------------------------------------------------------

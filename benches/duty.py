@@ -26,7 +26,7 @@ import numpy as np
 ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
 from ametap import slavepath, spice  # noqa: E402
-from ametap.loopbench import SOURCE, read_wrdata  # noqa: E402
+from ametap.loopbench import read_wrdata  # noqa: E402
 
 # ---- run -------------------------------------------------------------------------------------
 FREQ_MHZ = 600.0
@@ -40,16 +40,8 @@ SAMPLES  = 24           # seeds 1..N by hand
 def deck(code: tuple[int, int], mismatch: bool, title: str) -> str:
     per = 1e6 / FREQ_MHZ
     stop = T0_NS + (SKIP + MEASURE + 2) * per / 1e3
-    lines = [f"* duty bench, {title}", spice.header(mismatch=mismatch), spice.netlist(),
-             ".option method=trap chgtol=1e-15", "Vdd vdd 0 {vdd}",
-             SOURCE.format(vdd="{vdd}", t0=T0_NS, hi=f"{per / 2 - 60:.1f}", per=f"{per:.1f}")]
-    lines += slavepath.path_lines(clk0_buffer=True)
-    lines.append(slavepath.clock_input_copy("tap90"))
-    lines += slavepath.code_sources(code)
-    lines += [".control", "set wr_singlescale", "set wr_vecnames",
-              f"tran {TMAX_PS}p {stop:.4f}n 0 {TMAX_PS}p",
-              "wrdata wave.txt v(pad) v(clk90) v(clk0)", ".endc", ".end", ""]
-    return "\n".join(lines)
+    return slavepath.deck(f"duty bench, {title}", "Vdd vdd 0 {vdd}", per, T0_NS, stop, code,
+                          TMAX_PS, "v(pad) v(clk90) v(clk0)", mismatch)
 
 
 def figures(folder: Path, vdd: float) -> dict:

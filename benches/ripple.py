@@ -31,7 +31,7 @@ import numpy as np
 ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
 from ametap import slavepath, spice  # noqa: E402
-from ametap.loopbench import SOURCE, read_wrdata  # noqa: E402
+from ametap.loopbench import read_wrdata  # noqa: E402
 from ametap.wave import crossings  # noqa: E402
 
 # ---- run -------------------------------------------------------------------------------------
@@ -55,16 +55,9 @@ def deck(code: tuple[int, int], ripple: bool) -> str:
     stop = T0_NS + cycles * per / 1e3
     supply = (f"Vdd vdd 0 sin({{vdd}} {RIPPLE_V / 2:g} {RIPPLE_MHZ:g}meg)" if ripple
               else "Vdd vdd 0 {vdd}")
-    lines = [f"* ripple bench, {'20 mV pk-pk at 10 MHz' if ripple else 'no ripple'}",
-             spice.header(), spice.netlist(), ".option method=trap chgtol=1e-15", supply,
-             SOURCE.format(vdd="{vdd}", t0=T0_NS, hi=f"{per / 2 - 60:.1f}", per=f"{per:.1f}")]
-    lines += slavepath.path_lines(clk0_buffer=True)
-    lines.append(slavepath.clock_input_copy("tap90"))
-    lines += slavepath.code_sources(code)
-    lines += [".control", "set wr_singlescale", "set wr_vecnames",
-              f"tran {TMAX_PS}p {stop:.4f}n 0 {TMAX_PS}p",
-              "wrdata wave.txt v(vdd) v(rx_us) v(s90) v(clk90) v(clk0)", ".endc", ".end", ""]
-    return "\n".join(lines)
+    title = f"ripple bench, {'20 mV pk-pk at 10 MHz' if ripple else 'no ripple'}"
+    return slavepath.deck(title, supply, per, T0_NS, stop, code, TMAX_PS,
+                          "v(vdd) v(rx_us) v(s90) v(clk90) v(clk0)")
 
 
 def edges(folder: Path, vdd: float) -> dict:
