@@ -105,6 +105,15 @@ def unit_output_stage(prefix: str, node_in: str, node_out: str) -> str:
     return "\n".join(lines)
 
 
+def top_wire(name: str, node: str) -> str:
+    """A wire estimate of the analog top (blocks/ametap_analog.sp), on node."""
+    text = (spice.BLOCKS / "ametap_analog.sp").read_text()
+    m = re.search(rf"^{name}\s+\S+\s+\S+\s+(\S+)", text, re.M)
+    if not m:
+        raise spice.SimError(f"ametap_analog: no wire {name}")
+    return f"{name} {node} 0 {m.group(1)}"
+
+
 def write_unit_table(delay, path: Path, shift_rise_ps: float = 0.0, shift_fall_ps: float = 0.0) -> None:
     """Verilog functions d_rise(c, t), d_fall(c, t) in ps for every code, from delay(c, t) ->
     (d_rise_ps, d_fall_ps) (the model's table of this corner), less the shifts."""
@@ -268,14 +277,15 @@ def stage_delay(corner, vdd: float, folder: Path) -> dict:
     First the fine interpolator at code 8, fed by a 60 ps ramp, gives the edge that a unit's output
     inverter sees (its 20-80 % time, rising and falling); the bridge's ramp takes that edge's
     0-100 % length. Then a bridge-like ramp of that length into the unit's output inverter, loaded
-    by the detector, gives the stage's delay from the ramp's mid-point to PD.d at vdd/2, ps."""
+    by the top's U4 wire and the detector, gives the stage's delay from the ramp's mid-point to
+    PD.d at vdd/2, ps."""
     head = [spice.header(), spice.netlist(parents=False), ".option method=trap chgtol=1e-15",
             "Vdd vdd 0 {vdd}", "Vck ck 0 0"]
     lo, hi = 0.2 * vdd, 0.8 * vdd
     deck = "\n".join(["* fine interpolator edge into the unit's output inverter"] + head + [
         "Va a 0 pwl(0 0 1n 0 1.06n {vdd} 3n {vdd} 3.06n 0)",
         "Xf a y " + " ".join(["vdd"] * 8 + ["0"] * 8) + " vdd 0 ametap_fine",
-        unit_output_stage("s", "y", "d"), "Xpd ck d up vdd 0 ametap_pd",
+        unit_output_stage("s", "y", "d"), top_wire("Cwm4", "d"), "Xpd ck d up vdd 0 ametap_pd",
         ".control", "tran 2p 5n 0 2p",
         f"meas tran f1 when v(y)={hi} fall=1", f"meas tran f2 when v(y)={lo} fall=1",
         f"meas tran r1 when v(y)={lo} rise=1", f"meas tran r2 when v(y)={hi} rise=1",
@@ -286,7 +296,7 @@ def stage_delay(corner, vdd: float, folder: Path) -> dict:
     ramp_fall_ps = (v["r2"] - v["r1"]) * 1e12 / 0.6
     deck = "\n".join(["* bridge ramp into the unit's output inverter"] + head + [
         f"Va a 0 pwl(0 {{vdd}} 1n {{vdd}} {1 + ramp_rise_ps / 1000:.4f}n 0 3n 0 {3 + ramp_fall_ps / 1000:.4f}n {{vdd}})",
-        unit_output_stage("s", "a", "d"), "Xpd ck d up vdd 0 ametap_pd",
+        unit_output_stage("s", "a", "d"), top_wire("Cwm4", "d"), "Xpd ck d up vdd 0 ametap_pd",
         ".control", "tran 2p 5n 0 2p",
         f"meas tran tr when v(d)={vdd / 2} rise=1", f"meas tran tf when v(d)={vdd / 2} fall=1",
         ".endc", ".end", ""])
@@ -318,6 +328,7 @@ def settle_deck(vvp: Path, period_ns: float, vdd: float, cycles: int, stage: dic
              "* U4's edge reaches PD.d through the unit's output inverter, from a bridge edge as",
              "* long as the fine interpolator's (u4n is U4's edge inverted, as the fine stage's)",
              unit_output_stage("s", "u4n", "pd_d"),
+             top_wire("Cwm4", "pd_d") + "   $ U4 to PD.d, as in the analog top",
              "Cl_up up 0 3f",
              f"Vrst rst_a 0 pwl(0 0 {SETTLE_RELEASE_NS}n 0 {SETTLE_RELEASE_NS + 0.05}n {{vdd}})",
              "Vpre pre_a 0 {vdd}",

@@ -1,4 +1,4 @@
-# 6. Crossings
+# 8. Crossings
 
 A crossing is a corner that pairs the ends of the specification's ranges otherwise than the three
 sign-off corners do (slow transistors cold, fast transistors hot at the low supply, passives
@@ -6,7 +6,7 @@ against transistors); each block's shortest bench is run once at each, outside C
 whether a block depends on the sign-off corners' own pairing. Every figure below is schematic,
 from commit 414d39c.
 
-## 6.1 Crossing corners
+## 8.1 Crossing corners
 
 The four crossings are those of `spice.CROSSINGS` in ametap/spice.py, listed in the table below.
 
@@ -29,7 +29,7 @@ detector resolves in 283.0 ps at ss_bcs as at ss, and the unit's d(0, 0) is 269.
 and 133.5 ps at ff_wcs as at ss 125 C and ff -40 C (doc/unit.md). A crossing of wires against
 transistors needs the extracted layout.
 
-## 6.2 Results
+## 8.2 Results
 
 The table below gives, for each block and crossing, the figures that its bench judges or that
 feed a row, the limit or budget, and whether it is met. Rows of the specification are named;
@@ -70,7 +70,7 @@ polarity is right, and d(15, 16) less one step is 1594.5 ps at ss_cold and 1743.
 No specification row is missed at any crossing, and no budget is missed that is not already
 listed in signoff/pending at the sign-off corners.
 
-## 6.3 What the crossings show
+## 8.3 What the crossings show
 
 The slowest crossing is ss_cold. The detector resolves 2 ps in 297.1 ps there, its slowest
 anywhere and 2.9 ps inside its 300 ps budget, against 283.0 ps at ss 125 C; the same figure is in
@@ -94,7 +94,7 @@ codes, so the smallest fine step reads +3.46 ps at (15, 3) against +3.82 ps in t
 doc/unit.md, and the overlap 69.3 % against 72.3 %
 (doc/notes/unit-bench-low-time.md); the delay rows agree to 0.1 ps.
 
-## 6.4 Runs
+## 8.4 Runs
 
 Every run was made on 2026-12-22 between 21:37 and 22:21 UTC in a clean export of commit 414d39c
 (`git archive 414d39c`), schematic with estimated wire loads, one bench at a time, with at most
@@ -121,7 +121,7 @@ every deck with the pad source, folders retime_C_nodeset); the short diagnosis d
 ss_cold failure are in build/crossings/diag/. Since 414d39c, commit 18ac88b has dropped the fine
 stage's 1 fF wire estimate (its extraction replaces it); the unit figures here carry it.
 
-## 6.5 Retimer after the mend
+## 8.5 Retimer after the mend
 
 Commit 2f13014 mends both of the retimer bench's faults: it takes its calibration slots by the
 crossing's process, and the pad source and the receiver's first nodes get a nodeset where a low

@@ -1,6 +1,6 @@
-# ametap slave path: duty cycle and supply ripple
+# 7. Slave path: duty cycle and supply ripple
 
-## 1. The path
+## 7.1 The path
 
 The slave path carries the forwarded clock from the pad through the receiver's US driver, the
 slave unit and the clk90 buffer; clk0 leaves the receiver's fourth driver through an identical
@@ -11,7 +11,7 @@ the path's own supply, each buffer into eight flip-flop clock pins with its tap 
 retimer's clock input. The slave code is the model's lock code from reset at the bench's rate, on
 the fitted table of the corner committed in tests/cases/. Figures are schematic.
 
-## 2. Duty cycle at 600 MHz
+## 7.2 Duty cycle at 600 MHz
 
 The duty cycle is taken at vdd/2 over three whole cycles after three cycles of start-up, with a
 50 % source (`benches/duty.py`, 10 ps largest step; 5 ps moved it by 0.02 %). The table below
@@ -28,7 +28,7 @@ at every corner and for every sample. Under signoff the samples are signoff's ow
 Most of the spread is the slave unit's: clk0's path (receiver and buffer) spreads by half as much.
 The source's duty cycle at the pad is 49.996 %.
 
-## 3. Supply ripple at 500 MHz
+## 7.3 Supply ripple at 500 MHz
 
 The analog supply carries 20 mV pk-pk at 10 MHz while the source stays clean. Each clk90 edge is
 compared with the same edge of a ripple-free run, over one whole ripple period (50 cycles), and

@@ -135,3 +135,24 @@ row spread_mismatch, met on the schematic: 4.34963 ps (at most 6.667) at tt, sig
 
 The run's notes (operating point, first edge, switch windows, a run across a view change) are in
 doc/notes/spread-bench-start.md.
+
+## 6.5 In CI
+
+The CI run on a clean clone of commit 840cbbd (`bash .ci/run`, 2026-12-22, schematic with
+ametap_fine extracted) ran the bench on signoff's own 24 samples, whose draws differ from seeds 1
+to 24 by hand. It missed the row: the table below gives its figures beside the hand run of 6.2.
+
+| figure | CI, signoff's samples | by hand, seeds 1 to 24 | limit |
+|---|---|---|---|
+| phase90 mean | -1.16 ps | -1.67 ps | |
+| phase90 sigma (the row) | 7.20 ps | 4.37 ps | at most 6.667 ps |
+| phase90 3 sigma | 21.6 ps | 13.1 ps | at most 20 ps |
+| worst sample | +13.12 ps | -11.12 ps | |
+| slave delay sigma | 4.55 ps | 4.07 ps | |
+| buffer pair sigma | 5.51 ps | 3.15 ps | |
+| CPU minutes, mean and worst | 1.05, 1.55 | 1.08, 1.57 | |
+
+Three sets of 24 samples gave sigmas of 4.37, 5.62 and 7.20 ps, so the row sits at its limit
+with no margin: the sigma of a 24-sample sigma is about 15 %. The slave unit and the buffer pair
+carry it, against the architecture's 4.5 and 1.5 ps. The row stands in signoff/pending until
+the unit and the buffers are sized for it.
