@@ -18,8 +18,8 @@ XNB1     blk   in    ntb   vss  sg13_lv_nmos w=1.6u  l=0.13u ng=2
 XNB2     ntb   vss   vss   vss  sg13_lv_nmos w=1.6u  l=0.13u ng=2
 
 * ---- tapered chain, fan-out about 3
-XP2      o2    tap   vdd   vdd  sg13_lv_pmos w=0.8u  l=0.13u ng=1  $ light on the tap, which also clocks the retimer
-XN2      o2    tap   vss   vss  sg13_lv_nmos w=0.5u  l=0.13u ng=1  $ strong fall: the tap's rise is the NAND's slow edge
+XP2      o2    tap   vdd   vdd  sg13_lv_pmos w=2.4u  l=0.13u ng=2  $ 3x: 0.8u gave the buffer pair 5.5 ps sigma, doc/spread.md
+XN2      o2    tap   vss   vss  sg13_lv_nmos w=1.5u  l=0.13u ng=1  $ strong fall: the tap's rise is the NAND's slow edge
 XP3      o3    o2    vdd   vdd  sg13_lv_pmos w=3u    l=0.13u ng=2  $ strong rise, same reason
 XN3      o3    o2    vss   vss  sg13_lv_nmos w=1.3u  l=0.13u ng=1  $ duty balance: 1.2u or 1.4u leave ~0.4 % at one corner
 XP4      out   o3    vdd   vdd  sg13_lv_pmos w=7u    l=0.13u ng=4  $ 8 clock pins and 50 fF of wire

@@ -156,3 +156,25 @@ Three sets of 24 samples gave sigmas of 4.37, 5.62 and 7.20 ps, so the row sits 
 with no margin: the sigma of a 24-sample sigma is about 15 %. The slave unit and the buffer pair
 carry it, against the architecture's 4.5 and 1.5 ps. The row stands in signoff/pending until
 the unit and the buffers are sized for it.
+
+## 6.6 Buffer stage 2 widened
+
+The buffer pair's sigma of 5.5 ps in CI came mostly from the second stage of each buffer, an
+inverter of 0.8u and 0.5u kept light because its input, the tap, also clocks the retimer. Three
+times that width (2.4u in two fingers, 1.5u) gave the figures below on the same 24 samples of
+signoff (`signoff sim signoff/ametap.toml spread --corner tt -j 2` in a scratch copy of commit
+faa3f2c, 2026-12-22, schematic with ametap_fine extracted; the instance list is unchanged, so
+the draws are those of CI), and the change was kept.
+
+| figure | stage 2 at 0.8u/0.5u (CI of 840cbbd) | stage 2 at 2.4u/1.5u | limit |
+|---|---|---|---|
+| phase90 sigma (the row) | 7.20 ps | 5.37 ps | at most 6.667 ps |
+| buffer pair sigma | 5.51 ps | 3.48 ps | |
+| slave delay sigma | 4.55 ps | 4.49 ps | |
+
+The heavier tap slows the retimer's clock: its word now settles 324.1 ps after the slave's edge
+at ss against 304 ps (`benches/retime.py --corner ss`), and the slave code-step sweep at ss still
+keeps the rising edge within 0.85 ps while a falling edge moves by 99.8 ps
+(`benches/retime_sweep.py --corner ss --short`), the listed misses retime_settle_ss and
+retime_sweep. The duty cycle at 600 MHz stays within 50.3 to 50.6 % nominal at tt, ss and ff,
+and the planted third-stage fault still drops it to 44.5 % at ff.
