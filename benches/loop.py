@@ -29,7 +29,9 @@ sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 from ametap import fit, loopbench, loopcheck, model, spice  # noqa: E402
 
 PERIOD_NS = 2.0                 # 500 MHz
-SETTLE_MARGIN = 6               # divided cycles past the model's lock and the held cycles
+# The loop's lock can rise well after the model's where the balance lies near a code: at tt the
+# settling run wandered over three codes and raised lock at cycle 54 against the model's 43.
+SETTLE_MARGIN = 16              # divided cycles past the model's lock and the held cycles
 
 
 def cpu_minutes() -> float:
