@@ -16,3 +16,10 @@ dither codes.
 **Fix, not yet made.** The reference run should also hold the settling run's turning code when it
 is not a dither code (a fourth segment of REF_SEGMENTS, about 8 reference cycles more at that
 corner). It was found at the end of the session and neither made nor run; CI stays red on it.
+
+**Also at ff.** The same CI run gave locked = 0 at ff: the settling run's line at its dither was
++9.72 ps and the reference run's +4.41 ps, 5.3 ps apart, where the bench allows 5 (runs_agree =
+0); every other check at ff passed (lock at cycle 50.9, signs, count, static error 0.36 ps). The
+CI runs of 840cbbd and faa3f2c gave 4.97 and 5.08 ps there, so the two runs' agreement at ff has
+had no margin since the fine interpolator's extraction went in. The cause of the 5 ps between the
+behavioural line and the transistors at ff was not traced.
