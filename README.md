@@ -35,36 +35,40 @@ fit and the bench helpers in `ametap/`, sizing tables in `sizing/`, and document
 
 ## 2. Results
 
-All figures are from the schematic with estimated wire loads; no block is drawn yet. The table
-below gives each specification row at each corner. The loop, model and logic figures, and the
-unit's at each corner's own temperature, are those of the CI run on a clean clone of commit
-d68f92a (`bash .ci/run`, 2026-12-22, SIGNOFF OPEN): `benches/unit.py`, the loop bench `benches/loop.py` (the
-specification's two-run form, doc/loop-runtime.md), the model bench `benches/model.py` and the
-logic bench `benches/logic.py`. The unit's figures at the other temperature end are from hand runs
-of commit 2dab7b5, whose unit decks differ only by a node shunt that moves no delay (doc/unit.md). The
-CI runs on clean clones of commits 0748ef5 and c18a012 (2026-12-22, SIGNOFF OPEN, 111.6 and 124.3
-CPU core-minutes, 31.1 and 33.2 wall) gave the same worst figure for every row met; their
-per-corner figures were not compared.
+The fine interpolator is drawn (doc/layout.md), and every delay unit of every bench simulates its
+capacitance extraction; every other block is schematic with estimated wire loads. The table below
+gives each specification row at each corner from the CI run on a clean clone of commit c32481e
+(`bash .ci/run`, 2026-12-22, 176.8 CPU core-minutes, 32.4 wall), which ended **SIGNOFF FAIL**:
+the loop bench stopped at tt (the settling run's first turn lies on a code that the reference run
+does not hold) and missed at ff (its two runs 5.3 ps apart against 5), so lock_tt, lock_corners,
+power_tt and model_agreement have no figure there (doc/notes/loop-turn-off-dither.md). The unit's
+figures are at each corner's own temperature unless a temperature is named.
 
 | row | limit | tt | ss | ff | status |
 |---|---|---|---|---|---|
-| delay_min_ss: unit at (0, 0) | <= 395 ps | 188.7 | 269.1 (125 C), 262.6 (-40 C) | 133.5 (-40 C), 146.5 (125 C) | met |
-| delay_max_ff: unit at (15, 16) less one step | >= 625 ps | 1153 | 1744 (125 C), 1594 (-40 C) | 834.4 (-40 C), 951.8 (125 C) | met |
-| fine_overlap: fine range beyond one step | >= 20 % | 63.3 | 51.9, 54.6 | 72.4, 70.2 | met |
-| fine_monotonic: smallest fine step | >= 0 ps | +5.83 | +8.11, +7.02 | +3.82, +4.84 | met |
-| lock_tt, lock_corners: loop locks and holds | 1 | 1 | 1 | 1 | met |
-| static_error_ss: mean clk90 - clk0 - T/4 | <= 12 ps | 1.74 | 4.37 | 1.53 | met |
-| power_tt: analog power at 500 MHz | <= 5 mW | 1.10 | 0.83 | 1.61 | met |
-| model_agreement: model against transistors | <= 20 % | 1.9 | 10.0 | 1.9 | met |
-| lock_time: worst of 400, 500, 600 MHz from reset | <= 256 cycles | 53 | 56 | 51 | met |
+| delay_min_ss: unit at (0, 0) | <= 395 ps | | 279.5 (125 C), 273.6 (-40 C) | | met |
+| delay_max_ff: unit at (15, 16) less one step | >= 625 ps | | | 837.9 (-40 C), 953.4 (125 C) | met |
+| fine_overlap: fine range beyond one step | >= 20 % | 72.5 | 64.4 | 76.7 | met |
+| fine_monotonic: smallest fine step | >= 0 ps | +5.88 | +8.89 | +3.61 | met |
+| lock_tt, lock_corners: loop locks and holds | 1 | no figure | 1 | 0 | failed in CI |
+| static_error_ss: mean clk90 - clk0 - T/4 | <= 12 ps | | 4.16 | 0.36 | met (extracted fine interpolator) |
+| power_tt: analog power at 500 MHz | <= 5 mW | no figure | 0.84 | 1.54 | no figure at tt |
+| model_agreement: model against transistors | <= 20 % | no figure | 1.1 | 3.4 | no figure at tt |
+| spread_mismatch: sigma of 24 samples, tt | <= 6.667 ps | 5.37 (3 sigma 16.1) | | | met |
+| duty_corners: clk90 duty, 600 MHz | 47 to 53 % | 50.53 | 50.33 | 50.38 | met |
+| duty_mismatch: 24 samples a corner | 47 to 53 % | 48.62 to 51.53 over all 72 | | | met |
+| supply_ripple: clk90 pk-pk, 20 mV at 10 MHz | <= 30 ps | 29.4 | 39.8 | 21.6 | missed at ss, pending |
+| lock_time: worst of 400, 500, 600 MHz from reset | <= 256 cycles | 61 | 50 | 54 | met |
 | logic_bench: failures | 0 | 0 of 58 cases | | | met |
 
-The unit's other targets hold at every corner and at both temperature ends: the fine range is at
-least 1.52 coarse steps (ss 125 C, against 1.3), and the largest fine step is at most 1.29 times
-the mean (ff -40 C, against 1.6). The loop settles from a preset two fine codes short of lock in
-44, 38 and 51 divided cycles at tt, ss and ff, and dithers between (4, 10) and (4, 11) at tt.
+The drawn block's own configuration (signoff/ametap_fine.toml: DRC, LVS, extraction and the
+smallest fine step of the extracted interpolator at tt, ss and ff) ended SIGNOFF PASS when run by
+itself at commit 73575c1 (doc/layout.md); the CI run above stopped before it, at the first
+configuration's failure. The duty-cycle and supply-ripple benches are described in
+doc/slave-path.md, the spread bench in doc/spread.md and the crossings in doc/crossings.md.
 
-The block figures below are each from their own bench (schematic, runs named in the notes).
+The block figures below are each from their own bench (schematic, before the fine interpolator
+was drawn and before the buffers' stage 2 was widened; runs named in the notes).
 
 | block | figure | tt | ss | ff |
 |---|---|---|---|---|
@@ -83,13 +87,15 @@ The block figures below are each from their own bench (schematic, runs named in 
 ## 3. Open items
 
 Everything not yet met or not yet built stands in `signoff/pending` with its reason, and CI
-prints that list. The larger ones are these. The spread, duty-cycle, supply-ripple and jitter
-benches, the logic's OpenROAD flow and the drawn fine interpolator (`make layout`) are not built,
-nor is `make datasheet`. At ss the slave's word settles 304 ps after its edge (budget 220 ps), so
-a code step can move the falling edge of clk90 by up to 104 ps there (retime_sweep), while the
-rising, sampling edge stays within 0.9 ps. The receiver takes 214 ps (budget 90 ps), and the
-largest fine step at ss is 10.8 ps (budget 10 ps). The circuit fault (U4's fine word tied low)
-runs only at a release for its cost.
+prints that list. The larger ones are these. The last CI run failed on the loop bench at tt and
+ff (doc/notes/loop-turn-off-dither.md), which must be mended before anything else. The slave path
+moves 39.8 ps for 20 mV of ripple at ss against 30 ps (doc/notes/supply-ripple.md). The jitter
+estimate, the logic's OpenROAD flow and `make datasheet` are not built. At ss the slave's word
+settles 324 ps after its edge (budget 220 ps), so a code step can move the falling edge of clk90
+by up to 100 ps there (retime_sweep), while the rising, sampling edge stays within 0.9 ps. The
+receiver takes 214 ps (budget 90 ps), and the largest fine step at ss is 12.0 ps with the
+extracted interpolator (budget 10 ps). The circuit fault (U4's fine word tied low) runs only at a
+release for its cost.
 
 ## 4. Set-up, use and sign-off
 
@@ -99,7 +105,8 @@ Python packages they use (requirements.txt, cocotb among them) on their first ru
 
 ```
 make loop CORNER=tt      # the whole analog top on transistors, logic through d_cosim, from a preset two fine codes short of lock
-make test                # pytest, then signoff run signoff/ametap.toml, as CI runs it
+make layout              # draw the fine interpolator, DRC, LVS, extraction; the units then use it
+make test                # pytest, then signoff run on each configuration, as CI runs it
 ```
 
 The whole loop takes about three hours at tt. Its second run of 2026-12-22 (schematic) locked at
