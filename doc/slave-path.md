@@ -49,3 +49,16 @@ path is 1139 ps long there, so no single block can be trimmed to meet it. Three 
 receiver and buffers reached 31.6 ps at ss (doc/notes/supply-ripple.md). The edge that the lane
 samples against, clk90 - clk0, moves by 20 ps at most, because the receiver and buffer are common
 to both clocks.
+
+## 7.4 After the buffer change
+
+The tables above are from commit 85ff73a. Since then the buffers' second stage was made three
+times wider for the spread (doc/spread.md, 6.6) and the corner tables were refitted with the
+extracted fine interpolator, which moved the lock codes. The CI run of commit c32481e
+(2026-12-22, signoff's own samples) gave the figures in the table below.
+
+| figure | tt | ss | ff |
+|---|---|---|---|
+| clk90 duty, nominal | 50.53 % | 50.33 % | 50.38 % |
+| clk90 duty, 72 samples over the three corners | 48.62 to 51.53 % | | |
+| clk90 movement under ripple | 29.4 ps | 39.8 ps | 21.6 ps |
