@@ -136,6 +136,36 @@ def cpu_minutes() -> float:
     return (own.ru_utime + own.ru_stime + kids.ru_utime + kids.ru_stime) / 60
 
 
+# ----------------------------------------------------------------------------
+# committed tables (tests/cases)
+# ----------------------------------------------------------------------------
+# The duty, ripple, spread and logic benches read the committed tables; a fit of this run
+# that moved further than this from them fails the model bench.
+CASES_TOL_PS = 0.5
+PARAMS_PS = ("offset_ps", "band_ps", "resolve_ps", "cq_ps", "logic_cq_ps", "obuf_pair_ps")
+
+
+def read_cases(corner: str) -> tuple[model.Table, model.Params]:
+    """The committed table and parameters of the corner's process."""
+    process = spice.CORNERS[corner]["process"]
+    cases = ROOT / "tests" / "cases"
+    table_path, params_path = cases / f"model_table_{process}.csv", cases / f"model_params_{process}.json"
+    for p in (table_path, params_path):
+        if not p.is_file():
+            raise ValueError(f"no committed {p.name} for corner {corner}")
+    return model.Table.from_csv(table_path), model.Params.from_json(json.loads(params_path.read_text()))
+
+
+def cases_drift(table: model.Table, params: model.Params, corner: str) -> dict:
+    """Largest difference, ps, of this run's table and parameters from the committed ones."""
+    ct, cp = read_cases(corner)
+    if set(ct.points) != set(table.points):
+        raise ValueError(f"the committed table of {corner} is on another grid")
+    d_table = max(max(abs(ct.points[k][0] - x[0]), abs(ct.points[k][1] - x[1])) for k, x in table.points.items())
+    d_params = max(abs(getattr(cp, k) - getattr(params, k)) for k in PARAMS_PS)
+    return {"table_ps": d_table, "params_ps": d_params}
+
+
 def write_cases(table: model.Table, params: model.Params, corner: str, run: str) -> None:
     """The logic bench's inputs: tests/cases/model_table_<corner>.csv and model_params_<corner>.json."""
     cases = ROOT / "tests" / "cases"

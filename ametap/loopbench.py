@@ -11,13 +11,15 @@ fine interpolator and the output inverter of blocks/ametap_unit.sp), so its edge
 
     t(PD.d) = t(rx) + sum_k d_e(c_k, t_k) - shift + d_stage + lag
 
-shift = bridges + d_stage is taken out of the table (a quarter from each unit), d_stage from a
-short run of that stage alone at this corner; the residual lag (d_cosim events that reach the
-Verilog late after a rejected time step) is measured edge by edge and printed.
+shift = bridges + d_stage + lag_0 is taken out of the table (a quarter from each unit), d_stage
+from a short run of that stage alone at this corner, lag_0 the lag's expected mean; the lag itself
+(d_cosim events that reach the Verilog late after a rejected time step) is measured edge by edge
+and printed, and the settling run's line is the table's plus lag - lag_0.
 
 Reference run. The whole analog top on transistors, codes held from sources: the master and the
 slave at the start code, then at the dither's lower code, then at its upper code, each long enough
-to judge; the slave's word enters through the retimer after a toggle of ld. It shows the count of
+to judge, and last at the code where the settling run's correction turned back when that is no
+dither code; the slave's word enters through the retimer after a toggle of ld. It shows the count of
 every edge, the detector's sign at each code against the measured master phase
     phi = t(U4) - t(ref) - T,
 the 90 degree edge clk90 - clk0 - T/4 at each code, and the power over whole divided cycles at the
@@ -57,16 +59,22 @@ OBUF_LOAD_FF = 8 * 2.970
 # ---- reference run ---------------------------------------------------------------------------
 REF_T0_NS = 1.0                 # first rising edge of the source
 REF_SEGMENTS = (3, 5, 8, 8)     # reference cycles: start-up, start code, lower code, upper code
+REF_TURN = 6                    # reference cycles at the turning code, when it is no dither code
 SIGN_BAND_PS = 4.0              # detector readings within this of balance are not judged
 
 # ---- settling run ----------------------------------------------------------------------------
 SETTLE_T0_NS = 1.0
 SETTLE_RELEASE_NS = 20.0
-SETTLE_TMAX_PS = 5              # largest analog step: bounds how far a rejected step reaches back
+SETTLE_TMAX_PS = 4              # largest analog step: bounds how far a rejected step reaches back
 SETTLE_HELD = 8                 # divided cycles lock must be held
 BRIDGE_PS = 1.0 + 1.0           # adc_bridge and d_cosim output delays
 DAC_RISE_PS = 60.0
+# A rejected step's lag lies between none and one step, and the residual of the output stage's
+# ramp adds a few tenths: with 5 ps steps the worst edge came to 5.03 ps against this bound.
 COSIM_LAG_MAX_PS = 5.0
+# The lag's mean, half a step (2.1 to 2.5 ps with 5 ps steps at ss, tt and ff), is taken out of
+# the table, so that the settling run's line is the table's and not half a step later.
+COSIM_LAG_TABLE_PS = SETTLE_TMAX_PS / 2
 COSIM_REVERSAL = r"Error: time reversal \([^)]*\) in Icarus Shim VPI!"
 
 
@@ -167,18 +175,25 @@ def _word_sources(word: str, codes: list[tuple[int, int]], times_ns: list[float]
 # =============================================================================
 # reference run
 # =============================================================================
-def ref_times(period_ns: float) -> dict:
+def ref_segments(turn: bool) -> tuple[int, ...]:
+    return REF_SEGMENTS + ((REF_TURN,) if turn else ())
+
+
+def ref_times(period_ns: float, turn: bool = False) -> dict:
     """Boundaries of the reference run's segments, ns: codes step while the reference is low."""
-    edges = np.cumsum((0,) + REF_SEGMENTS)
+    edges = np.cumsum((0,) + ref_segments(turn))
     at = [REF_T0_NS + (e + 0.55) * period_ns for e in edges]
-    return {"start": at[1], "lower": at[2], "upper": at[3], "stop": REF_T0_NS + edges[-1] * period_ns + 0.6 * period_ns}
+    names = ("start", "lower", "upper", "turn")[:len(edges) - 2]
+    out = dict(zip(names, at[1:]))
+    out["stop"] = REF_T0_NS + edges[-1] * period_ns + 0.6 * period_ns
+    return out
 
 
-def ref_deck(start, lower, upper, period_ns: float) -> str:
+def ref_deck(start, lower, upper, period_ns: float, turn=None) -> str:
     per = period_ns * 1000.0
-    tm = ref_times(period_ns)
-    codes = [start, start, lower, upper]
-    times = [0.0, tm["start"], tm["lower"], tm["upper"]]
+    tm = ref_times(period_ns, turn is not None)
+    codes = [start, start, lower, upper] + ([turn] if turn is not None else [])
+    times = [0.0] + [tm[n] for n in ("start", "lower", "upper", "turn") if n in tm]
     ports = subckt_ports("ametap_analog")
     lines = ["* ametap loop, reference run: the analog top on transistors, codes held",
              spice.header(), spice.netlist(),
@@ -195,7 +210,7 @@ def ref_deck(start, lower, upper, period_ns: float) -> str:
         lines += _word_sources(f"m{u}_", codes, times)
     lines += _word_sources("s", codes, times)
     # rst_n clears the retimer; each ld toggle loads the slave word that stands at that moment.
-    toggles = [0.6] + [times[j] + 0.1 for j in (1, 2, 3)]
+    toggles = [0.6] + [x + 0.1 for x in times[1:]]
     pts, level = ["0 0"], 0
     for x in toggles:
         a, b = ("{vdd}" if level else "0"), ("0" if level else "{vdd}")
@@ -210,21 +225,21 @@ def ref_deck(start, lower, upper, period_ns: float) -> str:
     return "\n".join(lines)
 
 
-def ref_run(start, lower, upper, period_ns: float, vdd: float, folder: Path) -> dict:
-    """The reference run at three held codes; its figures (see the module's equations)."""
+def ref_run(start, lower, upper, period_ns: float, vdd: float, folder: Path, turn=None) -> dict:
+    """The reference run at its held codes; its figures (see the module's equations)."""
     wall = time.time()
-    spice.run(ref_deck(start, lower, upper, period_ns), folder, timeout=3 * 3600)
-    res = ref_figures(folder, period_ns, vdd)
+    spice.run(ref_deck(start, lower, upper, period_ns, turn), folder, timeout=3 * 3600)
+    res = ref_figures(folder, period_ns, vdd, turn is not None)
     res["ref_minutes"] = (time.time() - wall) / 60.0
     return res
 
 
-def ref_figures(folder: Path, period_ns: float, vdd: float) -> dict:
+def ref_figures(folder: Path, period_ns: float, vdd: float, turn: bool = False) -> dict:
     """The reference run's figures, read from its folder."""
     t, v = read_wrdata(folder / "ref.txt")
     t = t * 1e9
     per, half = period_ns, vdd / 2
-    tm = ref_times(period_ns)
+    tm = ref_times(period_ns, turn)
     for name in ("v(xtop.rx_pdck)", "v(xtop.m4)", "v(clk0)", "v(clk90)", "v(clk_div)", "v(up)", "i(vdd)"):
         if name not in v:
             raise spice.SimError(f"reference run: {name} not written")
@@ -238,17 +253,15 @@ def ref_figures(folder: Path, period_ns: float, vdd: float) -> dict:
 
     # phase and sign at each held code: the read before reference edge k is the decision on edge
     # k - 1; the first two decisions after a step may see a disturbed edge and are not judged.
-    windows = {"start": (tm["start"] + 1.5 * per, tm["lower"] - per),
-               "lower": (tm["lower"] + 1.5 * per, tm["upper"] - per),
-               "upper": (tm["upper"] + 1.5 * per, t[-1] - 1.6 * per)}
+    held = [n for n in ("start", "lower", "upper", "turn") if n in tm]
+    ends = [tm[n] - per for n in held[1:]] + [t[-1] - 1.6 * per]
+    windows = {n: (tm[n] + 1.5 * per, b) for n, b in zip(held, ends)}
     for name, (a, b) in windows.items():
         phase = loopcheck.master_phase(ref, u4, per, a, b)
         reads = [level_at(t, v["v(up)"], r - 0.05) for r in ref if a + per < r < b + per]
         res[f"phase_{name}_ps"] = float(np.mean(phase))
-        if name != "start":
-            res[f"sign_{name}"] = loopcheck.sign_check(reads, phase, vdd, name == "lower", SIGN_BAND_PS)
-        else:
-            res["sign_start"] = loopcheck.sign_check(reads, phase, vdd, True, SIGN_BAND_PS)
+        # the start and lower codes lie below the balance, the upper code and the turn above it
+        res[f"sign_{name}"] = loopcheck.sign_check(reads, phase, vdd, name in ("start", "lower"), SIGN_BAND_PS)
     # the 90 degree edge once the slave's word has loaded (three slave edges after its toggle)
     for name in ("lower", "upper"):
         a, b = windows[name]
@@ -359,6 +372,7 @@ def settle_run(delay, preset: tuple[int, int], div_cq_ps: float, period_ns: floa
     # a rising U4 event: d_inverter, then the bridge's falling ramp (its mid-point), then the stage
     shift = {"rise": BRIDGE_PS + 1.0 + stage["ramp_rise_ps"] / 2 + stage["rise_ps"],
              "fall": BRIDGE_PS + 1.0 + stage["ramp_fall_ps"] / 2 + stage["fall_ps"]}
+    shift = {k: x + COSIM_LAG_TABLE_PS for k, x in shift.items()}
     # a quarter of the shift from each unit: the sum over the line is what reaches PD.d
     write_unit_table(delay, folder / "unit_table.vh", shift["rise"] / UNITS, shift["fall"] / UNITS)
     (folder / "div_table.vh").write_text(
@@ -412,8 +426,8 @@ def settle_figures(folder: Path, delay, vdd: float, period_ns: float) -> dict:
         res["locked"] = int(not np.any(lock_dn > t_lock) and held >= SETTLE_HELD and not res["cal_fail"])
         res["lock_index"] = int(np.searchsorted(div_up, t_lock))
 
-    # the line's lag: PD.d against the receiver's edge into U1, less the table's sum, on edges whose
-    # four codes held still through the edge's flight
+    # the line's lag: PD.d against the receiver's edge into U1, less the table's sum (the lag's
+    # expected part taken out), on edges whose four codes held still through the edge's flight
     rx = crossings(t, v["v(rx_u1)"], half)
     pdd = crossings(t, v["v(pd_d)"], half)
     lags = []
@@ -421,7 +435,7 @@ def settle_figures(folder: Path, delay, vdd: float, period_ns: float) -> dict:
         i = int(np.searchsorted(div_up, r))
         if i == 0 or i >= len(div_up) or r - div_up[i - 1] < 0.2 * per or div_up[i] - r < 1.3 * per:
             continue
-        want = r + sum(delay(*code)[0] for code in units[i]) / 1000.0
+        want = r + (sum(delay(*code)[0] for code in units[i]) - COSIM_LAG_TABLE_PS) / 1000.0
         hit = pdd[(pdd > want - per / 4) & (pdd < want + per / 4)]
         if len(hit) == 1:
             lags.append((hit[0] - want) * 1000.0)

@@ -120,17 +120,21 @@ def main() -> int:
           f"output stage {s['stage_rise_ps']:.1f}/{s['stage_fall_ps']:.1f} ps")
 
     # ---- reference run on transistors -----------------------------------------------------
+    # The correction runs from the start code to the code at which the line first turns back; the
+    # reference run holds that code too when it is no dither code.
+    turn = s["history"][d_start - 1]
+    held_turn = None if turn in (lower, upper) else turn
     if reread["ref"]:
-        r = loopbench.ref_figures(base / "ref", PERIOD_NS, vdd)
+        r = loopbench.ref_figures(base / "ref", PERIOD_NS, vdd, held_turn is not None)
         r["ref_minutes"] = float("nan")
     else:
-        r = loopbench.ref_run(start, lower, upper, PERIOD_NS, vdd, base / "ref")
+        r = loopbench.ref_run(start, lower, upper, PERIOD_NS, vdd, base / "ref", held_turn)
     lsb = (table.rise(lower[0], 16) - table.rise(lower[0], 0)) / 16.0
     near = (-4 * lsb - loopbench.SIGN_BAND_PS <= r["phase_lower_ps"] <= loopbench.SIGN_BAND_PS
             and -loopbench.SIGN_BAND_PS <= r["phase_upper_ps"] <= 4 * lsb + loopbench.SIGN_BAND_PS)
-    # the settling run's line is the table's plus the measured d_cosim lag
+    # the settling run's line is the table's plus the measured d_cosim lag, less its expected part
     settle_phase = (w_lower * table.line([lower] * 4) + (1 - w_lower) * table.line([upper] * 4)
-                    - per_ps + s["lag_mean_ps"])
+                    - per_ps + s["lag_mean_ps"] - loopbench.COSIM_LAG_TABLE_PS)
     ref_phase = w_lower * r["phase_lower_ps"] + (1 - w_lower) * r["phase_upper_ps"]
     # within a quarter of the master's step, so that the settling run's dither codes are the
     # transistors' own
@@ -138,34 +142,31 @@ def main() -> int:
     # The lag is bounded edge by edge (a rejected time step reaches back at most one step), and its
     # mean is compensated above, in the settling run's phase.
     lag_ok = s["lag_max_ps"] <= loopbench.COSIM_LAG_MAX_PS and s["lag_edges"] >= 20
-    signs = all(r[f"sign_{n}"]["ok"] for n in ("start", "lower", "upper"))
+    signs = all(r[f"sign_{n}"]["ok"] for n in ("start", "lower", "upper", "turn") if f"sign_{n}" in r)
     locked = int(s["locked"] == 1 and r["count"]["ok"] == 1 and signs and near and agree and lag_ok)
     static = w_lower * r["err90_lower_ps"] + (1 - w_lower) * r["err90_upper_ps"]
     power = w_lower * r["power_lower_mw"] + (1 - w_lower) * r["power_upper_mw"]
 
     # ---- model against the transistors on the phase step -----------------------------------
-    # The correction runs from the start code to the code at which the line first turns back: its
-    # phase error removed and the divided cycles until the dither begins. The turning code is a
-    # dither code, which the reference run holds. The model's phase removed is taken to the same
-    # code: where the model turns one code earlier or later (its detector decides the code next to
-    # the balance the other way), that shows in its cycles.
-    turn = s["history"][d_start - 1]
-    if turn not in (lower, upper):
-        raise spice.SimError(f"the correction turns at {turn} in the settling run, not at a dither code "
-                             f"{lower} or {upper} that the reference run holds")
+    # The correction's phase error removed and the divided cycles until the dither begins. The
+    # model's phase removed is taken to the settling run's turning code: where the model turns one
+    # code earlier or later (its detector decides the code next to the balance the other way), that
+    # shows in its cycles.
     model_turn = tuple(step["turn_code"]) if step["turn_code"] is not None else None
     if model_turn is None:
         raise spice.SimError("the model's correction never turned back")
     model_removed = table.line([turn] * 4) - table.line([start] * 4)
-    removed = r["phase_upper_ps" if turn == upper else "phase_lower_ps"] - r["phase_start_ps"]
+    removed = r["phase_" + {lower: "lower", upper: "upper"}.get(turn, "turn") + "_ps"] - r["phase_start_ps"]
     loop_cycles = d_start
     err_phase = abs(model_removed - removed) / abs(removed) * 100.0
     err_cycles = abs(step["cycles"] - loop_cycles) / loop_cycles * 100.0
 
     print(f"# reference run (transistors): count {r['count']['ok']} {r['count']['reasons']}; "
           f"master phase {r['phase_start_ps']:+.1f} ps at {start}, {r['phase_lower_ps']:+.1f} at {lower}, "
-          f"{r['phase_upper_ps']:+.1f} at {upper}; signs "
-          + ", ".join(f"{n} {r['sign_' + n]['ok']} {r['sign_' + n]['reasons']}" for n in ("start", "lower", "upper"))
+          f"{r['phase_upper_ps']:+.1f} at {upper}"
+          + (f", {r['phase_turn_ps']:+.1f} at {turn}" if held_turn else "") + "; signs "
+          + ", ".join(f"{n} {r['sign_' + n]['ok']} {r['sign_' + n]['reasons']}"
+                      for n in ("start", "lower", "upper", "turn") if f"sign_{n}" in r)
           + f"; clk90-clk0-T/4 {r['err90_lower_ps']:+.2f} / {r['err90_upper_ps']:+.2f} ps")
     print(f"# settling run's line at the dither {settle_phase:+.2f} ps, reference run's {ref_phase:+.2f} ps")
     print(f"# model: turns at {model_turn}; phase removed {model_removed:.1f} ps to {turn}, dither from "

@@ -7,7 +7,7 @@
     lock_c_500, lock_t_500 = the master code at lock, 500 MHz
 The unit table (model grid), detector and divider are measured in this run (ametap/fit.py); a
 rate that does not lock, raises cal_fail, or locks away from one period prints no figure and
-fails the bench.
+fails the bench, and so does a fit more than 0.5 ps from the committed tables (tests/cases).
 """
 from __future__ import annotations
 
@@ -65,6 +65,18 @@ def main() -> int:
         return 2
     print(f"# model bench, corner {a.corner}, blocks {spice.view()}; RTL rtl/ametap_ctrl.sv on Icarus "
           f"inside the fitted edge model; run folder {folder}")
+    try:
+        drift = fit.cases_drift(table, params, a.corner)
+    except ValueError as e:
+        print(f"model bench: {e}", file=sys.stderr)
+        return 2
+    print(f"cases_table_drift_ps = {drift['table_ps']:.3f}")
+    print(f"cases_params_drift_ps = {drift['params_ps']:.3f}")
+    if max(drift.values()) > fit.CASES_TOL_PS:
+        print(f"model bench: this run's fit is {max(drift.values()):.2f} ps from the committed tables under "
+              f"tests/cases, which the duty, ripple, spread and logic benches read: write them again "
+              f"(python3 ametap/fit.py --corner {a.corner} --cases)", file=sys.stderr)
+        return 1
     print(f"# detector offset {params.offset_ps:+.2f} ps ({params.offset_source}), band "
           f"{params.band_ps:.1f} ps, resolve {params.resolve_ps:.0f} ps; divider cq "
           f"{params.cq_ps:.0f} ps; logic clock to output {params.logic_cq_ps:.0f} ps")

@@ -36,11 +36,14 @@ def main() -> int:
     folder = spice.workdir(tag)
     cpu = time.process_time()
     child = os.times()
-    # Away from the corner's own temperature sign-off judges only the delay rows (delay_min_ss at
-    # ss, delay_max_ff at ff), so only their codes run there; the whole grid at both temperature
-    # ends is run by hand (benches/unit.py --corner ss --temp -40) and recorded in doc/.
+    # In a row's temperature entry (its header opens '* ss temp=125') sign-off judges only the delay
+    # rows (delay_min_ss at ss, delay_max_ff at ff), so only their codes run there, at the corner's
+    # own temperature too, where the corner's plain run has the whole grid; the whole grid at both
+    # temperature ends is run by hand (benches/unit.py --corner ss --temp -40) and recorded in doc/.
+    header = os.environ.get("SIGNOFF_HEADER")
+    at_entry = bool(header) and " temp=" in Path(header).read_text().split("\n", 1)[0]
     own = spice.CORNERS[spice.corner_name()]["temp"]
-    ends = a.ends or (bool(os.environ.get("SIGNOFF_HEADER")) and abs(temp - own) > 0.5)
+    ends = a.ends or at_entry or (bool(header) and abs(temp - own) > 0.5)
     try:
         if ends:
             fig = unitbench.measure_ends(corner=corner, temp=a.temp, folder=folder)

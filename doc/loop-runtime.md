@@ -24,7 +24,8 @@ The loop bench (`benches/loop.py`, `make loop-two-run CORNER=x`) runs these step
    preset at the start until lock is raised and held 8 divided cycles.
 4. Reference run: the whole analog top (2,198 transistors) on transistors alone for 24 reference
    periods, holding the start code and then each dither code of the settling run for one
-   divided cycle.
+   divided cycle, and for 6 periods more the code where the settling run's correction turned
+   back, when that is no dither code (doc/notes/loop-turn-off-dither.md).
 
 The table below gives each step's time at each corner in the CI run of commit d68f92a on a clean
 clone (`bash .ci/run` on this machine, 2026-12-22; fit and runs in wall minutes, total in CPU
