@@ -67,8 +67,9 @@ datasheet:
 pytest: $(DEPS)
 	$(PYTHON) -m pytest -q tests
 
+# every configuration runs, and a failing one fails the target at the end
 signoff: $(DEPS) $(GDS)
-	@set -e; for c in $(CONFIGS); do echo "== signoff run $$c"; $(SIGNOFF) run $$c; done
+	@rc=0; for c in $(CONFIGS); do echo "== signoff run $$c"; $(SIGNOFF) run $$c || rc=1; done; exit $$rc
 
 test: pytest signoff
 

@@ -284,39 +284,74 @@ def ref_figures(folder: Path, period_ns: float, vdd: float, turn: bool = False) 
 # =============================================================================
 # settling run
 # =============================================================================
-def stage_delay(corner, vdd: float, folder: Path) -> dict:
+RAMP_GRID_PS = (40, 60, 90, 130, 180, 240, 320, 420, 550)   # bridge ramps tried into the stage
+
+
+def stage_delay(corner, vdd: float, folder: Path, code: tuple[int, int]) -> dict:
     """The unit output stage that carries the behavioural line's edge to PD.d.
 
-    First the fine interpolator at code 8, fed by a 60 ps ramp, gives the edge that a unit's output
-    inverter sees (its 20-80 % time, rising and falling); the bridge's ramp takes that edge's
-    0-100 % length. Then a bridge-like ramp of that length into the unit's output inverter, loaded
-    by the top's U4 wire and the detector, gives the stage's delay from the ramp's mid-point to
-    PD.d at vdd/2, ps."""
-    head = [spice.header(), spice.netlist(parents=False), ".option method=trap chgtol=1e-15",
+    A whole unit at the code, fed by a 60 ps ramp and loaded by the top's U4 wire and the
+    detector, gives the 20-80 % times of PD.d's rising and falling edges. The bridge's ramp into
+    the unit's output inverter is then as long as gives PD.d those same times, found on a grid of
+    ramps, so that the detector sees a unit's edge and not a faster one. That ramp into the
+    output inverter gives the stage's delay from the ramp's mid-point to PD.d at vdd/2, ps."""
+    head = [spice.header(), spice.netlist(), ".option method=trap chgtol=1e-15",
             "Vdd vdd 0 {vdd}", "Vck ck 0 0"]
     lo, hi = 0.2 * vdd, 0.8 * vdd
-    deck = "\n".join(["* fine interpolator edge into the unit's output inverter"] + head + [
-        "Va a 0 pwl(0 0 1n 0 1.06n {vdd} 3n {vdd} 3.06n 0)",
-        "Xf a y " + " ".join(["vdd"] * 8 + ["0"] * 8) + " vdd 0 ametap_fine",
-        unit_output_stage("s", "y", "d"), top_wire("Cwm4", "d"), "Xpd ck d up vdd 0 ametap_pd",
-        ".control", "tran 2p 5n 0 2p",
-        f"meas tran f1 when v(y)={hi} fall=1", f"meas tran f2 when v(y)={lo} fall=1",
-        f"meas tran r1 when v(y)={lo} rise=1", f"meas tran r2 when v(y)={hi} rise=1",
-        ".endc", ".end", ""])
-    v = spice.run(deck, folder / "edge", expect=["f1", "f2", "r1", "r2"])
-    # the output inverter rises on the fine stage's falling edge
-    ramp_rise_ps = (v["f2"] - v["f1"]) * 1e12 / 0.6
-    ramp_fall_ps = (v["r2"] - v["r1"]) * 1e12 / 0.6
+
+    def slopes(node: str, name: str) -> list[str]:
+        return [f"meas tran {name}r1 when v({node})={lo} rise=1", f"meas tran {name}r2 when v({node})={hi} rise=1",
+                f"meas tran {name}f1 when v({node})={hi} fall=1", f"meas tran {name}f2 when v({node})={lo} fall=1"]
+
+    # a whole unit's edge at PD.d
+    c, t = code
+    bits = [1 if i < c else 0 for i in range(NC)] + [1 if i < t else 0 for i in range(NF)]
+    pins = [f"c{i}" for i in range(NC)] + [f"t{i}" for i in range(NF)]
+    deck = "\n".join(["* a whole unit's edge at PD.d"] + head + [
+        "Va a 0 pwl(0 0 1n 0 1.06n {vdd} 4n {vdd} 4.06n 0)",
+        "Xu a d " + " ".join(pins) + " vdd 0 ametap_unit",
+        *[f"V{q} {q} 0 {'{vdd}' if b else 0}" for q, b in zip(pins, bits)],
+        top_wire("Cwm4", "d"), "Xpd ck d up vdd 0 ametap_pd",
+        ".control", "tran 2p 8n 0 2p", *slopes("d", "u"), ".endc", ".end", ""])
+    v = spice.run(deck, folder / "unit", expect=["ur1", "ur2", "uf1", "uf2"])
+    want = {"rise": (v["ur2"] - v["ur1"]) * 1e12, "fall": (v["uf2"] - v["uf1"]) * 1e12}
+
+    # PD.d's edge against the bridge ramp's length
+    lines = []
+    for k, ramp in enumerate(RAMP_GRID_PS):
+        a = f"a{k}"
+        lines += [f"Va{k} {a} 0 pwl(0 {{vdd}} 1n {{vdd}} {1 + ramp / 1000:.4f}n 0 4n 0 {4 + ramp / 1000:.4f}n {{vdd}})",
+                  unit_output_stage(f"s{k}", a, f"d{k}"), top_wire("Cwm4", f"d{k}").replace("Cwm4", f"Cwm4_{k}", 1),
+                  f"Xpd{k} ck d{k} up{k} vdd 0 ametap_pd"]
+    meas = [m for k in range(len(RAMP_GRID_PS)) for m in slopes(f"d{k}", f"g{k}")]
+    deck = "\n".join(["* bridge ramps into the unit's output inverter"] + head + lines + [
+        ".control", "tran 2p 7n 0 2p", *meas, ".endc", ".end", ""])
+    v = spice.run(deck, folder / "grid", expect=[m.split()[2] for m in meas])
+    ramp = {}
+    for edge, (a, b) in (("rise", ("r1", "r2")), ("fall", ("f1", "f2"))):
+        got = [(v[f"g{k}{b}"] - v[f"g{k}{a}"]) * 1e12 for k in range(len(RAMP_GRID_PS))]
+        # short ramps all give the inverter's own edge: the crossing lies where the curve rises
+        below = [k for k in range(len(got) - 1) if got[k] <= want[edge] < got[k + 1]]
+        if not below:
+            raise spice.SimError(f"stage: PD.d's {edge} time {want[edge]:.1f} ps lies off the ramp grid's "
+                                 f"{min(got):.1f} to {max(got):.1f} ps")
+        k = below[-1]
+        w = (want[edge] - got[k]) / (got[k + 1] - got[k])
+        ramp[edge] = RAMP_GRID_PS[k] + w * (RAMP_GRID_PS[k + 1] - RAMP_GRID_PS[k])
+
+    # the stage's delay on those ramps (PD.d rises on the ramp's fall)
     deck = "\n".join(["* bridge ramp into the unit's output inverter"] + head + [
-        f"Va a 0 pwl(0 {{vdd}} 1n {{vdd}} {1 + ramp_rise_ps / 1000:.4f}n 0 3n 0 {3 + ramp_fall_ps / 1000:.4f}n {{vdd}})",
+        f"Va a 0 pwl(0 {{vdd}} 1n {{vdd}} {1 + ramp['rise'] / 1000:.4f}n 0 3n 0 {3 + ramp['fall'] / 1000:.4f}n {{vdd}})",
         unit_output_stage("s", "a", "d"), top_wire("Cwm4", "d"), "Xpd ck d up vdd 0 ametap_pd",
-        ".control", "tran 2p 5n 0 2p",
+        ".control", "tran 2p 5n 0 2p", *slopes("d", "s"),
         f"meas tran tr when v(d)={vdd / 2} rise=1", f"meas tran tf when v(d)={vdd / 2} fall=1",
         ".endc", ".end", ""])
-    v = spice.run(deck, folder / "stage", expect=["tr", "tf"])
-    return {"ramp_rise_ps": ramp_rise_ps, "ramp_fall_ps": ramp_fall_ps,
-            "rise_ps": v["tr"] * 1e12 - 1000 - ramp_rise_ps / 2,
-            "fall_ps": v["tf"] * 1e12 - 3000 - ramp_fall_ps / 2}
+    v = spice.run(deck, folder / "stage", expect=["tr", "tf", "sr1", "sr2", "sf1", "sf2"])
+    return {"ramp_rise_ps": ramp["rise"], "ramp_fall_ps": ramp["fall"],
+            "edge_rise_ps": (v["sr2"] - v["sr1"]) * 1e12, "edge_fall_ps": (v["sf2"] - v["sf1"]) * 1e12,
+            "unit_rise_ps": want["rise"], "unit_fall_ps": want["fall"],
+            "rise_ps": v["tr"] * 1e12 - 1000 - ramp["rise"] / 2,
+            "fall_ps": v["tf"] * 1e12 - 3000 - ramp["fall"] / 2}
 
 
 def settle_deck(vvp: Path, period_ns: float, vdd: float, cycles: int, stage: dict) -> str:
@@ -357,6 +392,8 @@ def settle_deck(vvp: Path, period_ns: float, vdd: float, cycles: int, stage: dic
              f".model sbr dac_bridge(out_low=0 out_high={vdd} out_undef={vdd / 2} input_load=1e-15"
              f" t_rise={stage['ramp_fall_ps']:.1f}p t_fall={stage['ramp_rise_ps']:.1f}p)",
              ".control", "set wr_singlescale", "set wr_vecnames",
+             "* the run ends once lock has been held (the Verilog's held flag), or at its length",
+             f"stop when v(held) > {vdd / 2}",
              f"tran {SETTLE_TMAX_PS}p {stop}n",
              "wrdata settle.txt " + " ".join(f"v({n})" for n in shown + ["up", "rx_pdck", "rx_u1", "pd_d"]),
              ".endc", ".end", ""]
@@ -364,11 +401,12 @@ def settle_deck(vvp: Path, period_ns: float, vdd: float, cycles: int, stage: dic
 
 
 def settle_run(delay, preset: tuple[int, int], div_cq_ps: float, period_ns: float,
-               vdd: float, corner, folder: Path, cycles: int) -> dict:
-    """The settling run from a preset; lock, the code history and the measured lags."""
+               vdd: float, corner, folder: Path, cycles: int, code: tuple[int, int]) -> dict:
+    """The settling run from a preset; lock, the code history and the measured lags. The output
+    stage's edge is a unit's at code, one near the dither."""
     build = _cosim_build()
     folder.mkdir(parents=True, exist_ok=True)
-    stage = stage_delay(corner, vdd, folder / "stage")
+    stage = stage_delay(corner, vdd, folder / "stage", code)
     # a rising U4 event: d_inverter, then the bridge's falling ramp (its mid-point), then the stage
     shift = {"rise": BRIDGE_PS + 1.0 + stage["ramp_rise_ps"] / 2 + stage["rise_ps"],
              "fall": BRIDGE_PS + 1.0 + stage["ramp_fall_ps"] / 2 + stage["fall_ps"]}
@@ -380,13 +418,14 @@ def settle_run(delay, preset: tuple[int, int], div_cq_ps: float, period_ns: floa
         f"localparam real DIV_CQ_PS = {div_cq_ps:.3f};\n")
     (folder / "loop_params.vh").write_text(
         "// generated by ametap/loopbench.py: the settling run's preset\n"
-        f"localparam int C_INIT = {preset[0]};\nlocalparam int T_INIT = {preset[1]};\n")
+        f"localparam int C_INIT = {preset[0]};\nlocalparam int T_INIT = {preset[1]};\n"
+        f"localparam int HELD = {SETTLE_HELD + 1};\n")
     vvp = build.build("settle_top", folder, folder)
     wall = time.time()
     spice.run(settle_deck(vvp, period_ns, vdd, cycles, stage), folder, timeout=3 * 3600, known=[COSIM_REVERSAL])
     res = settle_figures(folder, delay, vdd, period_ns)
-    res.update({"settle_minutes": (time.time() - wall) / 60.0, "stage_rise_ps": stage["rise_ps"],
-                "stage_fall_ps": stage["fall_ps"]})
+    res.update({"settle_minutes": (time.time() - wall) / 60.0},
+               **{f"stage_{k}": x for k, x in stage.items()})
     return res
 
 

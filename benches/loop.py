@@ -30,8 +30,9 @@ from ametap import fit, loopbench, loopcheck, model, spice  # noqa: E402
 
 PERIOD_NS = 2.0                 # 500 MHz
 # The loop's lock can rise well after the model's where the balance lies near a code: at tt the
-# settling run wandered over three codes and raised lock at cycle 54 against the model's 43.
-SETTLE_MARGIN = 16              # divided cycles past the model's lock and the held cycles
+# settling run wandered over three codes and raised lock at cycle 54 against the model's 43. The
+# run ends once lock has been held, so the margin costs nothing on a run that locks in time.
+SETTLE_MARGIN = 24              # divided cycles past the model's lock and the held cycles
 
 
 def cpu_minutes() -> float:
@@ -97,6 +98,8 @@ def main() -> int:
         raise spice.SimError(f"the model from reset found no dither at {corner}: {reset}")
     m_lower, m_upper = (tuple(x) for x in reset["dither"])
     start = preset_of(table, m_lower)
+    # the settling run's codes lie on the start's coarse code: the output stage's edge is a unit's there
+    near_code = (start[0], min(start[1] + 2, model.NF))
     step = model.phase_step(table, params, PERIOD_NS, start)
     cycles = int(step["lock_cycles"] or reset["lock_cycles"]) + loopbench.SETTLE_HELD + SETTLE_MARGIN
     print(f"# corner {corner}: model from reset locks in {reset['lock_cycles']} divided cycles, "
@@ -106,10 +109,11 @@ def main() -> int:
     delay = lambda c, t: (table.rise(c, t), table.fall(c, t))  # noqa: E731
     if reread["settle"]:
         s = loopbench.settle_figures(base / "settle", delay, vdd, PERIOD_NS)
-        stage = loopbench.stage_delay(corner, vdd, base / "settle" / "stage")
-        s.update(settle_minutes=float("nan"), stage_rise_ps=stage["rise_ps"], stage_fall_ps=stage["fall_ps"])
+        stage = loopbench.stage_delay(corner, vdd, base / "settle" / "stage", near_code)
+        s.update(settle_minutes=float("nan"), **{f"stage_{k}": x for k, x in stage.items()})
     else:
-        s = loopbench.settle_run(delay, start, params.cq_ps, PERIOD_NS, vdd, corner, base / "settle", cycles)
+        s = loopbench.settle_run(delay, start, params.cq_ps, PERIOD_NS, vdd, corner, base / "settle", cycles,
+                                 near_code)
     d_start, window = dither_window(s["history"], s["units"], s["k"], start)
     dither = loopcheck.dither_pair(window, s["k"], lambda x: table.rise(*x))
     lower, upper = dither["lower"], dither["upper"]
@@ -117,7 +121,10 @@ def main() -> int:
     print(f"# settling run: locked {s['locked']} at {s['lock_cycles']:.1f} cycles, K {s['k']}, "
           f"dither {dither['histogram']}, lag {s['lag_mean_ps']:+.2f} ps mean, "
           f"{s['lag_max_ps']:.2f} ps worst over {s['lag_edges']} edges, {s['cosim_reversals']} reversals; "
-          f"output stage {s['stage_rise_ps']:.1f}/{s['stage_fall_ps']:.1f} ps")
+          f"output stage {s['stage_rise_ps']:.1f}/{s['stage_fall_ps']:.1f} ps on ramps of "
+          f"{s['stage_ramp_rise_ps']:.0f}/{s['stage_ramp_fall_ps']:.0f} ps, PD.d edge "
+          f"{s['stage_edge_rise_ps']:.1f}/{s['stage_edge_fall_ps']:.1f} ps against a unit's "
+          f"{s['stage_unit_rise_ps']:.1f}/{s['stage_unit_fall_ps']:.1f} at {near_code}")
 
     # ---- reference run on transistors -----------------------------------------------------
     # The correction runs from the start code to the code at which the line first turns back; the

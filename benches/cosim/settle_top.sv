@@ -52,7 +52,7 @@ endmodule
 // ----------------------------------------------------------------------------
 module settle_top (
     input  logic [4:0]  din,                // clk_rx, clk_rxb, up, rst_n, preset
-    output logic [21:0] o,                  // u4, clk_div, flags, common code, K
+    output logic [22:0] o,                  // u4, clk_div, flags, held, common code, K
     output logic [19:0] m12,                // U1 and U2 codes
     output logic [19:0] m34,                // U3 and U4 codes
     output logic [9:0]  sb,                 // slave code
@@ -73,6 +73,8 @@ module settle_top (
     logic [4:0]  c_m_bin, t_m_bin, c_s_bin, t_s_bin, k_bin;
     logic [4:0]  c1, t1, c2, t2, c3, t3, c4, t4;
     logic        u1, u2, u3, u4;
+    logic        held;
+    int          held_count;
 
     function automatic logic [4:0] count(input logic [15:0] w);
         count = '0;
@@ -90,6 +92,12 @@ module settle_top (
         .trim_sat(trim_sat), .c_m_bin(c_m_bin), .t_m_bin(t_m_bin),
         .c_s_bin(c_s_bin), .t_s_bin(t_s_bin), .k_bin(k_bin));
 
+    // lock held for HELD divided cycles: the analog side stops the run there
+    always_ff @(posedge clk_div or negedge rst_n)
+        if (!rst_n || !lock) held_count <= 0;
+        else if (held_count < HELD) held_count <= held_count + 1;
+    assign held = (held_count >= HELD);
+
     // master line, each unit on its own word
     assign {c1, t1, c2, t2} = {count(c_m1), count(t_m1), count(c_m2), count(t_m2)};
     assign {c3, t3, c4, t4} = {count(c_m3), count(t_m3), count(c_m4), count(t_m4)};
@@ -98,7 +106,7 @@ module settle_top (
     ametap_unit_beh U3 (.a(u2),     .c(c3), .t(t3), .y(u3));
     ametap_unit_beh U4 (.a(u3),     .c(c4), .t(t4), .y(u4));
 
-    assign o   = {u4, clk_div, lock, lol, cal_fail, trim_sat, ld, c_m_bin, t_m_bin, k_bin};
+    assign o   = {u4, clk_div, lock, lol, cal_fail, trim_sat, ld, held, c_m_bin, t_m_bin, k_bin};
     assign m12 = {c1, t1, c2, t2};
     assign m34 = {c3, t3, c4, t4};
     assign sb  = {c_s_bin, t_s_bin};

@@ -2,3 +2,4 @@
 // the lock point of rtl_unit_table.vh at 500 MHz (4 x d_rise = 2000 ps at (4, 7.7)).
 localparam int C_INIT = 4;
 localparam int T_INIT = 6;
+localparam int HELD = 9;
