@@ -37,23 +37,22 @@ fit and the bench helpers in `ametap/`, sizing tables in `sizing/`, and document
 
 The fine interpolator is drawn (doc/layout.md), and every delay unit of every bench simulates its
 capacitance extraction; every other block is schematic with estimated wire loads. The table below
-gives each specification row at each corner from the CI run on a clean clone of commit c32481e
-(`bash .ci/run`, 2026-12-22, 176.8 CPU core-minutes, 32.4 wall), which ended **SIGNOFF FAIL**:
-the loop bench stopped at tt (the settling run's first turn lies on a code that the reference run
-does not hold) and missed at ff (its two runs 5.3 ps apart against 5), so lock_tt, lock_corners,
-power_tt and model_agreement have no figure there (doc/notes/loop-turn-off-dither.md). The unit's
-figures are at each corner's own temperature unless a temperature is named.
+gives each specification row at each corner from the CI run on a clean clone of commit 143634c
+(`bash .ci/run`, 2026-12-23, 167.6 CPU core-minutes, 37.8 wall), which ended **SIGNOFF OPEN** for
+signoff/ametap.toml (only pending rows fail) and **SIGNOFF PASS** for signoff/ametap_fine.toml.
+The unit's figures are at each corner's own temperature unless a temperature is named; the loop's
+figures come from its two runs (doc/loop-runtime.md).
 
 | row | limit | tt | ss | ff | status |
 |---|---|---|---|---|---|
 | delay_min_ss: unit at (0, 0) | <= 395 ps | | 279.5 (125 C), 273.6 (-40 C) | | met |
-| delay_max_ff: unit at (15, 16) less one step | >= 625 ps | | | 837.9 (-40 C), 953.4 (125 C) | met |
+| delay_max_ff: unit at (15, 16) less one step | >= 625 ps | | | 838.0 (-40 C), 953.4 (125 C) | met |
 | fine_overlap: fine range beyond one step | >= 20 % | 72.5 | 64.4 | 76.7 | met |
 | fine_monotonic: smallest fine step | >= 0 ps | +5.88 | +8.89 | +3.61 | met |
-| lock_tt, lock_corners: loop locks and holds | 1 | no figure | 1 | 0 | failed in CI |
-| static_error_ss: mean clk90 - clk0 - T/4 | <= 12 ps | | 4.16 | 0.36 | met (extracted fine interpolator) |
-| power_tt: analog power at 500 MHz | <= 5 mW | no figure | 0.84 | 1.54 | no figure at tt |
-| model_agreement: model against transistors | <= 20 % | no figure | 1.1 | 3.4 | no figure at tt |
+| lock_tt, lock_corners: loop locks and holds | 1 | 1 | 1 | 1 | met |
+| static_error_ss: mean clk90 - clk0 - T/4 | <= 12 ps | 3.86 | 4.16 | 0.36 | met (extracted fine interpolator) |
+| power_tt: analog power at 500 MHz | <= 5 mW | 1.12 | 0.84 | 1.54 | met |
+| model_agreement: model against transistors | <= 20 % | 2.2 | 9.1 | 3.4 | met |
 | spread_mismatch: sigma of 24 samples, tt | <= 6.667 ps | 5.37 (3 sigma 16.1) | | | met |
 | duty_corners: clk90 duty, 600 MHz | 47 to 53 % | 50.53 | 50.33 | 50.38 | met |
 | duty_mismatch: 24 samples a corner | 47 to 53 % | 48.62 to 51.53 over all 72 | | | met |
@@ -61,10 +60,12 @@ figures are at each corner's own temperature unless a temperature is named.
 | lock_time: worst of 400, 500, 600 MHz from reset | <= 256 cycles | 61 | 50 | 54 | met |
 | logic_bench: failures | 0 | 0 of 58 cases | | | met |
 
-The drawn block's own configuration (signoff/ametap_fine.toml: DRC, LVS, extraction and the
-smallest fine step of the extracted interpolator at tt, ss and ff) ended SIGNOFF PASS when run by
-itself at commit 73575c1 (doc/layout.md); the CI run above stopped before it, at the first
-configuration's failure. The duty-cycle and supply-ripple benches are described in
+The drawn block's own configuration (signoff/ametap_fine.toml: DRC zero errors, LVS match,
+capacitance extraction and the smallest fine step of the extracted interpolator at tt, ss and ff)
+passed in the same run. The loop locks at (4, 9)/(4, 10) at tt, (2, 2)/(2, 3) at ss and
+(7, 11)/(7, 12) at ff; at tt the lower code lies +3.7 ps from one period on transistors, 0.3 ps
+inside the band in which the loop bench does not judge the detector's reading
+(doc/notes/loop-stage-edge.md). The duty-cycle and supply-ripple benches are described in
 doc/slave-path.md, the spread bench in doc/spread.md and the crossings in doc/crossings.md.
 
 The block figures below are each from their own bench (schematic, before the fine interpolator
@@ -87,8 +88,7 @@ was drawn and before the buffers' stage 2 was widened; runs named in the notes).
 ## 3. Open items
 
 Everything not yet met or not yet built stands in `signoff/pending` with its reason, and CI
-prints that list. The larger ones are these. The last CI run failed on the loop bench at tt and
-ff (doc/notes/loop-turn-off-dither.md), which must be mended before anything else. The slave path
+prints that list. The larger ones are these. The slave path
 moves 39.8 ps for 20 mV of ripple at ss against 30 ps (doc/notes/supply-ripple.md). The jitter
 estimate, the logic's OpenROAD flow and `make datasheet` are not built. At ss the slave's word
 settles 324 ps after its edge (budget 220 ps), so a code step can move the falling edge of clk90

@@ -27,22 +27,24 @@ The loop bench (`benches/loop.py`, `make loop-two-run CORNER=x`) runs these step
    divided cycle, and for 6 periods more the code where the settling run's correction turned
    back, when that is no dither code (doc/notes/loop-turn-off-dither.md).
 
-The table below gives each step's time at each corner in the CI run of commit d68f92a on a clean
-clone (`bash .ci/run` on this machine, 2026-12-22; fit and runs in wall minutes, total in CPU
-minutes, as the bench prints them).
+The table below gives each step's time at each corner in the CI run of commit 143634c on a clean
+clone (`bash .ci/run` on this machine, 2026-12-23; steps in wall minutes, the bench in CPU
+minutes, as the bench prints them). The settling run ends once lock has been held for 9 divided
+cycles (its length is the model's lock, the held cycles and a margin of 24), and the reference run
+at ss holds a fifth code, the correction's turn at (2, 4).
 
-| corner | fit (wall min) | settling run (min) | reference run (min) | bench CPU (min) | settling cycles |
+| corner | fit (wall min) | settling run (min) | reference run (min) | bench CPU (min) | lock at (divided cycles) |
 |---|---|---|---|---|---|
-| tt | 6.8 | 7.7 | 7.1 | 19.3 | 59 |
-| ss | 6.4 | 6.4 | 6.1 | 17.4 | 50 |
-| ff | 5.6 | 8.8 | 9.2 | 22.3 | 65 |
+| tt | 5.7 | 13.1 | 6.8 | 20.1 | 45.2 |
+| ss | 5.8 | 12.9 | 7.3 | 21.2 | 44.3 |
+| ff | 5.1 | 14.0 | 9.4 | 23.7 | 50.2 |
 
-That CI run took 113.7 CPU minutes and 31.7 wall minutes in all and ended SIGNOFF OPEN: pytest,
-the unit bench at five corner-temperatures (6.0 to 6.7 CPU minutes at the corners' own
-temperatures, 0.5 and 1.2 at the other ends), the model bench (3.8 to 4.3 each), the loop bench
-(above), the logic bench and its fault. The CI run of commit 698b7d9 took 284 CPU
-minutes; the cut neighbours of the unit bench (doc/notes/unit-bench-neighbours-cut.md), the one
-fine row of the model's grid and the divider at one rate in the fit brought it down.
+That CI run took 167.6 CPU minutes and 37.8 wall minutes in all and ended SIGNOFF OPEN: pytest,
+the unit bench (the whole grid at each corner's own temperature, the delay rows alone in each
+row's temperature entries), the model bench, the loop bench (above), the duty, ripple and spread
+benches, the logic bench, the faults, and signoff/ametap_fine.toml. The CI run of commit 698b7d9
+took 284 CPU minutes; the cut neighbours of the unit bench (doc/notes/unit-bench-neighbours-cut.md),
+the one fine row of the model's grid and the divider at one rate in the fit brought it down.
 
 ## 4.3 The whole loop on transistors
 
