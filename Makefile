@@ -8,6 +8,8 @@ SIGNOFF ?= signoff
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 DEPS    := build/.python-deps
 GDS     := build/gds/ametap_fine.gds
+RUN_DIR ?= build/signoff
+RUNS    ?=
 
 .PHONY: help loop loop-two-run fit model logic retime-sweep layout datasheet test pytest signoff clean
 
@@ -19,6 +21,7 @@ help:
 	@echo "make logic                 cocotb bench around the model, and the Icarus reset test"
 	@echo "make retime-sweep          slave code steps across a whole period, ss and ff"
 	@echo "make layout                draw ametap_fine; DRC, LVS, extraction, its row; extracted netlist"
+	@echo "make datasheet             doc/datasheet.md from the last sign-off run (RUN_DIR, RUNS=\"--run NAME=FOLDER\")"
 	@echo "make test                  pytest, then signoff run on each configuration (what CI runs)"
 
 # ---- python packages --------------------------------------------------------
@@ -59,9 +62,11 @@ layout: $(DEPS)
 	$(SIGNOFF) run signoff/ametap_fine.toml
 	$(SIGNOFF) extract signoff/ametap_fine.toml ametap_fine
 
-# ---- not built yet ----------------------------------------------------------
-datasheet:
-	@echo "make $@: not built yet; it stands in signoff/pending" >&2; exit 2
+# ---- datasheet --------------------------------------------------------------
+# From the last sign-off run; a configuration that run did not reach comes from another run
+# folder of the same commit: RUNS="--run ametap_fine=build/signoff/ametap_fine".
+datasheet: $(DEPS)
+	$(PYTHON) ametap/datasheet.py $(RUN_DIR) $(RUNS) --out doc/datasheet.md
 
 # ---- test -------------------------------------------------------------------
 pytest: $(DEPS)

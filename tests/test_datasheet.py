@@ -1,0 +1,327 @@
+# =============================================================================
+# test_datasheet.py  margins, worst figures and failing inputs of the datasheet
+# =============================================================================
+import hashlib
+import json
+import os
+import re
+import shutil
+import subprocess
+from pathlib import Path
+
+import gdstk
+import pytest
+
+from ametap import datasheet
+from ametap.datasheet import DatasheetError, Row
+
+ROOT = Path(__file__).resolve().parent.parent
+CASE = ROOT / "tests" / "cases" / "datasheet"
+STAMP = 1798000000                              # report.json's time: 2026-12-23 04:26 UTC
+SOURCES = ["signoff/ametap.toml", "signoff/ametap.limits.toml", "signoff/ametap_fine.toml",
+           "signoff/ametap_fine.limits.toml", "rtl/ametap_ctrl.sv", "doc/interfaces.md",
+           "ametap/loopbench.py", "ametap/unitbench.py"]
+
+MAX_ROW = Row("delay_min_ss", "unit.delay_min_ps", unit="ps", max=395)
+MIN_ROW = Row("delay_max_ff", "unit.delay_max_less_step_ps", unit="ps", min=625)
+BAND    = Row("duty_corners", "duty.duty_pct", unit="%", min=47, max=53)
+
+
+# ---- margins ---------------------------------------------------------------------------------
+@pytest.mark.parametrize("row, value, answer", [
+    (MAX_ROW, 350.0, 45.0),                     # below a max: inside
+    (MAX_ROW, 400.0, -5.0),                     # above a max: outside
+    (MIN_ROW, 650.0, 25.0),                     # above a min: inside
+    (MIN_ROW, 600.0, -25.0),                    # below a min: outside
+    (BAND, 52.5, 0.5),                          # nearer the max
+    (BAND, 47.25, 0.25),                        # nearer the min
+    (BAND, 46.0, -1.0),
+    (BAND, 54.0, -1.0),
+])
+def test_margin_known_answers(row, value, answer):
+    assert datasheet.margin(row, value) == pytest.approx(answer, abs=1e-12)
+
+
+def test_margin_of_a_row_with_no_limit_fails():
+    with pytest.raises(DatasheetError):
+        datasheet.margin(Row("logic_power", "flow.logic_power_mw", stretch=True), 1.0)
+
+
+@pytest.mark.parametrize("row, values, answer", [
+    (MAX_ROW, [(300.0, "a"), (350.0, "b")], "b"),
+    (MAX_ROW, [(350.0, "b"), (300.0, "a")], "b"),
+    (MIN_ROW, [(700.0, "a"), (650.0, "b")], "b"),
+    (MIN_ROW, [(650.0, "b"), (700.0, "a")], "b"),
+    (BAND, [(48.0, "a"), (52.5, "b")], "b"),    # 0.5 from the max against 1.0 from the min
+    (BAND, [(52.5, "b"), (48.0, "a")], "b"),
+    (BAND, [(47.25, "a"), (52.5, "b")], "a"),   # 0.25 from the min against 0.5 from the max
+    (BAND, [(52.5, "b"), (47.25, "a")], "a"),
+])
+def test_worst_is_the_least_margin_in_either_order(row, values, answer):
+    assert datasheet.worst(row, values)[1] == answer
+
+
+def test_worst_of_nothing_fails():
+    with pytest.raises(DatasheetError):
+        datasheet.worst(MAX_ROW, [])
+
+
+# ---- values.csv and report.json ----------------------------------------------------------------
+ROWS = {"delay_min_ss": MAX_ROW, "duty_corners": BAND}
+HEADER = "row,where,value,unit,netlist\n"
+
+
+def test_values_are_read_by_row(tmp_path):
+    path = tmp_path / "values.csv"
+    path.write_text(HEADER + "delay_min_ss,ss temp=-40,300.5,ps,schematic\nduty_corners,ff,52.5,%,layout\n")
+    found = datasheet.read_values(path, ROWS)
+    assert found == {"delay_min_ss": [(300.5, "ss temp=-40", "schematic")],
+                     "duty_corners": [(52.5, "ff", "layout")]}
+
+
+@pytest.mark.parametrize("line", [
+    "delay_min_ss,ss,300.5,ps",                  # a field short
+    "delay_min_ss,ss,300.5,ps,schematic,x",      # a field over
+    "delay_min_ss,ss,about 300,ps,schematic",    # no number
+    "delay_min_ss,ss,nan,ps,schematic",          # not finite
+    "delay_min_ss,ss,,ps,schematic",             # empty
+    "delay_min_ss,,300.5,ps,schematic",          # no corner
+    "delay_max_ss,ss,300.5,ps,schematic",        # no such row
+    "delay_min_ss,ss,300.5,ns,schematic",        # another unit
+    "delay_min_ss,ss,300.5,ps,drawn",            # no such netlist
+])
+def test_a_garbled_values_line_fails(tmp_path, line):
+    path = tmp_path / "values.csv"
+    path.write_text(HEADER + "duty_corners,ff,52.5,%,layout\n" + line + "\n")
+    with pytest.raises(DatasheetError, match=r"values.csv:3"):
+        datasheet.read_values(path, ROWS)
+
+
+def test_values_without_their_header_fail(tmp_path):
+    path = tmp_path / "values.csv"
+    path.write_text("duty_corners,ff,52.5,%,layout\n")
+    with pytest.raises(DatasheetError, match="header"):
+        datasheet.read_values(path, ROWS)
+
+
+@pytest.mark.parametrize("cut", ["verdict", "checks.spec", "checks.spec.items", "inputs"])
+def test_a_report_without_a_section_fails(tmp_path, cut):
+    report = json.loads((CASE / "run" / "ametap" / "report.json").read_text())
+    parts = cut.split(".")
+    holder = report
+    for part in parts[:-1]:
+        holder = holder[part]
+    del holder[parts[-1]]
+    path = tmp_path / "report.json"
+    path.write_text(json.dumps(report))
+    with pytest.raises(DatasheetError, match=re.escape(f"'{cut}'")):
+        datasheet.read_report(path)
+
+
+# ---- pins and area -------------------------------------------------------------------------------
+def test_pin_loads_known_answer():
+    loads = datasheet.pin_loads(datasheet.read_subckts([CASE / "pins.sp"]), "tiny_top")
+    assert loads["a"]["gate_n"] + loads["a"]["gate_p"] == pytest.approx(7.0)
+    assert loads["a"]["gate_p"] == pytest.approx(5.0)
+    assert loads["a"]["wire_ff"] == pytest.approx(3.0)
+    assert loads["y"]["drain_n"] + loads["y"]["drain_p"] == pytest.approx(3.0)
+    assert loads["y"]["gate_n"] + loads["y"]["gate_p"] == 0.0
+    assert loads["y"]["wire_ff"] == pytest.approx(4.0)
+    assert loads["s"]["drain_n"] == pytest.approx(0.6)
+
+
+def test_pin_loads_of_an_unknown_block_fail(tmp_path):
+    path = tmp_path / "bad.sp"
+    path.write_text(".subckt top a vss\nX1 a b vss nothing_known\n.ends top\n")
+    with pytest.raises(DatasheetError, match="nothing_known"):
+        datasheet.pin_loads(datasheet.read_subckts([path]), "top")
+
+
+def write_gds(path: Path, width: float, height: float) -> None:
+    library = gdstk.Library(unit=1e-6, precision=1e-9)
+    cell = library.new_cell("ametap_fine")
+    cell.add(gdstk.rectangle((0, 0), (width, height), layer=8))
+    path.parent.mkdir(parents=True, exist_ok=True)
+    library.write_gds(str(path))
+
+
+def test_area_known_answer(tmp_path):
+    write_gds(tmp_path / "a.gds", 30.1, 9.66)
+    width, height, _ = datasheet.drawn_area(tmp_path / "a.gds")
+    assert (width, height) == (pytest.approx(30.1), pytest.approx(9.66))
+
+
+def test_area_of_a_missing_layout_fails(tmp_path):
+    with pytest.raises(DatasheetError, match="make layout"):
+        datasheet.drawn_area(tmp_path / "none.gds")
+
+
+# ---- the whole datasheet from a small run ------------------------------------------------------
+def project(tmp_path: Path) -> Path:
+    """A project at one commit: the sources the datasheet reads, the case's run and pending list,
+    a drawn block of 20 x 10 um."""
+    root = tmp_path / "project"
+    for name in SOURCES:
+        (root / name).parent.mkdir(parents=True, exist_ok=True)
+        shutil.copy(ROOT / name, root / name)
+    shutil.copytree(ROOT / "blocks", root / "blocks")
+    shutil.copytree(ROOT / "doc" / "plots", root / "doc" / "plots", ignore=shutil.ignore_patterns("*.py"))
+    shutil.copy(CASE / "pending", root / "signoff" / "pending")
+    shutil.copytree(CASE / "run", root / "build" / "signoff")
+    write_gds(root / "build" / "gds" / "ametap_fine.gds", 20.0, 10.0)
+    fine = root / "build" / "signoff" / "ametap_fine" / "report.json"
+    report = json.loads(fine.read_text())
+    data = (root / "build" / "gds" / "ametap_fine.gds").read_bytes()
+    report["inputs"] = {"build/gds/ametap_fine.gds": hashlib.sha256(data).hexdigest()}
+    fine.write_text(json.dumps(report))
+    for name in ("ametap", "ametap_fine"):
+        os.utime(root / "build" / "signoff" / name / "report.json", (STAMP, STAMP))
+    git = ["git", "-C", str(root), "-c", "user.name=ametap", "-c", "user.email=ametap@invalid"]
+    subprocess.run(git + ["init", "-q"], check=True)
+    subprocess.run(git + ["add", "signoff", "rtl", "doc", "ametap", "blocks"], check=True)
+    subprocess.run(git + ["commit", "-q", "-m", "case"], check=True)
+    return root
+
+
+def generate(root: Path, capsys, *more: str) -> tuple[int, str, str]:
+    out = root / "doc" / "datasheet.md"
+    code = datasheet.main([str(root / "build" / "signoff"), "--out", str(out), *more])
+    text = out.read_text() if out.exists() else ""
+    return code, text, capsys.readouterr().err
+
+
+def result(text: str, row: str) -> list[str]:
+    """The cells of a row's line in the results tables."""
+    lines = [[cell.strip() for cell in line.strip("|").split(" | ")]
+             for line in text.splitlines() if line.startswith(f"| {row} ")]
+    lines = [cells for cells in lines if len(cells) == 9]
+    assert len(lines) == 1, f"{row}: {len(lines)} lines"
+    return lines[0]
+
+
+def test_datasheet_of_the_case_run(tmp_path, capsys):
+    root = project(tmp_path)
+    code, text, err = generate(root, capsys)
+    assert code == 0, err
+    commit = subprocess.run(["git", "-C", str(root), "rev-parse", "--short=7", "HEAD"],
+                            capture_output=True, text=True, check=True).stdout.strip()
+    folder = root / "build" / "signoff" / "ametap"
+    assert f"| ametap | {folder} | {commit} | 2026-12-23 04:26 UTC | 1.6c | SIGNOFF FAIL |" in text
+    # row, limit, worst, where, margin, values, from, status
+    assert result(text, "delay_min_ss")[2:] == ["<= 395 ps", "350", "ss, 125 C", "+45", "2: 300 to 350",
+                                                 "schematic, ametap_fine extracted", "met"]
+    assert result(text, "delay_max_ff")[2:7] == [">= 625 ps", "650", "ff, 125 C", "+25", "2: 650 to 700"]
+    assert result(text, "fine_overlap")[3:6] + result(text, "fine_overlap")[-1:] == ["15", "ff", "-5", "missed"]
+    assert result(text, "supply_ripple")[5] == "-10"
+    assert result(text, "supply_ripple")[-1] == "missed, pending"
+    assert result(text, "duty_corners")[3:6] == ["52.5", "ff", "+0.5"]
+    assert result(text, "duty_mismatch")[3:6] == ["47.25", "ff, sample 1", "+0.25"]
+    assert result(text, "lock_time")[-2] == "model"
+    assert result(text, "logic_bench")[-2] == "RTL"
+    assert result(text, "fine_monotonic_drawn")[3:] == ["3", "ff", "+3", "3: 3 to 5.7", "extracted layout", "met"]
+    assert result(text, "lock_tt")[3] == "" and result(text, "lock_tt")[-1] == "no figure"
+    assert result(text, "random_jitter (stretch)")[-1] == "no figure, pending"
+    assert "| lock_tt | 1 of 1 runs gave no value: at tt, the command of bench loop exited with 1 |" in text
+    assert "| fine_overlap | 15 % (at least 20) at ff; 3 values from 15 to 72.5, 1 outside |" in text
+    assert "| flow_setup | the logic's flow is not built |" in text
+    assert "| retime_budget | architecture budget: the word settles late at ss |" in text
+    assert "20.00 x 10.00 um, 200.0 um2" in text
+    assert "| tt | no figure (the loop bench printed none) | 190.0 uW |" in text
+    assert "| ss | 0.840 mW | 167.3 uW |" in text
+    assert "![tuning](plots/tuning.png)" in text
+
+
+def test_a_report_without_its_spec_section_stops_the_datasheet(tmp_path, capsys):
+    root = project(tmp_path)
+    path = root / "build" / "signoff" / "ametap" / "report.json"
+    report = json.loads(path.read_text())
+    del report["checks"]["spec"]
+    path.write_text(json.dumps(report))
+    code, text, err = generate(root, capsys)
+    assert code == 1 and text == ""
+    assert "'checks.spec'" in err
+
+
+def test_a_garbled_values_line_stops_the_datasheet(tmp_path, capsys):
+    root = project(tmp_path)
+    path = root / "build" / "signoff" / "ametap" / "spec" / "values.csv"
+    lines = path.read_text().splitlines()
+    lines[4] = "delay_max_ff,ff temp=125,six hundred,ps,schematic"
+    path.write_text("\n".join(lines) + "\n")
+    code, text, err = generate(root, capsys)
+    assert code == 1 and text == ""
+    assert "values.csv:5" in err
+
+
+def test_a_worst_unlike_the_report_stops_the_datasheet(tmp_path, capsys):
+    root = project(tmp_path)
+    path = root / "build" / "signoff" / "ametap" / "report.json"
+    report = json.loads(path.read_text())
+    report["figures"]["spec.delay_min_ss"] = 300.0
+    path.write_text(json.dumps(report))
+    code, _, err = generate(root, capsys)
+    assert code == 1 and "delay_min_ss" in err
+
+
+def test_a_missing_configuration_run_stops_the_datasheet(tmp_path, capsys):
+    root = project(tmp_path)
+    shutil.rmtree(root / "build" / "signoff" / "ametap_fine")
+    code, _, err = generate(root, capsys)
+    assert code == 1 and "did not reach" in err
+
+
+def test_an_input_unlike_the_commit_stops_the_datasheet(tmp_path, capsys):
+    root = project(tmp_path)
+    path = root / "build" / "signoff" / "ametap" / "report.json"
+    report = json.loads(path.read_text())
+    report["inputs"] = {"rtl/ametap_ctrl.sv": "0" * 64}
+    path.write_text(json.dumps(report))
+    code, _, err = generate(root, capsys)
+    assert code == 1 and "rtl/ametap_ctrl.sv" in err
+
+
+def test_a_layout_unlike_the_run_stops_the_datasheet(tmp_path, capsys):
+    root = project(tmp_path)
+    write_gds(root / "build" / "gds" / "ametap_fine.gds", 21.0, 10.0)
+    code, _, err = generate(root, capsys)
+    assert code == 1 and "ametap_fine.gds" in err
+
+
+def test_a_missing_bench_log_stops_the_datasheet(tmp_path, capsys):
+    root = project(tmp_path)
+    (root / "build" / "signoff" / "ametap" / "spec" / "unit" / "ss" / "command.log").unlink()
+    code, _, err = generate(root, capsys)
+    assert code == 1 and "unit/ss/command.log" in err
+
+
+def test_a_plot_with_no_sentence_stops_the_datasheet(tmp_path, capsys):
+    root = project(tmp_path)
+    shutil.copy(root / "doc" / "plots" / "tuning.png", root / "doc" / "plots" / "unknown.png")
+    code, _, err = generate(root, capsys)
+    assert code == 1 and "unknown.png" in err
+
+
+def test_a_changed_flag_condition_stops_the_datasheet(tmp_path, capsys):
+    root = project(tmp_path)
+    path = root / "rtl" / "ametap_ctrl.sv"
+    path.write_text(path.read_text().replace("turns >= LOCK_REV", "turns > LOCK_REV"))
+    code, _, err = generate(root, capsys)
+    assert code == 1 and "LOCK_REV" in err
+
+
+def test_a_configuration_taken_from_another_folder(tmp_path, capsys):
+    root = project(tmp_path)
+    other = tmp_path / "elsewhere"
+    shutil.copytree(root, other)
+    shutil.rmtree(root / "build" / "signoff" / "ametap_fine")
+    folder = other / "build" / "signoff" / "ametap_fine"
+    code, text, err = generate(root, capsys, "--run", f"ametap_fine={folder}")
+    assert code == 0, err
+    assert f"| ametap_fine | {folder} |" in text
+
+
+@pytest.mark.parametrize("entry", ["ametap_coarse=x", "ametap_fine", "=x"])
+def test_a_wrong_run_option_stops_the_datasheet(tmp_path, capsys, entry):
+    root = project(tmp_path)
+    code, _, err = generate(root, capsys, "--run", entry)
+    assert code == 1 and "--run" in err

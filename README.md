@@ -90,7 +90,7 @@ was drawn and before the buffers' stage 2 was widened; runs named in the notes).
 Everything not yet met or not yet built stands in `signoff/pending` with its reason, and CI
 prints that list. The larger ones are these. The slave path
 moves 39.8 ps for 20 mV of ripple at ss against 30 ps (doc/notes/supply-ripple.md). The jitter
-estimate, the logic's OpenROAD flow and `make datasheet` are not built. At ss the slave's word
+estimate and the logic's OpenROAD flow are not built. At ss the slave's word
 settles 324 ps after its edge (budget 220 ps), so a code step can move the falling edge of clk90
 by up to 100 ps there (retime_sweep), while the rising, sampling edge stays within 0.9 ps. The
 receiver takes 214 ps (budget 90 ps), and the largest fine step at ss is 12.0 ps with the
@@ -106,6 +106,7 @@ Python packages they use (requirements.txt, cocotb among them) on their first ru
 ```
 make loop CORNER=tt      # the whole analog top on transistors, logic through d_cosim, from a preset two fine codes short of lock
 make layout              # draw the fine interpolator, DRC, LVS, extraction; the units then use it
+make datasheet           # doc/datasheet.md from the last sign-off run (RUN_DIR=build/signoff)
 make test                # pytest, then signoff run on each configuration, as CI runs it
 ```
 
