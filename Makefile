@@ -11,7 +11,7 @@ GDS     := build/gds/ametap_fine.gds
 RUN_DIR ?= build/signoff
 RUNS    ?=
 
-.PHONY: help loop loop-two-run fit model logic retime-sweep layout datasheet test pytest signoff clean
+.PHONY: help loop loop-two-run fit model logic flow retime-sweep layout datasheet test pytest signoff clean
 
 help:
 	@echo "make loop CORNER=tt        whole analog top on transistors, logic through d_cosim, 500 MHz"
@@ -19,6 +19,7 @@ help:
 	@echo "make fit CORNER=ff         unit, detector and divider benches; the model's parameters"
 	@echo "make model STEP=phase      the edge model against the transistors on a phase step"
 	@echo "make logic                 cocotb bench around the model, and the Icarus reset test"
+	@echo "make flow                  the control logic through the stock OpenROAD flow, routed, and its figures"
 	@echo "make retime-sweep          slave code steps across a whole period, ss and ff"
 	@echo "make layout                draw ametap_fine; DRC, LVS, extraction, its row; extracted netlist"
 	@echo "make datasheet             doc/datasheet.md from the last sign-off run (RUN_DIR, RUNS=\"--run NAME=FOLDER\")"
@@ -48,6 +49,10 @@ model: $(DEPS)
 # ---- logic ------------------------------------------------------------------
 logic: $(DEPS)
 	$(PYTHON) benches/logic.py
+
+# ---- logic implementation ---------------------------------------------------
+flow: $(DEPS)
+	$(PYTHON) benches/flow.py
 
 # ---- slave code steps -------------------------------------------------------
 retime-sweep: $(DEPS)

@@ -2,7 +2,11 @@
 # =============================================================================
 # loop.py  bench loop: the closed loop at 500 MHz, two runs
 # =============================================================================
-"""Bench `loop` at one corner: fit, model from reset, settling run, reference run, comparison.
+"""Bench `loop` at one corner: model from reset, settling run, reference run, comparison.
+
+The model is the committed one (tests/cases, written by ametap/fit.py --cases); the model bench of
+the same sign-off run fits it again from the block benches at the corner and fails when the two
+part by more than 0.5 ps.
 
     start           two fine codes short of the lower dither code the model reaches from reset
     locked          settling run locked and held; reference run counts every edge; the detector's
@@ -22,7 +26,6 @@ import argparse
 import os
 import resource
 import sys
-import time
 from pathlib import Path
 
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
@@ -73,7 +76,7 @@ def main() -> int:
     ap = argparse.ArgumentParser(description=__doc__.splitlines()[0])
     ap.add_argument("--corner", default=os.environ.get("SIGNOFF_CORNER", "tt"))
     ap.add_argument("--reread", action="store_true",
-                    help="by hand: read the fit, settling and reference runs already in the run "
+                    help="by hand: read the settling and reference runs already in the run "
                          "folder instead of simulating them (a stage missing there is simulated)")
     args = ap.parse_args()
     corner = args.corner
@@ -82,17 +85,11 @@ def main() -> int:
     base = spice.workdir("loop")
     per_ps = PERIOD_NS * 1000.0
 
-    # ---- fit and the model from reset -----------------------------------------------------
-    wall = time.time()
-    reread = {"fit": args.reread and (base / "fit" / "params.json").is_file(),
-              "settle": args.reread and (base / "settle" / "settle.txt").is_file(),
+    # ---- the model from reset --------------------------------------------------------------
+    reread = {"settle": args.reread and (base / "settle" / "settle.txt").is_file(),
               "ref": args.reread and (base / "ref" / "ref.txt").is_file()}
-    if reread["fit"]:
-        table = model.Table.from_csv(base / "fit" / "table.csv")
-        params = model.Params.from_file(base / "fit" / "params.json")
-    else:
-        table, params, _ = fit.fit(corner, base / "fit")
-    fit_minutes = (time.time() - wall) / 60.0
+    table, params = fit.read_cases(corner)
+    print(f"# corner {corner}, {spice.view()}; model: {table.source.removeprefix('# ')}")
     reset = model.lock_from_reset(table, params, PERIOD_NS)
     if not reset.get("dither"):
         raise spice.SimError(f"the model from reset found no dither at {corner}: {reset}")
@@ -201,7 +198,6 @@ def main() -> int:
         "loop_phase_removed_ps": removed,
         "model_dither_cycles": step["cycles"],
         "loop_dither_cycles": loop_cycles,
-        "fit_minutes": fit_minutes,
         "settle_minutes": s["settle_minutes"],
         "ref_minutes": r["ref_minutes"],
         "cpu_minutes": cpu_minutes(),

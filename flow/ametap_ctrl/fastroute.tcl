@@ -1,0 +1,7 @@
+# =============================================================================
+# fastroute.tcl  global routing layers and their adjustment
+# =============================================================================
+# 30 % of each layer's capacity held back (the platform holds 5 %), so that the detailed router
+# meets fewer full tiles; with the tracks of make_tracks.tcl.
+set_global_routing_layer_adjustment $::env(MIN_ROUTING_LAYER)-$::env(MAX_ROUTING_LAYER) 0.30
+set_routing_layers -signal $::env(MIN_ROUTING_LAYER)-$::env(MAX_ROUTING_LAYER)

@@ -1,0 +1,123 @@
+"""Tests of the flow bench's report readers (benches/flow.py) on reports written in
+tests/cases/flow/, each with a known answer; no flow runs here."""
+import sys
+from pathlib import Path
+
+import pytest
+
+sys.path.insert(0, str(Path(__file__).resolve().parent.parent / "benches"))
+import flow  # noqa: E402
+
+CASES = Path(__file__).resolve().parent / "cases" / "flow"
+
+
+def text(name: str) -> str:
+    return (CASES / name).read_text()
+
+
+# ----------------------------------------------------------------------------- slack
+def test_slack_reads_max_and_min_with_their_signs():
+    assert flow.read_slack(text("slack_slow.txt")) == (-1.2807, 0.2029)
+    assert flow.read_slack(text("slack_fast.txt")) == (1.5464, 0.0548)
+
+
+@pytest.mark.parametrize("name", ["slack_inf.txt", "slack_no_min.txt", "slack_garbled.txt",
+                                  "slack_twice.txt"])
+def test_slack_without_a_clean_pair_fails(name):
+    with pytest.raises(flow.FlowError):
+        flow.read_slack(text(name))
+
+
+def test_slack_of_an_empty_report_fails():
+    with pytest.raises(flow.FlowError):
+        flow.read_slack("")
+
+
+# ----------------------------------------------------------------------------- worst corner
+def test_worst_setup_is_the_slow_corner_in_either_order():
+    slow_max, _ = flow.read_slack(text("slack_slow.txt"))
+    fast_max, _ = flow.read_slack(text("slack_fast.txt"))
+    assert flow.worst({"slow": slow_max, "fast": fast_max}) == (-1.2807, "slow")
+    assert flow.worst({"fast": fast_max, "slow": slow_max}) == (-1.2807, "slow")
+
+
+def test_worst_hold_is_the_fast_corner_in_either_order():
+    _, slow_min = flow.read_slack(text("slack_slow.txt"))
+    _, fast_min = flow.read_slack(text("slack_fast.txt"))
+    assert flow.worst({"slow": slow_min, "fast": fast_min}) == (0.0548, "fast")
+    assert flow.worst({"fast": fast_min, "slow": slow_min}) == (0.0548, "fast")
+
+
+def test_worst_of_nothing_fails():
+    with pytest.raises(flow.FlowError):
+        flow.worst({})
+
+
+# ----------------------------------------------------------------------------- power
+def test_power_is_the_total_in_milliwatts():
+    assert flow.read_power_mw(text("power_typ.json")) == pytest.approx(5.9635, abs=1e-9)
+
+
+@pytest.mark.parametrize("name", ["power_truncated.json", "power_no_total.json", "power_zero.json"])
+def test_power_without_a_positive_total_fails(name):
+    with pytest.raises(flow.FlowError):
+        flow.read_power_mw(text(name))
+
+
+# ----------------------------------------------------------------------------- violations
+def test_violations_sum_each_named_count_once():
+    total, lines = flow.violations(CASES / "counts")
+    assert total == 3 + 2 + 1 + 0 + 40
+    assert lines == ["detailedroute__route__drc_errors 3",
+                     "detailedroute__antenna__violating__nets 2",
+                     "finish__timing__drv__max_slew 1",
+                     "finish__timing__drv__max_cap 0",
+                     "finish__timing__drv__max_fanout 40"]
+
+
+@pytest.mark.parametrize("folder", ["counts_missing", "counts_fraction", "counts_garbled",
+                                    "no_such_folder"])
+def test_violations_with_a_missing_or_bad_count_fail(folder):
+    with pytest.raises(flow.FlowError):
+        flow.violations(CASES / folder)
+
+
+@pytest.mark.parametrize("value", [-1, 2.5, True, "0", None])
+def test_a_count_must_be_a_whole_number_not_below_zero(value):
+    with pytest.raises(flow.FlowError):
+        flow.read_count({"k": value}, "k")
+
+
+# ----------------------------------------------------------------------------- make variables
+def test_make_variables_are_read_by_name():
+    found = flow.read_make_vars(text("make_vars.txt"), ["RESULTS_DIR", "SLOW_LIB_FILES"])
+    assert found["RESULTS_DIR"] == "/work/main/build/runs/flow/results/ihp-sg13g2/ametap_ctrl/base"
+    assert found["SLOW_LIB_FILES"].endswith("sg13g2_stdcell_slow_1p08V_125C.lib")
+
+
+@pytest.mark.parametrize("name", ["FAST_LIB_FILES", "TYP_LIB_FILES"])
+def test_an_empty_or_absent_make_variable_fails(name):
+    with pytest.raises(flow.FlowError):
+        flow.read_make_vars(text("make_vars.txt"), ["RESULTS_DIR", name])
+
+
+# ----------------------------------------------------------------------------- klayout drc
+def test_drc_counts_local_rules_and_leaves_chip_density_out():
+    count, by_rule = flow.read_drc(text("drc_mixed.lyrdb"), text("drc_mixed.log"))
+    assert count == 3
+    assert by_rule == {"M2.b": 2, "V1.b": 1, "M1.j/k": 1}
+
+
+def test_drc_of_density_rules_alone_counts_nothing():
+    count, by_rule = flow.read_drc(text("drc_density.lyrdb"), text("drc_density.log"))
+    assert count == 0
+    assert sum(by_rule.values()) == 3
+
+
+@pytest.mark.parametrize("lyrdb, log", [("drc_mixed.lyrdb", "drc_mixed_miscounted.log"),
+                                        ("drc_mixed.lyrdb", "drc_no_count.log"),
+                                        ("drc_truncated.lyrdb", "drc_mixed.log"),
+                                        ("drc_no_items.lyrdb", "drc_density.log")])
+def test_drc_that_cannot_be_read_or_disagrees_with_its_log_fails(lyrdb, log):
+    with pytest.raises(flow.FlowError):
+        flow.read_drc(text(lyrdb), text(log))

@@ -30,7 +30,7 @@ an output inverter (322 transistors, non-inverting); the delay rises with every 
 degree edge is clk90 - clk0. The logic measures K, the fine codes in one coarse step, after lock
 and hands over between the fine ends and the coarse code by it. Blocks are in `blocks/` (one
 hand-written subcircuit a file), benches in `benches/`, the logic in `rtl/`, the edge model, its
-fit and the bench helpers in `ametap/`, sizing tables in `sizing/`, and documents in `doc/`
+fit and the bench helpers in `ametap/`, sizing tables in `sizing/`, the logic's flow configuration in `flow/`, and documents in `doc/`
 (interfaces, design review, loop run time, notes on each design failure).
 
 ## 2. Results
@@ -90,7 +90,9 @@ was drawn and before the buffers' stage 2 was widened; runs named in the notes).
 Everything not yet met or not yet built stands in `signoff/pending` with its reason, and CI
 prints that list. The larger ones are these. The slave path
 moves 39.8 ps for 20 mV of ripple at ss against 30 ps (doc/notes/supply-ripple.md). The jitter
-estimate and the logic's OpenROAD flow are not built. At ss the slave's word
+estimate is not built. The routed logic misses setup by 1.28 ns at the slow Liberty corner on
+the slave word, which is computed from the master's next code in the same cycle
+(doc/notes/flow-setup-slave-word.md); its hold slack, routing violations and power stand. At ss the slave's word
 settles 324 ps after its edge (budget 220 ps), so a code step can move the falling edge of clk90
 by up to 100 ps there (retime_sweep), while the rising, sampling edge stays within 0.9 ps. The
 receiver takes 214 ps (budget 90 ps), and the largest fine step at ss is 12.0 ps with the
@@ -107,6 +109,7 @@ Python packages they use (requirements.txt, cocotb among them) on their first ru
 make loop CORNER=tt      # the whole analog top on transistors, logic through d_cosim, from a preset two fine codes short of lock
 make layout              # draw the fine interpolator, DRC, LVS, extraction; the units then use it
 make datasheet           # doc/datasheet.md from the last sign-off run (RUN_DIR=build/signoff)
+make flow                # the control logic through the stock OpenROAD flow, routed, about 21 CPU minutes
 make test                # pytest, then signoff run on each configuration, as CI runs it
 ```
 

@@ -15,12 +15,15 @@ this 8-core machine while five other single-thread simulations ran (schematic, r
 
 The loop bench (`benches/loop.py`, `make loop-two-run CORNER=x`) runs these steps at each corner.
 
-1. Fit: the unit bench on the model's grid (every coarse code at t = 0 and 16, every fine code at
-   c = 8), the detector at its nominal point and the divider at 500 MHz, all at the corner.
+1. Model: the committed tables of the corner (tests/cases, the fit's output: the unit bench on
+   the model's grid, every coarse code at t = 0 and 16 and every fine code at c = 8, the detector
+   at its nominal point and the divider at 500 MHz). The model bench of the same sign-off run
+   fits them again at the corner and fails when they part by more than 0.5 ps; the CI run of
+   143634c, whose loop bench still fitted for itself, found them equal to the last digit.
 2. The edge model with the RTL from reset at 500 MHz names the dither the logic's own search
    reaches; the start is two fine codes short of its lower code.
 3. Settling run: receiver, detector and the unit's output stage into PD.d on transistors, the
-   four master units and the divider behavioural from the fit, the RTL through d_cosim, from a
+   four master units and the divider behavioural from the model, the RTL through d_cosim, from a
    preset at the start until lock is raised and held 8 divided cycles.
 4. Reference run: the whole analog top (2,198 transistors) on transistors alone for 24 reference
    periods, holding the start code and then each dither code of the settling run for one

@@ -1,0 +1,100 @@
+# 9. Logic implementation
+
+The control logic, rtl/ametap_ctrl.sv, is taken through the stock OpenROAD-flow-scripts flow for
+ihp-sg13g2 to a routed block, with a design configuration of the project's own in
+flow/ametap_ctrl/. The flow bench (`benches/flow.py`) runs the whole flow in a fresh folder, runs
+the flow's KLayout DRC target on the result, and then times the routed block on the flow's own
+extraction with the project's constraints, one Liberty corner at a time
+(flow/ametap_ctrl/figures.tcl). Every figure below is from the extracted layout of its run
+(OpenRCX on the routed block), not from a schematic or a model.
+
+## 9.1 Flow settings
+
+The flow is used as installed; the table below lists every setting that differs from the
+platform's defaults, with its reason.
+
+| setting | value | reason |
+|---|---|---|
+| Liberty | the kit's own views under PDK_ROOT (revision 0.1.4) | the platform carries an older copy (0.1.3) with other tables |
+| CORNERS | slow, fast | the flow repairs both corners, not the typical one alone |
+| front end | slang | SystemVerilog as written |
+| CORE_UTILIZATION, PLACE_DENSITY | 30 %, 0.50 | at 40 % global routing stopped on congestion (doc/notes/flow-grt-congestion.md) |
+| tracks | 0.48 um across, 0.42 um along, Metal1 to Metal5 | the platform's tracks miss the cells' grid |
+| global routing adjustment | 0.30 | fewer full tiles for the detailed router |
+| CTS_CLUSTER_SIZE, CTS_BUF_DISTANCE | 8, 100 um | Liberty's fanout limit of 8 holds on the clock tree too |
+| HOLD_SLACK_MARGIN, SETUP_SLACK_MARGIN | 0.05 ns | repair past zero, not to it |
+| TNS_END_PERCENT | 5 | the worst path first, then 5 % of the rest, for run time |
+| fill | fill cells only, no decaps, placed before detailed routing | the flow's own fill step runs after routing and places decaps |
+| NUM_CORES | 1 | at 2 the timing repair ran on 2.5 cores and took a fifth more CPU time |
+
+## 9.2 Constraints
+
+The clock on `clk` has the highest divided rate, 75 MHz (13.333 ns), with 0.10 ns of setup and
+0.05 ns of hold uncertainty for the forwarded clock's jitter through the divider. A 5 % derate is
+set in the constraints themselves (set_timing_derate, early 0.95 and late 1.05, on every cell and
+net, data and clock), so the flow's repairs and the bench's timing both carry it. The ports are
+constrained as in the table below.
+
+| ports | constraint | reason |
+|---|---|---|
+| `up`, `rst_n` | at most 2 ns to the first flop, no hold check | asynchronous: the detector's output on the reference clock, and the reset, whose release two flops synchronise |
+| `run`, `preset`, `c_init`, `t_init`, `trim` | the same | quasi-static registers, taken when two synchronised samples agree |
+| master and slave code words, `ld` | at the pins within 2.5 ns of `clk` | the line and detector need 2T + 0.6 ns (3.9 ns at 600 MHz) of the half cycle before the falling edge, and the retimer takes the slave word two slave edges after `ld` |
+| flags and readback | within one period | a register interface synchronises them |
+
+Every input is driven by sg13g2_buf_4 and every output carries 20 fF. Recovery and removal of the
+reset flops are timed with the rest.
+
+## 9.3 Floorplan and cells
+
+The table below describes the routed block of the run named in 9.4.
+
+| figure | value |
+|---|---|
+| die | 489.7 x 489.7 um (0.240 mm2), core 454 x 450 um in 119 rows |
+| utilisation | 30 % at the floorplan, 36.8 % routed |
+| synthesis | 4,728 cells, 62,017 um2, 388 flip-flops |
+| routed cells | 6,106 (75,104 um2): 388 flip-flops, 3,467 gates, 188 inverters, 1,935 repair buffers, 97 clock buffers and 31 clock inverters; 12,525 fill cells beside them |
+| clock tree | 128 cells, skew 0.29 ns (setup) and 0.34 ns (hold) in the flow's final report |
+| wiring | 178.2 mm on Metal2 to Metal5, 36,979 vias |
+
+## 9.4 Figures
+
+The bench's last full run, `python3 benches/flow.py` on the working tree over commit 143634c
+(2026-12-23, build/runs/flow, 21.4 CPU minutes, one thread), gave the figures below; `signoff sim`
+with the bench added to a copy of the configuration ran it again on the same tree and gave the
+same four figures (21.2 CPU minutes). The slow and fast corners are the kit's Liberty views at
+1.08 V 125 C and 1.32 V -40 C, wider than the specification's 1.14 to 1.26 V; the kit has no view
+at 1.14 V.
+
+| figure | slow | fast | typical | row |
+|---|---|---|---|---|
+| setup_slack_ns: worst setup, recovery or max-delay slack | -1.2816 | +1.5426 | +1.1127 | >= 0 at slow and fast: missed |
+| hold_slack_ns: worst hold or removal slack | +0.2029 | +0.0548 | +0.1094 | >= 0 at slow and fast: met |
+| route_violations | 0 | | | 0: met |
+| logic_power_mw at 75 MHz | | | 6.18 | reported, no limit |
+
+route_violations is the sum of the detailed router's DRC errors, the antenna-violating nets of
+its last check, the final report's max-slew, max-capacitance and max-fanout violations, and the
+items of the platform's KLayout minimal DRC deck (`make drc`) outside the global density rules;
+every one was 0. That deck also reports one item under each global density rule (active area,
+Metal1 to Metal5 and their fill coverage, TopMetal1 and TopMetal2): these are windows over the
+whole die, which the die's own fill meets around the block, so the bench prints them and does
+not count them.
+
+Setup is missed at the slow corner by 1.28 ns on the slave word and `ld`, which are computed from
+the master's next code in the same cycle; the cause and the change to the logic that would remove
+it are in doc/notes/flow-setup-slave-word.md. The worst hold path is a register synchroniser
+stage at the fast corner.
+
+The power takes `up` at 0.5 transitions a cycle, as in a dither, and every other input held; the
+activity spreads from those inputs and from the clock. Of the 6.18 mW, the clock tree takes 1.49,
+the flip-flops 1.70 and the gates 2.99.
+
+## 9.5 Not run
+
+The flow's `make lvs` fails as installed and was not run; the platform's configuration leaves its
+KLayout LVS deck unset. No LVS of the block exists. The flow's metal density fill (USE_FILL) was
+not used, since the block is not a die. The run takes about 21 CPU minutes: 12 in detailed
+routing, and 5 in timing repair after the clock tree and after global routing, most of it on the
+failing path.
