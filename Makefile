@@ -11,7 +11,7 @@ GDS     := build/gds/ametap_fine.gds
 RUN_DIR ?= build/signoff
 RUNS    ?=
 
-.PHONY: help loop loop-two-run fit model logic flow retime-sweep layout datasheet test pytest signoff clean
+.PHONY: help loop loop-two-run fit model logic flow jitter retime-sweep layout datasheet test pytest signoff clean
 
 help:
 	@echo "make loop CORNER=tt        whole analog top on transistors, logic through d_cosim, 500 MHz"
@@ -20,6 +20,7 @@ help:
 	@echo "make model STEP=phase      the edge model against the transistors on a phase step"
 	@echo "make logic                 cocotb bench around the model, and the Icarus reset test"
 	@echo "make flow                  the control logic through the stock OpenROAD flow, routed, and its figures"
+	@echo "make jitter CORNER=tt      the slave path's random-jitter estimate (at tt also its plot)"
 	@echo "make retime-sweep          slave code steps across a whole period, ss and ff"
 	@echo "make layout                draw ametap_fine; DRC, LVS, extraction, its row; extracted netlist"
 	@echo "make datasheet             doc/datasheet.md from the last sign-off run (RUN_DIR, RUNS=\"--run NAME=FOLDER\")"
@@ -53,6 +54,9 @@ logic: $(DEPS)
 # ---- logic implementation ---------------------------------------------------
 flow: $(DEPS)
 	$(PYTHON) benches/flow.py
+
+jitter: $(DEPS)
+	$(PYTHON) benches/jitter.py --corner $(CORNER) $(if $(filter tt,$(CORNER)),--png doc/plots/phase_noise.png)
 
 # ---- slave code steps -------------------------------------------------------
 retime-sweep: $(DEPS)

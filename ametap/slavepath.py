@@ -70,6 +70,22 @@ def lock_code(corner: str, mhz: float, folder: Path) -> tuple[tuple[int, int], s
     return (code[0], code[1]), f"tests/cases/{table_path.name} ({table.source.removeprefix('# ')})"
 
 
+def edge_nodes(code: tuple[int, int]) -> list[tuple[str, str]]:
+    """(node, block) in the order the rising clk90 edge passes them, from the receiver's first
+    inverter to clk90: the receiver's US path, the coarse elements in use (forward NANDs up to
+    element c, its turn-back NAND, the return NANDs down to return NAND 0), the fine stage, the
+    unit's output inverter and the clk90 buffer."""
+    c, _ = code
+    if not 0 <= c < NC:
+        raise ValueError(f"coarse code {c} out of range")
+    nodes = [(n, "receiver") for n in ("xrx.a", "xrx.b", "xrx.p", "rx_us")]
+    nodes += [(f"xus.xc.f{j}", "coarse") for j in range(1, c + 1)]
+    nodes += [(f"xus.xc.b{c}", "coarse")] + [(f"xus.xc.r{j}", "coarse") for j in range(c, 0, -1)]
+    nodes += [("xus.r", "coarse"), ("xus.y", "fine"), ("s90", "unit_output")]
+    nodes += [(n, "buffer") for n in ("tap90", "xob90.o2", "xob90.o3", "clk90")]
+    return nodes
+
+
 # ---- netlist -------------------------------------------------------------------------------
 def unit_input(node: str) -> list[str]:
     """One unit-input load on node: coarse element 0's active and blocked NAND2."""
@@ -124,15 +140,18 @@ def path_lines(clk0_buffer: bool = False) -> list[str]:
 
 
 def deck(title: str, supply: str, period_ps: float, t0_ns: float, stop_ns: float,
-         code: tuple[int, int], tmax_ps: float, probes: str, mismatch: bool = False) -> str:
-    """A transient of the slave path with both buffers, the slave word held at code, from the
-    pad source's first edge at t0_ns; supply is the analog supply's source line."""
+         code: tuple[int, int], tmax_ps: float, probes: str, mismatch: bool = False,
+         clk0_buffer: bool = True, extra: tuple[str, ...] = ()) -> str:
+    """A transient of the slave path with both buffers (the clk90 buffer alone without
+    clk0_buffer), the slave word held at code, from the pad source's first edge at t0_ns; supply
+    is the analog supply's source line, extra any further element lines."""
     lines = [f"* {title}", spice.header(mismatch=mismatch), spice.netlist(),
              ".option method=trap chgtol=1e-15", supply,
              SOURCE.format(vdd="{vdd}", t0=t0_ns, hi=f"{period_ps / 2 - 60:.1f}", per=f"{period_ps:.1f}")]
-    lines += path_lines(clk0_buffer=True)
+    lines += path_lines(clk0_buffer=clk0_buffer)
     lines.append(clock_input_copy("tap90"))
     lines += code_sources(code)
+    lines += list(extra)
     lines += [".control", "set wr_singlescale", "set wr_vecnames",
               f"tran {tmax_ps}p {stop_ns:.4f}n 0 {tmax_ps}p",
               f"wrdata wave.txt {probes}", ".endc", ".end", ""]

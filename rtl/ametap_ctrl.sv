@@ -735,14 +735,15 @@ module ametap_ctrl #(
     // moves the master's common code, so the slave moves at most one step (a fine code, or a
     // carry by the handovers' rule) a cycle while tracking. The slave follows in hold and after
     // cal_fail too.
+    // The slave word is formed from the registered master code, one divided cycle behind the
+    // master: from the next-state code the path was 63 gates, past the slow corner's cycle.
     logic signed [4:0] trim_applied_nx;
     logic [10:0]       slave_nx;
     always_comb begin
         trim_applied_nx = trim_applied;
         if (c_nx == c && t_nx == t && trim_applied != trim_f)
             trim_applied_nx = (trim_applied < trim_f) ? trim_applied + 5'sd1 : trim_applied - 5'sd1;
-        slave_nx = slave_code(c_nx, t_nx, trim_applied_nx, t_up_nx, t_dn_nx,
-                              k_valid_nx && st_nx != S_KMEAS);
+        slave_nx = slave_code(c, t, trim_applied, t_up, t_dn, k_valid && st != S_KMEAS);
     end
 
     // ------------------------------------------------------------------------

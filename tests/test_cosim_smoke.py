@@ -157,7 +157,8 @@ def test_cosim_settle_smoke():
 # ----------------------------------------------------------------------------
 def test_cosim_ref_top_order():
     """The period check's search codes, then the preset code, then one fine code up a decision,
-    on the right bits of U1, U4 (fine word) and the slave, with ld toggling at each change."""
+    on the right bits of U1 and U4 (fine word); the slave takes each code one divided cycle later,
+    with ld toggling at each change of the slave's word."""
     need_tools()
     deck = REF_DECK.read_text()
     ins, outs = instance_ports(deck)
@@ -177,20 +178,27 @@ def test_cosim_ref_top_order():
     rows = event_table(deck, log)
     assert len(rows) >= 4, f"event table not printed:\n{spice.tail(log, 40)}"
 
-    codes, prev = [], None
+    codes, slaves, prev = [], [], None
     for t, r in rows:
         assert all(v in "01" for v in r.values()), f"unknown bit at {t}: {r}"
         m1 = (thermometer(r, "c_m1_"), thermometer(r, "t_m1_"))
         t4 = thermometer(r, "t_m4_")
         s = (thermometer(r, "c_s"), thermometer(r, "t_s"))
-        assert m1 == s and m1[1] == t4, f"U1 {m1}, U4 fine {t4} and slave {s} differ at {t}"
+        assert m1[1] == t4, f"U1 {m1} and U4 fine {t4} differ at {t}"
         assert r["cal_fail"] == "0" and r["lock"] == "0" and r["trim_sat"] == "0"
         # the row at time 0 holds the bridge's initial zeros
         assert t == 0 or binary(r, "kb") == 13, "K readback is not its reset value"
         if prev is not None and m1 != prev[0]:
-            assert r["ld"] != prev[1], f"ld did not toggle at {t}"
             codes.append(m1)
-        prev = (m1, r["ld"])
+        if prev is not None and s != prev[1]:
+            assert r["ld"] != prev[2], f"ld did not toggle with the slave's word at {t}"
+            slaves.append(s)
+        if prev is not None and s == prev[1]:
+            assert r["ld"] == prev[2], f"ld toggled with the slave's word still at {t}"
+        prev = (m1, s, r["ld"])
+    # the slave follows the master's codes in order, at most one change behind
+    assert slaves == codes[:len(slaves)] and len(slaves) >= len(codes) - 1, \
+        f"slave codes {slaves} against the master's {codes}"
     search = list(range(1, c0 + 2))
     assert [c for c, t in codes[:len(search)]] == search, f"check codes {codes[:len(search)]}"
     assert all(t == 0 for c, t in codes[:len(search)])

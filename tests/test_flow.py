@@ -1,3 +1,6 @@
+# =============================================================================
+# test_flow.py  the flow bench's report readers
+# =============================================================================
 """Tests of the flow bench's report readers (benches/flow.py) on reports written in
 tests/cases/flow/, each with a known answer; no flow runs here."""
 import sys

@@ -83,7 +83,7 @@ module rtl_ctrl_tb;
         return (phi > tper / 2.0) ? phi - tper : phi;
     endfunction
 
-    real d_line, d_slave, d_common;
+    real d_line, d_slave, d_common, d_common_last;
     always @(c_m1 or t_m1 or c_m2 or t_m2 or c_m3 or t_m3 or c_m4 or t_m4 or stuck_up or tper)
     begin : detector
         real e;
@@ -162,7 +162,7 @@ module rtl_ctrl_tb;
     real worst_back;
     int  worst_slave_jump, trim_dir;
     bit  went_zero, ld_bad, slave_bad, trim_back, was_common;
-    logic [4:0] prev_cs, prev_ts, prev_cm, prev_tm, prev_k;
+    logic [4:0] prev_cs, prev_ts, prev_cm, prev_tm, prev_k, last_cm, last_tm;
     logic prev_ld;
     always @(posedge clk) if (rst_n && started) begin : watch
         real u, m;
@@ -170,6 +170,8 @@ module rtl_ctrl_tb;
         cyc++;
         u = (d_line / 4.0 - D0) / LSB;
         m = unit_ps(c_m_bin, t_m_bin);
+        // the slave word follows the master's code of the cycle before
+        d_common_last = d_common;
         d_common = m;
         if (lock && lock_cyc < 0) lock_cyc = cyc;
         if (cal_fail && cal_cyc < 0) cal_cyc = cyc;
@@ -198,10 +200,11 @@ module rtl_ctrl_tb;
         // ld toggles exactly when the slave word changes; at most one code a cycle from trim
         if (((c_s_bin != prev_cs) || (t_s_bin != prev_ts)) != (ld != prev_ld)) ld_bad = 1;
         if (c_s_bin != therm_value(c_s) || t_s_bin != therm_value(t_s)) slave_bad = 1;
-        // With the master still, the slave moves one step a cycle, the trim's way: one fine code,
+        // With the master still over the two cycles behind the slave's word (the word follows the
+        // master one cycle late), the slave moves one step a cycle, the trim's way: one fine code,
         // or a carry between a fine end and the neighbouring coarse code, (c, 16) and (c + 1, t)
         // or (c, 0) and (c - 1, t), either way. j counts the steps of a move.
-        if ({c_m_bin, t_m_bin} == {prev_cm, prev_tm} && d_slave != s_prev) begin
+        if ({prev_cm, prev_tm} == {last_cm, last_tm} && d_slave != s_prev) begin
             int j;
             if (c_s_bin == prev_cs)
                 j = (t_s_bin > prev_ts) ? t_s_bin - prev_ts : prev_ts - t_s_bin;
@@ -216,6 +219,7 @@ module rtl_ctrl_tb;
         end
         s_prev = d_slave;
         prev_cs = c_s_bin; prev_ts = t_s_bin; prev_ld = ld;
+        last_cm = prev_cm; last_tm = prev_tm;
         prev_cm = c_m_bin; prev_tm = t_m_bin; prev_k = k_bin;
     end
 
@@ -245,7 +249,7 @@ module rtl_ctrl_tb;
         u_min = 1.0e9; u_max = -1.0e9; u_prev = -1.0e9; went_zero = 0; ld_bad = 0; was_common = 0;
         slave_bad = 0; worst_back = 0.0; worst_slave_jump = 0; trim_dir = 0; trim_back = 0;
         prev_cs = c_s_bin; prev_ts = t_s_bin; prev_ld = ld; prev_cm = 0; prev_tm = 0;
-        prev_k = k_bin; s_prev = d_slave; m_prev = D0;
+        prev_k = k_bin; s_prev = d_slave; m_prev = D0; last_cm = 0; last_tm = 0;
         xin = 0;
         rst_n = 1;
     endtask
@@ -389,11 +393,11 @@ module rtl_ctrl_tb;
             trim_dir = 1;
             trim_v = 5'd15;
             repeat (40) @(posedge clk);
-            #2 off_up = (d_slave - d_common) / LSB;
+            #2 off_up = (d_slave - d_common_last) / LSB;
             trim_dir = -1;
             trim_v = 5'b10000;          // -16
             repeat (60) @(posedge clk);
-            #2 off_dn = (d_slave - d_common) / LSB;
+            #2 off_dn = (d_slave - d_common_last) / LSB;
             trim_dir = 0;
             // one carry each way, off by the line's K less the measured K
             if (off_up < 14.5 || off_up >= 17.0)

@@ -299,7 +299,9 @@ async def period_step_lol(dut, corner):
 # trim
 # ----------------------------------------------------------------------------
 def slave_by_master(rows, master):
-    return [r["slave"] for r in rows if common(r) == master]
+    """The slave word of each row whose previous row held the master at master: the word follows
+    the master's code one divided cycle late."""
+    return [r["slave"] for before, r in zip(rows, rows[1:]) if common(before) == master]
 
 
 @cocotb.test()

@@ -59,6 +59,10 @@ figures come from its two runs (doc/loop-runtime.md).
 | supply_ripple: clk90 pk-pk, 20 mV at 10 MHz | <= 30 ps | 29.4 | 39.8 | 21.6 | missed at ss, pending |
 | lock_time: worst of 400, 500, 600 MHz from reset | <= 256 cycles | 61 | 50 | 54 | met |
 | logic_bench: failures | 0 | 0 of 58 cases | | | met |
+| flow_setup, flow_hold: routed logic, slow and fast Liberty, 5 % derate | >= 0 ns | setup +0.705 (slow), hold +0.053 (fast) | | | met by hand (doc/flow.md) |
+| flow_violations: routing and DRC | 0 | 0 | | | met by hand |
+| logic_power (stretch): logic at 75 MHz | reported | 4.33 mW | | | by hand |
+| random_jitter (stretch): slave path, 1 to 250 MHz, estimate | <= 1 ps rms | 0.342 | 0.545 | 0.219 | met by hand (doc/jitter.md) |
 
 The drawn block's own configuration (signoff/ametap_fine.toml: DRC zero errors, LVS match,
 capacitance extraction and the smallest fine step of the extracted interpolator at tt, ss and ff)
@@ -66,7 +70,7 @@ passed in the same run. The loop locks at (4, 9)/(4, 10) at tt, (2, 2)/(2, 3) at
 (7, 11)/(7, 12) at ff; at tt the lower code lies +3.7 ps from one period on transistors, 0.3 ps
 inside the band in which the loop bench does not judge the detector's reading
 (doc/notes/loop-stage-edge.md). The duty-cycle and supply-ripple benches are described in
-doc/slave-path.md, the spread bench in doc/spread.md and the crossings in doc/crossings.md.
+doc/slave-path.md, the jitter estimate in doc/jitter.md, the logic's flow in doc/flow.md, the spread bench in doc/spread.md and the crossings in doc/crossings.md.
 
 The block figures below are each from their own bench (schematic, before the fine interpolator
 was drawn and before the buffers' stage 2 was widened; runs named in the notes).
@@ -90,9 +94,7 @@ was drawn and before the buffers' stage 2 was widened; runs named in the notes).
 Everything not yet met or not yet built stands in `signoff/pending` with its reason, and CI
 prints that list. The larger ones are these. The slave path
 moves 39.8 ps for 20 mV of ripple at ss against 30 ps (doc/notes/supply-ripple.md). The jitter
-estimate is not built. The routed logic misses setup by 1.28 ns at the slow Liberty corner on
-the slave word, which is computed from the master's next code in the same cycle
-(doc/notes/flow-setup-slave-word.md); its hold slack, routing violations and power stand. At ss the slave's word
+estimate takes about 20 CPU minutes a CI run (doc/jitter.md). At ss the slave's word
 settles 324 ps after its edge (budget 220 ps), so a code step can move the falling edge of clk90
 by up to 100 ps there (retime_sweep), while the rising, sampling edge stays within 0.9 ps. The
 receiver takes 214 ps (budget 90 ps), and the largest fine step at ss is 12.0 ps with the

@@ -51,28 +51,25 @@ The table below describes the routed block of the run named in 9.4.
 
 | figure | value |
 |---|---|
-| die | 489.7 x 489.7 um (0.240 mm2), core 454 x 450 um in 119 rows |
-| utilisation | 30 % at the floorplan, 36.8 % routed |
-| synthesis | 4,728 cells, 62,017 um2, 388 flip-flops |
-| routed cells | 6,106 (75,104 um2): 388 flip-flops, 3,467 gates, 188 inverters, 1,935 repair buffers, 97 clock buffers and 31 clock inverters; 12,525 fill cells beside them |
-| clock tree | 128 cells, skew 0.29 ns (setup) and 0.34 ns (hold) in the flow's final report |
-| wiring | 178.2 mm on Metal2 to Metal5, 36,979 vias |
+| die | 471 x 471 um (0.222 mm2), core 0.188 mm2 |
+| utilisation | 30 % at the floorplan, 32.5 % routed |
+| routed cells | 4,452: 388 flip-flops, 3,156 gates, 167 inverters, 604 repair buffers, 103 clock buffers and 34 clock inverters; 11,599 fill cells beside them |
+| clock tree | skew 0.29 ns (setup) and 0.34 ns (hold) in the flow's final report |
 
 ## 9.4 Figures
 
-The bench's last full run, `python3 benches/flow.py` on the working tree over commit 143634c
-(2026-12-23, build/runs/flow, 21.4 CPU minutes, one thread), gave the figures below; `signoff sim`
-with the bench added to a copy of the configuration ran it again on the same tree and gave the
-same four figures (21.2 CPU minutes). The slow and fast corners are the kit's Liberty views at
-1.08 V 125 C and 1.32 V -40 C, wider than the specification's 1.14 to 1.26 V; the kit has no view
-at 1.14 V.
+The bench's last full run, `python3 benches/flow.py` on the working tree over commit 40522e1 with
+the slave word taken from the registered master code (2026-12-23, build/runs/flow, 15.8 CPU
+minutes, one thread), gave the figures below. The slow and fast corners are the kit's Liberty
+views at 1.08 V 125 C and 1.32 V -40 C, wider than the specification's 1.14 to 1.26 V; the kit
+has no view at 1.14 V.
 
 | figure | slow | fast | typical | row |
 |---|---|---|---|---|
-| setup_slack_ns: worst setup, recovery or max-delay slack | -1.2816 | +1.5426 | +1.1127 | >= 0 at slow and fast: missed |
-| hold_slack_ns: worst hold or removal slack | +0.2029 | +0.0548 | +0.1094 | >= 0 at slow and fast: met |
+| setup_slack_ns: worst setup, recovery or max-delay slack | +0.7051 | +1.6767 | +1.3167 | >= 0 at slow and fast: met |
+| hold_slack_ns: worst hold or removal slack | +0.2005 | +0.0531 | +0.1076 | >= 0 at slow and fast: met |
 | route_violations | 0 | | | 0: met |
-| logic_power_mw at 75 MHz | | | 6.18 | reported, no limit |
+| logic_power_mw at 75 MHz | | | 4.33 | reported, no limit |
 
 route_violations is the sum of the detailed router's DRC errors, the antenna-violating nets of
 its last check, the final report's max-slew, max-capacitance and max-fanout violations, and the
@@ -82,19 +79,18 @@ Metal1 to Metal5 and their fill coverage, TopMetal1 and TopMetal2): these are wi
 whole die, which the die's own fill meets around the block, so the bench prints them and does
 not count them.
 
-Setup is missed at the slow corner by 1.28 ns on the slave word and `ld`, which are computed from
-the master's next code in the same cycle; the cause and the change to the logic that would remove
-it are in doc/notes/flow-setup-slave-word.md. The worst hold path is a register synchroniser
-stage at the fast corner.
+The slave word and `ld` were first computed from the master's next code in the same cycle, and
+setup missed by 1.28 ns at the slow corner there; they now follow the registered master code, one
+divided cycle later (doc/notes/flow-setup-slave-word.md). The worst hold path is a register
+synchroniser stage at the fast corner.
 
 The power takes `up` at 0.5 transitions a cycle, as in a dither, and every other input held; the
-activity spreads from those inputs and from the clock. Of the 6.18 mW, the clock tree takes 1.49,
-the flip-flops 1.70 and the gates 2.99.
+activity spreads from those inputs and from the clock. Of the 4.33 mW, the clock tree takes 1.56,
+the flip-flops 1.68 and the gates 1.10.
 
 ## 9.5 Not run
 
 The flow's `make lvs` fails as installed and was not run; the platform's configuration leaves its
 KLayout LVS deck unset. No LVS of the block exists. The flow's metal density fill (USE_FILL) was
-not used, since the block is not a die. The run takes about 21 CPU minutes: 12 in detailed
-routing, and 5 in timing repair after the clock tree and after global routing, most of it on the
-failing path.
+not used, since the block is not a die. The run takes about 16 CPU minutes, most of it in
+detailed routing.

@@ -27,9 +27,11 @@ A tighter target for ABC (6000 and 8600 ps in place of 13333) gave the same netl
 flow's speed script takes no account of it. Timing repair at the clock tree and at global
 routing upsized and buffered the path and ended on it each time.
 
-**Fix, not made.** The path belongs to the logic, not to the flow: rtl/ametap_ctrl.sv is outside
-this bench. Computing the slave word and `ld` from the registered master code (`c`, `t`,
-`trim_applied`, `t_up`, `t_dn`, `k_valid`) rather than from the next-state values cuts the chain
-in two, at the price of the slave following the master one divided cycle later; the logic bench,
-the edge model and the retimer's load timing would then have to follow that cycle. Until then
-flow_setup stays listed.
+**Fix.** The path belongs to the logic: the slave word and `ld` are now computed from the
+registered master code (`c`, `t`, `trim_applied`, `t_up`, `t_dn`, `k_valid`, the state) rather
+than from the next-state values, so the slave follows the master one divided cycle later. The
+logic bench's trim cases and the Icarus trim case pair the slave's word with the master's code
+of the cycle before, and the cosim order test follows the slave one change behind the master; the
+logic bench passes its 58 cases. The flow bench's next run (working tree over commit 40522e1,
+2026-12-23, 15.8 CPU minutes) gave +0.705 ns of setup slack at the slow corner, +0.053 ns of hold
+slack at the fast corner and 0 violations.
