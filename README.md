@@ -37,11 +37,14 @@ fit and the bench helpers in `ametap/`, sizing tables in `sizing/`, the logic's 
 
 The fine interpolator is drawn (doc/layout.md), and every delay unit of every bench simulates its
 capacitance extraction; every other block is schematic with estimated wire loads. The table below
-gives each specification row at each corner from the CI run on a clean clone of commit 143634c
-(`bash .ci/run`, 2026-12-23, 167.6 CPU core-minutes, 37.8 wall), which ended **SIGNOFF OPEN** for
-signoff/ametap.toml (only pending rows fail) and **SIGNOFF PASS** for signoff/ametap_fine.toml.
-The unit's figures are at each corner's own temperature unless a temperature is named; the loop's
-figures come from its two runs (doc/loop-runtime.md).
+gives each specification row at each corner from the CI run on a clean clone of commit 7a20ede
+(`bash .ci/run`, 2026-12-23, 47.3 wall minutes), which ended **SIGNOFF OPEN** for
+signoff/ametap.toml (only supply_ripple, pending, fails) and **SIGNOFF PASS** for
+signoff/ametap_fine.toml. That run took 230.1 CPU core-minutes, past the 200 that CI may never
+pass, so the jitter bench (21.3 of them) was taken out of CI afterwards (signoff/pending,
+random_jitter and ci_cpu); no CI run was made after that change. The unit's figures are at each
+corner's own temperature unless a temperature is named; the loop's figures come from its two runs
+(doc/loop-runtime.md).
 
 | row | limit | tt | ss | ff | status |
 |---|---|---|---|---|---|
@@ -59,10 +62,10 @@ figures come from its two runs (doc/loop-runtime.md).
 | supply_ripple: clk90 pk-pk, 20 mV at 10 MHz | <= 30 ps | 29.4 | 39.8 | 21.6 | missed at ss, pending |
 | lock_time: worst of 400, 500, 600 MHz from reset | <= 256 cycles | 61 | 50 | 54 | met |
 | logic_bench: failures | 0 | 0 of 58 cases | | | met |
-| flow_setup, flow_hold: routed logic, slow and fast Liberty, 5 % derate | >= 0 ns | setup +0.705 (slow), hold +0.053 (fast) | | | met by hand (doc/flow.md) |
-| flow_violations: routing and DRC | 0 | 0 | | | met by hand |
-| logic_power (stretch): logic at 75 MHz | reported | 4.33 mW | | | by hand |
-| random_jitter (stretch): slave path, 1 to 250 MHz, estimate | <= 1 ps rms | 0.342 | 0.545 | 0.219 | met by hand (doc/jitter.md) |
+| flow_setup, flow_hold: routed logic, slow and fast Liberty, 5 % derate | >= 0 ns | setup +0.705 (slow), hold +0.053 (fast) | | | met |
+| flow_violations: routing and DRC | 0 | 0 | | | met |
+| logic_power (stretch): logic at 75 MHz | reported | 4.33 mW | | | reported |
+| random_jitter (stretch): slave path, 1 to 250 MHz, estimate | <= 1 ps rms | 0.342 | 0.545 | 0.219 | met (estimate, doc/jitter.md); out of CI since |
 
 The drawn block's own configuration (signoff/ametap_fine.toml: DRC zero errors, LVS match,
 capacitance extraction and the smallest fine step of the extracted interpolator at tt, ss and ff)
@@ -94,7 +97,7 @@ was drawn and before the buffers' stage 2 was widened; runs named in the notes).
 Everything not yet met or not yet built stands in `signoff/pending` with its reason, and CI
 prints that list. The larger ones are these. The slave path
 moves 39.8 ps for 20 mV of ripple at ss against 30 ps (doc/notes/supply-ripple.md). The jitter
-estimate takes about 20 CPU minutes a CI run (doc/jitter.md). At ss the slave's word
+estimate takes about 21 CPU minutes a run and stands out of CI for the CPU budget (doc/jitter.md). At ss the slave's word
 settles 324 ps after its edge (budget 220 ps), so a code step can move the falling edge of clk90
 by up to 100 ps there (retime_sweep), while the rising, sampling edge stays within 0.9 ps. The
 receiver takes 214 ps (budget 90 ps), and the largest fine step at ss is 12.0 ps with the
