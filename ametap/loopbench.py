@@ -305,7 +305,7 @@ def stage_delay(corner, vdd: float, folder: Path, code: tuple[int, int]) -> dict
 
     # a whole unit's edge at PD.d
     c, t = code
-    bits = [1 if i < c else 0 for i in range(NC)] + [1 if i < t else 0 for i in range(NF)]
+    bits = thermo(c, NC) + thermo(t, NF)
     pins = [f"c{i}" for i in range(NC)] + [f"t{i}" for i in range(NF)]
     deck = "\n".join(["* a whole unit's edge at PD.d"] + head + [
         "Va a 0 pwl(0 0 1n 0 1.06n {vdd} 4n {vdd} 4.06n 0)",

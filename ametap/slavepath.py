@@ -14,12 +14,11 @@ fitted table that `ametap/fit.py --corner C --cases` committed for that corner.
 """
 from __future__ import annotations
 
-import json
 from pathlib import Path
 
 import numpy as np
 
-from ametap import model, spice
+from ametap import fit, model, spice
 from ametap.loopbench import SOURCE
 from ametap.wave import crossings
 
@@ -53,14 +52,8 @@ def lock_code(corner: str, mhz: float, folder: Path) -> tuple[tuple[int, int], s
     A crossing corner takes the table of its process. A run that does not lock, or locks with
     the master units on different codes, raises ValueError.
     """
-    process = spice.CORNERS[corner]["process"]
-    table_path = CASES / f"model_table_{process}.csv"
-    params_path = CASES / f"model_params_{process}.json"
-    for p in (table_path, params_path):
-        if not p.exists():
-            raise ValueError(f"no fitted table {p.name} for corner {corner}")
-    table = model.Table.from_csv(table_path)
-    params = model.Params.from_json(json.loads(params_path.read_text()))
+    table, params = fit.read_cases(corner)
+    table_path = CASES / f"model_table_{spice.CORNERS[corner]['process']}.csv"
     res = model.lock_search(table, params, 1e6 / mhz, seed=int(mhz), folder=folder)
     code = res.get("lock_code")
     if not res.get("locked") or res.get("cal_fail"):
