@@ -94,8 +94,10 @@ def test_a_count_must_be_a_whole_number_not_below_zero(value):
 # ----------------------------------------------------------------------------- make variables
 def test_make_variables_are_read_by_name():
     found = flow.read_make_vars(text("make_vars.txt"), ["RESULTS_DIR", "SLOW_LIB_FILES"])
-    assert found["RESULTS_DIR"] == "/work/main/build/runs/flow/results/ihp-sg13g2/ametap_ctrl/base"
-    assert found["SLOW_LIB_FILES"].endswith("sg13g2_stdcell_slow_1p08V_125C.lib")
+    assert found == {
+        "RESULTS_DIR": "/srv/example/runs/flow/results/ihp-sg13g2/ametap_ctrl/base",
+        "SLOW_LIB_FILES": "/srv/example/pdk/ihp-sg13g2/libs.ref/sg13g2_stdcell/lib/"
+                          "sg13g2_stdcell_slow_1p08V_125C.lib"}
 
 
 @pytest.mark.parametrize("name", ["FAST_LIB_FILES", "TYP_LIB_FILES"])
