@@ -205,8 +205,7 @@ def test_datasheet_of_the_case_run(tmp_path, capsys):
     assert code == 0, err
     commit = subprocess.run(["git", "-C", str(root), "rev-parse", "--short=7", "HEAD"],
                             capture_output=True, text=True, check=True).stdout.strip()
-    folder = root / "build" / "signoff" / "ametap"
-    assert f"| ametap | {folder} | {commit} | 2026-12-23 04:26 UTC | 1.6c | SIGNOFF FAIL |" in text
+    assert f"| ametap | {commit} | 2026-12-23 04:26 UTC | 1.6c | SIGNOFF FAIL |" in text
     # row, limit, worst, where, margin, values, from, status
     assert result(text, "delay_min_ss")[2:] == ["<= 395 ps", "350", "ss, 125 C", "+45", "2: 300 to 350",
                                                  "schematic, ametap_fine extracted", "met"]
@@ -317,7 +316,58 @@ def test_a_configuration_taken_from_another_folder(tmp_path, capsys):
     folder = other / "build" / "signoff" / "ametap_fine"
     code, text, err = generate(root, capsys, "--run", f"ametap_fine={folder}")
     assert code == 0, err
-    assert f"| ametap_fine | {folder} |" in text
+    commit = subprocess.run(["git", "-C", str(other), "rev-parse", "--short=7", "HEAD"],
+                            capture_output=True, text=True, check=True).stdout.strip()
+    assert f"| ametap_fine | {commit} | 2026-12-23 04:26 UTC | 1.6c |" in text
+    assert str(tmp_path) not in text
+
+
+# ---- no path of the machine ---------------------------------------------------------------------
+ABSOLUTE = re.compile(r"(?:^|[\s(\[|`'\"=,;<])/[\w.~-]+")            # any word opening with a slash
+
+
+@pytest.mark.parametrize("elsewhere", [False, True])
+def test_the_datasheet_holds_no_absolute_path(tmp_path, capsys, elsewhere):
+    root = project(tmp_path)
+    more = []
+    if elsewhere:
+        other = tmp_path / "elsewhere"
+        shutil.copytree(root, other)
+        shutil.rmtree(root / "build" / "signoff" / "ametap_fine")
+        more = ["--run", f"ametap_fine={other / 'build' / 'signoff' / 'ametap_fine'}"]
+    code, text, err = generate(root, capsys, *more)
+    assert code == 0, err
+    assert str(tmp_path) not in text
+    found = [(n, m[0]) for n, line in enumerate(text.splitlines(), start=1) for m in ABSOLUTE.finditer(line)]
+    assert found == []
+    assert "| configuration | commit | date | signoff | verdict |" in text
+
+
+@pytest.mark.parametrize("line, path", [
+    ("see /srv/example/build/signoff/ametap/spec/loop/tt/command.log",
+     "/srv/example/build/signoff/ametap/spec/loop/tt/command.log"),
+    ("(SIGNOFF_DIR=/srv/example/run)", "/srv/example/run"),
+    ("`/home/x`", "/home/x"),
+])
+def test_an_absolute_path_in_the_text_stops_the_datasheet(tmp_path, capsys, line, path):
+    root = project(tmp_path)
+    report_path = root / "build" / "signoff" / "ametap" / "report.json"
+    report = json.loads(report_path.read_text())
+    for item in report["checks"]["spec"]["items"]:
+        if item["name"] == "lock_tt":
+            item["text"] += f", {line}"
+    report_path.write_text(json.dumps(report))
+    os.utime(report_path, (STAMP, STAMP))
+    code, text, err = generate(root, capsys)
+    assert code == 1 and text == ""
+    assert f"holds the absolute path {path}" in err
+
+
+@pytest.mark.parametrize("text", ["ss/ff, 1/8 of clk_in, uW/MHz", "plots/tuning.png",
+                                  "https://example.org/a/b", "a / b"])
+def test_relative_paths_and_ratios_are_no_absolute_path(text):
+    assert datasheet.ABSOLUTE_PATH.search(text) is None
+    datasheet.no_paths(text)
 
 
 @pytest.mark.parametrize("entry", ["ametap_coarse=x", "ametap_fine", "=x"])
