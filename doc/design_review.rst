@@ -5,8 +5,8 @@
 2. Design review
 ================
 
-The plan was reviewed before design, after the first built loop and after its revision. Each row
-below gives the failing case, its severity, the fix and the test or run that covers it, with its
+The plan was reviewed before design, after the first built loop, after its revision, after the
+second built design and after the third revision. Each row below gives the failing case, its severity, the fix and the test or run that covers it, with its
 status. Figures are schematic unless a row says otherwise, and each names its run. Severity is
 high where a row of the specification or lock itself fails, medium where a budget or a margin
 fails, low where only a bench's power to see a fault is at stake.
@@ -332,3 +332,149 @@ fails, low where only a bench's power to see a fault is at stake.
      - the bench's windows: start code alone, the model over the same cycles, lock's own edge, the count from the preset with paired edges (doc/notes/whole-loop-tt.md)
      - make loop CORNER=tt; tests/test_loop_full.py
      - passing; 6.0 % from the model, second run of 2026-12-22
+
+2.6 Review of the second built design
+-------------------------------------
+
+Five reviewers read the third landing (unit, logic, model, corner benches, the drawn fine
+interpolator and the logic's flow) beside the CI run of its commit, which was SIGNOFF OPEN with
+supply_ripple missed, and reran parts of it on benches of their own. The table below gives their
+findings.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 25 6 24 20 20
+
+   * - id
+     - failing case
+     - severity
+     - fix
+     - test or run
+     - status
+   * - E1
+     - supply_ripple missed at 39 ps at ss 125 C. The pull-up edges of the clk90 path carry 32 ps of it, and the slave's share stays whatever its sizes
+     - high
+     - one RC supply filter feeding the whole analog top, so the loop cancels its DC drop; a shorter receiver and a tapered buffer; aim 24 ps at ss
+     - bench ripple at every corner; the ripple response from 1 to 100 MHz in the datasheet
+     - open, to be built with the supply filter and the shorter receiver and buffer
+   * - E2
+     - in lock at ss 600 MHz the slave, a plain sum of the dithering master and the trim, crosses a coarse boundary every few divided cycles, and each crossing moves the falling edge of clk90 by 70 to 109 ps
+     - high
+     - the slave keeps its own code with the master's handover hysteresis; its coarse word is captured from its own coarse line, with a like load on each master unit; a select that switches sharply and still makes before it breaks
+     - slave step sweep over every coarse element the slave can cross (trim -15 to +15, both parities, 400, 500 and 600 MHz, ss and tt) with both edges within 1 LSB; a model test that fails on a steady stream of slave coarse steps in lock
+     - open, to be built with the slave's own code register and split capture, with a new code-step sweep
+   * - E3
+     - the code-step sweep builds its pairs around the lock code and the trim ends only, so it never meets the steps the slave takes; make retime-sweep passes an option the bench lacks; its note quotes runs of an older design
+     - low
+     - pairs from the logic's own step rule at every element the slave crosses; the Makefile target fixed; one run quoted alike by the note, the pending row and this table
+     - make retime-sweep at ss and ff, recorded; a test that runs the Makefile's arguments
+     - open, to be built with the slave's own code register and split capture, with a new code-step sweep
+   * - E4
+     - at ff the model from reset dithers at (8, 1) and (8, 2), but the bench moves its start to (7, 9) because t < 2 and settles at (7, 11) and (7, 12), with nothing comparing the two
+     - high
+     - the settling run starts on the model's own coarse code or from reset, and fails unless it settles on the pair from reset or its handover twin
+     - bench loop at tt, ss, ff: settling run from two fine codes short on the model's own coarse code, or from reset; tests/test_loopcheck.py (a table whose dither from reset has t < 2)
+     - open
+   * - E5
+     - a 4 ps sign band let the bench name (4, 9) and (4, 10) at tt where the transistors read (4, 8) early and (4, 9) late every time, so static error read -2.93 ps against +3.86
+     - high
+     - the majority reading at each held code decides, with no band; where the transistors disagree the neighbour is held and their own pair taken; static error over every code the dither visits, by dwell
+     - bench loop, reference run: majority sign at each held code, no band; tests/test_loopcheck.py (lower code +1 ps, read late on every reading)
+     - open
+   * - E6
+     - model_agreement took the model's correction at the settling run's turning code and counted cycles from reset release, so it printed 9.1 % at ss where each side's own turn gives 24 %; a 20 ps detector offset in the model passed
+     - high
+     - each side's phase removed to its own first turn, cycles counted from the start of tracking, turning codes compared
+     - bench loop: model_agreement from each side's own turn; tests/test_loopcheck.py (model with a 20 ps detector offset against a fixed transistor record); [[fault]] model_detector_offset (release)
+     - open
+   * - E7
+     - handover targets and K are measured once. A 1 % line step during a trial leaves every later up handover 1.95 LSB backwards, and 1 % steps during the balances give K from 4 to 16 against a true 9.05, all accepted
+     - high
+     - trials averaged over several reversals and bounded by K; K accepted only inside a window; k_valid read back; a handover seen to move the wrong way measures again
+     - logic bench: period ramp from mid-walk, +-1 % steps in each part of the walk, 8 ps detector noise, every corner table at 400, 500, 600 MHz
+     - open
+   * - E8
+     - the routed logic takes 4.33 mW at 75 MHz, four times the analog top, from a tree of 91 buf_16 and 388 flops under a vectorless estimate; its die is 0.222 mm2 for 0.061 mm2 of cells
+     - medium
+     - small clock-tree buffers, activity from the logic bench in lock, walk and word registers clock-gated, core sized to its cells
+     - flow bench printing clock, flop and gate power from the logic bench's activity, at most 1 mW; die at most 0.15 mm2 (0.12 in the review, raised after the third revision)
+     - open, to be built with the logic's power, area and LVS and a datasheet that agrees with its runs
+   * - E9
+     - the stock make lvs passes arguments the platform's KLayout deck does not read, so flow_lvs blames the tool, while the deck run directly on the routed GDS matches
+     - low
+     - the deck run directly against the flow's CDL as the project's own check; the tool row names the stock target alone
+     - flow bench printing the LVS result as a figure
+     - open, to be built with the logic's power, area and LVS and a datasheet that agrees with its runs
+   * - E10
+     - the datasheet says the logic's flow is not built beside met flow rows and 4.33 mW, names its runs by absolute path and gives no power by block
+     - medium
+     - text from the run's figures; logic area and power; power by block; runs named by configuration, commit and date
+     - tests/test_datasheet.py with a fixture run holding flow figures, failing on stale text or an absolute path
+     - open. Runs are named by configuration, commit and date, and an absolute path stops the generator (tests/test_datasheet.py); doc/datasheet.md follows at the next sign-off run. The rest is to be built with the logic's power, area and LVS and a datasheet that agrees with its runs
+   * - E11
+     - pending rows and notes state what the runs contradict. rx_delay says the receiver enters no row though it carries 9.5 of the 39.8 ps of supply_ripple, the ripple note blames NAND stacking, and retime_sweep and ci_cpu quote older runs
+     - low
+     - each row and note quotes the run it names, made on the current design
+     - each pending row and note read against its run at every review
+     - open, to be built with the supply filter and the shorter receiver and buffer
+   * - E12
+     - u4_fine_word_low, the circuit fault meant to move a model row, runs only at a release and was never run on the current loop bench; its note and the pending list disagree on what it moves
+     - low
+     - run it once at a release on the current bench and record it, or find a fault within CI's budget that moves lock_time or model_agreement
+     - signoff run --release, fault u4_fine_word_low, recorded in its note
+     - open
+
+Below the bar, the review recorded that return NAND 0 drives the fine stage from too small a
+device (element 0 at 150 ps at ss against 120), that the output buffer's stage 2 to 3 has a
+fan-out near 1, and that the spread's lock point taken at the balance gives a sigma of 5.37 ps
+where the dither's midpoint gives 5.67. It also noted that the README's set-up list leaves out
+OpenROAD, KLayout and the flow scripts, that two test inputs held absolute paths (now under a
+made-up root), and that static error at ss is printed unsigned where the run gives -4.16 ps.
+
+2.7 Review of the third revision
+--------------------------------
+
+One reviewer checked the plan's new parts (the supply filter, the slave's own code register, split
+capture, bounded handover trials and the logic budget) against the specification and the
+committed corner tables, by reading and arithmetic alone. The table below gives its four findings.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 25 6 24 20 20
+
+   * - id
+     - failing case
+     - severity
+     - fix
+     - test or run
+     - status
+   * - F1
+     - the K window of 16/1.8 to 16/1.2 rejects the design's own K, 8.77 at ss 500 MHz at (2, 3). Measured again it stays, so k_valid never rises and trim never carries
+     - high
+     - a window from the committed tables' local ratios with a code of margin (about 7 to 14); at most two retries, counted and read back
+     - logic bench: K within +-1 of the table's local ratio on every corner table at 400, 500, 600 MHz
+     - open
+   * - F2
+     - the handover bounds assume equal fine steps. With graded steps and K = 9 they force each up handover to +2.21 LSB at ss and each down handover to -1.90 LSB at ff
+     - high
+     - a trial accepted on its own measured move
+     - logic bench: every handover 0.5 to 1.5 LSB the commanded way on the ss and ff tables
+     - open
+   * - F3
+     - the filter's DC drop of 25 to 33 mV at 500 MHz slows each unit by 22 to 24 ps, 2 to 5 fine codes, so the model fitted at the pin voltage starts the bench off the transistors' pair, and a run from the operating point drifts 90 ps
+     - high
+     - tables at two supply levels; the drop computed by the model bench from the blocks' currents at each corner and rate; the reference run starts with the filtered supply loaded
+     - bench loop at tt, ss and ff settling at the model's pair
+     - open, to be built with the supply filter and the shorter receiver and buffer
+   * - F4
+     - a slave that steps one code a cycle falls behind the master from reset. At ff 400 MHz lock rises at cycle 54 at (10, 9) with the slave near (4, 8) and clk90 270 ps early
+     - high
+     - the slave loads master plus trim outright wherever the master does; lock rises only with the slave at its target
+     - logic bench from reset and from preset at ff 400 MHz, lock only with clk90 within 1 LSB
+     - open, to be built with the slave's own code register and split capture, with a new code-step sweep
+
+Below the bar, the review found split capture sound once the load toggle is synchronised on ckf
+with an enable latch for each capture clock, as the plan now says, and noted that after a trim
+excursion back to 0 the slave may rest on the twin code (+9.6 ps at ss). It also found that the
+filter's decoupling needs 0.045 to 0.06 mm2, and that a 0.12 mm2 die for the logic needs 51 %
+utilisation where 40 % already met congestion, so the die budget is 0.15 mm2.
