@@ -347,7 +347,7 @@ def test_the_datasheet_holds_no_absolute_path(tmp_path, capsys, elsewhere):
     ("see /srv/example/build/signoff/ametap/spec/loop/tt/command.log",
      "/srv/example/build/signoff/ametap/spec/loop/tt/command.log"),
     ("(SIGNOFF_DIR=/srv/example/run)", "/srv/example/run"),
-    ("`/home/x`", "/home/x"),
+    ("`/srv/x`", "/srv/x"),
 ])
 def test_an_absolute_path_in_the_text_stops_the_datasheet(tmp_path, capsys, line, path):
     root = project(tmp_path)
