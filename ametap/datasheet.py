@@ -636,8 +636,16 @@ def rtl_ports(text: str) -> tuple[list[tuple[str, str, int, str]], dict[str, int
 
 
 def evaluate(expression: str, names: dict[str, int]) -> int:
-    """An integer constant of the RTL: sizes casts (CW'(...)), + - * / and names."""
-    plain = re.sub(r"\w+'\(", "(", expression).replace("/", "//")
+    """An integer constant of the RTL: sized literals (3'd7, 4'b1010, 8'hff), size casts (CW'(...)),
+    + - * / and names."""
+    def literal(m: re.Match) -> str:
+        try:
+            return str(int(m[2].replace("_", ""), {"d": 10, "b": 2, "h": 16, "o": 8}[m[1].lower()]))
+        except ValueError:
+            raise DatasheetError(f"{RTL}: constant '{expression}' not read") from None
+
+    plain = re.sub(r"(?<![\w'])\d*'([dbhoDBHO])([0-9a-fA-F_]+)\b", literal, expression)
+    plain = re.sub(r"\w+'\(", "(", plain).replace("/", "//")
     if not re.fullmatch(r"[\w\s()+\-*/]+", plain):
         raise DatasheetError(f"{RTL}: constant '{expression}' not read")
     for word in re.findall(r"[A-Za-z_]\w*", plain):

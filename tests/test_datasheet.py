@@ -118,6 +118,26 @@ def test_a_report_without_a_section_fails(tmp_path, cut):
         datasheet.read_report(path)
 
 
+# ---- constants of the RTL ------------------------------------------------------------------------
+@pytest.mark.parametrize("expression, answer", [
+    ("3'd7", 7), ("4'b1010", 10), ("8'hFf", 255), ("'d12", 12), ("16'b0000_0001", 1),
+    ("CW'(NF - 1)", 15), ("NF / 3 + 2'd1", 6), ("4'(NC) * 2", 32),
+])
+def test_rtl_constants_known_answers(expression, answer):
+    assert datasheet.evaluate(expression, {"NF": 16, "NC": 16, "CW": 4}) == answer
+
+
+@pytest.mark.parametrize("expression", ["NF >> 1", "{2{1'b1}}", "3'dx", "4'b102"])
+def test_an_rtl_constant_that_cannot_be_read_fails(expression):
+    with pytest.raises(DatasheetError, match="not read"):
+        datasheet.evaluate(expression, {"NF": 16})
+
+
+def test_an_rtl_constant_of_an_unknown_name_fails():
+    with pytest.raises(DatasheetError, match="LOL_RUN"):
+        datasheet.evaluate("LOL_RUN + 1", {"NF": 16})
+
+
 # ---- pins and area -------------------------------------------------------------------------------
 def test_pin_loads_known_answer():
     loads = datasheet.pin_loads(datasheet.read_subckts([CASE / "pins.sp"]), "tiny_top")
