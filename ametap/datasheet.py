@@ -960,11 +960,13 @@ def section_registers(root: Path) -> list[str]:
                                        "the applied trim moves one code a cycle towards it, never on a "
                                        "cycle that moves the master's code."],
     ]
-    readback = ["c_m_bin", "t_m_bin", "c_s_bin", "t_s_bin", "k_bin"]
+    readback = ["c_m_bin", "t_m_bin", "c_s_bin", "t_s_bin", "k_bin", "k_valid", "k_retries"]
     reset = reset_values(text, readback, const)
     words = {"c_m_bin": "the master's common coarse code", "t_m_bin": "the master's common fine code",
              "c_s_bin": "the slave's coarse code", "t_s_bin": "the slave's fine code",
-             "k_bin": "K, the fine codes in one coarse step (measured after lock)"}
+             "k_bin": "K, the fine codes in one coarse step (measured after lock)",
+             "k_valid": "1 once K is measured inside its window",
+             "k_retries": "measurements of K taken again, at most two"}
     reads = []
     for name in readback:
         if name not in width or name not in meanings:

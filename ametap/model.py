@@ -16,8 +16,8 @@ Elsewhere, with a < c < b the nearest coarse codes measured at every fine code,
 and f is that of the nearest such code outside them.
 
 Line. Each edge takes the code of unit k in force at the moment it enters unit k:
-    x_0 = r_n,    x_k = x_(k-1) + d_e(c_k(x_(k-1)), t_k(x_(k-1))),    k = 1..4
-and reaches PD.d at x_4. An edge that would leave a unit no later than the edge ahead of it
+    x_0 = r_n,    x_k = x_(k-1) + g(x_(k-1)) d_e(c_k(x_(k-1)), t_k(x_(k-1))),    k = 1..4
+and reaches PD.d at x_4; the master units' scale g is 1 unless a bench steps it. An edge that would leave a unit no later than the edge ahead of it
 cancels that edge, and both are lost (a swallowed pulse).
 
 Detector. It precharges while PD.ck and PD.d are both low and decides on the first rising input
@@ -260,6 +260,7 @@ class Loop:
         self.table, self.p = table, params
         self.rng = random.Random(seed)
         self.set_period(period_ps)
+        self.set_scale(1.0)
         self.div_phase = self.rng.randrange(8) if div_phase is None else int(div_phase) % 8
         self._ref_next, self._ref_pol, self._falls = float(start_ps), RISE, 0
         self.clk_edges: deque = deque()                  # (time, level) of clk_div
@@ -285,6 +286,12 @@ class Loop:
 
     def period_at(self, time_ps: float) -> float:
         return float(self.period(time_ps))
+
+    # ---- master line ----
+    def set_scale(self, scale) -> None:
+        """Master units' delay scale g, a number or a function of time (ps); applies to edges
+        entering a unit from then on."""
+        self.scale = scale if callable(scale) else (lambda _t, g=float(scale): g)
 
     def _make_reference(self, until: float) -> None:
         while self._ref_next < until:
@@ -356,7 +363,7 @@ class Loop:
         while q and q[0][0] < h:
             x, pol = q.popleft()
             c, t = self.code_at(k, x)
-            y = x + self.table.d(c, t, pol)
+            y = x + self.scale(x) * self.table.d(c, t, pol)
             if last and y <= last[-1][0]:
                 prev = last.pop()
                 if not nxt or nxt[-1] != prev:
@@ -473,7 +480,7 @@ def resolved(value, name: str) -> int:
 
 
 FLAGS = ("lock", "lol", "cal_fail", "trim_sat")
-READBACK = ("c_m_bin", "t_m_bin", "c_s_bin", "t_s_bin", "k_bin")
+READBACK = ("c_m_bin", "t_m_bin", "c_s_bin", "t_s_bin", "k_bin", "k_valid", "k_retries")
 
 
 class Bench:
@@ -612,10 +619,11 @@ class Bench:
         while self.actions:
             await self._event()
 
-    async def settle(self, quiet: int = 24, wait: int = 40, limit: int = 240) -> bool:
-        """Run through the K walk (master units on codes of their own): True once the units
-        have shared one code for quiet cycles after a walk; False when no walk began within
-        wait cycles, or none ended within limit."""
+    async def settle(self, quiet: int = 64, wait: int = 40, limit: int = 900) -> bool:
+        """Run through the walks after lock (K, then the two handover trials, each from a
+        balance of its own; master units on codes of their own): True once the units have shared
+        one code for quiet cycles after a walk; False when no walk began within wait cycles, or
+        none ended within limit."""
         walked, run = False, 0
         for n in range(limit):
             await self.cycles(1)
@@ -860,7 +868,8 @@ if _cocotb is not None:
         res["period_ps"] = job["period_ps"]
         res["preset"] = preset
         res["trace"] = [[r["cycle"] - bench.release_cycle, r["masters"], r["slave"], round(r["line"], 2),
-                         r["lock"], r["lol"], r["cal_fail"], r["k_bin"]] for r in bench.rows]
+                         r["lock"], r["lol"], r["cal_fail"], r["k_bin"], r["k_valid"], r["k_retries"]]
+                        for r in bench.rows]
         res["preset_kept"] = None
         if preset:
             res["preset_kept"] = preset_outcome(bench, preset) == "kept"

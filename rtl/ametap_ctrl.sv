@@ -34,7 +34,9 @@ module ametap_ctrl #(
     output logic [4:0]    t_m_bin,
     output logic [4:0]    c_s_bin,
     output logic [4:0]    t_s_bin,
-    output logic [4:0]    k_bin
+    output logic [4:0]    k_bin,
+    output logic          k_valid,          // K measured and inside its window
+    output logic [1:0]    k_retries         // measurements of K taken again, 0..2
 );
 
     // ------------------------------------------------------------------------
@@ -44,7 +46,6 @@ module ametap_ctrl #(
     localparam logic [CW-1:0] C_MAX   = CW'(NC - 1);
     localparam logic [CW-1:0] T_MAX   = CW'(NF);
     localparam logic [CW-1:0] K_RESET = CW'((NF * 10) / 12);   // 16 / 1.2 rounded down: 13
-    localparam logic [CW-1:0] K_MIN   = CW'(4);                // the slave carry is unrolled 4 times
     localparam logic [CW-1:0] K_WIDE  = CW'((NF * 10) / 13);   // fine range >= 1.3 steps: K <= 12
     localparam logic [CW-1:0] ROOM    = CW'((K_WIDE + 3) / 4 + 2);   // K / 4 + 2 a unit: 5
     localparam logic [CW-1:0] T_HAND  = CW'(NF / 2);           // handover target before its trial
@@ -53,9 +54,19 @@ module ametap_ctrl #(
     localparam int LOCK_REV    = 4;
     localparam int LOL_RUN     = 8;
     localparam int END_PUSH    = 3;                            // decisions past an end for cal_fail
-    localparam int WALK_MAX    = 31;                           // single-unit steps in one part
-    localparam int REVERSALS   = 8;                            // reversals behind one balance
+    localparam int BAL_SKIP    = 4;                            // decisions to reach a balance
+    localparam int BAL_DEC     = 8;                            // decisions summed a balance
+    localparam int SCALE       = 4 * BAL_DEC;                  // acc_mean over the move
+    localparam int RETRIES     = 2;                            // measurements taken again
+    localparam int HAND_MORE   = 3;                            // wrong-way watch, see S_TRACK
     localparam logic [CW-1:0] JUMP = CW'(2);                   // fine codes a unit, 8 steps < K
+    // K window. Local ratios of the corner tables (model_table_tt, _ss, _ff) at the two codes
+    // the loop dithers between at 400, 500 and 600 MHz: 8.42 (ff, 600 MHz) to 10.36 (ss,
+    // 600 MHz); a code of margin each side.
+    localparam logic [CW-1:0] K_LOW  = CW'(7);
+    localparam logic [CW-1:0] K_HIGH = CW'(12);
+    // Agreement of the two estimates of one measurement (acc_diff): one single-unit step.
+    localparam int AGREE = SCALE / 2;
 
     typedef enum logic [2:0] {
         S_WAIT   = 3'd0,
@@ -68,15 +79,14 @@ module ametap_ctrl #(
 
     // Parts of the walk after the first lock: two balances for K, then one trial of each
     // handover on U1 with U2..U4 holding the line at its balance.
-    typedef enum logic [2:0] {
-        P_BAL1      = 3'd0,                 // balance at the lock code
-        P_BAL2      = 3'd1,                 // balance with U1 one coarse code away
-        P_UP_ANCHOR = 3'd2,                 // U1 at (c, 16), U2..U4 find the early side
-        P_UP_WALK   = 3'd3,                 // U1 at c + 1 finds the code that crosses
-        P_DN_ANCHOR = 3'd4,                 // U1 at (c, 0), U2..U4 find the late side
-        P_DN_WALK   = 3'd5,                 // U1 at c - 1 finds the code that crosses
-        P_SETUP     = 3'd6                  // one cycle for K to reach its register
-    } part_t;
+    // Measurements of the walk. Each is five balances A B A B A: U1 at a code of state A, then
+    // of state B; a linear drift of the line cancels in each of its two estimates of the move.
+    typedef enum logic [1:0] {
+        M_K  = 2'd0,                        // A: U1 at (c, t); B: U1 one coarse code away
+        M_UP = 2'd1,                        // A: U1 at (c, 16); B: U1 at (c + 1, t_up)
+        M_DN = 2'd2                         // A: U1 at (c, 0);  B: U1 at (c - 1, t_dn)
+    } meas_t;
+    localparam logic [2:0] PH_SETUP = 3'd7; // one cycle: state A's words from the common code
 
     // ------------------------------------------------------------------------
     // reset release
@@ -145,7 +155,6 @@ module ametap_ctrl #(
     logic [CW-1:0]      c, t;                   // common master code
     logic [3:0][CW-1:0] unit_c, unit_t;         // per-unit words, U1 at index 0
     logic [CW-1:0]      k;
-    logic               k_valid, k_tried;
     logic [CW-1:0]      t_up, t_dn;             // handover targets: (c + 1, t_up), (c - 1, t_dn)
     logic [3:0]         wait_count;
     logic               seen_early;
@@ -155,19 +164,23 @@ module ametap_ctrl #(
     logic [1:0]         end_pushes;             // decisions past an end in a row
     logic signed [4:0]  trim_applied;
 
-    // walk after the first lock
-    part_t              part;
+    // walks after lock
+    meas_t              meas;
+    logic [2:0]         phase;                  // balance 0..4 of the measurement
     logic               k_raise, walk_up, walk_first;
     logic signed [6:0]  walk_pos;               // single-unit steps, net
-    logic [2:0]         rev_count;              // reversals so far at this balance
-    logic signed [9:0]  rev_sum;                // sum of their positions
-    logic signed [9:0]  first_sum;              // eight times the first balance
+    logic [3:0]         dec_count;              // decisions in this balance so far
+    logic signed [9:0]  bal_sum;                // sum of their positions
+    logic signed [13:0] acc_mean, acc_diff;     // A B A B A sums, see the walk
     logic [1:0]         next_unit;
-    logic [4:0]         walk_steps;
+    logic               k_done, up_done, dn_done;
+    logic [1:0]         up_tries, dn_tries;
+    logic               hand_watch, hand_up;    // handover under watch, its way
+    logic [1:0]         hand_run;               // decisions its way since
 
     // Tags of the reading up_q2 (the mode, and whether the words changed), delayed as the
     // synchroniser delays the reading.
-    logic [5:0]         read_tag;
+    logic [7:0]         read_tag;
     logic               words_changed;
 
     // ------------------------------------------------------------------------
@@ -246,8 +259,8 @@ module ametap_ctrl #(
     // ------------------------------------------------------------------------
     // Search and period check: a reading counts only if the words it saw are still applied
     // (a step every 2 cycles). Tracking and the walk: every reading taken in the same mode and
-    // part counts, so of the 3 behind a decision the oldest is of the code before the last step.
-    wire [5:0] mode_tag = {st, part};
+    // balance counts, so of the 3 behind a decision the oldest is of the code before the last step.
+    wire [7:0] mode_tag = {st, meas, phase};
     wire       fresh    = run_f & ~words_changed;
     wire       rd_use   = run_f & (read_tag == mode_tag) & ((st == S_TRACK) | (st == S_KMEAS));
 
@@ -279,12 +292,12 @@ module ametap_ctrl #(
     wire                up_fits = (c != C_MAX) && up_c2[10] && up_c3[10];
     wire                dn_fits = (c != '0) && dn_c2[10] && dn_c3[10];
 
-    // the jump between the balances, where all four units have the codes for it
+    // the jump between the states of K, where all four units have the codes for it
     localparam logic [CW-1:0] T_JUMP = T_MAX - JUMP;
-    wire jump_fits = k_raise ? (unit_t[0] >= JUMP && unit_t[1] >= JUMP &&
-                                unit_t[2] >= JUMP && unit_t[3] >= JUMP)
-                             : (unit_t[0] <= T_JUMP && unit_t[1] <= T_JUMP &&
-                                unit_t[2] <= T_JUMP && unit_t[3] <= T_JUMP);
+    wire jump_down_fits = unit_t[0] >= JUMP && unit_t[1] >= JUMP &&
+                          unit_t[2] >= JUMP && unit_t[3] >= JUMP;
+    wire jump_up_fits   = unit_t[0] <= T_JUMP && unit_t[1] <= T_JUMP &&
+                          unit_t[2] <= T_JUMP && unit_t[3] <= T_JUMP;
 
     // ------------------------------------------------------------------------
     // next state
@@ -292,26 +305,34 @@ module ametap_ctrl #(
     state_t             st_nx;
     logic [CW-1:0]      c_nx, t_nx, k_nx, t_up_nx, t_dn_nx;
     logic [3:0][CW-1:0] unit_c_nx, unit_t_nx;
-    logic               k_valid_nx, k_tried_nx;
+    logic               k_valid_nx;
+    logic [1:0]         k_retries_nx;
     logic [3:0]         wait_count_nx;
     logic               seen_early_nx;
     logic [1:0]         reads_nx, reads_up_nx;
     logic [HIST-1:0]    hist_nx;
     logic [3:0]         hist_len_nx, same_run_nx;
     logic [1:0]         end_pushes_nx;
-    part_t              part_nx;
+    meas_t              meas_nx;
+    logic [2:0]         phase_nx;
     logic               k_raise_nx, walk_up_nx, walk_first_nx;
     logic signed [6:0]  walk_pos_nx;
-    logic [2:0]         rev_count_nx;
-    logic signed [9:0]  rev_sum_nx, first_sum_nx, balance, k_eight;
+    logic [3:0]         dec_count_nx;
+    logic signed [9:0]  bal_sum_nx;
+    logic signed [13:0] acc_mean_nx, acc_diff_nx, bal_wide;
     logic [1:0]         next_unit_nx, walk_unit, walk_from;
     logic [3:0]         walk_mask;
-    logic [4:0]         walk_steps_nx;
+    logic               k_done_nx, up_done_nx, dn_done_nx;
+    logic [1:0]         up_tries_nx, dn_tries_nx;
+    logic               hand_watch_nx, hand_up_nx;
+    logic [1:0]         hand_run_nx;
     logic               lock_nx, lol_nx, cal_fail_nx;
-    logic               step_up, walk_step, walk_stuck, found, turn, k_end, k_start, flip;
-    logic               raise_ok, lower_ok;
-    logic               balanced, anchored, crossed, try_up, try_dn;
-    logic [CW-1:0]      u_late;
+    logic               step_up, walk_step, walk_stuck, found, turn, flip;
+    logic               raise_ok, lower_ok, balanced, bal_done, walk_end, to_b, agree, take;
+    logic               start_k, start_up, start_dn;
+    logic signed [13:0] k_scaled, move_scaled;
+    logic signed [8:0]  delta, target;
+    logic [CW-1:0]      k_new;
     int                 turns;
 
     always_comb begin
@@ -322,7 +343,7 @@ module ametap_ctrl #(
         t_up_nx          = t_up;
         t_dn_nx          = t_dn;
         k_valid_nx       = k_valid;
-        k_tried_nx       = k_tried;
+        k_retries_nx     = k_retries;
         wait_count_nx    = wait_count;
         seen_early_nx    = seen_early;
         reads_nx         = reads;
@@ -331,16 +352,25 @@ module ametap_ctrl #(
         hist_len_nx      = hist_len;
         same_run_nx      = same_run;
         end_pushes_nx    = end_pushes;
-        part_nx          = part;
+        meas_nx          = meas;
+        phase_nx         = phase;
         k_raise_nx       = k_raise;
         walk_up_nx       = walk_up;
         walk_first_nx    = walk_first;
         walk_pos_nx      = walk_pos;
-        rev_count_nx     = rev_count;
-        rev_sum_nx       = rev_sum;
-        first_sum_nx     = first_sum;
+        dec_count_nx     = dec_count;
+        bal_sum_nx       = bal_sum;
+        acc_mean_nx      = acc_mean;
+        acc_diff_nx      = acc_diff;
         next_unit_nx     = next_unit;
-        walk_steps_nx    = walk_steps;
+        k_done_nx        = k_done;
+        up_done_nx       = up_done;
+        dn_done_nx       = dn_done;
+        up_tries_nx      = up_tries;
+        dn_tries_nx      = dn_tries;
+        hand_watch_nx    = hand_watch;
+        hand_up_nx       = hand_up;
+        hand_run_nx      = hand_run;
         unit_c_nx        = unit_c;
         unit_t_nx        = unit_t;
         lock_nx          = lock;
@@ -350,24 +380,29 @@ module ametap_ctrl #(
         walk_step        = 1'b0;
         walk_stuck       = 1'b0;
         walk_from        = next_unit;
-        walk_mask        = 4'b1111;
+        walk_mask        = (meas == M_K) ? 4'b1111 : 4'b1110;
         walk_unit        = next_unit;
         found            = 1'b0;
         turn             = 1'b0;
-        k_end            = 1'b0;
-        k_start          = 1'b0;
-        balance          = '0;
-        k_eight          = '0;
-        balanced         = 1'b0;
-        anchored         = 1'b0;
-        crossed          = 1'b0;
-        try_up           = 1'b0;
-        try_dn           = 1'b0;
-        u_late           = '0;
-        turns            = 0;
         flip             = 1'b0;
         raise_ok         = 1'b0;
         lower_ok         = 1'b0;
+        balanced         = 1'b0;
+        bal_done         = 1'b0;
+        walk_end         = 1'b0;
+        to_b             = 1'b0;
+        agree            = 1'b0;
+        take             = 1'b0;
+        start_k          = 1'b0;
+        start_up         = 1'b0;
+        start_dn         = 1'b0;
+        bal_wide         = '0;
+        k_scaled              = '0;
+        move_scaled           = '0;
+        delta            = '0;
+        target           = '0;
+        k_new            = '0;
+        turns            = 0;
 
         // majority window
         if (!rd_use) begin
@@ -440,9 +475,10 @@ module ametap_ctrl #(
 
             // Fine tracking: one step of all four units per majority decision, handover at the
             // fine ends to the targets the trials found. lock needs 4 reversals in the last 8
-            // steps; while K is not measured and one unit's coarse step fits, that balance
-            // starts the walk. lol: 8 steps one way after lock, kept until run falls. Three
-            // decisions in a row past an end of the combined code raise cal_fail and hold.
+            // steps; such a balance also starts the next measurement still owed (K, then the up
+            // trial, then the down trial) where it fits. lol: 8 steps one way after lock, kept
+            // until run falls. Three decisions in a row past an end of the combined code raise
+            // cal_fail and hold.
             S_TRACK: begin
                 if (decide) begin
                     if ((dir && c == C_MAX && t == T_MAX) || (!dir && c == '0 && t == '0)) begin
@@ -471,8 +507,34 @@ module ametap_ctrl #(
                         else
                             same_run_nx = 4'd1;
 
+                        // Wrong-way watch. A handover taken within two steps of a reversal
+                        // leaves the line at most half an LSB from its balance when it moves
+                        // 0.5 to 1.5 LSB, one more step at most with the detector's band and
+                        // a slow ramp; three more decisions its way mean it moved the wrong
+                        // way, and its target is measured again.
+                        if (c_nx != c) begin
+                            hand_watch_nx = (same_run_nx <= 4'd2) && (dir ? up_done : dn_done);
+                            hand_up_nx    = dir;
+                            hand_run_nx   = '0;
+                        end else if (hand_watch && dir == hand_up) begin
+                            hand_run_nx = hand_run + 2'd1;
+                            if (hand_run == 2'(HAND_MORE - 1)) begin
+                                hand_watch_nx = 1'b0;
+                                if (hand_up) begin
+                                    up_done_nx  = 1'b0;
+                                    up_tries_nx = '0;
+                                end else begin
+                                    dn_done_nx  = 1'b0;
+                                    dn_tries_nx = '0;
+                                end
+                            end
+                        end else begin
+                            hand_watch_nx = 1'b0;
+                        end
+
                         // The four units must hold K single-unit steps (K at most 12 before it
-                        // is measured) with two codes a unit to spare; raise where both fit.
+                        // is measured) with two codes a unit to spare; where both fit, the
+                        // walk leaves them nearer the middle of their range (room for a drift).
                         raise_ok = (t_nx >= ROOM) && (c_nx < C_MAX);
                         lower_ok = (c_nx > '0) && (t_nx <= T_MAX - ROOM);
 
@@ -480,192 +542,196 @@ module ametap_ctrl #(
                             lol_nx  = 1'b1;
                             lock_nx = 1'b0;
                         end else if (turns >= LOCK_REV) begin
-                            // The first balance raises lock and, while K is unmeasured, starts the
-                            // walk; the walk moves master units alone and leaves the slave.
+                            // A balance raises lock and starts a measurement still owed; the
+                            // walks move master units alone and leave the slave.
                             lock_nx = 1'b1;
-                            if (!lock && !k_valid && !k_tried && (raise_ok || lower_ok)) begin
-                                k_start    = 1'b1;
-                                k_raise_nx = raise_ok;
+                            balanced = 1'b1;
+                            if (!k_done && (raise_ok || lower_ok)) begin
+                                start_k    = 1'b1;
+                                k_raise_nx = raise_ok && (t_nx >= T_HAND || !lower_ok);
+                            end else if (k_done && !up_done && up_fits && c_nx == c) begin
+                                start_up = 1'b1;
+                            end else if (k_done && !dn_done && dn_fits && c_nx == c) begin
+                                start_dn = 1'b1;
                             end
                         end
                     end
                 end
             end
 
-            // The walk. Balances: single-unit steps from the four units in turn; each balance is
-            // the mean of the positions of its first eight reversals, a reversal stepping back the
-            // unit that moved last. K is the count between the balance at the lock code and the
-            // balance with U1 one coarse code away. Trials: U1 at one fine end, U2..U4 walk to the
-            // first reversal and hold its early (up) or late (down) side; then U1 alone walks from
-            // the next coarse code to the first reversal, which names the handover's target.
+            // The walk of one measurement. Single-unit steps (U1..U4 in turn for K, U2..U4 in
+            // the trials), one a decision; a reversal steps back the unit that moved last. A
+            // balance is the sum of the positions of BAL_DEC decisions after BAL_SKIP from its
+            // state's words, so the five balances A B A B A are evenly spaced in time and give
+            // two estimates of the move from A to B in single-unit steps, each free of a linear
+            // drift of the line:
+            //   e1 = (A1 + A2) / 2 - B1,   e2 = (A2 + A3) / 2 - B2
+            // acc_mean = SCALE (e1 + e2) / 2 and acc_diff = SCALE (e1 - e2) / 2, from sums of
+            // BAL_DEC positions.
+            // K is the move of U1's coarse step; a trial's target is its guess corrected by the
+            // measured move to one LSB: up t_up + round(1 - move), down t_dn + round(-1 - move).
             S_KMEAS: begin
-                if (decide) begin
-                    turn = !walk_first && (dir != walk_up);
-                    case (part)
-                        P_BAL1, P_BAL2: begin
-                            if (!turn) begin
-                                walk_step = 1'b1;
-                                step_up   = dir;
-                            end else if (rev_count != 3'(REVERSALS - 1)) begin
-                                rev_count_nx = rev_count + 3'd1;
-                                rev_sum_nx   = rev_sum + $signed({{3{walk_pos[6]}}, walk_pos});
-                                walk_step    = 1'b1;
-                                step_up      = dir;
-                                walk_from    = next_unit - 2'd1;
-                            end else begin
-                                balance  = rev_sum + $signed({{3{walk_pos[6]}}, walk_pos});
-                                balanced = 1'b1;
+                if (phase == PH_SETUP) begin
+                    phase_nx = '0;
+                    for (int i = 0; i < 4; i++) begin
+                        unit_c_nx[i] = c;
+                        unit_t_nx[i] = t;
+                    end
+                    if (meas == M_UP) begin
+                        unit_t_nx[0] = T_MAX;
+                        {unit_c_nx[1], unit_t_nx[1]} = up_c2[9:0];
+                        {unit_c_nx[2], unit_t_nx[2]} = up_c3[9:0];
+                    end else if (meas == M_DN) begin
+                        unit_t_nx[0] = '0;
+                        {unit_c_nx[1], unit_t_nx[1]} = dn_c2[9:0];
+                        {unit_c_nx[2], unit_t_nx[2]} = dn_c3[9:0];
+                    end
+                    // the step that set the code may have left no room: the trial waits
+                    if ((meas == M_UP && !up_fits) || (meas == M_DN && !dn_fits))
+                        st_nx = S_TRACK;
+                end else if (decide) begin
+                    turn         = !walk_first && (dir != walk_up);
+                    dec_count_nx = dec_count + 4'd1;
+                    if (dec_count >= 4'(BAL_SKIP))
+                        bal_sum_nx = bal_sum + $signed({{3{walk_pos[6]}}, walk_pos});
+                    bal_done = (dec_count == 4'(BAL_SKIP + BAL_DEC - 1));
+                    if (!bal_done) begin
+                        walk_step = 1'b1;
+                        step_up   = dir;
+                        if (turn) walk_from = next_unit - 2'd1;
+                    end
+
+                    // one single-unit step
+                    if (walk_step) begin
+                        for (int i = 0; i < 4; i++)
+                            if (!found && walk_mask[2'(walk_from + i)] &&
+                                (step_up ? unit_t[2'(walk_from + i)] < T_MAX
+                                         : unit_t[2'(walk_from + i)] != '0)) begin
+                                found     = 1'b1;
+                                walk_unit = 2'(walk_from + i);
                             end
+                        if (!found) begin
+                            walk_stuck = 1'b1;      // out of range: the measurement fails
+                        end else begin
+                            unit_t_nx[walk_unit] = step_up ? unit_t[walk_unit] + 5'd1
+                                                           : unit_t[walk_unit] - 5'd1;
+                            walk_pos_nx          = step_up ? walk_pos + 7'sd1 : walk_pos - 7'sd1;
+                            next_unit_nx         = walk_unit + 2'd1;
+                            walk_up_nx           = step_up;
+                            walk_first_nx        = 1'b0;
                         end
-                        P_UP_ANCHOR, P_DN_ANCHOR: begin
-                            walk_mask = 4'b1110;
-                            if (!turn) begin
-                                walk_step = 1'b1;
-                                step_up   = dir;
-                            end else begin
-                                // the early side for the up trial, the late side for the down
-                                anchored = 1'b1;
-                                if (dir != (part == P_UP_ANCHOR)) begin
-                                    walk_step = 1'b1;
-                                    step_up   = dir;
-                                    walk_from = next_unit - 2'd1;
+                    end
+
+                    // a balance ends: its sum into the two estimates, then the other state
+                    if (bal_done) begin
+                        bal_wide = $signed({{4{bal_sum_nx[9]}}, bal_sum_nx});
+                        case (phase)
+                            3'd0: begin
+                                acc_mean_nx = acc_mean + bal_wide;
+                                acc_diff_nx = acc_diff + bal_wide;
+                            end
+                            3'd1: begin
+                                acc_mean_nx = acc_mean - (bal_wide <<< 1);
+                                acc_diff_nx = acc_diff - (bal_wide <<< 1);
+                            end
+                            3'd2: acc_mean_nx = acc_mean + (bal_wide <<< 1);
+                            3'd3: begin
+                                acc_mean_nx = acc_mean - (bal_wide <<< 1);
+                                acc_diff_nx = acc_diff + (bal_wide <<< 1);
+                            end
+                            default: begin
+                                acc_mean_nx = acc_mean + bal_wide;
+                                acc_diff_nx = acc_diff - bal_wide;
+                            end
+                        endcase
+                        if (phase == 3'd4) begin
+                            walk_end = 1'b1;
+                        end else begin
+                            phase_nx      = phase + 3'd1;
+                            to_b          = !phase[0];
+                            walk_first_nx = 1'b1;
+                            dec_count_nx  = '0;
+                            bal_sum_nx    = '0;
+                            case (meas)
+                                M_K: begin
+                                    // U1's coarse step, and the four units JUMP fine codes
+                                    // towards the new balance, short of it for any K over 8
+                                    if (!to_b)        unit_c_nx[0] = c;
+                                    else if (k_raise) unit_c_nx[0] = c + 5'd1;
+                                    else              unit_c_nx[0] = c - 5'd1;
+                                    if ((to_b == k_raise) ? jump_down_fits : jump_up_fits) begin
+                                        for (int i = 0; i < 4; i++)
+                                            unit_t_nx[i] = (to_b == k_raise) ? unit_t[i] - JUMP
+                                                                            : unit_t[i] + JUMP;
+                                        walk_pos_nx = (to_b == k_raise) ? walk_pos - 7'(4 * JUMP)
+                                                                        : walk_pos + 7'(4 * JUMP);
+                                    end
+                                end
+                                M_UP: begin
+                                    unit_c_nx[0] = to_b ? c + 5'd1 : c;
+                                    unit_t_nx[0] = to_b ? t_up : T_MAX;
+                                end
+                                default: begin
+                                    unit_c_nx[0] = to_b ? c - 5'd1 : c;
+                                    unit_t_nx[0] = to_b ? t_dn : '0;
+                                end
+                            endcase
+                        end
+                    end
+                    if (walk_stuck) walk_end = 1'b1;
+
+                    // the end of a measurement: accepted, or owed again while tries are left
+                    if (walk_end) begin
+                        agree = !walk_stuck && acc_diff_nx <= 14'(AGREE) &&
+                                acc_diff_nx >= -14'(AGREE);
+                        case (meas)
+                            M_K: begin
+                                k_scaled   = k_raise ? acc_mean_nx : -acc_mean_nx;
+                                k_new = 5'((k_scaled + 14'(SCALE / 2)) >>> $clog2(SCALE));
+                                take  = !walk_stuck &&
+                                        k_scaled >= $signed(14'((K_LOW * SCALE) - SCALE / 2)) &&
+                                        k_scaled < $signed(14'((K_HIGH * SCALE) + SCALE / 2)) &&
+                                        (agree || k_retries == 2'(RETRIES));
+                                if (take) begin
+                                    k_nx       = k_new;
+                                    k_valid_nx = 1'b1;
+                                    k_done_nx  = 1'b1;
+                                    // first guesses of the trials: a zero step is
+                                    // (c + 1, 16 - K) and (c - 1, K), one LSB past each
+                                    t_up_nx    = T_MAX + 5'd1 - k_new;
+                                    t_dn_nx    = k_new - 5'd1;
+                                end else if (k_retries == 2'(RETRIES)) begin
+                                    k_done_nx  = 1'b1;          // K stays unmeasured
+                                end else begin
+                                    k_retries_nx = k_retries + 2'd1;
                                 end
                             end
-                        end
-                        P_UP_WALK, P_DN_WALK: begin
-                            walk_mask = 4'b0001;
-                            walk_from = 2'd0;
-                            if (!turn) begin
-                                walk_step = 1'b1;
-                                step_up   = dir;
-                            end else begin
-                                crossed = 1'b1;
-                                u_late  = walk_up ? unit_t[0] : unit_t[0] + 5'd1;
+                            default: begin
+                                move_scaled = (meas == M_UP) ? 14'(SCALE) - acc_mean_nx
+                                                        : -14'(SCALE) - acc_mean_nx;
+                                delta  = 9'((move_scaled + 14'(SCALE / 2)) >>> $clog2(SCALE));
+                                target = $signed({4'b0000, (meas == M_UP) ? t_up : t_dn}) + delta;
+                                take   = !walk_stuck && target >= 9'sd0 &&
+                                         target <= $signed(9'(NF)) &&
+                                         ((agree && delta <= 9'sd2 && delta >= -9'sd2) ||
+                                          ((meas == M_UP) ? up_tries : dn_tries) ==
+                                          2'(RETRIES));
+                                if (meas == M_UP) begin
+                                    if (!walk_stuck && target >= 9'sd0 && target <= $signed(9'(NF)))
+                                        t_up_nx = target[CW-1:0];
+                                    if (take || up_tries == 2'(RETRIES)) up_done_nx  = 1'b1;
+                                    else                                 up_tries_nx = up_tries + 2'd1;
+                                end else begin
+                                    if (!walk_stuck && target >= 9'sd0 && target <= $signed(9'(NF)))
+                                        t_dn_nx = target[CW-1:0];
+                                    if (take || dn_tries == 2'(RETRIES)) dn_done_nx  = 1'b1;
+                                    else                                 dn_tries_nx = dn_tries + 2'd1;
+                                end
                             end
-                        end
-                        default: ;                      // P_SETUP lasts one cycle
-                    endcase
-                end
-
-                // one single-unit step
-                if (walk_step) begin
-                    for (int i = 0; i < 4; i++)
-                        if (!found && walk_mask[2'(walk_from + i)] &&
-                            (step_up ? unit_t[2'(walk_from + i)] < T_MAX
-                                     : unit_t[2'(walk_from + i)] != '0)) begin
-                            found     = 1'b1;
-                            walk_unit = 2'(walk_from + i);
-                        end
-                    if (!found || walk_steps == 5'(WALK_MAX - 1)) begin
-                        walk_stuck = 1'b1;          // out of range: this part ends unmeasured
-                    end else begin
-                        unit_t_nx[walk_unit] = step_up ? unit_t[walk_unit] + 5'd1
-                                                       : unit_t[walk_unit] - 5'd1;
-                        walk_pos_nx          = step_up ? walk_pos + 7'sd1 : walk_pos - 7'sd1;
-                        next_unit_nx         = walk_unit + 2'd1;
-                        walk_steps_nx        = walk_steps + 5'd1;
-                        walk_up_nx           = step_up;
-                        walk_first_nx        = 1'b0;
+                        endcase
+                        st_nx = S_TRACK;
                     end
                 end
-
-                // the end of a part
-                case (part)
-                    P_BAL1: begin
-                        if (walk_stuck) k_end = 1'b1;               // K stays unmeasured
-                        else if (balanced) begin
-                            // U1 one coarse code away, and the four units JUMP fine codes back
-                            // towards the new balance, short of it for any K over 8
-                            first_sum_nx = balance;
-                            part_nx      = P_BAL2;
-                            unit_c_nx[0] = k_raise ? unit_c[0] + 5'd1 : unit_c[0] - 5'd1;
-                            if (jump_fits) begin
-                                for (int i = 0; i < 4; i++)
-                                    unit_t_nx[i] = k_raise ? unit_t[i] - JUMP : unit_t[i] + JUMP;
-                                walk_pos_nx = k_raise ? walk_pos - 7'(4 * JUMP)
-                                                      : walk_pos + 7'(4 * JUMP);
-                            end
-                        end
-                    end
-                    P_BAL2: begin
-                        if (walk_stuck) k_end = 1'b1;
-                        else if (balanced) begin
-                            // Eight times the count; K is the count rounded to the nearest
-                            // code, a half to the even code.
-                            k_eight = k_raise ? first_sum - balance : balance - first_sum;
-                            if (k_eight > $signed({2'b00, K_MIN, 3'b000}) &&
-                                k_eight <= $signed({2'b00, T_MAX, 3'b000}) + 10'sd3) begin
-                                k_nx       = k_eight[7:3] + 5'(k_eight[2] &
-                                             (k_eight[1] | k_eight[0] | k_eight[3]));
-                                k_valid_nx = 1'b1;
-                                part_nx    = P_SETUP;
-                            end else begin
-                                k_end = 1'b1;
-                            end
-                        end
-                    end
-                    P_UP_ANCHOR, P_DN_ANCHOR: begin
-                        if (walk_stuck) begin
-                            try_dn = (part == P_UP_ANCHOR);
-                            k_end  = (part == P_DN_ANCHOR);
-                        end else if (anchored) begin
-                            // U1 to its next coarse code, at the fine code a zero step would take
-                            if (part == P_UP_ANCHOR) begin
-                                part_nx      = P_UP_WALK;
-                                unit_c_nx[0] = c + 5'd1;
-                                unit_t_nx[0] = T_MAX + 5'd1 - k;
-                            end else begin
-                                part_nx      = P_DN_WALK;
-                                unit_c_nx[0] = c - 5'd1;
-                                unit_t_nx[0] = k - 5'd1;
-                            end
-                        end
-                    end
-                    P_SETUP: try_up = 1'b1;     // K in its register for the trials
-                    default: begin                  // P_UP_WALK, P_DN_WALK
-                        // One code past the crossing: each decision beside it holds a reading
-                        // of its own code, so both codes lie within the detector's band of the
-                        // balance, and one code more clears a pair read the wrong way round.
-                        if (crossed && part == P_UP_WALK && u_late < T_MAX - K_MIN + 5'd1)
-                            t_up_nx = u_late + 5'd1;
-                        if (crossed && part == P_DN_WALK && u_late > K_MIN)
-                            t_dn_nx = u_late - 5'd2;
-                        if (walk_stuck || crossed) begin
-                            try_dn = (part == P_UP_WALK);
-                            k_end  = (part == P_DN_WALK);
-                        end
-                    end
-                endcase
-
-                // the next trial, from the common code; a trial that does not fit is skipped
-                if (try_up && !up_fits) try_dn = 1'b1;
-                if (try_dn && !dn_fits) k_end  = 1'b1;
-                if (try_up && up_fits) begin
-                    part_nx      = P_UP_ANCHOR;
-                    unit_c_nx[0] = c;
-                    unit_t_nx[0] = T_MAX;
-                    {unit_c_nx[1], unit_t_nx[1]} = up_c2[9:0];
-                    {unit_c_nx[2], unit_t_nx[2]} = up_c3[9:0];
-                    unit_c_nx[3] = c;
-                    unit_t_nx[3] = t;
-                end else if (try_dn && dn_fits) begin
-                    part_nx      = P_DN_ANCHOR;
-                    unit_c_nx[0] = c;
-                    unit_t_nx[0] = '0;
-                    {unit_c_nx[1], unit_t_nx[1]} = dn_c2[9:0];
-                    {unit_c_nx[2], unit_t_nx[2]} = dn_c3[9:0];
-                    unit_c_nx[3] = c;
-                    unit_t_nx[3] = t;
-                end
-                if (part_nx != part) begin
-                    walk_first_nx = 1'b1;
-                    walk_steps_nx = '0;
-                    rev_count_nx  = '0;
-                    rev_sum_nx    = '0;
-                    next_unit_nx  = (part_nx == P_UP_ANCHOR || part_nx == P_DN_ANCHOR) ? 2'd1
-                                                                                       : 2'd0;
-                end
-                if (k_end) st_nx = S_TRACK;
             end
 
             S_FAIL: ;
@@ -676,21 +742,21 @@ module ametap_ctrl #(
             end
         endcase
 
-        // The walk starts from the common code the lock decision set.
-        if (k_start) begin
+        // A measurement starts from the common code the balance's decision set.
+        if (start_k || start_up || start_dn) begin
             st_nx         = S_KMEAS;
-            k_tried_nx    = 1'b1;
-            part_nx       = P_BAL1;
+            if (start_k)       meas_nx = M_K;
+            else if (start_up) meas_nx = M_UP;
+            else               meas_nx = M_DN;
+            phase_nx      = PH_SETUP;
             walk_first_nx = 1'b1;
             walk_pos_nx   = '0;
-            walk_steps_nx = '0;
-            rev_count_nx  = '0;
-            rev_sum_nx    = '0;
-            next_unit_nx  = '0;
-            for (int i = 0; i < 4; i++) begin
-                unit_c_nx[i] = c_nx;
-                unit_t_nx[i] = t_nx;
-            end
+            dec_count_nx  = '0;
+            bal_sum_nx    = '0;
+            acc_mean_nx   = '0;
+            acc_diff_nx   = '0;
+            next_unit_nx  = start_k ? 2'd0 : 2'd1;
+            hand_watch_nx = 1'b0;
         end
 
         // mode entries
@@ -698,7 +764,7 @@ module ametap_ctrl #(
             reads_nx    = '0;
             reads_up_nx = '0;
         end
-        if (st_nx == S_KMEAS && part_nx != part) begin
+        if (st_nx == S_KMEAS && (phase_nx != phase || meas_nx != meas)) begin
             reads_nx    = '0;
             reads_up_nx = '0;
         end
@@ -707,15 +773,12 @@ module ametap_ctrl #(
             c_nx          = '0;
             t_nx          = '0;
         end
-        if (st_nx == S_TRACK && (st == S_SEARCH || st == S_CHECK)) begin
+        if (st_nx == S_TRACK && (st == S_SEARCH || st == S_CHECK || st == S_KMEAS)) begin
+            // a measurement after a walk waits for a balance of its own
             hist_nx       = '0;
             hist_len_nx   = '0;
             same_run_nx   = '0;
             end_pushes_nx = '0;
-        end
-        if (st_nx == S_TRACK && st == S_KMEAS) begin
-            end_pushes_nx = '0;
-            part_nx       = P_BAL1;
         end
         if (st_nx == S_SEARCH || st_nx == S_CHECK) lock_nx = 1'b0;
 
@@ -758,7 +821,7 @@ module ametap_ctrl #(
             unit_t        <= '0;
             k             <= K_RESET;
             k_valid       <= 1'b0;
-            k_tried       <= 1'b0;
+            k_retries     <= '0;
             t_up          <= T_HAND;
             t_dn          <= T_HAND;
             wait_count    <= '0;
@@ -769,16 +832,25 @@ module ametap_ctrl #(
             hist_len      <= '0;
             same_run      <= '0;
             end_pushes    <= '0;
-            part          <= P_BAL1;
+            meas          <= M_K;
+            phase         <= '0;
             k_raise       <= 1'b0;
             walk_up       <= 1'b0;
             walk_first    <= 1'b0;
             walk_pos      <= '0;
-            rev_count     <= '0;
-            rev_sum       <= '0;
-            first_sum     <= '0;
+            dec_count     <= '0;
+            bal_sum       <= '0;
+            acc_mean      <= '0;
+            acc_diff      <= '0;
             next_unit     <= '0;
-            walk_steps    <= '0;
+            k_done        <= 1'b0;
+            up_done       <= 1'b0;
+            dn_done       <= 1'b0;
+            up_tries      <= '0;
+            dn_tries      <= '0;
+            hand_watch    <= 1'b0;
+            hand_up       <= 1'b0;
+            hand_run      <= '0;
             read_tag      <= '0;
             words_changed <= 1'b0;
             trim_applied  <= '0;
@@ -810,7 +882,7 @@ module ametap_ctrl #(
             unit_t        <= unit_t_nx;
             k             <= k_nx;
             k_valid       <= k_valid_nx;
-            k_tried       <= k_tried_nx;
+            k_retries     <= k_retries_nx;
             t_up          <= t_up_nx;
             t_dn          <= t_dn_nx;
             wait_count    <= wait_count_nx;
@@ -821,16 +893,25 @@ module ametap_ctrl #(
             hist_len      <= hist_len_nx;
             same_run      <= same_run_nx;
             end_pushes    <= end_pushes_nx;
-            part          <= part_nx;
+            meas          <= meas_nx;
+            phase         <= phase_nx;
             k_raise       <= k_raise_nx;
             walk_up       <= walk_up_nx;
             walk_first    <= walk_first_nx;
             walk_pos      <= walk_pos_nx;
-            rev_count     <= rev_count_nx;
-            rev_sum       <= rev_sum_nx;
-            first_sum     <= first_sum_nx;
+            dec_count     <= dec_count_nx;
+            bal_sum       <= bal_sum_nx;
+            acc_mean      <= acc_mean_nx;
+            acc_diff      <= acc_diff_nx;
             next_unit     <= next_unit_nx;
-            walk_steps    <= walk_steps_nx;
+            k_done        <= k_done_nx;
+            up_done       <= up_done_nx;
+            dn_done       <= dn_done_nx;
+            up_tries      <= up_tries_nx;
+            dn_tries      <= dn_tries_nx;
+            hand_watch    <= hand_watch_nx;
+            hand_up       <= hand_up_nx;
+            hand_run      <= hand_run_nx;
             read_tag      <= mode_tag;
             words_changed <= (unit_c_nx != unit_c) || (unit_t_nx != unit_t);
             trim_applied  <= trim_applied_nx;

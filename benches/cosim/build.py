@@ -31,12 +31,12 @@ PORTS = {
         "in": ["clk_div", "up", "rst_n", "preset"],
         "out": [n for u in range(1, 5) for n in _bits(f"c_m{u}_", 16) + _bits(f"t_m{u}_", 16)]
         + _bits("c_s", 16) + _bits("t_s", 16)
-        + ["ld", "lock", "lol", "cal_fail", "trim_sat"] + _bits("kb", 5),
+        + ["ld", "lock", "lol", "cal_fail", "trim_sat"] + _bits("kb", 5) + ["kv"] + _bits("kr", 2),
     },
     "settle_top": {
         "in": ["clk_rx", "clk_rxb", "up", "rst_n", "preset"],
         "out": ["u4", "clk_div", "lock", "lol", "cal_fail", "trim_sat", "ld", "held"]
-        + _bits("cmb", 5) + _bits("tmb", 5) + _bits("kb", 5)
+        + _bits("cmb", 5) + _bits("tmb", 5) + _bits("kb", 5) + ["kv"] + _bits("kr", 2)
         + [n for u in range(1, 5) for n in _bits(f"cm{u}b", 5) + _bits(f"tm{u}b", 5)]
         + _bits("csb", 5) + _bits("tsb", 5) + _bits("c_s", 16) + _bits("t_s", 16),
     },

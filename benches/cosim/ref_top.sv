@@ -19,12 +19,14 @@ module ref_top (
     output logic [15:0] t_m4,
     output logic [15:0] c_s,
     output logic [15:0] t_s,
-    output logic [9:0]  flags               // ld, lock, lol, cal_fail, trim_sat, K
+    output logic [12:0] flags               // ld, lock, lol, cal_fail, trim_sat, K, its flags
 );
     `include "loop_params.vh"
 
     logic       ld, lock, lol, cal_fail, trim_sat;
     logic [4:0] c_m_bin, t_m_bin, c_s_bin, t_s_bin, k_bin;
+    logic       k_valid;
+    logic [1:0] k_retries;
 
     ametap_ctrl #(.NC(16), .NF(16)) u_ctrl (
         .clk(din[3]), .rst_n(din[1]), .up(din[2]), .run(1'b1), .preset(din[0]),
@@ -33,9 +35,10 @@ module ref_top (
         .c_m3(c_m3), .t_m3(t_m3), .c_m4(c_m4), .t_m4(t_m4),
         .c_s(c_s), .t_s(t_s), .ld(ld), .lock(lock), .lol(lol), .cal_fail(cal_fail),
         .trim_sat(trim_sat), .c_m_bin(c_m_bin), .t_m_bin(t_m_bin),
-        .c_s_bin(c_s_bin), .t_s_bin(t_s_bin), .k_bin(k_bin));
+        .c_s_bin(c_s_bin), .t_s_bin(t_s_bin), .k_bin(k_bin),
+        .k_valid(k_valid), .k_retries(k_retries));
 
-    assign flags = {ld, lock, lol, cal_fail, trim_sat, k_bin};
+    assign flags = {ld, lock, lol, cal_fail, trim_sat, k_bin, k_valid, k_retries};
 
     // progress of a long run, one line a divided cycle, read by benches/loop_full.py
     always @(posedge din[3])

@@ -52,7 +52,7 @@ endmodule
 // ----------------------------------------------------------------------------
 module settle_top (
     input  logic [4:0]  din,                // clk_rx, clk_rxb, up, rst_n, preset
-    output logic [22:0] o,                  // u4, clk_div, flags, held, common code, K
+    output logic [25:0] o,                  // u4, clk_div, flags, held, common code, K
     output logic [19:0] m12,                // U1 and U2 codes
     output logic [19:0] m34,                // U3 and U4 codes
     output logic [9:0]  sb,                 // slave code
@@ -71,6 +71,8 @@ module settle_top (
     logic [15:0] c_m1, c_m2, c_m3, c_m4;
     logic [15:0] t_m1, t_m2, t_m3, t_m4;
     logic [4:0]  c_m_bin, t_m_bin, c_s_bin, t_s_bin, k_bin;
+    logic        k_valid;
+    logic [1:0]  k_retries;
     logic [4:0]  c1, t1, c2, t2, c3, t3, c4, t4;
     logic        u1, u2, u3, u4;
     logic        held;
@@ -90,7 +92,8 @@ module settle_top (
         .c_m3(c_m3), .t_m3(t_m3), .c_m4(c_m4), .t_m4(t_m4),
         .c_s(c_s), .t_s(t_s), .ld(ld), .lock(lock), .lol(lol), .cal_fail(cal_fail),
         .trim_sat(trim_sat), .c_m_bin(c_m_bin), .t_m_bin(t_m_bin),
-        .c_s_bin(c_s_bin), .t_s_bin(t_s_bin), .k_bin(k_bin));
+        .c_s_bin(c_s_bin), .t_s_bin(t_s_bin), .k_bin(k_bin),
+        .k_valid(k_valid), .k_retries(k_retries));
 
     // lock held for HELD divided cycles: the analog side stops the run there
     always_ff @(posedge clk_div or negedge rst_n)
@@ -106,7 +109,8 @@ module settle_top (
     ametap_unit_beh U3 (.a(u2),     .c(c3), .t(t3), .y(u3));
     ametap_unit_beh U4 (.a(u3),     .c(c4), .t(t4), .y(u4));
 
-    assign o   = {u4, clk_div, lock, lol, cal_fail, trim_sat, ld, held, c_m_bin, t_m_bin, k_bin};
+    assign o   = {u4, clk_div, lock, lol, cal_fail, trim_sat, ld, held, c_m_bin, t_m_bin, k_bin,
+                  k_valid, k_retries};
     assign m12 = {c1, t1, c2, t2};
     assign m34 = {c3, t3, c4, t4};
     assign sb  = {c_s_bin, t_s_bin};

@@ -19,7 +19,7 @@ set_timing_derate -late  1.05
 set async_inputs  [get_ports {rst_n up}]
 set reg_inputs    [get_ports {run preset c_init[*] t_init[*] trim[*]}]
 set code_outputs  [get_ports {c_m1[*] t_m1[*] c_m2[*] t_m2[*] c_m3[*] t_m3[*] c_m4[*] t_m4[*] c_s[*] t_s[*] ld}]
-set flag_outputs  [get_ports {lock lol cal_fail trim_sat c_m_bin[*] t_m_bin[*] c_s_bin[*] t_s_bin[*] k_bin[*]}]
+set flag_outputs  [get_ports {lock lol cal_fail trim_sat c_m_bin[*] t_m_bin[*] c_s_bin[*] t_s_bin[*] k_bin[*] k_valid k_retries[*]}]
 
 # ---- electrical
 set_driving_cell -lib_cell sg13g2_buf_4 -pin X [all_inputs]

@@ -22,6 +22,9 @@ module rtl_ctrl_tb;
     localparam real K_TRUE   = STEP / LSB;
     localparam real NOISE_PS = 1.0;
     localparam real RESP_PS  = 3000.0;
+    // The walks after lock (K and the two handover trials, five balances of 8 decisions each,
+    // each from a balance of its own) end within this many divided cycles.
+    localparam int  WALKS    = 640;
 
     logic clk = 0, rst_n = 1;
     logic run_v = 1, preset_v = 0, up_det = 0, xin = 0;
@@ -37,6 +40,8 @@ module rtl_ctrl_tb;
     logic [NF-1:0] t_m1, t_m2, t_m3, t_m4, t_s;
     logic ld, lock, lol, cal_fail, trim_sat;
     logic [4:0] c_m_bin, t_m_bin, c_s_bin, t_s_bin, k_bin;
+    logic       k_valid;
+    logic [1:0] k_retries;
 
     ametap_ctrl #(.NC(NC), .NF(NF)) dut (
         .clk(clk), .rst_n(rst_n), .up(up), .run(run), .preset(preset),
@@ -45,7 +50,8 @@ module rtl_ctrl_tb;
         .c_m3(c_m3), .t_m3(t_m3), .c_m4(c_m4), .t_m4(t_m4),
         .c_s(c_s), .t_s(t_s), .ld(ld), .lock(lock), .lol(lol), .cal_fail(cal_fail),
         .trim_sat(trim_sat), .c_m_bin(c_m_bin), .t_m_bin(t_m_bin),
-        .c_s_bin(c_s_bin), .t_s_bin(t_s_bin), .k_bin(k_bin));
+        .c_s_bin(c_s_bin), .t_s_bin(t_s_bin), .k_bin(k_bin),
+        .k_valid(k_valid), .k_retries(k_retries));
 
     int  failures = 0;
     int  n_known_checks = 0;
@@ -132,6 +138,8 @@ module rtl_ctrl_tb;
         if ($isunknown(c_s_bin)) bad = {bad, " c_s_bin"};
         if ($isunknown(t_s_bin)) bad = {bad, " t_s_bin"};
         if ($isunknown(k_bin)) bad = {bad, " k_bin"};
+        if ($isunknown(k_valid)) bad = {bad, " k_valid"};
+        if ($isunknown(k_retries)) bad = {bad, " k_retries"};
         if (bad != "") begin
             $display("FAIL %s: unknown bits in%s at %0t", where, bad, $time);
             failures++;
@@ -142,7 +150,8 @@ module rtl_ctrl_tb;
     task automatic check_reset_values(input string where);
         if ({c_m1, t_m1, c_m2, t_m2, c_m3, t_m3, c_m4, t_m4, c_s, t_s} !== '0 ||
             {ld, lock, lol, cal_fail, trim_sat} !== 5'b0 ||
-            {c_m_bin, t_m_bin, c_s_bin, t_s_bin} !== 20'b0 || k_bin !== 5'd13) begin
+            {c_m_bin, t_m_bin, c_s_bin, t_s_bin} !== 20'b0 || k_bin !== 5'd13 ||
+            {k_valid, k_retries} !== 3'b0) begin
             $display("FAIL %s: outputs not at their reset values at %0t", where, $time);
             failures++;
         end
@@ -309,17 +318,17 @@ module rtl_ctrl_tb;
 
         // 600 MHz from reset
         start_case(1666.667, 0, 0, 0, 0, 0.10);
-        repeat (220) @(posedge clk);
+        repeat (220 + WALKS) @(posedge clk);
         #2 check_locked("search_600MHz", 256, 1);
 
         // 400 MHz: the start reads late (line under T/2) and counts on to early
         start_case(2500.0, 0, 0, 0, 0, 0.35);
-        repeat (220) @(posedge clk);
+        repeat (220 + WALKS) @(posedge clk);
         #2 check_locked("late_start_400MHz", 256, 1);
 
         // 500 MHz: lock next to a handover
         start_case(2000.0, 0, 0, 0, 0, 0.50);
-        repeat (220) @(posedge clk);
+        repeat (220 + WALKS) @(posedge clk);
         #2 check_locked("search_500MHz", 256, 1);
 
         // the detector always reads early: cal_fail, codes held
@@ -342,31 +351,31 @@ module rtl_ctrl_tb;
         // preset two fine codes below lock (476 MHz): kept by the period check
         lock_code(2100.0, lc, lt);
         start_case(2100.0, 1, lc, lt - 2, 0, 0.90);
-        repeat (220) @(posedge clk);
+        repeat (220 + WALKS) @(posedge clk);
         #2;
         if (went_zero && c_m_bin == 0) fail("preset_below", "the preset was rejected");
         check_locked("preset_below", 160, 1);
 
         // preset three fine codes above lock
         start_case(2100.0, 1, lc, lt + 3, 0, 0.99);
-        repeat (220) @(posedge clk);
+        repeat (220 + WALKS) @(posedge clk);
         #2 check_locked("preset_above", 160, 1);
 
         // codes stored at 400 MHz, preset at 600 MHz: rejected, full search, lock at T
         lock_code(2500.0, lc, lt);
         start_case(1666.667, 1, lc, lt, 0, 0.01);
-        repeat (260) @(posedge clk);
+        repeat (260 + WALKS) @(posedge clk);
         #2 check_locked("preset_400MHz_at_600MHz", 256, 1);
 
         // a preset near 2T at 600 MHz: rejected, full search, lock at T
         lock_code(2.0 * 1666.667, lc, lt);
         start_case(1666.667, 1, lc, (lt >= 2) ? lt - 2 : 0, 0, 0.75);
-        repeat (260) @(posedge clk);
+        repeat (260 + WALKS) @(posedge clk);
         #2 check_locked("preset_2T", 256, 1);
 
         // hold freezes the codes; lol rises after a period step and clears when run falls
         start_case(2000.0, 0, 0, 0, 0, 0.25);
-        repeat (200) @(posedge clk);
+        repeat (200 + WALKS) @(posedge clk);
         if (!lock) fail("hold", "no lock before the hold test");
         tper = 1800.0;
         repeat (60) @(posedge clk);
@@ -386,7 +395,7 @@ module rtl_ctrl_tb;
 
         // trim written mid-lock, up then down, across a carry
         start_case(2100.0, 0, 0, 0, 0, 0.40);
-        repeat (200) @(posedge clk);
+        repeat (200 + WALKS) @(posedge clk);
         if (!lock) fail("trim", "no lock before the trim");
         begin
             real off_up, off_dn;
@@ -418,7 +427,7 @@ module rtl_ctrl_tb;
 
         // trim at the combined ends (periods outside the rate range, chosen to lock at the ends)
         start_case(1263.0, 0, 0, 0, 0, 0.80);
-        repeat (200) @(posedge clk);
+        repeat (200 + WALKS) @(posedge clk);
         if (!lock) fail("trim_ends", "no lock at the low end");
         trim_v = 5'b10000;
         repeat (30) @(posedge clk);
@@ -429,7 +438,7 @@ module rtl_ctrl_tb;
         $display("CASE trim_ends: low end, master (%0d,%0d), K %0d, slave (%0d,%0d), trim_sat %b",
                  c_m_bin, t_m_bin, k_bin, c_s_bin, t_s_bin, trim_sat);
         start_case(3736.0, 0, 0, 0, 0, 0.20);
-        repeat (220) @(posedge clk);
+        repeat (220 + WALKS) @(posedge clk);
         if (!lock) fail("trim_ends", "no lock at the high end");
         trim_v = 5'd15;
         repeat (30) @(posedge clk);
@@ -462,7 +471,7 @@ module rtl_ctrl_tb;
         // a slow period ramp through several handovers each way: every common step moves the
         // delay its own way, to within half an LSB
         start_case(1800.0, 0, 0, 0, 0, 0.55);
-        repeat (200) @(posedge clk);
+        repeat (200 + WALKS) @(posedge clk);
         if (!lock) fail("handover_ramp", "no lock before the ramp");
         lock_cyc = cyc;
         repeat (400) begin

@@ -90,6 +90,8 @@ step one unit alone when it measures K.
 | `ld` | out | 1 | toggles once each time the slave word changes |
 | `lock`, `lol`, `cal_fail`, `trim_sat` | out | 1 each | flags |
 | `c_m_bin`, `t_m_bin`, `c_s_bin`, `t_s_bin`, `k_bin` | out | 5 each | readback |
+| `k_valid` | out | 1 | K measured inside its window (7 to 12); 0 until then, and after three tries out of it |
+| `k_retries` | out | 2 | measurements of K taken again (0..2) |
 
 Registers (`run`, `trim`, `preset`, `c_init`, `t_init`) are taken only when two successive
 synchronised samples agree.
@@ -110,11 +112,16 @@ synchronised samples agree.
   two edges after it is set and the search steps every 2 cycles as planned. Each reading carries
   the mode and whether the words changed since it was taken (doc/notes/rtl-sync-latency.md).
 - **Handover.** The planned handover to (c + 1, 16 − K) and (c − 1, K) is a zero step, so an
-  error in K, or fine steps at the end of the range larger than at the lock code, move the line the
-  wrong way. After K is measured, each handover is tried on U1 and lands one code past the first
-  code that reads the other way: up to (c + 1, t_up), down to (c − 1, t_dn), a step of one to two
-  fine codes. Before the trials both targets are 8. K is the mean of eight reversal positions at
-  each balance, rounded half to even, and the K walk lowers U1 where t < 5 (the architecture says
-  4). The slave's trim carries to the same targets (doc/notes/rtl-handover-trial.md).
+  error in K, or graded fine steps, move the line the wrong way. K and each handover target are
+  measured by walks of their own, each started from a balance of tracking: five balances A B A B A
+  of single-unit steps (eight decisions summed after four to reach the balance), which give two
+  estimates of the move from state A to state B free of a linear drift; a measurement whose two
+  estimates differ by more than one step is taken again. K: A is the common code, B has U1 one
+  coarse code away. Up trial: A has U1 at (c, 16), B at (c + 1, t_up); the target becomes
+  t_up + round(1 − move), down t_dn + round(−1 − move), from first guesses 17 − K and K − 1
+  (8 before K). K is accepted within 7 to 12 and measured again at most twice (`k_valid`,
+  `k_retries`). A handover taken within two steps of a reversal and followed by three more
+  decisions its way re-measures its target. Where t < 5 the K walk lowers U1 (the architecture
+  says 4). The slave's trim carries to the same targets (doc/notes/rtl-handover-average.md).
 - **Lock before the K walk.** lock rises at the first balance, and the K walk follows with lock
   held: the walk moves master units alone, and the slave keeps the common code.
