@@ -11,6 +11,7 @@ from __future__ import annotations
 
 import math
 import os
+from dataclasses import replace
 from pathlib import Path
 
 import cocotb
@@ -391,3 +392,173 @@ async def trim_ends(dut, corner, end):
     b.write(trim=0)
     await b.cycles(48)
     assert b.rows[-1]["trim_sat"] == 0, "trim_sat stayed up at trim 0"
+
+
+# ----------------------------------------------------------------------------
+# the walks under disturbance: K and the handover targets (design review E7, F1, F2)
+# ----------------------------------------------------------------------------
+RATES = [400, 500, 600]
+WALK_PARTS = [f"{m}{p}" for m in ("k", "up", "dn") for p in ("a1", "b1", "a2", "b2", "a3")]
+S_KMEAS, MEAS = 4, {"k": 0, "up": 1, "dn": 2}
+BAL_HALF = 4               # decisions summed when a line step lands: the middle of a balance
+
+
+def internal(dut) -> tuple[int, int, int, int]:
+    """The logic's state, measurement, balance and decisions summed (white box)."""
+    return (int(dut.st.value), int(dut.meas.value), int(dut.phase.value), int(dut.dec_count.value))
+
+
+def walks_done(dut) -> bool:
+    return bool(int(dut.k_done.value) and int(dut.up_done.value) and int(dut.dn_done.value))
+
+
+def landing_lsb(table, code, up: bool) -> float:
+    """One unit's fine step at a handover's landing code, towards the code it left."""
+    c, t = code
+    return table.rise(c, t) - table.rise(c, t - 1) if up else table.rise(c, t + 1) - table.rise(c, t)
+
+
+def handover_moves(rows, table):
+    """(up, old, new, move in LSB) of every common coarse-code change: the line after less before,
+    over four units' fine step at the landing code."""
+    out = []
+    for a, b in zip(rows, rows[1:]):
+        ca, cb = common(a), common(b)
+        if ca is None or cb is None or ca[0] == cb[0]:
+            continue
+        up = cb[0] > ca[0]
+        move = (line_of(table, cb) - line_of(table, ca)) / (UNITS * landing_lsb(table, cb, up))
+        out.append((up, ca, cb, move if up else -move))
+    return out
+
+
+async def run_until(dut, b, condition, limit: int) -> bool:
+    """b.until, noting the common code each K measurement starts from (b.k_start)."""
+    for _ in range(limit):
+        st, meas, phase, _ = internal(dut)
+        if st == S_KMEAS and meas == MEAS["k"] and phase == 7:
+            b.k_start = (b.rows[-1]["c_m_bin"], b.rows[-1]["t_m_bin"])
+        if condition(b.rows[-1]):
+            return True
+        await b.cycles(1)
+    return False
+
+
+async def walk_k(dut, b, table, limit: int = 900):
+    """Run until the logic has ended its K measurement; the common code its last try started
+    from."""
+    ok = await run_until(dut, b, lambda r: int(dut.k_done.value) == 1, limit)
+    assert getattr(b, "k_start", None) is not None, "no K walk"
+    assert ok, f"the K walk did not end within {limit} divided cycles"
+    return b.k_start
+
+
+def check_k(dut, b, table, start, what: str) -> None:
+    row = b.rows[-1]
+    k_true = table.true_k(*start)
+    dut._log.info(f"{what}: K = {row['k_bin']} (valid {row['k_valid']}, retries {row['k_retries']}), "
+                  f"table {k_true:.2f} at {start}")
+    assert row["k_valid"] == 1, f"K not measured: k_bin {row['k_bin']}, retries {row['k_retries']}"
+    assert abs(row["k_bin"] - k_true) <= 1, f"K = {row['k_bin']} against {k_true:.2f} at {start}"
+
+
+async def walk_all(dut, b, limit: int = 1500) -> None:
+    ok = await b.until(lambda r: walks_done(dut) and int(dut.st.value) != S_KMEAS, limit)
+    assert ok, f"the walks did not end within {limit} divided cycles"
+
+
+async def exercise_handovers(dut, b, table, ways=("up", "dn")) -> list:
+    """Drive the period across one handover each way from the present code (the up one into
+    c + 1, the down one back into c), at 0.3 of the slowest tracking rate; returns the rows."""
+    c = b.rows[-1]["c_m_bin"]
+    c = min(max(c, 1), table.n_coarse - 2)
+    per = b.loop.period_at(b.now)
+    rate = 0.3 * slew(table) / (8 * per)
+    start = len(b.rows)
+    legs = []
+    if "up" in ways:
+        legs.append(line_of(table, (c, NF)) + 0.5 * (line_of(table, (c + 1, 12)) - line_of(table, (c, NF))))
+    if "dn" in ways:
+        legs.append(line_of(table, (c, 4)))
+    for target in legs:
+        now = b.loop.period_at(b.now)
+        b.loop.set_period(ramp(b.now, now, target, rate))
+        await b.cycles(int(abs(target - now) / (0.3 * slew(table))) + 40)
+    return b.rows[start:]
+
+
+def check_handovers(dut, rows, table, ways, what: str) -> None:
+    moves = handover_moves(rows, table)
+    dut._log.info(f"{what}: handovers " + ", ".join(f"{a}->{c} {m:+.2f}" for _, a, c, m in moves))
+    for way in ways:
+        assert any(u == (way == "up") for u, _, _, _ in moves), f"no handover {way}"
+    bad = [(a, c, round(m, 2)) for _, a, c, m in moves if not 0.5 <= m <= 1.5]
+    assert not bad, f"handovers outside 0.5 to 1.5 LSB the commanded way: {bad[:4]}"
+
+
+@cocotb.test()
+@cocotb.parametrize(corner=CORNERS, mhz=RATES)
+async def ramp_mid_walk(dut, corner, mhz):
+    """The period ramps by 1 ps a divided cycle from the middle of the K walk until the walks
+    end: K within 1 of the table's local ratio, and every handover on the measured targets
+    moves 0.5 to 1.5 LSB the commanded way."""
+    table, params = corner_data(corner)
+    period = 1e6 / mhz
+    b = await open_bench(dut, table, params, period, seed=101 + mhz)
+    await b.reset()
+    assert await run_until(dut, b, lambda r: r["lock"] == 1, LOCK_LIMIT), "no lock"
+    ok = await run_until(dut, b, lambda r: internal(dut)[:3] == (S_KMEAS, MEAS["k"], 2), 200)
+    assert ok, "the K walk did not reach its middle balance"
+    b.loop.set_period(ramp(b.now, period, 2 * period, 1.0 / (8 * period)))
+    k_start = await walk_k(dut, b, table)
+    check_k(dut, b, table, k_start, f"{corner} {mhz} MHz ramp")
+    await walk_all(dut, b)
+    b.loop.set_period(b.loop.period_at(b.now))
+    rows = await exercise_handovers(dut, b, table)
+    check_handovers(dut, rows, table, ("up", "dn"), f"{corner} {mhz} MHz ramp")
+
+
+@cocotb.test()
+@cocotb.parametrize(corner=CORNERS, mhz=RATES, part=WALK_PARTS)
+async def line_step(dut, corner, mhz, part):
+    """A line-delay step of 1 % in the middle of one balance of the walk (+1 % or -1 %, by
+    rate and part): K within 1 of the table's local ratio; a step in a trial, its handover
+    0.5 to 1.5 LSB the commanded way."""
+    table, params = corner_data(corner)
+    period = 1e6 / mhz
+    index = WALK_PARTS.index(part)
+    scale = 1.01 if (index + RATES.index(mhz)) % 2 == 0 else 0.99
+    meas = MEAS[part[:-2]]
+    phase = {"a1": 0, "b1": 1, "a2": 2, "b2": 3, "a3": 4}[part[-2:]]
+    b = await open_bench(dut, table, params, period, seed=211 + 7 * index + mhz)
+    await b.reset()
+    assert await run_until(dut, b, lambda r: r["lock"] == 1, LOCK_LIMIT), "no lock"
+    hit = lambda r: internal(dut) == (S_KMEAS, meas, phase, BAL_HALF)
+    ok = await run_until(dut, b, hit, 1200)
+    assert ok, f"the walk never reached the middle of {part}"
+    b.loop.set_scale(scale)
+    if meas == MEAS["k"]:
+        k_start = await walk_k(dut, b, table)
+        check_k(dut, b, table, k_start, f"{corner} {mhz} MHz step {scale:.2f} in {part}")
+        return
+    await walk_all(dut, b)
+    way = part[:-2]
+    rows = await exercise_handovers(dut, b, table, ways=(way,))
+    check_handovers(dut, rows, table, (way,), f"{corner} {mhz} MHz step {scale:.2f} in {part}")
+
+
+@cocotb.test()
+@cocotb.parametrize(corner=CORNERS, mhz=RATES)
+async def detector_band(dut, corner, mhz):
+    """The detector's band at 8 ps: K within 1 of the table's local ratio, and a handover each
+    way 0.5 to 1.5 LSB the commanded way."""
+    table, params = corner_data(corner)
+    params = replace(params, band_ps=8.0)
+    b = await open_bench(dut, table, params, 1e6 / mhz, seed=307 + mhz)
+    await b.reset()
+    assert await run_until(dut, b, lambda r: r["lock"] == 1, LOCK_LIMIT), "no lock"
+    k_start = await walk_k(dut, b, table)
+    check_k(dut, b, table, k_start, f"{corner} {mhz} MHz band 8 ps")
+    await walk_all(dut, b)
+    rows = await exercise_handovers(dut, b, table)
+    check_handovers(dut, rows, table, ("up", "dn"), f"{corner} {mhz} MHz band 8 ps")
