@@ -469,7 +469,8 @@ async def walk_all(dut, b, limit: int = 1500) -> None:
 
 async def exercise_handovers(dut, b, table, ways=("up", "dn")) -> list:
     """Drive the period across one handover each way from the present code (the up one into
-    c + 1, the down one back into c), at 0.3 of the slowest tracking rate; returns the rows."""
+    c + 1, the down one back into c; a down one alone into c - 1), at 0.3 of the slowest
+    tracking rate; returns the rows."""
     c = b.rows[-1]["c_m_bin"]
     c = min(max(c, 1), table.n_coarse - 2)
     per = b.loop.period_at(b.now)
@@ -478,8 +479,10 @@ async def exercise_handovers(dut, b, table, ways=("up", "dn")) -> list:
     legs = []
     if "up" in ways:
         legs.append(line_of(table, (c, NF)) + 0.5 * (line_of(table, (c + 1, 12)) - line_of(table, (c, NF))))
-    if "dn" in ways:
-        legs.append(line_of(table, (c, 4)))
+    if "dn" in ways and "up" in ways:
+        legs.append(line_of(table, (c, 4)))             # back from c + 1
+    elif "dn" in ways:
+        legs.append(line_of(table, (c, 0)) - 0.5 * (line_of(table, (c, 0)) - line_of(table, (c - 1, 4))))
     for target in legs:
         now = b.loop.period_at(b.now)
         b.loop.set_period(ramp(b.now, now, target, rate))
