@@ -5,7 +5,9 @@
 """The edge model's parameters at one corner, each from a bench run here and now.
 
     table         d_rise(c, t), d_fall(c, t) on the model's grid    unit bench (delay_table)
-    offset_ps     s0, the detector's nominal balance skew           pd bench, offset_ps
+    offset_ps     s0(8), the detector's balance skew with the loop's   pd bench, loop_offset_t0_ps
+                  edges at U4's fine code 8: (s0(0) + s0(16)) / 2            and loop_offset_t16_ps
+    offset_slope_ps  (s0(16) - s0(0)) / 16, per fine code of U4
     band_ps       b = 2 s_r, s_r the skew either side of the        pd bench, resolve test
                   balance at which the bench proves the decision
     resolve_ps    later edge to up settled                          pd bench, resolve_ps
@@ -14,8 +16,11 @@
     obuf_pair_ps  clk90 buffer less clk0 buffer                     0: identical buffers, drivers
                                                                     and loads in the schematic
 
-The offset is the nominal one, as in the transistor loop the model is compared with; the pd
-bench's seeded mismatch samples are not run here (benches/pd.py gives their sigma, 24 seeds).
+The offset is the nominal one, as in the transistor loop the model is compared with, taken with
+PD.ck from the receiver's driver and PD.d from a unit at (4, 0) and (4, 16) through U4's wire: the
+fine stage sets PD.d's edge, so the balance moves with U4's fine code where the pd bench's own
+symmetric drivers give none. The pd bench's seeded mismatch samples are not run here
+(benches/pd.py gives their sigma, 24 seeds).
 """
 from __future__ import annotations
 
@@ -85,10 +90,12 @@ def unit_table(folder: Path, n_coarse: int) -> model.Table:
 
 
 def detector(folder: Path, corner: str) -> dict:
-    fig, out, rc = run_bench("pd.py", folder, ["offset_ps", "resolve_ps"], corner,
-                             args=("--samples", str(PD_SAMPLES)))
+    fig, out, rc = run_bench("pd.py", folder, ["loop_offset_t0_ps", "loop_offset_t16_ps", "resolve_ps"],
+                             corner, args=("--samples", str(PD_SAMPLES), "--loop-edges"))
     skew = fig.get("resolve_skew_ps", RESOLVE_SKEW_PS)
-    return dict(offset_ps=fig["offset_ps"], resolve_ps=fig["resolve_ps"], band_ps=2 * skew,
+    s0, s16 = fig["loop_offset_t0_ps"], fig["loop_offset_t16_ps"]
+    return dict(offset_ps=(s0 + s16) / 2, offset_slope_ps=(s16 - s0) / 16,
+                resolve_ps=fig["resolve_ps"], band_ps=2 * skew,
                 offset_sigma_ps=fig.get("offset_sigma_ps"), exit=rc,
                 budget_ok=fig.get("budget_ok"))
 
@@ -113,12 +120,13 @@ def fit(corner: str, folder: Path) -> tuple[model.Table, model.Params, dict]:
     dv = divider(folder / "div8", corner)
     t3 = time.time()
     params = model.Params(
-        offset_ps=pd["offset_ps"], band_ps=pd["band_ps"], resolve_ps=pd["resolve_ps"],
+        offset_ps=pd["offset_ps"], offset_slope_ps=pd["offset_slope_ps"],
+        band_ps=pd["band_ps"], resolve_ps=pd["resolve_ps"],
         cq_ps=dv["cq_ps"], logic_cq_ps=model.LOGIC_CQ_PS[corner], obuf_pair_ps=0.0,
         corner=corner, offset_source="nominal",
         origin=dict(table="unit bench delay_table on the model's grid",
                     detector=f"pd bench (exit {pd['exit']}, budget_ok {pd['budget_ok']}), "
-                             f"nominal, no mismatch samples",
+                             f"nominal, the loop's edges at U4's fine codes 0 and 16, no mismatch samples",
                     divider=f"div8 bench (exit {dv['exit']})",
                     logic_cq="kit Liberty, sg13g2_dfrbp_1 CLK to Q",
                     obuf_pair="identical buffers, drivers and loads in the schematic"))
@@ -142,7 +150,7 @@ def cpu_minutes() -> float:
 # The duty, ripple, spread and logic benches read the committed tables; a fit of this run
 # that moved further than this from them fails the model bench.
 CASES_TOL_PS = 0.5
-PARAMS_PS = ("offset_ps", "band_ps", "resolve_ps", "cq_ps", "logic_cq_ps", "obuf_pair_ps")
+PARAMS_PS = ("offset_ps", "offset_slope_ps", "band_ps", "resolve_ps", "cq_ps", "logic_cq_ps", "obuf_pair_ps")
 
 
 def read_cases(corner: str) -> tuple[model.Table, model.Params]:

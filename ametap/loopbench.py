@@ -17,13 +17,14 @@ from a short run of that stage alone at this corner, lag_0 the lag's expected me
 and printed, and the settling run's line is the table's plus lag - lag_0.
 
 Reference run. The whole analog top on transistors, codes held from sources: the master and the
-slave at the start code, then at the dither's lower code, then at its upper code, each long enough
-to judge, and last at the code where the settling run's correction turned back when that is no
-dither code; the slave's word enters through the retimer after a toggle of ld. It shows the count of
-every edge, the detector's sign at each code against the measured master phase
+slave at the start code, at each code the settling run's dither visits, and at the code where its
+correction turned back when that is no dither code; the slave's word enters through the retimer
+after a toggle of ld. Where the transistors put the dither a code off the settling run's, a second
+run holds that neighbour. It shows the count of every edge, the detector's majority reading at
+each code beside the measured master phase
     phi = t(U4) - t(ref) - T,
-the 90 degree edge clk90 - clk0 - T/4 at each code, and the power over whole divided cycles at the
-dither codes.
+the 90 degree edge clk90 - clk0 - T/4 at each code, and the power over a whole divided cycle at
+each code the dither can visit.
 """
 from __future__ import annotations
 
@@ -58,9 +59,11 @@ OBUF_LOAD_FF = 8 * 2.970
 
 # ---- reference run ---------------------------------------------------------------------------
 REF_T0_NS = 1.0                 # first rising edge of the source
-REF_SEGMENTS = (3, 5, 8, 8)     # reference cycles: start-up, start code, lower code, upper code
-REF_TURN = 6                    # reference cycles at the turning code, when it is no dither code
-SIGN_BAND_PS = 4.0              # detector readings within this of balance are not judged
+REF_STARTUP = 3                 # reference cycles before the first held code is judged
+# reference cycles each held code is kept: a dither code, a visited code and a neighbour carry a
+# whole divided cycle for the power; the start and the turn need only their readings
+REF_HOLD = {"start": 5, "lower": 8, "upper": 8, "turn": 6, "visit": 8, "neighbour": 8}
+POWER_HELD = ("lower", "upper", "visit", "neighbour")
 
 # ---- settling run ----------------------------------------------------------------------------
 SETTLE_T0_NS = 1.0
@@ -175,25 +178,26 @@ def _word_sources(word: str, codes: list[tuple[int, int]], times_ns: list[float]
 # =============================================================================
 # reference run
 # =============================================================================
-def ref_segments(turn: bool) -> tuple[int, ...]:
-    return REF_SEGMENTS + ((REF_TURN,) if turn else ())
+def hold_kind(name: str) -> str:
+    return name.rstrip("0123456789")
 
 
-def ref_times(period_ns: float, turn: bool = False) -> dict:
-    """Boundaries of the reference run's segments, ns: codes step while the reference is low."""
-    edges = np.cumsum((0,) + ref_segments(turn))
-    at = [REF_T0_NS + (e + 0.55) * period_ns for e in edges]
-    names = ("start", "lower", "upper", "turn")[:len(edges) - 2]
-    out = dict(zip(names, at[1:]))
+def ref_times(period_ns: float, names: list[str]) -> dict:
+    """Times at which each held code steps in, ns (codes step while the reference is low), and
+    the run's stop; the first code is also held through the start-up."""
+    cycles = [REF_STARTUP] + [REF_HOLD[hold_kind(n)] for n in names]
+    edges = np.cumsum([0] + cycles)
+    out = {n: REF_T0_NS + (e + 0.55) * period_ns for n, e in zip(names, edges[1:])}
     out["stop"] = REF_T0_NS + edges[-1] * period_ns + 0.6 * period_ns
     return out
 
 
-def ref_deck(start, lower, upper, period_ns: float, turn=None) -> str:
+def ref_deck(held: list[tuple[str, tuple[int, int]]], period_ns: float) -> str:
     per = period_ns * 1000.0
-    tm = ref_times(period_ns, turn is not None)
-    codes = [start, start, lower, upper] + ([turn] if turn is not None else [])
-    times = [0.0] + [tm[n] for n in ("start", "lower", "upper", "turn") if n in tm]
+    names = [n for n, _ in held]
+    tm = ref_times(period_ns, names)
+    codes = [held[0][1]] + [code for _, code in held]
+    times = [0.0] + [tm[n] for n in names]
     ports = subckt_ports("ametap_analog")
     lines = ["* ametap loop, reference run: the analog top on transistors, codes held",
              spice.header(), spice.netlist(),
@@ -225,21 +229,23 @@ def ref_deck(start, lower, upper, period_ns: float, turn=None) -> str:
     return "\n".join(lines)
 
 
-def ref_run(start, lower, upper, period_ns: float, vdd: float, folder: Path, turn=None) -> dict:
-    """The reference run at its held codes; its figures (see the module's equations)."""
+def ref_run(held: list[tuple[str, tuple[int, int]]], period_ns: float, vdd: float, folder: Path,
+            early: dict) -> dict:
+    """The reference run at its held codes (name, code) in order; early[name] is the side the
+    code must read on. Its figures: see the module's equations."""
     wall = time.time()
-    spice.run(ref_deck(start, lower, upper, period_ns, turn), folder, timeout=3 * 3600)
-    res = ref_figures(folder, period_ns, vdd, turn is not None)
+    spice.run(ref_deck(held, period_ns), folder, timeout=3 * 3600)
+    res = ref_figures(folder, period_ns, vdd, [n for n, _ in held], early)
     res["ref_minutes"] = (time.time() - wall) / 60.0
     return res
 
 
-def ref_figures(folder: Path, period_ns: float, vdd: float, turn: bool = False) -> dict:
+def ref_figures(folder: Path, period_ns: float, vdd: float, names: list[str], early: dict) -> dict:
     """The reference run's figures, read from its folder."""
     t, v = read_wrdata(folder / "ref.txt")
     t = t * 1e9
     per, half = period_ns, vdd / 2
-    tm = ref_times(period_ns, turn)
+    tm = ref_times(period_ns, names)
     for name in ("v(xtop.rx_pdck)", "v(xtop.m4)", "v(clk0)", "v(clk90)", "v(clk_div)", "v(up)", "i(vdd)"):
         if name not in v:
             raise spice.SimError(f"reference run: {name} not written")
@@ -249,21 +255,22 @@ def ref_figures(folder: Path, period_ns: float, vdd: float, turn: bool = False) 
     c90 = crossings(t, v["v(clk90)"], half)
     div = crossings(t, v["v(clk_div)"], half)
     res = {}
-    res["count"] = loopcheck.count_check(ref, u4, c0, c90, div, per, REF_T0_NS + REF_SEGMENTS[0] * per, t[-1])
+    res["count"] = loopcheck.count_check(ref, u4, c0, c90, div, per, REF_T0_NS + REF_STARTUP * per, t[-1])
 
     # phase and sign at each held code: the read before reference edge k is the decision on edge
     # k - 1; the first two decisions after a step may see a disturbed edge and are not judged.
-    held = [n for n in ("start", "lower", "upper", "turn") if n in tm]
-    ends = [tm[n] - per for n in held[1:]] + [t[-1] - 1.6 * per]
-    windows = {n: (tm[n] + 1.5 * per, b) for n, b in zip(held, ends)}
+    ends = [tm[n] - per for n in names[1:]] + [t[-1] - 1.6 * per]
+    windows = {n: (tm[n] + 1.5 * per, b) for n, b in zip(names, ends)}
     for name, (a, b) in windows.items():
         phase = loopcheck.master_phase(ref, u4, per, a, b)
         reads = [level_at(t, v["v(up)"], r - 0.05) for r in ref if a + per < r < b + per]
         res[f"phase_{name}_ps"] = float(np.mean(phase))
-        # the start and lower codes lie below the balance, the upper code and the turn above it
-        res[f"sign_{name}"] = loopcheck.sign_check(reads, phase, vdd, name in ("start", "lower"), SIGN_BAND_PS)
-    # the 90 degree edge once the slave's word has loaded (three slave edges after its toggle)
-    for name in ("lower", "upper"):
+        res[f"sign_{name}"] = loopcheck.sign_check(reads, phase, vdd, early[name])
+    # the 90 degree edge once the slave's word has loaded (three slave edges after its toggle), and
+    # the analog supply's power over a whole divided cycle, at each code the dither can visit
+    for name in names:
+        if hold_kind(name) not in POWER_HELD:
+            continue
         a, b = windows[name]
         e = [(c90[(c90 > z)][0] - z) * 1000.0 - per * 250.0 for z in c0
              if a + 1.5 * per < z < b and np.any(c90 > z)]
@@ -271,12 +278,10 @@ def ref_figures(folder: Path, period_ns: float, vdd: float, turn: bool = False) 
             raise spice.SimError(f"reference run: too few settled 90 degree edges at the {name} code")
         res[f"err90_{name}_ps"] = float(np.mean(e))
         res[f"err90_{name}_spread_ps"] = float(np.ptp(e))
-    # power of the analog supply over whole divided cycles at each dither code
-    for name in ("lower", "upper"):
         a = tm[name] - 0.55 * per
         m = (t >= a) & (t <= a + 8 * per)
         if t[m][-1] - t[m][0] < 7.99 * per:
-            raise spice.SimError("reference run: no whole divided cycle at a dither code")
+            raise spice.SimError(f"reference run: no whole divided cycle at the {name} code")
         res[f"power_{name}_mw"] = float(np.trapezoid(-v["i(vdd)"][m], t[m]) / (t[m][-1] - t[m][0]) * vdd * 1e3)
     return res
 
@@ -354,7 +359,8 @@ def stage_delay(corner, vdd: float, folder: Path, code: tuple[int, int]) -> dict
             "fall_ps": v["tf"] * 1e12 - 3000 - ramp["fall"] / 2}
 
 
-def settle_deck(vvp: Path, period_ns: float, vdd: float, cycles: int, stage: dict) -> str:
+def settle_deck(vvp: Path, period_ns: float, vdd: float, cycles: int, stage: dict,
+                preset: bool = True) -> str:
     build = _cosim_build()
     per = period_ns * 1000.0
     stop = SETTLE_RELEASE_NS + cycles * 8 * period_ns
@@ -379,7 +385,7 @@ def settle_deck(vvp: Path, period_ns: float, vdd: float, cycles: int, stage: dic
              top_wire("Cwm4", "pd_d") + "   $ U4 to PD.d, as in the analog top",
              "Cl_up up 0 3f",
              f"Vrst rst_a 0 pwl(0 0 {SETTLE_RELEASE_NS}n 0 {SETTLE_RELEASE_NS + 0.05}n {{vdd}})",
-             "Vpre pre_a 0 {vdd}",
+             f"Vpre pre_a 0 {'{vdd}' if preset else 0}",
              "aadc [rx_u1 rx_ckb up rst_a pre_a] [d_clk_rx d_clk_rxb d_up d_rst_n d_preset] abr",
              f".model abr adc_bridge(in_low={vdd / 2} in_high={vdd / 2} rise_delay=1e-12 fall_delay=1e-12)",
              build.dcosim_lines("settle_top", vvp),
@@ -400,10 +406,10 @@ def settle_deck(vvp: Path, period_ns: float, vdd: float, cycles: int, stage: dic
     return "\n".join(lines)
 
 
-def settle_run(delay, preset: tuple[int, int], div_cq_ps: float, period_ns: float,
+def settle_run(delay, preset, div_cq_ps: float, period_ns: float,
                vdd: float, corner, folder: Path, cycles: int, code: tuple[int, int]) -> dict:
-    """The settling run from a preset; lock, the code history and the measured lags. The output
-    stage's edge is a unit's at code, one near the dither."""
+    """The settling run from a preset (c, t), or from reset (None); lock, the code history and the
+    measured lags. The output stage's edge is a unit's at code, one near the dither."""
     build = _cosim_build()
     folder.mkdir(parents=True, exist_ok=True)
     stage = stage_delay(corner, vdd, folder / "stage", code)
@@ -418,11 +424,12 @@ def settle_run(delay, preset: tuple[int, int], div_cq_ps: float, period_ns: floa
         f"localparam real DIV_CQ_PS = {div_cq_ps:.3f};\n")
     (folder / "loop_params.vh").write_text(
         "// generated by ametap/loopbench.py: the settling run's preset\n"
-        f"localparam int C_INIT = {preset[0]};\nlocalparam int T_INIT = {preset[1]};\n"
+        f"localparam int C_INIT = {preset[0] if preset else 0};\n"
+        f"localparam int T_INIT = {preset[1] if preset else 0};\n"
         f"localparam int HELD = {SETTLE_HELD + 1};\n")
     vvp = build.build("settle_top", folder, folder)
     wall = time.time()
-    spice.run(settle_deck(vvp, period_ns, vdd, cycles, stage), folder, timeout=3 * 3600, known=[COSIM_REVERSAL])
+    spice.run(settle_deck(vvp, period_ns, vdd, cycles, stage, preset is not None), folder, timeout=3 * 3600, known=[COSIM_REVERSAL])
     res = settle_figures(folder, delay, vdd, period_ns)
     res.update({"settle_minutes": (time.time() - wall) / 60.0},
                **{f"stage_{k}": x for k, x in stage.items()})

@@ -11,10 +11,19 @@ missing a signal or too short raises CheckError, so that a check that can't run 
             every clk0 edge e has exactly one clk90 edge in (e, e + T/2], with
             |clk90 - clk0 - T/4| < T/4; the divided clock is counted over two or more whole
             cycles, each holding exactly 8 reference edges.
-    sign:   at a held code the detector's reading agrees with the measured master phase
-            phi = t(U4) - t(ref) - T (up = 1 exactly when phi < 0).
+    sign:   at a held code the majority of the detector's readings says on which side of its
+            balance the line lies (up = 1, early); every reading is at a rail, and a tie decides
+            nothing. The measured master phase phi = t(U4) - t(ref) - T is printed beside it.
+    pair:   the transistors' dither is the settling run's when its lower code reads early and its
+            upper code late; both late puts it one step of the logic lower, both early one higher.
     dither: the two codes the settled loop visits most, adjacent by one step of the logic
-            ((c, t)-(c, t+1), or a handover pair), ordered by the line's delay.
+            ((c, t)-(c, t+1), or a handover pair), ordered by the line's delay; each code the
+            dither visits weighs by its share of the divided cycles, the last visit (cut by the
+            window's end) left out.
+    start:  two fine codes short of the model's lower dither code on its own coarse code, or
+            from reset where that code's fine code is under 2; the settled pair must be the
+            model's, or its handover twin (the pair on the next coarse code whose delays bracket
+            the same point of the line).
 """
 from __future__ import annotations
 
@@ -64,9 +73,9 @@ def dither_pair(codes: list[tuple[int, int]], k: int, delay) -> dict:
             "others": rest, "histogram": dict(counts)}
 
 
-def dwell_weight(codes: list[tuple[int, int]], lower, upper) -> float:
-    """Share of the dither spent at the lower code: the mean dwell of a whole visit to it over the
-    sum of both codes' mean dwells. The window's last visit, cut by its end, is left out."""
+def dwell_shares(codes: list[tuple[int, int]]) -> dict:
+    """Each code's share of the dither's divided cycles; the window's last visit, cut by its end,
+    is left out."""
     runs = []
     for code in codes:
         if runs and runs[-1][0] == code:
@@ -74,13 +83,75 @@ def dwell_weight(codes: list[tuple[int, int]], lower, upper) -> float:
         else:
             runs.append([code, 1])
     whole = runs[:-1]
-    dwell = {}
-    for code in (lower, upper):
-        visits = [n for c, n in whole if c == code]
-        if not visits:
-            raise CheckError(f"no whole visit to the dither code {code} in {codes}")
-        dwell[code] = sum(visits) / len(visits)
-    return dwell[lower] / (dwell[lower] + dwell[upper])
+    if len({c for c, _ in whole}) < 2:
+        raise CheckError(f"fewer than two codes with a whole visit in {codes}")
+    total = sum(n for _, n in whole)
+    shares: dict = {}
+    for code, n in whole:
+        shares[code] = shares.get(code, 0.0) + n / total
+    return shares
+
+
+# ---- start and pair -------------------------------------------------------------------------
+def settle_start(lower: tuple[int, int]):
+    """The settling run's preset, two fine codes short of the model's lower dither code on the
+    same coarse code; None (a run from reset) where the fine code is under 2."""
+    c, t = lower
+    return (c, t - 2) if t >= 2 else None
+
+
+def same_pair(settled, model_pair, delay) -> bool:
+    """The settled pair is the model's, or its handover twin: both codes on one neighbouring
+    coarse code, the middle of their delays within half the model pair's step of its middle."""
+    s, m = tuple(map(tuple, settled)), tuple(map(tuple, model_pair))
+    if set(s) == set(m):
+        return True
+    cs, cm = {x[0] for x in s}, {x[0] for x in m}
+    if len(cs) != 1 or len(cm) != 1 or abs(cs.pop() - cm.pop()) != 1:
+        return False
+    mid = lambda pair: sum(delay(x) for x in pair) / 2  # noqa: E731
+    step = abs(delay(m[1]) - delay(m[0]))
+    return abs(mid(s) - mid(m)) <= step / 2
+
+
+def step_code(code: tuple[int, int], direction: int, delay, n_coarse: int = 16):
+    """One step of the logic from code: a fine step, or at a fine end the code of the next coarse
+    code whose delay lies nearest one fine step on (the handover's aim)."""
+    c, t = code
+    if 0 <= t + direction <= NF:
+        return (c, t + direction)
+    c2 = c + direction
+    if not 0 <= c2 < n_coarse:
+        raise CheckError(f"no code one step {'above' if direction > 0 else 'below'} {code}")
+    lsb = (delay((c, NF)) - delay((c, 0))) / NF
+    want = delay(code) + direction * lsb
+    return min(((c2, k) for k in range(NF + 1)), key=lambda x: abs(delay(x) - want))
+
+
+def pair_shift(lower_early: bool, upper_early: bool) -> int:
+    """Where the transistors put the dither against the settling run's pair: 0 the same pair,
+    -1 one step lower (both codes read late), +1 one step higher (both read early)."""
+    if lower_early and not upper_early:
+        return 0
+    if not lower_early and not upper_early:
+        return -1
+    if lower_early and upper_early:
+        return 1
+    raise CheckError("the lower code reads late and the upper code early: the line is not monotonic")
+
+
+def track_start(history: list[tuple[int, int]], delay, preset=None) -> int:
+    """Index of the first code of fine tracking in a history of common codes: after a preset, the
+    return to it from a higher coarse code (the period check's search climbs first, and a preset at
+    t = 0 lies on its path up); from reset, the first step to a shorter line (the search's flip)."""
+    for i in range(1, len(history)):
+        a, b = history[i - 1], history[i]
+        if preset is not None:
+            if b == tuple(preset) and a != b and a[0] > preset[0]:
+                return i
+        elif delay(b) < delay(a):
+            return i
+    raise CheckError(f"tracking never began: no {'return to the preset' if preset else 'flip'} in the history")
 
 
 def dither_start(history: list[tuple[int, int]], k: int) -> int:
@@ -158,13 +229,12 @@ def master_phase(ref, line, period: float, start: float, stop: float) -> np.ndar
     return np.array(out)
 
 
-def sign_check(reads: list[float], phase_ps: np.ndarray, vdd: float, early: bool,
-               band_ps: float) -> dict:
-    """The detector's readings at a held code against the measured master phase.
+def sign_check(reads: list[float], phase_ps: np.ndarray, vdd: float, early: bool) -> dict:
+    """The detector's readings at a held code: the majority decides the side of the balance.
 
-    early: whether this is the dither's lower code, where the line must not be late by more than
-    band_ps; the upper code must not be early by more than band_ps. Wherever the phase lies
-    outside the band, every reading must say which edge came first (up = 1 when phi < 0).
+    early: whether this code must lie on the early side (up = 1), as the start and the lower
+    dither code do; the upper code and the correction's turn must read late. Every reading must
+    be at a rail, and a tie decides nothing. phase_ps, the measured master phase, is reported.
     """
     if len(reads) < 2 or len(phase_ps) < 2:
         raise CheckError("too few detector readings at a held code")
@@ -174,12 +244,32 @@ def sign_check(reads: list[float], phase_ps: np.ndarray, vdd: float, early: bool
     reasons = []
     if not all(u or d for u, d in zip(ups, downs)):
         reasons.append("a detector reading between the rails")
-    if early and mean > band_ps:
-        reasons.append(f"the lower code is {mean:+.1f} ps late")
-    if not early and mean < -band_ps:
-        reasons.append(f"the upper code is {mean:+.1f} ps early")
-    if mean < -band_ps and not all(ups):
-        reasons.append(f"the line is {mean:+.1f} ps early and up reads {ups}")
-    if mean > band_ps and not all(downs):
-        reasons.append(f"the line is {mean:+.1f} ps late and up reads {ups}")
-    return {"ok": int(not reasons), "phase_ps": mean, "up": ups, "reasons": reasons}
+    n_up = sum(ups)
+    if 2 * n_up == len(ups):
+        reasons.append(f"the readings tie, {n_up} of {len(ups)} early")
+    reads_early = 2 * n_up > len(ups)
+    if reads_early != early:
+        reasons.append(f"{n_up} of {len(ups)} readings early at {mean:+.1f} ps, where the code "
+                       f"must read {'early' if early else 'late'}")
+    valid = int(all(u or d for u, d in zip(ups, downs)) and 2 * n_up != len(ups))
+    return {"ok": int(not reasons), "valid": valid, "phase_ps": mean, "up": ups,
+            "early": reads_early, "reasons": reasons}
+
+
+# ---- agreement ------------------------------------------------------------------------------
+def agreement(model: dict, loop: dict) -> dict:
+    """The model against the transistors on the correction from the start, each on its own turn.
+
+    Each side gives turn (the code at which its line first turns back), removed_ps (the phase
+    removed from the start to that code) and cycles (divided cycles from the start of tracking to
+    the turn's reversal). The figure is the worse of the two relative differences, percent."""
+    for side, x in (("model", model), ("loop", loop)):
+        missing = [k for k in ("turn", "removed_ps", "cycles") if x.get(k) is None]
+        if missing:
+            raise CheckError(f"the {side}'s correction lacks {missing}")
+    if loop["removed_ps"] == 0 or loop["cycles"] <= 0:
+        raise CheckError(f"the transistors' correction is empty: {loop}")
+    phase = abs(model["removed_ps"] - loop["removed_ps"]) / abs(loop["removed_ps"]) * 100.0
+    cycles = abs(model["cycles"] - loop["cycles"]) / loop["cycles"] * 100.0
+    return {"pct": max(phase, cycles), "phase_pct": phase, "cycles_pct": cycles,
+            "turns_alike": int(tuple(model["turn"]) == tuple(loop["turn"]))}

@@ -21,8 +21,10 @@ and reaches PD.d at x_4; the master units' scale g is 1 unless a bench steps it.
 cancels that edge, and both are lost (a swallowed pulse).
 
 Detector. It precharges while PD.ck and PD.d are both low and decides on the first rising input
-after that. With s = t_d - t_ck the skew of the two inputs' first rising edges, s0 the fitted
-offset (the pd bench's balance skew) and b the resolution band,
+after that. With s = t_d - t_ck the skew of the two inputs' first rising edges, b the resolution
+band and s0 the balance skew fitted with the loop's own edges, which moves with U4's fine code t4
+(the fine stage sets PD.d's edge, the receiver's driver PD.ck's),
+    s0(t4) = s0(8) + (ds0/dt) (t4 - 8)
     up = 1 for s < s0 - b/2,    up = 0 for s > s0 + b/2,    a seeded draw inside the band
 and the decision reaches the pin at max(t_d, t_ck) + t_res (at the first edge + t_res when the
 other edge is outside the band's window |s| <= |s0| + b/2 + 1 ps); up holds its last decision
@@ -210,12 +212,13 @@ LOGIC_CQ_PS = {"tt": 274.0, "ss": 414.0, "ff": 189.0}
 
 @dataclass(frozen=True)
 class Params:
-    offset_ps: float                # detector balance skew s0 (up = 1 below it)
+    offset_ps: float                # detector balance skew s0 at U4's fine code 8 (up = 1 below it)
     band_ps: float                  # detector resolution band b
     resolve_ps: float               # later edge to a valid decision at the pin
     cq_ps: float                    # divider: ckb edge to clk_div
     logic_cq_ps: float              # logic word: clk_div edge to the unit's code pins
     obuf_pair_ps: float = 0.0       # clk90 buffer less clk0 buffer
+    offset_slope_ps: float = 0.0    # ds0/dt: the balance against U4's fine code (its edge at PD.d)
     retime_periods: int = 3         # slave word: ld toggle to the first edge that uses it
     corner: str = ""
     offset_source: str = "nominal"  # 'nominal' or the seeded draw it came from
@@ -224,7 +227,7 @@ class Params:
     KEYS = ("offset_ps", "band_ps", "resolve_ps", "cq_ps", "logic_cq_ps")
 
     def __post_init__(self):
-        for k in self.KEYS + ("obuf_pair_ps",):
+        for k in self.KEYS + ("obuf_pair_ps", "offset_slope_ps"):
             v = getattr(self, k)
             if not isinstance(v, (int, float)) or not math.isfinite(v):
                 raise ValueError(f"parameter {k} is not a finite number: {v!r}")
@@ -275,9 +278,14 @@ class Loop:
         self.ck, self.dd, self.armed = 0, 0, True
         self.up = 0
         self.horizon = -math.inf
-        self.window = abs(params.offset_ps) + params.band_ps / 2 + 1.0
+        self.window = max(abs(self.offset_at(t)) for t in (0, NF)) + params.band_ps / 2 + 1.0
+        self.d_offset: dict = {}                         # PD.d rising edge time -> s0 of its code
         self.decisions = 0
         self.swallowed = 0
+
+    def offset_at(self, t: int) -> float:
+        """The detector's balance skew for an edge through U4 at fine code t."""
+        return self.p.offset_ps + self.p.offset_slope_ps * (t - NF / 2)
 
     # ---- reference ----
     def set_period(self, period_ps) -> None:
@@ -371,6 +379,7 @@ class Loop:
                 nxt.pop()
                 if k + 1 == UNITS:
                     self.d_log.pop()
+                    self.d_offset.pop(prev[0], None)
                 self.swallowed += 1
                 continue
             last.append((y, pol))
@@ -379,6 +388,8 @@ class Loop:
             nxt.append((y, pol))
             if k + 1 == UNITS:
                 self.d_log.append((y, pol))
+                if pol == RISE:
+                    self.d_offset[y] = self.offset_at(t)
 
     def _detector(self, limit: float, changes: list) -> None:
         ck, dd = self.ck_events, self.d_events
@@ -390,6 +401,7 @@ class Loop:
                 return
             from_ck = tc <= td
             t, pol = (ck if from_ck else dd).popleft()
+            s0_d = p.offset_ps if from_ck else self.d_offset.pop(t, p.offset_ps)
             if pol == FALL:
                 if from_ck:
                     self.ck = 0
@@ -402,7 +414,8 @@ class Loop:
                 other = dd if from_ck else ck
                 t2 = other[0][0] if other and other[0][1] == RISE else math.inf
                 s = (t2 - t) if from_ck else (t - t2)
-                lo, hi = p.offset_ps - p.band_ps / 2, p.offset_ps + p.band_ps / 2
+                s0 = self.d_offset.get(t2, p.offset_ps) if from_ck else s0_d
+                lo, hi = s0 - p.band_ps / 2, s0 + p.band_ps / 2
                 if s < lo:
                     up = 1
                 elif s > hi:
@@ -811,10 +824,10 @@ def summarise(bench: Bench, preset=None) -> dict:
                mean_line_ps=sum(r["line"] for r in settled) / len(settled),
                k_walk_cycles=(after[walk[-1]]["cycle"] - after[walk[0]]["cycle"] + 1) if walk else 0,
                k=settled[-1]["k_bin"])
-    balance = lk["period"] + bench.loop.p.offset_ps
     seen = {tuple(map(tuple, r["masters"])): r["line"] for r in settled}
-    below = [k for k, v in seen.items() if v < balance]
-    above = [k for k, v in seen.items() if v >= balance]
+    balance = {k: lk["period"] + bench.loop.offset_at(k[-1][1]) for k in seen}
+    below = [k for k, v in seen.items() if v < balance[k]]
+    above = [k for k, v in seen.items() if v >= balance[k]]
     if below and above:
         lo = max(below, key=lambda k: seen[k])
         hi = min(above, key=lambda k: seen[k])

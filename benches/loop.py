@@ -8,21 +8,26 @@ The model is the committed one (tests/cases, written by ametap/fit.py --cases); 
 the same sign-off run fits it again from the block benches at the corner and fails when the two
 part by more than 0.5 ps.
 
-    start           two fine codes short of the lower dither code the model reaches from reset
-    locked          settling run locked and held; reference run counts every edge; the detector's
-                    sign agrees with the measured phase at the start and both dither codes; the
-                    master is within 4 LSB of one period there; the two runs' phases agree
-    static_error    |sum_i w_i (clk90 - clk0 - T/4)_i| over the dither codes, weights from the
-                    settling run's dither                                   (reference run)
-    power           sum_i w_i P_i, each over a whole divided cycle             (reference run)
-    model_error     worst of |x_model - x_loop| / |x_loop| over the correction's phase removed
-                    (reference run) and its divided cycles to the dither (settling run), percent;
-                    the phase removed runs from the start to the code where the settling run first
-                    turns back, in the model on the fitted table, in the loop on transistors
+    start           two fine codes short of the lower dither code the model reaches from reset, on
+                    its coarse code, or from reset where that code's fine code is under 2
+    pair            the transistors' dither: the settling run's, or one step of the logic off it
+                    where the reference run's majority readings put the balance there
+    locked          settling run locked and held at the model's pair or its handover twin;
+                    reference run counts every edge; the start reads early, the turn late, and
+                    the transistors' pair brackets their balance; the master is within 4 LSB of
+                    one period there; the two runs' lines agree at the settling run's codes
+    static_error    sum_i s_i (clk90 - clk0 - T/4)_i over every code the dither visits, each
+                    moved to the transistors' pair, s_i its share of the dither   (reference run)
+    power           sum_i s_i P_i, each over a whole divided cycle                (reference run)
+    model_error     worse of |x_model - x_loop| / |x_loop| over the phase removed from the start to
+                    each side's own first turn and the divided cycles from the start of tracking
+                    to that turn, percent; the model on its table, the loop's phase on
+                    transistors (reference run) and its cycles from the settling run
 """
 from __future__ import annotations
 
 import argparse
+import json
 import os
 import resource
 import sys
@@ -44,29 +49,11 @@ def cpu_minutes() -> float:
     return (own.ru_utime + own.ru_stime + kids.ru_utime + kids.ru_stime) / 60.0
 
 
-def preset_of(table: model.Table, lower: tuple[int, int]) -> tuple[int, int]:
-    """Two fine codes short of the lower dither code: (c, t - 2), or the code of the coarse code
-    below whose delay is nearest two fine steps short of it."""
-    c, t = lower
-    if t >= 2:
-        return (c, t - 2)
-    if c == 0:
-        raise spice.SimError(f"no code two fine steps short of {lower}")
-    lsb = (table.rise(c, 16) - table.rise(c, 0)) / 16.0
-    want = table.rise(c, t) - 2 * lsb
-    return min(((c - 1, k) for k in range(17)), key=lambda x: abs(table.rise(*x) - want))
-
-
-def dither_window(history, units, k, start):
-    """The tracking codes from the first reversal after the return to the start code (the period
-    check's search comes first), leaving out the K walk (a unit off the common code). The reversal's
-    index is in divided cycles from the reset release, as the model counts them."""
-    # the return from above: a start at t = 0 also lies on the period check's own path up
-    track = [i for i in range(1, len(history))
-             if history[i] == start and history[i - 1] != start and history[i - 1][0] > start[0]]
-    if not track:
-        raise loopcheck.CheckError(f"the settling run never took its start code {start}")
-    first = track[0] + loopcheck.dither_start(history[track[0]:], k)
+def dither_window(history, units, k, track):
+    """The reversal that begins the dither (index in divided cycles from the reset release, as the
+    model counts them) and the tracking codes from it, leaving out the K walk (a unit off the
+    common code)."""
+    first = track + loopcheck.dither_start(history[track:], k)
     walk = [i for i, u in enumerate(units) if any(x != history[i] for x in u)]
     end = next((i for i in walk if i > first), len(history))
     return first, history[first:end]
@@ -86,103 +73,146 @@ def main() -> int:
     per_ps = PERIOD_NS * 1000.0
 
     # ---- the model from reset --------------------------------------------------------------
-    reread = {"settle": args.reread and (base / "settle" / "settle.txt").is_file(),
-              "ref": args.reread and (base / "ref" / "ref.txt").is_file()}
+    reread = {name: args.reread and (base / name / f"{name.split('_')[0]}.txt").is_file()
+              for name in ("settle", "ref", "ref_neighbour")}
     table, params = fit.read_cases(corner)
+    rise = lambda x: table.rise(*x)  # noqa: E731
     print(f"# corner {corner}, {spice.view()}; model: {table.source.removeprefix('# ')}")
     reset = model.lock_from_reset(table, params, PERIOD_NS)
     if not reset.get("dither"):
         raise spice.SimError(f"the model from reset found no dither at {corner}: {reset}")
     m_lower, m_upper = (tuple(x) for x in reset["dither"])
-    start = preset_of(table, m_lower)
-    # the settling run's codes lie on the start's coarse code: the output stage's edge is a unit's there
-    near_code = (start[0], min(start[1] + 2, model.NF))
-    step = model.phase_step(table, params, PERIOD_NS, start)
+    start = loopcheck.settle_start(m_lower)
+    step = reset if start is None else model.lock_search(table, params, per_ps, preset=start)
+    if step.get("turn_code") is None or step.get("track_cycle") is None:
+        raise spice.SimError(f"the model's correction never turned back: {step}")
+    model_side = {"turn": tuple(step["turn_code"]), "removed_ps": step["turn_removed_ps"],
+                  "cycles": step["dither_cycle"] - step["track_cycle"]}
     cycles = int(step["lock_cycles"] or reset["lock_cycles"]) + loopbench.SETTLE_HELD + SETTLE_MARGIN
     print(f"# corner {corner}: model from reset locks in {reset['lock_cycles']} divided cycles, "
-          f"dither {m_lower}/{m_upper}; start {start}; settling run of {cycles} divided cycles")
+          f"dither {m_lower}/{m_upper}; start {start or 'from reset'}; settling run of {cycles} divided cycles")
 
     # ---- settling run ---------------------------------------------------------------------
+    # the output stage's edge is a unit's at the model's lower dither code
     delay = lambda c, t: (table.rise(c, t), table.fall(c, t))  # noqa: E731
     if reread["settle"]:
         s = loopbench.settle_figures(base / "settle", delay, vdd, PERIOD_NS)
-        stage = loopbench.stage_delay(corner, vdd, base / "settle" / "stage", near_code)
+        stage = loopbench.stage_delay(corner, vdd, base / "settle" / "stage", m_lower)
         s.update(settle_minutes=float("nan"), **{f"stage_{k}": x for k, x in stage.items()})
     else:
         s = loopbench.settle_run(delay, start, params.cq_ps, PERIOD_NS, vdd, corner, base / "settle", cycles,
-                                 near_code)
-    d_start, window = dither_window(s["history"], s["units"], s["k"], start)
-    dither = loopcheck.dither_pair(window, s["k"], lambda x: table.rise(*x))
+                                 m_lower)
+    history = s["history"]
+    track = loopcheck.track_start(history, rise, start)
+    d_start, window = dither_window(history, s["units"], s["k"], track)
+    dither = loopcheck.dither_pair(window, s["k"], rise)
     lower, upper = dither["lower"], dither["upper"]
-    w_lower = loopcheck.dwell_weight(window, lower, upper)
+    shares = loopcheck.dwell_shares(window)
+    same = loopcheck.same_pair((lower, upper), (m_lower, m_upper), rise)
+    turn, first = history[d_start - 1], history[track]
     print(f"# settling run: locked {s['locked']} at {s['lock_cycles']:.1f} cycles, K {s['k']}, "
-          f"dither {dither['histogram']}, lag {s['lag_mean_ps']:+.2f} ps mean, "
+          f"tracking from {first} at cycle {track}, turn at {turn}, dither {dither['histogram']} "
+          f"({'the model pair' if same else 'NOT the model pair or its twin'} {m_lower}/{m_upper}), "
+          f"lag {s['lag_mean_ps']:+.2f} ps mean, "
           f"{s['lag_max_ps']:.2f} ps worst over {s['lag_edges']} edges, {s['cosim_reversals']} reversals; "
           f"output stage {s['stage_rise_ps']:.1f}/{s['stage_fall_ps']:.1f} ps on ramps of "
           f"{s['stage_ramp_rise_ps']:.0f}/{s['stage_ramp_fall_ps']:.0f} ps, PD.d edge "
           f"{s['stage_edge_rise_ps']:.1f}/{s['stage_edge_fall_ps']:.1f} ps against a unit's "
-          f"{s['stage_unit_rise_ps']:.1f}/{s['stage_unit_fall_ps']:.1f} at {near_code}")
+          f"{s['stage_unit_rise_ps']:.1f}/{s['stage_unit_fall_ps']:.1f} at {m_lower}")
 
     # ---- reference run on transistors -----------------------------------------------------
-    # The correction runs from the start code to the code at which the line first turns back; the
-    # reference run holds that code too when it is no dither code.
-    turn = s["history"][d_start - 1]
-    held_turn = None if turn in (lower, upper) else turn
+    # The start, each code the dither visits and the correction's turn, each judged on the side
+    # of the balance the settling run put it.
+    visits = [c for c in shares if c not in (lower, upper)]
+    held = [("start", first), ("lower", lower), ("upper", upper)]
+    held += [(f"visit{i + 1}", c) for i, c in enumerate(visits)]
+    if turn not in (lower, upper, *visits):
+        held.append(("turn", turn))
+    early = {n: rise(c) < rise(upper) for n, c in held}
+    early.update(start=True, lower=True, upper=False)
+    if "turn" in early:
+        early["turn"] = False
     if reread["ref"]:
-        r = loopbench.ref_figures(base / "ref", PERIOD_NS, vdd, held_turn is not None)
+        r = loopbench.ref_figures(base / "ref", PERIOD_NS, vdd, [n for n, _ in held], early)
         r["ref_minutes"] = float("nan")
     else:
-        r = loopbench.ref_run(start, lower, upper, PERIOD_NS, vdd, base / "ref", held_turn)
-    lsb = (table.rise(lower[0], 16) - table.rise(lower[0], 0)) / 16.0
-    near = (-4 * lsb - loopbench.SIGN_BAND_PS <= r["phase_lower_ps"] <= loopbench.SIGN_BAND_PS
-            and -loopbench.SIGN_BAND_PS <= r["phase_upper_ps"] <= 4 * lsb + loopbench.SIGN_BAND_PS)
-    # the settling run's line is the table's plus the measured d_cosim lag, less its expected part
-    settle_phase = (w_lower * table.line([lower] * 4) + (1 - w_lower) * table.line([upper] * 4)
+        r = loopbench.ref_run(held, PERIOD_NS, vdd, base / "ref", early)
+    reads = {c: r[f"sign_{n}"] for n, c in held}
+    phase = {c: r[f"phase_{n}_ps"] for n, c in held}
+    err90 = {c: r[f"err90_{n}_ps"] for n, c in held if f"err90_{n}_ps" in r}
+    power = {c: r[f"power_{n}_mw"] for n, c in held if f"power_{n}_mw" in r}
+
+    # The transistors decide the pair. Where both dither codes read on one side, the neighbour
+    # beyond them is held in a second run, and every visited code moves by the same step.
+    shift = loopcheck.pair_shift(reads[lower]["early"], reads[upper]["early"])
+    moved = {c: loopcheck.step_code(c, shift, rise, table.n_coarse) if shift else c for c in shares}
+    t_lower, t_upper = sorted({moved[lower], moved[upper]}, key=rise)
+    r2 = None
+    if shift:
+        neighbour = moved[lower] if shift < 0 else moved[upper]
+        held2 = [("neighbour", neighbour)]
+        held2 += [(f"visit{i + 1}", c) for i, c in enumerate(x for x in moved.values()
+                                                            if x not in err90 and x != neighbour)]
+        early2 = {n: rise(c) <= rise(t_lower) for n, c in held2}
+        if reread["ref_neighbour"]:
+            r2 = loopbench.ref_figures(base / "ref_neighbour", PERIOD_NS, vdd, [n for n, _ in held2], early2)
+            r2["ref_minutes"] = float("nan")
+        else:
+            r2 = loopbench.ref_run(held2, PERIOD_NS, vdd, base / "ref_neighbour", early2)
+        for n, c in held2:
+            reads[c], phase[c] = r2[f"sign_{n}"], r2[f"phase_{n}_ps"]
+            err90[c], power[c] = r2[f"err90_{n}_ps"], r2[f"power_{n}_mw"]
+    lsb = (table.rise(t_lower[0], 16) - table.rise(t_lower[0], 0)) / 16.0
+    near = -4 * lsb <= phase[t_lower] <= 4 * lsb and -4 * lsb <= phase[t_upper] <= 4 * lsb
+    # the settling run's line is the table's plus the measured d_cosim lag, less its expected part,
+    # compared with the transistors at its own two codes
+    w = shares[lower] / (shares[lower] + shares[upper])
+    settle_phase = (w * table.line([lower] * 4) + (1 - w) * table.line([upper] * 4)
                     - per_ps + s["lag_mean_ps"] - loopbench.COSIM_LAG_TABLE_PS)
-    ref_phase = w_lower * r["phase_lower_ps"] + (1 - w_lower) * r["phase_upper_ps"]
-    # within a quarter of the master's step, so that the settling run's dither codes are the
-    # transistors' own
+    ref_phase = w * phase[lower] + (1 - w) * phase[upper]
     agree = abs(settle_phase - ref_phase) <= lsb
     # The lag is bounded edge by edge (a rejected time step reaches back at most one step), and its
     # mean is compensated above, in the settling run's phase.
     lag_ok = s["lag_max_ps"] <= loopbench.COSIM_LAG_MAX_PS and s["lag_edges"] >= 20
-    signs = all(r[f"sign_{n}"]["ok"] for n in ("start", "lower", "upper", "turn") if f"sign_{n}" in r)
-    locked = int(s["locked"] == 1 and r["count"]["ok"] == 1 and signs and near and agree and lag_ok)
-    static = w_lower * r["err90_lower_ps"] + (1 - w_lower) * r["err90_upper_ps"]
-    power = w_lower * r["power_lower_mw"] + (1 - w_lower) * r["power_upper_mw"]
+    # every held code reads on its side of the transistors' pair: the start and the codes below
+    # early, the turn and the codes above late, each by a clear majority at the rails
+    wrong = [c for c in reads if not reads[c]["valid"] or reads[c]["early"] != (rise(c) <= rise(t_lower))]
+    signs = not wrong
+    count_ok = r["count"]["ok"] == 1 and (r2 is None or r2["count"]["ok"] == 1)
+    locked = int(s["locked"] == 1 and same and count_ok and signs and near and agree and lag_ok)
+    static = sum(x * err90[moved[c]] for c, x in shares.items())
+    watts = sum(x * power[moved[c]] for c, x in shares.items())
 
     # ---- model against the transistors on the phase step -----------------------------------
-    # The correction's phase error removed and the divided cycles until the dither begins. The
-    # model's phase removed is taken to the settling run's turning code: where the model turns one
-    # code earlier or later (its detector decides the code next to the balance the other way), that
-    # shows in its cycles.
-    model_turn = tuple(step["turn_code"]) if step["turn_code"] is not None else None
-    if model_turn is None:
-        raise spice.SimError("the model's correction never turned back")
-    model_removed = table.line([turn] * 4) - table.line([start] * 4)
-    removed = r["phase_" + {lower: "lower", upper: "upper"}.get(turn, "turn") + "_ps"] - r["phase_start_ps"]
-    loop_cycles = d_start
-    err_phase = abs(model_removed - removed) / abs(removed) * 100.0
-    err_cycles = abs(step["cycles"] - loop_cycles) / loop_cycles * 100.0
+    loop_side = {"turn": turn, "removed_ps": phase[turn] - phase[first], "cycles": d_start - track}
+    agreement = loopcheck.agreement(model_side, loop_side)
+    (base / "correction.json").write_text(json.dumps(
+        {"corner": corner, "view": spice.view(), "start": start, "first": first,
+         "model": model_side, "loop": loop_side}, indent=1) + "\n")
 
-    print(f"# reference run (transistors): count {r['count']['ok']} {r['count']['reasons']}; "
-          f"master phase {r['phase_start_ps']:+.1f} ps at {start}, {r['phase_lower_ps']:+.1f} at {lower}, "
-          f"{r['phase_upper_ps']:+.1f} at {upper}"
-          + (f", {r['phase_turn_ps']:+.1f} at {turn}" if held_turn else "") + "; signs "
-          + ", ".join(f"{n} {r['sign_' + n]['ok']} {r['sign_' + n]['reasons']}"
-                      for n in ("start", "lower", "upper", "turn") if f"sign_{n}" in r)
-          + f"; clk90-clk0-T/4 {r['err90_lower_ps']:+.2f} / {r['err90_upper_ps']:+.2f} ps")
+    print(f"# reference run (transistors): count {r['count']['ok']} {r['count']['reasons']}"
+          + (f", neighbour run {r2['count']['ok']} {r2['count']['reasons']}" if r2 else "") + "; "
+          + "; ".join(f"{c} {phase[c]:+.1f} ps, {sum(reads[c]['up'])} of {len(reads[c]['up'])} early"
+                      + (f", clk90-clk0-T/4 {err90[c]:+.2f} ps" if c in err90 else "")
+                      for c in sorted(phase, key=rise)))
+    print(f"# transistors' pair {t_lower}/{t_upper} (shift {shift:+d} from the settling run's), "
+          f"shares {', '.join(f'{c} {x:.2f}' for c, x in shares.items())}; "
+          + (f"read on the wrong side of that pair or undecided: {wrong}" if wrong
+             else "every held code reads on its side of that pair"))
     print(f"# settling run's line at the dither {settle_phase:+.2f} ps, reference run's {ref_phase:+.2f} ps")
-    print(f"# model: turns at {model_turn}; phase removed {model_removed:.1f} ps to {turn}, dither from "
-          f"cycle {step['cycles']}; "
-          f"transistors: {removed:.1f} ps (reference run) in {loop_cycles} cycles (settling run)")
+    print(f"# model: turns at {model_side['turn']}, {model_side['removed_ps']:.1f} ps removed in "
+          f"{model_side['cycles']} cycles from tracking; transistors: turn at {turn}, "
+          f"{loop_side['removed_ps']:.1f} ps removed (reference run) in {loop_side['cycles']} cycles "
+          f"(settling run); phase {agreement['phase_pct']:.1f} %, cycles {agreement['cycles_pct']:.1f} %")
     figures = {
         "locked": locked,
         "settle_locked": s["locked"],
         "settle_lock_cycles": s["lock_cycles"],
+        "settled_at_model_pair": int(same),
         "k": s["k"],
-        "ref_count_ok": r["count"]["ok"],
+        "ref_count_ok": int(count_ok),
         "ref_sign_ok": int(signs),
+        "pair_shift": shift,
         "master_within_4lsb": int(near),
         "runs_agree": int(agree),
         "settle_phase_ps": settle_phase,
@@ -191,15 +221,15 @@ def main() -> int:
         "cosim_lag_max_ps": s["lag_max_ps"],
         "static_error_ps": abs(static),
         "static_error_signed_ps": static,
-        "power_mw": power,
-        "model_error_pct": max(err_phase, err_cycles),
-        "model_phase_removed_ps": model_removed,
-        "model_turns_alike": int(model_turn == turn),
-        "loop_phase_removed_ps": removed,
-        "model_dither_cycles": step["cycles"],
-        "loop_dither_cycles": loop_cycles,
+        "power_mw": watts,
+        "model_error_pct": agreement["pct"],
+        "model_phase_removed_ps": model_side["removed_ps"],
+        "loop_phase_removed_ps": loop_side["removed_ps"],
+        "model_turn_cycles": model_side["cycles"],
+        "loop_turn_cycles": loop_side["cycles"],
+        "model_turns_alike": agreement["turns_alike"],
         "settle_minutes": s["settle_minutes"],
-        "ref_minutes": r["ref_minutes"],
+        "ref_minutes": r["ref_minutes"] + (r2["ref_minutes"] if r2 else 0.0),
         "cpu_minutes": cpu_minutes(),
     }
     if any(reread.values()):

@@ -227,9 +227,12 @@ def line_of_each_edge(ref, line, period: float) -> np.ndarray:
 
 
 def loopbench_start(table, lower):
-    sys.path.insert(0, str(Path(__file__).resolve().parent))
-    from loop import preset_of
-    return preset_of(table, lower)
+    """The loop bench's start: two fine codes short of the lower dither code on its coarse code."""
+    start = loopcheck.settle_start(lower)
+    if start is None:
+        raise loopcheck.CheckError(f"the dither's lower code {lower} leaves no preset two fine codes "
+                                   "short on its coarse code; this bench starts from a preset only")
+    return start
 
 
 if __name__ == "__main__":

@@ -144,6 +144,86 @@ def deck(vdd: float, mismatch: bool, check: bool, name: str) -> str:
     return "\n".join(lines) + "\n"
 
 
+# ---- the loop's own edges -------------------------------------------------------------------
+# PD.ck from the receiver's driver, PD.d from a unit at a code through U4's wire, each receiver
+# with the loads it has in the analog top: the balance moves with the fine code, whose stage
+# sets PD.d's edge, where the symmetric deck above has none.
+LOOP_START = 1.2e-9             # leaves room for the d path's lead before the first cycle
+LOOP_CODES = ((4, 0), (4, 16))  # U4 at the ends of the fine range, on a middle coarse code
+SOURCE_LOOP = """Xrs{s} src{s} pad{s} 0 rppd w=4u l=0.5u b=0
+Xpad{s} pad{s} 0 cap_cmim w=10u l=10u
+.nodeset v(pad{s})=0 v(xrs{s}.dt)=0
+Xrx{s} pad{s} u1{s} us{s} pdck{s} c0{s} ckb{s} vdd 0 ametap_rx
+"""
+# the ck side's receiver carries its loads in the analog top: U1, US, the clk0 buffer, the divider
+LOADS_CK = """Xlm u1ck nm tm vdd 0 ametap_obuf
+Xlu usck nu tu vdd 0 ametap_obuf
+Xl0 c0ck n0 t0 vdd 0 ametap_obuf
+Cl0 n0 0 23.76f
+Xld ckbck nd vdd 0 ametap_div8
+"""
+
+
+def loop_deck(vdd: float, code: tuple[int, int], name: str) -> str:
+    """The search of deck() with the loop's drivers: ck through a receiver, d through a receiver
+    and a unit at code into U4's wire; the d source leads by the measured path difference d0."""
+    c, t = code
+    bits = [1 if i < c else 0 for i in range(16)] + [1 if i < t else 0 for i in range(16)]
+    pins = [f"c{i}" for i in range(16)] + [f"t{i}" for i in range(16)]
+    start = LOOP_START
+    ck4 = [start + k * PERIOD for k in range(4)]
+    lines = [f"* pd bench {name}: the loop's edges, unit at {code}",
+             spice.header(temp=TEMP), spice.netlist(),
+             f".include {STDCELL}",
+             "Vdd vdd 0 {vdd}", "Vpd vpd 0 {vdd}",
+             f"Vck srcck 0 PWL(0 0 {start:.6e} 0)", f"Vd srcd 0 PWL(0 0 {start:.6e} 0)",
+             SOURCE_LOOP.format(s="ck"), LOADS_CK, SOURCE_LOOP.format(s="d"),
+             "Xu u1d m4 " + " ".join(pins) + " vdd 0 ametap_unit",
+             *[f"V{q} {q} 0 {'{vdd}' if b else 0}" for q, b in zip(pins, bits)],
+             "Cwm4 m4 0 4f  $ U4 to PD.d, as in the analog top",
+             "XPD pdckck m4 up vpd 0 ametap_pd",
+             "XFF q qn 0 up vdd vdd 0 sg13g2_dfrbp_1",
+             ".option chgtol=1e-15 method=trap", ".control"]
+    vh = vdd / 2
+    # the path difference at zero source skew
+    body = [alter("vck", pulse_points(ck4[:2], vdd)), alter("vd", pulse_points(ck4[:2], vdd)),
+            f"tran 10p {start + 2 * PERIOD:.6e} 0 10p",
+            f"meas tran tc0 when v(pdckck)={vh:.4f} rise=2",
+            f"meas tran td0 when v(m4)={vh:.4f} rise=2",
+            "* the search's variables live in the const plot, which every later tran plot sees",
+            "setplot const",
+            "let d0 = tran1.td0 - tran1.tc0",
+            f"let lo1 = -d0 - {SPAN:.6e}", f"let hi1 = -d0 + {SPAN:.6e}",
+            f"let lo0 = -d0 - {SPAN:.6e}", f"let hi0 = -d0 + {SPAN:.6e}", "let k = 0",
+            set_pulse("h", 0, f"{start:.6e} - d0 - {PRESET:.6e}"),
+            set_pulse("h", 2, f"{start + 2 * PERIOD:.6e} - d0 + {PRESET:.6e}"),
+            alter("vck", pulse_points(ck4, vdd)),
+            f"while k < {STEPS}",
+            "let s1 = (lo1 + hi1) / 2", "let s3 = (lo0 + hi0) / 2",
+            set_pulse("s", 1, f"{start + PERIOD:.6e} + s1"),
+            set_pulse("s", 3, f"{start + 3 * PERIOD:.6e} + s3"),
+            alter("vd", pulse_points(["h", "s", "h", "s"], vdd)),
+            f"tran 10p {start + 4 * PERIOD:.6e} 0 10p"]
+    for k in range(4):
+        body.append(f"meas tran u{k} find v(up) at={start + (k + READ) * PERIOD:.6e}")
+    for k in (1, 3):
+        body.append(f"meas tran tc{k} when v(pdckck)={vh:.4f} rise={k + 1}")
+        body.append(f"meas tran td{k} when v(m4)={vh:.4f} rise={k + 1}")
+    body += ['echo "pdstep $&k $&s1 $&s3 $&tc1 $&td1 $&tc3 $&td3 $&u0 $&u1 $&u2 $&u3"',
+             f"if u1 > {vh:.4f}", "let lo1 = s1", "else", "let hi1 = s1", "end",
+             f"if u3 > {vh:.4f}", "let lo0 = s3", "else", "let hi0 = s3", "end",
+             "let k = k + 1", "end"]
+    return "\n".join(lines + body + [".endc", ".end"]) + "\n"
+
+
+def loop_offset(vdd: float, code: tuple[int, int]) -> float:
+    """The detector's balance skew t(PD.d) - t(PD.ck) at vdd/2 with the loop's edges, s."""
+    folder = spice.workdir(f"pd_loop_{code[0]}_{code[1]}")
+    spice.run(loop_deck(vdd, code, "loop edges"), folder)
+    after1, after0 = balance(read_steps((folder / "ngspice.log").read_text()), vdd)
+    return 0.5 * (after1 + after0)
+
+
 # ----------------------------------------------------------------------------
 # Measurement
 # ----------------------------------------------------------------------------
@@ -278,6 +358,8 @@ def main() -> int:
     ap.add_argument("--samples", type=int, default=SAMPLES, help="mismatch samples, seeds 1..N")
     ap.add_argument("--temp", type=float, default=None, help="temperature, C (default: the corner's)")
     ap.add_argument("--mhz", type=float, default=500.0, help="clock rate (the loop bench's: 500)")
+    ap.add_argument("--loop-edges", action="store_true",
+                    help="also the balance with the loop's own edges, U4 at each end of the fine range")
     a = ap.parse_args()
     if a.corner and not os.environ.get("SIGNOFF_HEADER"):
         os.environ["SIGNOFF_CORNER"] = a.corner
@@ -289,8 +371,10 @@ def main() -> int:
     seeds = list(range(1, a.samples + 1))
     with ThreadPoolExecutor(2) as ex:
         jn = ex.submit(nominal, vdd)
+        jl = [ex.submit(loop_offset, vdd, code) for code in (LOOP_CODES if a.loop_edges else ())]
         offsets = list(ex.map(lambda s: sample(vdd, s), seeds))
         r = jn.result()
+        loop_offsets = [j.result() for j in jl]
     cpu = resource.getrusage(resource.RUSAGE_CHILDREN)
     if not (r["match"][LO] and r["match"][HI]):
         raise spice.SimError("the resolve cycles at the balance point +-2 ps did not toggle up")
@@ -311,6 +395,9 @@ def main() -> int:
     print(f"edge_ps = {r['edge'] * 1e12:.1f}")
     print(f"offset_ps = {r['offset'] * 1e12:.3f}")
     print(f"hysteresis_ps = {r['hysteresis'] * 1e12:.3f}")
+    for (c, t), off in zip(LOOP_CODES, loop_offsets):
+        print(f"# loop edges: PD.ck from the receiver's driver, PD.d from a unit at ({c}, {t}) through U4's wire")
+        print(f"loop_offset_t{t}_ps = {off * 1e12:.3f}")
     if offsets:
         print(f"offset_mean_ps = {np.mean(offsets) * 1e12:.3f}")
         print(f"offset_sigma_ps = {sigma * 1e12:.3f}")

@@ -84,31 +84,119 @@ def test_master_phase_in_ps_with_its_sign():
 
 
 def test_sign_agrees_at_both_codes():
-    assert loopcheck.sign_check([1.2, 1.19], np.array([-5.0, -6.0]), 1.2, True, 4.0)["ok"] == 1
-    assert loopcheck.sign_check([0.0, 0.01], np.array([4.5, 5.0]), 1.2, False, 4.0)["ok"] == 1
+    assert loopcheck.sign_check([1.2, 1.19, 1.2], np.array([-5.0, -6.0]), 1.2, True)["ok"] == 1
+    assert loopcheck.sign_check([0.0, 0.01, 0.0], np.array([4.5, 5.0]), 1.2, False)["ok"] == 1
 
 
-def test_sign_inside_the_band_is_not_judged():
-    assert loopcheck.sign_check([0.0, 0.0], np.array([-1.0, -1.5]), 1.2, True, 4.0)["ok"] == 1
+def test_sign_fails_a_lower_code_one_ps_late_that_reads_late():
+    # no band: a code 1 ps past the balance that reads late on every reading is no lower code
+    r = loopcheck.sign_check([0.0] * 7, np.array([1.0] * 7), 1.2, True)
+    assert r["ok"] == 0 and r["early"] is False and r["valid"] == 1
+
+
+def test_sign_takes_the_majority_either_way():
+    r = loopcheck.sign_check([1.2, 0.0, 1.2, 1.2, 0.0], np.array([-1.0] * 5), 1.2, True)
+    assert r["ok"] == 1 and r["early"] is True
+    r = loopcheck.sign_check([0.0, 1.2, 0.0, 0.0, 1.2], np.array([-1.0] * 5), 1.2, True)
+    assert r["ok"] == 0 and r["early"] is False
+
+
+def test_sign_fails_a_tie():
+    r = loopcheck.sign_check([1.2, 0.0, 1.2, 0.0], np.array([0.5] * 4), 1.2, True)
+    assert r["ok"] == 0 and r["valid"] == 0
 
 
 def test_sign_fails_a_detector_offset():
-    # the line is late at the lower code and up still reads 1
-    r = loopcheck.sign_check([1.2, 1.2], np.array([30.0, 31.0]), 1.2, True, 4.0)
-    assert r["ok"] == 0 and len(r["reasons"]) == 2
-    # the line is late at the upper code and up reads 1
-    assert loopcheck.sign_check([1.2, 1.2], np.array([40.0, 41.0]), 1.2, False, 4.0)["ok"] == 0
-    # the line is early at the upper code
-    assert loopcheck.sign_check([0.0, 0.0], np.array([-9.0, -9.0]), 1.2, False, 4.0)["ok"] == 0
+    # the line is 30 ps late at the lower code and up still reads 1: the sign is the readings'
+    r = loopcheck.sign_check([1.2, 1.2], np.array([30.0, 31.0]), 1.2, False)
+    assert r["ok"] == 0 and r["early"] is True
 
 
 def test_sign_fails_a_reading_between_rails():
-    assert loopcheck.sign_check([1.2, 0.6], np.array([-5.0, -5.0]), 1.2, True, 4.0)["ok"] == 0
+    r = loopcheck.sign_check([1.2, 0.6, 1.2], np.array([-5.0, -5.0]), 1.2, True)
+    assert r["ok"] == 0 and r["valid"] == 0
 
 
 def test_sign_refuses_too_few_readings():
     with pytest.raises(CheckError):
-        loopcheck.sign_check([1.2], np.array([-5.0]), 1.2, True, 4.0)
+        loopcheck.sign_check([1.2], np.array([-5.0]), 1.2, True)
+
+
+# ---- start and pair ----
+def test_start_is_two_fine_codes_short_on_the_same_coarse_code():
+    assert loopcheck.settle_start((4, 8)) == (4, 6)
+    assert loopcheck.settle_start((2, 2)) == (2, 0)
+    # a dither from reset at t < 2 starts from reset, never on the coarse code below
+    assert loopcheck.settle_start((8, 1)) is None
+    assert loopcheck.settle_start((8, 0)) is None
+
+
+def twin_delay(code):
+    # a coarse step of 10.4 fine steps of 1 ps
+    return code[0] * 10.4 + code[1]
+
+
+def test_settled_pair_is_the_model_pair_or_its_twin():
+    model_pair = ((8, 1), (8, 2))                                               # 84.2, 85.2
+    assert loopcheck.same_pair(((8, 2), (8, 1)), model_pair, twin_delay)
+    assert loopcheck.same_pair(((7, 11), (7, 12)), model_pair, twin_delay)      # 83.8, 84.8
+    # a pair one step off on either coarse code, or across a handover, is not
+    assert not loopcheck.same_pair(((8, 2), (8, 3)), model_pair, twin_delay)
+    assert not loopcheck.same_pair(((7, 12), (7, 13)), model_pair, twin_delay)  # 84.8, 85.8
+    assert not loopcheck.same_pair(((7, 10), (7, 11)), model_pair, twin_delay)  # 82.8, 83.8
+    assert not loopcheck.same_pair(((9, 0), (8, 10)), model_pair, twin_delay)
+
+
+def test_step_code_within_and_across_the_fine_range():
+    assert loopcheck.step_code((4, 9), -1, twin_delay) == (4, 8)
+    assert loopcheck.step_code((4, 9), 1, twin_delay) == (4, 10)
+    # (4, 16) is 57.6 and one step on 58.6: on coarse code 5, (5, 7) at 59.0 against (5, 6) at 58.0
+    assert loopcheck.step_code((4, 16), 1, twin_delay) == (5, 7)
+    # (5, 0) is 52.0 and one step back 51.0: (4, 9) at 50.6 against (4, 10) at 51.6
+    assert loopcheck.step_code((5, 0), -1, twin_delay) == (4, 9)
+    with pytest.raises(CheckError):
+        loopcheck.step_code((0, 0), -1, twin_delay)
+
+
+def test_pair_shift_from_the_two_readings():
+    assert loopcheck.pair_shift(True, False) == 0
+    assert loopcheck.pair_shift(False, False) == -1
+    assert loopcheck.pair_shift(True, True) == 1
+    with pytest.raises(CheckError):
+        loopcheck.pair_shift(False, True)
+
+
+def test_track_start_after_a_preset_and_from_reset():
+    hist = [(0, 0), (1, 0), (2, 0), (3, 0), (2, 1), (2, 2), (2, 3), (2, 2)]
+    assert loopcheck.track_start(hist, twin_delay, (2, 1)) == 4
+    hist = [(0, 0), (0, 0), (1, 0), (2, 0), (3, 0), (2, 0), (2, 1), (2, 2)]
+    assert loopcheck.track_start(hist, twin_delay, None) == 5
+    # a preset at t = 0 lies on the check's own path up: tracking starts on the return from above
+    hist = [(0, 0), (1, 0), (2, 0), (3, 0), (2, 0), (2, 1)]
+    assert loopcheck.track_start(hist, twin_delay, (2, 0)) == 4
+    with pytest.raises(CheckError):
+        loopcheck.track_start([(0, 0), (1, 0), (2, 0)], twin_delay, None)
+
+
+# ---- agreement ----
+def test_agreement_is_the_worse_of_phase_and_cycles():
+    a = loopcheck.agreement({"turn": (2, 3), "removed_ps": 130.1, "cycles": 10},
+                            {"turn": (2, 4), "removed_ps": 172.2, "cycles": 12})
+    assert a["phase_pct"] == pytest.approx(24.45, abs=0.01)
+    assert a["cycles_pct"] == pytest.approx(16.67, abs=0.01)
+    assert a["pct"] == pytest.approx(a["phase_pct"]) and a["turns_alike"] == 0
+    b = loopcheck.agreement({"turn": (2, 4), "removed_ps": 172.2, "cycles": 18},
+                            {"turn": (2, 4), "removed_ps": 172.2, "cycles": 12})
+    assert b["pct"] == pytest.approx(50.0) and b["turns_alike"] == 1
+
+
+def test_agreement_refuses_a_missing_or_empty_side():
+    with pytest.raises(CheckError):
+        loopcheck.agreement({"turn": (2, 3), "removed_ps": None, "cycles": 10},
+                            {"turn": (2, 4), "removed_ps": 172.2, "cycles": 12})
+    with pytest.raises(CheckError):
+        loopcheck.agreement({"turn": (2, 3), "removed_ps": 10.0, "cycles": 10},
+                            {"turn": (2, 4), "removed_ps": 0.0, "cycles": 12})
 
 
 # ---- dither ----
@@ -155,12 +243,12 @@ def test_dither_start_is_the_first_reversal():
         loopcheck.dither_start([(1, 3), (1, 4), (1, 5)], 12)
 
 
-def test_dwell_weight_from_whole_visits():
-    lo, hi = (4, 10), (4, 11)
+def test_dwell_shares_over_every_visited_code():
+    lo, hi, up = (4, 10), (4, 11), (4, 12)
     codes = [lo] * 3 + [hi] * 3 + [lo] * 3 + [hi] * 1
-    assert loopcheck.dwell_weight(codes, lo, hi) == pytest.approx(0.5)
-    codes = [lo] * 6 + [hi] * 3 + [lo] * 6 + [hi] * 3 + [lo]
-    assert loopcheck.dwell_weight(codes, lo, hi) == pytest.approx(6 / 9)
-    assert loopcheck.dwell_weight(codes, hi, lo) == pytest.approx(3 / 9)
+    assert loopcheck.dwell_shares(codes) == pytest.approx({lo: 6 / 9, hi: 3 / 9})
+    codes = [lo] * 4 + [hi] * 2 + [up] + [hi] * 2 + [lo] * 1 + [hi] * 5
+    shares = loopcheck.dwell_shares(codes)
+    assert shares == pytest.approx({lo: 5 / 10, hi: 4 / 10, up: 1 / 10})
     with pytest.raises(CheckError):
-        loopcheck.dwell_weight([lo] * 3 + [hi] * 2, lo, hi)
+        loopcheck.dwell_shares([lo] * 3 + [hi] * 2)

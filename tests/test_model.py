@@ -10,7 +10,7 @@ from types import SimpleNamespace
 import numpy as np
 import pytest
 
-from ametap import fit, model, spice
+from ametap import fit, loopcheck, model, spice
 from ametap.model import NF, Loop, Params, Table
 from ametap.wave import crossings
 
@@ -166,6 +166,16 @@ def test_offset_moves_the_balance_its_own_way():
     assert reading(line_early, params(offset_ps=0.0)) == 1
 
 
+def test_offset_follows_u4_fine_code():
+    """s0(t4) = s0(8) + slope (t4 - 8): with s0(8) = 0 and -0.5 ps a code, a line 3 ps late
+    reads early with U4 at t = 0 (s0 = +4 ps) and late at t = 16 (s0 = -4 ps)."""
+    line_late = flat((T + 3) / 4)
+    p = params(offset_ps=0.0, offset_slope_ps=-0.5)
+    assert reading(line_late, p, code=(0, 0)) == 1
+    assert reading(line_late, p, code=(0, 16)) == 0
+    assert reading(line_late, params(offset_ps=0.0, offset_slope_ps=0.5), code=(0, 0)) == 0
+
+
 def test_band_draws_both_ways_and_only_inside():
     tb = flat((T + 1) / 4)
     reads = model.steady_up(tb, params(band_ps=4.0), (0, 0), T, periods=60, seed=3)
@@ -269,7 +279,9 @@ def fake_bench(codes, lock_from, period=T, table=None):
         rows.append(dict(cycle=i + 1, masters=[code] * 4, line=line, error=line - period,
                          period=period, lock=int(lock_from is not None and i >= lock_from),
                          cal_fail=0, k_bin=13))
-    return SimpleNamespace(rows=rows, release_cycle=0, loop=SimpleNamespace(p=params()),
+    p = params()
+    loop = SimpleNamespace(p=p, offset_at=lambda t: p.offset_ps + p.offset_slope_ps * (t - NF / 2))
+    return SimpleNamespace(rows=rows, release_cycle=0, loop=loop,
                            cycles_since_release=lambda r: r["cycle"])
 
 
@@ -480,6 +492,8 @@ def test_loop_dither_window_opens_after_the_return_from_above():
     loop = load_bench("loop")
     history = [(0, 0), (7, 0), (8, 0), (9, 0), (9, 0), (8, 0), (8, 1), (8, 2), (8, 3), (8, 2), (8, 3)]
     units = [[h] * 4 for h in history]
-    first, window = loop.dither_window(history, units, 13, (8, 0))
+    track = loopcheck.track_start(history, lambda x: x[0] * 12 + x[1], (8, 0))
+    assert track == 5
+    first, window = loop.dither_window(history, units, 13, track)
     assert first == 9                                # (8, 3) -> (8, 2), after the return at 5
     assert window == [(8, 2), (8, 3)]
