@@ -47,7 +47,8 @@ module ametap_ctrl #(
     localparam logic [CW-1:0] T_MAX   = CW'(NF);
     localparam logic [CW-1:0] K_RESET = CW'((NF * 10) / 12);   // 16 / 1.2 rounded down: 13
     localparam logic [CW-1:0] K_WIDE  = CW'((NF * 10) / 13);   // fine range >= 1.3 steps: K <= 12
-    localparam logic [CW-1:0] ROOM    = CW'((K_WIDE + 3) / 4 + 2);   // K / 4 + 2 a unit: 5
+    localparam int STEP_UNITS  = 2;                            // units a K step or trial moves
+    localparam logic [CW-1:0] ROOM    = CW'((STEP_UNITS * K_WIDE + 3) / 4 + 2);  // 2K / 4 + 2: 8
     localparam logic [CW-1:0] T_HAND  = CW'(NF / 2);           // handover target before its trial
     localparam int WAIT_CYCLES = 8;
     localparam int HIST        = 8;                            // lock window, steps
@@ -55,11 +56,14 @@ module ametap_ctrl #(
     localparam int LOL_RUN     = 8;
     localparam int END_PUSH    = 3;                            // decisions past an end for cal_fail
     localparam int BAL_SKIP    = 4;                            // decisions to reach a balance
-    localparam int BAL_DEC     = 8;                            // decisions summed a balance
+    localparam int BAL_DEC     = 4;                            // decisions summed a balance
     localparam int SCALE       = 4 * BAL_DEC;                  // acc_mean over the move
     localparam int RETRIES     = 2;                            // measurements taken again
     localparam int HAND_MORE   = 3;                            // wrong-way watch, see S_TRACK
-    localparam logic [CW-1:0] JUMP = CW'(2);                   // fine codes a unit, 8 steps < K
+    // Fine codes a unit jumps between the states of K, U1 and U3 the first, U2 and U4 the
+    // second: 18 steps, against 2K of 16.8 to 20.7 at the window's local ratios.
+    localparam logic [CW-1:0] JUMP_A = CW'(4);
+    localparam logic [CW-1:0] JUMP_B = CW'(5);
     // K window. Local ratios of the corner tables (model_table_tt, _ss, _ff) at the two codes
     // the loop dithers between at 400, 500 and 600 MHz: 8.42 (ff, 600 MHz) to 10.36 (ss,
     // 600 MHz); a code of margin each side.
@@ -77,14 +81,14 @@ module ametap_ctrl #(
         S_FAIL   = 3'd5
     } state_t;
 
-    // Parts of the walk after the first lock: two balances for K, then one trial of each
-    // handover on U1 with U2..U4 holding the line at its balance.
+    // Parts of the walk after the first lock: K, then one trial of each handover on U1 and
+    // U2 with U3 and U4 holding the line at its balance.
     // Measurements of the walk. Each is five balances A B A B A: U1 at a code of state A, then
     // of state B; a linear drift of the line cancels in each of its two estimates of the move.
     typedef enum logic [1:0] {
-        M_K  = 2'd0,                        // A: U1 at (c, t); B: U1 one coarse code away
-        M_UP = 2'd1,                        // A: U1 at (c, 16); B: U1 at (c + 1, t_up)
-        M_DN = 2'd2                         // A: U1 at (c, 0);  B: U1 at (c - 1, t_dn)
+        M_K  = 2'd0,                        // A: U1, U2 at (c, t); B: one coarse code away
+        M_UP = 2'd1,                        // A: U1, U2 at (b, 16); B: at (b + 1, t_up)
+        M_DN = 2'd2                         // A: U1, U2 at (b, 0);  B: at (b - 1, t_dn)
     } meas_t;
     localparam logic [2:0] PH_SETUP = 3'd7; // one cycle: state A's words from the common code
 
@@ -173,6 +177,7 @@ module ametap_ctrl #(
     logic signed [9:0]  bal_sum;                // sum of their positions
     logic signed [13:0] acc_mean, acc_diff;     // A B A B A sums, see the walk
     logic [1:0]         next_unit;
+    logic [CW-1:0]      base;                   // the trial's coarse code in state A
     logic               k_done, up_done, dn_done;
     logic [1:0]         up_tries, dn_tries;
     logic               hand_watch, hand_up;    // handover under watch, its way
@@ -226,6 +231,10 @@ module ametap_ctrl #(
         return {fits, cx, x[CW-1:0]};
     endfunction
 
+    function automatic logic [CW-1:0] jump_of(input int i);
+        return (i % 2 == 0) ? JUMP_A : JUMP_B;
+    endfunction
+
     // Slave code: master (cm, tm) plus tr fine codes, carried into the coarse code by the
     // handovers' own rule (17 -> (c + 1, tu), -1 -> (c - 1, td)) once the walk has measured
     // them, and clamped at the fine ends before. Returns {saturated, c, t}.
@@ -277,27 +286,35 @@ module ametap_ctrl #(
     // ------------------------------------------------------------------------
     // handover trials
     // ------------------------------------------------------------------------
-    // U1 goes to one end of its fine range at the common code; U2 and U3 take up the change
-    // between them, half each, so that the line stays near its balance.
-    wire [CW-1:0]       up_gap  = T_MAX - t;
-    wire [CW-1:0]       dn_gap  = t;
-    wire signed [5:0]   up_u2   = -$signed({1'b0, up_gap >> 1});
-    wire signed [5:0]   up_u3   = -$signed({1'b0, up_gap - (up_gap >> 1)});
-    wire signed [5:0]   dn_u2   = $signed({1'b0, dn_gap >> 1});
-    wire signed [5:0]   dn_u3   = $signed({1'b0, dn_gap - (dn_gap >> 1)});
-    wire [10:0]         up_c2   = shift_code(c, t, up_u2, k);
-    wire [10:0]         up_c3   = shift_code(c, t, up_u3, k);
-    wire [10:0]         dn_c2   = shift_code(c, t, dn_u2, k);
-    wire [10:0]         dn_c3   = shift_code(c, t, dn_u3, k);
-    wire                up_fits = (c != C_MAX) && up_c2[10] && up_c3[10];
-    wire                dn_fits = (c != '0) && dn_c2[10] && dn_c3[10];
+    // U1 and U2 go to one end of the fine range of a base coarse code; U3 and U4 each take up
+    // their change, so that the line stays near its balance. The base is the common code or
+    // its neighbour, whichever leaves U3 and U4 nearer the middle of their range.
+    //   up:   base c,     U3, U4 at t - (16 - t);  base c - 1, at t - (16 - t) + K
+    //   down: base c,     U3, U4 at t + t;         base c + 1, at t + t - K
+    wire                up_low   = (c == C_MAX) || (c != '0 && t < 5'd10);
+    wire                dn_high  = (c == '0) || (c != C_MAX && t > 5'd6);
+    wire [CW-1:0]       up_base  = up_low ? c - 5'd1 : c;
+    wire [CW-1:0]       dn_base  = dn_high ? c + 5'd1 : c;
+    wire signed [5:0]   up_dx    = $signed({1'b0, t}) - 6'sd16 + (up_low ? $signed({1'b0, k}) : 6'sd0);
+    wire signed [5:0]   dn_dx    = $signed({1'b0, t}) - (dn_high ? $signed({1'b0, k}) : 6'sd0);
+    wire [10:0]         up_walk  = shift_code(c, t, up_dx, k);
+    wire [10:0]         dn_walk  = shift_code(c, t, dn_dx, k);
+    wire                up_fits  = (up_base != C_MAX) && up_walk[10] && !(up_low && c == '0);
+    wire                dn_fits  = (dn_base != '0) && dn_walk[10] && !(dn_high && c == C_MAX);
 
-    // the jump between the states of K, where all four units have the codes for it
-    localparam logic [CW-1:0] T_JUMP = T_MAX - JUMP;
-    wire jump_down_fits = unit_t[0] >= JUMP && unit_t[1] >= JUMP &&
-                          unit_t[2] >= JUMP && unit_t[3] >= JUMP;
-    wire jump_up_fits   = unit_t[0] <= T_JUMP && unit_t[1] <= T_JUMP &&
-                          unit_t[2] <= T_JUMP && unit_t[3] <= T_JUMP;
+    // the jump between the states of K: each unit as far as JUMP where its codes allow
+    logic [3:0][CW-1:0] jump_dn, jump_up;
+    logic signed [6:0]  jump_dn_sum, jump_up_sum;
+    always_comb begin
+        jump_dn_sum = '0;
+        jump_up_sum = '0;
+        for (int i = 0; i < 4; i++) begin
+            jump_dn[i]  = (unit_t[i] >= jump_of(i)) ? jump_of(i) : unit_t[i];
+            jump_up[i]  = (T_MAX - unit_t[i] >= jump_of(i)) ? jump_of(i) : T_MAX - unit_t[i];
+            jump_dn_sum = jump_dn_sum + $signed({2'b00, jump_dn[i]});
+            jump_up_sum = jump_up_sum + $signed({2'b00, jump_up[i]});
+        end
+    end
 
     // ------------------------------------------------------------------------
     // next state
@@ -321,6 +338,7 @@ module ametap_ctrl #(
     logic signed [9:0]  bal_sum_nx;
     logic signed [13:0] acc_mean_nx, acc_diff_nx, bal_wide;
     logic [1:0]         next_unit_nx, walk_unit, walk_from;
+    logic [CW-1:0]      base_nx;
     logic [3:0]         walk_mask;
     logic               k_done_nx, up_done_nx, dn_done_nx;
     logic [1:0]         up_tries_nx, dn_tries_nx;
@@ -363,6 +381,7 @@ module ametap_ctrl #(
         acc_mean_nx      = acc_mean;
         acc_diff_nx      = acc_diff;
         next_unit_nx     = next_unit;
+        base_nx          = base;
         k_done_nx        = k_done;
         up_done_nx       = up_done;
         dn_done_nx       = dn_done;
@@ -380,7 +399,7 @@ module ametap_ctrl #(
         walk_step        = 1'b0;
         walk_stuck       = 1'b0;
         walk_from        = next_unit;
-        walk_mask        = (meas == M_K) ? 4'b1111 : 4'b1110;
+        walk_mask        = (meas == M_K) ? 4'b1111 : 4'b1100;
         walk_unit        = next_unit;
         found            = 1'b0;
         turn             = 1'b0;
@@ -532,8 +551,8 @@ module ametap_ctrl #(
                             hand_watch_nx = 1'b0;
                         end
 
-                        // The four units must hold K single-unit steps (K at most 12 before it
-                        // is measured) with two codes a unit to spare; where both fit, the
+                        // The four units must hold 2K single-unit steps (K at most 12 before
+                        // it is measured) with two codes a unit to spare; where both fit, the
                         // walk leaves them nearer the middle of their range (room for a drift).
                         raise_ok = (t_nx >= ROOM) && (c_nx < C_MAX);
                         lower_ok = (c_nx > '0) && (t_nx <= T_MAX - ROOM);
@@ -559,8 +578,8 @@ module ametap_ctrl #(
                 end
             end
 
-            // The walk of one measurement. Single-unit steps (U1..U4 in turn for K, U2..U4 in
-            // the trials), one a decision; a reversal steps back the unit that moved last. A
+            // The walk of one measurement. Single-unit steps (U1..U4 in turn for K, U3 and U4
+            // in the trials), one a decision; a reversal steps back the unit that moved last. A
             // balance is the sum of the positions of BAL_DEC decisions after BAL_SKIP from its
             // state's words, so the five balances A B A B A are evenly spaced in time and give
             // two estimates of the move from A to B in single-unit steps, each free of a linear
@@ -568,8 +587,10 @@ module ametap_ctrl #(
             //   e1 = (A1 + A2) / 2 - B1,   e2 = (A2 + A3) / 2 - B2
             // acc_mean = SCALE (e1 + e2) / 2 and acc_diff = SCALE (e1 - e2) / 2, from sums of
             // BAL_DEC positions.
-            // K is the move of U1's coarse step; a trial's target is its guess corrected by the
-            // measured move to one LSB: up t_up + round(1 - move), down t_dn + round(-1 - move).
+            // Two units take each step, so a move is twice one unit's and its quantisation half.
+            // K is the move of U1's and U2's coarse steps over two; a trial's target is its guess
+            // corrected by its measured move to one LSB: up t_up + round(1 - move / 2), down
+            // t_dn + round(-1 - move / 2).
             S_KMEAS: begin
                 if (phase == PH_SETUP) begin
                     phase_nx = '0;
@@ -578,13 +599,21 @@ module ametap_ctrl #(
                         unit_t_nx[i] = t;
                     end
                     if (meas == M_UP) begin
-                        unit_t_nx[0] = T_MAX;
-                        {unit_c_nx[1], unit_t_nx[1]} = up_c2[9:0];
-                        {unit_c_nx[2], unit_t_nx[2]} = up_c3[9:0];
+                        base_nx = up_base;
+                        for (int i = 0; i < 2; i++) begin
+                            unit_c_nx[i] = up_base;
+                            unit_t_nx[i] = T_MAX;
+                        end
+                        for (int i = 2; i < 4; i++)
+                            {unit_c_nx[i], unit_t_nx[i]} = up_walk[9:0];
                     end else if (meas == M_DN) begin
-                        unit_t_nx[0] = '0;
-                        {unit_c_nx[1], unit_t_nx[1]} = dn_c2[9:0];
-                        {unit_c_nx[2], unit_t_nx[2]} = dn_c3[9:0];
+                        base_nx = dn_base;
+                        for (int i = 0; i < 2; i++) begin
+                            unit_c_nx[i] = dn_base;
+                            unit_t_nx[i] = '0;
+                        end
+                        for (int i = 2; i < 4; i++)
+                            {unit_c_nx[i], unit_t_nx[i]} = dn_walk[9:0];
                     end
                     // the step that set the code may have left no room: the trial waits
                     if ((meas == M_UP && !up_fits) || (meas == M_DN && !dn_fits))
@@ -654,26 +683,29 @@ module ametap_ctrl #(
                             bal_sum_nx    = '0;
                             case (meas)
                                 M_K: begin
-                                    // U1's coarse step, and the four units JUMP fine codes
-                                    // towards the new balance, short of it for any K over 8
-                                    if (!to_b)        unit_c_nx[0] = c;
-                                    else if (k_raise) unit_c_nx[0] = c + 5'd1;
-                                    else              unit_c_nx[0] = c - 5'd1;
-                                    if ((to_b == k_raise) ? jump_down_fits : jump_up_fits) begin
-                                        for (int i = 0; i < 4; i++)
-                                            unit_t_nx[i] = (to_b == k_raise) ? unit_t[i] - JUMP
-                                                                            : unit_t[i] + JUMP;
-                                        walk_pos_nx = (to_b == k_raise) ? walk_pos - 7'(4 * JUMP)
-                                                                        : walk_pos + 7'(4 * JUMP);
-                                    end
+                                    // the coarse step of U1 and U2, and the four units' jump
+                                    // towards the new balance
+                                    for (int i = 0; i < STEP_UNITS; i++)
+                                        if (!to_b)        unit_c_nx[i] = c;
+                                        else if (k_raise) unit_c_nx[i] = c + 5'd1;
+                                        else              unit_c_nx[i] = c - 5'd1;
+                                    for (int i = 0; i < 4; i++)
+                                        unit_t_nx[i] = (to_b == k_raise) ? unit_t[i] - jump_dn[i]
+                                                                        : unit_t[i] + jump_up[i];
+                                    walk_pos_nx = (to_b == k_raise) ? walk_pos - jump_dn_sum
+                                                                    : walk_pos + jump_up_sum;
                                 end
                                 M_UP: begin
-                                    unit_c_nx[0] = to_b ? c + 5'd1 : c;
-                                    unit_t_nx[0] = to_b ? t_up : T_MAX;
+                                    for (int i = 0; i < STEP_UNITS; i++) begin
+                                        unit_c_nx[i] = to_b ? base + 5'd1 : base;
+                                        unit_t_nx[i] = to_b ? t_up : T_MAX;
+                                    end
                                 end
                                 default: begin
-                                    unit_c_nx[0] = to_b ? c - 5'd1 : c;
-                                    unit_t_nx[0] = to_b ? t_dn : '0;
+                                    for (int i = 0; i < STEP_UNITS; i++) begin
+                                        unit_c_nx[i] = to_b ? base - 5'd1 : base;
+                                        unit_t_nx[i] = to_b ? t_dn : '0;
+                                    end
                                 end
                             endcase
                         end
@@ -687,10 +719,10 @@ module ametap_ctrl #(
                         case (meas)
                             M_K: begin
                                 k_scaled   = k_raise ? acc_mean_nx : -acc_mean_nx;
-                                k_new = 5'((k_scaled + 14'(SCALE / 2)) >>> $clog2(SCALE));
+                                k_new = 5'((k_scaled + 14'(STEP_UNITS * SCALE / 2)) >>> $clog2(STEP_UNITS * SCALE));
                                 take  = !walk_stuck &&
-                                        k_scaled >= $signed(14'((K_LOW * SCALE) - SCALE / 2)) &&
-                                        k_scaled < $signed(14'((K_HIGH * SCALE) + SCALE / 2)) &&
+                                        k_scaled >= $signed(14'(STEP_UNITS * (K_LOW * SCALE - SCALE / 2))) &&
+                                        k_scaled < $signed(14'(STEP_UNITS * (K_HIGH * SCALE + SCALE / 2))) &&
                                         (agree || k_retries == 2'(RETRIES));
                                 if (take) begin
                                     k_nx       = k_new;
@@ -707,9 +739,9 @@ module ametap_ctrl #(
                                 end
                             end
                             default: begin
-                                move_scaled = (meas == M_UP) ? 14'(SCALE) - acc_mean_nx
-                                                        : -14'(SCALE) - acc_mean_nx;
-                                delta  = 9'((move_scaled + 14'(SCALE / 2)) >>> $clog2(SCALE));
+                                move_scaled = (meas == M_UP) ? 14'(STEP_UNITS * SCALE) - acc_mean_nx
+                                                        : -14'(STEP_UNITS * SCALE) - acc_mean_nx;
+                                delta  = 9'((move_scaled + 14'(STEP_UNITS * SCALE / 2)) >>> $clog2(STEP_UNITS * SCALE));
                                 target = $signed({4'b0000, (meas == M_UP) ? t_up : t_dn}) + delta;
                                 take   = !walk_stuck && target >= 9'sd0 &&
                                          target <= $signed(9'(NF)) &&
@@ -755,7 +787,7 @@ module ametap_ctrl #(
             bal_sum_nx    = '0;
             acc_mean_nx   = '0;
             acc_diff_nx   = '0;
-            next_unit_nx  = start_k ? 2'd0 : 2'd1;
+            next_unit_nx  = start_k ? 2'd0 : 2'd2;
             hand_watch_nx = 1'b0;
         end
 
@@ -843,6 +875,7 @@ module ametap_ctrl #(
             acc_mean      <= '0;
             acc_diff      <= '0;
             next_unit     <= '0;
+            base          <= '0;
             k_done        <= 1'b0;
             up_done       <= 1'b0;
             dn_done       <= 1'b0;
@@ -904,6 +937,7 @@ module ametap_ctrl #(
             acc_mean      <= acc_mean_nx;
             acc_diff      <= acc_diff_nx;
             next_unit     <= next_unit_nx;
+            base          <= base_nx;
             k_done        <= k_done_nx;
             up_done       <= up_done_nx;
             dn_done       <= dn_done_nx;
