@@ -11,8 +11,11 @@ fine interpolator and the output inverter of blocks/ametap_unit.sp), so its edge
 
     t(PD.d) = t(rx) + sum_k d_e(c_k, t_k) - shift + d_stage + lag
 
-shift = bridges + d_stage + lag_0 is taken out of the table (a quarter from each unit), d_stage
-from a short run of that stage alone at this corner, lag_0 the lag's expected mean; the lag itself
+shift = bridges + d_stage + lag_0 - b is taken out of the table (a quarter from each unit), d_stage
+from a short run of that stage alone at this corner, lag_0 the lag's expected mean, and b the
+detector's balance with the stage's edge less its balance with a whole unit's at the code (so
+that the detector decides as it would on a unit's edge: a ramp into the output inverter gives the
+unit's 20-80 % time but not its shape near the latch's threshold); the lag itself
 (d_cosim events that reach the Verilog late after a rejected time step) is measured edge by edge
 and printed, and the settling run's line is the table's plus lag - lag_0.
 
@@ -83,6 +86,13 @@ COSIM_REVERSAL = r"Error: time reversal \([^)]*\) in Icarus Shim VPI!"
 
 def thermo(code: int, n: int) -> list[int]:
     return [1 if i < code else 0 for i in range(n)]
+
+
+def _bench_module(name: str):
+    spec = importlib.util.spec_from_file_location(name, ROOT / "benches" / f"{name}.py")
+    mod = importlib.util.module_from_spec(spec)
+    spec.loader.exec_module(mod)
+    return mod
 
 
 def _cosim_build():
@@ -292,14 +302,16 @@ def ref_figures(folder: Path, period_ns: float, vdd: float, names: list[str], ea
 RAMP_GRID_PS = (40, 60, 90, 130, 180, 240, 320, 420, 550)   # bridge ramps tried into the stage
 
 
-def stage_delay(corner, vdd: float, folder: Path, code: tuple[int, int]) -> dict:
+def stage_delay(corner, vdd: float, folder: Path, code: tuple[int, int], unit_balance_ps: float) -> dict:
     """The unit output stage that carries the behavioural line's edge to PD.d.
 
     A whole unit at the code, fed by a 60 ps ramp and loaded by the top's U4 wire and the
     detector, gives the 20-80 % times of PD.d's rising and falling edges. The bridge's ramp into
     the unit's output inverter is then as long as gives PD.d those same times, found on a grid of
     ramps, so that the detector sees a unit's edge and not a faster one. That ramp into the
-    output inverter gives the stage's delay from the ramp's mid-point to PD.d at vdd/2, ps."""
+    output inverter gives the stage's delay from the ramp's mid-point to PD.d at vdd/2, ps. The
+    detector's balance on that edge, less unit_balance_ps (its balance on a whole unit's edge at
+    the code, from the pd bench's fit with the loop's edges), is the stage's balance bias."""
     head = [spice.header(), spice.netlist(), ".option method=trap chgtol=1e-15",
             "Vdd vdd 0 {vdd}", "Vck ck 0 0"]
     lo, hi = 0.2 * vdd, 0.8 * vdd
@@ -352,7 +364,14 @@ def stage_delay(corner, vdd: float, folder: Path, code: tuple[int, int]) -> dict
         f"meas tran tr when v(d)={vdd / 2} rise=1", f"meas tran tf when v(d)={vdd / 2} fall=1",
         ".endc", ".end", ""])
     v = spice.run(deck, folder / "stage", expect=["tr", "tf", "sr1", "sr2", "sf1", "sf2"])
+
+    # the detector's balance on the stage's edge, the receiver on PD.ck, against a whole unit's
+    pd = _bench_module("pd")
+    deck = pd.loop_deck(vdd, "the settling run's output stage", [unit_output_stage("s", "srcd", "m4")],
+                        lead=ramp["rise"] * 1e-12, trail=ramp["fall"] * 1e-12, invert=True)
+    on_stage = pd.search_balance(deck, folder / "balance_stage", vdd) * 1e12
     return {"ramp_rise_ps": ramp["rise"], "ramp_fall_ps": ramp["fall"],
+            "balance_bias_ps": on_stage - unit_balance_ps, "balance_unit_ps": unit_balance_ps,
             "edge_rise_ps": (v["sr2"] - v["sr1"]) * 1e12, "edge_fall_ps": (v["sf2"] - v["sf1"]) * 1e12,
             "unit_rise_ps": want["rise"], "unit_fall_ps": want["fall"],
             "rise_ps": v["tr"] * 1e12 - 1000 - ramp["rise"] / 2,
@@ -407,16 +426,18 @@ def settle_deck(vvp: Path, period_ns: float, vdd: float, cycles: int, stage: dic
 
 
 def settle_run(delay, preset, div_cq_ps: float, period_ns: float,
-               vdd: float, corner, folder: Path, cycles: int, code: tuple[int, int]) -> dict:
+               vdd: float, corner, folder: Path, cycles: int, code: tuple[int, int],
+               unit_balance_ps: float) -> dict:
     """The settling run from a preset (c, t), or from reset (None); lock, the code history and the
     measured lags. The output stage's edge is a unit's at code, one near the dither."""
     build = _cosim_build()
     folder.mkdir(parents=True, exist_ok=True)
-    stage = stage_delay(corner, vdd, folder / "stage", code)
+    stage = stage_delay(corner, vdd, folder / "stage", code, unit_balance_ps)
     # a rising U4 event: d_inverter, then the bridge's falling ramp (its mid-point), then the stage
     shift = {"rise": BRIDGE_PS + 1.0 + stage["ramp_rise_ps"] / 2 + stage["rise_ps"],
              "fall": BRIDGE_PS + 1.0 + stage["ramp_fall_ps"] / 2 + stage["fall_ps"]}
     shift = {k: x + COSIM_LAG_TABLE_PS for k, x in shift.items()}
+    shift["rise"] -= stage["balance_bias_ps"]
     # a quarter of the shift from each unit: the sum over the line is what reaches PD.d
     write_unit_table(delay, folder / "unit_table.vh", shift["rise"] / UNITS, shift["fall"] / UNITS)
     (folder / "div_table.vh").write_text(
@@ -430,14 +451,15 @@ def settle_run(delay, preset, div_cq_ps: float, period_ns: float,
     vvp = build.build("settle_top", folder, folder)
     wall = time.time()
     spice.run(settle_deck(vvp, period_ns, vdd, cycles, stage, preset is not None), folder, timeout=3 * 3600, known=[COSIM_REVERSAL])
-    res = settle_figures(folder, delay, vdd, period_ns)
+    res = settle_figures(folder, delay, vdd, period_ns, stage["balance_bias_ps"])
     res.update({"settle_minutes": (time.time() - wall) / 60.0},
                **{f"stage_{k}": x for k, x in stage.items()})
     return res
 
 
-def settle_figures(folder: Path, delay, vdd: float, period_ns: float) -> dict:
-    """The settling run's lock, code history and lags, read from its folder."""
+def settle_figures(folder: Path, delay, vdd: float, period_ns: float, bias_ps: float) -> dict:
+    """The settling run's lock, code history and lags, read from its folder; bias_ps is the
+    balance bias the run's rising PD.d edges carry on purpose (see the module's equations)."""
     t, v = read_wrdata(folder / "settle.txt")
     t = t * 1e9
     half, per = vdd / 2, period_ns
@@ -473,7 +495,8 @@ def settle_figures(folder: Path, delay, vdd: float, period_ns: float) -> dict:
         res["lock_index"] = int(np.searchsorted(div_up, t_lock))
 
     # the line's lag: PD.d against the receiver's edge into U1, less the table's sum (the lag's
-    # expected part taken out), on edges whose four codes held still through the edge's flight
+    # expected part taken out, the balance bias put in), on edges whose four codes held still
+    # through the edge's flight
     rx = crossings(t, v["v(rx_u1)"], half)
     pdd = crossings(t, v["v(pd_d)"], half)
     lags = []
@@ -481,7 +504,7 @@ def settle_figures(folder: Path, delay, vdd: float, period_ns: float) -> dict:
         i = int(np.searchsorted(div_up, r))
         if i == 0 or i >= len(div_up) or r - div_up[i - 1] < 0.2 * per or div_up[i] - r < 1.3 * per:
             continue
-        want = r + (sum(delay(*code)[0] for code in units[i]) - COSIM_LAG_TABLE_PS) / 1000.0
+        want = r + (sum(delay(*code)[0] for code in units[i]) - COSIM_LAG_TABLE_PS + bias_ps) / 1000.0
         hit = pdd[(pdd > want - per / 4) & (pdd < want + per / 4)]
         if len(hit) == 1:
             lags.append((hit[0] - want) * 1000.0)

@@ -93,15 +93,17 @@ def main() -> int:
           f"dither {m_lower}/{m_upper}; start {start or 'from reset'}; settling run of {cycles} divided cycles")
 
     # ---- settling run ---------------------------------------------------------------------
-    # the output stage's edge is a unit's at the model's lower dither code
+    # the output stage's edge is a unit's at the model's lower dither code, and the detector's
+    # balance on a unit's edge there is the fitted one
     delay = lambda c, t: (table.rise(c, t), table.fall(c, t))  # noqa: E731
+    unit_balance = params.offset_ps + params.offset_slope_ps * (m_lower[1] - model.NF / 2)
     if reread["settle"]:
-        s = loopbench.settle_figures(base / "settle", delay, vdd, PERIOD_NS)
-        stage = loopbench.stage_delay(corner, vdd, base / "settle" / "stage", m_lower)
+        stage = loopbench.stage_delay(corner, vdd, base / "settle" / "stage", m_lower, unit_balance)
+        s = loopbench.settle_figures(base / "settle", delay, vdd, PERIOD_NS, stage["balance_bias_ps"])
         s.update(settle_minutes=float("nan"), **{f"stage_{k}": x for k, x in stage.items()})
     else:
         s = loopbench.settle_run(delay, start, params.cq_ps, PERIOD_NS, vdd, corner, base / "settle", cycles,
-                                 m_lower)
+                                 m_lower, unit_balance)
     history = s["history"]
     track = loopcheck.track_start(history, rise, start)
     d_start, window = dither_window(history, s["units"], s["k"], track)
@@ -118,7 +120,9 @@ def main() -> int:
           f"output stage {s['stage_rise_ps']:.1f}/{s['stage_fall_ps']:.1f} ps on ramps of "
           f"{s['stage_ramp_rise_ps']:.0f}/{s['stage_ramp_fall_ps']:.0f} ps, PD.d edge "
           f"{s['stage_edge_rise_ps']:.1f}/{s['stage_edge_fall_ps']:.1f} ps against a unit's "
-          f"{s['stage_unit_rise_ps']:.1f}/{s['stage_unit_fall_ps']:.1f} at {m_lower}")
+          f"{s['stage_unit_rise_ps']:.1f}/{s['stage_unit_fall_ps']:.1f} at {m_lower}; detector balance "
+          f"{s['stage_balance_unit_ps']:+.2f} ps on a unit's edge there (fit), {s['stage_balance_bias_ps']:+.2f} ps "
+          f"more on the stage's, put into the settling line")
 
     # ---- reference run on transistors -----------------------------------------------------
     # The start, each code the dither visits and the correction's turn, each judged on the side
@@ -219,6 +223,7 @@ def main() -> int:
         "ref_phase_ps": ref_phase,
         "cosim_lag_mean_ps": s["lag_mean_ps"],
         "cosim_lag_max_ps": s["lag_max_ps"],
+        "stage_balance_bias_ps": s["stage_balance_bias_ps"],
         "static_error_ps": abs(static),
         "static_error_signed_ps": static,
         "power_mw": watts,

@@ -46,25 +46,28 @@ LO, HI = 1, 3
 # ----------------------------------------------------------------------------
 # Deck
 # ----------------------------------------------------------------------------
-def pulse_points(starts: list, vdd: float) -> list:
-    """PWL points of 50 % pulses; a start is a number or the name of a control variable."""
-    pts = [("0", "0")]
+def pulse_points(starts: list, vdd: float, lead: float = EDGE, trail: float = EDGE,
+                 invert: bool = False) -> list:
+    """PWL points of 50 % pulses; a start is a number or the name of a control variable. lead and
+    trail are the pulse's first and second edges; an inverted pulse falls first."""
+    lo, hi = (f"{vdd}", "0") if invert else ("0", f"{vdd}")
+    pts = [("0", lo)]
     for k, s in enumerate(starts):
         if isinstance(s, str):
             names = [f"{s}{k}{j}" for j in "abcd"]
-            pts += [(f"$&{names[0]}", "0"), (f"$&{names[1]}", f"{vdd}"),
-                    (f"$&{names[2]}", f"{vdd}"), (f"$&{names[3]}", "0")]
+            pts += [(f"$&{names[0]}", lo), (f"$&{names[1]}", hi),
+                    (f"$&{names[2]}", hi), (f"$&{names[3]}", lo)]
         else:
-            pts += [(f"{s:.6e}", "0"), (f"{s + EDGE:.6e}", f"{vdd}"),
-                    (f"{s + PERIOD / 2:.6e}", f"{vdd}"), (f"{s + PERIOD / 2 + EDGE:.6e}", "0")]
+            pts += [(f"{s:.6e}", lo), (f"{s + lead:.6e}", hi),
+                    (f"{s + PERIOD / 2:.6e}", hi), (f"{s + PERIOD / 2 + trail:.6e}", lo)]
     return pts
 
 
-def set_pulse(var: str, k: int, expr: str) -> str:
+def set_pulse(var: str, k: int, expr: str, lead: float = EDGE, trail: float = EDGE) -> str:
     """Control lines giving the four corners of pulse k whose start is expr."""
-    return "\n".join([f"let {var}{k}a = {expr}", f"let {var}{k}b = {var}{k}a + {EDGE:.6e}",
+    return "\n".join([f"let {var}{k}a = {expr}", f"let {var}{k}b = {var}{k}a + {lead:.6e}",
                       f"let {var}{k}c = {var}{k}a + {PERIOD / 2:.6e}",
-                      f"let {var}{k}d = {var}{k}c + {EDGE:.6e}"])
+                      f"let {var}{k}d = {var}{k}c + {trail:.6e}"])
 
 
 def alter(source: str, pts: list) -> str:
@@ -164,29 +167,29 @@ Xld ckbck nd vdd 0 ametap_div8
 """
 
 
-def loop_deck(vdd: float, code: tuple[int, int], name: str) -> str:
-    """The search of deck() with the loop's drivers: ck through a receiver, d through a receiver
-    and a unit at code into U4's wire; the d source leads by the measured path difference d0."""
-    c, t = code
-    bits = [1 if i < c else 0 for i in range(16)] + [1 if i < t else 0 for i in range(16)]
-    pins = [f"c{i}" for i in range(16)] + [f"t{i}" for i in range(16)]
+def loop_deck(vdd: float, name: str, d_path: list[str], lead: float = EDGE, trail: float = EDGE,
+              invert: bool = False) -> str:
+    """The search of deck() with the loop's drivers: ck through a loaded receiver, d from source
+    srcd through d_path into m4 and U4's wire; the d source leads by the measured path difference
+    d0. lead, trail and invert shape the d source's pulses."""
     start = LOOP_START
     ck4 = [start + k * PERIOD for k in range(4)]
-    lines = [f"* pd bench {name}: the loop's edges, unit at {code}",
+    dp = dict(lead=lead, trail=trail, invert=invert)
+    dset = dict(lead=lead, trail=trail)
+    lines = [f"* pd bench {name}",
              spice.header(temp=TEMP), spice.netlist(),
              f".include {STDCELL}",
              "Vdd vdd 0 {vdd}", "Vpd vpd 0 {vdd}",
-             f"Vck srcck 0 PWL(0 0 {start:.6e} 0)", f"Vd srcd 0 PWL(0 0 {start:.6e} 0)",
-             SOURCE_LOOP.format(s="ck"), LOADS_CK, SOURCE_LOOP.format(s="d"),
-             "Xu u1d m4 " + " ".join(pins) + " vdd 0 ametap_unit",
-             *[f"V{q} {q} 0 {'{vdd}' if b else 0}" for q, b in zip(pins, bits)],
+             f"Vck srcck 0 PWL(0 0 {start:.6e} 0)",
+             f"Vd srcd 0 PWL(0 {vdd if invert else 0} {start:.6e} {vdd if invert else 0})",
+             SOURCE_LOOP.format(s="ck"), LOADS_CK, *d_path,
              "Cwm4 m4 0 4f  $ U4 to PD.d, as in the analog top",
              "XPD pdckck m4 up vpd 0 ametap_pd",
              "XFF q qn 0 up vdd vdd 0 sg13g2_dfrbp_1",
              ".option chgtol=1e-15 method=trap", ".control"]
     vh = vdd / 2
     # the path difference at zero source skew
-    body = [alter("vck", pulse_points(ck4[:2], vdd)), alter("vd", pulse_points(ck4[:2], vdd)),
+    body = [alter("vck", pulse_points(ck4[:2], vdd)), alter("vd", pulse_points(ck4[:2], vdd, **dp)),
             f"tran 10p {start + 2 * PERIOD:.6e} 0 10p",
             f"meas tran tc0 when v(pdckck)={vh:.4f} rise=2",
             f"meas tran td0 when v(m4)={vh:.4f} rise=2",
@@ -195,14 +198,14 @@ def loop_deck(vdd: float, code: tuple[int, int], name: str) -> str:
             "let d0 = tran1.td0 - tran1.tc0",
             f"let lo1 = -d0 - {SPAN:.6e}", f"let hi1 = -d0 + {SPAN:.6e}",
             f"let lo0 = -d0 - {SPAN:.6e}", f"let hi0 = -d0 + {SPAN:.6e}", "let k = 0",
-            set_pulse("h", 0, f"{start:.6e} - d0 - {PRESET:.6e}"),
-            set_pulse("h", 2, f"{start + 2 * PERIOD:.6e} - d0 + {PRESET:.6e}"),
+            set_pulse("h", 0, f"{start:.6e} - d0 - {PRESET:.6e}", **dset),
+            set_pulse("h", 2, f"{start + 2 * PERIOD:.6e} - d0 + {PRESET:.6e}", **dset),
             alter("vck", pulse_points(ck4, vdd)),
             f"while k < {STEPS}",
             "let s1 = (lo1 + hi1) / 2", "let s3 = (lo0 + hi0) / 2",
-            set_pulse("s", 1, f"{start + PERIOD:.6e} + s1"),
-            set_pulse("s", 3, f"{start + 3 * PERIOD:.6e} + s3"),
-            alter("vd", pulse_points(["h", "s", "h", "s"], vdd)),
+            set_pulse("s", 1, f"{start + PERIOD:.6e} + s1", **dset),
+            set_pulse("s", 3, f"{start + 3 * PERIOD:.6e} + s3", **dset),
+            alter("vd", pulse_points(["h", "s", "h", "s"], vdd, **dp)),
             f"tran 10p {start + 4 * PERIOD:.6e} 0 10p"]
     for k in range(4):
         body.append(f"meas tran u{k} find v(up) at={start + (k + READ) * PERIOD:.6e}")
@@ -216,12 +219,25 @@ def loop_deck(vdd: float, code: tuple[int, int], name: str) -> str:
     return "\n".join(lines + body + [".endc", ".end"]) + "\n"
 
 
-def loop_offset(vdd: float, code: tuple[int, int]) -> float:
-    """The detector's balance skew t(PD.d) - t(PD.ck) at vdd/2 with the loop's edges, s."""
-    folder = spice.workdir(f"pd_loop_{code[0]}_{code[1]}")
-    spice.run(loop_deck(vdd, code, "loop edges"), folder)
+def unit_path(code: tuple[int, int]) -> list[str]:
+    """PD.d through a receiver and a unit at code, as U4's edge in the analog top."""
+    c, t = code
+    bits = [1 if i < c else 0 for i in range(16)] + [1 if i < t else 0 for i in range(16)]
+    pins = [f"c{i}" for i in range(16)] + [f"t{i}" for i in range(16)]
+    return [SOURCE_LOOP.format(s="d"), "Xu u1d m4 " + " ".join(pins) + " vdd 0 ametap_unit",
+            *[f"V{q} {q} 0 {'{vdd}' if b else 0}" for q, b in zip(pins, bits)]]
+
+
+def search_balance(deck_text: str, folder: Path, vdd: float) -> float:
+    spice.run(deck_text, folder)
     after1, after0 = balance(read_steps((folder / "ngspice.log").read_text()), vdd)
     return 0.5 * (after1 + after0)
+
+
+def loop_offset(vdd: float, code: tuple[int, int], folder: Path | None = None) -> float:
+    """The detector's balance skew t(PD.d) - t(PD.ck) at vdd/2 with the loop's edges, s."""
+    folder = folder or spice.workdir(f"pd_loop_{code[0]}_{code[1]}")
+    return search_balance(loop_deck(vdd, f"loop edges, unit at {code}", unit_path(code)), folder, vdd)
 
 
 # ----------------------------------------------------------------------------

@@ -1,10 +1,14 @@
 # =============================================================================
 # test_loopcheck.py  the loop bench's judges on edge lists with known answers
 # =============================================================================
+import dataclasses
+import json
+from pathlib import Path
+
 import numpy as np
 import pytest
 
-from ametap import loopcheck
+from ametap import fit, loopcheck, model
 from ametap.loopcheck import CheckError
 
 T = 2.0
@@ -188,6 +192,37 @@ def test_agreement_is_the_worse_of_phase_and_cycles():
     b = loopcheck.agreement({"turn": (2, 4), "removed_ps": 172.2, "cycles": 18},
                             {"turn": (2, 4), "removed_ps": 172.2, "cycles": 12})
     assert b["pct"] == pytest.approx(50.0) and b["turns_alike"] == 1
+
+
+# The transistors' correction recorded by the loop bench (its correction.json, copied with the run
+# that made it); the model runs here from the same start on the committed table and parameters.
+RECORD = Path(__file__).resolve().parent / "cases" / "loop_correction_ss.json"
+
+
+def model_correction(extra_offset_ps: float, folder) -> dict:
+    rec = json.loads(RECORD.read_text())
+    table, params = fit.read_cases(rec["corner"])
+    params = dataclasses.replace(params, offset_ps=params.offset_ps + extra_offset_ps)
+    start = tuple(rec["start"]) if rec["start"] else None
+    r = model.lock_search(table, params, 2000.0, preset=start, folder=folder)
+    return {"turn": r["turn_code"], "removed_ps": r["turn_removed_ps"],
+            "cycles": r["dither_cycle"] - r["track_cycle"]}
+
+
+def test_agreement_fails_a_model_whose_detector_sits_20_ps_off(tmp_path):
+    rec = json.loads(RECORD.read_text())
+    a = loopcheck.agreement(model_correction(20.0, tmp_path), rec["loop"])
+    assert a["pct"] > 20.0, a
+
+
+def test_agreement_of_the_fitted_model_with_the_recorded_transistors(tmp_path):
+    rec = json.loads(RECORD.read_text())
+    side = model_correction(0.0, tmp_path)
+    # the record is of the committed model: the same turn, phase and cycles
+    assert list(side["turn"]) == list(rec["model"]["turn"])
+    assert side["removed_ps"] == pytest.approx(rec["model"]["removed_ps"], abs=0.01)
+    assert side["cycles"] == rec["model"]["cycles"]
+    assert loopcheck.agreement(side, rec["loop"])["pct"] <= 20.0
 
 
 def test_agreement_refuses_a_missing_or_empty_side():
