@@ -17,7 +17,7 @@
                                                                     and loads in the schematic
 
 The offset is the nominal one, as in the transistor loop the model is compared with, taken with
-PD.ck from the receiver's driver and PD.d from a unit at (4, 0) and (4, 16) through U4's wire: the
+PD.ck from the receiver's driver and PD.d from a unit at (0, 0) and (0, 16) through U4's wire: the
 fine stage sets PD.d's edge, so the balance moves with U4's fine code where the pd bench's own
 symmetric drivers give none. The pd bench's seeded mismatch samples are not run here
 (benches/pd.py gives their sigma, 24 seeds).

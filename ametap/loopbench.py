@@ -27,7 +27,7 @@ run holds that neighbour. It shows the count of every edge, the detector's major
 each code beside the measured master phase
     phi = t(U4) - t(ref) - T,
 the 90 degree edge clk90 - clk0 - T/4 at each code, and the power over a whole divided cycle at
-each code the dither can visit.
+each code the dither can visit, and the power over a whole divided cycle at each code of its pair.
 """
 from __future__ import annotations
 
@@ -63,10 +63,12 @@ OBUF_LOAD_FF = 8 * 2.970
 # ---- reference run ---------------------------------------------------------------------------
 REF_T0_NS = 1.0                 # first rising edge of the source
 REF_STARTUP = 3                 # reference cycles before the first held code is judged
-# reference cycles each held code is kept: a dither code, a visited code and a neighbour carry a
-# whole divided cycle for the power; the start and the turn need only their readings
-REF_HOLD = {"start": 5, "lower": 8, "upper": 8, "turn": 6, "visit": 8, "neighbour": 8}
-POWER_HELD = ("lower", "upper", "visit", "neighbour")
+# reference cycles each held code is kept: the dither's pair and a neighbour that may join it
+# carry a whole divided cycle for the power, a visited code its 90 degree edges, and the start
+# and the turn only their readings
+REF_HOLD = {"start": 5, "lower": 8, "upper": 8, "turn": 6, "visit": 6, "neighbour": 8}
+EDGE_HELD = ("lower", "upper", "visit", "neighbour")
+POWER_HELD = ("lower", "upper", "neighbour")
 
 # ---- settling run ----------------------------------------------------------------------------
 SETTLE_T0_NS = 1.0
@@ -276,10 +278,10 @@ def ref_figures(folder: Path, period_ns: float, vdd: float, names: list[str], ea
         reads = [level_at(t, v["v(up)"], r - 0.05) for r in ref if a + per < r < b + per]
         res[f"phase_{name}_ps"] = float(np.mean(phase))
         res[f"sign_{name}"] = loopcheck.sign_check(reads, phase, vdd, early[name])
-    # the 90 degree edge once the slave's word has loaded (three slave edges after its toggle), and
-    # the analog supply's power over a whole divided cycle, at each code the dither can visit
+    # the 90 degree edge once the slave's word has loaded (three slave edges after its toggle) at
+    # each code the dither can visit, and the analog supply's power over a whole divided cycle
     for name in names:
-        if hold_kind(name) not in POWER_HELD:
+        if hold_kind(name) not in EDGE_HELD:
             continue
         a, b = windows[name]
         e = [(c90[(c90 > z)][0] - z) * 1000.0 - per * 250.0 for z in c0
@@ -288,6 +290,8 @@ def ref_figures(folder: Path, period_ns: float, vdd: float, names: list[str], ea
             raise spice.SimError(f"reference run: too few settled 90 degree edges at the {name} code")
         res[f"err90_{name}_ps"] = float(np.mean(e))
         res[f"err90_{name}_spread_ps"] = float(np.ptp(e))
+        if hold_kind(name) not in POWER_HELD:
+            continue
         a = tm[name] - 0.55 * per
         m = (t >= a) & (t <= a + 8 * per)
         if t[m][-1] - t[m][0] < 7.99 * per:

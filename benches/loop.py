@@ -18,7 +18,8 @@ part by more than 0.5 ps.
                     one period there; the two runs' lines agree at the settling run's codes
     static_error    sum_i s_i (clk90 - clk0 - T/4)_i over every code the dither visits, each
                     moved to the transistors' pair, s_i its share of the dither   (reference run)
-    power           sum_i s_i P_i, each over a whole divided cycle                (reference run)
+    power           w P_lower + (1 - w) P_upper at the transistors' pair, w the lower code's share
+                    of the pair's divided cycles, each over a whole divided cycle (reference run)
     model_error     worse of |x_model - x_loop| / |x_loop| over the phase removed from the start to
                     each side's own first turn and the divided cycles from the start of tracking
                     to that turn, percent; the model on its table, the loop's phase on
@@ -164,8 +165,9 @@ def main() -> int:
         else:
             r2 = loopbench.ref_run(held2, PERIOD_NS, vdd, base / "ref_neighbour", early2)
         for n, c in held2:
-            reads[c], phase[c] = r2[f"sign_{n}"], r2[f"phase_{n}_ps"]
-            err90[c], power[c] = r2[f"err90_{n}_ps"], r2[f"power_{n}_mw"]
+            reads[c], phase[c], err90[c] = r2[f"sign_{n}"], r2[f"phase_{n}_ps"], r2[f"err90_{n}_ps"]
+            if f"power_{n}_mw" in r2:
+                power[c] = r2[f"power_{n}_mw"]
     lsb = (table.rise(t_lower[0], 16) - table.rise(t_lower[0], 0)) / 16.0
     near = -4 * lsb <= phase[t_lower] <= 4 * lsb and -4 * lsb <= phase[t_upper] <= 4 * lsb
     # the settling run's line is the table's plus the measured d_cosim lag, less its expected part,
@@ -185,7 +187,7 @@ def main() -> int:
     count_ok = r["count"]["ok"] == 1 and (r2 is None or r2["count"]["ok"] == 1)
     locked = int(s["locked"] == 1 and same and count_ok and signs and near and agree and lag_ok)
     static = sum(x * err90[moved[c]] for c, x in shares.items())
-    watts = sum(x * power[moved[c]] for c, x in shares.items())
+    watts = w * power[t_lower] + (1 - w) * power[t_upper]
 
     # ---- model against the transistors on the phase step -----------------------------------
     loop_side = {"turn": turn, "removed_ps": phase[turn] - phase[first], "cycles": d_start - track}

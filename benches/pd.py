@@ -15,7 +15,7 @@ from pathlib import Path
 import numpy as np
 
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
-from ametap import spice  # noqa: E402
+from ametap import spice, unitbench  # noqa: E402
 from ametap.wave import crossings  # noqa: E402
 
 # ----------------------------------------------------------------------------
@@ -151,8 +151,10 @@ def deck(vdd: float, mismatch: bool, check: bool, name: str) -> str:
 # PD.ck from the receiver's driver, PD.d from a unit at a code through U4's wire, each receiver
 # with the loads it has in the analog top: the balance moves with the fine code, whose stage
 # sets PD.d's edge, where the symmetric deck above has none.
-LOOP_START = 1.2e-9             # leaves room for the d path's lead before the first cycle
-LOOP_CODES = ((4, 0), (4, 16))  # U4 at the ends of the fine range, on a middle coarse code
+LOOP_START = 0.8e-9             # leaves room for the d path's lead before the first cycle
+LOOP_CODES = ((0, 0), (0, 16))  # U4 at the ends of the fine range
+LOOP_SPAN = 8e-12               # bisection range, +-, about zero skew at the pins
+LOOP_STEPS = 6                  # 16 ps / 2^6 = 0.25 ps
 SOURCE_LOOP = """Xrs{s} src{s} pad{s} 0 rppd w=4u l=0.5u b=0
 Xpad{s} pad{s} 0 cap_cmim w=10u l=10u
 .nodeset v(pad{s})=0 v(xrs{s}.dt)=0
@@ -196,12 +198,12 @@ def loop_deck(vdd: float, name: str, d_path: list[str], lead: float = EDGE, trai
             "* the search's variables live in the const plot, which every later tran plot sees",
             "setplot const",
             "let d0 = tran1.td0 - tran1.tc0",
-            f"let lo1 = -d0 - {SPAN:.6e}", f"let hi1 = -d0 + {SPAN:.6e}",
-            f"let lo0 = -d0 - {SPAN:.6e}", f"let hi0 = -d0 + {SPAN:.6e}", "let k = 0",
+            f"let lo1 = -d0 - {LOOP_SPAN:.6e}", f"let hi1 = -d0 + {LOOP_SPAN:.6e}",
+            f"let lo0 = -d0 - {LOOP_SPAN:.6e}", f"let hi0 = -d0 + {LOOP_SPAN:.6e}", "let k = 0",
             set_pulse("h", 0, f"{start:.6e} - d0 - {PRESET:.6e}", **dset),
             set_pulse("h", 2, f"{start + 2 * PERIOD:.6e} - d0 + {PRESET:.6e}", **dset),
             alter("vck", pulse_points(ck4, vdd)),
-            f"while k < {STEPS}",
+            f"while k < {LOOP_STEPS}",
             "let s1 = (lo1 + hi1) / 2", "let s3 = (lo0 + hi0) / 2",
             set_pulse("s", 1, f"{start + PERIOD:.6e} + s1", **dset),
             set_pulse("s", 3, f"{start + 3 * PERIOD:.6e} + s3", **dset),
@@ -219,25 +221,30 @@ def loop_deck(vdd: float, name: str, d_path: list[str], lead: float = EDGE, trai
     return "\n".join(lines + body + [".endc", ".end"]) + "\n"
 
 
-def unit_path(code: tuple[int, int]) -> list[str]:
-    """PD.d through a receiver and a unit at code, as U4's edge in the analog top."""
-    c, t = code
-    bits = [1 if i < c else 0 for i in range(16)] + [1 if i < t else 0 for i in range(16)]
-    pins = [f"c{i}" for i in range(16)] + [f"t{i}" for i in range(16)]
-    return [SOURCE_LOOP.format(s="d"), "Xu u1d m4 " + " ".join(pins) + " vdd 0 ametap_unit",
+def unit_path(t: int) -> list[str]:
+    """PD.d through a receiver and a unit at (0, t), as U4's edge in the analog top. The unit is
+    cut behind coarse element 1, which holds every node that moves at coarse code 0
+    (doc/notes/unit-bench-neighbours-cut.md)."""
+    pins = ["c0", "c1"] + [f"t{i}" for i in range(16)]
+    bits = [0, 0] + [1 if i < t else 0 for i in range(16)]
+    return [SOURCE_LOOP.format(s="d"), unitbench.neighbour_text(),
+            "Xu u1d m4 " + " ".join(pins) + " vdd 0 ametap_unit_c0",
             *[f"V{q} {q} 0 {'{vdd}' if b else 0}" for q, b in zip(pins, bits)]]
 
 
 def search_balance(deck_text: str, folder: Path, vdd: float) -> float:
     spice.run(deck_text, folder)
-    after1, after0 = balance(read_steps((folder / "ngspice.log").read_text()), vdd)
+    after1, after0 = balance(read_steps((folder / "ngspice.log").read_text(), LOOP_STEPS), vdd)
     return 0.5 * (after1 + after0)
 
 
 def loop_offset(vdd: float, code: tuple[int, int], folder: Path | None = None) -> float:
-    """The detector's balance skew t(PD.d) - t(PD.ck) at vdd/2 with the loop's edges, s."""
+    """The detector's balance skew t(PD.d) - t(PD.ck) at vdd/2 with the loop's edges, s; the
+    unit at coarse code 0 (code[0] must be 0)."""
+    if code[0] != 0:
+        raise ValueError(f"the loop deck's unit is cut at coarse code 0, not {code}")
     folder = folder or spice.workdir(f"pd_loop_{code[0]}_{code[1]}")
-    return search_balance(loop_deck(vdd, f"loop edges, unit at {code}", unit_path(code)), folder, vdd)
+    return search_balance(loop_deck(vdd, f"loop edges, unit at {code}", unit_path(code[1])), folder, vdd)
 
 
 # ----------------------------------------------------------------------------
@@ -246,7 +253,7 @@ def loop_offset(vdd: float, code: tuple[int, int], folder: Path | None = None) -
 _STEP = re.compile(r"^pdstep\s+(.*)$")
 
 
-def read_steps(log: str) -> list[dict]:
+def read_steps(log: str, count: int = STEPS) -> list[dict]:
     """The search steps the deck echoed: pin skews of the two test cycles and four decisions."""
     steps = []
     for line in log.splitlines():
@@ -258,8 +265,8 @@ def read_steps(log: str) -> list[dict]:
             raise spice.SimError(f"garbled search step: {line!r}")
         k, _, _, tc1, td1, tc3, td3, u0, u1, u2, u3 = (float(x) for x in f)
         steps.append(dict(k=int(k), skew1=td1 - tc1, skew3=td3 - tc3, up=(u0, u1, u2, u3)))
-    if len(steps) != STEPS:
-        raise spice.SimError(f"{len(steps)} search steps in the log, {STEPS} expected")
+    if len(steps) != count:
+        raise spice.SimError(f"{len(steps)} search steps in the log, {count} expected")
     return steps
 
 
