@@ -48,7 +48,8 @@ module ametap_ctrl #(
     localparam logic [CW-1:0] K_RESET = CW'((NF * 10) / 12);   // 16 / 1.2 rounded down: 13
     localparam logic [CW-1:0] K_WIDE  = CW'((NF * 10) / 13);   // fine range >= 1.3 steps: K <= 12
     localparam int STEP_UNITS  = 2;                            // units a K step or trial moves
-    localparam logic [CW-1:0] ROOM    = CW'((STEP_UNITS * K_WIDE + 3) / 4 + 2);  // 2K / 4 + 2: 8
+    localparam logic [CW-1:0] ROOM_ONE = CW'((K_WIDE + 3) / 4 + 1);               // K / 4 + 1: 4
+    localparam logic [CW-1:0] ROOM_TWO = CW'((STEP_UNITS * K_WIDE + 3) / 4);      // 2K / 4: 6
     localparam logic [CW-1:0] T_HAND  = CW'(NF / 2);           // handover target before its trial
     localparam int WAIT_CYCLES = 8;
     localparam int HIST        = 8;                            // lock window, steps
@@ -69,8 +70,8 @@ module ametap_ctrl #(
     // 600 MHz); a code of margin each side.
     localparam logic [CW-1:0] K_LOW  = CW'(7);
     localparam logic [CW-1:0] K_HIGH = CW'(12);
-    // Agreement of the two estimates of one measurement (acc_diff): one single-unit step.
-    localparam int AGREE = SCALE / 2;
+    // Agreement of the two estimates of one measurement (acc_diff): half a single-unit step.
+    localparam int AGREE = SCALE / 4;
 
     typedef enum logic [2:0] {
         S_WAIT   = 3'd0,
@@ -171,7 +172,7 @@ module ametap_ctrl #(
     // walks after lock
     meas_t              meas;
     logic [2:0]         phase;                  // balance 0..4 of the measurement
-    logic               k_raise, walk_up, walk_first;
+    logic               k_raise, k_two, walk_up, walk_first;
     logic signed [6:0]  walk_pos;               // single-unit steps, net
     logic [3:0]         dec_count;              // decisions in this balance so far
     logic signed [9:0]  bal_sum;                // sum of their positions
@@ -208,8 +209,8 @@ module ametap_ctrl #(
     endfunction
 
     // (cm, tm) moved by dx fine codes, into the neighbouring coarse code by kk where the fine
-    // code leaves 0..NF. Returns {fits, c, t}. The trials use it to place U2 and U3, and the
-    // walk that follows corrects any error of kk.
+    // code would sit within a quarter of either end and fits there. Returns {fits, c, t}. The
+    // trials use it to place U3 and U4, and the walk that follows corrects any error of kk.
     function automatic logic [10:0] shift_code(input logic [CW-1:0] cm, input logic [CW-1:0] tm,
                                                input logic signed [5:0] dx,
                                                input logic [CW-1:0] kk);
@@ -218,21 +219,21 @@ module ametap_ctrl #(
         logic fits;
         x    = $signed({2'b00, tm}) + dx;
         cx   = cm;
-        fits = 1'b1;
-        if (x < 7'sd0) begin
-            x    = x + $signed({2'b00, kk});
-            fits = (cm != '0) && (x >= 7'sd0);
-            cx   = cm - 5'd1;
-        end else if (x > $signed(7'(NF))) begin
-            x    = x - $signed({2'b00, kk});
-            fits = (cm != C_MAX) && (x <= $signed(7'(NF)));
-            cx   = cm + 5'd1;
+        if (x < $signed(7'(NF / 4)) && cm != '0 && x + $signed({2'b00, kk}) >= 7'sd0) begin
+            x  = x + $signed({2'b00, kk});
+            cx = cm - 5'd1;
+        end else if (x > $signed(7'(NF - NF / 4)) && cm != C_MAX &&
+                     x - $signed({2'b00, kk}) <= $signed(7'(NF))) begin
+            x  = x - $signed({2'b00, kk});
+            cx = cm + 5'd1;
         end
+        fits = (x >= 7'sd0) && (x <= $signed(7'(NF)));
         return {fits, cx, x[CW-1:0]};
     endfunction
 
-    function automatic logic [CW-1:0] jump_of(input int i);
-        return (i % 2 == 0) ? JUMP_A : JUMP_B;
+    // a K step of one unit: half the jump of two, 8 steps
+    function automatic logic [CW-1:0] jump_of(input int i, input logic two);
+        return two ? ((i % 2 == 0) ? JUMP_A : JUMP_B) : JUMP_A >> 1;
     endfunction
 
     // Slave code: master (cm, tm) plus tr fine codes, carried into the coarse code by the
@@ -309,8 +310,9 @@ module ametap_ctrl #(
         jump_dn_sum = '0;
         jump_up_sum = '0;
         for (int i = 0; i < 4; i++) begin
-            jump_dn[i]  = (unit_t[i] >= jump_of(i)) ? jump_of(i) : unit_t[i];
-            jump_up[i]  = (T_MAX - unit_t[i] >= jump_of(i)) ? jump_of(i) : T_MAX - unit_t[i];
+            jump_dn[i]  = (unit_t[i] >= jump_of(i, k_two)) ? jump_of(i, k_two) : unit_t[i];
+            jump_up[i]  = (T_MAX - unit_t[i] >= jump_of(i, k_two)) ? jump_of(i, k_two)
+                                                                  : T_MAX - unit_t[i];
             jump_dn_sum = jump_dn_sum + $signed({2'b00, jump_dn[i]});
             jump_up_sum = jump_up_sum + $signed({2'b00, jump_up[i]});
         end
@@ -332,7 +334,7 @@ module ametap_ctrl #(
     logic [1:0]         end_pushes_nx;
     meas_t              meas_nx;
     logic [2:0]         phase_nx;
-    logic               k_raise_nx, walk_up_nx, walk_first_nx;
+    logic               k_raise_nx, k_two_nx, walk_up_nx, walk_first_nx;
     logic signed [6:0]  walk_pos_nx;
     logic [3:0]         dec_count_nx;
     logic signed [9:0]  bal_sum_nx;
@@ -373,6 +375,7 @@ module ametap_ctrl #(
         meas_nx          = meas;
         phase_nx         = phase;
         k_raise_nx       = k_raise;
+        k_two_nx         = k_two;
         walk_up_nx       = walk_up;
         walk_first_nx    = walk_first;
         walk_pos_nx      = walk_pos;
@@ -551,11 +554,12 @@ module ametap_ctrl #(
                             hand_watch_nx = 1'b0;
                         end
 
-                        // The four units must hold 2K single-unit steps (K at most 12 before
-                        // it is measured) with two codes a unit to spare; where both fit, the
-                        // walk leaves them nearer the middle of their range (room for a drift).
-                        raise_ok = (t_nx >= ROOM) && (c_nx < C_MAX);
-                        lower_ok = (c_nx > '0) && (t_nx <= T_MAX - ROOM);
+                        // K's step is raised wherever the four units hold K single-unit steps
+                        // below t with a code a unit to spare, so that the walk covers the fine
+                        // steps under the lock code; U1 and U2 both take it where they hold 2K.
+                        // Below that it is lowered, by U1 and U2.
+                        raise_ok = (t_nx >= ROOM_ONE) && (c_nx < C_MAX);
+                        lower_ok = (c_nx > '0) && (t_nx <= T_MAX - ROOM_TWO - 5'd1);
 
                         if (lock && same_run_nx == 4'(LOL_RUN)) begin
                             lol_nx  = 1'b1;
@@ -567,7 +571,8 @@ module ametap_ctrl #(
                             balanced = 1'b1;
                             if (!k_done && (raise_ok || lower_ok)) begin
                                 start_k    = 1'b1;
-                                k_raise_nx = raise_ok && (t_nx >= T_HAND || !lower_ok);
+                                k_raise_nx = raise_ok;
+                                k_two_nx   = !raise_ok || t_nx >= ROOM_TWO;
                             end else if (k_done && !up_done && up_fits && c_nx == c) begin
                                 start_up = 1'b1;
                             end else if (k_done && !dn_done && dn_fits && c_nx == c) begin
@@ -586,10 +591,13 @@ module ametap_ctrl #(
             // drift of the line:
             //   e1 = (A1 + A2) / 2 - B1,   e2 = (A2 + A3) / 2 - B2
             // acc_mean = SCALE (e1 + e2) / 2 and acc_diff = SCALE (e1 - e2) / 2, from sums of
-            // BAL_DEC positions.
+            // BAL_DEC positions. A step of the line inside A1 or A3 moves one estimate by a
+            // quarter of it and their mean by an eighth; estimates more than half a step apart
+            // are taken again.
             // Two units take each step, so a move is twice one unit's and its quantisation half.
-            // K is the move of U1's and U2's coarse steps over two; a trial's target is its guess
-            // corrected by its measured move to one LSB: up t_up + round(1 - move / 2), down
+            // K is the move of U1's and U2's coarse steps over two (of U1's alone where the
+            // units hold only K steps below t); a trial's target is its guess corrected by its
+            // measured move to one LSB: up t_up + round(1 - move / 2), down
             // t_dn + round(-1 - move / 2).
             S_KMEAS: begin
                 if (phase == PH_SETUP) begin
@@ -686,9 +694,9 @@ module ametap_ctrl #(
                                     // the coarse step of U1 and U2, and the four units' jump
                                     // towards the new balance
                                     for (int i = 0; i < STEP_UNITS; i++)
-                                        if (!to_b)        unit_c_nx[i] = c;
-                                        else if (k_raise) unit_c_nx[i] = c + 5'd1;
-                                        else              unit_c_nx[i] = c - 5'd1;
+                                        if (!to_b || (i != 0 && !k_two)) unit_c_nx[i] = c;
+                                        else if (k_raise)                unit_c_nx[i] = c + 5'd1;
+                                        else                             unit_c_nx[i] = c - 5'd1;
                                     for (int i = 0; i < 4; i++)
                                         unit_t_nx[i] = (to_b == k_raise) ? unit_t[i] - jump_dn[i]
                                                                         : unit_t[i] + jump_up[i];
@@ -719,6 +727,7 @@ module ametap_ctrl #(
                         case (meas)
                             M_K: begin
                                 k_scaled   = k_raise ? acc_mean_nx : -acc_mean_nx;
+                                if (!k_two) k_scaled = k_scaled <<< 1;
                                 k_new = 5'((k_scaled + 14'(STEP_UNITS * SCALE / 2)) >>> $clog2(STEP_UNITS * SCALE));
                                 take  = !walk_stuck &&
                                         k_scaled >= $signed(14'(STEP_UNITS * (K_LOW * SCALE - SCALE / 2))) &&
@@ -867,6 +876,7 @@ module ametap_ctrl #(
             meas          <= M_K;
             phase         <= '0;
             k_raise       <= 1'b0;
+            k_two         <= 1'b0;
             walk_up       <= 1'b0;
             walk_first    <= 1'b0;
             walk_pos      <= '0;
@@ -929,6 +939,7 @@ module ametap_ctrl #(
             meas          <= meas_nx;
             phase         <= phase_nx;
             k_raise       <= k_raise_nx;
+            k_two         <= k_two_nx;
             walk_up       <= walk_up_nx;
             walk_first    <= walk_first_nx;
             walk_pos      <= walk_pos_nx;

@@ -23,7 +23,8 @@ module rtl_ctrl_tb;
     localparam real NOISE_PS = 1.0;
     localparam real RESP_PS  = 3000.0;
     // The walks after lock (K and the two handover trials, five balances of 8 decisions each,
-    // each from a balance of its own) end within this many divided cycles.
+    // each from a balance of its own, taken again at most twice) end within this many divided
+    // cycles.
     localparam int  WALKS    = 640;
 
     logic clk = 0, rst_n = 1;
@@ -290,7 +291,8 @@ module rtl_ctrl_tb;
             fail(name, $sformatf("K %0d against the line's %.2f", k_bin, K_TRUE));
         if (ld_bad) fail(name, "ld did not toggle exactly with the slave word");
         if (slave_bad) fail(name, "slave readback differs from the slave word");
-        if (trim_v == 0 && (c_s_bin != c_m_bin || t_s_bin != t_m_bin))
+        // the slave word follows the master's code of the cycle before (last_cm, last_tm here)
+        if (trim_v == 0 && (c_s_bin != last_cm || t_s_bin != last_tm))
             fail(name, "slave differs from the master with trim 0");
         if (worst_back < -0.5)
             fail(name, $sformatf("a common step moved the delay %.2f LSB against its direction", worst_back));
