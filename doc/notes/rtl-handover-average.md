@@ -78,7 +78,11 @@ cpu_minutes = 2.33. Misses:
   leaves U3 and U4 at fine code 1, too near the end for the trial's own move).
 - detector_band: tt 600 K 8 against 9.32 at (3, 6); ff 600 up -0.78 LSB.
 
-Every line_step case at tt passes, and the reset test.
+Every line_step case at tt passes, and the reset test. The detector's parameters were refitted
+in e6a7990 (offsets moved by under 0.02 ps) before attempt 3 was run; on them the logic of
+attempt 2 gives cases = 211, failures = 19, cpu_minutes = 2.25 (2026-12-23): the same misses
+but ramp_mid_walk ff 500 (handovers +0.25 and +1.73 LSB) and ff 600 (K unmeasured after two
+retries), and detector_band ff 400 (down +1.66 LSB) besides.
 
 ## Attempt 3 (59e5992)
 
@@ -102,7 +106,8 @@ the old check this attempt printed "preset_400MHz_at_600MHz: slave (2,11) master
 the cycle before (2,11)", and the same at preset_2T. It now compares the word with the master's
 code of the cycle before.
 
-Tried on the way and not kept (the cocotb cases alone, same date, misses of 210): the median of
+Tried on the way and not kept (the cocotb cases alone, same date, before the refit, misses of
+210): the median of
 three estimates (e3 = A2 - (B1 + B2) / 2; with the walk's lag behind a step it is no better
 than the mean): 16; K's walk started from a fine code in the middle half (a coarse code and 8
 fine codes away where the balance lies outside): 10; walks that go on to A4 when two estimates
@@ -110,10 +115,10 @@ disagree, instead of starting again: 14 and 15; the same with the walkers' aim a
 moved away from a drift the last walk saw: 15, and 12 starting again; balances of eight summed
 decisions: 14; U3 and U4 placed with their mean fine code at the middle: 11, other cases.
 
-**Result.** python3 benches/logic.py, 2026-12-23, on 59e5992: cases = 211, failures = 11,
-cpu_minutes = 2.78. The walks after lock take 410 divided cycles from reset at every corner
-table and rate without a retry, 552 with one (585 in attempt 1); lock rises before them, at
-39 to 61 cycles. Misses:
+**Result.** python3 benches/logic.py, 2026-12-23, on 59e5992 (refitted parameters): cases =
+211, failures = 11, cpu_minutes = 2.78. From lock, the walks end after 410 divided cycles at
+six of the nine corner tables and rates, 428 and 552 where a walk was taken again (about 585
+in attempt 1); lock rises before them, 39 to 61 cycles from the reset release. Misses:
 
 - ramp_mid_walk: tt 500 up +1.88 LSB; ss 500 up +1.79; ff 400 K unmeasured after two retries;
   ff 500 up +0.11 and down +1.62; ff 600 up +0.30 and down +1.81.
