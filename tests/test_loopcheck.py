@@ -135,6 +135,23 @@ def test_start_is_two_fine_codes_short_on_the_same_coarse_code():
     assert loopcheck.settle_start((8, 0)) is None
 
 
+def test_a_dither_from_reset_under_t_2_runs_from_reset_on_its_own_coarse_code(tmp_path):
+    # the committed ff table: the logic's own search dithers at (8, 1)/(8, 2)
+    table, params = fit.read_cases("ff")
+    r = model.lock_from_reset(table, params, 2.0)
+    lower, upper = (tuple(x) for x in r["dither"])
+    assert lower[1] < 2
+    assert loopcheck.settle_start(lower) is None
+    rise = lambda x: table.rise(*x)  # noqa: E731
+    assert loopcheck.same_pair((upper, lower), (lower, upper), rise)
+    # a settled pair one code lower on its own coarse code, or on the coarse code below away
+    # from the model's delay, is no lock at the logic's own point
+    assert not loopcheck.same_pair(((lower[0], lower[1] - 1), lower), (lower, upper), rise)
+    below = [(lower[0] - 1, k) for k in range(16)]
+    far = [p for p in zip(below, below[1:]) if abs(rise(p[0]) - rise(lower)) > 2 * (rise(upper) - rise(lower))]
+    assert far and not any(loopcheck.same_pair(p, (lower, upper), rise) for p in far)
+
+
 def twin_delay(code):
     # a coarse step of 10.4 fine steps of 1 ps
     return code[0] * 10.4 + code[1]

@@ -15,39 +15,26 @@ this 8-core machine while five other single-thread simulations ran (schematic, r
 
 The loop bench (`benches/loop.py`, `make loop-two-run CORNER=x`) runs these steps at each corner.
 
-1. Model: the committed tables of the corner (tests/cases, the fit's output: the unit bench on
-   the model's grid, every coarse code at t = 0 and 16 and every fine code at c = 8, the detector
-   at its nominal point and the divider at 500 MHz). The model bench of the same sign-off run
-   fits them again at the corner and fails when they part by more than 0.5 ps; the CI run of
-   143634c, whose loop bench still fitted for itself, found them equal to the last digit.
+1. Model: the committed tables and parameters of the corner (tests/cases, the fit's output: the
+   unit bench on the model's grid, the detector's balance with the loop's own edges at U4's fine
+   codes 0 and 16, its resolve time, and the divider at 500 MHz). The model bench of the same
+   sign-off run fits them again at the corner and fails when they part by more than 0.5 ps.
 2. The edge model with the RTL from reset at 500 MHz names the dither the logic's own search
-   reaches; the start is two fine codes short of its lower code.
+   reaches. The settling run starts two fine codes short of its lower code on the same coarse
+   code, or from reset where that code's fine code is under 2 (ff), and the model runs from the
+   same start for its own correction.
 3. Settling run: receiver, detector and the unit's output stage into PD.d on transistors, the
-   four master units and the divider behavioural from the model, the RTL through d_cosim, from a
-   preset at the start until lock is raised and held 8 divided cycles.
-4. Reference run: the whole analog top (2,198 transistors) on transistors alone for 24 reference
-   periods, holding the start code and then each dither code of the settling run for one
-   divided cycle, and for 6 periods more the code where the settling run's correction turned
-   back, when that is no dither code (doc/notes/loop-turn-off-dither.md).
-
-The table below gives each step's time at each corner in the CI run of commit 143634c on a clean
-clone (`bash .ci/run` on this machine, 2026-12-23; steps in wall minutes, the bench in CPU
-minutes, as the bench prints them). The settling run ends once lock has been held for 9 divided
-cycles (its length is the model's lock, the held cycles and a margin of 24), and the reference run
-at ss holds a fifth code, the correction's turn at (2, 4).
-
-| corner | fit (wall min) | settling run (min) | reference run (min) | bench CPU (min) | lock at (divided cycles) |
-|---|---|---|---|---|---|
-| tt | 5.7 | 13.1 | 6.8 | 20.1 | 45.2 |
-| ss | 5.8 | 12.9 | 7.3 | 21.2 | 44.3 |
-| ff | 5.1 | 14.0 | 9.4 | 23.7 | 50.2 |
-
-That CI run took 167.6 CPU minutes and 37.8 wall minutes in all and ended SIGNOFF OPEN: pytest,
-the unit bench (the whole grid at each corner's own temperature, the delay rows alone in each
-row's temperature entries), the model bench, the loop bench (above), the duty, ripple and spread
-benches, the logic bench, the faults, and signoff/ametap_fine.toml. The CI run of commit 698b7d9
-took 284 CPU minutes; the cut neighbours of the unit bench (doc/notes/unit-bench-neighbours-cut.md),
-the one fine row of the model's grid and the divider at one rate in the fit brought it down.
+   four master units and the divider behavioural from the model, the RTL through d_cosim, until
+   lock is raised and held 8 divided cycles. The stage's ramp is matched to a whole unit's edge at
+   the model's lower code, and the detector's balance on the stage's edge, less its fitted balance
+   on a unit's, goes into the run's rising PD.d edges (doc/notes/model-detector-loop-edges.md). The
+   run must settle at the model's pair or its handover twin.
+4. Reference run: the whole analog top on transistors alone, holding the start code for 5
+   reference periods, each dither code for 8 (a whole divided cycle, for the power), any third
+   code the dither visits for 6, and the correction's turn for 6 when it is no dither code.
+   The detector's majority reading at each code names the transistors' pair. Where both dither
+   codes read on one side, a second run holds the neighbour beyond them for 8 periods
+   (doc/notes/loop-lock-point.md).
 
 ## 4.3 The whole loop on transistors
 
