@@ -31,8 +31,8 @@ from ametap.loopbench import read_wrdata  # noqa: E402
 # ---- run -------------------------------------------------------------------------------------
 FREQ_MHZ = 600.0
 T0_NS    = 1.0          # first source edge
-SKIP     = 3            # cycles before the measured ones
-MEASURE  = 3            # whole cycles measured
+SKIP     = 2            # cycles before the measured one
+MEASURE  = 1            # whole cycles measured
 TMAX_PS  = 10           # largest time step
 SAMPLES  = 24           # seeds 1..N by hand
 
