@@ -242,17 +242,19 @@ def ref_deck(held: list[tuple[str, tuple[int, int]]], period_ns: float) -> str:
 
 
 def ref_run(held: list[tuple[str, tuple[int, int]]], period_ns: float, vdd: float, folder: Path,
-            early: dict) -> dict:
+            early: dict, divided: bool = True) -> dict:
     """The reference run at its held codes (name, code) in order; early[name] is the side the
-    code must read on. Its figures: see the module's equations."""
+    code must read on; divided = False leaves the divider's count to another run. Its figures:
+    see the module's equations."""
     wall = time.time()
     spice.run(ref_deck(held, period_ns), folder, timeout=3 * 3600)
-    res = ref_figures(folder, period_ns, vdd, [n for n, _ in held], early)
+    res = ref_figures(folder, period_ns, vdd, [n for n, _ in held], early, divided)
     res["ref_minutes"] = (time.time() - wall) / 60.0
     return res
 
 
-def ref_figures(folder: Path, period_ns: float, vdd: float, names: list[str], early: dict) -> dict:
+def ref_figures(folder: Path, period_ns: float, vdd: float, names: list[str], early: dict,
+                divided: bool = True) -> dict:
     """The reference run's figures, read from its folder."""
     t, v = read_wrdata(folder / "ref.txt")
     t = t * 1e9
@@ -267,7 +269,8 @@ def ref_figures(folder: Path, period_ns: float, vdd: float, names: list[str], ea
     c90 = crossings(t, v["v(clk90)"], half)
     div = crossings(t, v["v(clk_div)"], half)
     res = {}
-    res["count"] = loopcheck.count_check(ref, u4, c0, c90, div, per, REF_T0_NS + REF_STARTUP * per, t[-1])
+    res["count"] = loopcheck.count_check(ref, u4, c0, c90, div, per, REF_T0_NS + REF_STARTUP * per, t[-1],
+                                         divided)
 
     # phase and sign at each held code: the read before reference edge k is the decision on edge
     # k - 1; the first two decisions after a step may see a disturbed edge and are not judged.

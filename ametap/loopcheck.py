@@ -176,8 +176,10 @@ def _direction(a, b, k) -> int:
 
 
 # ---- count ----------------------------------------------------------------------------------
-def count_check(ref, line, clk0, clk90, div, period: float, start: float, stop: float) -> dict:
-    """Edge counts over [start, stop]: see the module's equations. Rising edges, ns."""
+def count_check(ref, line, clk0, clk90, div, period: float, start: float, stop: float,
+                divided: bool = True) -> dict:
+    """Edge counts over [start, stop]: see the module's equations. Rising edges, ns. A run too short
+    for two divided cycles leaves the divider to another run (divided = False)."""
     ref, line, clk0, clk90, div = (np.asarray(x, float) for x in (ref, line, clk0, clk90, div))
     for name, x in (("reference", ref), ("line", line), ("clk0", clk0), ("clk90", clk90)):
         if len(x) < 4:
@@ -203,7 +205,9 @@ def count_check(ref, line, clk0, clk90, div, period: float, start: float, stop: 
             reasons.append(f"{len(w)} clk90 edges a quarter period after the clk0 edge at {e:.3f} ns")
             break
     d = div[(div >= start - 8 * period) & (div <= stop)]
-    if len(d) < 3:
+    if not divided:
+        pass
+    elif len(d) < 3:
         reasons.append(f"{len(d)} divided-clock edges: fewer than two whole divided cycles")
     else:
         for a, b in zip(d[:-1], d[1:]):

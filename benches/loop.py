@@ -160,10 +160,12 @@ def main() -> int:
                                                             if x not in err90 and x != neighbour)]
         early2 = {n: rise(c) <= rise(t_lower) for n, c in held2}
         if reread["ref_neighbour"]:
-            r2 = loopbench.ref_figures(base / "ref_neighbour", PERIOD_NS, vdd, [n for n, _ in held2], early2)
+            r2 = loopbench.ref_figures(base / "ref_neighbour", PERIOD_NS, vdd, [n for n, _ in held2], early2,
+                                       divided=False)
             r2["ref_minutes"] = float("nan")
         else:
-            r2 = loopbench.ref_run(held2, PERIOD_NS, vdd, base / "ref_neighbour", early2)
+            # one or two divided cycles: the divider is counted in the first run
+            r2 = loopbench.ref_run(held2, PERIOD_NS, vdd, base / "ref_neighbour", early2, divided=False)
         for n, c in held2:
             reads[c], phase[c], err90[c] = r2[f"sign_{n}"], r2[f"phase_{n}_ps"], r2[f"err90_{n}_ps"]
             if f"power_{n}_mw" in r2:

@@ -59,6 +59,16 @@ def test_count_needs_two_divided_cycles():
     assert r["ok"] == 0 and "two whole" in r["reasons"][0]
 
 
+def test_count_leaves_the_divider_to_another_run():
+    ref, line, clk0, clk90, _ = good_run()
+    short = edges(1.5, 2, 8 * T)
+    r = loopcheck.count_check(ref, line, clk0, clk90, short, period=T, start=7.0, stop=51.0, divided=False)
+    assert r["ok"] == 1, r["reasons"]
+    # the line's and clk90's counts still hold there
+    r = loopcheck.count_check(ref, line + T, clk0, clk90, short, period=T, start=7.0, stop=51.0, divided=False)
+    assert r["ok"] == 0
+
+
 def test_count_fails_a_divide_by_seven():
     ref, line, clk0, clk90, _ = good_run()
     r = loopcheck.count_check(ref, line, clk0, clk90, edges(1.5, 4, 7 * T), period=T, start=7.0, stop=51.0)
