@@ -392,7 +392,7 @@ findings.
      - high
      - trials averaged over several reversals and bounded by K; K accepted only inside a window; k_valid read back; a handover seen to move the wrong way measures again
      - logic bench: period ramp from mid-walk, +-1 % steps in each part of the walk, 8 ps detector noise, every corner table at 400, 500, 600 MHz
-     - open
+     - built: trials and K averaged over A B A B A walks, K accepted within 7 to 12 with two retries, k_valid and k_retries read back, a wrong-way handover re-measures; missed in 11 of the logic bench's 211 cases after three recorded attempts (benches/logic.py on 59e5992, doc/notes/rtl-handover-average.md), so logic_bench stands in signoff/pending
    * - E8
      - the routed logic takes 4.33 mW at 75 MHz, four times the analog top, from a tree of 91 buf_16 and 388 flops under a vectorless estimate; its die is 0.222 mm2 for 0.061 mm2 of cells
      - medium
@@ -422,7 +422,7 @@ findings.
      - low
      - run it once at a release on the current bench and record it, or find a fault within CI's budget that moves lock_time or model_agreement
      - signoff run --release, fault u4_fine_word_low, recorded in its note
-     - open
+     - run on the current bench by hand (signoff sim of the patched copy of c649884): locked 0 and model_agreement 34.7 %, so the fault moves a model row (doc/notes/fault-u4-fine-word.md); the release run that was to record it was stopped before its faults, and that record stays open (signoff/pending, fault_circuit_ci)
 
 Below the bar, the review recorded that return NAND 0 drives the fine stage from too small a
 device (element 0 at 150 ps at ss against 120), that the output buffer's stage 2 to 3 has a
@@ -453,13 +453,13 @@ committed corner tables, by reading and arithmetic alone. The table below gives 
      - high
      - a window from the committed tables' local ratios with a code of margin (about 7 to 14); at most two retries, counted and read back
      - logic bench: K within +-1 of the table's local ratio on every corner table at 400, 500, 600 MHz
-     - open
+     - built: the window is 7 to 12, from the tables' local ratios 8.42 to 10.36 with a code of margin; K lands within one code in every case but ff 400 under the ramp (unmeasured after two retries) and ff 600 ka3 (9 against 10.25); missed in 11 of the logic bench's 211 cases after three recorded attempts (benches/logic.py on 59e5992, doc/notes/rtl-handover-average.md), so logic_bench stands in signoff/pending
    * - F2
      - the handover bounds assume equal fine steps. With graded steps and K = 9 they force each up handover to +2.21 LSB at ss and each down handover to -1.90 LSB at ff
      - high
      - a trial accepted on its own measured move
      - logic bench: every handover 0.5 to 1.5 LSB the commanded way on the ss and ff tables
-     - open
+     - built: each target corrected by its trial's own measured move; eight handovers at ff still move 0.11 to 0.30 or 1.62 to 1.81 LSB, the targets one code low where the right one lies 0.15 to 0.25 LSB from rounding; missed in 11 of the logic bench's 211 cases after three recorded attempts (benches/logic.py on 59e5992, doc/notes/rtl-handover-average.md), so logic_bench stands in signoff/pending
    * - F3
      - the filter's DC drop of 25 to 33 mV at 500 MHz slows each unit by 22 to 24 ps, 2 to 5 fine codes, so the model fitted at the pin voltage starts the bench off the transistors' pair, and a run from the operating point drifts 90 ps
      - high

@@ -95,26 +95,30 @@ was drawn and before the buffers' stage 2 was widened; runs named in the notes).
 ## 3. Open items
 
 Everything not yet met or not yet built stands in `signoff/pending` with its reason, and CI
-prints that list. The larger ones are these. The slave path
-moves 39.8 ps for 20 mV of ripple at ss against 30 ps (doc/notes/supply-ripple.md). The jitter
-estimate takes about 21 CPU minutes a run and stands out of CI for the CPU budget (doc/jitter.md). At ss the slave's word
-settles 324 ps after its edge (budget 220 ps), so a code step can move the falling edge of clk90
-by up to 100 ps there (retime_sweep), while the rising, sampling edge stays within 0.9 ps. The
-receiver takes 214 ps (budget 90 ps), and the largest fine step at ss is 12.0 ps with the
-extracted interpolator (budget 10 ps). The circuit fault (U4's fine word tied low) runs only at a
-release for its cost.
+prints that list. The larger ones are these. The slave path moves 39.8 ps for 20 mV of ripple at
+ss against 30 ps (doc/notes/supply-ripple.md). At ff the loop bench's settling run dithers one
+code above the model's pair, which the transistors confirm, so lock_corners misses there
+(doc/notes/loop-lock-point.md). The logic's averaged handover trials and K walk miss 11 of the
+logic bench's 211 cases, eight of them ff targets one code low
+(doc/notes/rtl-handover-average.md). CI's CPU time is past its ceiling of 200 core-minutes
+(ci_cpu). At ss a slave code step can move the falling edge of clk90 by up to 100 ps
+(retime_sweep), while the rising, sampling edge stays within 0.9 ps. The jitter estimate stands
+out of CI for its cost (doc/jitter.md), and the circuit fault (U4's fine word tied low) runs only
+at a release.
 
 ## 4. Set-up, use and sign-off
 
-The machine needs ngspice 45 with the kit's OSDI models, Icarus Verilog 13, Yosys, the IHP SG13G2
-kit under `$PDK_ROOT`, and `signoff`, the project's sign-off tool. Both commands below install the
+The machine needs ngspice 45 with the kit's OSDI models, Icarus Verilog 13, Yosys, OpenROAD,
+KLayout, OpenROAD-flow-scripts under `$FLOW_HOME`, the IHP SG13G2 kit under `$PDK_ROOT`, and
+`signoff`, the project's sign-off tool; `.ci/run` checks each of them by name and stops when one
+is missing. Both commands below install the
 Python packages they use (requirements.txt, cocotb among them) on their first run.
 
 ```
 make loop CORNER=tt      # the whole analog top on transistors, logic through d_cosim, from a preset two fine codes short of lock
 make layout              # draw the fine interpolator, DRC, LVS, extraction; the units then use it
 make datasheet           # doc/datasheet.md from the last sign-off run (RUN_DIR=build/signoff)
-make flow                # the control logic through the stock OpenROAD flow, routed, about 21 CPU minutes
+make flow                # the control logic through the stock OpenROAD flow, routed, about 35 CPU minutes
 make test                # pytest, then signoff run on each configuration, as CI runs it
 ```
 

@@ -20,5 +20,22 @@ fault sits in the analog top, which only the reference run simulates, so the two
 and the reference run's own phase and sign checks fail. Static error and power barely move (the
 slave unit is not touched).
 
+**Run on the current loop bench.** The same patch on a clean copy of commit c649884 (logic
+59e5992), there `signoff sim signoff/ametap.toml loop --corner tt`, 2026-12-23, schematic with
+ametap_fine extracted. This is the fault's row bench by hand, not `signoff run --release`: the
+release run of 8c40258 was stopped before its faults for lack of time. The settling run, which
+does not hold the top, settles at the model's pair (4, 8)/(4, 9) as on the clean design. On
+transistors the master line runs 50 ps short: (4, 8) at -73.9 ps, (4, 9) at -53.3 and (4, 10) at
+-32.6, every reading early. The bench moves the pair up one step, holds (4, 10) in a second run,
+finds it early too, and fails the signs; the two runs' lines part by 54 ps.
+
+| figure | clean (CI of c649884, tt) | with the fault | row |
+|---|---|---|---|
+| loop.locked | 1 | **0** | lock_tt, lock_corners missed |
+| loop.model_error_pct | 2.3 | **34.7** (60.4 against 81.4 ps removed) | model_agreement missed |
+| loop.static_error_ps | 2.93 | 3.92 | met |
+
+So the fault moves a row of the model, model_agreement, on the current bench.
+
 **Cost.** The fault reruns the loop bench at tt, about 30 CPU minutes, so signoff/ametap.toml runs
 it only with --release (pending: fault_circuit_ci).
