@@ -374,19 +374,19 @@ findings.
      - high
      - the settling run starts on the model's own coarse code or from reset, and fails unless it settles on the pair from reset or its handover twin
      - bench loop at tt, ss, ff: settling run from two fine codes short on the model's own coarse code, or from reset; tests/test_loopcheck.py (a table whose dither from reset has t < 2)
-     - open
+     - built; CI of c649884: the settling run starts at (4, 6) at tt and (2, 0) at ss and settles at the model's pair; at ff, from reset (tracking from (8, 0)), it settles at (8, 2)/(8, 3) against the model's (8, 1)/(8, 2), which the transistors confirm, so lock_corners misses at ff (signoff/pending, doc/notes/loop-lock-point.md)
    * - E5
      - a 4 ps sign band let the bench name (4, 9) and (4, 10) at tt where the transistors read (4, 8) early and (4, 9) late every time, so static error read -2.93 ps against +3.86
      - high
      - the majority reading at each held code decides, with no band; where the transistors disagree the neighbour is held and their own pair taken; static error over every code the dither visits, by dwell
      - bench loop, reference run: majority sign at each held code, no band; tests/test_loopcheck.py (lower code +1 ps, read late on every reading)
-     - open
+     - built; CI of c649884: the transistors' pair is (4, 8)/(4, 9) at tt and (2, 2)/(2, 3) at ss, as settled, and (8, 1)/(8, 2) at ff, one step below the settling run's; static error -2.93 ps tt, -4.16 ps ss, -2.77 ps ff, signed
    * - E6
      - model_agreement took the model's correction at the settling run's turning code and counted cycles from reset release, so it printed 9.1 % at ss where each side's own turn gives 24 %; a 20 ps detector offset in the model passed
      - high
      - each side's phase removed to its own first turn, cycles counted from the start of tracking, turning codes compared
      - bench loop: model_agreement from each side's own turn; tests/test_loopcheck.py (model with a 20 ps detector offset against a fixed transistor record); [[fault]] model_detector_offset (release)
-     - open
+     - met in CI of c649884: 2.3 % tt, 1.1 % ss, 1.7 % ff, each side on its own turn at the same code, after the settling run's balance bias was measured and put in (doc/notes/loop-lock-point.md); the 20 ps model offset fails the recorded ss correction in tests/test_loopcheck.py; the [[fault]] runs at a release only (fault_model_ci)
    * - E7
      - handover targets and K are measured once. A 1 % line step during a trial leaves every later up handover 1.95 LSB backwards, and 1 % steps during the balances give K from 4 to 16 against a true 9.05, all accepted
      - high
