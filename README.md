@@ -42,7 +42,8 @@ gives each specification row at each corner from the CI run on a clean clone of 
 signoff/ametap.toml (only supply_ripple, pending, fails) and **SIGNOFF PASS** for
 signoff/ametap_fine.toml. That run took 230.1 CPU core-minutes, past the 200 that CI may never
 pass, so the jitter bench (21.3 of them) was taken out of CI afterwards (signoff/pending,
-random_jitter and ci_cpu); no CI run was made after that change. The unit's figures are at each
+random_jitter and ci_cpu); no CI run was made after that change. The loop's rows marked c649884 come from the CI run on a clean clone of that commit
+(2026-12-23), with the loop bench of doc/notes/loop-lock-point.md. The unit's figures are at each
 corner's own temperature unless a temperature is named; the loop's figures come from its two runs
 (doc/loop-runtime.md).
 
@@ -52,10 +53,10 @@ corner's own temperature unless a temperature is named; the loop's figures come 
 | delay_max_ff: unit at (15, 16) less one step | >= 625 ps | | | 838.0 (-40 C), 953.4 (125 C) | met |
 | fine_overlap: fine range beyond one step | >= 20 % | 72.5 | 64.4 | 76.7 | met |
 | fine_monotonic: smallest fine step | >= 0 ps | +5.88 | +8.89 | +3.61 | met |
-| lock_tt, lock_corners: loop locks and holds | 1 | 1 | 1 | 1 | met |
-| static_error_ss: mean clk90 - clk0 - T/4 | <= 12 ps | 3.86 | 4.16 | 0.36 | met (extracted fine interpolator) |
-| power_tt: analog power at 500 MHz | <= 5 mW | 1.12 | 0.84 | 1.54 | met |
-| model_agreement: model against transistors | <= 20 % | 2.2 | 9.1 | 3.4 | met |
+| lock_tt, lock_corners: loop locks and holds | 1 | 1 | 1 | 0 | missed at ff, pending (c649884) |
+| static_error_ss: mean clk90 - clk0 - T/4 | <= 12 ps | -2.93 | -4.16 | -2.77 | met (extracted fine interpolator, c649884) |
+| power_tt: analog power at 500 MHz | <= 5 mW | 1.11 | 0.84 | 1.63 | met (c649884) |
+| model_agreement: model against transistors, each on its own turn | <= 20 % | 2.3 | 1.1 | 1.7 | met (c649884) |
 | spread_mismatch: sigma of 24 samples, tt | <= 6.667 ps | 5.37 (3 sigma 16.1) | | | met |
 | duty_corners: clk90 duty, 600 MHz | 47 to 53 % | 50.53 | 50.33 | 50.38 | met |
 | duty_mismatch: 24 samples a corner | 47 to 53 % | 48.62 to 51.53 over all 72 | | | met |
@@ -69,10 +70,9 @@ corner's own temperature unless a temperature is named; the loop's figures come 
 
 The drawn block's own configuration (signoff/ametap_fine.toml: DRC zero errors, LVS match,
 capacitance extraction and the smallest fine step of the extracted interpolator at tt, ss and ff)
-passed in the same run. The loop locks at (4, 9)/(4, 10) at tt, (2, 2)/(2, 3) at ss and
-(7, 11)/(7, 12) at ff; at tt the lower code lies +3.7 ps from one period on transistors, 0.3 ps
-inside the band in which the loop bench does not judge the detector's reading
-(doc/notes/loop-stage-edge.md). The duty-cycle and supply-ripple benches are described in
+passed in the same run. In the CI run of c649884 the transistors' pair is (4, 8)/(4, 9) at tt,
+(2, 2)/(2, 3) at ss and (8, 1)/(8, 2) at ff, each the model's own pair from reset; at ff the
+settling run dithered at (8, 2)/(8, 3), one code above it (doc/notes/loop-lock-point.md). The duty-cycle and supply-ripple benches are described in
 doc/slave-path.md, the jitter estimate in doc/jitter.md, the logic's flow in doc/flow.md, the spread bench in doc/spread.md and the crossings in doc/crossings.md.
 
 The block figures below are each from their own bench (schematic, before the fine interpolator
