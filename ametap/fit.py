@@ -8,8 +8,9 @@
     offset_ps     s0(8), the detector's balance skew with the loop's   pd bench, loop_offset_t0_ps
                   edges at U4's fine code 8: (s0(0) + s0(16)) / 2            and loop_offset_t16_ps
     offset_slope_ps  (s0(16) - s0(0)) / 16, per fine code of U4
-    band_ps       b = 2 s_r, s_r the skew either side of the        pd bench, resolve test
-                  balance at which the bench proves the decision
+    band_ps       b, the span about the balance in which the       pd bench, loop_band_ps
+                  loop-edge search saw no decision (both histories, the
+                  wider of U4's fine codes 0 and 16)
     resolve_ps    later edge to up settled                          pd bench, resolve_ps
     cq_ps         ckb edge to clk_div                               div8 bench, cq_ps
     logic_cq_ps   clk_div edge to a code pin                        kit Liberty (model.LOGIC_CQ_PS)
@@ -38,7 +39,6 @@ sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 from ametap import model, spice, unitbench  # noqa: E402
 
 ROOT = spice.ROOT
-RESOLVE_SKEW_PS = 2.0     # the pd bench's resolve test skew, used when it does not print it
 NGSPICE_AT_ONCE = 2
 PD_SAMPLES = 0            # the model takes the nominal offset
 
@@ -90,12 +90,12 @@ def unit_table(folder: Path, n_coarse: int) -> model.Table:
 
 
 def detector(folder: Path, corner: str) -> dict:
-    fig, out, rc = run_bench("pd.py", folder, ["loop_offset_t0_ps", "loop_offset_t16_ps", "resolve_ps"],
+    fig, out, rc = run_bench("pd.py", folder, ["loop_offset_t0_ps", "loop_offset_t16_ps", "loop_band_ps",
+                                               "resolve_ps"],
                              corner, args=("--samples", str(PD_SAMPLES), "--loop-edges"))
-    skew = fig.get("resolve_skew_ps", RESOLVE_SKEW_PS)
     s0, s16 = fig["loop_offset_t0_ps"], fig["loop_offset_t16_ps"]
     return dict(offset_ps=(s0 + s16) / 2, offset_slope_ps=(s16 - s0) / 16,
-                resolve_ps=fig["resolve_ps"], band_ps=2 * skew,
+                resolve_ps=fig["resolve_ps"], band_ps=fig["loop_band_ps"],
                 offset_sigma_ps=fig.get("offset_sigma_ps"), exit=rc,
                 budget_ok=fig.get("budget_ok"))
 

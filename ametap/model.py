@@ -21,9 +21,10 @@ and reaches PD.d at x_4; the master units' scale g is 1 unless a bench steps it.
 cancels that edge, and both are lost (a swallowed pulse).
 
 Detector. It precharges while PD.ck and PD.d are both low and decides on the first rising input
-after that. With s = t_d - t_ck the skew of the two inputs' first rising edges, b the resolution
-band and s0 the balance skew fitted with the loop's own edges, which moves with U4's fine code t4
-(the fine stage sets PD.d's edge, the receiver's driver PD.ck's),
+after that. With s = t_d - t_ck the skew of the two inputs' first rising edges, b the span about
+the balance in which the pd bench's search with the loop's edges saw no decision, and s0 the
+balance skew fitted with those edges, which moves with U4's fine code t4 (the fine stage sets
+PD.d's edge, the receiver's driver PD.ck's),
     s0(t4) = s0(8) + (ds0/dt) (t4 - 8)
     up = 1 for s < s0 - b/2,    up = 0 for s > s0 + b/2,    a seeded draw inside the band
 and the decision reaches the pin at max(t_d, t_ck) + t_res (at the first edge + t_res when the
@@ -213,7 +214,7 @@ LOGIC_CQ_PS = {"tt": 274.0, "ss": 414.0, "ff": 189.0}
 @dataclass(frozen=True)
 class Params:
     offset_ps: float                # detector balance skew s0 at U4's fine code 8 (up = 1 below it)
-    band_ps: float                  # detector resolution band b
+    band_ps: float                  # detector's undecided span b about s0
     resolve_ps: float               # later edge to a valid decision at the pin
     cq_ps: float                    # divider: ckb edge to clk_div
     logic_cq_ps: float              # logic word: clk_div edge to the unit's code pins

@@ -80,9 +80,17 @@ def main() -> int:
     rise = lambda x: table.rise(*x)  # noqa: E731
     print(f"# corner {corner}, {spice.view()}; model: {table.source.removeprefix('# ')}")
     reset = model.lock_from_reset(table, params, PERIOD_NS)
-    if not reset.get("dither"):
-        raise spice.SimError(f"the model from reset found no dither at {corner}: {reset}")
-    m_lower, m_upper = (tuple(x) for x in reset["dither"])
+    if reset.get("dither"):
+        m_lower, m_upper = (tuple(x) for x in reset["dither"])
+    elif reset.get("locked") and not isinstance(reset["lock_code"][0], list):
+        # Every code the model settles on lies on one side of its fitted balance (a model whose
+        # detector decides elsewhere): its pair is the lock code and the step above.
+        m_lower = tuple(reset["lock_code"])
+        m_upper = loopcheck.step_code(m_lower, +1, rise, table.n_coarse)
+        print(f"# the model's settled codes all lie on one side of its fitted balance: its pair is "
+              f"its lock code {m_lower} and {m_upper}")
+    else:
+        raise spice.SimError(f"the model from reset did not lock on the common code at {corner}: {reset}")
     start = loopcheck.settle_start(m_lower)
     step = reset if start is None else model.lock_search(table, params, per_ps, preset=start)
     if step.get("turn_code") is None or step.get("track_cycle") is None:

@@ -232,19 +232,27 @@ def unit_path(t: int) -> list[str]:
             *[f"V{q} {q} 0 {'{vdd}' if b else 0}" for q, b in zip(pins, bits)]]
 
 
-def search_balance(deck_text: str, folder: Path, vdd: float) -> float:
+def search_balance(deck_text: str, folder: Path, vdd: float, width: bool = False):
+    """The balance skew, s; with width, also the span within which no decision was seen, the
+    brackets after both histories together."""
     spice.run(deck_text, folder)
-    after1, after0 = balance(read_steps((folder / "ngspice.log").read_text(), LOOP_STEPS), vdd)
-    return 0.5 * (after1 + after0)
+    steps = read_steps((folder / "ngspice.log").read_text(), LOOP_STEPS)
+    after1, after0 = balance(steps, vdd)
+    if not width:
+        return 0.5 * (after1 + after0)
+    spans = brackets(steps, vdd)
+    return 0.5 * (after1 + after0), max(hi for _, hi in spans) - min(lo for lo, _ in spans)
 
 
-def loop_offset(vdd: float, code: tuple[int, int], folder: Path | None = None) -> float:
-    """The detector's balance skew t(PD.d) - t(PD.ck) at vdd/2 with the loop's edges, s; the
-    unit at coarse code 0 (code[0] must be 0)."""
+def loop_offset(vdd: float, code: tuple[int, int], folder: Path | None = None) -> tuple[float, float]:
+    """The detector's balance skew t(PD.d) - t(PD.ck) at vdd/2 with the loop's edges, and the
+    span about it within which the search saw no decision, s; the unit at coarse code 0 (code[0]
+    must be 0)."""
     if code[0] != 0:
         raise ValueError(f"the loop deck's unit is cut at coarse code 0, not {code}")
     folder = folder or spice.workdir(f"pd_loop_{code[0]}_{code[1]}")
-    return search_balance(loop_deck(vdd, f"loop edges, unit at {code}", unit_path(code[1])), folder, vdd)
+    return search_balance(loop_deck(vdd, f"loop edges, unit at {code}", unit_path(code[1])), folder, vdd,
+                          width=True)
 
 
 # ----------------------------------------------------------------------------
@@ -275,6 +283,12 @@ def balance(steps: list[dict], vdd: float) -> tuple[float, float]:
 
     Each is the middle of the highest skew read early and the lowest read late.
     """
+    (lo1, hi1), (lo0, hi0) = brackets(steps, vdd)
+    return 0.5 * (lo1 + hi1), 0.5 * (lo0 + hi0)
+
+
+def brackets(steps: list[dict], vdd: float) -> list[tuple[float, float]]:
+    """(highest skew read early, lowest read late) after a history of up = 1, then of up = 0."""
     early = {1: [], 0: []}
     late = {1: [], 0: []}
     for st in steps:
@@ -293,8 +307,8 @@ def balance(steps: list[dict], vdd: float) -> tuple[float, float]:
         if lo >= hi:
             raise spice.SimError(f"decisions not monotonic in skew after up = {hist}: "
                                  f"early at {lo}, late at {hi}")
-        out.append(0.5 * (lo + hi))
-    return out[0], out[1]
+        out.append((lo, hi))
+    return out
 
 
 def worst(values: list[float]) -> float:
@@ -418,9 +432,12 @@ def main() -> int:
     print(f"edge_ps = {r['edge'] * 1e12:.1f}")
     print(f"offset_ps = {r['offset'] * 1e12:.3f}")
     print(f"hysteresis_ps = {r['hysteresis'] * 1e12:.3f}")
-    for (c, t), off in zip(LOOP_CODES, loop_offsets):
+    for (c, t), (off, span) in zip(LOOP_CODES, loop_offsets):
         print(f"# loop edges: PD.ck from the receiver's driver, PD.d from a unit at ({c}, {t}) through U4's wire")
         print(f"loop_offset_t{t}_ps = {off * 1e12:.3f}")
+        print(f"loop_band_t{t}_ps = {span * 1e12:.3f}")
+    if loop_offsets:
+        print(f"loop_band_ps = {max(span for _, span in loop_offsets) * 1e12:.3f}")
     if offsets:
         print(f"offset_mean_ps = {np.mean(offsets) * 1e12:.3f}")
         print(f"offset_sigma_ps = {sigma * 1e12:.3f}")

@@ -5,7 +5,7 @@
 // specification's two-run form allows. Include files, written into the run folder:
 //   unit_table.vh   real d_rise(integer c, integer t), d_fall(c, t): one unit, ps
 //   div_table.vh    localparam real DIV_CQ_PS: clk_rxb rising edge to clk_div edge
-//   loop_params.vh  localparam C_INIT, T_INIT: preset codes
+//   loop_params.vh  localparam C_INIT, T_INIT: preset codes; PERIOD_PS, LEARN_PS, REGEN_PS
 // Every port stays at 32 bits or fewer (note 'rtl-cosim-port-width'); the bridge takes them as
 // one vector in declaration order, each most significant bit first (build.py, PORTS).
 `timescale 1ps / 1fs
@@ -101,10 +101,44 @@ module settle_top (
         else if (held_count < HELD) held_count <= held_count + 1;
     assign held = (held_count >= HELD);
 
+    // receiver edge into U1, without the bridge's lag
+    // An input edge reaches the Verilog up to one analog step late after a rejected step (note
+    // 'loop-cosim-lag'). The source is ideal and periodic and the receiver's supply ideal, so
+    // each edge is put back on the earliest phase of its kind seen from LEARN_PS on, REGEN_PS
+    // later (the unit table's shift takes REGEN_PS out).
+    logic clk_rx_on_time;
+    real  best_r, best_f, x_r, x_f, late_r, late_f;
+    int   n_r, n_f;
+    initial begin
+        clk_rx_on_time = 1'b0;
+        best_r = 1.0e15;
+        best_f = 1.0e15;
+        n_r    = -1;
+        n_f    = -1;
+    end
+    always @(posedge clk_rx)
+        if ($realtime < LEARN_PS) clk_rx_on_time <= 1'b1;
+        else begin
+            n_r  = n_r + 1;
+            x_r  = $realtime - n_r * PERIOD_PS;
+            best_r = (x_r < best_r) ? x_r : best_r;
+            late_r = x_r - best_r;
+            clk_rx_on_time <= #(REGEN_PS - late_r) 1'b1;
+        end
+    always @(negedge clk_rx)
+        if ($realtime < LEARN_PS) clk_rx_on_time <= 1'b0;
+        else begin
+            n_f  = n_f + 1;
+            x_f  = $realtime - n_f * PERIOD_PS;
+            best_f = (x_f < best_f) ? x_f : best_f;
+            late_f = x_f - best_f;
+            clk_rx_on_time <= #(REGEN_PS - late_f) 1'b0;
+        end
+
     // master line, each unit on its own word
     assign {c1, t1, c2, t2} = {count(c_m1), count(t_m1), count(c_m2), count(t_m2)};
     assign {c3, t3, c4, t4} = {count(c_m3), count(t_m3), count(c_m4), count(t_m4)};
-    ametap_unit_beh U1 (.a(clk_rx), .c(c1), .t(t1), .y(u1));
+    ametap_unit_beh U1 (.a(clk_rx_on_time), .c(c1), .t(t1), .y(u1));
     ametap_unit_beh U2 (.a(u1),     .c(c2), .t(t2), .y(u2));
     ametap_unit_beh U3 (.a(u2),     .c(c3), .t(t3), .y(u3));
     ametap_unit_beh U4 (.a(u3),     .c(c4), .t(t4), .y(u4));

@@ -3,3 +3,6 @@
 localparam int C_INIT = 4;
 localparam int T_INIT = 6;
 localparam int HELD = 9;
+localparam real PERIOD_PS = 2000.0;
+localparam real LEARN_PS = 5000.0;
+localparam real REGEN_PS = 10.0;

@@ -28,7 +28,9 @@ The loop bench (`benches/loop.py`, `make loop-two-run CORNER=x`) runs these step
    lock is raised and held 8 divided cycles. The stage's ramp is matched to a whole unit's edge at
    the model's lower code, and the detector's balance on the stage's edge, less its fitted balance
    on a unit's, goes into the run's rising PD.d edges (doc/notes/model-detector-loop-edges.md). The
-   run must settle at the model's pair or its handover twin.
+   run must settle at the model's pair or its handover twin. The receiver's edge enters U1
+   through the Verilog on the earliest phase of its kind seen from 5 ns on, which leaves the
+   d_cosim input lag at a few tenths of a ps (doc/notes/loop-settle-ff.md).
 4. Reference run: the whole analog top on transistors alone, holding the start code for 5
    reference periods, each dither code for 8 (a whole divided cycle, for the power), any third
    code the dither visits for 6, and the correction's turn for 6 when it is no dither code.
