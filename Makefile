@@ -60,7 +60,7 @@ jitter: $(DEPS)
 
 # ---- slave code steps -------------------------------------------------------
 retime-sweep: $(DEPS)
-	$(PYTHON) benches/retime_sweep.py --full
+	$(PYTHON) benches/retime_sweep.py
 
 # ---- layout -----------------------------------------------------------------
 $(GDS): layout/ametap_fine.py blocks/ametap_fine.sp $(DEPS)

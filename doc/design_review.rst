@@ -374,25 +374,25 @@ findings.
      - high
      - the settling run starts on the model's own coarse code or from reset, and fails unless it settles on the pair from reset or its handover twin
      - bench loop at tt, ss, ff: settling run from two fine codes short on the model's own coarse code, or from reset; tests/test_loopcheck.py (a table whose dither from reset has t < 2)
-     - built; CI of c649884: the settling run starts at (4, 6) at tt and (2, 0) at ss and settles at the model's pair; at ff, from reset (tracking from (8, 0)), it settles at (8, 2)/(8, 3) against the model's (8, 1)/(8, 2), which the transistors confirm, so lock_corners misses at ff (signoff/pending, doc/notes/loop-lock-point.md)
+     - met in the signoff run --release of bf7a734: the settling run starts at (4, 6) at tt and (2, 0) at ss and from reset at ff (tracking from (8, 0)), and settles at the model's pair at each, (4, 8)/(4, 9), (2, 2)/(2, 3) and (8, 1)/(8, 2), once the receiver's edge enters U1 without the d_cosim lag (doc/notes/loop-settle-ff.md); lock_corners met
    * - E5
      - a 4 ps sign band let the bench name (4, 9) and (4, 10) at tt where the transistors read (4, 8) early and (4, 9) late every time, so static error read -2.93 ps against +3.86
      - high
      - the majority reading at each held code decides, with no band; where the transistors disagree the neighbour is held and their own pair taken; static error over every code the dither visits, by dwell
      - bench loop, reference run: majority sign at each held code, no band; tests/test_loopcheck.py (lower code +1 ps, read late on every reading)
-     - built; CI of c649884: the transistors' pair is (4, 8)/(4, 9) at tt and (2, 2)/(2, 3) at ss, as settled, and (8, 1)/(8, 2) at ff, one step below the settling run's; static error -2.93 ps tt, -4.16 ps ss, -2.77 ps ff, signed
+     - built; signoff run --release of bf7a734: the transistors read every held code on its side of the settling run's pair at each corner (no shift); static error -2.93 ps tt, -4.16 ps ss, -2.77 ps ff, signed; power at the pair 1.11, 0.84 and 1.63 mW
    * - E6
      - model_agreement took the model's correction at the settling run's turning code and counted cycles from reset release, so it printed 9.1 % at ss where each side's own turn gives 24 %; a 20 ps detector offset in the model passed
      - high
      - each side's phase removed to its own first turn, cycles counted from the start of tracking, turning codes compared
      - bench loop: model_agreement from each side's own turn; tests/test_loopcheck.py (model with a 20 ps detector offset against a fixed transistor record); [[fault]] model_detector_offset (release)
-     - met in CI of c649884: 2.3 % tt, 1.1 % ss, 1.7 % ff, each side on its own turn at the same code, after the settling run's balance bias was measured and put in (doc/notes/loop-lock-point.md); the 20 ps model offset fails the recorded ss correction in tests/test_loopcheck.py; the [[fault]] runs at a release only (fault_model_ci)
+     - met in the signoff run --release of bf7a734: 2.3 % tt, 1.1 % ss, 0.1 % ff, each side on its own turn at the same code; at ff only once the model's detector band became the span in which the pd bench saw no decision (doc/notes/loop-settle-ff.md); the 20 ps model offset fails the recorded ss correction in tests/test_loopcheck.py; the [[fault]] runs at a release only and failed model_agreement at every corner in the release run of bf7a734 (89.4 %, 54.0 %, 192.1 %; fault_model_ci)
    * - E7
      - handover targets and K are measured once. A 1 % line step during a trial leaves every later up handover 1.95 LSB backwards, and 1 % steps during the balances give K from 4 to 16 against a true 9.05, all accepted
      - high
      - trials averaged over several reversals and bounded by K; K accepted only inside a window; k_valid read back; a handover seen to move the wrong way measures again
      - logic bench: period ramp from mid-walk, +-1 % steps in each part of the walk, 8 ps detector noise, every corner table at 400, 500, 600 MHz
-     - built: trials and K averaged over A B A B A walks, K accepted within 7 to 12 with two retries, k_valid and k_retries read back, a wrong-way handover re-measures; missed in 11 of the logic bench's 211 cases after three recorded attempts (benches/logic.py on 59e5992, doc/notes/rtl-handover-average.md), so logic_bench stands in signoff/pending
+     - built: trials and K averaged over A B A B A walks, K accepted within 7 to 12 with two retries, k_valid and k_retries read back, a wrong-way handover re-measures; missed in 11 of the logic bench's 211 cases after three recorded attempts with the model's old 4 ps detector band (benches/logic.py on 59e5992, doc/notes/rtl-handover-average.md), and in 23 with the band fitted (signoff run --release of bf7a734), so logic_bench stands in signoff/pending
    * - E8
      - the routed logic takes 4.33 mW at 75 MHz, four times the analog top, from a tree of 91 buf_16 and 388 flops under a vectorless estimate; its die is 0.222 mm2 for 0.061 mm2 of cells
      - medium
@@ -422,7 +422,7 @@ findings.
      - low
      - run it once at a release on the current bench and record it, or find a fault within CI's budget that moves lock_time or model_agreement
      - signoff run --release, fault u4_fine_word_low, recorded in its note
-     - run on the current bench by hand (signoff sim of the patched copy of c649884): locked 0 and model_agreement 34.7 %, so the fault moves a model row (doc/notes/fault-u4-fine-word.md); the release run that was to record it was stopped before its faults, and that record stays open (signoff/pending, fault_circuit_ci)
+     - recorded: the signoff runs --release of 9b1e06e and bf7a734 caught it (lock_tt failed: locked 0, model_agreement 34.7 %), doc/notes/fault-u4-fine-word.md
 
 Below the bar, the review recorded that return NAND 0 drives the fine stage from too small a
 device (element 0 at 150 ps at ss against 120), that the output buffer's stage 2 to 3 has a
@@ -453,13 +453,13 @@ committed corner tables, by reading and arithmetic alone. The table below gives 
      - high
      - a window from the committed tables' local ratios with a code of margin (about 7 to 14); at most two retries, counted and read back
      - logic bench: K within +-1 of the table's local ratio on every corner table at 400, 500, 600 MHz
-     - built: the window is 7 to 12, from the tables' local ratios 8.42 to 10.36 with a code of margin; K lands within one code in every case but ff 400 under the ramp (unmeasured after two retries) and ff 600 ka3 (9 against 10.25); missed in 11 of the logic bench's 211 cases after three recorded attempts (benches/logic.py on 59e5992, doc/notes/rtl-handover-average.md), so logic_bench stands in signoff/pending
+     - built: the window is 7 to 12, from the tables' local ratios 8.42 to 10.36 with a code of margin; K lands within one code in every case but ff 400 under the ramp (unmeasured after two retries) and ff 600 ka3 (9 against 10.25); missed in 11 of the logic bench's 211 cases after three recorded attempts with the model's old 4 ps detector band (benches/logic.py on 59e5992, doc/notes/rtl-handover-average.md), and in 23 with the band fitted (signoff run --release of bf7a734), so logic_bench stands in signoff/pending
    * - F2
      - the handover bounds assume equal fine steps. With graded steps and K = 9 they force each up handover to +2.21 LSB at ss and each down handover to -1.90 LSB at ff
      - high
      - a trial accepted on its own measured move
      - logic bench: every handover 0.5 to 1.5 LSB the commanded way on the ss and ff tables
-     - built: each target corrected by its trial's own measured move; eight handovers at ff still move 0.11 to 0.30 or 1.62 to 1.81 LSB, the targets one code low where the right one lies 0.15 to 0.25 LSB from rounding; missed in 11 of the logic bench's 211 cases after three recorded attempts (benches/logic.py on 59e5992, doc/notes/rtl-handover-average.md), so logic_bench stands in signoff/pending
+     - built: each target corrected by its trial's own measured move; eight handovers at ff still move 0.11 to 0.30 or 1.62 to 1.81 LSB, the targets one code low where the right one lies 0.15 to 0.25 LSB from rounding; missed in 11 of the logic bench's 211 cases after three recorded attempts with the model's old 4 ps detector band (benches/logic.py on 59e5992, doc/notes/rtl-handover-average.md), and in 23 with the band fitted (signoff run --release of bf7a734), so logic_bench stands in signoff/pending
    * - F3
      - the filter's DC drop of 25 to 33 mV at 500 MHz slows each unit by 22 to 24 ps, 2 to 5 fine codes, so the model fitted at the pin voltage starts the bench off the transistors' pair, and a run from the operating point drifts 90 ps
      - high

@@ -37,5 +37,12 @@ finds it early too, and fails the signs; the two runs' lines part by 54 ps.
 
 So the fault moves a row of the model, model_agreement, on the current bench.
 
-**Cost.** The fault reruns the loop bench at tt, about 30 CPU minutes, so signoff/ametap.toml runs
-it only with --release (pending: fault_circuit_ci).
+**Release run.** `signoff run signoff/ametap.toml --release` on a clean clone of 9b1e06e
+(2026-12-23, this machine, 48.3 wall minutes and 160.2 CPU core-minutes for the configuration with
+its four faults) caught the fault: lock_tt went from pass to fail (locked 0, model_agreement
+34.7 %). The loop bench's settling run changed after that commit (doc/notes/loop-settle-ff.md);
+the release run of bf7a734, on the changed bench (58.5 wall minutes, 208.6 CPU core-minutes with
+the four faults), caught it alike: locked 0, model_agreement 34.7 %.
+
+**Cost.** The fault reruns the loop bench at tt, about 13 CPU minutes on a quiet machine (30 in
+CI of c649884), so signoff/ametap.toml runs it only with --release (pending: fault_circuit_ci).

@@ -36,4 +36,6 @@ runs above, read again with the new model).
 stop with "the model from reset found no dither" at every corner in that release run, so
 signoff saw no value and the fault caught nothing. A model whose settled codes all lie on one
 side of its fitted balance now gives its lock code and the step above as its pair, and the
-bench goes on to judge it.
+bench goes on to judge it. In the release run of bf7a734 the fault failed model_agreement at every
+corner (89.4 % tt, 54.0 % ss, 192.1 % ff), and the clean design met it there at 2.3, 1.1 and 0.1 %
+with lock_corners met.
