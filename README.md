@@ -37,15 +37,13 @@ fit and the bench helpers in `ametap/`, sizing tables in `sizing/`, the logic's 
 
 The fine interpolator is drawn (doc/layout.md), and every delay unit of every bench simulates its
 capacitance extraction; every other block is schematic with estimated wire loads. The table below
-gives each specification row at each corner from the CI run on a clean clone of commit 7a20ede
-(`bash .ci/run`, 2026-12-23, 47.3 wall minutes), which ended **SIGNOFF OPEN** for
-signoff/ametap.toml (only supply_ripple, pending, fails) and **SIGNOFF PASS** for
-signoff/ametap_fine.toml. That run took 230.1 CPU core-minutes, past the 200 that CI may never
-pass, so the jitter bench (21.3 of them) was taken out of CI afterwards (signoff/pending,
-random_jitter and ci_cpu); no CI run was made after that change. The loop's rows marked c649884 come from the CI run on a clean clone of that commit
-(2026-12-23), with the loop bench of doc/notes/loop-lock-point.md. The unit's figures are at each
-corner's own temperature unless a temperature is named; the loop's figures come from its two runs
-(doc/loop-runtime.md).
+gives each specification row at each corner from `signoff run signoff/ametap.toml --release` on a
+clean clone of commit bf7a734 (2026-12-23, this 8-core machine with nothing else running, 58.5
+wall minutes and 208.6 CPU core-minutes with the configuration's four faults), which ended
+**SIGNOFF FAIL**: supply_ripple and logic_bench miss (both pending) and the logic fault can't be
+caught while logic_bench fails (pending); the three other faults were caught. signoff/ametap_fine.toml
+ended **SIGNOFF PASS** on the same clone. The unit's figures are at each corner's own temperature
+unless a temperature is named; the loop's figures come from its two runs (doc/loop-runtime.md).
 
 | row | limit | tt | ss | ff | status |
 |---|---|---|---|---|---|
@@ -53,26 +51,26 @@ corner's own temperature unless a temperature is named; the loop's figures come 
 | delay_max_ff: unit at (15, 16) less one step | >= 625 ps | | | 838.0 (-40 C), 953.4 (125 C) | met |
 | fine_overlap: fine range beyond one step | >= 20 % | 72.5 | 64.4 | 76.7 | met |
 | fine_monotonic: smallest fine step | >= 0 ps | +5.88 | +8.89 | +3.61 | met |
-| lock_tt, lock_corners: loop locks and holds | 1 | 1 | 1 | 0 | missed at ff, pending (c649884) |
-| static_error_ss: mean clk90 - clk0 - T/4 | <= 12 ps | -2.93 | -4.16 | -2.77 | met (extracted fine interpolator, c649884) |
-| power_tt: analog power at 500 MHz | <= 5 mW | 1.11 | 0.84 | 1.63 | met (c649884) |
-| model_agreement: model against transistors, each on its own turn | <= 20 % | 2.3 | 1.1 | 1.7 | met (c649884) |
-| spread_mismatch: sigma of 24 samples, tt | <= 6.667 ps | 5.37 (3 sigma 16.1) | | | met |
-| duty_corners: clk90 duty, 600 MHz | 47 to 53 % | 50.53 | 50.33 | 50.38 | met |
-| duty_mismatch: 24 samples a corner | 47 to 53 % | 48.62 to 51.53 over all 72 | | | met |
-| supply_ripple: clk90 pk-pk, 20 mV at 10 MHz | <= 30 ps | 29.4 | 39.8 | 21.6 | missed at ss, pending |
-| lock_time: worst of 400, 500, 600 MHz from reset | <= 256 cycles | 61 | 50 | 54 | met |
-| logic_bench: failures | 0 | 0 of 58 cases | | | met |
-| flow_setup, flow_hold: routed logic, slow and fast Liberty, 5 % derate | >= 0 ns | setup +0.705 (slow), hold +0.053 (fast) | | | met |
+| lock_tt, lock_corners: loop locks and holds at the model's pair | 1 | 1 | 1 | 1 | met |
+| static_error_ss: mean clk90 - clk0 - T/4 | <= 12 ps | -2.93 | -4.16 | -2.77 | met |
+| power_tt: analog power at 500 MHz | <= 5 mW | 1.11 | 0.84 | 1.63 | met |
+| model_agreement: model against transistors, each on its own turn | <= 20 % | 2.3 | 1.1 | 0.1 | met |
+| spread_mismatch: sigma of 24 samples, tt | <= 6.667 ps | 5.37 | | | met |
+| duty_corners: clk90 duty, 600 MHz | 47 to 53 % | 50.49 | 50.33 | 50.34 | met |
+| duty_mismatch: 24 samples a corner | 47 to 53 % | 48.69 to 51.53 over all 72 | | | met |
+| supply_ripple: clk90 pk-pk, 20 mV at 10 MHz | <= 30 ps | 29.2 | 39.2 | 21.3 | missed at ss, pending |
+| lock_time: worst of 400, 500, 600 MHz from reset | <= 256 cycles | 61 | 50 | 51 | met |
+| logic_bench: failures | 0 | 23 of 211 cases | | | missed, pending |
+| flow_setup, flow_hold: routed logic, slow and fast Liberty, 5 % derate | >= 0 ns | setup +0.808, hold +0.056 | | | met |
 | flow_violations: routing and DRC | 0 | 0 | | | met |
-| logic_power (stretch): logic at 75 MHz | reported | 4.33 mW | | | reported |
-| random_jitter (stretch): slave path, 1 to 250 MHz, estimate | <= 1 ps rms | 0.342 | 0.545 | 0.219 | met (estimate, doc/jitter.md); out of CI since |
+| logic_power (stretch): logic at 75 MHz | reported | 5.18 mW | | | reported |
+| random_jitter (stretch): slave path, 1 to 250 MHz, estimate | <= 1 ps rms | 0.342 | 0.545 | 0.219 | estimate of 7a20ede (doc/jitter.md); out of CI since, not measured in this run |
 
 The drawn block's own configuration (signoff/ametap_fine.toml: DRC zero errors, LVS match,
 capacitance extraction and the smallest fine step of the extracted interpolator at tt, ss and ff)
-passed in the same run. In the CI run of c649884 the transistors' pair is (4, 8)/(4, 9) at tt,
-(2, 2)/(2, 3) at ss and (8, 1)/(8, 2) at ff, each the model's own pair from reset; at ff the
-settling run dithered at (8, 2)/(8, 3), one code above it (doc/notes/loop-lock-point.md). The duty-cycle and supply-ripple benches are described in
+passed. The transistors' pair is (4, 8)/(4, 9) at tt, (2, 2)/(2, 3) at ss and (8, 1)/(8, 2) at ff,
+the model's own pair from reset at each, where the settling run settled (doc/notes/loop-lock-point.md,
+doc/notes/loop-settle-ff.md). The duty-cycle and supply-ripple benches are described in
 doc/slave-path.md, the jitter estimate in doc/jitter.md, the logic's flow in doc/flow.md, the spread bench in doc/spread.md and the crossings in doc/crossings.md.
 
 The block figures below are each from their own bench (schematic, before the fine interpolator
@@ -95,16 +93,14 @@ was drawn and before the buffers' stage 2 was widened; runs named in the notes).
 ## 3. Open items
 
 Everything not yet met or not yet built stands in `signoff/pending` with its reason, and CI
-prints that list. The larger ones are these. The slave path moves 39.8 ps for 20 mV of ripple at
-ss against 30 ps (doc/notes/supply-ripple.md). At ff the loop bench's settling run dithers one
-code above the model's pair, which the transistors confirm, so lock_corners misses there
-(doc/notes/loop-lock-point.md). The logic's averaged handover trials and K walk miss 11 of the
-logic bench's 211 cases, eight of them ff targets one code low
-(doc/notes/rtl-handover-average.md). CI's CPU time is past its ceiling of 200 core-minutes
-(ci_cpu). At ss a slave code step can move the falling edge of clk90 by up to 100 ps
+prints that list. The larger ones are these. The slave path moves 39.2 ps for 20 mV of ripple at
+ss against 30 ps (doc/notes/supply-ripple.md). The logic's averaged handover trials and K walk
+miss 23 of the logic bench's 211 cases with the model's detector band fitted, most of them
+handover targets one code off (doc/notes/rtl-handover-average.md, doc/notes/loop-settle-ff.md),
+and the logic fault can't be caught while they do. CI's CPU time is past its aim of 150
+core-minutes (ci_cpu). At ss a slave code step can move the falling edge of clk90 by up to 100 ps
 (retime_sweep), while the rising, sampling edge stays within 0.9 ps. The jitter estimate stands
-out of CI for its cost (doc/jitter.md), and the circuit fault (U4's fine word tied low) runs only
-at a release.
+out of CI for its cost (doc/jitter.md), and the circuit and model faults run only at a release.
 
 ## 4. Set-up, use and sign-off
 
