@@ -42,7 +42,9 @@ clean clone of commit bf7a734 (2026-12-23, this 8-core machine with nothing else
 wall minutes and 208.6 CPU core-minutes with the configuration's four faults), which ended
 **SIGNOFF FAIL**: supply_ripple and logic_bench miss (both pending) and the logic fault can't be
 caught while logic_bench fails (pending); the three other faults were caught. signoff/ametap_fine.toml
-ended **SIGNOFF PASS** on the same clone. The unit's figures are at each corner's own temperature
+ended **SIGNOFF PASS** on the same clone. CI (`bash .ci/run` with an empty environment) on a clean
+clone of 46cd327, whose benches are those of bf7a734, ended SIGNOFF OPEN for ametap and SIGNOFF PASS
+for ametap_fine in 148.2 CPU core-minutes and 39.2 wall minutes on the same machine. The unit's figures are at each corner's own temperature
 unless a temperature is named; the loop's figures come from its two runs (doc/loop-runtime.md).
 
 | row | limit | tt | ss | ff | status |
@@ -97,8 +99,7 @@ prints that list. The larger ones are these. The slave path moves 39.2 ps for 20
 ss against 30 ps (doc/notes/supply-ripple.md). The logic's averaged handover trials and K walk
 miss 23 of the logic bench's 211 cases with the model's detector band fitted, most of them
 handover targets one code off (doc/notes/rtl-handover-average.md, doc/notes/loop-settle-ff.md),
-and the logic fault can't be caught while they do. CI's CPU time is past its aim of 150
-core-minutes (ci_cpu). At ss a slave code step can move the falling edge of clk90 by up to 100 ps
+and the logic fault can't be caught while they do. At ss a slave code step can move the falling edge of clk90 by up to 100 ps
 (retime_sweep), while the rising, sampling edge stays within 0.9 ps. The jitter estimate stands
 out of CI for its cost (doc/jitter.md), and the circuit and model faults run only at a release.
 
