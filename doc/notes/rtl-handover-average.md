@@ -139,3 +139,12 @@ traced; a traced run of ff 500 on an intermediate design disagreed on the ramp's
 out of range in its later tries. What would close them: all four units in a trial (a quarter
 of the quantisation, four times the walkers' range), with the walkers at the landing codes so
 that their steps are the landing LSB.
+
+**With the model's band fitted.** The three attempts above ran with the model's old 4 ps
+detector band, inside which its detector decided by a seeded draw. Since the band is the span in
+which the pd bench saw no decision, 0.49 to 0.88 ps (doc/notes/loop-settle-ff.md), the same
+logic misses 23 of the 211 cases (signoff run --release of bf7a734, 2026-12-23): 20 with a
+handover outside 0.5 to 1.5 LSB, 17 of them line_step parts at tt 600, ss 400 to 600 and ff 600,
+most one code high (1.79 to 1.88 LSB), and 3 with K off or unmeasured under the ramp. The draws
+had dithered the averaged trials across the rounding boundary; a detector that decides the same
+way every time leaves the trials' quantisation whole. The logic was not changed after this.
