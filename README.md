@@ -43,9 +43,9 @@ wall minutes and 208.6 CPU core-minutes with the configuration's four faults), w
 **SIGNOFF FAIL**: supply_ripple and logic_bench miss (both pending) and the logic fault can't be
 caught while logic_bench fails (pending); the three other faults were caught. signoff/ametap_fine.toml
 ended **SIGNOFF PASS** on the same clone. CI (`bash .ci/run` with an empty environment) on clean
-clones of 46cd327 and 6707c77, whose benches are those of bf7a734, ended SIGNOFF OPEN for ametap and
-SIGNOFF PASS for ametap_fine in 148.2 and 143.2 CPU core-minutes (39.2 and 37.9 wall minutes) on the
-same machine. The unit's figures are at each corner's own temperature
+clones of 46cd327, 6707c77 and 2d7df91, whose benches are those of bf7a734, ended SIGNOFF OPEN for
+ametap and SIGNOFF PASS for ametap_fine in 148.2, 143.2 and 154.5 CPU core-minutes (39.2, 37.9 and
+41.2 wall minutes) on the same machine, against an aim of 150 (ci_cpu). The unit's figures are at each corner's own temperature
 unless a temperature is named; the loop's figures come from its two runs (doc/loop-runtime.md).
 
 | row | limit | tt | ss | ff | status |
