@@ -107,32 +107,24 @@ module settle_top (
     // each edge is put back on the earliest phase of its kind seen from LEARN_PS on, REGEN_PS
     // later (the unit table's shift takes REGEN_PS out).
     logic clk_rx_on_time;
-    real  best_r, best_f, x_r, x_f, late_r, late_f;
-    int   n_r, n_f;
+    real  best [0:1];                       // earliest phase seen, falling and rising edges
+    int   n    [0:1];                       // edges of each kind since LEARN_PS
+    real  x;
     initial begin
         clk_rx_on_time = 1'b0;
-        best_r = 1.0e15;
-        best_f = 1.0e15;
-        n_r    = -1;
-        n_f    = -1;
+        best[0] = 1.0e15;
+        best[1] = 1.0e15;
+        n[0]    = -1;
+        n[1]    = -1;
     end
-    always @(posedge clk_rx)
-        if ($realtime < LEARN_PS) clk_rx_on_time <= 1'b1;
+    always @(clk_rx)
+        if (clk_rx !== 1'b0 && clk_rx !== 1'b1) ;
+        else if ($realtime < LEARN_PS) clk_rx_on_time <= clk_rx;
         else begin
-            n_r  = n_r + 1;
-            x_r  = $realtime - n_r * PERIOD_PS;
-            best_r = (x_r < best_r) ? x_r : best_r;
-            late_r = x_r - best_r;
-            clk_rx_on_time <= #(REGEN_PS - late_r) 1'b1;
-        end
-    always @(negedge clk_rx)
-        if ($realtime < LEARN_PS) clk_rx_on_time <= 1'b0;
-        else begin
-            n_f  = n_f + 1;
-            x_f  = $realtime - n_f * PERIOD_PS;
-            best_f = (x_f < best_f) ? x_f : best_f;
-            late_f = x_f - best_f;
-            clk_rx_on_time <= #(REGEN_PS - late_f) 1'b0;
+            n[clk_rx] = n[clk_rx] + 1;
+            x = $realtime - n[clk_rx] * PERIOD_PS;
+            if (x < best[clk_rx]) best[clk_rx] = x;
+            clk_rx_on_time <= #(REGEN_PS - (x - best[clk_rx])) clk_rx;
         end
 
     // master line, each unit on its own word
