@@ -11,7 +11,7 @@ GDS     := build/gds/ametap_fine.gds
 RUN_DIR ?= build/signoff
 RUNS    ?=
 
-.PHONY: help loop loop-two-run fit model logic flow jitter retime-sweep layout datasheet test pytest signoff clean
+.PHONY: help loop loop-two-run fit model logic flow jitter retime-sweep filter ripple-sweep layout datasheet test pytest signoff clean
 
 help:
 	@echo "make loop CORNER=tt        whole analog top on transistors, logic through d_cosim, 500 MHz"
@@ -22,6 +22,8 @@ help:
 	@echo "make flow                  the control logic through the stock OpenROAD flow, routed, and its figures"
 	@echo "make jitter CORNER=tt      the slave path's random-jitter estimate (at tt also its plot)"
 	@echo "make retime-sweep          slave code steps across a whole period, ss and ff"
+	@echo "make filter                the supply filter: kit capacitance and leakage, response, drop at ff 600 MHz"
+	@echo "make ripple-sweep          slave-path movement against ripple frequency at ss, and its plot"
 	@echo "make layout                draw ametap_fine; DRC, LVS, extraction, its row; extracted netlist"
 	@echo "make datasheet             doc/datasheet.md from the last sign-off run (RUN_DIR, RUNS=\"--run NAME=FOLDER\")"
 	@echo "make test                  pytest, then signoff run on each configuration (what CI runs)"
@@ -61,6 +63,13 @@ jitter: $(DEPS)
 # ---- slave code steps -------------------------------------------------------
 retime-sweep: $(DEPS)
 	$(PYTHON) benches/retime_sweep.py
+
+# ---- supply filter ----------------------------------------------------------
+filter: $(DEPS)
+	$(PYTHON) benches/filt.py --drop
+
+ripple-sweep: $(DEPS)
+	$(PYTHON) benches/ripple_sweep.py --corner ss --png doc/plots/ripple_sweep.png
 
 # ---- layout -----------------------------------------------------------------
 $(GDS): layout/ametap_fine.py blocks/ametap_fine.sp $(DEPS)

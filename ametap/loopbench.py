@@ -91,6 +91,12 @@ COSIM_LAG_TABLE_PS = 0.0
 COSIM_REVERSAL = r"Error: time reversal \([^)]*\) in Icarus Shim VPI!"
 
 
+def supply_param(vdda: float) -> str:
+    """The deck's vdd at the blocks' own supply: every source and block of a settling-run deck
+    then sits on vdda, the filter's drop (the model's) below the pin."""
+    return f".param vdd={vdda:.5f}"
+
+
 def thermo(code: int, n: int) -> list[int]:
     return [1 if i < code else 0 for i in range(n)]
 
@@ -209,7 +215,8 @@ def ref_times(period_ns: float, names: list[str]) -> dict:
     return out
 
 
-def ref_deck(held: list[tuple[str, tuple[int, int]]], period_ns: float) -> str:
+def ref_deck(held: list[tuple[str, tuple[int, int]]], period_ns: float, vdda: float) -> str:
+    """The whole top, codes held; vdda starts at vdda, its loaded value from the model."""
     per = period_ns * 1000.0
     names = [n for n, _ in held]
     tm = ref_times(period_ns, names)
@@ -223,6 +230,7 @@ def ref_deck(held: list[tuple[str, tuple[int, int]]], period_ns: float) -> str:
              SOURCE.format(vdd="{vdd}", t0=REF_T0_NS, hi=per / 2 - 60, per=per),
              "Xtop " + " ".join("pad" if p == "clk_in" else "0" if p == "vss" else p for p in ports)
              + " ametap_analog",
+             f".ic v(xtop.vdda)={vdda:.5f}",
              f"Cl90 clk90 0 {OBUF_LOAD_FF:.2f}f  $ 8 flip-flop clock pins",
              f"Cl0  clk0  0 {OBUF_LOAD_FF:.2f}f  $ the same on the reference edge",
              "Cl_up up 0 3f       $ the logic's synchroniser input",
@@ -241,29 +249,33 @@ def ref_deck(held: list[tuple[str, tuple[int, int]]], period_ns: float) -> str:
     lines.append("Vrst rst_n 0 pwl(0 0 0.3n 0 0.35n {vdd})")
     lines += [".control", "set wr_singlescale", "set wr_vecnames",
               f"tran 10p {tm['stop']:.4f}n",
-              "wrdata ref.txt v(pad) v(clk90) v(clk0) v(clk_div) v(up) v(xtop.m4) v(xtop.rx_pdck) i(vdd)",
+              "wrdata ref.txt v(pad) v(clk90) v(clk0) v(clk_div) v(up) v(xtop.m4) v(xtop.rx_pdck) i(vdd) "
+              "v(xtop.vdda)",
               ".endc", ".end", ""]
     return "\n".join(lines)
 
 
 def ref_run(held: list[tuple[str, tuple[int, int]]], period_ns: float, vdd: float, folder: Path,
-            early: dict, divided: bool = True) -> dict:
+            early: dict, divided: bool = True, vdda: float | None = None) -> dict:
     """The reference run at its held codes (name, code) in order; early[name] is the side the
     code must read on; divided = False leaves the divider's count to another run. Its figures:
     see the module's equations."""
     wall = time.time()
-    spice.run(ref_deck(held, period_ns), folder, timeout=3 * 3600)
-    res = ref_figures(folder, period_ns, vdd, [n for n, _ in held], early, divided)
+    vdda = vdd if vdda is None else vdda
+    spice.run(ref_deck(held, period_ns, vdda), folder, timeout=3 * 3600)
+    res = ref_figures(folder, period_ns, vdd, [n for n, _ in held], early, divided, vdda)
     res["ref_minutes"] = (time.time() - wall) / 60.0
     return res
 
 
 def ref_figures(folder: Path, period_ns: float, vdd: float, names: list[str], early: dict,
-                divided: bool = True) -> dict:
-    """The reference run's figures, read from its folder."""
+                divided: bool = True, vdda: float | None = None) -> dict:
+    """The reference run's figures, read from its folder: edges at half of vdda (where the blocks
+    sit), power at the pin."""
     t, v = read_wrdata(folder / "ref.txt")
     t = t * 1e9
-    per, half = period_ns, vdd / 2
+    vdda = vdd if vdda is None else vdda
+    per, half = period_ns, vdda / 2
     tm = ref_times(period_ns, names)
     for name in ("v(xtop.rx_pdck)", "v(xtop.m4)", "v(clk0)", "v(clk90)", "v(clk_div)", "v(up)", "i(vdd)"):
         if name not in v:
@@ -274,6 +286,10 @@ def ref_figures(folder: Path, period_ns: float, vdd: float, names: list[str], ea
     c90 = crossings(t, v["v(clk90)"], half)
     div = crossings(t, v["v(clk_div)"], half)
     res = {}
+    if "v(xtop.vdda)" not in v:
+        raise spice.SimError("reference run: v(xtop.vdda) not written")
+    late = t > REF_T0_NS + REF_STARTUP * per
+    res["vdda_drop_mv"] = float(vdd - np.mean(v["v(xtop.vdda)"][late])) * 1e3
     res["count"] = loopcheck.count_check(ref, u4, c0, c90, div, per, REF_T0_NS + REF_STARTUP * per, t[-1],
                                          divided)
 
@@ -285,7 +301,7 @@ def ref_figures(folder: Path, period_ns: float, vdd: float, names: list[str], ea
         phase = loopcheck.master_phase(ref, u4, per, a, b)
         reads = [level_at(t, v["v(up)"], r - 0.05) for r in ref if a + per < r < b + per]
         res[f"phase_{name}_ps"] = float(np.mean(phase))
-        res[f"sign_{name}"] = loopcheck.sign_check(reads, phase, vdd, early[name])
+        res[f"sign_{name}"] = loopcheck.sign_check(reads, phase, vdda, early[name])
     # the 90 degree edge once the slave's word has loaded (three slave edges after its toggle) at
     # each code the dither can visit, and the analog supply's power over a whole divided cycle
     for name in names:
@@ -315,7 +331,7 @@ RAMP_GRID_PS = (40, 60, 90, 130, 180, 240, 320, 420, 550)   # bridge ramps tried
 
 
 def stage_delay(corner, vdd: float, folder: Path, code: tuple[int, int], unit_balance_ps: float) -> dict:
-    """The unit output stage that carries the behavioural line's edge to PD.d.
+    """The unit output stage that carries the behavioural line's edge to PD.d, on vdd (vdda).
 
     A whole unit at the code, fed by a 60 ps ramp and loaded by the top's U4 wire and the
     detector, gives the 20-80 % times of PD.d's rising and falling edges. The bridge's ramp into
@@ -324,7 +340,7 @@ def stage_delay(corner, vdd: float, folder: Path, code: tuple[int, int], unit_ba
     output inverter gives the stage's delay from the ramp's mid-point to PD.d at vdd/2, ps. The
     detector's balance on that edge, less unit_balance_ps (its balance on a whole unit's edge at
     the code, from the pd bench's fit with the loop's edges), is the stage's balance bias."""
-    head = [spice.header(), spice.netlist(), ".option method=trap chgtol=1e-15",
+    head = [spice.header(), supply_param(vdd), spice.netlist(), ".option method=trap chgtol=1e-15",
             "Vdd vdd 0 {vdd}", "Vck ck 0 0"]
     lo, hi = 0.2 * vdd, 0.8 * vdd
 
@@ -377,11 +393,13 @@ def stage_delay(corner, vdd: float, folder: Path, code: tuple[int, int], unit_ba
         ".endc", ".end", ""])
     v = spice.run(deck, folder / "stage", expect=["tr", "tf", "sr1", "sr2", "sf1", "sf2"])
 
-    # the detector's balance on the stage's edge, the receiver on PD.ck, against a whole unit's
+    # the detector's balance on the stage's edge, the receiver on PD.ck, against a whole unit's;
+    # at the pin's supply, as the fit's balance on a whole unit's edge
     pd = _bench_module("pd")
-    deck = pd.loop_deck(vdd, "the settling run's output stage", [unit_output_stage("s", "srcd", "m4")],
+    pin = spice.vdd_of(corner)
+    deck = pd.loop_deck(pin, "the settling run's output stage", [unit_output_stage("s", "srcd", "m4")],
                         lead=ramp["rise"] * 1e-12, trail=ramp["fall"] * 1e-12, invert=True)
-    on_stage = pd.search_balance(deck, folder / "balance_stage", vdd) * 1e12
+    on_stage = pd.search_balance(deck, folder / "balance_stage", pin) * 1e12
     return {"ramp_rise_ps": ramp["rise"], "ramp_fall_ps": ramp["fall"],
             "balance_bias_ps": on_stage - unit_balance_ps, "balance_unit_ps": unit_balance_ps,
             "edge_rise_ps": (v["sr2"] - v["sr1"]) * 1e12, "edge_fall_ps": (v["sf2"] - v["sf1"]) * 1e12,
@@ -398,7 +416,7 @@ def settle_deck(vvp: Path, period_ns: float, vdd: float, cycles: int, stage: dic
     outs = build.PORTS["settle_top"]["out"]
     shown = [n for n in outs if not n.startswith(("c_s", "t_s"))]
     lines = ["* ametap loop, settling run: behavioural master units and divider, fitted at this corner",
-             spice.header(), spice.netlist(parents=False),
+             spice.header(), supply_param(vdd), spice.netlist(parents=False),
              f".option method=trap chgtol=1e-15",
              "Vdd vdd 0 {vdd}",
              SOURCE.format(vdd="{vdd}", t0=SETTLE_T0_NS, hi=per / 2 - 60, per=per),

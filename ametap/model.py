@@ -13,7 +13,9 @@ Elsewhere, with a < c < b the nearest coarse codes measured at every fine code,
     d(c, t) = d(c, 0) + f(c, t) (d(c, 16) - d(c, 0))
     f(c, t) = (1 - w) f(a, t) + w f(b, t),  w = (c - a) / (b - a)
     f(a, t) = (d(a, t) - d(a, 0)) / (d(a, 16) - d(a, 0))
-and f is that of the nearest such code outside them.
+and f is that of the nearest such code outside them. The units sit on vdda, below the pin by the
+filter's drop at the rate; the unit bench gives a table at the pin and one dv below it, and
+    d = d_pin + w (d_low - d_pin),    w = drop / dv
 
 Line. Each edge takes the code of unit k in force at the moment it enters unit k:
     x_0 = r_n,    x_k = x_(k-1) + g(x_(k-1)) d_e(c_k(x_(k-1)), t_k(x_(k-1))),    k = 1..4
@@ -194,6 +196,14 @@ class Table:
         lines += [f"{c},{t},{dr:.3f},{df:.3f}" for (c, t), (dr, df) in sorted(self.points.items())]
         Path(path).write_text("\n".join(lines) + "\n")
 
+    def blend(self, low: "Table", w: float) -> "Table":
+        """The table a fraction w of the way to low, point by point: the unit at a supply w of
+        the way from this table's level to low's (vdda = vdd - drop, w = drop / dv)."""
+        if set(low.points) != set(self.points):
+            raise ValueError("the two supply levels' tables are on different grids")
+        pts = {k: tuple(a + w * (b - a) for a, b in zip(self.points[k], low.points[k])) for k in self.points}
+        return Table(pts, source=f"{self.source}; at {w:.3f} of the way to the lower supply's table")
+
     def as_json(self) -> list:
         return [[c, t, dr, df] for (c, t), (dr, df) in sorted(self.points.items())]
 
@@ -221,6 +231,8 @@ class Params:
     obuf_pair_ps: float = 0.0       # clk90 buffer less clk0 buffer
     offset_slope_ps: float = 0.0    # ds0/dt: the balance against U4's fine code (its edge at PD.d)
     retime_periods: int = 3         # slave word: ld toggle to the first edge that uses it
+    supply_dv_mv: float = 0.0       # the lower table's supply below the pin (0: one table)
+    drop_mv: dict = field(default_factory=dict)   # the filter's drop on vdda, by rate in MHz
     corner: str = ""
     offset_source: str = "nominal"  # 'nominal' or the seeded draw it came from
     origin: dict = field(default_factory=dict)
@@ -235,6 +247,18 @@ class Params:
         for k in ("band_ps", "resolve_ps", "cq_ps", "logic_cq_ps"):
             if getattr(self, k) < 0:
                 raise ValueError(f"parameter {k} is negative")
+
+    def drop_at(self, mhz: float) -> float:
+        """The filter's drop at a rate, mV: the fitted rate itself, or linear between two."""
+        pts = sorted((float(k), float(v)) for k, v in self.drop_mv.items())
+        if not pts:
+            return 0.0
+        if not pts[0][0] <= mhz <= pts[-1][0]:
+            raise ValueError(f"no drop fitted at {mhz:g} MHz (rates {[p[0] for p in pts]})")
+        for (f0, d0), (f1, d1) in zip(pts, pts[1:] + pts[-1:]):
+            if f0 <= mhz <= f1:
+                return d0 if f1 == f0 else d0 + (d1 - d0) * (mhz - f0) / (f1 - f0)
+        return pts[-1][1]
 
     def to_json(self) -> dict:
         return asdict(self)

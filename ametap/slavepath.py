@@ -7,7 +7,8 @@ the clk90 buffer into eight clock pins with its tap on the retimer's clock input
 asked, the clk0 buffer with the same loads.
 
 The lock code of a corner is the model's: the RTL from reset inside the edge model, on the
-fitted table that `ametap/fit.py --corner C --cases` committed for that corner.
+fitted tables that `ametap/fit.py --corner C --cases` committed for that corner, at the rate's
+drop of the supply filter; vdda() is the pin less that drop.
 
     duty   = (t_fall - t_rise) / T over whole cycles, crossings at vdd/2
     movement = t(clk90 edge k) - t(the same edge of a ripple-free run)
@@ -52,7 +53,7 @@ def lock_code(corner: str, mhz: float, folder: Path) -> tuple[tuple[int, int], s
     A crossing corner takes the table of its process. A run that does not lock, or locks with
     the master units on different codes, raises ValueError.
     """
-    table, params = fit.read_cases(corner)
+    table, params = fit.read_cases(corner, mhz)
     table_path = CASES / f"model_table_{spice.CORNERS[corner]['process']}.csv"
     res = model.lock_search(table, params, 1e6 / mhz, seed=int(mhz), folder=folder)
     code = res.get("lock_code")
@@ -61,6 +62,11 @@ def lock_code(corner: str, mhz: float, folder: Path) -> tuple[tuple[int, int], s
     if not (isinstance(code, (list, tuple)) and len(code) == 2 and all(isinstance(x, int) for x in code)):
         raise ValueError(f"the model locks with the master units apart: {code}")
     return (code[0], code[1]), f"tests/cases/{table_path.name} ({table.source.removeprefix('# ')})"
+
+
+def vdda(corner: str, mhz: float) -> float:
+    """The blocks' supply at a rate: the pin less the filter's drop in the committed model."""
+    return spice.vdd_of(corner) - fit.read_cases(corner, mhz)[1].drop_at(mhz) / 1e3
 
 
 def edge_nodes(code: tuple[int, int]) -> list[tuple[str, str]]:
@@ -134,13 +140,17 @@ def path_lines(clk0_buffer: bool = False) -> list[str]:
 
 def deck(title: str, supply: str, period_ps: float, t0_ns: float, stop_ns: float,
          code: tuple[int, int], tmax_ps: float, probes: str, mismatch: bool = False,
-         clk0_buffer: bool = True, extra: tuple[str, ...] = ()) -> str:
+         clk0_buffer: bool = True, extra: tuple[str, ...] = (), vdda: float | None = None) -> str:
     """A transient of the slave path with both buffers (the clk90 buffer alone without
     clk0_buffer), the slave word held at code, from the pad source's first edge at t0_ns; supply
-    is the analog supply's source line, extra any further element lines."""
-    lines = [f"* {title}", spice.header(mismatch=mismatch), spice.netlist(),
-             ".option method=trap chgtol=1e-15", supply,
-             SOURCE.format(vdd="{vdd}", t0=t0_ns, hi=f"{period_ps / 2 - 60:.1f}", per=f"{period_ps:.1f}")]
+    is the analog supply's source line, extra any further element lines; vdda, where given, is
+    the deck's vdd (every block and source on it)."""
+    lines = [f"* {title}", spice.header(mismatch=mismatch)]
+    if vdda is not None:
+        lines.append(f".param vdd={vdda:.5f}")
+    lines += [spice.netlist(),
+              ".option method=trap chgtol=1e-15", supply,
+              SOURCE.format(vdd="{vdd}", t0=t0_ns, hi=f"{period_ps / 2 - 60:.1f}", per=f"{period_ps:.1f}")]
     lines += path_lines(clk0_buffer=clk0_buffer)
     lines.append(clock_input_copy("tap90"))
     lines += code_sources(code)

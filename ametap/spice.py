@@ -25,7 +25,7 @@ OSDI = KIT / "libs.tech" / "ngspice" / "osdi"
 
 # Leaf blocks (one .subckt each); parents are included after them.
 LEAVES = ["ametap_rx", "ametap_coarse", "ametap_fine", "ametap_pd", "ametap_div8",
-          "ametap_obuf", "ametap_retime"]
+          "ametap_obuf", "ametap_retime", "ametap_filt"]
 PARENTS = ["ametap_unit", "ametap_analog"]
 
 # The corners of the locked limits (signoff/ametap.limits.toml). Passives follow the process.

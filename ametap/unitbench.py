@@ -196,8 +196,9 @@ def neighbour_text() -> str:
 
 
 # ---------------------------------------------------------------- deck
-def _deck(slots, corner, temp, period_ns):
-    """slots[0] is the preamble; every slot is one rising and one falling input edge."""
+def _deck(slots, corner, temp, period_ns, drop=0.0):
+    """slots[0] is the preamble; every slot is one rising and one falling input edge. drop: the
+    units' supply below the pin, V (the filter's drop on vdda); code bits and source stay at the pin."""
     vdd = spice.vdd_of(corner)
     name = corner or spice.corner_name()
     tj = spice.temp_of(corner) if temp is None else temp
@@ -242,7 +243,7 @@ def _deck(slots, corner, temp, period_ns):
              # too small" at the source inverter); a 1e15 ohm shunt on every node, 1 fA a volt,
              # lets it converge and moves no delay by 0.01 ps at tt.
              ".option chgtol=1e-15 method=trap rshunt=1e15",
-             "Vdd      vdd   0     {vdd}", "Vdut     vddu  0     {vdd}", "Vss      vss   0     0",
+             f"Vdd      vdd   0     {{vdd-{drop:.5f}}}", f"Vdut     vddu  0     {{vdd-{drop:.5f}}}", "Vss      vss   0     0",
              "Va       a     0     pwl(" + " ".join(src) + ")",
              "* source inverter: a receiver driver, the unit's output inverter",
              "XPS      s     a     vdd   vdd  sg13_lv_pmos w=2u l=0.13u ng=2",
@@ -274,7 +275,7 @@ def _deck(slots, corner, temp, period_ns):
               "XPMb     zb    vss   vdd   vdd  sg13_lv_pmos w=1.2u l=0.13u ng=2",
               "XNMa     zb    z     zm    vss  sg13_lv_nmos w=1.6u l=0.13u ng=2",
               "XNMb     zm    vss   vss   vss  sg13_lv_nmos w=1.6u l=0.13u ng=2"]
-    vh = vdd / 2
+    vh = (vdd - drop) / 2
     keep = ["i", "o", "xu.r", "xu.y", "vdut#branch"] + [f"xu.xc.s{e}" for e in range(N_C - 1)]
     ctl = [".control", "save " + " ".join(keep), f"tran 10p {ends[-1]:.5e} 0 {MAX_STEP_PS}p"]
     for j in range(1, len(seq)):
@@ -299,8 +300,8 @@ def _deck(slots, corner, temp, period_ns):
     return "\n".join(lines + ctl) + "\n", seq, sws
 
 
-def _run_part(slots, folder, corner, temp, period_ns):
-    deck, seq, sws = _deck(slots, corner, temp, period_ns)
+def _run_part(slots, folder, corner, temp, period_ns, drop=0.0):
+    deck, seq, sws = _deck(slots, corner, temp, period_ns, drop)
     n = len(seq)
     expect = [f"{x}{j}" for j in range(1, n) for x in ("ir", "if", "or", "of")]
     expect += [f"sel{j}" for j in range(1, n) if seq[j][0] != seq[j - 1][0]]
@@ -340,13 +341,13 @@ def _run_part(slots, folder, corner, temp, period_ns):
     return out, extra
 
 
-def _table(points, folder, corner, temp, period_ns, repeat=None):
+def _table(points, folder, corner, temp, period_ns, repeat=None, drop=0.0):
     seq = order(points, repeat)
     parts = _parts(seq, PARTS)
     folder = Path(folder)
     with cf.ThreadPoolExecutor(max_workers=len(parts)) as ex:
         futs = [ex.submit(_run_part, [(p[0][0], "p")] + p, folder / f"part{k}", corner, temp,
-                          period_ns) for k, p in enumerate(parts)]
+                          period_ns, drop) for k, p in enumerate(parts)]
         res = [f.result() for f in futs]
     table, extra = {}, {"polarity_ok": 1, "repeat": {}, "first": []}
     for t, e in res:
@@ -364,9 +365,10 @@ def _table(points, folder, corner, temp, period_ns, repeat=None):
     return table, extra
 
 
-def delay_table(points, folder, corner=None, temp=None, period_ns=2.0) -> dict:
-    """(c, t) -> (d_rise_ps, d_fall_ps) of the DUT between real units (schematic)."""
-    return _table(points, folder, corner, temp, period_ns)[0]
+def delay_table(points, folder, corner=None, temp=None, period_ns=2.0, drop=0.0) -> dict:
+    """(c, t) -> (d_rise_ps, d_fall_ps) of the DUT between real units (schematic), the units
+    drop volts below the pin."""
+    return _table(points, folder, corner, temp, period_ns, drop=drop)[0]
 
 
 # ---------------------------------------------------------------- figures
@@ -434,11 +436,12 @@ def power_uw(charge: float, vdd: float, period_ns: float) -> float:
     return charge * vdd / (period_ns * 1e-9) * 1e6
 
 
-def measure(corner=None, temp=None, folder=None, period_ns=2.0) -> dict:
-    """The unit's figures at a corner from one table over the grid (schematic)."""
+def measure(corner=None, temp=None, folder=None, period_ns=2.0, drop=0.0) -> dict:
+    """The unit's figures at a corner from one table over the grid (schematic), the units drop
+    volts below the pin."""
     tag = f"unit_{corner or spice.corner_name()}" + ("" if temp is None else f"_{temp:g}C")
     folder = Path(folder) if folder else spice.workdir(tag)
-    table, extra = _table(grid(), folder, corner, temp, period_ns, repeat=POWER_CODE)
+    table, extra = _table(grid(), folder, corner, temp, period_ns, repeat=POWER_CODE, drop=drop)
     if "charge" not in extra or POWER_CODE not in extra["repeat"]:
         raise spice.SimError("power measure missing")
     fig = {f"unit.{k}": v for k, v in figures(table).items()}
@@ -452,21 +455,23 @@ def measure(corner=None, temp=None, folder=None, period_ns=2.0) -> dict:
     fig["unit.code_memory_ps"] = max(abs(a - b) for a, b in zip(again, table[POWER_CODE]))
     fig["unit.jump_memory_ps"] = max((abs(a - b) for _, f, d in extra["first"]
                                       for a, b in zip(f, d)), default=0.0)
-    fig["unit.power_uw"] = power_uw(extra["charge"], spice.vdd_of(corner), period_ns)
+    fig["unit.power_uw"] = power_uw(extra["charge"], spice.vdd_of(corner) - drop, period_ns)
     fig["unit.polarity_ok"] = extra["polarity_ok"]
     fig["_table"] = table
     fig["_fine_steps"] = fine_steps(table)
     return fig
 
 
-def measure_ends(corner=None, temp=None, folder=None, period_ns=2.0) -> dict:
+def measure_ends(corner=None, temp=None, folder=None, period_ns=2.0, drop_min=0.0,
+                 drop_max=0.0) -> dict:
     """The delay rows' figures alone: d(0, 0) and the top two coarse codes at t = 16, as two
-    short tables (no walk between the ends)."""
+    short tables (no walk between the ends); the units drop_min volts below the pin for d(0, 0),
+    drop_max for the top codes."""
     folder = Path(folder) if folder else spice.workdir(f"unit_ends_{corner or spice.corner_name()}")
     top = [(N_C - 2, N_T), (N_C - 1, N_T)]
     with cf.ThreadPoolExecutor(max_workers=2) as ex:
-        low = ex.submit(_table, [(0, 0)], folder / "min", corner, temp, period_ns)
-        high = ex.submit(_table, top, folder / "max", corner, temp, period_ns)
+        low = ex.submit(_table, [(0, 0)], folder / "min", corner, temp, period_ns, drop=drop_min)
+        high = ex.submit(_table, top, folder / "max", corner, temp, period_ns, drop=drop_max)
         (t_low, e_low), (t_high, e_high) = low.result(), high.result()
     d = {**t_low, **t_high}
     dmax = min(_get(d, N_C - 1, N_T))

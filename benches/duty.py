@@ -5,10 +5,11 @@
 """Command bench of the slave path's duty cycle, schematic, at 600 MHz with a 50 % source.
 
 The slave path of ametap/slavepath.py with both buffers, the slave unit held at the corner's
-600 MHz lock code from the model's search. Under signoff a mismatch sample comes in with the
+600 MHz lock code from the model's search, every block and source on vdda (the pin less the
+model's drop of the supply filter at 600 MHz). Under signoff a mismatch sample comes in with the
 header; by hand, --seed N draws one and --samples N runs seeds 1..N.
 
-    duty_pct       = clk90 high time / period, crossings at vdd/2, mean of whole cycles
+    duty_pct       = clk90 high time / period, crossings at vdda/2, mean of whole cycles
     duty_clk0_pct  = the same of clk0
     duty_pad_pct   = the same at the receiver's input, behind the source impedance
 """
@@ -37,11 +38,11 @@ TMAX_PS  = 10           # largest time step
 SAMPLES  = 24           # seeds 1..N by hand
 
 
-def deck(code: tuple[int, int], mismatch: bool, title: str) -> str:
+def deck(code: tuple[int, int], mismatch: bool, title: str, vdda: float) -> str:
     per = 1e6 / FREQ_MHZ
     stop = T0_NS + (SKIP + MEASURE + 2) * per / 1e3
     return slavepath.deck(f"duty bench, {title}", "Vdd vdd 0 {vdd}", per, T0_NS, stop, code,
-                          TMAX_PS, "v(pad) v(clk90) v(clk0)", mismatch)
+                          TMAX_PS, "v(pad) v(clk90) v(clk0)", mismatch, vdda=vdda)
 
 
 def figures(folder: Path, vdd: float) -> dict:
@@ -54,12 +55,12 @@ def figures(folder: Path, vdd: float) -> dict:
                                ("duty_pad_pct", "v(pad)"))}
 
 
-def one(code: tuple[int, int], seed: int | None) -> dict:
+def one(code: tuple[int, int], seed: int | None, vdda: float) -> dict:
     """One run: a seed by hand draws its own sample; under signoff the header carries it."""
     tag = f"seed{seed}" if seed else "nominal"
     folder = spice.workdir(f"duty_{tag}")
-    spice.run(deck(code, seed is not None, tag), folder, seed=seed)
-    return figures(folder, spice.vdd_of())
+    spice.run(deck(code, seed is not None, tag, vdda), folder, seed=seed)
+    return figures(folder, vdda)
 
 
 def main() -> int:
@@ -73,18 +74,20 @@ def main() -> int:
     corner = spice.corner_name()
     signoff_seed = os.environ.get("SIGNOFF_SEED") if os.environ.get("SIGNOFF_HEADER") else None
     code, origin = slavepath.lock_code(corner, FREQ_MHZ, spice.workdir("duty_lock"))
+    vdda = slavepath.vdda(corner, FREQ_MHZ)
     seeds = list(range(1, a.samples + 1)) if a.samples else [a.seed]
     if signoff_seed and (a.samples or a.seed):
         raise ValueError("signoff gives the mismatch sample: no --seed or --samples under it")
 
     with ThreadPoolExecutor(2) as ex:
-        results = list(ex.map(lambda s: one(code, s), seeds))
+        results = list(ex.map(lambda s: one(code, s, vdda), seeds))
 
     cpu = resource.getrusage(resource.RUSAGE_CHILDREN)
     where = (f"mismatch sample of signoff (seed {signoff_seed})" if signoff_seed else
              f"mismatch seeds {seeds[0]}..{seeds[-1]}" if a.samples else
              f"mismatch seed {a.seed}" if a.seed else "nominal")
-    print(f"# duty bench, corner {corner}, {spice.temp_of():g} C, {spice.vdd_of():g} V, {spice.view()}, "
+    print(f"# duty bench, corner {corner}, {spice.temp_of():g} C, {spice.vdd_of():g} V at the pin, "
+          f"{vdda:.4f} V on vdda (the model's drop of the filter), {spice.view()}, "
           f"{FREQ_MHZ:g} MHz, 50 % source through the pad; {where}")
     print(f"# slave code ({code[0]}, {code[1]}): the model's lock from reset at {FREQ_MHZ:g} MHz "
           f"on {origin}")

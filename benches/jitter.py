@@ -73,15 +73,15 @@ def cycles_of() -> int:
     return SETTLE + 1 + SPACING * (INSIDE + OUTSIDE) + SPACING + 1
 
 
-def reference_deck(code, probes: list[str]) -> str:
+def reference_deck(code, probes: list[str], vdda: float) -> str:
     per = 1e6 / FREQ_MHZ
     stop = T0_NS + (SETTLE + 1) * per / 1e3 + 0.1
     return slavepath.deck("jitter bench, reference", "Vdd vdd 0 {vdd}", per, T0_NS, stop, code,
                           TMAX_PS, " ".join(f"v({x})" for x in probes), clk0_buffer=False,
-                          extra=(STEPS,))
+                          extra=(STEPS,), vdda=vdda)
 
 
-def kick_deck(code, nodes: list[str], plan: dict) -> str:
+def kick_deck(code, nodes: list[str], plan: dict, vdda: float) -> str:
     per = 1e6 / FREQ_MHZ
     stop = T0_NS + cycles_of() * per / 1e3
     extra = [STEPS]
@@ -92,12 +92,12 @@ def kick_deck(code, nodes: list[str], plan: dict) -> str:
             extra.append(f"Ik{i} 0 {node} pwl({jitter.kick_pwl(list(times), list(charges), HALF_WIDTH)})")
     probes = " ".join(f"v({x})" for x in ["pad"] + nodes)
     return slavepath.deck("jitter bench, charge kicks", "Vdd vdd 0 {vdd}", per, T0_NS, stop, code,
-                          TMAX_PS, probes, clk0_buffer=False, extra=tuple(extra))
+                          TMAX_PS, probes, clk0_buffer=False, extra=tuple(extra), vdda=vdda)
 
 
-def noise_deck(copies: list[str], count: int) -> str:
+def noise_deck(copies: list[str], count: int, vdda: float) -> str:
     lines = ["* jitter bench, noise of each stage held at each instant", spice.header(),
-             "Vdd vdd 0 {vdd}", "Vin nin 0 dc 0 ac 1", "Rin nin 0 1k"]
+             f".param vdd={vdda:.5f}", "Vdd vdd 0 {vdd}", "Vin nin 0 dc 0 ac 1", "Rin nin 0 1k"]
     lines += copies
     lines += [".control", "set filetype=binary",
               "op", "write op.raw",
@@ -130,7 +130,8 @@ def main() -> int:
     if a.corner and not os.environ.get("SIGNOFF_HEADER"):
         os.environ["SIGNOFF_CORNER"] = a.corner
     corner = spice.corner_name()
-    vdd = spice.vdd_of()
+    # every block and source on vdda, the pin less the model's drop of the supply filter
+    vdd = slavepath.vdda(corner, FREQ_MHZ)
     per = 1e6 / FREQ_MHZ
     code, origin = slavepath.lock_code(corner, FREQ_MHZ, spice.workdir("jitter_lock"))
     path = slavepath.edge_nodes(code)
@@ -154,7 +155,7 @@ def main() -> int:
     # ---- reference run: crossings, windows, kick instants
     ref_dir = spice.workdir("jitter_reference")
     probes = ["pad"] + nodes + sorted(held - set(nodes) - {"pad"})
-    spice.run(reference_deck(code, probes), ref_dir)
+    spice.run(reference_deck(code, probes, vdd), ref_dir)
     ref, wave = chains(ref_dir, nodes, vdd, [SETTLE])
     start = T0_NS * 1e3 + SETTLE * per
     cross = ref[SETTLE] - start                 # ps from the cycle's start, pad first
@@ -180,7 +181,7 @@ def main() -> int:
             owner.append((n, j))
             bias_of.append(when)
     noise_dir = spice.workdir("jitter_noise")
-    spice.run(noise_deck(copies, len(owner)), noise_dir)
+    spice.run(noise_deck(copies, len(owner), vdd), noise_dir)
     op_names, op_data = jitter.read_raw(noise_dir / "op.raw")
     freq, dev = jitter.device_noise(*jitter.read_raw(noise_dir / "noise.raw"))
 
@@ -224,7 +225,7 @@ def main() -> int:
         raise RuntimeError("the kick plan and the run's length disagree")
 
     kick_dir = spice.workdir("jitter_kicks")
-    spice.run(kick_deck(code, nodes, plan), kick_dir)
+    spice.run(kick_deck(code, nodes, plan, vdd), kick_dir)
     wanted = [SETTLE, last_ref] + list(cycle_of.values()) + list(check_cycle.values())
     run, _ = chains(kick_dir, nodes, vdd, wanted)
     r_a, r_b = run[SETTLE] - SETTLE * per, run[last_ref] - last_ref * per
@@ -318,7 +319,8 @@ def main() -> int:
 
     # ---- report, then the checks
     cpu = resource.getrusage(resource.RUSAGE_CHILDREN)
-    print(f"# jitter bench, corner {corner}, {spice.temp_of():g} C, {vdd:g} V, {spice.view()}, "
+    print(f"# jitter bench, corner {corner}, {spice.temp_of():g} C, {spice.vdd_of():g} V at the pin, "
+          f"{vdd:.4f} V on vdda, {spice.view()}, "
           f"{FREQ_MHZ:g} MHz: an ESTIMATE from impulse sensitivity and .noise; no run has noise in it")
     print(f"# slave code ({code[0]}, {code[1]}): the model's lock from reset at {FREQ_MHZ:g} MHz "
           f"on {origin}")

@@ -76,9 +76,12 @@ def main() -> int:
     # ---- the model from reset --------------------------------------------------------------
     reread = {name: args.reread and (base / name / f"{name.split('_')[0]}.txt").is_file()
               for name in ("settle", "ref", "ref_neighbour")}
-    table, params = fit.read_cases(corner)
+    table, params = fit.read_cases(corner, 1e3 / PERIOD_NS)
     rise = lambda x: table.rise(*x)  # noqa: E731
-    print(f"# corner {corner}, {spice.view()}; model: {table.source.removeprefix('# ')}")
+    # the analog blocks sit on vdda, the filter's drop below the pin: the model's drop at this rate
+    vdda = vdd - params.drop_at(1e3 / PERIOD_NS) / 1e3
+    print(f"# corner {corner}, {spice.view()}; model: {table.source.removeprefix('# ')}; vdda "
+          f"{vdda:.4f} V, {params.drop_at(1e3 / PERIOD_NS):.1f} mV below the pin")
     reset = model.lock_from_reset(table, params, PERIOD_NS)
     if reset.get("dither"):
         m_lower, m_upper = (tuple(x) for x in reset["dither"])
@@ -107,11 +110,11 @@ def main() -> int:
     delay = lambda c, t: (table.rise(c, t), table.fall(c, t))  # noqa: E731
     unit_balance = params.offset_ps + params.offset_slope_ps * (m_lower[1] - model.NF / 2)
     if reread["settle"]:
-        stage = loopbench.stage_delay(corner, vdd, base / "settle" / "stage", m_lower, unit_balance)
-        s = loopbench.settle_figures(base / "settle", delay, vdd, PERIOD_NS, stage["balance_bias_ps"])
+        stage = loopbench.stage_delay(corner, vdda, base / "settle" / "stage", m_lower, unit_balance)
+        s = loopbench.settle_figures(base / "settle", delay, vdda, PERIOD_NS, stage["balance_bias_ps"])
         s.update(settle_minutes=float("nan"), **{f"stage_{k}": x for k, x in stage.items()})
     else:
-        s = loopbench.settle_run(delay, start, params.cq_ps, PERIOD_NS, vdd, corner, base / "settle", cycles,
+        s = loopbench.settle_run(delay, start, params.cq_ps, PERIOD_NS, vdda, corner, base / "settle", cycles,
                                  m_lower, unit_balance)
     history = s["history"]
     track = loopcheck.track_start(history, rise, start)
@@ -146,10 +149,10 @@ def main() -> int:
     if "turn" in early:
         early["turn"] = False
     if reread["ref"]:
-        r = loopbench.ref_figures(base / "ref", PERIOD_NS, vdd, [n for n, _ in held], early)
+        r = loopbench.ref_figures(base / "ref", PERIOD_NS, vdd, [n for n, _ in held], early, vdda=vdda)
         r["ref_minutes"] = float("nan")
     else:
-        r = loopbench.ref_run(held, PERIOD_NS, vdd, base / "ref", early)
+        r = loopbench.ref_run(held, PERIOD_NS, vdd, base / "ref", early, vdda=vdda)
     reads = {c: r[f"sign_{n}"] for n, c in held}
     phase = {c: r[f"phase_{n}_ps"] for n, c in held}
     err90 = {c: r[f"err90_{n}_ps"] for n, c in held if f"err90_{n}_ps" in r}
@@ -169,11 +172,12 @@ def main() -> int:
         early2 = {n: rise(c) <= rise(t_lower) for n, c in held2}
         if reread["ref_neighbour"]:
             r2 = loopbench.ref_figures(base / "ref_neighbour", PERIOD_NS, vdd, [n for n, _ in held2], early2,
-                                       divided=False)
+                                       divided=False, vdda=vdda)
             r2["ref_minutes"] = float("nan")
         else:
             # one or two divided cycles: the divider is counted in the first run
-            r2 = loopbench.ref_run(held2, PERIOD_NS, vdd, base / "ref_neighbour", early2, divided=False)
+            r2 = loopbench.ref_run(held2, PERIOD_NS, vdd, base / "ref_neighbour", early2, divided=False,
+                                   vdda=vdda)
         for n, c in held2:
             reads[c], phase[c], err90[c] = r2[f"sign_{n}"], r2[f"phase_{n}_ps"], r2[f"err90_{n}_ps"]
             if f"power_{n}_mw" in r2:
@@ -236,6 +240,8 @@ def main() -> int:
         "cosim_lag_mean_ps": s["lag_mean_ps"],
         "cosim_lag_max_ps": s["lag_max_ps"],
         "stage_balance_bias_ps": s["stage_balance_bias_ps"],
+        "vdda_drop_model_mv": (vdd - vdda) * 1e3,
+        "vdda_drop_ref_mv": r["vdda_drop_mv"],
         "static_error_ps": abs(static),
         "static_error_signed_ps": static,
         "power_mw": watts,

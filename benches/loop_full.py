@@ -81,7 +81,8 @@ def main() -> int:
     base = spice.workdir("loop_full")
     wall = time.time()
 
-    table, params, _ = fit.fit(a.corner, base / "fit")
+    pin, low, params, _ = fit.fit(a.corner, base / "fit")
+    table = fit.at_rate(pin, low, params, 1e3 / PERIOD_NS)
     reset = model.lock_from_reset(table, params, PERIOD_NS)
     lower = tuple(reset["dither"][0])
     start = loopbench_start(table, lower)

@@ -5,7 +5,9 @@
 """    lock_cycles_f = rising clk_div edges from the reset release to lock, at f MHz
     lock_cycles   = max over f in 400, 500, 600 MHz of lock_cycles_f
     lock_c_500, lock_t_500 = the master code at lock, 500 MHz
-The unit table (model grid), detector and divider are measured in this run (ametap/fit.py); a
+    drop_f_mv     = the filter's drop on vdda at f MHz, from the analog top's current
+The unit tables (model grid, at the pin and below it), detector, divider, filter and the top's
+current are measured in this run (ametap/fit.py), each rate on its own drop; a
 rate that does not lock, raises cal_fail, or locks away from one period prints no figure and
 fails the bench, and so does a fit more than 0.5 ps from the committed tables (tests/cases).
 """
@@ -20,7 +22,7 @@ from pathlib import Path
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 from ametap import fit, model, spice  # noqa: E402
 
-RATES_MHZ = (400, 500, 600)
+RATES_MHZ = fit.RATES_MHZ
 
 
 def worst(counts: dict) -> tuple[int, int]:
@@ -59,23 +61,31 @@ def main() -> int:
     wall = time.time()
     folder = spice.workdir("model")
     try:
-        table, params, minutes = fit.fit(a.corner, folder / "fit")
+        table, low, params, minutes = fit.fit(a.corner, folder / "fit")
     except (spice.SimError, ValueError) as e:
         print(f"model bench: block benches failed: {e}", file=sys.stderr)
         return 2
     print(f"# model bench, corner {a.corner}, blocks {spice.view()}; RTL rtl/ametap_ctrl.sv on Icarus "
           f"inside the fitted edge model; run folder {folder}")
     try:
-        drift = fit.cases_drift(table, params, a.corner)
+        drift = fit.cases_drift(table, low, params, a.corner)
     except ValueError as e:
         print(f"model bench: {e}", file=sys.stderr)
         return 2
     print(f"cases_table_drift_ps = {drift['table_ps']:.3f}")
+    print(f"cases_table_low_drift_ps = {drift['table_low_ps']:.3f}")
     print(f"cases_params_drift_ps = {drift['params_ps']:.3f}")
-    if max(drift.values()) > fit.CASES_TOL_PS:
-        print(f"model bench: this run's fit is {max(drift.values()):.2f} ps from the committed tables under "
-              f"tests/cases, which the duty, ripple, spread and logic benches read: write them again "
-              f"(python3 ametap/fit.py --corner {a.corner} --cases)", file=sys.stderr)
+    print(f"cases_drop_drift_mv = {drift['drop_mv']:.3f}")
+    sup = minutes["_supply"]
+    for f in RATES_MHZ:
+        print(f"drop_{f}_mv = {params.drop_at(f):.2f}")
+    print(f"# filter {sup['r_ohm']:.2f} ohm, {sup['c_pf']:.0f} pF, |H(10 MHz)| {sup['h10']:.3f}; the top "
+          f"draws {sup['i_top_ma']:.3f} mA at 500 MHz")
+    if not fit.drift_ok(drift):
+        print(f"model bench: this run's fit is off the committed tables under tests/cases (tolerance "
+              f"{fit.CASES_TOL_PS} ps, {fit.DROP_TOL_MV} mV), which the duty, ripple, spread, loop and logic "
+              f"benches read: write them again (python3 ametap/fit.py --corner {a.corner} --cases)",
+              file=sys.stderr)
         return 1
     print(f"# detector offset {params.offset_ps:+.2f} ps ({params.offset_source}), band "
           f"{params.band_ps:.1f} ps, resolve {params.resolve_ps:.0f} ps; divider cq "
@@ -84,11 +94,12 @@ def main() -> int:
     for mhz in RATES_MHZ:
         period = 1e6 / mhz
         try:
-            res = model.lock_search(table, params, period, seed=mhz, folder=folder / f"lock_{mhz}")
+            at = fit.at_rate(table, low, params, mhz)
+            res = model.lock_search(at, params, period, seed=mhz, folder=folder / f"lock_{mhz}")
         except RuntimeError as e:
             print(f"model bench: {mhz} MHz run failed: {e}", file=sys.stderr)
             return 2
-        issues = problems(table, res, period)
+        issues = problems(at, res, period)
         counts[mhz] = res["lock_cycles"] if not issues else None
         if not res["locked"] and all(x in ("no lock", "cal_fail raised") for x in issues):
             # Never locked (cal_fail holds the codes for good): the run's length is a lower bound

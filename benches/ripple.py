@@ -5,8 +5,11 @@
 """Command bench of the slave path under supply ripple, schematic, at 500 MHz.
 
 The slave path of ametap/slavepath.py with both buffers, the slave unit held at the corner's
-500 MHz lock code from the model's search, the code lines on the path's own supply. The analog
-supply carries 20 mV pk-pk at 10 MHz in one run and none in the other; the source is clean.
+500 MHz lock code from the model's search, the code lines on the path's own supply. The path sits
+on vdda behind the supply filter (blocks/ametap_filt.sp); a DC sink on vdda draws the rest of the
+analog top's current, the model's top current less the path's own (a short run of the path on
+vdda), so that vdda sits at the model's drop below the pin. The pin carries 20 mV pk-pk at
+10 MHz in one run and none in the other; the source is clean.
 
     m_k             = t(clk90 rises, edge k) - t(the same edge, ripple-free run)
     delay_pkpk_ps   = max m_k - min m_k over one whole ripple period (50 clock cycles)
@@ -16,6 +19,7 @@ supply carries 20 mV pk-pk at 10 MHz in one run and none in the other; the sourc
     rx_pkpk_ps, slave_unit_pkpk_ps, clk90_buffer_pkpk_ps
                     = the same across the receiver's US driver, the slave unit and the buffer
     still_pkpk_ps   = the ripple-free run's own rising edges against a periodic edge train
+    vdda_pkpk_mv    = the ripple that passes the filter, on vdda
 """
 from __future__ import annotations
 
@@ -30,7 +34,7 @@ import numpy as np
 
 ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
-from ametap import slavepath, spice  # noqa: E402
+from ametap import slavepath, spice, supply  # noqa: E402
 from ametap.loopbench import read_wrdata  # noqa: E402
 from ametap.wave import crossings  # noqa: E402
 
@@ -49,26 +53,51 @@ def measured_cycles() -> int:
     return int(round(FREQ_MHZ / RIPPLE_MHZ))
 
 
-def deck(code: tuple[int, int], ripple: bool) -> str:
+PATH_CYCLES = 4        # the path's own current: cycles run, the last two measured
+
+
+def path_current(code: tuple[int, int], vdda: float, folder: Path) -> float:
+    """The slave path's mean current on an ideal vdda, A."""
     per = 1e6 / FREQ_MHZ
-    cycles = SKIP + (measured_cycles() if ripple else STILL) + 2
+    stop = T0_NS + PATH_CYCLES * per / 1e3
+    text = slavepath.deck("ripple bench, the path's own current", f"Vdd vdd 0 {vdda:.6f}", per, T0_NS,
+                          stop, code, TMAX_PS, "i(vdd)")
+    spice.run(text, folder)
+    t, v = read_wrdata(folder / "wave.txt")
+    m = t * 1e12 >= T0_NS * 1e3 + (PATH_CYCLES - 2) * per
+    i = -np.trapezoid(v["i(vdd)"][m], t[m]) / (t[m][-1] - t[m][0])
+    if not i > 0:
+        raise spice.SimError(f"the path's current is {i:.3e} A in {folder}")
+    return float(i)
+
+
+def deck(code: tuple[int, int], ripple: bool, vdda: float, i_rest: float, ripple_mhz: float = RIPPLE_MHZ,
+         measured: int | None = None) -> str:
+    per = 1e6 / FREQ_MHZ
+    cycles = SKIP + (measured or (measured_cycles() if ripple else STILL)) + 2
     stop = T0_NS + cycles * per / 1e3
-    supply = (f"Vdd vdd 0 sin({{vdd}} {RIPPLE_V / 2:g} {RIPPLE_MHZ:g}meg)" if ripple
-              else "Vdd vdd 0 {vdd}")
-    title = f"ripple bench, {'20 mV pk-pk at 10 MHz' if ripple else 'no ripple'}"
+    supply = "\n".join([
+        f"Vdd vpin 0 sin({{vdd}} {RIPPLE_V / 2:g} {ripple_mhz:g}meg)" if ripple else "Vdd vpin 0 {vdd}",
+        "* the supply filter: the path's supply node vdd is the top's vdda",
+        "Xfilt vpin vdd 0 ametap_filt",
+        f"Irest vdd 0 dc {i_rest:.6e}",
+        f".ic v(vdd)={vdda:.6f}"])
+    title = f"ripple bench, {f'20 mV pk-pk at {ripple_mhz:g} MHz' if ripple else 'no ripple'} on the pin"
     return slavepath.deck(title, supply, per, T0_NS, stop, code, TMAX_PS,
-                          "v(vdd) v(rx_us) v(s90) v(clk90) v(clk0)")
+                          "v(vpin) v(vdd) v(rx_us) v(s90) v(clk90) v(clk0)")
 
 
-def edges(folder: Path, vdd: float) -> dict:
+def edges(folder: Path, vdda: float) -> dict:
     t, v = read_wrdata(folder / "wave.txt")
     t = t * 1e12
-    return {"rise": crossings(t, v["v(clk90)"], vdd / 2, True),
-            "fall": crossings(t, v["v(clk90)"], vdd / 2, False),
-            "clk0": crossings(t, v["v(clk0)"], vdd / 2, True),
-            "rx": crossings(t, v["v(rx_us)"], vdd / 2, True),
-            "unit": crossings(t, v["v(s90)"], vdd / 2, True),
-            "supply_pkpk": float(np.ptp(v["v(vdd)"][t > T0_NS * 1e3]))}
+    late = t > T0_NS * 1e3
+    return {"rise": crossings(t, v["v(clk90)"], vdda / 2, True),
+            "fall": crossings(t, v["v(clk90)"], vdda / 2, False),
+            "clk0": crossings(t, v["v(clk0)"], vdda / 2, True),
+            "rx": crossings(t, v["v(rx_us)"], vdda / 2, True),
+            "unit": crossings(t, v["v(s90)"], vdda / 2, True),
+            "supply_pkpk": float(np.ptp(v["v(vpin)"][late])),
+            "vdda_pkpk": float(np.ptp(v["v(vdd)"][late]))}
 
 
 def figures(rippled: dict, still: dict) -> dict:
@@ -86,7 +115,8 @@ def figures(rippled: dict, still: dict) -> dict:
             "slave_unit_pkpk_ps": float(np.ptp(m["unit"] - m["rx"])),
             "clk90_buffer_pkpk_ps": float(np.ptp(m["rise"] - m["unit"])),
             "still_pkpk_ps": float(np.ptp(residual)),
-            "ripple_pkpk_mv": rippled["supply_pkpk"] * 1e3}
+            "ripple_pkpk_mv": rippled["supply_pkpk"] * 1e3,
+            "vdda_pkpk_mv": rippled["vdda_pkpk"] * 1e3}
 
 
 def main() -> int:
@@ -98,18 +128,29 @@ def main() -> int:
     corner = spice.corner_name()
     vdd = spice.vdd_of()
     code, origin = slavepath.lock_code(corner, FREQ_MHZ, spice.workdir("ripple_lock"))
+    vdda = slavepath.vdda(corner, FREQ_MHZ)
+    filt = supply.filter_figures(spice.workdir("ripple_filter"))
+    i_top = (vdd - vdda) / filt["r_ohm"]
+    i_path = path_current(code, vdda, spice.workdir("ripple_path"))
+    i_rest = i_top - i_path - filt["leak_ua"] * 1e-6
+    if i_rest < 0:
+        raise ValueError(f"the path alone draws {i_path * 1e3:.3f} mA, more than the top's "
+                         f"{i_top * 1e3:.3f} mA in the model")
     folders = {r: spice.workdir(f"ripple_{'on' if r else 'off'}") for r in (True, False)}
 
     with ThreadPoolExecutor(2) as ex:
-        jobs = {r: ex.submit(spice.run, deck(code, r), folders[r]) for r in (True, False)}
+        jobs = {r: ex.submit(spice.run, deck(code, r, vdda, i_rest), folders[r]) for r in (True, False)}
         for job in jobs.values():
             job.result()
-    fig = figures(edges(folders[True], vdd), edges(folders[False], vdd))
+    fig = figures(edges(folders[True], vdda), edges(folders[False], vdda))
 
     cpu = resource.getrusage(resource.RUSAGE_CHILDREN)
     print(f"# ripple bench, corner {corner}, {spice.temp_of():g} C, {vdd:g} V, {spice.view()}, "
-          f"{FREQ_MHZ:g} MHz, {RIPPLE_V * 1e3:g} mV pk-pk at {RIPPLE_MHZ:g} MHz on the analog supply, "
-          f"{measured_cycles()} cycles measured")
+          f"{FREQ_MHZ:g} MHz, {RIPPLE_V * 1e3:g} mV pk-pk at {RIPPLE_MHZ:g} MHz on the pin ahead of the "
+          f"supply filter, {measured_cycles()} cycles measured")
+    print(f"# vdda {vdda:.4f} V (the model's drop, {(vdd - vdda) * 1e3:.1f} mV): the top draws "
+          f"{i_top * 1e3:.3f} mA through {filt['r_ohm']:.2f} ohm, the path {i_path * 1e3:.3f} mA of it, "
+          f"the sink {i_rest * 1e3:.3f} mA; filter |H(10 MHz)| {filt['h10']:.3f} alone")
     print(f"# slave code ({code[0]}, {code[1]}): the model's lock from reset at {FREQ_MHZ:g} MHz "
           f"on {origin}")
     print(f"lock_c = {code[0]}")

@@ -37,8 +37,8 @@ import numpy as np
 ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
 sys.path.insert(0, str(ROOT / "benches"))
-from ametap import model, spice, unitbench  # noqa: E402
-from ametap.loopbench import OBUF_LOAD_FF, SOURCE, read_wrdata  # noqa: E402
+from ametap import fit, model, spice, unitbench  # noqa: E402
+from ametap.loopbench import OBUF_LOAD_FF, SOURCE, read_wrdata, supply_param  # noqa: E402
 from ametap.wave import crossings, level_at  # noqa: E402
 import retime as rb  # noqa: E402
 
@@ -187,6 +187,7 @@ def deck(seq, last: int, table: model.Table, state: dict, vdd: float, mismatch: 
     lines = [f"* spread sample {name}",
              spice.header(mismatch=True) if mismatch and not os.environ.get("SIGNOFF_HEADER")
              else spice.header(),
+             supply_param(vdd),
              spice.netlist(parents=False),
              f".include {spice.BLOCKS / 'ametap_unit.sp'}",
              cut_unit_text(last) if last < NC - 1 else "",
@@ -668,19 +669,17 @@ def sample(seed: int | None, table: model.Table, dither, guess: float, vdd: floa
                          f"detector bracket {offset_bracket(tests)} ps")
 
 
-def lock_code(corner: str, folder: Path) -> tuple[model.Table, list, float]:
-    """The model's dither at 500 MHz from reset on the committed table of the corner, its
-    table, and the detector's nominal offset there (ps)."""
-    cases = ROOT / "tests" / "cases"
-    table = model.Table.from_csv(cases / f"model_table_{corner}.csv")
-    params = model.Params.from_file(cases / f"model_params_{corner}.json")
+def lock_code(corner: str, folder: Path) -> tuple[model.Table, list, float, float]:
+    """The model's dither at 500 MHz from reset on the committed table of the corner (on vdda),
+    its table, the detector's nominal offset there (ps) and the filter's drop (mV)."""
+    table, params = fit.read_cases(corner, 1e6 / PERIOD_PS)
     res = model.lock_search(table, params, PERIOD_PS, seed=500, folder=folder)
     if not res["locked"] or res["dither"] is None:
         raise spice.SimError(f"the model did not lock at 500 MHz from reset ({corner})")
     dither = [tuple(x) for x in res["dither"]]
     if isinstance(dither[0][0], (list, tuple)):
         raise spice.SimError(f"the model's dither {dither} is not one code for every unit")
-    return table, dither, params.offset_ps
+    return table, dither, params.offset_ps, params.drop_at(1e6 / PERIOD_PS)
 
 
 def report(r: dict, seed, cpu: float) -> list[str]:
@@ -690,7 +689,8 @@ def report(r: dict, seed, cpu: float) -> list[str]:
     a = rows[lo]
     units = [a[f"u{k}"] for k in range(1, UNITS + 1)]
     out = [f"# spread sample, {'nominal (no mismatch)' if seed is None else f'seed {seed}'}, corner "
-           f"{spice.corner_name()}, {spice.temp_of():g} C, {spice.vdd_of():g} V, {spice.view()}, 500 MHz",
+           f"{spice.corner_name()}, {spice.temp_of():g} C, {spice.vdd_of():g} V at the pin, {r['vdda']:.4f} V "
+           f"on vdda, {spice.view()}, 500 MHz",
            f"# runs {r['runs']}, codes measured: " + ", ".join(
                f"({c},{t}) D {v['D']:.2f} edge {v['edge']:.2f} x{v['n']}" for (c, t), v in sorted(rows.items())),
            "# detector tests (skew ps, up): " + " ".join(f"{s:+.2f}:{int(u)}" for s, u in r["tests"]),
@@ -713,12 +713,14 @@ def report(r: dict, seed, cpu: float) -> list[str]:
 
 def one(seed: int | None, whole: bool = False) -> int:
     corner = spice.corner_name()
-    vdd = spice.vdd_of()
     tag = ("spread_nominal" if seed is None else f"spread_seed{seed}") + ("_whole" if whole else "")
     folder = Path(os.environ["SIGNOFF_DIR"]) if os.environ.get("SIGNOFF_DIR") else spice.workdir(tag)
-    table, dither, _ = lock_code(corner, folder / "model")
+    table, dither, _, drop = lock_code(corner, folder / "model")
+    # every block and source on vdda, the model's drop of the filter below the pin
+    vdd = spice.vdd_of() - drop / 1e3
     guess = START_PS
     r = sample(seed, table, dither, guess, vdd, folder, whole)
+    r["vdda"] = vdd
     cpu = resource.getrusage(resource.RUSAGE_CHILDREN)
     print(f"# model dither from reset at 500 MHz: {dither}, table: {table.source}; run folder {folder}")
     print("\n".join(report(r, seed, (cpu.ru_utime + cpu.ru_stime) / 60)))

@@ -5,6 +5,9 @@
 """Command bench of the delay unit (ametap/unitbench.py has its equations).
 
 Run by signoff (SIGNOFF_* environment) or by hand: benches/unit.py --corner tt [--temp T].
+The units sit on vdda, below the pin by the committed model's drop of the supply filter: the
+grid and d(0, 0) at 600 MHz's drop (the lowest vdda, the slowest unit), the top codes at 400 MHz's
+(the highest, the fastest); the drops are the corner's own at either temperature end.
 Prints each figure as 'name = number', schematic figures of this run, and writes
 delay_table.csv and fine_steps.csv in its run folder. Exits non-zero when a run or a measure
 fails.
@@ -19,7 +22,7 @@ import time
 from pathlib import Path
 
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
-from ametap import spice, unitbench  # noqa: E402
+from ametap import fit, spice, unitbench  # noqa: E402
 
 
 def main() -> int:
@@ -44,19 +47,27 @@ def main() -> int:
     at_entry = bool(header) and " temp=" in Path(header).read_text().split("\n", 1)[0]
     own = spice.CORNERS[spice.corner_name()]["temp"]
     ends = a.ends or at_entry or (bool(header) and abs(temp - own) > 0.5)
+    params = fit.read_cases(spice.corner_name())[1]
+    drop_min, drop_max = params.drop_at(600) / 1e3, params.drop_at(400) / 1e3
     try:
         if ends:
-            fig = unitbench.measure_ends(corner=corner, temp=a.temp, folder=folder)
+            fig = unitbench.measure_ends(corner=corner, temp=a.temp, folder=folder, drop_min=drop_min,
+                                         drop_max=drop_max)
             done = os.times()
             cpu_min = (time.process_time() - cpu + done.children_user - child.children_user
                        + done.children_system - child.children_system) / 60
             print(f"# unit bench, delay rows only, {spice.view()}, corner {spice.corner_name()}, {temp:g} C, "
-                  f"run folder {folder}")
+                  f"vdda {drop_min * 1e3:.1f} mV below the pin for d(0, 0), {drop_max * 1e3:.1f} mV for the "
+                  f"top codes; run folder {folder}")
             for k, v in fig.items():
                 print(f"{k[5:]} = {v:.2f}")
             print(f"# {cpu_min:.1f} CPU minutes (ngspice runs included)")
             return 0
-        fig = unitbench.measure(corner=corner, temp=a.temp, folder=folder)
+        fig = unitbench.measure(corner=corner, temp=a.temp, folder=folder, drop=drop_min)
+        top = unitbench.measure_ends(corner=corner, temp=a.temp, folder=folder / "ends", drop_min=drop_min,
+                                     drop_max=drop_max)
+        for k in ("unit.delay_max_ps", "unit.delay_max_less_step_ps"):
+            fig[k] = top[k]
     except (spice.SimError, KeyError, ValueError) as e:
         print(f"unit bench failed: {e}", file=sys.stderr)
         return 1
@@ -75,7 +86,8 @@ def main() -> int:
         for (c, t), (r, fa) in sorted(fig["_table"].items()):
             w.writerow([c, t, f"{r:.2f}", f"{fa:.2f}"])
 
-    print(f"# unit bench, {spice.view()}, corner {spice.corner_name()}, {temp:g} C, run folder {folder}")
+    print(f"# unit bench, {spice.view()}, corner {spice.corner_name()}, {temp:g} C, vdda {drop_min * 1e3:.1f} mV "
+          f"below the pin (600 MHz), the top codes {drop_max * 1e3:.1f} mV (400 MHz); run folder {folder}")
     print("# load: DUT driven by a unit at (0, t), into a unit at (0, 0) (both cut behind coarse "
           "element 1: elements 2 to 15 hold still at code 0) whose output drives one "
           "unit-input load; 4 fF of wire on each hop")

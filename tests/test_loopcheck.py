@@ -146,8 +146,9 @@ def test_start_is_two_fine_codes_short_on_the_same_coarse_code():
 
 
 def test_a_dither_from_reset_under_t_2_runs_from_reset_on_its_own_coarse_code(tmp_path):
-    # the committed ff table: the logic's own search dithers at (8, 1)/(8, 2)
-    table, params = fit.read_cases("ff")
+    # the committed ff table at the pin's supply (no filter drop): the logic's own search dithers
+    # at (8, 1)/(8, 2)
+    table, _, params = fit.read_tables("ff")
     r = model.lock_from_reset(table, params, 2.0)
     lower, upper = (tuple(x) for x in r["dither"])
     assert lower[1] < 2

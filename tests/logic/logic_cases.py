@@ -27,9 +27,14 @@ LOCK_LIMIT = 256          # divided cycles, reset release to lock (the specifica
 # ----------------------------------------------------------------------------
 # corner data and figures
 # ----------------------------------------------------------------------------
-def corner_data(corner: str):
+def corner_data(corner: str, mhz: float = 500.0):
+    """The corner's table on vdda at a rate (clamped to 400..600 MHz): the pin's table blended
+    towards the lower supply's by the filter's drop there."""
     table = model.Table.from_csv(CASES / f"model_table_{corner}.csv")
     params = model.Params.from_file(CASES / f"model_params_{corner}.json")
+    if params.supply_dv_mv:
+        low = model.Table.from_csv(CASES / f"model_table_{corner}_low.csv")
+        table = table.blend(low, params.drop_at(min(max(mhz, 400.0), 600.0)) / params.supply_dv_mv)
     return table, params
 
 
@@ -64,7 +69,7 @@ def combined_step(a, b) -> int:
 async def locked(dut, corner: str, period_ps: float, seed: int = 1, **registers):
     """A bench from reset to lock at one period, then through the K walk; fails the case if
     lock takes over the limit or lands away from one period."""
-    table, params = corner_data(corner)
+    table, params = corner_data(corner, 1e6 / period_ps)
     b = await open_bench(dut, table, params, period_ps, seed=seed, **registers)
     await b.reset()
     ok = await b.until(lambda r: r["lock"] == 1, LOCK_LIMIT)
@@ -232,7 +237,7 @@ async def preset_400_at_600(dut, corner):
 async def preset_flip_at_c_init(dut, corner):
     """A preset whose short search first flips at c_init itself is rejected: the preset then lies
     at or beyond 1.5 T at the present period (design review C4), whatever its fine code."""
-    table, params = corner_data(corner)
+    table, params = corner_data(corner, 600.0)
     period = 1e6 / 600
     c_flip = next(c for c in range(table.n_coarse) if table.line([(c, 0)] * 4) >= period + params.offset_ps)
     preset = (c_flip, 12)
@@ -505,7 +510,7 @@ async def ramp_mid_walk(dut, corner, mhz):
     """The period ramps by 1 ps a divided cycle from the middle of the K walk until the walks
     end: K within 1 of the table's local ratio, and every handover on the measured targets
     moves 0.5 to 1.5 LSB the commanded way."""
-    table, params = corner_data(corner)
+    table, params = corner_data(corner, mhz)
     period = 1e6 / mhz
     b = await open_bench(dut, table, params, period, seed=101 + mhz)
     await b.reset()
@@ -527,7 +532,7 @@ async def line_step(dut, corner, mhz, part):
     """A line-delay step of 1 % in the middle of one balance of the walk (+1 % or -1 %, by
     rate and part): K within 1 of the table's local ratio; a step in a trial, its handover
     0.5 to 1.5 LSB the commanded way."""
-    table, params = corner_data(corner)
+    table, params = corner_data(corner, mhz)
     period = 1e6 / mhz
     index = WALK_PARTS.index(part)
     scale = 1.01 if (index + RATES.index(mhz)) % 2 == 0 else 0.99
@@ -555,7 +560,7 @@ async def line_step(dut, corner, mhz, part):
 async def detector_band(dut, corner, mhz):
     """The detector's band at 8 ps: K within 1 of the table's local ratio, and a handover each
     way 0.5 to 1.5 LSB the commanded way."""
-    table, params = corner_data(corner)
+    table, params = corner_data(corner, mhz)
     params = replace(params, band_ps=8.0)
     b = await open_bench(dut, table, params, 1e6 / mhz, seed=307 + mhz)
     await b.reset()
