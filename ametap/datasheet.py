@@ -60,12 +60,16 @@ PLOT_SENTENCES = {
     "phase_noise.png": "The phase noise of clk90 by source.",
     "layout_fine.png": "The drawn fine interpolator, from the shapes of the GDS whose area section 7 "
                        "gives.",
+    "ripple_sweep.png": "The slave path's movement for 20 mV pk-pk of ripple on the pin against the "
+                        "ripple's frequency at ss (make ripple-sweep): below the supply filter's "
+                        "corner the path sees the ripple whole; its title names the corner and the "
+                        "view.",
 }
 
 # The analog top's pins by group: direction and meaning. Every port of the .subckt must fall in
 # exactly one group.
 TOP_PINS = [
-    ("vdd",          r"vdd",           "supply", "analog supply"),
+    ("vdd",          r"vdd",           "supply", "supply; every analog block sits on vdda behind the on-chip filter"),
     ("vss",          r"vss",           "ground", "analog ground"),
     ("clk_in",       r"clk_in",        "in",     "forwarded clock from the pad"),
     ("clk90",        r"clk90",         "out",    "sampling clock, a quarter period behind clk0"),

@@ -8,10 +8,10 @@
                   at the pin's supply, and table_low dv below it    units on their own supply
     drop_mv(f)    r i_top(f), the filter's drop on vdda at f:        filter alone (ametap/supply.py),
                   i_top(f) = i_lk + (i_top(500) - i_lk) f / 500      the analog top's current at
-                  with i_lk the filter's leakage; the top's other    500 MHz with every unit at the
-                  charge per cycle is taken as the same at 400       code nearest one period on
-                  and 600 MHz, where the lock code's coarse          the pin's table
-                  elements change it by a few %
+                  with i_lk the filter's leakage; the top's          500 MHz with every unit at the
+                  charge per cycle is taken as the same at 400       code nearest one period (on
+                  and 600 MHz, where the lock code's coarse          the table at that drop, see
+                  elements change it by a few %                      drops())
     offset_ps     s0(8), the detector's balance skew with the loop's   pd bench, loop_offset_t0_ps
                   edges at U4's fine code 8: (s0(0) + s0(16)) / 2            and loop_offset_t16_ps
     offset_slope_ps  (s0(16) - s0(0)) / 16, per fine code of U4
@@ -100,17 +100,28 @@ def unit_table(folder: Path, n_coarse: int, drop: float = 0.0) -> model.Table:
 
 
 def nearest_period(table: model.Table, period_ps: float) -> tuple[int, int]:
-    """The code at which four units come nearest one period, rising edges."""
-    codes = [(c, t) for c in range(table.n_coarse) for t in range(model.NF + 1)]
-    return min(codes, key=lambda k: abs(model.UNITS * table.rise(*k) - period_ps))
+    """The code the logic's search comes to, rising edges: the last coarse code whose line at
+    t = 0 is no longer than one period (the one above it when its fine range falls short), at
+    the fine code nearest one period there."""
+    early = [c for c in range(table.n_coarse) if model.UNITS * table.rise(c, 0) <= period_ps]
+    c = early[-1] if early else 0
+    if c + 1 < table.n_coarse and model.UNITS * table.rise(c, model.NF) < period_ps:
+        c += 1
+    return c, min(range(model.NF + 1), key=lambda t: abs(model.UNITS * table.rise(c, t) - period_ps))
 
 
-def drops(table: model.Table, folder: Path, corner: str) -> dict:
+def drops(table: model.Table, low: model.Table, folder: Path, corner: str) -> dict:
     """The filter's figures, the top's current at 500 MHz and the drop at each rate (module
-    equations)."""
+    equations). The units sit at the code nearest one period on the pin's table; where the table
+    at that drop puts the code on another coarse code, whose elements draw more or less, the
+    current is taken again there."""
     filt = supply.filter_figures(folder / "filter", corner)
     code = nearest_period(table, 2000.0)
     top = supply.top_current(code, 2.0, filt["c_pf"], folder / "top_500")
+    again = nearest_period(table.blend(low, filt["r_ohm"] * top["i_top_ma"] / (SUPPLY_DV * 1e3)), 2000.0)
+    if again[0] != code[0]:
+        code = again
+        top = supply.top_current(code, 2.0, filt["c_pf"], folder / "top_500_again")
     i_lk = filt["leak_ua"] * 1e-3
     out = {"r_ohm": filt["r_ohm"], "c_pf": filt["c_pf"], "h10": filt["h10"], "leak_ua": filt["leak_ua"],
            "area_mm2": filt["area_mm2"], "top_code": code, **top}
@@ -158,13 +169,14 @@ def fit(corner: str, folder: Path) -> tuple[model.Table, model.Table, model.Para
     t2 = time.time()
     dv = divider(folder / "div8", corner)
     t3 = time.time()
-    sup = drops(table, folder / "supply", corner)
+    sup = drops(table, low, folder / "supply", corner)
     t4 = time.time()
     params = model.Params(
         offset_ps=pd["offset_ps"], offset_slope_ps=pd["offset_slope_ps"],
         band_ps=pd["band_ps"], resolve_ps=pd["resolve_ps"],
         cq_ps=dv["cq_ps"], logic_cq_ps=model.LOGIC_CQ_PS[corner], obuf_pair_ps=0.0,
-        supply_dv_mv=SUPPLY_DV * 1e3, drop_mv=sup["drop_mv"],
+        supply_dv_mv=SUPPLY_DV * 1e3, drop_mv=sup["drop_mv"], filter_r_ohm=sup["r_ohm"],
+        filter_c_pf=sup["c_pf"],
         corner=corner, offset_source="nominal",
         origin=dict(table="unit bench delay_table on the model's grid, at the pin and "
                           f"{SUPPLY_DV * 1e3:.0f} mV below it",

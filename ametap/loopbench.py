@@ -216,7 +216,7 @@ def ref_times(period_ns: float, names: list[str]) -> dict:
 
 
 def ref_deck(held: list[tuple[str, tuple[int, int]]], period_ns: float, vdda: float) -> str:
-    """The whole top, codes held; vdda starts at vdda, its loaded value from the model."""
+    """The whole top, codes held; vdda starts at vdda."""
     per = period_ns * 1000.0
     names = [n for n, _ in held]
     tm = ref_times(period_ns, names)
@@ -256,13 +256,14 @@ def ref_deck(held: list[tuple[str, tuple[int, int]]], period_ns: float, vdda: fl
 
 
 def ref_run(held: list[tuple[str, tuple[int, int]]], period_ns: float, vdd: float, folder: Path,
-            early: dict, divided: bool = True, vdda: float | None = None) -> dict:
+            early: dict, divided: bool = True, vdda: float | None = None,
+            vdda_ic: float | None = None) -> dict:
     """The reference run at its held codes (name, code) in order; early[name] is the side the
     code must read on; divided = False leaves the divider's count to another run. Its figures:
     see the module's equations."""
     wall = time.time()
     vdda = vdd if vdda is None else vdda
-    spice.run(ref_deck(held, period_ns, vdda), folder, timeout=3 * 3600)
+    spice.run(ref_deck(held, period_ns, vdda if vdda_ic is None else vdda_ic), folder, timeout=3 * 3600)
     res = ref_figures(folder, period_ns, vdd, [n for n, _ in held], early, divided, vdda)
     res["ref_minutes"] = (time.time() - wall) / 60.0
     return res

@@ -233,6 +233,8 @@ class Params:
     retime_periods: int = 3         # slave word: ld toggle to the first edge that uses it
     supply_dv_mv: float = 0.0       # the lower table's supply below the pin (0: one table)
     drop_mv: dict = field(default_factory=dict)   # the filter's drop on vdda, by rate in MHz
+    filter_r_ohm: float = 0.0       # the filter's series resistance at the corner
+    filter_c_pf: float = 0.0        # its decoupling bank
     corner: str = ""
     offset_source: str = "nominal"  # 'nominal' or the seeded draw it came from
     origin: dict = field(default_factory=dict)

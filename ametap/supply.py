@@ -29,7 +29,8 @@ SWEEP_MHZ = (1, 2, 3, 5, 7, 10, 15, 20, 30, 50, 70, 100)
 
 # ---- the top's current run --------------------------------------------------------------------
 TOP_T0_NS = 1.0          # first source edge
-TOP_SKIP = 2             # cycles before the measured ones
+TOP_SKIP = 4             # cycles before the measured ones: with 2, the slave word's load and the
+                         # first cycles put 5 % (tt) to 9 % (ff) on the current
 TOP_CYCLES = 4           # measured cycles
 TOP_TMAX_PS = 10
 

@@ -80,6 +80,10 @@ def main() -> int:
     rise = lambda x: table.rise(*x)  # noqa: E731
     # the analog blocks sit on vdda, the filter's drop below the pin: the model's drop at this rate
     vdda = vdd - params.drop_at(1e3 / PERIOD_NS) / 1e3
+    # The reference run's blocks draw nothing before its first source edge, so the bank charges
+    # through the resistor until then: vdda starts that much lower, to stand at its loaded value
+    # when the clock comes.
+    vdda_ic = vdda - (vdd - vdda) * loopbench.REF_T0_NS / (params.filter_r_ohm * params.filter_c_pf * 1e-3)
     print(f"# corner {corner}, {spice.view()}; model: {table.source.removeprefix('# ')}; vdda "
           f"{vdda:.4f} V, {params.drop_at(1e3 / PERIOD_NS):.1f} mV below the pin")
     reset = model.lock_from_reset(table, params, PERIOD_NS)
@@ -152,7 +156,7 @@ def main() -> int:
         r = loopbench.ref_figures(base / "ref", PERIOD_NS, vdd, [n for n, _ in held], early, vdda=vdda)
         r["ref_minutes"] = float("nan")
     else:
-        r = loopbench.ref_run(held, PERIOD_NS, vdd, base / "ref", early, vdda=vdda)
+        r = loopbench.ref_run(held, PERIOD_NS, vdd, base / "ref", early, vdda=vdda, vdda_ic=vdda_ic)
     reads = {c: r[f"sign_{n}"] for n, c in held}
     phase = {c: r[f"phase_{n}_ps"] for n, c in held}
     err90 = {c: r[f"err90_{n}_ps"] for n, c in held if f"err90_{n}_ps" in r}
@@ -177,7 +181,7 @@ def main() -> int:
         else:
             # one or two divided cycles: the divider is counted in the first run
             r2 = loopbench.ref_run(held2, PERIOD_NS, vdd, base / "ref_neighbour", early2, divided=False,
-                                   vdda=vdda)
+                                   vdda=vdda, vdda_ic=vdda_ic)
         for n, c in held2:
             reads[c], phase[c], err90[c] = r2[f"sign_{n}"], r2[f"phase_{n}_ps"], r2[f"err90_{n}_ps"]
             if f"power_{n}_mw" in r2:

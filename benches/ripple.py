@@ -72,7 +72,7 @@ def path_current(code: tuple[int, int], vdda: float, folder: Path) -> float:
 
 
 def deck(code: tuple[int, int], ripple: bool, vdda: float, i_rest: float, ripple_mhz: float = RIPPLE_MHZ,
-         measured: int | None = None) -> str:
+         measured: int | None = None, vdda_ic: float | None = None) -> str:
     per = 1e6 / FREQ_MHZ
     cycles = SKIP + (measured or (measured_cycles() if ripple else STILL)) + 2
     stop = T0_NS + cycles * per / 1e3
@@ -81,7 +81,7 @@ def deck(code: tuple[int, int], ripple: bool, vdda: float, i_rest: float, ripple
         "* the supply filter: the path's supply node vdd is the top's vdda",
         "Xfilt vpin vdd 0 ametap_filt",
         f"Irest vdd 0 dc {i_rest:.6e}",
-        f".ic v(vdd)={vdda:.6f}"])
+        f".ic v(vdd)={vdda if vdda_ic is None else vdda_ic:.6f}"])
     title = f"ripple bench, {f'20 mV pk-pk at {ripple_mhz:g} MHz' if ripple else 'no ripple'} on the pin"
     return slavepath.deck(title, supply, per, T0_NS, stop, code, TMAX_PS,
                           "v(vpin) v(vdd) v(rx_us) v(s90) v(clk90) v(clk0)")
@@ -133,13 +133,16 @@ def main() -> int:
     i_top = (vdd - vdda) / filt["r_ohm"]
     i_path = path_current(code, vdda, spice.workdir("ripple_path"))
     i_rest = i_top - i_path - filt["leak_ua"] * 1e-6
+    # the path draws nothing before the first source edge: vdda starts that much lower
+    vdda_ic = vdda - i_path * T0_NS * 1e-9 / (filt["c_pf"] * 1e-12)
     if i_rest < 0:
         raise ValueError(f"the path alone draws {i_path * 1e3:.3f} mA, more than the top's "
                          f"{i_top * 1e3:.3f} mA in the model")
     folders = {r: spice.workdir(f"ripple_{'on' if r else 'off'}") for r in (True, False)}
 
     with ThreadPoolExecutor(2) as ex:
-        jobs = {r: ex.submit(spice.run, deck(code, r, vdda, i_rest), folders[r]) for r in (True, False)}
+        jobs = {r: ex.submit(spice.run, deck(code, r, vdda, i_rest, vdda_ic=vdda_ic), folders[r])
+                for r in (True, False)}
         for job in jobs.values():
             job.result()
     fig = figures(edges(folders[True], vdda), edges(folders[False], vdda))

@@ -33,10 +33,10 @@ SWEEP_MHZ = (1, 2, 5, 10, 20, 50, 100)
 AT_ONCE = 4
 
 
-def one(code, mhz: float, vdda: float, i_rest: float, still: dict) -> dict:
+def one(code, mhz: float, vdda: float, i_rest: float, vdda_ic: float, still: dict) -> dict:
     cycles = max(2, int(round(ripple.FREQ_MHZ / mhz)))
     folder = spice.workdir(f"ripple_sweep_{mhz:g}")
-    text = ripple.deck(code, True, vdda, i_rest, ripple_mhz=mhz, measured=cycles)
+    text = ripple.deck(code, True, vdda, i_rest, ripple_mhz=mhz, measured=cycles, vdda_ic=vdda_ic)
     spice.run(text, folder)
     got = ripple.edges(folder, vdda)
     per = 1e6 / ripple.FREQ_MHZ
@@ -46,7 +46,7 @@ def one(code, mhz: float, vdda: float, i_rest: float, still: dict) -> dict:
             "pin_pkpk_mv": got["supply_pkpk"] * 1e3}
 
 
-def plot(rows: dict, corner: str, out: Path) -> None:
+def plot(rows: dict, corner: str, view: str, out: Path) -> None:
     import matplotlib
     matplotlib.use("Agg")
     import matplotlib.pyplot as plt
@@ -56,7 +56,7 @@ def plot(rows: dict, corner: str, out: Path) -> None:
     ax.axhline(30, color="r", ls="--", lw=1, label="limit at 10 MHz, 30 ps")
     ax.set_xlabel("ripple frequency on the pin, MHz (20 mV pk-pk)")
     ax.set_ylabel("slave-path movement, ps pk-pk")
-    ax.set_title(f"ametap slave path under supply ripple, {corner}, 500 MHz, schematic")
+    ax.set_title(f"ametap slave path under supply ripple, {corner}, 500 MHz\n{view}", fontsize=10)
     ax.grid(True, which="both", alpha=0.3)
     ax.legend()
     fig.tight_layout()
@@ -74,12 +74,14 @@ def main() -> int:
     vdda = slavepath.vdda(corner, ripple.FREQ_MHZ)
     filt = supply.filter_figures(spice.workdir("ripple_sweep_filter"))
     i_top = (vdd - vdda) / filt["r_ohm"]
-    i_rest = i_top - ripple.path_current(code, vdda, spice.workdir("ripple_sweep_path")) - filt["leak_ua"] * 1e-6
+    i_path = ripple.path_current(code, vdda, spice.workdir("ripple_sweep_path"))
+    i_rest = i_top - i_path - filt["leak_ua"] * 1e-6
+    vdda_ic = vdda - i_path * ripple.T0_NS * 1e-9 / (filt["c_pf"] * 1e-12)
     off = spice.workdir("ripple_sweep_off")
-    spice.run(ripple.deck(code, False, vdda, i_rest), off)
+    spice.run(ripple.deck(code, False, vdda, i_rest, vdda_ic=vdda_ic), off)
     still = ripple.edges(off, vdda)
     with ThreadPoolExecutor(AT_ONCE) as ex:
-        jobs = {f: ex.submit(one, code, f, vdda, i_rest, still) for f in SWEEP_MHZ}
+        jobs = {f: ex.submit(one, code, f, vdda, i_rest, vdda_ic, still) for f in SWEEP_MHZ}
         rows = {f: j.result() for f, j in jobs.items()}
     cpu = resource.getrusage(resource.RUSAGE_CHILDREN)
     print(f"# ripple sweep, corner {corner}, {spice.temp_of(corner):g} C, {vdd:g} V at the pin, vdda "
@@ -90,7 +92,7 @@ def main() -> int:
         print(f"delay_pkpk_ps_{f:g}mhz = {r['delay_pkpk_ps']:.3f}")
         print(f"vdda_pkpk_mv_{f:g}mhz = {r['vdda_pkpk_mv']:.3f}")
     if a.png:
-        plot(rows, corner, a.png)
+        plot(rows, corner, spice.view(), a.png)
         print(f"# plot: {a.png}")
     print(f"cpu_minutes = {(cpu.ru_utime + cpu.ru_stime) / 60:.2f}")
     return 0

@@ -26,10 +26,10 @@ XPB0a    b0    in    vdd   vdd  sg13_lv_pmos w=1.2u  l=0.13u ng=2  $ unit-input 
 XPB0b    b0    s0    vdd   vdd  sg13_lv_pmos w=1.2u  l=0.13u ng=2
 XNB0a    b0    in    nb0   vss  sg13_lv_nmos w=1.6u  l=0.13u ng=2  $ input on the upper nmos
 XNB0b    nb0   s0    vss   vss  sg13_lv_nmos w=1.6u  l=0.13u ng=2
-XPR0a    out   b0    vdd   vdd  sg13_lv_pmos w=1.8u  l=0.13u ng=8  $ return NAND 0: drives the fine input, 14u of gate
-XPR0b    out   r1    vdd   vdd  sg13_lv_pmos w=1.8u  l=0.13u ng=8
-XNR0a    out   b0    nr0   vss  sg13_lv_nmos w=2.4u  l=0.13u ng=8  $ b0 on the upper nmos: the minimum path
-XNR0b    nr0   r1    vss   vss  sg13_lv_nmos w=2.4u  l=0.13u ng=8
+XPR0a    out   b0    vdd   vdd  sg13_lv_pmos w=2.4u  l=0.13u ng=8  $ return NAND 0: the fine input, 13.8u of gate and 2.5 fF
+XPR0b    out   r1    vdd   vdd  sg13_lv_pmos w=2.4u  l=0.13u ng=8  $ twice element 1's NAND, fanout 3 to 4 as an inverter
+XNR0a    out   b0    nr0   vss  sg13_lv_nmos w=3.2u  l=0.13u ng=8  $ b0 on the upper nmos: the minimum path
+XNR0b    nr0   r1    vss   vss  sg13_lv_nmos w=3.2u  l=0.13u ng=8  $ sizing/delay_lv.csv nand2 wn=1.6 pin=a ng=8 ss fo4
 Cwf1     f1    vss   0.5f  $ wire, one element pitch (estimate)
 Cwr0     out   vss   0.5f
 

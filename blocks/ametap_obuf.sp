@@ -17,13 +17,13 @@ XPB2     blk   vss   vdd   vdd  sg13_lv_pmos w=1.2u  l=0.13u ng=2  $ other input
 XNB1     blk   in    ntb   vss  sg13_lv_nmos w=1.6u  l=0.13u ng=2
 XNB2     ntb   vss   vss   vss  sg13_lv_nmos w=1.6u  l=0.13u ng=2
 
-* ---- tapered chain, fan-out about 3
+* ---- tapered chain, fan-out 2.2 to 2.9
 XP2      o2    tap   vdd   vdd  sg13_lv_pmos w=2.4u  l=0.13u ng=2  $ 3x: 0.8u gave the buffer pair 5.5 ps sigma, doc/spread.md
 XN2      o2    tap   vss   vss  sg13_lv_nmos w=1.5u  l=0.13u ng=1  $ strong fall: the tap's rise is the NAND's slow edge
-XP3      o3    o2    vdd   vdd  sg13_lv_pmos w=3u    l=0.13u ng=2  $ strong rise, same reason
-XN3      o3    o2    vss   vss  sg13_lv_nmos w=1.3u  l=0.13u ng=1  $ duty balance: 1.2u or 1.4u leave ~0.4 % at one corner
-XP4      out   o3    vdd   vdd  sg13_lv_pmos w=7u    l=0.13u ng=4  $ 8 clock pins and 50 fF of wire
-XN4      out   o3    vss   vss  sg13_lv_nmos w=4u    l=0.13u ng=2  $ strong fall, same reason
+XP3      o3    o2    vdd   vdd  sg13_lv_pmos w=7.5u  l=0.13u ng=4  $ fan-out 2.9 on stage 2: sizing/delay_lv.csv inv wn=2 ss fo1 and fo4
+XN3      o3    o2    vss   vss  sg13_lv_nmos w=3.3u  l=0.13u ng=2  $ duty balance, 2.5x the 1.3u of doc/notes/obuf-duty.md
+XP4      out   o3    vdd   vdd  sg13_lv_pmos w=15u   l=0.13u ng=8  $ fan-out 2.2 on stage 3; 2.4 into 8 clock pins and 50 fF of wire
+XN4      out   o3    vss   vss  sg13_lv_nmos w=8.5u  l=0.13u ng=4  $ strong fall, same reason
 
 * ---- wires
 Cwtap    tap   vss   1f   $ tap to stage 2 (~5 um, estimate)

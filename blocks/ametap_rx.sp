@@ -12,15 +12,15 @@
 .subckt ametap_rx in o1 o2 o3 o4 ob vdd vss
 
 * ---- input inverters
-XPA    a    in   vdd  vdd  sg13_lv_pmos w=4u    l=0.13u ng=2  $ with XNB, the pad's fall path: rise and fall within 2.5 ps
-XNA    a    in   vss  vss  sg13_lv_nmos w=1.7u  l=0.13u ng=2  $ 1.5u/1.8u gave +13/-6 ps rise - fall at tt
-XPB    b    a    vdd  vdd  sg13_lv_pmos w=1.7u  l=0.13u ng=2  $ the pre-driver's 6 um of gates
-XNB    b    a    vss  vss  sg13_lv_nmos w=1.8u  l=0.13u ng=2  $ o's edge moves < 1 ps for b's edge 57 to 35 ps
+XPA    a    in   vdd  vdd  sg13_lv_pmos w=8u    l=0.13u ng=2  $ with XNB, the pad's fall path; its gates load only the source
+XNA    a    in   vss  vss  sg13_lv_nmos w=2.4u  l=0.13u ng=2  $ a's fall sets the balance: the supply barely moves a falling edge
+XPB    b    a    vdd  vdd  sg13_lv_pmos w=4u    l=0.13u ng=2  $ b's rise kept short: rising edges carry the supply ripple
+XNB    b    a    vss  vss  sg13_lv_nmos w=3.6u  l=0.13u ng=2  $ o's edge moves < 1 ps for b's edge 57 to 35 ps
 Cwa    a    vss  3f                                          $ to b and the divider tap, ~15 um
 Cwb    b    vss  5f                                          $ to the pre-driver, ~25 um
 
 * ---- pre-driver: the fine stage at t = 8, scaled for four drivers
-XPW    p    b    vdd  vdd  sg13_lv_pmos w=1u    l=0.13u ng=1  $ weak pair: the fine's XPW
+XPW    p    b    vdd  vdd  sg13_lv_pmos w=1.1u  l=0.13u ng=1  $ weak pair: the fine's XPW 1u; 1.1u matches o's fall to the unit's
 XNW    p    b    vss  vss  sg13_lv_nmos w=0.8u  l=0.13u ng=1  $ the fine's XNW 0.59u; 0.6u here made o's rise 3.6 ps slow at tt
 XPE    pe   vss  vdd  vdd  sg13_lv_pmos w=1.8u  l=0.2u  ng=12 $ enabled legs: 0.15u fingers, the legs' enable lengths 0.13u..0.38u
 XPI    p    b    pe   vdd  sg13_lv_pmos w=1.8u  l=0.13u ng=12

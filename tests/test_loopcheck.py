@@ -146,9 +146,9 @@ def test_start_is_two_fine_codes_short_on_the_same_coarse_code():
 
 
 def test_a_dither_from_reset_under_t_2_runs_from_reset_on_its_own_coarse_code(tmp_path):
-    # the committed ff table at the pin's supply (no filter drop): the logic's own search dithers
-    # at (8, 1)/(8, 2)
-    table, _, params = fit.read_tables("ff")
+    # the committed tt table at the pin's supply (no filter drop): the logic's own search dithers
+    # at (5, 0)/(5, 1)
+    table, _, params = fit.read_tables("tt")
     r = model.lock_from_reset(table, params, 2.0)
     lower, upper = (tuple(x) for x in r["dither"])
     assert lower[1] < 2
@@ -222,13 +222,14 @@ def test_agreement_is_the_worse_of_phase_and_cycles():
     assert b["pct"] == pytest.approx(50.0) and b["turns_alike"] == 1
 
 
-# The transistors' correction recorded by the loop bench (its correction.json, copied with the run
+# The transistors' corrections recorded by the loop bench (its correction.json, copied with the run
 # that made it); the model runs here from the same start on the committed table and parameters.
-RECORD = Path(__file__).resolve().parent / "cases" / "loop_correction_ss.json"
+CASES = Path(__file__).resolve().parent / "cases"
+RECORDS = {c: CASES / f"loop_correction_{c}.json" for c in ("ss", "ff")}
 
 
-def model_correction(extra_offset_ps: float, folder) -> dict:
-    rec = json.loads(RECORD.read_text())
+def model_correction(record: Path, extra_offset_ps: float, folder) -> dict:
+    rec = json.loads(record.read_text())
     table, params = fit.read_cases(rec["corner"])
     params = dataclasses.replace(params, offset_ps=params.offset_ps + extra_offset_ps)
     start = tuple(rec["start"]) if rec["start"] else None
@@ -237,15 +238,24 @@ def model_correction(extra_offset_ps: float, folder) -> dict:
             "cycles": r["dither_cycle"] - r["track_cycle"]}
 
 
-def test_agreement_fails_a_model_whose_detector_sits_20_ps_off(tmp_path):
-    rec = json.loads(RECORD.read_text())
-    a = loopcheck.agreement(model_correction(20.0, tmp_path), rec["loop"])
+# A listed miss: at ss the transistors' turning code (2, 3) lies 35 ps past their balance (loop
+# run of 2026-12-24 on the supply filter), so a model balancing 20 ps later turns at the same code
+# after the same phase, and model_agreement can't see the offset there. ff catches it.
+MISS_SS = pytest.mark.xfail(strict=True, reason="ss: the turning code lies 35 ps past the balance, "
+                                                 "beyond the 20 ps offset")
+
+
+@pytest.mark.parametrize("corner", [pytest.param("ss", marks=MISS_SS), "ff"])
+def test_agreement_fails_a_model_whose_detector_sits_20_ps_off(tmp_path, corner):
+    rec = json.loads(RECORDS[corner].read_text())
+    a = loopcheck.agreement(model_correction(RECORDS[corner], 20.0, tmp_path), rec["loop"])
     assert a["pct"] > 20.0, a
 
 
-def test_agreement_of_the_fitted_model_with_the_recorded_transistors(tmp_path):
-    rec = json.loads(RECORD.read_text())
-    side = model_correction(0.0, tmp_path)
+@pytest.mark.parametrize("corner", ["ss", "ff"])
+def test_agreement_of_the_fitted_model_with_the_recorded_transistors(tmp_path, corner):
+    rec = json.loads(RECORDS[corner].read_text())
+    side = model_correction(RECORDS[corner], 0.0, tmp_path)
     # the record is of the committed model: the same turn, phase and cycles
     assert list(side["turn"]) == list(rec["model"]["turn"])
     assert side["removed_ps"] == pytest.approx(rec["model"]["removed_ps"], abs=0.01)

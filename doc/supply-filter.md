@@ -33,12 +33,15 @@ at ff's 1.26 V and 125 C (4.6 mV more drop), and 9 uA at ss.
 ## 11.3 The drop and the model
 
 The model bench measures the analog top's current itself (ametap/supply.py): the whole top on
-transistors for six cycles at 500 MHz with every unit at the code nearest one period, vdda
-starting at the pin, and
+transistors for eight cycles at 500 MHz with every unit at the code the logic's search comes to
+on the pin's table, vdda starting at the pin, and
 
     i_top = i_pin - C (v2 - v1) / (t2 - t1)
 
-over the last four cycles, the pin's mean current less the bank's charging current. The drop is
+over the last four cycles, the pin's mean current less the bank's charging current. Measured
+over cycles 3 to 6 instead, the slave word's load and the first cycles put 5 % (tt) to 9 % (ff)
+on the current. Where the table at that drop puts the search on another coarse code, the current
+is taken again there: a coarse element more or less moves it by about 6 %. The drop is
 r i_top, and at 400 and 600 MHz the charge per cycle is taken as at 500 MHz (the lock code's
 coarse elements change it by a few %). The unit's tables are taken at the pin and 50 mV below
 it, and the model blends them at each rate's drop (ametap/fit.py). Fit of 2026-12-24

@@ -30,7 +30,9 @@ Attempt 1 takes away the pre-driver that gives U1, PD.ck and both buffers a unit
 U2 to U4, and it still misses the row at ss. Attempt 3 leaves the slave unit and the buffer at 30
 ps between them, so no change to the receiver or the buffers alone can meet the row at ss.
 
-**Status.** supply_ripple stays in signoff/pending with its best figure (31.6 ps at ss, attempt
-3, not kept; 41.2 ps as built). What is left is the unit's own sensitivity: a coarse line with
-less stacking, or a regulated supply for the slave path, each a change of the architecture that
-needs its review first.
+**Status.** Superseded. The stage-by-stage probe of doc/notes/supply-ripple-path.md (2026-12-24)
+found that the pull-up edges carry the movement, not the NAND stacking named above: a falling
+output's higher start and stronger pull-down cancel, a rising output's add. The design now has a
+supply filter in front of every analog block (doc/supply-filter.md) and a shorter receiver,
+buffer and return NAND 0 (doc/notes/supply-ripple-path.md); supply_ripple's figures with both
+stand in doc/slave-path.md, 7.5.
