@@ -1024,7 +1024,7 @@ def section_power(runs: dict[str, Run]) -> list[str]:
         raise DatasheetError("the loop and unit benches are not in one configuration")
     text = (run.root / UNITBENCH).read_text() if (run.root / UNITBENCH).is_file() else ""
     code = re.search(r"(?m)^POWER_CODE\s*=\s*\((\d+),\s*(\d+)\)", text)
-    period = re.search(r"def measure\(.*period_ns=([\d.]+)\)", text)
+    period = re.search(r"def measure\(.*period_ns=([\d.]+)[,)]", text)
     if not (code and period):
         raise DatasheetError(f"{UNITBENCH}: no POWER_CODE or measure(period_ns=...)")
     views = {r.source for r in run.results if r.row.bench == "loop" and r.worst is not None}

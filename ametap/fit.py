@@ -9,9 +9,9 @@
     drop_mv(f)    r i_top(f), the filter's drop on vdda at f:        filter alone (ametap/supply.py),
                   i_top(f) = i_lk + (i_top(500) - i_lk) f / 500      the analog top's current at
                   with i_lk the filter's leakage; the top's          500 MHz with every unit at the
-                  charge per cycle is taken as the same at 400       code nearest one period (on
-                  and 600 MHz, where the lock code's coarse          the table at that drop, see
-                  elements change it by a few %                      drops())
+                  charge per cycle is taken as the same at 400       search's code (on the table at
+                  and 600 MHz, where the lock code's coarse          that drop, see drops())
+                  elements change it by a few %
     offset_ps     s0(8), the detector's balance skew with the loop's   pd bench, loop_offset_t0_ps
                   edges at U4's fine code 8: (s0(0) + s0(16)) / 2            and loop_offset_t16_ps
     offset_slope_ps  (s0(16) - s0(0)) / 16, per fine code of U4
@@ -48,7 +48,7 @@ from ametap import model, spice, supply, unitbench  # noqa: E402
 ROOT = spice.ROOT
 NGSPICE_AT_ONCE = 2
 PD_SAMPLES = 0            # the model takes the nominal offset
-SUPPLY_DV = 0.050         # the lower table's supply below the pin, V: above the largest drop
+SUPPLY_DV = 0.035         # the lower table's supply below the pin, V: just above the largest drop
 RATES_MHZ = (400, 500, 600)
 
 
@@ -112,11 +112,11 @@ def nearest_period(table: model.Table, period_ps: float) -> tuple[int, int]:
 
 def drops(table: model.Table, low: model.Table, folder: Path, corner: str) -> dict:
     """The filter's figures, the top's current at 500 MHz and the drop at each rate (module
-    equations). The units sit at the code nearest one period on the pin's table; where the table
-    at that drop puts the code on another coarse code, whose elements draw more or less, the
-    current is taken again there."""
+    equations). The units sit at the search's code on the table half way to the lower supply's
+    (a start only); where the table at the measured drop puts the search on another coarse code,
+    whose elements draw more or less, the current is taken again there."""
     filt = supply.filter_figures(folder / "filter", corner)
-    code = nearest_period(table, 2000.0)
+    code = nearest_period(table.blend(low, 0.5), 2000.0)
     top = supply.top_current(code, 2.0, filt["c_pf"], folder / "top_500")
     again = nearest_period(table.blend(low, filt["r_ohm"] * top["i_top_ma"] / (SUPPLY_DV * 1e3)), 2000.0)
     if again[0] != code[0]:

@@ -133,8 +133,10 @@ def main() -> int:
     i_top = (vdd - vdda) / filt["r_ohm"]
     i_path = path_current(code, vdda, spice.workdir("ripple_path"))
     i_rest = i_top - i_path - filt["leak_ua"] * 1e-6
-    # the path draws nothing before the first source edge: vdda starts that much lower
-    vdda_ic = vdda - i_path * T0_NS * 1e-9 / (filt["c_pf"] * 1e-12)
+    # the path draws nothing before the first source edge: the bank charges, so vdda starts that
+    # much lower (no bank on vdda, nothing to charge)
+    c = filt["c_pf"] * 1e-12
+    vdda_ic = vdda - i_path * T0_NS * 1e-9 / c if c > 0 else vdda
     if i_rest < 0:
         raise ValueError(f"the path alone draws {i_path * 1e3:.3f} mA, more than the top's "
                          f"{i_top * 1e3:.3f} mA in the model")

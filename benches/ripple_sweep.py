@@ -76,7 +76,8 @@ def main() -> int:
     i_top = (vdd - vdda) / filt["r_ohm"]
     i_path = ripple.path_current(code, vdda, spice.workdir("ripple_sweep_path"))
     i_rest = i_top - i_path - filt["leak_ua"] * 1e-6
-    vdda_ic = vdda - i_path * ripple.T0_NS * 1e-9 / (filt["c_pf"] * 1e-12)
+    c = filt["c_pf"] * 1e-12
+    vdda_ic = vdda - i_path * ripple.T0_NS * 1e-9 / c if c > 0 else vdda
     off = spice.workdir("ripple_sweep_off")
     spice.run(ripple.deck(code, False, vdda, i_rest, vdda_ic=vdda_ic), off)
     still = ripple.edges(off, vdda)

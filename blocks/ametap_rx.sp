@@ -13,15 +13,15 @@
 
 * ---- input inverters
 XPA    a    in   vdd  vdd  sg13_lv_pmos w=8u    l=0.13u ng=2  $ with XNB, the pad's fall path; its gates load only the source
-XNA    a    in   vss  vss  sg13_lv_nmos w=2.4u  l=0.13u ng=2  $ a's fall sets the balance: the supply barely moves a falling edge
+XNA    a    in   vss  vss  sg13_lv_nmos w=3u    l=0.13u ng=2  $ a's fall sets the balance: duty shift 0.26 % tt, 0.47 ss, 0.27 ff
 XPB    b    a    vdd  vdd  sg13_lv_pmos w=4u    l=0.13u ng=2  $ b's rise kept short: rising edges carry the supply ripple
 XNB    b    a    vss  vss  sg13_lv_nmos w=3.6u  l=0.13u ng=2  $ o's edge moves < 1 ps for b's edge 57 to 35 ps
 Cwa    a    vss  3f                                          $ to b and the divider tap, ~15 um
 Cwb    b    vss  5f                                          $ to the pre-driver, ~25 um
 
 * ---- pre-driver: the fine stage at t = 8, scaled for four drivers
-XPW    p    b    vdd  vdd  sg13_lv_pmos w=1.1u  l=0.13u ng=1  $ weak pair: the fine's XPW 1u; 1.1u matches o's fall to the unit's
-XNW    p    b    vss  vss  sg13_lv_nmos w=0.8u  l=0.13u ng=1  $ the fine's XNW 0.59u; 0.6u here made o's rise 3.6 ps slow at tt
+XPW    p    b    vdd  vdd  sg13_lv_pmos w=1.7u  l=0.13u ng=1  $ weak pair: the fine's XPW 1u; 1.7u matches o's fall to the extracted unit's
+XNW    p    b    vss  vss  sg13_lv_nmos w=1u    l=0.13u ng=1  $ the fine's XNW 0.59u; 1u matches o's rise (R11 0.39 ps tt, 0.51 ss)
 XPE    pe   vss  vdd  vdd  sg13_lv_pmos w=1.8u  l=0.2u  ng=12 $ enabled legs: 0.15u fingers, the legs' enable lengths 0.13u..0.38u
 XPI    p    b    pe   vdd  sg13_lv_pmos w=1.8u  l=0.13u ng=12
 XNI    p    b    ne   vss  sg13_lv_nmos w=1.8u  l=0.13u ng=12

@@ -355,8 +355,8 @@ findings.
      - supply_ripple missed at 39 ps at ss 125 C. The pull-up edges of the clk90 path carry 32 ps of it, and the slave's share stays whatever its sizes
      - high
      - one RC supply filter feeding the whole analog top, so the loop cancels its DC drop; a shorter receiver and a tapered buffer; aim 24 ps at ss
-     - bench ripple at every corner; the ripple response from 1 to 100 MHz in the datasheet
-     - open, to be built with the supply filter and the shorter receiver and buffer
+     - bench ripple at every corner, on the pin ahead of the filter; make ripple-sweep at ss from 1 to 100 MHz (doc/supply-filter.md 11.4, doc/plots/ripple_sweep.png)
+     - met by hand on the receiver's final sizes (2026-12-24): 21.1 ps tt, 27.0 ps ss, 15.8 ps ff (doc/slave-path.md 7.5), with the filter (\|H(10 MHz)\| 0.674 at ss) and the shorter receiver, buffer and return NAND 0; the aim of 24 ps at ss is missed after three attempts (ripple_target_ss); the buffer's taper is 2.2 to 2.9 a stage, not 3 to 4, which would overshoot its 13x from stage 2 to the load (doc/notes/supply-ripple-path.md)
    * - E2
      - in lock at ss 600 MHz the slave, a plain sum of the dithering master and the trim, crosses a coarse boundary every few divided cycles, and each crossing moves the falling edge of clk90 by 70 to 109 ps
      - high
@@ -416,7 +416,7 @@ findings.
      - low
      - each row and note quotes the run it names, made on the current design
      - each pending row and note read against its run at every review
-     - open, to be built with the supply filter and the shorter receiver and buffer
+     - rx_delay now names its share of supply_ripple (5.8 of 27.0 ps at ss, ripple bench by hand, 2026-12-24); doc/notes/supply-ripple.md is marked superseded by doc/notes/supply-ripple-path.md, whose stage-by-stage probe puts the movement on the rising edges; retime_sweep still quotes its older runs and belongs to the slave's own code register
    * - E12
      - u4_fine_word_low, the circuit fault meant to move a model row, runs only at a release and was never run on the current loop bench; its note and the pending list disagree on what it moves
      - low

@@ -14,6 +14,7 @@ A master line of four identical delay units is locked to one period of the forwa
 fifth unit, the slave, copies the master's code to place clk90 a quarter period behind clk0.
 
 ```
+ vdd ─► FILT (rppd 21 to 25 ohm, 0.058 mm2 of nmos decoupling) ─► vdda: every analog block below
  clk_in ─► RX ─┬─ drv ─► U1 ─► U2 ─► U3 ─► U4 ─────────────────────► PD.d ─┐
  (pad: rppd    ├─ drv ─────────────────────────────────────────────► PD.ck │ up
   50 ohm,      ├─ drv ─► US ─► OBUF ─► clk90     US codes ◄─ RETIME ◄──┐   │
@@ -25,7 +26,9 @@ fifth unit, the slave, copies the master's code to place clk90 a quarter period 
                           the slave word and its load toggle
 ```
 
-Each unit is a 16-element NAND coarse line, whose element 0 is the unit's input, the fine stage and
+The logic stays on vdd; its words enter vdda's blocks as gates only. One filter feeds the master
+line and the slave alike, so the loop takes out its DC drop, which the model carries
+(doc/supply-filter.md). Each unit is a 16-element NAND coarse line, whose element 0 is the unit's input, the fine stage and
 an output inverter (322 transistors, non-inverting); the delay rises with every code. The 90
 degree edge is clk90 - clk0. The logic measures K, the fine codes in one coarse step, after lock
 and hands over between the fine ends and the coarse code by it. Blocks are in `blocks/` (one
@@ -96,13 +99,14 @@ was drawn and before the buffers' stage 2 was widened; runs named in the notes).
 ## 3. Open items
 
 Everything not yet met or not yet built stands in `signoff/pending` with its reason, and CI
-prints that list. The larger ones are these. The slave path moves 39.2 ps for 20 mV of ripple at
-ss against 30 ps (doc/notes/supply-ripple.md). The logic's averaged handover trials and K walk
-miss 23 of the logic bench's 211 cases with the model's detector band fitted, most of them
-handover targets one code off (doc/notes/rtl-handover-average.md, doc/notes/loop-settle-ff.md),
-and the logic fault can't be caught while they do. At ss a slave code step can move the falling edge of clk90 by up to 100 ps
-(retime_sweep), while the rising, sampling edge stays within 0.9 ps. The jitter estimate stands
-out of CI for its cost (doc/jitter.md), and the circuit and model faults run only at a release.
+prints that list. The larger ones are these. supply_ripple is met behind the supply filter, but
+the plan's aim of 24 ps at ss is not (27.0 ps by hand, ripple_target_ss). The logic's averaged
+handover trials and K walk miss 23 of the logic bench's 211 cases with the model's detector band
+fitted, most of them handover targets one code off (doc/notes/rtl-handover-average.md,
+doc/notes/loop-settle-ff.md), and the logic fault can't be caught while they do. At ss a slave
+code step can move the falling edge of clk90 by up to 100 ps (retime_sweep), while the rising,
+sampling edge stays within 0.9 ps. The jitter estimate stands out of CI for its cost
+(doc/jitter.md), and the circuit, model and filter faults run only at a release.
 
 ## 4. Set-up, use and sign-off
 
@@ -117,6 +121,8 @@ make loop CORNER=tt      # the whole analog top on transistors, logic through d_
 make layout              # draw the fine interpolator, DRC, LVS, extraction; the units then use it
 make datasheet           # doc/datasheet.md from the last sign-off run (RUN_DIR=build/signoff)
 make flow                # the control logic through the stock OpenROAD flow, routed, about 35 CPU minutes
+make filter              # the supply filter: kit capacitance and leakage, response, the drop at ff 600 MHz
+make ripple-sweep        # slave-path movement against ripple frequency at ss and its plot, about 25 CPU minutes
 make test                # pytest, then signoff run on each configuration, as CI runs it
 ```
 

@@ -62,3 +62,25 @@ extracted fine interpolator, which moved the lock codes. The CI run of commit c3
 | clk90 duty, nominal | 50.53 % | 50.33 % | 50.38 % |
 | clk90 duty, 72 samples over the three corners | 48.62 to 51.53 % | | |
 | clk90 movement under ripple | 29.4 ps | 39.8 ps | 21.6 ps |
+
+## 7.5 Behind the supply filter
+
+The path now sits on vdda behind the supply filter (doc/supply-filter.md), with the shorter
+receiver, the tapered buffer and the larger return NAND 0 of doc/notes/supply-ripple-path.md. The
+ripple bench puts its 20 mV pk-pk at 10 MHz on the pin, ahead of the filter; a DC sink on vdda
+draws the rest of the top's current, so that vdda stands at the model's drop (`benches/ripple.py`,
+2026-12-24, schematic with ametap_fine extracted, on the receiver sizes of this revision). The
+ripple-free runs' edges lie on a periodic train within 0.1 ps.
+
+| corner | slave code | vdda | clk90 rising | receiver | slave unit | buffer | clk90 - clk0 | on vdda |
+|---|---|---|---|---|---|---|---|---|
+| tt | (4, 7) | 1.1769 V | 21.12 ps | 3.72 | 12.66 | 4.75 | 12.73 | 14.34 mV |
+| ss | (2, 2) | 1.1200 V | 26.96 ps | 5.79 | 14.25 | 6.93 | 14.14 | 14.13 mV |
+| ff | (7, 8) | 1.2318 V | 15.77 ps | 2.37 | 10.25 | 3.16 | 10.26 | 14.59 mV |
+
+The row (30 ps) is met at every corner, by 3.0 ps at ss. The plan's aim of 24 ps at ss is not:
+the filter alone gave 29.3 ps (commit 003ac0c), the filter with the three block changes 27.6 ps
+(25d3746; 27.0 ps with the receiver's final sizes, above),
+and the filter at the edge of its budgets (28.6 ohm at ss, 0.060 mm2, a drop near 38 mV at ff 600
+MHz; a scratch copy whose vdda stood at the committed model's 20.0 mV, not kept) 25.3 ps. The vdda column is pk-pk on vdda over the ripple run,
+the 500 MHz switching included.

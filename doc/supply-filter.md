@@ -43,17 +43,39 @@ over cycles 3 to 6 instead, the slave word's load and the first cycles put 5 % (
 on the current. Where the table at that drop puts the search on another coarse code, the current
 is taken again there: a coarse element more or less moves it by about 6 %. The drop is
 r i_top, and at 400 and 600 MHz the charge per cycle is taken as at 500 MHz (the lock code's
-coarse elements change it by a few %). The unit's tables are taken at the pin and 50 mV below
-it, and the model blends them at each rate's drop (ametap/fit.py). Fit of 2026-12-24
-(`ametap/fit.py --corner C --cases`, schematic with ametap_fine extracted):
+coarse elements change it by a few %). The unit's tables are taken at the pin and 35 mV below
+it, just past the largest drop, and the model blends them linearly at each rate's drop
+(ametap/fit.py). With 50 mV the blended table lay 0.70 ps a unit above a unit measured at ff's
+own drop at (7, 8) (the chord across the bend of delay against supply, and the table's fine
+shape taken from coarse code 8, together), and the settling run's line 5.4 ps above the
+transistors' at ff, past its 5.2 ps LSB; the chord's part goes with the square of the span, and
+with 35 mV the table lies 0.31 ps a unit above that measured unit, about 0.07 ps of it from
+this fit's drop, 0.1 mV more than the one the unit was measured at. Fit of 2026-12-24 on the
+receiver sizes of this revision (`ametap/fit.py --corner C --cases`, schematic with ametap_fine
+extracted), and the loop bench's reference run on transistors (`benches/loop.py --corner C`, the
+same content), which starts vdda at the model's value and reads its mean after three cycles:
 
 | figure | tt | ss | ff |
 |---|---|---|---|
-| top current, 500 MHz | 0.975 mA | 0.711 mA | 1.384 mA |
-| drop at 400, 500, 600 MHz | 18.0, 22.4, 26.7 mV | 14.3, 17.8, 21.3 mV | 23.5, 29.0, 34.5 mV |
-| model's lock from reset, 500 MHz | (4, 6)/(4, 7) | (2, 1)/(2, 2) | (7, 7)/(7, 8) |
+| top current, 500 MHz | 1.009 mA | 0.798 mA | 1.349 mA |
+| drop at 400, 500, 600 MHz, model | 18.6, 23.1, 27.6 mV | 16.0, 20.0, 23.9 mV | 22.9, 28.3, 33.7 mV |
+| drop at 500 MHz, reference run | 23.2 mV | 20.1 mV | 28.2 mV |
+| model's pair from reset, 500 MHz, on vdda | (4, 7)/(4, 8) | (2, 2)/(2, 3) | (7, 8)/(7, 9) |
+| the same on the pin's table alone | (5, 0)/(5, 1) | (2, 4)/(2, 5) | (8, 2)/(8, 3) |
 
-Without the drop the model's pairs were (4, 8)/(4, 9), (2, 2)/(2, 3) and (8, 1)/(8, 2): the drop
-moves the lock 1 to 5 fine codes, as the plan's review found (F3). The drop at ff 600 MHz, 34.5
-mV, is the model's estimate by that scaling; `make filter` measures it on the top at the model's
-600 MHz code.
+The drop moves the lock 2 to 10 fine codes (F3 of the plan's review); the loop settles at the
+pair on vdda at every corner (doc/slave-path.md 7.5 and the loop bench). The drop at ff 600 MHz is
+the budget's corner (40 mV): `make filter` measured 29.96 mV on the top at the model's 600 MHz
+code (1.429 mA, 25d3746), under the model's 33.7 mV, which takes the charge per cycle of 500 MHz.
+
+## 11.4 Ripple against frequency
+
+`make ripple-sweep` (`benches/ripple_sweep.py --corner ss`, commit 25d3746, 25.1 CPU minutes):
+20 mV pk-pk on the pin, one whole ripple period at each frequency, the slave path at the model's
+500 MHz code on vdda. Below the filter's corner (about 9 MHz at ss) the path sees the ripple
+whole; the plot (doc/plots/ripple_sweep.png) is drawn from these figures.
+
+| ripple | 1 | 2 | 5 | 10 | 20 | 50 | 100 MHz |
+|---|---|---|---|---|---|---|---|
+| clk90, ps pk-pk | 38.96 | 38.25 | 34.52 | 27.56 | 17.97 | 7.96 | 2.96 |
+| on vdda, mV pk-pk | 19.90 | 19.54 | 17.68 | 14.14 | 9.34 | 4.25 | 2.41 |

@@ -92,3 +92,14 @@ again on the new stage 3.
 
 **Status.** The three changes are kept, with the supply filter in front of the analog top
 (doc/supply-filter.md); the row's figures with both stand in doc/slave-path.md, 7.5.
+
+**Receiver on the extracted unit.** With the extracted fine interpolator (the view every bench
+simulates), the kept sizes failed R11 at the mid code, `benches/match.py` on 25d3746: 1.98 ps at
+tt and 3.04 ps at ss against 1 ps, the drivers' falling edge 4 to 6 ps slower than a unit
+output's (54.7 against 50.5 ps at tt). The old receiver with the new return NAND 0 gave 2.39 ps at
+tt, so the unit's sharper edge set it. In scratch copies, 2026-12-24: the pre-driver's weak pmos
+at 1.5u gave 0.84 ps tt and 1.31 ps ss (the rising edge then slow), 1.7u 0.85 and 1.33, and 1.7u
+with its weak nmos at 1u 0.39 and 0.51 ps (ends 4.6 and 6.4 ps, against 5.7 and 8.6 before), which
+is kept. It moved the receiver's duty shift to 0.684 % at tt against 0.5; the first inverter's
+nmos at 2.0u, 2.2u, 2.6u, 2.8u and 3u gave 1.105, 0.876, 0.520, 0.379 and 0.255 %, and 3u is kept
+(0.467 % ss, 0.265 % ff; the receiver then takes 178.5 ps at tt, `benches/rx.py`).
