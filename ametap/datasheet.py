@@ -86,7 +86,7 @@ TOP_PINS = [
 
 # Fragments of the RTL that section 5 describes; if one is gone the text may be stale.
 FLAG_LINES = {
-    "lock":     ["turns >= LOCK_REV", "lock_nx = 1'b1",
+    "lock":     ["turns >= LOCK_REV", "if (lock || slave_near) lock_nx = 1'b1",
                  "if (st_nx == S_SEARCH || st_nx == S_CHECK) lock_nx = 1'b0"],
     "lol":      ["lock && same_run_nx == 4'(LOL_RUN)", "lol_nx = lol & ~run_fall"],
     "cal_fail": ["end_pushes == 2'(END_PUSH - 1)", "st_nx = S_FAIL", "S_FAIL: ;"],
@@ -920,7 +920,8 @@ def section_flags(root: Path) -> list[str]:
     c_max, t_max = const["NC"] - 1, const["NF"]
     lines = [
         ["`lock`", f"In tracking, a majority decision (two of three synchronised detector readings) "
-                   f"leaves at least {const['LOCK_REV']} reversals among the last {const['HIST']} steps. The first "
+                   f"leaves at least {const['LOCK_REV']} reversals among the last {const['HIST']} steps, with the "
+                   "slave's code within one code of its target (the master's code plus the trim). The first "
                    "such balance, while K is unmeasured, also starts the K walk, with lock held.",
          "lol; cal_fail raised in tracking; reset."],
         ["`lol`", f"After lock, {const['LOL_RUN']} tracking steps in a row go the same way; lock falls with it.",

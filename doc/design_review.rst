@@ -361,8 +361,8 @@ findings.
      - in lock at ss 600 MHz the slave, a plain sum of the dithering master and the trim, crosses a coarse boundary every few divided cycles, and each crossing moves the falling edge of clk90 by 70 to 109 ps
      - high
      - the slave keeps its own code with the master's handover hysteresis; its coarse word is captured from its own coarse line, with a like load on each master unit; a select that switches sharply and still makes before it breaks
-     - slave step sweep over every coarse element the slave can cross (trim -15 to +15, both parities, 400, 500 and 600 MHz, ss and tt) with both edges within 1 LSB; a model test that fails on a steady stream of slave coarse steps in lock
-     - open, to be built with the slave's own code register and split capture, with a new code-step sweep
+     - slave step sweep over every coarse element the slave can cross (trim -15 to +15, both parities, 400, 500 and 600 MHz, ss and tt) with both edges within 1 LSB; logic bench slave_steps_in_lock, which fails on a steady stream of slave coarse steps in lock
+     - the slave's own code built (doc/notes/slave-own-code.md): by hand on 2026-12-24 the logic bench saw no slave coarse step in lock at any trim from -15 to +15 and back, at 400, 500 and 600 MHz on every corner table, the slave within 0.96 LSB of master plus trim; the same cases miss 9 of 9 on the stateless slave of dc41f53. Split capture and the new sweep open
    * - E3
      - the code-step sweep builds its pairs around the lock code and the trim ends only, so it never meets the steps the slave takes; make retime-sweep passes an option the bench lacks; its note quotes runs of an older design
      - low
@@ -470,11 +470,12 @@ committed corner tables, by reading and arithmetic alone. The table below gives 
      - a slave that steps one code a cycle falls behind the master from reset. At ff 400 MHz lock rises at cycle 54 at (10, 9) with the slave near (4, 8) and clk90 270 ps early
      - high
      - the slave loads master plus trim outright wherever the master does; lock rises only with the slave at its target
-     - logic bench from reset and from preset at ff 400 MHz, lock only with clk90 within 1 LSB
-     - open, to be built with the slave's own code register and split capture, with a new code-step sweep
+     - logic bench lock_slave_at_target from reset and from preset at 400 MHz on every corner table, lock only with clk90 within 1 LSB
+     - built: the slave loads master plus trim outright wherever the master's code is loaded and at trim 0, and lock rises only with the slave within one code of its target; by hand on 2026-12-24 the slave was +0.00 LSB from its target at lock from reset and preset at tt, ss and ff (doc/notes/slave-own-code.md)
 
 Below the bar, the review found split capture sound once the load toggle is synchronised on ckf
 with an enable latch for each capture clock, as the plan now says, and noted that after a trim
-excursion back to 0 the slave may rest on the twin code (+9.6 ps at ss). It also found that the
+excursion back to 0 the slave may rest on the twin code (+9.6 ps at ss); the slave now loads
+the master's code at trim 0, which slave_steps_in_lock checks after each excursion. It also found that the
 filter's decoupling needs 0.045 to 0.06 mm2, and that a 0.12 mm2 die for the logic needs 51 %
 utilisation where 40 % already met congestion, so the die budget is 0.15 mm2.

@@ -58,6 +58,7 @@ module ametap_ctrl #(
     localparam int END_PUSH    = 3;                            // decisions past an end for cal_fail
     localparam int BAL_SKIP    = 4;                            // decisions to reach a balance
     localparam int BAL_DEC     = 4;                            // decisions summed a balance
+    localparam int S_HOLD      = 2;                            // slave: fine codes held across a boundary
     localparam int SCALE       = 4 * BAL_DEC;                  // acc_mean over the move
     localparam int RETRIES     = 2;                            // measurements taken again
     localparam int HAND_MORE   = 3;                            // wrong-way watch, see S_TRACK
@@ -168,6 +169,9 @@ module ametap_ctrl #(
     logic [3:0]         hist_len, same_run;
     logic [1:0]         end_pushes;             // decisions past an end in a row
     logic signed [4:0]  trim_applied;
+    logic               slave_load, slave_near, slave_far_up, slave_far_dn;
+    logic signed [6:0]  slave_x;                // the slave's target, in its own coarse code
+    logic               s_enter;                // the cycle after a search or a check
 
     // walks after lock
     meas_t              meas;
@@ -567,7 +571,8 @@ module ametap_ctrl #(
                         end else if (turns >= LOCK_REV) begin
                             // A balance raises lock and starts a measurement still owed; the
                             // walks move master units alone and leave the slave.
-                            lock_nx = 1'b1;
+                            // lock rises only with the slave at its target (review F4)
+                            if (lock || slave_near) lock_nx = 1'b1;
                             balanced = 1'b1;
                             if (!k_done && (raise_ok || lower_ok)) begin
                                 start_k    = 1'b1;
@@ -836,18 +841,76 @@ module ametap_ctrl #(
     // trim and slave word
     // ------------------------------------------------------------------------
     // The applied trim moves one code per cycle towards the register, but not on an edge that
-    // moves the master's common code, so the slave moves at most one step (a fine code, or a
-    // carry by the handovers' rule) a cycle while tracking. The slave follows in hold and after
-    // cal_fail too.
-    // The slave word is formed from the registered master code, one divided cycle behind the
-    // master: from the next-state code the path was 63 gates, past the slow corner's cycle.
+    // moves the master's common code, so the slave's target moves at most one step a cycle while
+    // tracking. The slave follows in hold and after cal_fail too.
+    // The target is the master's registered code plus the applied trim, carried by the
+    // handovers' own rule; it is one divided cycle behind the master: from the next-state code
+    // the path was 63 gates, past the slow corner's cycle.
     logic signed [4:0] trim_applied_nx;
-    logic [10:0]       slave_nx;
+    logic [10:0]       slave_tgt, slave_nx;
     always_comb begin
         trim_applied_nx = trim_applied;
         if (c_nx == c && t_nx == t && trim_applied != trim_f)
             trim_applied_nx = (trim_applied < trim_f) ? trim_applied + 5'sd1 : trim_applied - 5'sd1;
-        slave_nx = slave_code(c, t, trim_applied, t_up, t_dn, k_valid && st != S_KMEAS);
+    end
+
+    // The slave keeps its own code (c_s_bin, t_s_bin) (design review E2). It takes the target
+    // wherever the target shares its coarse code. A target in a neighbouring coarse code it holds
+    // in its own code, through the handover by which the target crossed that boundary: the up
+    // trial's at or above the master's coarse code, the down trial's below it, as slave_code
+    // carries,
+    //   up:   (k, 16) = (k + 1, t_up - 1)      down: (k + 1, 0) = (k, t_dn + 1)
+    // while the target lies within S_HOLD fine codes of that handover and the fine code exists;
+    // beyond, it takes the target. A target that dithers across a coarse boundary so moves the
+    // slave by fine codes on the side it already holds, and in lock it takes no coarse step at
+    // any trim; a drift that carries it across takes one, at the carry's own target or within
+    // S_HOLD codes of it. The hold is short because the fine steps are graded: a code held
+    // farther from its handover drifts from the target's delay. The target moves one step a
+    // cycle while tracking, and the slave with it. At trim 0 the target is the master's code,
+    // which the slave then equals.
+    // It loads the target outright wherever the master's code is loaded outright: through the
+    // start-up wait, the search and the period check, and the cycle after they hand over to
+    // tracking; and before K is measured, when the target never leaves the master's coarse code.
+    // A walk moves master units alone and leaves the common code where it was, so the slave has
+    // nothing to load at its end. At trim 0 it loads too, so that after a trim excursion it
+    // equals the master rather than resting on the twin code across a boundary (review, below
+    // the bar: +9.6 ps at ss).
+    always_comb begin
+        logic signed [6:0] y, tu, td, gap;
+        logic              up_rule;
+        slave_tgt    = slave_code(c, t, trim_applied, t_up, t_dn, k_valid);
+        y            = $signed({2'b00, slave_tgt[4:0]});
+        tu           = $signed({2'b00, t_up});
+        td           = $signed({2'b00, t_dn});
+        slave_far_up = 1'b0;
+        slave_far_dn = 1'b0;
+        slave_x      = y;
+        gap          = '0;
+        if (slave_tgt[9:5] == c_s_bin + 5'd1) begin
+            // held in the coarse code below the target's: boundary c_s
+            up_rule = c_s_bin >= c;
+            slave_x = up_rule ? y + 7'sd17 - tu : y + 7'sd1 + td;
+            gap     = up_rule ? ((y > tu - 7'sd1) ? y - tu + 7'sd1 : tu - 7'sd1 - y) : y;
+        end else if (slave_tgt[9:5] + 5'd1 == c_s_bin) begin
+            // held in the coarse code above the target's: boundary c_s - 1
+            up_rule = slave_tgt[9:5] >= c;
+            slave_x = up_rule ? y - 7'sd17 + tu : y - 7'sd1 - td;
+            gap     = up_rule ? 7'sd16 - y : ((y > td + 7'sd1) ? y - td - 7'sd1 : td + 7'sd1 - y);
+        end else if (slave_tgt[9:5] > c_s_bin) begin
+            slave_far_up = 1'b1;
+        end else if (slave_tgt[9:5] < c_s_bin) begin
+            slave_far_dn = 1'b1;
+        end
+
+        slave_load = (st == S_WAIT) || (st == S_SEARCH) || (st == S_CHECK) || s_enter || !k_valid ||
+                     (trim_applied == 5'sd0);
+        if (slave_load || slave_far_up || slave_far_dn || gap > 7'(S_HOLD) ||
+            slave_x < 7'sd0 || slave_x > $signed(7'(NF)))
+            slave_nx = slave_tgt;
+        else
+            slave_nx = {slave_tgt[10], c_s_bin, slave_x[CW-1:0]};
+        slave_near = (slave_nx[9:5] == c_s_bin) &&
+                     (slave_nx[4:0] <= t_s_bin + 5'd1) && (slave_nx[4:0] + 5'd1 >= t_s_bin);
     end
 
     // ------------------------------------------------------------------------
@@ -897,6 +960,7 @@ module ametap_ctrl #(
             read_tag      <= '0;
             words_changed <= 1'b0;
             trim_applied  <= '0;
+            s_enter       <= 1'b0;
             lock          <= 1'b0;
             lol           <= 1'b0;
             cal_fail      <= 1'b0;
@@ -960,6 +1024,7 @@ module ametap_ctrl #(
             read_tag      <= mode_tag;
             words_changed <= (unit_c_nx != unit_c) || (unit_t_nx != unit_t);
             trim_applied  <= trim_applied_nx;
+            s_enter       <= (st_nx == S_TRACK) && (st == S_SEARCH || st == S_CHECK);
             lock          <= lock_nx;
             lol           <= lol_nx;
             cal_fail      <= cal_fail_nx;

@@ -44,7 +44,7 @@ def test_rtl_reset_and_loop(tmp_path):
     m_k = re.search(r"^KNOWN_CHECKS (\d+)$", out, re.M)
     assert m_f and m_c and m_k, f"bench did not finish:\n{out[-3000:]}"
     ran = re.findall(r"^CASE (\w+)", out, re.M)
-    print("\n".join(line for line in out.splitlines() if line.startswith(("CASE ", "FAIL "))))
+    print("\n".join(line for line in out.splitlines() if line.startswith(("CASE ", "FAIL ", "MOVE "))))
     assert list(dict.fromkeys(ran)) == CASES, f"cases run {ran}, expected {CASES}"
     assert int(m_c.group(1)) == len(CASES)
     # two checks in each reset, one at every clk_div edge after: far more than the cases

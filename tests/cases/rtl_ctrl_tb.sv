@@ -173,6 +173,7 @@ module rtl_ctrl_tb;
     int  worst_slave_jump, trim_dir;
     bit  went_zero, ld_bad, slave_bad, trim_back, was_common;
     logic [4:0] prev_cs, prev_ts, prev_cm, prev_tm, prev_k, last_cm, last_tm;
+    logic [9:0] prev_tgt;                   // the slave's target, white box
     logic prev_ld;
     always @(posedge clk) if (rst_n && started) begin : watch
         real u, m;
@@ -213,7 +214,10 @@ module rtl_ctrl_tb;
         // With the master still over the two cycles behind the slave's word (the word follows the
         // master one cycle late), the slave moves one step a cycle, the trim's way: one fine code,
         // or a carry between a fine end and the neighbouring coarse code, (c, 16) and (c + 1, t)
-        // or (c, 0) and (c - 1, t), either way. j counts the steps of a move.
+        // or (c, 0) and (c - 1, t), either way, or the slave's own carry from a code it held
+        // across a boundary onto its target, one coarse code away, the master's code plus the
+        // trim that the logic formed a cycle before (doc/notes/slave-own-code.md, white box).
+        // j counts the steps of a move.
         if ({prev_cm, prev_tm} == {last_cm, last_tm} && d_slave != s_prev) begin
             int j;
             if (c_s_bin == prev_cs)
@@ -222,12 +226,19 @@ module rtl_ctrl_tb;
                 j = 1;
             else if (c_s_bin + 1 == prev_cs && (prev_ts == 0 || t_s_bin == NF))
                 j = 1;
+            else if ((c_s_bin == prev_cs + 1 || c_s_bin + 1 == prev_cs) &&
+                     {c_s_bin, t_s_bin} == prev_tgt)
+                j = 1;
             else
                 j = 99;
+            if (j > 1)
+                $display("MOVE slave (%0d,%0d) -> (%0d,%0d), %.2f LSB, master (%0d,%0d)", prev_cs,
+                         prev_ts, c_s_bin, t_s_bin, (d_slave - s_prev) / LSB, prev_cm, prev_tm);
             if (j > worst_slave_jump) worst_slave_jump = j;
             if (trim_dir * (d_slave - s_prev) <= 0.0) trim_back = 1;
         end
         s_prev = d_slave;
+        prev_tgt = dut.slave_tgt[9:0];
         prev_cs = c_s_bin; prev_ts = t_s_bin; prev_ld = ld;
         last_cm = prev_cm; last_tm = prev_tm;
         prev_cm = c_m_bin; prev_tm = t_m_bin; prev_k = k_bin;

@@ -9,6 +9,7 @@ as a miss by name.
 """
 from __future__ import annotations
 
+import json
 import math
 import os
 from dataclasses import replace
@@ -570,3 +571,135 @@ async def detector_band(dut, corner, mhz):
     await walk_all(dut, b)
     rows = await exercise_handovers(dut, b, table)
     check_handovers(dut, rows, table, ("up", "dn"), f"{corner} {mhz} MHz band 8 ps")
+
+
+# ----------------------------------------------------------------------------
+# the slave's own code (design review E2, F4)
+# ----------------------------------------------------------------------------
+TRIMS = list(range(-15, 16))
+TRIM_SETTLE = 40           # divided cycles for the applied trim and the slave to reach a new trim
+LOCK_HOLD = 200            # divided cycles of lock watched at each trim
+
+
+def slave_target(cm: int, tm: int, tr: int, tu: int, td: int, kv: int,
+                 c_max: int) -> tuple[int, int]:
+    """The master's code plus the trim, carried by the handovers' rule once K is measured and
+    clamped at the fine ends before: the code the slave follows (rtl/ametap_ctrl.sv slave_code)."""
+    x, c = tm + tr, cm
+    for _ in range(4):
+        if kv and x > NF and c < c_max:
+            x, c = x - (NF + 1) + tu, c + 1
+    for _ in range(4):
+        if kv and x < 0 and c > 0:
+            x, c = x + 1 + td, c - 1
+    return c, min(max(x, 0), NF)
+
+
+def signed5(v: int) -> int:
+    return v - 32 if v >= 16 else v
+
+
+def white_box(dut) -> tuple[int, int, int, int]:
+    """The handover targets, K's validity and the applied trim (white box)."""
+    return (int(dut.t_up.value), int(dut.t_dn.value), int(dut.k_valid.value),
+            signed5(int(dut.trim_applied.value)))
+
+
+def fine_lsb(table, code) -> float:
+    c, _ = code
+    return (table.rise(c, NF) - table.rise(c, 0)) / NF
+
+
+def slave_error_lsb(table, row, before, box, n_coarse: int) -> float:
+    """The slave's delay against its target, from the master and trim one cycle earlier, in the
+    slave's own mean fine step."""
+    master = common(before)
+    tu, td, kv, tr = box
+    want = slave_target(master[0], master[1], tr, tu, td, kv, n_coarse - 1)
+    return (table.rise(*row["slave"]) - table.rise(*want)) / fine_lsb(table, row["slave"])
+
+
+STEPS_FILE = "slave_steps_{corner}_{mhz}.json"   # in the simulation's folder, for benches/slave_steps.py
+
+
+@cocotb.test()
+@cocotb.parametrize(corner=CORNERS, mhz=RATES)
+async def slave_steps_in_lock(dut, corner, mhz):
+    """Every trim from -15 to +15 and back down to -15, 200 divided cycles of lock at each: the
+    slave takes no coarse step in lock (one at most where the master's own coarse code moved),
+    its delay stays within 1.5 LSB of the master's code plus the trim, and at trim 0 it is the
+    master's code. Every coarse step the slave takes on a trim change is written down."""
+    b, table, params = await locked(dut, corner, 1e6 / mhz, seed=401 + mhz)
+    assert b.walked, "no K walk after the first lock: the trim cannot carry"
+    b.write(trim=(-15) & 31)
+    await b.cycles(2 * TRIM_SETTLE)
+    streams, worst, steps = [], (0.0, None), []
+    sweep = [*TRIMS, *reversed(TRIMS[:-1])]
+    for prev, tv in zip([-15, *sweep], sweep):
+        n0 = len(b.rows)
+        b.write(trim=tv & 31)
+        await b.cycles(TRIM_SETTLE)
+        boxes = []
+        for _ in range(LOCK_HOLD):
+            boxes.append(white_box(dut))
+            await b.cycles(1)
+        for k in range(n0, len(b.rows)):
+            a, r = b.rows[k - 1], b.rows[k]
+            if r["slave"][0] != a["slave"][0]:
+                steps.append(dict(trim_from=prev, trim_to=tv, cycles_after=k - n0 + 1,
+                                  master=common(a), old=list(a["slave"]), new=list(r["slave"])))
+        rows = b.rows[-LOCK_HOLD - 1:]
+        assert all(r["lock"] == 1 for r in rows), f"trim {tv}: lock fell"
+        slave_moves = sum(1 for a, r in zip(rows, rows[1:]) if r["slave"][0] != a["slave"][0])
+        master_moves = sum(1 for a, r in zip(rows, rows[1:])
+                           if common(a) and common(r) and common(a)[0] != common(r)[0])
+        if slave_moves > min(master_moves, 1):
+            streams.append((tv, slave_moves, master_moves))
+        if tv == 0:
+            twins = [(common(a), r["slave"]) for a, r in zip(rows, rows[1:])
+                     if common(a) is not None and tuple(r["slave"]) != tuple(common(a))]
+            assert not twins, f"trim 0 after {prev}: the slave is not the master's code: {twins[:4]}"
+        for before, r, box in zip(rows, rows[1:], boxes):
+            if common(before) is None or box[3] != tv:
+                continue
+            e = slave_error_lsb(table, r, before, box, table.n_coarse)
+            if abs(e) > abs(worst[0]):
+                worst = (e, (tv, common(before), r["slave"]))
+    Path(STEPS_FILE.format(corner=corner, mhz=mhz)).write_text(json.dumps(dict(
+        corner=corner, mhz=mhz, n_coarse=table.n_coarse, steps=steps), indent=1) + "\n")
+    dut._log.info(f"{corner} {mhz} MHz: slave coarse steps in lock {streams or 'none'}; "
+                  f"{len(steps)} on trim changes; worst error {worst[0]:+.2f} LSB at "
+                  f"(trim, master, slave) {worst[1]}")
+    assert not streams, f"slave coarse steps in lock at (trim, slave, master): {streams[:6]}"
+    assert abs(worst[0]) <= 1.5, f"slave {worst[0]:+.2f} LSB from the master plus trim at {worst[1]}"
+
+
+@cocotb.test()
+@cocotb.parametrize(corner=CORNERS, start=["reset", "preset"])
+async def lock_slave_at_target(dut, corner, start):
+    """400 MHz, trim +9, from reset and from a kept preset: lock rises only with the slave
+    within 1 LSB of its target, the master's code plus the trim (design review F4)."""
+    period = 2500.0
+    registers = dict(trim=9)
+    if start == "preset":
+        b0, _, _ = await locked(dut, corner, period, seed=503)
+        c, t = b0.rows[-1]["c_m_bin"], b0.rows[-1]["t_m_bin"]
+        registers.update(preset=1, c_init=c, t_init=t)
+    table, params = corner_data(corner, 400.0)
+    b = await open_bench(dut, table, params, period, seed=509, **registers)
+    await b.reset()
+    boxes = []
+    for _ in range(LOCK_LIMIT):
+        boxes.append(white_box(dut))
+        await b.cycles(1)
+        if b.rows[-1]["lock"] == 1:
+            break
+    assert b.rows[-1]["lock"] == 1, f"no lock within {LOCK_LIMIT} divided cycles"
+    if start == "preset":
+        assert model.preset_outcome(b, (c, t)) == "kept", "the preset was not kept"
+    row, before = b.rows[-1], b.rows[-2]
+    assert common(before) is not None, f"lock raised inside a walk: {before['masters']}"
+    e = slave_error_lsb(table, row, before, boxes[-1], table.n_coarse)
+    dut._log.info(f"{corner} 400 MHz from {start}: lock after {b.cycles_since_release(row)} cycles, "
+                  f"master {common(before)}, slave {row['slave']}, {e:+.2f} LSB from its target")
+    assert abs(e) <= 1.0, f"lock with the slave {e:+.2f} LSB from its target"

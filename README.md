@@ -11,7 +11,8 @@ low-frequency noise moves every stage at once.
 ## 1. Design
 
 A master line of four identical delay units is locked to one period of the forwarded clock, and a
-fifth unit, the slave, copies the master's code to place clk90 a quarter period behind clk0.
+fifth unit, the slave, follows the master's code plus the trim in a code register of its own,
+to place clk90 a quarter period behind clk0 without a coarse step while locked.
 
 ```
  vdd ─► FILT (rppd 21 to 25 ohm, 0.058 mm2 of nmos decoupling) ─► vdda: every analog block below

@@ -125,3 +125,10 @@ synchronised samples agree.
   says 4). The slave's trim carries to the same targets (doc/notes/rtl-handover-average.md).
 - **Lock before the K walk.** lock rises at the first balance, and the K walk follows with lock
   held: the walk moves master units alone, and the slave keeps the common code.
+- **The slave's own code.** The slave keeps its own code register. Its target is the master's
+  code plus the applied trim, carried by the handovers' targets; a target in the slave's coarse
+  code it takes, and one in a neighbouring coarse code within two fine codes of the handover it
+  crossed it holds on the slave's side, so a master that dithers at a fine end moves the slave
+  by fine codes and never by a coarse step. It loads the target outright through the wait,
+  search and period check, before K is measured and at trim 0, and lock rises only with the
+  slave within one code of its target (doc/notes/slave-own-code.md).
