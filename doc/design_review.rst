@@ -362,7 +362,7 @@ findings.
      - high
      - the slave keeps its own code with the master's handover hysteresis; its coarse word is captured from its own coarse line, with a like load on each master unit; a select that switches sharply and still makes before it breaks
      - slave step sweep over every coarse element the slave can cross (trim -15 to +15, both parities, 400, 500 and 600 MHz, ss and tt) with both edges within 1 LSB; logic bench slave_steps_in_lock, which fails on a steady stream of slave coarse steps in lock
-     - the slave's own code built (doc/notes/slave-own-code.md): by hand on 2026-12-24 the logic bench saw no slave coarse step in lock at any trim from -15 to +15 and back, at 400, 500 and 600 MHz on every corner table, the slave within 0.96 LSB of master plus trim; the same cases miss 9 of 9 on the stateless slave of dc41f53. Split capture and the new sweep open
+     - the slave's own code built (doc/notes/slave-own-code.md): by hand on 2026-12-24 the logic bench saw no slave coarse step in lock at any trim from -15 to +15 and back, at 400, 500 and 600 MHz on every corner table, the slave within 0.96 LSB of master plus trim (benches/slave_steps.py, trims up and back down); the same cases miss 9 of 9 on the stateless slave of dc41f53. Split capture and the new sweep open
    * - E3
      - the code-step sweep builds its pairs around the lock code and the trim ends only, so it never meets the steps the slave takes; make retime-sweep passes an option the bench lacks; its note quotes runs of an older design
      - low

@@ -49,15 +49,23 @@ after a trim excursion it is the master's code and not its twin (the review's cl
 +9.6 ps at ss). lock rises only with the slave within one code of its target in its coarse
 code (review F4).
 
-The same command on this logic, with the trim cases: cases = 27, failures = 0. No slave coarse
-step in lock at any trim, corner or rate; the slave equals the master at trim 0 after −1; the
-worst error against the master plus trim, in the slave's own mean fine step,
+The same command on this logic, with the trim cases and the trims swept up only: cases = 27,
+failures = 0. The case as it now stands sweeps every trim up from −15 to +15 and back down,
+and `python3 benches/slave_steps.py` ran it at every corner and rate: 9 cases, 0 failures, no
+slave coarse step in lock at any trim, the slave equal to the master at trim 0 after −1 and
+after +1, 4 to 6 slave coarse steps on trim changes at each corner and rate (the steps of the
+code-step sweep), and the worst error against the master plus trim, in the slave's own mean
+fine step,
 
 | corner | 400 MHz | 500 MHz | 600 MHz | lock from reset, preset (400 MHz, trim +9) |
 |---|---|---|---|---|
-| tt | −0.22 | +0.77 | +0.75 | 62, 41 cycles, slave +0.00 LSB from its target |
-| ss | −0.23 | +0.96 | −0.30 | 50, 35 cycles, +0.00 LSB |
+| tt | −0.22 | +0.89 | +0.90 | 62, 41 cycles, slave +0.00 LSB from its target |
+| ss | −0.36 | +0.96 | −0.37 | 50, 35 cycles, +0.00 LSB |
 | ff | +0.68 | +0.77 | +0.76 | 67, 49 cycles, +0.00 LSB |
+
+The whole logic bench (`python3 benches/logic.py`, the case with trims up only) missed 18 of 226
+cases, the same 18 handover and K cases that miss on the logic of dc41f53 (signoff/pending,
+logic_bench).
 
 The steps the slave still takes (a drift across a boundary, a trim change, a load) are made
 clean by the split capture (design review E2, the code retimer) and swept by the code-step sweep.
