@@ -11,7 +11,7 @@ GDS     := build/gds/ametap_fine.gds
 RUN_DIR ?= build/signoff
 RUNS    ?=
 
-.PHONY: help loop loop-two-run fit model logic flow jitter retime-sweep filter ripple-sweep layout datasheet test pytest signoff clean
+.PHONY: help loop loop-two-run fit model logic flow jitter slave-steps retime-sweep filter ripple-sweep layout datasheet test pytest signoff clean
 
 help:
 	@echo "make loop CORNER=tt        whole analog top on transistors, logic through d_cosim, 500 MHz"
@@ -21,7 +21,8 @@ help:
 	@echo "make logic                 cocotb bench around the model, and the Icarus reset test"
 	@echo "make flow                  the control logic through the stock OpenROAD flow, routed, and its figures"
 	@echo "make jitter CORNER=tt      the slave path's random-jitter estimate (at tt also its plot)"
-	@echo "make retime-sweep          slave code steps across a whole period, ss and ff"
+	@echo "make slave-steps           the slave's coarse steps from the logic bench, tests/cases/slave_steps.json"
+	@echo "make retime-sweep          the logic's slave code steps across a whole period, ss and tt, 400 to 600 MHz"
 	@echo "make filter                the supply filter: kit capacitance and leakage, response, drop at ff 600 MHz"
 	@echo "make ripple-sweep          slave-path movement against ripple frequency at ss, and its plot"
 	@echo "make layout                draw ametap_fine; DRC, LVS, extraction, its row; extracted netlist"
@@ -61,8 +62,11 @@ jitter: $(DEPS)
 	$(PYTHON) benches/jitter.py --corner $(CORNER) $(if $(filter tt,$(CORNER)),--png doc/plots/phase_noise.png)
 
 # ---- slave code steps -------------------------------------------------------
+slave-steps: $(DEPS)
+	$(PYTHON) benches/slave_steps.py
+
 retime-sweep: $(DEPS)
-	$(PYTHON) benches/retime_sweep.py
+	$(PYTHON) benches/retime_sweep.py --corner ss --corner tt --jobs 3
 
 # ---- supply filter ----------------------------------------------------------
 filter: $(DEPS)

@@ -139,13 +139,15 @@ def pwl(points: list[tuple[float, int]], vdd: float) -> str:
 
 
 # ----------------------------------------------------------------------------- calibration
-def calibration(corner: str | None, folder: Path) -> dict:
-    """d_rise, d_fall of the slave unit (rx_us to s90) at (c, 0) and (c, 16), c = 0..CAL_CMAX."""
+def calibration(corner: str | None, folder: Path, cmax: int | None = None) -> dict:
+    """d_rise, d_fall of the slave unit (rx_us to s90) at (c, 0) and (c, 16), c = 0..CAL_CMAX, or
+    0..cmax where given."""
     name = corner or spice.corner_name()
     vdd = spice.vdd_of(corner)
     process = spice.CORNERS[name]["process"]          # a crossing takes its process's slots
     slot, lead = CAL_SLOT_NS[process], CAL_LEAD_NS[process]
-    codes = [(c, t) for c in range(CAL_CMAX[process] + 1) for t in (0, NF)]
+    top = CAL_CMAX[process] if cmax is None else cmax
+    codes = [(c, t) for c in range(top + 1) for t in (0, NF)]
     seq = [codes[0]] + codes                         # slot 0: a preamble edge
     hi = slot * 0.45
     src, bits = ["0 0"], {p: [] for p in PINS}

@@ -2,16 +2,15 @@
 # ============================================================================
 # retime_sweep.py  slave coarse steps at every phase: clk90 edges and runts
 # ============================================================================
-"""Slave code-step sweep (design review R7), schematic, at 600 MHz.
+"""Slave code-step sweep (design review R7, E2, E3), schematic, at 400, 500 and 600 MHz.
 
-The slave path of benches/retime.py (receiver, slave unit, clk90 buffer, its tap into the
-retimer). From a base code the logic steps the slave word by one coarse code and K fine codes
-the other way, (c, t) -> (c + 1, t - K) or (c - 1, t + K), toggling ld with the word, and four
-periods later steps it back. The word change falls at phase phi of the source period, and phi
-is swept over the period. The bases are the lock code at 600 MHz and the trim ends (lock code
-+-15 fine codes, carried by K); from a base whose fine code allows neither step, the nearer pair
-of its coarse code is stepped instead ((c, K) <-> (c + 1, 0) or (c, 16 - K) <-> (c - 1, 16)).
-Lock code, K and the fine LSB come from the calibration run of benches/retime.py.
+The slave path of benches/retime.py (receiver, slave unit, clk90 buffer, the retimer on its clocks
+and pins). The steps are the logic's own: every coarse step the slave took in the logic bench's
+case slave_steps_in_lock (every trim from -15 to +15 and back, at each rate, on the corner's
+table), written to tests/cases/slave_steps.json by benches/slave_steps.py. Each step (old, new) is
+applied and, HOLD periods later, taken back, with ld toggling with the word; the change falls at
+phase phi of the source period, swept over the period. The step back is not one the logic takes;
+it is judged alike.
 
 clk90 is read with hysteresis: a rising edge goes from under 10 % to over 90 % of vdd, timed at
 its last crossing of 50 %; a falling edge the reverse. An excursion across 50 % that turns back
@@ -25,18 +24,23 @@ Each edge's delay d from its source edge must be the delay at the old word or at
     displacement = min(|d - D_old|, |d - D_new|) <= one fine LSB (R7)
 
 with D_old and D_new the medians of the edges settled at each word (before the toggle, and from
-one period after the capture edge), rising and falling edges apart. The pins must hold the new
-word after each capture.
+one period after the capture edge), rising and falling edges apart, and the LSB the smaller mean
+fine step of the two coarse codes, (d(c, 16) - d(c, 0)) / 16 from the calibration run of
+benches/retime.py. Every cycle's duty, (fall - rise) / T, must lie within the duty row, 47 to
+53 %. The pins must hold the new word after each capture.
 
-Full (the make target): corners ss and ff, the three bases, six phases. Short (CI, --short): one
-corner, the lock code, three phases. Prints retime_sweep.extra_edges, .missing_edges, .runts,
+Full (the make target): every step at 400, 500 and 600 MHz, six phases, at each corner given.
+Short (CI, --short): ss, 600 MHz, the first step that moves an odd element's select and the step
+at the highest element (where the falling edge follows the capture most closely), two phases.
+--list prints the cases and runs nothing. Prints retime_sweep.extra_edges, .missing_edges, .runts,
 .displacement_ps (the worse edge), .displacement_lsb, .displacement_rise_ps and
-.displacement_fall_ps (clk90's rising and falling edges apart) and .load_fails; exits non-zero
-when a run fails or a figure is out of bounds.
+.displacement_fall_ps (clk90's rising and falling edges apart), .duty_min_pct, .duty_max_pct and
+.load_fails; exits non-zero when a run fails or a figure is out of bounds.
 """
 from __future__ import annotations
 
 import argparse
+import json
 import os
 import sys
 import time
@@ -54,6 +58,11 @@ from ametap.wave import crossings  # noqa: E402
 import retime as rb  # noqa: E402
 
 HOLD = 4                       # periods from a word change to the next
+STEPS = ROOT / "tests" / "cases" / "slave_steps.json"
+RATES = (400, 500, 600)
+DUTY = (47.0, 53.0)            # duty_corners, signoff/ametap.limits.toml
+SHORT = dict(corner="ss", mhz=600, phases=[0.1, 0.6])
+FULL_PHASES = [i / 6 + 0.05 for i in range(6)]
 T_CLK = 1.5                    # first rising edge of the source, ns
 T_RST = (0.2, 1.0)             # rst_n low, ns
 TMAX_PS = 10
@@ -171,23 +180,44 @@ def displacement(delays, times, t_old_end: float, t_new_start: float, t_span: tu
 
 
 # ----------------------------------------------------------------------------- cases
-def step_pair(base: tuple[int, int], k: int) -> tuple[tuple[int, int], tuple[int, int]]:
-    """The coarse step taken from base, (base, partner); where the base's fine code allows
-    neither step, the nearer pair of its coarse code, (c, K) -> (c + 1, 0) or (c, 16 - K) -> (c - 1, 16)."""
-    c, t = base
-    if t >= k and c + 1 < rb.NC - 1:
-        return base, (c + 1, t - k)
-    if c >= 1 and t + k <= rb.NF:
-        return base, (c - 1, t + k)
-    up = ((c, k), (c + 1, 0))
-    if c == 0 or abs(t - k) <= abs(t - (rb.NF - k)):
-        return up
-    return (c, rb.NF - k), (c - 1, rb.NF)
+def logic_steps(corner: str, mhz: int, path: Path = STEPS) -> list[tuple[tuple[int, int], tuple[int, int]]]:
+    """The distinct coarse steps (old, new) the slave took in the logic bench at corner and rate,
+    in the order first taken."""
+    data = json.loads(Path(path).read_text())
+    runs = [r for r in data["runs"] if r["corner"] == corner and r["mhz"] == mhz]
+    if len(runs) != 1:
+        raise ValueError(f"{path.name}: {len(runs)} runs for {corner} {mhz} MHz")
+    out = []
+    for st in runs[0]["steps"]:
+        pair = (tuple(st["old"]), tuple(st["new"]))
+        if abs(pair[0][0] - pair[1][0]) != 1:
+            raise ValueError(f"{path.name}: {pair} is not one coarse step")
+        if pair not in out:
+            out.append(pair)
+    return out
 
 
-def sweep_deck(corner, vdd, pair, phases):
+def element(pair) -> int:
+    """The coarse element whose select the step moves: the higher of the two coarse codes."""
+    return max(pair[0][0], pair[1][0])
+
+
+def plan(corners, short: bool, path: Path = STEPS) -> list[dict]:
+    """The cases: corner, rate, step and phases."""
+    if short:
+        steps = logic_steps(SHORT["corner"], SHORT["mhz"], path)
+        odd = [pr for pr in steps if element(pr) % 2 == 1]
+        if not odd:
+            raise ValueError(f"no step of the logic at {SHORT['corner']} {SHORT['mhz']} MHz moves an odd element")
+        top = max(steps, key=element)
+        pairs = [odd[0]] + ([top] if top != odd[0] else [])
+        return [dict(corner=SHORT["corner"], mhz=SHORT["mhz"], pair=pr, phases=SHORT["phases"]) for pr in pairs]
+    return [dict(corner=c, mhz=m, pair=pr, phases=FULL_PHASES)
+            for c in corners for m in RATES for pr in logic_steps(c, m, path)]
+
+
+def sweep_deck(corner, vdd, pair, phases, per):
     """Reset, load pair[0], then for each phase: step to pair[1] and back, HOLD periods apart."""
-    per = rb.PER_NS
     base, other = pair
     events = [(T_CLK + 1.6 * per, base)]
     n = 1 + 1 + HOLD                                   # source edge index of the first step
@@ -222,9 +252,18 @@ def sweep_deck(corner, vdd, pair, phases):
     return "\n".join(lines), events, stop
 
 
-def judge_case(t, v, vdd, events, stop, lsb) -> dict:
-    """Figures of one transient: t, events and stop in ns, lsb and the figures in ps."""
-    per = rb.PER_NS
+def cycle_duty(rises, falls, per: float) -> np.ndarray:
+    """Duty of each cycle, (the first fall after a rise - the rise) / per, in %."""
+    out = []
+    for r in rises:
+        f = falls[falls > r]
+        if len(f):
+            out.append((f[0] - r) / per * 100)
+    return np.array(out)
+
+
+def judge_case(t, v, vdd, events, stop, lsb, per) -> dict:
+    """Figures of one transient: t, events, stop and per in ns, lsb and the figures in ps."""
     refs = T_CLK + per * np.arange(int((stop - T_CLK) / per) + 1)
     ev = clock_events(t, v["v(clk90)"], vdd)
     pins = {p: v[f"v({p})"] for p in rb.PINS}
@@ -258,86 +297,114 @@ def judge_case(t, v, vdd, events, stop, lsb) -> dict:
             x, _, _ = displacement(delays, use + delays, caps[j], caps[j] + per, span)
             worst[edge] = max(worst[edge], x * 1e3)
     runts = ev["runts"][ev["runts"] > first - per]
+    duty = cycle_duty(ev["rises"][ev["rises"] > first], ev["falls"], per)
+    if not len(duty):
+        raise ValueError("sweep: no whole clk90 cycle to time")
     return {"extra": counts["extra"], "missing": counts["missing"], "runts": len(runts),
             "displacement_ps": max(worst.values()), "displacement_lsb": max(worst.values()) / lsb,
             "displacement_rise_ps": worst["rise"], "displacement_fall_ps": worst["fall"], "load_fails": loads,
+            "duty_min_pct": float(duty.min()), "duty_max_pct": float(duty.max()),
             "bad_windows": counts["bad"], "runt_times": list(runts)}
 
 
-def run_case(corner, vdd, pair, phases, folder, lsb) -> dict:
-    deck, events, stop = sweep_deck(corner, vdd, pair, phases)
+def run_case(case, vdd, folder, lsb) -> dict:
+    per = 1e3 / case["mhz"]
+    deck, events, stop = sweep_deck(case["corner"], vdd, case["pair"], case["phases"], per)
     spice.run(deck, folder, timeout=4 * 3600)
     t, v = read_wrdata(folder / "sweep.txt")
-    return judge_case(t * 1e9, v, vdd, events, stop, lsb)
+    return judge_case(t * 1e9, v, vdd, events, stop, lsb, per)
 
 
-def run_corner(corner: str, short: bool) -> tuple[dict, list[str]]:
+def fine_lsb(table: dict, pair) -> float:
+    """The smaller mean fine step of the pair's two coarse codes, from the calibration's rising
+    delays at t = 0 and 16."""
+    out = []
+    for c in (pair[0][0], pair[1][0]):
+        if (c, 0) not in table or (c, rb.NF) not in table:
+            raise ValueError(f"calibration: coarse code {c} not swept")
+        out.append((table[(c, rb.NF)][0] - table[(c, 0)][0]) / rb.NF)
+    if min(out) <= 0:
+        raise ValueError(f"calibration: fine range not positive at {pair}")
+    return min(out)
+
+
+def run_corner(corner: str, cases: list[dict], jobs: int, short: bool) -> tuple[list[dict], list[str]]:
     os.environ["SIGNOFF_CORNER"] = corner
     vdd = spice.vdd_of(corner)
     folder = spice.workdir(f"retime_sweep_{corner}" + ("_short" if short else ""))
-    table = rb.calibration(corner, folder / "cal")
-    lock, k, lsb = rb.lock_code({key: d[0] for key, d in table.items()}, rb.PER_NS * 1e3)
-    bases = [lock] if short else [rb.add_fine(lock, -rb.TRIM, k), lock, rb.add_fine(lock, rb.TRIM, k)]
-    phases = [0.1, 0.45, 0.8] if short else [i / 6 + 0.05 for i in range(6)]
-    pairs = [step_pair(b, k) for b in bases]
-    notes = [f"# corner {corner}: lock code {lock}, K = {k}, fine LSB {lsb:.2f} ps; "
-             f"steps {pairs} at phases {[round(p, 2) for p in phases]} of the period"]
-    with ThreadPoolExecutor(2) as ex:
-        jobs = [ex.submit(run_case, corner, vdd, pair, phases, folder / f"case{j}", lsb)
-                for j, pair in enumerate(pairs)]
-        results = [j.result() for j in jobs]
-    total = {"extra": sum(r["extra"] for r in results), "missing": sum(r["missing"] for r in results),
-             "runts": sum(r["runts"] for r in results),
-             "displacement_ps": max(r["displacement_ps"] for r in results),
-             "displacement_lsb": max(r["displacement_lsb"] for r in results),
-             "displacement_rise_ps": max(r["displacement_rise_ps"] for r in results),
-             "displacement_fall_ps": max(r["displacement_fall_ps"] for r in results),
-             "load_fails": sum(len(r["load_fails"]) for r in results)}
-    for pair, r in zip(pairs, results):
-        notes.append(f"# {corner} {pair[0]} <-> {pair[1]}: extra {r['extra']}, missing {r['missing']}, "
-                     f"runts {r['runts']}, displacement {r['displacement_ps']:.2f} ps "
-                     f"({r['displacement_lsb']:.2f} LSB; rising edges {r['displacement_rise_ps']:.2f} ps, "
-                     f"falling {r['displacement_fall_ps']:.2f} ps)")
-        notes += [f"# {corner} {pair}: {x}" for x in r["load_fails"][:4]]
+    cmax = max(element(c["pair"]) for c in cases)
+    table = rb.calibration(corner, folder / "cal", cmax=cmax)
+    lsbs = [fine_lsb(table, c["pair"]) for c in cases]
+    with ThreadPoolExecutor(jobs) as ex:
+        futs = [ex.submit(run_case, c, vdd, folder / f"case{j}", lsb)
+                for j, (c, lsb) in enumerate(zip(cases, lsbs))]
+        results = [f.result() for f in futs]
+    notes = []
+    for c, lsb, r in zip(cases, lsbs, results):
+        r["lsb"] = lsb
+        tag = f"{corner} {c['mhz']} MHz {c['pair'][0]} <-> {c['pair'][1]} (element {element(c['pair'])})"
+        notes.append(f"# {tag}: extra {r['extra']}, missing {r['missing']}, runts {r['runts']}, "
+                     f"rising {r['displacement_rise_ps']:.2f} ps, falling {r['displacement_fall_ps']:.2f} ps "
+                     f"({r['displacement_lsb']:.2f} of {lsb:.2f} ps), duty {r['duty_min_pct']:.2f} to "
+                     f"{r['duty_max_pct']:.2f} %")
+        notes += [f"# {tag}: {x}" for x in r["load_fails"][:4]]
         if r["bad_windows"]:
-            notes.append(f"# {corner} {pair}: windows (start ns, rises, falls) {r['bad_windows'][:6]}")
-    return total, notes
+            notes.append(f"# {tag}: windows (start ns, rises, falls) {r['bad_windows'][:6]}")
+    return results, notes
 
 
 def main() -> int:
     ap = argparse.ArgumentParser(description="slave code-step sweep")
-    ap.add_argument("--corner", action="append", help="ss, tt or ff (repeatable; default ss and ff, "
-                    "or signoff's corner with --short)")
-    ap.add_argument("--short", action="store_true", help="the CI form: lock code, three phases")
+    ap.add_argument("--corner", action="append", choices=["ss", "tt", "ff"],
+                    help="a corner of the full sweep (repeatable; default ss and tt)")
+    ap.add_argument("--short", action="store_true", help="the CI form: ss, 600 MHz, an odd and the highest element, two phases")
+    ap.add_argument("--jobs", type=int, default=2, help="ngspice processes at once")
+    ap.add_argument("--list", action="store_true", help="print the cases and run nothing")
     a = ap.parse_args()
-    corners = a.corner or ([spice.corner_name()] if a.short else ["ss", "ff"])
-    wall, child = time.time(), os.times()
-    figs, notes = [], []
+    if a.short and a.corner:
+        ap.error("--short runs at ss alone; give no --corner")
+    corners = a.corner or ["ss", "tt"]
     try:
-        for corner in corners:
-            f, n = run_corner(corner, a.short)
-            figs.append(f)
+        cases = plan(corners, a.short)
+    except (ValueError, KeyError, OSError) as e:
+        print(f"retime sweep failed: {e}", file=sys.stderr)
+        return 1
+    for c in cases:
+        print(f"# case {c['corner']} {c['mhz']} MHz {c['pair'][0]} <-> {c['pair'][1]} "
+              f"element {element(c['pair'])} phases {[round(p, 2) for p in c['phases']]}")
+    if a.list:
+        return 0
+    wall, child = time.time(), os.times()
+    results, notes = [], []
+    try:
+        for corner in dict.fromkeys(c["corner"] for c in cases):
+            r, n = run_corner(corner, [c for c in cases if c["corner"] == corner], max(a.jobs, 1), a.short)
+            results += r
             notes += n
     except (spice.SimError, ValueError, KeyError, OSError) as e:
         print(f"retime sweep failed: {e}", file=sys.stderr)
         return 1
     done = os.times()
     cpu = (done.children_user - child.children_user + done.children_system - child.children_system) / 60
-    print(f"# retime sweep, {spice.view()}, 600 MHz, corners {corners}" + (" (short)" if a.short else ""))
+    print(f"# retime sweep, {spice.view()}, steps of the logic ({STEPS.name})" + (" (short)" if a.short else ""))
     for line in notes:
         print(line)
-    out = {"extra_edges": sum(f["extra"] for f in figs), "missing_edges": sum(f["missing"] for f in figs),
-           "runts": sum(f["runts"] for f in figs),
-           "displacement_ps": max(f["displacement_ps"] for f in figs),
-           "displacement_lsb": max(f["displacement_lsb"] for f in figs),
-           "displacement_rise_ps": max(f["displacement_rise_ps"] for f in figs),
-           "displacement_fall_ps": max(f["displacement_fall_ps"] for f in figs),
-           "load_fails": sum(f["load_fails"] for f in figs)}
+    out = {"extra_edges": sum(r["extra"] for r in results), "missing_edges": sum(r["missing"] for r in results),
+           "runts": sum(r["runts"] for r in results),
+           "displacement_ps": max(r["displacement_ps"] for r in results),
+           "displacement_lsb": max(r["displacement_lsb"] for r in results),
+           "displacement_rise_ps": max(r["displacement_rise_ps"] for r in results),
+           "displacement_fall_ps": max(r["displacement_fall_ps"] for r in results),
+           "duty_min_pct": min(r["duty_min_pct"] for r in results),
+           "duty_max_pct": max(r["duty_max_pct"] for r in results),
+           "load_fails": sum(len(r["load_fails"]) for r in results)}
+    print(f"# fine LSB {min(r['lsb'] for r in results):.2f} ps, the smallest of the cases")
     for key, val in out.items():
         print(f"retime_sweep.{key} = {val:.2f}" if isinstance(val, float) else f"retime_sweep.{key} = {val}")
     print(f"# {cpu:.1f} CPU minutes, {(time.time() - wall) / 60:.1f} minutes wall")
     ok = (out["extra_edges"] == 0 and out["missing_edges"] == 0 and out["runts"] == 0
-          and out["displacement_lsb"] <= 1.0 and out["load_fails"] == 0)
+          and out["displacement_lsb"] <= 1.0 and out["load_fails"] == 0
+          and DUTY[0] <= out["duty_min_pct"] and out["duty_max_pct"] <= DUTY[1])
     return 0 if ok else 1
 
 

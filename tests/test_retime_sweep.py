@@ -1,5 +1,5 @@
 # =============================================================================
-# test_retime_sweep.py  slave code steps at 600 MHz ss, the short sweep
+# test_retime_sweep.py  the short code-step sweep and the make target's arguments
 # =============================================================================
 import os
 import re
@@ -18,15 +18,17 @@ def sweep(tmp_path_factory):
     verdict on a miss; any other exit, or a missing figure, fails every test here."""
     folder = tmp_path_factory.mktemp("retime_sweep")
     env = dict(os.environ, SIGNOFF_DIR=str(folder), SIGNOFF_CORNER="ss")
-    p = subprocess.run([sys.executable, str(ROOT / "benches" / "retime_sweep.py"), "--short", "--corner", "ss"],
+    p = subprocess.run([sys.executable, str(ROOT / "benches" / "retime_sweep.py"), "--short"],
                        cwd=ROOT, env=env, capture_output=True, text=True, timeout=3600)
     print(p.stdout)
     assert p.returncode in (0, 1) and "retime sweep failed" not in p.stderr, p.stdout[-2000:] + p.stderr[-2000:]
     fig = {m.group(1): float(m.group(2)) for m in
            re.finditer(r"^retime_sweep\.(\w+) = ([-+0-9.eE]+)$", p.stdout, re.M)}
-    lsb = re.search(r"fine LSB ([0-9.]+) ps", p.stdout)
+    lsb = re.search(r"^# fine LSB ([0-9.]+) ps", p.stdout, re.M)
+    assert re.search(r"^# case ss 600 MHz .* element [13579]", p.stdout, re.M), \
+        "the short sweep holds no step of an odd element"
     for name in ("extra_edges", "missing_edges", "runts", "load_fails", "displacement_rise_ps",
-                 "displacement_fall_ps"):
+                 "displacement_fall_ps", "duty_min_pct", "duty_max_pct"):
         assert name in fig, f"retime sweep printed no {name}:\n{p.stdout[-2000:]}"
     assert lsb, "retime sweep printed no fine LSB"
     return fig, float(lsb.group(1))
@@ -39,10 +41,41 @@ def test_every_edge_whole_and_the_sampling_edge_in_place(sweep):
     assert fig["displacement_rise_ps"] <= lsb
 
 
-def test_falling_edge_in_place(sweep):
-    """A listed miss while it fails (signoff/pending, retime_sweep): at ss the word lands about
-    300 ps after the slave's edge and the falling edge that follows moves."""
+def test_falling_edge_in_place_and_duty(sweep):
+    """A listed miss while it fails (signoff/pending, retime_sweep): the coarse word is captured
+    on the buffer's tap, about 300 ps after the slave's edge at ss, and the falling edge that
+    follows a step at a high element moves."""
     fig, lsb = sweep
+    bad = []
     if fig["displacement_fall_ps"] > lsb:
-        pytest.xfail(f"listed miss: the falling edge moves {fig['displacement_fall_ps']:.1f} ps "
-                     f"against one fine LSB, {lsb:.2f} ps")
+        bad.append(f"the falling edge moves {fig['displacement_fall_ps']:.1f} ps against one fine LSB, {lsb:.2f} ps")
+    if not (47.0 <= fig["duty_min_pct"] and fig["duty_max_pct"] <= 53.0):
+        bad.append(f"duty {fig['duty_min_pct']:.2f} to {fig['duty_max_pct']:.2f} % across a step")
+    if bad:
+        pytest.xfail("listed miss: " + "; ".join(bad))
+
+
+def make_arguments(target: str) -> list[str]:
+    """The arguments the Makefile's recipe of target passes to its bench, as make prints them."""
+    p = subprocess.run(["make", "-n", "-C", str(ROOT), target], capture_output=True, text=True,
+                       timeout=60)
+    assert p.returncode == 0, p.stderr
+    lines = [ln for ln in p.stdout.splitlines() if "benches/retime_sweep.py" in ln]
+    assert len(lines) == 1, f"make -n {target} runs the sweep {len(lines)} times:\n{p.stdout}"
+    return lines[0].split("benches/retime_sweep.py", 1)[1].split()
+
+
+def test_make_target_arguments_run_through_the_bench():
+    """The make target's own arguments, with --list: the bench takes them and plans every step of
+    the logic at ss and tt, at 400, 500 and 600 MHz, with an odd and an even element at each."""
+    args = make_arguments("retime-sweep")
+    p = subprocess.run([sys.executable, str(ROOT / "benches" / "retime_sweep.py"), *args, "--list"],
+                       cwd=ROOT, capture_output=True, text=True, timeout=120)
+    assert p.returncode == 0, p.stdout[-2000:] + p.stderr[-2000:]
+    cases = re.findall(r"^# case (\w+) (\d+) MHz .* element (\d+) ", p.stdout, re.M)
+    for corner in ("ss", "tt"):
+        for mhz in ("400", "500", "600"):
+            el = [int(e) for c, m, e in cases if c == corner and m == mhz]
+            assert el, f"no step planned at {corner} {mhz} MHz"
+        parities = {int(e) % 2 for c, m, e in cases if c == corner}
+        assert parities == {0, 1}, f"{corner}: the steps move elements of one parity only"
