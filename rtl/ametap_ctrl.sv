@@ -845,13 +845,19 @@ module ametap_ctrl #(
     // tracking. The slave follows in hold and after cal_fail too.
     // The target is the master's registered code plus the applied trim, carried by the
     // handovers' own rule; it is one divided cycle behind the master: from the next-state code
-    // the path was 63 gates, past the slow corner's cycle.
+    // the path was 63 gates, past the slow corner's cycle. The target is registered (slave_tq,
+    // with the master's coarse code and whether the trim was 0 beside it) before the slave's
+    // own rule takes it, so the slave is two divided cycles behind the master: the carry and
+    // the rule in one cycle left -1.09 ns of setup slack at the flow's repair.
     logic signed [4:0] trim_applied_nx;
-    logic [10:0]       slave_tgt, slave_nx;
+    logic [10:0]       slave_tgt, slave_tq, slave_nx;
+    logic [CW-1:0]     slave_tc;               // the master's coarse code with slave_tq
+    logic              slave_t0;               // slave_tq's trim was 0
     always_comb begin
         trim_applied_nx = trim_applied;
         if (c_nx == c && t_nx == t && trim_applied != trim_f)
             trim_applied_nx = (trim_applied < trim_f) ? trim_applied + 5'sd1 : trim_applied - 5'sd1;
+        slave_tgt = slave_code(c, t, trim_applied, t_up, t_dn, k_valid);
     end
 
     // The slave keeps its own code (c_s_bin, t_s_bin) (design review E2). It takes the target
@@ -878,37 +884,36 @@ module ametap_ctrl #(
     always_comb begin
         logic signed [6:0] y, tu, td, gap;
         logic              up_rule;
-        slave_tgt    = slave_code(c, t, trim_applied, t_up, t_dn, k_valid);
-        y            = $signed({2'b00, slave_tgt[4:0]});
+        y            = $signed({2'b00, slave_tq[4:0]});
         tu           = $signed({2'b00, t_up});
         td           = $signed({2'b00, t_dn});
         slave_far_up = 1'b0;
         slave_far_dn = 1'b0;
         slave_x      = y;
         gap          = '0;
-        if (slave_tgt[9:5] == c_s_bin + 5'd1) begin
+        if (slave_tq[9:5] == c_s_bin + 5'd1) begin
             // held in the coarse code below the target's: boundary c_s
-            up_rule = c_s_bin >= c;
+            up_rule = c_s_bin >= slave_tc;
             slave_x = up_rule ? y + 7'sd17 - tu : y + 7'sd1 + td;
             gap     = up_rule ? ((y > tu - 7'sd1) ? y - tu + 7'sd1 : tu - 7'sd1 - y) : y;
-        end else if (slave_tgt[9:5] + 5'd1 == c_s_bin) begin
+        end else if (slave_tq[9:5] + 5'd1 == c_s_bin) begin
             // held in the coarse code above the target's: boundary c_s - 1
-            up_rule = slave_tgt[9:5] >= c;
+            up_rule = slave_tq[9:5] >= slave_tc;
             slave_x = up_rule ? y - 7'sd17 + tu : y - 7'sd1 - td;
             gap     = up_rule ? 7'sd16 - y : ((y > td + 7'sd1) ? y - td - 7'sd1 : td + 7'sd1 - y);
-        end else if (slave_tgt[9:5] > c_s_bin) begin
+        end else if (slave_tq[9:5] > c_s_bin) begin
             slave_far_up = 1'b1;
-        end else if (slave_tgt[9:5] < c_s_bin) begin
+        end else if (slave_tq[9:5] < c_s_bin) begin
             slave_far_dn = 1'b1;
         end
 
         slave_load = (st == S_WAIT) || (st == S_SEARCH) || (st == S_CHECK) || s_enter || !k_valid ||
-                     (trim_applied == 5'sd0);
+                     slave_t0;
         if (slave_load || slave_far_up || slave_far_dn || gap > 7'(S_HOLD) ||
             slave_x < 7'sd0 || slave_x > $signed(7'(NF)))
-            slave_nx = slave_tgt;
+            slave_nx = slave_tq;
         else
-            slave_nx = {slave_tgt[10], c_s_bin, slave_x[CW-1:0]};
+            slave_nx = {slave_tq[10], c_s_bin, slave_x[CW-1:0]};
         slave_near = (slave_nx[9:5] == c_s_bin) &&
                      (slave_nx[4:0] <= t_s_bin + 5'd1) && (slave_nx[4:0] + 5'd1 >= t_s_bin);
     end
@@ -961,6 +966,9 @@ module ametap_ctrl #(
             words_changed <= 1'b0;
             trim_applied  <= '0;
             s_enter       <= 1'b0;
+            slave_tq      <= '0;
+            slave_tc      <= '0;
+            slave_t0      <= 1'b1;
             lock          <= 1'b0;
             lol           <= 1'b0;
             cal_fail      <= 1'b0;
@@ -1025,6 +1033,9 @@ module ametap_ctrl #(
             words_changed <= (unit_c_nx != unit_c) || (unit_t_nx != unit_t);
             trim_applied  <= trim_applied_nx;
             s_enter       <= (st_nx == S_TRACK) && (st == S_SEARCH || st == S_CHECK);
+            slave_tq      <= slave_tgt;
+            slave_tc      <= c;
+            slave_t0      <= trim_applied == 5'sd0;
             lock          <= lock_nx;
             lol           <= lol_nx;
             cal_fail      <= cal_fail_nx;

@@ -172,7 +172,7 @@ module rtl_ctrl_tb;
     real worst_back;
     int  worst_slave_jump, trim_dir;
     bit  went_zero, ld_bad, slave_bad, trim_back, was_common;
-    logic [4:0] prev_cs, prev_ts, prev_cm, prev_tm, prev_k, last_cm, last_tm;
+    logic [4:0] prev_cs, prev_ts, prev_cm, prev_tm, prev_k, last_cm, last_tm, old_cm, old_tm;
     logic [9:0] prev_tgt;                   // the slave's target, white box
     logic prev_ld;
     always @(posedge clk) if (rst_n && started) begin : watch
@@ -212,13 +212,13 @@ module rtl_ctrl_tb;
         if (((c_s_bin != prev_cs) || (t_s_bin != prev_ts)) != (ld != prev_ld)) ld_bad = 1;
         if (c_s_bin != therm_value(c_s) || t_s_bin != therm_value(t_s)) slave_bad = 1;
         // With the master still over the two cycles behind the slave's word (the word follows the
-        // master one cycle late), the slave moves one step a cycle, the trim's way: one fine code,
+        // master two cycles late), the slave moves one step a cycle, the trim's way: one fine code,
         // or a carry between a fine end and the neighbouring coarse code, (c, 16) and (c + 1, t)
         // or (c, 0) and (c - 1, t), either way, or the slave's own carry from a code it held
         // across a boundary onto its target, one coarse code away, the master's code plus the
-        // trim that the logic formed a cycle before (doc/notes/slave-own-code.md, white box).
+        // trim that the logic registered a cycle before (doc/notes/slave-own-code.md, white box).
         // j counts the steps of a move.
-        if ({prev_cm, prev_tm} == {last_cm, last_tm} && d_slave != s_prev) begin
+        if ({last_cm, last_tm} == {old_cm, old_tm} && d_slave != s_prev) begin
             int j;
             if (c_s_bin == prev_cs)
                 j = (t_s_bin > prev_ts) ? t_s_bin - prev_ts : prev_ts - t_s_bin;
@@ -238,8 +238,9 @@ module rtl_ctrl_tb;
             if (trim_dir * (d_slave - s_prev) <= 0.0) trim_back = 1;
         end
         s_prev = d_slave;
-        prev_tgt = dut.slave_tgt[9:0];
+        prev_tgt = dut.slave_tq[9:0];
         prev_cs = c_s_bin; prev_ts = t_s_bin; prev_ld = ld;
+        old_cm = last_cm; old_tm = last_tm;
         last_cm = prev_cm; last_tm = prev_tm;
         prev_cm = c_m_bin; prev_tm = t_m_bin; prev_k = k_bin;
     end
@@ -270,7 +271,7 @@ module rtl_ctrl_tb;
         u_min = 1.0e9; u_max = -1.0e9; u_prev = -1.0e9; went_zero = 0; ld_bad = 0; was_common = 0;
         slave_bad = 0; worst_back = 0.0; worst_slave_jump = 0; trim_dir = 0; trim_back = 0;
         prev_cs = c_s_bin; prev_ts = t_s_bin; prev_ld = ld; prev_cm = 0; prev_tm = 0;
-        prev_k = k_bin; s_prev = d_slave; m_prev = D0; last_cm = 0; last_tm = 0;
+        prev_k = k_bin; s_prev = d_slave; m_prev = D0; last_cm = 0; last_tm = 0; old_cm = 0; old_tm = 0;
         xin = 0;
         rst_n = 1;
     endtask
@@ -302,8 +303,8 @@ module rtl_ctrl_tb;
             fail(name, $sformatf("K %0d against the line's %.2f", k_bin, K_TRUE));
         if (ld_bad) fail(name, "ld did not toggle exactly with the slave word");
         if (slave_bad) fail(name, "slave readback differs from the slave word");
-        // the slave word follows the master's code of the cycle before (last_cm, last_tm here)
-        if (trim_v == 0 && (c_s_bin != last_cm || t_s_bin != last_tm))
+        // the slave word follows the master's code of two cycles before (old_cm, old_tm here)
+        if (trim_v == 0 && (c_s_bin != old_cm || t_s_bin != old_tm))
             fail(name, "slave differs from the master with trim 0");
         if (worst_back < -0.5)
             fail(name, $sformatf("a common step moved the delay %.2f LSB against its direction", worst_back));

@@ -611,8 +611,8 @@ def fine_lsb(table, code) -> float:
 
 
 def slave_error_lsb(table, row, before, box, n_coarse: int) -> float:
-    """The slave's delay against its target, from the master and trim one cycle earlier, in the
-    slave's own mean fine step."""
+    """The slave's delay against its target, from the master and trim two cycles earlier (the
+    target is registered before the slave takes it), in the slave's own mean fine step."""
     master = common(before)
     tu, td, kv, tr = box
     want = slave_target(master[0], master[1], tr, tu, td, kv, n_coarse - 1)
@@ -656,10 +656,10 @@ async def slave_steps_in_lock(dut, corner, mhz):
         if slave_moves > min(master_moves, 1):
             streams.append((tv, slave_moves, master_moves))
         if tv == 0:
-            twins = [(common(a), r["slave"]) for a, r in zip(rows, rows[1:])
+            twins = [(common(a), r["slave"]) for a, r in zip(rows, rows[2:])
                      if common(a) is not None and tuple(r["slave"]) != tuple(common(a))]
             assert not twins, f"trim 0 after {prev}: the slave is not the master's code: {twins[:4]}"
-        for before, r, box in zip(rows, rows[1:], boxes):
+        for before, r, box in zip(rows, rows[2:], boxes):
             if common(before) is None or box[3] != tv:
                 continue
             e = slave_error_lsb(table, r, before, box, table.n_coarse)
@@ -697,9 +697,9 @@ async def lock_slave_at_target(dut, corner, start):
     assert b.rows[-1]["lock"] == 1, f"no lock within {LOCK_LIMIT} divided cycles"
     if start == "preset":
         assert model.preset_outcome(b, (c, t)) == "kept", "the preset was not kept"
-    row, before = b.rows[-1], b.rows[-2]
+    row, before = b.rows[-1], b.rows[-3]
     assert common(before) is not None, f"lock raised inside a walk: {before['masters']}"
-    e = slave_error_lsb(table, row, before, boxes[-1], table.n_coarse)
+    e = slave_error_lsb(table, row, before, boxes[-2], table.n_coarse)
     dut._log.info(f"{corner} 400 MHz from {start}: lock after {b.cycles_since_release(row)} cycles, "
                   f"master {common(before)}, slave {row['slave']}, {e:+.2f} LSB from its target")
     assert abs(e) <= 1.0, f"lock with the slave {e:+.2f} LSB from its target"

@@ -49,13 +49,20 @@ after a trim excursion it is the master's code and not its twin (the review's cl
 +9.6 ps at ss). lock rises only with the slave within one code of its target in its coarse
 code (review F4).
 
-The same command on this logic, with the trim cases and the trims swept up only: cases = 27,
-failures = 0. The case as it now stands sweeps every trim up from −15 to +15 and back down,
-and `python3 benches/slave_steps.py` ran it at every corner and rate: 9 cases, 0 failures, no
-slave coarse step in lock at any trim, the slave equal to the master at trim 0 after −1 and
-after +1, 4 to 6 slave coarse steps on trim changes at each corner and rate (the steps of the
-code-step sweep), and the worst error against the master plus trim, in the slave's own mean
-fine step,
+**Timing.** With the carry of the target and the slave's rule in one cycle, the flow
+(`python3 benches/flow.py`, by hand) ended its repair with −1.09 ns of setup slack at its own
+corner, on lock and ld. The target is now registered, with the master's coarse code and a flag
+of trim 0 beside it, before the slave's rule takes it: the slave follows the master two divided
+cycles behind, not one. The figures below are of the registered form (the cases compare the
+slave with the master and trim two cycles earlier); they equal the first form's.
+
+The same command on the registered form, with the trim cases (`--only
+"slave_steps_in_lock|lock_slave_at_target|trim"`): cases = 27, failures = 0. The case sweeps every
+trim up from −15 to +15 and back down; `python3 benches/slave_steps.py` ran it again at every
+corner and rate (9 cases, 0 failures) and wrote the steps. No slave coarse step in lock at any
+trim, the slave equal to the master at trim 0 after −1 and after +1, 4 to 6 slave coarse steps
+on trim changes at each corner and rate (the steps of the code-step sweep), and the worst error
+against the master plus trim, in the slave's own mean fine step,
 
 | corner | 400 MHz | 500 MHz | 600 MHz | lock from reset, preset (400 MHz, trim +9) |
 |---|---|---|---|---|
@@ -63,9 +70,9 @@ fine step,
 | ss | −0.36 | +0.96 | −0.37 | 50, 35 cycles, +0.00 LSB |
 | ff | +0.68 | +0.77 | +0.76 | 67, 49 cycles, +0.00 LSB |
 
-The whole logic bench (`python3 benches/logic.py`, the case with trims up only) missed 18 of 226
-cases, the same 18 handover and K cases that miss on the logic of dc41f53 (signoff/pending,
-logic_bench).
+The whole logic bench (`python3 benches/logic.py`, on the first form, the case with trims up
+only) missed 18 of 226 cases, the same 18 handover and K cases that miss on the logic of dc41f53
+(signoff/pending, logic_bench); the Icarus reset test passes on the registered form.
 
 The steps the slave still takes (a drift across a boundary, a trim change, a load) are made
 clean by the split capture (design review E2, the code retimer) and swept by the code-step sweep.
