@@ -40,7 +40,7 @@ from pathlib import Path
 
 import numpy as np
 
-from ametap import loopcheck, spice
+from ametap import loopcheck, spice, unitbench
 from ametap.wave import crossings, level_at
 
 ROOT = spice.ROOT
@@ -355,7 +355,7 @@ def stage_delay(corner, vdd: float, folder: Path, code: tuple[int, int], unit_ba
     pins = [f"c{i}" for i in range(NC)] + [f"t{i}" for i in range(NF)]
     deck = "\n".join(["* a whole unit's edge at PD.d"] + head + [
         "Va a 0 pwl(0 0 1n 0 1.06n {vdd} 4n {vdd} 4.06n 0)",
-        "Xu a d " + " ".join(pins) + " vdd 0 ametap_unit",
+        "Xu a d ck " + " ".join(pins) + " vdd 0 ametap_unit", *unitbench.ckc_load("ck", "u"),
         *[f"V{q} {q} 0 {'{vdd}' if b else 0}" for q, b in zip(pins, bits)],
         top_wire("Cwm4", "d"), "Xpd ck d up vdd 0 ametap_pd",
         ".control", "tran 2p 8n 0 2p", *slopes("d", "u"), ".endc", ".end", ""])

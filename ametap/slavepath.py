@@ -19,7 +19,7 @@ from pathlib import Path
 
 import numpy as np
 
-from ametap import fit, model, spice
+from ametap import fit, model, spice, unitbench
 from ametap.loopbench import SOURCE
 from ametap.wave import crossings
 
@@ -113,9 +113,11 @@ def clock_input_copy(node: str, tag: str = "") -> str:
     return "\n".join(out)
 
 
-def path_lines(clk0_buffer: bool = False) -> list[str]:
+def path_lines(clk0_buffer: bool = False, ckc_copy: bool = True) -> list[str]:
     """Receiver with its loads, slave unit, clk90 buffer and its load (top-level nodes); with
-    clk0_buffer, the clk0 buffer and its loads on the receiver's fourth driver."""
+    clk0_buffer, the clk0 buffer and its loads on the receiver's fourth driver. The slave's
+    coarse clock is node cks: with ckc_copy it drives a copy of the retimer's coarse clock
+    input, as where the retimer itself is not in the deck."""
     lines = ["Xrx pad rx_u1 rx_us rx_pdck rx_clk0 rx_ckb vdd 0 ametap_rx",
              "* the receiver's first nodes start where a low pad puts them: at ss -40 C the",
              "* operating point failed on them without this (doc/notes/crossing-retime-op-ss-cold.md)",
@@ -125,11 +127,13 @@ def path_lines(clk0_buffer: bool = False) -> list[str]:
         lines += unit_input(o)
     lines += ["Xdiv rx_ckb clk_div vdd 0 ametap_div8",
               "Cl_div clk_div 0 3f          $ the logic's clock pin",
-              "Xus rx_us s90 " + " ".join(PINS) + " vdd 0 ametap_unit",
+              "Xus rx_us s90 cks " + " ".join(PINS) + " vdd 0 ametap_unit",
               "Cws90 s90 0 4f               $ US to its buffer (ametap_analog)",
               "Xob90 s90 clk90 tap90 vdd 0 ametap_obuf",
               f"Cl90 clk90 0 {NPINS * CPIN_FF:.2f}f        $ 8 flip-flop clock pins (the wire is in the buffer)",
               "Cwtap90 tap90 0 2f           $ tap to the retimer's clock input (ametap_analog)"]
+    if ckc_copy:
+        lines += unitbench.ckc_load("cks", "s")
     if clk0_buffer:
         lines += ["Xob0 rx_clk0 clk0 tap0 vdd 0 ametap_obuf",
                   f"Cl0 clk0 0 {NPINS * CPIN_FF:.2f}f         $ 8 flip-flop clock pins",

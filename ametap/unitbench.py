@@ -140,9 +140,30 @@ def _parts(seq, n):
 # cut behind element 1 (its forward and turn-back NANDs stay, as the load on f1), with r2 tied
 # high; this keeps every node that moves and about halves the deck's transistors
 # (doc/notes/unit-bench-neighbours-cut.md).
-C0_NODES = {"in", "out", "c0", "c1", "vdd", "vss", "f1", "f2", "s0", "s1", "b0", "b1",
-            "nf0", "nb0", "nr0", "nf1", "nb1", "nr1", "r1", "r2"}
-C0_DEVICES = 32           # elements 0 and 1, 14 transistors each, and their 4 wire capacitors
+C0_NODES = {"in", "out", "c0", "c1", "vdd", "vss", "f1", "f2", "r1", "r2"}
+C0_NODES |= {f"{n}{j}" for j in (0, 1) for n in ("s", "b", "nf", "nb", "nr", "ns", "sa", "sd")}
+C0_DEVICES = 44           # elements 0 and 1, 20 transistors each, and their 4 wire capacitors
+
+# The retimer's coarse clock input (blocks/ametap_retime.sp), the load on a unit's ckc: the
+# slave's drives the retimer, every master unit's a copy of these devices, with the coarse
+# enable latched low (en_lc = 0) and the pulse nets held high, as between loads.
+CKC_INPUT = ("XPKC", "XNKC", "XPKF", "XNKF", "XPKB", "XNKB", "XPQ1", "XNQ1", "XNQ2", "XPJ1", "XNJ1", "XNJ2")
+
+
+def ckc_load(node: str, tag: str, vdd: str = "vdd", vss: str = "0") -> list[str]:
+    """A copy of the retimer's coarse clock input on node (a unit's ckc); tag keeps its inner
+    nets and device names apart from another copy's."""
+    text = (spice.BLOCKS / "ametap_retime.sp").read_text()
+    fixed = {"ckc": node, "en_lc": vss, "pbc": vdd, "pac": vdd, "vdd": vdd, "vss": vss}
+    found = {}
+    for line in text.splitlines():
+        f = line.split("$")[0].split()
+        if len(f) >= 6 and f[0].upper() in CKC_INPUT:
+            nodes = [fixed.get(n, f"{n}_{tag}") for n in f[1:5]]
+            found[f[0].upper()] = " ".join([f"XK{tag}{f[0][1:]}"] + nodes + f[5:])
+    if set(found) != set(CKC_INPUT):
+        raise spice.SimError(f"ametap_retime: coarse clock input devices {sorted(set(CKC_INPUT) - set(found))} missing")
+    return [found[k] for k in CKC_INPUT]
 
 
 def _statements(text: str, subckt: str) -> tuple[list[str], list[str]]:
@@ -167,7 +188,8 @@ def _statements(text: str, subckt: str) -> tuple[list[str], list[str]]:
 
 
 def neighbour_text() -> str:
-    """ametap_unit_c0 (in out c0 c1 t0..t15 vdd vss): the unit cut behind coarse element 1."""
+    """ametap_unit_c0 (in out c0 c1 t0..t15 vdd vss): the unit cut behind coarse element 1, its
+    ckc on a copy of the retimer's coarse clock input, as a master unit's."""
     src = os.environ.get("SIGNOFF_NETLIST") or str(spice.BLOCKS / "ametap_coarse.sp")
     _, body = _statements(Path(src).read_text(), "ametap_coarse")
     kept = []
@@ -189,9 +211,10 @@ def neighbour_text() -> str:
         if tok[-1] == "ametap_coarse":
             st = " ".join(tok[:3] + ["c0", "c1", "vdd", "vss", "ametap_coarse_c0"])
         out.append(st)
+    out += ckc_load("ckc", "n", vdd="vdd", vss="vss")          # as a master unit's
     out.append(".ends ametap_unit_c0")
-    if ports[:2] != ["in", "out"]:
-        raise spice.SimError(f"ametap_unit ports {ports[:2]} are not in, out")
+    if ports[:3] != ["in", "out", "ckc"]:
+        raise spice.SimError(f"ametap_unit ports {ports[:3]} are not in, out, ckc")
     return "\n".join(out) + "\n"
 
 
@@ -262,8 +285,10 @@ def _deck(slots, corner, temp, period_ns, drop=0.0):
                         f"{sws[j - 1] + 50e-12:.5e} {vals[j] * vdd}"]
         lines.append(f"Vb{bit:<6} b{bit:<4} 0     pwl(" + " ".join(pts) + ")")
     lines += ["* unit under test on its own supply",
-              "XU       i     o     " + " ".join(f"b{n}" for n in names) + " vddu vss ametap_unit",
+              "XU       i     o     cku   " + " ".join(f"b{n}" for n in names) + " vddu vss ametap_unit",
               "Cwo      o     vss   4f  $ unit-to-unit hop",
+              "* the unit's coarse clock into a copy of the retimer's coarse clock input, on the neighbours' supply",
+              *ckc_load("cku", "u", vdd="vdd", vss="vss"),
               "* next unit at (0, 0), its output into one unit-input load and the hop's wire",
               f"XN       o     z     {low} vdd vss ametap_unit_c0",
               "Cwz      z     vss   4f",

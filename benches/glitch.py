@@ -7,12 +7,21 @@
 One delay unit at t = 0, driven by a receiver driver (the unit's output inverter) and loaded by
 one unit-input load, has its input held high, then low. At each level the coarse code walks
 0, 1, .., 15, .., 1, 0, one step every STEP_NS. Every crossing of vdd/2 at the coarse output
-(the fine stage's input) or at the unit's output is a glitch. Printed: glitch_count (must be 0),
-glitch_peak_mv (the largest excursion of the coarse output from its level, for information),
-and the make-before-break timing of elements 0 and 6 in forward-NAND delays of the same run:
-sel_fall_nand_delays (select falls after the enable rises, worst of the two, must be >= 4) and
-sel_rise_nand_delays (select rises after the enable falls, worst, must be <= 1). One transient,
-schematic. By hand: benches/glitch.py --corner tt [--temp T].
+(the fine stage's input) or at the unit's output is a glitch. The select s_e of element e is
+NAND(c_e, c_e delayed): it falls late and sharply when c_e rises (make before break) and rises
+at once when c_e falls. Timed in forward-NAND delays of the same run (c_e to f(e+1), 50 %):
+
+    sel_fall_nand_delays    c_e rises (50 %) to s_e falling through 50 %, least of the elements
+    sel_settle_nand_delays  c_e rises (50 %) to s_e under 10 % of vdd, largest (must be <= 4)
+    sel_edge_nand_delays    s_e from 90 % to 10 % of vdd, largest
+    sel_edge_ratio          that edge over the forward NAND's own output edge f(e+1), 90 % to
+                            10 % (or 10 % to 90 %), largest (must be <= 1: as sharp as a NAND)
+    sel_rise_nand_delays    c_e falls (50 %) to s_e rising through 50 %, largest (must be <= 1)
+
+Even elements are timed with the input high, where f(e+1) follows c_e, odd ones with it low.
+Printed: glitch_count (must be 0), glitch_peak_mv (the largest excursion of the coarse output
+from its level, for information) and the four timings. One transient, schematic. By hand:
+benches/glitch.py --corner tt [--temp T].
 """
 from __future__ import annotations
 
@@ -24,12 +33,12 @@ from pathlib import Path
 import numpy as np
 
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
-from ametap import spice  # noqa: E402
+from ametap import spice, unitbench  # noqa: E402
 
 N_C, N_T = 16, 16
 SEQ = list(range(N_C)) + list(range(N_C - 2, -1, -1))
 STEP_NS = 1.5
-ELEMENTS = (0, 6)          # even elements: with the input high, f(e+1) falls when c_e rises
+ELEMENTS = (0, 1, 6, 7)    # even ones timed with the input high, odd ones with it low
 
 
 def main() -> int:
@@ -71,8 +80,9 @@ def main() -> int:
                 pts += [f"{ts:.4e} {prev}", f"{ts + 50e-12:.4e} {v}"]
             prev = v
         lines.append(f"Vc{j:<6} c{j:<4} 0     pwl(" + " ".join(pts) + ")")
-    lines += ["XU       i     o     " + " ".join(f"c{j}" for j in range(N_C)) + " "
+    lines += ["XU       i     o     cku   " + " ".join(f"c{j}" for j in range(N_C)) + " "
               + " ".join(["vss"] * N_T) + " vdd vss ametap_unit",
+              *unitbench.ckc_load("cku", "u", vss="vss"),
               "Cwo      o     vss   4f",
               "XPLa     zf    o     vdd   vdd  sg13_lv_pmos w=1.2u l=0.13u ng=2",
               "XPLb     zf    vdd   vdd   vdd  sg13_lv_pmos w=1.2u l=0.13u ng=2",
@@ -82,15 +92,21 @@ def main() -> int:
               "XPMb     zb    vss   vdd   vdd  sg13_lv_pmos w=1.2u l=0.13u ng=2",
               "XNMa     zb    o     zm    vss  sg13_lv_nmos w=1.6u l=0.13u ng=2",
               "XNMb     zm    vss   vss   vss  sg13_lv_nmos w=1.6u l=0.13u ng=2"]
-    # make-before-break of element e (first half, unit input high): c_e rises at step e -> e+1
-    # and falls at step e+1 -> e; the forward NAND's response c_e -> f(e+1) is the NAND delay.
+    # make-before-break of element e: c_e rises at step e -> e+1 and falls at step e+1 -> e, in
+    # the half where f(e) is high (even e: input high); c_e -> f(e+1) is the NAND delay.
     meas = []
+    lo, hi = 0.1 * vdd, 0.9 * vdd
     for e in ELEMENTS:
-        up = times[SEQ.index(e + 1)]
-        down = times[len(SEQ) - 1 - SEQ[::-1].index(e)]
+        base = 0.0 if e % 2 == 0 else half
+        up = base + times[SEQ.index(e + 1)]
+        down = base + times[len(SEQ) - 1 - SEQ[::-1].index(e)]
         meas += [f"meas tran en_r{e} when v(c{e})={vh} rise=1 td={up:.4e}",
                  f"meas tran f_f{e} when v(xu.xc.f{e + 1})={vh} fall=1 td={up:.4e}",
+                 f"meas tran f_h{e} when v(xu.xc.f{e + 1})={hi} fall=1 td={up:.4e}",
+                 f"meas tran f_l{e} when v(xu.xc.f{e + 1})={lo} fall=1 td={up:.4e}",
+                 f"meas tran s_h{e} when v(xu.xc.s{e})={hi} fall=1 td={up:.4e}",
                  f"meas tran s_f{e} when v(xu.xc.s{e})={vh} fall=1 td={up:.4e}",
+                 f"meas tran s_l{e} when v(xu.xc.s{e})={lo} fall=1 td={up:.4e}",
                  f"meas tran en_f{e} when v(c{e})={vh} fall=1 td={down:.4e}",
                  f"meas tran f_r{e} when v(xu.xc.f{e + 1})={vh} rise=1 td={down:.4e}",
                  f"meas tran s_r{e} when v(xu.xc.s{e})={vh} rise=1 td={down:.4e}"]
@@ -120,24 +136,35 @@ def main() -> int:
             if abs(seg[0] - level) > vh:
                 count += 1                      # wrong static level at the window start
         peak = max(peak, float(np.max(np.abs(vr[w] - level))))
-    sel_fall, sel_rise = [], []
+    fig = {"fall": [], "settle": [], "edge": [], "ratio": [], "rise": []}
     for e in ELEMENTS:
         nand_f = v[f"f_f{e}"] - v[f"en_r{e}"]
         nand_r = v[f"f_r{e}"] - v[f"en_f{e}"]
         if not (nand_f > 0 and nand_r > 0):
             print(f"glitch bench failed: element {e} NAND delay not measured", file=sys.stderr)
             return 1
-        sel_fall.append((v[f"s_f{e}"] - v[f"en_r{e}"]) / nand_f)
-        sel_rise.append((v[f"s_r{e}"] - v[f"en_f{e}"]) / nand_r)
-    print(f"# glitch bench, {spice.view()}, corner {spice.corner_name()}, {temp:g} C, run folder {folder}")
+        fig["fall"].append((v[f"s_f{e}"] - v[f"en_r{e}"]) / nand_f)
+        fig["settle"].append((v[f"s_l{e}"] - v[f"en_r{e}"]) / nand_f)
+        fig["edge"].append((v[f"s_l{e}"] - v[f"s_h{e}"]) / nand_f)
+        fig["ratio"].append((v[f"s_l{e}"] - v[f"s_h{e}"]) / (v[f"f_l{e}"] - v[f"f_h{e}"]))
+        fig["rise"].append((v[f"s_r{e}"] - v[f"en_f{e}"]) / nand_r)
+    out = {"sel_fall_nand_delays": min(fig["fall"]), "sel_settle_nand_delays": max(fig["settle"]),
+           "sel_edge_nand_delays": max(fig["edge"]), "sel_edge_ratio": max(fig["ratio"]),
+           "sel_rise_nand_delays": max(fig["rise"])}
+    print(f"# glitch bench, {spice.view()}, corner {spice.corner_name()}, {temp:g} C")
     print("# load: one unit at t = 0 driven by a receiver driver, into one unit-input load")
     print(f"glitch_count = {count}")
-    print(f"sel_fall_nand_delays = {min(sel_fall):.2f}")
-    print(f"sel_rise_nand_delays = {max(sel_rise):.2f}")
+    for k, x in out.items():
+        print(f"{k} = {x:.2f}")
     print(f"glitch_peak_mv = {peak * 1e3:.1f}")
-    for e, f_, r_ in zip(ELEMENTS, sel_fall, sel_rise):
-        print(f"# element {e}: select falls {f_:.2f}, rises {r_:.2f} NAND delays after the enable")
-    return 0 if (count == 0 and min(sel_fall) >= 4 and max(sel_rise) <= 1) else 1
+    for i, e in enumerate(ELEMENTS):
+        nand = v[f"f_f{e}"] - v[f"en_r{e}"]
+        print(f"# element {e}: NAND delay {nand * 1e12:.1f} ps; select falls {fig['fall'][i]:.2f}, settles "
+              f"{fig['settle'][i]:.2f} (edge {fig['edge'][i]:.2f}, {fig['ratio'][i]:.2f} of the NAND's), "
+              f"rises {fig['rise'][i]:.2f} NAND delays")
+    ok = (count == 0 and out["sel_settle_nand_delays"] <= 4 and out["sel_edge_ratio"] <= 1
+          and out["sel_rise_nand_delays"] <= 1)
+    return 0 if ok else 1
 
 
 if __name__ == "__main__":

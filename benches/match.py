@@ -36,7 +36,7 @@ from pathlib import Path
 ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
 sys.path.insert(0, str(ROOT / "benches"))
-from ametap import spice  # noqa: E402
+from ametap import spice, unitbench  # noqa: E402
 from ametap.loopbench import OBUF_LOAD_FF, SOURCE  # noqa: E402
 import retime as rb  # noqa: E402
 
@@ -79,13 +79,15 @@ def deck(corner: str | None, code: tuple[int, int]) -> str:
     # master line, as in ametap_analog
     prev = "rx_u1"
     for k in range(1, 5):
-        lines += [f"Xu{k} {prev} m{k} {bits} vdd 0 ametap_unit",
-                  f"Cwm{k} m{k} 0 4f   $ unit-to-unit hop (ametap_analog)"]
+        lines += [f"Xu{k} {prev} m{k} ck{k} {bits} vdd 0 ametap_unit",
+                  f"Cwm{k} m{k} 0 4f   $ unit-to-unit hop (ametap_analog)",
+                  *unitbench.ckc_load(f"ck{k}", f"m{k}")]
         prev = f"m{k}"
     lines += ["Xpd rx_pdck m4 up vdd 0 ametap_pd", "Cl_up up 0 3f"]
 
     # slave path and reference path
-    lines += [f"Xus rx_us s90 {bits} vdd 0 ametap_unit",
+    lines += [f"Xus rx_us s90 cks {bits} vdd 0 ametap_unit",
+              *unitbench.ckc_load("cks", "s"),
               "Cws90 s90 0 4f   $ US to its buffer (ametap_analog)",
               "Xob90 s90 clk90 tap90 vdd 0 ametap_obuf",
               "Xob0 rx_clk0 clk0 tap0 vdd 0 ametap_obuf",

@@ -206,8 +206,8 @@ def sweep_deck(corner, vdd, pair, phases):
              spice.header(corner), spice.netlist(), ".option method=trap chgtol=1e-15",
              "Vdd vdd 0 {vdd}",
              SOURCE.format(vdd="{vdd}", t0=T_CLK, hi=f"{per * 500 - 60:.1f}", per=f"{per * 1000:.1f}")]
-    lines += rb.path_lines()
-    lines.append("Xrt tap90 ld rst_n " + " ".join(rb.C_IN + rb.T_IN + rb.PINS) + " vdd 0 ametap_retime")
+    lines += rb.path_lines(ckc_copy=False)
+    lines.append("Xrt cks tap90 ld rst_n " + " ".join(rb.C_IN + rb.T_IN + rb.PINS) + " vdd 0 ametap_retime")
     lines.append(f"Vrst rst_s 0 {rb.pwl([(0.0, 0), (T_RST[1], 1)], vdd)}")
     lines.append(f"Rrst rst_s rst_n {rb.LOGIC_R}")
     lines.append(f"Vld ld_s 0 {rb.pwl(ld, vdd)}")
@@ -275,7 +275,7 @@ def run_corner(corner: str, short: bool) -> tuple[dict, list[str]]:
     os.environ["SIGNOFF_CORNER"] = corner
     vdd = spice.vdd_of(corner)
     folder = spice.workdir(f"retime_sweep_{corner}" + ("_short" if short else ""))
-    table = rb.calibration(corner, folder / "cal")
+    table = rb.calibration(corner, folder / "cal", mhz=600)
     lock, k, lsb = rb.lock_code({key: d[0] for key, d in table.items()}, rb.PER_NS * 1e3)
     bases = [lock] if short else [rb.add_fine(lock, -rb.TRIM, k), lock, rb.add_fine(lock, rb.TRIM, k)]
     phases = [0.1, 0.45, 0.8] if short else [i / 6 + 0.05 for i in range(6)]

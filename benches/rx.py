@@ -14,7 +14,7 @@ from pathlib import Path
 import numpy as np
 
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
-from ametap import spice  # noqa: E402
+from ametap import spice, unitbench  # noqa: E402
 from ametap.wave import crossings  # noqa: E402
 
 # ----------------------------------------------------------------------------
@@ -75,7 +75,8 @@ def deck(freq: float, power: bool, temp: float | None = None) -> str:
              "Vld vddl 0 {vdd}",
              SOURCE.format(start=START, edge=EDGE, high=period / 2 - EDGE, period=period, pad="in"),
              "Xrx in o1 o2 o3 o4 ob vddrx 0 ametap_rx"]
-    lines += [f"Xunit o1 {UNIT_OUT} {code_bits(UNIT_CODE, 'vddl')} vddl 0 ametap_unit",
+    lines += [f"Xunit o1 {UNIT_OUT} cku {code_bits(UNIT_CODE, 'vddl')} vddl 0 ametap_unit",
+              *unitbench.ckc_load("cku", "u", vdd="vddl"),
               f"Cwunit {UNIT_OUT} 0 4f",
               f"Xlunit {UNIT_OUT} vddl 0 unit_input"]
     lines += [f"Xl{o} {o} vddl 0 unit_input" for o in DRIVERS[1:]]

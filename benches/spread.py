@@ -77,13 +77,15 @@ def element_nodes(last: int) -> set[str]:
     """Nets of coarse elements 0..last (ametap_coarse's names), r(last + 1) included."""
     nodes = {"in", "out", "vdd", "vss"}
     for j in range(last + 1):
-        nodes |= {f"c{j}", f"f{j + 1}", f"nf{j}", f"s{j}", f"b{j}", f"nb{j}", f"nr{j}", f"r{j + 1}"}
+        nodes |= {f"c{j}", f"f{j + 1}", f"nf{j}", f"s{j}", f"b{j}", f"nb{j}", f"nr{j}", f"r{j + 1}",
+                  f"ns{j}", f"sa{j}", f"sd{j}"}
     return nodes
 
 
 def cut_unit_text(last: int) -> str:
     """ametap_unit_cut (in out c0..c<last> t0..t15 vdd vss): the unit with its coarse line cut
-    behind element last, r(last + 1) tied high.
+    behind element last, r(last + 1) tied high, its ckc on a copy of the retimer's coarse clock
+    input.
 
     At a coarse code c < last every f(j) for j > c rests high and every r(j) for j > c rests
     high, so nothing behind element c + 1 moves; element last stays whole as the load on f(last).
@@ -99,14 +101,14 @@ def cut_unit_text(last: int) -> str:
         mapped = ["vdd" if x == f"r{last + 1}" else x for x in nodes]
         if all(x in keep for x in nodes) and not set(mapped) <= {"vdd", "vss"}:
             kept.append(" ".join([tok[0]] + mapped + tok[1 + n:]))
-    if len(kept) != 16 * (last + 1):
+    if len(kept) != 22 * (last + 1):
         raise spice.SimError(f"cutting ametap_coarse behind element {last} kept {len(kept)} devices, "
-                             f"{16 * (last + 1)} expected: its element nets are not those this bench knows")
+                             f"{22 * (last + 1)} expected: its element nets are not those this bench knows")
     cports = " ".join(f"c{j}" for j in range(last + 1))
     tports = " ".join(f"t{i}" for i in range(NF))
     ports, unit = unitbench._statements((spice.BLOCKS / "ametap_unit.sp").read_text(), "ametap_unit")
-    if ports[:2] != ["in", "out"]:
-        raise spice.SimError(f"ametap_unit ports {ports[:2]} are not in, out")
+    if ports[:3] != ["in", "out", "ckc"]:
+        raise spice.SimError(f"ametap_unit ports {ports[:3]} are not in, out, ckc")
     out = [f".subckt ametap_coarse_cut in out {cports} vdd vss"] + kept + [".ends ametap_coarse_cut",
            f".subckt ametap_unit_cut in out {cports} {tports} vdd vss"]
     for st in unit:
@@ -114,6 +116,7 @@ def cut_unit_text(last: int) -> str:
         if tok[-1] == "ametap_coarse":
             st = " ".join(tok[:3] + cports.split() + ["vdd", "vss", "ametap_coarse_cut"])
         out.append(st)
+    out += unitbench.ckc_load("ckc", "k", vdd="vdd", vss="vss")      # the retimer's or its copy
     out.append(".ends ametap_unit_cut")
     return "\n".join(out) + "\n"
 
@@ -228,8 +231,11 @@ def deck(seq, last: int, table: model.Table, state: dict, vdd: float, mismatch: 
             lines.append(f"Vw{u}{bit} w{u}{bit} 0 pwl({' '.join(src)})")
             pins.append(f"w{u}{bit}")
         inst = f"Xu{u}" if u <= UNITS else "Xus"
-        cell = "ametap_unit_cut" if last < NC - 1 else "ametap_unit"
-        lines.append(f"{inst} {a} {b} {' '.join(pins)} vdd 0 {cell}")
+        if last < NC - 1:
+            lines.append(f"{inst} {a} {b} {' '.join(pins)} vdd 0 ametap_unit_cut")
+        else:
+            lines.append(f"{inst} {a} {b} ck{u} {' '.join(pins)} vdd 0 ametap_unit")
+            lines += unitbench.ckc_load(f"ck{u}", f"u{u}")
         lines.append(f"Cw{b} {b} 0 4f   $ hop to the next input (ametap_analog)")
     lines += ["Xpd rx_pdck m4 up vdd 0 ametap_pd",
               "Cl_up up 0 3f       $ the logic's synchroniser input",

@@ -2,17 +2,21 @@
 * ametap_coarse.sp  NAND coarse line, 16 elements, make-before-break select
 * ============================================================================
 * Element j: forward f(j+1) = NAND(f(j), c_j), turn-back b(j) = NAND(f(j), s_j), return
-* r(j) = NAND(b(j), r(j+1)), s_j = not c_j; f0 = in, r0 = out. Code c turns the edge back at
-* element c: 2c + 2 inversions, in to out non-inverting. Element 15 always turns back, so c15
-* has no load; its forward NAND is kept, blocked, so that f15 carries the load of every f(j).
+* r(j) = NAND(b(j), r(j+1)), s_j = not c_j once settled; f0 = in, r0 = out. Code c turns the
+* edge back at element c: 2c + 2 inversions, in to out non-inverting. Element 15 always turns
+* back, so c15 has no load; its forward NAND is kept, blocked, so that f15 carries the load of
+* every f(j).
 * Every element is alike: the turn-back NAND has the forward NAND's size and drives the return
 * NAND's upper input, as in element 0, so every step, the first included, is one forward and
 * one lower-input return NAND delay (doc/notes/coarse-step.md). Element 0's forward and
 * turn-back NANDs are the unit's input, one unit-input load of the ametap interfaces: nmos 1.6u
 * and pmos 1.2u in two fingers, input on the upper nmos. Elsewhere the same widths are drawn in
 * eight fingers, which these models make faster (sizing/delay_lv.csv nand2 wn=1.6 ng=8).
-* The select inverter is skewed for make-before-break: s_j falls at least four NAND delays
-* after c_j rises, so the next element settles first, and rises within one after c_j falls.
+* The select is make-before-break with a sharp edge: s_j = NAND(c_j, sd_j), sd_j the code
+* through two inverters. When c_j falls, s_j rises at once and element j turns the edge back;
+* when c_j rises, s_j falls only when sd_j follows, three to four NAND delays after its pin
+* (benches/glitch.py), once the next element's path has settled, and then within about one
+* NAND delay, where a long-channel inverter's slow fall ran on past the next edge.
 .subckt ametap_coarse in out c0 c1 c2 c3 c4 c5 c6 c7 c8 c9 c10 c11 c12 c13 c14 c15 vdd vss
 
 * ---- element 0 (unit input)
@@ -20,8 +24,14 @@ XPF0a    f1    in    vdd   vdd  sg13_lv_pmos w=1.2u  l=0.13u ng=2  $ unit-input 
 XPF0b    f1    c0    vdd   vdd  sg13_lv_pmos w=1.2u  l=0.13u ng=2
 XNF0a    f1    in    nf0   vss  sg13_lv_nmos w=1.6u  l=0.13u ng=2  $ input on the upper nmos
 XNF0b    nf0   c0    vss   vss  sg13_lv_nmos w=1.6u  l=0.13u ng=2
-XPS0     s0    c0    vdd   vdd  sg13_lv_pmos w=1.6u  l=0.13u ng=4  $ select rises within one NAND delay, benches/glitch.py
-XNS0     s0    c0    vss   vss  sg13_lv_nmos w=0.3u  l=1.6u  ng=1  $ select falls >= 4 NAND delays late, benches/glitch.py
+XPS0a    s0    c0    vdd   vdd  sg13_lv_pmos w=1.6u  l=0.13u ng=4  $ select rises within one NAND delay of c0 falling, benches/glitch.py
+XPS0b    s0    sd0   vdd   vdd  sg13_lv_pmos w=0.3u  l=0.13u ng=1  $ holds s0 high while sd0 lags; never timed
+XNS0a    s0    sd0   ns0   vss  sg13_lv_nmos w=1.6u  l=0.13u ng=2  $ late input at the output: s0 falls on sd0 in one NAND delay
+XNS0b    ns0   c0    vss   vss  sg13_lv_nmos w=1.6u  l=0.13u ng=2  $ c0 at the rail: ns0 already low when sd0 rises
+XPD0a    sa0   c0    vdd   vdd  sg13_lv_pmos w=0.3u  l=0.26u ng=1  $ the code's short delay: twice the length, minimum load on c0
+XND0a    sa0   c0    vss   vss  sg13_lv_nmos w=0.15u l=0.26u ng=1
+XPD0b    sd0   sa0   vdd   vdd  sg13_lv_pmos w=0.6u  l=0.13u ng=1  $ 2:1, drives the select's upper nmos: a sharp sd0
+XND0b    sd0   sa0   vss   vss  sg13_lv_nmos w=0.3u  l=0.13u ng=1
 XPB0a    b0    in    vdd   vdd  sg13_lv_pmos w=1.2u  l=0.13u ng=2  $ unit-input load: turn-back NAND, as the forward NAND
 XPB0b    b0    s0    vdd   vdd  sg13_lv_pmos w=1.2u  l=0.13u ng=2
 XNB0a    b0    in    nb0   vss  sg13_lv_nmos w=1.6u  l=0.13u ng=2  $ input on the upper nmos
@@ -38,8 +48,14 @@ XPF1a    f2    f1    vdd   vdd  sg13_lv_pmos w=1.2u  l=0.13u ng=8  $ forward NAN
 XPF1b    f2    c1    vdd   vdd  sg13_lv_pmos w=1.2u  l=0.13u ng=8
 XNF1a    f2    f1    nf1   vss  sg13_lv_nmos w=1.6u  l=0.13u ng=8
 XNF1b    nf1   c1    vss   vss  sg13_lv_nmos w=1.6u  l=0.13u ng=8
-XPS1     s1    c1    vdd   vdd  sg13_lv_pmos w=1.6u  l=0.13u ng=4
-XNS1     s1    c1    vss   vss  sg13_lv_nmos w=0.3u  l=1.6u  ng=1
+XPS1a    s1    c1    vdd   vdd  sg13_lv_pmos w=1.6u  l=0.13u ng=4
+XPS1b    s1    sd1   vdd   vdd  sg13_lv_pmos w=0.3u  l=0.13u ng=1
+XNS1a    s1    sd1   ns1   vss  sg13_lv_nmos w=1.6u  l=0.13u ng=2
+XNS1b    ns1   c1    vss   vss  sg13_lv_nmos w=1.6u  l=0.13u ng=2
+XPD1a    sa1   c1    vdd   vdd  sg13_lv_pmos w=0.3u  l=0.26u ng=1
+XND1a    sa1   c1    vss   vss  sg13_lv_nmos w=0.15u l=0.26u ng=1
+XPD1b    sd1   sa1   vdd   vdd  sg13_lv_pmos w=0.6u  l=0.13u ng=1
+XND1b    sd1   sa1   vss   vss  sg13_lv_nmos w=0.3u  l=0.13u ng=1
 XPB1a    b1    f1    vdd   vdd  sg13_lv_pmos w=1.2u  l=0.13u ng=8  $ turn-back NAND, the forward NAND's size
 XPB1b    b1    s1    vdd   vdd  sg13_lv_pmos w=1.2u  l=0.13u ng=8
 XNB1a    b1    f1    nb1   vss  sg13_lv_nmos w=1.6u  l=0.13u ng=8
@@ -56,8 +72,14 @@ XPF2a    f3    f2    vdd   vdd  sg13_lv_pmos w=1.2u  l=0.13u ng=8
 XPF2b    f3    c2    vdd   vdd  sg13_lv_pmos w=1.2u  l=0.13u ng=8
 XNF2a    f3    f2    nf2   vss  sg13_lv_nmos w=1.6u  l=0.13u ng=8
 XNF2b    nf2   c2    vss   vss  sg13_lv_nmos w=1.6u  l=0.13u ng=8
-XPS2     s2    c2    vdd   vdd  sg13_lv_pmos w=1.6u  l=0.13u ng=4
-XNS2     s2    c2    vss   vss  sg13_lv_nmos w=0.3u  l=1.6u  ng=1
+XPS2a    s2    c2    vdd   vdd  sg13_lv_pmos w=1.6u  l=0.13u ng=4
+XPS2b    s2    sd2   vdd   vdd  sg13_lv_pmos w=0.3u  l=0.13u ng=1
+XNS2a    s2    sd2   ns2   vss  sg13_lv_nmos w=1.6u  l=0.13u ng=2
+XNS2b    ns2   c2    vss   vss  sg13_lv_nmos w=1.6u  l=0.13u ng=2
+XPD2a    sa2   c2    vdd   vdd  sg13_lv_pmos w=0.3u  l=0.26u ng=1
+XND2a    sa2   c2    vss   vss  sg13_lv_nmos w=0.15u l=0.26u ng=1
+XPD2b    sd2   sa2   vdd   vdd  sg13_lv_pmos w=0.6u  l=0.13u ng=1
+XND2b    sd2   sa2   vss   vss  sg13_lv_nmos w=0.3u  l=0.13u ng=1
 XPB2a    b2    f2    vdd   vdd  sg13_lv_pmos w=1.2u  l=0.13u ng=8
 XPB2b    b2    s2    vdd   vdd  sg13_lv_pmos w=1.2u  l=0.13u ng=8
 XNB2a    b2    f2    nb2   vss  sg13_lv_nmos w=1.6u  l=0.13u ng=8
@@ -74,8 +96,14 @@ XPF3a    f4    f3    vdd   vdd  sg13_lv_pmos w=1.2u  l=0.13u ng=8
 XPF3b    f4    c3    vdd   vdd  sg13_lv_pmos w=1.2u  l=0.13u ng=8
 XNF3a    f4    f3    nf3   vss  sg13_lv_nmos w=1.6u  l=0.13u ng=8
 XNF3b    nf3   c3    vss   vss  sg13_lv_nmos w=1.6u  l=0.13u ng=8
-XPS3     s3    c3    vdd   vdd  sg13_lv_pmos w=1.6u  l=0.13u ng=4
-XNS3     s3    c3    vss   vss  sg13_lv_nmos w=0.3u  l=1.6u  ng=1
+XPS3a    s3    c3    vdd   vdd  sg13_lv_pmos w=1.6u  l=0.13u ng=4
+XPS3b    s3    sd3   vdd   vdd  sg13_lv_pmos w=0.3u  l=0.13u ng=1
+XNS3a    s3    sd3   ns3   vss  sg13_lv_nmos w=1.6u  l=0.13u ng=2
+XNS3b    ns3   c3    vss   vss  sg13_lv_nmos w=1.6u  l=0.13u ng=2
+XPD3a    sa3   c3    vdd   vdd  sg13_lv_pmos w=0.3u  l=0.26u ng=1
+XND3a    sa3   c3    vss   vss  sg13_lv_nmos w=0.15u l=0.26u ng=1
+XPD3b    sd3   sa3   vdd   vdd  sg13_lv_pmos w=0.6u  l=0.13u ng=1
+XND3b    sd3   sa3   vss   vss  sg13_lv_nmos w=0.3u  l=0.13u ng=1
 XPB3a    b3    f3    vdd   vdd  sg13_lv_pmos w=1.2u  l=0.13u ng=8
 XPB3b    b3    s3    vdd   vdd  sg13_lv_pmos w=1.2u  l=0.13u ng=8
 XNB3a    b3    f3    nb3   vss  sg13_lv_nmos w=1.6u  l=0.13u ng=8
@@ -92,8 +120,14 @@ XPF4a    f5    f4    vdd   vdd  sg13_lv_pmos w=1.2u  l=0.13u ng=8
 XPF4b    f5    c4    vdd   vdd  sg13_lv_pmos w=1.2u  l=0.13u ng=8
 XNF4a    f5    f4    nf4   vss  sg13_lv_nmos w=1.6u  l=0.13u ng=8
 XNF4b    nf4   c4    vss   vss  sg13_lv_nmos w=1.6u  l=0.13u ng=8
-XPS4     s4    c4    vdd   vdd  sg13_lv_pmos w=1.6u  l=0.13u ng=4
-XNS4     s4    c4    vss   vss  sg13_lv_nmos w=0.3u  l=1.6u  ng=1
+XPS4a    s4    c4    vdd   vdd  sg13_lv_pmos w=1.6u  l=0.13u ng=4
+XPS4b    s4    sd4   vdd   vdd  sg13_lv_pmos w=0.3u  l=0.13u ng=1
+XNS4a    s4    sd4   ns4   vss  sg13_lv_nmos w=1.6u  l=0.13u ng=2
+XNS4b    ns4   c4    vss   vss  sg13_lv_nmos w=1.6u  l=0.13u ng=2
+XPD4a    sa4   c4    vdd   vdd  sg13_lv_pmos w=0.3u  l=0.26u ng=1
+XND4a    sa4   c4    vss   vss  sg13_lv_nmos w=0.15u l=0.26u ng=1
+XPD4b    sd4   sa4   vdd   vdd  sg13_lv_pmos w=0.6u  l=0.13u ng=1
+XND4b    sd4   sa4   vss   vss  sg13_lv_nmos w=0.3u  l=0.13u ng=1
 XPB4a    b4    f4    vdd   vdd  sg13_lv_pmos w=1.2u  l=0.13u ng=8
 XPB4b    b4    s4    vdd   vdd  sg13_lv_pmos w=1.2u  l=0.13u ng=8
 XNB4a    b4    f4    nb4   vss  sg13_lv_nmos w=1.6u  l=0.13u ng=8
@@ -110,8 +144,14 @@ XPF5a    f6    f5    vdd   vdd  sg13_lv_pmos w=1.2u  l=0.13u ng=8
 XPF5b    f6    c5    vdd   vdd  sg13_lv_pmos w=1.2u  l=0.13u ng=8
 XNF5a    f6    f5    nf5   vss  sg13_lv_nmos w=1.6u  l=0.13u ng=8
 XNF5b    nf5   c5    vss   vss  sg13_lv_nmos w=1.6u  l=0.13u ng=8
-XPS5     s5    c5    vdd   vdd  sg13_lv_pmos w=1.6u  l=0.13u ng=4
-XNS5     s5    c5    vss   vss  sg13_lv_nmos w=0.3u  l=1.6u  ng=1
+XPS5a    s5    c5    vdd   vdd  sg13_lv_pmos w=1.6u  l=0.13u ng=4
+XPS5b    s5    sd5   vdd   vdd  sg13_lv_pmos w=0.3u  l=0.13u ng=1
+XNS5a    s5    sd5   ns5   vss  sg13_lv_nmos w=1.6u  l=0.13u ng=2
+XNS5b    ns5   c5    vss   vss  sg13_lv_nmos w=1.6u  l=0.13u ng=2
+XPD5a    sa5   c5    vdd   vdd  sg13_lv_pmos w=0.3u  l=0.26u ng=1
+XND5a    sa5   c5    vss   vss  sg13_lv_nmos w=0.15u l=0.26u ng=1
+XPD5b    sd5   sa5   vdd   vdd  sg13_lv_pmos w=0.6u  l=0.13u ng=1
+XND5b    sd5   sa5   vss   vss  sg13_lv_nmos w=0.3u  l=0.13u ng=1
 XPB5a    b5    f5    vdd   vdd  sg13_lv_pmos w=1.2u  l=0.13u ng=8
 XPB5b    b5    s5    vdd   vdd  sg13_lv_pmos w=1.2u  l=0.13u ng=8
 XNB5a    b5    f5    nb5   vss  sg13_lv_nmos w=1.6u  l=0.13u ng=8
@@ -128,8 +168,14 @@ XPF6a    f7    f6    vdd   vdd  sg13_lv_pmos w=1.2u  l=0.13u ng=8
 XPF6b    f7    c6    vdd   vdd  sg13_lv_pmos w=1.2u  l=0.13u ng=8
 XNF6a    f7    f6    nf6   vss  sg13_lv_nmos w=1.6u  l=0.13u ng=8
 XNF6b    nf6   c6    vss   vss  sg13_lv_nmos w=1.6u  l=0.13u ng=8
-XPS6     s6    c6    vdd   vdd  sg13_lv_pmos w=1.6u  l=0.13u ng=4
-XNS6     s6    c6    vss   vss  sg13_lv_nmos w=0.3u  l=1.6u  ng=1
+XPS6a    s6    c6    vdd   vdd  sg13_lv_pmos w=1.6u  l=0.13u ng=4
+XPS6b    s6    sd6   vdd   vdd  sg13_lv_pmos w=0.3u  l=0.13u ng=1
+XNS6a    s6    sd6   ns6   vss  sg13_lv_nmos w=1.6u  l=0.13u ng=2
+XNS6b    ns6   c6    vss   vss  sg13_lv_nmos w=1.6u  l=0.13u ng=2
+XPD6a    sa6   c6    vdd   vdd  sg13_lv_pmos w=0.3u  l=0.26u ng=1
+XND6a    sa6   c6    vss   vss  sg13_lv_nmos w=0.15u l=0.26u ng=1
+XPD6b    sd6   sa6   vdd   vdd  sg13_lv_pmos w=0.6u  l=0.13u ng=1
+XND6b    sd6   sa6   vss   vss  sg13_lv_nmos w=0.3u  l=0.13u ng=1
 XPB6a    b6    f6    vdd   vdd  sg13_lv_pmos w=1.2u  l=0.13u ng=8
 XPB6b    b6    s6    vdd   vdd  sg13_lv_pmos w=1.2u  l=0.13u ng=8
 XNB6a    b6    f6    nb6   vss  sg13_lv_nmos w=1.6u  l=0.13u ng=8
@@ -146,8 +192,14 @@ XPF7a    f8    f7    vdd   vdd  sg13_lv_pmos w=1.2u  l=0.13u ng=8
 XPF7b    f8    c7    vdd   vdd  sg13_lv_pmos w=1.2u  l=0.13u ng=8
 XNF7a    f8    f7    nf7   vss  sg13_lv_nmos w=1.6u  l=0.13u ng=8
 XNF7b    nf7   c7    vss   vss  sg13_lv_nmos w=1.6u  l=0.13u ng=8
-XPS7     s7    c7    vdd   vdd  sg13_lv_pmos w=1.6u  l=0.13u ng=4
-XNS7     s7    c7    vss   vss  sg13_lv_nmos w=0.3u  l=1.6u  ng=1
+XPS7a    s7    c7    vdd   vdd  sg13_lv_pmos w=1.6u  l=0.13u ng=4
+XPS7b    s7    sd7   vdd   vdd  sg13_lv_pmos w=0.3u  l=0.13u ng=1
+XNS7a    s7    sd7   ns7   vss  sg13_lv_nmos w=1.6u  l=0.13u ng=2
+XNS7b    ns7   c7    vss   vss  sg13_lv_nmos w=1.6u  l=0.13u ng=2
+XPD7a    sa7   c7    vdd   vdd  sg13_lv_pmos w=0.3u  l=0.26u ng=1
+XND7a    sa7   c7    vss   vss  sg13_lv_nmos w=0.15u l=0.26u ng=1
+XPD7b    sd7   sa7   vdd   vdd  sg13_lv_pmos w=0.6u  l=0.13u ng=1
+XND7b    sd7   sa7   vss   vss  sg13_lv_nmos w=0.3u  l=0.13u ng=1
 XPB7a    b7    f7    vdd   vdd  sg13_lv_pmos w=1.2u  l=0.13u ng=8
 XPB7b    b7    s7    vdd   vdd  sg13_lv_pmos w=1.2u  l=0.13u ng=8
 XNB7a    b7    f7    nb7   vss  sg13_lv_nmos w=1.6u  l=0.13u ng=8
@@ -164,8 +216,14 @@ XPF8a    f9    f8    vdd   vdd  sg13_lv_pmos w=1.2u  l=0.13u ng=8
 XPF8b    f9    c8    vdd   vdd  sg13_lv_pmos w=1.2u  l=0.13u ng=8
 XNF8a    f9    f8    nf8   vss  sg13_lv_nmos w=1.6u  l=0.13u ng=8
 XNF8b    nf8   c8    vss   vss  sg13_lv_nmos w=1.6u  l=0.13u ng=8
-XPS8     s8    c8    vdd   vdd  sg13_lv_pmos w=1.6u  l=0.13u ng=4
-XNS8     s8    c8    vss   vss  sg13_lv_nmos w=0.3u  l=1.6u  ng=1
+XPS8a    s8    c8    vdd   vdd  sg13_lv_pmos w=1.6u  l=0.13u ng=4
+XPS8b    s8    sd8   vdd   vdd  sg13_lv_pmos w=0.3u  l=0.13u ng=1
+XNS8a    s8    sd8   ns8   vss  sg13_lv_nmos w=1.6u  l=0.13u ng=2
+XNS8b    ns8   c8    vss   vss  sg13_lv_nmos w=1.6u  l=0.13u ng=2
+XPD8a    sa8   c8    vdd   vdd  sg13_lv_pmos w=0.3u  l=0.26u ng=1
+XND8a    sa8   c8    vss   vss  sg13_lv_nmos w=0.15u l=0.26u ng=1
+XPD8b    sd8   sa8   vdd   vdd  sg13_lv_pmos w=0.6u  l=0.13u ng=1
+XND8b    sd8   sa8   vss   vss  sg13_lv_nmos w=0.3u  l=0.13u ng=1
 XPB8a    b8    f8    vdd   vdd  sg13_lv_pmos w=1.2u  l=0.13u ng=8
 XPB8b    b8    s8    vdd   vdd  sg13_lv_pmos w=1.2u  l=0.13u ng=8
 XNB8a    b8    f8    nb8   vss  sg13_lv_nmos w=1.6u  l=0.13u ng=8
@@ -182,8 +240,14 @@ XPF9a    f10   f9    vdd   vdd  sg13_lv_pmos w=1.2u  l=0.13u ng=8
 XPF9b    f10   c9    vdd   vdd  sg13_lv_pmos w=1.2u  l=0.13u ng=8
 XNF9a    f10   f9    nf9   vss  sg13_lv_nmos w=1.6u  l=0.13u ng=8
 XNF9b    nf9   c9    vss   vss  sg13_lv_nmos w=1.6u  l=0.13u ng=8
-XPS9     s9    c9    vdd   vdd  sg13_lv_pmos w=1.6u  l=0.13u ng=4
-XNS9     s9    c9    vss   vss  sg13_lv_nmos w=0.3u  l=1.6u  ng=1
+XPS9a    s9    c9    vdd   vdd  sg13_lv_pmos w=1.6u  l=0.13u ng=4
+XPS9b    s9    sd9   vdd   vdd  sg13_lv_pmos w=0.3u  l=0.13u ng=1
+XNS9a    s9    sd9   ns9   vss  sg13_lv_nmos w=1.6u  l=0.13u ng=2
+XNS9b    ns9   c9    vss   vss  sg13_lv_nmos w=1.6u  l=0.13u ng=2
+XPD9a    sa9   c9    vdd   vdd  sg13_lv_pmos w=0.3u  l=0.26u ng=1
+XND9a    sa9   c9    vss   vss  sg13_lv_nmos w=0.15u l=0.26u ng=1
+XPD9b    sd9   sa9   vdd   vdd  sg13_lv_pmos w=0.6u  l=0.13u ng=1
+XND9b    sd9   sa9   vss   vss  sg13_lv_nmos w=0.3u  l=0.13u ng=1
 XPB9a    b9    f9    vdd   vdd  sg13_lv_pmos w=1.2u  l=0.13u ng=8
 XPB9b    b9    s9    vdd   vdd  sg13_lv_pmos w=1.2u  l=0.13u ng=8
 XNB9a    b9    f9    nb9   vss  sg13_lv_nmos w=1.6u  l=0.13u ng=8
@@ -200,8 +264,14 @@ XPF10a   f11   f10   vdd   vdd  sg13_lv_pmos w=1.2u  l=0.13u ng=8
 XPF10b   f11   c10   vdd   vdd  sg13_lv_pmos w=1.2u  l=0.13u ng=8
 XNF10a   f11   f10   nf10  vss  sg13_lv_nmos w=1.6u  l=0.13u ng=8
 XNF10b   nf10  c10   vss   vss  sg13_lv_nmos w=1.6u  l=0.13u ng=8
-XPS10    s10   c10   vdd   vdd  sg13_lv_pmos w=1.6u  l=0.13u ng=4
-XNS10    s10   c10   vss   vss  sg13_lv_nmos w=0.3u  l=1.6u  ng=1
+XPS10a   s10   c10   vdd   vdd  sg13_lv_pmos w=1.6u  l=0.13u ng=4
+XPS10b   s10   sd10  vdd   vdd  sg13_lv_pmos w=0.3u  l=0.13u ng=1
+XNS10a   s10   sd10  ns10  vss  sg13_lv_nmos w=1.6u  l=0.13u ng=2
+XNS10b   ns10  c10   vss   vss  sg13_lv_nmos w=1.6u  l=0.13u ng=2
+XPD10a   sa10  c10   vdd   vdd  sg13_lv_pmos w=0.3u  l=0.26u ng=1
+XND10a   sa10  c10   vss   vss  sg13_lv_nmos w=0.15u l=0.26u ng=1
+XPD10b   sd10  sa10  vdd   vdd  sg13_lv_pmos w=0.6u  l=0.13u ng=1
+XND10b   sd10  sa10  vss   vss  sg13_lv_nmos w=0.3u  l=0.13u ng=1
 XPB10a   b10   f10   vdd   vdd  sg13_lv_pmos w=1.2u  l=0.13u ng=8
 XPB10b   b10   s10   vdd   vdd  sg13_lv_pmos w=1.2u  l=0.13u ng=8
 XNB10a   b10   f10   nb10  vss  sg13_lv_nmos w=1.6u  l=0.13u ng=8
@@ -218,8 +288,14 @@ XPF11a   f12   f11   vdd   vdd  sg13_lv_pmos w=1.2u  l=0.13u ng=8
 XPF11b   f12   c11   vdd   vdd  sg13_lv_pmos w=1.2u  l=0.13u ng=8
 XNF11a   f12   f11   nf11  vss  sg13_lv_nmos w=1.6u  l=0.13u ng=8
 XNF11b   nf11  c11   vss   vss  sg13_lv_nmos w=1.6u  l=0.13u ng=8
-XPS11    s11   c11   vdd   vdd  sg13_lv_pmos w=1.6u  l=0.13u ng=4
-XNS11    s11   c11   vss   vss  sg13_lv_nmos w=0.3u  l=1.6u  ng=1
+XPS11a   s11   c11   vdd   vdd  sg13_lv_pmos w=1.6u  l=0.13u ng=4
+XPS11b   s11   sd11  vdd   vdd  sg13_lv_pmos w=0.3u  l=0.13u ng=1
+XNS11a   s11   sd11  ns11  vss  sg13_lv_nmos w=1.6u  l=0.13u ng=2
+XNS11b   ns11  c11   vss   vss  sg13_lv_nmos w=1.6u  l=0.13u ng=2
+XPD11a   sa11  c11   vdd   vdd  sg13_lv_pmos w=0.3u  l=0.26u ng=1
+XND11a   sa11  c11   vss   vss  sg13_lv_nmos w=0.15u l=0.26u ng=1
+XPD11b   sd11  sa11  vdd   vdd  sg13_lv_pmos w=0.6u  l=0.13u ng=1
+XND11b   sd11  sa11  vss   vss  sg13_lv_nmos w=0.3u  l=0.13u ng=1
 XPB11a   b11   f11   vdd   vdd  sg13_lv_pmos w=1.2u  l=0.13u ng=8
 XPB11b   b11   s11   vdd   vdd  sg13_lv_pmos w=1.2u  l=0.13u ng=8
 XNB11a   b11   f11   nb11  vss  sg13_lv_nmos w=1.6u  l=0.13u ng=8
@@ -236,8 +312,14 @@ XPF12a   f13   f12   vdd   vdd  sg13_lv_pmos w=1.2u  l=0.13u ng=8
 XPF12b   f13   c12   vdd   vdd  sg13_lv_pmos w=1.2u  l=0.13u ng=8
 XNF12a   f13   f12   nf12  vss  sg13_lv_nmos w=1.6u  l=0.13u ng=8
 XNF12b   nf12  c12   vss   vss  sg13_lv_nmos w=1.6u  l=0.13u ng=8
-XPS12    s12   c12   vdd   vdd  sg13_lv_pmos w=1.6u  l=0.13u ng=4
-XNS12    s12   c12   vss   vss  sg13_lv_nmos w=0.3u  l=1.6u  ng=1
+XPS12a   s12   c12   vdd   vdd  sg13_lv_pmos w=1.6u  l=0.13u ng=4
+XPS12b   s12   sd12  vdd   vdd  sg13_lv_pmos w=0.3u  l=0.13u ng=1
+XNS12a   s12   sd12  ns12  vss  sg13_lv_nmos w=1.6u  l=0.13u ng=2
+XNS12b   ns12  c12   vss   vss  sg13_lv_nmos w=1.6u  l=0.13u ng=2
+XPD12a   sa12  c12   vdd   vdd  sg13_lv_pmos w=0.3u  l=0.26u ng=1
+XND12a   sa12  c12   vss   vss  sg13_lv_nmos w=0.15u l=0.26u ng=1
+XPD12b   sd12  sa12  vdd   vdd  sg13_lv_pmos w=0.6u  l=0.13u ng=1
+XND12b   sd12  sa12  vss   vss  sg13_lv_nmos w=0.3u  l=0.13u ng=1
 XPB12a   b12   f12   vdd   vdd  sg13_lv_pmos w=1.2u  l=0.13u ng=8
 XPB12b   b12   s12   vdd   vdd  sg13_lv_pmos w=1.2u  l=0.13u ng=8
 XNB12a   b12   f12   nb12  vss  sg13_lv_nmos w=1.6u  l=0.13u ng=8
@@ -254,8 +336,14 @@ XPF13a   f14   f13   vdd   vdd  sg13_lv_pmos w=1.2u  l=0.13u ng=8
 XPF13b   f14   c13   vdd   vdd  sg13_lv_pmos w=1.2u  l=0.13u ng=8
 XNF13a   f14   f13   nf13  vss  sg13_lv_nmos w=1.6u  l=0.13u ng=8
 XNF13b   nf13  c13   vss   vss  sg13_lv_nmos w=1.6u  l=0.13u ng=8
-XPS13    s13   c13   vdd   vdd  sg13_lv_pmos w=1.6u  l=0.13u ng=4
-XNS13    s13   c13   vss   vss  sg13_lv_nmos w=0.3u  l=1.6u  ng=1
+XPS13a   s13   c13   vdd   vdd  sg13_lv_pmos w=1.6u  l=0.13u ng=4
+XPS13b   s13   sd13  vdd   vdd  sg13_lv_pmos w=0.3u  l=0.13u ng=1
+XNS13a   s13   sd13  ns13  vss  sg13_lv_nmos w=1.6u  l=0.13u ng=2
+XNS13b   ns13  c13   vss   vss  sg13_lv_nmos w=1.6u  l=0.13u ng=2
+XPD13a   sa13  c13   vdd   vdd  sg13_lv_pmos w=0.3u  l=0.26u ng=1
+XND13a   sa13  c13   vss   vss  sg13_lv_nmos w=0.15u l=0.26u ng=1
+XPD13b   sd13  sa13  vdd   vdd  sg13_lv_pmos w=0.6u  l=0.13u ng=1
+XND13b   sd13  sa13  vss   vss  sg13_lv_nmos w=0.3u  l=0.13u ng=1
 XPB13a   b13   f13   vdd   vdd  sg13_lv_pmos w=1.2u  l=0.13u ng=8
 XPB13b   b13   s13   vdd   vdd  sg13_lv_pmos w=1.2u  l=0.13u ng=8
 XNB13a   b13   f13   nb13  vss  sg13_lv_nmos w=1.6u  l=0.13u ng=8
@@ -272,8 +360,14 @@ XPF14a   f15   f14   vdd   vdd  sg13_lv_pmos w=1.2u  l=0.13u ng=8
 XPF14b   f15   c14   vdd   vdd  sg13_lv_pmos w=1.2u  l=0.13u ng=8
 XNF14a   f15   f14   nf14  vss  sg13_lv_nmos w=1.6u  l=0.13u ng=8
 XNF14b   nf14  c14   vss   vss  sg13_lv_nmos w=1.6u  l=0.13u ng=8
-XPS14    s14   c14   vdd   vdd  sg13_lv_pmos w=1.6u  l=0.13u ng=4
-XNS14    s14   c14   vss   vss  sg13_lv_nmos w=0.3u  l=1.6u  ng=1
+XPS14a   s14   c14   vdd   vdd  sg13_lv_pmos w=1.6u  l=0.13u ng=4
+XPS14b   s14   sd14  vdd   vdd  sg13_lv_pmos w=0.3u  l=0.13u ng=1
+XNS14a   s14   sd14  ns14  vss  sg13_lv_nmos w=1.6u  l=0.13u ng=2
+XNS14b   ns14  c14   vss   vss  sg13_lv_nmos w=1.6u  l=0.13u ng=2
+XPD14a   sa14  c14   vdd   vdd  sg13_lv_pmos w=0.3u  l=0.26u ng=1
+XND14a   sa14  c14   vss   vss  sg13_lv_nmos w=0.15u l=0.26u ng=1
+XPD14b   sd14  sa14  vdd   vdd  sg13_lv_pmos w=0.6u  l=0.13u ng=1
+XND14b   sd14  sa14  vss   vss  sg13_lv_nmos w=0.3u  l=0.13u ng=1
 XPB14a   b14   f14   vdd   vdd  sg13_lv_pmos w=1.2u  l=0.13u ng=8
 XPB14b   b14   s14   vdd   vdd  sg13_lv_pmos w=1.2u  l=0.13u ng=8
 XNB14a   b14   f14   nb14  vss  sg13_lv_nmos w=1.6u  l=0.13u ng=8

@@ -10,7 +10,7 @@ from types import SimpleNamespace
 import numpy as np
 import pytest
 
-from ametap import fit, loopcheck, model, spice
+from ametap import fit, loopcheck, model, spice, unitbench
 from ametap.model import NF, Loop, Params, Table
 from ametap.wave import crossings
 
@@ -422,10 +422,10 @@ def window_deck(code, period_ps, line_ps):
         "Xrsrc src pad 0 rppd w=4u l=0.5u b=0",
         "Xpad pad 0 cap_cmim w=10u l=10u",
         "Xrx pad o1 o2 o3 o4 ob vdd 0 ametap_rx",
-        f"Xu1 o1 m1 {bits} vdd 0 ametap_unit", "Cw1 m1 0 4f",
-        f"Xu2 m1 m2 {bits} vdd 0 ametap_unit", "Cw2 m2 0 4f",
-        f"Xu3 m2 m3 {bits} vdd 0 ametap_unit", "Cw3 m3 0 4f",
-        f"Xu4 m3 m4 {bits} vdd 0 ametap_unit", "Cw4 m4 0 4f",
+        f"Xu1 o1 m1 ck1 {bits} vdd 0 ametap_unit", "Cw1 m1 0 4f", *unitbench.ckc_load("ck1", "1"),
+        f"Xu2 m1 m2 ck2 {bits} vdd 0 ametap_unit", "Cw2 m2 0 4f", *unitbench.ckc_load("ck2", "2"),
+        f"Xu3 m2 m3 ck3 {bits} vdd 0 ametap_unit", "Cw3 m3 0 4f", *unitbench.ckc_load("ck3", "3"),
+        f"Xu4 m3 m4 ck4 {bits} vdd 0 ametap_unit", "Cw4 m4 0 4f", *unitbench.ckc_load("ck4", "4"),
         "Xpd o3 m4 up vdd 0 ametap_pd",
         "Xff q qn 0 up vdd vdd 0 sg13g2_dfrbp_1",
         "Xdiv ob clk_div vdd 0 ametap_div8",

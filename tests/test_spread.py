@@ -218,7 +218,7 @@ def test_cut_unit_keeps_every_element_up_to_the_cut():
     text = sp.cut_unit_text(7)
     body = text.split(".subckt ametap_coarse_cut")[1].split(".ends")[0]
     devices = [l for l in body.splitlines()[1:] if l.strip()]
-    assert len(devices) == 16 * 8
+    assert len(devices) == 22 * 8            # 20 transistors and 2 wire capacitors an element
     assert not any(" r8 " in f" {l} " or " f9 " in f" {l} " for l in devices)
     assert ".subckt ametap_unit_cut in out " + " ".join(f"c{j}" for j in range(8)) in text
 

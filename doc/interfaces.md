@@ -36,11 +36,11 @@ in one coarse step, measured by the logic.
 | receiver | `ametap_rx in o1 o2 o3 o4 ob vdd vss` |
 | coarse line | `ametap_coarse in out c0..c15 vdd vss` |
 | fine interpolator | `ametap_fine in out t0..t15 vdd vss` |
-| delay unit | `ametap_unit in out c0..c15 t0..t15 vdd vss` |
+| delay unit | `ametap_unit in out ckc c0..c15 t0..t15 vdd vss` |
 | phase detector | `ametap_pd ck d up vdd vss` |
 | divider | `ametap_div8 ckb q vdd vss` |
 | output buffer | `ametap_obuf in out tap vdd vss` |
-| code retimer | `ametap_retime ck ld rst_n c0..c15 t0..t15 cq0..cq15 tq0..tq15 vdd vss` |
+| code retimer | `ametap_retime ckc ckf ld rst_n c0..c15 t0..t15 cq0..cq15 tq0..tq15 vdd vss` |
 | analog top | `ametap_analog vdd vss clk_in clk90 clk0 clk_div up c_m1_0..15 t_m1_0..15 c_m2_… t_m2_… c_m3_… t_m3_… c_m4_… t_m4_… c_s0..15 t_s0..15 ld rst_n` |
 
 Each master unit takes its own code word (`c_mK_*`, `t_mK_*` for unit K), so that the logic can
@@ -60,11 +60,18 @@ step one unit alone when it measures K.
   one shared pre-driver that copies the fine stage at t = 8, so that their edge is a unit's output
   edge at mid code.
 - `tap` is the OBUF's first-stage output. It falls when the buffer's input rises. In the clk90
-  copy it clocks the retimer; in the clk0 copy it drives an identical copy of the retimer's clock
-  input, so both buffers see the same load.
-- The retimer captures on the falling edge of `ck` (the slave's rising output edge) and must have
-  its new word settled at the slave's code pins at most 220 ps after the slave's output edge at ss,
-  the buffer stage included.
+  copy it is the retimer's fine clock `ckf`; in the clk0 copy it drives an identical copy of the
+  retimer's fine clock input, so both buffers see the same load.
+- `ckc` is a unit's coarse-line output (the fine stage's input) through a small clock inverter
+  inside the unit: it falls when the coarse line's output rises. The slave's clocks the
+  retimer's coarse word; each master unit's drives a copy of the retimer's coarse clock input
+  (held as between loads), so all five units carry the same load.
+- The retimer captures the coarse word on the falling edge of `ckc` and the fine word on the
+  falling edge of `ckf` (the slave's rising output edge), both after one load toggle
+  synchronised on `ckf`, so both halves of a word load at the same slave edge. The coarse
+  selects must have settled before the falling edge reaches each element whose select changed,
+  and the fine word before the falling edge reaches the fine stage (benches/retime.py, 400 and
+  600 MHz).
 - `up` = 1 when the line's edge (PD.d, from U4) came before the reference edge (PD.ck): the line
   is early and delay must rise.
 - The reference source reaches `clk_in` through rppd 50 Ω and a 150 fF cap_cmim pad, with 60 ps

@@ -1,33 +1,39 @@
-# coarse: select timing out of its window after each resize
+# coarse: the long-channel select settled sixteen NAND delays after its pin
 
-**Runs.** benches/glitch.py, schematic. The select inverter of each element sets the
-make-before-break order: s_j must fall at least four forward-NAND delays after c_j rises and
-rise within one after c_j falls.
+**Runs.** benches/glitch.py, schematic, one unit at t = 0 between a receiver driver and one
+unit-input load, the coarse code walked 0 to 15 and back with the input held high, then low.
+Elements 0 and 6 are timed with the input high and elements 1 and 7 with it low, in
+forward-NAND delays of the same run (c_e to f(e+1) at 50 %). The select must fall late (make
+before break), settle within about four NAND delays of its pin, switch as sharply as a NAND's
+own output, and rise within one NAND delay.
 
-| select (pmos / nmos) | NANDs | corner | falls | rises | result |
-|---|---|---|---|---|---|
-| 0.6u / 0.15u x 1u | 2 fingers, small turn-back | tt | 3.62 | 0.75 | fall short |
-| 0.6u / 0.15u x 1.6u | 2 fingers, small turn-back | tt, ss, ff | 5.93, 7.53, 4.95 | 0.84, 0.81, 0.86 | kept then |
-| 0.6u / 0.3u x 1.6u | 8 fingers, turn-back as the forward NAND | tt | 4.89 | 1.53 | rise late |
-| 1.2u x 2 / 0.3u x 1.6u | as above | tt | 5.11 | 1.00 | rise on the limit |
-| 1.6u x 4 / 0.3u x 1.6u (kept) | as above | tt, ss, ff | 5.29, 6.72, 4.39 | 0.86, 0.76, 0.88 | met |
-| kept | as above | ss -40 C, ff 125 C | 4.12, 7.38 | 0.81, 0.85 | met |
+| select of each element | corner | falls | settles (10 %) | edge / NAND's edge | rises | glitches |
+|---|---|---|---|---|---|---|
+| long-channel inverter, nmos 0.3u x 1.6u (dc41f53) | ss | 6.72 | 15.87 | 11.41 | 0.77 | 0 |
+| NAND(c_j, c_j through four minimum inverters) | ss | 3.87 | - | - | 0.79 | 0 |
+| the same | ff | 3.17 | - | - | 0.89 | 0 |
+| NAND(c_j, c_j through a 0.26u-long and a 2:1 inverter) (kept) | ss | 3.00 | 3.77 | 0.89 | 0.80 | 0 |
+| the same (kept) | ff | 2.41 | 3.45 | 0.93 | 0.91 | 0 |
 
-Figures are the worse of elements 0 and 6, in forward-NAND delays of the same run.
+Figures are the worst of the four elements (least for the fall). The four-inverter rows are
+from the bench before it timed the settling and the edge (elements 0 and 6 only). The kept
+select's glitch peak on the coarse output is 37.5 mV at ss and 41.3 mV at ff (38 mV with the
+long-channel select), against the 600 mV threshold.
 
-**Cause.** Each resize moved one side of the race. Turn-back NANDs of the forward NAND's size
-double the select's load, and forward NANDs in eight fingers are faster, so a select sized for
-the old line rose 1.5 NAND delays late.
+**Cause.** The long-channel nmos made the select fall late by being weak, so its fall was a
+slow ramp: 50 % at 6.7 NAND delays but 10 % only at 15.9, about 800 ps at ss. A coarse step
+captured on the slave's edge was still switching its element when the falling edge arrived,
+which moved clk90's falling edge by up to 109 ps (design review E2).
 
-**Fix.** Select nmos 0.3u x 1.6u (slow fall, now on twice the load) and pmos 1.6u in four
-fingers (fast rise). The fall margin is smallest when cold (ss -40 C: 4.12), where the long
-nmos gains most against the short forward NAND.
+**Fix.** s_j = NAND(c_j, sd_j), with sd_j the code through two inverters: the first 0.26u long
+at minimum width (its delay, with the least load on the code pin), the second 2:1 to drive the
+select's upper nmos. When c_j falls the select's pmos on c_j raises s_j at once; when c_j
+rises, the nmos stack waits for sd_j and then pulls s_j down in about one NAND delay. Two
+inverters in place of four keep 90 transistors a unit off every run (the four-inverter form
+fell 3.2 to 3.9 NAND delays after the pin, the kept one 2.4 to 3.0, both without a glitch).
+The make-before-break needs the fall at least two NAND delays late: the new path, forward
+NAND, turn-back NAND and return NAND of the next element, settles in three, and the old path
+breaks one NAND delay after the select falls.
 
-**Hazard for the unit bench.** The slow fall decides when the next edge may follow a coarse
-step: at ff 125 C the select reached 10 % of vdd 0.55 ns after c_j rose, more than at ff
--40 C. The bench waits 0.55 + 0.0015 (T + 40) ns (x 1.1 at ss) and checks the select at the
-edge's arrival (doc/notes/unit-bench-code-jumps.md).
-
-**Open.** With the select skew reversed the glitch bench counted no transitions in an earlier
-round (the race was near balance), so a fault case driving s_j straight from the code at ff is
-still the test the bench needs.
+**Hazard.** At ff the fall comes 2.41 NAND delays after the pin, the least margin; a cold ss
+run (-40 C) was not made with this select.
