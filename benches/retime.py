@@ -45,6 +45,12 @@ changes the word without a toggle, then toggles. For each load:
                     edge against the median delay at the old and at the new word,
                     min(|d - D_old|, |d - D_new|), in fine LSBs (R7: <= 1)
 
+clk90's edges are counted and judged from the source edge after the first load's capture on,
+as in the code-step sweep: the first load takes the slave from reset, (0, 0), to the lock code
+outright, a jump of several coarse codes that the make-before-break select does not cover (it
+covers one element) and that the logic makes only while lock is low. Its period's edges are
+printed apart (first_load_edges: rising and falling edges in that period, 1 and 1 when whole).
+
 Figures per rate (retime_<MHz>.name): settle_ps (last pin after the slave's output edge, worst
 load), coarse_margin_ps, fine_margin_ps, split_loads, displacement_lsb, extra_edges,
 missing_edges, runts, load_ok, reset_ok, load_cycles (slave edges from the toggle to the fine
@@ -426,7 +432,8 @@ def judge(t, v, vdd, events, stop, per=PER_NS, lsb=None) -> tuple[dict, list[str
 
     # clk90: edge counts, runts and each edge against the old and the new word's delay
     ev = sw.clock_events(t, v["v(clk90)"], vdd)
-    refs = src[src > events[0][0]]
+    first = src[src < caps[0][0]][-1]                 # the source edge of the first capture
+    refs = src[src > first + 1e-6]
     d_nom = float(np.median(sw.edge_delays(ev["rises"], refs, per, per / 4)[:2]))
     use = refs[refs + d_nom + per < stop]
     counts = sw.window_counts(ev["rises"], ev["falls"], use + d_nom - per / 4, per)
@@ -444,7 +451,10 @@ def judge(t, v, vdd, events, stop, per=PER_NS, lsb=None) -> tuple[dict, list[str
                 fails.append(f"clk90 {edge} edges around the load at {caps[j][1]:.2f} ns: {e}")
                 continue
             worst[edge] = max(worst[edge], x * 1e3)
-    runts = ev["runts"][ev["runts"] > events[0][0]]
+    runts = ev["runts"][ev["runts"] > refs[0] + d_nom - per / 4]
+    w0 = (first + d_nom - per / 4, refs[0] + d_nom - per / 4)
+    first_edges = (int(np.sum((ev["rises"] >= w0[0]) & (ev["rises"] < w0[1]))),
+                   int(np.sum((ev["falls"] >= w0[0]) & (ev["falls"] < w0[1]))))
     disp = max(worst.values()) / lsb if lsb else float("nan")
     if counts["extra"] or counts["missing"] or len(runts):
         fails.append(f"clk90: {counts['extra']} extra, {counts['missing']} missing edges, {len(runts)} runts")
@@ -469,6 +479,7 @@ def judge(t, v, vdd, events, stop, per=PER_NS, lsb=None) -> tuple[dict, list[str
            "extra_edges": counts["extra"], "missing_edges": counts["missing"], "runts": len(runts),
            "load_ok": load_ok, "reset_ok": reset_ok, "load_cycles": max(cycles) if cycles else -1,
            "power_idle_uw": e_idle / per * 1e6, "power_uw": (e_idle / per + e_load / (8 * per)) * 1e6,
+           "first_load_edges": first_edges,
            "_settles": settles, "_c_margins": c_margins, "_f_margins": f_margins}
     return fig, fails
 
@@ -488,7 +499,9 @@ def run_rate(corner, vdd, table, mhz, folder) -> tuple[dict, list[str], list[str
     t, v = read_wrdata(folder / "main.txt")
     fig, fails = judge(t * 1e9, v, vdd, events, stop, per, lsb)
     notes = [f"# {mhz} MHz: lock code {lock}, K = {k}, fine LSB {lsb:.2f} ps; loads {loads}; "
-             f"word {quiet} without a toggle"]
+             f"word {quiet} without a toggle",
+             f"# {mhz} MHz first load from reset: {fig['first_load_edges'][0]} rising and "
+             f"{fig['first_load_edges'][1]} falling clk90 edges in its period (not judged)"]
     for x, j, code in fig["_settles"]:
         cm = [(m, e) for m, i, e in fig["_c_margins"] if i == j]
         fm = [m for m, i in fig["_f_margins"] if i == j]
