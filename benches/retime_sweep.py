@@ -236,8 +236,8 @@ def sweep_deck(corner, vdd, pair, phases, per):
              spice.header(corner), spice.netlist(), ".option method=trap chgtol=1e-15",
              "Vdd vdd 0 {vdd}",
              SOURCE.format(vdd="{vdd}", t0=T_CLK, hi=f"{per * 500 - 60:.1f}", per=f"{per * 1000:.1f}")]
-    lines += rb.path_lines()
-    lines.append("Xrt tap90 ld rst_n " + " ".join(rb.C_IN + rb.T_IN + rb.PINS) + " vdd 0 ametap_retime")
+    lines += rb.path_lines(ckc_copy=False)
+    lines.append("Xrt cks tap90 ld rst_n " + " ".join(rb.C_IN + rb.T_IN + rb.PINS) + " vdd 0 ametap_retime")
     lines.append(f"Vrst rst_s 0 {rb.pwl([(0.0, 0), (T_RST[1], 1)], vdd)}")
     lines.append(f"Rrst rst_s rst_n {rb.LOGIC_R}")
     lines.append(f"Vld ld_s 0 {rb.pwl(ld, vdd)}")
