@@ -465,7 +465,10 @@ committed corner tables, by reading and arithmetic alone. The table below gives 
      - high
      - tables at two supply levels; the drop computed by the model bench from the blocks' currents at each corner and rate; the reference run starts with the filtered supply loaded
      - bench loop at tt, ss and ff settling at the model's pair
-     - open, to be built with the supply filter and the shorter receiver and buffer
+     - built with the supply filter: the model holds each corner's table at the pin and 35 mV below it and blends them at the
+       drop it computes from the filter and the top's current at the rate (ametap/fit.py); the reference run starts with vdda
+       loaded. By hand on abb56cb the loop locked at the model's pair at tt, ss and ff with the drop within 0.1 mV; the CI
+       run's loop bench quotes tt on the split-capture unit
    * - F4
      - a slave that steps one code a cycle falls behind the master from reset. At ff 400 MHz lock rises at cycle 54 at (10, 9) with the slave near (4, 8) and clk90 270 ps early
      - high

@@ -3,6 +3,7 @@
 # =============================================================================
 import os
 import re
+import shutil
 import subprocess
 import sys
 from pathlib import Path
@@ -42,17 +43,12 @@ def test_every_edge_whole_and_the_sampling_edge_in_place(sweep):
 
 
 def test_falling_edge_in_place_and_duty(sweep):
-    """A listed miss while it fails (signoff/pending, retime_sweep): the coarse word is captured
-    on the buffer's tap, about 300 ps after the slave's edge at ss, and the falling edge that
-    follows a step at a high element moves."""
+    """The falling edge too: a lane that samples on both clk90 edges sees a step nowhere."""
     fig, lsb = sweep
-    bad = []
-    if fig["displacement_fall_ps"] > lsb:
-        bad.append(f"the falling edge moves {fig['displacement_fall_ps']:.1f} ps against one fine LSB, {lsb:.2f} ps")
-    if not (47.0 <= fig["duty_min_pct"] and fig["duty_max_pct"] <= 53.0):
-        bad.append(f"duty {fig['duty_min_pct']:.2f} to {fig['duty_max_pct']:.2f} % across a step")
-    if bad:
-        pytest.xfail("listed miss: " + "; ".join(bad))
+    assert fig["displacement_fall_ps"] <= lsb, \
+        f"the falling edge moves {fig['displacement_fall_ps']:.1f} ps against one fine LSB, {lsb:.2f} ps"
+    assert 47.0 <= fig["duty_min_pct"] and fig["duty_max_pct"] <= 53.0, \
+        f"duty {fig['duty_min_pct']:.2f} to {fig['duty_max_pct']:.2f} % across a step"
 
 
 def make_arguments(target: str) -> list[str]:
@@ -79,3 +75,29 @@ def test_make_target_arguments_run_through_the_bench():
             assert el, f"no step planned at {corner} {mhz} MHz"
         parities = {int(e) % 2 for c, m, e in cases if c == corner}
         assert parities == {0, 1}, f"{corner}: the steps move elements of one parity only"
+
+
+# ---- fault: the coarse word captured on the buffer's tap ---------------------
+FAULT = ROOT / "tests" / "faults" / "retime_coarse_on_tap.patch"
+
+
+def test_short_sweep_catches_the_coarse_word_on_the_tap(tmp_path):
+    """The patch in a copy of the project; the short sweep there must see the falling edge move
+    past one fine LSB or a cycle's duty leave its row, and say so by its exit."""
+    copy = tmp_path / "ametap"
+    shutil.copytree(ROOT, copy, ignore=shutil.ignore_patterns(".git", "build", "__pycache__", ".pytest_cache"))
+    p = subprocess.run(["patch", "-p1", "-i", str(FAULT)], cwd=copy, capture_output=True, text=True, timeout=60)
+    assert p.returncode == 0, p.stdout + p.stderr
+    env = dict(os.environ, SIGNOFF_DIR=str(tmp_path / "runs"), SIGNOFF_CORNER="ss")
+    p = subprocess.run([sys.executable, str(copy / "benches" / "retime_sweep.py"), "--short"],
+                       cwd=copy, env=env, capture_output=True, text=True, timeout=3600)
+    print(p.stdout)
+    assert "retime sweep failed" not in p.stderr, p.stderr[-2000:]
+    fig = {m.group(1): float(m.group(2)) for m in
+           re.finditer(r"^retime_sweep\.(\w+) = ([-+0-9.eE]+)$", p.stdout, re.M)}
+    lsb = re.search(r"^# fine LSB ([0-9.]+) ps", p.stdout, re.M)
+    assert lsb and "displacement_fall_ps" in fig and "duty_min_pct" in fig, p.stdout[-2000:]
+    moved = fig["displacement_fall_ps"] > float(lsb.group(1))
+    duty = not (47.0 <= fig["duty_min_pct"] and fig["duty_max_pct"] <= 53.0)
+    assert p.returncode == 1 and (moved or duty), \
+        f"the short sweep passed the coarse word on the tap (exit {p.returncode}):\n{p.stdout[-2000:]}"
