@@ -51,25 +51,28 @@ The table below describes the routed block of the run named in 9.4.
 
 | figure | value |
 |---|---|
-| die | 471 x 471 um (0.222 mm2), core 0.188 mm2 |
-| utilisation | 30 % at the floorplan, 32.5 % routed |
-| routed cells | 4,452: 388 flip-flops, 3,156 gates, 167 inverters, 604 repair buffers, 103 clock buffers and 34 clock inverters; 11,599 fill cells beside them |
-| clock tree | skew 0.29 ns (setup) and 0.34 ns (hold) in the flow's final report |
+| die | 532 x 532 um (0.283 mm2), core 0.246 mm2 |
+| utilisation | 31.9 % routed |
+| cells | 5,873 after synthesis, 442 of them flip-flops (0.074 mm2); 5,939 standard cells routed, fill cells apart |
+| clock tree | setup skew 0.31 ns in the flow's final report |
+
+The slave's own code register (doc/notes/slave-own-code.md) added 54 flip-flops and about 1,400
+cells to the block of 40522e1 (388 flip-flops, 4,452 routed cells, 0.222 mm2).
 
 ## 9.4 Figures
 
-The bench's last full run, `python3 benches/flow.py` on the working tree over commit 40522e1 with
-the slave word taken from the registered master code (2026-12-23, build/runs/flow, 15.8 CPU
-minutes, one thread), gave the figures below. The slow and fast corners are the kit's Liberty
-views at 1.08 V 125 C and 1.32 V -40 C, wider than the specification's 1.14 to 1.26 V; the kit
-has no view at 1.14 V.
+The bench's last full run, `python3 benches/flow.py` on commit ad225c6 (the slave's own code
+register with its target registered, 2026-12-24, a run folder of its own, 24.5 CPU minutes, one
+thread), gave the figures below. The slow and fast corners are the kit's Liberty views at 1.08 V
+125 C and 1.32 V -40 C, wider than the specification's 1.14 to 1.26 V; the kit has no view at
+1.14 V.
 
 | figure | slow | fast | typical | row |
 |---|---|---|---|---|
-| setup_slack_ns: worst setup, recovery or max-delay slack | +0.7051 | +1.6767 | +1.3167 | >= 0 at slow and fast: met |
-| hold_slack_ns: worst hold or removal slack | +0.2005 | +0.0531 | +0.1076 | >= 0 at slow and fast: met |
+| setup_slack_ns: worst setup, recovery or max-delay slack | +0.5645 | +1.6097 | +1.2235 | >= 0 at slow and fast: met |
+| hold_slack_ns: worst hold or removal slack | +0.1806 | +0.0474 | +0.0972 | >= 0 at slow and fast: met |
 | route_violations | 0 | | | 0: met |
-| logic_power_mw at 75 MHz | | | 4.33 | reported, no limit |
+| logic_power_mw at 75 MHz | | | 5.39 | reported, no limit |
 
 route_violations is the sum of the detailed router's DRC errors, the antenna-violating nets of
 its last check, the final report's max-slew, max-capacitance and max-fanout violations, and the
@@ -80,17 +83,20 @@ whole die, which the die's own fill meets around the block, so the bench prints 
 not count them.
 
 The slave word and `ld` were first computed from the master's next code in the same cycle, and
-setup missed by 1.28 ns at the slow corner there; they now follow the registered master code, one
-divided cycle later (doc/notes/flow-setup-slave-word.md). The worst hold path is a register
-synchroniser stage at the fast corner.
+setup missed by 1.28 ns at the slow corner there; they follow the registered master code, one
+divided cycle later (doc/notes/flow-setup-slave-word.md). The slave's own rule then took its
+target from that code's carry in the same cycle and missed setup by 1.09 ns at the flow's repair;
+the target is now registered, so the slave runs two divided cycles behind the master
+(doc/notes/slave-own-code.md). The worst hold path is at the fast corner.
 
 The power takes `up` at 0.5 transitions a cycle, as in a dither, and every other input held; the
-activity spreads from those inputs and from the clock. Of the 4.33 mW, the clock tree takes 1.56,
-the flip-flops 1.68 and the gates 1.10.
+activity spreads from those inputs and from the clock. The run of 40522e1 split its 4.33 mW into
+1.56 for the clock tree, 1.68 for the flip-flops and 1.10 for the gates; this run's 5.39 mW was
+not split.
 
 ## 9.5 Not run
 
 The flow's `make lvs` fails as installed and was not run; the platform's configuration leaves its
 KLayout LVS deck unset. No LVS of the block exists. The flow's metal density fill (USE_FILL) was
-not used, since the block is not a die. The run takes about 16 CPU minutes, most of it in
+not used, since the block is not a die. The run takes about 25 CPU minutes, most of it in
 detailed routing.

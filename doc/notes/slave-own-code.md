@@ -53,7 +53,8 @@ code (review F4).
 (`python3 benches/flow.py`, by hand) ended its repair with −1.09 ns of setup slack at its own
 corner, on lock and ld. The target is now registered, with the master's coarse code and a flag
 of trim 0 beside it, before the slave's rule takes it: the slave follows the master two divided
-cycles behind, not one. The figures below are of the registered form (the cases compare the
+cycles behind, not one. The flow on that form (commit ad225c6) met setup by +0.56 ns at the
+slow corner and hold by +0.047 ns at the fast one (doc/flow.md 9.4). The figures below are of the registered form (the cases compare the
 slave with the master and trim two cycles earlier); they equal the first form's.
 
 The same command on the registered form, with the trim cases (`--only
