@@ -13,3 +13,23 @@ did not help.
 devices' own leakage. The same deck then converges, and the ten codes of the neighbour check at tt
 (0, 0) to (15, 16) keep every delay to 0.01 ps. `benches/unit.py --corner ss --temp -40 --ends`
 gives d(0, 0) = 262.6 ps, as the whole grid at -40 C does.
+
+## Again since 25d3746 (open)
+
+**Symptom.** `benches/unit.py --corner ss --temp -40 --ends`, and signoff's own form of it
+(`signoff sim signoff/ametap.toml unit --corner ss --at temp=-40`), stop with the same message
+in the top codes' deck ((14, 16), (15, 16)); delay_min_ss gets no value at -40 C, although the
+d(0, 0) deck beside it converges: 285.9 ps rising, 284.7 ps falling, on the split-capture unit
+with the ss tables of 2026-12-24 (limit 395 ps). Found by hand on 137dfe2's content, 2026-12-24.
+
+**Where it came from.** The content of 003ac0c^ and of 25d3746^ runs (d(0, 0) 273.55 and
+289.76 ps); 25d3746 fails, and 25d3746 with the return NAND 0 of 25d3746^ (2.4u/3.2u back to
+1.8u/2.4u, in the DUT and in both cut neighbours) runs again (291.83 ps). So the wider return
+NAND 0 brought the failure back; the split capture did not (99fe894^ fails the same way).
+
+**Ruled out** (the failing deck's operating point alone, by hand): the supply drop (0, 16 and
+26 mV fail alike), the extracted fine interpolator (its schematic fails too), the ckc load (the
+retimer input copy removed, it still fails), -39 C in place of -40 C (fails), `.nodeset` of
+s, i, o and z at 0 V (fails at xd.xc.f1). At 27 C with the same ss models it converges.
+
+**Fix.** None yet. The circuit itself was not changed; the limit stands.
