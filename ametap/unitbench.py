@@ -263,9 +263,10 @@ def _deck(slots, corner, temp, period_ns, drop=0.0):
              spice.netlist(parents=False).rstrip(), f".include {spice.BLOCKS / 'ametap_unit.sp'}",
              neighbour_text().rstrip(),
              # With the neighbours cut, the operating point at (15, 16), ss -40 C failed ("timestep
-             # too small" at the source inverter); a 1e15 ohm shunt on every node, 1 fA a volt,
-             # lets it converge and moves no delay by 0.01 ps at tt.
-             ".option chgtol=1e-15 method=trap rshunt=1e15",
+             # too small" at the source inverter); a 1e13 ohm shunt on every node, 0.1 pA a volt,
+             # lets it converge (1e15 did until the wider return NAND 0) and moves no delay at
+             # ss -40 C (0, 0) by 1 fs (doc/notes/unit-bench-op-ss-cold.md).
+             ".option chgtol=1e-15 method=trap rshunt=1e13",
              f"Vdd      vdd   0     {{vdd-{drop:.5f}}}", f"Vdut     vddu  0     {{vdd-{drop:.5f}}}", "Vss      vss   0     0",
              "Va       a     0     pwl(" + " ".join(src) + ")",
              "* source inverter: a receiver driver, the unit's output inverter",

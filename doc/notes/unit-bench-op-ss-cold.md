@@ -14,7 +14,7 @@ devices' own leakage. The same deck then converges, and the ten codes of the nei
 (0, 0) to (15, 16) keep every delay to 0.01 ps. `benches/unit.py --corner ss --temp -40 --ends`
 gives d(0, 0) = 262.6 ps, as the whole grid at -40 C does.
 
-## Again since 25d3746 (open)
+## Again since 25d3746
 
 **Symptom.** `benches/unit.py --corner ss --temp -40 --ends`, and signoff's own form of it
 (`signoff sim signoff/ametap.toml unit --corner ss --at temp=-40`), stop with the same message
@@ -32,4 +32,11 @@ NAND 0 brought the failure back; the split capture did not (99fe894^ fails the s
 retimer input copy removed, it still fails), -39 C in place of -40 C (fails), `.nodeset` of
 s, i, o and z at 0 V (fails at xd.xc.f1). At 27 C with the same ss models it converges.
 
-**Fix.** None yet. The circuit itself was not changed; the limit stands.
+**Fix.** The shunt at 1e13 ohm, 0.1 pA a volt on every node. In the failing deck's operating point
+alone 1e14 failed as 1e15 did and 1e13 converged; the whole top-code deck then runs. The ss -40 C
+d(0, 0) deck gives every edge (unit input, output, element 0 and fine stage, both directions) to
+the same femtosecond at 1e13 as at 1e15, since 0.1 pA moves a few femtofarads by 1e-22 C in a
+nanosecond. `python3 benches/unit.py --corner ss --temp -40 --ends` on 3767629's content with
+the change: exit 0, delay_min 274.15 ps (row 395 ps), delay_max 1740.85 ps, polarity 1. The
+circuit was not changed; why the wider NAND 0 leaves this operating point so hard to find at
+-40 C was not traced.
