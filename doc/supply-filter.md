@@ -44,7 +44,7 @@ on the current. Where the table at that drop puts the search on another coarse c
 is taken again there: a coarse element more or less moves it by about 6 %. The drop is
 r i_top, and at 400 and 600 MHz the charge per cycle is taken as at 500 MHz (the lock code's
 coarse elements change it by a few %). The unit's tables are taken at the pin and 35 mV below
-it, just past the largest drop, and the model blends them linearly at each rate's drop
+it, just past the largest drop of that fit (33.7 mV), and the model blends them linearly at each rate's drop
 (ametap/fit.py). With 50 mV the blended table lay 0.70 ps a unit above a unit measured at ff's
 own drop at (7, 8) (the chord across the bend of delay against supply, and the table's fine
 shape taken from coarse code 8, together), and the settling run's line 5.4 ps above the
@@ -67,6 +67,13 @@ The drop moves the lock 2 to 10 fine codes (F3 of the plan's review); the loop s
 pair on vdda at every corner (doc/slave-path.md 7.5 and the loop bench). The drop at ff 600 MHz is
 the budget's corner (40 mV): `make filter` measured 29.96 mV on the top at the model's 600 MHz
 code (1.429 mA, 25d3746), under the model's 33.7 mV, which takes the charge per cycle of 500 MHz.
+
+The split capture's clock inverter on each unit's coarse output (doc/notes/retime-sweep.md) draws
+more: the refits on it (`ametap/fit.py --corner C --cases`, commits f7ee1e5 and 4bccd34) give
+drops at 500 MHz of 24.98 mV at tt, 21.86 at ss (0.874 mA) and 30.02 at ff (1.432 mA), and at ff
+600 MHz 35.75 mV, 0.75 mV past the lower table: there the blend runs to 1.021 of the way, an
+extrapolation of 2 % of the span. The table above and its pairs are of the fit before it; the
+loop bench of the CI run quotes tt on the new tables.
 
 ## 11.4 Ripple against frequency
 
