@@ -58,7 +58,7 @@ module ametap_ctrl #(
     localparam int END_PUSH    = 3;                            // decisions past an end for cal_fail
     localparam int BAL_SKIP    = 4;                            // decisions to reach a balance
     localparam int BAL_DEC     = 4;                            // decisions summed a balance
-    localparam int S_HOLD      = 2;                            // slave: fine codes held across a boundary
+    localparam int S_HOLD      = 1;                            // slave: fine codes held across a boundary
     localparam int SCALE       = 4 * BAL_DEC;                  // acc_mean over the move
     localparam int RETRIES     = 2;                            // measurements taken again
     localparam int HAND_MORE   = 3;                            // wrong-way watch, see S_TRACK

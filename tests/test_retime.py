@@ -1,5 +1,6 @@
 """Tests of the retimer benches' measurement code (benches/retime.py, benches/retime_sweep.py) on
 waveforms and tables written here, each with a known answer."""
+import json
 import sys
 from pathlib import Path
 
@@ -198,12 +199,32 @@ def test_trim_carries_by_k():
     assert rb.add_fine((2, 10), -4, 12) == (2, 6)
 
 
-def test_step_pair_takes_the_coarse_step_with_k_fine_codes():
-    assert sw.step_pair((1, 14), 12) == ((1, 14), (2, 2))
-    assert sw.step_pair((2, 3), 12) == ((2, 3), (1, 15))
-    assert sw.step_pair((1, 8), 12) == ((1, 12), (2, 0))     # both pairs 4 codes away: up
-    assert sw.step_pair((1, 6), 12) == ((1, 4), (0, 16))
-    assert sw.step_pair((0, 0), 12) == ((0, 12), (1, 0))     # the bottom trim end: up only
+def steps_file(tmp_path, runs):
+    path = tmp_path / "slave_steps.json"
+    path.write_text(json.dumps({"runs": [
+        {"corner": c, "mhz": m, "steps": [{"old": list(o), "new": list(n)} for o, n in steps]}
+        for c, m, steps in runs]}))
+    return path
+
+
+def test_logic_steps_are_the_distinct_coarse_steps_in_order(tmp_path):
+    path = steps_file(tmp_path, [("ss", 600, [((0, 10), (1, 2)), ((1, 16), (2, 7)), ((0, 10), (1, 2))])])
+    assert sw.logic_steps("ss", 600, path) == [((0, 10), (1, 2)), ((1, 16), (2, 7))]
+    assert sw.element(((1, 16), (2, 7))) == 2 and sw.element(((1, 0), (0, 8))) == 1
+    with pytest.raises(ValueError):
+        sw.logic_steps("tt", 600, path)                      # no run at that corner and rate
+    bad = steps_file(tmp_path, [("ss", 600, [((0, 10), (2, 2))])])
+    with pytest.raises(ValueError):
+        sw.logic_steps("ss", 600, bad)                       # two coarse codes at once
+
+
+def test_short_plan_holds_an_odd_and_the_highest_element(tmp_path):
+    path = steps_file(tmp_path, [("ss", 600, [((1, 16), (2, 7)), ((0, 10), (1, 2)), ((2, 4), (1, 13))])])
+    pairs = [c["pair"] for c in sw.plan(["ss"], True, path)]
+    assert pairs == [((0, 10), (1, 2)), ((1, 16), (2, 7))]
+    even = steps_file(tmp_path, [("ss", 600, [((1, 16), (2, 7))])])
+    with pytest.raises(ValueError):
+        sw.plan(["ss"], True, even)
 
 
 def test_word_is_thermometer_and_checks_its_range():
@@ -219,8 +240,8 @@ def sweep_case(shift_ns, late_word=False):
     word at the pins 0.25 ns after the third s90 edge after each toggle, and the falling clk90
     edge after each capture moved by shift_ns."""
     pair, phases = ((1, 14), (2, 2)), [0.1, 0.5]
-    _deck, events, stop = sw.sweep_deck("tt", VDD, pair, phases)
     per = rb.PER_NS
+    _deck, events, stop = sw.sweep_deck("tt", VDD, pair, phases, per)
     refs = sw.T_CLK + per * np.arange(int(stop / per) + 2)
     s90_r = refs + 0.4
     caps = [s90_r[s90_r > w][2] for w, _ in events]
@@ -245,7 +266,7 @@ def sweep_case(shift_ns, late_word=False):
 
 def test_sweep_case_reads_a_moved_falling_edge_in_ps():
     t, v, events, stop = sweep_case(0.05)
-    r = sw.judge_case(t, v, VDD, events, stop, lsb=8.0)
+    r = sw.judge_case(t, v, VDD, events, stop, lsb=8.0, per=rb.PER_NS)
     assert r["extra"] == 0 and r["missing"] == 0 and r["runts"] == 0 and not r["load_fails"]
     assert r["displacement_fall_ps"] == pytest.approx(50.0, abs=2.0)
     assert r["displacement_rise_ps"] < 1.0
@@ -254,13 +275,13 @@ def test_sweep_case_reads_a_moved_falling_edge_in_ps():
 
 def test_sweep_case_reads_an_early_falling_edge_and_a_clean_one():
     t, v, events, stop = sweep_case(-0.03)
-    assert sw.judge_case(t, v, VDD, events, stop, lsb=8.0)["displacement_fall_ps"] == pytest.approx(30.0, abs=2.0)
+    assert sw.judge_case(t, v, VDD, events, stop, lsb=8.0, per=rb.PER_NS)["displacement_fall_ps"] == pytest.approx(30.0, abs=2.0)
     t, v, events, stop = sweep_case(0.0)
-    r = sw.judge_case(t, v, VDD, events, stop, lsb=8.0)
+    r = sw.judge_case(t, v, VDD, events, stop, lsb=8.0, per=rb.PER_NS)
     assert r["displacement_ps"] < 1.0
 
 
 def test_sweep_case_reports_a_word_that_did_not_load():
     t, v, events, stop = sweep_case(0.0, late_word=True)
-    r = sw.judge_case(t, v, VDD, events, stop, lsb=8.0)
+    r = sw.judge_case(t, v, VDD, events, stop, lsb=8.0, per=rb.PER_NS)
     assert r["load_fails"]

@@ -306,9 +306,9 @@ async def period_step_lol(dut, corner):
 # trim
 # ----------------------------------------------------------------------------
 def slave_by_master(rows, master):
-    """The slave word of each row whose previous row held the master at master: the word follows
-    the master's code one divided cycle late."""
-    return [r["slave"] for before, r in zip(rows, rows[1:]) if common(before) == master]
+    """The slave word of each row two rows after one that held the master at master: the slave's
+    target is registered, so the word follows the master's code two divided cycles late."""
+    return [r["slave"] for before, r in zip(rows, rows[2:]) if common(before) == master]
 
 
 @cocotb.test()
@@ -338,10 +338,12 @@ async def trim_sweep(dut, corner):
         codes = set(slave_by_master(rows, master))
         assert len(codes) <= 1, f"trim {tv}: slave codes {codes} at one master code"
         if codes:
-            delays.append((tv, table.rise(*codes.pop())))
+            code = codes.pop()
+            delays.append((tv, table.rise(*code), code))
     assert len(delays) >= 24, f"master at {master} in only {len(delays)} of 32 trim codes"
     falls = [(a, b2) for a, b2 in zip(delays, delays[1:]) if b2[1] < a[1]]
-    assert not falls, f"slave delay falls with trim: {falls[:3]}"
+    assert not falls, "slave delay falls with trim: " + "; ".join(
+        f"trim {a[0]} {a[2]} {a[1]:.2f} ps -> {b2[0]} {b2[2]} {b2[1]:.2f} ps" for a, b2 in falls[:3])
     assert delays[-1][1] > delays[0][1], "trim does not move the slave"
     # K is measured by now, so the trim carries and saturates only at the combined code's ends
     for rows in seen.values():
@@ -368,14 +370,15 @@ async def trim_across_handover(dut, corner):
     dut._log.info(f"ramp to {target:.0f} ps: codes {common(rows[0])} -> {common(rows[-1])}, "
                   f"period {rows[-1]['period']:.0f} ps")
     hand = 0
-    for a, r in zip(rows, rows[1:]):
+    # the slave's step two rows after the master's (its target is registered)
+    for a, r, sa, sr in zip(rows, rows[1:], rows[2:], rows[3:]):
         ca, cb = common(a), common(r)
         if ca is None or cb is None or ca == cb:
             continue
         hand += ca[0] != cb[0]
-        d = table.rise(*r["slave"]) - table.rise(*a["slave"])
+        d = table.rise(*sr["slave"]) - table.rise(*sa["slave"])
         assert d * combined_step(ca, cb) >= 0, \
-            f"slave {a['slave']} -> {r['slave']} against the master's step {ca} -> {cb}"
+            f"slave {sa['slave']} -> {sr['slave']} against the master's step {ca} -> {cb}"
     assert hand >= 2, f"only {hand} master handovers on the ramp"
     offsets = {table.rise(*r["slave"]) > table.rise(*common(r)) for r in rows[-24:] if common(r)}
     assert offsets == {True}, "the slave is not later than the master with trim +8"

@@ -33,13 +33,14 @@ inherited every dither of the master that the trim placed on a fine end.
 | own register stepping one fine code a cycle toward the target, carrying at its fine ends by the handovers' direction rules | ff 600: the slave lagged its target by −1.98 LSB after a trim step |
 | own register stepping, holding across a boundary while the target lies within its span of the handover | ff: +1.77 LSB; trim_sweep not monotonic at ff |
 | own register loading the nearest of the target and its twin across the boundary | trim_sweep at ff fell 5.6 ps from trim −6 to −5 (the twin's graded steps) |
-| own register taking the target when it shares the slave's coarse code, and holding the twin in its own coarse code while the target lies within two fine codes of the handover it crossed | kept; figures below |
+| the same, holding while the target lies within two fine codes of the handover it crossed (S_HOLD = 2) | on the split-capture tables of 4bccd34: trim_sweep at ff fell 0.24 ps from trim −6, held at (6, 12), to −5, (7, 3): the twin two codes from its handover lay 1.05 LSB off |
+| the same within one fine code (S_HOLD = 1) | kept; figures below |
 
 **Fix.** rtl/ametap_ctrl.sv, the slave word: the slave keeps (c_s, t_s). A target in its own
 coarse code it takes outright (the target moves one step a cycle while tracking). A target in a
 neighbouring coarse code it holds in its own coarse code through the handover by which the
 target crossed that boundary (the up trial's at or above the master's coarse code, the down
-trial's below it, as the carry itself), while the target lies within S_HOLD = 2 fine codes of
+trial's below it, as the carry itself), while the target lies within S_HOLD = 1 fine code of
 that handover and the held fine code exists; beyond, it takes the target, which is the one
 coarse step a drift makes. The hold is short because the fine steps are graded: the farther
 the held code lies from its handover, the farther its delay from the target's. The slave loads
@@ -57,23 +58,24 @@ cycles behind, not one. The flow on that form (commit ad225c6) met setup by +0.5
 slow corner and hold by +0.047 ns at the fast one (doc/flow.md 9.4). The figures below are of the registered form (the cases compare the
 slave with the master and trim two cycles earlier); they equal the first form's.
 
-The same command on the registered form, with the trim cases (`--only
-"slave_steps_in_lock|lock_slave_at_target|trim"`): cases = 27, failures = 0. The case sweeps every
-trim up from −15 to +15 and back down; `python3 benches/slave_steps.py` ran it again at every
-corner and rate (9 cases, 0 failures) and wrote the steps. No slave coarse step in lock at any
-trim, the slave equal to the master at trim 0 after −1 and after +1, 4 to 6 slave coarse steps
-on trim changes at each corner and rate (the steps of the code-step sweep), and the worst error
-against the master plus trim, in the slave's own mean fine step,
+The same command with S_HOLD = 1 on the refitted tables of 4bccd34, with the trim cases (`--only
+"slave_steps_in_lock|lock_slave_at_target|trim"`): cases = 27, failures = 0 (with S_HOLD = 2:
+1 failure, trim_sweep at ff). The case sweeps every trim up from −15 to +15 and back down;
+`python3 benches/slave_steps.py` ran it again at every corner and rate (9 cases, 0 failures) and
+wrote the steps. No slave coarse step in lock at any trim, the slave equal to the master at trim 0
+after −1 and after +1, 4 to 6 slave coarse steps on trim changes at each corner and rate (the
+steps of the code-step sweep), and the worst error against the master plus trim, in the slave's
+own mean fine step,
 
 | corner | 400 MHz | 500 MHz | 600 MHz | lock from reset, preset (400 MHz, trim +9) |
 |---|---|---|---|---|
-| tt | −0.22 | +0.89 | +0.90 | 62, 41 cycles, slave +0.00 LSB from its target |
-| ss | −0.36 | +0.96 | −0.37 | 50, 35 cycles, +0.00 LSB |
-| ff | +0.68 | +0.77 | +0.76 | 67, 49 cycles, +0.00 LSB |
+| tt | +0.72 | −0.31 | +0.71 | 59, 41 cycles, slave +0.00 LSB from its target |
+| ss | −0.32 | −0.32 | −0.32 | 47, 35 cycles, +0.00 LSB |
+| ff | +0.69 | +0.73 | +0.75 | 64, 49 cycles, +0.00 LSB |
 
-The whole logic bench (`python3 benches/logic.py`, on the first form, the case with trims up
-only) missed 18 of 226 cases, the same 18 handover and K cases that miss on the logic of dc41f53
-(signoff/pending, logic_bench); the Icarus reset test passes on the registered form.
+The whole logic bench (`python3 benches/logic.py` on this content, S_HOLD = 1, tables of 4bccd34)
+missed 27 of 226 cases, every one a handover or K case of the master (signoff/pending,
+logic_bench); none of the slave's cases misses, and the Icarus reset test passes.
 
 The steps the slave still takes (a drift across a boundary, a trim change, a load) are made
 clean by the split capture (design review E2, the code retimer) and swept by the code-step sweep.
