@@ -37,6 +37,7 @@ alone 1e14 failed as 1e15 did and 1e13 converged; the whole top-code deck then r
 d(0, 0) deck gives every edge (unit input, output, element 0 and fine stage, both directions) to
 the same femtosecond at 1e13 as at 1e15, since 0.1 pA moves a few femtofarads by 1e-22 C in a
 nanosecond. `python3 benches/unit.py --corner ss --temp -40 --ends` on 3767629's content with
-the change: exit 0, delay_min 274.15 ps (row 395 ps), delay_max 1740.85 ps, polarity 1. The
+the change: exit 0 on the schematic (delay_min 274.15 ps, delay_max 1740.85 ps) and with
+ametap_fine extracted (delay_min 285.87 ps against the 395 ps row, delay_max 1767.84 ps), polarity 1. The
 circuit was not changed; why the wider NAND 0 leaves this operating point so hard to find at
 -40 C was not traced.
