@@ -66,7 +66,7 @@ slave-steps: $(DEPS)
 	$(PYTHON) benches/slave_steps.py
 
 retime-sweep: $(DEPS)
-	$(PYTHON) benches/retime_sweep.py --corner ss --corner tt --jobs 3
+	$(PYTHON) benches/retime_sweep.py --corner ss --corner tt --jobs 3 --record doc/records
 
 # ---- supply filter ----------------------------------------------------------
 filter: $(DEPS)

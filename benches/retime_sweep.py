@@ -42,6 +42,7 @@ from __future__ import annotations
 import argparse
 import json
 import os
+import subprocess
 import sys
 import time
 from concurrent.futures import ThreadPoolExecutor
@@ -353,6 +354,29 @@ def run_corner(corner: str, cases: list[dict], jobs: int, short: bool) -> tuple[
     return results, notes
 
 
+def commit() -> str:
+    """The commit the bench ran on, marked when the tree differs from it."""
+    def git(*args):
+        return subprocess.run(["git", *args], cwd=ROOT, capture_output=True, text=True).stdout.strip()
+    head = git("rev-parse", "--short", "HEAD") or "unknown"
+    return head + (" with changes" if git("status", "--porcelain", "--untracked-files=no") else "")
+
+
+def write_record(folder: Path, corner: str, cases: list[dict], results: list[dict]) -> None:
+    """One corner's figures, every case, for the datasheet and the note."""
+    folder.mkdir(parents=True, exist_ok=True)
+    keys = ("extra", "missing", "runts", "displacement_rise_ps", "displacement_fall_ps",
+            "displacement_lsb", "duty_min_pct", "duty_max_pct", "lsb")
+    rows = [dict(mhz=c["mhz"], old=list(c["pair"][0]), new=list(c["pair"][1]), element=element(c["pair"]),
+                 phases=len(c["phases"]), load_fails=len(r["load_fails"]),
+                 **{k: round(float(r[k]), 3) for k in keys})
+            for c, r in zip(cases, results)]
+    (folder / f"retime_sweep_{corner}.json").write_text(json.dumps(
+        {"generated_by": f"benches/retime_sweep.py --corner {corner} --record, generated; do not edit",
+         "corner": corner, "view": spice.view(), "commit": commit(), "steps": STEPS.name,
+         "date": time.strftime("%Y-%m-%d", time.gmtime()), "cases": rows}, indent=1) + "\n")
+
+
 def main() -> int:
     ap = argparse.ArgumentParser(description="slave code-step sweep")
     ap.add_argument("--corner", action="append", choices=["ss", "tt", "ff"],
@@ -360,6 +384,7 @@ def main() -> int:
     ap.add_argument("--short", action="store_true", help="the CI form: ss, 600 MHz, an odd and the highest element, two phases")
     ap.add_argument("--jobs", type=int, default=2, help="ngspice processes at once")
     ap.add_argument("--list", action="store_true", help="print the cases and run nothing")
+    ap.add_argument("--record", metavar="DIR", help="write each corner's figures to DIR/retime_sweep_<corner>.json")
     a = ap.parse_args()
     if a.short and a.corner:
         ap.error("--short runs at ss alone; give no --corner")
@@ -378,9 +403,12 @@ def main() -> int:
     results, notes = [], []
     try:
         for corner in dict.fromkeys(c["corner"] for c in cases):
-            r, n = run_corner(corner, [c for c in cases if c["corner"] == corner], max(a.jobs, 1), a.short)
+            mine = [c for c in cases if c["corner"] == corner]
+            r, n = run_corner(corner, mine, max(a.jobs, 1), a.short)
             results += r
             notes += n
+            if a.record:
+                write_record(Path(a.record), corner, mine, r)
     except (spice.SimError, ValueError, KeyError, OSError) as e:
         print(f"retime sweep failed: {e}", file=sys.stderr)
         return 1
