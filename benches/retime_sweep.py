@@ -362,7 +362,7 @@ def commit() -> str:
     return head + (" with changes" if git("status", "--porcelain", "--untracked-files=no") else "")
 
 
-def write_record(folder: Path, corner: str, cases: list[dict], results: list[dict]) -> None:
+def write_record(folder: Path, corner: str, cases: list[dict], results: list[dict], ran_on: str) -> None:
     """One corner's figures, every case, for the datasheet and the note."""
     folder.mkdir(parents=True, exist_ok=True)
     keys = ("extra", "missing", "runts", "displacement_rise_ps", "displacement_fall_ps",
@@ -373,7 +373,7 @@ def write_record(folder: Path, corner: str, cases: list[dict], results: list[dic
             for c, r in zip(cases, results)]
     (folder / f"retime_sweep_{corner}.json").write_text(json.dumps(
         {"generated_by": f"benches/retime_sweep.py --corner {corner} --record, generated; do not edit",
-         "corner": corner, "view": spice.view(), "commit": commit(), "steps": STEPS.name,
+         "corner": corner, "view": spice.view(), "commit": ran_on, "steps": STEPS.name,
          "date": time.strftime("%Y-%m-%d", time.gmtime()), "cases": rows}, indent=1) + "\n")
 
 
@@ -400,6 +400,7 @@ def main() -> int:
     if a.list:
         return 0
     wall, child = time.time(), os.times()
+    ran_on = commit()                               # at the start: the tree may move during the run
     results, notes = [], []
     try:
         for corner in dict.fromkeys(c["corner"] for c in cases):
@@ -408,7 +409,7 @@ def main() -> int:
             results += r
             notes += n
             if a.record:
-                write_record(Path(a.record), corner, mine, r)
+                write_record(Path(a.record), corner, mine, r, ran_on)
     except (spice.SimError, ValueError, KeyError, OSError) as e:
         print(f"retime sweep failed: {e}", file=sys.stderr)
         return 1
