@@ -42,6 +42,8 @@ INTERFACES = "doc/interfaces.md"
 LOOPBENCH  = "ametap/loopbench.py"
 UNITBENCH  = "ametap/unitbench.py"
 PENDING    = "signoff/pending"
+STEP_RECORDS = "doc/records"
+DUTY_ROW   = "duty_corners"
 PLOTS      = "doc/plots"
 GDS        = "build/gds/ametap_fine.gds"
 DRAWN      = "ametap_fine"
@@ -906,6 +908,55 @@ def section_results(runs: dict[str, Run]) -> list[str]:
     return out
 
 
+def section_steps(root: Path, runs: dict[str, Run]) -> list[str]:
+    """The slave's code steps from the code-step sweep's records (make retime-sweep), judged
+    against one fine LSB and the duty row."""
+    duty = [r for run in runs.values() for r in run.rows if r.name == DUTY_ROW]
+    if not duty:
+        raise DatasheetError(f"no row {DUTY_ROW} in the runs: the code-step sweep's duty has no limit")
+    band = (duty[0].min, duty[0].max)
+    number = len(runs) + 1
+    files = sorted((root / STEP_RECORDS).glob("retime_sweep_*.json"))
+    if not files:
+        raise DatasheetError(f"no code-step sweep record (retime_sweep_<corner>.json) in {STEP_RECORDS}")
+    lines, made = [], []
+    for f in files:
+        try:
+            rec = json.loads(f.read_text())
+            cases = rec["cases"]
+            for c in cases:
+                for key in ("mhz", "element", "extra", "missing", "runts", "load_fails", "lsb",
+                            "displacement_rise_ps", "displacement_fall_ps", "displacement_lsb",
+                            "duty_min_pct", "duty_max_pct"):
+                    float(c[key])
+            made_of = f"{rec['corner']} at {rec['commit']} on {rec['date']} ({rec['view']})"
+        except (OSError, ValueError, KeyError, TypeError) as e:
+            raise DatasheetError(f"{STEP_RECORDS}/{f.name}: unreadable code-step record: {e}") from None
+        if not cases:
+            raise DatasheetError(f"{f.name}: no case")
+        rise = max(cases, key=lambda c: c["displacement_rise_ps"])
+        fall = max(cases, key=lambda c: c["displacement_fall_ps"])
+        bad = sum(c["extra"] + c["missing"] + c["runts"] + c["load_fails"] for c in cases)
+        met = bad == 0 and all(c["displacement_lsb"] <= 1.0 and band[0] <= c["duty_min_pct"]
+                               and c["duty_max_pct"] <= band[1] for c in cases)
+        lines.append([rec["corner"], ", ".join(str(m) for m in sorted({c["mhz"] for c in cases})),
+                      str(len(cases)), ", ".join(str(e) for e in sorted({c["element"] for c in cases})),
+                      str(bad), f"{rise['displacement_rise_ps']:.2f} ps ({rise['displacement_rise_ps'] / rise['lsb']:.2f} LSB)",
+                      f"{fall['displacement_fall_ps']:.2f} ps ({fall['displacement_fall_ps'] / fall['lsb']:.2f} LSB)",
+                      f"{min(c['duty_min_pct'] for c in cases):.2f} to {max(c['duty_max_pct'] for c in cases):.2f} %",
+                      "met" if met else "missed"])
+        made.append(made_of)
+    return ([f"### 4.{number} Slave code steps", "",
+             "Every coarse step the slave takes in the logic bench at trims from -15 to +15, at 400, 500 and "
+             "600 MHz, is applied on transistors at six phases of the period, up and down, through the "
+             "receiver, slave unit, clk90 buffer and retimer (make retime-sweep, runs of "
+             + "; ".join(made) + "). Both edges of clk90 must lie within one fine LSB of their delay at "
+             "the old or the new code, every cycle's duty within the duty row, and no edge may be added, "
+             "lost or cut short; the table below gives each corner's worst.", ""]
+            + table(["corner", "MHz", "steps", "elements", "extra, missing, runt or unloaded",
+                     "rising edge moved", "falling edge moved", "duty", "status"], lines) + [""])
+
+
 def section_flags(root: Path) -> list[str]:
     text = (root / RTL).read_text()
     plain = re.sub(r"\s+", " ", text)
@@ -1109,6 +1160,7 @@ def write(runs: dict[str, Run], out: Path) -> str:
     lines += section_pins(root, vdd)
     lines += section_conditions(runs)
     lines += section_results(runs)
+    lines += section_steps(root, runs)
     lines += section_flags(root)
     lines += section_registers(root)
     lines += section_area(root, runs)

@@ -187,6 +187,7 @@ def project(tmp_path: Path) -> Path:
     shutil.copytree(ROOT / "blocks", root / "blocks")
     shutil.copytree(ROOT / "doc" / "plots", root / "doc" / "plots", ignore=shutil.ignore_patterns("*.py"))
     shutil.copy(CASE / "pending", root / "signoff" / "pending")
+    shutil.copytree(CASE / "records", root / "doc" / "records")
     shutil.copytree(CASE / "run", root / "build" / "signoff")
     write_gds(root / "build" / "gds" / "ametap_fine.gds", 20.0, 10.0)
     fine = root / "build" / "signoff" / "ametap_fine" / "report.json"
@@ -248,6 +249,20 @@ def test_datasheet_of_the_case_run(tmp_path, capsys):
     assert "| tt | no figure (the loop bench printed none) | 190.0 uW |" in text
     assert "| ss | 0.840 mW | 167.3 uW |" in text
     assert "![tuning](plots/tuning.png)" in text
+    # the code-step sweep's records: ss within its LSB and the duty row, tt with an extra edge,
+    # a falling edge past its LSB and a duty under the row
+    assert "### 4.3 Slave code steps" in text
+    assert "| ss | 400, 600 | 2 | 1, 2 | 0 | 0.60 ps (0.07 LSB) | 2.10 ps (0.21 LSB) | 49.00 to 51.00 % | met |" in text
+    assert "| tt | 500 | 1 | 4 | 1 | 0.30 ps (0.05 LSB) | 7.00 ps (1.17 LSB) | 46.50 to 50.20 % | missed |" in text
+    assert "ss at abc1234 on 2026-12-24 (schematic with ametap_fine extracted)" in text
+
+
+def test_missing_code_step_records_stop_the_datasheet(tmp_path, capsys):
+    root = project(tmp_path)
+    shutil.rmtree(root / "doc" / "records")
+    code, text, err = generate(root, capsys)
+    assert code == 1 and text == ""
+    assert "code-step sweep record" in err
 
 
 def test_a_report_without_its_spec_section_stops_the_datasheet(tmp_path, capsys):
