@@ -225,7 +225,10 @@ def ref_deck(held: list[tuple[str, tuple[int, int]]], period_ns: float, vdda: fl
     ports = subckt_ports("ametap_analog")
     lines = ["* ametap loop, reference run: the analog top on transistors, codes held",
              spice.header(), spice.netlist(),
-             ".option method=trap chgtol=1e-15",
+             # At ff -40 C the operating point needs source stepping, which failed without a
+             # shunt; ngspice then went on from an operating point without the .ic, vdda at the
+             # pin (doc/notes/loop-ref-ic-ff.md). 0.1 pA a volt on every node lets it complete.
+             ".option method=trap chgtol=1e-15 rshunt=1e13",
              "Vdd vdd 0 {vdd}",
              SOURCE.format(vdd="{vdd}", t0=REF_T0_NS, hi=per / 2 - 60, per=per),
              "Xtop " + " ".join("pad" if p == "clk_in" else "0" if p == "vss" else p for p in ports)
