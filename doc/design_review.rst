@@ -63,9 +63,9 @@ fails, low where only a bench's power to see a fault is at stake.
    * - R7
      - code changes hit edges in flight
      - high
-     - retimer clocked from the clk90 buffer's tap, on the slave's rising edge
-     - tests/test_retime_sweep.py (ss, short); make retime-sweep (ss and ff)
-     - rising edge within 0.86 ps; falling edge moved up to 104 ps at ss: listed miss (retime_sweep)
+     - split capture: the coarse word on the slave's own coarse-line output, the fine word on the clk90 buffer's tap, one synchronised load toggle; the slave's own code register, so that it takes no coarse step in lock
+     - tests/test_retime_sweep.py (ss 600 MHz, an odd and the highest element, with the old capture as a planted fault); make retime-sweep (every step of the logic at ss and tt, 400 to 600 MHz)
+     - met: make retime-sweep on 0718497 (ametap_fine extracted, 2026-12-24), 30 steps at tt and ss, both edges within 0.35 LSB (falling 3.34 ps at ss 600 MHz), duty 49.69 to 51.13 %, no extra, missing or runt edge (doc/notes/retime-sweep.md)
    * - R8
      - trim could jump clk90
      - high
@@ -362,13 +362,13 @@ findings.
      - high
      - the slave keeps its own code with the master's handover hysteresis; its coarse word is captured from its own coarse line, with a like load on each master unit; a select that switches sharply and still makes before it breaks
      - slave step sweep over every coarse element the slave can cross (trim -15 to +15, both parities, 400, 500 and 600 MHz, ss and tt) with both edges within 1 LSB; logic bench slave_steps_in_lock, which fails on a steady stream of slave coarse steps in lock
-     - the slave's own code built (doc/notes/slave-own-code.md): by hand on 2026-12-24 the logic bench saw no slave coarse step in lock at any trim from -15 to +15 and back, at 400, 500 and 600 MHz on every corner table, the slave within 0.96 LSB of master plus trim (benches/slave_steps.py, trims up and back down); the same cases miss 9 of 9 on the stateless slave of dc41f53. Split capture and the new sweep open
+     - built: the slave's own code register (doc/notes/slave-own-code.md), holding a twin within one code of its handover; by hand on 2026-12-24 (tables of 4bccd34) the logic bench saw no slave coarse step in lock at any trim from -15 to +15 and back, at 400, 500 and 600 MHz on every corner table, the slave within 0.75 LSB of master plus trim; the same cases miss 9 of 9 on the stateless slave of dc41f53. Split capture and the NAND select built; make retime-sweep on 0718497 met both edges within 0.35 LSB at every step at tt and ss (doc/notes/retime-sweep.md)
    * - E3
      - the code-step sweep builds its pairs around the lock code and the trim ends only, so it never meets the steps the slave takes; make retime-sweep passes an option the bench lacks; its note quotes runs of an older design
      - low
      - pairs from the logic's own step rule at every element the slave crosses; the Makefile target fixed; one run quoted alike by the note, the pending row and this table
-     - make retime-sweep at ss and ff, recorded; a test that runs the Makefile's arguments
-     - open, to be built with the slave's own code register and split capture, with a new code-step sweep
+     - make retime-sweep at ss and tt, recorded; a test that runs the Makefile's arguments
+     - built: the sweep takes every step of tests/cases/slave_steps.json (the logic bench's own, make slave-steps), six phases each, odd and even elements; tests/test_retime_sweep.py runs the make target's arguments through the bench with --list; the note, this table and the datasheet quote the recorded run of 0718497 (doc/records)
    * - E4
      - at ff the model from reset dithers at (8, 1) and (8, 2), but the bench moves its start to (7, 9) because t < 2 and settles at (7, 11) and (7, 12), with nothing comparing the two
      - high

@@ -238,14 +238,7 @@ def model_correction(record: Path, extra_offset_ps: float, folder) -> dict:
             "cycles": r["dither_cycle"] - r["track_cycle"]}
 
 
-# A listed miss: at ss the transistors' turning code (2, 3) lies 34 ps past their balance (loop
-# run of 2026-12-24 on the supply filter, +33.9 ps there), so a model balancing 20 ps later turns at the same code
-# after the same phase, and model_agreement can't see the offset there. ff catches it.
-MISS_SS = pytest.mark.xfail(strict=True, reason="ss: the turning code lies 34 ps past the balance, "
-                                                 "beyond the 20 ps offset")
-
-
-@pytest.mark.parametrize("corner", [pytest.param("ss", marks=MISS_SS), "ff"])
+@pytest.mark.parametrize("corner", ["ss", "ff"])
 def test_agreement_fails_a_model_whose_detector_sits_20_ps_off(tmp_path, corner):
     rec = json.loads(RECORDS[corner].read_text())
     a = loopcheck.agreement(model_correction(RECORDS[corner], 20.0, tmp_path), rec["loop"])

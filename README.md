@@ -90,7 +90,6 @@ was drawn and before the buffers' stage 2 was widened; runs named in the notes).
 | unit | largest fine step | 7.9 ps | 10.8 ps | 6.3 ps |
 | detector | resolve time | 191 ps | 283 ps | 134 ps |
 | detector | offset sigma, 24 seeds | 2.02 ps | 2.79 ps | 1.44 ps |
-| retimer | word settled after the slave's edge | 219 ps | 304 ps | 161 ps |
 
 ![Delay unit tuning at every corner](doc/plots/tuning.png)
 ![Lock transient of the whole loop at tt](doc/plots/lock_tt.png)
@@ -102,11 +101,11 @@ was drawn and before the buffers' stage 2 was widened; runs named in the notes).
 Everything not yet met or not yet built stands in `signoff/pending` with its reason, and CI
 prints that list. The larger ones are these. supply_ripple is met behind the supply filter, but
 the plan's aim of 24 ps at ss is not (27.0 ps by hand, ripple_target_ss). The logic's averaged
-handover trials and K walk miss 23 of the logic bench's 211 cases with the model's detector band
+handover trials and K walk miss 27 of the logic bench's 226 cases (by hand on the split-capture tables) with the model's detector band
 fitted, most of them handover targets one code off (doc/notes/rtl-handover-average.md,
-doc/notes/loop-settle-ff.md), and the logic fault can't be caught while they do. At ss a slave
-code step can move the falling edge of clk90 by up to 100 ps (retime_sweep), while the rising,
-sampling edge stays within 0.9 ps. The jitter estimate stands out of CI for its cost
+doc/notes/loop-settle-ff.md), and the logic fault can't be caught while they do. The slave's
+code steps, once a listed miss at ss, are met: the slave keeps its own code and the retimer
+captures its coarse word on the slave's own coarse line (doc/notes/retime-sweep.md). The jitter estimate stands out of CI for its cost
 (doc/jitter.md), and the circuit, model and filter faults run only at a release.
 
 ## 4. Set-up, use and sign-off
@@ -124,6 +123,8 @@ make datasheet           # doc/datasheet.md from the last sign-off run (RUN_DIR=
 make flow                # the control logic through the stock OpenROAD flow, routed, about 35 CPU minutes
 make filter              # the supply filter: kit capacitance and leakage, response, the drop at ff 600 MHz
 make ripple-sweep        # slave-path movement against ripple frequency at ss and its plot, about 25 CPU minutes
+make slave-steps         # the slave's coarse steps from the logic bench, tests/cases/slave_steps.json
+make retime-sweep        # every one of those steps on transistors at ss and tt, records in doc/records, about 125 CPU minutes
 make test                # pytest, then signoff run on each configuration, as CI runs it
 ```
 

@@ -134,7 +134,7 @@ synchronised samples agree.
   held: the walk moves master units alone, and the slave keeps the common code.
 - **The slave's own code.** The slave keeps its own code register. Its target is the master's
   code plus the applied trim, carried by the handovers' targets; a target in the slave's coarse
-  code it takes, and one in a neighbouring coarse code within two fine codes of the handover it
+  code it takes, and one in a neighbouring coarse code within one fine code of the handover it
   crossed it holds on the slave's side, so a master that dithers at a fine end moves the slave
   by fine codes and never by a coarse step. It loads the target outright through the wait,
   search and period check, before K is measured and at trim 0, and lock rises only with the
