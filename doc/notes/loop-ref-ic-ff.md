@@ -19,3 +19,10 @@ set).
 **Fix.** `rshunt=1e13` on the reference deck, as on the unit bench's: the operating point of the
 same deck then completes source stepping with vdda at 1.22814 V, as set (the deck's operating
 point alone, by hand). The shunt is 0.1 pA a volt on each node.
+
+**Result.** `benches/loop.py --corner ff` with the shunt (3089cf8's content,
+ametap_fine extracted, 2026-12-24, 19.1 CPU minutes): locked 1, vdda's drop 30.15 mV in
+the reference run against the model's 30.02, the transistors' pair (7, 7)/(7, 8) as the model's,
+static error 1.59 ps, model against transistors 0.85 %. Its correction is recorded in
+tests/cases/loop_correction_ff.json. The tt and ss runs above were of the deck without the
+shunt; their operating points kept the .ic.
