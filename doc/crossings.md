@@ -138,3 +138,8 @@ ametap_fine extracted), with the figures in the table below. Every load was take
 | ff_hot_low | 202.4 ps | 63.3 uW | met |
 | ss_bcs | 302.2 ps | 46.4 uW | missed: settle (listed, retime_settle_ss) |
 | ff_wcs | 160.0 ps | 64.0 uW | met |
+
+These runs predate the split capture. The 220 ps settle budget they were judged against has left
+the architecture, which now gives the capture windows instead, and retime_settle_ss has left
+signoff/pending (doc/notes/retime-sweep.md); the crossings were not run again on the split
+capture.

@@ -176,5 +176,6 @@ The heavier tap slows the retimer's clock: its word now settles 324.1 ps after t
 at ss against 304 ps (`benches/retime.py --corner ss`), and the slave code-step sweep at ss still
 keeps the rising edge within 0.85 ps while a falling edge moves by 99.8 ps
 (`benches/retime_sweep.py --corner ss --short`), the listed misses retime_settle_ss and
-retime_sweep. The duty cycle at 600 MHz stays within 50.3 to 50.6 % nominal at tt, ss and ff,
+retime_sweep, of that time; both have since been met by the split capture
+(doc/notes/retime-sweep.md). The duty cycle at 600 MHz stays within 50.3 to 50.6 % nominal at tt, ss and ff,
 and the planted third-stage fault still drops it to 44.5 % at ff.
