@@ -65,7 +65,7 @@ fails, low where only a bench's power to see a fault is at stake.
      - high
      - split capture: the coarse word on the slave's own coarse-line output, the fine word on the clk90 buffer's tap, one synchronised load toggle; the slave's own code register, so that it takes no coarse step in lock
      - tests/test_retime_sweep.py (ss 600 MHz, an odd and the highest element, with the old capture as a planted fault); make retime-sweep (every step of the logic at ss and tt, 400 to 600 MHz)
-     - met: make retime-sweep on 0718497 (ametap_fine extracted, 2026-12-24), 30 steps at tt and ss, both edges within 0.35 LSB (falling 3.34 ps at ss 600 MHz), duty 49.69 to 51.13 %, no extra, missing or runt edge (doc/notes/retime-sweep.md)
+     - met: make retime-sweep on 0718497 (ametap_fine extracted, 2026-12-24), 30 steps at tt and ss, both edges within 0.35 LSB (falling 3.34 ps at ss 600 MHz), duty 49.69 to 51.13 %, no extra, missing or runt edge; the 12 steps at ff on 3089cf8 within 0.18 LSB (doc/notes/retime-sweep.md)
    * - R8
      - trim could jump clk90
      - high

@@ -28,12 +28,14 @@ NAND delays after its pin at ss (doc/notes/coarse-select-skew.md).
 
 **Result.** `benches/retime_sweep.py --corner C --jobs 3 --record doc/records` on 0718497 (the
 make target's form, schematic with ametap_fine extracted, 2026-12-24; 59.2 and 65.1 CPU minutes,
-23.0 and 25.5 minutes wall at tt and ss):
+23.0 and 25.5 minutes wall at tt and ss), and the same at ff on 3089cf8 (59.7 CPU minutes, 20.9 wall;
+ff is outside the make target, run by hand):
 
 | corner | steps (400, 500, 600 MHz) | elements | extra, missing, runts, unloaded | rising edge moved | falling edge moved | duty |
 |---|---|---|---|---|---|---|
 | tt | 14 (4, 4, 6) | 2 to 7 | 0 | 0.65 ps (0.10 LSB) | 1.22 ps (0.19 LSB) | 49.87 to 51.13 % |
 | ss | 16 (6, 6, 4) | 1 to 4 | 0 | 0.69 ps (0.07 LSB) | 3.34 ps (0.35 LSB) | 49.69 to 50.93 % |
+| ff | 12 (4, 4, 4) | 5 to 11 | 0 | 0.84 ps (0.18 LSB) | 0.69 ps (0.15 LSB) | 49.92 to 50.62 % |
 
 Both edges stay within 1 LSB of the old or the new word at every step, odd and even elements, up
 and down, at every phase. The worst falling edge, 3.34 ps, is at ss 600 MHz, element 1, where the
