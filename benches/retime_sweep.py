@@ -45,6 +45,7 @@ import os
 import subprocess
 import sys
 import time
+import tomllib
 from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
@@ -61,7 +62,17 @@ import retime as rb  # noqa: E402
 HOLD = 4                       # periods from a word change to the next
 STEPS = ROOT / "tests" / "cases" / "slave_steps.json"
 RATES = (400, 500, 600)
-DUTY = (47.0, 53.0)            # duty_corners, signoff/ametap.limits.toml
+
+
+def duty_row(path: Path = ROOT / "signoff" / "ametap.limits.toml") -> tuple[float, float]:
+    """The duty row's own limits (duty_corners), read where the specification's rows live."""
+    rows = [r for r in tomllib.loads(path.read_text()).get("spec", []) if r.get("name") == "duty_corners"]
+    if len(rows) != 1 or "min" not in rows[0] or "max" not in rows[0]:
+        raise ValueError(f"{path.name}: no duty_corners row with min and max")
+    return float(rows[0]["min"]), float(rows[0]["max"])
+
+
+DUTY = duty_row()               # duty_corners: every cycle across a step
 SHORT = dict(corner="ss", mhz=600, phases=[0.1, 0.6])
 FULL_PHASES = [i / 6 + 0.05 for i in range(6)]
 T_CLK = 1.5                    # first rising edge of the source, ns

@@ -48,7 +48,7 @@ import retime as rb  # noqa: E402
 PERIOD_PS   = 2000.0        # 500 MHz
 EDGE_PS     = 60.0          # source edges (ametap/loopbench.py SOURCE)
 RAMP_NS     = 0.2           # supply ramp from 0 (uic): the operating point of this deck took 33 s
-FIRST_NS    = 2.0           # first source edge, after the power-up pulse leaves the line (see below)
+FIRST_NS    = 2.0           # first source edge: the power-up pulse has left m4 (spread-power-up-pulse note)
 READ_NS     = 1.0           # decision read after a source edge: resolve is about 0.2 ns
 STEP_OUT_PS = 4.0           # next test beyond a one-sided bracket
 WIDTH_PS    = 3.0           # detector bracket wanted: about 0.3 of it reaches phase90

@@ -11,6 +11,8 @@ from pathlib import Path
 import pytest
 
 ROOT = Path(__file__).resolve().parent.parent
+sys.path.insert(0, str(ROOT / "benches"))
+from retime_sweep import DUTY  # noqa: E402  the duty row's own limits
 
 
 @pytest.fixture(scope="module")
@@ -47,7 +49,7 @@ def test_falling_edge_in_place_and_duty(sweep):
     fig, lsb = sweep
     assert fig["displacement_fall_ps"] <= lsb, \
         f"the falling edge moves {fig['displacement_fall_ps']:.1f} ps against one fine LSB, {lsb:.2f} ps"
-    assert 47.0 <= fig["duty_min_pct"] and fig["duty_max_pct"] <= 53.0, \
+    assert DUTY[0] <= fig["duty_min_pct"] and fig["duty_max_pct"] <= DUTY[1], \
         f"duty {fig['duty_min_pct']:.2f} to {fig['duty_max_pct']:.2f} % across a step"
 
 
@@ -98,6 +100,6 @@ def test_short_sweep_catches_the_coarse_word_on_the_tap(tmp_path):
     lsb = re.search(r"^# fine LSB ([0-9.]+) ps", p.stdout, re.M)
     assert lsb and "displacement_fall_ps" in fig and "duty_min_pct" in fig, p.stdout[-2000:]
     moved = fig["displacement_fall_ps"] > float(lsb.group(1))
-    duty = not (47.0 <= fig["duty_min_pct"] and fig["duty_max_pct"] <= 53.0)
+    duty = not (DUTY[0] <= fig["duty_min_pct"] and fig["duty_max_pct"] <= DUTY[1])
     assert p.returncode == 1 and (moved or duty), \
         f"the short sweep passed the coarse word on the tap (exit {p.returncode}):\n{p.stdout[-2000:]}"
