@@ -149,10 +149,14 @@ def workdir(name: str) -> Path:
     return d
 
 
+# KLU in place of SPARSE 1.3, ngspice's default here: the loop's reference deck took 51 s against
+# 85 s and the unit bench 6.2 CPU minutes against 10.5 at tt, edges within 0.1 ps of SPARSE's
+# (doc/notes/ci-budget-klu.md).
 SPICEINIT = """set num_threads=1
 set ng_nomodcheck
 set norefvalue
 set numdgt=10
+option klu
 osdi {osdi}/psp103.osdi
 osdi {osdi}/psp103_nqs.osdi
 osdi {osdi}/r3_cmc.osdi

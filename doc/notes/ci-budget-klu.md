@@ -1,0 +1,27 @@
+# CI budget: ngspice's linear solver
+
+**Symptom.** The CI run of bb3f837 (clean clone, 2026-12-24, 8 cores) took 220.9 CPU
+core-minutes against the ceiling of 200. The split capture's extra devices had slowed every
+transistor bench; the unit bench alone took about 10.5 CPU minutes a corner.
+
+**Cause.** ngspice 45 here is built with KLU but solved every deck with SPARSE 1.3 (its log:
+"Using SPARSE 1.3 as Direct Linear Solver"), which is slow on the large sparse matrices of the
+analog top and the unit bench.
+
+**Fix.** `option klu` in every run folder's .spiceinit (ametap/spice.py). By hand at tt on
+f178621's content with ametap_fine extracted:
+
+| deck or bench                      | SPARSE 1.3        | KLU              | figures                        |
+|------------------------------------|-------------------|------------------|--------------------------------|
+| loop reference deck, first 4 ns    | 84.9 s            | 51.4 s           | edges within 0.09 ps           |
+| unit bench (benches/unit.py)       | 631 s (CI run)    | 371 s            | every row figure the same      |
+| loop bench (benches/loop.py)       | 17.6 min (CI run) | 14.2 min         | static error 2.843 / 2.837 ps  |
+| model bench (benches/model.py)     | 14.7 min (CI run) | 11.5 min         | drift to the tables 0.010 ps   |
+| ripple bench (benches/ripple.py)   | 3.1 min (CI run)  | 2.8 min          |                                |
+| spread, seed 1 (benches/spread.py) | 1.46 min          | 1.43 min         | every figure the same          |
+| duty, nominal (benches/duty.py)    | 0.23 min (CI run) | 0.25 min         |                                |
+
+The small decks (spread, duty) gain nothing. With KLU the loop's reference deck at tt finds its
+operating point by gmin stepping, where SPARSE failed it and went on to source stepping.
+The CI figures are from the run of bb3f837 on a loaded machine; the SPARSE column of the first
+and the spread rows is by hand beside the KLU run.
