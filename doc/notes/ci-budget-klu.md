@@ -14,7 +14,7 @@ f178621's content with ametap_fine extracted:
 | deck or bench                      | SPARSE 1.3        | KLU              | figures                        |
 |------------------------------------|-------------------|------------------|--------------------------------|
 | loop reference deck, first 4 ns    | 84.9 s            | 51.4 s           | edges within 0.09 ps           |
-| unit bench (benches/unit.py)       | 631 s (CI run)    | 371 s            | every row figure the same      |
+| unit bench, ngspice seconds        | 631 s (CI run)    | 371 s            | every row figure the same      |
 | loop bench (benches/loop.py)       | 17.6 min (CI run) | 14.2 min         | static error 2.843 / 2.837 ps  |
 | model bench (benches/model.py)     | 14.7 min (CI run) | 11.5 min         | drift to the tables 0.010 ps   |
 | ripple bench (benches/ripple.py)   | 3.1 min (CI run)  | 2.8 min          |                                |
