@@ -11,6 +11,8 @@ Liberty corner at a time.
     hold_slack_ns     = worst min-path slack (hold, removal) of the slow and fast corners
     route_violations  = the sum of the counts in VIOLATION_COUNTS, and the items of the flow's
                         KLayout DRC (make drc, the platform's minimal deck) outside CHIP_DENSITY
+    lvs_mismatches    = mismatching circuits, nets, pins, devices and instances of the platform's
+                        KLayout LVS deck on 6_final.gds against the flow's CDL (LVS_DECK)
     logic_power_mw    = total power at the typical corner, 75 MHz
 """
 from __future__ import annotations
@@ -57,6 +59,28 @@ CHIP_DENSITY = ("AFil.g/g1", "AFil.g2/g3", "GFil.g",
                 "M1.j/k", "M2.j/k", "M3.j/k", "M4.j/k", "M5.j/k",
                 "M1Fil.h/k", "M2Fil.h/k", "M3Fil.h/k", "M4Fil.h/k", "M5Fil.h/k",
                 "TM1.c/d", "TM2.c/d")
+
+
+# ---- lvs -----------------------------------------------------------------------------------
+# The stock make lvs stops on the platform's unset KLAYOUT_LVS_FILE: the platform's own deck
+# runs directly, on the CDL that make builds for that target (6_final_concat.cdl: write_cdl of
+# 6_final.odb, then CDL_FILE).
+LVS_DECK = Path("platforms") / "ihp-sg13g2" / "lvs" / "sg13g2.lvs"    # under FLOW_HOME
+LVS_MODE = "deep"                                                      # run_lvs.py's default
+STDCELL_CDL = "sg13g2_stdcell.cdl"
+
+# report database keys, short and long form
+LVS_STATUS = {"1": "match", "match": "match", "W": "warning", "warning": "warning",
+              "0": "mismatch", "mismatch": "mismatch", "X": "nomatch", "nomatch": "nomatch",
+              "S": "skipped", "skipped": "skipped"}
+LVS_PAIRS = {"N": "nets", "net": "nets", "P": "pins", "pin": "pins",
+             "D": "devices", "device": "devices", "X": "instances", "circuit": "instances"}
+LVSDB_TOKEN = re.compile(r"""\s*(?:#[^\n]*|(\()|(\))|'((?:[^'\\]|\\.)*)'|"((?:[^"\\]|\\.)*)"|"""
+                         r"""([^\s()'"#]+))""")
+
+# the deck's verdict lines
+LVS_VERDICTS = {"INFO : Congratulations! Netlists match.": True,
+                "ERROR : Netlists don't match": False}
 
 
 class FlowError(RuntimeError):
@@ -176,6 +200,100 @@ def read_drc(lyrdb: str, log: str) -> tuple[int, dict]:
     return sum(n for r, n in by_rule.items() if r not in CHIP_DENSITY), by_rule
 
 
+def lvsdb_xref(lvsdb: str) -> list:
+    """The cross-reference section of a KLayout LVS database, as nested (key, items) nodes; an
+    empty pair () is (None, [])."""
+    stack, xref, depth, word, pos = [], None, 0, None, 0
+    while m := LVSDB_TOKEN.match(lvsdb, pos):
+        pos = m.end()
+        opened, closed, single, double, bare = m.groups()
+        key = word if opened and m.start(1) == m.start() else None     # KEY( with no space
+        if word is not None and key is None and stack:
+            stack[-1][1].append(word)
+        word = None
+        if opened:
+            if depth == 0 and key in ("Z", "xref"):
+                if xref is not None:
+                    raise FlowError("the LVS database has two cross-reference sections")
+                xref = (key, [])
+                stack.append(xref)
+            elif stack:
+                stack[-1][1].append((key, []))
+                stack.append(stack[-1][1][-1])
+            depth += 1
+        elif closed:
+            if depth == 0:
+                raise FlowError("the LVS database closes a bracket it never opened")
+            depth -= 1
+            if stack:
+                stack.pop()
+        else:
+            word = next((w for w in (single, double, bare) if w is not None), None)
+    if lvsdb[pos:].strip() or depth or word is not None:
+        raise FlowError("the LVS database is truncated or garbled")
+    if xref is None:
+        raise FlowError("the LVS database has no cross-reference section: no comparison ran")
+    return xref[1]
+
+
+def lvs_status(node) -> str:
+    """Status of one cross-reference pair; a side with no partner is ()."""
+    key, items = node
+    sides = items[:2]
+    if len(sides) != 2 or any(not isinstance(x, str) and x != (None, []) for x in sides) \
+            or sides == [(None, []), (None, [])]:
+        raise FlowError(f"an LVS pair {key}(...) without its two sides")
+    status = items[2] if len(items) > 2 and isinstance(items[2], str) else None
+    if status not in LVS_STATUS:
+        raise FlowError(f"an LVS pair {key}(...) with status {status!r}")
+    return LVS_STATUS[status]
+
+
+def read_lvs(lvsdb: Path, log: Path, top: str) -> tuple[int, dict, dict]:
+    """(mismatches, pairs compared by kind, mismatches by kind) of a KLayout LVS database: the
+    circuits, nets, pins, devices and instances that are not matched (mismatch, nomatch, skipped;
+    a matched side with no partner is the deck's own call). The deck's verdict in log must agree,
+    and the top circuit must be compared."""
+    try:
+        lvsdb, log = lvsdb.read_text(), log.read_text()
+    except (OSError, UnicodeDecodeError) as e:
+        raise FlowError(f"unreadable LVS report: {e}") from None
+    compared = dict.fromkeys(("circuits", "nets", "pins", "devices", "instances", "warnings"), 0)
+    mismatched = dict.fromkeys(("circuits", "nets", "pins", "devices", "instances"), 0)
+    tops = 0
+    for circuit in lvsdb_xref(lvsdb):
+        if isinstance(circuit, str) or circuit[0] not in ("X", "circuit"):
+            raise FlowError(f"the LVS cross-reference holds {circuit!r} where a circuit belongs")
+        status = lvs_status(circuit)
+        compared["circuits"] += 1
+        mismatched["circuits"] += status not in ("match", "warning")
+        tops += any(isinstance(x, str) and x.lower() == top.lower() for x in circuit[1][:2])
+        for part in circuit[1][3:]:
+            if isinstance(part, str) or part[0] not in ("Z", "xref"):
+                continue
+            for pair in part[1]:
+                kind = None if isinstance(pair, str) else LVS_PAIRS.get(pair[0])
+                if kind is None:
+                    raise FlowError(f"unknown LVS cross-reference entry {pair!r}")
+                status = lvs_status(pair)
+                compared[kind] += 1
+                compared["warnings"] += status == "warning"
+                mismatched[kind] += status not in ("match", "warning")
+    if tops != 1:
+        raise FlowError(f"the LVS cross-reference holds the top circuit {top} {tops} times")
+    if not compared["instances"]:
+        raise FlowError("the LVS cross-reference compared no instance")
+    said = [match for line in log.splitlines() for text, match in LVS_VERDICTS.items()
+            if line.rstrip().endswith(text)]
+    if len(said) != 1:
+        raise FlowError("the LVS log has no single verdict line")
+    count = sum(mismatched.values())
+    if said[0] != (count == 0):
+        raise FlowError(f"the LVS log says the netlists {'match' if said[0] else 'differ'}, "
+                        f"the database counts {count} mismatches")
+    return count, compared, mismatched
+
+
 # ---- runs ----------------------------------------------------------------------------------
 def run_folder() -> Path:
     base = os.environ.get("SIGNOFF_DIR")
@@ -220,6 +338,29 @@ def figures_at(corner: str, lib: str, results: Path, folder: Path) -> Path:
     return prefix
 
 
+def lvs(home: Path, gds: Path, cdl: Path, top: str, folder: Path) -> tuple[int, dict, dict]:
+    """The platform's LVS deck in batch mode on gds against cdl; one thread (it sets none)."""
+    deck = home / LVS_DECK
+    if not deck.is_file():
+        raise FlowError(f"no LVS deck {LVS_DECK} under FLOW_HOME")
+    report, log = folder / "6_lvs.lvsdb", folder / "6_lvs.log"
+    cmd = ["klayout", "-b", "-r", str(deck), "-rd", f"input={gds}", "-rd", f"schematic={cdl}",
+           "-rd", f"report={report}", "-rd", f"target_netlist={folder / '6_lvs_extracted.cir'}",
+           "-rd", f"topcell={top}", "-rd", f"run_mode={LVS_MODE}"]
+    with open(log, "w") as out:
+        p = subprocess.run(cmd, stdout=out, stderr=subprocess.STDOUT, cwd=folder)
+    if p.returncode:
+        raise FlowError(f"the LVS deck exited {p.returncode}; see {log}")
+    return read_lvs(report, log, top)
+
+
+def cpu_seconds() -> float:
+    """CPU of this bench and its finished children."""
+    kids = resource.getrusage(resource.RUSAGE_CHILDREN)
+    own = resource.getrusage(resource.RUSAGE_SELF)
+    return kids.ru_utime + kids.ru_stime + own.ru_utime + own.ru_stime
+
+
 def main() -> int:
     ap = argparse.ArgumentParser(description="ametap_ctrl through the stock OpenROAD flow")
     ap.parse_args()
@@ -227,7 +368,8 @@ def main() -> int:
     folder = run_folder()
     home = flow_home()
 
-    names = ["RESULTS_DIR", "LOG_DIR", "REPORTS_DIR", *CORNER_LISTS.values()]
+    names = ["DESIGN_NAME", "RESULTS_DIR", "LOG_DIR", "REPORTS_DIR", "OBJECTS_DIR", "CDL_FILE",
+             *CORNER_LISTS.values()]
     found = read_make_vars(make(home, folder, [f"print-{n}" for n in names],
                                 folder / "make_vars.log"), names)
     libs = {}
@@ -246,6 +388,15 @@ def main() -> int:
     drc_log = make(home, folder, ["drc"], folder / "make_drc.log")
     drc_count, drc_rules = read_drc((reports / "6_drc.lyrdb").read_text(), drc_log)
 
+    if Path(found["CDL_FILE"]).name != STDCELL_CDL:
+        raise FlowError(f"CDL_FILE is not the platform's {STDCELL_CDL}: {found['CDL_FILE']!r}")
+    lvs_cpu = -cpu_seconds()
+    cdl = Path(found["OBJECTS_DIR"]) / "6_final_concat.cdl"
+    make(home, folder, [str(cdl)], folder / "make_cdl.log")
+    lvs_count, lvs_compared, lvs_mismatched = lvs(home, results / "6_final.gds", cdl,
+                                                  found["DESIGN_NAME"], folder)
+    lvs_cpu += cpu_seconds()
+
     setup, hold, power = {}, {}, None
     for corner in (*TIMING_CORNERS, POWER_CORNER):
         prefix = figures_at(corner, libs[corner], results, folder)
@@ -261,9 +412,7 @@ def main() -> int:
 
     setup_ns, setup_at = worst(setup)
     hold_ns, hold_at = worst(hold)
-    kids = resource.getrusage(resource.RUSAGE_CHILDREN)
-    own = resource.getrusage(resource.RUSAGE_SELF)
-    cpu = (kids.ru_utime + kids.ru_stime + own.ru_utime + own.ru_stime) / 60
+    cpu = cpu_seconds() / 60
 
     print(f"# flow bench: rtl/ametap_ctrl.sv through {home} (ihp-sg13g2), "
           f"flow/ametap_ctrl/config.mk, NUM_CORES={NUM_CORES}; run folder {folder}")
@@ -281,6 +430,10 @@ def main() -> int:
     density = {r: n for r, n in sorted(drc_rules.items()) if r in CHIP_DENSITY}
     print(f"# not counted, chip density rules of the klayout deck: "
           f"{', '.join(f'{r} {n}' for r, n in density.items()) or 'none'}")
+    print(f"# lvs: {LVS_DECK} ({LVS_MODE} mode, one thread) on 6_final.gds against "
+          f"6_final_concat.cdl (write_cdl of 6_final.odb, then {STDCELL_CDL}); {lvs_cpu:.0f} s CPU")
+    print("# lvs compared: " + ", ".join(f"{k} {n}" for k, n in lvs_compared.items()))
+    print("# lvs mismatched: " + ", ".join(f"{k} {n}" for k, n in lvs_mismatched.items()))
     for key in ("finish__design__instance__count__stdcell", "finish__design__instance__area__stdcell",
                 "finish__design__instance__utilization", "finish__design__die__area",
                 "finish__design__core__area", "finish__timing__setup__ws", "finish__timing__hold__ws"):
@@ -288,6 +441,7 @@ def main() -> int:
     print(f"setup_slack_ns = {setup_ns:.4f}")
     print(f"hold_slack_ns = {hold_ns:.4f}")
     print(f"route_violations = {count}")
+    print(f"lvs_mismatches = {lvs_count}")
     print(f"logic_power_mw = {power:.4f}")
     print(f"# worst setup at {setup_at}, worst hold at {hold_at}")
     print(f"cpu_minutes = {cpu:.2f}")

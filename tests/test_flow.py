@@ -126,3 +126,34 @@ def test_drc_of_density_rules_alone_counts_nothing():
 def test_drc_that_cannot_be_read_or_disagrees_with_its_log_fails(lyrdb, log):
     with pytest.raises(flow.FlowError):
         flow.read_drc(text(lyrdb), text(log))
+
+
+# ----------------------------------------------------------------------------- klayout lvs
+def test_lvs_that_matches_counts_nothing():
+    count, compared, mismatched = flow.read_lvs(CASES / "lvs_match.lvsdb", CASES / "lvs_match.log",
+                                                "ametap_ctrl")
+    assert count == 0
+    assert compared == {"circuits": 2, "nets": 9, "pins": 7, "devices": 2, "instances": 2,
+                        "warnings": 1}
+    assert sum(mismatched.values()) == 0
+
+
+def test_lvs_mismatch_counts_each_pair_and_the_circuit():
+    count, _, mismatched = flow.read_lvs(CASES / "lvs_mismatch.lvsdb", CASES / "lvs_mismatch.log",
+                                         "ametap_ctrl")
+    assert count == 5
+    assert mismatched == {"circuits": 1, "nets": 3, "pins": 0, "devices": 0, "instances": 1}
+
+
+@pytest.mark.parametrize("lvsdb, log", [("lvs_mismatch.lvsdb", "lvs_match.log"),
+                                        ("lvs_match.lvsdb", "lvs_mismatch.log"),
+                                        ("lvs_match.lvsdb", "lvs_no_verdict.log"),
+                                        ("lvs_truncated.lvsdb", "lvs_match.log"),
+                                        ("lvs_no_xref.lvsdb", "lvs_match.log"),
+                                        ("lvs_bad_status.lvsdb", "lvs_match.log"),
+                                        ("lvs_other_top.lvsdb", "lvs_match.log"),
+                                        ("no_such.lvsdb", "lvs_match.log"),
+                                        ("lvs_match.lvsdb", "no_such.log")])
+def test_lvs_that_cannot_be_read_or_disagrees_with_its_log_fails(lvsdb, log):
+    with pytest.raises(flow.FlowError):
+        flow.read_lvs(CASES / lvsdb, CASES / log, "ametap_ctrl")

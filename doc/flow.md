@@ -82,6 +82,15 @@ Metal1 to Metal5 and their fill coverage, TopMetal1 and TopMetal2): these are wi
 whole die, which the die's own fill meets around the block, so the bench prints them and does
 not count them.
 
+lvs_mismatches (row flow_lvs, at most 0) stands in for the flow's `make lvs`, which fails as
+installed (9.5). The bench runs the platform's own KLayout LVS deck
+(platforms/ihp-sg13g2/lvs/sg13g2.lvs, batch mode, deep, one thread) on 6_final.gds against
+6_final_concat.cdl, the CDL that make builds for that target (write_cdl of 6_final.odb, then the
+platform's sg13g2_stdcell.cdl), and counts the circuits, nets, pins, devices and instances that
+the deck's report does not match; the deck's own verdict must agree. A later run of the bench, by
+hand on the content that added it (2026-12-24, 20.6 CPU minutes), gave 0: the netlists match, with
+6,009 instances, 6,372 nets and 45 circuits compared, in 86 CPU seconds.
+
 The slave word and `ld` were first computed from the master's next code in the same cycle, and
 setup missed by 1.28 ns at the slow corner there; they follow the registered master code, one
 divided cycle later (doc/notes/flow-setup-slave-word.md). The slave's own rule then took its
@@ -96,7 +105,7 @@ not split.
 
 ## 9.5 Not run
 
-The flow's `make lvs` fails as installed and was not run; the platform's configuration leaves its
-KLayout LVS deck unset. No LVS of the block exists. The flow's metal density fill (USE_FILL) was
+The flow's `make lvs` fails as installed and is not run; the platform's configuration leaves its
+KLayout LVS deck unset. The bench runs that platform's deck directly in its stead (9.4). The flow's metal density fill (USE_FILL) was
 not used, since the block is not a die. The run takes about 25 CPU minutes, most of it in
 detailed routing.

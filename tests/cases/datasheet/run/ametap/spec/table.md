@@ -18,5 +18,6 @@
 | Worst setup slack of the routed logic, slow and fast corners, 5 % derate | at least 0 |  | ns |  |  |  | not measured |
 | Worst hold slack of the routed logic, slow and fast corners, 5 % derate | at least 0 |  | ns |  |  |  | not measured |
 | Routing and DRC violations of the routed logic | at most 0 |  |  |  |  |  | not measured |
+| LVS mismatches of the routed logic, the platform's KLayout deck | at most 0 |  |  |  |  |  | not measured |
 | Logic power at 75 MHz (reported, no limit) | no limit |  | mW |  |  |  | not measured (stretch) |
 | Random jitter added by the slave path, 1 to 250 MHz, rms (estimate from .noise and ISF) | at most 1 |  | ps |  |  |  | not measured (stretch) |
