@@ -149,14 +149,14 @@ def workdir(name: str) -> Path:
     return d
 
 
-# KLU in place of SPARSE 1.3, ngspice's default here: the loop's reference deck took 51 s against
-# 85 s and the unit bench 6.2 CPU minutes against 10.5 at tt, edges within 0.1 ps of SPARSE's
-# (doc/notes/ci-budget-klu.md).
+# KLU in place of SPARSE 1.3, ngspice's default here, on every deck but the duty bench's: the unit
+# bench took 6.2 CPU minutes against 10.5 at tt, edges within 0.1 ps of SPARSE's; the duty deck at
+# ff stopped on its first time step with KLU and gains nothing by it (doc/notes/ci-budget-klu.md).
 SPICEINIT = """set num_threads=1
 set ng_nomodcheck
 set norefvalue
 set numdgt=10
-option klu
+option {solver}
 osdi {osdi}/psp103.osdi
 osdi {osdi}/psp103_nqs.osdi
 osdi {osdi}/r3_cmc.osdi
@@ -167,7 +167,7 @@ _VALUE = re.compile(r"^\s*([A-Za-z_][\w.]*)\s*=\s*([-+0-9.eE]+)\b")
 
 
 def run(deck: str, folder: Path, expect: list[str] | None = None, timeout: int = 3600,
-        known: list[str] | None = None, seed: int | None = None) -> dict:
+        known: list[str] | None = None, seed: int | None = None, solver: str = "klu") -> dict:
     """Write deck.sp in folder, run ngspice there, return every 'name = number' it printed.
 
     expect: names that must be present with a finite value (a failed .meas prints 'failed').
@@ -175,13 +175,16 @@ def run(deck: str, folder: Path, expect: list[str] | None = None, timeout: int =
     d_cosim time-reversal report); any other error line fails the run.
     seed: the seed of a mismatch sample (header(mismatch=True)). It goes in as '.option seed',
     because ngspice ignores rndseed from .spiceinit when it draws agauss at parse time.
+    solver: ngspice's linear solver, klu or sparse.
     """
     folder = Path(folder)
     folder.mkdir(parents=True, exist_ok=True)
     if seed is not None:
         title, _, rest = deck.partition("\n")
         deck = f"{title}\n.option seed={int(seed)}\n{rest}"
-    (folder / ".spiceinit").write_text(SPICEINIT.format(osdi=OSDI))
+    if solver not in ("klu", "sparse"):
+        raise ValueError(f"solver {solver!r} is neither klu nor sparse")
+    (folder / ".spiceinit").write_text(SPICEINIT.format(osdi=OSDI, solver=solver))
     (folder / "deck.sp").write_text(deck)
     env = dict(os.environ, PDK_ROOT=str(PDK_ROOT), PDK="ihp-sg13g2", OMP_NUM_THREADS="1")
     try:

@@ -59,7 +59,8 @@ def one(code: tuple[int, int], seed: int | None, vdda: float) -> dict:
     """One run: a seed by hand draws its own sample; under signoff the header carries it."""
     tag = f"seed{seed}" if seed else "nominal"
     folder = spice.workdir(f"duty_{tag}")
-    spice.run(deck(code, seed is not None, tag, vdda), folder, seed=seed)
+    # SPARSE: with KLU the deck at ff stopped on its first time step (ci-budget-klu note)
+    spice.run(deck(code, seed is not None, tag, vdda), folder, seed=seed, solver="sparse")
     return figures(folder, vdda)
 
 

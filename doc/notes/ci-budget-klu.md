@@ -25,3 +25,11 @@ The small decks (spread, duty) gain nothing. With KLU the loop's reference deck 
 operating point by gmin stepping, where SPARSE failed it and went on to source stepping.
 The CI figures are from the run of bb3f837 on a loaded machine; the SPARSE column of the first
 and the spread rows is by hand beside the KLU run.
+
+**Second failure.** In the CI run of fadd96a (clean clone, 2026-12-24) every duty deck at ff
+(nominal and 24 samples) stopped on its first time step with KLU: "Timestep too small; initial
+timepoint: trouble with node vtq15#branch", so duty_corners and duty_mismatch had no value at ff
+and the buffer fault could catch nothing. The same deck from that run's folder runs with SPARSE.
+The duty bench, which gains nothing by KLU, now runs SPARSE (`solver="sparse"`); by hand on this
+change at ff (benches/duty.py --corner ff, nominal): duty 50.126 %, clk0 49.814 %. Every other
+bench ran with KLU at every corner in that CI run and gave its figures.
