@@ -11,7 +11,7 @@ GDS     := build/gds/ametap_fine.gds
 RUN_DIR ?= build/signoff
 RUNS    ?=
 
-.PHONY: help loop loop-two-run fit model logic flow jitter slave-steps retime-sweep filter ripple-sweep layout datasheet test pytest signoff clean
+.PHONY: help loop loop-two-run fit model logic flow jitter slave-steps retime-sweep filter ripple-sweep layout datasheet doc-index test pytest signoff clean
 
 help:
 	@echo "make loop CORNER=tt        whole analog top on transistors, logic through d_cosim, 500 MHz"
@@ -27,6 +27,7 @@ help:
 	@echo "make ripple-sweep          slave-path movement against ripple frequency at ss, and its plot"
 	@echo "make layout                draw ametap_fine; DRC, LVS, extraction, its row; extracted netlist"
 	@echo "make datasheet             doc/datasheet.md from the last sign-off run (RUN_DIR, RUNS=\"--run NAME=FOLDER\")"
+	@echo "make doc-index             doc/README.md, the index of doc/ and doc/notes/"
 	@echo "make test                  pytest, then signoff run on each configuration (what CI runs)"
 
 # ---- python packages --------------------------------------------------------
@@ -89,6 +90,9 @@ layout: $(DEPS)
 # folder of the same commit: RUNS="--run ametap_fine=build/signoff/ametap_fine".
 datasheet: $(DEPS)
 	$(PYTHON) ametap/datasheet.py $(RUN_DIR) $(RUNS) --out doc/datasheet.md
+
+doc-index:
+	$(PYTHON) doc/index.py
 
 # ---- test -------------------------------------------------------------------
 pytest: $(DEPS)

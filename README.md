@@ -110,11 +110,13 @@ captures its coarse word on the slave's own coarse line (doc/notes/retime-sweep.
 
 ## 4. Set-up, use and sign-off
 
-The machine needs ngspice 45 with the kit's OSDI models, Icarus Verilog 13, Yosys, OpenROAD,
-KLayout, OpenROAD-flow-scripts under `$FLOW_HOME`, the IHP SG13G2 kit under `$PDK_ROOT`, and
-`signoff`, the project's sign-off tool; `.ci/run` checks each of them by name and stops when one
-is missing. Both commands below install the
-Python packages they use (requirements.txt, cocotb among them) on their first run.
+The machine needs these tools on PATH, which `.ci/run` checks by name before its tests,
+stopping on the first one missing: ngspice 45 with the kit's OSDI models (built with KLU),
+Icarus Verilog 13 (iverilog, vvp), Yosys with read_slang built in, OpenROAD, KLayout, and
+`signoff`, the project's sign-off tool; OpenROAD-flow-scripts under `$FLOW_HOME`; the IHP SG13G2
+kit under `$PDK_ROOT`; GNU make and patch, which `.ci/run` installs from Debian when missing; and
+Python 3.11 with the packages of requirements.txt (cocotb among them), which both commands below
+install on their first run. doc/README.md indexes the documents and the design-failure notes.
 
 ```
 make loop CORNER=tt      # the whole analog top on transistors, logic through d_cosim, from a preset two fine codes short of lock
