@@ -1088,7 +1088,7 @@ def section_power(runs: dict[str, Run]) -> list[str]:
         name = c["name"]
         loop = printed(bench_log(run.folder, "loop", name), "power_mw", f"loop {name}")
         text = bench_log(run.folder, "unit", name)
-        head = re.search(r"(?m)^# unit bench, (.+?), corner (\w+), (-?[\d.]+) C, run folder", text)
+        head = re.search(r"(?m)^# unit bench, (.+?), corner (\w+), (-?[\d.]+) C,[^\n]*? run folder", text)
         if not head or head[2] != name:
             raise DatasheetError(f"unit {name}: the log's first line does not name its view and corner")
         unit = printed(text, "power_uw", f"unit {name}")

@@ -41,41 +41,41 @@ fit and the bench helpers in `ametap/`, sizing tables in `sizing/`, the logic's 
 
 The fine interpolator is drawn (doc/layout.md), and every delay unit of every bench simulates its
 capacitance extraction; every other block is schematic with estimated wire loads. The table below
-gives each specification row at each corner from `signoff run signoff/ametap.toml --release` on a
-clean clone of commit bf7a734 (2026-12-23, this 8-core machine with nothing else running, 58.5
-wall minutes and 208.6 CPU core-minutes with the configuration's four faults), which ended
-**SIGNOFF FAIL**: supply_ripple and logic_bench miss (both pending) and the logic fault can't be
-caught while logic_bench fails (pending); the three other faults were caught. signoff/ametap_fine.toml
-ended **SIGNOFF PASS** on the same clone. CI (`bash .ci/run` with an empty environment) on clean
-clones of 46cd327, 6707c77 and 2d7df91, whose benches are those of bf7a734, ended SIGNOFF OPEN for
-ametap and SIGNOFF PASS for ametap_fine in 148.2, 143.2 and 154.5 CPU core-minutes (39.2, 37.9 and
-41.2 wall minutes) on the same machine, against an aim of 150 (ci_cpu). The unit's figures are at each corner's own temperature
-unless a temperature is named; the loop's figures come from its two runs (doc/loop-runtime.md).
+gives each specification row at each corner from CI (`bash .ci/run` with an empty environment) on a
+clean clone of commit f8a689b (2026-12-24, this 8-core machine with nothing else running). It ended
+**SIGNOFF FAIL** for ametap: every row was met but logic_bench (listed, pending), and the pending
+row of spread_mismatch, which had passed, was still listed (removed since); the logic fault can't be
+caught while logic_bench fails (pending), and the buffer fault was caught. signoff/ametap_fine.toml
+ended **SIGNOFF PASS** on the same clone. The run took 242.8 CPU core-minutes and 53.9 wall
+minutes, over the ceiling of 200 (ci_cpu, pending). The unit's figures are at each corner's own
+temperature unless a temperature is named; the loop's figures come from its two runs
+(doc/loop-runtime.md).
 
 | row | limit | tt | ss | ff | status |
 |---|---|---|---|---|---|
-| delay_min_ss: unit at (0, 0) | <= 395 ps | | 279.5 (125 C), 273.6 (-40 C) | | met |
-| delay_max_ff: unit at (15, 16) less one step | >= 625 ps | | | 838.0 (-40 C), 953.4 (125 C) | met |
-| fine_overlap: fine range beyond one step | >= 20 % | 72.5 | 64.4 | 76.7 | met |
-| fine_monotonic: smallest fine step | >= 0 ps | +5.88 | +8.89 | +3.61 | met |
+| delay_min_ss: unit at (0, 0) | <= 395 ps | | 286.49 (125 C), 285.87 (-40 C) | | met |
+| delay_max_ff: unit at (15, 16) less one step | >= 625 ps | | | 865.07 (-40 C), 977.94 (125 C) | met |
+| fine_overlap: fine range beyond one step | >= 20 % | 78.1 | 67.9 | 81.4 | met |
+| fine_monotonic: smallest fine step | >= 0 ps | +6.56 | +9.35 | +4.14 | met |
 | lock_tt, lock_corners: loop locks and holds at the model's pair | 1 | 1 | 1 | 1 | met |
-| static_error_ss: mean clk90 - clk0 - T/4 | <= 12 ps | -2.93 | -4.16 | -2.77 | met |
-| power_tt: analog power at 500 MHz | <= 5 mW | 1.11 | 0.84 | 1.63 | met |
-| model_agreement: model against transistors, each on its own turn | <= 20 % | 2.3 | 1.1 | 0.1 | met |
-| spread_mismatch: sigma of 24 samples, tt | <= 6.667 ps | 5.37 | | | met |
-| duty_corners: clk90 duty, 600 MHz | 47 to 53 % | 50.49 | 50.33 | 50.34 | met |
-| duty_mismatch: 24 samples a corner | 47 to 53 % | 48.69 to 51.53 over all 72 | | | met |
-| supply_ripple: clk90 pk-pk, 20 mV at 10 MHz | <= 30 ps | 29.2 | 39.2 | 21.3 | missed at ss, pending |
-| lock_time: worst of 400, 500, 600 MHz from reset | <= 256 cycles | 61 | 50 | 51 | met |
-| logic_bench: failures | 0 | 23 of 211 cases | | | missed, pending |
-| flow_setup, flow_hold: routed logic, slow and fast Liberty, 5 % derate | >= 0 ns | setup +0.808, hold +0.056 | | | met |
+| static_error_ss: mean clk90 - clk0 - T/4 | <= 12 ps | 2.84 | 0.85 | 1.61 | met |
+| power_tt: analog power at 500 MHz | <= 5 mW | 1.32 | 1.01 | 1.80 | met |
+| model_agreement: model against transistors, each on its own turn | <= 20 % | 1.98 | 0.50 | 0.72 | met |
+| spread_mismatch: sigma of 24 samples, tt | <= 6.667 ps | 5.45 | | | met |
+| duty_corners: clk90 duty, 600 MHz | 47 to 53 % | 50.05 | 49.93 | 50.13 | met |
+| duty_mismatch: 24 samples a corner | 47 to 53 % | 48.92 to 50.75 over all 72 | | | met |
+| supply_ripple: clk90 pk-pk, 20 mV at 10 MHz | <= 30 ps | 21.3 | 27.1 | 16.0 | met |
+| lock_time: worst of 400, 500, 600 MHz from reset | <= 256 cycles | 59 | 47 | 64 | met |
+| logic_bench: failures | 0 | 27 of 226 cases | | | missed, pending |
+| flow_setup, flow_hold: routed logic, slow and fast Liberty, 5 % derate | >= 0 ns | setup +0.707, hold +0.053 | | | met |
 | flow_violations: routing and DRC | 0 | 0 | | | met |
-| logic_power (stretch): logic at 75 MHz | reported | 5.18 mW | | | reported |
-| random_jitter (stretch): slave path, 1 to 250 MHz, estimate | <= 1 ps rms | 0.342 | 0.545 | 0.219 | estimate of 7a20ede (doc/jitter.md); out of CI since, not measured in this run |
+| flow_lvs: the platform's KLayout LVS deck on the routed logic | 0 mismatches | 0 | | | met (stands in for the stock make lvs, pending flow_lvs) |
+| logic_power (stretch): logic at 75 MHz | reported | 5.71 mW | | | reported |
+| random_jitter (stretch): slave path, 1 to 250 MHz, estimate | <= 1 ps rms | 0.336 | 0.520 | 0.220 | estimate by hand on 25d3746 (doc/jitter.md); out of CI, not measured in this run |
 
 The drawn block's own configuration (signoff/ametap_fine.toml: DRC zero errors, LVS match,
 capacitance extraction and the smallest fine step of the extracted interpolator at tt, ss and ff)
-passed. The transistors' pair is (4, 8)/(4, 9) at tt, (2, 2)/(2, 3) at ss and (8, 1)/(8, 2) at ff,
+passed. The transistors' pair is (4, 6)/(4, 7) at tt, (2, 1)/(2, 2) at ss and (7, 7)/(7, 8) at ff,
 the model's own pair from reset at each, where the settling run settled (doc/notes/loop-lock-point.md,
 doc/notes/loop-settle-ff.md). The duty-cycle and supply-ripple benches are described in
 doc/slave-path.md, the jitter estimate in doc/jitter.md, the logic's flow in doc/flow.md, the spread bench in doc/spread.md and the crossings in doc/crossings.md.
