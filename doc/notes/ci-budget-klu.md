@@ -33,3 +33,11 @@ and the buffer fault could catch nothing. The same deck from that run's folder r
 The duty bench, which gains nothing by KLU, now runs SPARSE (`solver="sparse"`); by hand on this
 change at ff (benches/duty.py --corner ff, nominal): duty 50.126 %, clk0 49.814 %. Every other
 bench ran with KLU at every corner in that CI run and gave its figures.
+
+**In CI.** The run of f8a689b (clean clone, 2026-12-24, nothing else on the machine) took 242.8
+CPU core-minutes against 220.9 for bb3f837, whose spread bench had stopped 7 samples early. The
+loop took 16.2 to 21.7 CPU minutes a corner against 14.2 by hand at tt, the model 15.6 to 15.9
+against 11.5: with signoff's eight commands and each bench's own ngspice processes (three a unit
+run, three a spread sample, two in the fit) about 12 processes share 8 cores, and each takes
+longer on the CPU than alone. The solver's gain stands by hand; CI's figure needs fewer processes
+at once and less work a bench (signoff/pending, ci_cpu).

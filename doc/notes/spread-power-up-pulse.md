@@ -13,3 +13,6 @@ runs on down the line a unit delay a node (about 0.5 ns at tt).
 **Fix.** The first source edge at 2.0 ns, after such a pulse has left m4. Samples 2 and 22 by
 hand with the CI run's own header and cells (`python3 benches/spread.py`, SIGNOFF_SEED 2 and 22):
 both exit 0. The whole bench was not run again on this change.
+
+**Since.** In the CI runs of fadd96a and f8a689b (clean clones, 2026-12-24) every one of the 24
+samples gave its value: sigma 5.45 ps against 6.667 in the run of f8a689b.
