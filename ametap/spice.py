@@ -149,9 +149,10 @@ def workdir(name: str) -> Path:
     return d
 
 
-# KLU in place of SPARSE 1.3, ngspice's default here, on every deck but the duty bench's: the unit
-# bench took 6.2 CPU minutes against 10.5 at tt, edges within 0.1 ps of SPARSE's; the duty deck at
-# ff stopped on its first time step with KLU and gains nothing by it (doc/notes/ci-budget-klu.md).
+# KLU in place of SPARSE 1.3, ngspice's default here, on every deck but the duty bench's: the
+# loop bench at tt took 14.2 CPU minutes against 17.6, edges within 0.1 ps of SPARSE's; the duty
+# deck at ff stopped on its first time step with KLU and gains nothing by it
+# (doc/notes/ci-budget-klu.md).
 SPICEINIT = """set num_threads=1
 set ng_nomodcheck
 set norefvalue
