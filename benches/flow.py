@@ -14,6 +14,8 @@ Liberty corner at a time.
     lvs_mismatches    = mismatching circuits, nets, pins, devices and instances of the platform's
                         KLayout LVS deck on 6_final.gds against the flow's CDL (LVS_DECK)
     logic_power_mw    = total power at the typical corner, 75 MHz
+    die_area_um2      = the die's area in the flow's final report (6_report.json)
+    cell_area_um2     = the standard cells' instance area in the same report
 """
 from __future__ import annotations
 
@@ -50,6 +52,13 @@ VIOLATION_COUNTS = (
     ("6_report.json", "finish__timing__drv__max_slew"),
     ("6_report.json", "finish__timing__drv__max_cap"),
     ("6_report.json", "finish__timing__drv__max_fanout"),
+)
+
+# ---- areas ---------------------------------------------------------------------------------
+# (figure, key of the flow's final report 6_report.json), in um2
+AREAS = (
+    ("die_area_um2",  "finish__design__die__area"),
+    ("cell_area_um2", "finish__design__instance__area__stdcell"),
 )
 
 # ---- chip density rules --------------------------------------------------------------------
@@ -144,6 +153,17 @@ def read_count(metrics: dict, key: str) -> int:
             or value < 0:
         raise FlowError(f"metric {key} = {value!r} is not a count")
     return int(value)
+
+
+def read_area(metrics: dict, key: str) -> float:
+    """One area of the flow's metrics in um2: present, a finite number above zero."""
+    if key not in metrics:
+        raise FlowError(f"no metric {key}")
+    value = metrics[key]
+    if isinstance(value, bool) or not isinstance(value, (int, float)) or not math.isfinite(value) \
+            or value <= 0:
+        raise FlowError(f"metric {key} = {value!r} is not an area")
+    return float(value)
 
 
 def read_metrics(path: Path) -> dict:
@@ -409,6 +429,7 @@ def main() -> int:
     count += drc_count
     count_lines.append(f"klayout minimal deck, outside the chip density rules {drc_count}")
     final = read_metrics(logs / "6_report.json")
+    areas = {name: read_area(final, key) for name, key in AREAS}
 
     setup_ns, setup_at = worst(setup)
     hold_ns, hold_at = worst(hold)
@@ -443,6 +464,8 @@ def main() -> int:
     print(f"route_violations = {count}")
     print(f"lvs_mismatches = {lvs_count}")
     print(f"logic_power_mw = {power:.4f}")
+    for name, key in AREAS:
+        print(f"{name} = {areas[name]:.1f}")
     print(f"# worst setup at {setup_at}, worst hold at {hold_at}")
     print(f"cpu_minutes = {cpu:.2f}")
     print(f"wall_minutes = {(time.time() - wall) / 60:.2f}")

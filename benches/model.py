@@ -6,6 +6,7 @@
     lock_cycles   = max over f in 400, 500, 600 MHz of lock_cycles_f
     lock_c_500, lock_t_500 = the master code at lock, 500 MHz
     drop_f_mv     = the filter's drop on vdda at f MHz, from the analog top's current
+    filter_area_mm2 = the filter's decoupling bank, the sum of its devices' W L m (schematic)
 The unit tables (model grid, at the pin and below it), detector, divider, filter and the top's
 current are measured in this run (ametap/fit.py), each rate on its own drop; a
 rate that does not lock, raises cal_fail, or locks away from one period prints no figure and
@@ -79,6 +80,7 @@ def main() -> int:
     sup = minutes["_supply"]
     for f in RATES_MHZ:
         print(f"drop_{f}_mv = {params.drop_at(f):.2f}")
+    print(f"filter_area_mm2 = {sup['area_mm2']:.4g}")
     print(f"# filter {sup['r_ohm']:.2f} ohm, {sup['c_pf']:.0f} pF, |H(10 MHz)| {sup['h10']:.3f}; the top "
           f"draws {sup['i_top_ma']:.3f} mA at 500 MHz")
     if not fit.drift_ok(drift):

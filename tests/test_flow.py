@@ -91,6 +91,25 @@ def test_a_count_must_be_a_whole_number_not_below_zero(value):
         flow.read_count({"k": value}, "k")
 
 
+# ----------------------------------------------------------------------------- areas
+def test_areas_are_read_from_the_final_report():
+    final = flow.read_metrics(CASES / "area" / "6_report.json")
+    assert {name: flow.read_area(final, key) for name, key in flow.AREAS} == \
+        {"die_area_um2": 283024.4, "cell_area_um2": 101256.8}
+
+
+def test_the_count_report_holds_no_area():
+    final = flow.read_metrics(CASES / "counts" / "6_report.json")
+    with pytest.raises(flow.FlowError, match="finish__design__die__area"):
+        flow.read_area(final, "finish__design__die__area")
+
+
+@pytest.mark.parametrize("value", [0, -5.0, float("nan"), float("inf"), True, "283024.4", None])
+def test_an_area_must_be_a_number_above_zero(value):
+    with pytest.raises(flow.FlowError):
+        flow.read_area({"k": value}, "k")
+
+
 # ----------------------------------------------------------------------------- make variables
 def test_make_variables_are_read_by_name():
     found = flow.read_make_vars(text("make_vars.txt"), ["RESULTS_DIR", "SLOW_LIB_FILES"])

@@ -91,6 +91,11 @@ the deck's report does not match; the deck's own verdict must agree. A later run
 hand on the content that added it (2026-12-24, 20.6 CPU minutes), gave 0: the netlists match, with
 6,009 instances, 6,372 nets and 45 circuits compared, in 86 CPU seconds.
 
+die_area_um2 and cell_area_um2, which no row reads, are the final report's
+finish__design__die__area and finish__design__instance__area__stdcell (6_report.json), each
+present and above zero or the bench fails; the datasheet gives them from the sign-off run. No run
+of the bench has printed them yet.
+
 The slave word and `ld` were first computed from the master's next code in the same cycle, and
 setup missed by 1.28 ns at the slow corner there; they follow the registered master code, one
 divided cycle later (doc/notes/flow-setup-slave-word.md). The slave's own rule then took its
