@@ -49,7 +49,13 @@ GDS        = "build/gds/ametap_fine.gds"
 DRAWN      = "ametap_fine"
 
 NETLISTS = {"schematic", "layout", "configured"}
-SOURCES  = {"model": "model", "logic": "RTL"}     # benches whose figures are not a netlist's
+SOURCES  = {"model": "model", "logic": "RTL", "flow": "routed logic"}    # figures not of a netlist
+
+# ---- figures that no row reads: the bench that prints each, and its name
+FLOW        = "flow"                                   # routes the logic, prints its figures
+FLOW_AREAS  = (("die_area_um2", "die"), ("cell_area_um2", "standard cells"))
+FILTER      = "ametap_filt"                            # the supply filter's cell
+FILTER_AREA = ("model", "filter_area_mm2")             # its decoupling bank's gate area
 
 # One sentence for each plot; a plot in doc/plots/ with no sentence here stops the generator.
 PLOT_SENTENCES = {
@@ -456,6 +462,9 @@ def results_of(name: str, kind: str, rows: list[Row], report: dict, values: dict
                     raise DatasheetError(f"{name}: row {row.name} is {item['status']} in report.json "
                                          f"with a worst of {top[0]:g} against {row.limit}")
         why = pending_of(pending, name, row.name)
+        if why and top is not None and "not built" in why:
+            raise DatasheetError(f"{name}: signoff/pending says of row {row.name} that it is not built, "
+                                 f"and the run holds its figure {top[0]:g}")
         if item is not None and "pending" in item and item["pending"] != why:
             raise DatasheetError(f"{name}: row {row.name} is pending in report.json for another "
                                  "reason than signoff/pending's")
@@ -488,6 +497,97 @@ def configurations(root: Path) -> list[str]:
     if not names:
         raise DatasheetError(f"no configuration in {root / 'signoff'}")
     return names
+
+
+# ---- figures of the run that no row reads ----------------------------------------------------
+@dataclass
+class Logic:
+    """The routed logic in a run: the flow bench's rows, where it ran, its printed areas."""
+    run: Run
+    rows: list[Result]
+    point: str | None                     # None when no flow row has a figure
+    areas: dict[str, float | None]
+
+    @property
+    def routed(self) -> bool:
+        return self.point is not None
+
+    def row(self, figure: str) -> Result:
+        found = [r for r in self.rows if r.row.figure == f"{FLOW}.{figure}"]
+        if len(found) != 1:
+            raise DatasheetError(f"{len(found)} rows of {self.run.name} read {FLOW}.{figure}, not 1")
+        return found[0]
+
+
+def logic_of(runs: dict[str, Run]) -> Logic:
+    """The flow bench's rows and, where one has a figure, its log's areas; every row's figure
+    must be what the log printed."""
+    found = [(run, r) for run in runs.values() for r in run.results if r.row.bench == FLOW]
+    if not found:
+        raise DatasheetError(f"no configuration has a row of the {FLOW} bench, which routes the logic")
+    if len({run.name for run, _ in found}) > 1:
+        raise DatasheetError(f"the rows of the {FLOW} bench are in more than one configuration")
+    run, rows = found[0][0], [r for _, r in found]
+    points = {v[1] for r in rows for v in r.values}
+    if not points:
+        return Logic(run, rows, None, {name: None for name, _ in FLOW_AREAS})
+    if len(points) > 1:
+        raise DatasheetError(f"the {FLOW} bench's rows have figures at {sorted(points)}, not one point")
+    point = points.pop()
+    where = f"{FLOW} {point}"
+    text = bench_log(run.folder, FLOW, point)
+    for r in rows:
+        name = r.row.figure.rpartition(".")[2]
+        for value, _, _ in r.values:
+            said = printed(text, name, where)
+            if said is None or not math.isclose(said, value, rel_tol=1e-9, abs_tol=1e-12):
+                raise DatasheetError(f"{where}: the log prints {name} = {said}, the row {r.row.name} "
+                                     f"holds {value:g}")
+    areas = {name: printed(text, name, where) for name, _ in FLOW_AREAS}
+    for name, value in areas.items():
+        if value is not None and value <= 0:
+            raise DatasheetError(f"{where}: {name} = {value:g} is no area")
+    return Logic(run, rows, point, areas)
+
+
+def filter_area(runs: dict[str, Run]) -> tuple[Run, float | None, list[str]]:
+    """The filter bank's area as its bench printed it at each corner (one value), and those corners."""
+    bench, name = FILTER_AREA
+    run = next((r for r in runs.values() if any(x.row.bench == bench for x in r.results)), None)
+    if run is None:
+        raise DatasheetError(f"no configuration has the {bench} bench, which prints {name}")
+    found = {}
+    for c in run.corners:
+        value = printed(bench_log(run.folder, bench, c["name"]), name, f"{bench} {c['name']}")
+        if value is not None:
+            found[c["name"]] = value
+    if len(set(found.values())) > 1:
+        raise DatasheetError(f"the {bench} bench printed {name} unlike at each corner: {found}")
+    value = next(iter(found.values()), None)
+    if value is not None and value <= 0:
+        raise DatasheetError(f"{bench}: {name} = {value:g} is no area")
+    return run, value, list(found)
+
+
+def drawn_cells(root: Path, run: Run) -> tuple[list[str], list[str]]:
+    """(drawn, not drawn) leaf blocks of a configuration: a [[cell]] with a layout is drawn."""
+    config = root / "signoff" / f"{run.name}.toml"
+    cells = tomllib.loads(config.read_text()).get("library", {}).get("cells", [])
+    if not cells:
+        raise DatasheetError(f"{config}: no [library] cells")
+    drawn = [name for name, _ in extracted_cells(config)]
+    if stray := sorted(set(drawn) - set(cells)):
+        raise DatasheetError(f"{config}: drawn cells {', '.join(stray)} are not in [library] cells")
+    return drawn, [c for c in cells if c not in drawn]
+
+
+def logic_section(runs: dict[str, Run]) -> str:
+    return f"4.{len(runs) + 2}"
+
+
+def flow_reasons(logic: Logic) -> str:
+    """Why the run holds no figure of the flow, in signoff's words."""
+    return "; ".join(f"{r.row.name}: {r.reason or r.text}" for r in logic.rows)
 
 
 # ---- netlists: the analog top's pins ---------------------------------------------------------
@@ -759,7 +859,18 @@ def table(header: list[str], lines: list[list[str]]) -> list[str]:
     return out
 
 
-def section_about(runs: dict[str, Run]) -> list[str]:
+def section_about(runs: dict[str, Run], logic: Logic) -> list[str]:
+    analog = next((r for r in runs.values() if r.kind == "models"), None)
+    if analog is None:
+        raise DatasheetError("no configuration of kind models holds the analog blocks")
+    drawn, _ = drawn_cells(analog.root, analog)
+    drawn_text = (f"Of the analog leaf blocks of signoff/{analog.name}.toml, {', '.join(drawn)} "
+                  f"{'is' if len(drawn) == 1 else 'are'} drawn and the others are not" if drawn else
+                  f"None of the analog leaf blocks of signoff/{analog.name}.toml is drawn")
+    routed = (f"the logic is placed and routed by the flow bench in the run of {logic.run.name} "
+              f"(section {logic_section(runs)})" if logic.routed else
+              f"the run of {logic.run.name} holds no figure of the logic's flow (section "
+              f"{logic_section(runs)})")
     return ["## 1. The block", "",
             "ametap is a quarter-cycle delay-locked loop for the forwarded-clock receiver of a die-to-die "
             "link, in IHP SG13G2 (sg13_lv devices, rppd, cap_cmim). It takes the forwarded clock at 400 "
@@ -774,11 +885,11 @@ def section_about(runs: dict[str, Run]) -> list[str]:
             "and hands over between the ends of the fine range and the next coarse code by it; a signed "
             "trim moves the slave alone.", "",
             "The block is delivered as the analog top `ametap_analog` (blocks/ametap_analog.sp, transistor "
-            "level) and its control logic `ametap_ctrl` (rtl/ametap_ctrl.sv, SystemVerilog). Of the analog "
-            "blocks only the fine interpolator is drawn.", ""]
+            "level) and its control logic `ametap_ctrl` (rtl/ametap_ctrl.sv, SystemVerilog). "
+            f"{drawn_text}; {routed}.", ""]
 
 
-def section_pins(root: Path, vdd: tuple[float, float]) -> list[str]:
+def section_pins(root: Path, vdd: tuple[float, float], flow: Logic, number: str) -> list[str]:
     subckts = read_subckts(sorted((root / BLOCKS).glob("*.sp")))
     loads = pin_loads(subckts, "ametap_analog")
     outside = bench_loads(root)
@@ -828,8 +939,11 @@ def section_pins(root: Path, vdd: tuple[float, float]) -> list[str]:
             + table(["pin", "dir", "level", "function", "load or drive inside", "load outside", "pins"], lines)
             + ["", "The table below gives the control logic's ports (rtl/ametap_ctrl.sv), with their meaning "
                "from the ametap interfaces, section 1.5. Its code words and `ld` drive the analog top's "
-               "pins of the same names and `up` comes from it; its clock is clk_div. The logic is RTL: its "
-               "synthesis and layout flow are not built, so its pin loads are not known.", ""]
+               "pins of the same names and `up` comes from it; its clock is clk_div. "
+               + (f"The flow bench routes it (section {number}); the run gives no load on its pins."
+                  if flow.routed else
+                  f"The run holds no figure of its flow (section {number}) and no load on its pins."),
+               ""]
             + table(["port", "dir", "width", "function"], logic) + [""])
 
 
@@ -843,6 +957,7 @@ def section_conditions(runs: dict[str, Run]) -> list[str]:
         if [c["name"] for c in run.corners] != [c["name"] for c in first.corners]:
             raise DatasheetError(f"the corners of {run.name} differ from {first.name}'s")
     vdds = [c["vdd"] for c in first.corners]
+    middle = (min(vdds) + max(vdds)) / 2
     temps = sorted({c["temp"] for c in first.corners} | {t for r in first.rows for t in r.at.get("temp", [])})
     ran = []
     for run in runs.values():
@@ -850,7 +965,8 @@ def section_conditions(runs: dict[str, Run]) -> list[str]:
         seen = [c["name"] for c in run.corners if c["name"] in names]
         ran.append(f"{run.name}: {', '.join(seen) or 'none'}")
     return (["## 3. Operating conditions", "",
-             f"The block works from one supply of {min(vdds):g} to {max(vdds):g} V (1.2 V +- 5 %), at "
+             f"The block works from one supply of {min(vdds):g} to {max(vdds):g} V ({middle:g} V +- "
+             f"{(max(vdds) - middle) / middle * 100:.3g} %), at "
              f"junction temperatures of {min(temps):g} to {max(temps):g} C, with a forwarded clock of "
              "400 to 600 MHz. The table below gives the process corners of the specification "
              "(signoff/ametap.limits.toml); passives follow the process corner. The delay rows are also "
@@ -880,10 +996,10 @@ def section_results(runs: dict[str, Run]) -> list[str]:
            "Each row of the specification is given with its limit, its worst figure over every corner, "
            "condition and sample, where that worst lies, its margin to the nearer limit (positive "
            "inside), the number and range of its values, and what the figure comes from: the edge model "
-           "(lock_time, with the RTL inside it), the RTL (logic_bench), the schematic with the listed "
-           "cells extracted, or the extracted layout. A place names the corner, with its temperature where "
-           "a row runs at both ends of the range and a mismatch sample where it has them (signoff's own "
-           "fixed seeds). Stretch rows gate nothing.", ""]
+           "(lock_time, with the RTL inside it), the RTL (logic_bench), the routed logic (the flow "
+           "bench's rows), the schematic with the listed cells extracted, or the extracted layout. A "
+           "place names the corner, with its temperature where a row runs at both ends of the range and "
+           "a mismatch sample where it has them (signoff's own fixed seeds). Stretch rows gate nothing.", ""]
     number = 0
     for run in runs.values():
         number += 1
@@ -919,7 +1035,7 @@ def section_steps(root: Path, runs: dict[str, Run]) -> list[str]:
     files = sorted((root / STEP_RECORDS).glob("retime_sweep_*.json"))
     if not files:
         raise DatasheetError(f"no code-step sweep record (retime_sweep_<corner>.json) in {STEP_RECORDS}")
-    lines, made = [], []
+    lines, made, rates, phases = [], [], set(), set()
     for f in files:
         try:
             rec = json.loads(f.read_text())
@@ -927,7 +1043,7 @@ def section_steps(root: Path, runs: dict[str, Run]) -> list[str]:
             for c in cases:
                 for key in ("mhz", "element", "extra", "missing", "runts", "load_fails", "lsb",
                             "displacement_rise_ps", "displacement_fall_ps", "displacement_lsb",
-                            "duty_min_pct", "duty_max_pct"):
+                            "duty_min_pct", "duty_max_pct", "phases"):
                     float(c[key])
             made_of = f"{rec['corner']} at {rec['commit']} on {rec['date']} ({rec['view']})"
         except (OSError, ValueError, KeyError, TypeError) as e:
@@ -946,15 +1062,44 @@ def section_steps(root: Path, runs: dict[str, Run]) -> list[str]:
                       f"{min(c['duty_min_pct'] for c in cases):.2f} to {max(c['duty_max_pct'] for c in cases):.2f} %",
                       "met" if met else "missed"])
         made.append(made_of)
+        rates |= {c["mhz"] for c in cases}
+        phases |= {c["phases"] for c in cases}
     return ([f"### 4.{number} Slave code steps", "",
-             "Every coarse step the slave takes in the logic bench at trims from -15 to +15, at 400, 500 and "
-             "600 MHz, is applied on transistors at six phases of the period, up and down, through the "
-             "receiver, slave unit, clk90 buffer and retimer (make retime-sweep, runs of "
+             "Every coarse step the slave takes in the logic bench at trims from -15 to +15 is applied on "
+             f"transistors at {' or '.join(str(n) for n in sorted(phases))} phases of the period, up and "
+             f"down, at {', '.join(f'{m:g}' for m in sorted(rates))} MHz as the records hold them, through "
+             "the receiver, slave unit, clk90 buffer and retimer (make retime-sweep, runs of "
              + "; ".join(made) + "). Both edges of clk90 must lie within one fine LSB of their delay at "
              "the old or the new code, every cycle's duty within the duty row, and no edge may be added, "
              "lost or cut short; the table below gives each corner's worst.", ""]
             + table(["corner", "MHz", "steps", "elements", "extra, missing, runt or unloaded",
                      "rising edge moved", "falling edge moved", "duty", "status"], lines) + [""])
+
+
+def section_logic(runs: dict[str, Run], logic: Logic) -> list[str]:
+    """The flow bench's figures: its rows with their status, and the areas it printed."""
+    head = [f"### {logic_section(runs)} The routed logic", ""]
+    if not logic.routed:
+        return head + [f"The run of {logic.run.name} at {run_name(logic.run)} holds no figure of the "
+                       f"{FLOW} bench (benches/flow.py), which synthesises, places and routes the logic: "
+                       f"its rows give these reasons: {flow_reasons(logic)}.", ""]
+    lines = []
+    for r in logic.rows:
+        unit = f" {r.row.unit}" if r.row.unit else ""
+        value = f"{show(r.worst[0])}{unit}" if r.worst is not None else f"not in the run: {r.reason or r.text}"
+        status = r.status + (", pending" if r.pending else "")
+        lines.append([r.row.about or r.row.name, value, r.row.name + (" (stretch)" if r.row.stretch else ""),
+                      status])
+    for name, part in FLOW_AREAS:
+        value = logic.areas[name]
+        lines.append([f"area of the {part}",
+                      f"{value:.1f} um2 ({value * 1e-6:.4f} mm2)" if value is not None else
+                      f"not in the run: the {FLOW} bench printed no {name}", "none", "printed"])
+    return head + [f"The {FLOW} bench (benches/flow.py) synthesises, places and routes rtl/ametap_ctrl.sv "
+                   "with the stock OpenROAD flow for ihp-sg13g2 (flow/ametap_ctrl/config.mk). The table "
+                   f"below gives what it printed in the sign-off run of {logic.run.name} at "
+                   f"{run_name(logic.run)}: its rows, and the areas of the flow's final report, which no row "
+                   "reads.", ""] + table(["figure", "value", "row", "status"], lines) + [""]
 
 
 def section_flags(root: Path) -> list[str]:
@@ -1004,6 +1149,9 @@ def section_registers(root: Path) -> list[str]:
     for name in ("run", "preset", "c_init", "t_init", "trim"):
         if name not in width:
             raise DatasheetError(f"{RTL}: no register input {name}")
+    if "RETRIES" not in const:
+        raise DatasheetError(f"{RTL}: no RETRIES, the measurements of K taken again")
+    trim_low, trim_high = -2 ** (width["trim"] - 1), 2 ** (width["trim"] - 1) - 1
     inputs = [
         ["`run`", str(width["run"]), "1 tracks, 0 holds the master's codes; its falling edge clears lol."],
         ["`preset`", str(width["preset"]), f"1 starts from (c_init, t_init) after a period check, if "
@@ -1012,7 +1160,8 @@ def section_registers(root: Path) -> list[str]:
         ["`c_init`", str(width["c_init"]), "stored coarse code of the preset; the period check must first "
                                            "read the line late at c_init + 1 or c_init + 2."],
         ["`t_init`", str(width["t_init"]), "stored fine code of the preset."],
-        ["`trim`", str(width["trim"]), "signed fine codes, -16 to +15, added to the slave's combined code; "
+        ["`trim`", str(width["trim"]), f"signed fine codes, {trim_low} to +{trim_high}, added to the slave's "
+                                       "combined code; "
                                        "the applied trim moves one code a cycle towards it, never on a "
                                        "cycle that moves the master's code."],
     ]
@@ -1022,7 +1171,7 @@ def section_registers(root: Path) -> list[str]:
              "c_s_bin": "the slave's coarse code", "t_s_bin": "the slave's fine code",
              "k_bin": "K, the fine codes in one coarse step (measured after lock)",
              "k_valid": "1 once K is measured inside its window",
-             "k_retries": "measurements of K taken again, at most two"}
+             "k_retries": f"measurements of K taken again, at most {const['RETRIES']}"}
     reads = []
     for name in readback:
         if name not in width or name not in meanings:
@@ -1038,7 +1187,7 @@ def section_registers(root: Path) -> list[str]:
             + table(["output", "bits", "meaning", "reset"], reads) + [""])
 
 
-def section_area(root: Path, runs: dict[str, Run]) -> list[str]:
+def section_area(root: Path, runs: dict[str, Run], logic: Logic) -> list[str]:
     if DRAWN not in runs:
         raise DatasheetError(f"no run of {DRAWN}, which checked the drawn block")
     run = runs[DRAWN]
@@ -1056,18 +1205,46 @@ def section_area(root: Path, runs: dict[str, Run]) -> list[str]:
     used = copies(read_subckts(sorted((root / BLOCKS).glob("*.sp"))), "ametap_analog", DRAWN)
     if not used:
         raise DatasheetError(f"the analog top holds no {DRAWN}")
+    model, bank, corners = filter_area(runs)
+    drawn, rest = drawn_cells(model.root, model)
+    if FILTER not in rest:
+        raise DatasheetError(f"{FILTER}, the supply filter, is no undrawn cell of signoff/{model.name}.toml")
+    rest.remove(FILTER)
+    areas = [f"{part} {logic.areas[name]:.1f} um2 ({logic.areas[name] * 1e-6:.4f} mm2)"
+             for name, part in FLOW_AREAS if logic.areas[name] is not None]
+    missing = [name for name, _ in FLOW_AREAS if logic.areas[name] is None]
+    if not logic.routed:
+        said = (f"The logic's area is not in the run: the run of {logic.run.name} holds no figure of the "
+                f"{FLOW} bench (section {logic_section(runs)}).")
+    elif not areas:
+        said = (f"The logic's area is not in the run: the {FLOW} bench, which routed it in the run of "
+                f"{logic.run.name} at {run_name(logic.run)} (section {logic_section(runs)}), printed no "
+                f"{' or '.join(missing)}.")
+    else:
+        said = (f"The logic, as the {FLOW} bench routed it in the run of {logic.run.name} at "
+                f"{run_name(logic.run)} (section {logic_section(runs)}), measures {', '.join(areas)}, by "
+                "the flow's final report" + (f"; its {' and '.join(missing)} is not in the run, as the "
+                                             f"{FLOW} bench printed none." if missing else "."))
+    if bank is not None:
+        filt = (f"The supply filter ({FILTER}) is not drawn; its decoupling bank's devices have "
+                f"{bank:g} mm2 of gate area (W L m summed over the schematic's devices, not a drawn "
+                f"area), as the {FILTER_AREA[0]} bench printed it ({FILTER_AREA[1]}) at {', '.join(corners)} "
+                f"in the run of {model.name} at {run_name(model)}.")
+    else:
+        filt = (f"The supply filter ({FILTER}) is not drawn, and its bank's area is not in the run: the "
+                f"{FILTER_AREA[0]} bench of {model.name} printed no {FILTER_AREA[1]} at any corner.")
     return ["## 7. Area", "",
             f"The drawn fine interpolator ({DRAWN}, {GDS}, drawn by layout/{DRAWN}.py) measures "
             f"{width:.2f} x {height:.2f} um, {width * height:.1f} um2, by the bounding box of its top "
             f"cell. It is the layout that the run of {DRAWN} at {run_name(run)} checked (DRC, LVS, "
             f"extraction), whose figure {DRAWN}.area_um2 is {figure:g} um2, and the analog top holds "
             f"{used} copies of it, one in each delay unit.", "",
-            "The rest of the block (receiver, coarse lines, detector, divider, buffers, retimer, the "
-            "units' output inverters and the logic) is not drawn, and no document of the project gives "
-            "an estimate of its area, so none is given here.", ""]
+            said, "", filt, "",
+            f"The other leaf blocks ({', '.join(rest)}) and the devices of the units and the analog top "
+            "outside them are not drawn, and the run gives no area for them.", ""]
 
 
-def section_power(runs: dict[str, Run]) -> list[str]:
+def section_power(runs: dict[str, Run], logic: Logic) -> list[str]:
     run = next((r for r in runs.values() if any(x.row.bench == "loop" for x in r.results)), None)
     if run is None:
         raise DatasheetError("no configuration has the loop bench, which prints the analog power")
@@ -1096,15 +1273,23 @@ def section_power(runs: dict[str, Run]) -> list[str]:
             raise DatasheetError(f"unit {name}: the unit bench printed no power_uw")
         lines.append([name, f"{loop:.3f} mW" if loop is not None else "no figure (the loop bench printed none)",
                       f"{unit:.1f} uW", head[1]])
+    power = logic.row("logic_power_mw")
+    if power.worst is not None:
+        said = (f"The logic's power is the {FLOW} bench's figure for the routed logic at the flow's "
+                f"typical Liberty corner, {show(power.worst[0])} {power.row.unit}, in the row "
+                f"{power.row.name} (\"{power.row.about or power.row.name}\"); the run of {logic.run.name} "
+                "holds it once, for every analog corner.")
+    else:
+        said = (f"The logic's power is not in the run of {logic.run.name}: its row {power.row.name} "
+                f"has no figure ({power.reason or power.text}).")
     return (["## 8. Power", "",
              f"The table below gives the power that the sign-off run of {run.name} at {run_name(run)} "
-             "printed. The loop bench's figure is the whole analog top at 500 MHz near lock, from its "
-             f"reference run on transistors ({view}), weighted over the two dither codes; it is the "
-             "power_tt row at tt. The unit bench's figure is one delay unit at code "
-             f"({code[1]}, {code[2]}) and {1e3 / float(period[1]):g} MHz. Nothing else is broken down: "
-             "the receiver, detector, divider, "
-             "buffers and retimer are inside the loop's total alone, and the logic's power comes from its "
-             "flow, which is not built (the stretch row logic_power).", ""]
+             "printed, by block. The loop bench's figure is the whole analog top at 500 MHz near lock, "
+             f"from its reference run on transistors ({view}), weighted over the two dither codes; it is "
+             "the power_tt row at tt. The unit bench's figure is one delay unit at code "
+             f"({code[1]}, {code[2]}) and {1e3 / float(period[1]):g} MHz. " + said + " The run gives "
+             "no other block's power: the receiver, detector, divider, buffers, retimer and filter lie "
+             "inside the analog top's total.", ""]
             + table(["corner", "analog top (loop.power_mw)", "one unit (unit.power_uw)", "unit bench view"], lines)
             + [""])
 
@@ -1156,15 +1341,17 @@ def write(runs: dict[str, Run], out: Path) -> str:
                    [[r.name, r.commit, r.date, r.version, f"SIGNOFF {r.verdict}"]
                     for r in runs.values()])
     lines.append("")
-    lines += section_about(runs)
-    lines += section_pins(root, vdd)
+    logic = logic_of(runs)
+    lines += section_about(runs, logic)
+    lines += section_pins(root, vdd, logic, logic_section(runs))
     lines += section_conditions(runs)
     lines += section_results(runs)
     lines += section_steps(root, runs)
+    lines += section_logic(runs, logic)
     lines += section_flags(root)
     lines += section_registers(root)
-    lines += section_area(root, runs)
-    lines += section_power(runs)
+    lines += section_area(root, runs, logic)
+    lines += section_power(runs, logic)
     lines += section_plots(root, out)
     lines += section_open(runs)
     text = "\n".join(lines).rstrip() + "\n"

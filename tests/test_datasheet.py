@@ -243,7 +243,22 @@ def test_datasheet_of_the_case_run(tmp_path, capsys):
     assert result(text, "random_jitter (stretch)")[-1] == "no figure, pending"
     assert "| lock_tt | 1 of 1 runs gave no value: at tt, the command of bench loop exited with 1 |" in text
     assert "| fine_overlap | 15 % (at least 20) at ff; 3 values from 15 to 72.5, 1 outside |" in text
-    assert "| flow_setup | the logic's flow is not built |" in text
+    assert not_built(text) == []
+    # the routed logic from the flow bench's rows and log, the filter bank from the model bench's
+    assert result(text, "flow_setup")[-2:] == ["routed logic", "met"]
+    assert "the logic is placed and routed by the flow bench in the run of ametap (section 4.4)" in text
+    assert "The flow bench routes it (section 4.4); the run gives no load on its pins." in text
+    assert "### 4.4 The routed logic" in text
+    assert "| Worst setup slack of the routed logic, slow and fast corners, 5 % derate | 0.7071 ns | " \
+           "flow_setup | met |" in text
+    assert "| LVS mismatches of the routed logic, the platform's KLayout deck | 0 | flow_lvs | met, pending |" in text
+    assert "| area of the die | 283024.4 um2 (0.2830 mm2) | none | printed |" in text
+    assert "| area of the standard cells | 101256.8 um2 (0.1013 mm2) | none | printed |" in text
+    assert "measures die 283024.4 um2 (0.2830 mm2), standard cells 101256.8 um2 (0.1013 mm2)" in text
+    assert "0.0575 mm2 of gate area" in text and "at tt, ss, ff" in text
+    assert "typical Liberty corner, 5.7114 mW, in the row logic_power" in text
+    assert "The other leaf blocks (ametap_rx, ametap_coarse, ametap_pd, ametap_div8, ametap_obuf, " \
+           "ametap_retime)" in text
     assert "| retime_budget | architecture budget: the word settles late at ss |" in text
     assert "20.00 x 10.00 um, 200.0 um2" in text
     assert "| tt | no figure (the loop bench printed none) | 190.0 uW |" in text
@@ -255,6 +270,131 @@ def test_datasheet_of_the_case_run(tmp_path, capsys):
     assert "| ss | 400, 600 | 2 | 1, 2 | 0 | 0.60 ps (0.07 LSB) | 2.10 ps (0.21 LSB) | 49.00 to 51.00 % | met |" in text
     assert "| tt | 500 | 1 | 4 | 1 | 0.30 ps (0.05 LSB) | 7.00 ps (1.17 LSB) | 46.50 to 50.20 % | missed |" in text
     assert "ss at abc1234 on 2026-12-24 (schematic with ametap_fine extracted)" in text
+
+
+# ---- the routed logic and the filter bank: what the run shows, and nothing else -----------------
+def not_built(text: str) -> list[str]:
+    """The sentences and table cells of a text that call a part not built."""
+    parts = re.split(r"(?<=[.;:])\s+|\s*\|\s*", text)
+    return [part for part in parts if re.search(r"\bnot\s+(?:yet\s+)?built\b", part)]
+
+
+@pytest.mark.parametrize("text, found", [
+    ("The logic is RTL: its synthesis and layout flow are not built, so its pin loads are not known.",
+     ["its synthesis and layout flow are not built, so its pin loads are not known."]),
+    ("| flow_setup | the logic's flow is not built |", ["the logic's flow is not built"]),
+    ("The flow bench routes it (section 4.4); the run gives no load on its pins.", []),
+])
+def test_a_sentence_calling_a_part_not_built_is_found(text, found):
+    assert not_built(text) == found
+
+
+FLOW_ROWS = ("flow_setup", "flow_hold", "flow_violations", "flow_lvs", "logic_power")
+FLOW_FAILED = "1 of 1 runs gave no value: at tt, the command of bench flow exited with 2"
+
+
+def without_flow(root: Path) -> None:
+    """The case run as if the flow bench had stopped: its rows with no figure, its log gone."""
+    run = root / "build" / "signoff" / "ametap"
+    values = run / "spec" / "values.csv"
+    values.write_text("".join(line for line in values.read_text().splitlines(keepends=True)
+                              if line.split(",")[0] not in FLOW_ROWS))
+    rows, _, _ = datasheet.read_rows(root / "signoff" / "ametap.toml")
+    about = {row.about for row in rows if row.name in FLOW_ROWS}
+    table = run / "spec" / "table.md"
+    lines = []
+    for line in table.read_text().splitlines():
+        cells = line.split(" | ")
+        if cells[0].lstrip("| ") in about:
+            line = " | ".join(cells[:2] + [""] * 5) + " | not measured |"
+        lines.append(line)
+    table.write_text("\n".join(lines) + "\n")
+    path = run / "report.json"
+    report = json.loads(path.read_text())
+    for name in FLOW_ROWS:
+        report["figures"].pop(f"spec.{name}")
+    for item in report["checks"]["spec"]["items"]:
+        if item["name"] in FLOW_ROWS:
+            item.update(status="error", text=FLOW_FAILED)
+    notes = report["checks"]["spec"]["notes"]
+    report["checks"]["spec"]["notes"] = [f"stretch row logic_power, not measured: {FLOW_FAILED}"
+                                         if n.startswith("stretch row logic_power") else n for n in notes]
+    path.write_text(json.dumps(report))
+    os.utime(path, (STAMP, STAMP))
+    shutil.rmtree(run / "spec" / "flow")
+
+
+def test_a_run_without_the_flow_says_its_figures_are_not_in_it(tmp_path, capsys):
+    root = project(tmp_path)
+    without_flow(root)
+    code, text, err = generate(root, capsys)
+    assert code == 0, err
+    assert not_built(text) == []
+    assert result(text, "flow_setup")[-1] == "no figure"
+    assert "the run of ametap holds no figure of the logic's flow (section 4.4)" in text
+    assert f"its rows give these reasons: flow_lvs: {FLOW_FAILED}; flow_setup: {FLOW_FAILED}" in text
+    assert "The logic's area is not in the run" in text
+    assert f"The logic's power is not in the run of ametap: its row logic_power has no figure ({FLOW_FAILED})" in text
+    assert "0.0575 mm2 of gate area" in text
+
+
+@pytest.mark.parametrize("cut, said", [
+    (("die_area_um2", "cell_area_um2"), "(section 4.4), printed no die_area_um2 or cell_area_um2."),
+    (("cell_area_um2",), "measures die 283024.4 um2 (0.2830 mm2), by the flow's final report; its "
+                         "cell_area_um2 is not in the run, as the flow bench printed none."),
+])
+def test_a_flow_log_without_its_areas_says_they_are_not_in_the_run(tmp_path, capsys, cut, said):
+    root = project(tmp_path)
+    log = root / "build" / "signoff" / "ametap" / "spec" / "flow" / "tt" / "command.log"
+    log.write_text("".join(line for line in log.read_text().splitlines(keepends=True)
+                           if not line.startswith(cut)))
+    code, text, err = generate(root, capsys)
+    assert code == 0, err
+    assert f"| area of the standard cells | not in the run: the flow bench printed no cell_area_um2 | none | " \
+           "printed |" in text
+    assert said in text
+
+
+def test_a_flow_log_unlike_its_row_stops_the_datasheet(tmp_path, capsys):
+    root = project(tmp_path)
+    log = root / "build" / "signoff" / "ametap" / "spec" / "flow" / "tt" / "command.log"
+    log.write_text(log.read_text().replace("hold_slack_ns = 0.0525", "hold_slack_ns = 0.0625"))
+    code, text, err = generate(root, capsys)
+    assert code == 1 and text == ""
+    assert "hold_slack_ns" in err and "flow_hold" in err
+
+
+def test_a_missing_flow_log_stops_the_datasheet(tmp_path, capsys):
+    root = project(tmp_path)
+    shutil.rmtree(root / "build" / "signoff" / "ametap" / "spec" / "flow")
+    code, _, err = generate(root, capsys)
+    assert code == 1 and "flow/tt/command.log" in err
+
+
+def test_pending_that_calls_a_measured_row_not_built_stops_the_datasheet(tmp_path, capsys):
+    root = project(tmp_path)
+    pending = root / "signoff" / "pending"
+    pending.write_text(pending.read_text() + "ametap:spec:flow_setup   the logic's flow is not built\n")
+    code, text, err = generate(root, capsys)
+    assert code == 1 and text == ""
+    assert "flow_setup" in err and "not built" in err
+
+
+def test_filter_areas_unlike_at_two_corners_stop_the_datasheet(tmp_path, capsys):
+    root = project(tmp_path)
+    log = root / "build" / "signoff" / "ametap" / "spec" / "model" / "ss" / "command.log"
+    log.write_text(log.read_text().replace("filter_area_mm2 = 0.0575", "filter_area_mm2 = 0.0600"))
+    code, _, err = generate(root, capsys)
+    assert code == 1 and "filter_area_mm2" in err
+
+
+def test_a_run_without_the_filter_area_says_it_is_not_in_it(tmp_path, capsys):
+    root = project(tmp_path)
+    for log in (root / "build" / "signoff" / "ametap" / "spec" / "model").glob("*/command.log"):
+        log.write_text(log.read_text().replace("filter_area_mm2 = 0.0575\n", ""))
+    code, text, err = generate(root, capsys)
+    assert code == 0, err
+    assert "its bank's area is not in the run: the model bench of ametap printed no filter_area_mm2" in text
 
 
 def test_missing_code_step_records_stop_the_datasheet(tmp_path, capsys):
