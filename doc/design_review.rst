@@ -6,8 +6,9 @@
 ================
 
 The plan was reviewed before design, after the first built loop, after its revision, after the
-second built design and after the third revision. Each row below gives the failing case, its severity, the fix and the test or run that covers it, with its
-status. Figures are schematic unless a row says otherwise, and each names its run. Severity is
+second built design, after the third revision, after the fourth built design and after the fourth
+revision. Each row below gives the failing case, its severity, the fix and the test or run that
+covers it, with its status. Figures are schematic unless a row says otherwise, and each names its run. Severity is
 high where a row of the specification or lock itself fails, medium where a budget or a margin
 fails, low where only a bench's power to see a fault is at stake.
 
@@ -482,3 +483,153 @@ excursion back to 0 the slave may rest on the twin code (+9.6 ps at ss); the sla
 the master's code at trim 0, which slave_steps_in_lock checks after each excursion. It also found that the
 filter's decoupling needs 0.045 to 0.06 mm2, and that a 0.12 mm2 die for the logic needs 51 %
 utilisation where 40 % already met congestion, so the die budget is 0.15 mm2.
+
+2.8 Review of the fourth built design
+-------------------------------------
+
+The design was read after three more landings (the supply filter, the slave's own register and
+split capture, the loop bench at the transistors' pair, the model at two supplies, the routed
+logic's LVS) beside the CI run of the same commit on a clean clone with an empty HOME: SIGNOFF
+OPEN, 18 of 19 rows met, logic_bench missed in 27 of 226 cases, one of two faults caught, 261.5
+CPU core-minutes with other runs beside it and 58.9 minutes wall. Beside that run went held-out
+Icarus benches and an undisturbed handover case, the routed netlist's power from an Icarus
+activity file in lock, the slave path's stages and an odd-element code step on transistors at ss,
+and the model under shifted parameters; each bench's cost was read from the run folders. No
+requirement was eased. The table below gives the ten findings; H1 and H4 below change the fixes
+of G1 and G7.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 25 6 24 20 20
+
+   * - id
+     - failing case
+     - severity
+     - fix
+     - test or run
+     - status
+   * - G1
+     - even undisturbed, a handover cannot land within 0.5 to 1.5 LSB. One handover each way after the walks, with no line step and the model's own band, misses at 5 of 9 corner-rates: tt 400 MHz (6, 16) to (7, 9) moves 1.67 LSB, tt 600 MHz 1.69, ff 400 to 600 MHz down 0.35 to 0.45. On the ff table at c = 4, 6 and 9 every integer landing moves 0.47 to 0.49 or 1.49 to 1.52 LSB; a trial resolves only 0.25 to 0.5 LSB, the detector's band being 0.5 to 0.9 ps against fine steps of 5 to 10 ps; four decisions after a jump of up to six steps bias K (11 against 12.31)
+     - high
+     - targets counted in single-unit steps, U1 to U4 in turn at a quarter LSB each, from a landing known to fall short back to balance, there and back, and kept when both counts agree within two quarter steps; the master's units land split (two at t, two at t + 1) where the count's fraction calls for it; the averaged trials go. H1 moves the count to a fine end
+     - logic bench: an undisturbed handover case at every corner and rate beside the 1 % step and noise cases; tables with 1.2 and 1.3 coarse steps of fine range
+     - open, for later work
+   * - G2
+     - a trim of -16 from a low fine code carries twice. From a cold start and lock, trims of +5, +15 and then -16 leave the slave 2.0 to 2.6 LSB from master plus trim at ss 500 MHz and ff 400 and 600 MHz with trim_sat low; the slave case sweeps only -15 to +15
+     - high
+     - the slave's target carried once, from the combined code, or trim_sat raised wherever the slave cannot stand within 1.5 LSB
+     - logic bench slave case at trims -16 and +15 from both fine ends on every corner table
+     - open, for later work
+   * - G3
+     - the logic holds three times the flops it needs and takes four to six times its power budget. The routed logic has 442 flops (170 keep the master code three times over, as thermometer, per-unit binary and common binary; 68 synchronise registers; about 86 serve walk and trials) and takes 4.10 mW in lock by an activity file of the routed netlist (a clock tree of 112 buf_16 1.96 mW, flops 1.88 mW), 5.71 mW vectorless, with no clock gating, on a 0.284 mm2 die; no pending row carries the budget
+     - medium
+     - one code representation; registers taken through one synchronised load strobe; the counted targets of G1 (about 22 flops); small clock-tree buffers; idle registers gated: about 165 flops, 0.65 mW and 0.1 mm2
+     - flow bench reading the logic bench's activity in lock and printing clock, flop and gate power and die area; budget rows in signoff/pending while missed
+     - open, for later work
+   * - G4
+     - the logic fault can be caught already: preset_check_at_c_init, applied to a copy, makes the case preset_flip_at_c_init fail at tt, ss and ff within seconds, while its pending row says it cannot be caught as long as logic_bench fails
+     - low
+     - a command fault aimed at that case alone
+     - the fault caught in CI
+     - open, for later work
+   * - G5
+     - make loop on a clean clone simulates the schematic interpolator: with build/extracted absent the leaf falls back to its schematic without a word, and the ff table then reads "schematic". The extracted delays are 4.8 ps shorter on average (10 ps on falling edges), which moves the ff pair by one code
+     - medium
+     - the loop, fit and model targets depend on the extraction, or stop naming it; the first line prints the view
+     - a test on the netlist that fails without the extraction
+     - in work: a netlist test that fails without the extraction, and the loop, fit and model make targets depending on it
+   * - G6
+     - make loop CORNER=ss, the specification's own command, cannot start. At ss the model dithers on (2, 1)/(2, 2), and after a 16-minute fit the whole-loop bench stops with "starts from a preset only"; the two-run bench starts from the search's flip code there
+     - high
+     - both loop benches preset two logic steps below the lower code, across the handover
+     - make loop at ss from a preset; a table whose lower code has t = 1
+     - in work: both loop benches preset two logic steps below the lower code, across the handover; make loop CORNER=ss from that preset
+   * - G7
+     - neither lock nor model_agreement sees a wrong detector balance. The settling run's detector decides at the model's fitted balance, taken from its parameters, so its turn is the model's by construction; the transistors' pair shows only in pair_shift, which no row reads. A -10 ps offset in the parameters moves the model's pair at tt and ff while the transistors read both codes late, lock stays 1 and model_agreement near 2 %; the planted +20 ps fault passes at tt
+     - high
+     - lock only where the transistors' pair is the model's or its twin; the loop's turn the first held code the transistors read late; the unit's balance measured. H4 replaces the pair test
+     - a -10 ps fault in the committed tt model parameters failing lock_tt or model_agreement
+     - in work with H4: the loop bench measures the detector's balance on transistors and takes its turn from the transistors' readings; the model's line phase within about 4 ps of line of the transistors' at every held code; a model fault 10 ps off must fail a row
+   * - G8
+     - CI takes 242.8 to 261.5 CPU core-minutes and never prints a bench's own minutes. The model bench builds two 47-point unit tables a corner (about 12.5 of its 16 minutes); a spread sample takes 1.0 to 2.3 minutes and 14 of 24 run twice; each of the duty bench's 75 runs repeats the lock search and two trailing periods; the unit bench repeats two runs; benches start ngspice processes of their own beside signoff's eight (the loop 17 to 23 minutes a corner against 14.2 alone); three faults run only at a release; .ci/run reads cpu_minutes where report.json holds none
+     - medium
+     - one ngspice process a bench process; one unit table at the computed drop with a measured supply sensitivity; one run a spread sample; one lock search a duty corner and one trailing period; no run repeated; each bench's minutes read from its command log, a missing one failing; the filter fault back in CI; benches still share no results and write no cache
+     - .ci/run on a clean clone within 150 CPU core-minutes, printing each bench's minutes
+     - in work: each bench's CPU cut as above, and .ci/run printing each bench's minutes from its command log
+   * - G9
+     - the filter rejects ripple only near 10 MHz. At ss 500 MHz, 20 mV of ripple at 1, 2 and 5 MHz moves the slave path 38.96, 38.25 and 34.52 ps against 27.56 at 10 MHz (the project's ripple sweep). Quasi-static it moves 28.0 ps, 13.2 of it in the receiver and buffer that clk0 shares and 22.7 in pull-ups at 3.2 to 3.6 %/%; the receiver takes 304 ps at ss (178.5 at tt against 90), and the bank is 2.9 times the core
+     - medium
+     - the sensitivity cut where it arises: the receiver's pre-driver and slow pull-up, return NAND 0 into the fine input, the buffer's last stages; at most 24 ps at 10 MHz and 30 ps from 1 to 10 MHz at ss; the bank shrunk where that allows. H5 takes NAND 0 off the list and sets the buffer's aim
+     - ripple at 1 MHz and 10 MHz at every corner
+     - open, for later work
+   * - G10
+     - documents and pending rows state what their runs contradict. The datasheet generator wrote the logic's flow as not built and said no document gives the area, beside a routed logic of 0.283 mm2 and a filter bank of 0.058 mm2; the stock make lvs prints "LVS not supported on this platform" and exits 0, which the flow_lvs pending row calls a failure; the filter fault's comment says the path passes its limit where its record shows the bench stopping on a still-check; configuration and pending disagree on the faults' costs; pending quotes ripple figures of another run
+     - medium
+     - text from the run's figures; the flow_lvs row saying what the stock target does; each fault's record and cost taken from its own run
+     - every document read against its runs at each review; tests/test_datasheet.py with a flow fixture
+     - in work: the datasheet reads the flow bench's rows, the routed logic's die and cell area, the filter bank's area and the logic's power from the sign-off run and says plainly where a figure is not in the run; tests/test_datasheet.py, on a fixture run with the flow bench's output, fails on a sentence that calls the flow not built. The flow_lvs row, the filter fault's comment, the faults' costs and the ripple figures in pending are open
+
+Below the bar: at ss 600 MHz the slave sits 10 to 11 fine codes above (0, 0), so trims of -11 to
+-15 saturate there, and the datasheet should give the trim range by corner and rate. The
+code-step and retime benches run the slave path on the pin rather than on vdda; no verdict
+changes, as an odd-element step at ss 600 MHz on vdda gave 3.22 ps falling and 0.85 ps rising.
+When the forwarded clock restarts, vdda slews 22 to 30 mV over about 50 ns, up to about 20 ps on
+the first edges (an estimate, not run). The loop logs K 13 because its settling run ends before
+K is measured; a test names an absolute path of the ngspice code model; and the README's "both
+commands below" introduces nine.
+
+2.9 Review of the fourth revision
+---------------------------------
+
+The plan's new parts (counted handover targets with split landings, one code representation, the
+loop bench's lock and model checks, the model at one drop, the supply aim) were checked against
+the specification, the committed corner tables blended to each rate's drop and the CI run's logs,
+by reading and arithmetic alone. The table below gives the five findings; H1 moves G1's count
+to a fine end, and H4 shows G7's pair test wrong.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 25 6 24 20 20
+
+   * - id
+     - failing case
+     - severity
+     - fix
+     - test or run
+     - status
+   * - H1
+     - a target counted at the lock code is wrong at the ends of the line. With graded steps, even an exact ratio with half-code landings moves every up handover at ss +2.56 to +2.62 LSB and the ff up handover backwards at 400 and 500 MHz (-0.73 to -0.81, -0.31); one unit's count applied to all four turns one step of count error into one LSB; a 1 % step is 1.4 to 1.7 single-unit steps at ss, inside a two-step agreement; and a count taken only at a real handover is never taken by a steady loop, so trim saturates from -2 at ss 500 MHz
+     - high
+     - the count taken at a fine end after the first lock: one unit walked to its own end while another holds the balance, the coarse step onto a short landing, single-unit steps back counted, there and back within one step; the count in quarter steps is the landing (count mod 4 units one code higher); trim saturates only in a direction not yet counted
+     - logic bench on the ss and ff tables at 400, 500 and 600 MHz: handovers each way undisturbed, with 8 ps of noise and with a 1 % step between counts, every one within 0.5 to 1.5 LSB or counted again
+     - open, for later work
+   * - H2
+     - a split master leaves the integer slave half an LSB off. After a split handover at ss the master's mean stands at t + 0.5 and the slave at t or t + 1, 5.8 ps off (fine steps of 11.4 to 11.9 ps at the lock codes) for as long as the split lasts; the transistor loop starts from a preset and never splits, so static_error_ss cannot see it
+     - medium
+     - a split lasts one tracking step: the next step moves only the units that merge it
+     - logic bench at ss 500 MHz after split handovers both ways: the slave's mean over its dwell within 0.1 LSB of the master's
+     - open, for later work
+   * - H3
+     - the flop budget cannot hold five full code words. Five units of 16 + 16 thermometer bits are 160 flops; with registers, strobe, state, filter, counters, flags, trim, targets and walk about 260; at 4.25 uW a flop ungated (G3's measure) the flops alone pass 1 mW
+     - medium
+     - one common master word with each unit's small offset decoded beside it, and the slave's word: about 185 flops; the code words clock-gated
+     - flow bench printing flops and power in lock; a pending row while over 200 flops
+     - open, for later work
+   * - H4
+     - lock by pair equality fails a correct design and passes a wrong model. The tt reference reads (4, 6) -5.9 ps and (4, 7) +22.1 ps; model and transistors differ by 2.3 to 2.4 ps of line and in the output stage's balance by 0.75 to 1.95 ps, so a unit table 1.5 ps off moves the pair and lock fails; at ss the balance sits 22 to 25 ps from both codes, so a -10 ps detector error moves neither pair nor turn
+     - high
+     - the settling run's balance measured on transistors; the loop's turn taken from the transistors' readings; the model accepted where its line phase is within about 4 ps of line of the transistors' at every held code; lock not judged by pair equality
+     - the tt table shifted 1.5 ps a unit passes; a -10 ps detector fault in the model fails a row at tt or ff
+     - in work with G7: the loop bench measures the detector's balance on transistors and takes its turn from the transistors' readings; the model's line phase within about 4 ps of line of the transistors' at every held code; a model fault 10 ps off must fail a row
+   * - H5
+     - the supply aim rests on a buffer with no budget, and a faster NAND moves duty. At 1 MHz, where \|H\| = 0.994, the path moves receiver 8.2 + unit 20.0 + buffer 9.9 ps; the unit, held at T/4, keeps its 20, so receiver and buffer together may move 10 ps at most: a 150 ps receiver gives 4.1, which asks the buffer to reach about 185 ps at ss from 312. A faster pull-up on return NAND 0 saves 0.02 ps for each ps and moves clk90's duty 0.6 % at 600 MHz for each 10 ps
+     - medium
+     - the buffer at most 185 ps at ss with each stage's rise and fall matched; NAND 0 off the list; any asymmetry carried in the duty budget
+     - ripple at 1, 5 and 10 MHz and duty at 600 MHz at every corner and under mismatch, on one commit
+     - open, for later work
+
+Checked and found sound: the unit's table at one drop with a supply sensitivity from five codes
+errs at most 0.044 ps/mV a unit, 0.8 ps of line between rates; the counts come after lock, so
+lock_time's worst stays 64 of 256 cycles; coarse steps are even within +-1 ps along the line, so
+a count at one coarse code holds at the others; and half-code landings would meet the window at
+ff if the count were exact.
