@@ -93,8 +93,10 @@ hand on the content that added it (2026-12-24, 20.6 CPU minutes), gave 0: the ne
 
 die_area_um2 and cell_area_um2, which no row reads, are the final report's
 finish__design__die__area and finish__design__instance__area__stdcell (6_report.json), each
-present and above zero or the bench fails; the datasheet gives them from the sign-off run. No run
-of the bench has printed them yet.
+present and above zero or the bench fails; the datasheet gives them from the sign-off run. By
+hand on the content of 89b5600 (benches/flow.py, 2026-12-24, 16.3 CPU minutes): die 283,961 um2
+(0.284 mm2), standard cells 78,717.7 um2 (6,009 instances, utilisation 0.32); setup +0.707 ns,
+hold +0.0525 ns, no violation, lvs_mismatches 0, logic power 5.71 mW vectorless.
 
 The slave word and `ld` were first computed from the master's next code in the same cycle, and
 setup missed by 1.28 ns at the slow corner there; they follow the registered master code, one
