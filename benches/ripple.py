@@ -9,9 +9,11 @@ The slave path of ametap/slavepath.py with both buffers, the slave unit held at 
 on vdda behind the supply filter (blocks/ametap_filt.sp); a DC sink on vdda draws the rest of the
 analog top's current, the model's top current less the path's own (a short run of the path on
 vdda), so that vdda sits at the model's drop below the pin. The pin carries 20 mV pk-pk at
-10 MHz in one run and none in the other; the source is clean.
+10 MHz in one run and none in the other; the source is clean. The two runs are the same deck
+but for the pin's source, equally long, one after the other, so the path's own pattern on vdda
+(its divider's eight cycles) is in both and cancels edge by edge.
 
-    m_k             = t(clk90 rises, edge k) - t(the same edge, ripple-free run)
+    m_k             = t(clk90 rises, edge k) - t(the same edge k, ripple-free run)
     delay_pkpk_ps   = max m_k - min m_k over one whole ripple period (50 clock cycles)
     fall_pkpk_ps    = the same of clk90's falling edges
     clk0_pkpk_ps    = the same of clk0's rising edges
@@ -19,6 +21,7 @@ vdda), so that vdda sits at the model's drop below the pin. The pin carries 20 m
     rx_pkpk_ps, slave_unit_pkpk_ps, clk90_buffer_pkpk_ps
                     = the same across the receiver's US driver, the slave unit and the buffer
     still_pkpk_ps   = the ripple-free run's own rising edges against a periodic edge train
+                      (printed, not judged: the path's own pattern)
     vdda_pkpk_mv    = the ripple that passes the filter, on vdda
 """
 from __future__ import annotations
@@ -27,7 +30,6 @@ import argparse
 import os
 import resource
 import sys
-from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
 import numpy as np
@@ -44,9 +46,9 @@ RIPPLE_MHZ  = 10.0
 RIPPLE_V    = 0.020     # pk-pk
 T0_NS       = 1.0       # first source edge
 SKIP        = 3         # cycles before the measured ones
-STILL       = 6         # measured cycles of the ripple-free run
+STILL       = 6         # measured cycles of the ripple sweep's ripple-free run
 TMAX_PS     = 10        # largest time step
-PERIODIC_PS = 0.5       # the ripple-free run's edges against a periodic train
+PERIODIC_PS = 0.5       # the ripple sweep's ripple-free run against a periodic train
 
 
 def measured_cycles() -> int:
@@ -100,13 +102,36 @@ def edges(folder: Path, vdda: float) -> dict:
             "vdda_pkpk": float(np.ptp(v["v(vdd)"][late]))}
 
 
+def cpu_minutes() -> float:
+    own = resource.getrusage(resource.RUSAGE_SELF)
+    kids = resource.getrusage(resource.RUSAGE_CHILDREN)
+    return (own.ru_utime + own.ru_stime + kids.ru_utime + kids.ru_stime) / 60
+
+
+def difference(edges: np.ndarray, reference: np.ndarray, period: float, t_from: float,
+               count: int) -> np.ndarray:
+    """Edge k of the ripple run less edge k of the ripple-free run, for the count edges of the
+    latter after t_from. Both runs start alike, so edge k of one is edge k of the other: their
+    first edges must lie within T/2, and every gap between edges within T/2 and 3T/2."""
+    for name, x in (("ripple run", edges), ("ripple-free run", reference)):
+        gaps = np.diff(x)
+        if len(x) < 3 or np.any(gaps < 0.5 * period) or np.any(gaps > 1.5 * period):
+            raise ValueError(f"an edge of the {name} is missing or extra")
+    if abs(edges[0] - reference[0]) >= 0.5 * period:
+        raise ValueError("the two runs' first edges are not the same edge")
+    k = np.nonzero(reference > t_from)[0][:count]
+    if len(k) < count or k[-1] >= len(edges):
+        raise ValueError(f"fewer than {count} edges of both runs after {t_from:g}")
+    return edges[k] - reference[k]
+
+
 def figures(rippled: dict, still: dict) -> dict:
     per = 1e6 / FREQ_MHZ
     start = T0_NS * 1e3 + SKIP * per
     n = measured_cycles()
-    m = {name: slavepath.movement(rippled[name], still[name], per, start, n, PERIODIC_PS)
+    m = {name: difference(rippled[name], still[name], per, start, n)
          for name in ("rise", "fall", "clk0", "rx", "unit")}
-    k = np.nonzero(still["rise"] > start)[0]
+    k = np.nonzero(still["rise"] > start)[0][:n]
     residual = still["rise"][k] - k * per
     return {"delay_pkpk_ps": float(np.ptp(m["rise"])), "fall_pkpk_ps": float(np.ptp(m["fall"])),
             "clk0_pkpk_ps": float(np.ptp(m["clk0"])),
@@ -140,16 +165,12 @@ def main() -> int:
     if i_rest < 0:
         raise ValueError(f"the path alone draws {i_path * 1e3:.3f} mA, more than the top's "
                          f"{i_top * 1e3:.3f} mA in the model")
+    # one run at a time, the ripple-free run as long as the other
     folders = {r: spice.workdir(f"ripple_{'on' if r else 'off'}") for r in (True, False)}
-
-    with ThreadPoolExecutor(2) as ex:
-        jobs = {r: ex.submit(spice.run, deck(code, r, vdda, i_rest, vdda_ic=vdda_ic), folders[r])
-                for r in (True, False)}
-        for job in jobs.values():
-            job.result()
+    for r in (True, False):
+        spice.run(deck(code, r, vdda, i_rest, measured=measured_cycles(), vdda_ic=vdda_ic), folders[r])
     fig = figures(edges(folders[True], vdda), edges(folders[False], vdda))
 
-    cpu = resource.getrusage(resource.RUSAGE_CHILDREN)
     print(f"# ripple bench, corner {corner}, {spice.temp_of():g} C, {vdd:g} V, {spice.view()}, "
           f"{FREQ_MHZ:g} MHz, {RIPPLE_V * 1e3:g} mV pk-pk at {RIPPLE_MHZ:g} MHz on the pin ahead of the "
           f"supply filter, {measured_cycles()} cycles measured")
@@ -162,7 +183,7 @@ def main() -> int:
     print(f"lock_t = {code[1]}")
     for name, value in fig.items():
         print(f"{name} = {value:.3f}")
-    print(f"cpu_minutes = {(cpu.ru_utime + cpu.ru_stime) / 60:.2f}")
+    print(f"cpu_minutes = {cpu_minutes():.2f}")
     return 0
 
 
@@ -171,4 +192,5 @@ if __name__ == "__main__":
         sys.exit(main())
     except (spice.SimError, OSError, ValueError, RuntimeError) as e:
         print(f"ripple bench failed: {e}", file=sys.stderr)
+        print(f"cpu_minutes = {cpu_minutes():.2f}")
         sys.exit(2)
