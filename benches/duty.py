@@ -55,6 +55,12 @@ def figures(folder: Path, vdd: float) -> dict:
                                ("duty_pad_pct", "v(pad)"))}
 
 
+def cpu_minutes() -> float:
+    own = resource.getrusage(resource.RUSAGE_SELF)
+    kids = resource.getrusage(resource.RUSAGE_CHILDREN)
+    return (own.ru_utime + own.ru_stime + kids.ru_utime + kids.ru_stime) / 60
+
+
 def one(code: tuple[int, int], seed: int | None, vdda: float) -> dict:
     """One run: a seed by hand draws its own sample; under signoff the header carries it."""
     tag = f"seed{seed}" if seed else "nominal"
@@ -83,7 +89,6 @@ def main() -> int:
     with ThreadPoolExecutor(2) as ex:
         results = list(ex.map(lambda s: one(code, s, vdda), seeds))
 
-    cpu = resource.getrusage(resource.RUSAGE_CHILDREN)
     where = (f"mismatch sample of signoff (seed {signoff_seed})" if signoff_seed else
              f"mismatch seeds {seeds[0]}..{seeds[-1]}" if a.samples else
              f"mismatch seed {a.seed}" if a.seed else "nominal")
@@ -107,7 +112,7 @@ def main() -> int:
             print(f"{name}_mean = {values.mean():.3f}")
             print(f"{name}_sigma = {values.std(ddof=1):.3f}")
             print(f"{name}_worst = {far:.3f}")
-    print(f"cpu_minutes = {(cpu.ru_utime + cpu.ru_stime) / 60:.2f}")
+    print(f"cpu_minutes = {cpu_minutes():.2f}")
     return 0
 
 
@@ -116,4 +121,5 @@ if __name__ == "__main__":
         sys.exit(main())
     except (spice.SimError, OSError, ValueError, RuntimeError) as e:
         print(f"duty bench failed: {e}", file=sys.stderr)
+        print(f"cpu_minutes = {cpu_minutes():.2f}")
         sys.exit(2)

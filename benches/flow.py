@@ -454,4 +454,5 @@ if __name__ == "__main__":
         sys.exit(main())
     except (FlowError, OSError) as e:
         print(f"flow bench failed: {e}", file=sys.stderr)
+        print(f"cpu_minutes = {cpu_seconds() / 60:.2f}")
         sys.exit(2)

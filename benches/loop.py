@@ -273,4 +273,5 @@ if __name__ == "__main__":
         sys.exit(main())
     except (spice.SimError, loopcheck.CheckError, RuntimeError, ValueError, KeyError) as e:
         print(f"loop bench failed: {e}", file=sys.stderr)
+        print(f"cpu_minutes = {cpu_minutes():.4f}")
         sys.exit(1)

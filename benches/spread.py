@@ -717,6 +717,12 @@ def report(r: dict, seed, cpu: float) -> list[str]:
     return out
 
 
+def cpu_minutes() -> float:
+    own = resource.getrusage(resource.RUSAGE_SELF)
+    kids = resource.getrusage(resource.RUSAGE_CHILDREN)
+    return (own.ru_utime + own.ru_stime + kids.ru_utime + kids.ru_stime) / 60
+
+
 def one(seed: int | None, whole: bool = False) -> int:
     corner = spice.corner_name()
     tag = ("spread_nominal" if seed is None else f"spread_seed{seed}") + ("_whole" if whole else "")
@@ -727,9 +733,8 @@ def one(seed: int | None, whole: bool = False) -> int:
     guess = START_PS
     r = sample(seed, table, dither, guess, vdd, folder, whole)
     r["vdda"] = vdd
-    cpu = resource.getrusage(resource.RUSAGE_CHILDREN)
     print(f"# model dither from reset at 500 MHz: {dither}, table: {table.source}; run folder {folder}")
-    print("\n".join(report(r, seed, (cpu.ru_utime + cpu.ru_stime) / 60)))
+    print("\n".join(report(r, seed, cpu_minutes())))
     return 0
 
 
@@ -811,4 +816,5 @@ if __name__ == "__main__":
         sys.exit(main())
     except (spice.SimError, ValueError, OSError, RuntimeError) as e:
         print(f"spread bench failed: {e}", file=sys.stderr)
+        print(f"cpu_minutes = {cpu_minutes():.2f}")
         sys.exit(2)

@@ -17,12 +17,19 @@ from __future__ import annotations
 import argparse
 import csv
 import os
+import resource
 import sys
-import time
 from pathlib import Path
 
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 from ametap import fit, spice, unitbench  # noqa: E402
+
+
+def cpu_minutes() -> float:
+    """This process's CPU and its ngspice runs', minutes."""
+    own = resource.getrusage(resource.RUSAGE_SELF)
+    kids = resource.getrusage(resource.RUSAGE_CHILDREN)
+    return (own.ru_utime + own.ru_stime + kids.ru_utime + kids.ru_stime) / 60
 
 
 def main() -> int:
@@ -37,8 +44,6 @@ def main() -> int:
     temp = a.temp if a.temp is not None else spice.temp_of(corner)
     tag = f"unit_{spice.corner_name()}" + ("" if a.temp is None else f"_{a.temp:g}C")
     folder = spice.workdir(tag)
-    cpu = time.process_time()
-    child = os.times()
     # In a row's temperature entry (its header opens '* ss temp=125') sign-off judges only the delay
     # rows (delay_min_ss at ss, delay_max_ff at ff), so only their codes run there, at the corner's
     # own temperature too, where the corner's plain run has the whole grid; the whole grid at both
@@ -53,15 +58,12 @@ def main() -> int:
         if ends:
             fig = unitbench.measure_ends(corner=corner, temp=a.temp, folder=folder, drop_min=drop_min,
                                          drop_max=drop_max)
-            done = os.times()
-            cpu_min = (time.process_time() - cpu + done.children_user - child.children_user
-                       + done.children_system - child.children_system) / 60
             print(f"# unit bench, delay rows only, {spice.view()}, corner {spice.corner_name()}, {temp:g} C, "
                   f"vdda {drop_min * 1e3:.1f} mV below the pin for d(0, 0), {drop_max * 1e3:.1f} mV for the "
                   f"top codes; run folder {folder}")
             for k, v in fig.items():
                 print(f"{k[5:]} = {v:.2f}")
-            print(f"# {cpu_min:.1f} CPU minutes (ngspice runs included)")
+            print(f"cpu_minutes = {cpu_minutes():.2f}")
             return 0
         fig = unitbench.measure(corner=corner, temp=a.temp, folder=folder, drop=drop_min)
         top = unitbench.measure_ends(corner=corner, temp=a.temp, folder=folder / "ends", drop_min=drop_min,
@@ -70,10 +72,8 @@ def main() -> int:
             fig[k] = top[k]
     except (spice.SimError, KeyError, ValueError) as e:
         print(f"unit bench failed: {e}", file=sys.stderr)
+        print(f"cpu_minutes = {cpu_minutes():.2f}")
         return 1
-    done = os.times()
-    cpu_min = (time.process_time() - cpu + done.children_user - child.children_user
-               + done.children_system - child.children_system) / 60
 
     with open(folder / "fine_steps.csv", "w", newline="") as f:
         w = csv.writer(f)
@@ -94,7 +94,7 @@ def main() -> int:
     for k, v in fig.items():
         if k.startswith("unit."):
             print(f"{k[5:]} = {v:.3f}" if k.endswith(("steps_min", "ratio_max")) else f"{k[5:]} = {v:.2f}")
-    print(f"# {cpu_min:.1f} CPU minutes (ngspice runs included)")
+    print(f"cpu_minutes = {cpu_minutes():.2f}")
     return 0
 
 
