@@ -1,11 +1,10 @@
 # ============================================================================
-# test_cosim_smoke.py  d_cosim tops under ngspice with the Icarus bridge
+# test_cosim_smoke.py  ref_top under ngspice with the Icarus bridge
 # ============================================================================
-"""settle_top closes the logic around four behavioural units on the example tables of
-tests/cases and a D flip-flop detector (benches/cosim/smoke.sp); ref_top shows its output
-vector's order through a preset and its first steps (benches/cosim/ref_smoke.sp). These test the
-cosim path and the tops, not a signed figure. A build failure, an ngspice error, a failed
-measure or a missing table fails."""
+"""ref_top shows its output vector's order through a preset and its first steps
+(benches/cosim/ref_smoke.sp): a test of the cosim path and the top, not a signed figure. A build
+failure, an ngspice error or a missing table fails. settle_top runs in the loop bench's settling
+run at every corner of sign-off, which judges its lock."""
 from __future__ import annotations
 
 import re
@@ -21,7 +20,6 @@ from ametap import spice  # noqa: E402
 import build as cosim_build  # noqa: E402
 
 CASES = ROOT / "tests" / "cases"
-DECK = ROOT / "benches" / "cosim" / "smoke.sp"
 REF_DECK = ROOT / "benches" / "cosim" / "ref_smoke.sp"
 IVLNG = ("/usr/local/lib/ngspice/ivlng.so", "/usr/local/lib/ngspice/ivlng.vpi")
 
@@ -44,24 +42,10 @@ def fresh_folder(name: str) -> Path:
     return folder
 
 
-def table_coeffs(path: Path) -> tuple[float, float, float]:
-    """The example table's rising delay d_rise = A + B*c + C*t (ps), read from the file."""
-    m = re.search(r"d_rise\s*=\s*([\d.]+)\s*\+\s*([\d.]+)\s*\*\s*c\s*\+\s*([\d.]+)\s*\*\s*t",
-                  path.read_text())
-    assert m, f"cannot read d_rise from {path}"
-    return tuple(float(x) for x in m.groups())
-
-
 def loop_params(path: Path) -> tuple[int, int]:
     text = path.read_text()
     return (int(re.search(r"C_INIT\s*=\s*(\d+)", text).group(1)),
             int(re.search(r"T_INIT\s*=\s*(\d+)", text).group(1)))
-
-
-def period_of(deck: str) -> float:
-    m = re.search(r"^\.param\s+tper=([\d.]+)n", deck, re.M)
-    assert m, "tper not found in the smoke deck"
-    return float(m.group(1)) * 1e3
 
 
 def event_table(deck: str, log: str) -> list[tuple[float, dict]]:
@@ -91,65 +75,6 @@ def instance_ports(deck: str) -> tuple[list[str], list[str]]:
     ins = inst.split("[")[1].split("]")[0].split()
     outs = inst.split("[")[2].split("]")[0].split()
     return ins, outs
-
-
-# ----------------------------------------------------------------------------
-# settle_top
-# ----------------------------------------------------------------------------
-def test_cosim_settle_smoke():
-    need_tools()
-    deck = DECK.read_text()
-    ins, outs = instance_ports(deck)
-    assert ins == ["d_" + n for n in cosim_build.PORTS["settle_top"]["in"]]
-    assert outs == ["d_" + n for n in cosim_build.PORTS["settle_top"]["out"]]
-
-    folder = fresh_folder("cosim_smoke")
-    inc = folder / "inc"
-    inc.mkdir(exist_ok=True)
-    for src, dst in (("rtl_unit_table.vh", "unit_table.vh"), ("rtl_div_table.vh", "div_table.vh"),
-                     ("rtl_loop_params.vh", "loop_params.vh")):
-        shutil.copy(CASES / src, inc / dst)
-    cosim_build.build("settle_top", folder, inc)
-    vals = spice.run(deck, folder, expect=["t_rx", "t_u4"], timeout=900)
-    log = (folder / "ngspice.log").read_text()
-
-    rows = event_table(deck, log)
-    assert len(rows) > 5, f"event table not printed:\n{spice.tail(log, 40)}"
-    for t, r in rows:
-        assert all(v in "01" for v in r.values()), f"unknown bit at {t}: {r}"
-    lock_rows = [t for t, r in rows if r["lock"] == "1"]
-    assert lock_rows, "lock never rose"
-    t_lock = lock_rows[0]
-    after = [r for t, r in rows if t >= t_lock]
-    assert all(r["lock"] == "1" for r in after), "lock fell after rising"
-    assert all(r["lol"] == "0" and r["cal_fail"] == "0" for _, r in rows), "lol or cal_fail raised"
-
-    # after lock the K walk moves the units one by one, then they return to the common code
-    def units(r):
-        return [(binary(r, f"cm{u}b"), binary(r, f"tm{u}b")) for u in range(1, 5)]
-    split = [t for t, r in rows if t >= t_lock and len(set(units(r))) > 1]
-    assert split, "the master units never took different codes (no K walk)"
-    settled = [r for t, r in rows if t > split[-1]]
-    assert settled, "the K walk did not end"
-    for r in settled:
-        assert set(units(r)) == {(binary(r, "cmb"), binary(r, "tmb"))}, \
-            f"units {units(r)} off the common code after the K walk"
-
-    a, b, lsb = table_coeffs(CASES / "rtl_unit_table.vh")
-    # K is the measured count rounded to the nearest code
-    k = binary(rows[-1][1], "kb")
-    assert abs(k - b / lsb) <= 1.0, f"K {k} against the table's {b / lsb:.2f}"
-    tper = period_of(deck)
-    band = 4 * 2 * lsb
-    for r in after:
-        c, t = binary(r, "cmb"), binary(r, "tmb")
-        line = 4 * (a + b * c + lsb * t)
-        assert abs(line - tper) <= band, f"code ({c},{t}) puts the line {line} ps from T {tper}"
-    err = (vals["t_u4"] - vals["t_rx"]) * 1e12
-    err = (err + tper / 2) % tper - tper / 2
-    c, t = binary(rows[-1][1], "cmb"), binary(rows[-1][1], "tmb")
-    print(f"lock at {t_lock * 1e9:.1f} ns; K {k}; final code ({c},{t}); u4 - reference {err:.2f} ps")
-    assert abs(err) <= band, f"u4 edge {err:.2f} ps from the reference edge"
 
 
 # ----------------------------------------------------------------------------

@@ -16,3 +16,6 @@ resolves. The settling run's detector is on transistors and changes `up` 100 to 
 clock edge, away from u4's edges at lock, but an input event within a picosecond before any
 output event of the Verilog (u4, clk_div, a code word) can still be lost there without a
 message. Recorded for the loop bench.
+
+The smoke deck and its test were removed since: the loop bench's settling run closes settle_top
+through d_cosim at every corner of sign-off.
