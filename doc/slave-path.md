@@ -84,3 +84,13 @@ the filter alone gave 29.3 ps (commit 003ac0c), the filter with the three block 
 and the filter at the edge of its budgets (28.6 ohm at ss, 0.060 mm2, a drop near 38 mV at ff 600
 MHz; a scratch copy whose vdda stood at the committed model's 20.0 mV, not kept) 25.3 ps. The vdda column is pk-pk on vdda over the ripple run,
 the 500 MHz switching included.
+
+## 7.6 Edge by edge
+
+The ripple bench now takes each clk90 edge against the same edge of a ripple-free run of the same
+length, the same deck but for the pin's source, so the path's own pattern on vdda cancels (with
+the filter's bank on vdd, the fault filt_bank_on_vdd, that pattern had stopped the bench's
+periodicity check: doc/notes/fault-filter-bank.md). By hand on the content of 687c252,
+2026-12-24, schematic with ametap_fine extracted: 21.30 ps at tt, 27.15 at ss and 16.05 at ff,
+0.03 to 0.06 ps above the former measure read from the same runs; the faulty copy gives 39.27 ps
+at ss, past the row's 30.
