@@ -124,10 +124,11 @@ def main() -> int:
         rate, n = worst(counts)
         print(f"lock_cycles = {n}")
         print(f"# worst rate {rate} MHz")
-    print(f"cpu_minutes = {fit.cpu_minutes():.2f}")
     print(f"wall_minutes = {(time.time() - wall) / 60:.2f}")
     return 1 if bad else 0
 
 
 if __name__ == "__main__":
-    sys.exit(main())
+    code = main()
+    print(f"cpu_minutes = {fit.cpu_minutes():.2f}")      # on every return, a failed one too
+    sys.exit(code)
