@@ -3,7 +3,8 @@
 **Symptom.** With tests/faults/filt_bank_on_vdd.patch (a deliberate test bug) applied to a copy
 of 25d3746, `benches/ripple.py --corner ss` stopped with no figure (2026-12-24): the ripple-free
 run's rising edges spread 2.2 ps against a periodic train, past the bench's 0.5 ps check, so
-supply_ripple got no figure. A stop is no catch, and the fault ran only at a release.
+supply_ripple got no figure (the pending list's record of that run). A stop is no catch, and
+the fault ran only at a release.
 
 **Cause.** The bench took each edge of the ripple run against the mean of a six-cycle
 ripple-free run, which it required to be periodic. With no bank on vdda the path's own current
@@ -34,11 +35,11 @@ measured edges).
 | cpu_minutes | 3.79 | 3.76 | 4.42 | 3.76 |
 
 On the design the change moves the figure by 0.03 to 0.06 ps. With the fault, |H(10 MHz)| is
-1.000 and supply_ripple fails at ss by 9.3 ps. On this content the faulty copy's ripple-free run
+1.000 and the figure passes supply_ripple's 30 ps by 9.3 ps at ss. On this content the faulty copy's ripple-free run
 spreads only 0.27 ps over its 52 edges after the start, so the old check would not have stopped
 it here; the difference edge by edge needs no such check either way.
 
 **Cost.** The fault is back in CI: it reruns the ripple bench at every corner, about 12 CPU
 minutes (the design's three corners above). The longer ripple-free run costs the bench itself
-about 80 s a corner: at ss it ran 100 s wall in the run above against 114 s for the ripple run, where
-its former 11 cycles of 55 would take about a fifth (estimate, not run).
+about 80 s a corner: at ss it ran 100 s wall in the run above against 114 s for the ripple run,
+where its former 11 cycles of 55 would take about a fifth (estimate, not run).
