@@ -13,9 +13,13 @@ Elsewhere, with a < c < b the nearest coarse codes measured at every fine code,
     d(c, t) = d(c, 0) + f(c, t) (d(c, 16) - d(c, 0))
     f(c, t) = (1 - w) f(a, t) + w f(b, t),  w = (c - a) / (b - a)
     f(a, t) = (d(a, t) - d(a, 0)) / (d(a, 16) - d(a, 0))
-and f is that of the nearest such code outside them. The units sit on vdda, below the pin by the
-filter's drop at the rate; the unit bench gives a table at the pin and one dv below it, and
-    d = d_pin + w (d_low - d_pin),    w = drop / dv
+and f is that of the nearest such code outside them. The units sit on vdda, v below the pin by
+the filter's drop at the rate. The unit bench gives the table d_m once, v_m below the pin (the
+500 MHz drop), and the supply sensitivity s_e(c, t) = a_e + b_e d_m,e(c, t) fitted to five codes
+measured at a second level (ametap/fit.py):
+    d(c, t; v) = d_m(c, t) + s(c, t) (v - v_m)
+It is held as the tables d_pin at v = 0 and d_low at v = dv, which give it exactly as
+    d = d_pin + w (d_low - d_pin),    w = v / dv
 
 Line. Each edge takes the code of unit k in force at the moment it enters unit k:
     x_0 = r_n,    x_k = x_(k-1) + g(x_(k-1)) d_e(c_k(x_(k-1)), t_k(x_(k-1))),    k = 1..4

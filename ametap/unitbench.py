@@ -397,6 +397,43 @@ def delay_table(points, folder, corner=None, temp=None, period_ns=2.0, drop=0.0)
     return _table(points, folder, corner, temp, period_ns, drop=drop)[0]
 
 
+def leads(points, codes, history=1, parts=None) -> dict:
+    """For each of codes, the slots that bring delay_table(points)'s runs to its measured slot:
+    that slot and the history slots ahead of it (no further back than its run's preamble), the
+    first of them the preamble, the others bridges. A code the table does not measure is an error."""
+    seq = order(points)
+    where = {}
+    for run in _parts(seq, PARTS if parts is None else parts):
+        slots = [(run[0][0], "p")] + run
+        for j, (code, role) in enumerate(slots):
+            if role == "m":
+                where[code] = slots[max(0, j - history):j + 1]
+    out = {}
+    for code in codes:
+        if code not in where:
+            raise spice.SimError(f"code {code} is not measured by the table over these points")
+        lead = where[code]
+        out[code] = [(lead[0][0], "p")] + [(p, "b") for p, _ in lead[1:-1]] + [(code, "m")]
+    return out
+
+
+def delays_as_in_table(points, codes, folder, corner=None, temp=None, period_ns=2.0, drop=0.0,
+                       history=1, parts=None) -> dict:
+    """(c, t) -> (d_rise_ps, d_fall_ps) at each of codes, as delay_table(points) times it: one short
+    run a code, one at a time, on the slots that lead to it there (leads), so that its input's
+    low time before each edge is the table's (doc/notes/unit-bench-low-time.md). With one slot
+    ahead or two, five codes at tt came within 0.07 ps of the table's own
+    (doc/notes/model-supply-bend.md)."""
+    out = {}
+    for k, (code, slots) in enumerate(leads(points, codes, history, parts).items()):
+        d, _ = _run_part(slots, Path(folder) / f"code{k}", corner, temp, period_ns, drop)
+        got = d.get(code)
+        if got is None or not all(math.isfinite(x) and x > 0 for x in got):
+            raise spice.SimError(f"no valid delay for code {code} in {folder}")
+        out[code] = got
+    return out
+
+
 # ---------------------------------------------------------------- figures
 def fine_steps(table: dict) -> list[tuple[int, int, float, float]]:
     """Signed fine steps (c, t, rise, fall) = d(c, t+1) - d(c, t) at c = 0, 8, 15."""

@@ -3,13 +3,17 @@
 # model.py  lock-time bench: fitted edge model with the RTL from reset
 # ============================================================================
 """    lock_cycles_f = rising clk_div edges from the reset release to lock, at f MHz
-    lock_cycles   = max over f in 400, 500, 600 MHz of lock_cycles_f
+    lock_cycles   = max over f in 400, 500 and 600 MHz of lock_cycles_f
     lock_c_500, lock_t_500 = the master code at lock, 500 MHz
     drop_f_mv     = the filter's drop on vdda at f MHz, from the analog top's current
-The unit tables (model grid, at the pin and below it), detector, divider, filter and the top's
-current are measured in this run (ametap/fit.py), each rate on its own drop; a
-rate that does not lock, raises cal_fail, or locks away from one period prints no figure and
-fails the bench, and so does a fit more than 0.5 ps from the committed tables (tests/cases).
+    d(c, t; v)    = d_m(c, t) + s(c, t) (v - v_m), the unit's table at a rate's drop v
+Measured in this run (ametap/fit.py): the filter and the top's current, the unit's table d_m once
+at the 500 MHz drop v_m and its supply sensitivity s from five codes at a second level, the
+detector and the divider. A rate that does not lock, raises cal_fail, or locks away from one
+period prints no figure and fails the bench, and so does a fit more than 0.5 ps (1 mV for the
+drops) from the committed cases (tests/cases), compared where this run measured: the table at
+v_m against the committed tables blended to v_m, and s dv at the five codes against the
+committed tables' difference over their dv (fit.cases_drift).
 """
 from __future__ import annotations
 
@@ -53,52 +57,17 @@ def problems(table: model.Table, res: dict, period_ps: float) -> list[str]:
     return out
 
 
-def main() -> int:
-    ap = argparse.ArgumentParser(description="lock time from reset, fitted edge model and RTL")
-    ap.add_argument("--corner", default=os.environ.get("SIGNOFF_CORNER", "tt"))
-    a = ap.parse_args()
-    os.environ["SIGNOFF_CORNER"] = a.corner
-    wall = time.time()
-    folder = spice.workdir("model")
-    try:
-        table, low, params, minutes = fit.fit(a.corner, folder / "fit")
-    except (spice.SimError, ValueError) as e:
-        print(f"model bench: block benches failed: {e}", file=sys.stderr)
-        return 2
-    print(f"# model bench, corner {a.corner}, blocks {spice.view()}; RTL rtl/ametap_ctrl.sv on Icarus "
-          f"inside the fitted edge model; run folder {folder}")
-    try:
-        drift = fit.cases_drift(table, low, params, a.corner)
-    except ValueError as e:
-        print(f"model bench: {e}", file=sys.stderr)
-        return 2
-    print(f"cases_table_drift_ps = {drift['table_ps']:.3f}")
-    print(f"cases_table_low_drift_ps = {drift['table_low_ps']:.3f}")
-    print(f"cases_params_drift_ps = {drift['params_ps']:.3f}")
-    print(f"cases_drop_drift_mv = {drift['drop_mv']:.3f}")
-    sup = minutes["_supply"]
-    for f in RATES_MHZ:
-        print(f"drop_{f}_mv = {params.drop_at(f):.2f}")
-    print(f"# filter {sup['r_ohm']:.2f} ohm, {sup['c_pf']:.0f} pF, |H(10 MHz)| {sup['h10']:.3f}; the top "
-          f"draws {sup['i_top_ma']:.3f} mA at 500 MHz")
-    if not fit.drift_ok(drift):
-        print(f"model bench: this run's fit is off the committed tables under tests/cases (tolerance "
-              f"{fit.CASES_TOL_PS} ps, {fit.DROP_TOL_MV} mV), which the duty, ripple, spread, loop and logic "
-              f"benches read: write them again (python3 ametap/fit.py --corner {a.corner} --cases)",
-              file=sys.stderr)
-        return 1
-    print(f"# detector offset {params.offset_ps:+.2f} ps ({params.offset_source}), band "
-          f"{params.band_ps:.1f} ps, resolve {params.resolve_ps:.0f} ps; divider cq "
-          f"{params.cq_ps:.0f} ps; logic clock to output {params.logic_cq_ps:.0f} ps")
+def rates(table: model.Table, low: model.Table, params: model.Params, folder: Path) -> tuple[dict, list]:
+    """The RTL from reset at each rate on the table at its drop: each rate's lock count (None
+    where it failed) and what went wrong, its figures printed."""
     counts, bad = {}, []
     for mhz in RATES_MHZ:
         period = 1e6 / mhz
+        at = fit.at_rate(table, low, params, mhz)
         try:
-            at = fit.at_rate(table, low, params, mhz)
             res = model.lock_search(at, params, period, seed=mhz, folder=folder / f"lock_{mhz}")
         except RuntimeError as e:
-            print(f"model bench: {mhz} MHz run failed: {e}", file=sys.stderr)
-            return 2
+            raise RuntimeError(f"{mhz} MHz run failed: {e}") from e
         issues = problems(at, res, period)
         counts[mhz] = res["lock_cycles"] if not issues else None
         if not res["locked"] and all(x in ("no lock", "cal_fail raised") for x in issues):
@@ -118,6 +87,56 @@ def main() -> int:
         if mhz == 500 and res["locked"] and not issues:
             print(f"lock_c_500 = {res['lock_code'][0]}")
             print(f"lock_t_500 = {res['lock_code'][1]}")
+    return counts, bad
+
+
+def main() -> int:
+    ap = argparse.ArgumentParser(description="lock time from reset, fitted edge model and RTL")
+    ap.add_argument("--corner", default=os.environ.get("SIGNOFF_CORNER", "tt"))
+    a = ap.parse_args()
+    os.environ["SIGNOFF_CORNER"] = a.corner
+    wall = time.time()
+    folder = spice.workdir("model")
+    try:
+        table, low, params, minutes = fit.fit(a.corner, folder / "fit")
+    except (spice.SimError, ValueError) as e:
+        print(f"model bench: block benches failed: {e}", file=sys.stderr)
+        return 2
+    print(f"# model bench, corner {a.corner}, blocks {spice.view()}; RTL rtl/ametap_ctrl.sv on Icarus "
+          f"inside the fitted edge model; run folder {folder}")
+    got = minutes["_measured"]
+    try:
+        drift = fit.cases_drift(got["table"], got["drop_mv"], got["sens"]["codes"], params, a.corner)
+    except ValueError as e:
+        print(f"model bench: {e}", file=sys.stderr)
+        return 2
+    print(f"table_drop_mv = {got['drop_mv']:.2f}")
+    fit.print_sensitivity(got["sens"])
+    print(f"cases_table_drift_ps = {drift['table_ps']:.3f}")
+    print(f"cases_sens_drift_ps = {drift['sens_ps']:.3f}")
+    print(f"cases_params_drift_ps = {drift['params_ps']:.3f}")
+    print(f"cases_drop_drift_mv = {drift['drop_mv']:.3f}")
+    sup = minutes["_supply"]
+    for f in RATES_MHZ:
+        print(f"drop_{f}_mv = {params.drop_at(f):.2f}")
+    print(f"# filter {sup['r_ohm']:.2f} ohm, {sup['c_pf']:.0f} pF, |H(10 MHz)| {sup['h10']:.3f}; the top "
+          f"draws {sup['i_top_ma']:.3f} mA at 500 MHz")
+    if not fit.drift_ok(drift):
+        print(f"model bench: this run's fit is off the committed tables under tests/cases (tolerance "
+              f"{fit.CASES_TOL_PS} ps, {fit.DROP_TOL_MV} mV), which the duty, ripple, spread, loop and logic "
+              f"benches read: write them again (python3 ametap/fit.py --corner {a.corner} --cases)",
+              file=sys.stderr)
+        print(f"cpu_minutes = {fit.cpu_minutes():.2f}")
+        print(f"wall_minutes = {(time.time() - wall) / 60:.2f}")
+        return 1
+    print(f"# detector offset {params.offset_ps:+.2f} ps ({params.offset_source}), band "
+          f"{params.band_ps:.1f} ps, resolve {params.resolve_ps:.0f} ps; divider cq "
+          f"{params.cq_ps:.0f} ps; logic clock to output {params.logic_cq_ps:.0f} ps")
+    try:
+        counts, bad = rates(table, low, params, folder)
+    except RuntimeError as e:
+        print(f"model bench: {e}", file=sys.stderr)
+        return 2
     for line in bad:
         print(f"# fail {line}")
     if not bad:

@@ -397,6 +397,7 @@ def main() -> int:
     ap.add_argument("--mhz", type=float, default=500.0, help="clock rate (the loop bench's: 500)")
     ap.add_argument("--loop-edges", action="store_true",
                     help="also the balance with the loop's own edges, U4 at each end of the fine range")
+    ap.add_argument("--jobs", type=int, default=2, help="ngspice processes at once (the model's fit: 1)")
     a = ap.parse_args()
     if a.corner and not os.environ.get("SIGNOFF_HEADER"):
         os.environ["SIGNOFF_CORNER"] = a.corner
@@ -406,7 +407,7 @@ def main() -> int:
     PERIOD = 1e-6 / a.mhz
     TEMP = a.temp
     seeds = list(range(1, a.samples + 1))
-    with ThreadPoolExecutor(2) as ex:
+    with ThreadPoolExecutor(max(1, a.jobs)) as ex:
         jn = ex.submit(nominal, vdd)
         jl = [ex.submit(loop_offset, vdd, code) for code in (LOOP_CODES if a.loop_edges else ())]
         offsets = list(ex.map(lambda s: sample(vdd, s), seeds))
