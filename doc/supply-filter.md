@@ -43,9 +43,9 @@ over cycles 3 to 6 instead, the slave word's load and the first cycles put 5 % (
 on the current. Where the table at that drop puts the search on another coarse code, the current
 is taken again there: a coarse element more or less moves it by about 6 %. The drop is
 r i_top, and at 400 and 600 MHz the charge per cycle is taken as at 500 MHz (the lock code's
-coarse elements change it by a few %). The unit's tables are taken at the pin and 35 mV below
-it, just past the largest drop of that fit (33.7 mV), and the model blends them linearly at each rate's drop
-(ametap/fit.py). With 50 mV the blended table lay 0.70 ps a unit above a unit measured at ff's
+coarse elements change it by a few %). The unit's tables were taken at the pin and 35 mV below
+it, just past the largest drop of that fit (33.7 mV), and the model blended them linearly at each rate's drop
+(ametap/fit.py before the change of doc/notes/model-supply-bend.md). With 50 mV the blended table lay 0.70 ps a unit above a unit measured at ff's
 own drop at (7, 8) (the chord across the bend of delay against supply, and the table's fine
 shape taken from coarse code 8, together), and the settling run's line 5.4 ps above the
 transistors' at ff, past its 5.2 ps LSB; the chord's part goes with the square of the span, and
@@ -74,6 +74,14 @@ drops at 500 MHz of 24.98 mV at tt, 21.86 at ss (0.874 mA) and 30.02 at ff (1.43
 600 MHz 35.75 mV, 0.75 mV past the lower table: there the blend runs to 1.021 of the way, an
 extrapolation of 2 % of the span. The table above and its pairs are of the fit before it; the
 loop bench of the CI run quotes tt on the new tables.
+
+The fit now takes the top's current first, at the search's code on the committed table at its
+500 MHz drop, then the unit's table once at that drop and its supply sensitivity from five
+codes 10 mV lower, and moves the table along it to each rate's drop (ametap/fit.py). Measured so
+(benches/model.py by hand on 70974a3, 2026-12-24), the unit at the 500 MHz drop lies up to
+1.13 ps (tt), 2.49 ps (ss) and 0.74 ps (ff) a unit below the committed chord there: delay bends
+with supply most between the pin and 15 mV (doc/notes/model-supply-bend.md). The committed
+cases are still the chord's.
 
 ## 11.4 Ripple against frequency
 
