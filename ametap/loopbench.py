@@ -15,9 +15,10 @@ shift = bridges + d_regen + d_stage + lag_0 - b is taken out of the table (a qua
 unit), d_regen the Verilog's fixed delay on the receiver's edge (it puts each edge back on the
 earliest phase seen, settle_top.sv), d_stage from a short run of that stage alone at this corner,
 lag_0 the lag's expected mean (none once the edge is regenerated), and b the
-detector's balance with the stage's edge less its balance with a whole unit's at the code (so
-that the detector decides as it would on a unit's edge: a ramp into the output inverter gives the
-unit's 20-80 % time but not its shape near the latch's threshold); the lag itself
+detector's balance with the stage's edge less its balance with a whole unit's at the code, both
+searched on transistors in the run (so that the detector decides where it does on a unit's edge,
+never at the model's fitted balance: a ramp into the output inverter gives the unit's 20-80 % time
+but not its shape near the latch's threshold); the lag itself
 (d_cosim events that reach the Verilog late after a rejected time step) is measured edge by edge
 and printed, and the settling run's line is the table's plus lag - lag_0.
 
@@ -334,7 +335,7 @@ def ref_figures(folder: Path, period_ns: float, vdd: float, names: list[str], ea
 RAMP_GRID_PS = (40, 60, 90, 130, 180, 240, 320, 420, 550)   # bridge ramps tried into the stage
 
 
-def stage_delay(corner, vdd: float, folder: Path, code: tuple[int, int], unit_balance_ps: float) -> dict:
+def stage_delay(corner, vdd: float, folder: Path, code: tuple[int, int]) -> dict:
     """The unit output stage that carries the behavioural line's edge to PD.d, on vdd (vdda).
 
     A whole unit at the code, fed by a 60 ps ramp and loaded by the top's U4 wire and the
@@ -342,8 +343,10 @@ def stage_delay(corner, vdd: float, folder: Path, code: tuple[int, int], unit_ba
     the unit's output inverter is then as long as gives PD.d those same times, found on a grid of
     ramps, so that the detector sees a unit's edge and not a faster one. That ramp into the
     output inverter gives the stage's delay from the ramp's mid-point to PD.d at vdd/2, ps. The
-    detector's balance on that edge, less unit_balance_ps (its balance on a whole unit's edge at
-    the code, from the pd bench's fit with the loop's edges), is the stage's balance bias."""
+    detector's balance is searched on transistors twice, PD.ck from the loaded receiver's driver:
+    with PD.d from a whole unit at the code through U4's wire (the balance the settling run must
+    decide at), and with PD.d from that stage; the second less the first is the stage's balance
+    bias."""
     head = [spice.header(), supply_param(vdd), spice.netlist(), ".option method=trap chgtol=1e-15",
             "Vdd vdd 0 {vdd}", "Vck ck 0 0"]
     lo, hi = 0.2 * vdd, 0.8 * vdd
@@ -397,15 +400,17 @@ def stage_delay(corner, vdd: float, folder: Path, code: tuple[int, int], unit_ba
         ".endc", ".end", ""])
     v = spice.run(deck, folder / "stage", expect=["tr", "tf", "sr1", "sr2", "sf1", "sf2"])
 
-    # the detector's balance on the stage's edge, the receiver on PD.ck, against a whole unit's;
-    # at the pin's supply, as the fit's balance on a whole unit's edge
+    # the detector's balance on a whole unit's edge at the code and on the stage's, the receiver
+    # on PD.ck; at the pin's supply, as the fit's balance, the two decks alike but for PD.d's path
     pd = _bench_module("pd")
     pin = spice.vdd_of(corner)
+    deck = pd.loop_deck(pin, f"a whole unit at {code}", pd.whole_unit_path(code))
+    on_unit = pd.search_balance(deck, folder / "balance_unit", pin) * 1e12
     deck = pd.loop_deck(pin, "the settling run's output stage", [unit_output_stage("s", "srcd", "m4")],
                         lead=ramp["rise"] * 1e-12, trail=ramp["fall"] * 1e-12, invert=True)
     on_stage = pd.search_balance(deck, folder / "balance_stage", pin) * 1e12
     return {"ramp_rise_ps": ramp["rise"], "ramp_fall_ps": ramp["fall"],
-            "balance_bias_ps": on_stage - unit_balance_ps, "balance_unit_ps": unit_balance_ps,
+            "balance_bias_ps": on_stage - on_unit, "balance_unit_ps": on_unit, "balance_stage_ps": on_stage,
             "edge_rise_ps": (v["sr2"] - v["sr1"]) * 1e12, "edge_fall_ps": (v["sf2"] - v["sf1"]) * 1e12,
             "unit_rise_ps": want["rise"], "unit_fall_ps": want["fall"],
             "rise_ps": v["tr"] * 1e12 - 1000 - ramp["rise"] / 2,
@@ -460,13 +465,13 @@ def settle_deck(vvp: Path, period_ns: float, vdd: float, cycles: int, stage: dic
 
 
 def settle_run(delay, preset, div_cq_ps: float, period_ns: float,
-               vdd: float, corner, folder: Path, cycles: int, code: tuple[int, int],
-               unit_balance_ps: float) -> dict:
+               vdd: float, corner, folder: Path, cycles: int, code: tuple[int, int]) -> dict:
     """The settling run from a preset (c, t), or from reset (None); lock, the code history and the
-    measured lags. The output stage's edge is a unit's at code, one near the dither."""
+    measured lags. The output stage's edge is a unit's at code, one near the dither, and the
+    detector decides at its balance on a whole unit's edge there, measured on transistors."""
     build = _cosim_build()
     folder.mkdir(parents=True, exist_ok=True)
-    stage = stage_delay(corner, vdd, folder / "stage", code, unit_balance_ps)
+    stage = stage_delay(corner, vdd, folder / "stage", code)
     # a rising U4 event: d_inverter, then the bridge's falling ramp (its mid-point), then the stage
     shift = {"rise": BRIDGE_PS + 1.0 + stage["ramp_rise_ps"] / 2 + stage["rise_ps"],
              "fall": BRIDGE_PS + 1.0 + stage["ramp_fall_ps"] / 2 + stage["fall_ps"]}

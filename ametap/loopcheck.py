@@ -21,9 +21,16 @@ missing a signal or too short raises CheckError, so that a check that can't run 
             dither visits weighs by its share of the divided cycles, the last visit (cut by the
             window's end) left out.
     start:  two fine codes short of the model's lower dither code on its own coarse code, or
-            from reset where that code's fine code is under 2; the settled pair must be the
-            model's, or its handover twin (the pair on the next coarse code whose delays bracket
-            the same point of the line).
+            from reset where that code's fine code is under 2; the settled pair is printed beside
+            the model's and its handover twin (the pair on the next coarse code whose delays
+            bracket the same point of the line), and lock does not depend on it.
+    turn:   the transistors' turn is the first held code along the settling run's walk from the
+            start of tracking that the reference run reads late; its phase removed is
+            phi(turn) - phi(start) (reference run), its cycles those from the start of tracking
+            to the settling run's first step off that code (settling run).
+    model:  the model is accepted only where its line phase, line(c) - T, lies within
+            MODEL_LINE_PS of the transistors' phi(c) at every held code; otherwise its
+            agreement is not given. Lock never rests on the model's pair or line (review H4).
 """
 from __future__ import annotations
 
@@ -277,3 +284,94 @@ def agreement(model: dict, loop: dict) -> dict:
     cycles = abs(model["cycles"] - loop["cycles"]) / loop["cycles"] * 100.0
     return {"pct": max(phase, cycles), "phase_pct": phase, "cycles_pct": cycles,
             "turns_alike": int(tuple(model["turn"]) == tuple(loop["turn"]))}
+
+
+# ---- verdicts of the two runs ---------------------------------------------------------------
+# The model's line against the transistors' at a held code, ps of line. The model and the
+# transistors part by 2.3 to 2.4 ps at tt (design review H4), and a unit table 1.5 ps off
+# must still pass.
+MODEL_LINE_PS = 4.0
+
+
+def loop_correction(walk: list, held: dict, delay) -> dict:
+    """The transistors' correction from the start of tracking (walk[0]) to their turn.
+
+    walk: the settling run's common codes from the start of tracking, one a divided cycle.
+    held: code -> the reference run's reading there (early, phase_ps). The turn is the first
+    held code along the walk that reads late; past the walk's codes, held codes above them
+    in order of delay (a neighbour held beyond the settling run's pair). Its cycles are those
+    from the start of tracking to the settling run's first step off the turn."""
+    walk = [tuple(c) for c in walk]
+    if not walk:
+        raise CheckError("no walk from the start of tracking")
+    first = walk[0]
+    if first not in held:
+        raise CheckError(f"the start of tracking {first} was not held in the reference run")
+    order = list(dict.fromkeys(walk))
+    top = max(delay(c) for c in order)
+    order += sorted((c for c in held if c not in order and delay(c) > top), key=delay)
+    turn = next((c for c in order if c in held and not held[c]["early"]), None)
+    if turn is None:
+        raise CheckError(f"no held code along the walk reads late: {order}")
+    if turn == first:
+        raise CheckError(f"the start of tracking {first} reads late: no correction")
+    if turn not in walk:
+        raise CheckError(f"the transistors' turn {turn} lies beyond every code the settling run "
+                         "reached: its cycles were not run")
+    i = walk.index(turn)
+    leave = next((j for j in range(i + 1, len(walk)) if walk[j] != turn), None)
+    if leave is None:
+        raise CheckError(f"the settling run never left the transistors' turn {turn}")
+    return {"turn": turn, "removed_ps": held[turn]["phase_ps"] - held[first]["phase_ps"], "cycles": leave}
+
+
+def model_line(held: dict, line_phase) -> dict:
+    """The model's line phase line_phase(code), ps, against the transistors' at every held code."""
+    rows = {c: (line_phase(c), h["phase_ps"], line_phase(c) - h["phase_ps"]) for c, h in held.items()}
+    off = {c: r for c, r in rows.items() if abs(r[2]) > MODEL_LINE_PS}
+    reasons = [f"the model's line at {c} is {r[2]:+.2f} ps from the transistors' ({r[0]:+.2f} against "
+               f"{r[1]:+.2f} ps), past {MODEL_LINE_PS:.1f} ps" for c, r in off.items()]
+    return {"ok": int(not off), "rows": rows, "reasons": reasons}
+
+
+def judge(run: dict, model_side: dict, line_phase, delay) -> dict:
+    """Lock, the transistors' correction, the model's line and the agreement, from the facts of the
+    two runs as the loop bench records them (run) and the model's: its correction from the same
+    start (model_side) and its line phase at a code (line_phase). delay orders codes. Lock is
+    judged from the runs alone; model_ok says whether the agreement may be given.
+
+    run holds: settle (locked, walk, shares [[c, t, share]], pair, phase_ps, lag_ok),
+    ref (count_ok, held [{code, early, valid, phase_ps}]), pair (the transistors'), lsb_ps."""
+    st, ref = run["settle"], run["ref"]
+    held = {tuple(h["code"]): h for h in ref["held"]}
+    lower, upper = (tuple(c) for c in run["pair"])
+    lsb = run["lsb_ps"]
+    reasons = []
+    if not st["locked"]:
+        reasons.append("the settling run did not lock and hold")
+    if not st["lag_ok"]:
+        reasons.append("the settling run's d_cosim lag is out of its bound or measured on too few edges")
+    if not ref["count_ok"]:
+        reasons.append("the reference run's edge count failed")
+    # every held code reads on its side of the transistors' pair: the start and the codes below
+    # early, the turn and the codes above late, each by a clear majority at the rails
+    wrong = [c for c, h in held.items() if not h["valid"] or bool(h["early"]) != (delay(c) <= delay(lower))]
+    if wrong:
+        reasons.append(f"read on the wrong side of the pair {lower}/{upper} or undecided: {wrong}")
+    near = all(-4 * lsb <= held[c]["phase_ps"] <= 4 * lsb for c in (lower, upper))
+    if not near:
+        reasons.append(f"the master lies more than 4 LSB ({4 * lsb:.1f} ps) from one period at the pair")
+    # the settling run's line against the transistors' at its own codes, weighed by its dwell
+    shares = {(c, t): x for c, t, x in st["shares"]}
+    s_lower, s_upper = (tuple(c) for c in st["pair"])
+    w = shares[s_lower] / (shares[s_lower] + shares[s_upper])
+    ref_phase = w * held[s_lower]["phase_ps"] + (1 - w) * held[s_upper]["phase_ps"]
+    agree = abs(st["phase_ps"] - ref_phase) <= lsb
+    if not agree:
+        reasons.append(f"the settling run's line {st['phase_ps']:+.2f} ps and the transistors' {ref_phase:+.2f} ps "
+                       f"part by more than an LSB ({lsb:.2f} ps)")
+    line = model_line(held, line_phase)
+    loop_side = loop_correction(st["walk"], held, delay)
+    return {"locked": int(not reasons), "reasons": reasons, "wrong": wrong, "near": int(near),
+            "agree": int(agree), "ref_phase_ps": ref_phase, "model_line": line, "loop_side": loop_side,
+            "agreement": agreement(model_side, loop_side), "model_ok": line["ok"]}

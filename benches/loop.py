@@ -12,18 +12,25 @@ part by more than 0.5 ps.
                     its coarse code, or from reset where that code's fine code is under 2
     pair            the transistors' dither: the settling run's, or one step of the logic off it
                     where the reference run's majority readings put the balance there
-    locked          settling run locked and held at the model's pair or its handover twin;
-                    reference run counts every edge; the start reads early, the turn late, and
-                    the transistors' pair brackets their balance; the master is within 4 LSB of
-                    one period there; the two runs' lines agree at the settling run's codes
+    balance         the detector's balance on a whole unit's edge at the model's lower code,
+                    searched on transistors; the settling run decides there (the fitted one is
+                    printed beside it)
+    locked          settling run locked and held; reference run counts every edge; the start
+                    reads early, the turn late, and the transistors' pair brackets their balance;
+                    the master is within 4 LSB of one period there; the two runs' lines agree at
+                    the settling run's codes. The settled pair is printed beside the model's and
+                    not judged (review H4)
     static_error    sum_i s_i (clk90 - clk0 - T/4)_i over every code the dither visits, each
                     moved to the transistors' pair, s_i its share of the dither   (reference run)
     power           w P_lower + (1 - w) P_upper at the transistors' pair, w the lower code's share
                     of the pair's divided cycles, each over a whole divided cycle (reference run)
     model_error     worse of |x_model - x_loop| / |x_loop| over the phase removed from the start to
                     each side's own first turn and the divided cycles from the start of tracking
-                    to that turn, percent; the model on its table, the loop's phase on
-                    transistors (reference run) and its cycles from the settling run
+                    to that turn, percent; the model on its table, the loop's turn the first held
+                    code along the settling run's walk that the transistors read late, its phase
+                    from the reference run and its cycles from the settling run; given only
+                    where the model's line phase lies within 4 ps of the transistors' at every
+                    held code, and withheld (the row fails) where it does not
 """
 from __future__ import annotations
 
@@ -109,17 +116,18 @@ def main() -> int:
           f"dither {m_lower}/{m_upper}; start {start or 'from reset'}; settling run of {cycles} divided cycles")
 
     # ---- settling run ---------------------------------------------------------------------
-    # the output stage's edge is a unit's at the model's lower dither code, and the detector's
-    # balance on a unit's edge there is the fitted one
+    # the output stage's edge is a unit's at the model's lower dither code, and the detector
+    # decides at its balance on a whole unit's edge there, searched on transistors in this run;
+    # the model's fitted balance there is printed beside it and used for nothing
     delay = lambda c, t: (table.rise(c, t), table.fall(c, t))  # noqa: E731
-    unit_balance = params.offset_ps + params.offset_slope_ps * (m_lower[1] - model.NF / 2)
+    fitted = params.offset_ps + params.offset_slope_ps * (m_lower[1] - model.NF / 2)
     if reread["settle"]:
-        stage = loopbench.stage_delay(corner, vdda, base / "settle" / "stage", m_lower, unit_balance)
+        stage = loopbench.stage_delay(corner, vdda, base / "settle" / "stage", m_lower)
         s = loopbench.settle_figures(base / "settle", delay, vdda, PERIOD_NS, stage["balance_bias_ps"])
         s.update(settle_minutes=float("nan"), **{f"stage_{k}": x for k, x in stage.items()})
     else:
         s = loopbench.settle_run(delay, start, params.cq_ps, PERIOD_NS, vdda, corner, base / "settle", cycles,
-                                 m_lower, unit_balance)
+                                 m_lower)
     history = s["history"]
     track = loopcheck.track_start(history, rise, start)
     d_start, window = dither_window(history, s["units"], s["k"], track)
@@ -128,17 +136,18 @@ def main() -> int:
     shares = loopcheck.dwell_shares(window)
     same = loopcheck.same_pair((lower, upper), (m_lower, m_upper), rise)
     turn, first = history[d_start - 1], history[track]
+    print(f"# detector balance on a whole unit's edge at {m_lower}: {s['stage_balance_unit_ps']:+.2f} ps "
+          f"measured (transistors), {fitted:+.2f} ps fitted (model); {s['stage_balance_stage_ps']:+.2f} ps "
+          f"on the output stage's edge, {s['stage_balance_bias_ps']:+.2f} ps put into the settling line")
     print(f"# settling run: locked {s['locked']} at {s['lock_cycles']:.1f} cycles, K {s['k']}, "
           f"tracking from {first} at cycle {track}, turn at {turn}, dither {dither['histogram']} "
-          f"({'the model pair' if same else 'NOT the model pair or its twin'} {m_lower}/{m_upper}), "
-          f"lag {s['lag_mean_ps']:+.2f} ps mean, "
+          f"({'the model pair or its twin' if same else 'not the model pair or its twin'} {m_lower}/{m_upper}, "
+          f"which lock does not judge), lag {s['lag_mean_ps']:+.2f} ps mean, "
           f"{s['lag_max_ps']:.2f} ps worst over {s['lag_edges']} edges, {s['cosim_reversals']} reversals; "
           f"output stage {s['stage_rise_ps']:.1f}/{s['stage_fall_ps']:.1f} ps on ramps of "
           f"{s['stage_ramp_rise_ps']:.0f}/{s['stage_ramp_fall_ps']:.0f} ps, PD.d edge "
           f"{s['stage_edge_rise_ps']:.1f}/{s['stage_edge_fall_ps']:.1f} ps against a unit's "
-          f"{s['stage_unit_rise_ps']:.1f}/{s['stage_unit_fall_ps']:.1f} at {m_lower}; detector balance "
-          f"{s['stage_balance_unit_ps']:+.2f} ps on a unit's edge there (fit), {s['stage_balance_bias_ps']:+.2f} ps "
-          f"more on the stage's, put into the settling line")
+          f"{s['stage_unit_rise_ps']:.1f}/{s['stage_unit_fall_ps']:.1f} at {m_lower}")
 
     # ---- reference run on transistors -----------------------------------------------------
     # The start, each code the dither visits and the correction's turn, each judged on the side
@@ -187,32 +196,36 @@ def main() -> int:
             if f"power_{n}_mw" in r2:
                 power[c] = r2[f"power_{n}_mw"]
     lsb = (table.rise(t_lower[0], 16) - table.rise(t_lower[0], 0)) / 16.0
-    near = -4 * lsb <= phase[t_lower] <= 4 * lsb and -4 * lsb <= phase[t_upper] <= 4 * lsb
     # the settling run's line is the table's plus the measured d_cosim lag, less its expected part,
     # compared with the transistors at its own two codes
     w = shares[lower] / (shares[lower] + shares[upper])
     settle_phase = (w * table.line([lower] * 4) + (1 - w) * table.line([upper] * 4)
                     - per_ps + s["lag_mean_ps"] - loopbench.COSIM_LAG_TABLE_PS)
-    ref_phase = w * phase[lower] + (1 - w) * phase[upper]
-    agree = abs(settle_phase - ref_phase) <= lsb
     # The lag is bounded edge by edge (a rejected time step reaches back at most one step), and its
     # mean is compensated above, in the settling run's phase.
     lag_ok = s["lag_max_ps"] <= loopbench.COSIM_LAG_MAX_PS and s["lag_edges"] >= 20
-    # every held code reads on its side of the transistors' pair: the start and the codes below
-    # early, the turn and the codes above late, each by a clear majority at the rails
-    wrong = [c for c in reads if not reads[c]["valid"] or reads[c]["early"] != (rise(c) <= rise(t_lower))]
-    signs = not wrong
     count_ok = r["count"]["ok"] == 1 and (r2 is None or r2["count"]["ok"] == 1)
-    locked = int(s["locked"] == 1 and same and count_ok and signs and near and agree and lag_ok)
     static = sum(x * err90[moved[c]] for c, x in shares.items())
     watts = w * power[t_lower] + (1 - w) * power[t_upper]
 
-    # ---- model against the transistors on the phase step -----------------------------------
-    loop_side = {"turn": turn, "removed_ps": phase[turn] - phase[first], "cycles": d_start - track}
-    agreement = loopcheck.agreement(model_side, loop_side)
+    # ---- verdicts: lock, the model's line and its correction against the transistors --------
+    run = {"settle": {"locked": s["locked"], "walk": [list(c) for c in history[track:]],
+                      "shares": [[*c, x] for c, x in shares.items()], "pair": [list(lower), list(upper)],
+                      "phase_ps": settle_phase, "lag_ok": int(lag_ok)},
+           "ref": {"count_ok": int(count_ok),
+                   "held": [{"code": list(c), "early": int(reads[c]["early"]), "valid": reads[c]["valid"],
+                             "up": int(sum(reads[c]["up"])), "reads": len(reads[c]["up"]),
+                             "phase_ps": phase[c], "err90_ps": err90.get(c)} for c in sorted(phase, key=rise)]},
+           "pair": [list(t_lower), list(t_upper)], "lsb_ps": lsb}
+    verdict = loopcheck.judge(run, model_side, lambda c: table.line([c] * 4) - per_ps, rise)
+    loop_side, agreement, line = verdict["loop_side"], verdict["agreement"], verdict["model_line"]
+    locked = verdict["locked"]
     (base / "correction.json").write_text(json.dumps(
-        {"corner": corner, "view": spice.view(), "start": start, "first": first,
-         "model": model_side, "loop": loop_side}, indent=1) + "\n")
+        {"generated_by": f"benches/loop.py --corner {corner} (its run folder's correction.json)",
+         "corner": corner, "view": spice.view(), "start": start, "first": first,
+         "model": model_side, "loop": loop_side,
+         "balance_ps": {"measured": s["stage_balance_unit_ps"], "fitted": fitted, "code": list(m_lower)},
+         "model_pair": [list(m_lower), list(m_upper)], "run": run}, indent=1) + "\n")
 
     print(f"# reference run (transistors): count {r['count']['ok']} {r['count']['reasons']}"
           + (f", neighbour run {r2['count']['ok']} {r2['count']['reasons']}" if r2 else "") + "; "
@@ -221,13 +234,21 @@ def main() -> int:
                       for c in sorted(phase, key=rise)))
     print(f"# transistors' pair {t_lower}/{t_upper} (shift {shift:+d} from the settling run's), "
           f"shares {', '.join(f'{c} {x:.2f}' for c, x in shares.items())}; "
-          + (f"read on the wrong side of that pair or undecided: {wrong}" if wrong
+          + (f"read on the wrong side of that pair or undecided: {verdict['wrong']}" if verdict["wrong"]
              else "every held code reads on its side of that pair"))
-    print(f"# settling run's line at the dither {settle_phase:+.2f} ps, reference run's {ref_phase:+.2f} ps")
+    print(f"# settling run's line at the dither {settle_phase:+.2f} ps, reference run's {verdict['ref_phase_ps']:+.2f} ps")
+    print("# line phase at each held code, model (table) against transistors (reference run): "
+          + "; ".join(f"{c} {m:+.2f} against {t:+.2f} ps, {d:+.2f}"
+                      for c, (m, t, d) in sorted(line["rows"].items(), key=lambda x: rise(x[0])))
+          + f" (within {loopcheck.MODEL_LINE_PS:.1f} ps: {'yes' if line['ok'] else 'no'})")
     print(f"# model: turns at {model_side['turn']}, {model_side['removed_ps']:.1f} ps removed in "
-          f"{model_side['cycles']} cycles from tracking; transistors: turn at {turn}, "
+          f"{model_side['cycles']} cycles from tracking; transistors: turn at {loop_side['turn']} (the first held "
+          f"code along the walk read late; the settling run turned at {turn}), "
           f"{loop_side['removed_ps']:.1f} ps removed (reference run) in {loop_side['cycles']} cycles "
           f"(settling run); phase {agreement['phase_pct']:.1f} %, cycles {agreement['cycles_pct']:.1f} %")
+    print("# lock: " + ("every condition met" if locked else "; ".join(verdict["reasons"])))
+    if not verdict["model_ok"]:
+        print("# model_error_pct withheld, the model is not accepted: " + "; ".join(line["reasons"]))
     figures = {
         "locked": locked,
         "settle_locked": s["locked"],
@@ -235,21 +256,25 @@ def main() -> int:
         "settled_at_model_pair": int(same),
         "k": s["k"],
         "ref_count_ok": int(count_ok),
-        "ref_sign_ok": int(signs),
+        "ref_sign_ok": int(not verdict["wrong"]),
         "pair_shift": shift,
-        "master_within_4lsb": int(near),
-        "runs_agree": int(agree),
+        "master_within_4lsb": verdict["near"],
+        "runs_agree": verdict["agree"],
+        "model_line_ok": line["ok"],
+        "model_line_worst_ps": max((d for _, _, d in line["rows"].values()), key=abs),
         "settle_phase_ps": settle_phase,
-        "ref_phase_ps": ref_phase,
+        "ref_phase_ps": verdict["ref_phase_ps"],
         "cosim_lag_mean_ps": s["lag_mean_ps"],
         "cosim_lag_max_ps": s["lag_max_ps"],
+        "balance_measured_ps": s["stage_balance_unit_ps"],
+        "balance_fitted_ps": fitted,
         "stage_balance_bias_ps": s["stage_balance_bias_ps"],
         "vdda_drop_model_mv": (vdd - vdda) * 1e3,
         "vdda_drop_ref_mv": r["vdda_drop_mv"],
         "static_error_ps": abs(static),
         "static_error_signed_ps": static,
         "power_mw": watts,
-        "model_error_pct": agreement["pct"],
+        "model_error_pct": agreement["pct"] if verdict["model_ok"] else None,
         "model_phase_removed_ps": model_side["removed_ps"],
         "loop_phase_removed_ps": loop_side["removed_ps"],
         "model_turn_cycles": model_side["cycles"],
@@ -264,7 +289,8 @@ def main() -> int:
         print(f"# reread from {base}: " + ", ".join(k for k, v in reread.items() if v))
         figures = {k: v for k, v in figures.items() if not k.endswith("minutes")}
     for name, value in figures.items():
-        print(f"{name} = {value:.4f}" if isinstance(value, float) else f"{name} = {value}")
+        if value is not None:
+            print(f"{name} = {value:.4f}" if isinstance(value, float) else f"{name} = {value}")
     return 0
 
 

@@ -232,6 +232,17 @@ def unit_path(t: int) -> list[str]:
             *[f"V{q} {q} 0 {'{vdd}' if b else 0}" for q, b in zip(pins, bits)]]
 
 
+def whole_unit_path(code: tuple[int, int]) -> list[str]:
+    """PD.d through a receiver and a whole unit at code (c, t), its ckc on a copy of the
+    retimer's coarse clock input, as U4's edge in the analog top."""
+    c, t = code
+    pins = [f"c{i}" for i in range(16)] + [f"t{i}" for i in range(16)]
+    bits = [1 if i < c else 0 for i in range(16)] + [1 if i < t else 0 for i in range(16)]
+    return [SOURCE_LOOP.format(s="d"),
+            "Xu u1d m4 ckcd " + " ".join(pins) + " vdd 0 ametap_unit", *unitbench.ckc_load("ckcd", "ud"),
+            *[f"V{q} {q} 0 {'{vdd}' if b else 0}" for q, b in zip(pins, bits)]]
+
+
 def search_balance(deck_text: str, folder: Path, vdd: float, width: bool = False):
     """The balance skew, s; with width, also the span within which no decision was seen, the
     brackets after both histories together."""

@@ -245,15 +245,127 @@ def test_agreement_fails_a_model_whose_detector_sits_20_ps_off(tmp_path, corner)
     assert a["pct"] > 20.0, a
 
 
-@pytest.mark.parametrize("corner", ["ss", "ff"])
+@pytest.mark.parametrize("corner", ["ss", "ff", "tt"])
 def test_agreement_of_the_fitted_model_with_the_recorded_transistors(tmp_path, corner):
-    rec = json.loads(RECORDS[corner].read_text())
-    side = model_correction(RECORDS[corner], 0.0, tmp_path)
+    record = RECORDS.get(corner, CASES / f"loop_correction_{corner}.json")
+    rec = json.loads(record.read_text())
+    side = model_correction(record, 0.0, tmp_path)
     # the record is of the committed model: the same turn, phase and cycles
     assert list(side["turn"]) == list(rec["model"]["turn"])
     assert side["removed_ps"] == pytest.approx(rec["model"]["removed_ps"], abs=0.01)
     assert side["cycles"] == rec["model"]["cycles"]
     assert loopcheck.agreement(side, rec["loop"])["pct"] <= 20.0
+
+
+# ---- the recorded tt run: lock, the transistors' turn and the model, judged by the bench's code ----
+# The loop bench records its two runs' facts (correction.json's run: the settling run's walk,
+# shares, pair and line; the reference run's reading and phase at each held code); the model is run
+# here from the same start on the table and parameters given, and loopcheck.judge gives the verdicts
+# as the bench does. The settling run itself is not run again.
+RECORD_TT = CASES / "loop_correction_tt.json"
+
+
+def judge_tt(folder, table=None, params=None):
+    rec = json.loads(RECORD_TT.read_text())
+    t0, p0 = fit.read_cases("tt")
+    table, params = table or t0, params or p0
+    start = tuple(rec["start"]) if rec["start"] else None
+    r = model.lock_search(table, params, 2000.0, preset=start, folder=folder)
+    side = {"turn": r["turn_code"], "removed_ps": r["turn_removed_ps"],
+            "cycles": r["dither_cycle"] - r["track_cycle"]}
+    verdict = loopcheck.judge(rec["run"], side, lambda c: table.line([c] * 4) - 2000.0, lambda c: table.rise(*c))
+    return rec, verdict
+
+
+def shifted(table, ps):
+    return model.Table({k: (dr + ps, df + ps) for k, (dr, df) in table.points.items()},
+                       source=f"{table.source}; every delay {ps:+.3f} ps")
+
+
+def test_the_recorded_tt_run_locks_and_the_committed_model_agrees(tmp_path):
+    rec, v = judge_tt(tmp_path)
+    assert v["locked"] == 1, v["reasons"]
+    assert list(v["loop_side"]["turn"]) == list(rec["loop"]["turn"])
+    assert v["loop_side"]["cycles"] == rec["loop"]["cycles"]
+    assert v["model_ok"] == 1 and v["agreement"]["pct"] <= 20.0, (
+        f"model_agreement: the committed tt model misses the recorded transistors: {v['agreement']}, "
+        f"{v['model_line']['reasons']}")
+
+
+@pytest.mark.parametrize("ps", [1.5, -1.5])
+def test_lock_does_not_rest_on_the_model_a_tt_table_1_5_ps_a_unit_off_still_locks(tmp_path, ps):
+    table, _ = fit.read_cases("tt")
+    _, v = judge_tt(tmp_path, table=shifted(table, ps))
+    assert v["locked"] == 1, v["reasons"]
+
+
+@pytest.mark.parametrize("ps", [1.5, -1.5])
+def test_a_tt_table_1_5_ps_of_line_off_still_agrees(tmp_path, ps):
+    table, _ = fit.read_cases("tt")
+    _, v = judge_tt(tmp_path, table=shifted(table, ps / model.UNITS))
+    assert v["locked"] == 1, v["reasons"]
+    assert v["model_ok"] == 1, v["model_line"]["reasons"]
+    assert v["agreement"]["pct"] <= 20.0, v["agreement"]
+
+
+@pytest.mark.xfail(strict=True, reason="1.5 ps a unit is 6 ps of line, past the 4 ps of line within which the "
+                                       "model is accepted; the committed tt model lies +0.55 to +2.20 ps of line "
+                                       "from the recorded transistors, so either sign leaves a held code past 4 ps")
+@pytest.mark.parametrize("ps", [1.5, -1.5])
+def test_a_tt_table_1_5_ps_a_unit_off_still_agrees(tmp_path, ps):
+    table, _ = fit.read_cases("tt")
+    _, v = judge_tt(tmp_path, table=shifted(table, ps))
+    assert v["model_ok"] == 1, v["model_line"]["reasons"]
+    assert v["agreement"]["pct"] <= 20.0, v["agreement"]
+
+
+def test_a_tt_model_whose_detector_sits_10_ps_early_fails_model_agreement(tmp_path):
+    table, params = fit.read_cases("tt")
+    rec, v = judge_tt(tmp_path, params=dataclasses.replace(params, offset_ps=params.offset_ps - 10.0))
+    # the transistors and the design are those of the record: lock stands, the model turns early
+    assert v["locked"] == 1, v["reasons"]
+    assert tuple(v["loop_side"]["turn"]) == tuple(rec["loop"]["turn"])
+    assert v["agreement"]["turns_alike"] == 0
+    assert v["agreement"]["pct"] > 20.0, v["agreement"]
+
+
+# ---- the transistors' turn and the model's line, on cases written here ----
+def held_at(early_codes, late_codes):
+    h = {c: {"early": 1, "phase_ps": twin_delay(c) - 100.0} for c in early_codes}
+    h.update({c: {"early": 0, "phase_ps": twin_delay(c) - 100.0} for c in late_codes})
+    return h
+
+
+def test_the_loops_turn_is_the_first_held_code_along_the_walk_read_late():
+    walk = [(8, 1), (8, 1), (8, 2), (8, 3), (8, 3), (8, 4), (8, 3), (8, 4)]
+    # the settling run turned at (8, 4); the transistors read (8, 3) late, and (8, 2) is not held
+    side = loopcheck.loop_correction(walk, held_at([(8, 1)], [(8, 3), (8, 4)]), twin_delay)
+    assert side["turn"] == (8, 3) and side["removed_ps"] == pytest.approx(2.0)
+    # the cycles run to the settling run's first step off that code
+    assert side["cycles"] == 5
+    side = loopcheck.loop_correction(walk, held_at([(8, 1), (8, 3)], [(8, 4)]), twin_delay)
+    assert side["turn"] == (8, 4) and side["cycles"] == 6
+
+
+def test_the_loops_turn_refuses_what_no_run_measured():
+    walk = [(8, 1), (8, 2), (8, 3), (8, 2), (8, 3)]
+    # a neighbour held above the walk is the turn, but the settling run never reached it
+    with pytest.raises(CheckError):
+        loopcheck.loop_correction(walk, held_at([(8, 1), (8, 2), (8, 3)], [(8, 4)]), twin_delay)
+    with pytest.raises(CheckError):
+        loopcheck.loop_correction(walk, held_at([], [(8, 1), (8, 3)]), twin_delay)
+    with pytest.raises(CheckError):
+        loopcheck.loop_correction(walk, held_at([(8, 1), (8, 3)], []), twin_delay)
+    with pytest.raises(CheckError):
+        loopcheck.loop_correction(walk, held_at([(8, 2)], [(8, 3)]), twin_delay)
+
+
+def test_the_model_line_is_judged_at_every_held_code():
+    held = held_at([(4, 4), (4, 6)], [(4, 7)])
+    ok = loopcheck.model_line(held, lambda c: twin_delay(c) - 100.0 + 3.9)
+    assert ok["ok"] == 1 and not ok["reasons"]
+    bad = loopcheck.model_line(held, lambda c: twin_delay(c) - 100.0 + (4.1 if c == (4, 4) else 0.0))
+    assert bad["ok"] == 0 and len(bad["reasons"]) == 1 and "(4, 4)" in bad["reasons"][0]
 
 
 def test_agreement_refuses_a_missing_or_empty_side():

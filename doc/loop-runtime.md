@@ -26,17 +26,25 @@ The loop bench (`benches/loop.py`, `make loop-two-run CORNER=x`) runs these step
 3. Settling run: receiver, detector and the unit's output stage into PD.d on transistors, the
    four master units and the divider behavioural from the model, the RTL through d_cosim, until
    lock is raised and held 8 divided cycles. The stage's ramp is matched to a whole unit's edge at
-   the model's lower code, and the detector's balance on the stage's edge, less its fitted balance
-   on a unit's, goes into the run's rising PD.d edges (doc/notes/model-detector-loop-edges.md). The
-   run must settle at the model's pair or its handover twin. The receiver's edge enters U1
-   through the Verilog on the earliest phase of its kind seen from 5 ns on, which leaves the
-   d_cosim input lag at a few tenths of a ps (doc/notes/loop-settle-ff.md).
+   the model's lower code. The detector's balance is searched on transistors twice, PD.ck from
+   the loaded receiver's driver: with PD.d from a whole unit at that code through U4's wire, and
+   with PD.d from the stage; the difference goes into the run's rising PD.d edges, so that the
+   run decides at the balance measured on a unit's edge and never at the model's fitted one
+   (doc/notes/loop-balance-measured.md). The settled pair is printed beside the model's; lock
+   does not judge it (design review H4). The receiver's edge enters U1 through the Verilog on the
+   earliest phase of its kind seen from 5 ns on, which leaves the d_cosim input lag at a few
+   tenths of a ps (doc/notes/loop-settle-ff.md).
 4. Reference run: the whole analog top on transistors alone, holding the start code for 5
    reference periods, each dither code for 8 (a whole divided cycle, for the power), any third
    code the dither visits for 6, and the correction's turn for 6 when it is no dither code.
    The detector's majority reading at each code names the transistors' pair. Where both dither
    codes read on one side, a second run holds the neighbour beyond them for 8 periods
    (doc/notes/loop-lock-point.md).
+5. Comparison: the transistors' turn is the first held code along the settling run's walk that
+   the reference run reads late. The model is accepted only where its line phase lies within
+   4 ps of the transistors' at every held code; model_agreement then compares each side's phase
+   removed from the start to its own turn and the divided cycles to it, and is withheld where
+   the model is not accepted.
 
 ## 4.3 The whole loop on transistors
 
