@@ -287,9 +287,9 @@ def agreement(model: dict, loop: dict) -> dict:
 
 
 # ---- verdicts of the two runs ---------------------------------------------------------------
-# The model's line against the transistors' at a held code, ps of line. The model and the
-# transistors part by 2.3 to 2.4 ps at tt (design review H4), and a unit table 1.5 ps off
-# must still pass.
+# The model's line against the transistors' at a held code, ps of line: the plan accepts the
+# model within about 4 ps (design review H4). At tt the committed model lies +0.55 to +2.20 ps
+# from the transistors (loop bench by hand, schematic with ametap_fine extracted, 2026-12-24).
 MODEL_LINE_PS = 4.0
 
 

@@ -30,10 +30,11 @@ The loop bench (`benches/loop.py`, `make loop-two-run CORNER=x`) runs these step
    the loaded receiver's driver: with PD.d from a whole unit at that code through U4's wire, and
    with PD.d from the stage; the difference goes into the run's rising PD.d edges, so that the
    run decides at the balance measured on a unit's edge and never at the model's fitted one
-   (doc/notes/loop-balance-measured.md). The settled pair is printed beside the model's; lock
-   does not judge it (design review H4). The receiver's edge enters U1 through the Verilog on the
-   earliest phase of its kind seen from 5 ns on, which leaves the d_cosim input lag at a few
-   tenths of a ps (doc/notes/loop-settle-ff.md).
+   (note "Loop bench: the settling run decided at the model's balance, and lock asked for its
+   pair"). The settled pair is printed beside the model's; lock does not judge it (design
+   review H4). The receiver's edge enters U1 through the Verilog on the earliest phase of its
+   kind seen from 5 ns on, which leaves the d_cosim input lag at a few tenths of a ps
+   (doc/notes/loop-settle-ff.md).
 4. Reference run: the whole analog top on transistors alone, holding the start code for 5
    reference periods, each dither code for 8 (a whole divided cycle, for the power), any third
    code the dither visits for 6, and the correction's turn for 6 when it is no dither code.
