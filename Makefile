@@ -8,10 +8,11 @@ SIGNOFF ?= signoff
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 DEPS    := build/.python-deps
 GDS     := build/gds/ametap_fine.gds
+EXTRACT := build/extracted/ametap_fine.spice
 RUN_DIR ?= build/signoff
 RUNS    ?=
 
-.PHONY: help loop loop-two-run fit model logic flow jitter slave-steps retime-sweep filter ripple-sweep layout datasheet doc-index test pytest signoff clean
+.PHONY: help loop loop-two-run fit model logic flow jitter slave-steps retime-sweep filter ripple-sweep layout extract datasheet doc-index test pytest signoff clean
 
 help:
 	@echo "make loop CORNER=tt        whole analog top on transistors, logic through d_cosim, 500 MHz"
@@ -26,6 +27,7 @@ help:
 	@echo "make filter                the supply filter: kit capacitance and leakage, response, drop at ff 600 MHz"
 	@echo "make ripple-sweep          slave-path movement against ripple frequency at ss, and its plot"
 	@echo "make layout                draw ametap_fine; DRC, LVS, extraction, its row; extracted netlist"
+	@echo "make extract               ametap_fine drawn and extracted: the netlist the benches simulate by hand"
 	@echo "make datasheet             doc/datasheet.md from the last sign-off run (RUN_DIR, RUNS=\"--run NAME=FOLDER\")"
 	@echo "make doc-index             doc/README.md, the index of doc/ and doc/notes/"
 	@echo "make test                  pytest, then signoff run on each configuration (what CI runs)"
@@ -37,17 +39,18 @@ $(DEPS): requirements.txt
 	@touch $@
 
 # ---- loop -------------------------------------------------------------------
-loop: $(DEPS)
+# The loop, fit and model targets simulate the drawn fine interpolator as extracted (G5).
+loop: $(DEPS) $(EXTRACT)
 	$(PYTHON) benches/loop_full.py --corner $(CORNER)
 
-loop-two-run: $(DEPS)
+loop-two-run: $(DEPS) $(EXTRACT)
 	SIGNOFF_CORNER=$(CORNER) $(PYTHON) benches/loop.py --corner $(CORNER)
 
 # ---- model ------------------------------------------------------------------
-fit: $(DEPS)
+fit: $(DEPS) $(EXTRACT)
 	$(PYTHON) ametap/fit.py --corner $(CORNER)
 
-model: $(DEPS)
+model: $(DEPS) $(EXTRACT)
 	@test "$(STEP)" = phase || { echo "make model: STEP=$(STEP) is not built; STEP=phase is" >&2; exit 2; }
 	SIGNOFF_CORNER=$(CORNER) $(PYTHON) benches/loop.py --corner $(CORNER)
 
@@ -85,6 +88,12 @@ layout: $(DEPS)
 	$(SIGNOFF) run signoff/ametap_fine.toml
 	$(SIGNOFF) extract signoff/ametap_fine.toml ametap_fine
 
+# The drawn leaf's extraction alone, in seconds: what every bench by hand includes (ametap/spice.py).
+$(EXTRACT): $(GDS) signoff/ametap_fine.toml
+	$(SIGNOFF) extract signoff/ametap_fine.toml ametap_fine
+
+extract: $(EXTRACT)
+
 # ---- datasheet --------------------------------------------------------------
 # From the last sign-off run; a configuration that run did not reach comes from another run
 # folder of the same commit: RUNS="--run ametap_fine=build/signoff/ametap_fine".
@@ -95,7 +104,8 @@ doc-index:
 	$(PYTHON) doc/index.py
 
 # ---- test -------------------------------------------------------------------
-pytest: $(DEPS)
+# tests that simulate include the extraction, as the committed tables were fitted on it
+pytest: $(DEPS) $(EXTRACT)
 	$(PYTHON) -m pytest -q tests
 
 # every configuration runs, and a failing one fails the target at the end

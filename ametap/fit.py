@@ -279,12 +279,12 @@ def main() -> int:
     os.environ["SIGNOFF_CORNER"] = a.corner
     folder = spice.workdir("fit")
     try:
+        print(f"# model fit, corner {a.corner}, {spice.view()}, run folder {folder}", flush=True)
         table, low, params, minutes = fit(a.corner, folder)
     except (spice.SimError, ValueError) as e:
         print(f"fit failed: {e}", file=sys.stderr)
         return 2
     sup = minutes.pop("_supply")
-    print(f"# model fit, corner {a.corner}, {spice.view()}, run folder {folder}")
     for k, v in params.to_json().items():
         if isinstance(v, (int, float)):
             print(f"{k} = {v:g}")

@@ -20,10 +20,11 @@ missing a signal or too short raises CheckError, so that a check that can't run 
             ((c, t)-(c, t+1), or a handover pair), ordered by the line's delay; each code the
             dither visits weighs by its share of the divided cycles, the last visit (cut by the
             window's end) left out.
-    start:  two fine codes short of the model's lower dither code on its own coarse code, or
-            from reset where that code's fine code is under 2; the settled pair must be the
-            model's, or its handover twin (the pair on the next coarse code whose delays bracket
-            the same point of the line).
+    start:  two steps of the logic below the model's lower dither code, as the logic takes them
+            before K is measured: two fine codes short on its own coarse code, or where that
+            code's fine code is under 2, across the handover, whose step down from (c, 0) lands
+            on (c - 1, T_HAND); the settled pair must be the model's, or its handover twin (the
+            pair on the next coarse code whose delays bracket the same point of the line).
 """
 from __future__ import annotations
 
@@ -32,6 +33,7 @@ from collections import Counter
 import numpy as np
 
 NF = 16
+T_HAND = NF // 2        # the logic's handover target before K is measured (rtl/ametap_ctrl.sv)
 
 
 class CheckError(RuntimeError):
@@ -93,11 +95,27 @@ def dwell_shares(codes: list[tuple[int, int]]) -> dict:
 
 
 # ---- start and pair -------------------------------------------------------------------------
-def settle_start(lower: tuple[int, int]):
-    """The settling run's preset, two fine codes short of the model's lower dither code on the
-    same coarse code; None (a run from reset) where the fine code is under 2."""
-    c, t = lower
-    return (c, t - 2) if t >= 2 else None
+def step_down(code: tuple[int, int]) -> tuple[int, int]:
+    """One step of the logic down before K is measured: a fine step, or from (c, 0) the handover
+    to (c - 1, T_HAND), the target t_dn holds from reset."""
+    c, t = code
+    if t > 0:
+        return (c, t - 1)
+    if c == 0:
+        raise CheckError(f"no code one step of the logic below {code}")
+    return (c - 1, T_HAND)
+
+
+def settle_start(lower: tuple[int, int], delay=None) -> tuple[int, int]:
+    """The settling run's preset: two steps of the logic below the model's lower dither code, two
+    fine codes short on its coarse code, or across the handover where its fine code is under 2
+    ((c, 1) gives (c - 1, T_HAND), (c, 0) gives (c - 1, T_HAND - 1)). delay(code), where given,
+    must put the preset below the lower code, on the side the detector reads early."""
+    start = step_down(step_down(tuple(lower)))
+    if delay is not None and not delay(start) < delay(tuple(lower)):
+        raise CheckError(f"the preset {start}, two steps of the logic below {tuple(lower)}, is no "
+                         f"shorter than it ({delay(start):.1f} against {delay(tuple(lower)):.1f} ps)")
+    return start
 
 
 def same_pair(settled, model_pair, delay) -> bool:

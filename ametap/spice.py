@@ -3,7 +3,9 @@
 Under signoff a command bench gets SIGNOFF_HEADER (corner .lib lines, .temp, .param vdd) and
 SIGNOFF_NETLIST (the leaf blocks listed in signoff/ametap.toml). By hand, header() writes the same
 lines for a corner of signoff/ametap.limits.toml, and netlist() includes every leaf block of
-blocks/. Parents (ametap_unit, ametap_analog) are always included from blocks/, as the toolkit says.
+blocks/, each drawn leaf as extracted (a missing extraction stops the bench, never falls back to
+the schematic: G5). Parents (ametap_unit, ametap_analog) are always included from blocks/, as the
+toolkit says.
 
 Every run is one ngspice process with one thread, in a folder of its own, with the kit's OSDI
 models in a .spiceinit. A run that ngspice fails, or whose expected measures are missing or
@@ -92,16 +94,24 @@ def header(corner: str | None = None, temp: float | None = None, mismatch: bool 
     return "\n".join(lines) + "\n"
 
 
-# Drawn leaves: by hand, `make layout` leaves their capacitance extraction here.
+# Drawn leaves: by hand, `make extract` (or `make layout`) leaves their capacitance extraction here.
 EXTRACTED = ROOT / "build" / "extracted"
 DRAWN = ["ametap_fine"]
+EXTRACT_TARGET = "make extract"
 
 
 def leaf_file(leaf: str) -> Path:
-    """The netlist of a leaf by hand: its extraction where it is drawn and extracted, else its
-    schematic."""
+    """The netlist of a leaf by hand: its extraction where it is drawn, else its schematic. A drawn
+    leaf whose extraction is missing raises SimError, naming the file and the target that builds it."""
+    if leaf not in DRAWN:
+        return BLOCKS / f"{leaf}.sp"
     drawn = EXTRACTED / f"{leaf}.spice"
-    return drawn if leaf in DRAWN and drawn.exists() else BLOCKS / f"{leaf}.sp"
+    if not drawn.is_file():
+        shown = drawn.relative_to(ROOT) if drawn.is_relative_to(ROOT) else drawn
+        raise SimError(f"{shown} is missing: the benches simulate the drawn {leaf} as extracted, never "
+                       f"its schematic in its place; `{EXTRACT_TARGET}` builds it (the GDS, then "
+                       f"signoff extract)")
+    return drawn
 
 
 def is_extracted(text: str, leaf: str) -> bool:
@@ -111,7 +121,8 @@ def is_extracted(text: str, leaf: str) -> bool:
 
 
 def view() -> str:
-    """What the benches simulate: the schematic, with each drawn leaf's extraction where used."""
+    """What the benches simulate: the schematic, with each drawn leaf's extraction where used (by
+    hand every drawn leaf's, or SimError where one is missing)."""
     if os.environ.get("SIGNOFF_NETLIST"):
         text = Path(os.environ["SIGNOFF_NETLIST"]).read_text()
         drawn = [leaf for leaf in DRAWN if is_extracted(text, leaf)]
@@ -124,7 +135,7 @@ def view() -> str:
 
 def netlist(parents: bool = True) -> str:
     """Include lines for the blocks: signoff's cells when it runs us, else blocks/*.sp with the
-    extraction of each drawn leaf."""
+    extraction of each drawn leaf (SimError where one is missing)."""
     lines = []
     if os.environ.get("SIGNOFF_NETLIST"):
         lines.append(f".include {os.environ['SIGNOFF_NETLIST']}")

@@ -8,8 +8,9 @@ The model is the committed one (tests/cases, written by ametap/fit.py --cases); 
 the same sign-off run fits it again from the block benches at the corner and fails when the two
 part by more than 0.5 ps.
 
-    start           two fine codes short of the lower dither code the model reaches from reset, on
-                    its coarse code, or from reset where that code's fine code is under 2
+    start           two steps of the logic below the lower dither code the model reaches from
+                    reset: two fine codes short on its coarse code, or across the handover where
+                    that code's fine code is under 2 (G6)
     pair            the transistors' dither: the settling run's, or one step of the logic off it
                     where the reference run's majority readings put the balance there
     locked          settling run locked and held at the model's pair or its handover twin;
@@ -98,15 +99,16 @@ def main() -> int:
               f"its lock code {m_lower} and {m_upper}")
     else:
         raise spice.SimError(f"the model from reset did not lock on the common code at {corner}: {reset}")
-    start = loopcheck.settle_start(m_lower)
-    step = reset if start is None else model.lock_search(table, params, per_ps, preset=start)
+    start = loopcheck.settle_start(m_lower, rise)
+    step = model.lock_search(table, params, per_ps, preset=start)
     if step.get("turn_code") is None or step.get("track_cycle") is None:
         raise spice.SimError(f"the model's correction never turned back: {step}")
     model_side = {"turn": tuple(step["turn_code"]), "removed_ps": step["turn_removed_ps"],
                   "cycles": step["dither_cycle"] - step["track_cycle"]}
     cycles = int(step["lock_cycles"] or reset["lock_cycles"]) + loopbench.SETTLE_HELD + SETTLE_MARGIN
     print(f"# corner {corner}: model from reset locks in {reset['lock_cycles']} divided cycles, "
-          f"dither {m_lower}/{m_upper}; start {start or 'from reset'}; settling run of {cycles} divided cycles")
+          f"dither {m_lower}/{m_upper}; start {start}, {step['start_error_ps']:+.1f} ps in the model; "
+          f"settling run of {cycles} divided cycles")
 
     # ---- settling run ---------------------------------------------------------------------
     # the output stage's edge is a unit's at the model's lower dither code, and the detector's

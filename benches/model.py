@@ -61,12 +61,12 @@ def main() -> int:
     wall = time.time()
     folder = spice.workdir("model")
     try:
+        print(f"# model bench, corner {a.corner}, blocks {spice.view()}; RTL rtl/ametap_ctrl.sv on Icarus "
+              f"inside the fitted edge model; run folder {folder}", flush=True)
         table, low, params, minutes = fit.fit(a.corner, folder / "fit")
     except (spice.SimError, ValueError) as e:
         print(f"model bench: block benches failed: {e}", file=sys.stderr)
         return 2
-    print(f"# model bench, corner {a.corner}, blocks {spice.view()}; RTL rtl/ametap_ctrl.sv on Icarus "
-          f"inside the fitted edge model; run folder {folder}")
     try:
         drift = fit.cases_drift(table, low, params, a.corner)
     except ValueError as e:

@@ -3,6 +3,7 @@
 # =============================================================================
 import dataclasses
 import json
+import re
 from pathlib import Path
 
 import numpy as np
@@ -140,20 +141,70 @@ def test_sign_refuses_too_few_readings():
 def test_start_is_two_fine_codes_short_on_the_same_coarse_code():
     assert loopcheck.settle_start((4, 8)) == (4, 6)
     assert loopcheck.settle_start((2, 2)) == (2, 0)
-    # a dither from reset at t < 2 starts from reset, never on the coarse code below
-    assert loopcheck.settle_start((8, 1)) is None
-    assert loopcheck.settle_start((8, 0)) is None
 
 
-def test_a_dither_from_reset_under_t_2_runs_from_reset_on_its_own_coarse_code(tmp_path):
+def test_start_under_t_2_is_two_steps_of_the_logic_below_across_the_handover():
+    # before K is measured the logic's step down from (c, 0) lands on (c - 1, T_HAND)
+    assert loopcheck.settle_start((8, 1)) == (7, loopcheck.T_HAND)
+    assert loopcheck.settle_start((8, 0)) == (7, loopcheck.T_HAND - 1)
+    assert loopcheck.settle_start((2, 1), twin_delay) == (1, 8)             # 18.4 below 21.8
+    with pytest.raises(CheckError):
+        loopcheck.settle_start((0, 1))
+    # a coarse step under T_HAND fine steps would put the preset above the lower code
+    with pytest.raises(CheckError):
+        loopcheck.settle_start((2, 1), lambda x: x[0] * 6.0 + x[1])
+
+
+def test_the_handover_target_is_the_logics():
+    rtl = (Path(__file__).resolve().parent.parent / "rtl" / "ametap_ctrl.sv").read_text()
+    nf = re.search(r"parameter int NF\s*=\s*(\d+)", rtl)
+    hand = re.search(r"localparam logic \[CW-1:0\] T_HAND\s*=\s*CW'\(NF / (\d+)\);", rtl)
+    assert nf and hand, "rtl/ametap_ctrl.sv no longer states NF and T_HAND as read here"
+    assert loopcheck.NF == int(nf[1]) and loopcheck.T_HAND == int(nf[1]) // int(hand[1])
+    # t_dn holds T_HAND from reset until the K walk sets it
+    assert re.search(r"t_dn\s*<=\s*T_HAND;", rtl)
+
+
+def linear_table(d0, step, lsb, n=16):
+    """d(c, t) = d0 + step c + lsb t, rising and falling alike."""
+    return model.Table({(c, t): (d0 + step * c + lsb * t,) * 2 for c in range(n) for t in range(model.NF + 1)})
+
+
+def test_a_lower_code_at_t_1_starts_below_across_the_handover_and_settles_at_the_pair(tmp_path, monkeypatch):
+    # 4 (294 + 40 c + 4 t) puts one period, 2000 ps, between (5, 1) at 1992 and (5, 2) at 2008
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    table = linear_table(294.0, 40.0, 4.0)
+    p = model.Params(offset_ps=0.0, band_ps=0.0, resolve_ps=200.0, cq_ps=150.0, logic_cq_ps=250.0)
+    rise = lambda x: table.rise(*x)  # noqa: E731
+    reset = model.lock_from_reset(table, p, T)
+    lower, upper = (tuple(x) for x in reset["dither"])
+    assert (lower, upper) == ((5, 1), (5, 2))
+    start = loopcheck.settle_start(lower, rise)
+    assert start == (4, loopcheck.T_HAND)
+    step = model.lock_search(table, p, T * 1000.0, preset=start, folder=tmp_path / "step")
+    assert step["preset_kept"] and tuple(step["start"]) == start
+    # its phase error: the line at (4, 8), 1944 ps, against one period
+    assert step["start_error_ps"] == pytest.approx(table.line([start] * 4) - T * 1000.0) == -56.0
+    assert loopcheck.same_pair(step["dither"], (lower, upper), rise)
+    # the benches' rule finds the model's own start of tracking in its common codes
+    codes = [tuple(row[1][0]) for row in step["trace"] if row[0] >= 0]
+    assert loopcheck.track_start(codes, rise, start) == step["track_cycle"]
+
+
+def test_a_dither_from_reset_under_t_2_starts_across_the_handover(tmp_path, monkeypatch):
     # the committed tt table at the pin's supply (no filter drop): the logic's own search dithers
     # at (5, 0)/(5, 1)
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
     table, _, params = fit.read_tables("tt")
     r = model.lock_from_reset(table, params, 2.0)
     lower, upper = (tuple(x) for x in r["dither"])
     assert lower[1] < 2
-    assert loopcheck.settle_start(lower) is None
     rise = lambda x: table.rise(*x)  # noqa: E731
+    start = loopcheck.settle_start(lower, rise)
+    assert start[0] == lower[0] - 1
+    step = model.lock_search(table, params, 2000.0, preset=start, folder=tmp_path / "step")
+    assert step["preset_kept"] and tuple(step["start"]) == start
+    assert loopcheck.same_pair(step["dither"], (lower, upper), rise)
     assert loopcheck.same_pair((upper, lower), (lower, upper), rise)
     # a settled pair one code lower on its own coarse code, or on the coarse code below away
     # from the model's delay, is no lock at the logic's own point
@@ -161,6 +212,22 @@ def test_a_dither_from_reset_under_t_2_runs_from_reset_on_its_own_coarse_code(tm
     below = [(lower[0] - 1, k) for k in range(16)]
     far = [p for p in zip(below, below[1:]) if abs(rise(p[0]) - rise(lower)) > 2 * (rise(upper) - rise(lower))]
     assert far and not any(loopcheck.same_pair(p, (lower, upper), rise) for p in far)
+
+
+def test_the_ss_loop_starts_across_the_handover_and_settles_at_the_pair(tmp_path, monkeypatch):
+    # the committed ss table on vdda at 500 MHz, as the loop benches read it: the model from reset
+    # dithers at (2, 1)/(2, 2), and `make loop CORNER=ss` starts from (1, 8)
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    table, params = fit.read_cases("ss", 500.0)
+    rise = lambda x: table.rise(*x)  # noqa: E731
+    reset = model.lock_from_reset(table, params, 2.0)
+    lower, upper = (tuple(x) for x in reset["dither"])
+    assert lower[1] < 2, f"the ss dither {lower}/{upper} no longer lies under t = 2"
+    start = loopcheck.settle_start(lower, rise)
+    assert start == (lower[0] - 1, loopcheck.T_HAND - 1 + lower[1])
+    step = model.lock_search(table, params, 2000.0, preset=start, folder=tmp_path / "step")
+    assert step["preset_kept"] and tuple(step["start"]) == start and step["start_error_ps"] < 0
+    assert loopcheck.same_pair(step["dither"], (lower, upper), rise)
 
 
 def twin_delay(code):

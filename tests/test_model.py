@@ -371,8 +371,7 @@ def test_lock_from_reset_and_phase_step(tmp_path, monkeypatch):
     assert abs(r["lock_error_ps"]) <= tb.lock_window(r["lock_code"])
     lo, hi = r["dither"]
     assert tb.line([lo] * 4) < T + 0.5 <= tb.line([hi] * 4)
-    c, t = lo
-    start = (c, t - 2) if t >= 2 else (c - 1, NF - 2 + t)
+    start = loopcheck.settle_start(lo, lambda x: tb.rise(*x))
     s = model.phase_step(tb, p, 2.0, start)
     assert s["preset_kept"]
     assert 0 < s["removed_ps"] < 4 * 4 * 4.6
@@ -380,7 +379,7 @@ def test_lock_from_reset_and_phase_step(tmp_path, monkeypatch):
 
 
 # ----------------------------------------------------------------------------
-# windows against the transistors (R3): four-unit line and detector, schematic, tt
+# windows against the transistors (R3): four-unit line and detector, extracted fine, tt
 # ----------------------------------------------------------------------------
 STDCELL = spice.KIT / "libs.ref" / "sg13g2_stdcell" / "spice" / "sg13g2_stdcell.spice"
 WINDOW_POINTS = (0.40, 0.75, 1.75, 2.25)           # either side of T/2 and of 2T
@@ -448,7 +447,8 @@ def transistor_reads(code, period_ps, line_ps, folder):
 
 def test_windows_match_the_transistors(tmp_path):
     """The model's reading either side of the half-period and two-period window edges equals the
-    detector's on a transistor deck (schematic, tt, the tables of tests/cases)."""
+    detector's on a transistor deck (tt; the schematic with ametap_fine extracted, the view the
+    tables of tests/cases were fitted on: `make pytest` extracts it first)."""
     table = Table.from_csv(model.ROOT / "tests" / "cases" / "model_table_tt.csv")
     p = Params.from_file(model.ROOT / "tests" / "cases" / "model_params_tt.json")
     points = [window_point(table, x) for x in WINDOW_POINTS]

@@ -1,6 +1,10 @@
 # =============================================================================
 # test_spice_view.py  which netlist a bench simulates
 # =============================================================================
+import subprocess
+
+import pytest
+
 from ametap import spice
 
 SCHEMATIC = """.subckt ametap_fine in out vdd vss
@@ -39,3 +43,36 @@ def test_the_view_under_signoff_follows_its_netlist(tmp_path, monkeypatch):
         f.write_text(text)
         monkeypatch.setenv("SIGNOFF_NETLIST", str(f))
         assert spice.view() == expected
+
+
+def test_by_hand_a_missing_extraction_stops_the_netlist(tmp_path, monkeypatch):
+    # a tree without build/extracted: never the drawn leaf's schematic in its place (G5)
+    monkeypatch.delenv("SIGNOFF_NETLIST", raising=False)
+    monkeypatch.setattr(spice, "EXTRACTED", tmp_path / "extracted")
+    for compose in (spice.netlist, lambda: spice.netlist(parents=False), spice.view):
+        with pytest.raises(spice.SimError, match=r"ametap_fine\.spice is missing.*`make extract` builds it"):
+            compose()
+
+
+def test_by_hand_the_extraction_is_included_and_named(tmp_path, monkeypatch):
+    monkeypatch.delenv("SIGNOFF_NETLIST", raising=False)
+    monkeypatch.setattr(spice, "EXTRACTED", tmp_path)
+    (tmp_path / "ametap_fine.spice").write_text(EXTRACTED)
+    lines = spice.netlist(parents=False).splitlines()
+    assert f".include {tmp_path / 'ametap_fine.spice'}" in lines
+    assert f".include {spice.BLOCKS / 'ametap_fine.sp'}" not in lines
+    assert f".include {spice.BLOCKS / 'ametap_coarse.sp'}" in lines
+    assert spice.view() == "schematic with ametap_fine extracted"
+
+
+@pytest.mark.parametrize("target", ["loop", "loop-two-run", "fit", "model", "pytest"])
+def test_the_loop_fit_and_model_targets_extract_first(target):
+    # every command of the target as make would run it from nothing (-B): the extraction first
+    p = subprocess.run(["make", "-nB", "-C", str(spice.ROOT), target, "CORNER=ss"],
+                       capture_output=True, text=True, timeout=60)
+    assert p.returncode == 0, p.stderr
+    lines = [ln for ln in p.stdout.splitlines() if not ln.startswith("make")]
+    command = ["extract", "signoff/ametap_fine.toml", "ametap_fine"]
+    extract = [i for i, ln in enumerate(lines) if ln.split()[1:4] == command]
+    assert extract, f"make {target} does not extract ametap_fine:\n{p.stdout}"
+    assert extract[0] < len(lines) - 1 and "extract" not in lines[-1], p.stdout

@@ -6,7 +6,9 @@ it, runs its sign-off (`signoff/ametap_fine.toml`) and writes the extracted netl
 `build/extracted/ametap_fine.spice`, whose ports are the schematic's. The drawn block is judged
 alone by that configuration, and every delay unit of every bench in `signoff/ametap.toml` simulates
 its extraction in place of the schematic (the cell's layout key there); by hand, the benches include
-`build/extracted/ametap_fine.spice` once `make layout` has written it, and print which view they ran.
+`build/extracted/ametap_fine.spice`, which `make extract` writes in seconds (so do `make layout` and
+every loop, fit, model and pytest target), stop naming it where it is missing, and print which view
+they ran (G5).
 
 ## 5.1 What is drawn
 

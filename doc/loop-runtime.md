@@ -20,9 +20,11 @@ The loop bench (`benches/loop.py`, `make loop-two-run CORNER=x`) runs these step
    codes 0 and 16, its resolve time, and the divider at 500 MHz). The model bench of the same
    sign-off run fits them again at the corner and fails when they part by more than 0.5 ps.
 2. The edge model with the RTL from reset at 500 MHz names the dither the logic's own search
-   reaches. The settling run starts two fine codes short of its lower code on the same coarse
-   code, or from reset where that code's fine code is under 2 (ff), and the model runs from the
-   same start for its own correction.
+   reaches. The settling run starts two steps of the logic below its lower code: two fine codes
+   short on the same coarse code, or, where that code's fine code is under 2, across the
+   handover, whose step down from (c, 0) lands on (c - 1, 8) before K is measured (ss today:
+   (2, 1) gives (1, 8); G6). The model runs from the same start for its own correction, and both
+   sides count tracking from the return to the preset after the period check.
 3. Settling run: receiver, detector and the unit's output stage into PD.d on transistors, the
    four master units and the divider behavioural from the model, the RTL through d_cosim, until
    lock is raised and held 8 divided cycles. The stage's ramp is matched to a whole unit's edge at
