@@ -13,6 +13,7 @@ import pytest
 ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT / "benches"))
 from retime_sweep import DUTY  # noqa: E402  the duty row's own limits
+from ametap import spice  # noqa: E402
 
 
 @pytest.fixture(scope="module")
@@ -88,6 +89,8 @@ def test_short_sweep_catches_the_coarse_word_on_the_tap(tmp_path):
     past one fine LSB or a cycle's duty leave its row, and say so by its exit."""
     copy = tmp_path / "ametap"
     shutil.copytree(ROOT, copy, ignore=shutil.ignore_patterns(".git", "build", "__pycache__", ".pytest_cache"))
+    # the patch leaves the drawn fine interpolator alone: its extraction serves the copy too
+    shutil.copytree(spice.leaf_file("ametap_fine").parent, copy / "build" / "extracted")
     p = subprocess.run(["patch", "-p1", "-i", str(FAULT)], cwd=copy, capture_output=True, text=True, timeout=60)
     assert p.returncode == 0, p.stdout + p.stderr
     env = dict(os.environ, SIGNOFF_DIR=str(tmp_path / "runs"), SIGNOFF_CORNER="ss")
