@@ -65,3 +65,18 @@ pair, and the model's one-code-early turn fails model_agreement.
   to +8.20 ps or -5.45 to -3.80 ps from the transistors' at the held codes, past 4 ps, so the
   model is not accepted (a listed miss in the tests). With the table shifted 1.5 ps of line
   (0.375 ps a unit) either way it is accepted, at 1.98 %.
+
+**The other corners** (`benches/loop.py` by hand, schematic with ametap_fine extracted,
+2026-12-24): ff on the content of 107804b, ss on the merge db4254a (its start across the
+handover, G6).
+
+| figure | ff | ss |
+|---|---|---|
+| balance at the model's lower code, measured / fitted | +0.29 / +0.46 ps at (7, 7) | +4.03 / +3.87 ps at (2, 1) |
+| start, settled pair (the transistors' too) | (7, 5), (7, 7)/(7, 8) | (1, 8), (1, 10)/(1, 11), twin of the model's (2, 1)/(2, 2) |
+| model's line against the transistors', held codes | +1.94 to +2.57 ps | +4.39 to +8.63 ps |
+| turn, model and transistors | (7, 8), (7, 8) | (1, 11), (1, 11) |
+| phase and cycles apart | 0.7 %, 0 % | 3.6 %, 0 % |
+| loop.locked, static error, power | 1, 1.61 ps, 1.80 mW | 1, -2.30 ps, 0.96 mW |
+| loop.model_error_pct | 0.72 % | withheld: the model is not accepted (note "Model: the line at ss on coarse code 1") |
+| CPU minutes | 17.5 | 14.4 |
