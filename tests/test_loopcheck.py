@@ -3,6 +3,7 @@
 # =============================================================================
 import dataclasses
 import json
+import re
 from pathlib import Path
 
 import numpy as np
@@ -140,20 +141,70 @@ def test_sign_refuses_too_few_readings():
 def test_start_is_two_fine_codes_short_on_the_same_coarse_code():
     assert loopcheck.settle_start((4, 8)) == (4, 6)
     assert loopcheck.settle_start((2, 2)) == (2, 0)
-    # a dither from reset at t < 2 starts from reset, never on the coarse code below
-    assert loopcheck.settle_start((8, 1)) is None
-    assert loopcheck.settle_start((8, 0)) is None
 
 
-def test_a_dither_from_reset_under_t_2_runs_from_reset_on_its_own_coarse_code(tmp_path):
+def test_start_under_t_2_is_two_steps_of_the_logic_below_across_the_handover():
+    # before K is measured the logic's step down from (c, 0) lands on (c - 1, T_HAND)
+    assert loopcheck.settle_start((8, 1)) == (7, loopcheck.T_HAND)
+    assert loopcheck.settle_start((8, 0)) == (7, loopcheck.T_HAND - 1)
+    assert loopcheck.settle_start((2, 1), twin_delay) == (1, 8)             # 18.4 below 21.8
+    with pytest.raises(CheckError):
+        loopcheck.settle_start((0, 1))
+    # a coarse step under T_HAND fine steps would put the preset above the lower code
+    with pytest.raises(CheckError):
+        loopcheck.settle_start((2, 1), lambda x: x[0] * 6.0 + x[1])
+
+
+def test_the_handover_target_is_the_logics():
+    rtl = (Path(__file__).resolve().parent.parent / "rtl" / "ametap_ctrl.sv").read_text()
+    nf = re.search(r"parameter int NF\s*=\s*(\d+)", rtl)
+    hand = re.search(r"localparam logic \[CW-1:0\] T_HAND\s*=\s*CW'\(NF / (\d+)\);", rtl)
+    assert nf and hand, "rtl/ametap_ctrl.sv no longer states NF and T_HAND as read here"
+    assert loopcheck.NF == int(nf[1]) and loopcheck.T_HAND == int(nf[1]) // int(hand[1])
+    # t_dn holds T_HAND from reset until the K walk sets it
+    assert re.search(r"t_dn\s*<=\s*T_HAND;", rtl)
+
+
+def linear_table(d0, step, lsb, n=16):
+    """d(c, t) = d0 + step c + lsb t, rising and falling alike."""
+    return model.Table({(c, t): (d0 + step * c + lsb * t,) * 2 for c in range(n) for t in range(model.NF + 1)})
+
+
+def test_a_lower_code_at_t_1_starts_below_across_the_handover_and_settles_at_the_pair(tmp_path, monkeypatch):
+    # 4 (294 + 40 c + 4 t) puts one period, 2000 ps, between (5, 1) at 1992 and (5, 2) at 2008
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    table = linear_table(294.0, 40.0, 4.0)
+    p = model.Params(offset_ps=0.0, band_ps=0.0, resolve_ps=200.0, cq_ps=150.0, logic_cq_ps=250.0)
+    rise = lambda x: table.rise(*x)  # noqa: E731
+    reset = model.lock_from_reset(table, p, T)
+    lower, upper = (tuple(x) for x in reset["dither"])
+    assert (lower, upper) == ((5, 1), (5, 2))
+    start = loopcheck.settle_start(lower, rise)
+    assert start == (4, loopcheck.T_HAND)
+    step = model.lock_search(table, p, T * 1000.0, preset=start, folder=tmp_path / "step")
+    assert step["preset_kept"] and tuple(step["start"]) == start
+    # its phase error: the line at (4, 8), 1944 ps, against one period
+    assert step["start_error_ps"] == pytest.approx(table.line([start] * 4) - T * 1000.0) == -56.0
+    assert loopcheck.same_pair(step["dither"], (lower, upper), rise)
+    # the benches' rule finds the model's own start of tracking in its common codes
+    codes = [tuple(row[1][0]) for row in step["trace"] if row[0] >= 0]
+    assert loopcheck.track_start(codes, rise, start) == step["track_cycle"]
+
+
+def test_a_dither_from_reset_under_t_2_starts_across_the_handover(tmp_path, monkeypatch):
     # the committed tt table at the pin's supply (no filter drop): the logic's own search dithers
     # at (5, 0)/(5, 1)
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
     table, _, params = fit.read_tables("tt")
     r = model.lock_from_reset(table, params, 2.0)
     lower, upper = (tuple(x) for x in r["dither"])
     assert lower[1] < 2
-    assert loopcheck.settle_start(lower) is None
     rise = lambda x: table.rise(*x)  # noqa: E731
+    start = loopcheck.settle_start(lower, rise)
+    assert start[0] == lower[0] - 1
+    step = model.lock_search(table, params, 2000.0, preset=start, folder=tmp_path / "step")
+    assert step["preset_kept"] and tuple(step["start"]) == start
+    assert loopcheck.same_pair(step["dither"], (lower, upper), rise)
     assert loopcheck.same_pair((upper, lower), (lower, upper), rise)
     # a settled pair one code lower on its own coarse code, or on the coarse code below away
     # from the model's delay, is no lock at the logic's own point
@@ -161,6 +212,22 @@ def test_a_dither_from_reset_under_t_2_runs_from_reset_on_its_own_coarse_code(tm
     below = [(lower[0] - 1, k) for k in range(16)]
     far = [p for p in zip(below, below[1:]) if abs(rise(p[0]) - rise(lower)) > 2 * (rise(upper) - rise(lower))]
     assert far and not any(loopcheck.same_pair(p, (lower, upper), rise) for p in far)
+
+
+def test_the_ss_loop_starts_across_the_handover_and_settles_at_the_pair(tmp_path, monkeypatch):
+    # the committed ss table on vdda at 500 MHz, as the loop benches read it: the model from reset
+    # dithers at (2, 1)/(2, 2), and `make loop CORNER=ss` starts from (1, 8)
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    table, params = fit.read_cases("ss", 500.0)
+    rise = lambda x: table.rise(*x)  # noqa: E731
+    reset = model.lock_from_reset(table, params, 2.0)
+    lower, upper = (tuple(x) for x in reset["dither"])
+    assert lower[1] < 2, f"the ss dither {lower}/{upper} no longer lies under t = 2"
+    start = loopcheck.settle_start(lower, rise)
+    assert start == (lower[0] - 1, loopcheck.T_HAND - 1 + lower[1])
+    step = model.lock_search(table, params, 2000.0, preset=start, folder=tmp_path / "step")
+    assert step["preset_kept"] and tuple(step["start"]) == start and step["start_error_ps"] < 0
+    assert loopcheck.same_pair(step["dither"], (lower, upper), rise)
 
 
 def twin_delay(code):
@@ -245,15 +312,127 @@ def test_agreement_fails_a_model_whose_detector_sits_20_ps_off(tmp_path, corner)
     assert a["pct"] > 20.0, a
 
 
-@pytest.mark.parametrize("corner", ["ss", "ff"])
+@pytest.mark.parametrize("corner", ["ss", "ff", "tt"])
 def test_agreement_of_the_fitted_model_with_the_recorded_transistors(tmp_path, corner):
-    rec = json.loads(RECORDS[corner].read_text())
-    side = model_correction(RECORDS[corner], 0.0, tmp_path)
+    record = RECORDS.get(corner, CASES / f"loop_correction_{corner}.json")
+    rec = json.loads(record.read_text())
+    side = model_correction(record, 0.0, tmp_path)
     # the record is of the committed model: the same turn, phase and cycles
     assert list(side["turn"]) == list(rec["model"]["turn"])
     assert side["removed_ps"] == pytest.approx(rec["model"]["removed_ps"], abs=0.01)
     assert side["cycles"] == rec["model"]["cycles"]
     assert loopcheck.agreement(side, rec["loop"])["pct"] <= 20.0
+
+
+# ---- the recorded tt run: lock, the transistors' turn and the model, judged by the bench's code ----
+# The loop bench records its two runs' facts (correction.json's run: the settling run's walk,
+# shares, pair and line; the reference run's reading and phase at each held code); the model is run
+# here from the same start on the table and parameters given, and loopcheck.judge gives the verdicts
+# as the bench does. The settling run itself is not run again.
+RECORD_TT = CASES / "loop_correction_tt.json"
+
+
+def judge_tt(folder, table=None, params=None):
+    rec = json.loads(RECORD_TT.read_text())
+    t0, p0 = fit.read_cases("tt")
+    table, params = table or t0, params or p0
+    start = tuple(rec["start"]) if rec["start"] else None
+    r = model.lock_search(table, params, 2000.0, preset=start, folder=folder)
+    side = {"turn": r["turn_code"], "removed_ps": r["turn_removed_ps"],
+            "cycles": r["dither_cycle"] - r["track_cycle"]}
+    verdict = loopcheck.judge(rec["run"], side, lambda c: table.line([c] * 4) - 2000.0, lambda c: table.rise(*c))
+    return rec, verdict
+
+
+def shifted(table, ps):
+    return model.Table({k: (dr + ps, df + ps) for k, (dr, df) in table.points.items()},
+                       source=f"{table.source}; every delay {ps:+.3f} ps")
+
+
+def test_the_recorded_tt_run_locks_and_the_committed_model_agrees(tmp_path):
+    rec, v = judge_tt(tmp_path)
+    assert v["locked"] == 1, v["reasons"]
+    assert list(v["loop_side"]["turn"]) == list(rec["loop"]["turn"])
+    assert v["loop_side"]["cycles"] == rec["loop"]["cycles"]
+    assert v["model_ok"] == 1 and v["agreement"]["pct"] <= 20.0, (
+        f"model_agreement: the committed tt model misses the recorded transistors: {v['agreement']}, "
+        f"{v['model_line']['reasons']}")
+
+
+@pytest.mark.parametrize("ps", [1.5, -1.5])
+def test_lock_does_not_rest_on_the_model_a_tt_table_1_5_ps_a_unit_off_still_locks(tmp_path, ps):
+    table, _ = fit.read_cases("tt")
+    _, v = judge_tt(tmp_path, table=shifted(table, ps))
+    assert v["locked"] == 1, v["reasons"]
+
+
+@pytest.mark.parametrize("ps", [1.5, -1.5])
+def test_a_tt_table_1_5_ps_of_line_off_still_agrees(tmp_path, ps):
+    table, _ = fit.read_cases("tt")
+    _, v = judge_tt(tmp_path, table=shifted(table, ps / model.UNITS))
+    assert v["locked"] == 1, v["reasons"]
+    assert v["model_ok"] == 1, v["model_line"]["reasons"]
+    assert v["agreement"]["pct"] <= 20.0, v["agreement"]
+
+
+@pytest.mark.xfail(strict=True, reason="1.5 ps a unit is 6 ps of line, past the 4 ps of line within which the "
+                                       "model is accepted; the committed tt model lies +0.55 to +2.20 ps of line "
+                                       "from the recorded transistors, so either sign leaves a held code past 4 ps")
+@pytest.mark.parametrize("ps", [1.5, -1.5])
+def test_a_tt_table_1_5_ps_a_unit_off_still_agrees(tmp_path, ps):
+    table, _ = fit.read_cases("tt")
+    _, v = judge_tt(tmp_path, table=shifted(table, ps))
+    assert v["model_ok"] == 1, v["model_line"]["reasons"]
+    assert v["agreement"]["pct"] <= 20.0, v["agreement"]
+
+
+def test_a_tt_model_whose_detector_sits_10_ps_early_fails_model_agreement(tmp_path):
+    table, params = fit.read_cases("tt")
+    rec, v = judge_tt(tmp_path, params=dataclasses.replace(params, offset_ps=params.offset_ps - 10.0))
+    # the transistors and the design are those of the record: lock stands, the model turns early
+    assert v["locked"] == 1, v["reasons"]
+    assert tuple(v["loop_side"]["turn"]) == tuple(rec["loop"]["turn"])
+    assert v["agreement"]["turns_alike"] == 0
+    assert v["agreement"]["pct"] > 20.0, v["agreement"]
+
+
+# ---- the transistors' turn and the model's line, on cases written here ----
+def held_at(early_codes, late_codes):
+    h = {c: {"early": 1, "phase_ps": twin_delay(c) - 100.0} for c in early_codes}
+    h.update({c: {"early": 0, "phase_ps": twin_delay(c) - 100.0} for c in late_codes})
+    return h
+
+
+def test_the_loops_turn_is_the_first_held_code_along_the_walk_read_late():
+    walk = [(8, 1), (8, 1), (8, 2), (8, 3), (8, 3), (8, 4), (8, 3), (8, 4)]
+    # the settling run turned at (8, 4); the transistors read (8, 3) late, and (8, 2) is not held
+    side = loopcheck.loop_correction(walk, held_at([(8, 1)], [(8, 3), (8, 4)]), twin_delay)
+    assert side["turn"] == (8, 3) and side["removed_ps"] == pytest.approx(2.0)
+    # the cycles run to the settling run's first step off that code
+    assert side["cycles"] == 5
+    side = loopcheck.loop_correction(walk, held_at([(8, 1), (8, 3)], [(8, 4)]), twin_delay)
+    assert side["turn"] == (8, 4) and side["cycles"] == 6
+
+
+def test_the_loops_turn_refuses_what_no_run_measured():
+    walk = [(8, 1), (8, 2), (8, 3), (8, 2), (8, 3)]
+    # a neighbour held above the walk is the turn, but the settling run never reached it
+    with pytest.raises(CheckError):
+        loopcheck.loop_correction(walk, held_at([(8, 1), (8, 2), (8, 3)], [(8, 4)]), twin_delay)
+    with pytest.raises(CheckError):
+        loopcheck.loop_correction(walk, held_at([], [(8, 1), (8, 3)]), twin_delay)
+    with pytest.raises(CheckError):
+        loopcheck.loop_correction(walk, held_at([(8, 1), (8, 3)], []), twin_delay)
+    with pytest.raises(CheckError):
+        loopcheck.loop_correction(walk, held_at([(8, 2)], [(8, 3)]), twin_delay)
+
+
+def test_the_model_line_is_judged_at_every_held_code():
+    held = held_at([(4, 4), (4, 6)], [(4, 7)])
+    ok = loopcheck.model_line(held, lambda c: twin_delay(c) - 100.0 + 3.9)
+    assert ok["ok"] == 1 and not ok["reasons"]
+    bad = loopcheck.model_line(held, lambda c: twin_delay(c) - 100.0 + (4.1 if c == (4, 4) else 0.0))
+    assert bad["ok"] == 0 and len(bad["reasons"]) == 1 and "(4, 4)" in bad["reasons"][0]
 
 
 def test_agreement_refuses_a_missing_or_empty_side():

@@ -20,23 +20,34 @@ The loop bench (`benches/loop.py`, `make loop-two-run CORNER=x`) runs these step
    codes 0 and 16, its resolve time, and the divider at 500 MHz). The model bench of the same
    sign-off run fits them again at the corner and fails when they part by more than 0.5 ps.
 2. The edge model with the RTL from reset at 500 MHz names the dither the logic's own search
-   reaches. The settling run starts two fine codes short of its lower code on the same coarse
-   code, or from reset where that code's fine code is under 2 (ff), and the model runs from the
-   same start for its own correction.
+   reaches. The settling run starts two steps of the logic below its lower code: two fine codes
+   short on the same coarse code, or, where that code's fine code is under 2, across the
+   handover, whose step down from (c, 0) lands on (c - 1, 8) before K is measured (ss today:
+   (2, 1) gives (1, 8); G6). The model runs from the same start for its own correction, and both
+   sides count tracking from the return to the preset after the period check.
 3. Settling run: receiver, detector and the unit's output stage into PD.d on transistors, the
    four master units and the divider behavioural from the model, the RTL through d_cosim, until
    lock is raised and held 8 divided cycles. The stage's ramp is matched to a whole unit's edge at
-   the model's lower code, and the detector's balance on the stage's edge, less its fitted balance
-   on a unit's, goes into the run's rising PD.d edges (doc/notes/model-detector-loop-edges.md). The
-   run must settle at the model's pair or its handover twin. The receiver's edge enters U1
-   through the Verilog on the earliest phase of its kind seen from 5 ns on, which leaves the
-   d_cosim input lag at a few tenths of a ps (doc/notes/loop-settle-ff.md).
+   the model's lower code. The detector's balance is searched on transistors twice, PD.ck from
+   the loaded receiver's driver: with PD.d from a whole unit at that code through U4's wire, and
+   with PD.d from the stage; the difference goes into the run's rising PD.d edges, so that the
+   run decides at the balance measured on a unit's edge and never at the model's fitted one
+   (note "Loop bench: the settling run decided at the model's balance, and lock asked for its
+   pair"). The settled pair is printed beside the model's; lock does not judge it (design
+   review H4). The receiver's edge enters U1 through the Verilog on the earliest phase of its
+   kind seen from 5 ns on, which leaves the d_cosim input lag at a few tenths of a ps
+   (doc/notes/loop-settle-ff.md).
 4. Reference run: the whole analog top on transistors alone, holding the start code for 5
    reference periods, each dither code for 8 (a whole divided cycle, for the power), any third
    code the dither visits for 6, and the correction's turn for 6 when it is no dither code.
    The detector's majority reading at each code names the transistors' pair. Where both dither
    codes read on one side, a second run holds the neighbour beyond them for 8 periods
    (doc/notes/loop-lock-point.md).
+5. Comparison: the transistors' turn is the first held code along the settling run's walk that
+   the reference run reads late. The model is accepted only where its line phase lies within
+   4 ps of the transistors' at every held code; model_agreement then compares each side's phase
+   removed from the start to its own turn and the divided cycles to it, and is withheld where
+   the model is not accepted.
 
 ## 4.3 The whole loop on transistors
 
