@@ -163,7 +163,7 @@ def top_at(code: tuple[int, int], filt: dict, folder: Path) -> dict:
 def sens_codes(n_coarse: int) -> tuple[tuple[int, int], ...]:
     """Both ends of the fine range at both ends of the coarse range, and the middle of the
     fine row: five codes spread over the table's delays."""
-    mid = model.fine_rows(n_coarse)[0]
+    mid = n_coarse // 2
     return ((0, 0), (0, model.NF), (mid, model.NF // 2), (n_coarse - 1, 0), (n_coarse - 1, model.NF))
 
 

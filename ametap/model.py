@@ -78,15 +78,15 @@ RISE, FALL = 1, 0
 # grid and table
 # ----------------------------------------------------------------------------
 def fine_rows(n_coarse: int) -> tuple[int, ...]:
-    """The coarse code measured at every fine code: the middle one. The fine stage takes its edge
-    from return NAND 0 at every coarse code, so its shape f(c, t) holds along the line: on the
-    committed three-row tables (tests/cases) the one-row table is within 0.3 ps at tt, 1.2 at ss
-    and 0.5 at ff of every measured point, against a fine step of 6 to 10 ps."""
-    return (n_coarse // 2,)
+    """The coarse codes measured at every fine code: both ends and the middle. With the middle row
+    alone the shape at ss strayed up to 1.2 ps a unit from the unit, and the loop bench saw the
+    model's line 4.4 to 8.6 ps off the transistors' at coarse code 1, where the ss loop holds its
+    codes (doc/notes/model-line-ss.md)."""
+    return (0, n_coarse // 2, n_coarse - 1)
 
 
 def grid(n_coarse: int) -> list[tuple[int, int]]:
-    """The model's grid: every coarse code at t = 0 and 16, every fine code at the middle one."""
+    """The model's grid: every coarse code at t = 0 and 16, every fine code on the fine rows."""
     pts = {(c, t) for c in range(n_coarse) for t in (0, NF)}
     pts |= {(c, t) for c in fine_rows(n_coarse) for t in range(NF + 1)}
     return sorted(pts)
