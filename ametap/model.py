@@ -751,10 +751,14 @@ def _job_folder(name: str) -> Path:
 
 
 def lock_search(table: Table, params: Params, period_ps: float, seed: int = 1,
-                preset=None, folder=None, settle_cycles: int = 48) -> dict:
-    """The RTL from reset inside the model at one period; the job's result (see model_job)."""
+                preset=None, folder=None, settle_cycles: int = 48, until_lock: bool = False) -> dict:
+    """The RTL from reset inside the model at one period; the job's result (see model_job).
+
+    until_lock: the run ends on the cycle that raises lock (or cal_fail), before the walks after
+    lock and the settle cycles; up to there it is the same run, so lock_code and lock_cycles are
+    the whole run's, while dither, removed_ps and the K figures stay unset."""
     job = dict(kind="lock", table=table.as_json(), params=params.to_json(), period_ps=period_ps,
-               seed=seed, preset=preset, settle_cycles=settle_cycles)
+               seed=seed, preset=preset, settle_cycles=settle_cycles, until_lock=bool(until_lock))
     tag = "lock" if preset is None else "step"
     folder = Path(folder) if folder else _job_folder(f"{tag}_{period_ps:.0f}")
     res = run_cocotb("ametap.model", folder, job, testcase="model_job", n_coarse=table.n_coarse)
@@ -902,8 +906,9 @@ if _cocotb is not None:
         bench = await open_bench(dut, table, params, job["period_ps"], seed=job["seed"], **regs)
         await bench.reset()
         await bench.until(lambda r: r["lock"] or r["cal_fail"], LOCK_RUN_LIMIT)
-        await bench.settle()
-        await bench.cycles(job.get("settle_cycles", 48))
+        if not job.get("until_lock"):
+            await bench.settle()
+            await bench.cycles(job.get("settle_cycles", 48))
         res = summarise(bench, preset)
         res["period_ps"] = job["period_ps"]
         res["preset"] = preset

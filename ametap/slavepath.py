@@ -51,11 +51,13 @@ def lock_code(corner: str, mhz: float, folder: Path) -> tuple[tuple[int, int], s
     """(c, t) where the model's search from reset locks at this rate, and the table's origin.
 
     A crossing corner takes the table of its process. A run that does not lock, or locks with
-    the master units on different codes, raises ValueError.
+    the master units on different codes, raises ValueError. The search stops on the cycle that
+    raises lock: the code there is the whole search's lock_code, and the walks after it (K and
+    the handover trials, about 500 cycles) give nothing this code needs.
     """
     table, params = fit.read_cases(corner, mhz)
     table_path = CASES / f"model_table_{spice.CORNERS[corner]['process']}.csv"
-    res = model.lock_search(table, params, 1e6 / mhz, seed=int(mhz), folder=folder)
+    res = model.lock_search(table, params, 1e6 / mhz, seed=int(mhz), folder=folder, until_lock=True)
     code = res.get("lock_code")
     if not res.get("locked") or res.get("cal_fail"):
         raise ValueError(f"the model does not lock at {mhz:g} MHz on {table_path.name}")

@@ -19,7 +19,6 @@ import argparse
 import os
 import resource
 import sys
-from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
 import numpy as np
@@ -34,13 +33,14 @@ FREQ_MHZ = 600.0
 T0_NS    = 1.0          # first source edge
 SKIP     = 2            # cycles before the measured one
 MEASURE  = 1            # whole cycles measured
+TRAIL    = 1            # periods after them: the cycle's closing rise falls inside at any path delay
 TMAX_PS  = 10           # largest time step
 SAMPLES  = 24           # seeds 1..N by hand
 
 
 def deck(code: tuple[int, int], mismatch: bool, title: str, vdda: float) -> str:
     per = 1e6 / FREQ_MHZ
-    stop = T0_NS + (SKIP + MEASURE + 2) * per / 1e3
+    stop = T0_NS + (SKIP + MEASURE + TRAIL) * per / 1e3
     return slavepath.deck(f"duty bench, {title}", "Vdd vdd 0 {vdd}", per, T0_NS, stop, code,
                           TMAX_PS, "v(pad) v(clk90) v(clk0)", mismatch, vdda=vdda)
 
@@ -80,8 +80,8 @@ def main() -> int:
     if signoff_seed and (a.samples or a.seed):
         raise ValueError("signoff gives the mismatch sample: no --seed or --samples under it")
 
-    with ThreadPoolExecutor(2) as ex:
-        results = list(ex.map(lambda s: one(code, s, vdda), seeds))
+    # one ngspice at a time: signoff runs other benches beside this one
+    results = [one(code, s, vdda) for s in seeds]
 
     cpu = resource.getrusage(resource.RUSAGE_CHILDREN)
     where = (f"mismatch sample of signoff (seed {signoff_seed})" if signoff_seed else

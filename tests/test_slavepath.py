@@ -1,10 +1,12 @@
 # =============================================================================
 # test_slavepath.py  duty and edge movement on known waveforms
 # =============================================================================
+import json
+
 import numpy as np
 import pytest
 
-from ametap import slavepath
+from ametap import fit, model, slavepath
 
 PER = 1000.0
 
@@ -111,3 +113,19 @@ def test_a_code_off_the_line_fails():
         slavepath.word((16, 0))
     with pytest.raises(ValueError):
         slavepath.word((3, 17))
+
+
+# ---- lock code ----
+@pytest.mark.parametrize("corner", ["ss", "ff"])
+def test_the_search_stopped_at_lock_is_the_whole_search_up_to_lock(tmp_path, corner):
+    table, params = fit.read_cases(corner, 600.0)
+    whole = model.lock_search(table, params, 1e6 / 600.0, seed=600, folder=tmp_path / "whole")
+    code, _ = slavepath.lock_code(corner, 600.0, tmp_path / "short")
+    short = json.loads((tmp_path / "short" / "result.json").read_text())
+    assert whole["locked"] and short["locked"]
+    assert list(code) == whole["lock_code"]
+    assert short["lock_cycles"] == whole["lock_cycles"]
+    # the same run, cycle for cycle, ending where lock rises, short of the walks after it
+    assert short["trace"] == whole["trace"][:len(short["trace"])]
+    assert short["trace"][-1][4] == 1 and not any(row[4] for row in short["trace"][:-1])
+    assert len(short["trace"]) < len(whole["trace"]) / 4
