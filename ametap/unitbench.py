@@ -29,7 +29,6 @@ neighbours are the unit cut behind coarse element 1 (see neighbour_text).
 """
 from __future__ import annotations
 
-import concurrent.futures as cf
 import math
 import os
 from pathlib import Path
@@ -39,7 +38,7 @@ from ametap import spice
 N_C, N_T = 16, 16
 FINE_CODES = (0, 8, 15)
 POWER_CODE = (8, 8)
-PARTS = 3                 # ngspice processes of one table, each on a contiguous run of codes
+PARTS = 1                 # ngspice runs of one table, one after another, each on a run of codes
 MAX_STEP_PS = 10          # delay benches: 10 ps or less (ametap interfaces, Simulation)
 EDGE_PS = 40              # source edges, into the source inverter
 
@@ -371,10 +370,9 @@ def _table(points, folder, corner, temp, period_ns, repeat=None, drop=0.0):
     seq = order(points, repeat)
     parts = _parts(seq, PARTS)
     folder = Path(folder)
-    with cf.ThreadPoolExecutor(max_workers=len(parts)) as ex:
-        futs = [ex.submit(_run_part, [(p[0][0], "p")] + p, folder / f"part{k}", corner, temp,
-                          period_ns, drop) for k, p in enumerate(parts)]
-        res = [f.result() for f in futs]
+    # one ngspice at a time: sign-off runs other benches beside this one
+    res = [_run_part([(p[0][0], "p")] + p, folder / f"part{k}", corner, temp, period_ns, drop)
+           for k, p in enumerate(parts)]
     table, extra = {}, {"polarity_ok": 1, "repeat": {}, "first": []}
     for t, e in res:
         table.update(t)
@@ -489,20 +487,29 @@ def measure(corner=None, temp=None, folder=None, period_ns=2.0, drop=0.0) -> dic
 
 
 def measure_ends(corner=None, temp=None, folder=None, period_ns=2.0, drop_min=0.0,
-                 drop_max=0.0) -> dict:
-    """The delay rows' figures alone: d(0, 0) and the top two coarse codes at t = 16, as two
-    short tables (no walk between the ends); the units drop_min volts below the pin for d(0, 0),
-    drop_max for the top codes."""
+                 drop_max=0.0, ends=("min", "max")) -> dict:
+    """The delay rows' figures alone: d(0, 0) ('min' in ends) and the top two coarse codes at
+    t = 16 ('max'), each code in a short deck of its own after a steady edge at that code (no
+    walk between the ends), one deck after the other; the units drop_min volts below the pin for
+    d(0, 0), drop_max for the top codes."""
     folder = Path(folder) if folder else spice.workdir(f"unit_ends_{corner or spice.corner_name()}")
-    top = [(N_C - 2, N_T), (N_C - 1, N_T)]
-    with cf.ThreadPoolExecutor(max_workers=2) as ex:
-        low = ex.submit(_table, [(0, 0)], folder / "min", corner, temp, period_ns, drop=drop_min)
-        high = ex.submit(_table, top, folder / "max", corner, temp, period_ns, drop=drop_max)
-        (t_low, e_low), (t_high, e_high) = low.result(), high.result()
-    d = {**t_low, **t_high}
-    dmax = min(_get(d, N_C - 1, N_T))
-    step = max(_get(d, N_C - 1, N_T)[e] - _get(d, N_C - 2, N_T)[e] for e in (0, 1))
-    return {"unit.delay_min_ps": max(_get(d, 0, 0)), "unit.delay_max_ps": dmax,
-            "unit.delay_max_less_step_ps": dmax - step,
-            "unit.polarity_ok": min(e_low["polarity_ok"], e_high["polarity_ok"])}
+    if not ends or set(ends) - {"min", "max"}:
+        raise ValueError(f"ends {ends!r}: 'min', 'max' or both")
+    codes = ([((0, 0), "min", drop_min)] if "min" in ends else []) + \
+            ([((N_C - 1, N_T), "max", drop_max), ((N_C - 2, N_T), "max1", drop_max)] if "max" in ends else [])
+    d, polarity = {}, 1
+    for code, name, drop in codes:
+        t, e = _table([code], folder / name, corner, temp, period_ns, drop=drop)
+        d.update(t)
+        polarity = min(polarity, e["polarity_ok"])
+    fig = {}
+    if "min" in ends:
+        fig["unit.delay_min_ps"] = max(_get(d, 0, 0))
+    if "max" in ends:
+        dmax = min(_get(d, N_C - 1, N_T))
+        step = max(_get(d, N_C - 1, N_T)[k] - _get(d, N_C - 2, N_T)[k] for k in (0, 1))
+        fig["unit.delay_max_ps"] = dmax
+        fig["unit.delay_max_less_step_ps"] = dmax - step
+    fig["unit.polarity_ok"] = polarity
+    return fig
 

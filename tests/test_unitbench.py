@@ -1,11 +1,19 @@
 # ============================================================================
 # test_unitbench.py  the unit bench's figures, slot order and power
 # ============================================================================
+import importlib.util
 import math
+import time
+import tomllib
 
 import pytest
 
+from ametap import spice
 from ametap import unitbench as ub
+
+_spec = importlib.util.spec_from_file_location("unit_bench", spice.ROOT / "benches" / "unit.py")
+unit_bench = importlib.util.module_from_spec(_spec)
+_spec.loader.exec_module(unit_bench)
 
 
 def linear(rise0=300.0, fall0=310.0, step=60.0, lsb=5.0):
@@ -135,3 +143,60 @@ def test_power_arithmetic_and_garbled_charge():
         ub.power_uw(float("nan"), 1.2, 2.0)
     with pytest.raises(ValueError):
         ub.power_uw(-1e-15, 1.2, 2.0)
+
+
+# ---- runs ----------------------------------------------------------------------------
+def test_a_table_runs_one_ngspice_at_a_time(monkeypatch, tmp_path):
+    active, most, calls = [0], [0], []
+
+    def fake(slots, folder, corner, temp, period_ns, drop=0.0):
+        active[0] += 1
+        most[0] = max(most[0], active[0])
+        time.sleep(0.02)
+        calls.append(folder.name)
+        active[0] -= 1
+        return ({p: (100.0 + p[1], 101.0 + p[1]) for p, role in slots if role == "m"},
+                {"polarity_ok": 1, "repeat": {}, "first": []})
+    monkeypatch.setattr(ub, "_run_part", fake)
+    monkeypatch.setattr(ub, "PARTS", 3)
+    pts = [(0, t) for t in range(6)]
+    table, _ = ub._table(pts, tmp_path, "tt", 27.0, 2.0)
+    assert most[0] == 1
+    assert calls == ["part0", "part1", "part2"]
+    assert sorted(table) == pts
+
+
+def test_ends_run_only_the_asked_codes_each_after_a_steady_edge(monkeypatch, tmp_path):
+    seen = []
+
+    def fake(points, folder, corner, temp, period_ns, repeat=None, drop=0.0):
+        seen.append((tuple(points), folder.name, drop))
+        return {p: (300.0 + 60 * p[0], 310.0 + 61 * p[0]) for p in points}, {"polarity_ok": 1}
+    monkeypatch.setattr(ub, "_table", fake)
+    f = ub.measure_ends(folder=tmp_path, drop_min=0.030, drop_max=0.020, ends=("min",))
+    assert seen == [(((0, 0),), "min", 0.030)]
+    assert f == {"unit.delay_min_ps": 310.0, "unit.polarity_ok": 1}
+    seen.clear()
+    f = ub.measure_ends(folder=tmp_path, drop_min=0.030, drop_max=0.020, ends=("max",))
+    assert seen == [(((15, 16),), "max", 0.020), (((14, 16),), "max1", 0.020)]
+    assert f["unit.delay_max_ps"] == pytest.approx(1200.0)
+    assert f["unit.delay_max_less_step_ps"] == pytest.approx(1200.0 - 61.0)
+    assert "unit.delay_min_ps" not in f
+    with pytest.raises(ValueError):
+        ub.measure_ends(folder=tmp_path, ends=("mid",))
+
+
+def test_delay_ends_follow_the_rows_of_the_limits():
+    """Every row on a delay figure is judged at temperature entries only, so a plain corner
+    run needs none of them, and each entry runs the codes of its corner's rows."""
+    limits = tomllib.loads((spice.ROOT / "signoff" / "ametap.limits.toml").read_text())
+    end_of = {"unit.delay_min_ps": "min", "unit.delay_max_ps": "max",
+              "unit.delay_max_less_step_ps": "max"}
+    want: dict = {}
+    for row in limits["spec"]:
+        if row["figure"] in end_of:
+            assert "temp" in row.get("at", {}), row["name"]
+            for corner in row["corners"]:
+                want.setdefault(corner, set()).add(end_of[row["figure"]])
+    assert want
+    assert {c: set(e) for c, e in unit_bench.DELAY_ENDS.items()} == want

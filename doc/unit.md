@@ -31,3 +31,32 @@ is at least 1.52 coarse steps everywhere (target 1.3), the largest step is at mo
 mean (target 1.6), and d(15, 16) less one step is at least 834 ps at ff (target 625 ps). Two
 budgets are missed and listed: element 0 takes 142 ps at ss 125 C (budget 120 ps), and the
 largest fine step at ss is 10.8 ps at 125 C and 11.2 ps at -40 C (budget 10 ps).
+
+## 3.2 Runs under sign-off
+
+Each delay table is one ngspice deck, and a run's decks go one after another, never side by side
+(sign-off already runs up to eight benches at once, G8). A plain corner run simulates the grid in
+one deck and prints every figure but the delay_max row's: delay_min_ps comes from the grid's
+(0, 0), at 600 MHz's drop as before, while the grid's top codes sit at that drop and not at the
+row's 400 MHz, so they are not printed. The delay rows are judged only at their temperature
+entries: there the run takes d(0, 0) at ss and the top two codes at ff, each code in a short deck
+of its own after a steady edge at that code, as before; by hand `--ends` runs both at any corner.
+
+The table below gives the change by hand at tt (schematic with ametap_fine extracted, 2026-12-24):
+before, the bench of commit 0fd9d7a with its thread pools held to one worker (the same decks one
+at a time: three grid parts, then d(0, 0) and the two top codes); after, this bench.
+
+| figure | before | after |
+|---|---|---|
+| CPU minutes, plain run (benches/unit.py --corner tt) | 5.3 | 4.45 |
+| CPU minutes, delay rows' codes alone (--ends) | | 0.43 |
+| fine_overlap_pct | 78.10 | 78.01 |
+| fine_step_min_ps | 6.56 | 6.60 |
+| delay_min_ps | 202.38 | 202.38 |
+| delay_max_less_step_ps (--ends after) | 1198.41 | 1198.41 |
+| largest change of one delay in the table, 77 codes | | 0.30 ps at (8, 14) rising |
+| power_uw | 191.86 | 191.69 |
+
+The 51 codes that moved moved by 0.3 ps at most, the size of the step-history effect of
+doc/notes/unit-bench-time-step.md: in one deck the codes of the two later parts follow the
+earlier ones' time steps instead of a preface slot of their own.
