@@ -53,14 +53,17 @@ READ_NS     = 1.0           # decision read after a source edge: resolve is abou
 STEP_OUT_PS = 4.0           # next test beyond a one-sided bracket
 WIDTH_PS    = 3.0           # detector bracket wanted: about 0.3 of it reaches phase90
 HYST_PS     = 1.0           # an early reading this far above a late one fails the sample
-START_PS    = 3.0           # first detector test: the line deck's nominal balance at tt (--nominal)
-FIRST_PS    = 3.0           # first edge after the ramp short of a steady one (tt, seed 1); then measured
-LINE_PS     = 8.0           # the line against four table units, tt (seed 1); then measured
-LINE_STEP   = 0.9           # the line's fine step against four table units, tt (seeds 1 to 3)
+START_PS    = 1.0           # first detector test: the nominal's balance at tt (+1.12 ps, 0fd9d7a)
+FIRST_PS    = -8.5          # first edge after the ramp short of a steady one, so 8.5 ps long: 8.4 and
+                            # 8.8 (tt nominal and seed 1, 0fd9d7a); later runs of a sample measure it
+LINE_PS     = 3.5           # the line against four table units (tt nominal, 0fd9d7a); then measured
+LINE_STEP   = 0.95          # the line's fine step against four table units (tt nominal, 0fd9d7a)
+BELOW       = 1             # fine codes held below the dither's lower code
+ABOVE       = 1             # and above its upper one
 ATTEMPTS    = 4             # runs of one sample: bracket extensions and more tests
 TMAX_PS     = 10            # delay benches: 10 ps or less (ametap interfaces, Simulation)
 SAMPLES     = 24
-PARALLEL    = 3             # ngspice processes at a time
+PARALLEL    = 1             # ngspice processes at a time (signoff runs other benches beside)
 NC, NF      = 16, 16
 UNITS       = 4
 
@@ -602,8 +605,20 @@ def walk(codes, n: int) -> list[tuple[int, int]]:
 
 
 def first_codes(dither) -> list[tuple[int, int]]:
-    """The first run's walk: the dither's codes, back and forth, four edges (five tests)."""
-    return walk(dither, 4)
+    """The run's walk on the dither's coarse code: from ABOVE fine codes over the dither's upper
+    code down to BELOW under its lower code, then back up to the code under the top (the
+    dither's upper code with one code each side), moved inside the fine range at its ends. Each edge is also a detector test on U4's code of that
+    edge, and the balance moves with that code, so the last tests, which set the bracket, fall
+    on the dither's codes and their neighbours (seven tests with one code each side)."""
+    codes = order_codes(dither)
+    c = codes[0][0]
+    lo, hi = codes[0][1] - BELOW, codes[-1][1] + ABOVE
+    if lo < 0:
+        lo, hi = 0, hi - lo
+    if hi > NF:
+        lo, hi = max(0, lo - (hi - NF)), NF
+    down = [(c, t) for t in range(hi, lo - 1, -1)]
+    return down + down[-2:0:-1]
 
 
 def predict(seq, rows: dict, first_ps: float, table: model.Table) -> tuple[float, list[float], list[bool]]:
@@ -622,16 +637,17 @@ def predict(seq, rows: dict, first_ps: float, table: model.Table) -> tuple[float
     d0 = d(seq[0]) - first_ps
     steps = [d(b) - d(a) for a, b in zip(seq, seq[1:])]
     measured = [a in rows and b in rows for a, b in zip(seq, seq[1:])]
-    steps[0] += first_ps                  # the first edge after the supply ramp is short
+    steps[0] += first_ps                  # the first edge after the supply ramp is not steady
     return d0, steps, measured
 
 
 def sample(seed: int | None, table: model.Table, dither, guess: float, vdd: float,
            folder: Path, whole: bool = False) -> dict:
-    """Runs of one sample until its codes bracket the lock point and the detector's balance is
-    known to WIDTH_PS; seed None is the nominal (no mismatch). whole: every unit whole (the
-    check of the cut), else cut behind the element two above the dither's coarse code, so
-    that codes up to one coarse code above it can run."""
+    """One run of the sample over first_codes, a detector test on each edge; another run only
+    where its codes leave the lock point unbracketed or the detector's balance wider than
+    WIDTH_PS. seed None is the nominal (no mismatch). whole: every unit whole (the check of the
+    cut), else cut behind the element two above the dither's coarse code, so that codes up to
+    one coarse code above it can run."""
     last = NC - 1 if whole else max(c for c, _ in dither) + 2
     codes = first_codes(dither)
     edges, tests, firsts = [], [], []

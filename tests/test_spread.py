@@ -196,9 +196,22 @@ def test_walks_go_back_and_forth_by_single_fine_steps():
     sp.schedule(sp.walk([(4, 7), (4, 8), (4, 9)], 9))
 
 
-def test_first_walk_is_the_dither_back_and_forth():
-    assert sp.first_codes([(5, 1), (5, 0)]) == [(5, 0), (5, 1), (5, 0), (5, 1)]
-    assert sp.schedule(sp.first_codes([(5, 1), (5, 0)]))[:3] == [(5, 0), (5, 0), (5, 1)]
+def test_one_run_walks_a_code_past_the_dither_each_way_and_ends_on_it():
+    walk = sp.first_codes([(4, 7), (4, 6)])
+    assert walk == [(4, 8), (4, 7), (4, 6), (4, 5), (4, 6), (4, 7)]
+    seq = sp.schedule(walk)                       # single fine steps, the top held over the ramp
+    assert seq[:2] == [(4, 8), (4, 8)]
+    # test n reads U4 at the code of edge n - 1: the last three, which narrow the detector's
+    # bracket, sit on the dither's codes or one code from them
+    assert len(seq) == 7
+    assert all(5 <= t <= 7 for _, t in seq[-3:])
+
+
+def test_one_run_codes_stay_inside_the_fine_range():
+    assert sp.first_codes([(4, 0), (4, 1)]) == [(4, 3), (4, 2), (4, 1), (4, 0), (4, 1), (4, 2)]
+    assert sp.first_codes([(4, 16), (4, 15)]) == [(4, 16), (4, 15), (4, 14), (4, 13), (4, 14), (4, 15)]
+    with pytest.raises(ValueError):
+        sp.first_codes([(4, 16), (5, 2)])         # a dither across the handover
 
 
 def test_deck_places_each_edge_a_predicted_sum_after_the_last():

@@ -27,14 +27,19 @@ s0 is the middle of the highest skew read early and the lowest read late (a brac
 most; about a quarter of it reaches the 90 degree edge). The 90 degree error is clk90 - clk0 - T/4 at
 the same source edge, interpolated at x.
 
-The first run walks the dither of the edge model's lock from reset at 500 MHz on the fitted
-table (ametap.model.lock_search on tests/cases/model_table_tt.csv and model_params_tt.json)
-back and forth over four edges. When the balance falls outside its codes, the next run takes
-the fine codes around the point the model places it at, across the handover to the next coarse
-code where the fine range ends; never a clamp. A run whose codes bracket the balance but whose
-detector bracket is still wider than 3 ps is followed by a short run at the bracket's codes.
-The bench fails a sample on a missing, extra or garbled edge, an undecided detector, a code
-switch within 100 ps of an edge, or a balance not bracketed.
+One run measures a sample (6.7). It takes the dither of the edge model's lock from reset at
+500 MHz on the fitted table (ametap.model.lock_search on tests/cases/model_table_tt.csv and
+model_params_tt.json) and one fine code either side of it, and walks from the code above the
+dither down to the code below it and back up to the dither's upper code: six measured edges
+and seven detector tests. A test reads U4 at the code of its own edge, and the detector's
+balance moves with that code (-0.31 ps a fine code at tt, the pd bench's fit in
+model_params_tt.json), so the walk ends on the dither's codes, where the last tests, which set
+the bracket, fall. Where that run's codes leave the balance outside them, another run takes the
+fine codes around the point the model places it at, across the handover to the next coarse code
+where the fine range ends; never a clamp. Where its detector bracket is still wider than 3 ps, a
+short run at the bracket's codes follows. Neither happened in the 26 samples of 6.7. The bench
+fails a sample on a missing, extra or garbled edge, an undecided detector, a code switch within
+100 ps of an edge, or a balance not bracketed.
 
 ## 6.2 Figures
 
@@ -179,3 +184,53 @@ keeps the rising edge within 0.85 ps while a falling edge moves by 99.8 ps
 retime_sweep, of that time; both have since been met by the split capture
 (doc/notes/retime-sweep.md). The duty cycle at 600 MHz stays within 50.3 to 50.6 % nominal at tt, ss and ff,
 and the planted third-stage fault still drops it to 44.5 % at ff.
+
+## 6.7 One run a sample
+
+The design review's G8 counts 14 of 24 samples run twice in CI; on signoff's own draws, by hand
+with the bench of commit 0fd9d7a, 17 of 24 ran twice (the second table below). Seed 1 and the
+nominal, by hand on that commit's content, ran twice as well: the first run's five tests left
+the detector's bracket 3.6 and 3.2 ps wide, because the second test landed 11 to 12 ps from where it was
+placed, and the nominal's lock lay at (4, 6.10), at the dither's lower code, so a sample's lock
+fell below the dither's two codes about one time in three (doc/notes/spread-one-run.md). Now the
+run holds one more code each side of the dither and places seven tests. The table below gives
+the figures by hand (`python3 benches/spread.py --corner tt --seed 1` and `--nominal`, schematic
+with ametap_fine extracted, 2026-12-24), before on commit 0fd9d7a and after on this change.
+
+| figure | seed 1 before | seed 1 after | nominal before | nominal after |
+|---|---|---|---|---|
+| runs, detector tests | 2, 8 | 1, 7 | 2, 8 | 1, 7 |
+| simulated time | 22.2 ns | 17.2 ns | 22.2 ns | 17.2 ns |
+| CPU minutes | 1.45 | 1.17 | 1.31 | 1.19 |
+| lock point x | (4, 6.079) | (4, 6.072) | (4, 6.100) | (4, 6.105) |
+| detector balance s0, bracket | -0.203, 0.545 ps | -0.668, 0.150 ps | +1.122, 0.544 ps | +0.822, 1.217 ps |
+| master sum at x | 1999.80 ps | 1999.33 ps | 2001.12 ps | 2000.82 ps |
+| slave | 502.10 ps | 502.13 ps | 500.77 ps | 500.62 ps |
+| phase90 | -0.049 ps | +0.001 ps | +0.025 ps | -0.114 ps |
+
+Under sign-off, `signoff sim signoff/ametap.toml spread --corner tt -j 1` (2026-12-24, schematic
+with ametap_fine extracted, signoff's own 24 samples, the draws of CI), one sample at a time, ran
+the bench of commit 0fd9d7a in a scratch copy and this change in the tree. The table below gives
+the row and the runs.
+
+| figure | 0fd9d7a | this change |
+|---|---|---|
+| phase90 sigma (the row, at most 6.667 ps) | 5.448 ps | 5.478 ps |
+| samples run twice | 17 of 24 | none |
+| CPU minutes, all 24 | 31.69 | 23.98 |
+| CPU minutes a sample, mean and worst | 1.32, 1.81 | 1.00, 1.12 |
+| lock points x | (4, 5.15) to (4, 6.59) | (4, 5.21) to (4, 6.58), mean 6.07, sigma 0.31 code |
+| detector bracket, widest | 2.82 ps | 1.88 ps |
+
+The 0fd9d7a run gave the CI run of f8a689b's sigma to the last digit (5.4482 ps). Sample by
+sample, phase90 moved by -0.11 ps on average (sd 0.15, at most 0.35 ps), the slave's delay at the
+lock point by as much, the lock point by 0.06 code at most and the detector's balance by 1.4 ps at
+most (its tests scatter by about 1.5 ps, 6.3). The held codes (4, 5) to (4, 8) kept 0.21 to 1.42
+codes to spare; the lowest lock sits 2.8 sigmas below the mean. A lock below the held codes
+would take the second run of 6.1, not a failure; one code more each side would cost every sample
+an edge (about 12 %).
+
+A walk upwards over six codes, each once, two either side of the dither (seed 1 and the
+nominal, by hand the same day), also ran once, in 17.1 ns, but its last tests read U4 two and
+three codes above the lock: seed 1's balance came out 1.3 ps below the before run's and its
+phase90 0.30 ps lower, the size of the balance's slope over those codes.

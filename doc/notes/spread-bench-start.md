@@ -9,7 +9,8 @@ ramps from 0 in 0.2 ns under uic and the first source edge comes at 0.8 ns.
 **First edge.** The first edge after the ramp reads the master sum 3 ps short of a steady edge
 (1994.9 against 1997.9 ps, seed 1, schematic). The bench measures no code on it; it holds the
 first code for a second edge, and its prediction for the first placed test adds the 3 ps (later
-runs of the sample take their own measured difference).
+runs of the sample take their own measured difference). With the first source edge at 2.0 ns the
+first edge is 8.4 to 8.8 ps long instead (spread-one-run note).
 
 **Switch windows.** Each unit's code switches in the quiet time between its output's fall and
 its next input edge. The tests move the source's edges by the master sum less the target skew,
