@@ -495,8 +495,9 @@ def measure_ends(corner=None, temp=None, folder=None, period_ns=2.0, drop_min=0.
     folder = Path(folder) if folder else spice.workdir(f"unit_ends_{corner or spice.corner_name()}")
     if not ends or set(ends) - {"min", "max"}:
         raise ValueError(f"ends {ends!r}: 'min', 'max' or both")
-    codes = ([((0, 0), "min", drop_min)] if "min" in ends else []) + \
-            ([((N_C - 1, N_T), "max", drop_max), ((N_C - 2, N_T), "max1", drop_max)] if "max" in ends else [])
+    codes = [((0, 0), "min", drop_min)] if "min" in ends else []
+    if "max" in ends:
+        codes += [((N_C - 1, N_T), "max", drop_max), ((N_C - 2, N_T), "max1", drop_max)]
     d, polarity = {}, 1
     for code, name, drop in codes:
         t, e = _table([code], folder / name, corner, temp, period_ns, drop=drop)

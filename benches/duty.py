@@ -33,7 +33,7 @@ FREQ_MHZ = 600.0
 T0_NS    = 1.0          # first source edge
 SKIP     = 2            # cycles before the measured one
 MEASURE  = 1            # whole cycles measured
-TRAIL    = 1            # periods after them: the cycle's closing rise falls inside at any path delay
+TRAIL    = 1            # periods after them: the cycle's last rise lies inside at any path delay
 TMAX_PS  = 10           # largest time step
 SAMPLES  = 24           # seeds 1..N by hand
 

@@ -54,8 +54,8 @@ STEP_OUT_PS = 4.0           # next test beyond a one-sided bracket
 WIDTH_PS    = 3.0           # detector bracket wanted: about 0.3 of it reaches phase90
 HYST_PS     = 1.0           # an early reading this far above a late one fails the sample
 START_PS    = 1.0           # first detector test: the nominal's balance at tt (+1.12 ps, 0fd9d7a)
-FIRST_PS    = -8.5          # first edge after the ramp short of a steady one, so 8.5 ps long: 8.4 and
-                            # 8.8 (tt nominal and seed 1, 0fd9d7a); later runs of a sample measure it
+FIRST_PS    = -8.5          # first edge after the ramp short of a steady one: 8.5 ps long (8.4
+                            # and 8.8, tt nominal and seed 1, 0fd9d7a); later runs measure it
 LINE_PS     = 3.5           # the line against four table units (tt nominal, 0fd9d7a); then measured
 LINE_STEP   = 0.95          # the line's fine step against four table units (tt nominal, 0fd9d7a)
 BELOW       = 1             # fine codes held below the dither's lower code
@@ -607,9 +607,10 @@ def walk(codes, n: int) -> list[tuple[int, int]]:
 def first_codes(dither) -> list[tuple[int, int]]:
     """The run's walk on the dither's coarse code: from ABOVE fine codes over the dither's upper
     code down to BELOW under its lower code, then back up to the code under the top (the
-    dither's upper code with one code each side), moved inside the fine range at its ends. Each edge is also a detector test on U4's code of that
-    edge, and the balance moves with that code, so the last tests, which set the bracket, fall
-    on the dither's codes and their neighbours (seven tests with one code each side)."""
+    dither's upper code with one code each side), moved inside the fine range at its ends. Each
+    edge is also a detector test on U4's code of that edge, and the balance moves with that
+    code, so the last tests, which set the bracket, fall on the dither's codes and their
+    neighbours (seven tests with one code each side)."""
     codes = order_codes(dither)
     c = codes[0][0]
     lo, hi = codes[0][1] - BELOW, codes[-1][1] + ABOVE

@@ -54,7 +54,9 @@ def main() -> int:
     at_entry = bool(header) and " temp=" in Path(header).read_text().split("\n", 1)[0]
     own = spice.CORNERS[spice.corner_name()]["temp"]
     ends = a.ends or at_entry or (bool(header) and abs(temp - own) > 0.5)
-    which = DELAY_ENDS.get(spice.corner_name(), ("min", "max")) if header and not a.ends else ("min", "max")
+    which = ("min", "max")
+    if header and not a.ends:
+        which = DELAY_ENDS.get(spice.corner_name(), which)
     params = fit.read_cases(spice.corner_name())[1]
     drop_min, drop_max = params.drop_at(600) / 1e3, params.drop_at(400) / 1e3
     try:

@@ -190,10 +190,11 @@ and the planted third-stage fault still drops it to 44.5 % at ff.
 The design review's G8 counts 14 of 24 samples run twice in CI; on signoff's own draws, by hand
 with the bench of commit 0fd9d7a, 17 of 24 ran twice (the second table below). Seed 1 and the
 nominal, by hand on that commit's content, ran twice as well: the first run's five tests left
-the detector's bracket 3.6 and 3.2 ps wide, because the second test landed 11 to 12 ps from where it was
-placed, and the nominal's lock lay at (4, 6.10), at the dither's lower code, so a sample's lock
-fell below the dither's two codes about one time in three (doc/notes/spread-one-run.md). Now the
-run holds one more code each side of the dither and places seven tests. The table below gives
+the detector's bracket 3.6 and 3.2 ps wide, because the second test landed 11 to 12 ps from
+where it was placed, and the nominal's lock lay at (4, 6.10), at the dither's lower code, so a
+sample's lock fell below the dither's two codes about one time in three
+(doc/notes/spread-one-run.md). Now the run holds one more code each side of the dither and
+places seven tests. The table below gives
 the figures by hand (`python3 benches/spread.py --corner tt --seed 1` and `--nominal`, schematic
 with ametap_fine extracted, 2026-12-24), before on commit 0fd9d7a and after on this change.
 

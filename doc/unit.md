@@ -60,3 +60,10 @@ at a time: three grid parts, then d(0, 0) and the two top codes); after, this be
 The 51 codes that moved moved by 0.3 ps at most, the size of the step-history effect of
 doc/notes/unit-bench-time-step.md: in one deck the codes of the two later parts follow the
 earlier ones' time steps instead of a preface slot of their own.
+
+Under sign-off on this change (`signoff sim signoff/ametap.toml unit`, one at a time, 2026-12-24,
+the same view): at ss temp=-40 the entry ran d(0, 0) alone, 285.87 ps in 0.12 CPU minutes; at ff
+temp=125 the top codes alone, delay_max_less_step 977.94 ps in 0.33; both are the CI run of
+f8a689b's figures at those points. At tt (`--corner tt`, which also puts the delay rows' entries
+at tt, where both ends run) the plain run gave fine_overlap 78.01 % and fine_step_min 6.60 ps, as
+by hand. The plain runs at ss and ff were not run.

@@ -41,3 +41,10 @@ against 11.5: with signoff's eight commands and each bench's own ngspice process
 run, three a spread sample, two in the fit) about 12 processes share 8 cores, and each takes
 longer on the CPU than alone. The solver's gain stands by hand; CI's figure needs fewer processes
 at once and less work a bench (signoff/pending, ci_cpu).
+
+**Since.** A spread command under signoff (one sample) always ran its ngspice runs one after
+another; its pool of three served `--samples` by hand only, so the three above overstates it.
+The unit bench (a table's three parts, the delay rows' two tables), the spread bench's
+`--samples` and the duty bench's `--samples` now start one ngspice at a time (doc/unit.md 3.2,
+doc/spread.md 6.7, duty-cycles-measured note); fit.py's tables follow unitbench.PARTS = 1. CI has
+not run on that change.

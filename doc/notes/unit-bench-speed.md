@@ -68,3 +68,7 @@ the delays depend on that waveform and on the time steps the deck takes, so only
 repeats the bench's own reproduces its delays within 0.3 ps. Even with 1 ps allowed no
 combination reaches half: a series needs a unit at (0, 0) before each DUT and then saves about a
 tenth, cut slots save a sixth and looser Newton tolerances a tenth.
+
+**Since.** The grid runs in one deck, one process, and a plain corner run no longer adds the
+delay rows' three short decks (doc/unit.md 3.2): 4.45 CPU minutes at tt by hand on 0fd9d7a's
+content against 5.3 for the three parts and three short decks run one at a time, 2026-12-24.
