@@ -32,4 +32,6 @@ run either way. The runs of --samples go one at a time.
 the bench of commit 0fd9d7a against this one, two runs each: every figure the same to the last
 digit (nominal duty 50.048 %, clk0 50.071 %, pad 49.994 %; seed 1 duty 49.809 %, clk0 49.824 %,
 pad 49.993 %; lock code (3, 3)), CPU minutes 0.20 and 0.22 against 0.16 nominal, 0.26 and 0.28
-against 0.22 for seed 1.
+against 0.22 for seed 1. The nominal at ss and ff, the same way: duty 49.927 % and 50.126 %, clk0
+50.044 % and 49.814 %, identical before and after; 0.26 against 0.19 and 0.28 against 0.25 CPU
+minutes.
