@@ -145,11 +145,11 @@ def test_a_second_level_not_below_the_table_s_fails(dv):
 # ---- each code's short run ----------------------------------------------------------------------
 def test_each_code_runs_on_the_slots_that_lead_to_it_in_the_table():
     lead = ub.leads(model.grid(16), fit.sens_codes(16), history=2, parts=1)
-    assert ub.leads(model.grid(16), [(0, 16)], parts=1)[(0, 16)] == [((1, 16), "p"), ((0, 16), "m")]
+    assert ub.leads(model.grid(16), [(0, 16)], parts=1)[(0, 16)] == [((0, 15), "p"), ((0, 16), "m")]
     assert lead[(0, 0)] == [((0, 0), "p"), ((0, 0), "m")]
-    assert lead[(0, 16)] == [((2, 16), "p"), ((1, 16), "b"), ((0, 16), "m")]
-    assert lead[(8, 8)] == [((8, 6), "p"), ((8, 7), "b"), ((8, 8), "m")]
-    assert lead[(15, 0)] == [((15, 16), "p"), ((15, 0), "b"), ((15, 0), "m")]
+    assert lead[(0, 16)] == [((0, 14), "p"), ((0, 15), "b"), ((0, 16), "m")]
+    assert lead[(8, 8)] == [((8, 10), "p"), ((8, 9), "b"), ((8, 8), "m")]
+    assert lead[(15, 0)] == [((14, 0), "p"), ((15, 0), "b"), ((15, 0), "m")]
     seq = ub.order(model.grid(16))
     for code, slots in lead.items():
         j = seq.index((code, "m"))
