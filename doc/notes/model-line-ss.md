@@ -23,4 +23,21 @@ coarse code 1 are 1.3 to 1.7 ps of line wider than the transistors' (39.5 ps aga
 (1, 10) to (1, 11)). No unit bench has yet been run on coarse code 1's fine codes to confirm
 this.
 
-**Fix.** None yet: model_agreement fails at ss until the model holds coarse code 1 within 4 ps.
+**Second attempt.** The committed tables were rewritten by the model bench's new fit, the unit's
+table taken at the 500 MHz drop itself rather than blended between the pin and 35 mV below it,
+and with every fine code measured at coarse codes 0, 8 and 15 again (ametap/model.py fine_rows).
+The loop bench at ss on that content (34c4cc3, 2026-12-25) still withholds the figure:
+
+| code | model, line(c) - T | transistors, phi (reference run) | apart |
+|---|---|---|---|
+| (1, 8) | -107.30 ps | -111.02 ps | +3.72 ps |
+| (1, 10) | -26.09 ps | -32.06 ps | +5.97 ps |
+| (1, 11) | +13.02 ps | +5.81 ps | +7.21 ps |
+
+The gap shrank by about 0.7 ps at (1, 8) and 1.0 to 1.4 ps at the dither, so neither the drop's
+bend nor the fine shape's interpolation from coarse code 8 carries most of it. Its growth with
+the fine code (1.6 ps of line a fine step from t = 8 to t = 11) points at the fine steps on
+coarse code 1 in the loop's own context, which the unit bench, with its neighbours cut behind
+coarse element 1, does not reproduce there; that is not yet measured.
+
+**Fix.** None yet: model_agreement fails at ss and stands in signoff/pending with both attempts.
