@@ -44,5 +44,14 @@ its four faults) caught the fault: lock_tt went from pass to fail (locked 0, mod
 the release run of bf7a734, on the changed bench (58.5 wall minutes, 208.6 CPU core-minutes with
 the four faults), caught it alike: locked 0, model_agreement 34.7 %.
 
-**Cost.** The fault reruns the loop bench at tt, about 13 CPU minutes on a quiet machine (30 in
-CI of c649884), so signoff/ametap.toml runs it only with --release (pending: fault_circuit_ci).
+**On the current bench.** The loop bench now decides at the detector balance it measures on
+transistors and takes its turn from the transistors' readings. `benches/loop.py --corner tt` on a
+patched copy of 34c4cc3 (by hand, 2026-12-25, 18.6 CPU minutes) settled as on the design (locked
+at 42.2 cycles, dither (4, 6)/(4, 7)), then stopped with exit 1: "no held code along the walk
+reads late: [(4, 4), (4, 5), (4, 6), (4, 7), (4, 8)]". The short U4 keeps the transistors' line
+under one period at every held code, so no lock figure is printed and lock_tt fails for want of
+it. Whether signoff's release run counts a bench that stops this way as a catch was not run; a
+bench that printed locked = 0 there would leave no doubt.
+
+**Cost.** The fault reruns the loop bench at tt, about 16 CPU minutes (15.9 for the design by hand
+on 34c4cc3), so signoff/ametap.toml runs it only with --release (pending: fault_circuit_ci).
