@@ -1,8 +1,8 @@
 # 4. Loop run time
 
 The loop is judged in the specification's two-run form at every corner, and the whole loop on
-transistors is run once, at tt, outside CI. This section gives the cost of each and the figures
-of the whole-loop run.
+transistors is run outside CI, at tt and at ss. This section gives the cost of each and the
+figures of the whole-loop runs.
 
 ## 4.1 Cost of a transistor
 
@@ -74,3 +74,34 @@ model's own search dithers at (5, 0) and (5, 1) at tt, a code of the same delay 
 a fine step; the preset's start and the dither it reaches are those of the table above. The
 first run of 2026-12-22 measured the same codes, but its figures disagreed with the model for
 reasons of the bench's windows, not the circuit (doc/notes/whole-loop-tt.md).
+
+## 4.4 The whole loop at ss
+
+`make loop CORNER=ss` from a fresh clone of commit eaa94b9 (2026-12-24, this 8-core machine,
+shared): the target drew the GDS and extracted ametap_fine itself, and the bench printed
+"schematic with ametap_fine extracted" first (G5). The fit's model dithers from reset at (2, 1)
+and (2, 2), so the run starts two steps of the logic below, across the handover: (1, 8), 106.6 ps
+of line short of one period in the model (G6; doc/notes/loop-start-handover.md). It ran to 756 ns:
+126.5 wall and 129.5 CPU minutes in all (fit 7.5 wall, the ngspice run 119.0 wall); make exited
+0. The printed log with its header: doc/records/loop_full_ss.log.
+
+| figure | whole loop on transistors | model, same start (1, 8) |
+|---|---|---|
+| codes, divided cycles 0 to 16 | (0,0) x11, (1,0) x2, (2,0) x2, (3,0) x2: the period check keeps the preset | the same |
+| codes, 17 to 38 | (1,8) x4, (1,9) x3, (1,10) x3, (1,11) x3, (1,10) x3, (1,11) x3, (1,10) x3 | the same, code for code |
+| code at 39, lock's edge | (1,11) | (1,10), its step to (1,11) at 40 |
+| codes, 40 to 45 | (1,11) x6 (common code) | (1,11) x4, then (1,10) x2: unit 1's code in the K walk, the other units at (1,11) |
+| master phase at the start code (ps) | -102.85 | -106.63 |
+| phase error removed to the dither (ps) | 80.75 | 94.72 (model_agreement_pct 14.7) |
+| divided cycle the dither begins | 30 | 30 |
+| lock raised at divided cycle | 39, with the fourth reversal | 39 |
+| codes of the dither | (1, 10) and (1, 11), the handover twin of (2, 1)/(2, 2) | (1, 10) and (1, 11) |
+| mean master phase in the dither (ps) | -22.10 | -11.91 (its start plus the phase removed) |
+| clk90 - clk0 - T/4 in the dither, err90_ps | -3.39 | - |
+| edge count from the preset on | passed | - |
+
+The model's column lists unit 1's code (the bench's own print); the transistors' is the logic's
+common code, which the K walk does not move. On the same codes the transistors' master phase is
+3.78 ps above the model's at the start and 10.19 ps below it in the dither: together the 13.97 ps
+by which the phase removed differs. The run was read as printed; the cause of that part was not
+looked for here.

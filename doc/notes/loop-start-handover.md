@@ -23,3 +23,8 @@ dithers at (1, 10)/(1, 11), the handover twin of (2, 1)/(2, 2), with lock at div
 against 36 from reset. The tests in tests/test_loopcheck.py check the rule on a linear table
 whose lower code has t = 1, on the committed tt table at the pin ((5, 0) gives (4, 7)) and on
 the ss table.
+
+**Transistors.** `make loop CORNER=ss` from a fresh clone of eaa94b9 (2026-12-24, schematic with
+ametap_fine extracted, 126.5 wall minutes) kept the preset (1, 8), dithered at (1, 10)/(1, 11)
+from divided cycle 30 and raised lock at 39, as the model did, with err90_ps -3.39 and
+model_agreement_pct 14.7; it exited 0 (doc/loop-runtime.md, section 4.4).
