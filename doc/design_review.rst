@@ -537,19 +537,19 @@ of G1 and G7.
      - medium
      - the loop, fit and model targets depend on the extraction, or stop naming it; the first line prints the view
      - a test on the netlist that fails without the extraction
-     - in work: a netlist test that fails without the extraction, and the loop, fit and model make targets depending on it
+     - built: by hand, ametap/spice.py stops on a missing extraction with a message naming it and make extract, never falling back to the schematic (tests/test_spice_view.py); loop, loop-two-run, fit, model and pytest depend on the extraction, which takes about a second once the GDS is drawn; each loop, fit and model bench prints the view on its first line
    * - G6
      - make loop CORNER=ss, the specification's own command, cannot start. At ss the model dithers on (2, 1)/(2, 2), and after a 16-minute fit the whole-loop bench stops with "starts from a preset only"; the two-run bench starts from the search's flip code there
      - high
      - both loop benches preset two logic steps below the lower code, across the handover
      - make loop at ss from a preset; a table whose lower code has t = 1
-     - in work: both loop benches preset two logic steps below the lower code, across the handover; make loop CORNER=ss from that preset
+     - built: loopcheck.settle_start gives two logic steps below the lower code, across the handover to (c - 1, 8) before K is measured, in both loop benches (tests/test_loopcheck.py with a table whose lower code has t = 1). make loop CORNER=ss from a fresh clone of eaa94b9 (2026-12-24, doc/records/loop_full_ss.log, 129.5 CPU minutes) started at (1, 8), locked at divided cycle 39 on the model's cycle with the handover twin (1, 10)/(1, 11), err90 -3.39 ps, model_agreement 14.7 %
    * - G7
      - neither lock nor model_agreement sees a wrong detector balance. The settling run's detector decides at the model's fitted balance, taken from its parameters, so its turn is the model's by construction; the transistors' pair shows only in pair_shift, which no row reads. A -10 ps offset in the parameters moves the model's pair at tt and ff while the transistors read both codes late, lock stays 1 and model_agreement near 2 %; the planted +20 ps fault passes at tt
      - high
      - lock only where the transistors' pair is the model's or its twin; the loop's turn the first held code the transistors read late; the unit's balance measured. H4 replaces the pair test
      - a -10 ps fault in the committed tt model parameters failing lock_tt or model_agreement
-     - in work with H4: the loop bench measures the detector's balance on transistors and takes its turn from the transistors' readings; the model's line phase within about 4 ps of line of the transistors' at every held code; a model fault 10 ps off must fail a row
+     - built with H4: the settling run decides at the balance the loop bench measures on a unit's edge on transistors (+0.63 ps at tt against +0.96 fitted), the transistors' turn is the first held code read late, and model_error_pct is withheld unless the model's line is within 4 ps of the transistors' at every held code. On 34c4cc3 by hand (2026-12-25) tt and ff lock and agree (2.54 %, 2.37 %); at ss the model's line is 3.7 to 7.2 ps off on coarse code 1 and the row fails there (signoff/pending, doc/notes/model-line-ss.md). The tt model 10 ps off fails model_agreement at 23.4 % (release fault model_detector_offset; in CI, model_detector_offset_recorded on the recorded tt run)
    * - G8
      - CI takes 242.8 to 261.5 CPU core-minutes and never prints a bench's own minutes. The model bench builds two 47-point unit tables a corner (about 12.5 of its 16 minutes); a spread sample takes 1.0 to 2.3 minutes and 14 of 24 run twice; each of the duty bench's 75 runs repeats the lock search and two trailing periods; the unit bench repeats two runs; benches start ngspice processes of their own beside signoff's eight (the loop 17 to 23 minutes a corner against 14.2 alone); three faults run only at a release; .ci/run reads cpu_minutes where report.json holds none
      - medium
@@ -567,7 +567,7 @@ of G1 and G7.
      - medium
      - text from the run's figures; the flow_lvs row saying what the stock target does; each fault's record and cost taken from its own run
      - every document read against its runs at each review; tests/test_datasheet.py with a flow fixture
-     - in work: the datasheet reads the flow bench's rows, the routed logic's die and cell area, the filter bank's area and the logic's power from the sign-off run and says plainly where a figure is not in the run; tests/test_datasheet.py, on a fixture run with the flow bench's output, fails on a sentence that calls the flow not built. The flow_lvs row, the filter fault's comment, the faults' costs and the ripple figures in pending are open
+     - built: the datasheet reads the flow bench's rows, the routed logic's die and cell area (flow bench figures, 0.284 mm2 and 78,718 um2 by hand on 89b5600), the filter bank's area and the logic's power from the sign-off run and says plainly where a figure is not in the run; tests/test_datasheet.py, on a fixture run with the flow bench's output, fails on a sentence that calls the flow not built. The flow_lvs row says what the stock target does; the faults' comments, notes and pending rows give one cost each
 
 Below the bar: at ss 600 MHz the slave sits 10 to 11 fine codes above (0, 0), so trims of -11 to
 -15 saturate there, and the datasheet should give the trim range by corner and rate. The
@@ -620,7 +620,7 @@ to a fine end, and H4 shows G7's pair test wrong.
      - high
      - the settling run's balance measured on transistors; the loop's turn taken from the transistors' readings; the model accepted where its line phase is within about 4 ps of line of the transistors' at every held code; lock not judged by pair equality
      - the tt table shifted 1.5 ps a unit passes; a -10 ps detector fault in the model fails a row at tt or ff
-     - in work with G7: the loop bench measures the detector's balance on transistors and takes its turn from the transistors' readings; the model's line phase within about 4 ps of line of the transistors' at every held code; a model fault 10 ps off must fail a row
+     - built with G7: lock no longer asks for the model's pair; the recorded tt run with the table shifted 1.5 ps a unit still locks (tests/test_loopcheck.py). The same shift is 6 ps of line, past the 4 ps within which the model is accepted, so that case fails agreement and stands as a listed miss (xfail); 1.5 ps of line agrees
    * - H5
      - the supply aim rests on a buffer with no budget, and a faster NAND moves duty. At 1 MHz, where \|H\| = 0.994, the path moves receiver 8.2 + unit 20.0 + buffer 9.9 ps; the unit, held at T/4, keeps its 20, so receiver and buffer together may move 10 ps at most: a 150 ps receiver gives 4.1, which asks the buffer to reach about 185 ps at ss from 312. A faster pull-up on return NAND 0 saves 0.02 ps for each ps and moves clk90's duty 0.6 % at 600 MHz for each 10 ps
      - medium
