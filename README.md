@@ -57,7 +57,7 @@ temperature unless a temperature is named; the loop's figures come from its two 
 | delay_max_ff: unit at (15, 16) less one step | >= 625 ps | | | 865.07 (-40 C), 977.94 (125 C) | met |
 | fine_overlap: fine range beyond one step | >= 20 % | 78.1 | 67.9 | 81.4 | met |
 | fine_monotonic: smallest fine step | >= 0 ps | +6.56 | +9.35 | +4.14 | met |
-| lock_tt, lock_corners: loop locks and holds at the model's pair | 1 | 1 | 1 | 1 | met |
+| lock_tt, lock_corners: loop locks and holds at the transistors' pair | 1 | 1 | 1 | 1 | met |
 | static_error_ss: mean clk90 - clk0 - T/4 | <= 12 ps | 2.84 | 0.85 | 1.61 | met |
 | power_tt: analog power at 500 MHz | <= 5 mW | 1.32 | 1.01 | 1.80 | met |
 | model_agreement: model against transistors, each on its own turn | <= 20 % | 1.98 | 0.50 | 0.72 | met |
@@ -106,7 +106,8 @@ fitted, most of them handover targets one code off (doc/notes/rtl-handover-avera
 doc/notes/loop-settle-ff.md), and the logic fault can't be caught while they do. The slave's
 code steps, once a listed miss at ss, are met: the slave keeps its own code and the retimer
 captures its coarse word on the slave's own coarse line (doc/notes/retime-sweep.md). The jitter estimate stands out of CI for its cost
-(doc/jitter.md), and the circuit, model and filter faults run only at a release.
+(doc/jitter.md). The filter fault runs in CI and the model fault's slip is caught there on a recorded
+transistor run; the circuit fault and the model fault on the whole loop bench run only at a release.
 
 ## 4. Set-up, use and sign-off
 
@@ -119,8 +120,9 @@ Python 3.11 with the packages of requirements.txt (cocotb among them), which bot
 install on their first run. doc/README.md indexes the documents and the design-failure notes.
 
 ```
-make loop CORNER=tt      # the whole analog top on transistors, logic through d_cosim, from a preset two fine codes short of lock
+make loop CORNER=ss      # the whole analog top on transistors, logic through d_cosim, from a preset two logic steps short of lock
 make layout              # draw the fine interpolator, DRC, LVS, extraction; the units then use it
+make extract             # the drawn interpolator's extraction alone, which loop, fit, model and pytest need
 make datasheet           # doc/datasheet.md from the last sign-off run (RUN_DIR=build/signoff)
 make flow                # the control logic through the stock OpenROAD flow, routed, about 35 CPU minutes
 make filter              # the supply filter: kit capacitance and leakage, response, the drop at ff 600 MHz
@@ -130,10 +132,12 @@ make retime-sweep        # every one of those steps on transistors at ss and tt,
 make test                # pytest, then signoff run on each configuration, as CI runs it
 ```
 
-The whole loop takes about three hours at tt. Its second run of 2026-12-22 (schematic) locked at
-divided cycle 45 with its dither at (4, 10) and (4, 11), code for code with the model on the same
-start, removed 56.5 ps of phase against the model's 60.1 (6.0 %) and held clk90 - clk0 - T/4 at
--0.48 ps (doc/loop-runtime.md, 4.3). The Makefile's other targets
+The whole loop takes about two hours a corner on one core. `make loop CORNER=ss` from a fresh
+clone of eaa94b9 (2026-12-24, schematic with ametap_fine extracted, 129.5 CPU minutes) started at
+(1, 8), two logic steps below the model's lower code (2, 1) across the handover, locked at divided
+cycle 39 with its dither at (1, 10) and (1, 11), code for code with the model on the same start,
+removed 80.8 ps of phase against the model's 94.7 (14.7 %) and held clk90 - clk0 - T/4 at -3.39 ps
+(doc/records/loop_full_ss.log, doc/loop-runtime.md, 4.4). The Makefile's other targets
 (the loop bench's two-run form, the fit, the model against the transistors on a phase step, the
 logic bench and the slave code-step sweep) are listed by its help target.
 
