@@ -41,44 +41,46 @@ fit and the bench helpers in `ametap/`, sizing tables in `sizing/`, the logic's 
 
 The fine interpolator is drawn (doc/layout.md), and every delay unit of every bench simulates its
 capacitance extraction; every other block is schematic with estimated wire loads. The table below
-gives each specification row at each corner from CI (`bash .ci/run` with an empty environment) on a
-clean clone of commit f8a689b (2026-12-24, this 8-core machine with nothing else running). It ended
-**SIGNOFF FAIL** for ametap: every row was met but logic_bench (listed, pending), and the pending
-row of spread_mismatch, which had passed, was still listed (removed since); the logic fault can't be
-caught while logic_bench fails (pending), and the buffer fault was caught. signoff/ametap_fine.toml
-ended **SIGNOFF PASS** on the same clone. The run took 242.8 CPU core-minutes and 53.9 wall
-minutes, over the ceiling of 200 (ci_cpu, pending). The unit's figures are at each corner's own
-temperature unless a temperature is named; the loop's figures come from its two runs
-(doc/loop-runtime.md).
+gives each specification row at each corner from CI (`bash .ci/run` with an empty HOME and
+CI=true) on a clean clone of commit dcc22c4 (2026-12-25, this 8-core machine, with two one-core
+runs beside it for its first 15 minutes). It ended **SIGNOFF OPEN** for ametap: every row was met but logic_bench (31 of 226 cases) and
+model_agreement at ss (its figure withheld), both listed in pending; the filter, buffer and model
+faults were caught, and the logic fault can't be caught while logic_bench fails (pending).
+signoff/ametap_fine.toml ended **SIGNOFF PASS**. The run took 194.4 CPU core-minutes and 49.7
+wall minutes, under the ceiling of 200 but over the aim of 150 (ci_cpu, pending). Its .ci/run
+then exited 1 on its own CPU accounting, which asked a fault's own test command for a bench's
+cpu_minutes line; that is mended, and the rerun is named in the closing records. The unit's figures are at each
+corner's own temperature unless a temperature is named; the loop's figures come from its two
+runs (doc/loop-runtime.md), with the detector balance measured on transistors.
 
 | row | limit | tt | ss | ff | status |
 |---|---|---|---|---|---|
 | delay_min_ss: unit at (0, 0) | <= 395 ps | | 286.49 (125 C), 285.87 (-40 C) | | met |
-| delay_max_ff: unit at (15, 16) less one step | >= 625 ps | | | 865.07 (-40 C), 977.94 (125 C) | met |
-| fine_overlap: fine range beyond one step | >= 20 % | 78.1 | 67.9 | 81.4 | met |
-| fine_monotonic: smallest fine step | >= 0 ps | +6.56 | +9.35 | +4.14 | met |
+| delay_max_ff: unit at (15, 16) less one step | >= 625 ps | | | 865.05 (-40 C), 977.91 (125 C) | met |
+| fine_overlap: fine range beyond one step | >= 20 % | 78.01 | 67.99 | 80.46 | met |
+| fine_monotonic: smallest fine step | >= 0 ps | +6.60 | +9.35 | +4.50 | met |
 | lock_tt, lock_corners: loop locks and holds at the transistors' pair | 1 | 1 | 1 | 1 | met |
-| static_error_ss: mean clk90 - clk0 - T/4 | <= 12 ps | 2.84 | 0.85 | 1.61 | met |
-| power_tt: analog power at 500 MHz | <= 5 mW | 1.32 | 1.01 | 1.80 | met |
-| model_agreement: model against transistors, each on its own turn | <= 20 % | 1.98 | 0.50 | 0.72 | met |
-| spread_mismatch: sigma of 24 samples, tt | <= 6.667 ps | 5.45 | | | met |
+| static_error_ss: mean clk90 - clk0 - T/4 | <= 12 ps | 2.84 | 2.30 | 1.57 | met |
+| power_tt: analog power at 500 MHz | <= 5 mW | 1.32 | 0.96 | 1.80 | met |
+| model_agreement: model against transistors, each on its own turn | <= 20 % | 2.54 | withheld: the model's line 3.7 to 7.2 ps off | 2.37 | missed at ss, pending |
+| spread_mismatch: sigma of 24 samples, tt | <= 6.667 ps | 5.51 | | | met |
 | duty_corners: clk90 duty, 600 MHz | 47 to 53 % | 50.05 | 49.93 | 50.13 | met |
 | duty_mismatch: 24 samples a corner | 47 to 53 % | 48.92 to 50.75 over all 72 | | | met |
-| supply_ripple: clk90 pk-pk, 20 mV at 10 MHz | <= 30 ps | 21.3 | 27.1 | 16.0 | met |
+| supply_ripple: clk90 pk-pk, 20 mV at 10 MHz | <= 30 ps | 21.26 | 27.15 | 15.75 | met |
 | lock_time: worst of 400, 500, 600 MHz from reset | <= 256 cycles | 59 | 47 | 64 | met |
-| logic_bench: failures | 0 | 27 of 226 cases | | | missed, pending |
+| logic_bench: failures | 0 | 31 of 226 cases | | | missed, pending |
 | flow_setup, flow_hold: routed logic, slow and fast Liberty, 5 % derate | >= 0 ns | setup +0.707, hold +0.053 | | | met |
 | flow_violations: routing and DRC | 0 | 0 | | | met |
 | flow_lvs: the platform's KLayout LVS deck on the routed logic | 0 mismatches | 0 | | | met (stands in for the stock make lvs, pending flow_lvs) |
 | logic_power (stretch): logic at 75 MHz | reported | 5.71 mW | | | reported |
-| random_jitter (stretch): slave path, 1 to 250 MHz, estimate | <= 1 ps rms | 0.336 | 0.520 | 0.220 | estimate by hand on 25d3746 (doc/jitter.md); out of CI, not measured in this run |
+| random_jitter (stretch): slave path, 1 to 250 MHz, estimate | <= 1 ps rms | 0.336 | 0.520 | 0.220 | estimate by hand on 25d3746 (doc/jitter.md), stale since; out of CI, not measured in this run |
 
 The drawn block's own configuration (signoff/ametap_fine.toml: DRC zero errors, LVS match,
 capacitance extraction and the smallest fine step of the extracted interpolator at tt, ss and ff)
-passed. The transistors' pair is (4, 6)/(4, 7) at tt, (2, 1)/(2, 2) at ss and (7, 7)/(7, 8) at ff,
-the model's own pair from reset at each, where the settling run settled (doc/notes/loop-lock-point.md,
-doc/notes/loop-settle-ff.md). The duty-cycle and supply-ripple benches are described in
-doc/slave-path.md, the jitter estimate in doc/jitter.md, the logic's flow in doc/flow.md, the spread bench in doc/spread.md and the crossings in doc/crossings.md.
+passed. The transistors' pair is (4, 6)/(4, 7) at tt, (1, 10)/(1, 11) at ss (the handover twin of the
+model's (2, 1)/(2, 2), reached from a preset across the handover) and (7, 7)/(7, 8) at ff, where
+the settling run settled (doc/notes/loop-lock-point.md, doc/notes/loop-start-handover.md).
+The duty-cycle and supply-ripple benches are described in doc/slave-path.md, the jitter estimate in doc/jitter.md, the logic's flow in doc/flow.md, the spread bench in doc/spread.md and the crossings in doc/crossings.md.
 
 The block figures below are each from their own bench (schematic, before the fine interpolator
 was drawn and before the buffers' stage 2 was widened; runs named in the notes).
@@ -99,15 +101,17 @@ was drawn and before the buffers' stage 2 was widened; runs named in the notes).
 ## 3. Open items
 
 Everything not yet met or not yet built stands in `signoff/pending` with its reason, and CI
-prints that list. The larger ones are these. supply_ripple is met behind the supply filter, but
-the plan's aim of 24 ps at ss is not (27.0 ps by hand, ripple_target_ss). The logic's averaged
-handover trials and K walk miss 27 of the logic bench's 226 cases (by hand on the split-capture tables) with the model's detector band
-fitted, most of them handover targets one code off (doc/notes/rtl-handover-average.md,
-doc/notes/loop-settle-ff.md), and the logic fault can't be caught while they do. The slave's
-code steps, once a listed miss at ss, are met: the slave keeps its own code and the retimer
-captures its coarse word on the slave's own coarse line (doc/notes/retime-sweep.md). The jitter estimate stands out of CI for its cost
-(doc/jitter.md). The filter fault runs in CI and the model fault's slip is caught there on a recorded
-transistor run; the circuit fault and the model fault on the whole loop bench run only at a release.
+prints that list. The larger ones are these. model_agreement is met at tt and ff, but at ss the
+model's line on coarse code 1, where the loop now holds its codes, lies 3.7 to 7.2 ps from the
+transistors', past the 4 ps within which the loop bench accepts the model, so the figure is
+withheld there (doc/notes/model-line-ss.md). supply_ripple is met behind the supply filter, but
+the plan's aim of 24 ps at ss is not (27.15 ps, ripple_target_ss). The logic's averaged handover
+trials and K walk miss 31 of the logic bench's 226 cases on the rewritten corner tables, most of
+them handover targets one code off (doc/notes/rtl-handover-average.md), and the logic fault can't
+be caught while they do. CI took 194.4 CPU core-minutes, under the ceiling of 200 but over the
+aim of 150 (ci_cpu). The jitter estimate stands out of CI for its cost and is stale (doc/jitter.md).
+The filter fault runs in CI and the model fault's slip is caught there on a recorded transistor
+run; the circuit fault and the model fault on the whole loop bench run only at a release.
 
 ## 4. Set-up, use and sign-off
 
