@@ -387,7 +387,7 @@ findings.
      - high
      - each side's phase removed to its own first turn, cycles counted from the start of tracking, turning codes compared
      - bench loop: model_agreement from each side's own turn; tests/test_loopcheck.py (model with a 20 ps detector offset against a fixed transistor record); [[fault]] model_detector_offset (release)
-     - met in the signoff run --release of bf7a734: 2.3 % tt, 1.1 % ss, 0.1 % ff, each side on its own turn at the same code; at ff only once the model's detector band became the span in which the pd bench saw no decision (doc/notes/loop-settle-ff.md); the 20 ps model offset fails the recorded ss correction in tests/test_loopcheck.py; the [[fault]] runs at a release only and failed model_agreement at every corner in the release run of bf7a734 (89.4 %, 54.0 %, 192.1 %; fault_model_ci)
+     - met in the signoff run --release of bf7a734: 2.3 % tt, 1.1 % ss, 0.1 % ff, each side on its own turn at the same code; at ff only once the model's detector band became the span in which the pd bench saw no decision (doc/notes/loop-settle-ff.md); the 20 ps model offset fails the recorded ss correction in tests/test_loopcheck.py; the [[fault]] runs at a release only and failed model_agreement at every corner in the release run of bf7a734 (89.4 %, 54.0 %, 192.1 %; fault_model_ci). Since G7 the model fault is the tt model's detector 10 ps off (model_detector_offset, release; model_detector_offset_recorded in CI on the recorded tt run), since the 20 ps fault missed nothing at tt on the bench that measures the balance; the 20 ps test at ss and ff stays in tests/test_loopcheck.py
    * - E7
      - handover targets and K are measured once. A 1 % line step during a trial leaves every later up handover 1.95 LSB backwards, and 1 % steps during the balances give K from 4 to 16 against a true 9.05, all accepted
      - high
@@ -555,7 +555,7 @@ of G1 and G7.
      - medium
      - one ngspice process a bench process; one unit table at the computed drop with a measured supply sensitivity; one run a spread sample; one lock search a duty corner and one trailing period; no run repeated; each bench's minutes read from its command log, a missing one failing; the filter fault back in CI; benches still share no results and write no cache
      - .ci/run on a clean clone within 150 CPU core-minutes, printing each bench's minutes
-     - in work: each bench's CPU cut as above, and .ci/run printing each bench's minutes from its command log
+     - partly built: every bench runs one ngspice at a time; the model bench takes the unit's table once at the 500 MHz drop with a five-code sensitivity (29.9 CPU minutes for three corners in CI against 42.3), spread one run a sample (25.6 against 38.9), duty one trailing period (15.9 against 21.1), the unit bench's entries only their row's codes (16.4 against about 33); .ci/run prints each bench's minutes from its command logs and fails on a bench run that prints none; the filter fault is back in CI (12.0). CI on a clean clone of dcc22c4 (2026-12-25) took 194.4 CPU core-minutes, under 200 but over the aim of 150, so ci_cpu stays in signoff/pending
    * - G9
      - the filter rejects ripple only near 10 MHz. At ss 500 MHz, 20 mV of ripple at 1, 2 and 5 MHz moves the slave path 38.96, 38.25 and 34.52 ps against 27.56 at 10 MHz (the project's ripple sweep). Quasi-static it moves 28.0 ps, 13.2 of it in the receiver and buffer that clk0 shares and 22.7 in pull-ups at 3.2 to 3.6 %/%; the receiver takes 304 ps at ss (178.5 at tt against 90), and the bank is 2.9 times the core
      - medium
