@@ -555,7 +555,7 @@ of G1 and G7.
      - medium
      - one ngspice process a bench process; one unit table at the computed drop with a measured supply sensitivity; one run a spread sample; one lock search a duty corner and one trailing period; no run repeated; each bench's minutes read from its command log, a missing one failing; the filter fault back in CI; benches still share no results and write no cache
      - .ci/run on a clean clone within 150 CPU core-minutes, printing each bench's minutes
-     - partly built: every bench runs one ngspice at a time; the model bench takes the unit's table once at the 500 MHz drop with a five-code sensitivity (29.9 CPU minutes for three corners in CI against 42.3), spread one run a sample (25.6 against 38.9), duty one trailing period (15.9 against 21.1), the unit bench's entries only their row's codes (16.4 against about 33); .ci/run prints each bench's minutes from its command logs and fails on a bench run that prints none; the filter fault is back in CI (12.0). CI on a clean clone of dcc22c4 (2026-12-25) took 194.4 CPU core-minutes, under 200 but over the aim of 150, so ci_cpu stays in signoff/pending
+     - partly built: every bench runs one ngspice at a time; the model bench takes the unit's table once at the 500 MHz drop with a five-code sensitivity (29.9 CPU minutes for three corners in CI against 42.3), spread one run a sample (25.6 against 38.9), duty one trailing period (15.9 against 21.1), the unit bench's entries only their row's codes (16.4 against about 33); .ci/run prints each bench's minutes from its command logs and fails on a bench run that prints none; the filter fault is back in CI (12.0). CI on a clean clone of f1a2554 (2026-12-25) took 196.1 CPU core-minutes (194.4 on dcc22c4), under 200 but over the aim of 150, so ci_cpu stays in signoff/pending
    * - G9
      - the filter rejects ripple only near 10 MHz. At ss 500 MHz, 20 mV of ripple at 1, 2 and 5 MHz moves the slave path 38.96, 38.25 and 34.52 ps against 27.56 at 10 MHz (the project's ripple sweep). Quasi-static it moves 28.0 ps, 13.2 of it in the receiver and buffer that clk0 shares and 22.7 in pull-ups at 3.2 to 3.6 %/%; the receiver takes 304 ps at ss (178.5 at tt against 90), and the bank is 2.9 times the core
      - medium

@@ -42,14 +42,13 @@ fit and the bench helpers in `ametap/`, sizing tables in `sizing/`, the logic's 
 The fine interpolator is drawn (doc/layout.md), and every delay unit of every bench simulates its
 capacitance extraction; every other block is schematic with estimated wire loads. The table below
 gives each specification row at each corner from CI (`bash .ci/run` with an empty HOME and
-CI=true) on a clean clone of commit dcc22c4 (2026-12-25, this 8-core machine, with two one-core
-runs beside it for its first 15 minutes). It ended **SIGNOFF OPEN** for ametap: every row was met but logic_bench (31 of 226 cases) and
-model_agreement at ss (its figure withheld), both listed in pending; the filter, buffer and model
-faults were caught, and the logic fault can't be caught while logic_bench fails (pending).
-signoff/ametap_fine.toml ended **SIGNOFF PASS**. The run took 194.4 CPU core-minutes and 49.7
-wall minutes, under the ceiling of 200 but over the aim of 150 (ci_cpu, pending). Its .ci/run
-then exited 1 on its own CPU accounting, which asked a fault's own test command for a bench's
-cpu_minutes line; that is mended, and the rerun is named in the closing records. The unit's figures are at each
+CI=true) on a clean clone of commit f1a2554 (2026-12-25, this 8-core machine with nothing else
+running). It ended **SIGNOFF OPEN** for ametap: every row was met but logic_bench (31 of 226
+cases) and model_agreement at ss (its figure withheld), both listed in pending; the filter, buffer
+and model faults were caught, and the logic fault can't be caught while logic_bench fails
+(pending). signoff/ametap_fine.toml ended **SIGNOFF PASS**. The run took 196.1 CPU core-minutes
+and 49.9 wall minutes, under the ceiling of 200 but over the aim of 150 (ci_cpu, pending), and
+.ci/run exited 0. The unit's figures are at each
 corner's own temperature unless a temperature is named; the loop's figures come from its two
 runs (doc/loop-runtime.md), with the detector balance measured on transistors.
 
@@ -108,7 +107,7 @@ withheld there (doc/notes/model-line-ss.md). supply_ripple is met behind the sup
 the plan's aim of 24 ps at ss is not (27.15 ps, ripple_target_ss). The logic's averaged handover
 trials and K walk miss 31 of the logic bench's 226 cases on the rewritten corner tables, most of
 them handover targets one code off (doc/notes/rtl-handover-average.md), and the logic fault can't
-be caught while they do. CI took 194.4 CPU core-minutes, under the ceiling of 200 but over the
+be caught while they do. CI took 196.1 CPU core-minutes, under the ceiling of 200 but over the
 aim of 150 (ci_cpu). The jitter estimate stands out of CI for its cost and is stale (doc/jitter.md).
 The filter fault runs in CI and the model fault's slip is caught there on a recorded transistor
 run; the circuit fault and the model fault on the whole loop bench run only at a release.
