@@ -76,7 +76,9 @@ def header(corner: str | None = None, temp: float | None = None, mismatch: bool 
     if os.environ.get("SIGNOFF_HEADER") and corner is None and temp is None and not mismatch:
         return f".include {os.environ['SIGNOFF_HEADER']}\n"
     c = CORNERS[corner or corner_name()]
-    t = c["temp"] if temp is None else temp
+    # by hand, SIGNOFF_TEMP and SIGNOFF_VDD move the run's own corner as signoff's 'at' does
+    t = (temp_of() if corner is None else c["temp"]) if temp is None else temp
+    v = vdd_of() if corner is None else c["vdd"]
     mos = f"mos_{c['process']}" + ("_mismatch" if mismatch else "")
     lines = [
         f"* corner {corner or corner_name()}" + (" with mismatch" if mismatch else ""),
@@ -84,7 +86,7 @@ def header(corner: str | None = None, temp: float | None = None, mismatch: bool 
         f".lib {MODELS}/cornerRES.lib res_{c['res']}",
         f".lib {MODELS}/cornerCAP.lib cap_{c['cap']}",
         f".temp {t}",
-        f".param vdd={c['vdd']}",
+        f".param vdd={v}",
     ]
     if mismatch:
         lines.append(".param mm_ok=1")

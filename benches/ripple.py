@@ -40,6 +40,8 @@ from ametap import slavepath, spice, supply  # noqa: E402
 from ametap.loopbench import read_wrdata  # noqa: E402
 from ametap.wave import crossings  # noqa: E402
 
+NC, NF = slavepath.NC, slavepath.NF
+
 # ---- run -------------------------------------------------------------------------------------
 FREQ_MHZ    = 500.0
 RIPPLE_MHZ  = 10.0
@@ -55,22 +57,70 @@ def measured_cycles() -> int:
     return int(round(FREQ_MHZ / RIPPLE_MHZ))
 
 
-PATH_CYCLES = 4        # the path's own current: cycles run, the last two measured
+PATH_CYCLES = 4        # the path's own runs: cycles run, the last two measured
 
 
-def path_current(code: tuple[int, int], vdda: float, folder: Path) -> float:
-    """The slave path's mean current on an ideal vdda, A."""
+def path_run(code: tuple[int, int], vdda: float, folder: Path) -> tuple[float, float]:
+    """The slave path on an ideal vdda at a code: its mean current (A) and the slave unit's rising
+    delay, rx_us rising to s90 rising (ps), both over the last two cycles.
+
+    SPARSE with rshunt, 1 Tohm on every node (1 pA at the rail): KLU failed this deck's first time
+    point at ss 1.14 V -40 C, tt 1.14 V -40 C and ff 1.26 V 125 C, with rshunt or without; SPARSE
+    alone failed it at tt 1.14 V -40 C and ff 1.26 V 125 C."""
     per = 1e6 / FREQ_MHZ
     stop = T0_NS + PATH_CYCLES * per / 1e3
     text = slavepath.deck("ripple bench, the path's own current", f"Vdd vdd 0 {vdda:.6f}", per, T0_NS,
-                          stop, code, TMAX_PS, "i(vdd)")
-    spice.run(text, folder)
+                          stop, code, TMAX_PS, "v(rx_us) v(s90) i(vdd)", extra=(".option rshunt=1e12",))
+    spice.run(text, folder, solver="sparse")
     t, v = read_wrdata(folder / "wave.txt")
-    m = t * 1e12 >= T0_NS * 1e3 + (PATH_CYCLES - 2) * per
+    t_from = T0_NS * 1e3 + (PATH_CYCLES - 2) * per
+    m = t * 1e12 >= t_from
     i = -np.trapezoid(v["i(vdd)"][m], t[m]) / (t[m][-1] - t[m][0])
     if not i > 0:
         raise spice.SimError(f"the path's current is {i:.3e} A in {folder}")
-    return float(i)
+    rx = crossings(t * 1e12, v["v(rx_us)"], vdda / 2, True)
+    out = crossings(t * 1e12, v["v(s90)"], vdda / 2, True)
+    d = []
+    for o in out[out > t_from]:
+        before = rx[rx < o]
+        if len(before) and o - before[-1] < per:
+            d.append(o - before[-1])
+    if len(d) < 2:
+        raise spice.SimError(f"fewer than two slave edges after {t_from:g} ps in {folder}")
+    return float(i), float(np.mean(d))
+
+
+def quarter_code(vdda: float, name: str, start: tuple[int, int]) -> tuple[tuple[int, int], dict]:
+    """The code whose slave delay is nearest a quarter period, on transistors at this run's own
+    corner: from start's coarse code, the largest coarse code c whose d(c, 0) is at most T/4; on
+    it, from the fine code where the line through d(c, 0) and d(c, 16) meets T/4, the fine codes
+    either side of T/4, the nearer taken. The fine range overlaps a coarse step, so T/4 lies in
+    it. Each d is one run of the path (path_run)."""
+    target = 1e6 / FREQ_MHZ / 4
+    runs = {}
+
+    def d(code):
+        if code not in runs:
+            runs[code] = path_run(code, vdda, spice.workdir(f"{name}_{code[0]}_{code[1]}"))
+        return runs[code][1]
+
+    c = start[0]
+    while c > 0 and d((c, 0)) > target:
+        c -= 1
+    if d((c, 0)) > target:
+        return (0, 0), runs
+    while c + 1 < NC and d((c + 1, 0)) <= target:
+        c += 1
+    lo, hi = d((c, 0)), d((c, NF))
+    if hi <= target:
+        return (c, NF), runs
+    t = min(NF - 1, max(0, int((target - lo) / (hi - lo) * NF)))
+    while t > 0 and d((c, t)) > target:
+        t -= 1
+    while t + 1 < NF and d((c, t + 1)) <= target:
+        t += 1
+    t = t if abs(d((c, t)) - target) <= abs(d((c, t + 1)) - target) else t + 1
+    return (c, t), runs
 
 
 def deck(code: tuple[int, int], ripple: bool, vdda: float, i_rest: float, ripple_mhz: float = RIPPLE_MHZ,
@@ -147,16 +197,31 @@ def figures(rippled: dict, still: dict) -> dict:
 def main() -> int:
     ap = argparse.ArgumentParser(description="slave-path edge movement under supply ripple")
     ap.add_argument("--corner", default=None, help="tt, ss or ff (default: signoff's corner)")
+    ap.add_argument("--temp", type=float, default=None, help="by hand: the corner at this temperature")
+    ap.add_argument("--vdd", type=float, default=None, help="by hand: the corner at this supply")
     a = ap.parse_args()
-    if a.corner and not os.environ.get("SIGNOFF_HEADER"):
-        os.environ["SIGNOFF_CORNER"] = a.corner
+    if not os.environ.get("SIGNOFF_HEADER"):
+        for key, value in (("SIGNOFF_CORNER", a.corner), ("SIGNOFF_TEMP", a.temp), ("SIGNOFF_VDD", a.vdd)):
+            if value is not None:
+                os.environ[key] = str(value)
     corner = spice.corner_name()
     vdd = spice.vdd_of()
-    code, origin = slavepath.lock_code(corner, FREQ_MHZ, spice.workdir("ripple_lock"))
+    process = spice.CORNERS[corner]["process"]
+    own = spice.CORNERS[process]
     vdda = slavepath.vdda(corner, FREQ_MHZ)
+    if (spice.temp_of(), vdd) == (own["temp"], own["vdd"]):
+        code, origin = slavepath.lock_code(corner, FREQ_MHZ, spice.workdir("ripple_lock"))
+        i_path = path_run(code, vdda, spice.workdir("ripple_path"))[0]
+    else:
+        # the model's tables are measured at the process corner's own temperature and supply:
+        # its lock code there is where the search starts
+        start, _ = slavepath.lock_code(corner, FREQ_MHZ, spice.workdir("ripple_lock"))
+        code, runs = quarter_code(vdda, "ripple_quarter", start)
+        i_path = runs[code][0]
+        origin = (f"transistors: the slave delay nearest T/4, {runs[code][1]:.1f} ps, in "
+                  f"{len(runs)} runs of the path")
     filt = supply.filter_figures(spice.workdir("ripple_filter"))
     i_top = (vdd - vdda) / filt["r_ohm"]
-    i_path = path_current(code, vdda, spice.workdir("ripple_path"))
     i_rest = i_top - i_path - filt["leak_ua"] * 1e-6
     # the path draws nothing before the first source edge: the bank charges, so vdda starts that
     # much lower (no bank on vdda, nothing to charge)
@@ -177,8 +242,8 @@ def main() -> int:
     print(f"# vdda {vdda:.4f} V (the model's drop, {(vdd - vdda) * 1e3:.1f} mV): the top draws "
           f"{i_top * 1e3:.3f} mA through {filt['r_ohm']:.2f} ohm, the path {i_path * 1e3:.3f} mA of it, "
           f"the sink {i_rest * 1e3:.3f} mA; filter |H(10 MHz)| {filt['h10']:.3f} alone")
-    print(f"# slave code ({code[0]}, {code[1]}): the model's lock from reset at {FREQ_MHZ:g} MHz "
-          f"on {origin}")
+    print(f"# slave code ({code[0]}, {code[1]}): " + (f"the model's lock from reset at {FREQ_MHZ:g} MHz "
+          f"on {origin}" if "transistors" not in origin else origin))
     print(f"lock_c = {code[0]}")
     print(f"lock_t = {code[1]}")
     for name, value in fig.items():
