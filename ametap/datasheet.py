@@ -971,7 +971,12 @@ def section_conditions(runs: dict[str, Run]) -> list[str]:
              "400 to 600 MHz. The table below gives the process corners of the specification "
              "(signoff/ametap.limits.toml); passives follow the process corner. The delay rows are also "
              "run at both ends of the temperature range, the loop, spread and ripple benches at 500 MHz, "
-             "the duty bench at 600 MHz and the model's lock at 400, 500 and 600 MHz.", ""]
+             "the duty bench at 600 MHz and the model's lock at 400, 500 and 600 MHz. The unit rows "
+             "(delay_min_ss, delay_max_ff, fine_overlap, fine_monotonic) are measured on a unit driven by "
+             "a unit at coarse code 0 and its own fine code, as U2 to U4 are driven in the master line "
+             "(benches/unit.py); that driver's edge slows as the fine code rises. The slave unit and U1 are "
+             "driven by the receiver, whose edge does not change with the code, so their rising fine range "
+             "is shorter than the unit rows give.", ""]
             + table(["corner", "process", "vdd", "temperature", "passives"], lines)
             + ["", "The corners at which each configuration's run gave figures are "
                + "; ".join(ran) + ".", ""])
