@@ -844,8 +844,9 @@ def drawing(path: Path) -> tuple[list, list]:
 
 # ---- writing ----------------------------------------------------------------------------------
 def place(where: str) -> str:
-    """signoff's point as a datasheet says it: 'ss temp=-40' is 'ss, -40 C'."""
+    """signoff's point as a datasheet says it: 'ss temp=-40' is 'ss, -40 C', 'vdd=1.14' is '1.14 V'."""
     text = re.sub(r" temp=(-?[\d.]+)", r", \1 C", where)
+    text = re.sub(r" vdd=([\d.]+)", r", \1 V", text)
     return re.sub(r" sample (\d+)", r", sample \1", text)
 
 

@@ -135,14 +135,14 @@ def view() -> str:
     return "schematic with " + ", ".join(drawn) + " extracted"
 
 
-def netlist(parents: bool = True) -> str:
+def netlist(parents: bool = True, leaves: list[str] | None = None) -> str:
     """Include lines for the blocks: signoff's cells when it runs us, else blocks/*.sp with the
-    extraction of each drawn leaf (SimError where one is missing)."""
+    extraction of each drawn leaf (SimError where one is missing); leaves: by hand, only these."""
     lines = []
     if os.environ.get("SIGNOFF_NETLIST"):
         lines.append(f".include {os.environ['SIGNOFF_NETLIST']}")
     else:
-        for leaf in LEAVES:
+        for leaf in leaves or LEAVES:
             p = leaf_file(leaf)
             if p.exists():
                 lines.append(f".include {p}")

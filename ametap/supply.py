@@ -62,7 +62,8 @@ def spice_value(text: str) -> float:
 
 
 def filter_deck(corner: str | None = None, temp: float | None = None) -> str:
-    lines = ["* supply filter alone", spice.header(corner, temp).rstrip(), spice.netlist(parents=False).rstrip(),
+    lines = ["* supply filter alone", spice.header(corner, temp).rstrip(),
+             spice.netlist(parents=False, leaves=["ametap_filt"]).rstrip(),
              "Vdd   vdd   0  dc {vdd} ac 1",
              "Iload vdda  0  dc 0",
              "Xf    vdd   vdda 0 ametap_filt",

@@ -4,7 +4,8 @@
 # =============================================================================
 """Bench of the supply filter (blocks/ametap_filt.sp) and the kit figures it is sized from.
 
-    cap_ff_um2(corner)  = c_pf / area of the bank, each corner at its own supply and temperature
+    cap_ff_um2(corner)  = c_pf / gate area of the bank (the MOS gates and the MIM over them), each
+                          corner at its own supply and temperature
     leak_na_um2(corner) = the bank's gate leakage / area at 125 C, each corner's supply
     r_ohm, h_f          = the filter alone (ametap/supply.py), each corner
     drop_ff_600_mv      = r i_top at ff, 600 MHz: the analog top's current with every unit at the

@@ -135,8 +135,10 @@ def deck(code: tuple[int, int], ripple: bool, vdda: float, i_rest: float, ripple
         f"Irest vdd 0 dc {i_rest:.6e}",
         f".ic v(vdd)={vdda if vdda_ic is None else vdda_ic:.6f}"])
     title = f"ripple bench, {f'20 mV pk-pk at {ripple_mhz:g} MHz' if ripple else 'no ripple'} on the pin"
+    # rshunt as in path_run: with the MIM bank on vdda, KLU failed the first time point on vdda
+    # at tt 1.14 V -40 C without it
     return slavepath.deck(title, supply, per, T0_NS, stop, code, TMAX_PS,
-                          "v(vpin) v(vdd) v(rx_us) v(s90) v(clk90) v(clk0)")
+                          "v(vpin) v(vdd) v(rx_us) v(s90) v(clk90) v(clk0)", extra=(".option rshunt=1e12",))
 
 
 def edges(folder: Path, vdda: float) -> dict:

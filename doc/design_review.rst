@@ -633,3 +633,23 @@ errs at most 0.044 ps/mV a unit, 0.8 ps of line between rates; the counts come a
 lock_time's worst stays 64 of 256 cycles; coarse steps are even within +-1 ps along the line, so
 a count at one coarse code holds at the others; and half-code landings would meet the window at
 ff if the count were exact.
+
+2.10 Found after the fourth revision
+------------------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 25 6 24 20 20
+
+   * - id
+     - failing case
+     - severity
+     - fix
+     - test or run
+     - status
+   * - S1
+     - supply_ripple 34.14 ps at ss, -40 C; ripple ran only hot
+     - high
+     - filter at its budgets, MIM over the bank
+     - rows supply_ripple_ss_cold, supply_ripple_tt_cold
+     - met by hand, 29.54 ps (doc/notes/supply-ripple-cold.md)

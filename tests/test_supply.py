@@ -25,8 +25,8 @@ def test_bank_area_counts_only_gates_on_vdda():
 
 def test_the_filter_meets_its_budgets_at_ss(tmp_path):
     f = supply.filter_figures(tmp_path, "ss")
-    assert f["h10"] <= ARCH_H10_SS, f
+    assert f["h10"] <= ARCH_H10_SS, f"the filter passes {f['h10']:.3f} of the ripple at 10 MHz at ss: {f}"
     assert f["area_mm2"] <= ARCH_AREA_MM2, f
-    # first order: |H| falls with frequency, and the bank's capacitance is the kit's ~12 fF/um2
+    # first order: |H| falls with frequency; the kit's ~12 fF/um2 of gate and the MIM over it
     assert f["h1"] > f["h10"] > f["h100"]
     assert 10.0 < f["c_pf"] / (f["area_mm2"] * 1e6) * 1e3 < 15.0

@@ -15,7 +15,7 @@ fifth unit, the slave, follows the master's code plus the trim in a code registe
 to place clk90 a quarter period behind clk0 without a coarse step while locked.
 
 ```
- vdd ─► FILT (rppd 21 to 25 ohm, 0.058 mm2 of nmos decoupling) ─► vdda: every analog block below
+ vdd ─► FILT (rppd 23 to 28 ohm, 0.06 mm2 of nmos and MIM decoupling) ─► vdda: every analog block below
  clk_in ─► RX ─┬─ drv ─► U1 ─► U2 ─► U3 ─► U4 ─────────────────────► PD.d ─┐
  (pad: rppd    ├─ drv ─────────────────────────────────────────────► PD.ck │ up
   50 ohm,      ├─ drv ─► US ─► OBUF ─► clk90     US codes ◄─ RETIME ◄──┐   │

@@ -78,8 +78,8 @@ ripple-free runs' edges lie on a periodic train within 0.1 ps.
 | ss | (2, 2) | 1.1200 V | 26.96 ps | 5.79 | 14.25 | 6.93 | 14.14 | 14.13 mV |
 | ff | (7, 8) | 1.2318 V | 15.77 ps | 2.37 | 10.25 | 3.16 | 10.26 | 14.59 mV |
 
-The row (30 ps) is met at every corner, by 3.0 ps at ss. The plan's aim of 24 ps at ss is not:
-the filter alone gave 29.3 ps (commit 003ac0c), the filter with the three block changes 27.6 ps
+With that filter the row (30 ps) was met at every corner, by 3.0 ps at ss, and the plan's aim
+of 24 ps at ss was not: the filter alone gave 29.3 ps (commit 003ac0c), the filter with the three block changes 27.6 ps
 (25d3746; 27.0 ps with the receiver's final sizes, above),
 and the filter at the edge of its budgets (28.6 ohm at ss, 0.060 mm2, a drop near 38 mV at ff 600
 MHz; a scratch copy whose vdda stood at the committed model's 20.0 mV, not kept) 25.3 ps. The vdda column is pk-pk on vdda over the ripple run,
@@ -94,3 +94,20 @@ periodicity check: doc/notes/fault-filter-bank.md). By hand on the content of 68
 2026-12-24, schematic with ametap_fine extracted: 21.30 ps at tt, 27.15 at ss and 16.05 at ff,
 0.03 to 0.06 ps above the former measure read from the same runs; the faulty copy gives 39.27 ps
 at ss, past the row's 30.
+
+## 7.7 The filter at its budgets
+
+At ss, 1.14 V, -40 C the path moved 34.14 ps (doc/notes/supply-ripple-cold.md), so the filter now
+sits at all three of its budgets: rppd l = 1.69 um, 0.0599 mm2 of nmos and a MIM bank over it,
+|H(10 MHz)| 0.564 at ss (doc/supply-filter.md). `benches/ripple.py` by hand on that content, with
+the cases fitted again on its drop, 2026-12-25, schematic with ametap_fine extracted:
+
+| corner | slave code | clk90 rising | receiver | slave unit | buffer | on vdda |
+|---|---|---|---|---|---|---|
+| tt | (4, 5) | 18.26 ps | 3.30 | 10.68 | 4.28 | 12.51 mV |
+| ss | (2, 1) | 23.46 ps | 5.03 | 12.31 | 6.13 | 12.13 mV |
+| ff | (7, 7) | 14.18 ps | 2.15 | 9.31 | 2.76 | 12.92 mV |
+| ss, -40 C | (2, 3) | 29.54 ps | 5.96 | 15.54 | 8.05 | 12.02 mV |
+
+The plan's aim of 24 ps at ss is met; the row holds at every crossing run, by 0.46 ps at its
+worst, ss at -40 C (doc/crossings.md 8.6).

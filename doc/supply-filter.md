@@ -2,33 +2,38 @@
 
 ## 11.1 The block
 
-`blocks/ametap_filt.sp` puts one rppd series resistor between the pin's vdd and vdda, and one
-bank of sg13_lv_nmos decoupling capacitors (gates on vdda, channels and bulk on vss) on vdda.
-Every analog block of the top sits on vdda behind it: the receiver, the five units, the
-detector, the divider, both buffers and the retimer, master and slave alike, so the loop takes
-out the filter's DC drop. The logic stays on vdd; its code words enter vdda's blocks as gates
-only.
+`blocks/ametap_filt.sp` puts one rppd series resistor between the pin's vdd and vdda, and on
+vdda one bank of sg13_lv_nmos decoupling capacitors (gates on vdda, channels and bulk on vss)
+with a cap_cmim bank over it. Every analog block of the top sits on vdda behind it: the
+receiver, the five units, the detector, the divider, both buffers and the retimer, master and
+slave alike, so the loop takes out the filter's DC drop. The logic stays on vdd; its code words
+enter vdda's blocks as gates only. Resistor and bank both sit at their budgets, which
+supply_ripple at ss, -40 C needs (doc/notes/supply-ripple-cold.md).
 
 | device | size | reason |
 |---|---|---|
-| rppd | w = 20 um, l = 1.5 um | 21.0 ohm at ff (bcs, -40 C): the DC drop stays under 40 mV at ff 600 MHz |
-| nmos bank | 580 x (w = 20 um, l = 5 um, ng = 4) | 0.058 mm2 of the 0.06 allowed; 5 um fingers keep each device's channel time constant under 0.1 ns |
+| rppd | w = 20 um, l = 1.69 um | 23.1 ohm at ff (bcs, -40 C): the DC drop stays under 40 mV at ff 600 MHz |
+| nmos bank | 599 x (w = 20 um, l = 5 um, ng = 4) | 0.0599 mm2 of gate, of the 0.06 allowed; 5 um fingers keep each device's channel time constant under 0.1 ns |
+| cap_cmim bank | 115 x (w = 25 um, l = 25 um) | 0.072 mm2 of MIM between Metal5 and TopMetal1 over the nmos bank, inside its footprint: a finger's source and drain add about a fifth to its gate area |
 
 ## 11.2 The kit's figures it is sized from
 
-`python3 benches/filt.py` (the filter alone, each corner at its own supply and temperature; the
-leakage at 125 C at each corner's supply), schematic, 2026-12-24:
+`python3 benches/filt.py --drop` (the filter alone, each corner at its own supply and
+temperature; the leakage at 125 C at each corner's supply), schematic, by hand on the content of
+the commit that brought the MIM bank, 2026-12-25. The capacitance per area is the bank's and the
+MIM's over the bank's gate area.
 
 | figure | tt | ss | ff |
 |---|---|---|---|
-| gate capacitance | 12.72 fF/um2 | 12.01 fF/um2 | 13.46 fF/um2 |
-| gate leakage at 125 C | 0.79 nA/um2 | 0.16 nA/um2 | 3.81 nA/um2 |
-| series resistance | 22.93 ohm | 25.02 ohm | 20.96 ohm |
-| bank | 737.5 pF | 696.6 pF | 780.5 pF |
-| \|H(10 MHz)\| | 0.685 | 0.674 | 0.697 |
+| capacitance over the gate area | 14.53 fF/um2 | 14.00 fF/um2 | 15.09 fF/um2 |
+| gate leakage at 125 C | 0.79 nA/um2 | 0.16 nA/um2 | 3.80 nA/um2 |
+| series resistance | 25.38 ohm | 27.78 ohm | 23.13 ohm |
+| bank and MIM | 870.1 pF | 838.7 pF | 903.9 pF |
+| \|H(10 MHz)\| | 0.585 | 0.564 | 0.606 |
 
-At ss the plan's |H(10 MHz)| <= 0.75 is met with 0.674. The bank leaks 46 uA at tt 125 C, 221 uA
-at ff's 1.26 V and 125 C (4.6 mV more drop), and 9 uA at ss.
+At ss the plan's |H(10 MHz)| <= 0.75 is met with 0.564. The bank leaks 47 uA at tt 125 C and
+228 uA at ff's 1.26 V and 125 C, 9 uA at ss. The same run measured the top's drop at ff 600 MHz,
+every unit at the committed model's 600 MHz code: 35.66 mV (1.542 mA), against the 40 mV budget.
 
 ## 11.3 The drop and the model
 
