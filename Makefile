@@ -12,7 +12,7 @@ EXTRACT := build/extracted/ametap_fine.spice
 RUN_DIR ?= build/signoff
 RUNS    ?=
 
-.PHONY: help loop loop-two-run fit model logic flow jitter slave-steps retime-sweep filter ripple-sweep layout extract datasheet doc-index test pytest signoff clean
+.PHONY: help loop loop-two-run fit model logic flow jitter slave-steps retime-sweep filter ripple-sweep ripple-crossings layout extract datasheet doc-index test pytest signoff clean
 
 help:
 	@echo "make loop CORNER=tt        whole analog top on transistors, logic through d_cosim, 500 MHz"
@@ -26,6 +26,7 @@ help:
 	@echo "make retime-sweep          the logic's slave code steps across a whole period, ss and tt, 400 to 600 MHz"
 	@echo "make filter                the supply filter: kit capacitance and leakage, response, drop at ff 600 MHz"
 	@echo "make ripple-sweep          slave-path movement against ripple frequency at ss, and its plot"
+	@echo "make ripple-crossings      supply_ripple at every crossing of supply, temperature and process, its record"
 	@echo "make layout                draw ametap_fine; DRC, LVS, extraction, its row; extracted netlist"
 	@echo "make extract               ametap_fine drawn and extracted: the netlist the benches simulate by hand"
 	@echo "make datasheet             doc/datasheet.md from the last sign-off run (RUN_DIR, RUNS=\"--run NAME=FOLDER\")"
@@ -78,6 +79,8 @@ filter: $(DEPS)
 
 ripple-sweep: $(DEPS)
 	$(PYTHON) benches/ripple_sweep.py --corner ss --png doc/plots/ripple_sweep.png
+ripple-crossings: $(DEPS) $(EXTRACT)
+	$(PYTHON) benches/ripple_crossings.py --jobs 4 --record
 
 # ---- layout -----------------------------------------------------------------
 $(GDS): layout/ametap_fine.py blocks/ametap_fine.sp $(DEPS)

@@ -43,6 +43,8 @@ LOOPBENCH  = "ametap/loopbench.py"
 UNITBENCH  = "ametap/unitbench.py"
 PENDING    = "signoff/pending"
 STEP_RECORDS = "doc/records"
+RIPPLE_RECORD = "ripple_crossings.json"
+RIPPLE_ROW = "supply_ripple"
 DUTY_ROW   = "duty_corners"
 PLOTS      = "doc/plots"
 GDS        = "build/gds/ametap_fine.gds"
@@ -975,7 +977,7 @@ def section_conditions(runs: dict[str, Run]) -> list[str]:
              "the duty bench at 600 MHz and the model's lock at 400, 500 and 600 MHz. The unit rows "
              "(delay_min_ss, delay_max_ff, fine_overlap, fine_monotonic) are measured on a unit driven by "
              "a unit at coarse code 0 and its own fine code, as U2 to U4 are driven in the master line "
-             "(benches/unit.py); that driver's edge slows as the fine code rises. The slave unit and U1 are "
+             "(benches/unit.py). The slave unit and U1 are "
              "driven by the receiver, whose edge does not change with the code, so their rising fine range "
              "is shorter than the unit rows give.", ""]
             + table(["corner", "process", "vdd", "temperature", "passives"], lines)
@@ -1080,6 +1082,51 @@ def section_steps(root: Path, runs: dict[str, Run]) -> list[str]:
              "lost or cut short; the table below gives each corner's worst.", ""]
             + table(["corner", "MHz", "steps", "elements", "extra, missing, runt or unloaded",
                      "rising edge moved", "falling edge moved", "duty", "status"], lines) + [""])
+
+
+def section_ripple_crossings(root: Path, runs: dict[str, Run]) -> list[str]:
+    """supply_ripple at every crossing of supply, temperature and process, from the record of make
+    ripple-crossings, judged against the supply_ripple row's limit."""
+    rows = [r for run in runs.values() for r in run.rows if r.name == RIPPLE_ROW]
+    if not rows or rows[0].max is None:
+        raise DatasheetError(f"no row {RIPPLE_ROW} with a limit in the runs: the crossings have no limit")
+    limit = rows[0].max
+    path = root / STEP_RECORDS / RIPPLE_RECORD
+    try:
+        rec = json.loads(path.read_text())
+        points = rec["runs"]
+        for c in points:
+            for key in ("vdd", "temp", "delay_pkpk_ps", "rx_pkpk_ps", "slave_unit_pkpk_ps",
+                        "clk90_buffer_pkpk_ps", "vdda_pkpk_mv"):
+                float(c[key])
+            str(c["process"])
+            code = tuple(int(x) for x in c["code"])
+            if len(code) != 2:
+                raise ValueError(f"code {c['code']}")
+        made = f"at {rec['commit']} on {rec['date']} ({rec['view']})"
+    except FileNotFoundError:
+        raise DatasheetError(f"no supply_ripple crossings record ({RIPPLE_RECORD}) in {STEP_RECORDS}: "
+                             "make ripple-crossings writes it") from None
+    except (OSError, ValueError, KeyError, TypeError) as e:
+        raise DatasheetError(f"{STEP_RECORDS}/{RIPPLE_RECORD}: unreadable crossings record: {e}") from None
+    if not points:
+        raise DatasheetError(f"{RIPPLE_RECORD}: no run")
+    lines = [[c["process"], f"{c['vdd']:g} V", f"{c['temp']:g} C", f"({c['code'][0]}, {c['code'][1]})",
+              f"{c['delay_pkpk_ps']:.2f} ps",
+              f"{c['rx_pkpk_ps']:.2f} / {c['slave_unit_pkpk_ps']:.2f} / {c['clk90_buffer_pkpk_ps']:.2f} ps",
+              f"{c['vdda_pkpk_mv']:.2f} mV", "met" if c["delay_pkpk_ps"] <= limit else "missed"]
+             for c in points]
+    worst = max(points, key=lambda c: c["delay_pkpk_ps"])
+    return ([f"### 4.{len(runs) + 3} Supply ripple at the crossings", "",
+             f"The {RIPPLE_ROW} row's bench, benches/ripple.py, run once at each crossing of supply, "
+             "temperature and process transistors (passives by process) by make ripple-crossings, by hand "
+             f"{made}: 20 mV pk-pk at 10 MHz on the pin, 500 MHz, clk90's rising edge pk-pk over one "
+             "ripple period. Away from a process corner's own supply and temperature the slave sits at the "
+             "code whose delay is nearest T/4 on transistors; at the corner itself, at the model's lock "
+             f"code. The worst is {worst['delay_pkpk_ps']:.2f} ps at {worst['process']}, {worst['vdd']:g} V, "
+             f"{worst['temp']:g} C, against the row's {limit:g} ps.", ""]
+            + table(["transistors", "supply", "temperature", "slave code", "clk90 pk-pk",
+                     "receiver / slave unit / buffer", "on vdda", "status"], lines) + [""])
 
 
 def section_logic(runs: dict[str, Run], logic: Logic) -> list[str]:
@@ -1354,6 +1401,7 @@ def write(runs: dict[str, Run], out: Path) -> str:
     lines += section_results(runs)
     lines += section_steps(root, runs)
     lines += section_logic(runs, logic)
+    lines += section_ripple_crossings(root, runs)
     lines += section_flags(root)
     lines += section_registers(root)
     lines += section_area(root, runs, logic)

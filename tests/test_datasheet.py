@@ -405,6 +405,23 @@ def test_missing_code_step_records_stop_the_datasheet(tmp_path, capsys):
     assert "code-step sweep record" in err
 
 
+def test_the_ripple_crossings_are_judged_against_the_row(tmp_path, capsys):
+    root = project(tmp_path)
+    code, text, err = generate(root, capsys)
+    assert code == 0, err
+    assert "| ss | 1.14 V | -40 C | (2, 3) | 31.50 ps | 6.00 / 17.00 / 8.50 ps | 13.00 mV | missed |" in text
+    assert "| tt | 1.26 V | 125 C | (4, 7) | 14.50 ps | 2.50 / 9.00 / 3.00 ps | 12.50 mV | met |" in text
+    assert "The worst is 31.50 ps at ss, 1.14 V, -40 C, against the row's 30 ps." in text
+
+
+def test_a_missing_ripple_crossings_record_stops_the_datasheet(tmp_path, capsys):
+    root = project(tmp_path)
+    (root / "doc" / "records" / "ripple_crossings.json").unlink()
+    code, text, err = generate(root, capsys)
+    assert code == 1 and text == ""
+    assert "make ripple-crossings" in err
+
+
 def test_a_report_without_its_spec_section_stops_the_datasheet(tmp_path, capsys):
     root = project(tmp_path)
     path = root / "build" / "signoff" / "ametap" / "report.json"

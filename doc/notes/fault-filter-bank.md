@@ -39,7 +39,16 @@ On the design the change moves the figure by 0.03 to 0.06 ps. With the fault, |H
 spreads only 0.27 ps over its 52 edges after the start, so the old check would not have stopped
 it here; the difference edge by edge needs no such check either way.
 
-**Cost.** The fault is back in CI: it reruns the ripple bench at every corner, about 12 CPU
-minutes (the design's three corners above). The longer ripple-free run costs the bench itself
+**Cost.** The fault came back to CI with this fix: it reran the ripple bench at every corner,
+about 12 CPU minutes (the design's three corners above), until the change below. The longer ripple-free run costs the bench itself
 about 80 s a corner: at ss it ran 100 s wall in the run above against 114 s for the ripple run,
 where its former 11 cycles of 55 would take about a fifth (estimate, not run).
+
+**With the filter at its budgets.** The filter now has a MIM bank over the nmos bank
+(doc/notes/supply-ripple-cold.md), and the patch moves only the nmos bank's gates, so vdda keeps
+the MIM: |H(10 MHz)| 0.979 at ss. By hand on a copy of 6da02b9 with the patch applied
+(`benches/ripple.py --corner ss`, 2026-12-25) clk90 moved 38.11 ps (receiver 8.24, slave unit
+20.02, buffer 9.85; 20.39 mV pk-pk on vdda), past the row's 30. The two cold ripple rows added
+about 16 CPU minutes to CI, so the fault no longer reruns the ripple bench: it names the filter's
+own test (tests/test_supply.py, the filter alone on the kit at ss, |H(10 MHz)| at most 0.75),
+which fails on it in seconds.
