@@ -1119,7 +1119,7 @@ def section_ripple_crossings(root: Path, runs: dict[str, Run]) -> list[str]:
     worst = max(points, key=lambda c: c["delay_pkpk_ps"])
     return ([f"### 4.{len(runs) + 3} Supply ripple at the crossings", "",
              f"The {RIPPLE_ROW} row's bench, benches/ripple.py, run once at each crossing of supply, "
-             "temperature and process transistors (passives by process) by make ripple-crossings, by hand "
+             "temperature and transistor corner (passives by process) by make ripple-crossings, by hand "
              f"{made}: 20 mV pk-pk at 10 MHz on the pin, 500 MHz, clk90's rising edge pk-pk over one "
              "ripple period. Away from a process corner's own supply and temperature the slave sits at the "
              "code whose delay is nearest T/4 on transistors; at the corner itself, at the model's lock "

@@ -42,41 +42,45 @@ fit and the bench helpers in `ametap/`, sizing tables in `sizing/`, the logic's 
 The fine interpolator is drawn (doc/layout.md), and every delay unit of every bench simulates its
 capacitance extraction; every other block is schematic with estimated wire loads. The table below
 gives each specification row at each corner from CI (`bash .ci/run` with an empty HOME and
-CI=true) on a clean clone of commit f1a2554 (2026-12-25, this 8-core machine with nothing else
-running). It ended **SIGNOFF OPEN** for ametap: every row was met but logic_bench (31 of 226
-cases) and model_agreement at ss (its figure withheld), both listed in pending; the filter, buffer
-and model faults were caught, and the logic fault can't be caught while logic_bench fails
-(pending). signoff/ametap_fine.toml ended **SIGNOFF PASS**. The run took 196.1 CPU core-minutes
-and 49.9 wall minutes, under the ceiling of 200 but over the aim of 150 (ci_cpu, pending), and
-.ci/run exited 0. The unit's figures are at each
-corner's own temperature unless a temperature is named; the loop's figures come from its two
-runs (doc/loop-runtime.md), with the detector balance measured on transistors.
+CI=true) on a clean clone of commit 6da02b9 (2026-12-25, this 8-core machine). It ended
+**SIGNOFF OPEN** for ametap: every row was met but logic_bench (32 of 226 cases) and
+model_agreement at ss (its figure withheld), both listed in pending; the filter and buffer faults
+were caught, the model fault's recorded form was not (listed), and the logic fault can't be caught
+while logic_bench fails (pending). signoff/ametap_fine.toml ended **SIGNOFF PASS**. The run took
+264.1 CPU core-minutes and 55.1 wall minutes, over the ceiling of 200 (ci_cpu, pending), and
+.ci/run exited 0. The unit's figures are at each corner's own temperature unless a temperature is
+named; the loop's figures come from its two runs (doc/loop-runtime.md), with the detector balance
+measured on transistors.
 
 | row | limit | tt | ss | ff | status |
 |---|---|---|---|---|---|
-| delay_min_ss: unit at (0, 0) | <= 395 ps | | 286.49 (125 C), 285.87 (-40 C) | | met |
-| delay_max_ff: unit at (15, 16) less one step | >= 625 ps | | | 865.05 (-40 C), 977.91 (125 C) | met |
-| fine_overlap: fine range beyond one step | >= 20 % | 78.01 | 67.99 | 80.46 | met |
-| fine_monotonic: smallest fine step | >= 0 ps | +6.60 | +9.35 | +4.50 | met |
+| delay_min_ss: unit at (0, 0) | <= 395 ps | | 288.23 (125 C), 288.08 (-40 C) | | met |
+| delay_max_ff: unit at (15, 16) less one step | >= 625 ps | | | 868.28 (-40 C), 980.58 (125 C) | met |
+| fine_overlap: fine range beyond one step | >= 20 % | 78.42 | 68.09 | 80.95 | met |
+| fine_monotonic: smallest fine step | >= 0 ps | +6.73 | +9.45 | +4.30 | met |
 | lock_tt, lock_corners: loop locks and holds at the transistors' pair | 1 | 1 | 1 | 1 | met |
-| static_error_ss: mean clk90 - clk0 - T/4 | <= 12 ps | 2.84 | 2.30 | 1.57 | met |
-| power_tt: analog power at 500 MHz | <= 5 mW | 1.32 | 0.96 | 1.80 | met |
-| model_agreement: model against transistors, each on its own turn | <= 20 % | 2.54 | withheld: the model's line 3.7 to 7.2 ps off | 2.37 | missed at ss, pending |
-| spread_mismatch: sigma of 24 samples, tt | <= 6.667 ps | 5.51 | | | met |
-| duty_corners: clk90 duty, 600 MHz | 47 to 53 % | 50.05 | 49.93 | 50.13 | met |
-| duty_mismatch: 24 samples a corner | 47 to 53 % | 48.92 to 50.75 over all 72 | | | met |
-| supply_ripple: clk90 pk-pk, 20 mV at 10 MHz | <= 30 ps | 21.26 | 27.15 | 15.75 | met |
+| static_error_ss: mean clk90 - clk0 - T/4 | <= 12 ps | 2.12 | 0.07 | 3.91 | met |
+| power_tt: analog power at 500 MHz | <= 5 mW | 1.31 | 0.96 | 1.81 | met |
+| model_agreement: model against transistors, each on its own turn | <= 20 % | 4.16 | withheld: the model's line 3.7 to 7.5 ps off | 1.30 | missed at ss, pending |
+| spread_mismatch: sigma of 24 samples, tt | <= 6.667 ps | 5.44 | | | met |
+| duty_corners: clk90 duty, 600 MHz | 47 to 53 % | 50.00 | 49.93 | 50.15 | met |
+| duty_mismatch: 24 samples a corner | 47 to 53 % | 48.91 to 50.76 over all 72 | | | met |
+| supply_ripple: clk90 pk-pk, 20 mV at 10 MHz | <= 30 ps | 18.26 | 23.46 | 14.18 | met |
+| supply_ripple_ss_cold, supply_ripple_tt_cold: the same at -40 C | <= 30 ps | 24.13 (1.14 V) | 29.54 | | met |
 | lock_time: worst of 400, 500, 600 MHz from reset | <= 256 cycles | 59 | 47 | 64 | met |
-| logic_bench: failures | 0 | 31 of 226 cases | | | missed, pending |
+| logic_bench: failures | 0 | 32 of 226 cases | | | missed, pending |
 | flow_setup, flow_hold: routed logic, slow and fast Liberty, 5 % derate | >= 0 ns | setup +0.707, hold +0.053 | | | met |
 | flow_violations: routing and DRC | 0 | 0 | | | met |
 | flow_lvs: the platform's KLayout LVS deck on the routed logic | 0 mismatches | 0 | | | met (stands in for the stock make lvs, pending flow_lvs) |
 | logic_power (stretch): logic at 75 MHz | reported | 5.71 mW | | | reported |
 | random_jitter (stretch): slave path, 1 to 250 MHz, estimate | <= 1 ps rms | 0.336 | 0.520 | 0.220 | estimate by hand on 25d3746 (doc/jitter.md), stale since; out of CI, not measured in this run |
 
+supply_ripple at every crossing of 1.14 and 1.26 V with -40 and 125 C on tt, ss and ff
+transistors is in doc/crossings.md 8.6 and the datasheet; the worst is ss at -40 C.
+
 The drawn block's own configuration (signoff/ametap_fine.toml: DRC zero errors, LVS match,
 capacitance extraction and the smallest fine step of the extracted interpolator at tt, ss and ff)
-passed. The transistors' pair is (4, 6)/(4, 7) at tt, (1, 10)/(1, 11) at ss (the handover twin of the
+passed. The transistors' pair is (4, 5)/(4, 6) at tt, (1, 10)/(1, 11) at ss (the handover twin of the
 model's (2, 1)/(2, 2), reached from a preset across the handover) and (7, 7)/(7, 8) at ff, where
 the settling run settled (doc/notes/loop-lock-point.md, doc/notes/loop-start-handover.md).
 The duty-cycle and supply-ripple benches are described in doc/slave-path.md, the jitter estimate in doc/jitter.md, the logic's flow in doc/flow.md, the spread bench in doc/spread.md and the crossings in doc/crossings.md.
@@ -101,16 +105,18 @@ was drawn and before the buffers' stage 2 was widened; runs named in the notes).
 
 Everything not yet met or not yet built stands in `signoff/pending` with its reason, and CI
 prints that list. The larger ones are these. model_agreement is met at tt and ff, but at ss the
-model's line on coarse code 1, where the loop now holds its codes, lies 3.7 to 7.2 ps from the
+model's line on coarse code 1, where the loop now holds its codes, lies 3.7 to 7.5 ps from the
 transistors', past the 4 ps within which the loop bench accepts the model, so the figure is
-withheld there (doc/notes/model-line-ss.md). supply_ripple is met behind the supply filter, but
-the plan's aim of 24 ps at ss is not (27.15 ps, ripple_target_ss). The logic's averaged handover
-trials and K walk miss 31 of the logic bench's 226 cases on the rewritten corner tables, most of
-them handover targets one code off (doc/notes/rtl-handover-average.md), and the logic fault can't
-be caught while they do. CI took 196.1 CPU core-minutes, under the ceiling of 200 but over the
-aim of 150 (ci_cpu). The jitter estimate stands out of CI for its cost and is stale (doc/jitter.md).
-The filter fault runs in CI and the model fault's slip is caught there on a recorded transistor
-run; the circuit fault and the model fault on the whole loop bench run only at a release.
+withheld there (doc/notes/model-line-ss.md). supply_ripple holds at every crossing run, but by
+only 0.46 ps at ss, -40 C, with the filter at all three of its budgets
+(doc/notes/supply-ripple-cold.md). The logic's averaged handover trials and K walk miss 32 of the
+logic bench's 226 cases, most of them handover targets one code off
+(doc/notes/rtl-handover-average.md), and the logic fault can't be caught while they do. On the
+loop bench's records of the current tables the agreement check no longer sees the planted 10 ps
+error of the tt model's detector, which moves no turn code there (pending). CI took 264.1 CPU
+core-minutes, over the ceiling of 200 (ci_cpu). The jitter estimate stands out of CI for its cost
+and is stale (doc/jitter.md). The filter fault is caught in CI by the filter's own test; the
+circuit fault and the model fault on the whole loop bench run only at a release.
 
 ## 4. Set-up, use and sign-off
 
@@ -130,6 +136,7 @@ make datasheet           # doc/datasheet.md from the last sign-off run (RUN_DIR=
 make flow                # the control logic through the stock OpenROAD flow, routed, about 35 CPU minutes
 make filter              # the supply filter: kit capacitance and leakage, response, the drop at ff 600 MHz
 make ripple-sweep        # slave-path movement against ripple frequency at ss and its plot, about 25 CPU minutes
+make ripple-crossings    # supply_ripple at every crossing of supply, temperature and process, its record, about 70 CPU minutes
 make slave-steps         # the slave's coarse steps from the logic bench, tests/cases/slave_steps.json
 make retime-sweep        # every one of those steps on transistors at ss and tt, records in doc/records, about 125 CPU minutes
 make test                # pytest, then signoff run on each configuration, as CI runs it

@@ -153,12 +153,12 @@ capture.
 The ripple bench (`python3 benches/ripple.py --corner P --temp T --vdd V`, schematic with
 ametap_fine extracted, 500 MHz, 20 mV pk-pk at 10 MHz on the pin ahead of the filter) ran once at
 each crossing of 1.14 and 1.26 V with -40 and 125 C on tt, ss and ff transistors, passives by
-process, and at tt itself, by hand on the content of the commit that put the filter at its
-budgets, 2026-12-25. Where the temperature or supply is not the process corner's own, the slave
-sits at the code whose delay is nearest T/4 on transistors (the model's tables are measured at
-the corner's own); at ss 1.14 V 125 C, tt 1.2 V 27 C and ff 1.26 V -40 C it sits at the model's
-lock code. The figure is clk90's rising edge, pk-pk over one ripple period; the row's limit is
-30 ps at every one.
+process, and at tt itself: `make ripple-crossings` on commit 712cf9b, 2026-12-25, whose record
+(doc/records/ripple_crossings.json) the datasheet reads. Where the temperature or supply is not
+the process corner's own, the slave sits at the code whose delay is nearest T/4 on transistors
+(the model's tables are measured at the corner's own); at ss 1.14 V 125 C, tt 1.2 V 27 C and ff
+1.26 V -40 C it sits at the model's lock code. The figure is clk90's rising edge, pk-pk over one
+ripple period; the row's limit is 30 ps at every one.
 
 | transistors | supply | -40 C | 125 C |
 |---|---|---|---|
@@ -166,11 +166,11 @@ lock code. The figure is clk90's rising edge, pk-pk over one ripple period; the 
 | ss | 1.26 V | 20.12 ps, (4, 1) | 16.92 ps, (3, 3) |
 | tt | 1.14 V | 24.13 ps, (3, 9) | 19.28 ps, (3, 4) |
 | tt | 1.26 V | 16.88 ps, (5, 8) | 14.48 ps, (4, 7) |
-| ff | 1.14 V | 19.81 ps, (5, 7) | 16.00 ps, (5, 1) |
+| ff | 1.14 V | 19.81 ps, (5, 7) | 15.99 ps, (5, 1) |
 | ff | 1.26 V | 14.18 ps, (7, 7), the ff corner | 11.76 ps, (6, 4) |
 
 At tt, 1.2 V, 27 C it is 18.26 ps at (4, 5). Every crossing holds the row; ss at -40 C, the least
 gate overdrive of the range, is the worst, 0.46 ps inside it. Before the filter was put at its
-budgets (rppd l = 1.5 um, 580 nmos and no MIM) the same runs gave 34.14 ps there and 27.29 ps at
+budgets (rppd l = 1.5 um, 580 nmos and no MIM) the bench by hand on 4e1dd19 gave 34.14 ps there and 27.29 ps at
 tt, 1.14 V, -40 C, the two that are now rows of their own (supply_ripple_ss_cold,
 supply_ripple_tt_cold); doc/notes/supply-ripple-cold.md has the attempts.
