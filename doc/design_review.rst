@@ -357,7 +357,7 @@ findings.
      - high
      - one RC supply filter feeding the whole analog top, so the loop cancels its DC drop; a shorter receiver and a tapered buffer; aim 24 ps at ss
      - bench ripple at every corner, on the pin ahead of the filter; make ripple-sweep at ss from 1 to 100 MHz (doc/supply-filter.md 11.4, doc/plots/ripple_sweep.png)
-     - met by hand on the receiver's final sizes (2026-12-24): 21.1 ps tt, 27.0 ps ss, 15.8 ps ff (doc/slave-path.md 7.5), with the filter (\|H(10 MHz)\| 0.674 at ss) and the shorter receiver, buffer and return NAND 0; the aim of 24 ps at ss is missed after three attempts (ripple_target_ss); the buffer's taper is 2.2 to 2.9 a stage, not 3 to 4, which would overshoot its 13x from stage 2 to the load (doc/notes/supply-ripple-path.md)
+     - met in CI of 6da02b9 (2026-12-25): 18.26 ps tt, 23.46 ps ss, 14.18 ps ff, and 29.54 ps at ss -40 C (S1), with the filter at its budgets (\|H(10 MHz)\| 0.564 at ss) and the shorter receiver, buffer and return NAND 0; the aim of 24 ps at ss is met there; the buffer's taper is 2.2 to 2.9 a stage, not 3 to 4, which would overshoot its 13x from stage 2 to the load (doc/notes/supply-ripple-path.md)
    * - E2
      - in lock at ss 600 MHz the slave, a plain sum of the dithering master and the trim, crosses a coarse boundary every few divided cycles, and each crossing moves the falling edge of clk90 by 70 to 109 ps
      - high

@@ -90,7 +90,8 @@ cases are still the chord's.
 
 ## 11.4 Ripple against frequency
 
-`make ripple-sweep` (`benches/ripple_sweep.py --corner ss`, commit 25d3746, 25.1 CPU minutes):
+`make ripple-sweep` (`benches/ripple_sweep.py --corner ss`, commit 25d3746, 25.1 CPU minutes; the
+filter of 11.1 before it was put at its budgets, and not run again since):
 20 mV pk-pk on the pin, one whole ripple period at each frequency, the slave path at the model's
 500 MHz code on vdda. Below the filter's corner (about 9 MHz at ss) the path sees the ripple
 whole; the plot (doc/plots/ripple_sweep.png) is drawn from these figures.
