@@ -5,13 +5,15 @@
 """Command bench of the slave path under supply ripple, schematic, at 500 MHz.
 
 The slave path of ametap/slavepath.py with both buffers, the slave unit held at the corner's
-500 MHz lock code from the model's search, the code lines on the path's own supply. The path sits
-on vdda behind the supply filter (blocks/ametap_filt.sp); a DC sink on vdda draws the rest of the
-analog top's current, the model's top current less the path's own (a short run of the path on
-vdda), so that vdda sits at the model's drop below the pin. The pin carries 20 mV pk-pk at
-10 MHz in one run and none in the other; the source is clean. The two runs are the same deck
-but for the pin's source, equally long, one after the other, so the path's own pattern on vdda
-(its divider's eight cycles) is in both and cancels edge by edge.
+500 MHz lock code from the model's search (at a temperature or supply other than the process
+corner's own, at the code whose delay is nearest T/4 on transistors), the code lines on the
+path's own supply. The path sits on vdda behind the supply filter (blocks/ametap_filt.sp); a DC
+sink on vdda draws the rest of the analog top's current, the model's top current less the path's
+own (a short run of the path on vdda), so that vdda sits at the model's drop below the pin (away
+from the corner's own temperature and supply, the drop of its table, not one measured there).
+The pin carries 20 mV pk-pk at 10 MHz in one run and none in the other; the source is clean.
+The two runs are the same deck but for the pin's source, equally long, one after the other, so
+the path's own pattern on vdda (its divider's eight cycles) is in both and cancels edge by edge.
 
     m_k             = t(clk90 rises, edge k) - t(the same edge k, ripple-free run)
     delay_pkpk_ps   = max m_k - min m_k over one whole ripple period (50 clock cycles)
@@ -212,8 +214,9 @@ def main() -> int:
     own = spice.CORNERS[process]
     vdda = slavepath.vdda(corner, FREQ_MHZ)
     if (spice.temp_of(), vdd) == (own["temp"], own["vdd"]):
-        code, origin = slavepath.lock_code(corner, FREQ_MHZ, spice.workdir("ripple_lock"))
+        code, table = slavepath.lock_code(corner, FREQ_MHZ, spice.workdir("ripple_lock"))
         i_path = path_run(code, vdda, spice.workdir("ripple_path"))[0]
+        origin = f"the model's lock from reset at {FREQ_MHZ:g} MHz on {table}"
     else:
         # the model's tables are measured at the process corner's own temperature and supply:
         # its lock code there is where the search starts
@@ -244,8 +247,7 @@ def main() -> int:
     print(f"# vdda {vdda:.4f} V (the model's drop, {(vdd - vdda) * 1e3:.1f} mV): the top draws "
           f"{i_top * 1e3:.3f} mA through {filt['r_ohm']:.2f} ohm, the path {i_path * 1e3:.3f} mA of it, "
           f"the sink {i_rest * 1e3:.3f} mA; filter |H(10 MHz)| {filt['h10']:.3f} alone")
-    print(f"# slave code ({code[0]}, {code[1]}): " + (f"the model's lock from reset at {FREQ_MHZ:g} MHz "
-          f"on {origin}" if "transistors" not in origin else origin))
+    print(f"# slave code ({code[0]}, {code[1]}): {origin}")
     print(f"lock_c = {code[0]}")
     print(f"lock_t = {code[1]}")
     for name, value in fig.items():
