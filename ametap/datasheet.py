@@ -58,6 +58,7 @@ FLOW        = "flow"                                   # routes the logic, print
 FLOW_AREAS  = (("die_area_um2", "die"), ("cell_area_um2", "standard cells"))
 FILTER      = "ametap_filt"                            # the supply filter's cell
 FILTER_AREA = ("model", "filter_area_mm2")             # its decoupling bank's gate area
+FILTER_MIM  = ("model", "filter_mim_mm2")              # its cap_cmim
 
 # One sentence for each plot; a plot in doc/plots/ with no sentence here stops the generator.
 PLOT_SENTENCES = {
@@ -552,9 +553,10 @@ def logic_of(runs: dict[str, Run]) -> Logic:
     return Logic(run, rows, point, areas)
 
 
-def filter_area(runs: dict[str, Run]) -> tuple[Run, float | None, list[str]]:
-    """The filter bank's area as its bench printed it at each corner (one value), and those corners."""
-    bench, name = FILTER_AREA
+def filter_area(runs: dict[str, Run], figure: tuple[str, str] = FILTER_AREA) -> tuple[Run, float | None, list[str]]:
+    """An area of the filter as its bench printed it at each corner (one value), and those corners:
+    the bank's gate area, or with FILTER_MIM its cap_cmim."""
+    bench, name = figure
     run = next((r for r in runs.values() if any(x.row.bench == bench for x in r.results)), None)
     if run is None:
         raise DatasheetError(f"no configuration has the {bench} bench, which prints {name}")
@@ -1100,6 +1102,7 @@ def section_ripple_crossings(root: Path, runs: dict[str, Run]) -> list[str]:
                         "clk90_buffer_pkpk_ps", "vdda_pkpk_mv"):
                 float(c[key])
             str(c["process"])
+            str(c["passives"])
             code = tuple(int(x) for x in c["code"])
             if len(code) != 2:
                 raise ValueError(f"code {c['code']}")
@@ -1111,7 +1114,7 @@ def section_ripple_crossings(root: Path, runs: dict[str, Run]) -> list[str]:
         raise DatasheetError(f"{STEP_RECORDS}/{RIPPLE_RECORD}: unreadable crossings record: {e}") from None
     if not points:
         raise DatasheetError(f"{RIPPLE_RECORD}: no run")
-    lines = [[c["process"], f"{c['vdd']:g} V", f"{c['temp']:g} C", f"({c['code'][0]}, {c['code'][1]})",
+    lines = [[c["process"], c["passives"], f"{c['vdd']:g} V", f"{c['temp']:g} C", f"({c['code'][0]}, {c['code'][1]})",
               f"{c['delay_pkpk_ps']:.2f} ps",
               f"{c['rx_pkpk_ps']:.2f} / {c['slave_unit_pkpk_ps']:.2f} / {c['clk90_buffer_pkpk_ps']:.2f} ps",
               f"{c['vdda_pkpk_mv']:.2f} mV", "met" if c["delay_pkpk_ps"] <= limit else "missed"]
@@ -1119,13 +1122,14 @@ def section_ripple_crossings(root: Path, runs: dict[str, Run]) -> list[str]:
     worst = max(points, key=lambda c: c["delay_pkpk_ps"])
     return ([f"### 4.{len(runs) + 3} Supply ripple at the crossings", "",
              f"The {RIPPLE_ROW} row's bench, benches/ripple.py, run once at each crossing of supply, "
-             "temperature and transistor corner (passives by process) by make ripple-crossings, by hand "
+             "temperature and transistor corner, passives by process and on tt and ss transistors again "
+             "with the passives at bcs, by make ripple-crossings, by hand "
              f"{made}: 20 mV pk-pk at 10 MHz on the pin, 500 MHz, clk90's rising edge pk-pk over one "
              "ripple period. Away from a process corner's own supply and temperature the slave sits at the "
              "code whose delay is nearest T/4 on transistors; at the corner itself, at the model's lock "
              f"code. The worst is {worst['delay_pkpk_ps']:.2f} ps at {worst['process']}, {worst['vdd']:g} V, "
-             f"{worst['temp']:g} C, against the row's {limit:g} ps.", ""]
-            + table(["transistors", "supply", "temperature", "slave code", "clk90 pk-pk",
+             f"{worst['temp']:g} C, passives {worst['passives']}, against the row's {limit:g} ps.", ""]
+            + table(["transistors", "passives", "supply", "temperature", "slave code", "clk90 pk-pk",
                      "receiver / slave unit / buffer", "on vdda", "status"], lines) + [""])
 
 
@@ -1259,6 +1263,7 @@ def section_area(root: Path, runs: dict[str, Run], logic: Logic) -> list[str]:
     if not used:
         raise DatasheetError(f"the analog top holds no {DRAWN}")
     model, bank, corners = filter_area(runs)
+    _, mim, mim_corners = filter_area(runs, FILTER_MIM)
     drawn, rest = drawn_cells(model.root, model)
     if FILTER not in rest:
         raise DatasheetError(f"{FILTER}, the supply filter, is no undrawn cell of signoff/{model.name}.toml")
@@ -1286,6 +1291,13 @@ def section_area(root: Path, runs: dict[str, Run], logic: Logic) -> list[str]:
     else:
         filt = (f"The supply filter ({FILTER}) is not drawn, and its bank's area is not in the run: the "
                 f"{FILTER_AREA[0]} bench of {model.name} printed no {FILTER_AREA[1]} at any corner.")
+    if mim is not None:
+        filt += (f" Its cap_cmim have {mim:g} mm2 of MIM (W L m summed, not a drawn area), over the bank and "
+                 f"beside it, as the {FILTER_MIM[0]} bench printed it ({FILTER_MIM[1]}) at "
+                 f"{', '.join(mim_corners)}.")
+    else:
+        filt += (f" Its MIM's area is not in the run: the {FILTER_MIM[0]} bench of {model.name} printed no "
+                 f"{FILTER_MIM[1]} at any corner.")
     return ["## 7. Area", "",
             f"The drawn fine interpolator ({DRAWN}, {GDS}, drawn by layout/{DRAWN}.py) measures "
             f"{width:.2f} x {height:.2f} um, {width * height:.1f} um2, by the bounding box of its top "

@@ -271,7 +271,7 @@ def fit(corner: str, folder: Path) -> tuple[model.Table, model.Table, model.Para
     t4 = time.time()
     dv = divider(folder / "div8", corner)
     t5 = time.time()
-    sup = {k: filt[k] for k in ("r_ohm", "c_pf", "h10", "leak_ua", "area_mm2")}
+    sup = {k: filt[k] for k in ("r_ohm", "c_pf", "h10", "leak_ua", "area_mm2", "mim_mm2")}
     sup.update(top, drop_mv=drops)
     how = (f"the unit bench's delay_table {v_m:.2f} mV below the pin, moved along the supply sensitivity "
            f"of codes {', '.join(f'({c}, {t})' for c, t in sens_codes(n_coarse))} measured "
@@ -419,7 +419,7 @@ def main() -> int:
             print(f"{k} = {v:g}")
     for f, d in params.drop_mv.items():
         print(f"drop_{f}_mv = {d:.2f}")
-    for k in ("r_ohm", "c_pf", "h10", "leak_ua", "area_mm2", "i_top_ma", "i_pin_ma", "dv_mv"):
+    for k in ("r_ohm", "c_pf", "h10", "leak_ua", "area_mm2", "mim_mm2", "i_top_ma", "i_pin_ma", "dv_mv"):
         print(f"filter_{k} = {sup[k]:.4g}")
     print(f"# offset source: {params.offset_source}; {params.origin['detector']}")
     print(f"table_drop_mv = {got['drop_mv']:.2f}")

@@ -73,15 +73,21 @@ def header(corner: str | None = None, temp: float | None = None, mismatch: bool 
     mismatch: the kit's mismatch library with mm_ok = 1, for a bench's own seeded samples; the
     sample's seed goes to run(seed=...).
     """
-    if os.environ.get("SIGNOFF_HEADER") and corner is None and temp is None and not mismatch:
+    own = corner is None
+    if os.environ.get("SIGNOFF_HEADER") and own and os.environ.get("SIGNOFF_PASSIVES") and not mismatch:
+        return passives_header(Path(os.environ["SIGNOFF_HEADER"]).read_text(), passives_of(), temp)
+    if os.environ.get("SIGNOFF_HEADER") and own and temp is None and not mismatch:
         return f".include {os.environ['SIGNOFF_HEADER']}\n"
-    c = CORNERS[corner or corner_name()]
+    c = dict(CORNERS[corner or corner_name()])
+    if own and os.environ.get("SIGNOFF_PASSIVES"):
+        c.update(res=passives_of(), cap=passives_of(), hbt=passives_of())
     # by hand, SIGNOFF_TEMP and SIGNOFF_VDD move the run's own corner as signoff's 'at' does
     t = (temp_of() if corner is None else c["temp"]) if temp is None else temp
     v = vdd_of() if corner is None else c["vdd"]
     mos = f"mos_{c['process']}" + ("_mismatch" if mismatch else "")
     lines = [
-        f"* corner {corner or corner_name()}" + (" with mismatch" if mismatch else ""),
+        f"* corner {corner or corner_name()}" + (" with mismatch" if mismatch else "")
+        + (f", passives {c['res']}" if own and os.environ.get("SIGNOFF_PASSIVES") else ""),
         f".lib {MODELS}/cornerMOSlv.lib {mos}",
         f".lib {MODELS}/cornerRES.lib res_{c['res']}",
         f".lib {MODELS}/cornerCAP.lib cap_{c['cap']}",
@@ -94,6 +100,33 @@ def header(corner: str | None = None, temp: float | None = None, mismatch: bool 
         # signoff's own corner, at the other end of the temperature range (rows with 'at').
         lines = [f".include {os.environ['SIGNOFF_HEADER']}", f".temp {t}"]
     return "\n".join(lines) + "\n"
+
+
+def passives_of() -> str:
+    """The passives corner of signoff's 'at' parameter passives (bcs or wcs), by hand too."""
+    p = os.environ["SIGNOFF_PASSIVES"]
+    if p not in ("bcs", "wcs", "typ"):
+        raise ValueError(f"passives {p!r}: bcs, wcs or typ")
+    return p
+
+
+def passives_header(text: str, passives: str, temp: float | None = None) -> str:
+    """signoff's header with rppd, cap_cmim and hbt at another corner than the process's own
+    (the 'at' parameter passives): its res, cap and hbt sections moved, and the parameter's own
+    .param line, which ngspice cannot read as a number, left out."""
+    out, moved = [], 0
+    for line in text.splitlines():
+        if re.match(r"\s*\.param\s+passives\s*=", line, re.I):
+            continue
+        m = re.match(r"(\s*\.lib\s+\S*corner(RES|CAP|HBT)\.lib\s+)(res|cap|hbt)_\w+\s*$", line, re.I)
+        if m:
+            line, moved = f"{m.group(1)}{m.group(3)}_{passives}", moved + 1
+        if temp is not None and re.match(r"\s*\.temp\b", line, re.I):
+            line = f".temp {temp}"
+        out.append(line)
+    if moved != 3:
+        raise SimError(f"signoff's header has {moved} of the res, cap and hbt sections: passives not set")
+    return "\n".join(out) + "\n"
 
 
 # Drawn leaves: by hand, `make extract` (or `make layout`) leaves their capacitance extraction here.

@@ -9,6 +9,7 @@ on it (architecture, the model: F3).
     h(f)       = |v(vdda) / v(vdd)|, small signal, vdda loaded by the bank alone
     c_pf       = sqrt(1 / h(10 MHz)^2 - 1) / (2 pi 10 MHz r)
     area_mm2   = sum over the bank's devices of W L m
+    mim_mm2    = sum over the filter's cap_cmim of W L m, over the bank and beside it
 
     i_top      = i_pin - C (v2 - v1) / (t2 - t1)
                  the analog top with its codes held, mean over whole cycles t1..t2: the pin's
@@ -52,6 +53,20 @@ def bank_area_mm2(text: str | None = None) -> float:
     return total * 1e6
 
 
+def mim_area_mm2(text: str | None = None) -> float:
+    """Sum of W L m over the filter's cap_cmim devices."""
+    text = FILTER.read_text() if text is None else text
+    total = 0.0
+    for line in text.splitlines():
+        f = line.split("$")[0].split()
+        if len(f) < 4 or not f[0].upper().startswith("X") or f[3] != "cap_cmim":
+            continue
+        p = dict(x.split("=", 1) for x in f[4:] if "=" in x)
+        w, l = (spice_value(p[k]) for k in ("w", "l"))
+        total += w * l * float(p.get("m", "1"))
+    return total * 1e6
+
+
 def spice_value(text: str) -> float:
     """A SPICE number with a unit suffix (u, n, p, f, m, k), in SI."""
     m = re.fullmatch(r"([-+0-9.eE]+)(meg|[fpnumk])?", text.strip().lower())
@@ -81,13 +96,14 @@ def filter_deck(corner: str | None = None, temp: float | None = None) -> str:
 
 
 def filter_figures(folder: Path, corner: str | None = None, temp: float | None = None) -> dict:
-    """r_ohm, leak_ua, c_pf, area_mm2 and h at each frequency of SWEEP_MHZ (h10 at 10 MHz)."""
+    """r_ohm, leak_ua, c_pf, area_mm2, mim_mm2 and h at each frequency of SWEEP_MHZ (h10 at 10 MHz)."""
     need = ["leak_ua", "r_ohm"] + [f"h{f}" for f in SWEEP_MHZ]
     v = spice.run(filter_deck(corner, temp), folder, expect=need)
     h = v[f"h{H_MHZ:g}"]
     if not (0 < h <= 1.0001 and v["r_ohm"] > 0):
         raise spice.SimError(f"filter: h(10 MHz) = {h}, r = {v['r_ohm']} in {folder}")
     out = {"r_ohm": v["r_ohm"], "leak_ua": v["leak_ua"], "area_mm2": bank_area_mm2(),
+           "mim_mm2": mim_area_mm2(),
            "c_pf": math.sqrt(max(1 / h ** 2 - 1, 0.0)) / (2 * math.pi * H_MHZ * 1e6 * v["r_ohm"]) * 1e12}
     out.update({f"h{f}": v[f"h{f}"] for f in SWEEP_MHZ})
     return out

@@ -7,6 +7,7 @@
     lock_c_500, lock_t_500 = the master code at lock, 500 MHz
     drop_f_mv     = the filter's drop on vdda at f MHz, from the analog top's current
     filter_area_mm2 = the filter's decoupling bank, the sum of its devices' W L m (schematic)
+    filter_mim_mm2  = the filter's cap_cmim, the sum of its devices' W L m (schematic)
     d(c, t; v)    = d_m(c, t) + s(c, t) (v - v_m), the unit's table at a rate's drop v
 Measured in this run (ametap/fit.py): the filter and the top's current, the unit's table d_m once
 at the 500 MHz drop v_m and its supply sensitivity s from five codes at a second level, the
@@ -121,6 +122,7 @@ def main() -> int:
     for f in RATES_MHZ:
         print(f"drop_{f}_mv = {params.drop_at(f):.2f}")
     print(f"filter_area_mm2 = {sup['area_mm2']:.4g}")
+    print(f"filter_mim_mm2 = {sup['mim_mm2']:.4g}")
     print(f"# filter {sup['r_ohm']:.2f} ohm, {sup['c_pf']:.0f} pF, |H(10 MHz)| {sup['h10']:.3f}; the top "
           f"draws {sup['i_top_ma']:.3f} mA at 500 MHz")
     if not fit.drift_ok(drift):

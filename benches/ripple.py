@@ -11,6 +11,8 @@ path's own supply. The path sits on vdda behind the supply filter (blocks/ametap
 sink on vdda draws the rest of the analog top's current, the model's top current less the path's
 own (a short run of the path on vdda), so that vdda sits at the model's drop below the pin (away
 from the corner's own temperature and supply, the drop of its table, not one measured there).
+With signoff's 'at' parameter passives (--passives by hand), rppd, cap_cmim and hbt take that
+corner and the transistors their process's; vdda stays at the process table's drop.
 The pin carries 20 mV pk-pk at 10 MHz in one run and none in the other; the source is clean.
 The two runs are the same deck but for the pin's source, equally long, one after the other, so
 the path's own pattern on vdda (its divider's eight cycles) is in both and cancels edge by edge.
@@ -203,9 +205,12 @@ def main() -> int:
     ap.add_argument("--corner", default=None, help="tt, ss or ff (default: signoff's corner)")
     ap.add_argument("--temp", type=float, default=None, help="by hand: the corner at this temperature")
     ap.add_argument("--vdd", type=float, default=None, help="by hand: the corner at this supply")
+    ap.add_argument("--passives", choices=("bcs", "wcs", "typ"), default=None,
+                    help="by hand: rppd, cap_cmim and hbt at this corner, not the process's own")
     a = ap.parse_args()
     if not os.environ.get("SIGNOFF_HEADER"):
-        for key, value in (("SIGNOFF_CORNER", a.corner), ("SIGNOFF_TEMP", a.temp), ("SIGNOFF_VDD", a.vdd)):
+        for key, value in (("SIGNOFF_CORNER", a.corner), ("SIGNOFF_TEMP", a.temp), ("SIGNOFF_VDD", a.vdd),
+                           ("SIGNOFF_PASSIVES", a.passives)):
             if value is not None:
                 os.environ[key] = str(value)
     corner = spice.corner_name()
@@ -241,7 +246,8 @@ def main() -> int:
         spice.run(deck(code, r, vdda, i_rest, measured=measured_cycles(), vdda_ic=vdda_ic), folders[r])
     fig = figures(edges(folders[True], vdda), edges(folders[False], vdda))
 
-    print(f"# ripple bench, corner {corner}, {spice.temp_of():g} C, {vdd:g} V, {spice.view()}, "
+    passives = os.environ.get("SIGNOFF_PASSIVES") or own["res"]
+    print(f"# ripple bench, corner {corner}, {spice.temp_of():g} C, {vdd:g} V, passives {passives}, {spice.view()}, "
           f"{FREQ_MHZ:g} MHz, {RIPPLE_V * 1e3:g} mV pk-pk at {RIPPLE_MHZ:g} MHz on the pin ahead of the "
           f"supply filter, {measured_cycles()} cycles measured")
     print(f"# vdda {vdda:.4f} V (the model's drop, {(vdd - vdda) * 1e3:.1f} mV): the top draws "

@@ -397,6 +397,22 @@ def test_a_run_without_the_filter_area_says_it_is_not_in_it(tmp_path, capsys):
     assert "its bank's area is not in the run: the model bench of ametap printed no filter_area_mm2" in text
 
 
+def test_the_filter_s_mim_area_is_given_beside_its_bank(tmp_path, capsys):
+    root = project(tmp_path)
+    code, text, err = generate(root, capsys)
+    assert code == 0, err
+    assert "Its cap_cmim have 0.2594 mm2 of MIM" in text
+
+
+def test_a_run_without_the_mim_area_says_it_is_not_in_it(tmp_path, capsys):
+    root = project(tmp_path)
+    for log in (root / "build" / "signoff" / "ametap" / "spec" / "model").glob("*/command.log"):
+        log.write_text(log.read_text().replace("filter_mim_mm2 = 0.2594\n", ""))
+    code, text, err = generate(root, capsys)
+    assert code == 0, err
+    assert "Its MIM's area is not in the run: the model bench of ametap printed no filter_mim_mm2" in text
+
+
 def test_missing_code_step_records_stop_the_datasheet(tmp_path, capsys):
     root = project(tmp_path)
     shutil.rmtree(root / "doc" / "records")
@@ -409,9 +425,9 @@ def test_the_ripple_crossings_are_judged_against_the_row(tmp_path, capsys):
     root = project(tmp_path)
     code, text, err = generate(root, capsys)
     assert code == 0, err
-    assert "| ss | 1.14 V | -40 C | (2, 3) | 31.50 ps | 6.00 / 17.00 / 8.50 ps | 13.00 mV | missed |" in text
-    assert "| tt | 1.26 V | 125 C | (4, 7) | 14.50 ps | 2.50 / 9.00 / 3.00 ps | 12.50 mV | met |" in text
-    assert "The worst is 31.50 ps at ss, 1.14 V, -40 C, against the row's 30 ps." in text
+    assert "| ss | bcs | 1.14 V | -40 C | (2, 3) | 31.50 ps | 6.00 / 17.00 / 8.50 ps | 13.00 mV | missed |" in text
+    assert "| tt | typ | 1.26 V | 125 C | (4, 7) | 14.50 ps | 2.50 / 9.00 / 3.00 ps | 12.50 mV | met |" in text
+    assert "The worst is 31.50 ps at ss, 1.14 V, -40 C, passives bcs, against the row's 30 ps." in text
 
 
 def test_a_missing_ripple_crossings_record_stops_the_datasheet(tmp_path, capsys):

@@ -27,6 +27,14 @@ def test_the_filter_meets_its_budgets_at_ss(tmp_path):
     f = supply.filter_figures(tmp_path, "ss")
     assert f["h10"] <= ARCH_H10_SS, f"the filter passes {f['h10']:.3f} of the ripple at 10 MHz at ss: {f}"
     assert f["area_mm2"] <= ARCH_AREA_MM2, f
-    # first order: |H| falls with frequency; the kit's ~12 fF/um2 of gate and the MIM over it
+    # first order: |H| falls with frequency; the kit's ~12 fF/um2 of gate and ~1.5 of MIM
     assert f["h1"] > f["h10"] > f["h100"]
-    assert 10.0 < f["c_pf"] / (f["area_mm2"] * 1e6) * 1e3 < 15.0
+    gate, mim = f["area_mm2"] * 1e6, f["mim_mm2"] * 1e6
+    assert 10.0 * gate + 1.0 * mim < f["c_pf"] * 1e3 < 15.0 * gate + 2.0 * mim
+
+
+def test_mim_area_counts_every_cap_cmim():
+    text = ("XM  vdda vss cap_cmim w=25u l=25u m=4   $ over the bank\n"
+            "XM2 vdda vss cap_cmim w=10u l=20u      $ beside it\n"
+            "XC  vss  vdda vss vss sg13_lv_nmos w=10u l=5u ng=2 m=3\n")
+    assert supply.mim_area_mm2(text) == pytest.approx(4 * 625e-6 + 200e-6)

@@ -15,6 +15,7 @@
 | Slave-path delay pk-pk for 20 mV pk-pk supply ripple at 10 MHz, 500 MHz clock | at most 30 | 40 | ps | ss | 21.6 | 40 | missed on the schematic |
 | Slave-path delay pk-pk for 20 mV pk-pk supply ripple at 10 MHz, 500 MHz clock, ss at -40 C | at most 30 | 29.5 | ps | ss temp=-40 | 29.5 | 29.5 | met on the schematic |
 | Slave-path delay pk-pk for 20 mV pk-pk supply ripple at 10 MHz, 500 MHz clock, tt at -40 C and 1.14 V | at most 30 | 24.1 | ps | tt temp=-40 vdd=1.14 | 24.1 | 24.1 | met on the schematic |
+| Slave-path delay pk-pk for 20 mV pk-pk supply ripple at 10 MHz, 500 MHz clock, ss at -40 C with bcs passives | at most 30 | 28.6 | ps | ss passives=bcs temp=-40 | 28.6 | 28.6 | met on the schematic |
 | Lock from reset in divided-clock cycles, worst of 400, 500 and 600 MHz (model) | at most 256 | 61 | cycles | tt | 50 | 61 | met on the schematic |
 | Failures in the self-checking logic bench and the Icarus reset test | at most 0 | 0 |  | tt | 0 | 0 | met on the schematic |
 | Worst setup slack of the routed logic, slow and fast corners, 5 % derate | at least 0 | 0.7071 | ns | tt | 0.7071 | 0.7071 | met |
