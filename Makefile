@@ -26,7 +26,7 @@ help:
 	@echo "make retime-sweep          the logic's slave code steps across a whole period, ss and tt, 400 to 600 MHz"
 	@echo "make filter                the supply filter: kit capacitance and leakage, response, drop at ff 600 MHz"
 	@echo "make ripple-sweep          slave-path movement against ripple frequency at ss, and its plot"
-	@echo "make ripple-crossings      supply_ripple at every crossing of supply, temperature and process, its record"
+	@echo "make ripple-crossings      supply_ripple at every crossing of supply, temperature, process and passives, its record"
 	@echo "make layout                draw ametap_fine; DRC, LVS, extraction, its row; extracted netlist"
 	@echo "make extract               ametap_fine drawn and extracted: the netlist the benches simulate by hand"
 	@echo "make datasheet             doc/datasheet.md from the last sign-off run (RUN_DIR, RUNS=\"--run NAME=FOLDER\")"

@@ -4,8 +4,8 @@
 # =============================================================================
 """Bench of the supply filter (blocks/ametap_filt.sp) and the kit figures it is sized from.
 
-    cap_ff_um2(corner)  = c_pf / gate area of the bank (the MOS gates and the MIM over them), each
-                          corner at its own supply and temperature
+    cap_ff_um2(corner)  = c_pf / gate area of the bank (the MOS gates and all the filter's MIM, over
+                          the bank and beside it), each corner at its own supply and temperature
     leak_na_um2(corner) = the bank's gate leakage / area at 125 C, each corner's supply
     r_ohm, h_f          = the filter alone (ametap/supply.py), each corner
     drop_ff_600_mv      = r i_top at ff, 600 MHz: the analog top's current with every unit at the
@@ -49,6 +49,7 @@ def main() -> int:
         for mhz in supply.SWEEP_MHZ:
             print(f"h{mhz}_{c} = {f[f'h{mhz}']:.4f}")
     print(f"area_mm2 = {fig['ss']['area_mm2']:.4f}")
+    print(f"mim_mm2 = {fig['ss']['mim_mm2']:.4f}")
     ok = fig["ss"]["h10"] <= H_MAX_SS and fig["ss"]["area_mm2"] <= AREA_MAX_MM2
     if a.drop:
         os.environ["SIGNOFF_CORNER"] = "ff"

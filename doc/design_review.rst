@@ -652,4 +652,10 @@ ff if the count were exact.
      - high
      - filter at its budgets, MIM over the bank
      - rows supply_ripple_ss_cold, supply_ripple_tt_cold
-     - met by hand, 29.54 ps (doc/notes/supply-ripple-cold.md)
+     - met by hand, 24.16 ps since S2 (doc/notes/supply-ripple-cold.md)
+   * - S2
+     - supply_ripple 32.91 ps at ss, -40 C, bcs passives
+     - high
+     - 300 cap_cmim beside the bank
+     - row supply_ripple_ss_cold_bcs; bcs crossings
+     - met by hand, 28.44 ps (doc/notes/supply-ripple-bcs.md)

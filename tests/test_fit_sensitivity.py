@@ -192,7 +192,7 @@ def fake_fit(v_m=24.0):
     _, _, params = fit.read_tables("tt")
     how = "a linear test table"
     pin, low = fit.moved(table, sens, -v_m, how), fit.moved(table, sens, 35.0 - v_m, how)
-    sup = {"r_ohm": 22.9, "c_pf": 737.0, "h10": 0.685, "leak_ua": 24.3, "area_mm2": 0.058,
+    sup = {"r_ohm": 22.9, "c_pf": 737.0, "h10": 0.685, "leak_ua": 24.3, "area_mm2": 0.058, "mim_mm2": 0.26,
            "i_top_ma": 1.09, "i_pin_ma": 0.55, "dv_mv": 5.8}
     info = {"unit_wall_min": 1.0, "_supply": sup,
             "_measured": {"table": table, "drop_mv": v_m, "sens": sens, "how": how}}

@@ -305,8 +305,9 @@ def model_correction(record: Path, extra_offset_ps: float, folder) -> dict:
             "cycles": r["dither_cycle"] - r["track_cycle"]}
 
 
-BLIND_20 = ("listed miss: on the loop bench's records of the filter at its budgets (2026-12-25) the model with "
-            "its detector 20 ps off turns where the transistors do, agreement 3.3 % at ss and 1.3 % at ff; the "
+BLIND_20 = ("listed miss: on the loop bench's records of the filter with the MIM beside the bank (153bf80, "
+            "2026-12-25) the model with its detector 20 ps off turns where the transistors do, agreement 3.2 % at ss "
+            "and 2.0 % at ff; the "
             "check sees a balance error only where it moves the turn code (signoff/pending)")
 
 
@@ -372,9 +373,7 @@ def test_lock_does_not_rest_on_the_model_a_tt_table_1_5_ps_a_unit_off_still_lock
     assert v["locked"] == 1, v["reasons"]
 
 
-@pytest.mark.parametrize("ps", [1.5, pytest.param(-1.5, marks=pytest.mark.xfail(
-    strict=True, reason="listed miss: the committed tt model lies -2.52 ps of line from the recorded transistors at "
-                        "(4, 3), so 1.5 ps of line lower puts it at -4.02, past the 4 ps within which it is accepted"))])
+@pytest.mark.parametrize("ps", [1.5, -1.5])
 def test_a_tt_table_1_5_ps_of_line_off_still_agrees(tmp_path, ps):
     table, _ = fit.read_cases("tt")
     _, v = judge_tt(tmp_path, table=shifted(table, ps / model.UNITS))
@@ -384,7 +383,7 @@ def test_a_tt_table_1_5_ps_of_line_off_still_agrees(tmp_path, ps):
 
 
 @pytest.mark.xfail(strict=True, reason="1.5 ps a unit is 6 ps of line, past the 4 ps of line within which the "
-                                       "model is accepted; the committed tt model lies -2.52 to +0.92 ps of line "
+                                       "model is accepted; the committed tt model lies -2.20 to +1.31 ps of line "
                                        "from the recorded transistors, so either sign leaves a held code past 4 ps")
 @pytest.mark.parametrize("ps", [1.5, -1.5])
 def test_a_tt_table_1_5_ps_a_unit_off_still_agrees(tmp_path, ps):
@@ -394,9 +393,10 @@ def test_a_tt_table_1_5_ps_a_unit_off_still_agrees(tmp_path, ps):
     assert v["agreement"]["pct"] <= 20.0, v["agreement"]
 
 
-@pytest.mark.xfail(strict=True, reason="listed miss: in the tt record of the filter at its budgets the transistors "
-                                       "read (4, 5) at -25.6 ps of line and (4, 6) at +2.6 ps, so a balance 10 ps (up to "
-                                       "20 ps) earlier leaves the model's turn at (4, 6); 10 ps later fails at 38.8 % "
+@pytest.mark.xfail(strict=True, reason="listed miss: in the tt record of the filter with the MIM beside the bank the "
+                                       "transistors read (4, 5) at -25.6 ps of line and (4, 6) at +2.6 ps, so a balance 10 "
+                                       "ps (up to 20 ps) earlier leaves the model's turn at (4, 6); 10 ps later fails at "
+                                       "38.9 % "
                                        "(signoff/pending, fault model_detector_offset_recorded)")
 def test_a_tt_model_whose_detector_sits_10_ps_early_fails_model_agreement(tmp_path):
     table, params = fit.read_cases("tt")

@@ -76,7 +76,8 @@ measured on transistors.
 | random_jitter (stretch): slave path, 1 to 250 MHz, estimate | <= 1 ps rms | 0.336 | 0.520 | 0.220 | estimate by hand on 25d3746 (doc/jitter.md), stale since; out of CI, not measured in this run |
 
 supply_ripple at every crossing of 1.14 and 1.26 V with -40 and 125 C on tt, ss and ff
-transistors is in doc/crossings.md 8.6 and the datasheet; the worst is ss at -40 C.
+transistors, and on tt and ss with the passives at bcs, is in doc/crossings.md 8.6 and the
+datasheet; the worst is ss at -40 C with bcs passives.
 
 The drawn block's own configuration (signoff/ametap_fine.toml: DRC zero errors, LVS match,
 capacitance extraction and the smallest fine step of the extracted interpolator at tt, ss and ff)
@@ -107,9 +108,9 @@ Everything not yet met or not yet built stands in `signoff/pending` with its rea
 prints that list. The larger ones are these. model_agreement is met at tt and ff, but at ss the
 model's line on coarse code 1, where the loop now holds its codes, lies 3.7 to 7.5 ps from the
 transistors', past the 4 ps within which the loop bench accepts the model, so the figure is
-withheld there (doc/notes/model-line-ss.md). supply_ripple holds at every crossing run, but by
-only 0.46 ps at ss, -40 C, with the filter at all three of its budgets
-(doc/notes/supply-ripple-cold.md). The logic's averaged handover trials and K walk miss 32 of the
+withheld there (doc/notes/model-line-ss.md). supply_ripple holds at every crossing run, with
+the passives by process and at bcs, by 1.56 ps at its worst, ss at -40 C with bcs passives, which
+0.19 mm2 of MIM beside the filter's bank brings inside it (doc/notes/supply-ripple-bcs.md). The logic's averaged handover trials and K walk miss 32 of the
 logic bench's 226 cases, most of them handover targets one code off
 (doc/notes/rtl-handover-average.md), and the logic fault can't be caught while they do. On the
 loop bench's records of the current tables the agreement check no longer sees the planted 10 ps
@@ -136,7 +137,7 @@ make datasheet           # doc/datasheet.md from the last sign-off run (RUN_DIR=
 make flow                # the control logic through the stock OpenROAD flow, routed, about 35 CPU minutes
 make filter              # the supply filter: kit capacitance and leakage, response, the drop at ff 600 MHz
 make ripple-sweep        # slave-path movement against ripple frequency at ss and its plot, about 25 CPU minutes
-make ripple-crossings    # supply_ripple at every crossing of supply, temperature and process, its record, about 70 CPU minutes
+make ripple-crossings    # supply_ripple at every crossing of supply, temperature, process and passives, its record, about 140 CPU minutes
 make slave-steps         # the slave's coarse steps from the logic bench, tests/cases/slave_steps.json
 make retime-sweep        # every one of those steps on transistors at ss and tt, records in doc/records, about 125 CPU minutes
 make test                # pytest, then signoff run on each configuration, as CI runs it

@@ -21,8 +21,9 @@ ss_cold is the ss corner at the other end of its temperature range, which sign-o
 for the unit's delay row; the other three pair the ranges in ways no sign-off run does.
 
 Of the blocks, only the supply filter holds a resistor and capacitors (rppd, cap_cmim); it came
-after the block runs of this chapter and enters the ripple runs of 8.6. Otherwise the passive
-corners reach the benches only through
+after the block runs of this chapter and enters the ripple runs of 8.6, which cross the passives
+with the transistors too: tt and ss transistors with rppd, cap_cmim and hbt at bcs, the filter's
+least R and C. Otherwise the passive corners reach the block benches only through
 the pad source (rppd 50 ohm and a 150 fF cap_cmim, doc/interfaces.md 1.4) of the receiver,
 divider, buffer and retimer benches, and the blocks' estimated wire loads are ideal capacitors
 that follow no corner. So ss_bcs and ff_wcs differ from ss 125 C and ff -40 C only at the pad, and
@@ -71,8 +72,7 @@ The unit's other figures hold at every crossing: its fine range is at least 1.52
 polarity is right, and d(15, 16) less one step is 1594.5 ps at ss_cold and 1743.8 ps at ss_bcs.
 No specification row is missed at any crossing of this table, and no budget is missed that is not
 already listed in signoff/pending at the sign-off corners. supply_ripple, which these block benches
-do not judge, was missed at ss, 1.14 V, -40 C (34.14 ps) before the filter was put at its budgets;
-since then it holds at every crossing run (8.6).
+do not judge, holds at every crossing run, with the passives by process and at bcs (8.6).
 
 ## 8.3 What the crossings show
 
@@ -150,27 +150,35 @@ capture.
 
 ## 8.6 Supply ripple at the crossings
 
-The ripple bench (`python3 benches/ripple.py --corner P --temp T --vdd V`, schematic with
-ametap_fine extracted, 500 MHz, 20 mV pk-pk at 10 MHz on the pin ahead of the filter) ran once at
-each crossing of 1.14 and 1.26 V with -40 and 125 C on tt, ss and ff transistors, passives by
-process, and at tt itself: `make ripple-crossings` on commit 712cf9b, 2026-12-25, whose record
+The ripple bench (`python3 benches/ripple.py --corner P --temp T --vdd V [--passives bcs]`,
+schematic with ametap_fine extracted, 500 MHz, 20 mV pk-pk at 10 MHz on the pin ahead of the
+filter) ran once at each crossing of 1.14 and 1.26 V with -40 and 125 C on tt, ss and ff
+transistors with the passives of their process, again on tt and ss transistors with rppd, cap_cmim
+and hbt at bcs, and at tt itself: `make ripple-crossings` on 153bf80 (its slave step list, which
+the bench does not read, written again beside it), 2026-12-25, whose record
 (doc/records/ripple_crossings.json) the datasheet reads. Where the temperature or supply is not
 the process corner's own, the slave sits at the code whose delay is nearest T/4 on transistors
 (the model's tables are measured at the corner's own); at ss 1.14 V 125 C, tt 1.2 V 27 C and ff
-1.26 V -40 C it sits at the model's lock code. The figure is clk90's rising edge, pk-pk over one
-ripple period; the row's limit is 30 ps at every one.
+1.26 V -40 C it sits at the model's lock code. vdda stands at the process table's drop whatever
+the passives. The figure is clk90's rising edge, pk-pk over one ripple period; the row's limit is
+30 ps at every one.
 
-| transistors | supply | -40 C | 125 C |
-|---|---|---|---|
-| ss | 1.14 V | 29.54 ps, (2, 3) | 23.46 ps, (2, 1), the ss corner |
-| ss | 1.26 V | 20.12 ps, (4, 1) | 16.92 ps, (3, 3) |
-| tt | 1.14 V | 24.13 ps, (3, 9) | 19.28 ps, (3, 4) |
-| tt | 1.26 V | 16.88 ps, (5, 8) | 14.48 ps, (4, 7) |
-| ff | 1.14 V | 19.81 ps, (5, 7) | 15.99 ps, (5, 1) |
-| ff | 1.26 V | 14.18 ps, (7, 7), the ff corner | 11.76 ps, (6, 4) |
+| transistors | passives | supply | -40 C | 125 C |
+|---|---|---|---|---|
+| ss | wcs | 1.14 V | 24.16 ps, (2, 3) | 19.08 ps, (2, 1), the ss corner |
+| ss | wcs | 1.26 V | 16.39 ps, (4, 1) | 13.73 ps, (3, 3) |
+| ss | bcs | 1.14 V | 28.44 ps, (2, 3) | 22.49 ps, (2, 1) |
+| ss | bcs | 1.26 V | 19.03 ps, (4, 1) | 16.27 ps, (3, 3) |
+| tt | typ | 1.14 V | 19.99 ps, (3, 9) | 16.20 ps, (3, 4) |
+| tt | typ | 1.26 V | 14.20 ps, (5, 8) | 12.10 ps, (4, 7) |
+| tt | bcs | 1.14 V | 21.92 ps, (3, 9) | 17.57 ps, (3, 4) |
+| tt | bcs | 1.26 V | 15.39 ps, (5, 8) | 13.20 ps, (4, 7) |
+| ff | bcs | 1.14 V | 17.13 ps, (5, 7) | 13.82 ps, (5, 1) |
+| ff | bcs | 1.26 V | 12.35 ps, (7, 7), the ff corner | 10.22 ps, (6, 4) |
 
-At tt, 1.2 V, 27 C it is 18.26 ps at (4, 5). Every crossing holds the row; ss at -40 C, the least
-gate overdrive of the range, is the worst, 0.46 ps inside it. Before the filter was put at its
-budgets (rppd l = 1.5 um, 580 nmos and no MIM) the bench by hand on 4e1dd19 gave 34.14 ps there and 27.29 ps at
-tt, 1.14 V, -40 C, the two that are now rows of their own (supply_ripple_ss_cold,
-supply_ripple_tt_cold); doc/notes/supply-ripple-cold.md has the attempts.
+At tt, 1.2 V, 27 C it is 15.35 ps at (4, 5). Every crossing holds the row. The worst is ss at
+-40 C and 1.14 V with bcs passives, 28.44 ps, 1.56 ps inside it: the least gate overdrive of the
+range behind the filter's least R and C. It is a row of its own (supply_ripple_ss_cold_bcs), as
+are ss and tt at -40 C and 1.14 V on their own passives (supply_ripple_ss_cold,
+supply_ripple_tt_cold). The filter's MIM beside its bank is sized for the first
+(doc/notes/supply-ripple-bcs.md).

@@ -95,19 +95,22 @@ periodicity check: doc/notes/fault-filter-bank.md). By hand on the content of 68
 0.03 to 0.06 ps above the former measure read from the same runs; the faulty copy gives 39.27 ps
 at ss, past the row's 30.
 
-## 7.7 The filter at its budgets
+## 7.7 The filter as built
 
-At ss, 1.14 V, -40 C the path moved 34.14 ps (doc/notes/supply-ripple-cold.md), so the filter now
-sits at all three of its budgets: rppd l = 1.69 um, 0.0599 mm2 of nmos and a MIM bank over it,
-|H(10 MHz)| 0.564 at ss (doc/supply-filter.md). `benches/ripple.py` by hand on that content, with
-the cases fitted again on its drop, 2026-12-25, schematic with ametap_fine extracted:
+The filter sits at all three of its plan's budgets (rppd l = 1.69 um, 0.0599 mm2 of nmos and a MIM
+bank over it) with 300 more cap_cmim beside the bank, |H(10 MHz)| 0.446 at ss and 0.532 at ss,
+-40 C with bcs passives (doc/supply-filter.md, doc/notes/supply-ripple-cold.md,
+doc/notes/supply-ripple-bcs.md). `make ripple-crossings` on 153bf80, 2026-12-25, schematic with
+ametap_fine extracted (doc/crossings.md 8.6), at the rows' points:
 
 | corner | slave code | clk90 rising | receiver | slave unit | buffer | on vdda |
 |---|---|---|---|---|---|---|
-| tt | (4, 5) | 18.26 ps | 3.30 | 10.68 | 4.28 | 12.51 mV |
-| ss | (2, 1) | 23.46 ps | 5.03 | 12.31 | 6.13 | 12.13 mV |
-| ff | (7, 7) | 14.18 ps | 2.15 | 9.31 | 2.76 | 12.92 mV |
-| ss, -40 C | (2, 3) | 29.54 ps | 5.96 | 15.54 | 8.05 | 12.02 mV |
+| tt | (4, 5) | 15.35 ps | 2.78 | 8.97 | 3.63 | 10.51 mV |
+| ss | (2, 1) | 19.08 ps | 4.07 | 10.03 | 4.99 | 9.89 mV |
+| ff | (7, 7) | 12.35 ps | 1.84 | 8.15 | 2.40 | 11.15 mV |
+| ss, -40 C | (2, 3) | 24.16 ps | 4.89 | 12.63 | 6.65 | 9.78 mV |
+| tt, -40 C, 1.14 V | (3, 9) | 19.99 ps | 3.55 | 11.38 | 5.06 | 10.43 mV |
+| ss, -40 C, bcs passives | (2, 3) | 28.44 ps | 5.76 | 14.96 | 7.73 | 11.49 mV |
 
-The plan's aim of 24 ps at ss is met; the row holds at every crossing run, by 0.46 ps at its
-worst, ss at -40 C (doc/crossings.md 8.6).
+The plan's aim of 24 ps at ss is met; the row holds at every crossing run, by 1.56 ps at its
+worst, ss at -40 C with bcs passives.

@@ -4,36 +4,40 @@
 
 `blocks/ametap_filt.sp` puts one rppd series resistor between the pin's vdd and vdda, and on
 vdda one bank of sg13_lv_nmos decoupling capacitors (gates on vdda, channels and bulk on vss)
-with a cap_cmim bank over it. Every analog block of the top sits on vdda behind it: the
+with a cap_cmim bank over it and a second beside it. Every analog block of the top sits on vdda behind it: the
 receiver, the five units, the detector, the divider, both buffers and the retimer, master and
 slave alike, so the loop takes out the filter's DC drop. The logic stays on vdd; its code words
 enter vdda's blocks as gates only. Resistor and bank both sit at their budgets, which
-supply_ripple at ss, -40 C needs (doc/notes/supply-ripple-cold.md).
+supply_ripple at ss, -40 C needs (doc/notes/supply-ripple-cold.md); the MIM beside the bank is
+what supply_ripple at ss, -40 C with the passives at bcs needs, where rppd and cap_cmim are least
+(doc/notes/supply-ripple-bcs.md).
 
 | device | size | reason |
 |---|---|---|
 | rppd | w = 20 um, l = 1.69 um | 23.1 ohm at ff (bcs, -40 C): the DC drop stays under 40 mV at ff 600 MHz |
 | nmos bank | 599 x (w = 20 um, l = 5 um, ng = 4) | 0.0599 mm2 of gate, of the 0.06 allowed; 5 um fingers keep each device's channel time constant under 0.1 ns |
 | cap_cmim bank | 115 x (w = 25 um, l = 25 um) | 0.072 mm2 of MIM between Metal5 and TopMetal1 over the nmos bank, inside its footprint: a finger's source and drain add about a fifth to its gate area |
+| cap_cmim beside the bank | 300 x (w = 25 um, l = 25 um) | 0.1875 mm2 of MIM: 28.43 ps of supply_ripple at ss, -40 C with bcs passives; no leakage and no DC current, so the drop stays as it is |
 
 ## 11.2 The kit's figures it is sized from
 
 `python3 benches/filt.py --drop` (the filter alone, each corner at its own supply and
-temperature; the leakage at 125 C at each corner's supply), schematic, by hand on the content of
-the commit that brought the MIM bank, 2026-12-25. The capacitance per area is the bank's and the
-MIM's over the bank's gate area.
+temperature; the leakage at 125 C at each corner's supply), schematic, by hand on 153bf80 (the filter of
+03a7cce, the cases fitted again on it), 2026-12-25. The capacitance per area is the bank's and all the
+MIM's, over and beside the bank, over the bank's gate area.
 
 | figure | tt | ss | ff |
 |---|---|---|---|
-| capacitance over the gate area | 14.53 fF/um2 | 14.00 fF/um2 | 15.09 fF/um2 |
+| capacitance over the gate area | 19.25 fF/um2 | 19.19 fF/um2 | 19.35 fF/um2 |
 | gate leakage at 125 C | 0.79 nA/um2 | 0.16 nA/um2 | 3.80 nA/um2 |
 | series resistance | 25.38 ohm | 27.78 ohm | 23.13 ohm |
-| bank and MIM | 870.1 pF | 838.7 pF | 903.9 pF |
-| \|H(10 MHz)\| | 0.585 | 0.564 | 0.606 |
+| bank and MIM | 1153.1 pF | 1149.6 pF | 1159.2 pF |
+| \|H(10 MHz)\| | 0.478 | 0.446 | 0.511 |
 
-At ss the plan's |H(10 MHz)| <= 0.75 is met with 0.564. The bank leaks 47 uA at tt 125 C and
-228 uA at ff's 1.26 V and 125 C, 9 uA at ss. The same run measured the top's drop at ff 600 MHz,
-every unit at the committed model's 600 MHz code: 35.66 mV (1.542 mA), against the 40 mV budget.
+At ss the plan's |H(10 MHz)| <= 0.75 is met with 0.446. The bank leaks 47 uA at tt 125 C and
+228 uA at ff's 1.26 V and 125 C, 9 uA at ss; the MIM does not leak. The same run measured the
+top's drop at ff 600 MHz, every unit at the committed model's 600 MHz code: 35.74 mV (1.545 mA), against the
+40 mV budget.
 
 ## 11.3 The drop and the model
 
