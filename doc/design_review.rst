@@ -357,7 +357,7 @@ findings.
      - high
      - one RC supply filter feeding the whole analog top, so the loop cancels its DC drop; a shorter receiver and a tapered buffer; aim 24 ps at ss
      - bench ripple at every corner, on the pin ahead of the filter; make ripple-sweep at ss from 1 to 100 MHz (doc/supply-filter.md 11.4, doc/plots/ripple_sweep.png)
-     - met in CI of 6da02b9 (2026-12-25): 18.26 ps tt, 23.46 ps ss, 14.18 ps ff, and 29.54 ps at ss -40 C (S1), with the filter at its budgets (\|H(10 MHz)\| 0.564 at ss) and the shorter receiver, buffer and return NAND 0; the aim of 24 ps at ss is met there; the buffer's taper is 2.2 to 2.9 a stage, not 3 to 4, which would overshoot its 13x from stage 2 to the load (doc/notes/supply-ripple-path.md)
+     - met in CI of da2300a (2026-12-25): 15.35 ps tt, 19.08 ps ss, 12.35 ps ff, 24.16 ps at ss -40 C (S1) and 28.44 ps there with bcs passives (S2), with the filter at its budgets and 300 cap_cmim beside the bank (\|H(10 MHz)\| 0.446 at ss) and the shorter receiver, buffer and return NAND 0; the aim of 24 ps at ss is met there; the buffer's taper is 2.2 to 2.9 a stage, not 3 to 4, which would overshoot its 13x from stage 2 to the load (doc/notes/supply-ripple-path.md)
    * - E2
      - in lock at ss 600 MHz the slave, a plain sum of the dithering master and the trim, crosses a coarse boundary every few divided cycles, and each crossing moves the falling edge of clk90 by 70 to 109 ps
      - high
@@ -652,10 +652,10 @@ ff if the count were exact.
      - high
      - filter at its budgets, MIM over the bank
      - rows supply_ripple_ss_cold, supply_ripple_tt_cold
-     - met by hand, 24.16 ps since S2 (doc/notes/supply-ripple-cold.md)
+     - met in CI of da2300a, 24.16 ps since S2 (doc/notes/supply-ripple-cold.md)
    * - S2
      - supply_ripple 32.91 ps at ss, -40 C, bcs passives
      - high
      - 300 cap_cmim beside the bank
      - row supply_ripple_ss_cold_bcs; bcs crossings
-     - met by hand, 28.44 ps (doc/notes/supply-ripple-bcs.md)
+     - met in CI of da2300a, 28.44 ps (doc/notes/supply-ripple-bcs.md)

@@ -42,31 +42,32 @@ fit and the bench helpers in `ametap/`, sizing tables in `sizing/`, the logic's 
 The fine interpolator is drawn (doc/layout.md), and every delay unit of every bench simulates its
 capacitance extraction; every other block is schematic with estimated wire loads. The table below
 gives each specification row at each corner from CI (`bash .ci/run` with an empty HOME and
-CI=true) on a clean clone of commit 6da02b9 (2026-12-25, this 8-core machine). It ended
+CI=true) on a clean clone of commit da2300a (2026-12-25, this 8-core machine). It ended
 **SIGNOFF OPEN** for ametap: every row was met but logic_bench (32 of 226 cases) and
 model_agreement at ss (its figure withheld), both listed in pending; the filter and buffer faults
 were caught, the model fault's recorded form was not (listed), and the logic fault can't be caught
 while logic_bench fails (pending). signoff/ametap_fine.toml ended **SIGNOFF PASS**. The run took
-264.1 CPU core-minutes and 55.1 wall minutes, over the ceiling of 200 (ci_cpu, pending), and
+275.6 CPU core-minutes and 54.7 wall minutes, over the ceiling of 200 (ci_cpu, pending), and
 .ci/run exited 0. The unit's figures are at each corner's own temperature unless a temperature is
 named; the loop's figures come from its two runs (doc/loop-runtime.md), with the detector balance
 measured on transistors.
 
 | row | limit | tt | ss | ff | status |
 |---|---|---|---|---|---|
-| delay_min_ss: unit at (0, 0) | <= 395 ps | | 288.23 (125 C), 288.08 (-40 C) | | met |
-| delay_max_ff: unit at (15, 16) less one step | >= 625 ps | | | 868.28 (-40 C), 980.58 (125 C) | met |
-| fine_overlap: fine range beyond one step | >= 20 % | 78.42 | 68.09 | 80.95 | met |
-| fine_monotonic: smallest fine step | >= 0 ps | +6.73 | +9.45 | +4.30 | met |
+| delay_min_ss: unit at (0, 0) | <= 395 ps | | 288.27 (125 C), 288.12 (-40 C) | | met |
+| delay_max_ff: unit at (15, 16) less one step | >= 625 ps | | | 868.72 (-40 C), 980.64 (125 C) | met |
+| fine_overlap: fine range beyond one step | >= 20 % | 78.62 | 68.02 | 81.01 | met |
+| fine_monotonic: smallest fine step | >= 0 ps | +6.72 | +9.44 | +4.40 | met |
 | lock_tt, lock_corners: loop locks and holds at the transistors' pair | 1 | 1 | 1 | 1 | met |
-| static_error_ss: mean clk90 - clk0 - T/4 | <= 12 ps | 2.12 | 0.07 | 3.91 | met |
-| power_tt: analog power at 500 MHz | <= 5 mW | 1.31 | 0.96 | 1.81 | met |
-| model_agreement: model against transistors, each on its own turn | <= 20 % | 4.16 | withheld: the model's line 3.7 to 7.5 ps off | 1.30 | missed at ss, pending |
-| spread_mismatch: sigma of 24 samples, tt | <= 6.667 ps | 5.44 | | | met |
-| duty_corners: clk90 duty, 600 MHz | 47 to 53 % | 50.00 | 49.93 | 50.15 | met |
+| static_error_ss: mean clk90 - clk0 - T/4 | <= 12 ps | 2.11 | 0.18 | 3.82 | met |
+| power_tt: analog power at 500 MHz | <= 5 mW | 1.31 | 0.97 | 1.80 | met |
+| model_agreement: model against transistors, each on its own turn | <= 20 % | 4.23 | withheld: the model's line 3.3 to 7.1 ps off | 1.98 | missed at ss, pending |
+| spread_mismatch: sigma of 24 samples, tt | <= 6.667 ps | 5.47 | | | met |
+| duty_corners: clk90 duty, 600 MHz | 47 to 53 % | 50.00 | 49.93 | 50.16 | met |
 | duty_mismatch: 24 samples a corner | 47 to 53 % | 48.91 to 50.76 over all 72 | | | met |
-| supply_ripple: clk90 pk-pk, 20 mV at 10 MHz | <= 30 ps | 18.26 | 23.46 | 14.18 | met |
-| supply_ripple_ss_cold, supply_ripple_tt_cold: the same at -40 C | <= 30 ps | 24.13 (1.14 V) | 29.54 | | met |
+| supply_ripple: clk90 pk-pk, 20 mV at 10 MHz | <= 30 ps | 15.35 | 19.08 | 12.35 | met |
+| supply_ripple_ss_cold, supply_ripple_tt_cold: the same at -40 C | <= 30 ps | 19.99 (1.14 V) | 24.16 | | met |
+| supply_ripple_ss_cold_bcs: the same at -40 C, rppd, cap_cmim and hbt at bcs | <= 30 ps | | 28.44 | | met |
 | lock_time: worst of 400, 500, 600 MHz from reset | <= 256 cycles | 59 | 47 | 64 | met |
 | logic_bench: failures | 0 | 32 of 226 cases | | | missed, pending |
 | flow_setup, flow_hold: routed logic, slow and fast Liberty, 5 % derate | >= 0 ns | setup +0.707, hold +0.053 | | | met |
@@ -114,7 +115,7 @@ the passives by process and at bcs, by 1.56 ps at its worst, ss at -40 C with bc
 logic bench's 226 cases, most of them handover targets one code off
 (doc/notes/rtl-handover-average.md), and the logic fault can't be caught while they do. On the
 loop bench's records of the current tables the agreement check no longer sees the planted 10 ps
-error of the tt model's detector, which moves no turn code there (pending). CI took 264.1 CPU
+error of the tt model's detector, which moves no turn code there (pending). CI took 275.6 CPU
 core-minutes, over the ceiling of 200 (ci_cpu). The jitter estimate stands out of CI for its cost
 and is stale (doc/jitter.md). The filter fault is caught in CI by the filter's own test; the
 circuit fault and the model fault on the whole loop bench run only at a release.
