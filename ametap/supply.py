@@ -39,29 +39,24 @@ TOP_TMAX_PS = 10
 # ---- filter alone ------------------------------------------------------------------------------
 def bank_area_mm2(text: str | None = None) -> float:
     """Sum of W L m over the MOS devices of the filter whose gate is on vdda (0 when none is)."""
-    text = FILTER.read_text() if text is None else text
-    total = 0.0
-    for line in text.splitlines():
-        f = line.split("$")[0].split()
-        if len(f) < 6 or not f[0].upper().startswith("X") or "sg13_lv_nmos" not in f[5:6]:
-            continue
-        if f[2] != "vdda":
-            continue
-        p = dict(x.split("=", 1) for x in f[6:] if "=" in x)
-        w, l = (spice_value(p[k]) for k in ("w", "l"))
-        total += w * l * float(p.get("m", "1"))
-    return total * 1e6
+    return device_area_mm2(text, lambda f: len(f) >= 6 and f[5] == "sg13_lv_nmos" and f[2] == "vdda", 6)
 
 
 def mim_area_mm2(text: str | None = None) -> float:
     """Sum of W L m over the filter's cap_cmim devices."""
+    return device_area_mm2(text, lambda f: len(f) >= 4 and f[3] == "cap_cmim", 4)
+
+
+def device_area_mm2(text: str | None, chosen, first_param: int) -> float:
+    """Sum of W L m over the filter's subcircuit instances that chosen(fields) picks; their
+    parameters start at field first_param."""
     text = FILTER.read_text() if text is None else text
     total = 0.0
     for line in text.splitlines():
         f = line.split("$")[0].split()
-        if len(f) < 4 or not f[0].upper().startswith("X") or f[3] != "cap_cmim":
+        if not f or not f[0].upper().startswith("X") or not chosen(f):
             continue
-        p = dict(x.split("=", 1) for x in f[4:] if "=" in x)
+        p = dict(x.split("=", 1) for x in f[first_param:] if "=" in x)
         w, l = (spice_value(p[k]) for k in ("w", "l"))
         total += w * l * float(p.get("m", "1"))
     return total * 1e6

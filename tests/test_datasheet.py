@@ -388,13 +388,17 @@ def test_filter_areas_unlike_at_two_corners_stop_the_datasheet(tmp_path, capsys)
     assert code == 1 and "filter_area_mm2" in err
 
 
-def test_a_run_without_the_filter_area_says_it_is_not_in_it(tmp_path, capsys):
+@pytest.mark.parametrize("line, said", [
+    ("filter_area_mm2 = 0.0575", "its bank's area is not in the run: the model bench of ametap printed no filter_area_mm2"),
+    ("filter_mim_mm2 = 0.2594", "Its MIM's area is not in the run: the model bench of ametap printed no filter_mim_mm2"),
+])
+def test_a_run_without_a_filter_area_says_it_is_not_in_it(tmp_path, capsys, line, said):
     root = project(tmp_path)
     for log in (root / "build" / "signoff" / "ametap" / "spec" / "model").glob("*/command.log"):
-        log.write_text(log.read_text().replace("filter_area_mm2 = 0.0575\n", ""))
+        log.write_text(log.read_text().replace(line + "\n", ""))
     code, text, err = generate(root, capsys)
     assert code == 0, err
-    assert "its bank's area is not in the run: the model bench of ametap printed no filter_area_mm2" in text
+    assert said in text
 
 
 def test_the_filter_s_mim_area_is_given_beside_its_bank(tmp_path, capsys):
@@ -402,15 +406,6 @@ def test_the_filter_s_mim_area_is_given_beside_its_bank(tmp_path, capsys):
     code, text, err = generate(root, capsys)
     assert code == 0, err
     assert "Its cap_cmim have 0.2594 mm2 of MIM" in text
-
-
-def test_a_run_without_the_mim_area_says_it_is_not_in_it(tmp_path, capsys):
-    root = project(tmp_path)
-    for log in (root / "build" / "signoff" / "ametap" / "spec" / "model").glob("*/command.log"):
-        log.write_text(log.read_text().replace("filter_mim_mm2 = 0.2594\n", ""))
-    code, text, err = generate(root, capsys)
-    assert code == 0, err
-    assert "Its MIM's area is not in the run: the model bench of ametap printed no filter_mim_mm2" in text
 
 
 def test_missing_code_step_records_stop_the_datasheet(tmp_path, capsys):
